@@ -1,0 +1,409 @@
+"""Oscillator measurement: ring + DCR in transistors at one corner.
+
+measure(header, netlist, workdir, corner, jobs=2) runs plain ngspice decks that
+.include the corner header and the leaf-cell netlist (cells ring and dcr) and
+returns the record of docs/design.md:
+
+  bands          per band b: u (DCR codes swept), f_mhz, vr (mean VR, V)
+  f_low_mhz      band 0, u = 0
+  f_high_mhz     band 15, F = 255, PROP off
+  band_overlap_pct  least over adjacent pairs of
+                 (f(b, 255) - f(b+1, 0)) / (f(b+1, 128) - f(b, 128)) * 100
+  lsb_pct_max    largest one-code step as % of f: the local slope df/du / f,
+                 from the sweep (three-point ends), worst band
+  span_pct_min   (f(b, 255) - f(b, 0)) / f(b, 128) * 100, worst band
+  vr_tau_ns      VR time constant for a fine step of 16 codes (band 15, F 128 -> 144)
+  start_ok       1 if the ring starts on RUN from every node and VR at 0 V
+  vr_min_ratio   VR / VDD at u = 0 (the lowest code the loop can use), worst band
+  p_mw_800       VDD power of ring + buffer + DCR at the point nearest 800 MHz
+                 with 64 <= u <= 192
+
+Every point is its own deck (a failed measure cannot keep an old value); a
+point whose CK does not give enough cycles raises.  Frequency: rising CK
+crossings of VDD/2, linearly interpolated, averaged over the last 12 cycles
+after the VR settling time.  Transient with trap and a maximum step of 1/50 of
+the expected period.
+
+CLI: python3 benches/measure/osc.py --corner tt [--jobs 2] [--out build/osc/tt.json]
+"""
+import argparse
+import json
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+sys.path.insert(0, os.path.dirname(HERE))
+import corners  # noqa: E402
+
+U_SWEEP = [0, 32, 64, 96, 128, 160, 192, 224, 255, 320]
+LSB_CODES = [1, 127, 254]   # with 0, 128, 255 of the sweep: one-code steps
+C_EXT_FF = 20          # divider and prescaler inputs on CK (outside the ring cell)
+SETTLE_NS = 11.0       # VR settling before the window (tau <= 2 ns: > 6 tau)
+N_CYC = 10             # cycles averaged
+VDD = {k: v["vdd"] for k, v in corners.CORNERS.items()}
+
+
+# f(u) / f(128), a rough shape of the fine curve: only sets step and stop time
+U_SHAPE = {0: 0.85, 32: 0.90, 64: 0.945, 96: 0.975, 128: 1.0, 160: 1.02, 192: 1.035, 224: 1.05,
+           255: 1.06, 320: 1.08}
+
+
+def u_shape(u):
+    ks = sorted(U_SHAPE)
+    for a, b in zip(ks[:-1], ks[1:]):
+        if a <= u <= b:
+            return U_SHAPE[a] + (U_SHAPE[b] - U_SHAPE[a]) * (u - a) / (b - a)
+    return 1.0
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def code_of_u(u):
+    """DCR pin levels for a code u = F + DITH + BBUP * P / 16 (0 to 320)."""
+    if u <= 255:
+        return dict(F=int(u), dith=0, P=0, bbup=0)
+    if u >= 319.9:
+        return dict(F=255, dith=1, P=1023, bbup=1)
+    return dict(F=255, dith=0, P=int(round((u - 255) * 16)), bbup=1)
+
+
+def dcr_pins(F, dith, P, bbup, en="en"):
+    t = F // 16
+    b = F % 16
+    pins = [en]
+    pins += ["vdd" if t > i else "0" for i in range(14, -1, -1)]
+    pins += ["vdd" if (b >> i) & 1 else "0" for i in range(3, -1, -1)]
+    pins += ["vdd" if dith else "0"]
+    pins += ["vdd" if (P >> k) & 1 else "0" for k in range(9, -1, -1)]
+    pins += ["vdd" if bbup else "0"]
+    return pins
+
+
+def ring_pins(band, run="run"):
+    return [run] + ["vdd" if band > i else "0" for i in range(14, -1, -1)]
+
+
+def deck_text(header, netlist, band, code, tstop, tmax, en_src, run_src, uic=False,
+              fine_step=None, save="v(ck) v(vr) i(Vdd) v(xr.p3,xr.n3)", datafile="out.dat"):
+    dp = dcr_pins(**code)
+    if fine_step is not None:
+        # fine_step = (t_step, F_after): thermometer/binary pins driven by PWL
+        ts, f2 = fine_step
+        c2 = dict(code, F=f2)
+        dp2 = dcr_pins(**c2)
+        srcs = []
+        for k, (a, b) in enumerate(zip(dp, dp2)):
+            if k == 0 or a == b:
+                continue
+            node = f"fs{k}"
+            va = "{vdd}" if a == "vdd" else "0"
+            vb = "{vdd}" if b == "vdd" else "0"
+            srcs.append(f"Vfs{k} {node} 0 pwl(0 {va} {ts}n {va} {ts + 0.05}n {vb})")
+            dp[k] = node
+        step_src = "\n".join(srcs)
+    else:
+        step_src = ""
+    lines = [
+        f"* osc point: band {band}, code {code}",
+        f".include {os.path.abspath(header)}",
+        f".include {os.path.abspath(netlist)}",
+        "Vdd vdd 0 {vdd}",
+        en_src,
+        run_src,
+        step_src,
+        "XD " + " ".join(dp) + " vr vdd 0 dcr",
+        "XR vr " + " ".join(ring_pins(band)) + " ck vdd 0 ring",
+        f"Cext ck 0 {C_EXT_FF}f  ; divider and prescaler inputs",
+        f".tran {tmax:.4g}n {tstop:.4g}n{' uic' if uic else ''}",
+        ".control",
+        "set num_threads=1",
+        "option method=trap",
+        "run",
+        f"wrdata {datafile} {save}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(text, workdir, name):
+    os.makedirs(workdir, exist_ok=True)
+    sp = os.path.join(workdir, name + ".sp")
+    dat = os.path.join(workdir, name + ".dat")
+    text = text.replace("wrdata out.dat", f"wrdata {dat}")
+    with open(sp, "w") as f:
+        f.write(text)
+    if os.path.exists(dat):
+        os.remove(dat)
+    r = subprocess.run(["ngspice", "-b", sp], capture_output=True, text=True)
+    with open(os.path.join(workdir, name + ".log"), "w") as f:
+        f.write(r.stdout + r.stderr)
+    if r.returncode != 0 or not os.path.exists(dat):
+        raise SimError(f"ngspice failed on {sp} (rc {r.returncode})")
+    cols = None
+    rows = []
+    with open(dat) as f:
+        for line in f:
+            v = line.split()
+            if not v:
+                continue
+            try:
+                rows.append([float(x) for x in v])
+            except ValueError:
+                continue
+    if not rows:
+        raise SimError(f"no data from {sp}")
+    cols = list(zip(*rows))
+    # wrdata writes (time, value) pairs per vector
+    t = cols[0]
+    vals = [cols[2 * k + 1] for k in range(len(cols) // 2)]
+    return t, vals
+
+
+def rising(t, v, vth):
+    out = []
+    for k in range(1, len(t)):
+        if v[k - 1] < vth <= v[k]:
+            out.append(t[k - 1] + (vth - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1]))
+    return out
+
+
+def mean_between(t, v, t0, t1):
+    """Time average of v over [t0, t1] (trapezoids)."""
+    s = 0.0
+    for k in range(1, len(t)):
+        a, b = max(t[k - 1], t0), min(t[k], t1)
+        if b <= a:
+            continue
+        va = v[k - 1] + (v[k] - v[k - 1]) * (a - t[k - 1]) / (t[k] - t[k - 1])
+        vb = v[k - 1] + (v[k] - v[k - 1]) * (b - t[k - 1]) / (t[k] - t[k - 1])
+        s += 0.5 * (va + vb) * (b - a)
+    return s / (t1 - t0)
+
+
+def point(job):
+    """One tuning point: f_mhz, vr, p_mw. The period is timed on the ring's
+    differential output p3 - n3 (slow, well-sampled edges); the CK period over
+    the same window must agree (ck_err). Reruns, longer, if the guessed
+    frequency was too high to give the cycles needed."""
+    header, netlist, workdir, corner, band, u, f_guess_mhz = job
+    vdd = VDD[corner]
+    code = code_of_u(u)
+    t_run = 1.0
+    name = f"pt_b{band:02d}_u{u:03d}"
+    for attempt in range(3):
+        T = 1e3 / f_guess_mhz                    # ns
+        tstop = t_run + SETTLE_NS + (N_CYC + 2) * T * 1.12
+        tmax = T / 50
+        text = deck_text(header, netlist, band, code, tstop, tmax,
+                         "Ven en 0 {vdd}", f"Vrun run 0 pwl(0 0 {t_run}n 0 {t_run + 0.05}n {{vdd}})")
+        t, (ck, vr, idd, vd) = run_deck(text, workdir, name)
+        tc = [x for x in rising(t, vd, 0.0) if x > (t_run + SETTLE_NS) * 1e-9]
+        if len(tc) >= N_CYC + 1:
+            break
+        if len(tc) < 2:
+            raise SimError(f"{name}: the ring does not run ({len(tc)} edges after settling)")
+        f_guess_mhz = 1e-6 * (len(tc) - 1) / (tc[-1] - tc[0]) / 1.1
+    else:
+        raise SimError(f"{name}: {len(tc)} cycles after settling (need {N_CYC + 1})")
+    tc = tc[-(N_CYC + 1):]
+    per = (tc[-1] - tc[0]) / N_CYC
+    half = N_CYC // 2
+    drift = ((tc[-1] - tc[half]) - (tc[half] - tc[0])) / (tc[half] - tc[0])
+    tk = [x for x in rising(t, ck, vdd / 2) if x > tc[0] - per]
+    if len(tk) < N_CYC + 1:
+        raise SimError(f"{name}: CK has {len(tk)} edges in the window")
+    ck_per = (tk[N_CYC] - tk[0]) / N_CYC
+    p_mw = -mean_between(t, idd, tc[0], tc[-1]) * vdd * 1e3
+    return dict(band=band, u=u, f_mhz=1e-6 / per, vr=mean_between(t, vr, tc[0], tc[-1]),
+                p_mw=p_mw, drift=drift, ck_err=ck_per / per - 1, tmax_ps=tmax * 1e3)
+
+
+def tau_job(job):
+    """VR response to a 16-code fine step at band 15 (F 128 -> 144)."""
+    header, netlist, workdir, corner, f_guess_mhz = job
+    vdd = VDD[corner]
+    T = 1e3 / f_guess_mhz
+    t_run, t_step = 1.0, 1.0 + SETTLE_NS
+    tstop = t_step + 14.0
+    text = deck_text(header, netlist, 15, code_of_u(128), tstop, T / 50,
+                     "Ven en 0 {vdd}", f"Vrun run 0 pwl(0 0 {t_run}n 0 {t_run + 0.05}n {{vdd}})",
+                     fine_step=(t_step, 144))
+    t, (ck, vr, idd, vd) = run_deck(text, workdir, "tau")
+    tc = rising(t, ck, vdd / 2)
+    # VR averaged over each CK cycle removes the ripple at the ring's edges
+    pts = [(0.5 * (a + b), mean_between(t, vr, a, b)) for a, b in zip(tc[:-1], tc[1:])]
+    before = [v for (x, v) in pts if t_step * 1e-9 - 5e-9 < x < t_step * 1e-9]
+    after = [v for (x, v) in pts if x > tstop * 1e-9 - 4e-9]
+    if len(before) < 2 or len(after) < 2:
+        raise SimError("tau: too few cycles")
+    v0, v1 = sum(before) / len(before), sum(after) / len(after)
+    target = v0 + (1 - 1 / 2.718281828) * (v1 - v0)
+    for (xa, va), (xb, vb) in zip(pts[:-1], pts[1:]):
+        if xa > t_step * 1e-9 and (va - target) * (vb - target) <= 0 and vb != va:
+            x = xa + (target - va) * (xb - xa) / (vb - va)
+            return dict(vr_tau_ns=(x - t_step * 1e-9) * 1e9, vr_step_mv=(v1 - v0) * 1e3)
+    raise SimError("tau: VR never crossed 63 % of its step")
+
+
+def start_job(job):
+    """Start from 0 V: DCR_EN rises at 1 ns, RUN at 21 ns; the ring must run."""
+    header, netlist, workdir, corner, band, u, uic, f_guess_mhz = job
+    vdd = VDD[corner]
+    T = 1e3 / f_guess_mhz
+    t_en, t_run = 1.0, 21.0
+    tstop = t_run + 10.0 + 22 * T
+    name = f"start_b{band:02d}_u{u:03d}_{'uic' if uic else 'op'}"
+    text = deck_text(header, netlist, band, code_of_u(u), tstop, T / 50,
+                     f"Ven en 0 pwl(0 0 {t_en}n 0 {t_en + 0.1}n {{vdd}})",
+                     f"Vrun run 0 pwl(0 0 {t_run}n 0 {t_run + 0.1}n {{vdd}})", uic=uic)
+    t, (ck, vr, idd, vd) = run_deck(text, workdir, name)
+    tc = [x for x in rising(t, ck, vdd / 2) if x > (t_run + 10.0) * 1e-9]
+    early = [x for x in rising(t, ck, vdd / 2) if (t_en + 8.0) * 1e-9 < x < t_run * 1e-9]
+    f = 1e-6 * (len(tc) - 1) / (tc[-1] - tc[0]) if len(tc) >= 2 else 0.0
+    # no CK edge before RUN (clamped), then at least 15 cycles in the last 20 T
+    return dict(band=band, u=u, uic=int(uic), ok=int(len(tc) >= 15 and not early),
+                cycles=len(tc), f_mhz=f)
+
+
+def measure(header, netlist, workdir, corner, jobs=2):
+    os.makedirs(workdir, exist_ok=True)
+    t0 = time.time()
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        # pass 1: mid code of bands 15 and 0; the period is near linear in b
+        ends = list(pool.map(point, [(header, netlist, workdir, corner, 15, 128, 1800.0),
+                                     (header, netlist, workdir, corner, 0, 128, 600.0)]))
+        T15, T0 = 1 / ends[0]["f_mhz"], 1 / ends[1]["f_mhz"]
+        fmid = {b: 1 / (T0 + (T15 - T0) * b / 15) for b in range(16)}
+        # pass 2: the rest of the sweep, step from the band's expected frequency
+        rest = [(header, netlist, workdir, corner, b, u, fmid[b] * u_shape(u))
+                for b in range(16) for u in U_SWEEP if not (u == 128 and b in (0, 15))]
+        # single-code steps at the ends and mid-code, bands 0, 8, 15
+        rest += [(header, netlist, workdir, corner, b, u, fmid[b] * u_shape(u))
+                 for b in (0, 8, 15) for u in LSB_CODES]
+        mid = ends
+        tau = pool.submit(tau_job, (header, netlist, workdir, corner, fmid[15] * 1.1))
+        starts = [pool.submit(start_job, (header, netlist, workdir, corner, 0, 0, False, fmid[0])),
+                  pool.submit(start_job, (header, netlist, workdir, corner, 15, 255, True,
+                                          fmid[15] * 1.1))]
+        pts = mid + list(pool.map(point, rest))
+        fpt = {(r["band"], r["u"]): r["f_mhz"] for r in pts}
+        tau = tau.result()
+        starts = [s.result() for s in starts]
+    for s in starts:
+        # started, and running at the frequency of the same point in the sweep
+        s["ok"] = int(s["ok"] and abs(s["f_mhz"] / fpt[(s["band"], s["u"])] - 1) < 0.01)
+    vdd = VDD[corner]
+    bands = []
+    for b in range(16):
+        rows = sorted([r for r in pts if r["band"] == b], key=lambda r: r["u"])
+        bands.append(dict(band=b, u=[r["u"] for r in rows],
+                          f_mhz=[round(r["f_mhz"], 3) for r in rows],
+                          vr=[round(r["vr"], 4) for r in rows],
+                          p_mw=[round(r["p_mw"], 3) for r in rows]))
+    f = lambda b, u: fpt[(b, u)]
+    overlap = min((f(b, 255) - f(b + 1, 0)) / (f(b + 1, 128) - f(b, 128)) * 100 for b in range(15))
+    span = min((f(b, 255) - f(b, 0)) / f(b, 128) * 100 for b in range(16))
+    # LSB: local slope df/du / f from the sweep (three-point slope at u = 0), and
+    # one-code steps measured at the ends and mid-code of bands 0, 8 and 15
+    lsb_sweep, lsb_op = 0.0, 0.0
+    fine = [u for u in U_SWEEP if u <= 255]
+    for b in range(16):
+        fu = [f(b, u) for u in fine]
+        for k in range(len(fine) - 1):
+            s = (fu[k + 1] - fu[k]) / (fine[k + 1] - fine[k]) / fu[k] * 100
+            lsb_sweep = max(lsb_sweep, s)
+            if 32 <= fine[k] and fine[k + 1] <= 224:
+                lsb_op = max(lsb_op, s)
+        h = fine[1] - fine[0]
+        s0 = (-3 * fu[0] + 4 * fu[1] - fu[2]) / (2 * h)
+        lsb_sweep = max(lsb_sweep, s0 / fu[0] * 100)
+    steps = {}
+    for b in (0, 8, 15):
+        for a in LSB_CODES:
+            lo, hi = (a - 1, a) if a in (1,) else (a, a + 1)
+            steps[f"b{b}_u{lo}"] = round((f(b, hi) - f(b, lo)) / f(b, lo) * 100, 4)
+    lsb = max(lsb_sweep, max(steps.values()))
+    mono = all(b["f_mhz"][k + 1] > b["f_mhz"][k] for b in bands for k in range(len(b["u"]) - 1))
+    # the printed table: the sweep codes only
+    table = [[round(f(b, u), 1) for u in U_SWEEP] for b in range(16)]
+    vr_min = min(r["vr"] for r in pts if r["u"] == 0) / vdd
+    near = [r for r in pts if 64 <= r["u"] <= 192]
+    p800 = min(near, key=lambda r: abs(r["f_mhz"] - 800))
+    rec = dict(corner=corner, bands=bands, table=table,
+               f_low_mhz=round(f(0, 0), 2), f_high_mhz=round(f(15, 255), 2),
+               f_top_prop_mhz=round(f(15, 320), 2),
+               band_overlap_pct=round(overlap, 2), span_pct_min=round(span, 2),
+               lsb_pct_max=round(lsb, 4), lsb_pct_op=round(lsb_op, 4), lsb_steps_pct=steps,
+               monotonic=int(mono),
+               vr_tau_ns=round(tau["vr_tau_ns"], 3), vr_step_mv=round(tau["vr_step_mv"], 2),
+               start_ok=int(all(s["ok"] for s in starts)), starts=starts,
+               vr_min_ratio=round(vr_min, 4),
+               p_mw_800=round(p800["p_mw"], 3), p_point=dict(band=p800["band"], u=p800["u"],
+                                                             f_mhz=round(p800["f_mhz"], 2)),
+               max_drift=round(max(abs(r["drift"]) for r in pts), 6),
+               ck_err_max=round(max(abs(r["ck_err"]) for r in pts), 6),
+               wall_s=round(time.time() - t0, 1))
+    return rec
+
+
+def wire_factor(header, netlist, workdir, corner, jobs=2):
+    """f with the ring's wire-load capacitors over f without them (band 15, u = 128)."""
+    bare = os.path.join(workdir, "netlist_bare.spice")
+    with open(netlist) as f, open(bare, "w") as g:
+        for line in f:
+            if line.startswith("CW"):
+                line = "* " + line
+            g.write(line)
+    wd_w, wd_b = os.path.join(workdir, "wire"), os.path.join(workdir, "bare")
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        w, b = pool.map(point, [(header, netlist, wd_w, corner, 15, 128, 1800.0),
+                                (header, bare, wd_b, corner, 15, 128, 2500.0)])
+    return dict(f_wire_mhz=round(w["f_mhz"], 2), f_bare_mhz=round(b["f_mhz"], 2),
+                wire_factor=round(w["f_mhz"] / b["f_mhz"], 4))
+
+
+FIGURES = ["f_low_mhz", "f_high_mhz", "f_top_prop_mhz", "band_overlap_pct", "lsb_pct_max",
+           "lsb_pct_op",
+           "span_pct_min", "monotonic", "vr_tau_ns", "start_ok", "vr_min_ratio", "p_mw_800",
+           "max_drift", "ck_err_max"]
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--out", default=None)
+    ap.add_argument("--workdir", default=None)
+    ap.add_argument("--wire-factor", action="store_true",
+                    help="only compare the ring with and without its wire loads (band 15, u 128)")
+    a = ap.parse_args()
+    wd = os.path.abspath(a.workdir or os.path.join(ROOT, "build", "osc", a.corner))
+    os.makedirs(wd, exist_ok=True)
+    h = corners.write_header(a.corner, os.path.join(wd, "header.spice"))
+    n = corners.write_netlist(["ring", "dcr"], os.path.join(wd, "netlist.spice"), root=ROOT)
+    if a.wire_factor:
+        for k, v in wire_factor(h, n, wd, a.corner, jobs=a.jobs).items():
+            print(f"{k} = {v}")
+        return
+    rec = measure(h, n, wd, a.corner, jobs=a.jobs)
+    for k in FIGURES:
+        print(f"{k} = {rec[k]}")
+    print("u      : " + " ".join(f"{u:7d}" for u in U_SWEEP))
+    for b, row in enumerate(rec["table"]):
+        print(f"band {b:2d}: " + " ".join(f"{x:7.1f}" for x in row))
+    print("one-code steps, % of f: " + ", ".join(f"{k} {v}" for k, v in rec["lsb_steps_pct"].items()))
+    print(f"wall_s = {rec['wall_s']}")
+    if a.out:
+        with open(a.out, "w") as f:
+            json.dump(rec, f, indent=1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,62 @@
+SECAL retimer bench (design review R3): pulses 150 ps wide and 1 ps apart give the right decision
+* The arbiter and the retimer, driven as the PFD drives them near lock: UP and DN pulses 150 ps
+* wide (50 % to 50 %, 40 ps edges) that rise dt = 1 ps apart and fall 1 ps apart, so the loser's
+* pulse outlasts the winner's. FCLK rises with the later pulse (FB = FCLK) and falls half a
+* period (10 ns) later: the strobe. Four cycles, 20 ns apart, test both orders and both flips:
+*   cycle 0: UP first   cycle 1: DN first   cycle 2: DN first   cycle 3: UP first
+* Checked in each cycle: BBUP 5 ns before the strobe (settled), and RUP, RDN, SGN after it.
+*   r3_fail = number of wrong values (0 passes); r3_ok = 1 when r3_fail = 0
+.param tr=40p        $ pulse edges, 0 to 100 %
+.param tw=110p       $ flat top: 50 % width tw + tr = 150 ps
+.param dt=1p         $ lead of the first pulse
+.param tp=20n        $ cycle
+Vdd vdd 0 {vdd}
+* UP leads in cycles 0 and 3, DN in cycles 1 and 2
+Vup up 0 pwl(0 0 {1*tp} 0 {1*tp+tr} {vdd} {1*tp+tr+tw} {vdd} {1*tp+2*tr+tw} 0
++ {2*tp+dt} 0 {2*tp+dt+tr} {vdd} {2*tp+dt+tr+tw} {vdd} {2*tp+dt+2*tr+tw} 0
++ {3*tp+dt} 0 {3*tp+dt+tr} {vdd} {3*tp+dt+tr+tw} {vdd} {3*tp+dt+2*tr+tw} 0
++ {4*tp} 0 {4*tp+tr} {vdd} {4*tp+tr+tw} {vdd} {4*tp+2*tr+tw} 0)
+Vdn dn 0 pwl(0 0 {1*tp+dt} 0 {1*tp+dt+tr} {vdd} {1*tp+dt+tr+tw} {vdd} {1*tp+dt+2*tr+tw} 0
++ {2*tp} 0 {2*tp+tr} {vdd} {2*tp+tr+tw} {vdd} {2*tp+2*tr+tw} 0
++ {3*tp} 0 {3*tp+tr} {vdd} {3*tp+tr+tw} {vdd} {3*tp+2*tr+tw} 0
++ {4*tp+dt} 0 {4*tp+dt+tr} {vdd} {4*tp+dt+tr+tw} {vdd} {4*tp+dt+2*tr+tw} 0)
+* FCLK: rises with the pulses, falls 10 ns later (the strobe)
+Vfclk fclk 0 pulse(0 {vdd} {tp} 50p 50p {tp/2-50p} {tp})
+Xarb up dn bbup bbdn vdd 0 arbiter
+Xret up dn bbup bbdn fclk rup rdn sgn vdd 0 retimer
+* loads: the logic's inputs; BBUP also drives the DCR's proportional bank
+Crup rup 0 5f
+Crdn rdn 0 5f
+Csgn sgn 0 5f
+Cbbup bbup 0 15f
+Cbbdn bbdn 0 3f
+.tran 5p 101n 0 20p
+
+.control
+run
+meas tran vsup find v(vdd) at=1n
+let vh = vsup / 2
+* expected UP (1) or DN (0) in cycles 0 to 3
+let want = vector(4)
+let want[0] = 1
+let want[1] = 0
+let want[2] = 0
+let want[3] = 1
+let fails = 0
+let k = 0
+while k < 4
+  let tset = (k + 1) * 20e-9 + 5e-9
+  let tout = (k + 1) * 20e-9 + 11e-9
+  meas tran b_k find v(bbup) at=$&tset
+  meas tran u_k find v(rup) at=$&tout
+  meas tran d_k find v(rdn) at=$&tout
+  meas tran s_k find v(sgn) at=$&tout
+  let w = want[k]
+  let fails = fails + ((b_k gt vh) ne w) + ((u_k gt vh) ne w) + ((d_k gt vh) ne (1 - w)) + ((s_k gt vh) ne w)
+  let k = k + 1
+end
+let r3_ok = fails eq 0
+echo "r3_fail = $&fails"
+echo "r3_ok = $&r3_ok"
+.endc
+.end

@@ -1,0 +1,186 @@
+// SECAL model: the DCO (DCR + four-stage ring + buffer) as a CK edge source.
+//
+//   b  = ones in BAND_T                      (band, 0..15)
+//   u  = 16*ones(FINE_T) + FINE_B + DITH + BBUP*PROP/16     (DCR code, LSB units)
+//   uf : VR lag, first order:  uf <- u + (uf - u)*exp(-dt/tau)   (exact for a
+//        piecewise-constant u; advanced on every change of u and at every edge)
+//   f(b, uf): measured table, linear interpolation in u (linear extrapolation
+//        beyond the first and last point), times fscale (1.0; the harness moves it
+//        for the monitor test)
+//   period T_k = 1/f + j_k + w_k,  j_k ~ N(0, jit_ps) white,
+//                                  w_k = w_{k-1} + N(0, rw_fs) random walk
+//   CK: half periods T/2 (noise on the half that ends in a rising edge); edge
+//        times kept as absolute reals, so the 1 ps time step never accumulates.
+//   RUN low or DCR_EN low: CK low, no edges. RUN rising (DCR_EN high): first CK
+//        rise start_ns later (START_NS at seed 1, else seeded in 0.5..1.5 START_NS). RUN rising less than 5*tau after DCR_EN rises is
+//        reported (VR not settled: the wake order is wrong).
+//
+// Table file (written by model/run.py): "nbands tau_ns", then for each band
+// "band npts" and npts lines "u f_mhz".
+`timescale 1ns/1ps
+module secal_osc #(
+  parameter real START_NS = 0.2,        // RUN rise to the first CK rise (ring bench)
+  parameter int  MAXP     = 64          // most table points a band
+) (
+  input  logic        dcr_en,
+  input  logic        run,
+  input  logic [14:0] band_t,
+  input  logic [14:0] fine_t,
+  input  logic [3:0]  fine_b,
+  input  logic        dith,
+  input  logic [9:0]  prop,
+  input  logic        bbup,              // direct proportional path (arbiter)
+  output logic        ck
+);
+  // $realtime read through a variable: Verilator 5.046 evaluates
+  // 1.0e3*$realtime in integer time units (1000 for 1.235 ns).
+  function automatic real now();
+    real t;
+    t = $realtime;
+    return t;
+  endfunction
+  `include "secal_rng.svh"
+
+  // Table.
+  int  nb;
+  real tau_ns;
+  int  np   [0:15];
+  real tu   [0:15][0:MAXP-1];
+  real tf   [0:15][0:MAXP-1];
+
+  // Noise and test knobs (set by plusargs here or by the harness).
+  real fscale = 1.0;                    // frequency multiplier (monitor test, standby drift)
+  real start_ns = START_NS;             // RUN rise to the first CK rise: seeded in
+                                        // [0.5, 1.5] x START_NS, so the ring's phase
+                                        // against REF differs from seed to seed
+  real jit_ps = 0.0;                    // white period jitter, rms per period
+  real rw_fs  = 0.0;                    // random-walk period step, rms per period
+  real w_ns   = 0.0;                    // random-walk period offset
+
+  // VR lag state.
+  real u_in, uf, t_uf, t_en;
+  int  b_in;
+  int  gen = 0;                         // launch count: a stop ends the old edge loop
+
+  // Observed by the harness.
+  real f_now_mhz;
+  int  edges = 0;
+  int  errors = 0;
+
+  function automatic real code_u();
+    return real'(16 * $countones(fine_t) + fine_b + dith)
+         + (bbup ? real'(prop) / 16.0 : 0.0);
+  endfunction
+
+  function automatic real f_table(int b, real u);
+    int k, n;
+    real a;
+    if (b < 0) b = 0;
+    if (b > nb - 1) b = nb - 1;
+    n = np[b];
+    if (n == 1) return tf[b][0];
+    k = 0;
+    while (k < n - 2 && u > tu[b][k+1]) k++;
+    a = (u - tu[b][k]) / (tu[b][k+1] - tu[b][k]);
+    return tf[b][k] + a * (tf[b][k+1] - tf[b][k]);
+  endfunction
+
+  task automatic advance();
+    real dt;
+    dt = now() - t_uf;
+    if (dt > 0.0) uf = u_in + (uf - u_in) * $exp(-dt / tau_ns);
+    t_uf = now();
+  endtask
+
+  // Load the table.
+  initial begin
+    string path;
+    int fd, r, b, n, i;
+    real uu, ff;
+    longint unsigned seed;
+    if (!$value$plusargs("osc_table=%s", path)) path = "osc_table.txt";
+    fd = $fopen(path, "r");
+    if (fd == 0) begin
+      $display("osc: FATAL cannot open %s", path);
+      $fatal(1);
+    end
+    r = $fscanf(fd, "%d %f", nb, tau_ns);
+    for (i = 0; i < 16; i++) np[i] = 0;
+    for (int k = 0; k < nb; k++) begin
+      r = $fscanf(fd, "%d %d", b, n);
+      if (r != 2 || b < 0 || b > 15 || n < 1 || n > MAXP) begin
+        $display("osc: FATAL bad table at band entry %0d", k);
+        $fatal(1);
+      end
+      np[b] = n;
+      for (i = 0; i < n; i++) begin
+        r = $fscanf(fd, "%f %f", uu, ff);
+        tu[b][i] = uu;
+        tf[b][i] = ff;
+      end
+    end
+    $fclose(fd);
+    if (tau_ns < 0.001) tau_ns = 0.001;
+    void'($value$plusargs("osc_jit_ps=%f", jit_ps));
+    void'($value$plusargs("osc_rw_fs=%f", rw_fs));
+    seed = 64'd1;
+    void'($value$plusargs("seed=%d", seed));
+    rng_s = seed * 64'd1000003 + 64'd17;
+    if (seed != 64'd1) start_ns = START_NS * (0.5 + rng_uniform());
+    u_in = code_u();
+    uf = u_in;
+    t_uf = 0.0;
+    t_en = 0.0;
+    b_in = $countones(band_t);
+  end
+
+  // VR lag: advance with the old code, then take the new one.
+  always @(fine_t or fine_b or dith or prop or bbup) begin
+    advance();
+    u_in = code_u();
+  end
+  always @(band_t) b_in = $countones(band_t);
+
+  always @(posedge dcr_en) begin
+    advance();
+    uf = code_u();   // VR rises from 0; the wake order gives it >= 3 REF cycles
+    t_en = now();
+  end
+
+  // Edge generator.
+  initial begin
+    real t_next, per, h;
+    int my;
+    ck = 1'b0;
+    forever begin
+      wait (run === 1'b1 && dcr_en === 1'b1);
+      if (now() - t_en < 5.0 * tau_ns && now() > 0.0) begin
+        $display("osc: ERROR RUN rose %0.3f ns after DCR_EN (VR needs %0.3f ns)",
+                 now() - t_en, 5.0 * tau_ns);
+        errors++;
+      end
+      gen++;
+      my = gen;
+      t_next = now() + start_ns;
+      #(start_ns);
+      while (run === 1'b1 && dcr_en === 1'b1) begin
+        ck = ~ck;
+        edges++;
+        advance();
+        f_now_mhz = f_table(b_in, uf) * fscale;
+        per = 1000.0 / f_now_mhz;
+        if (ck) h = 0.5 * per;                       // high half: ends in a fall
+        else begin                                   // low half: ends in a rise
+          if (rw_fs > 0.0) w_ns += 1.0e-6 * rw_fs * rng_gauss();
+          h = 0.5 * per + w_ns;
+          if (jit_ps > 0.0) h += 1.0e-3 * jit_ps * rng_gauss();
+        end
+        if (h < 0.05) h = 0.05;
+        t_next += h;
+        #(t_next - now());
+      end
+      ck = 1'b0;
+    end
+  end
+
+endmodule

@@ -1,0 +1,485 @@
+// SECAL model harness: the analog models around the real loop logic.
+//
+//   REF (50 MHz) -> secal_det <- FCLK <- secal_div <- CK <- secal_osc <- DCR code
+//                                                     CK -> secal_psc -> PSC
+//   secal_logic (rtl/, the real RTL) closes the loop; the host port is driven by
+//   tasks. Each run is one scenario chosen by plusargs; results print as
+//   "name = number" for model/run.py.
+//
+// Plusargs: +scenario=cold|relock|monitor|record  +N=10..16  +seed=S
+//   +osc_table=FILE +osc_jit_ps= +osc_rw_fs= +det_offset_ps= +det_meta_ps=
+//   +hold_us=H (how long lock must hold with the phase error in +-100 ps before a
+//   scenario goes on, default 3) +limit_us=L (give up on a lock after L, default 40)
+//   +stby_us=S (standby length, default 5) +stby_drift_pct=D (the oscillator
+//   moves by D % in the middle of the standby: second review, case 1)  +mon_dir=+1|-1 (monitor move: REF
+//   cycles from the move to the frequency flag) +mon_delay=K (REF cycles added
+//   before the move, to place it at each phase of the monitor's windows)
+//   +rec_us=R +rec_file=F (record CK rises for R us once locked)
+//   +wr=AHHHH (one register write after N: address A, data HHHH, hex)
+//   +wr_lock=AHHHH (one register write once locked, then hold_us more)
+//   +pm_ps=A +pm_mhz=F (sinusoidal reference phase modulation once locked,
+//   FCLK and REF rises recorded to rec_file)
+//
+// Locked (specification): lock up, and from then to the end of the run the
+// divider's phase error against REF within +-100 ps.
+//
+// Assertions (each violation prints "ASSERT" and counts into assert_errors):
+//   codes in range (thermometer band and fine words, u <= 320, N in 10..16),
+//   the band never wraps (no 15 <-> 0 step), every DCR input changes on a PSC
+//   rising edge (in the same time step), lock low through standby and while
+//   the ring is stopped.
+`timescale 1ns/1ps
+module secal_model;
+  // ---------------------------------------------------------------------------
+  // Register map of rtl/secal_logic.sv (word addresses). Overridable by defines.
+`ifndef SECAL_A_CTRL
+  `define SECAL_A_CTRL   4'h0
+`endif
+`ifndef SECAL_A_N
+  `define SECAL_A_N      4'h1
+`endif
+`ifndef SECAL_A_FLAGS
+  `define SECAL_A_FLAGS  4'h9
+`endif
+`ifndef SECAL_A_FINE
+  `define SECAL_A_FINE   4'hA            // [14:12] search windows used, [11:8] band, [7:0] fine
+`endif
+`ifndef SECAL_A_STATUS
+  `define SECAL_A_STATUS 4'h8            // [7] monitor armed
+`endif
+`ifndef SECAL_A_IRQEN
+  `define SECAL_A_IRQEN  4'h7
+`endif
+`ifndef SECAL_CTRL_STBY
+  `define SECAL_CTRL_STBY     16'h0001
+`endif
+`ifndef SECAL_CTRL_RESTART
+  `define SECAL_CTRL_RESTART  16'h0002
+`endif
+`ifndef SECAL_CTRL_OPEN
+  `define SECAL_CTRL_OPEN     16'h0004
+`endif
+`ifndef SECAL_FLAG_MON
+  `define SECAL_FLAG_MON      16'h0007   // monitor flags: frequency, phase, gain
+`endif
+`ifndef SECAL_FLAG_FREQ
+  `define SECAL_FLAG_FREQ     16'h0001
+`endif
+`ifndef SECAL_FLAG_ALL
+  `define SECAL_FLAG_ALL      16'h003f
+`endif
+
+  localparam real TREF = 20.0;              // ns, 50 MHz
+
+  // $realtime read through a variable: Verilator 5.046 evaluates
+  // 1.0e3*$realtime in integer time units (1000 for 1.235 ns).
+  function automatic real now();
+    real t;
+    t = $realtime;
+    return t;
+  endfunction
+
+  // ---------------------------------------------------------------------------
+  // Nets.
+  logic        ref_clk = 1'b0, ck, fclk, psc, bbup, rup, rdn, sgn;
+  logic        rst_n, stby = 1'b0;            // rst_n: x, then a falling edge at 1 ns
+  logic [3:0]  paddr = 4'h0;
+  logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [15:0] pwdata = 16'h0, prdata;
+  logic        lock, irq, dcr_en, run, psc_rstb, pfd_rstb, sync;
+  logic [4:0]  n;
+  logic [14:0] band_t, fine_t;
+  logic [3:0]  fine_b;
+  logic        dith;
+  logic [9:0]  prop;
+
+  secal_logic dut (
+    .ref_clk(ref_clk), .fclk(fclk), .psc(psc), .sgn(sgn), .rup(rup), .rdn(rdn),
+    .rst_n(rst_n), .stby(stby),
+    .paddr(paddr), .psel(psel), .penable(penable), .pwrite(pwrite),
+    .pwdata(pwdata), .prdata(prdata),
+    .lock(lock), .irq(irq),
+    .dcr_en(dcr_en), .run(run), .psc_rstb(psc_rstb), .pfd_rstb(pfd_rstb), .sync(sync),
+    .n(n), .band_t(band_t), .fine_t(fine_t), .fine_b(fine_b), .dith(dith), .prop(prop)
+  );
+
+  secal_osc osc (
+    .dcr_en(dcr_en), .run(run), .band_t(band_t), .fine_t(fine_t), .fine_b(fine_b),
+    .dith(dith), .prop(prop), .bbup(bbup), .ck(ck)
+  );
+
+  secal_div div (.ck(ck), .n(n), .sync(sync), .fclk(fclk));
+  secal_psc pre (.ck(ck), .rstb(psc_rstb), .psc(psc));
+  secal_det det (.ref_clk(ref_clk), .fclk(fclk), .rstb(pfd_rstb),
+                 .bbup(bbup), .rup(rup), .rdn(rdn), .sgn(sgn));
+
+  // ---------------------------------------------------------------------------
+  // Reference: ideal grid k*TREF, plus sinusoidal phase modulation when pm_on.
+  real    pm_ps = 0.0, pm_mhz = 1.0, pm_t0 = 0.0;
+  logic   pm_on = 1'b0;
+  longint ref_k = 0;
+  real    t_ref_ideal;
+
+  initial begin
+    real t;
+    forever begin
+      t_ref_ideal = TREF * real'(ref_k + 1);
+      t = t_ref_ideal;
+      if (pm_on)
+        t += 1.0e-3 * pm_ps * $sin(6.283185307179586e-3 * pm_mhz * (t_ref_ideal - pm_t0));
+      #(t - now());
+      ref_clk = 1'b1;
+      ref_k++;
+      #(TREF / 2.0);
+      ref_clk = 1'b0;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Host port tasks (APB on REF, access phase one cycle, no wait states).
+  task automatic apb_write(input logic [3:0] a, input logic [15:0] d);
+    @(posedge ref_clk); #1;
+    psel = 1'b1; pwrite = 1'b1; penable = 1'b0; paddr = a; pwdata = d;
+    @(posedge ref_clk); #1;
+    penable = 1'b1;
+    @(posedge ref_clk); #1;
+    psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
+  endtask
+
+  task automatic apb_read(input logic [3:0] a, output logic [15:0] d);
+    @(posedge ref_clk); #1;
+    psel = 1'b1; pwrite = 1'b0; penable = 1'b0; paddr = a;
+    @(posedge ref_clk); #1;
+    penable = 1'b1;
+    @(posedge ref_clk);
+    d = prdata;
+    #1;
+    psel = 1'b0; penable = 1'b0;
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Phase error of FCLK against REF at each comparison (ps, FB late > 0).
+  real    t_ref_last = -1.0e9, t_fb_pend = 0.0;
+  logic   fb_pend = 1'b0;
+  real    pe_ps = 0.0;
+  longint n_cmp = 0;
+
+  // Lock bookkeeping.
+  logic   lk_ok = 1'b0;          // lock up since lk_t and |pe| <= 100 ps since then
+  real    lk_t = 0.0;            // time of the last lock rise
+  real    pe_max_after = 0.0;    // largest |pe| while lk_ok
+  int     lock_rises = 0;
+
+  task automatic phase_sample(input real e);
+    pe_ps = e;
+    n_cmp++;
+    if (lk_ok) begin
+      if ((e < 0 ? -e : e) > pe_max_after) pe_max_after = (e < 0 ? -e : e);
+      if (e > 100.0 || e < -100.0) lk_ok = 1'b0;
+    end
+  endtask
+
+  always @(posedge ref_clk) begin
+    t_ref_last = now();
+    if (fb_pend) begin
+      fb_pend = 1'b0;
+      phase_sample(1.0e3 * (t_fb_pend - t_ref_last));
+    end
+  end
+  always @(posedge fclk) begin
+    if (now() - t_ref_last <= TREF / 2.0) phase_sample(1.0e3 * (now() - t_ref_last));
+    else begin
+      fb_pend = 1'b1;
+      t_fb_pend = now();
+    end
+  end
+  always @(negedge sync) fb_pend = 1'b0;
+
+  always @(posedge lock) begin
+    lk_ok = 1'b1;
+    lk_t = now();
+    pe_max_after = 0.0;
+    lock_rises++;
+  end
+  always @(negedge lock) lk_ok = 1'b0;
+
+  // Wait until lock has held hold_us with the phase error in range; returns the
+  // lock-rise time, or -1 when limit_us passes first (measured from t_from).
+  task automatic wait_locked(input real t_from, input real hold_us, input real limit_us,
+                             output real t_lock);
+    int seen;
+    t_lock = -1.0;
+    seen = lock_rises;
+    forever begin
+      @(posedge ref_clk);
+      if (lock_rises != seen) begin
+        // flags from acquisition are not the monitor's false flags: clear them
+        seen = lock_rises;
+        apb_write(`SECAL_A_FLAGS, `SECAL_FLAG_ALL);
+      end
+      if (lk_ok && (now() - lk_t) >= 1.0e3 * hold_us) begin
+        t_lock = lk_t;
+        return;
+      end
+      if (now() - t_from > 1.0e3 * limit_us) return;
+    end
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Assertions.
+  int assert_errors = 0;
+  task automatic fail(input string what);
+    assert_errors++;
+    if (assert_errors <= 20) $display("ASSERT %0.3f ns: %s", now(), what);
+  endtask
+
+  function automatic logic is_thermo(input logic [14:0] v);
+    return ((v + 15'd1) & v) == 15'd0;    // ones packed from bit 0
+  endfunction
+
+  // codes in range, band never wraps
+  int band_prev = -1;
+  always @(band_t or fine_t or fine_b or dith or prop or bbup) begin
+    #0;
+    if (rst_n === 1'b1) begin
+      if (!is_thermo(band_t)) fail($sformatf("BAND_T not thermometer: %h", band_t));
+      if (!is_thermo(fine_t)) fail($sformatf("FINE_T not thermometer: %h", fine_t));
+      if ((^{band_t, fine_t, fine_b, dith, prop}) === 1'bx) fail($sformatf("DCR code unknown %h %h %h %b %h", band_t, fine_t, fine_b, dith, prop));
+      if (osc.code_u() > 320.0) fail($sformatf("u = %0.2f above 320", osc.code_u()));
+    end
+  end
+  always @(band_t) begin
+    int b;
+    b = $countones(band_t);
+    if (rst_n === 1'b1 && band_prev >= 0 && ((band_prev == 15 && b == 0) || (band_prev == 0 && b == 15)))
+      fail($sformatf("band wrapped %0d -> %0d", band_prev, b));
+    band_prev = b;
+  end
+
+  // every DCR input changes on a PSC rising edge (same time step)
+  real t_psc_rise = -1.0;
+  always @(posedge psc) t_psc_rise = now();
+  always @(band_t or fine_t or fine_b or dith or prop) begin
+    if (rst_n === 1'b1 && now() > 0.0 && now() != t_psc_rise)
+      fail($sformatf("DCR code changed %0.3f ns after the last PSC rise", now() - t_psc_rise));
+  end
+
+  // N in range once the host has written it (the reset value 16 is in range)
+  always @(n) if (rst_n === 1'b1 && (n < 5'd10 || n > 5'd16)) fail($sformatf("N = %0d", n));
+
+  // lock low through standby and while the ring is stopped
+  real t_stby_rise = -1.0;
+  logic in_stby = 1'b0;
+  always @(posedge stby) begin
+    t_stby_rise = now();
+    in_stby = 1'b1;
+  end
+  always @(negedge stby) in_stby = 1'b0;
+  always @(posedge ref_clk) begin
+    if (rst_n === 1'b1 && lock === 1'b1) begin
+      if (!run || !dcr_en || !sync) fail("lock high with the ring or divider stopped");
+      if (in_stby && now() - t_stby_rise > 8.0 * TREF) fail("lock high in standby");
+    end
+    if (rst_n === 1'b0 && lock === 1'b1) fail("lock high in reset");
+  end
+  int stby_lock_rises = 0;
+  always @(posedge lock) if (in_stby) stby_lock_rises++;
+
+  // ---------------------------------------------------------------------------
+  // Search windows: codes (band, fine) tried from rst_n rising until the
+  // proportional path first acts (PROP nonzero): each window measures one code.
+  int   search_codes = 0;
+  int   last_code = -1;
+  logic tracking = 1'b0;
+  always @(band_t or fine_t or fine_b) begin
+    int c;
+    #0;                                     // one count for a code that changes in one step
+    c = 256 * $countones(band_t) + 16 * $countones(fine_t) + fine_b;
+    if (rst_n === 1'b1 && !tracking && prop == 10'd0 && c != last_code) search_codes++;
+    last_code = c;
+  end
+  always @(prop) if (rst_n === 1'b1 && prop != 10'd0) tracking = 1'b1;
+  always @(negedge rst_n) begin
+    search_codes = 0;
+    last_code = -1;
+    tracking = 1'b0;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Flags raised after lock (monitor quiet): irq (enabled for the monitor's
+  // flags only) rising while locked; the flags are cleared at each lock rise.
+  int false_flags = 0;
+  always @(posedge irq) if (lk_ok) false_flags++;
+
+  // ---------------------------------------------------------------------------
+  // Recording (CK rises for spur and jitter; FCLK and REF rises for bandwidth).
+  int  rec_fd = 0;
+  logic rec_ck = 1'b0, rec_fb = 1'b0;
+  always @(posedge ck)   if (rec_ck) $fwrite(rec_fd, "c %0d\n", $rtoi(now() * 1.0e3 + 0.5));
+  always @(posedge fclk) if (rec_fb) $fwrite(rec_fd, "f %0d\n", $rtoi(now() * 1.0e3 + 0.5));
+  always @(posedge ref_clk) if (rec_fb) $fwrite(rec_fd, "r %0d\n", $rtoi(now() * 1.0e3 + 0.5));
+
+  // ---------------------------------------------------------------------------
+  // Trace: +trace_ns=P prints the loop state every P ns (debug).
+  initial begin
+    real tp;
+    if ($value$plusargs("trace_ns=%f", tp)) forever begin
+      #(tp);
+      $display("trace t=%0.3f us st=%0d band=%0d F=%0d dith=%b prop=%0d bbup=%b f=%0.3f MHz pe=%0.1f ps lock=%b sync=%b I=%0.3f g=%0d",
+               now() * 1.0e-3, dut.state, $countones(band_t), 16 * $countones(fine_t) + fine_b, dith, prop,
+               bbup, osc.f_now_mhz, pe_ps, lock, sync, real'(dut.w_f) / 65536.0, dut.g);
+    end
+  end
+
+  // +trace_states: each sequencer state change with the gain and I (debug).
+  logic tr_st = 1'b0;
+  initial tr_st = $test$plusargs("trace_states");
+  always @(dut.state) if (tr_st)
+    $display("state t=%0.3f us st=%0d g=%0d I=%0.3f band=%0d pe=%0.1f", now() * 1.0e-3, dut.state,
+             dut.g, real'(dut.w_f) / 65536.0, $countones(band_t), pe_ps);
+  always @(posedge lock) if (tr_st) $display("lockrise t=%0.3f us g=%0d", now() * 1.0e-3, dut.g);
+  always @(dut.blk_tgl) if (tr_st)
+    $display("imb t=%0.3f us imbalance=%0d g=%0d", now() * 1.0e-3, dut.imbalance, dut.g);
+
+  // ---------------------------------------------------------------------------
+  // Scenarios.
+  string scenario;
+  int    nn, mon_dir, mon_delay;
+  real   hold_us, limit_us, stby_us, rec_us;
+  real   stby_drift_pct = 0.0;    // oscillator frequency change during standby (relock)
+  string rec_file;
+
+  task automatic report_lock(input string name, input real t_from, input real t_lock,
+                             input real limit_us);
+    if (t_lock < 0.0) $display("%s = %0.3f", name, limit_us * 10.0);
+    else $display("%s = %0.4f", name, 1.0e-3 * (t_lock - t_from));
+  endtask
+
+  task automatic read_flags(output logic [15:0] f);
+    apb_read(`SECAL_A_FLAGS, f);
+  endtask
+
+  task automatic finish_run();
+    logic [15:0] f;
+    read_flags(f);
+    $display("flags_end = %0d", f);
+    $display("lock_rises = %0d", lock_rises);
+    $display("false_flags = %0d", false_flags);
+    $display("stby_lock_rises = %0d", stby_lock_rises);
+    $display("osc_errors = %0d", osc.errors);
+    $display("det_random_decisions = %0d", det.random_decisions);
+    $display("assert_errors = %0d", assert_errors + osc.errors);
+    $display("sim_end_us = %0.3f", now() * 1.0e-3);
+    $finish;
+  endtask
+
+  initial begin
+    real t0, t1, tl;
+    longint k0;
+    int ff;
+    logic [19:0] wr;
+    logic [15:0] f;
+    if (!$value$plusargs("scenario=%s", scenario)) scenario = "cold";
+    if (!$value$plusargs("N=%d", nn)) nn = 16;
+    if (!$value$plusargs("hold_us=%f", hold_us)) hold_us = 3.0;
+    if (!$value$plusargs("limit_us=%f", limit_us)) limit_us = 40.0;
+    if (!$value$plusargs("stby_us=%f", stby_us)) stby_us = 5.0;
+    if (!$value$plusargs("mon_dir=%d", mon_dir)) mon_dir = 1;
+    if (!$value$plusargs("mon_delay=%d", mon_delay)) mon_delay = 0;
+    if (!$value$plusargs("rec_us=%f", rec_us)) rec_us = 0.0;
+    if (!$value$plusargs("rec_file=%s", rec_file)) rec_file = "rec.txt";
+    void'($value$plusargs("pm_ps=%f", pm_ps));
+    void'($value$plusargs("stby_drift_pct=%f", stby_drift_pct));
+    void'($value$plusargs("pm_mhz=%f", pm_mhz));
+    $display("scenario = %s N = %0d", scenario, nn);
+
+    // Cold start: reset (a real falling edge: FCLK and PSC do not run in reset,
+    // so their domains are reset only by the edge), host writes N, lock.
+    #1 rst_n = 1'b0;
+    #(5.0 * TREF);
+    @(posedge ref_clk); #2;
+    rst_n = 1'b1;
+    t0 = now();
+    if (nn != 16) apb_write(`SECAL_A_N, nn[15:0]);
+    apb_write(`SECAL_A_IRQEN, `SECAL_FLAG_MON);
+    if ($value$plusargs("wr=%h", wr)) apb_write(wr[19:16], wr[15:0]);   // one register write
+    wait_locked(t0, hold_us, limit_us, tl);
+    report_lock("lock_us", t0, tl, limit_us);
+    $display("search_codes = %0d", search_codes + 1);
+    $display("pe_max_ps = %0.1f", pe_max_after);
+    if (tl < 0.0) begin
+      finish_run();
+      wait (0);                                   // $finish ends the step: print nothing more
+    end
+    $display("lock_band = %0d", $countones(band_t));
+    $display("lock_fine = %0d", 16 * $countones(fine_t) + fine_b);
+    $display("lock_prop = %0d", prop);
+    apb_read(`SECAL_A_FINE, f);
+    $display("search_windows = %0d", f[14:12]);
+    if ($value$plusargs("wr_lock=%h", wr)) begin                       // one write once locked
+      apb_write(wr[19:16], wr[15:0]);
+      #(1.0e3 * hold_us);
+    end
+
+    if (scenario == "relock") begin
+      read_flags(f);
+      $display("flags_cold = %0d", f);
+      @(posedge ref_clk); #2;
+      stby = 1'b1;
+      #(1.0e3 * stby_us / 2.0);
+      osc.fscale = 1.0 + 0.01 * stby_drift_pct;   // drift while the ring is stopped
+      #(1.0e3 * stby_us / 2.0);
+      @(posedge ref_clk); #2;
+      stby = 1'b0;
+      t1 = now();
+      wait_locked(t1, hold_us, limit_us, tl);
+      report_lock("relock_us", t1, tl, limit_us);
+      $display("pe_max_relock_ps = %0.1f", pe_max_after);
+    end
+
+    else if (scenario == "monitor") begin
+      // hold the loop filter, move the oscillator by 1 %, count REF cycles to the flag
+      read_flags(f);
+      $display("flags_cold = %0d", f);
+      apb_write(`SECAL_A_CTRL, `SECAL_CTRL_OPEN);
+      repeat (4) @(posedge ref_clk);
+      // the monitor arms one full window after lock (R12): the latency is
+      // counted from a move while it runs, so wait for STATUS.armed first
+      k0 = ref_k;
+      do apb_read(`SECAL_A_STATUS, f); while (!f[7] && ref_k - k0 < 2048);
+      $display("monitor_armed_wait = %0d", ref_k - k0);
+      apb_write(`SECAL_A_IRQEN, `SECAL_FLAG_FREQ);   // irq = the frequency flag alone
+      apb_write(`SECAL_A_FLAGS, `SECAL_FLAG_ALL);
+      repeat (mon_delay) @(posedge ref_clk);           // phase of the move in the windows
+      $display("false_flags_before_move = %0d", false_flags);
+      ff = false_flags;
+      osc.fscale = 1.0 + 0.01 * real'(mon_dir);
+      k0 = ref_k;
+      while (!(irq === 1'b1) && ref_k - k0 < 4096) @(posedge ref_clk);
+      $display("monitor_flag_cycles = %0d", (irq === 1'b1) ? (ref_k - k0) : 40960);
+      read_flags(f);
+      $display("flags_at_flag = %0d", f);
+      false_flags = ff;                     // the flag after the move is wanted
+    end
+
+    else if (scenario == "record") begin
+      rec_fd = $fopen(rec_file, "w");
+      if (pm_ps > 0.0) begin
+        pm_t0 = t_ref_ideal;
+        pm_on = 1'b1;
+        #(1.0e3 * 2.0);                     // settle the modulation response
+        rec_fb = 1'b1;
+      end else rec_ck = 1'b1;
+      $fwrite(rec_fd, "t0 %0d\n", $rtoi(now() * 1.0e3 + 0.5));
+      #(1.0e3 * rec_us);
+      rec_ck = 1'b0;
+      rec_fb = 1'b0;
+      $fclose(rec_fd);
+      $display("rec_locked = %0d", lk_ok);
+      $display("pe_max_ps = %0.1f", pe_max_after);
+    end
+
+    finish_run();
+  end
+
+endmodule

@@ -1,0 +1,205 @@
+`timescale 1ns/1ps
+// band_search: counted band search on FCLK (R5), at most 5 windows of 64 REF
+// cycles. Target count T = 8N (PSC = CK/8 over 64 REF cycles).
+// The capacitive bands make the period linear in the band code, so the search
+// works on the period estimate 1/count over the combined code
+//   x = band.B + (F - 128)        (fine LSBs; B = band step in LSBs)
+// and false position on 1/count solves p(x*) = 1/T between two points:
+//   x* = xa + (xo - xa).(ca - T).co / (T.(ca - co)).
+// Windows:
+//   1  band 8, F 128 (reset code).
+//   2  the bracket end it points to (0 if fast, 15 if slow). Not bracketed:
+//      flag, park at that end (the nearer to the target), preset, still lock.
+//      The band step is measured here: B = 2^(S+1).T.|c2 - c1| / (c1.c2.|b2 - b1|)
+//      (relative period step a band over the nominal fine LSB 2^-(S+1), since
+//      U = 2^S LSB is about half the frequency).
+//   3-5 false position between the newest point and the last point on the
+//      other side of the target; the result sets band and fine together (one
+//      fine window using the measured band step).
+// Stop when |c - T| < 2 % of T (|c - T|.50 < T), or after window 5 (flag).
+// The integrator preset comes from the last two counts (the same false
+// position, fine only, band kept), or when no pair exists, from the last
+// count and the nominal LSB: dF = 2^(S+1).(T - c)/c.
+module band_search #(
+  parameter int   CW    = 9,           // count width
+  parameter logic [7:0] B_DEF = 8'd64  // band step before it is measured (7 % / 0.1 %)
+) (
+  input  logic          clk,           // FCLK
+  input  logic          rst_n,
+  input  logic          start,         // pulse
+  input  logic          abort,
+  input  logic [4:0]    n,
+  input  logic [3:0]    s_sh,
+  input  logic          xload,         // the DCO word was taken by the crossing
+  output logic          meas_req,      // pulse: measure a window
+  input  logic          res_valid,
+  input  logic [CW-1:0] res_cnt,
+  output logic          code_set,      // pulse: apply band, fine
+  output logic [3:0]    band,
+  output logic [7:0]    fine,
+  output logic          done,          // pulse: band, fine = final band and I preset
+  output logic          not_br,        // pulse: target outside the bands
+  output logic          lim,           // pulse: 5 windows without reaching 2 %
+  output logic [7:0]    bstep,
+  output logic [2:0]    nwin,
+  output logic          busy
+);
+  typedef enum logic [3:0] {S_IDLE, S_LD0, S_LD, S_MEAS, S_EVAL, S_BDIV, S_FP, S_FPW,
+                            S_MOVE, S_NOM, S_NOMW, S_DONE} st_t;
+  st_t st;
+
+  localparam int XW = 14;
+  logic [7:0]  tgt;
+  assign tgt = {n, 3'b000};
+
+  // points: a newest, o last on the other side (o_ok), p previous
+  logic signed [XW-1:0] xa, xo;
+  logic [CW-1:0]        ca, co;
+  logic [3:0]           ba;
+  logic [7:0]           fa;
+  logic                 o_ok, fin, sm;
+  logic signed [XW-1:0] dx, off;
+  logic                 neg;
+
+  // divider
+  logic        dv_start, dv_busy, dv_done;
+  logic [33:0] dv_num;
+  logic [23:0] dv_den;
+  logic [13:0] dv_q;
+  divu #(.NW(34), .DW(24), .QW(14)) u_div (
+    .clk(clk), .rst_n(rst_n), .start(dv_start), .num(dv_num), .den(dv_den),
+    .busy(dv_busy), .done(dv_done), .q(dv_q));
+
+  // error of a count
+  logic signed [CW+1:0] d_new;
+  logic [CW:0]          ad_new;
+  logic                 near;
+  always_comb begin
+    d_new  = $signed({2'b00, res_cnt}) - $signed({{(CW-6){1'b0}}, tgt});
+    ad_new = d_new[CW+1] ? (CW+1)'(-d_new) : (CW+1)'(d_new);
+    near  = (16'(ad_new) * 16'd50) < 16'(tgt);
+  end
+
+  // false position operands (a newest, o other)
+  logic signed [XW:0]   ddx;
+  logic signed [CW+1:0] dca, dcc;
+  logic [XW:0]          addx;
+  logic [CW:0]          adca, adcc;
+  always_comb begin
+    ddx  = $signed({xo[XW-1], xo}) - $signed({xa[XW-1], xa});
+    dca  = $signed({2'b00, ca}) - $signed({{(CW-6){1'b0}}, tgt});
+    dcc  = $signed({2'b00, ca}) - $signed({2'b00, co});
+    addx = ddx[XW]   ? (XW+1)'(-ddx) : (XW+1)'(ddx);
+    adca = dca[CW+1] ? (CW+1)'(-dca) : (CW+1)'(dca);
+    adcc = dcc[CW+1] ? (CW+1)'(-dcc) : (CW+1)'(dcc);
+  end
+
+  // clamp helpers
+  function automatic logic [7:0] clampf(input logic signed [XW+1:0] v, input int lo, input int hi);
+    if (32'(v) < lo) return 8'(lo);
+    else if (32'(v) > hi) return 8'(hi);
+    else return v[7:0];
+  endfunction
+
+  // signed, saturated quotient; measured band step clamped to [8, 255]
+  logic [12:0]          qsat;
+  logic signed [XW-1:0] qs;
+  logic [7:0]           bq;
+  assign qsat = (dv_q > 14'd4095) ? 13'd4095 : dv_q[12:0];
+  assign qs   = neg ? -$signed({1'b0, qsat}) : $signed({1'b0, qsat});
+  assign bq   = (dv_q > 14'd255) ? 8'd255 : (dv_q < 14'd8 ? 8'd8 : dv_q[7:0]);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      st <= S_IDLE; meas_req <= 1'b0; code_set <= 1'b0; done <= 1'b0; not_br <= 1'b0;
+      lim <= 1'b0; band <= 4'd8; fine <= 8'd128; bstep <= B_DEF; nwin <= '0;
+      xa <= '0; xo <= '0; ca <= '0; co <= '0; ba <= 4'd8; fa <= 8'd128;
+      o_ok <= 1'b0; fin <= 1'b0; sm <= 1'b0; dx <= '0; off <= '0; neg <= 1'b0;
+      dv_start <= 1'b0; dv_num <= '0; dv_den <= '0;
+    end else begin
+      meas_req <= 1'b0; code_set <= 1'b0; done <= 1'b0; not_br <= 1'b0; lim <= 1'b0;
+      dv_start <= 1'b0;
+      if (abort) st <= S_IDLE;
+      else case (st)
+        S_IDLE: if (start) begin
+                  nwin <= '0; o_ok <= 1'b0; band <= 4'd8; fine <= 8'd128;
+                  code_set <= 1'b1; st <= S_LD0;
+                end
+        S_LD0:  st <= S_LD;                       // the code is in seq's word now
+        S_LD:   if (xload) begin meas_req <= 1'b1; st <= S_MEAS; end
+        S_MEAS: if (res_valid) begin
+                  nwin <= nwin + 1'b1;
+                  if (nwin != 3'd0 && (d_new[CW+1] != dca[CW+1])) begin
+                    xo <= xa; co <= ca; o_ok <= 1'b1;     // the old newest is on the other side
+                  end
+                  ca <= res_cnt; ba <= band; fa <= fine; sm <= near;
+                  xa <= XW'($signed({1'b0, band}) * $signed({1'b0, bstep})) + XW'($signed({2'b0, fine}) - 11'sd128);
+                  st <= S_EVAL;
+                end
+        S_EVAL: if (sm) begin                     // below 2 %: preset and stop
+                  fin <= 1'b1;
+                  if (nwin >= 3'd3 && o_ok) st <= S_FP; else st <= S_NOM;
+                end else if (nwin == 3'd1) begin
+                  band <= dca[CW+1] ? 4'd15 : 4'd0;   // slow: up to 15; fast: down to 0
+                  fine <= 8'd128; code_set <= 1'b1; st <= S_LD0;
+                end else if (nwin == 3'd2) begin
+                  if (!o_ok) begin                  // not bracketed: park at this end
+                    not_br <= 1'b1; fin <= 1'b1; st <= S_NOM;
+                  end else begin
+                    // band step: B = 2^(S+1).T.|c2-c1| / (c1.c2.|b2-b1|)
+                    dv_num   <= (34'(tgt) * 34'(adcc)) << ({1'b0, s_sh} + 5'd1);
+                    dv_den   <= 24'(ca) * 24'(co) * {20'd0, (ba > 4'd8) ? ba - 4'd8 : 4'd8 - ba};
+                    dv_start <= 1'b1; fin <= 1'b0; st <= S_BDIV;
+                  end
+                end else if (nwin == 3'd5) begin    // out of windows
+                  lim <= 1'b1; fin <= 1'b1;
+                  if (o_ok) st <= S_FP; else st <= S_NOM;
+                end else begin
+                  fin <= 1'b0; st <= S_FP;
+                end
+        S_BDIV: if (dv_done) begin
+                  bstep <= bq;
+                  xa <= XW'($signed({1'b0, ba})   * $signed({1'b0, bq}));
+                  xo <= XW'($signed({1'b0, 4'd8}) * $signed({1'b0, bq}));
+                  st <= S_FP;
+                end
+        S_FP:   if (dcc == '0 || !o_ok) st <= S_NOM;
+                else begin
+                  dv_num   <= 34'(addx) * 34'(adca) * 34'(co);
+                  dv_den   <= 24'(tgt) * 24'(adcc);
+                  neg      <= ddx[XW] ^ dca[CW+1] ^ dcc[CW+1];
+                  dv_start <= 1'b1; st <= S_FPW;
+                end
+        S_FPW:  if (dv_done) begin
+                  dx  <= qs;
+                  off <= XW'($signed({2'b0, fa}) - 11'sd128) + qs;
+                  if (fin) st <= S_DONE; else st <= S_MOVE;
+                end
+        S_MOVE: begin                             // one band a cycle toward |off| <= B/2
+                  if (off > $signed({7'd0, bstep[7:1]}) && band != 4'd15) begin
+                    band <= band + 1'b1; off <= off - $signed({6'd0, bstep});
+                  end else if (off < -$signed({7'd0, bstep[7:1]}) && band != 4'd0) begin
+                    band <= band - 1'b1; off <= off + $signed({6'd0, bstep});
+                  end else begin
+                    fine <= clampf(16'(off) + 16'sd128, 16, 240);
+                    code_set <= 1'b1; st <= S_LD0;
+                  end
+                end
+        S_NOM:  begin                             // dF = 2^(S+1).(T - c)/c from the newest count
+                  dv_num   <= 34'(adca) << ({1'b0, s_sh} + 5'd1);
+                  dv_den   <= 24'(ca);
+                  neg      <= !dca[CW+1];         // c > T: slow down
+                  dv_start <= 1'b1; st <= S_NOMW;
+                end
+        S_NOMW: if (dv_done) begin dx <= qs; st <= S_DONE; end
+        S_DONE: begin
+                  band <= ba;
+                  fine <= clampf($signed({8'b0, fa}) + 16'(dx), 8, 247);
+                  done <= 1'b1; st <= S_IDLE;
+                end
+        default: st <= S_IDLE;
+      endcase
+    end
+
+  assign busy = (st != S_IDLE);
+endmodule

@@ -1,0 +1,80 @@
+`timescale 1ns/1ps
+// lock_detect: lock and loss of lock, on FCLK.
+// Lock: |y| <= 2^-lk_sh for lk_cnt cycles in a row with alternating signs:
+//   at least 3/4 of those cycles change sign (a bang-bang loop in its limit
+//   cycle alternates, with a pair now and then from the dither; a loop still
+//   slewing, or one whose signs are noise, changes sign half the time or less).
+// Loss: while locked, |y| > 2^-ul_sh for 8 cycles in a row (signs in runs:
+//   the loop is slewing again).
+// Also counts RUP - RDN over blocks of 256 FCLK cycles for the monitor's
+// phase flag (up/down imbalance).
+module lock_detect (
+  input  logic        clk,            // FCLK
+  input  logic        rst_n,
+  input  logic        en,             // tracking (else hold)
+  input  logic        clear,          // drop lock, restart the count
+  input  logic        e,
+  input  logic [15:0] ymag,           // Q1.15
+  input  logic [3:0]  lk_sh, ul_sh,
+  input  logic [4:0]  lk_cnt,
+  input  logic        rup, rdn,
+  output logic        lock,
+  output logic        lost,           // pulse
+  output logic signed [9:0] imbalance,
+  output logic        blk_tgl
+);
+  logic       e_d;
+  logic [4:0] cnt, chg;
+  logic [2:0] bad;
+  wire near = ymag <= (16'h8000 >> lk_sh);
+  wire far  = ymag >  (16'h8000 >> ul_sh);
+  wire flip = (e != e_d);
+
+  // lock: a block of lk_cnt cycles, each with |y| <= 2^-lk_sh, in which at
+  // least 3/4 of the cycles change sign (a limit cycle alternates; a loop
+  // still slewing, or lost in noise, changes sign about half the time or less)
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      e_d <= 1'b0; cnt <= '0; chg <= '0; bad <= '0; lock <= 1'b0; lost <= 1'b0;
+    end else begin
+      lost <= 1'b0;
+      if (clear) begin
+        lock <= 1'b0; cnt <= '0; chg <= '0; bad <= '0;
+      end else if (en) begin
+        e_d <= e;
+        if (!lock) begin
+          if (!near) begin
+            cnt <= '0; chg <= '0;
+          end else if (cnt >= lk_cnt - 1'b1) begin
+            // block complete: this cycle included
+            if ({1'b0, chg} + {5'd0, flip} >= {2'b0, lk_cnt[4:1]}) lock <= 1'b1;
+            cnt <= '0; chg <= '0;
+          end else begin
+            cnt <= cnt + 1'b1;
+            chg <= chg + {4'd0, flip};
+          end
+        end else begin
+          cnt <= '0; chg <= '0;
+          if (far) begin
+            if (bad == 3'd7) begin lock <= 1'b0; lost <= 1'b1; bad <= '0; end
+            else bad <= bad + 1'b1;
+          end else bad <= '0;
+        end
+      end
+    end
+
+  // up/down imbalance, blocks of 256 FCLK cycles (always counting)
+  logic [7:0]        bcnt;
+  logic signed [9:0] acc;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      bcnt <= '0; acc <= '0; imbalance <= '0; blk_tgl <= 1'b0;
+    end else begin
+      bcnt <= bcnt + 1'b1;
+      if (bcnt == 8'hff) begin
+        imbalance <= acc + $signed({9'd0, rup}) - $signed({9'd0, rdn});
+        acc <= '0; blk_tgl <= ~blk_tgl;
+      end else if (rup && !rdn && acc != 10'sd511) acc <= acc + 10'sd1;
+      else if (rdn && !rup && acc != -10'sd511) acc <= acc - 10'sd1;
+    end
+endmodule

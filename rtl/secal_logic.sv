@@ -1,0 +1,290 @@
+`timescale 1ns/1ps
+// secal_logic: the loop logic of SECAL. Three clock domains:
+//   REF  (always running): regs, wake, windows, monitor
+//   FCLK (divider output; stopped in reset and standby): seq, band_search,
+//        pi_filter, algc, lock_detect
+//   PSC  (prescaler output; stopped in reset and standby): psc_count,
+//        dco_code, dsm
+// Crossings: words by xing_word (toggle-and-hold with acknowledge), levels by
+// sync2. The DCO word {band, W, P} crosses FCLK -> PSC once, whole (R4);
+// counts cross PSC -> REF -> FCLK; the configuration (and N) REF -> FCLK; the
+// status FCLK -> REF. Reset: rst_n asserts everywhere at once; each domain
+// releases on its own clock (rst_sync).
+// Ports: docs/design.md. Registers: docs/registers.md.
+`ifndef SECAL_G1
+`define SECAL_G1 4'd4
+`endif
+`ifndef SECAL_G2
+`define SECAL_G2 4'd4
+`endif
+module secal_logic (
+  input  logic        ref_clk,  // REF
+  input  logic        fclk,     // FCLK
+  input  logic        psc,      // PSC
+  input  logic        sgn,      // SGN: BBUP sampled on FCLK's falling edge
+  input  logic        rup,      // RUP: one-FCLK pulse, stretched UP and BBUP
+  input  logic        rdn,      // RDN: one-FCLK pulse, stretched DN and BBDN
+  input  logic        rst_n,    // asynchronous, active low
+  input  logic        stby,     // standby request (pin)
+  input  logic [3:0]  paddr,
+  input  logic        psel, penable, pwrite,
+  input  logic [15:0] pwdata,
+  output logic [15:0] prdata,
+  output logic        lock, irq,
+  output logic        dcr_en, run, psc_rstb, pfd_rstb, sync,
+  output logic [4:0]  n,
+  output logic [14:0] band_t,
+  output logic [14:0] fine_t,
+  output logic [3:0]  fine_b,
+  output logic        dith,
+  output logic [9:0]  prop
+);
+  localparam int CWA = 9;    // search count width
+  localparam int CWB = 11;   // monitor count width
+  localparam int FW  = 16;   // W fraction bits to the DCO word
+  // register defaults (docs/registers.md)
+  localparam logic [3:0] A_SH = 4'd4, S_SH = 4'd9, G1_SH = `SECAL_G1, G2_SH = `SECAL_G2, GMIN_SH = 4'd9,
+                         GW_SH = 4'd0, LK_SH = 4'd5, UL_SH = 4'd2;
+  localparam logic [4:0] B_SH = 5'd14, LK_CNT = 5'd16;
+
+  // ---------------------------------------------------------------- resets
+  logic rst_ref_n, rst_f_n, rst_p_n;
+  rst_sync u_rs_ref (.clk(ref_clk), .rst_n(rst_n), .rst_n_out(rst_ref_n));
+  rst_sync u_rs_f   (.clk(fclk),    .rst_n(rst_n), .rst_n_out(rst_f_n));
+  rst_sync u_rs_p   (.clk(psc),     .rst_n(rst_n), .rst_n_out(rst_p_n));
+
+  // ================================================================ REF
+  logic       ctrl_stby, ctrl_open, restart, n_write;
+  logic [3:0] a_sh, s_sh, g1_sh, g2_sh, gmin_sh, gw_sh, lk_sh, ul_sh, f_th, gm_sh;
+  logic [4:0] b_sh, lk_cnt;
+  logic [9:0] p_th;
+  logic [15:0] st_word, fine_word, gain_word, cnt_word, search_word, bstep_word, phase_word;
+  logic [5:0] flag_set;
+  logic       seq_ack_s, in_restart_s, lock_s, hb_s;
+  logic       stby_req, running, codes_valid, ack_timeout;
+  logic [2:0] wstate;
+
+  regs #(.A_SH(A_SH), .B_SH(B_SH), .S_SH(S_SH), .G1_SH(G1_SH), .G2_SH(G2_SH), .GMIN_SH(GMIN_SH),
+         .GW_SH(GW_SH), .LK_SH(LK_SH), .UL_SH(UL_SH), .LK_CNT(LK_CNT)) u_regs (
+    .clk(ref_clk), .rst_n(rst_ref_n),
+    .paddr(paddr), .psel(psel), .penable(penable), .pwrite(pwrite), .pwdata(pwdata), .prdata(prdata),
+    .ctrl_stby(ctrl_stby), .ctrl_open(ctrl_open), .restart(restart), .n_write(n_write), .n(n),
+    .seq_in_restart(in_restart_s),
+    .a_sh(a_sh), .s_sh(s_sh), .g1_sh(g1_sh), .g2_sh(g2_sh), .gmin_sh(gmin_sh), .gw_sh(gw_sh),
+    .lk_sh(lk_sh), .ul_sh(ul_sh), .f_th(f_th), .gm_sh(gm_sh), .b_sh(b_sh), .lk_cnt(lk_cnt), .p_th(p_th),
+    .status(st_word), .fine_word(fine_word), .gain(gain_word), .cnt_word(cnt_word),
+    .search_word(search_word), .bstep_word(bstep_word), .phase_word(phase_word),
+    .flag_set(flag_set), .irq(irq));
+
+  wake u_wake (
+    .clk(ref_clk), .rst_n(rst_ref_n), .stby_in(stby | ctrl_stby), .seq_ack(seq_ack_s),
+    .lock_s(lock_s), .cv_clear(restart | n_write),
+    .dcr_en(dcr_en), .run(run), .psc_rstb(psc_rstb), .pfd_rstb(pfd_rstb), .sync(sync),
+    .stby_req(stby_req), .running(running), .codes_valid(codes_valid),
+    .ack_timeout(ack_timeout), .wstate(wstate));
+
+  // search window: request from FCLK, count from PSC, result to FCLK
+  logic           mreq_f, mreq_r, bnd_a_tgl, bnd_b_tgl, cnt_a_v, cnt_b_v, res_v, res_stale, b_edge;
+  logic [CWA-1:0] cnt_a_r, res_cnt;
+  logic [CWB-1:0] cnt_b_r, last_cnt;
+  windows #(.WA(CWA)) u_win (
+    .clk(ref_clk), .rst_n(rst_ref_n), .meas_req(mreq_r), .bnd_a_tgl(bnd_a_tgl),
+    .cnt_a_valid(cnt_a_v), .cnt_a(cnt_a_r), .res_valid(res_v), .res_cnt(res_cnt),
+    .res_stale(res_stale), .running(running), .bnd_b_tgl(bnd_b_tgl), .b_edge(b_edge));
+
+  // status from FCLK (snapshot)
+  localparam int SW = 56;
+  logic [SW-1:0] snap_f, snap_r;
+  logic          snap_v;
+  wire [3:0]  r_state  = snap_r[55:52];
+  wire [3:0]  r_band   = snap_r[51:48];
+  wire [7:0]  r_fine   = snap_r[47:40];
+  wire [15:0] r_gain   = snap_r[39:24];
+  wire signed [9:0] r_imb = snap_r[23:14];
+  wire        r_blk    = snap_r[13];
+  wire [7:0]  r_bstep  = snap_r[12:5];
+  wire [2:0]  r_nwin   = snap_r[4:2];
+  wire        r_evrail = snap_r[1];
+  wire        r_evsrch = snap_r[0];
+
+  logic flag_freq, flag_phase, flag_gain, force_low, armed;
+  monitor #(.WB(CWB)) u_mon (
+    .clk(ref_clk), .rst_n(rst_ref_n), .running(running), .lock_s(lock_s),
+    .disarm(stby_req | restart | n_write), .n(n), .b_edge(b_edge),
+    .cnt_valid(cnt_b_v), .cnt(cnt_b_r), .hb_s(hb_s), .f_th(f_th), .p_th(p_th), .g_sh(gm_sh),
+    .blk_tgl(r_blk), .imbalance(r_imb), .gain(r_gain),
+    .flag_freq(flag_freq), .flag_phase(flag_phase), .flag_gain(flag_gain),
+    .force_low(force_low), .armed(armed), .last_cnt(last_cnt));
+
+  // event toggles from FCLK become sticky flags
+  logic evrail_d, evsrch_d;
+  logic [CWA-1:0] last_search;
+  always_ff @(posedge ref_clk or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      evrail_d <= 1'b0; evsrch_d <= 1'b0; last_search <= '0;
+    end else begin
+      if (snap_v) begin evrail_d <= r_evrail; evsrch_d <= r_evsrch; end
+      if (res_v) last_search <= res_cnt;
+    end
+  assign flag_set = {ack_timeout,
+                     snap_v && (r_evsrch != evsrch_d),
+                     snap_v && (r_evrail != evrail_d),
+                     flag_gain, flag_phase, flag_freq};
+
+  assign st_word     = {r_band, stby_req, wstate, armed, codes_valid, running, lock, r_state};
+  assign fine_word   = {1'b0, r_nwin, r_band, r_fine};
+  assign gain_word   = r_gain;
+  assign cnt_word    = {{(16-CWB){1'b0}}, last_cnt};
+  assign search_word = {{(16-CWA){1'b0}}, last_search};
+  assign bstep_word  = {8'd0, r_bstep};
+  assign phase_word  = {{6{r_imb[9]}}, r_imb};
+
+  assign lock = lock_s & running & ~force_low & ~restart;   // restart (or a write of N) drops it at once
+
+  // configuration to FCLK, whole
+  localparam int CFW = 47;
+  localparam logic [CFW-1:0] CF_RST = {5'd16, A_SH, B_SH, S_SH, G1_SH, G2_SH, GMIN_SH, GW_SH, LK_SH, UL_SH, LK_CNT};
+  wire [CFW-1:0] cfg_r = {n, a_sh, b_sh, s_sh, g1_sh, g2_sh, gmin_sh, gw_sh, lk_sh, ul_sh, lk_cnt};
+  logic [CFW-1:0] cfg_f;
+
+  // ================================================================ crossings
+  logic cfg_v_unused, snap_busy_unused, cfg_busy_unused, mreq_busy_unused, res_busy_unused;
+  logic ca_busy_unused, cb_busy_unused, code_busy_unused;
+  logic cfg_tk_unused, snap_tk_unused, mreq_tk_unused, res_tk_unused, ca_tk_unused, cb_tk_unused;
+  logic [0:0] mreq_d_unused;
+
+  xing_word #(.W(CFW), .RST_VAL(CF_RST)) u_x_cfg (
+    .s_clk(ref_clk), .s_rst_n(rst_ref_n), .s_load(1'b1), .s_data(cfg_r),
+    .s_busy(cfg_busy_unused), .s_taken(cfg_tk_unused),
+    .d_clk(fclk), .d_rst_n(rst_f_n), .d_valid(cfg_v_unused), .d_data(cfg_f));
+
+  logic stby_req_f, restart_f, open_f, cv_f;
+  sync2 #(.W(4), .RST_VAL(4'b0100)) u_s_rf (.clk(fclk), .rst_n(rst_f_n),
+    .d({stby_req, restart, ctrl_open, codes_valid}), .q({stby_req_f, restart_f, open_f, cv_f}));
+
+  logic stby_ack_f, in_restart_f, lock_f, hb_f;
+  sync2 #(.W(4)) u_s_fr (.clk(ref_clk), .rst_n(rst_ref_n),
+    .d({stby_ack_f, in_restart_f, lock_f, hb_f}), .q({seq_ack_s, in_restart_s, lock_s, hb_s}));
+
+  xing_word #(.W(1)) u_x_mreq (
+    .s_clk(fclk), .s_rst_n(rst_f_n), .s_load(mreq_f), .s_data(1'b1),
+    .s_busy(mreq_busy_unused), .s_taken(mreq_tk_unused),
+    .d_clk(ref_clk), .d_rst_n(rst_ref_n), .d_valid(mreq_r), .d_data(mreq_d_unused));
+
+  logic           res_f_v;
+  logic [CWA-1:0] res_f;
+  xing_word #(.W(CWA)) u_x_res (
+    .s_clk(ref_clk), .s_rst_n(rst_ref_n), .s_load(res_v), .s_data(res_cnt),
+    .s_busy(res_busy_unused), .s_taken(res_tk_unused),
+    .d_clk(fclk), .d_rst_n(rst_f_n), .d_valid(res_f_v), .d_data(res_f));
+
+  xing_word #(.W(SW)) u_x_snap (
+    .s_clk(fclk), .s_rst_n(rst_f_n), .s_load(1'b1), .s_data(snap_f),
+    .s_busy(snap_busy_unused), .s_taken(snap_tk_unused),
+    .d_clk(ref_clk), .d_rst_n(rst_ref_n), .d_valid(snap_v), .d_data(snap_r));
+
+  // ================================================================ FCLK
+  wire [4:0] f_n      = cfg_f[46:42];
+  wire [3:0] f_a      = cfg_f[41:38];
+  wire [4:0] f_b      = cfg_f[37:33];
+  wire [3:0] f_s      = cfg_f[32:29];
+  wire [3:0] f_g1     = cfg_f[28:25];
+  wire [3:0] f_g2     = cfg_f[24:21];
+  wire [3:0] f_gmin   = cfg_f[20:17];
+  wire [3:0] f_gw     = cfg_f[16:13];
+  wire [3:0] f_lk     = cfg_f[12:9];
+  wire [3:0] f_ul     = cfg_f[8:5];
+  wire [4:0] f_lkcnt  = cfg_f[4:0];
+
+  logic        bs_start, bs_abort, bs_code_set, bs_done, bs_not_br, bs_lim, bs_busy;
+  logic [3:0]  bs_band, band;
+  logic [7:0]  bs_fine, bs_bstep, i_int;
+  logic [2:0]  bs_nwin;
+  logic        pi_ramp;
+  logic        p_en, int_en, pi_hold, pi_load, pi_adj, xfer_start, xfer_busy, xfer_done, xfer_big;
+  logic [7:0]  pi_load_val;
+  logic signed [9:0] pi_adj_val;
+  logic [2:0]  xfer_k;
+  logic [23:0] w_f;
+  logic [9:0]  p_f;
+  logic        g_en, g_init, g_wake, ld_en, ld_clear, ld_lock, ld_lost, blk_tgl;
+  logic [15:0] g, ymag;
+  logic        g_run;
+  logic signed [9:0] imbalance;
+  logic [3:0]  state;
+  logic        ev_rail, ev_search, xload;
+
+  seq u_seq (
+    .clk(fclk), .rst_n(rst_f_n), .stby_req(stby_req_f), .restart(restart_f), .open_loop(open_f),
+    .cv(cv_f), .e(sgn), .xload(xload), .xbusy(code_busy), .g_low(g <= (16'h8000 >> (f_gmin - 4'd1))),
+    .bs_start(bs_start), .bs_abort(bs_abort), .bs_code_set(bs_code_set), .bs_done(bs_done),
+    .bs_not_br(bs_not_br), .bs_lim(bs_lim), .bs_band(bs_band), .bs_fine(bs_fine), .bs_bstep(bs_bstep),
+    .p_en(p_en), .int_en(int_en), .pi_hold(pi_hold), .pi_load(pi_load), .pi_adj(pi_adj),
+    .xfer_start(xfer_start), .ramp(pi_ramp), .pi_load_val(pi_load_val), .pi_adj_val(pi_adj_val), .xfer_k(xfer_k),
+    .xfer_busy(xfer_busy), .xfer_done(xfer_done), .xfer_big(xfer_big), .i_int(i_int),
+    .g_en(g_en), .g_init(g_init), .g_wake(g_wake), .ld_en(ld_en), .ld_clear(ld_clear),
+    .ld_lock(ld_lock), .ld_lost(ld_lost), .band(band), .state(state),
+    .stby_ack(stby_ack_f), .in_restart(in_restart_f), .lock_f(lock_f),
+    .ev_rail(ev_rail), .ev_search(ev_search), .hb(hb_f));
+
+  band_search #(.CW(CWA)) u_bs (
+    .clk(fclk), .rst_n(rst_f_n), .start(bs_start), .abort(bs_abort), .n(f_n), .s_sh(f_s),
+    .xload(xload), .meas_req(mreq_f), .res_valid(res_f_v), .res_cnt(res_f),
+    .code_set(bs_code_set), .band(bs_band), .fine(bs_fine), .done(bs_done),
+    .not_br(bs_not_br), .lim(bs_lim), .bstep(bs_bstep), .nwin(bs_nwin), .busy(bs_busy));
+
+  algc u_algc (
+    .clk(fclk), .rst_n(rst_f_n), .en(g_en), .e(sgn), .init(g_init), .load_wake(g_wake),
+    .g1_sh(f_g1), .g2_sh(f_g2), .gmin_sh(f_gmin), .gw_sh(f_gw), .g(g), .ymag(ymag),
+    .run_s(g_run));
+
+  pi_filter u_pi (
+    .clk(fclk), .rst_n(rst_f_n), .e(sgn), .g(g), .a_sh(f_a), .s_sh(f_s), .b_sh(f_b),
+    .p_en(p_en), .int_en(int_en), .ramp(pi_ramp), .hold(pi_hold), .load(pi_load), .load_val(pi_load_val),
+    .adj(pi_adj), .adj_val(pi_adj_val), .xfer_start(xfer_start), .xfer_k(xfer_k),
+    .xfer_busy(xfer_busy), .xfer_done(xfer_done), .xfer_big(xfer_big),
+    .w(w_f), .p(p_f), .i_int(i_int));
+
+  lock_detect u_ld (
+    .clk(fclk), .rst_n(rst_f_n), .en(ld_en), .clear(ld_clear), .e(sgn), .ymag(ymag),
+    .lk_sh(f_lk), .ul_sh(f_ul), .lk_cnt(f_lkcnt), .rup(rup), .rdn(rdn),
+    .lock(ld_lock), .lost(ld_lost), .imbalance(imbalance), .blk_tgl(blk_tgl));
+
+  assign snap_f = {state, band, i_int, g, imbalance, blk_tgl, bs_bstep, bs_nwin, ev_rail, ev_search};
+
+  // the DCO word, whole, to PSC
+  localparam int DWW = 4 + 8 + FW + 10;
+  localparam logic [DWW-1:0] DW_RST = {4'd8, 8'd128, {FW{1'b0}}, 10'd0};
+  logic [DWW-1:0] dw_p;
+  logic           dw_v, code_busy;
+  xing_word #(.W(DWW), .RST_VAL(DW_RST)) u_x_code (
+    .s_clk(fclk), .s_rst_n(rst_f_n), .s_load(1'b1), .s_data({band, w_f, p_f}),
+    .s_busy(code_busy), .s_taken(xload),
+    .d_clk(psc), .d_rst_n(rst_p_n), .d_valid(dw_v), .d_data(dw_p));
+
+  // ================================================================ PSC
+  logic [FW-1:0] frac;
+  dco_code #(.F(FW)) u_code (
+    .clk(psc), .rst_n(rst_p_n), .word_valid(dw_v),
+    .band(dw_p[DWW-1 -: 4]), .w(dw_p[DWW-5 -: 8+FW]), .p(dw_p[9:0]),
+    .band_t(band_t), .fine_t(fine_t), .fine_b(fine_b), .prop(prop), .frac(frac));
+
+  dsm #(.F(FW)) u_dsm (.clk(psc), .rst_n(rst_p_n), .frac(frac), .dith(dith));
+
+  logic           ca_load, cb_load;
+  logic [CWA-1:0] ca_p;
+  logic [CWB-1:0] cb_p;
+  psc_count #(.WA(CWA), .WB(CWB)) u_cnt (
+    .clk(psc), .rst_n(rst_p_n), .bnd_a_tgl(bnd_a_tgl), .bnd_b_tgl(bnd_b_tgl),
+    .cnt_a_load(ca_load), .cnt_a(ca_p), .cnt_b_load(cb_load), .cnt_b(cb_p));
+
+  xing_word #(.W(CWA)) u_x_ca (
+    .s_clk(psc), .s_rst_n(rst_p_n), .s_load(ca_load), .s_data(ca_p),
+    .s_busy(ca_busy_unused), .s_taken(ca_tk_unused),
+    .d_clk(ref_clk), .d_rst_n(rst_ref_n), .d_valid(cnt_a_v), .d_data(cnt_a_r));
+
+  xing_word #(.W(CWB)) u_x_cb (
+    .s_clk(psc), .s_rst_n(rst_p_n), .s_load(cb_load), .s_data(cb_p),
+    .s_busy(cb_busy_unused), .s_taken(cb_tk_unused),
+    .d_clk(ref_clk), .d_rst_n(rst_ref_n), .d_valid(cnt_b_v), .d_data(cnt_b_r));
+endmodule

@@ -1,0 +1,55 @@
+`timescale 1ns/1ps
+// tb_pi_filter: the proportional word P = 2 g alpha U 16 (saturated), the
+// integral step g beta U, and the transfer of the mean proportional correction.
+module tb_pi_filter;
+  logic clk = 0, rst_n = 1, e = 1, p_en = 1, int_en = 0, hold = 0, load = 0, adj = 0, xs = 0;
+  logic [15:0] g; logic [3:0] a, s; logic [4:0] b; logic [7:0] lv; logic signed [9:0] av;
+  logic [2:0] k; logic xb, xd, xg; logic [23:0] w; logic [9:0] p; logic [7:0] ii;
+  int errors = 0;
+  pi_filter dut (.clk(clk), .rst_n(rst_n), .e(e), .g(g), .a_sh(a), .s_sh(s), .b_sh(b), .p_en(p_en),
+    .int_en(int_en), .hold(hold), .load(load), .load_val(lv), .adj(adj), .adj_val(av),
+    .xfer_start(xs), .xfer_k(k), .xfer_busy(xb), .xfer_done(xd), .xfer_big(xg), .w(w), .p(p), .i_int(ii));
+  always #5 clk = ~clk;
+  task automatic chk(input string m, input bit ok); if (!ok) begin errors++; $display("FAIL %s", m); end endtask
+  initial begin
+    real w0, w1, want;
+    int np;
+    a = 4; s = 9; b = 14; k = 5; av = 0; lv = 100;
+    #1 rst_n = 0; #10 rst_n = 1;
+    // P word: g = 1 -> 1024 -> 1023; g = 2^-5 -> 32; g = 2^-9 -> 2
+    g = 16'h8000; #1 chk($sformatf("P at g=1: %0d", p), p == 1023);
+    g = 16'h0400; #1 chk($sformatf("P at g=2^-5: %0d", p), p == 32);
+    g = 16'h0040; #1 chk($sformatf("P at g=2^-9: %0d", p), p == 2);
+    a = 5; g = 16'h0400; #1 chk($sformatf("P at alpha 2^-5: %0d", p), p == 16);
+    a = 4;
+    p_en = 0; #1 chk("P off", p == 0); p_en = 1;
+    // load, then integral: 64 cycles of g = 1, e = +1: 64 x 2^-5 = 2 LSB
+    @(negedge clk) load = 1; @(negedge clk) load = 0;
+    chk("load", w == {8'd100, 16'd0});
+    g = 16'h8000; int_en = 1; e = 1;
+    repeat (64) @(negedge clk);
+    int_en = 0;
+    chk($sformatf("integral 64 cycles: %h", w), w == {8'd102, 16'd0});
+    // transfer: g = 2^-3 (P = 128, 4 LSB a step), 32 cycles with 24 up, 8 down:
+    // mean = 4 x (24 - 8)/32 = 2 LSB
+    g = 16'h1000; #1 np = p;
+    w0 = w / 65536.0;
+    @(negedge clk) xs = 1; @(negedge clk) xs = 0;
+    for (int i = 0; i < 32; i++) begin e = (i % 4 != 0); @(negedge clk); end
+    repeat (2) @(negedge clk);
+    w1 = w / 65536.0;
+    want = np / 32.0 * (24 - 8) / 32.0;
+    $display("transfer moved I by %0.4f LSB, want %0.4f", w1 - w0, want);
+    chk("transfer", (w1 - w0) > want - 0.26 && (w1 - w0) < want + 0.26);
+    // band move re-centre
+    av = -10'sd40;
+    @(negedge clk) adj = 1; @(negedge clk) adj = 0;
+    chk("adjust", ii == 8'(int'(w1) - 40));
+    // saturation at 0
+    av = -10'sd300;
+    @(negedge clk) adj = 1; @(negedge clk) adj = 0;
+    chk("clamp at 0", w == 0);
+    if (errors == 0) $display("RESULT PASS"); else $display("RESULT FAIL %0d", errors);
+    $finish;
+  end
+endmodule

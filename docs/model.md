@@ -1,0 +1,104 @@
+# SECAL model
+
+Real-number SystemVerilog models of the oscillator, divider, prescaler and detector, placed around
+the real loop logic (`rtl/secal_logic.sv`), with assertions; a runner that takes the transistor
+benches' records; a jitter budget. Sources in `model/`; every file has `timescale 1ns/1ps` and runs
+unchanged in Icarus 13 (`-g2012`) and Verilator 5 (`--binary --timing`).
+
+```
+python3 model/run.py --synthetic                       # analytic table, Icarus
+python3 model/run.py --osc osc.json --det det.json --dir build/model/tt --sim verilator
+python3 model/budget.py --synthetic                    # budget with placeholder ring inputs
+```
+
+## Oscillator, `model/osc.sv` (`secal_osc`)
+
+- Band b = ones in `BAND_T`; DCR code u = 16·ones(`FINE_T`) + `FINE_B` + `DITH` + `BBUP`·P/16
+  (docs/design.md).
+- VR lag: u_f ← u + (u_f − u)·exp(−Δt/τ), exact for a code that is constant between changes; it is
+  advanced at every code change and every CK edge. τ = `vr_tau_ns` of the record.
+- f(b, u_f): the measured table (`bands[].u`, `bands[].f_mhz`), linear interpolation in u, linear
+  extrapolation past the end points; times `fscale` (1; the monitor test sets 1 ± 0.01).
+- Period T_k = 1/f + j_k + w_k: j_k white, N(0, `osc_jit_ps`); w_k = w_{k−1} + N(0, `osc_rw_fs`)
+  random walk. Both zero by default; seeded (splitmix64, Box–Muller, `model/secal_rng.svh`).
+- Edges are kept as absolute real times: the 1 ps time step rounds each edge (±0.5 ps) but never
+  accumulates. This rounding is the model's jitter floor (0.29 ps rms, white).
+- `RUN` low or `DCR_EN` low: CK low, no edges. `RUN` rising: first CK rise after `START_NS` = 0.2 ns.
+  A `RUN` rise less than 5τ after `DCR_EN` rose counts as an error (the wake order is wrong).
+
+## Divider and prescaler, `model/divider.sv`, `model/prescaler.sv`
+
+- ÷N: `SYNC` low holds it (FCLK low, N loaded); the N-th CK rise after `SYNC` rises gives the first
+  FCLK rise, then one every N CK rises; FCLK falls ⌊N/2⌋ CK rises after each rise; N taken at each
+  reload. CK→FCLK delay `TPD_NS` = 0.15 ns (constant: it only moves the lock point).
+- ÷8: `RSTB` low clears; PSC rises on the 4th CK rise, then toggles every 4. Delay 0.12 ns.
+
+## Detector, `model/detector.sv` (`secal_det`)
+
+- Tri-state PFD: UP on REF, DN on FCLK; both high → both cleared `RST_NS` = 0.3 ns later; `RSTB`
+  low clears and holds.
+- Arbiter: one decision a pair of edges, `ARB_NS` = 0.1 ns after the first (lengthened to cover
+  |offset| + meta/2 when these are larger). With Δt = t_DN − t_UP (FB late > 0): UP when
+  Δt − `offset_ps` > `meta_ps`/2, DN when < −`meta_ps`/2, a seeded coin inside the window; an edge
+  with no partner by then wins. The latch holds `BBUP` (BBDN = ¬BBUP) to the opposite decision, and
+  `BBUP` drives the DCR's PROP legs directly (D ≈ 0).
+- Retimer: UP and DN rises are held to the next FCLK fall; there RUP ← UP·BBUP, RDN ← DN·¬BBUP,
+  SGN ← BBUP, each for one FCLK cycle.
+
+## Harness, `model/secal_model.sv`
+
+REF at 50 MHz on an ideal grid (k·20 ns), with optional sinusoidal phase modulation. Host port
+driven by tasks (`apb_write`, `apb_read`; map of `rtl/regs.sv`: 0 control, 1 N, 9 flags). The phase
+error is FCLK's rise minus the nearest REF rise at every comparison. Locked: `lock` rose and, from
+that rise on, |phase error| ≤ 100 ps; a scenario goes on once this has held `hold_us` (3 µs).
+
+Assertions (counted in `assert_errors`): thermometer `BAND_T` and `FINE_T`, no unknown code bits,
+u ≤ 320, N in 10..16; the band never steps 15↔0; every DCR input (`BAND_T`, `FINE_T`, `FINE_B`,
+`DITH`, `PROP`) changes only in the time step of a PSC rise; `lock` low in reset, low while `RUN`,
+`DCR_EN` or `SYNC` is low, and low from 8 REF cycles after a standby request.
+
+Scenarios (`+scenario=`): `cold` (reset, write N, lock), `relock` (then ≥ 5 µs standby, relock),
+`monitor` (lock, open loop, oscillator ×(1 ± 0.01), REF cycles to the frequency flag), `record`
+(lock, then record CK rises, or FCLK and REF rises under phase modulation). `+trace_ns=P` prints the
+loop state every P ns. Time is read through `now()` (a real copy of `$realtime`), which Verilator
+needs.
+
+## Runner, `model/run.py`
+
+| figure | how |
+|---|---|
+| `lock_us`, `lock_us_nN` | `relock` runs at N = 10..16: `rst_n` rising to locked; worst of N |
+| `relock_us`, `relock_us_nN` | same runs: 5 µs standby, request falling to locked; worst of N |
+| `windows_max` | search windows used, read from the logic's status (register A, bits 14:12) once locked, worst of N; the harness also prints `search_codes`, the codes tried before PROP first acts |
+| `monitor_flag_cycles` | `monitor` runs at the lowest and highest N, +1 % and −1 %, the move at eight phases (every 32 REF cycles) of the monitor's window: REF cycles from the move to the frequency flag (`irq` enabled for it alone), worst |
+| `monitor_false_flags` | `irq` (enabled for the frequency, phase and gain flags) rising while locked, summed over every run; flags are cleared at each lock rise; the runs that flagged are listed in `figures.json` |
+| `ref_spur_dbc` | 5 µs of CK rises once locked; excess phase φ_k = 2π·(t_k − fit)/T; Hann-windowed tone at 50 MHz, sideband 20·log10(|φ|/2); worst of N |
+| `bandwidth_mhz` | `--pm-ps` (5 ps) sinusoidal REF phase modulation at 0.25 to 15 MHz, ≥ 10 µs recorded; |H| = tone of FCLK's time error over REF's; −3 dB by log interpolation; 15 when no point of the sweep falls 3 dB; worst of N |
+| `rj_model_ps` | N = 16, 200 µs of CK rises; periodogram of the edge time error, 10 kHz to 25 MHz |
+
+Every run carries the oscillator noise, `--jit-ps` and `--rw-fs` (or the record's `jit_ps`, `rw_fs`;
+zero when neither is given); `model/budget.py` prints the values equivalent to the ring's phase
+noise (`model_jit_ps`, `model_rw_fs`). `--wr AHHHH` makes one register write after N in every run
+(e.g. `--wr 30955`: ALGC γ1 = γ2 = 2^-5). `--seeds K` runs the lock and relock scenario at K seeds
+for each N and keeps the worst: lock times move by ±30 % from seed to seed, so one seed is not a
+worst case. `--sim verilator` runs the same sources in Verilator: the default set takes about 14 s
+there against about 110 s in Icarus (two processes). The two simulators order same-time events
+differently, so their figures agree as two seeds do, not bit for bit.
+
+A run that does not lock prints ten times its limit (400 µs). Exit 1 when a simulation fails to build
+or run, 2 when an assertion fired. At most 2 simulations at once (`--jobs`). Per-frequency jitter
+transfer goes to `figures.json` in the run folder.
+
+## Budget, `model/budget.py`
+
+σ² = σ_ring² + σ_LC² + σ_ΔΣ² + σ_DCR² + σ_ref,det², each 10 kHz to 25 MHz at 800 MHz:
+
+- ring: L(f) = L1·(f1/f)²·(1 + f_c/f), high-passed |1−H|² = f²/(f² + f_bw²),
+  σ = √(2∫L|1−H|² df)/(2π f0); L1 from the ring's `.noise` and ISF,
+  L1 = M·Γ_rms²·S_i/(2 q_max² (2π f1)²), or given;
+- limit cycle: σ_LC = (1+D)/√3 · N·g·α·U·K_T, K_T = period step per code at 800 MHz from the table;
+- ΔΣ: 8·K_T/√12 (one LSB for at most one PSC period of 8 CK cycles);
+- DCR and PROP legs: VR noise S_v times K_VR² as white FM, high-passed as the ring;
+- reference, refbuf, detector: RSS, passed at unit gain in band.
+
+Inputs without a bench figure yet take placeholder defaults, counted in `placeholders` and named.
