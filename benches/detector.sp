@@ -47,6 +47,9 @@ Cbbdn bbdn 0 3f
 Vptend ptend 0 {tend}
 
 .ic v(tau)={tau0/100p}
+* reltol 1e-4: the edges are smooth sources without breakpoints; at the default 1e-3 the step
+* placement on them moved a decision by up to 4 ps (docs/failures.md)
+.option reltol=1e-4
 .tran 10p {tend} 0 50p
 
 .control

@@ -2,8 +2,10 @@ SECAL retimer bench (design review R3): pulses 150 ps wide and 1 ps apart give t
 * The arbiter and the retimer, driven as the PFD drives them near lock: UP and DN pulses 150 ps
 * wide (50 % to 50 %, 40 ps edges) that rise dt = 1 ps apart and fall 1 ps apart, so the loser's
 * pulse outlasts the winner's. FCLK rises with the later pulse (FB = FCLK) and falls half a
-* period (10 ns) later: the strobe. Four cycles, 20 ns apart, test both orders and both flips:
+* period (10 ns) later: the strobe. Five cycles, 20 ns apart, test both orders and both flips,
+* and that the edge detectors are cleared after each strobe while the latch holds:
 *   cycle 0: UP first   cycle 1: DN first   cycle 2: DN first   cycle 3: UP first
+*   cycle 4: no pulses (RUP = RDN = 0, SGN = BBUP = 1 held)
 * Checked in each cycle: BBUP 5 ns before the strobe (settled), and RUP, RDN, SGN after it.
 *   r3_fail = number of wrong values (0 passes); r3_ok = 1 when r3_fail = 0
 .param tr=40p        $ pulse edges, 0 to 100 %
@@ -30,29 +32,35 @@ Crdn rdn 0 5f
 Csgn sgn 0 5f
 Cbbup bbup 0 15f
 Cbbdn bbdn 0 3f
-.tran 5p 101n 0 20p
+.tran 5p 121n 0 20p
 
 .control
 run
 meas tran vsup find v(vdd) at=1n
 let vh = vsup / 2
-* expected UP (1) or DN (0) in cycles 0 to 3
-let want = vector(4)
-let want[0] = 1
-let want[1] = 0
-let want[2] = 0
-let want[3] = 1
+* expected BBUP (and SGN), RUP and RDN in cycles 0 to 4
+let wb = 0 * vector(5)
+let wu = 0 * vector(5)
+let wd = 0 * vector(5)
+let wb[0] = 1
+let wb[1] = 0
+let wb[2] = 0
+let wb[3] = 1
+let wb[4] = 1
+let wu[0] = 1
+let wu[3] = 1
+let wd[1] = 1
+let wd[2] = 1
 let fails = 0
 let k = 0
-while k < 4
+while k < 5
   let tset = (k + 1) * 20e-9 + 5e-9
   let tout = (k + 1) * 20e-9 + 11e-9
   meas tran b_k find v(bbup) at=$&tset
   meas tran u_k find v(rup) at=$&tout
   meas tran d_k find v(rdn) at=$&tout
   meas tran s_k find v(sgn) at=$&tout
-  let w = want[k]
-  let fails = fails + ((b_k gt vh) ne w) + ((u_k gt vh) ne w) + ((d_k gt vh) ne (1 - w)) + ((s_k gt vh) ne w)
+  let fails = fails + ((b_k gt vh) ne wb[k]) + ((u_k gt vh) ne wu[k]) + ((d_k gt vh) ne wd[k]) + ((s_k gt vh) ne wb[k])
   let k = k + 1
 end
 let r3_ok = fails eq 0

@@ -32,7 +32,7 @@ REF_MHZ = 50.0
 # DCR probe at 616 MHz read 0.25 % slow against a 10 ps step (25 ps: 0.09 %); the loop takes up such
 # an offset in its code, and the step keeps 12 us of ~450 transistors within the bench's time.
 MAX_STEP_PS = 40
-LOCKED_SPAN_US = 2.0      # the loop runs on this long after the lock pin rises (power over >= 1 us)
+LOCKED_SPAN_US = 1.5      # the loop runs on this long after the lock pin rises (power over >= 1 us)
 
 
 def fig(name, value):
@@ -143,9 +143,17 @@ def blocks(args):
     p = subprocess.run(cmd, capture_output=True, text=True)
     with open(os.path.join(workdir, "model.log"), "w") as f:
         f.write(p.stdout + p.stderr)
+    # Jitter figures stand only on measured noise: until the oscillator record carries the
+    # ring's noise (from .noise and its impulse sensitivity), they are not printed as figures.
+    noise_measured = all(k in rec["osc"] for k in ("jit_ps", "rw_fs"))
     for line in p.stdout.splitlines():
-        if " = " in line:
-            print(line, flush=True)
+        if " = " not in line:
+            continue
+        name = line.split(" = ")[0].strip()
+        if name.startswith("rj_") and not noise_measured:
+            print("note: " + line.replace(" = ", " (placeholder ring noise, not a figure): "))
+            continue
+        print(line, flush=True)
     print(f"model ran in {time.time() - t1:.0f} s", flush=True)
     if p.returncode != 0:
         print(p.stderr[-3000:], file=sys.stderr)
@@ -246,10 +254,9 @@ def loop_deck(corner, header, netlist, workdir, vdd, t_stop_us, t_rst_ns, vvp):
     return deck
 
 
-def build_rtl(workdir):
+def build_rtl(workdir, rtl_dir):
     """Compile the real RTL with its co-simulation wrapper for Icarus (d_cosim's ivlng)."""
-    rtl = sorted(os.path.join(ROOT, "rtl", f) for f in os.listdir(os.path.join(ROOT, "rtl"))
-                 if f.endswith(".sv"))
+    rtl = sorted(os.path.join(rtl_dir, f) for f in os.listdir(rtl_dir) if f.endswith(".sv"))
     out = os.path.join(workdir, "secal_rtl")
     cmd = ["iverilog", "-g2012", "-o", out, "-s", "loop_cosim",
            os.path.join(ROOT, "benches", "loop_cosim.sv")] + rtl
@@ -309,7 +316,7 @@ def loop(args):
     corner, header, netlist, workdir = setup(args)
     vdd = float(os.environ.get("SIGNOFF_VDD") or corners.CORNERS[corner]["vdd"])
     print(f"bench loop at {corner} in {workdir}", flush=True)
-    vvp = build_rtl(workdir)
+    vvp = build_rtl(workdir, os.path.abspath(args.rtl))
     t_rst_ns = 20.0
     deck = loop_deck(corner, header, netlist, workdir, vdd, args.t_stop_us, t_rst_ns, vvp)
     t1 = time.time()
@@ -340,6 +347,7 @@ def main():
     ap.add_argument("--dir", default="build/secal", help="run folder when not under signoff")
     ap.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
     ap.add_argument("--t-stop-us", type=float, default=14.0, help="loop: simulated time")
+    ap.add_argument("--rtl", default=os.path.join(ROOT, "rtl"), help="loop: the RTL's folder")
     ap.add_argument("--keep-raw", action="store_true", help="loop: keep the waveform file")
     args = ap.parse_args()
     {"blocks": blocks, "loop": loop}[args.bench](args)

@@ -108,6 +108,6 @@ XMP8 VR pb8 vp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.122 as=0.122 pd=1.
 XIP9N pb9 PROP9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIP9P pb9 PROP9 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMP9 VR pb9 vp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=32  ; 32 units
-* decoupling on VR: NMOS gate capacitor, ~92 pF (tau = C / (G_dcr + g_ring) <= 2 ns)
-XCD VSS VR VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=12
+* decoupling on VR: NMOS gate capacitor, ~76 pF (tau = C / (G_dcr + g_ring) <= 2 ns)
+XCD VSS VR VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=10
 .ends dcr

@@ -31,16 +31,17 @@
 .subckt divider CK N4 N3 N2 N1 N0 SYNC FCLK VDD VSS
 *
 * --- SYNC inverter (static control) ---
-XPs syncb SYNC VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
-XNs syncb SYNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPs syncb SYNC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XNs syncb SYNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 *
 * --- fa: TSPC flop on CK, q1+ = NOR(q1, z, syncb). q1 is P: high for one CK per cycle ---
-* stage 1: clocked NOR3; the stack of four PMOS (syncb, z, q1, clk) has a half CK to precharge,
+* stage 1: clocked NOR3; the stack of four PMOS (z, q1, syncb, clk) has a half CK to precharge,
 * so it is wide; the clocked PMOS sits next to xa, so that the precharged stack cannot share
-* its charge onto xa while CK is high (it did: docs/failures.md)
-XPa1 a1 syncb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XPa2 a2 z a1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XPa3 a3 q1 a2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+* its charge onto xa while CK is high (it did: docs/failures.md); syncb sits below z and q1,
+* which are low in reset, so that the upper stack is charged when SYNC rises (SYNC setup time)
+XPa1 a1 z VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+XPa2 a2 q1 a1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+XPa3 a3 syncb a2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XPa4 xa CK a3 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XNa1 xa q1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNa2 xa z VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

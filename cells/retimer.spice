@@ -11,23 +11,24 @@
 * static inverter so the logic's wiring cannot disturb a floating node.
 * Wire loads: C on each internal net ~0.55 x its device capacitance (extraction factor 0.65).
 .subckt retimer UP DN BBUP BBDN FCLK RUP RDN SGN VDD VSS
-* --- strobe: fb = NOT FCLK (the flops' clock); x1 = NOT fb; x2 = NOT x1, slow (L = 0.5);
-* clr = NOR(x1, x2) is high from x1 falling to x2 rising: a ~150 ps pulse after the strobe
+* --- strobe: fb = NOT FCLK (the flops' clock); x1 = NOT fb; x2 = NOT x1, slow (L = 1.5);
+* clr = NOR(x1, x2) is high from x1 falling to x2 rising: a ~300 ps pulse after the strobe
+* (L = 0.5 gave a 100 ps runt that did not clear the edge detectors: docs/failures.md)
 XPk fb FCLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XNk fb FCLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
 XPx1 x1 fb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XNx1 x1 fb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPx2 x2 x1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
-XNx2 x2 x1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
-XPc1 c1 x1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XPc2 clr x2 c1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+XPx2 x2 x1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.5
+XNx2 x2 x1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5
+XPc1 c1 x1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+XPc2 clr x2 c1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 XNc1 clr x1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNc2 clr x2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* --- edge detector for UP: su = NOR(clr, sub), sub = NOR(UP, su); set dominates the NMOS so a
-* 150 ps UP pulse sets it at ss
+* --- edge detector for UP: su = NOR(clr, sub), sub = NOR(UP, su); UP sets it through sub's
+* NMOS, clr clears it through su's 2x NMOS
 XPsu1 su1 clr VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XPsu2 su sub su1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XNsu1 su clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNsu1 su clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XNsu2 su sub VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPsb1 sb1 UP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XPsb2 sub su sb1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
@@ -36,7 +37,7 @@ XNsb2 sub su VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * --- edge detector for DN (mirror)
 XPsd1 sd1 clr VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XPsd2 sd sdb sd1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XNsd1 sd clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNsd1 sd clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XNsd2 sd sdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPdb1 db1 DN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XPdb2 sdb sd db1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15

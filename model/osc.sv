@@ -12,8 +12,10 @@
 //   CK: half periods T/2 (noise on the half that ends in a rising edge); edge
 //        times kept as absolute reals, so the 1 ps time step never accumulates.
 //   RUN low or DCR_EN low: CK low, no edges. RUN rising (DCR_EN high): first CK
-//        rise start_ns later (START_NS at seed 1, else seeded in 0.5..1.5 START_NS). RUN rising less than 5*tau after DCR_EN rises is
-//        reported (VR not settled: the wake order is wrong).
+//        rise start_ns later (START_NS at seed 1, else seeded in 0.5 to 1.5
+//        START_NS: the ring's phase against REF differs from seed to seed).
+//        RUN rising less than 5*tau after DCR_EN rises is reported (VR not
+//        settled: the wake order is wrong).
 //
 // Table file (written by model/run.py): "nbands tau_ns", then for each band
 // "band npts" and npts lines "u f_mhz".

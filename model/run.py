@@ -231,10 +231,10 @@ def main():
                     help="run folder")
     ap.add_argument("--corner", default="", help="corner name (a label in the log)")
     ap.add_argument("--jobs", type=int, default=2, help="simulations at once (at most 2)")
-    ap.add_argument("--sim", choices=("icarus", "verilator"), default="icarus",
+    ap.add_argument("--sim", choices=("icarus", "verilator"), default="verilator",
                     help="simulator (same sources; Verilator builds in ~10 s and runs ~10x faster)")
     ap.add_argument("--seed", type=int, default=1)
-    ap.add_argument("--seeds", type=int, default=4, help="lock and relock runs at this many seeds from --seed (worst)")
+    ap.add_argument("--seeds", type=int, default=8, help="lock and relock runs at this many seeds from --seed (worst)")
     ap.add_argument("--n", default="10-16", help="N values, e.g. 10-16 or 10,16")
     ap.add_argument("--scenarios", default="lock,monitor,spur,bw,jitter",
                     help="lock (cold start and relock), monitor, spur, bw, jitter")
@@ -248,6 +248,8 @@ def main():
     ap.add_argument("--jitter-us", type=float, default=200.0, help="jitter record length")
     ap.add_argument("--pm-ps", type=float, default=5.0,
                     help="reference phase modulation for the bandwidth (ps, small against the limit cycle)")
+    ap.add_argument("--bw-us", type=float, default=10.0,
+                    help="record length a point of the jitter transfer (longer with ring noise)")
     ap.add_argument("--define", action="append", default=[], help="extra define (register map)")
     ap.add_argument("--wr", default=None, help="one register write after N in every run: AHHHH (hex)")
     a = ap.parse_args()
@@ -315,7 +317,7 @@ def main():
     if "bw" in scen:
         for n in ns:
             for fm in bw_f:
-                rus = max(10.0, 4.0 / fm)
+                rus = max(a.bw_us, 4.0 / fm)
                 runs.append((f"bw_n{n}_f{fm:g}", common + ["scenario=record", f"N={n}", f"rec_us={rus}",
                                                            f"pm_ps={a.pm_ps}", f"pm_mhz={fm}"] + noise + [
                                                            f"rec_file=bw_n{n}_f{fm:g}.txt"],
@@ -426,6 +428,16 @@ def main():
                     fig["rj_model_ps"] = 1000.0
         fig["rj_model_jit_ps"] = jit
         fig["rj_model_rw_fs"] = rw
+        # R9: G = N g alpha U K_T sqrt(2/pi) / sigma_e with the settled gain and the
+        # detector's phase error while recording (N = 16); K_T at 800 MHz from the table
+        for nm, kind, info, r in results:
+            if kind == "jitter" and "gain_mean" in r and r.get("pe_rms_ps", 0) > 0:
+                from budget import k_t_ps
+                kt = k_t_ps(rec)[0]
+                fig["gain_settled"] = r["gain_mean"]
+                fig["pe_rms_ps"] = r["pe_rms_ps"]
+                fig["loop_gain_G"] = (16 * r["gain_mean"] * 2.0 ** -4 * 2.0 ** 9 * kt *
+                                      math.sqrt(2 / math.pi) / r["pe_rms_ps"])
     fig["monitor_false_flags"] = false_flags
     fig["assert_errors"] = asserts
     fig["runs"] = len(results)

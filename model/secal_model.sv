@@ -6,7 +6,8 @@
 //   tasks. Each run is one scenario chosen by plusargs; results print as
 //   "name = number" for model/run.py.
 //
-// Plusargs: +scenario=cold|relock|monitor|record  +N=10..16  +seed=S
+// Plusargs: +scenario=cold|relock|monitor|record|fstep  +N=10..16  +seed=S
+//   +fstep_pct=P (fstep: locked, the oscillator steps by P % in closed loop)
 //   +osc_table=FILE +osc_jit_ps= +osc_rw_fs= +det_offset_ps= +det_meta_ps=
 //   +hold_us=H (how long lock must hold with the phase error in +-100 ps before a
 //   scenario goes on, default 3) +limit_us=L (give up on a lock after L, default 40)
@@ -170,9 +171,17 @@ module secal_model;
   real    pe_max_after = 0.0;    // largest |pe| while lk_ok
   int     lock_rises = 0;
 
+  // phase error statistics while recording (sigma_e of R9) and the gain word
+  real    pe_s1 = 0.0, pe_s2 = 0.0, g_s1 = 0.0;
+  longint pe_n = 0;
+  logic   pe_acc = 1'b0;
   task automatic phase_sample(input real e);
     pe_ps = e;
     n_cmp++;
+    if (pe_acc) begin
+      pe_s1 += e; pe_s2 += e * e; pe_n++;
+      g_s1 += real'(dut.g) / 32768.0;
+    end
     if (lk_ok) begin
       if ((e < 0 ? -e : e) > pe_max_after) pe_max_after = (e < 0 ? -e : e);
       if (e > 100.0 || e < -100.0) lk_ok = 1'b0;
@@ -338,6 +347,14 @@ module secal_model;
     $display("state t=%0.3f us st=%0d g=%0d I=%0.3f band=%0d pe=%0.1f", now() * 1.0e-3, dut.state,
              dut.g, real'(dut.w_f) / 65536.0, $countones(band_t), pe_ps);
   always @(posedge lock) if (tr_st) $display("lockrise t=%0.3f us g=%0d", now() * 1.0e-3, dut.g);
+  always @(posedge fclk) if (tr_st && dut.xfer_done)
+    $display("xfer t=%0.3f us I=%0.3f g=%0d big=%b fine=%b", now() * 1.0e-3, real'(dut.w_f) / 65536.0, dut.g, dut.xfer_big, dut.xfer_fine);
+  always @(posedge fclk) if (tr_st && (dut.mreq_f || dut.res_f_v || dut.bs_code_set || dut.bs_done))
+    $display("search t=%0.3f us mreq=%b res=%b code_set=%b done=%b", now() * 1.0e-3,
+             dut.mreq_f, dut.res_f_v, dut.bs_code_set, dut.bs_done);
+  always @(dut.bnd_a_tgl) if (tr_st) $display("search t=%0.3f us window boundary", now() * 1.0e-3);
+  always @(posedge ref_clk) if (tr_st && (dut.res_v || dut.mreq_r))
+    $display("search t=%0.3f us REF res_v=%b mreq_r=%b", now() * 1.0e-3, dut.res_v, dut.mreq_r);
   always @(dut.blk_tgl) if (tr_st)
     $display("imb t=%0.3f us imbalance=%0d g=%0d", now() * 1.0e-3, dut.imbalance, dut.g);
 
@@ -437,6 +454,20 @@ module secal_model;
       $display("pe_max_relock_ps = %0.1f", pe_max_after);
     end
 
+    else if (scenario == "fstep") begin
+      // locked, closed loop: the oscillator steps by fstep_pct; the loop must
+      // follow (losing lock and relocking, or holding it)
+      real fs;
+      if (!$value$plusargs("fstep_pct=%f", fs)) fs = 1.0;
+      @(posedge ref_clk); #2;
+      t1 = now();
+      osc.fscale = 1.0 + 0.01 * fs;
+      repeat (20) @(posedge ref_clk);
+      $display("fstep_lock_held = %0d", lk_ok);
+      wait_locked(t1, hold_us, limit_us, tl);
+      report_lock("fstep_relock_us", t1, tl, limit_us);
+    end
+
     else if (scenario == "monitor") begin
       // hold the loop filter, move the oscillator by 1 %, count REF cycles to the flag
       read_flags(f);
@@ -471,12 +502,18 @@ module secal_model;
         rec_fb = 1'b1;
       end else rec_ck = 1'b1;
       $fwrite(rec_fd, "t0 %0d\n", $rtoi(now() * 1.0e3 + 0.5));
+      pe_acc = 1'b1;
       #(1.0e3 * rec_us);
       rec_ck = 1'b0;
       rec_fb = 1'b0;
+      pe_acc = 1'b0;
       $fclose(rec_fd);
       $display("rec_locked = %0d", lk_ok);
       $display("pe_max_ps = %0.1f", pe_max_after);
+      if (pe_n > 0) begin
+        $display("pe_rms_ps = %0.3f", $sqrt(pe_s2 / real'(pe_n) - (pe_s1 / real'(pe_n)) ** 2));
+        $display("gain_mean = %0.6f", g_s1 / real'(pe_n));
+      end
     end
 
     finish_run();

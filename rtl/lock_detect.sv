@@ -1,11 +1,13 @@
 `timescale 1ns/1ps
 // lock_detect: lock and loss of lock, on FCLK.
-// Lock: |y| <= 2^-lk_sh for lk_cnt cycles in a row with alternating signs:
-//   at least 3/4 of those cycles change sign (a bang-bang loop in its limit
-//   cycle alternates, with a pair now and then from the dither; a loop still
-//   slewing, or one whose signs are noise, changes sign half the time or less).
-// Loss: while locked, |y| > 2^-ul_sh for 8 cycles in a row (signs in runs:
-//   the loop is slewing again).
+// Lock: a block of lk_cnt cycles, each with the gain y2 <= 2^-lk_sh and no
+//   ALGC run (|y1| < 1/2), in which at least lk_cnt/2 - lk_cnt/8 (6 of 16)
+//   cycles change sign. A limit cycle alternates; a noise-dominated loop's
+//   signs look random (half change) and its phase is held, so it locks too;
+//   a slewing loop comes in runs and does not. At y2 <= 2^-4 the step is
+//   ~34 ps at every N.
+// Loss: while locked, y2 > 2^-ul_sh for 8 cycles in a row (the ALGC rose on
+//   runs: the loop is slewing again).
 // Also counts RUP - RDN over blocks of 256 FCLK cycles for the monitor's
 // phase flag (up/down imbalance).
 module lock_detect (
@@ -15,6 +17,7 @@ module lock_detect (
   input  logic        clear,          // drop lock, restart the count
   input  logic        e,
   input  logic [15:0] ymag,           // Q1.15
+  input  logic        run_s,          // ALGC: the sign is being held (|y1| >= 1/2)
   input  logic [3:0]  lk_sh, ul_sh,
   input  logic [4:0]  lk_cnt,
   input  logic        rup, rdn,
@@ -26,7 +29,7 @@ module lock_detect (
   logic       e_d;
   logic [4:0] cnt, chg;
   logic [2:0] bad;
-  wire near = ymag <= (16'h8000 >> lk_sh);
+  wire near = (ymag <= (16'h8000 >> lk_sh)) && !run_s;
   wire far  = ymag >  (16'h8000 >> ul_sh);
   wire flip = (e != e_d);
 
@@ -47,7 +50,7 @@ module lock_detect (
             cnt <= '0; chg <= '0;
           end else if (cnt >= lk_cnt - 1'b1) begin
             // block complete: this cycle included
-            if ({1'b0, chg} + {5'd0, flip} >= {2'b0, lk_cnt[4:1]}) lock <= 1'b1;
+            if ({1'b0, chg} + {5'd0, flip} >= {2'b0, lk_cnt[4:1]} - {3'b0, lk_cnt[4:3]}) lock <= 1'b1;
             cnt <= '0; chg <= '0;
           end else begin
             cnt <= cnt + 1'b1;

@@ -5,10 +5,12 @@
 //     DCR: the direct path (R2); W carries -P/32 (dco_code), so +-P/32 LSB.
 //   integral: I <- I + g.beta.U.e, in LSBs with a 20-bit fraction;
 //     the step in I fraction units is g_q15 . 2^(S - b + 5).
-//   transfer (R1): over 2^k cycles, sum the proportional correction actually
-//     applied (e.P/32 LSB a cycle) and add its mean to I once; `xfer_big`
-//     says the mean was above one LSB and above the window's resolution
-//     (more than two signs of net imbalance): the caller runs another window.
+//   transfer (R1): from a sign change to the first sign change 2^k cycles
+//     on, sum the proportional correction (e.P/32 LSB a cycle), take out the
+//     phase moved in the window (e.P/2 at each crossing) and add the mean to
+//     I; `xfer_fine` says the sign mean was <= 3/4 (the phase was held, the
+//     mean is sound), `xfer_big` that it was over one LSB and two signs.
+//   ramp (pull-in): I <- I + e.P/256, the same move in a continuous form.
 // alpha = 2^-a, beta = 2^-b keep their values throughout: the transfer, not a
 // gear shift, removes the integral tail (tau = alpha/beta cycles).
 module pi_filter (
@@ -20,28 +22,37 @@ module pi_filter (
   input  logic [4:0]  b_sh,
   input  logic        p_en,           // proportional path on (off in search)
   input  logic        int_en,         // integrate this cycle
-  input  logic        ramp,           // pull-in: I <- I + e.P/512 (1/16 of the step)
+  input  logic        ramp,           // pull-in: I <- I + e.P/256 (1/8 of the step)
   input  logic        hold,           // freeze I, P and the transfer
   input  logic        load,           // I <- load_val.0
   input  logic [7:0]  load_val,
   input  logic        adj,            // I <- I + adj_val (band move re-centre)
   input  logic signed [9:0] adj_val,
   input  logic        xfer_start,
-  input  logic [2:0]  xfer_k,         // window 2^k cycles (5: 32, 3: 8)
+  input  logic [2:0]  xfer_k,         // window 2^k cycles, taken at the start
   output logic        xfer_busy,
   output logic        xfer_done,      // pulse
   output logic        xfer_big,       // valid with xfer_done
+  output logic        xfer_fine,      // valid with xfer_done: sign mean <= 3/4 (phase held)
   output logic [23:0] w,              // I as 8.16
   output logic [9:0]  p,
   output logic [7:0]  i_int
 );
   localparam int FB = 20;
+  localparam int RSH = 12;                 // ramp: P << 12 in 8.20 is P/256 LSB, 1/8 of the step
   localparam logic signed [29:0] I_MAX = (30'sd256 <<< FB) - 30'sd1;
-  logic signed [29:0] ii, step, ii_n, dxf, adj_x, acc_x;
+  logic signed [29:0] ii, step, ii_n, dxf, dxs, adj_x, acc_x;
+  logic [8:0]         rr;
+  logic signed [39:0] dxm;
   logic signed [18:0] acc, acc_n, pe;      // sum of +-P over up to 2^7 cycles
   logic [7:0]         xcnt;
   logic signed [6:0]  shp, shi;
   logic [31:0]        pw;
+  logic               e_d;                 // last cycle's sign
+  logic [2:0]         kq;                  // this window's k
+  logic               flip, xfer_run;      // a sign change this cycle; window open
+  logic signed [18:0] pa, acc_c;           // e.P at the opening crossing; corrected sum
+  logic [18:0]        acc_a;               // |acc_c|
 
   // P = g << (S - a - 10); integral step = g << (S - b + 5)
   always_comb begin
@@ -55,9 +66,19 @@ module pi_filter (
     // this cycle's proportional correction, in P units
     pe    = e ? $signed({9'd0, p}) : -$signed({9'd0, p});
     acc_n = acc + pe;
+    flip  = (e != e_d);
+    // the phase at the window's ends: e.P/2 after each crossing (P units)
+    acc_c = acc_n - ((pa + (flip ? pe : 19'sd0)) >>> 1);
+    acc_a = acc_c[18] ? 19'(-acc_c) : 19'(acc_c);
     // mean transfer: acc/2^k in P units, /32 in LSB, x 2^20 -> acc << (15 - k)
-    acc_x = {{11{acc_n[18]}}, acc_n};
-    dxf   = acc_x <<< (4'd15 - {1'b0, xfer_k});
+    acc_x = {{11{acc_c[18]}}, acc_c};
+    // the window holds n = 2^k + r cycles, 0 <= r <= 2^k: mean = acc/n, taken
+    // as acc/2^k . (1 - r/2^(k+1)) (within 12 % of 2^k/n; the next window
+    // takes what is left)
+    dxs   = acc_x <<< (4'd15 - {1'b0, kq});
+    rr    = {1'b0, xcnt} + 9'd1 - (9'd1 << kq);
+    dxm   = 40'(dxs) * $signed({32'd0, rr[7:0]});
+    dxf   = dxs - 30'(dxm >>> ({1'b0, kq} + 4'd1));
     adj_x = {{20{adj_val[9]}}, adj_val} <<< FB;
   end
 
@@ -70,30 +91,53 @@ module pi_filter (
   always_comb begin
     ii_n = ii;
     if (int_en) ii_n = ii + step;
-    if (ramp)   ii_n = ii + (e ? ($signed({20'd0, p}) <<< 11) : -($signed({20'd0, p}) <<< 11));
+    if (ramp)   ii_n = ii + (e ? ($signed({20'd0, p}) <<< RSH) : -($signed({20'd0, p}) <<< RSH));
   end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       ii <= 30'sd128 <<< FB;
-      acc <= '0; xcnt <= '0; xfer_busy <= 1'b0; xfer_done <= 1'b0; xfer_big <= 1'b0;
+      acc <= '0; xcnt <= '0; xfer_busy <= 1'b0; xfer_run <= 1'b0; xfer_done <= 1'b0; xfer_big <= 1'b0;
+      xfer_fine <= 1'b0; e_d <= 1'b0; pa <= '0; kq <= 3'd4;
     end else begin
       xfer_done <= 1'b0;
+      if (!hold) e_d <= e;
       if (load) begin
         ii <= $signed({2'b0, load_val, 20'd0});
-        xfer_busy <= 1'b0; acc <= '0;
+        xfer_busy <= 1'b0; xfer_run <= 1'b0; acc <= '0;
       end else if (adj) begin
         ii <= clampi(ii + adj_x);
-      end else if (!hold) begin
-        if (xfer_busy && !xfer_start && xcnt >= (8'd1 << xfer_k) - 8'd1) begin
+      end else if (hold) begin
+        xfer_busy <= 1'b0; xfer_run <= 1'b0; acc <= '0;     // a window cut by a hold (standby, open
+                                          // loop) is dropped, never finished later
+      end else begin
+        // A window opens at the first sign change after the start (or 2
+        // cycles later if none comes) and closes at the first sign change
+        // after 2^k cycles (at most 1.5 x 2^k), both crossing cycles inside. Just
+        // after a crossing the phase is e.s/2 on average (s the step), so the
+        // phase moved in the window is taken out: acc - (e_a.P_a + e_b.P_b)/2
+        // (zero for an end that is a time-out); the mean then has an error of
+        // a fraction of a step over the window, not two steps.
+        if (xfer_busy && !xfer_run) begin
+          ii <= clampi(ii_n);
+          xcnt <= xcnt + 1'b1;
+          if (flip || xcnt >= 8'd1) begin
+            xfer_run <= 1'b1; xcnt <= '0; acc <= pe;
+            pa <= flip ? pe : '0;
+          end
+        end else if (xfer_busy && xcnt >= (8'd1 << kq) - 8'd1 &&
+                     (flip || xcnt >= (8'd1 << kq) + (8'd1 << (kq - 3'd1)) - 8'd1)) begin
           // window complete: this cycle's correction included
           ii <= clampi(ii_n + dxf);
-          xfer_busy <= 1'b0;
+          xfer_busy <= 1'b0; xfer_run <= 1'b0;
           xfer_done <= 1'b1;
           // big: the mean is over one LSB and above the window's own
           // resolution (a net imbalance of more than two signs)
-          xfer_big  <= ((acc_n < 0 ? -acc_n : acc_n) > (19'sd32 <<< xfer_k)) &&
-                       ((acc_n < 0 ? -acc_n : acc_n) > $signed({8'd0, p, 1'b0}));
+          xfer_big  <= (acc_a > (19'd32 << kq)) &&   // ~1 LSB
+                       (acc_a > {8'd0, p, 1'b0});
+          // held: the sign mean over the window was at most 3/4 (|acc| <= 3n.P/4),
+          // so the phase was held and the mean is a sound estimate
+          xfer_fine <= ({11'd0, acc_a, 2'b00} <= 32'd3 * ({24'd0, xcnt} + 32'd2) * {22'd0, p});
           acc <= '0;
         end else begin
           ii <= clampi(ii_n);
@@ -102,8 +146,8 @@ module pi_filter (
             xcnt <= xcnt + 1'b1;
           end
         end
-        if (xfer_start) begin                 // a start (re)opens the window: one left
-          xfer_busy <= 1'b1; xcnt <= '0; acc <= '0;   // open by standby is dropped
+        if (xfer_start) begin                 // a start (re)arms the window
+          xfer_busy <= 1'b1; xfer_run <= 1'b0; xcnt <= '0; acc <= '0; kq <= xfer_k;
         end
       end
     end

@@ -77,7 +77,7 @@ module regs #(
       algc_r <= {GW_SH, GMIN_SH, G2_SH, G1_SH};
       lock_r <= {3'd0, LK_CNT, UL_SH, LK_SH};
       mon_r  <= {8'd0, 4'd3, 4'd2};                 // gain flag above 2^-3, |count-32N| >= 2
-      monp_r <= 16'd64;                             // |RUP-RDN| >= 64 in 256 cycles
+      monp_r <= 16'd128;                            // |RUP-RDN| >= 128 in 256 cycles
       irqen  <= 16'h0000;
       flags  <= '0;
       n_pend <= 5'd16; nr_st <= 2'd0; nr_cnt <= '0; nrst <= 1'b0; n_write <= 1'b0;

@@ -44,7 +44,7 @@ module secal_logic (
   localparam int FW  = 16;   // W fraction bits to the DCO word
   // register defaults (docs/registers.md)
   localparam logic [3:0] A_SH = 4'd4, S_SH = 4'd9, G1_SH = `SECAL_G1, G2_SH = `SECAL_G2, GMIN_SH = 4'd9,
-                         GW_SH = 4'd0, LK_SH = 4'd5, UL_SH = 4'd2;
+                         GW_SH = 4'd0, LK_SH = 4'd4, UL_SH = 4'd2;
   localparam logic [4:0] B_SH = 5'd14, LK_CNT = 5'd16;
 
   // ---------------------------------------------------------------- resets
@@ -76,9 +76,10 @@ module secal_logic (
     .search_word(search_word), .bstep_word(bstep_word), .phase_word(phase_word),
     .flag_set(flag_set), .irq(irq));
 
+  logic rs_req_f, rs_req_s, rs_ack_r, rs_ack_f;   // divider resync after the search
   wake u_wake (
     .clk(ref_clk), .rst_n(rst_ref_n), .stby_in(stby | ctrl_stby), .seq_ack(seq_ack_s),
-    .lock_s(lock_s), .cv_clear(restart | n_write),
+    .lock_s(lock_s), .cv_clear(restart | n_write), .rs_req(rs_req_s), .rs_ack(rs_ack_r),
     .dcr_en(dcr_en), .run(run), .psc_rstb(psc_rstb), .pfd_rstb(pfd_rstb), .sync(sync),
     .stby_req(stby_req), .running(running), .codes_valid(codes_valid),
     .ack_timeout(ack_timeout), .wstate(wstate));
@@ -162,6 +163,9 @@ module secal_logic (
   sync2 #(.W(4), .RST_VAL(4'b0100)) u_s_rf (.clk(fclk), .rst_n(rst_f_n),
     .d({stby_req, restart, ctrl_open, codes_valid}), .q({stby_req_f, restart_f, open_f, cv_f}));
 
+  sync2 u_s_rsq (.clk(ref_clk), .rst_n(rst_ref_n), .d(rs_req_f), .q(rs_req_s));
+  sync2 u_s_rsa (.clk(fclk), .rst_n(rst_f_n), .d(rs_ack_r), .q(rs_ack_f));
+
   logic stby_ack_f, in_restart_f, lock_f, hb_f;
   sync2 #(.W(4)) u_s_fr (.clk(ref_clk), .rst_n(rst_ref_n),
     .d({stby_ack_f, in_restart_f, lock_f, hb_f}), .q({seq_ack_s, in_restart_s, lock_s, hb_s}));
@@ -201,6 +205,7 @@ module secal_logic (
   logic [7:0]  bs_fine, bs_bstep, i_int;
   logic [2:0]  bs_nwin;
   logic        pi_ramp;
+  logic        code_busy;                       // the DCO word crossing is delivering a word
   logic        p_en, int_en, pi_hold, pi_load, pi_adj, xfer_start, xfer_busy, xfer_done, xfer_big;
   logic [7:0]  pi_load_val;
   logic signed [9:0] pi_adj_val;
@@ -209,19 +214,22 @@ module secal_logic (
   logic [9:0]  p_f;
   logic        g_en, g_init, g_wake, ld_en, ld_clear, ld_lock, ld_lost, blk_tgl;
   logic [15:0] g, ymag;
-  logic        g_run;
+  logic        g_run, g_bias, xfer_fine, g_load;
+  logic [3:0]  g_ls;
   logic signed [9:0] imbalance;
   logic [3:0]  state;
   logic        ev_rail, ev_search, xload;
 
   seq u_seq (
     .clk(fclk), .rst_n(rst_f_n), .stby_req(stby_req_f), .restart(restart_f), .open_loop(open_f),
-    .cv(cv_f), .e(sgn), .xload(xload), .xbusy(code_busy), .g_low(g <= (16'h8000 >> (f_gmin - 4'd1))),
+    .cv(cv_f), .e(sgn), .rs_req(rs_req_f), .rs_ack(rs_ack_f),
+    .g_load(g_load), .g_ls(g_ls), .g_low(g <= (16'h8000 >> (f_gmin - 4'd1))),
+    .xfer_fine(xfer_fine), .xload(xload), .xbusy(code_busy),
     .bs_start(bs_start), .bs_abort(bs_abort), .bs_code_set(bs_code_set), .bs_done(bs_done),
     .bs_not_br(bs_not_br), .bs_lim(bs_lim), .bs_band(bs_band), .bs_fine(bs_fine), .bs_bstep(bs_bstep),
     .p_en(p_en), .int_en(int_en), .pi_hold(pi_hold), .pi_load(pi_load), .pi_adj(pi_adj),
     .xfer_start(xfer_start), .ramp(pi_ramp), .pi_load_val(pi_load_val), .pi_adj_val(pi_adj_val), .xfer_k(xfer_k),
-    .xfer_busy(xfer_busy), .xfer_done(xfer_done), .xfer_big(xfer_big), .i_int(i_int),
+    .xfer_busy(xfer_busy), .xfer_done(xfer_done), .i_int(i_int),
     .g_en(g_en), .g_init(g_init), .g_wake(g_wake), .ld_en(ld_en), .ld_clear(ld_clear),
     .ld_lock(ld_lock), .ld_lost(ld_lost), .band(band), .state(state),
     .stby_ack(stby_ack_f), .in_restart(in_restart_f), .lock_f(lock_f),
@@ -235,18 +243,19 @@ module secal_logic (
 
   algc u_algc (
     .clk(fclk), .rst_n(rst_f_n), .en(g_en), .e(sgn), .init(g_init), .load_wake(g_wake),
+    .load_s(g_load), .ls_sh(g_ls),
     .g1_sh(f_g1), .g2_sh(f_g2), .gmin_sh(f_gmin), .gw_sh(f_gw), .g(g), .ymag(ymag),
-    .run_s(g_run));
+    .run_s(g_run), .bias_s(g_bias));
 
   pi_filter u_pi (
     .clk(fclk), .rst_n(rst_f_n), .e(sgn), .g(g), .a_sh(f_a), .s_sh(f_s), .b_sh(f_b),
     .p_en(p_en), .int_en(int_en), .ramp(pi_ramp), .hold(pi_hold), .load(pi_load), .load_val(pi_load_val),
     .adj(pi_adj), .adj_val(pi_adj_val), .xfer_start(xfer_start), .xfer_k(xfer_k),
-    .xfer_busy(xfer_busy), .xfer_done(xfer_done), .xfer_big(xfer_big),
+    .xfer_busy(xfer_busy), .xfer_done(xfer_done), .xfer_big(xfer_big), .xfer_fine(xfer_fine),
     .w(w_f), .p(p_f), .i_int(i_int));
 
   lock_detect u_ld (
-    .clk(fclk), .rst_n(rst_f_n), .en(ld_en), .clear(ld_clear), .e(sgn), .ymag(ymag),
+    .clk(fclk), .rst_n(rst_f_n), .en(ld_en), .clear(ld_clear), .e(sgn), .ymag(ymag), .run_s(g_run),
     .lk_sh(f_lk), .ul_sh(f_ul), .lk_cnt(f_lkcnt), .rup(rup), .rdn(rdn),
     .lock(ld_lock), .lost(ld_lost), .imbalance(imbalance), .blk_tgl(blk_tgl));
 
@@ -256,7 +265,7 @@ module secal_logic (
   localparam int DWW = 4 + 8 + FW + 10;
   localparam logic [DWW-1:0] DW_RST = {4'd8, 8'd128, {FW{1'b0}}, 10'd0};
   logic [DWW-1:0] dw_p;
-  logic           dw_v, code_busy;
+  logic           dw_v;
   xing_word #(.W(DWW), .RST_VAL(DW_RST)) u_x_code (
     .s_clk(fclk), .s_rst_n(rst_f_n), .s_load(1'b1), .s_data({band, w_f, p_f}),
     .s_busy(code_busy), .s_taken(xload),

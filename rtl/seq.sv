@@ -4,26 +4,38 @@
 //   RESET   held in restart (register bit or a write of N): reset code
 //           (band 8, F 128, g 1); leaves to SEARCH when restart falls.
 //   SEARCH  band_search sets band and fine; no proportional word (its
-//           bang-bang steps would bias the counts); ends with the preset.
-//   CAPTURE g = 1 (ALGC reset), proportional and integral on; waits for the
-//           first sign change (the phase is captured) or 64 cycles.
-//   XFER    transfer windows (R1): the mean proportional correction over
-//           32 cycles into I, again while it is over one LSB (at most 8).
-//           After a wake: windows of 8 cycles, at most 16 (second review,
-//           case 1: a ring that drifted in standby relocks fast); in TRACK
-//           the windows are 32 cycles again.
-//   TRACK   lock detection on; until lock, transfer windows go on (the mean
-//           left after XFER is under one LSB but still biases the signs and
-//           holds the ALGC above the lock threshold); a fine code at a rail moves one band and
-//           re-centres I by the measured band step; saturates at bands 0 and
-//           15 with the rail event, never wraps (R6). Loss of lock: CAPTURE.
-//   FREEZE  standby: I, the ALGC and the state held, lock dropped, ack high.
+//           bang-bang steps would bias the counts); ends with the I preset.
+//   RESYNC  wake restarts the divider on a REF edge (SYNC low one REF
+//           cycle): capture starts within one CK of zero phase instead of
+//           anywhere in the reference period (up to ~1 us of slewing).
+//   PULLIN  g = 1 (ALGC held), I held but for the ramp: once the sign has
+//           held for 4 cycles, I follows the proportional correction at 1/8
+//           of it a cycle, at most 6 cycles (a drift, or the search's
+//           residual); left at the first sign change after 8 cycles. After
+//           the resync it first waits for the PROP word to reach the DCR.
+//   XFER    the transfer (R1) as a gain schedule: windows from sign change to
+//           sign change (8 cycles at g = 1, 16 below) move the mean
+//           proportional correction into I; a window that held the phase
+//           (sign mean <= 3/4) lets the next run at a quarter of the gain,
+//           one that did not runs again (at most 12). After the window at
+//           2^-2 the ALGC takes over at 2^-4.
+//   TRACK   the ALGC runs free (down to g_min, up on runs); lock detection;
+//           16-cycle transfer windows go on until lock and the end of the
+//           gain's descent, then one last 128-cycle window. A fine code at a
+//           rail moves one band and re-centres I by the measured band step;
+//           bands saturate at 0 and 15 with the rail event, never wrap (R6).
+//           Loss of lock: CAPTURE at g = 1.
+//   CAPTURE after a loss of lock: g = 1, waits for the first sign change.
+//   FREEZE  standby: I, the ALGC and the state held, lock dropped; the wake
+//           gain is loaded at entry and the acknowledge waits until its PROP
+//           word is in the DCR (FCLK stops with SYNC: no later chance).
 //           Leaves when the request falls (FCLK runs again): to PULLIN with
 //           codes valid, else to SEARCH (second review, case 3).
-//   PULLIN  the wake gain loaded into the ALGC, I held 16 cycles, then
-//           CAPTURE (a transfer while the phase still slews would ring).
-// Open loop (register): in CAPTURE to PULLIN, I, ALGC, the lock detector and
-// the state are held (the monitor's frequency test runs this way).
+// Every window opens only once the DCR holds a word taken after the last I
+// move or gain load (the word crossing's ~5 cycles), or it would count the
+// old bias a second time.
+// Open loop (register): in PULLIN, XFER, TRACK and CAPTURE, I, the ALGC, the
+// lock detector and the state are held (the monitor's frequency test).
 module seq #(
   parameter logic [7:0] RAIL_LO = 8'd8,
   parameter logic [7:0] RAIL_HI = 8'd247
@@ -36,6 +48,11 @@ module seq #(
   input  logic        cv,             // codes valid
   input  logic        e,              // sign
   input  logic        g_low,          // ALGC gain within 2 g_min: descent over
+  output logic        g_load,         // ALGC: load the schedule's gain 2^-g_ls
+  output logic [3:0]  g_ls,
+  input  logic        xfer_fine,      // the last window held the phase (sign mean <= 3/4)
+  output logic        rs_req,         // toggle: restart the divider on a REF edge (wake)
+  input  logic        rs_ack,         // synchronised acknowledge toggle
   input  logic        xload,          // the DCO word crossing took a word
   input  logic        xbusy,          // the DCO word crossing is delivering a word
   // band_search
@@ -48,7 +65,7 @@ module seq #(
   output logic [7:0]  pi_load_val,
   output logic signed [9:0] pi_adj_val,
   output logic [2:0]  xfer_k,
-  input  logic        xfer_busy, xfer_done, xfer_big,
+  input  logic        xfer_busy, xfer_done,
   input  logic [7:0]  i_int,
   // algc
   output logic        g_en, g_init, g_wake,
@@ -63,17 +80,20 @@ module seq #(
   output logic        hb                  // heartbeat: toggles every 4 cycles
 );
   typedef enum logic [3:0] {ST_RESET, ST_SEARCH, ST_CAPTURE, ST_XFER, ST_TRACK,
-                            ST_FREEZE, ST_PULLIN} st_t;
+                            ST_FREEZE, ST_PULLIN, ST_RESYNC} st_t;
   st_t st;
   logic [6:0] cnt;
   logic [4:0] nx;
   logic       woke, e_d, rail_done;
   logic [6:0] holdoff;
   logic [2:0] hbc;
-  logic [2:0] rl;                     // PULLIN: length of the current run of signs
-  logic [2:0] qc;                     // PULLIN: cycles since the last run of 4
+  logic [2:0] rl;                     // length of the current run of signs
+  logic [2:0] rc;                     // PULLIN: ramp cycles so far (at most 6: 3/4 of the
+                                      // step, the most a 2 % drift needs; the windows do the rest)
   logic       xlong, fin_done;        // TRACK: the last, long transfer window
-  localparam logic [2:0] QUIET = 3'd6;
+  logic       xs_wait, xs_taken;      // the last I move is not yet in the DCR
+  logic [3:0] gsh;                    // XFER: the schedule's gain, 2^-gsh
+  logic       pwait;                  // PULLIN after the resync: the PROP word not yet in the DCR
   logic [1:0] wcnt;                   // FREEZE: cycles since entry
   logic       wtaken, wdone;          // FREEZE: a word with the wake gain taken, delivered
 
@@ -87,18 +107,18 @@ module seq #(
   wire run_f  = active && !open_loop;
 
   always_comb begin
-    p_en    = (st != ST_RESET) && (st != ST_SEARCH);
+    p_en    = (st != ST_RESET) && (st != ST_SEARCH) && (st != ST_RESYNC);
     int_en  = run_f && (st != ST_PULLIN);
     pi_hold = !run_f;
-    g_en    = run_f && (st != ST_CAPTURE) && (st != ST_PULLIN);   // full gain until captured
+    g_en    = run_f && (st == ST_TRACK);   // held at the schedule's gain until TRACK
     ld_en   = run_f && (st == ST_TRACK);
-    // pull-in after a wake: once the sign has held for 4 cycles the ring drifted
-    // in standby (a phase offset of up to one CK is gone in <= 4 cycles at g = 1):
-    // I follows the proportional correction at 1/16 of it a cycle (the I path
-    // has ~5 cycles of latency through the word crossing: faster overshoots)
-    ramp    = run_f && (st == ST_PULLIN) && (rl >= 3'd3);
-    xfer_k  = xlong ? 3'd7 : ((woke && st == ST_XFER) ? 3'd3 : 3'd4);   // 16 cycles (8 after a wake): the gain falls
-                                           // e^-1 (e^-1/2) a window, the transfer keeps up
+    // pull-in (after a wake or the resync): once the sign has held for 4 cycles
+    // the ring drifted in standby, or the search left a residual (a phase offset
+    // of up to one CK is gone in <= 4 cycles at g = 1): I follows the
+    // proportional correction at 1/8 of it a cycle, at most 6 cycles (the I path
+    // has ~5 cycles of latency through the word crossing: more overshoots)
+    ramp    = run_f && (st == ST_PULLIN) && (rl >= 3'd3) && (e == e_d) && (rc != 3'd6) && !pwait;
+    xfer_k  = xlong ? 3'd7 : ((st == ST_XFER && gsh == 4'd0) ? 3'd3 : 3'd4);   // 8 cycles at g = 1, else 16
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -107,16 +127,35 @@ module seq #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      st <= ST_RESET; cnt <= '0; nx <= '0; rl <= '0; qc <= '0; xlong <= 1'b0; fin_done <= 1'b0; wcnt <= '0; wtaken <= 1'b0; wdone <= 1'b0;
+      st <= ST_RESET; cnt <= '0; nx <= '0; rl <= '0; rc <= '0; rs_req <= 1'b0; pwait <= 1'b0;
+      xlong <= 1'b0; fin_done <= 1'b0;
+      wcnt <= '0; wtaken <= 1'b0; wdone <= 1'b0; xs_wait <= 1'b0; xs_taken <= 1'b0;
+      gsh <= '0; g_load <= 1'b0; g_ls <= '0;
       woke <= 1'b0; e_d <= 1'b0; band <= 4'd8;
       bs_start <= 1'b0; bs_abort <= 1'b0; pi_load <= 1'b0; pi_load_val <= 8'd128;
       pi_adj <= 1'b0; pi_adj_val <= '0; xfer_start <= 1'b0; g_init <= 1'b0; g_wake <= 1'b0;
       ld_clear <= 1'b1; holdoff <= '0; ev_rail <= 1'b0; ev_search <= 1'b0; rail_done <= 1'b0;
     end else begin
       bs_start <= 1'b0; bs_abort <= 1'b0; pi_load <= 1'b0; pi_adj <= 1'b0;
-      xfer_start <= 1'b0; g_init <= 1'b0; g_wake <= 1'b0; ld_clear <= 1'b0;
-      if (run_f) e_d <= e;
+      xfer_start <= 1'b0; g_init <= 1'b0; g_wake <= 1'b0; ld_clear <= 1'b0; g_load <= 1'b0;
+      if (st != ST_PULLIN) rc <= '0;
+      else if (ramp) rc <= rc + 1'b1;
+      if (run_f) begin
+        e_d <= e;
+        if (e == e_d) begin                  // run length of the sign
+          if (rl != 3'd7) rl <= rl + 1'b1;
+        end else rl <= '0;
+      end
       if (st != ST_TRACK) begin xlong <= 1'b0; fin_done <= 1'b0; end
+      // a transfer (or the pull-in ramp) moved I: the next window opens only
+      // once a word taken after the move is in the DCR (the crossing's ~5
+      // cycles), or that window would count the old bias a second time
+      if (xfer_done || ramp || g_load || st == ST_RESYNC) begin   // an I move or a new PROP word
+        xs_wait <= 1'b1; xs_taken <= 1'b0;
+      end else if (xs_wait) begin
+        if (xload) xs_taken <= 1'b1;
+        if (xs_taken && !xbusy) xs_wait <= 1'b0;
+      end
       // standby entry: acknowledge once a word carrying the wake gain's PROP
       // (taken two cycles or more after entry) has reached the PSC side
       if (st != ST_FREEZE) begin
@@ -147,28 +186,34 @@ module seq #(
                     if (bs_code_set) begin band <= bs_band; pi_load <= 1'b1; pi_load_val <= bs_fine; end
                     if (bs_done) begin
                       band <= bs_band; pi_load <= 1'b1; pi_load_val <= bs_fine;
-                      g_init <= 1'b1; cnt <= '0; woke <= 1'b0; st <= ST_CAPTURE;
+                      g_init <= 1'b1; cnt <= '0; woke <= 1'b0;
+                      rs_req <= ~rs_req; st <= ST_RESYNC;
                     end
                   end
         ST_CAPTURE: if (run_f) begin
                     cnt <= cnt + 1'b1;
                     if ((cnt != '0 && e != e_d) || cnt == 7'd63) begin
-                      xfer_start <= 1'b1; nx <= '0; st <= ST_XFER;
+                      nx <= '0; gsh <= '0; st <= ST_XFER;
                     end
                   end
         ST_XFER:  if (run_f && xfer_done) begin
-                    if (xfer_big && nx < (woke ? 5'd15 : 5'd7)) begin
-                      xfer_start <= 1'b1; nx <= nx + 1'b1;
-                    end else begin
-                      ld_clear <= 1'b1; st <= ST_TRACK;
+                    // the gain schedule: a window that held the phase (sign mean
+                    // <= 1/2) leaves a residual of a fraction of its step over its
+                    // length, so the next window runs at a quarter of the gain; one
+                    // that did not runs again at the same gain. After the window at
+                    // 2^-2 the ALGC takes over at 2^-4 (TRACK).
+                    nx <= nx + 1'b1;
+                    if (xfer_fine || nx == 5'd11) begin
+                      g_load <= 1'b1; g_ls <= gsh + 4'd2; gsh <= gsh + 4'd2;
+                      if (gsh >= 4'd2) begin ld_clear <= 1'b1; st <= ST_TRACK; end
                     end
-                  end else if (run_f && !xfer_busy && !xfer_start) begin
-                    xfer_start <= 1'b1;          // a window lost to a band move: run it again
+                  end else if (run_f && !xfer_busy && !xfer_start && !xs_wait) begin
+                    xfer_start <= 1'b1;     // next window, once the last one's I is in the DCR
                   end
         ST_TRACK: begin
                   if (run_f && ld_lost) begin
-                    cnt <= '0; woke <= 1'b0; st <= ST_CAPTURE;
-                  end else if (run_f && !xfer_busy && !xfer_start) begin
+                    cnt <= '0; woke <= 1'b0; g_init <= 1'b1; st <= ST_CAPTURE;
+                  end else if (run_f && !xfer_busy && !xfer_start && !xs_wait) begin
                     // until lock and the end of the gain's descent: the mean into I
                     // every 16 cycles; then one last window of 128 cycles, whose
                     // finer mean leaves the sign nearly unbiased at g_min
@@ -182,24 +227,29 @@ module seq #(
                   end
         ST_FREEZE: if (!stby_req) begin
                     if (restart)  st <= ST_RESET;
-                    else if (cv) begin cnt <= '0; rl <= '0; qc <= '0; woke <= 1'b1; st <= ST_PULLIN; end
+                    else if (cv) begin          // the wake PROP word is in the DCR (ack waited)
+                      cnt <= '0; rl <= '0; woke <= 1'b1; pwait <= 1'b0; st <= ST_PULLIN;
+                    end
                     else begin
                       band <= 4'd8; pi_load <= 1'b1; pi_load_val <= 8'd128;
                       bs_start <= 1'b1; st <= ST_SEARCH;
                     end
                   end
-        ST_PULLIN: if (run_f) begin
-                    // captured: QUIET cycles in a row with no run of 4 signs
-                    // (a phase offset alone is gone in <= 4 cycles at g = 1;
-                    // a longer run is drift, which the ramp follows)
+        ST_RESYNC: if (rs_ack == rs_req) begin   // the divider restarted on a REF edge
+                    cnt <= '0; rl <= '0; pwait <= 1'b1; st <= ST_PULLIN;
+                  end
+        ST_PULLIN: if (run_f && pwait) begin
+                    cnt <= '0; rl <= '0;          // after the resync: PROP not in the DCR yet
+                    if (!xs_wait) pwait <= 1'b0;
+                  end else if (run_f) begin
+                    // captured at the first sign change after 8 cycles (a
+                    // phase offset of up to one CK is gone in <= 4 cycles at
+                    // g = 1; a drift shows as a run, which the ramp follows);
+                    // what is left goes to the transfer windows (the first
+                    // waits for the ramp's last move to reach the DCR)
                     cnt <= cnt + 1'b1;
-                    if (cnt != '0 && e == e_d) begin
-                      if (rl != 3'd7) rl <= rl + 1'b1;
-                    end else rl <= '0;
-                    if (rl >= 3'd3) qc <= '0;
-                    else if (cnt != '0) qc <= qc + 1'b1;
-                    if (qc == QUIET - 1 || cnt == 7'd127) begin
-                      xfer_start <= 1'b1; nx <= '0; st <= ST_XFER;
+                    if ((cnt >= 7'd7 && e != e_d) || cnt == 7'd63) begin
+                      nx <= '0; gsh <= '0; st <= ST_XFER;
                     end
                   end
         default:  st <= ST_RESET;

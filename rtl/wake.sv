@@ -3,6 +3,9 @@
 // Cold start and wake: DCR_EN, then T_VR cycles (VR settles, tau <= 2 ns),
 //   RUN (the ring launches one edge), prescaler RSTB, then SYNC and PFD RSTB
 //   together on one REF edge, so the first comparison starts near zero phase.
+// Resync (end of the band search): SYNC and PFD RSTB low for one REF cycle
+//   and up on the next REF edge, so that capture starts within one CK of
+//   zero phase instead of anywhere in the reference period.
 // Standby: request -> seq freezes I and the ALGC, drops lock, acknowledges
 //   (or T_ACK cycles pass: `ack_timeout`, codes no longer trusted) -> SYNC and
 //   PFD RSTB low -> prescaler RSTB low -> RUN low -> DCR_EN low.
@@ -21,6 +24,9 @@ module wake #(
   input  logic seq_ack,                // from seq, synchronised
   input  logic lock_s,                 // seq's lock, synchronised
   input  logic cv_clear,               // restart or write of N
+  input  logic rs_req,                 // toggle from seq (synchronised): restart the
+                                       // divider on a REF edge (end of the search)
+  output logic rs_ack,                 // toggles when it is done
   output logic dcr_en, run, psc_rstb, pfd_rstb, sync,
   output logic stby_req,               // to seq
   output logic running,                // all enables up, loop may be locked
@@ -38,7 +44,7 @@ module wake #(
     if (!rst_n) begin
       st <= W_OFF; cnt <= '0;
       dcr_en <= 1'b0; run <= 1'b0; psc_rstb <= 1'b0; pfd_rstb <= 1'b0; sync <= 1'b0;
-      stby_req <= 1'b0; running <= 1'b0; ack_timeout <= 1'b0;
+      stby_req <= 1'b0; running <= 1'b0; ack_timeout <= 1'b0; rs_ack <= 1'b0;
     end else begin
       ack_timeout <= 1'b0;
       case (st)
@@ -48,8 +54,16 @@ module wake #(
         W_RUN:  begin psc_rstb <= 1'b1; st <= W_PSC; end
         W_PSC:  begin sync <= 1'b1; pfd_rstb <= 1'b1; stby_req <= 1'b0;
                       running <= 1'b1; st <= W_ON; end
-        W_ON:   if (stby_in) begin
+        W_ON:   if (stby_in && sync) begin
                   running <= 1'b0; stby_req <= 1'b1; cnt <= '0; st <= W_ACK;
+                  rs_ack <= rs_req;                 // a resync not begun is dropped
+                end
+                else if (rs_req != rs_ack) begin  // resync after the search: SYNC and
+                  if (sync) begin                   // PFD RSTB low for one REF cycle, up
+                    sync <= 1'b0; pfd_rstb <= 1'b0; // again on the next REF edge
+                  end else begin
+                    sync <= 1'b1; pfd_rstb <= 1'b1; rs_ack <= ~rs_ack;
+                  end
                 end
         W_ACK:  if (seq_ack || cnt >= 7'(T_ACK - 1)) begin
                   ack_timeout <= !seq_ack;

@@ -40,9 +40,9 @@ sys.path.insert(0, os.path.dirname(HERE))
 import corners  # noqa: E402
 
 U_SWEEP = [0, 32, 64, 96, 128, 160, 192, 224, 255, 320]
-LSB_CODES = [1, 127, 254]   # with 0, 128, 255 of the sweep: one-code steps
+LSB_CODES = [8, 136, 247]   # with 0, 128, 255 of the sweep: 8-code steps at the ends and mid-code
 C_EXT_FF = 20          # divider and prescaler inputs on CK (outside the ring cell)
-SETTLE_NS = 11.0       # VR settling before the window (tau <= 2 ns: > 6 tau)
+SETTLE_NS = 10.0       # VR settling before the window; measure() sets it to 5.5 tau (6 to 10 ns)
 N_CYC = 10             # cycles averaged
 VDD = {k: v["vdd"] for k, v in corners.CORNERS.items()}
 
@@ -124,6 +124,7 @@ def deck_text(header, netlist, band, code, tstop, tmax, en_src, run_src, uic=Fal
         ".control",
         "set num_threads=1",
         "option method=trap",
+        "option klu",
         "run",
         f"wrdata {datafile} {save}",
         ".endc",
@@ -192,19 +193,21 @@ def point(job):
     differential output p3 - n3 (slow, well-sampled edges); the CK period over
     the same window must agree (ck_err). Reruns, longer, if the guessed
     frequency was too high to give the cycles needed."""
-    header, netlist, workdir, corner, band, u, f_guess_mhz = job
+    header, netlist, workdir, corner, band, u, f_guess_mhz = job[:7]
+    settle = job[7] if len(job) > 7 else SETTLE_NS
+    f_step_mhz = job[8] if len(job) > 8 else f_guess_mhz
     vdd = VDD[corner]
     code = code_of_u(u)
-    t_run = 1.0
+    t_run = 0.1
     name = f"pt_b{band:02d}_u{u:03d}"
     for attempt in range(3):
         T = 1e3 / f_guess_mhz                    # ns
-        tstop = t_run + SETTLE_NS + (N_CYC + 2) * T * 1.12
-        tmax = T / 50
+        tstop = t_run + settle + (N_CYC + 1.5) * T * 1.08
+        tmax = 1e3 / max(f_step_mhz, f_guess_mhz) / 50
         text = deck_text(header, netlist, band, code, tstop, tmax,
                          "Ven en 0 {vdd}", f"Vrun run 0 pwl(0 0 {t_run}n 0 {t_run + 0.05}n {{vdd}})")
         t, (ck, vr, idd, vd) = run_deck(text, workdir, name)
-        tc = [x for x in rising(t, vd, 0.0) if x > (t_run + SETTLE_NS) * 1e-9]
+        tc = [x for x in rising(t, vd, 0.0) if x > (t_run + settle) * 1e-9]
         if len(tc) >= N_CYC + 1:
             break
         if len(tc) < 2:
@@ -236,7 +239,7 @@ def tau_job(job):
                      "Ven en 0 {vdd}", f"Vrun run 0 pwl(0 0 {t_run}n 0 {t_run + 0.05}n {{vdd}})",
                      fine_step=(t_step, 144))
     t, (ck, vr, idd, vd) = run_deck(text, workdir, "tau")
-    tc = rising(t, ck, vdd / 2)
+    tc = rising(t, vd, 0.0)
     # VR averaged over each CK cycle removes the ripple at the ring's edges
     pts = [(0.5 * (a + b), mean_between(t, vr, a, b)) for a, b in zip(tc[:-1], tc[1:])]
     before = [v for (x, v) in pts if t_step * 1e-9 - 5e-9 < x < t_step * 1e-9]
@@ -276,25 +279,25 @@ def measure(header, netlist, workdir, corner, jobs=2):
     os.makedirs(workdir, exist_ok=True)
     t0 = time.time()
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        # pass 1: mid code of bands 15 and 0; the period is near linear in b
+        # pass 1: VR time constant (band 15) and the mid code of bands 15 and 0
+        tau = pool.submit(tau_job, (header, netlist, workdir, corner, 1800.0))
         ends = list(pool.map(point, [(header, netlist, workdir, corner, 15, 128, 1800.0),
                                      (header, netlist, workdir, corner, 0, 128, 600.0)]))
+        tau = tau.result()
+        settle = min(10.0, max(6.0, 5.5 * tau["vr_tau_ns"]))
         T15, T0 = 1 / ends[0]["f_mhz"], 1 / ends[1]["f_mhz"]
         fmid = {b: 1 / (T0 + (T15 - T0) * b / 15) for b in range(16)}
-        # pass 2: the rest of the sweep, step from the band's expected frequency
-        rest = [(header, netlist, workdir, corner, b, u, fmid[b] * u_shape(u))
+        # pass 2: the rest of the sweep, each point's step from its expected frequency
+        rest = [(header, netlist, workdir, corner, b, u, fmid[b] * u_shape(u), settle)
                 for b in range(16) for u in U_SWEEP if not (u == 128 and b in (0, 15))]
-        # single-code steps at the ends and mid-code, bands 0, 8, 15
-        rest += [(header, netlist, workdir, corner, b, u, fmid[b] * u_shape(u))
+        rest += [(header, netlist, workdir, corner, b, u, fmid[b] * u_shape(u), settle)
                  for b in (0, 8, 15) for u in LSB_CODES]
         mid = ends
-        tau = pool.submit(tau_job, (header, netlist, workdir, corner, fmid[15] * 1.1))
         starts = [pool.submit(start_job, (header, netlist, workdir, corner, 0, 0, False, fmid[0])),
                   pool.submit(start_job, (header, netlist, workdir, corner, 15, 255, True,
                                           fmid[15] * 1.1))]
         pts = mid + list(pool.map(point, rest))
         fpt = {(r["band"], r["u"]): r["f_mhz"] for r in pts}
-        tau = tau.result()
         starts = [s.result() for s in starts]
     for s in starts:
         # started, and running at the frequency of the same point in the sweep
@@ -326,9 +329,8 @@ def measure(header, netlist, workdir, corner, jobs=2):
         lsb_sweep = max(lsb_sweep, s0 / fu[0] * 100)
     steps = {}
     for b in (0, 8, 15):
-        for a in LSB_CODES:
-            lo, hi = (a - 1, a) if a in (1,) else (a, a + 1)
-            steps[f"b{b}_u{lo}"] = round((f(b, hi) - f(b, lo)) / f(b, lo) * 100, 4)
+        for lo, hi in ((0, 8), (128, 136), (247, 255)):
+            steps[f"b{b}_u{lo}-{hi}"] = round((f(b, hi) - f(b, lo)) / (hi - lo) / f(b, lo) * 100, 4)
     lsb = max(lsb_sweep, max(steps.values()))
     mono = all(b["f_mhz"][k + 1] > b["f_mhz"][k] for b in bands for k in range(len(b["u"]) - 1))
     # the printed table: the sweep codes only
@@ -347,6 +349,7 @@ def measure(header, netlist, workdir, corner, jobs=2):
                vr_min_ratio=round(vr_min, 4),
                p_mw_800=round(p800["p_mw"], 3), p_point=dict(band=p800["band"], u=p800["u"],
                                                              f_mhz=round(p800["f_mhz"], 2)),
+               settle_ns=round(settle, 2),
                max_drift=round(max(abs(r["drift"]) for r in pts), 6),
                ck_err_max=round(max(abs(r["ck_err"]) for r in pts), 6),
                wall_s=round(time.time() - t0, 1))
@@ -369,6 +372,27 @@ def wire_factor(header, netlist, workdir, corner, jobs=2):
                 wire_factor=round(w["f_mhz"] / b["f_mhz"], 4))
 
 
+def plot(rec, path):
+    """Tuning curves f(u) of every band, one corner (matplotlib, imported here only)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(7, 4.5), dpi=90)
+    for b in rec["bands"]:
+        uf = sorted(zip(b["u"], b["f_mhz"]))
+        ax.plot([u for u, _ in uf], [f for _, f in uf], "-", lw=1.2,
+                color=plt.cm.viridis(b["band"] / 15))
+    ax.axvline(255, color="0.6", lw=0.6, ls=":")
+    ax.axhspan(500, 800, color="0.92", zorder=0)
+    ax.set_xlabel("DCR code u (F 0..255; above 255 the PROP legs)")
+    ax.set_ylabel("f (MHz)")
+    ax.set_title(f"SECAL ring + DCR, corner {rec['corner']}: bands 0 (bottom) to 15 (top); "
+                 f"grey: 500-800 MHz", fontsize=9)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path)
+
+
 FIGURES = ["f_low_mhz", "f_high_mhz", "f_top_prop_mhz", "band_overlap_pct", "lsb_pct_max",
            "lsb_pct_op",
            "span_pct_min", "monotonic", "vr_tau_ns", "start_ok", "vr_min_ratio", "p_mw_800",
@@ -381,9 +405,15 @@ def main():
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--out", default=None)
     ap.add_argument("--workdir", default=None)
+    ap.add_argument("--plot", nargs=2, metavar=("JSON", "PNG"),
+                    help="only draw the tuning curves of a record written by --out")
     ap.add_argument("--wire-factor", action="store_true",
                     help="only compare the ring with and without its wire loads (band 15, u 128)")
     a = ap.parse_args()
+    if a.plot:
+        with open(a.plot[0]) as f:
+            plot(json.load(f), a.plot[1])
+        return
     wd = os.path.abspath(a.workdir or os.path.join(ROOT, "build", "osc", a.corner))
     os.makedirs(wd, exist_ok=True)
     h = corners.write_header(a.corner, os.path.join(wd, "header.spice"))
@@ -398,7 +428,7 @@ def main():
     print("u      : " + " ".join(f"{u:7d}" for u in U_SWEEP))
     for b, row in enumerate(rec["table"]):
         print(f"band {b:2d}: " + " ".join(f"{x:7.1f}" for x in row))
-    print("one-code steps, % of f: " + ", ".join(f"{k} {v}" for k, v in rec["lsb_steps_pct"].items()))
+    print("per-code step from 8-code steps, % of f: " + ", ".join(f"{k} {v}" for k, v in rec["lsb_steps_pct"].items()))
     print(f"wall_s = {rec['wall_s']}")
     if a.out:
         with open(a.out, "w") as f:

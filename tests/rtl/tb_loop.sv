@@ -236,7 +236,12 @@ module tb_loop;
         hold_lock(3.0, "cold");
         apb_read(4'h9, d);
         if (d != 0) fail($sformatf("flags raised in a locked run: %h", d));
-        if (order != "ERPSF" && order != "ERPFS") fail({"cold start order: ", order});
+        // enables in order, then the divider's resync after the search (SYNC
+        // and PFD RSTB low for one REF cycle, up on one REF edge)
+        if (order != "ERPSFsfSF" && order != "ERPFSfsFS" && order != "ERPSFsfFS" &&
+            order != "ERPFSfsSF" && order != "ERPSFfsSF" && order != "ERPSFfsFS" &&
+            order != "ERPFSsfSF" && order != "ERPFSsfFS")
+          fail({"cold start order: ", order});
       end
       else if (scn == "relock" || scn == "drift") begin
         wait_lock(t0, 30.0, t_us);
@@ -306,8 +311,12 @@ module tb_loop;
         while (lock && $realtime < t0 + 20.0 * 600) @(posedge ref_clk);
         if (lock) fail("lock still high with a stopped clock");
         else $display("fault_to_lock_low_cycles = %0d", int'(($realtime - t0) / 20.0));
+        // the loop may lose lock by itself first (a stopped PSC freezes the
+        // code and DITH); the monitor's stale-count flag follows within a window
         apb_read(4'h9, d);
+        while (!d[0] && $realtime < t0 + 20.0 * 600) apb_read(4'h9, d);
         if (!d[0]) fail("frequency flag not raised");
+        else $display("fault_to_flag_cycles = %0d", int'(($realtime - t0) / 20.0));
       end
       else if (scn == "ackto") begin                            // case 2: seq never acknowledges
         wait_lock(t0, 30.0, t_us);

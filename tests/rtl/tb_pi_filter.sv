@@ -1,14 +1,16 @@
 `timescale 1ns/1ps
 // tb_pi_filter: the proportional word P = 2 g alpha U 16 (saturated), the
-// integral step g beta U, and the transfer of the mean proportional correction.
+// integral step g beta U, the pull-in ramp, and the transfer of the mean
+// proportional correction (a window from a sign change to the first sign
+// change 2^k cycles on, less e.P/2 at each end).
 module tb_pi_filter;
-  logic clk = 0, rst_n = 1, e = 1, p_en = 1, int_en = 0, hold = 0, load = 0, adj = 0, xs = 0;
+  logic clk = 0, rst_n = 1, e = 1, p_en = 1, int_en = 0, hold = 0, load = 0, adj = 0, xs = 0, ramp = 0;
   logic [15:0] g; logic [3:0] a, s; logic [4:0] b; logic [7:0] lv; logic signed [9:0] av;
-  logic [2:0] k; logic xb, xd, xg; logic [23:0] w; logic [9:0] p; logic [7:0] ii;
+  logic [2:0] k; logic xb, xd, xg, xf; logic [23:0] w; logic [9:0] p; logic [7:0] ii;
   int errors = 0;
   pi_filter dut (.clk(clk), .rst_n(rst_n), .e(e), .g(g), .a_sh(a), .s_sh(s), .b_sh(b), .p_en(p_en),
-    .int_en(int_en), .hold(hold), .load(load), .load_val(lv), .adj(adj), .adj_val(av),
-    .xfer_start(xs), .xfer_k(k), .xfer_busy(xb), .xfer_done(xd), .xfer_big(xg), .w(w), .p(p), .i_int(ii));
+    .int_en(int_en), .ramp(ramp), .hold(hold), .load(load), .load_val(lv), .adj(adj), .adj_val(av),
+    .xfer_start(xs), .xfer_k(k), .xfer_busy(xb), .xfer_done(xd), .xfer_big(xg), .xfer_fine(xf), .w(w), .p(p), .i_int(ii));
   always #5 clk = ~clk;
   task automatic chk(input string m, input bit ok); if (!ok) begin errors++; $display("FAIL %s", m); end endtask
   initial begin
@@ -30,17 +32,28 @@ module tb_pi_filter;
     repeat (64) @(negedge clk);
     int_en = 0;
     chk($sformatf("integral 64 cycles: %h", w), w == {8'd102, 16'd0});
-    // transfer: g = 2^-3 (P = 128, 4 LSB a step), 32 cycles with 24 up, 8 down:
-    // mean = 4 x (24 - 8)/32 = 2 LSB
-    g = 16'h1000; #1 np = p;
+    // ramp: 8 cycles at g = 2^-3 (P = 128), e = -1: I moves by 8 x 128/256 = 4 LSB down
+    g = 16'h1000; e = 0;
     w0 = w / 65536.0;
-    @(negedge clk) xs = 1; @(negedge clk) xs = 0;
-    for (int i = 0; i < 32; i++) begin e = (i % 4 != 0); @(negedge clk); end
+    ramp = 1; repeat (8) @(negedge clk); ramp = 0;
+    w1 = w / 65536.0;
+    chk($sformatf("ramp moved I by %0.3f, want -4", w1 - w0), (w1 - w0) > -4.01 && (w1 - w0) < -3.99);
+    // transfer: g = 2^-3 (P = 128, 4 LSB a step), k = 4; the signs repeat
+    // + + + - (mean 1/2). The window opens at the first sign change, runs 16
+    // cycles and closes at the next change: + + + - ... from a '+' after a '-'
+    // to the first change after 16 cycles. Expected: (sum e.P - (e_a P + e_b P)/2)
+    // / (n - 1) / 32, and within 12 % for the linear n-correction.
+    k = 4; #1 np = p;
+    w0 = w / 65536.0;
+    @(negedge clk) begin xs = 1; e = 0; end
+    @(negedge clk) xs = 0;
+    for (int i = 0; i < 40 && !xd; i++) begin e = (i % 4 != 3); @(negedge clk); end
     repeat (2) @(negedge clk);
     w1 = w / 65536.0;
-    want = np / 32.0 * (24 - 8) / 32.0;
-    $display("transfer moved I by %0.4f LSB, want %0.4f", w1 - w0, want);
-    chk("transfer", (w1 - w0) > want - 0.26 && (w1 - w0) < want + 0.26);
+    want = np / 32.0 * 0.5;       // the mean of the pattern: 1/2 of a 4-LSB step
+    $display("transfer moved I by %0.4f LSB, want %0.4f (fine %b)", w1 - w0, want, xf);
+    chk("transfer", (w1 - w0) > 0.8 * want && (w1 - w0) < 1.2 * want);
+    chk("transfer: phase held (mean 1/2 < 3/4)", xf);
     // band move re-centre
     av = -10'sd40;
     @(negedge clk) adj = 1; @(negedge clk) adj = 0;

@@ -1,0 +1,333 @@
+"""Detector measurement: reference buffer and bang-bang detector in transistors at one corner.
+
+measure(header, netlist, workdir, corner, jobs=2) writes plain ngspice decks that .include the
+corner header, the leaf-cell netlist (refbuf, pfd, arbiter, retimer) and cells/bbpd.spice, runs
+them (`ngspice -b`, one thread each, `jobs` at a time), checks every measure, raises SimError
+when a simulation fails, and returns the record of docs/design.md:
+
+  offset_ps         input offset t(FB) - t(REF) at which the detector says UP and DN equally
+                    often (benches/detector.sp, this header: no mismatch unless it has it)
+  meta_ps           width of the input window, about zero, in which the decision is wrong or
+                    not settled 5 ns before the strobe: arbiter + retimer driven by UP and DN
+                    pulses of the PFD's least width at this corner, dt apart, both orders; the
+                    largest failing dt, doubled (or twice the smallest dt tried, if none fails)
+  pfd_min_pulse_ps  least UP/DN width (REF and FB together), 50 % to 50 %
+  pfd_reset_ns      from the later input edge to both outputs low (50 %)
+  pfd_rstb_ok       1 if RSTB low holds UP and DN low through input edges
+  refbuf_delay_ns   IN 50 % to OUT 50 %, 2 ns (0 to 100 %) input edges, worse of rise and fall
+  refbuf_delay_fast_ns  the same with 0.2 ns input edges
+  refbuf_hyst_mv    rising minus falling trip point (100 ns ramps up and down)
+  p_mw              refbuf + detector supply power at 50 MHz, near lock (FB +-50 ps about REF,
+                    the decision alternating each cycle)
+  r3_ok, r3_fail    design review R3 (benches/retimer.sp): 150 ps pulses 1 ps apart, both orders
+
+CLI: python3 benches/measure/det.py --corner tt [--jobs 2] [--dir build/det/measure]
+(writes its own header and netlist through benches/corners.py).
+     python3 benches/measure/det.py --corner tt --plot docs/img/det_search_tt.png
+(only the plot: the detector bench's search from -50, 0 and +50 ps).
+"""
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+sys.path.insert(0, os.path.dirname(HERE))
+import corners  # noqa: E402
+
+LEAVES = ["refbuf", "pfd", "arbiter", "retimer"]
+BBPD = os.path.join(ROOT, "cells", "bbpd.spice")
+DETECTOR_DECK = os.path.join(ROOT, "benches", "detector.sp")
+RETIMER_DECK = os.path.join(ROOT, "benches", "retimer.sp")
+META_DT_PS = [10, 3, 1, 0.3, 0.1, 0.03, 0.01]
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n"
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s|$)")
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def head(header, netlist, title):
+    return (f"* {title}\n.include {os.path.abspath(header)}\n"
+            f".include {os.path.abspath(netlist)}\n")
+
+
+def body_of(path, **params):
+    """A bench deck without its title, its .include of bbpd made absolute, .params replaced."""
+    lines = open(path).read().split("\n")[1:]
+    text = "\n".join(lines).replace(".include ../cells/bbpd.spice", f".include {BBPD}")
+    for name, value in params.items():
+        text, n = re.subn(rf"(?m)^\.param {name}=\S+", f".param {name}={value}", text)
+        if n != 1:
+            raise ValueError(f"{path} has no single .param {name}")
+    return text
+
+
+def run(workdir, name, text, want):
+    """Run one deck; return {name: value} of the figures in `want`, all of which must print."""
+    sp = os.path.join(workdir, name + ".sp")
+    log = os.path.join(workdir, name + ".log")
+    with open(sp, "w") as f:
+        f.write(text)
+    p = subprocess.run(["ngspice", "-b", sp], cwd=workdir, capture_output=True, text=True)
+    out = p.stdout + p.stderr
+    with open(log, "w") as f:
+        f.write(out)
+    bad = [l for l in out.splitlines()
+           if re.match(r"\s*(error|fatal)\b", l, re.I) or "too small" in l or "aborted" in l
+           or re.search(r"meas\w*\s+\w+\s+\S+.*failed", l, re.I)]
+    if p.returncode != 0 or bad:
+        raise SimError(f"ngspice failed on {sp}: {'; '.join(bad[:3]) or 'exit ' + str(p.returncode)}")
+    found = {}
+    for line in out.splitlines():
+        m = VALUE.match(line)
+        if m:
+            found[m.group(1).lower()] = float(m.group(2))
+    missing = [w for w in want if w not in found]
+    if missing:
+        raise SimError(f"{sp}: no value for {', '.join(missing)} (see {log})")
+    return {w: found[w] for w in want}
+
+
+def deck_offset(header, netlist):
+    return head(header, netlist, "offset: benches/detector.sp") + body_of(DETECTOR_DECK)
+
+
+def deck_r3(header, netlist, dt_ps=1, width_ps=150):
+    tw = max(width_ps - 40, 10)   # 50 % width = flat top + one 40 ps edge
+    return (head(header, netlist, f"R3: benches/retimer.sp, dt {dt_ps} ps, {width_ps} ps pulses")
+            + body_of(RETIMER_DECK, dt=f"{dt_ps}p", tw=f"{tw}p"))
+
+
+def deck_pfd(header, netlist):
+    return head(header, netlist, "pfd: least width, reset time, RSTB") + """
+Vdd vdd 0 {vdd}
+* REF and FB together at 10 ns and 30 ns (RSTB high from 4 ns); at 50 ns with RSTB low
+Vref ref 0 pulse(0 {vdd} 10n 60p 60p 9.94n 20n)
+Vfb fb 0 pulse(0 {vdd} 10n 60p 60p 9.94n 20n)
+Vrstb rstb 0 pwl(0 0 4n 0 4.05n {vdd} 45n {vdd} 45.05n 0)
+X1 ref fb rstb up dn vdd 0 pfd
+* loads: the arbiter's and the retimer's inputs are in the cell's wire load; wiring to them
+Cu up 0 2f
+Cd dn 0 2f
+.tran 1p 60n 0 5p
+.control
+set num_threads=1
+run
+meas tran vsup find v(vdd) at=1n
+let vh = vsup / 2
+meas tran wup trig v(up) val=$&vh rise=2 targ v(up) val=$&vh fall=2
+meas tran wdn trig v(dn) val=$&vh rise=2 targ v(dn) val=$&vh fall=2
+meas tran tru trig v(fb) val=$&vh rise=2 targ v(up) val=$&vh fall=2
+meas tran trd trig v(fb) val=$&vh rise=2 targ v(dn) val=$&vh fall=2
+meas tran upmax max v(up) from=49n to=60n
+meas tran dnmax max v(dn) from=49n to=60n
+let pfd_min_pulse_ps = min(wup, wdn) * 1e12
+let pfd_reset_ns = max(tru, trd) * 1e9
+let pfd_rstb_ok = (upmax lt vh) and (dnmax lt vh)
+echo "pfd_min_pulse_ps = $&pfd_min_pulse_ps"
+echo "pfd_reset_ns = $&pfd_reset_ns"
+echo "pfd_rstb_ok = $&pfd_rstb_ok"
+.endc
+.end
+"""
+
+
+def deck_refbuf(header, netlist, edge_ns):
+    return head(header, netlist, f"refbuf: delay, {edge_ns} ns edges") + f"""
+Vdd vdd 0 {{vdd}}
+Vin in 0 pulse(0 {{vdd}} 2n {edge_ns}n {edge_ns}n {{10n-{edge_ns}n}} 20n)
+X1 in out vdd 0 refbuf
+* the PFD's REF input and the REF logic clock pin
+Cl out 0 10f
+.tran 2p 44n 0 10p
+.control
+set num_threads=1
+run
+meas tran vsup find v(vdd) at=1n
+let vh = vsup / 2
+meas tran tdr trig v(in) val=$&vh rise=2 targ v(out) val=$&vh rise=2
+meas tran tdf trig v(in) val=$&vh fall=2 targ v(out) val=$&vh fall=2
+let d_ns = max(tdr, tdf) * 1e9
+echo "d_ns = $&d_ns"
+.endc
+.end
+"""
+
+
+def deck_refbuf_hyst(header, netlist):
+    return head(header, netlist, "refbuf: trip points on slow ramps") + """
+Vdd vdd 0 {vdd}
+Vin in 0 pwl(0 0 100n {vdd} 200n 0)
+X1 in out vdd 0 refbuf
+Cl out 0 10f
+.tran 0.1n 200n
+.control
+set num_threads=1
+run
+meas tran vsup find v(vdd) at=1n
+let vh = vsup / 2
+meas tran vtp find v(in) when v(out)=$&vh rise=1
+meas tran vtm find v(in) when v(out)=$&vh fall=1
+let hyst_mv = (vtp - vtm) * 1e3
+echo "hyst_mv = $&hyst_mv"
+.endc
+.end
+"""
+
+
+def deck_power(header, netlist, t_align_ns):
+    return head(header, netlist, "refbuf + detector power, 50 MHz near lock") + f"""
+.include {BBPD}
+.param tedge=60p
+.param kedge={{2.197/(2*3.14159265*tedge/20n)}}
+Vdda vdda 0 {{vdd}}
+Vddd vddd 0 {{vdd}}
+Vrstb rstb 0 pwl(0 0 4n 0 4.1n {{vdd}})
+* REF_IN: 0.2 ns CMOS edges into refbuf; FB: 60 ps edges, +-50 ps about REF's edge (REF_IN's
+* plus the measured refbuf delay), the sign changing every cycle (tau, 1 V = 100 ps)
+Vin refin 0 pulse(0 {{vdd}} 19.9n 0.2n 0.2n 9.8n 20n)
+Xrb refin ref vdda 0 refbuf
+Vtau tau 0 pulse(-0.5 0.5 15n 0.1n 0.1n 19.9n 40n)
+Bfb fbs 0 V={{vdd}}/2*(1+tanh({{kedge}}*sin(2*3.14159265*(time-{t_align_ns:.6f}n-v(tau)*100p)/20n)))
+Rfb fbs fb 500
+Xdet ref fb rstb fb rup rdn sgn bbup bbdn vddd 0 bbpd
+Crup rup 0 5f
+Crdn rdn 0 5f
+Csgn sgn 0 5f
+Cbbup bbup 0 15f
+Cbbdn bbdn 0 3f
+.tran 5p 220n 0 20p
+.control
+set num_threads=1
+run
+meas tran vsup find v(vdda) at=1n
+meas tran ia avg i(vdda) from=60n to=220n
+meas tran id avg i(vddd) from=60n to=220n
+meas tran sgn_pp pp v(sgn) from=60n to=220n
+let p_refbuf_mw = -ia * vsup * 1e3
+let p_det_mw = -id * vsup * 1e3
+let p_mw = p_refbuf_mw + p_det_mw
+echo "p_refbuf_mw = $&p_refbuf_mw"
+echo "p_det_mw = $&p_det_mw"
+echo "p_mw = $&p_mw"
+echo "sgn_toggles = $&sgn_pp"
+.endc
+.end
+"""
+
+
+def measure(header, netlist, workdir, corner, jobs=2):
+    os.makedirs(workdir, exist_ok=True)
+    with open(os.path.join(workdir, ".spiceinit"), "w") as f:
+        f.write(SPICEINIT)
+    jobs_list = {
+        "offset": (deck_offset(header, netlist), ["threshold_ps"]),
+        "pfd": (deck_pfd(header, netlist), ["pfd_min_pulse_ps", "pfd_reset_ns", "pfd_rstb_ok"]),
+        "refbuf_slow": (deck_refbuf(header, netlist, 2.0), ["d_ns"]),
+        "refbuf_fast": (deck_refbuf(header, netlist, 0.2), ["d_ns"]),
+        "refbuf_hyst": (deck_refbuf_hyst(header, netlist), ["hyst_mv"]),
+        "r3": (deck_r3(header, netlist), ["r3_fail", "r3_ok"]),
+    }
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futs = {k: pool.submit(run, workdir, k, text, want) for k, (text, want) in jobs_list.items()}
+        res = {k: f.result() for k, f in futs.items()}
+    width = res["pfd"]["pfd_min_pulse_ps"]
+    t_align = res["refbuf_fast"]["d_ns"]
+    # meta window: the arbiter and retimer with the PFD's least pulses, dt apart, both orders
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futs = {dt: pool.submit(run, workdir, f"meta_{dt:g}ps", deck_r3(header, netlist, dt, width),
+                                ["r3_fail"]) for dt in META_DT_PS}
+        fpow = pool.submit(run, workdir, "power", deck_power(header, netlist, t_align),
+                           ["p_mw", "p_refbuf_mw", "p_det_mw", "sgn_toggles"])
+        meta = {dt: f.result()["r3_fail"] for dt, f in futs.items()}
+        res["power"] = fpow.result()
+    if res["power"]["sgn_toggles"] < 0.5 * corners.CORNERS[corner]["vdd"]:
+        raise SimError("power deck: SGN did not toggle, so the detector was not deciding")
+    failing = [dt for dt, n in meta.items() if n > 0]
+    meta_ps = 2 * max(failing) if failing else 2 * min(META_DT_PS)
+    return {
+        "corner": corner,
+        "offset_ps": res["offset"]["threshold_ps"],
+        "meta_ps": meta_ps,
+        "meta_bound_only": 0 if failing else 1,
+        "pfd_min_pulse_ps": width,
+        "pfd_reset_ns": res["pfd"]["pfd_reset_ns"],
+        "pfd_rstb_ok": int(res["pfd"]["pfd_rstb_ok"]),
+        "refbuf_delay_ns": res["refbuf_slow"]["d_ns"],
+        "refbuf_delay_fast_ns": res["refbuf_fast"]["d_ns"],
+        "refbuf_hyst_mv": res["refbuf_hyst"]["hyst_mv"],
+        "p_mw": res["power"]["p_mw"],
+        "p_refbuf_mw": res["power"]["p_refbuf_mw"],
+        "r3_ok": int(res["r3"]["r3_ok"]),
+        "r3_fail": int(res["r3"]["r3_fail"]),
+    }
+
+
+def plot_search(header, netlist, workdir, path, jobs=2):
+    """tau against cycle for the detector bench's search from three starts."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    starts = ["-50p", "0", "50p"]
+
+    def one(t0):
+        name = f"search_{t0}"
+        dat = os.path.join(workdir, name + ".dat")
+        text = (head(header, netlist, f"search from {t0}") + body_of(DETECTOR_DECK, tau0=t0)
+                ).replace("\nrun\n", f"\nrun\nwrdata {dat} v(tau)\n", 1)
+        r = run(workdir, name, text, ["threshold_ps"])
+        rows = [l.split() for l in open(dat) if l.strip()]
+        return [float(a[0]) for a in rows], [100 * float(a[1]) for a in rows], r["threshold_ps"]
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        res = list(pool.map(one, starts))
+    fig, ax = plt.subplots(figsize=(5.2, 3.0), dpi=110)
+    for t0, (t, tau, thr) in zip(starts, res):
+        ax.plot([x / 20e-9 for x in t], tau, lw=1.2, label=f"start {t0}s: {thr:+.2f} ps")
+    ax.set_xlabel("REF cycle (50 MHz)")
+    ax.set_ylabel("FB lag tau (ps)")
+    ax.set_title("Detector bench: search for the balance point", fontsize=9)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path)
+    return [r[2] for r in res]
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--dir", default=os.path.join("build", "det", "measure"))
+    ap.add_argument("--plot", help="write the search plot to this PNG and stop")
+    args = ap.parse_args()
+    t0 = time.time()
+    workdir = os.path.join(ROOT, args.dir, args.corner)
+    os.makedirs(workdir, exist_ok=True)
+    header = corners.write_header(args.corner, os.path.join(workdir, "header.spice"))
+    netlist = corners.write_netlist(LEAVES, os.path.join(workdir, "cells.spice"), ROOT)
+    if args.plot:
+        with open(os.path.join(workdir, ".spiceinit"), "w") as f:
+            f.write(SPICEINIT)
+        thr = plot_search(header, netlist, workdir, os.path.join(ROOT, args.plot), args.jobs)
+        print("search thresholds_ps = " + ", ".join(f"{x:.3f}" for x in thr))
+        print(f"det plot wall time {time.time() - t0:.0f} s")
+        return
+    rec = measure(header, netlist, workdir, args.corner, jobs=args.jobs)
+    with open(os.path.join(workdir, "det.json"), "w") as f:
+        json.dump(rec, f, indent=1)
+    for k, v in rec.items():
+        if k != "corner":
+            print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    print(f"det wall time {time.time() - t0:.0f} s")
+
+
+if __name__ == "__main__":
+    main()

@@ -76,3 +76,165 @@
   counts K = 3 cycles per half with two /3 cycles (8 = 3 + 3 + 2) instead of four /2 cycles, and fb
   loads MC while SYNC is low so that the gated first cycle is a /3 when N = 16. tt then works to
   1.84 GHz, ss to 1.38 GHz, ff to 2.3 GHz (benches/measure/div.py).
+
+## Ring: a long-channel ring missed the top band
+- Cause: the first ring used L = 0.3 um for every device. The PMOS |Vt| (~0.8 to 1 V) leaves about
+  0.6 V of overdrive at VR = 0.85 VDD, and the bare top band ran at 0.65 GHz at tt, far under the
+  1.35 GHz (bare) that 880 MHz at ss needs after the 0.65 wire-load factor.
+- Fix: PMOS at L = 0.15 um, NMOS at 0.25 um (the longest that keeps R6 at ss): bare top band
+  1.8 GHz at tt.
+
+## Ring: floating band-capacitor plates set the frequency by their history
+- Cause: a band unit is a MIM capacitor with a PMOS switch to VDD. With the switch off, the plate
+  floated, its DC level set only by leakage. From a DC start it sat at VDD, swung above VDD, and the
+  drain-to-well diode clamped it: the same code ran at 1249 MHz from a DC start and 1269 MHz from
+  0 V (band 15, tt), and crept by 0.3 % over 20 ns.
+- Fix: a 200 kohm xhigh-poly resistor from each plate to VSS. An off plate averages 0 V and
+  swings inside the rails, whatever the start. The cost is 9 uA per switched-on plate (0.5 mW at
+  band 0, 0.1 mW near 800 MHz). The residual settling has a time constant of about 9 ns.
+
+## Ring: NMOS-varactor bands were too weak
+- Cause: we tried NMOS inversion capacitors with BAND_T on source and drain (no switch, no floating
+  node). Off, they keep their overlap and depletion capacitance, about a third of the on value. The
+  band ratio fell to 1.9 and the top band lost 40 %.
+- Fix: back to MIM units with switches and plate resistors (above).
+
+## DCR: the triode legs make the fine LSB vary 7:1 across the code
+- Cause: each leg carries g * (VDD - VR). Under light starving, VDD - VR falls from ~0.26 V to
+  ~0.12 V across F = 0..255, so a code's current, and its frequency step, falls with the code.
+  Measured at tt, band 8: 0.22 % of f per code at u = 0, 0.07 % at mid-code, 0.03 % at u = 255.
+  Any base size that keeps 25 % band overlap at ss (span about 18 % or more) leaves LSB > 0.1 % at
+  the low end of the fine range.
+- Fix: not made. The architecture fixes triode legs, so the cell keeps them: base 130 units,
+  trading LSB for span and overlap (locked rows). We tested a current-steering fine bank
+  (saturated PMOS sources on a mirrored gate bias, with series switches) as a proposal: see
+  `docs/osc.md`.
+
+## osc.py: CK crossings were too coarse to time a 0.07 % step
+- Cause: at 50 time points a cycle, the output buffer's edges (~50 ps) fall between points.
+  Interpolated CK crossings scattered by ±0.3 % from cycle to cycle.
+- Fix: the bench times the ring's differential output p3 - n3, whose slow edges interpolate to
+  about 1e-5. The CK period over the same window must agree: `ck_err_max` is 4e-4 or less.
+
+## DCR: the enable was slow
+- Cause: a minimum inverter drove the 800 um header gate and the base gate (~1.4 pF), so VR took
+  ~10 ns to rise after DCR_EN.
+- Fix: the DCR_EN inverter is now 3/6 um.
+
+## Detector: a 6-device Schmitt trigger made the reference buffer slow
+- Cause: the classic Schmitt (two stacked pairs and two feedback devices) gave 0.3 to 0.6 V of
+  hysteresis and, on a 2 ns input edge, 0.45 to 0.55 ns of delay (budget 0.3 ns): its stacked
+  devices switch weakly while the input crawls through the trip point.
+- Fix: `cells/refbuf.spice` is a wide input inverter whose output is held by a weak latch (the
+  output inverter and a long-channel feedback inverter). At P 3 / N 1 um it still took 0.36 ns at
+  ss; at P 5 / N 1.6 um with shorter feedback devices: 71 to 78 mV of hysteresis, 0.25 to 0.29 ns
+  on a 2 ns edge at every corner.
+
+## Detector: the arbiter's output latch missed decisions inside a +-30 ps band
+- Cause: the first arbiter (NAND mutex, Seitz filter, AOI latch set only while the other input is
+  high) drove the BBUP load from its latch and fed the grants from minimum filter devices; the
+  grant arrived after the PFD had ended the UP/DN overlap, so for offsets within about +-30 ps the
+  latch kept its previous decision (a dead zone that read as a 25 to 37 ps offset).
+- Fix: buffered latch outputs, then (below) a faster set path.
+
+## Detector: 150 ps pulses 1 ps apart were not resolved (R3 bench)
+- Cause: with the Seitz filter and the AOI latch the decision took ~180 ps for 1 ps at tt, and a
+  latch driven straight from the mutex nodes loaded them by its state (about 1 ps of hysteresis).
+- Fix: `cells/arbiter.spice`: mutex NANDs at 3x minimum, inverters between the mutex and a NOR
+  latch with strong set devices. `benches/retimer.sp` passes at tt, ss and ff.
+
+## Detector: the retimer's clear pulse was a runt
+- Cause: clr = NOR(x1, x2) with x2 from an L = 0.5 inverter was ~100 ps wide and reached ~1.1 V;
+  the edge detectors were never cleared, so RUP stayed high in a cycle with no UP pulse (found by
+  the fifth, empty, cycle of the R3 bench).
+- Fix: x2's inverter at L = 1.5, the NOR's PMOS and the detectors' clear NMOS doubled.
+
+## Detector bench: pulse sources and numerical noise
+- Cause: (1) ngspice stopped with "timestep too small" on a pulse source whose period was
+  20.001 ns (FB swept against REF by a period offset). (2) With smooth tanh sources (no
+  breakpoints) and reltol 1e-3, the step placement on an edge moved the decision by up to 4 ps,
+  which looked like hysteresis of the detector (the search ended 1 to 8 ps apart from three starts).
+- Fix: `benches/detector.sp` runs a successive-approximation search in one transient (tau on a
+  capacitor, tanh-of-sine edges) with reltol 1e-4; starts at -50, 0 and +50 ps now agree within
+  0.2 ps at every corner.
+
+## Logic: the ALGC's gain settled near 2^-5, not g_min (bandwidth ~15 MHz)
+- Cause: the second stage took e·|y1| (the paper, III.B). A mean sign m, which the proportional
+  path needs to hold a residual frequency, gives it a mean of m·|m|, and random-looking signs
+  (the first-order dither once the step falls to about one LSB) give about γ1/2: the gain found
+  its level where the step equals the dither, g ≈ 2^-5, and the lock threshold 2^-5 was met only
+  by chance (lock 8 to 14 µs, relock 3 to 11 µs).
+- Fix: a dead zone on |y1| feeds the second stage (|y1| < 1/4 falls to g_min, 1/4 to 1/2 holds,
+  ≥ 1/2 in a run rises geometrically); g reaches g_min (bandwidth 1.4 to 2.4 MHz).
+
+## Logic: first dead-zone ALGC rose linearly: gain surges to 0.5 after lock
+- Cause: with x2 = 1 on a run, y2 rose by γ2 a cycle for as long as |y1| (γ1 = 2^-4, ~11 cycles
+  of memory) stayed over 1/2, so a residual that the descending gain could no longer hold threw g
+  from 2^-8 back to 0.5: the phase swung ±150 ps and the transfers read the swing as frequency.
+- Fix: the rise is geometric (x2 = 4·y2, ×1.19 a cycle) and only while the run goes on (the
+  current sign equals the last).
+
+## Logic: a transfer window left open by standby finished 256 cycles after the wake
+- Cause: transfers now run in TRACK, so standby could come mid-window; the window's counter ran on
+  from its old count against the wake's shorter window length and wrapped, then moved a 256-cycle
+  sum into I (−22 LSB).
+- Fix: a hold (standby, open loop) drops an open window; a start always reopens it.
+
+## Logic: clearing y1 at each transfer lost lock for good
+- Cause: tried to drop the bias the ALGC remembered once the transfer had moved it into I; with a
+  transfer every ~25 cycles, y1 never reached the run threshold and a slewing loop was never seen:
+  several runs never relocked.
+- Fix: reverted; the transfer windows open only once their last move is in the DCR instead.
+
+## Logic: faster descent (γ2 = 2^-3, or doubled above 1/4) and the ramp outside pull-in
+- Cause: the gain fell faster than the transfer windows could measure the residual: surges, and
+  two runs that never locked (γ2 = 2^-3); the ramp (I following the proportional correction) in
+  XFER and TRACK counted the same bias twice with the windows (overshoot of 8 LSB).
+- Fix: γ2 stays 2^-4; the ramp runs only in pull-in, at most 6 cycles; the descent through
+  acquisition became the transfer schedule (1, 2^-2, 2^-4), stepped by windows that held the phase.
+
+## Logic: transfer windows counted an old bias (I and PROP words still crossing)
+- Cause: the DCO word needs ~5 FCLK cycles to reach PSC. A window opened right after a transfer,
+  or right after a gain load, summed e·P for the new word while the DCR still ran the old one:
+  the g = 2^-2 windows erred by up to a third of a step and the loop surged after lock.
+- Fix: a window opens only once a word taken after the last I move or gain load has been
+  delivered (`xload`, then the crossing not busy).
+
+## Logic: the wake began with the pre-standby PROP word (relock 3 to 6 µs with drift)
+- Cause: the wake gain was loaded when FCLK restarted; its PROP word reached the DCR ~7 cycles
+  later, while a ring that had drifted 2 % ran away at g_min's step (phase −3.9 ns).
+- Fix: the wake gain is loaded on entry to standby, and the acknowledge waits until its word is
+  in the DCR.
+
+## Logic: the pull-in ramp overshot (−48 LSB for a 27 LSB drift)
+- Cause: a phase offset of one CK plus a drift in the same direction kept the sign held for ~13
+  cycles; at 4 LSB a cycle, with ~5 cycles of latency on I, the ramp ran far past the drift.
+- Fix: at most 6 ramp cycles (3/4 of the step, the most a 2 % drift needs); the first transfer
+  window takes the rest.
+
+## Logic: after the resync, the ramp acted before the PROP word was in the DCR
+- Cause: the proportional word is off during the search and the resync; the first cycles of pull-in
+  ran with no proportional step, the sign held and the ramp moved I 24 LSB the wrong way.
+- Fix: pull-in waits for the PROP word's delivery after a resync (not after a wake, whose word
+  was delivered before the standby acknowledge).
+
+## Logic: lock at y2 ≤ 2^-4 let the phase reach 250 ps (before the transfer schedule)
+- Cause: with the blind exponential descent the residual frequency was not yet measured when g
+  crossed 2^-4; the gain surged after lock.
+- Fix: lock at 2^-4 became sound once the gain is stepped by transfer windows that held the
+  phase and lock needs no ALGC run in its block: the largest phase error after any lock or relock
+  in the model is 62 ps (8 seeds, N = 10 to 16, drifts 0 to ±2 %, with and without ring noise).
+
+## Model: the monitor's latency counted its own arming
+- Cause: the monitor scenario moved the oscillator ~150 REF cycles after lock, before the monitor
+  armed (one full window after lock, R12): the figure was the arming time plus the latency
+  (398 to 478 cycles), falling as the move was delayed.
+- Fix: the scenario waits for STATUS.armed before the move; the monitor also compares a sliding
+  256-cycle count every 128 cycles (255 cycles worst).
+
+## Monitor: false phase flags at g_min
+- Cause: at g_min a residual of 1/64 LSB needs a sign mean of 1/4, the phase threshold (64 of 256);
+  the block that held the post-lock descent was compared at arming; with ring noise the locked
+  loop's imbalance reaches ~80.
+- Fix: a RUP/RDN block is compared only if it began armed; a last 128-cycle transfer window at
+  g_min; phase threshold 128 (a sign mean of 1/2 held over a block).

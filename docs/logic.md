@@ -13,8 +13,9 @@ One module a file in `rtl/`, SystemVerilog, `timescale 1ns/1ps`; compiles in Ica
 | PSC | prescaler output (stopped in reset and standby) | `psc_count`, `dco_code`, `dsm` |
 
 - `rst_sync`: `rst_n` asserts every domain at once; each releases on its own clock.
-- `sync2`: two-flop synchroniser for levels (standby request, restart, open loop, codes valid to
-  FCLK; acknowledge, in-restart, lock, heartbeat to REF).
+- `sync2`: two-flop synchroniser for levels (standby request, restart, open loop, codes valid,
+  resync acknowledge toggle to FCLK; acknowledge, in-restart, lock, heartbeat, resync request
+  toggle to REF).
 - `xing_word`: toggle-and-hold word crossing with acknowledge; the source takes a new word only
   when the last was acknowledged, so a word is never taken half-changed; an offered word that finds
   it busy is skipped (only latency). Used for: the DCO word {band, W 8.16, P} FCLK→PSC (one
@@ -22,31 +23,79 @@ One module a file in `rtl/`, SystemVerilog, `timescale 1ns/1ps`; compiles in Ica
   FCLK→REF; the configuration (with N) REF→FCLK; the status snapshot FCLK→REF.
 
 ## FCLK
-- `seq`: states RESET, SEARCH, CAPTURE, XFER, TRACK, FREEZE (standby), PULLIN. Owns the band
-  register. Capture waits for the first sign change (≤ 64 cycles); XFER runs transfer windows of 32
-  cycles (8 after a wake), again while the mean is over one LSB and over the window's resolution
-  (≤ 8, ≤ 16 after a wake); TRACK keeps 32-cycle transfers until lock. Rail: I ≥ 247 or ≤ 8 moves
-  one band and re-centres I by the measured band step, 64-cycle hold-off; at band 0 or 15 it
-  raises the rail event instead, never wraps (R6). Loss of lock → CAPTURE. Standby: FREEZE holds I,
-  ALGC and state, drops lock, acknowledges; release → PULLIN if codes valid (wake gain, I held 16
-  cycles, then CAPTURE) else SEARCH (case 3). Heartbeat: a bit that toggles every 4 FCLK cycles.
+- `seq`: states RESET, SEARCH, RESYNC, PULLIN, XFER, TRACK, CAPTURE, FREEZE (standby). Owns the
+  band register.
+  - SEARCH → RESYNC: `wake` drops SYNC and PFD RSTB for one REF cycle and raises them on a REF
+    edge (a toggle request and acknowledge through `sync2`), so the first comparison after the
+    search is within one CK of zero phase; before, the divider's phase after the search was
+    anywhere in the reference period and capture slewed for up to ~1 µs. The proportional word
+    is off in RESYNC.
+  - PULLIN (after RESYNC, and after a wake with codes valid): g = 1, ALGC held, I held but for
+    the ramp: once the sign has held 4 cycles, I follows the proportional correction at 1/8 of
+    it a cycle (P/256 LSB), at most 6 cycles (3/4 of the step: a 2 % drift or the search's
+    residual; the transfer does the rest). It ends at the first sign change after 8 cycles (a
+    phase offset of up to one CK is gone in ≤ 4 cycles at g = 1). After the resync it first
+    waits for the PROP word to reach the DCR.
+  - XFER, the transfer (R1) run as a gain schedule: a window of 8 cycles at g = 1, then 16, moves
+    the mean proportional correction into I; a window that held the phase (sign mean ≤ 3/4)
+    lets the next one run at a quarter of the gain (the ALGC's y2 is loaded: 1, 2^-2, then
+    2^-4 into TRACK); one that did not runs again at the same gain (at most 12 windows).
+  - TRACK: the ALGC runs free; lock detection on; transfer windows of 16 cycles go on until
+    lock and until the gain is within 2 g_min, then one last window of 128 cycles (its finer
+    mean leaves the sign nearly unbiased at g_min; the integral path, β, does the rest). A fine
+    code at a rail (I ≥ 247 or ≤ 8) moves one band and re-centres I by the measured band step,
+    64-cycle hold-off; at band 0 or 15 it raises the rail event, never wraps (R6). Loss of lock
+    → CAPTURE at g = 1 (first sign change) → XFER.
+  - FREEZE (standby): I, ALGC and state held, lock dropped. The wake gain is loaded at entry and
+    the acknowledge waits until a DCO word carrying its PROP word has reached PSC (FCLK stops
+    with SYNC: there is no later cycle to send it, and a wake that starts with the old PROP of
+    g_min lets a drifted ring run away for ~7 cycles). Release → PULLIN if codes are valid,
+    else SEARCH (case 3).
+  - Every transfer window opens only once the DCR holds a word taken after the last I move or
+    gain load (`xload`, then the crossing not busy: the word crossing's ~5 FCLK cycles); a
+    window that opens earlier counts the old bias a second time and overshoots.
+  - Heartbeat: a bit that toggles every 4 FCLK cycles.
 - `band_search`: target T = 8N counts in 64 REF cycles. Windows: band 8; the end it points to; then
   false position on 1/count over x = band·B + (F − 128), which sets band and fine together; stop at
   \|c − T\|·50 < T; ≤ 5 windows (R5). B, the band step in fine LSBs, is measured from the first two
   windows against the nominal LSB 2^-(S+1). Preset of I: false position between the last two
   points (fine only), or the nominal step from the last count. Not bracketed: flag, park at that
   end, preset, go on. The code reaches PSC before the window starts: the request leaves FCLK only
-  after the crossing took the new word, and `windows` waits 2 REF cycles more.
+  after the crossing took the new word, and `windows` waits 2 REF cycles more. A window costs
+  about 80 REF cycles (64 counted, ~16 of crossings and arithmetic).
 - `divu`: restoring divider, two quotient bits a cycle (14 bits in 7 cycles).
-- `pi_filter`: P = g·2^(S−a+5) (= 2gαU·16) saturated at 1023, zero in search; I ← I + g·2^(S−b)
-  LSB with 20 fraction bits, clamped to [0, 256); transfer: Σ e·P over 2^k cycles, I += Σ/(32·2^k).
-  α and β never change.
-- `algc`: y1 ← y1 + γ1(e − y1), y2 ← y2 + γ2(e·|y1| − y2) in Q2.20; g = max(g_min, |y2|) in Q1.15.
-  The second stage is fed through the sign (the paper's multiplier), which keeps the sign's phase;
-  for alternating signs |y2| → γ1γ2/((2−γ1)(2−γ2)) (unit test). Init and wake loads take the sign
-  of e.
-- `lock_detect`: lock after a block of 16 cycles with |y| ≤ 2^-5 in which ≥ 3/4 change sign; loss
-  after 8 cycles of |y| > 2^-2. Also counts RUP − RDN over 256-cycle blocks for the monitor.
+- `pi_filter`: P = g·2^(S−a+5) (= 2gαU·16) saturated at 1023, zero in search and resync;
+  I ← I + g·2^(S−b) LSB with 20 fraction bits, clamped to [0, 256); α and β never change.
+  - Transfer window (k latched at its start): it opens at the first sign change after the
+    start (or 2 cycles later) and closes at the first sign change after 2^k cycles (at most
+    1.5·2^k), both crossing cycles inside. Just after a crossing into sign e the phase is e·s/2
+    on average (s the step), so the phase moved in the window is taken out:
+    Σ e·P − (e_a·P_a + e_b·P_b)/2; I += that sum /32 over the window length (n = 2^k + r cycles,
+    taken as 1/2^k·(1 − r/2^(k+1)), within 12 %). A window of a steady pattern moves I by its
+    exact mean (unit test). `xfer_fine`: the sign mean was ≤ 3/4 (the phase was held).
+  - Ramp (PULLIN): I ← I + e·P/256.
+  - A hold (standby, open loop) drops an open window.
+- `algc` (reference paper III.B–C: two cascaded leaky integrators, the first fed by the sign):
+  y1 ← y1 + γ1(e − y1); y2 ← y2 + γ2(x2 − y2); g = y2 ≥ g_min (y2 floored), in Q2.20 / Q1.15.
+  The second stage's input is a dead zone on |y1| instead of the paper's e·|y1|:
+  - |y1| < 1/4 (alternating signs, the dither's pairs, a small bias, noise): x2 = 0, g falls at
+    γ2 a cycle to g_min;
+  - 1/4 ≤ |y1| < 1/2, or a run just broken: x2 = y2, g holds (a residual the transfer takes);
+  - |y1| ≥ 1/2 and the run goes on (the sign held ~11 cycles with γ1 = 2^-4): x2 = 4·y2 (1 above
+    1/4), g rises ×(1 + 3γ2) a cycle.
+  Why: with e·|y1| a mean sign m (the bias that holds a residual frequency through the
+  proportional path) gives y2 → m·|m|, and random-looking signs (the first-order dither at g
+  near g_min) give ≈ γ1/2, so g settled near 2^-5 and held the loop bandwidth at ~15 MHz; the
+  dead zone lets g reach g_min (R9), and the geometric rise keeps a slew's gain surge small.
+  Loads: init (y1 = 0, y2 = 1), wake (2^-gw), schedule (2^-ls). Outputs `run_s` (|y1| ≥ 1/2)
+  for lock_detect.
+- `lock_detect`: lock after a block of 16 cycles, each with y2 ≤ 2^-lk (2^-4) and no run
+  (`run_s` low), in which at least 6 cycles change sign (lk_cnt/2 − lk_cnt/8); loss after 8
+  cycles of y2 > 2^-2. A noise-dominated loop (random signs with a small gain) locks; a slewing
+  one (runs) does not. The threshold 2^-4 holds the phase: at g = 2^-4 the step is ~34 ps at
+  every N and no run after lock drove |pe| past 62 ps in any model run (the earlier schedule
+  reached 250 ps with the same threshold, see failures). Also counts RUP − RDN over 256-cycle
+  blocks for the monitor.
 
 ## PSC
 - `psc_count`: two channels, each counting PSC edges between boundary toggles from REF (through
@@ -61,15 +110,50 @@ One module a file in `rtl/`, SystemVerilog, `timescale 1ns/1ps`; compiles in Ica
 - `wake`: cold start and wake: DCR_EN, 3 REF cycles, RUN, prescaler RSTB, then SYNC and PFD RSTB
   on one REF edge; standby: request → wait for `seq`'s acknowledge (≤ 64 cycles, else time-out flag
   and codes invalid) → SYNC and PFD RSTB low → prescaler RSTB → RUN → DCR_EN (R8). The request to
-  `seq` stays high until SYNC rises again. Codes valid: set at lock, cleared by reset, restart, a
-  write of N and an acknowledge time-out.
+  `seq` stays high until SYNC rises again. Resync on `seq`'s request (end of search): SYNC and
+  PFD RSTB low one REF cycle, up on the next REF edge; a request not begun when standby comes is
+  dropped. Codes valid: set at lock, cleared by reset, restart, a write of N and an acknowledge
+  time-out.
 - `windows`: search window on request (2 settle cycles, 64 cycles, result or 0 with `stale` after
-  32 cycles); monitor window every 256 cycles while running.
-- `monitor`: frequency flag at \|count − 32N\| ≥ 2, armed at the first boundary ≥ 256 cycles after
-  lock, a window compared only if it started armed, disarmed by standby, restart and N (R12); a
-  window with no count within 32 cycles, or the FCLK heartbeat missing for 32 cycles, raises the
-  frequency flag and forces `lock` low (case 2); phase and gain flags from the FCLK snapshot.
+  32 cycles); monitor boundaries every 128 cycles while running.
+- `monitor`: frequency flag at \|count − 32N\| ≥ 2 over 256 cycles, compared every 128 cycles
+  (the sum of the last two half-window counts: the middle boundary cancels, so the sum is the
+  256-cycle count), which cuts the worst latency from about two windows to about one and a
+  half (model: 255 REF cycles from a move made once the monitor is armed). Armed at the first boundary ≥ 256 cycles
+  after lock; a window (or RUP/RDN block) is compared only if it started armed; disarmed by
+  standby, restart and N (R12). A half window with no count within 32 cycles, or the FCLK
+  heartbeat missing for 32 cycles, raises the frequency flag and forces `lock` low (case 2);
+  phase flag at \|RUP − RDN\| ≥ 128 of 256 (a sign mean ≥ 1/2 held over a block: with the
+  ring's noise the locked loop reaches ~80), gain flag above 2^-3.
 - `lock` pin = lock from `seq` ∧ running ∧ no forced low ∧ no restart.
+
+## Figures (model, synthetic tables, 8 seeds a N, drift 0 and ±2 %)
+`python3 model/run.py --synthetic --dir build/closure/full3`: lock 7.7–8.0 µs by N (worst 8.04),
+relock 1.72–1.80 µs (worst 1.80, the ±2 % drift cases included), bandwidth 1.4–2.4 MHz with
+≤ 0.4 dB peaking, settled gain g_min, monitor latency 255 cycles, no false flag. See
+`docs/model.md` for the run set and the noise and detector-offset runs.
+
+## Where this leaves the architecture and the paper
+- R1: α = 2^-4 and β = 2^-14 never change. The transfer moves the mean proportional correction
+  into I more than "once, again if over one LSB": through acquisition as the gain schedule's
+  windows, in TRACK until lock and the end of the descent, then one 128-cycle window. The
+  pull-in ramp is the same move in a continuous form (1/8 of the correction a cycle, ≤ 6 cycles).
+- Architecture, wake: "holds I for 16 cycles of pull-in" became the ramp and the schedule; the
+  wake gain is loaded at standby entry; a resync of the divider follows the search.
+- Architecture, lock: "|y| ≤ 2^-5 for 16 cycles with alternating signs" became y2 ≤ 2^-4, no ALGC
+  run and ≥ 6 of 16 sign changes (above).
+- Paper III.B: the second stage's multiplier e·|y1| became a dead zone on |y1| (above); the two
+  cascaded leaky integrators, the first fed by the sign, stay.
+
+## Known limits
+- A stopped prescaler freezes the code and DITH; at g_min the loop cannot hold the frozen DITH's
+  one LSB, the phase reaches ~250 ps before `lock` falls (~53 cycles) and the monitor's stale flag
+  comes at ~119 cycles (`loop_stale_psc`). Before this work the loop held it at g ≈ 2^-5.
+- At g_min the proportional range is 1/16 LSB: an instantaneous frequency step of 0.2 % while
+  locked swings the phase past 100 ps before the gain rises; the loop relocks in ~2 µs (model
+  `fstep` scenario), 2.8 µs for 1 %, 4 to 6 µs for 2 %. Slow drifts are followed.
+- Relock with a 2 % standby drift rests on the proportional step at g = 1 (32 LSB: 2.5 to 3.2 %
+  of f, 2.2 % where the ring's gain per code is 30 % low); a larger drift pulls in slowly.
 
 ## Not built
 - Case 4 of the second review (a band move while locked in sub-steps of a few LSB, offsetting the

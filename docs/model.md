@@ -3,12 +3,13 @@
 Real-number SystemVerilog models of the oscillator, divider, prescaler and detector, placed around
 the real loop logic (`rtl/secal_logic.sv`), with assertions; a runner that takes the transistor
 benches' records; a jitter budget. Sources in `model/`; every file has `timescale 1ns/1ps` and runs
-unchanged in Icarus 13 (`-g2012`) and Verilator 5 (`--binary --timing`).
+unchanged in Verilator 5 (`--binary --timing`, the default) and Icarus 13 (`-g2012`).
 
 ```
-python3 model/run.py --synthetic                       # analytic table, Icarus
-python3 model/run.py --osc osc.json --det det.json --dir build/model/tt --sim verilator
+python3 model/run.py --synthetic                       # synthetic tables, Verilator, ~25 s
+python3 model/run.py --osc osc.json --det det.json --dir build/model/tt --corner tt
 python3 model/budget.py --synthetic                    # budget with placeholder ring inputs
+python3 model/plot_lock.py --synthetic --n 16          # docs/img/lock_transient.png
 ```
 
 ## Oscillator, `model/osc.sv` (`secal_osc`)
@@ -21,10 +22,12 @@ python3 model/budget.py --synthetic                    # budget with placeholder
   extrapolation past the end points; times `fscale` (1; the monitor test sets 1 ± 0.01).
 - Period T_k = 1/f + j_k + w_k: j_k white, N(0, `osc_jit_ps`); w_k = w_{k−1} + N(0, `osc_rw_fs`)
   random walk. Both zero by default; seeded (splitmix64, Box–Muller, `model/secal_rng.svh`).
+- `RUN` rising: the first CK rise comes `START_NS` (0.2 ns) later at seed 1, and at a seeded
+  0.5 to 1.5 × `START_NS` otherwise, so the ring's phase against REF differs between seeds.
 - Edges are kept as absolute real times: the 1 ps time step rounds each edge (±0.5 ps) but never
   accumulates. This rounding is the model's jitter floor (0.29 ps rms, white).
-- `RUN` low or `DCR_EN` low: CK low, no edges. `RUN` rising: first CK rise after `START_NS` = 0.2 ns.
-  A `RUN` rise less than 5τ after `DCR_EN` rose counts as an error (the wake order is wrong).
+- `RUN` low or `DCR_EN` low: CK low, no edges. A `RUN` rise less than 5τ after `DCR_EN` rose
+  counts as an error (the wake order is wrong).
 
 ## Divider and prescaler, `model/divider.sv`, `model/prescaler.sv`
 
@@ -57,37 +60,64 @@ u ≤ 320, N in 10..16; the band never steps 15↔0; every DCR input (`BAND_T`, 
 `DITH`, `PROP`) changes only in the time step of a PSC rise; `lock` low in reset, low while `RUN`,
 `DCR_EN` or `SYNC` is low, and low from 8 REF cycles after a standby request.
 
-Scenarios (`+scenario=`): `cold` (reset, write N, lock), `relock` (then ≥ 5 µs standby, relock),
-`monitor` (lock, open loop, oscillator ×(1 ± 0.01), REF cycles to the frequency flag), `record`
-(lock, then record CK rises, or FCLK and REF rises under phase modulation). `+trace_ns=P` prints the
-loop state every P ns. Time is read through `now()` (a real copy of `$realtime`), which Verilator
-needs.
+Scenarios (`+scenario=`): `cold` (reset, write N, lock), `relock` (then ≥ 5 µs standby, relock;
+`+stby_drift_pct=D` moves the oscillator by D % in the middle of the standby: second review,
+case 1), `monitor` (lock, open loop, wait until STATUS shows the monitor armed, then the
+oscillator ×(1 ± 0.01), REF cycles to the frequency flag), `record` (lock, then record CK rises, or
+FCLK and REF rises under phase modulation; prints `pe_rms_ps`, the detector's phase error, and
+`gain_mean`, the gain word, over the record), `fstep` (locked, the oscillator steps by
+`+fstep_pct` in closed loop: `fstep_relock_us`). Debug: `+trace_ns=P` prints the loop state every P
+ns; `+trace_states` prints each sequencer state change, transfer (I, g), lock rise, RUP/RDN block
+and search event. Time is read through `now()` (a real copy of `$realtime`), which Verilator needs.
 
 ## Runner, `model/run.py`
 
 | figure | how |
 |---|---|
-| `lock_us`, `lock_us_nN` | `relock` runs at N = 10..16: `rst_n` rising to locked; worst of N |
-| `relock_us`, `relock_us_nN` | same runs: 5 µs standby, request falling to locked; worst of N |
+| `lock_us`, `lock_us_nN` | `relock` runs at N = 10..16, `--seeds` (8) seeds, each drift of `--drift` (0, −2, +2 %): `rst_n` rising to locked; worst |
+| `relock_us`, `relock_us_nN` | same runs: 5 µs standby, request falling to locked; worst over seeds and drifts; `relock_us_drift` the worst of the drift runs |
 | `windows_max` | search windows used, read from the logic's status (register A, bits 14:12) once locked, worst of N; the harness also prints `search_codes`, the codes tried before PROP first acts |
-| `monitor_flag_cycles` | `monitor` runs at the lowest and highest N, +1 % and −1 %, the move at eight phases (every 32 REF cycles) of the monitor's window: REF cycles from the move to the frequency flag (`irq` enabled for it alone), worst |
+| `monitor_flag_cycles` | `monitor` runs at the lowest and highest N, +1 % and −1 %, the move at eight phases (every 32 REF cycles) after the monitor armed: REF cycles from the move to the frequency flag (`irq` enabled for it alone), worst |
 | `monitor_false_flags` | `irq` (enabled for the frequency, phase and gain flags) rising while locked, summed over every run; flags are cleared at each lock rise; the runs that flagged are listed in `figures.json` |
-| `ref_spur_dbc` | 5 µs of CK rises once locked; excess phase φ_k = 2π·(t_k − fit)/T; Hann-windowed tone at 50 MHz, sideband 20·log10(|φ|/2); worst of N |
-| `bandwidth_mhz` | `--pm-ps` (5 ps) sinusoidal REF phase modulation at 0.25 to 15 MHz, ≥ 10 µs recorded; |H| = tone of FCLK's time error over REF's; −3 dB by log interpolation; 15 when no point of the sweep falls 3 dB; worst of N |
+| `ref_spur_dbc` | 5 µs of CK rises once locked; excess phase φ_k = 2π·(t_k − fit)/T; Hann-windowed tone at 50 MHz, sideband 20·log10(\|φ\|/2); worst of N |
+| `bandwidth_mhz`, `peaking_db_nN` | `--pm-ps` (5 ps) sinusoidal REF phase modulation at 0.25 to 15 MHz, ≥ `--bw-us` (10) µs recorded (60 with ring noise); \|H\| = tone of FCLK's time error over REF's; −3 dB by log interpolation; 15 when no point of the sweep falls 3 dB; worst of N |
 | `rj_model_ps` | N = 16, 200 µs of CK rises; periodogram of the edge time error, 10 kHz to 25 MHz |
+| `gain_settled`, `pe_rms_ps`, `loop_gain_G` | the same run: mean gain word and rms detector phase error over the record; G = N·g·α·U·K_T·√(2/π)/σ_e (R9), K_T at 800 MHz from the table |
+
+Seeds: with `--synthetic`, seed 1 is the nominal table and every other seed draws its own table
+inside what the transistor ring may give (`synthetic_table(seed)`): LSB 0.078 to 0.1 % of f, the
+gain per code bowed by up to ±30 % over the fine range (one bow for the DCR, ±5 % more a band),
+band ends f(0, 0) 430 to 455 MHz and f(15, 255) 900 to 1000 MHz with the period linear in the band
+plus ±0.3 % a band, VR τ 1 to 2 ns. With a measured record every seed runs the same table. Every
+seed also moves the ring's start (above) and the arbiter's tie-breaks.
 
 Every run carries the oscillator noise, `--jit-ps` and `--rw-fs` (or the record's `jit_ps`, `rw_fs`;
 zero when neither is given); `model/budget.py` prints the values equivalent to the ring's phase
 noise (`model_jit_ps`, `model_rw_fs`). `--wr AHHHH` makes one register write after N in every run
-(e.g. `--wr 30955`: ALGC γ1 = γ2 = 2^-5). `--seeds K` runs the lock and relock scenario at K seeds
-for each N and keeps the worst: lock times move by ±30 % from seed to seed, so one seed is not a
-worst case. `--sim verilator` runs the same sources in Verilator: the default set takes about 14 s
-there against about 110 s in Icarus (two processes). The two simulators order same-time events
-differently, so their figures agree as two seeds do, not bit for bit.
+(e.g. `--wr 30944`: ALGC γ1 = γ2 = 2^-4, g_min 2^-9, wake gain 1). `--sim icarus` runs the same
+sources in Icarus (slower); the two simulators order same-time events differently, so their
+figures agree as two seeds do, not bit for bit. The default set (278 runs) takes ~25 s with two
+processes in Verilator.
 
 A run that does not lock prints ten times its limit (400 µs). Exit 1 when a simulation fails to build
 or run, 2 when an assertion fired. At most 2 simulations at once (`--jobs`). Per-frequency jitter
 transfer goes to `figures.json` in the run folder.
+
+## Figures, synthetic tables (this logic)
+
+| command | lock_us | relock_us | bandwidth_mhz (peaking) | monitor | rj_model_ps | G |
+|---|---|---|---|---|---|---|
+| `python3 model/run.py --synthetic --dir build/closure/full3` | 8.04 (7.68–8.04 by N) | 1.80 (1.72–1.80) | 2.38 (≤ 0.4 dB) | 255, 0 false | 1.37 | 0.45 (g = g_min, σ_e 1.7 ps) |
+| same, `--jit-ps 0.786 --rw-fs 0.873 --bw-us 60` (budget's placeholder ring; `build/closure/noise2`) | 8.08 | 1.80 | 1.62 (peaking read 0 to 3.2 dB: 5 ps of modulation against 8.7 ps of phase noise, a noisy estimate) | 256, 0 false | 8.35 | 0.47 (g ≈ 2^-6.5, σ_e 8.7 ps) |
+| `--seeds 8 --drift=0,-2,-1,-0.5,0.5,1,2 --scenarios lock` | 8.04 | 1.80 | | | | |
+| record of table variant 5, detector offset 25 ps, window 6 ps (`build/closure/rec`) | 7.98 | 1.82 | 1.87 | 286, 0 false | 2.41 | 0.30 |
+
+`docs/img/lock_transient.png` (`python3 model/plot_lock.py --synthetic --n 16 --drift 2`): phase
+error, ALGC gain and I through a cold lock at N = 16 and a relock after 5 µs of standby with a
++2 % drift, the sequencer's states marked.
+
+Before this work (same command, one seed, Icarus): lock 14.1 µs, relock 3.6–11 µs, bandwidth
+> 15 MHz, monitor 398 cycles (counted with the wait for arming), settled gain ~2^-5.
 
 ## Budget, `model/budget.py`
 

@@ -1,0 +1,84 @@
+# Bang-bang detector and reference buffer
+
+Cells `refbuf`, `pfd`, `arbiter`, `retimer` (leaves) and `bbpd` (parent: pfd, arbiter, retimer).
+The detector follows the reference paper's section III.A: a tri-state PFD, a mutual-exclusion
+arbiter with an output latch that holds the last decision, and a retimer of edge detectors and a
+sampling flop on FCLK's falling edge. BBUP high means REF's edge came first (FB late: speed up).
+
+## Topology and sizes
+
+| cell | devices | circuit | why |
+|---|---|---|---|
+| refbuf | 6 | input inverter (P 5 / N 1.6 um) whose output is held by a weak latch: the output inverter and a feedback inverter of long devices (P 0.42/0.4, N 0.42/1.3) | 71 to 78 mV of hysteresis about VDD/2; once xs crosses the output inverter's trip point the latch regenerates, so a 2 ns edge costs ~0.13 ns beyond a fast one. A 6-device Schmitt gave 0.3 to 0.6 V and 0.45 to 0.55 ns |
+| pfd | 26 | per side a dynamic D = 1 flop: node a precharged through two series PMOS (RST, input), pulled low by RST; node b evaluates through input and a in series; output inverter. Reset: NOR(bu, bd), one inverter at L = 0.3 (the delay), NAND with RSTB | the series PMOS keep RST from fighting the precharge; L = 0.3 sets the least width at 238 ps at ff and the reset at 0.50 ns at ss (L = 0.5 gave 0.61 ns at ss); RSTB low holds RST high |
+| arbiter | 24 | NAND mutex (3x minimum, cross-coupled device at the stack bottom); inverters s1, s2 (P:N = 2:1); NOR SR latch with strong set NMOS (1.26) and weak hold NMOS (0.42); output inverters for BBUP, BBDN | the decision must be made while UP and DN are both high (>= 150 ps); the inverters keep the latch's state off the mutex nodes (a latch driven from them gave ~1 ps of hysteresis); the output inverters keep the 15 fF BBUP load off the latch |
+| retimer | 63 | fb = NOT FCLK; clr = NOR(x1, x2), a ~0.3 to 0.8 ns pulse after each strobe (x2 from an L = 1.5 inverter); NOR-latch edge detectors su, sd set by UP, DN and cleared by clr; three TSPC flops on fb's rising edge (FCLK falling): RUP = su AND BBUP, RDN = sd AND BBDN (the AND folded into the first stage), SGN = BBUP; static output inverters | the latches hold a pulse of any width to the strobe (no dead zone); TSPC keeps the flops small, dynamic for at most half an FCLK cycle |
+| bbpd | 113 | pfd -> arbiter -> retimer; FB and FCLK are one net | |
+
+Every internal net carries a wire-load capacitor of ~0.55 x its device capacitance (0.5 to 2 fF),
+sized for an extraction factor of 0.65 as the ring's are; the cells are not drawn.
+
+The detector has 113 MOSFETs, over the ~100 aimed at; the retimer's three flops with their
+output inverters (39) are most of it. Dropping the output inverters would save 6 at the cost of
+outputs that float while FCLK is high.
+
+## Benches
+
+- `benches/detector.sp` (signoff bench `detector`, row `static_phase_error`): the detector in a
+  bang-bang search loop of its own. REF and FB are 50 MHz tanh-of-sine edges (60 ps 10-90 %)
+  through 500 ohm; FB is also FCLK. FB lags REF by tau, a capacitor voltage (1 V = 100 ps) that
+  each cycle's SGN moves against itself by a step shrinking from 30 ps by 0.75 a cycle (reach
+  120 ps, 36 cycles, last step < 0.01 ps): a successive approximation that ends where the detector
+  says UP and DN equally often. Prints `threshold_ps` (tau at the end, > 0: balance with FB
+  late) and `spe_ps = |threshold_ps|`. reltol 1e-4: with the default, the step placement on the
+  smooth edges moved a decision by up to 4 ps. One run takes 15 to 26 s.
+- `benches/retimer.sp` (design review R3): arbiter and retimer driven by UP and DN pulses 150 ps
+  wide (50 % to 50 %, 40 ps edges) that rise and fall 1 ps apart, FCLK rising with them and
+  falling 10 ns later. Five cycles: UP first, DN first, DN first, UP first, no pulses. Checks BBUP
+  5 ns before each strobe (settled) and RUP, RDN, SGN after it; prints `r3_fail` and `r3_ok`.
+- `benches/measure/det.py`: the record for `benches/secal.py blocks`; CLI
+  `python3 benches/measure/det.py --corner tt`. 38 to 46 s a corner with 2 jobs.
+
+## Measured
+
+Design-time headers (`benches/corners.py`), schematic with wire loads, final cells.
+
+`python3 benches/measure/det.py --corner C` (no mismatch; 49 to 59 s a corner with 2 jobs):
+
+| figure | tt | ss | ff | budget |
+|---|---|---|---|---|
+| offset_ps (static phase error, nominal) | -0.38 | +0.50 | -0.80 | systematic <= 10 |
+| meta_ps (window wrong or unsettled, PFD-width pulses) | <= 0.02 | <= 0.02 | <= 0.02 | |
+| pfd_min_pulse_ps | 307 | 409 | 238 | >= 150 at ff |
+| pfd_reset_ns (later edge to both outputs low) | 0.38 | 0.50 | 0.29 | <= 0.6 at ss |
+| pfd_rstb_ok | 1 | 1 | 1 | |
+| refbuf_delay_ns (2 ns input edges, worse edge) | 0.261 | 0.292 | 0.249 | <= 0.3 |
+| refbuf_delay_fast_ns (0.2 ns edges) | 0.125 | 0.150 | 0.106 | |
+| refbuf_hyst_mv | 78 | 71 | 71 | |
+| p_mw (refbuf + detector, 50 MHz) | 0.029 | 0.027 | 0.032 | 0.2 (refbuf), 0.4 (with detector) |
+| p_refbuf_mw | 0.0032 | 0.0029 | 0.0036 | |
+| r3_ok (150 ps pulses, 1 ps apart, both orders, empty cycle) | 1 | 1 | 1 | 1 |
+
+The search converges to the same balance point from -50, 0 and +50 ps within 0.2 ps at every
+corner (tt -0.38 to -0.56, ss 0.33 to 0.60, ff -0.77 to -0.84 ps);
+`python3 benches/measure/det.py --corner tt --plot docs/img/det_search_tt.png` draws it.
+
+Static phase error under mismatch, `signoff sim signoff/secal.toml detector --corner C --samples 8
+-j 2` (8 samples at each corner, the seeds signoff draws for samples 1 to 8):
+
+| corner | spe_ps, 8 samples | worst | limit |
+|---|---|---|---|
+| tt | 0.12 to 3.44 | 3.44 | 80 |
+| ss | 1.03 to 5.75 | 5.75 | 80 |
+| ff | 0.03 to 1.83 | 1.83 | 80 |
+
+With a spread of this size (sigma about 1.7 ps at tt and ss), 3 sigma of the arbiter and PFD
+mismatch is about 6 ps against a budget of 40. Frequency detection: FB at 40 MHz gives SGN = 1 in
+every cycle, FB at 60 MHz SGN = 0 (hand run, tt).
+
+## Not done
+
+- refbuf added jitter (budget 0.3 ps rms) is not measured.
+- The meta window is only bounded (no failure down to 0.01 ps apart with the PFD's least pulse
+  width); the arbiter's resolution time against input difference is not fitted.
+- No layout; the wire loads stand for it.
