@@ -8,8 +8,8 @@
 .subckt dcr DCR_EN FINE_T14 FINE_T13 FINE_T12 FINE_T11 FINE_T10 FINE_T9 FINE_T8 FINE_T7 FINE_T6 FINE_T5 FINE_T4 FINE_T3 FINE_T2 FINE_T1 FINE_T0 FINE_B3 FINE_B2 FINE_B1 FINE_B0 DITH PROP9 PROP8 PROP7 PROP6 PROP5 PROP4 PROP3 PROP2 PROP1 PROP0 BBUP VR VDD VSS
 XIENN enb DCR_EN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; DCR_EN inverter: swings the header and base gates (~1.4 pF) in ~1 ns
 XIENP enb DCR_EN VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XMH vh enb VDD VDD sky130_fd_pr__pfet_01v8 w=800 l=0.15 ad=232 as=232 pd=1.6e+03 ps=1.6e+03  ; header: ~4 ohm, <2 % of the DCR resistance
-XMB VR enb vh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=130  ; base: 130 units set VR at F = 0
+XMH vh enb VDD VDD sky130_fd_pr__pfet_01v8 w=800 l=0.15 ad=232 as=232 pd=1.6e+03 ps=1.6e+03  ; header: ~4 ohm, ~4 % of the DCR at mid-code; wide so it barely bends the curve
+XMB VR enb vh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=130  ; base: 130 units set VR ~0.85 VDD at F = 0 (fewer: more span, larger LSB at F = 0)
 * thermometer legs, 16 units each
 XIT0N ft0 FINE_T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT0P ft0 FINE_T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -77,7 +77,7 @@ XMD VR dib vh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.122 as=0.122 pd=1.4
 * then legs of 2^(k-4) units gated by PROP[k] (static between PSC edges)
 XIBBN bbupb BBUP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; BBUP inverter: drives the prop header gate (~0.25 pF) in ~50 ps
 XIBBP bbupb BBUP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPH vp bbupb vh VDD sky130_fd_pr__pfet_01v8 w=150 l=0.15 ad=43.5 as=43.5 pd=301 ps=301  ; prop header
+XMPH vp bbupb vh VDD sky130_fd_pr__pfet_01v8 w=150 l=0.15 ad=43.5 as=43.5 pd=301 ps=301  ; prop header: ~22 ohm, ~4 % of the full 64-unit bank
 XIP0N pb0 PROP0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIP0P pb0 PROP0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMP0 VR pb0 vp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=11.52 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; 1/16 unit: L x 16
@@ -108,6 +108,6 @@ XMP8 VR pb8 vp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.122 as=0.122 pd=1.
 XIP9N pb9 PROP9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIP9P pb9 PROP9 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMP9 VR pb9 vp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=32  ; 32 units
-* decoupling on VR: NMOS gate capacitor, ~76 pF (tau = C / (G_dcr + g_ring) <= 2 ns)
+* decoupling on VR: NMOS gate capacitor, ~8.5 pF (10 x 10 um at ~8.5 fF/um2): tau = C / (G_dcr + g_ring) <= 2 ns at ss
 XCD VSS VR VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=10
 .ends dcr

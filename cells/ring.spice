@@ -11,9 +11,9 @@
 .subckt ring VR RUN BAND_T14 BAND_T13 BAND_T12 BAND_T11 BAND_T10 BAND_T9 BAND_T8 BAND_T7 BAND_T6 BAND_T5 BAND_T4 BAND_T3 BAND_T2 BAND_T1 BAND_T0 CK VDD VSS
 * stage 0: main inverters: NMOS L 0.25 (flicker; longer misses R6 at ss after the 0.65 wire factor), PMOS L 0.15 (|Vt| ~0.8 V at 0.9 VDD leaves no room)
 XMNp0 p0 n3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.25 ad=1.04 as=1.04 pd=7.78 ps=7.78  ; pull-down
-XMPp0 p0 n3 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.09 as=2.09 pd=15 ps=15  ; pull-up, 2x NMOS width for equal edges
+XMPp0 p0 n3 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.09 as=2.09 pd=15 ps=15  ; pull-up, 2x NMOS width for equal edges; bulk at VDD: body effect adds ~6 % fine span
 XMNn0 n0 p3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.25 ad=1.04 as=1.04 pd=7.78 ps=7.78  ; pull-down
-XMPn0 n0 p3 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.09 as=2.09 pd=15 ps=15  ; pull-up, 2x NMOS width for equal edges
+XMPn0 n0 p3 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.09 as=2.09 pd=15 ps=15  ; pull-up, 2x NMOS width for equal edges; bulk at VDD: body effect adds ~6 % fine span
 * stage 0: latch pair, ~0.4 of the main drive: holds p/n complementary without stalling the edge
 XLNp0 p0 n0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XLPp0 p0 n0 VR VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -21,9 +21,9 @@ XLNn0 n0 p0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.
 XLPn0 n0 p0 VR VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * stage 1: main inverters: NMOS L 0.25 (flicker; longer misses R6 at ss after the 0.65 wire factor), PMOS L 0.15 (|Vt| ~0.8 V at 0.9 VDD leaves no room)
 XMNp1 p1 p0 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.25 ad=1.04 as=1.04 pd=7.78 ps=7.78  ; pull-down
-XMPp1 p1 p0 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.09 as=2.09 pd=15 ps=15  ; pull-up, 2x NMOS width for equal edges
+XMPp1 p1 p0 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.09 as=2.09 pd=15 ps=15  ; pull-up, 2x NMOS width for equal edges; bulk at VDD: body effect adds ~6 % fine span
 XMNn1 n1 n0 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.25 ad=1.04 as=1.04 pd=7.78 ps=7.78  ; pull-down
-XMPn1 n1 n0 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.09 as=2.09 pd=15 ps=15  ; pull-up, 2x NMOS width for equal edges
+XMPn1 n1 n0 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.09 as=2.09 pd=15 ps=15  ; pull-up, 2x NMOS width for equal edges; bulk at VDD: body effect adds ~6 % fine span
 * stage 1: latch pair, ~0.4 of the main drive: holds p/n complementary without stalling the edge
 XLNp1 p1 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XLPp1 p1 n1 VR VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -31,9 +31,9 @@ XLNn1 n1 p1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.
 XLPn1 n1 p1 VR VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * stage 2: main inverters: NMOS L 0.25 (flicker; longer misses R6 at ss after the 0.65 wire factor), PMOS L 0.15 (|Vt| ~0.8 V at 0.9 VDD leaves no room)
 XMNp2 p2 p1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.25 ad=1.04 as=1.04 pd=7.78 ps=7.78  ; pull-down
-XMPp2 p2 p1 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.09 as=2.09 pd=15 ps=15  ; pull-up, 2x NMOS width for equal edges
+XMPp2 p2 p1 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.09 as=2.09 pd=15 ps=15  ; pull-up, 2x NMOS width for equal edges; bulk at VDD: body effect adds ~6 % fine span
 XMNn2 n2 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.25 ad=1.04 as=1.04 pd=7.78 ps=7.78  ; pull-down
-XMPn2 n2 n1 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.09 as=2.09 pd=15 ps=15  ; pull-up, 2x NMOS width for equal edges
+XMPn2 n2 n1 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.09 as=2.09 pd=15 ps=15  ; pull-up, 2x NMOS width for equal edges; bulk at VDD: body effect adds ~6 % fine span
 * stage 2: latch pair, ~0.4 of the main drive: holds p/n complementary without stalling the edge
 XLNp2 p2 n2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XLPp2 p2 n2 VR VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -41,9 +41,9 @@ XLNn2 n2 p2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.
 XLPn2 n2 p2 VR VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * stage 3: main inverters: NMOS L 0.25 (flicker; longer misses R6 at ss after the 0.65 wire factor), PMOS L 0.15 (|Vt| ~0.8 V at 0.9 VDD leaves no room)
 XMNp3 p3 p2 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.25 ad=1.04 as=1.04 pd=7.78 ps=7.78  ; pull-down
-XMPp3 p3 p2 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.09 as=2.09 pd=15 ps=15  ; pull-up, 2x NMOS width for equal edges
+XMPp3 p3 p2 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.09 as=2.09 pd=15 ps=15  ; pull-up, 2x NMOS width for equal edges; bulk at VDD: body effect adds ~6 % fine span
 XMNn3 n3 n2 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.25 ad=1.04 as=1.04 pd=7.78 ps=7.78  ; pull-down
-XMPn3 n3 n2 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.09 as=2.09 pd=15 ps=15  ; pull-up, 2x NMOS width for equal edges
+XMPn3 n3 n2 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.09 as=2.09 pd=15 ps=15  ; pull-up, 2x NMOS width for equal edges; bulk at VDD: body effect adds ~6 % fine span
 * stage 3: latch pair, ~0.4 of the main drive: holds p/n complementary without stalling the edge
 XLNp3 p3 n3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XLPp3 p3 n3 VR VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -55,7 +55,9 @@ XMRP n0 RUN VR VR sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps
 XMIN runb RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; RUN inverter (static)
 XMIP runb RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * band capacitors: unit MIM 4.6 x 4.6 um on each output, PMOS switch to VDD:
-* BAND_T low = switch on = capacitor loads the node; BAND_T high = capacitor floats (no inverter needed)
+* BAND_T low = switch on = capacitor loads the node; BAND_T high = switch off (no inverter needed).
+* A 200 kohm xhigh-poly resistor holds each plate's average at 0 V, so an off plate swings inside the
+* rails (no drain-diode clamping, no start-dependent frequency); 9 uA while its switch is on.
 XC0p0 p0 cb0p0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 XS0p0 cb0p0 BAND_T0 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XR0p0 cb0p0 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35

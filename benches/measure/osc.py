@@ -4,27 +4,35 @@ measure(header, netlist, workdir, corner, jobs=2) runs plain ngspice decks that
 .include the corner header and the leaf-cell netlist (cells ring and dcr) and
 returns the record of docs/design.md:
 
-  bands          per band b: u (DCR codes swept), f_mhz, vr (mean VR, V)
+  bands          per band b: u (DCR codes swept), f_mhz, vr (mean VR, V), p_mw
   f_low_mhz      band 0, u = 0
   f_high_mhz     band 15, F = 255, PROP off
   band_overlap_pct  least over adjacent pairs of
                  (f(b, 255) - f(b+1, 0)) / (f(b+1, 128) - f(b, 128)) * 100
-  lsb_pct_max    largest one-code step as % of f: the local slope df/du / f,
-                 from the sweep (three-point ends), worst band
   span_pct_min   (f(b, 255) - f(b, 0)) / f(b, 128) * 100, worst band
+  lsb_pct_max    largest step per code as % of f: 32-code steps over the sweep,
+                 a three-point slope at u = 0, and 8-code steps at u = 0, 128 and
+                 247 of bands 0, 8 and 15 (single codes are below the accuracy
+                 of 50 points a cycle)
+  lsb_pct_op     the same over u = 32..224 (the codes a lock uses)
   vr_tau_ns      VR time constant for a fine step of 16 codes (band 15, F 128 -> 144)
-  start_ok       1 if the ring starts on RUN from every node and VR at 0 V
-  vr_min_ratio   VR / VDD at u = 0 (the lowest code the loop can use), worst band
+  start_ok       1 if the ring starts on RUN from the DC point with DCR_EN low and
+                 from every node at 0 V, and stays still while RUN is low
+  vr_min_ratio   VR / VDD at u = 0 (the lowest code), worst band
   p_mw_800       VDD power of ring + buffer + DCR at the point nearest 800 MHz
                  with 64 <= u <= 192
 
 Every point is its own deck (a failed measure cannot keep an old value); a
-point whose CK does not give enough cycles raises.  Frequency: rising CK
-crossings of VDD/2, linearly interpolated, averaged over the last 12 cycles
-after the VR settling time.  Transient with trap and a maximum step of 1/50 of
-the expected period.
+point without enough cycles is rerun longer, then raises, as does a failed
+simulation. Frequency: rising zero crossings of the ring's differential
+output p3 - n3 (slow edges, interpolated to ~1e-5), averaged over 10 cycles
+after 5.5 tau of VR settling; the CK period over the same window is checked
+against it (ck_err_max). Transient with trap, maximum step 1/50 of the
+expected period, KLU.
 
 CLI: python3 benches/measure/osc.py --corner tt [--jobs 2] [--out build/osc/tt.json]
+     python3 benches/measure/osc.py --corner tt --wire-factor
+     python3 benches/measure/osc.py --plot build/osc/tt.json docs/img/tuning_tt.png
 """
 import argparse
 import json
@@ -134,6 +142,7 @@ def deck_text(header, netlist, band, code, tstop, tmax, en_src, run_src, uic=Fal
 
 
 def run_deck(text, workdir, name):
+    workdir = os.path.abspath(workdir)
     os.makedirs(workdir, exist_ok=True)
     sp = os.path.join(workdir, name + ".sp")
     dat = os.path.join(workdir, name + ".dat")
@@ -142,7 +151,7 @@ def run_deck(text, workdir, name):
         f.write(text)
     if os.path.exists(dat):
         os.remove(dat)
-    r = subprocess.run(["ngspice", "-b", sp], capture_output=True, text=True)
+    r = subprocess.run(["ngspice", "-b", sp], capture_output=True, text=True, cwd=workdir)
     with open(os.path.join(workdir, name + ".log"), "w") as f:
         f.write(r.stdout + r.stderr)
     if r.returncode != 0 or not os.path.exists(dat):
@@ -288,11 +297,13 @@ def measure(header, netlist, workdir, corner, jobs=2):
         T15, T0 = 1 / ends[0]["f_mhz"], 1 / ends[1]["f_mhz"]
         fmid = {b: 1 / (T0 + (T15 - T0) * b / 15) for b in range(16)}
         # pass 2: the rest of the sweep, each point's step from its expected frequency
+        # (bands 0 and 15 at u = 128 again: the trapezoidal rule's frequency error, ~0.1 % at 50
+        # points a cycle, depends on the step, so every point takes 1/50 of its own period)
         rest = [(header, netlist, workdir, corner, b, u, fmid[b] * u_shape(u), settle)
-                for b in range(16) for u in U_SWEEP if not (u == 128 and b in (0, 15))]
+                for b in range(16) for u in U_SWEEP]
         rest += [(header, netlist, workdir, corner, b, u, fmid[b] * u_shape(u), settle)
                  for b in (0, 8, 15) for u in LSB_CODES]
-        mid = ends
+        mid = []
         starts = [pool.submit(start_job, (header, netlist, workdir, corner, 0, 0, False, fmid[0])),
                   pool.submit(start_job, (header, netlist, workdir, corner, 15, 255, True,
                                           fmid[15] * 1.1))]

@@ -11,7 +11,7 @@ module tb_algc;
   logic run_s, bias_s;
   int errors = 0;
   logic [15:0] gh;
-  algc dut (.clk(clk), .rst_n(rst_n), .en(en), .e(e), .init(init), .load_wake(lw),
+  algc dut (.clk(clk), .rst_n(rst_n), .en(en), .no_fall(1'b0), .e(e), .init(init), .load_wake(lw),
     .load_s(ls), .ls_sh(lsh), .g1_sh(g1), .g2_sh(g2), .gmin_sh(gmin), .gw_sh(gw),
     .g(g), .ymag(ymag), .run_s(run_s), .bias_s(bias_s));
   always #5 clk = ~clk;

@@ -115,6 +115,15 @@ uses 1.15× and 1.3× the top, for N = 10, 11, 15 and 16.
 | fclk_dip_v (worst) | 0.11 | 0.11 | 0.12 |
 | wall time, 2 jobs (machine shared with other runs) | 232 s | 225 s | 231 s |
 
+With device mismatch, `python3 benches/measure/div.py --corner ss --jobs 2 --mismatch 1` gives:
+- div_ok = 1 and div_fail_count = 0;
+- f_max_ghz = 1.38;
+- p_div_mw = 0.062;
+- tcq_fclk_ps = 109;
+- fclk_dip_v = 0.12.
+
+This is one seed at ss only.
+
 - The ring's top bands measured so far (build/osc, bare schematic) are tt 1232, ss 940 and
   ff 1585 MHz. At each corner, 1.2× that band is 1.48, 1.13 and 1.90 GHz, and the divider works
   above all three.
@@ -150,7 +159,7 @@ So t_su ≤ 0.18 ns at every corner; that is the number that defines edge 1.
   - long standby with CK stopped (the outputs then float; the wake order restarts CK before
     SYNC);
   - a change of N while running;
-  - mismatch;
+  - mismatch beyond one seed at ss;
   - supply noise.
 - No layout.
 - The prescaler is 32 devices, against a target of ~30: RSTB needs an inverter and one NOR stage.

@@ -103,8 +103,8 @@
 - Cause: each leg carries g * (VDD - VR). Under light starving, VDD - VR falls from ~0.26 V to
   ~0.12 V across F = 0..255, so a code's current, and its frequency step, falls with the code.
   Measured at tt, band 8: 0.22 % of f per code at u = 0, 0.07 % at mid-code, 0.03 % at u = 255.
-  Any base size that keeps 25 % band overlap at ss (span about 18 % or more) leaves LSB > 0.1 % at
-  the low end of the fine range.
+  A base of 176 units (LSB 0.14 % at u = 0, tt) left the top two bands overlapping by only 17 % at
+  ss. A base of 130 units gives 42 % there, but 0.22 % at u = 0.
 - Fix: not made. The architecture fixes triode legs, so the cell keeps them: base 130 units,
   trading LSB for span and overlap (locked rows). We tested a current-steering fine bank
   (saturated PMOS sources on a mirrored gate bias, with series switches) as a proposal: see

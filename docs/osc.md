@@ -15,7 +15,7 @@ fine tuning only. Measured by `benches/measure/osc.py` (record in `docs/design.m
 | bands | 15 bits x 2 outputs: MIM 4.6 x 4.6 um (~42 fF), PMOS switch 4/0.15 to VDD, 200 kohm xhigh-poly plate resistor (0.35 x 35 um) to VSS | bit i loads both outputs of stage i mod 4. BAND_T high opens the switch (no inverter). An off plate averages 0 V and swings inside the rails (see failures). Period linear in b |
 | buffer | B1 2/2 from p3 (2/2 dummy on n3), B2 4/6, B3 10/20 to CK, all VDD | the first PMOS, gated at 0..VR, stays off (\|Vt\| > VDD - VR). Its threshold sits near VR/2 for ~50 % duty |
 | loads | `CLOAD` 100 fF on CK (CLK_OUT pin); the divider and prescaler are outside (the bench adds 20 fF) | |
-| **wire loads** | `CW*` 24 fF on each of the 8 stage nodes, 3 fF on b1, 10 fF on CK | sized for a factor of 0.65: measured 0.650 at tt (below). The drawn ring loses them |
+| **wire loads** | `CW*` 24 fF on each of the 8 stage nodes, 3 fF on b1, 10 fF on CK | sized for a factor of 0.65: measured 0.6497 at tt (below). The drawn ring loses them |
 
 Device count: 74 MOSFETs, 30 MIM capacitors, 30 resistors.
 
@@ -31,12 +31,68 @@ Device count: 74 MOSFETs, 30 MIM capacitors, 30 resistors.
 | input inverters | 0.42/0.84 (DCR_EN 3/6, BBUP 2/4) | the legs need complements |
 | decap | NMOS gate capacitor 10 x (10 x 10 um), ~8 pF | tau <= 2 ns at ss |
 
-Device count: 98 MOSFETs. Ring and DCR together: 172 MOSFETs (the brief asked for ~150: the 39
-input inverters of the DCR make the difference).
+Device count: 98 MOSFETs, 64 of them in the 32 input inverters. Ring and DCR together: 172
+MOSFETs, not the ~150 asked for; the inverters make the difference.
+
+## For the loop deck
+
+- Settling after a fine code change: VR's tau is 1.1 to 1.8 ns (ff to ss). After a band change,
+  the off plates relax with ~9 ns (200 kohm x ~45 fF), a creep of about 0.1 % of f that is gone
+  within ~30 ns.
+- After DCR_EN rises, VR is up in ~10 ns (a 3/6 um inverter drives the header gate). The ring
+  runs from RUN's rise, and no CK edge appears while RUN is low (`start_ok`).
+- The ring's PMOS n-wells are on VDD, and VR carries only the DCR decap and the ring's own
+  junctions.
+- The bench loads CK with 20 fF for the divider and prescaler inputs, on top of the cell's own
+  100 fF.
 
 ## Measured
 
-RESULTS_TABLE
+| figure | unit | tt | ss | ff | target |
+|---|---|---|---|---|---|
+| f_low_mhz (band 0, u 0) | MHz | 310.27 | 215.77 | 446.41 | <= 500 (locked); <= 455 at ff (R6) |
+| f_high_mhz (band 15, F 255) | MHz | 1231.44 | 940.22 | 1584.31 | >= 800 (locked); >= 880 at ss (R6) |
+| f_top_prop_mhz (band 15, u 320) | MHz | 1248.77 | 954.27 | 1603.95 |  |
+| band_overlap_pct (least pair) | % | 53.29 | 42.45 | 59.14 | >= 25 (locked) |
+| span_pct_min | % | 17.76 | 18.37 | 16.22 | >= 20 |
+| lsb_pct_max | % of f | 0.2195 | 0.2223 | 0.2071 | <= 0.1 |
+| lsb_pct_op (u 32..224) | % of f | 0.1354 | 0.1383 | 0.1255 | <= 0.1 |
+| monotonic |  | 1 | 1 | 1 | 1 |
+| vr_tau_ns | ns | 1.392 | 1.764 | 1.063 | <= 2 |
+| vr_min_ratio (VR/VDD at u 0) |  | 0.854 | 0.8475 | 0.8554 | >= 0.8 |
+| start_ok |  | 1 | 1 | 1 | 1 |
+| p_mw_800 | mW | 2.766 | 2.209 | 3.994 | <= 6 (ring + buffer); this includes the DCR |
+| max_drift / ck_err_max |  | 5.3e-04 / 4.9e-04 | 6.9e-04 / 5.4e-04 | 5.1e-04 / 3.8e-04 |  |
+
+The power point is the one nearest 800 MHz with 64 <= u <= 192 (tt: band 12, u 64, 790.62 MHz; ss: band 14, u 160, 794.27 MHz; ff: band 8, u 96, 796.4 MHz).
+
+Commands, run from the project root one after another, 2 jobs each (wall time in brackets):
+`python3 benches/measure/osc.py --corner tt --jobs 2 --out build/osc/tt.json` (6 min 40 s), then
+the same with `--corner ss` (6 min 42 s) and `--corner ff` (7 min 14 s). The wire factor:
+`python3 benches/measure/osc.py --corner tt --wire-factor --workdir build/osc/wf_tt` gives
+f_wire 1174.85, f_bare 1808.33, wire_factor 0.6497 (band 15, u 128). VR rises 7.4 mV for the
+16-code step (tt).
+
+Tuning table at tt (MHz; u = 0, 32, ..., 224, 255, then 320 with every PROP leg on):
+
+```
+band  0:   310.3   329.1   343.1   353.8   362.3   369.1   374.8   379.6   383.5   389.9
+band  1:   325.7   345.6   360.3   371.6   380.5   387.7   393.7   398.8   402.9   409.7
+band  2:   342.9   363.9   379.4   391.3   400.8   408.4   414.7   420.1   424.5   431.7
+band  3:   361.9   384.1   400.5   413.1   423.1   431.2   437.9   443.6   448.2   455.8
+band  4:   383.3   406.9   424.4   437.8   448.4   457.0   464.2   470.2   475.2   483.3
+band  5:   407.2   432.3   450.9   465.3   476.6   485.8   493.4   499.8   505.1   513.7
+band  6:   434.2   461.1   481.0   496.4   508.5   518.3   526.5   533.4   539.0   548.3
+band  7:   464.9   493.8   515.1   531.5   544.5   555.1   563.9   571.3   577.4   587.3
+band  8:   500.6   531.8   554.8   572.5   586.5   597.9   607.4   615.3   621.9   632.6
+band  9:   541.5   575.1   600.0   619.1   634.3   646.6   656.7   665.3   672.4   683.9
+band 10:   589.8   626.4   653.4   674.1   690.6   704.0   715.1   724.4   732.1   744.6
+band 11:   646.6   686.5   716.0   738.6   756.5   771.1   783.1   793.2   801.6   815.2
+band 12:   715.0   758.5   790.6   815.3   834.8   850.5   863.5   874.5   883.5   898.2
+band 13:   796.3   843.7   878.4   905.0   926.0   942.9   956.8   968.6   978.3   994.0
+band 14:   897.8   949.6   987.4  1016.1  1038.6  1056.9  1071.8  1084.3  1094.7  1111.4
+band 15:  1023.1  1078.6  1118.8  1149.3  1173.0  1192.1  1207.7  1220.7  1231.4  1248.8
+```
 
 The tuning curves are in `docs/img/tuning_<corner>.png`, drawn by
 `python3 benches/measure/osc.py --plot build/osc/<corner>.json docs/img/tuning_<corner>.png`.
@@ -56,8 +112,46 @@ edge before RUN, then at least 15 cycles at the swept frequency (within 1 %).
 
 ## Not met, and why
 
-NOT_MET
+- **LSB <= 0.1 % (R7 budget): not met.** The step per code is 0.21 to 0.22 % of f at u = 0, 0.13 to
+  0.14 % over u = 32..224, and 0.03 % at u = 255, at every corner. The triode legs cause it: each
+  leg carries g (VDD - VR), and VDD - VR halves across the fine range under light starving (see
+  `docs/failures.md`). With this topology, span and LSB trade against each other through the base
+  size. We chose span, because overlap and range are locked rows.
+- **Fine span >= 20 %: not met.** The least band span is 17.8 % (tt), 18.4 % (ss) and 16.2 % (ff);
+  the top band has the least. Overlap is still 42 % or more, because the top band's step is ~11 %.
+- **Device count:** 172 MOSFETs, not ~150 (the DCR's 32 input inverters).
+- **Duty:** CK's duty is 0.465 to 0.504, read from five of the sweep's waveforms (50 points a cycle) at bands 0, 12 and 15, tt, ss and ff.
+- **Not measured:** DNL (single-code steps are below the bench's accuracy), monotonicity under
+  mismatch, PSRR, phase noise, the PROP path in time (BBUP edge to VR), and starts from states other
+  than the DC point and all-zero. The absolute frequencies carry the trapezoidal rule's bias,
+  about -0.1 % at 50 points a cycle, common to every point.
+- **Run time:** `osc.py` takes 6.7 to 7.2 min a corner with 2 jobs, on a machine loaded by other
+  runs (load ~6 on 8 cores). That is close to the 8 min limit: 200 one-point decks of ~1,200 time
+  points each.
 
 ## Proposal: a current-steering fine bank
 
-PROPOSAL
+A hybrid keeps the triode base (110 units) and makes the fine, DITH and PROP legs saturated PMOS
+sources: 4.4/0.5 um units with their gates on a mirrored bias VB (a 32-unit diode and a 1 um
+xhigh-poly resistor, ~120 uA). A series PMOS switch at each source's drain carries the code, so VB
+never sees a gate swing. A unit's current then no longer depends on VDD - VR.
+
+Netlist: `build/osc/alt/dcr_cs.spice` (generator `build/osc/gen/mkdcr_cs.py`, not committed). We
+measured a few points with the same `osc.point` bench, band 8 (u 0, 32, 128, 224, 255):
+
+| corner | span | step/code at u 0 | at u 224..255 | ratio (triode: ~6.8) | VR/VDD |
+|---|---|---|---|---|---|
+| tt | 20.5 % | 0.104 % | 0.063 % | 1.65 | 0.84 to 0.91 |
+| ss | 24.4 % | 0.138 % | 0.062 % | 2.2 | 0.83 to 0.92 |
+| ff | 16.9 % | 0.083 % | 0.054 % | 1.5 | 0.84 to 0.90 |
+
+Open before adopting it:
+- The reference current, VB over a resistor, does not track the ring across corners: the span is
+  24 % at ss and 17 % at ff. A bias from a replica of the ring stage would track it.
+- The BBUP switch drops the PROP node's charge into VR.
+- Saturated units at ~0.2 V of overdrive match worse than triode legs.
+- VB settles in ~20 ns after DCR_EN (an estimate): wake allows 60 ns.
+- The DCR grows by 32 devices.
+
+It departs from the architecture's "triode legs", so the cell keeps the triode design until the lead
+decides.
