@@ -10,16 +10,20 @@
 //           anywhere in the reference period (up to ~1 us of slewing).
 //   PULLIN  g = 1 (ALGC held), I held but for the ramp: once the sign has
 //           held for 4 cycles, I follows the proportional correction at 1/8
-//           of it a cycle, at most 6 cycles (a drift, or the search's
-//           residual); left at the first sign change after 8 cycles. After
-//           the resync it first waits for the PROP word to reach the DCR.
+//           of it a cycle, in batches of 6 cycles (a drift, or the search's
+//           residual); a batch after which the run still holds 6 cycles lets
+//           another go (a 2 % drift is ~50 LSB where a code is 0.04 % of f);
+//           left at the first sign change after 8 cycles. After the resync it
+//           first waits for the PROP word to reach the DCR.
 //   XFER    the transfer (R1) as a gain schedule: windows from sign change to
-//           sign change (8 cycles at g = 1, 16 below) move the mean
+//           sign change (8 cycles at g = 1 and 2^-2) move the mean
 //           proportional correction into I; a window that held the phase
 //           (sign mean <= 3/4) lets the next run at a quarter of the gain,
 //           one that did not runs again (at most 12). After the window at
-//           2^-2 the ALGC takes over at 2^-4.
-//   TRACK   the ALGC runs free (down to g_min, up on runs); lock detection;
+//           2^-2 the ALGC takes over at 2^-4. (The window at g = 1 reads high
+//           on a concave code-to-frequency curve: the one at 2^-2 takes it out.)
+//   TRACK   the ALGC runs (down to g_min, up on runs), but does not fall
+//           until a first window at the entry gain has held; lock detection;
 //           16-cycle transfer windows go on until lock and the end of the
 //           gain's descent, then one last 128-cycle window. A fine code at a
 //           rail moves one band and re-centres I by the measured band step;
@@ -36,30 +40,15 @@
 // old bias a second time.
 // Open loop (register): in PULLIN, XFER, TRACK and CAPTURE, I, the ALGC, the
 // lock detector and the state are held (the monitor's frequency test).
-`ifndef SECAL_XK8
-`define SECAL_XK8 4'd2
-`endif
-`ifndef SECAL_X0
-`define SECAL_X0 4'd0
-`endif
-`ifndef SECAL_XSTEP
-`define SECAL_XSTEP 4'd2
-`endif
-`ifndef SECAL_TRKG
-`define SECAL_TRKG 4'd4
-`endif
-`ifndef SECAL_TRK
-`define SECAL_TRK 4'd4
-`endif
 module seq #(
   parameter logic [7:0] RAIL_LO = 8'd8,
   parameter logic [7:0] RAIL_HI = 8'd247,
-  // the transfer schedule: first window at 2^-X0, each next at 2^-XSTEP of the
-  // last, TRACK (the ALGC) from 2^-TRK on
-  parameter logic [3:0] X0   = `SECAL_X0,
-  parameter logic [3:0] XSTEP = `SECAL_XSTEP,
-  parameter logic [3:0] TRK  = `SECAL_TRK,
-  parameter logic [3:0] TRKG = `SECAL_TRKG
+  // the transfer schedule: windows at g = 1, then 2^-XSTEP of the last, TRACK
+  // (the ALGC) from 2^-TRK on; windows of 8 cycles down to 2^-XK8, else 16
+  parameter logic [3:0] XSTEP = 4'd2,
+  parameter logic [3:0] TRK   = 4'd4,
+  parameter logic [3:0] XK8   = 4'd2,
+  parameter logic [2:0] RB    = 3'd6     // pull-in ramp cycles a batch (3/4 of the step)
 ) (
   input  logic        clk,            // FCLK
   input  logic        rst_n,
@@ -145,8 +134,8 @@ module seq #(
     // of up to one CK is gone in <= 4 cycles at g = 1): I follows the
     // proportional correction at 1/8 of it a cycle, at most 6 cycles (the I path
     // has ~5 cycles of latency through the word crossing: more overshoots)
-    ramp    = run_f && (st == ST_PULLIN) && (rl >= 3'd3) && (e == e_d) && (rc != 3'd6) && !pwait;
-    xfer_k  = xlong ? 3'd7 : ((st == ST_XFER && gsh <= `SECAL_XK8) ? 3'd3 : 3'd4);   // 8 cycles at g >= 2^-XK8, else 16
+    ramp    = run_f && (st == ST_PULLIN) && (rl >= 3'd3) && (e == e_d) && (rc != RB) && !pwait;
+    xfer_k  = xlong ? 3'd7 : ((st == ST_XFER && gsh <= XK8) ? 3'd3 : 3'd4);   // 8 cycles at g >= 2^-XK8, else 16
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -173,7 +162,7 @@ module seq #(
       // of an open-ended ramp (a phase offset breaks its run in fewer cycles)
       if (st != ST_PULLIN) begin rc <= '0; rw <= '0; end
       else if (ramp) rc <= rc + 1'b1;
-      else if (rc == 3'd6 && run_f && !pwait) begin
+      else if (rc == RB && run_f && !pwait) begin
         if (e != e_d) rw <= '0;
         else if (rw == 3'd5) begin rc <= '0; rw <= '0; end
         else rw <= rw + 1'b1;
@@ -232,7 +221,7 @@ module seq #(
         ST_CAPTURE: if (run_f) begin
                     cnt <= cnt + 1'b1;
                     if ((cnt != '0 && e != e_d) || cnt == 7'd63) begin
-                      nx <= '0; gsh <= X0; g_load <= 1'b1; g_ls <= X0; st <= ST_XFER;
+                      nx <= '0; gsh <= '0; g_load <= 1'b1; g_ls <= '0; st <= ST_XFER;
                     end
                   end
         ST_XFER:  if (run_f && xfer_done) begin
@@ -244,7 +233,7 @@ module seq #(
                     nx <= nx + 1'b1;
                     if (xfer_fine || nx == 5'd11) begin
                       g_load <= 1'b1; g_ls <= gsh + XSTEP; gsh <= gsh + XSTEP;
-                      if (gsh + XSTEP >= TRK) begin g_ls <= TRKG; ld_clear <= 1'b1; tk_hold <= 1'b1; st <= ST_TRACK; end
+                      if (gsh + XSTEP >= TRK) begin g_ls <= TRK; ld_clear <= 1'b1; tk_hold <= 1'b1; st <= ST_TRACK; end
                     end
                   end else if (run_f && !xfer_busy && !xfer_start && !xs_wait) begin
                     xfer_start <= 1'b1;     // next window, once the last one's I is in the DCR
@@ -288,7 +277,7 @@ module seq #(
                     // waits for the ramp's last move to reach the DCR)
                     cnt <= cnt + 1'b1;
                     if ((cnt >= 7'd7 && e != e_d) || cnt == 7'd63) begin
-                      nx <= '0; gsh <= X0; g_load <= 1'b1; g_ls <= X0; st <= ST_XFER;
+                      nx <= '0; gsh <= '0; g_load <= 1'b1; g_ls <= '0; st <= ST_XFER;
                     end
                   end
         default:  st <= ST_RESET;

@@ -238,3 +238,65 @@
   loop's imbalance reaches ~80.
 - Fix: a RUP/RDN block is compared only if it began armed; a last 128-cycle transfer window at
   g_min; phase threshold 128 (a sign mean of 1/2 held over a block).
+
+## Loop bench: the co-simulated logic stayed unknown, the ring ran at band 0, code 0
+- Cause: the whole-loop deck held `rst_n` low from time 0. The RTL's asynchronous-reset flops act
+  on a falling edge, and FCLK and PSC do not run in reset, so no flop of those domains was ever
+  reset: every DCR and band input stayed unknown, the bridges drove them to mid-rail, and the
+  ring sat at 310 MHz for the whole 14 µs run (`benches/secal.py loop --corner tt`).
+- Fix: `rst_n` starts high for 1 ns and falls, as a power-on reset does; the reset code (band 8,
+  F = 128) then gives 587 MHz at tt within 0.1 µs.
+
+## Loop bench: 12 µs of the whole transistor loop took about 55 minutes
+- Cause: ~450 kit MOSFETs (BSIM4) evaluated 3.9 times a time point, ~30,000 points a µs at a
+  25 ps step: about 1 ms of device evaluation an iteration on a shared machine (ngspice `rusage`).
+- Fix: device bypass (`bypass=1`: load time 36 s against 58 s on a 0.4 µs probe run side by side),
+  KLU, `reltol=2e-3`, a 40 ps step (a ring and DCR probe at 616 MHz read 0.25 % slow against a
+  10 ps step; the loop takes that up in its code), and the run stops 1.5 µs after the lock pin
+  rises. A corner still takes 35 to 45 minutes: over the architecture's 30 minute budget (listed
+  in signoff/pending).
+
+## Logic: no relock at N = 15, 16 on the measured tt oscillator table (gain surge after lock)
+- Cause: the ring's code-to-frequency curve is concave (one code 0.22 % of f at u = 0, 0.03 % at
+  the top). The transfer window at g = 1 moves I by the mean code correction of a ±32 LSB step,
+  which on a concave curve reads high by (f''/2f')·s²·(1 − m²): 5 to 7 LSB on this ring. The
+  window at 2^-2 (step 8 LSB) then barely held and left up to ~1 LSB; in TRACK the gain fell at
+  γ2 a cycle before a window could measure that, the loop slewed after lock, the ALGC surged to
+  ~2^-2.4 and the phase passed 100 ps (relock counted as never: N = 15 seed 4, N = 16 seeds 2
+  and 8, +2 % drift). The synthetic tables are nearly linear: no bias, no surge.
+- Fix: in TRACK the gain does not fall until a first window at the entry gain 2^-4 has held
+  (`algc.no_fall`); the windows at g = 1 and 2^-2 are 8 cycles (a repeat costs less); the
+  pull-in ramp runs in batches of 6 cycles, another batch when the run still holds after one
+  (a −2 % drift at fine code ~170 is ~46 LSB: one capped batch left the phase slewing ~0.7 µs).
+  Relock 1.72–2.22 µs on the tt table, 1.62–1.72 µs synthetic.
+
+## Logic: first window at g = 1/2 instead of 1 (schedule 1/2, 1/8 or 1/2, 1/4, 1/8)
+- Cause: tried to cut the g = 1 window's bias by 4. Windows at 2^-3 (4 LSB, 0.16 % where a code
+  is 0.04 %) did not hold a drift's remainder in the flat part of the curve and repeated, and
+  TRACK at 2^-5 could not hold what was left: relock 2.1 to 6.7 µs (tt) and 2.1 to 2.3 µs
+  (synthetic); a third window costs ~0.4 µs.
+- Fix: reverted; the schedule stays 1, 2^-2, TRACK at 2^-4.
+
+## Logic: fixed curvature correction of the g = 1 window, and half transfer at g = 1
+- Cause: subtracting 3 or 5·(P/1024)² LSB from the g = 1 window (the tt bias) helped some tt runs
+  and broke others (N = 16 2.56 µs) and the synthetic tables, whose curve is nearly straight
+  (relock up to 2.8 µs); moving I by half the g = 1 mean left drifts unfollowed (up to 4.8 µs).
+  The bias depends on the corner's curvature: no fixed number fits.
+- Fix: none kept; the window at 2^-2 takes the bias out.
+
+## Logic: skipping the g = 1 window after a pull-in ramp, and other schedule trials
+- Cause: the ramp's own error (up to a batch) is not held by the 2^-2 step: relock 2.9 to 4.9 µs.
+  Other trials that lost: a 16-cycle window at g = 1 (2.96 µs), 16-cycle windows at 2^-2 with
+  the batched ramp (2.62 µs), batches of 4 ramp cycles (2.16 µs), a ramp of 1/4 of the step in
+  batches of 3 (2.28 µs, tt; better on the synthetic tables).
+- Fix: reverted each (trial builds with temporary defines, both tables at once by
+  `build/closure2/both.sh TAG`; run folders `build/closure2/{m,s}_TAG`).
+
+## Logic: band search aimed at fine code 96 instead of 128 (one trial, reverted)
+- Cause: tried to leave the lock code lower on a concave curve (more room for a +2 % drift, as on
+  the tt table scaled by 1.15 where code 198 drifts past 255). With the search's one band step
+  in nominal LSBs, some N then landed where the false position no longer converged: no lock at
+  N = 11 (tt and ×0.85) and no relock at N = 12, 14 (tt), N = 14, 15 (×1.15).
+- Fix: reverted; the search needs its band step and preset from the measured counts, not a
+  shifted aim (open).
+
