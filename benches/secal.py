@@ -323,9 +323,9 @@ def loop(args):
     deck = loop_deck(corner, header, netlist, workdir, vdd, args.t_stop_us, t_rst_ns, vvp)
     t1 = time.time()
     run_ngspice(deck, os.path.join(workdir, "loop.log"))
-    print(f"transistor loop: {args.t_stop_us} us simulated in {time.time() - t1:.0f} s",
-          flush=True)
     res, errs, times = analyse_loop(os.path.join(workdir, "loop.raw"), vdd, t_rst_ns * 1e-9, 16)
+    print(f"transistor loop: {res['t_end_us']:.2f} us simulated (at most {args.t_stop_us}) "
+          f"in {time.time() - t1:.0f} s", flush=True)
     np.savetxt(os.path.join(workdir, "phase_error.txt"), np.c_[times, errs],
                header="time_s phase_error_s (FCLK rise minus nearest REF rise)")
     if not res.get("locked"):
@@ -348,7 +348,8 @@ def main():
     ap.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
     ap.add_argument("--dir", default="build/secal", help="run folder when not under signoff")
     ap.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
-    ap.add_argument("--t-stop-us", type=float, default=14.0, help="loop: simulated time")
+    ap.add_argument("--t-stop-us", type=float, default=13.0,
+                    help="loop: longest simulated time (lock by 12 us, then 1 us locked)")
     ap.add_argument("--rtl", default=os.path.join(ROOT, "rtl"), help="loop: the RTL's folder")
     ap.add_argument("--keep-raw", action="store_true", help="loop: keep the waveform file")
     args = ap.parse_args()

@@ -23,7 +23,42 @@ REF_IN ─[refbuf]─ REF ─┬──────────► [pfd]─UP,DN�
 
 ## Results
 
-@RESULTS@
+Figures at each corner (tt 1.80 V 25 °C, ss 1.71 V 125 °C, ff 1.89 V −40 °C). "blocks" is
+`python3 benches/secal.py blocks --corner C --jobs 1` (the same script as the sign-off bench
+`blocks`), "loop" is `python3 benches/secal.py loop --corner C` (sign-off bench `loop`; the RTL as
+committed), "detector" is `signoff sim signoff/secal.toml detector --corner C --samples 8`. The
+sign-off run in CI (`make test`) measures every row again; its table is
+`build/signoff/secal/spec/table.md`. Unmet rows are marked **unmet**; all of them stand in
+`signoff/pending` with their reasons.
+
+| row | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| range_low: lowest band, code 0 | ≤ 500 MHz | 310 | 216 | 446 | blocks (schematic with wire loads; not drawn yet) |
+| range_high: top band, full code | ≥ 800 MHz | 1231 | 940 | 1584 | blocks (as above) |
+| band_overlap | ≥ 25 % | 53 | 42 | 59 | blocks |
+| lock (model, worst of N = 10..16, 8 seeds, drift 0/±2 %) | ≤ 12 µs | 9.70 | 9.86 | 9.46 | blocks |
+| relock (model) | ≤ 2 µs | **unmet**: no relock at some N | **unmet**: 3.34 | **unmet**: no relock at some N | blocks |
+| jitter_budget, jitter_model (ss) | ≤ 15 ps | — | **not measured**: ring noise not run | — | blocks |
+| ref_spur (model) | ≤ −30 dBc | −66.6 | −62.5 | −77.7 | blocks |
+| bandwidth (model, worst N) | ≤ 5 MHz | 2.40 | 2.77 | 2.32 | blocks |
+| monitor_latency (model, ±1 %) | ≤ 512 cycles | 257 | 256 | 255 | blocks |
+| monitor_quiet (model) | 0 flags | 0 | 0 | 0 | blocks |
+| static_phase_error (transistors, mismatch) | ≤ 80 ps | 3.44 | 5.75 | 1.83 | detector, 8 samples (CI: 30) |
+| loop_lock (transistor loop, N = 16) | ≤ 12 µs | @TT_LOCK@ | 7.88 | 3.90 | loop |
+| power (transistor loop, locked at 800 MHz) | ≤ 20 mW | @TT_POWER@ | (2.33) | (4.16) | loop (the row is at tt) |
+| model_agreement | ≤ 20 % | **not built** | | | |
+| logic_tests | 0 failures | 0 of 23 | | | `python3 tests/run_logic.py` |
+| logic flow rows (slack, DRC, LVS, power) | | **not built** | | | |
+
+Other figures of the same runs: phase error after lock in the transistor loop @TT_PE@ / 37 / 44 ps
+(tt / ss / ff, largest); the transistor loop ends at 800.0 MHz at every corner it locked at.
+Ring and DCR power near 800 MHz 2.77 / 2.21 / 3.99 mW; VR time constant 1.39 / 1.76 / 1.06 ns;
+detector offset without mismatch −0.38 / 0.50 / −0.80 ps; refbuf delay 0.26 / 0.29 / 0.25 ns;
+divider works at every N to 1.84 / 1.38 / 2.3 GHz (`benches/measure/div.py`); the model's gain
+settles at g_min = 2^-9 with a loop gain G of 0.30 / 0.40 / 0.39 (R9: ≤ 0.4). Tuning curves:
+`docs/img/tuning_{tt,ss,ff}.png` (`python3 benches/measure/osc.py --corner C`); lock transient of
+the model: `docs/img/lock_transient.png` (`python3 model/plot_lock.py --synthetic --n 16`).
+Area: nothing is drawn yet.
 
 ## Running it
 

@@ -264,7 +264,9 @@
   γ2 a cycle before a window could measure that, the loop slewed after lock, the ALGC surged to
   ~2^-2.4 and the phase passed 100 ps (relock counted as never: N = 15 seed 4, N = 16 seeds 2
   and 8, +2 % drift). The synthetic tables are nearly linear: no bias, no surge.
-- Fix: in TRACK the gain does not fall until a first window at the entry gain 2^-4 has held
+- Fix, made in commit 3b1d587 and taken back out of this release: the whole transistor loop of
+  this issue was run with the logic before it, so the release keeps that logic and the relock
+  row stays open. The fix: in TRACK the gain does not fall until a first window at the entry gain 2^-4 has held
   (`algc.no_fall`); the windows at g = 1 and 2^-2 are 8 cycles (a repeat costs less); the
   pull-in ramp runs in batches of 6 cycles, another batch when the run still holds after one
   (a −2 % drift at fine code ~170 is ~46 LSB: one capped batch left the phase slewing ~0.7 µs).

@@ -32,28 +32,15 @@ One module a file in `rtl/`, SystemVerilog, `timescale 1ns/1ps`; compiles in Ica
     is off in RESYNC.
   - PULLIN (after RESYNC, and after a wake with codes valid): g = 1, ALGC held, I held but for
     the ramp: once the sign has held 4 cycles, I follows the proportional correction at 1/8 of
-    it a cycle (P/256 LSB), in batches of 6 cycles (3/4 of the step); a batch after which the
-    run still holds for 6 cycles (the word crossing's latency) lets another go. Where the
-    ring's gain per code is low (0.03 to 0.05 % of f a code at the top of the measured tt fine
-    range) a 2 % drift is 40 to 50 LSB, more than the step of g = 1 holds and more than one
-    batch; a single open-ended ramp overshoots (a phase offset of one CK and a drift the same
-    way). It ends at the first sign change after 8 cycles (a phase offset of up to one CK is
-    gone in ≤ 4 cycles at g = 1 where the gain per code is nominal). After the resync it first
+    it a cycle (P/256 LSB), at most 6 cycles (3/4 of the step: a 2 % drift or the search's
+    residual; the transfer does the rest). It ends at the first sign change after 8 cycles (a
+    phase offset of up to one CK is gone in ≤ 4 cycles at g = 1). After the resync it first
     waits for the PROP word to reach the DCR.
-  - XFER, the transfer (R1) run as a gain schedule: windows of 8 cycles at g = 1 and at 2^-2
-    (parameters `XSTEP`, `TRK`, `XK8`) move the mean proportional correction into I; a window
-    that held the phase (sign mean ≤ 3/4) lets the next one run at a quarter of the gain (the
-    ALGC's y2 is loaded: 1, 2^-2, then 2^-4 into TRACK); one that did not runs again at the same
-    gain (at most 12 windows). The window at g = 1 is biased where the code-to-frequency curve
-    is curved: the mean of a ±32 LSB code step is not the code of the mean frequency (on a
-    concave curve it reads high by (f''/2f')·s²·(1 − m²), 5 to 7 LSB on the measured tt ring);
-    the window at 2^-2 (bias /16) takes that out, again if it did not hold.
-  - TRACK: the ALGC runs, but its gain does not fall (`no_fall`) until a first transfer window
-    at the entry gain 2^-4 has held the phase: the schedule's last window leaves up to ~1 LSB
-    (more where the curve is curved), which a gain falling at γ2 a cycle outran before a window
-    could measure it; the loop then slewed, the ALGC surged to ~2^-2.4 after lock and the phase
-    passed 100 ps (N = 15, 16 on the measured tt table never counted as relocked). The gain
-    may rise meanwhile; lock detection on; transfer windows of 16 cycles go on until
+  - XFER, the transfer (R1) run as a gain schedule: a window of 8 cycles at g = 1, then 16, moves
+    the mean proportional correction into I; a window that held the phase (sign mean ≤ 3/4)
+    lets the next one run at a quarter of the gain (the ALGC's y2 is loaded: 1, 2^-2, then
+    2^-4 into TRACK); one that did not runs again at the same gain (at most 12 windows).
+  - TRACK: the ALGC runs free; lock detection on; transfer windows of 16 cycles go on until
     lock and until the gain is within 2 g_min, then one last window of 128 cycles (its finer
     mean leaves the sign nearly unbiased at g_min; the integral path, β, does the rest). A fine
     code at a rail (I ≥ 247 or ≤ 8) moves one band and re-centres I by the measured band step,
@@ -101,8 +88,7 @@ One module a file in `rtl/`, SystemVerilog, `timescale 1ns/1ps`; compiles in Ica
   near g_min) give ≈ γ1/2, so g settled near 2^-5 and held the loop bandwidth at ~15 MHz; the
   dead zone lets g reach g_min (R9), and the geometric rise keeps a slew's gain surge small.
   Loads: init (y1 = 0, y2 = 1), wake (2^-gw), schedule (2^-ls). Outputs `run_s` (|y1| ≥ 1/2)
-  for lock_detect. `no_fall` (from `seq`, TRACK until a window held): x2 ≥ y2, the gain holds
-  or rises.
+  for lock_detect.
 - `lock_detect`: lock after a block of 16 cycles, each with y2 ≤ 2^-lk (2^-4) and no run
   (`run_s` low), in which at least 6 cycles change sign (lk_cnt/2 − lk_cnt/8); loss after 8
   cycles of y2 > 2^-2. A noise-dominated loop (random signs with a small gain) locks; a slewing
@@ -141,23 +127,11 @@ One module a file in `rtl/`, SystemVerilog, `timescale 1ns/1ps`; compiles in Ica
   ring's noise the locked loop reaches ~80), gain flag above 2^-3.
 - `lock` pin = lock from `seq` ∧ running ∧ no forced low ∧ no restart.
 
-## Figures (model, 8 seeds a N, drift 0 and ±2 %)
-Measured tt ring and detector (`build/lead/blocks/tt/osc.json`, `det.json`, copied to
-`build/closure2/`), `python3 model/run.py --osc build/closure2/osc.json --det
-build/closure2/det.json --corner tt --dir build/closure2/final_tt --jobs 1`:
-
-| N | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
-|---|---|---|---|---|---|---|---|
-| lock_us | 9.40 | 9.44 | 7.64 | 7.44 | 7.44 | 7.64 | 7.62 |
-| relock_us (worst of seeds and drifts) | 1.74 | 1.86 | 2.22 | 1.98 | 1.90 | 1.72 | 1.88 |
-| bandwidth_mhz | 1.97 | 1.79 | 1.39 | 1.57 | 1.88 | 2.23 | 2.43 |
-
-monitor 257 cycles, no false flag, spur −70.7 dBc, assert_errors 0. Before this round (same
-table): relock 1.88–2.94 µs at N = 10..14 and none at N = 15, 16; lock 9.70 µs.
-Synthetic tables, `python3 model/run.py --synthetic --dir build/closure2/final_syn --jobs 1`:
-lock 7.50–7.92 µs (worst 7.92), relock 1.62–1.72 µs (worst 1.72), bandwidth 1.58–2.40 MHz,
-monitor 254 cycles, no false flag, spur −63.4 dBc. See `docs/model.md` for the run set and the
-noise and detector-offset runs.
+## Figures (model, synthetic tables, 8 seeds a N, drift 0 and ±2 %)
+`python3 model/run.py --synthetic --dir build/closure/full3`: lock 7.7–8.0 µs by N (worst 8.04),
+relock 1.72–1.80 µs (worst 1.80, the ±2 % drift cases included), bandwidth 1.4–2.4 MHz with
+≤ 0.4 dB peaking, settled gain g_min, monitor latency 255 cycles, no false flag. See
+`docs/model.md` for the run set and the noise and detector-offset runs.
 
 ## Where this leaves the architecture and the paper
 - R1: α = 2^-4 and β = 2^-14 never change. The transfer moves the mean proportional correction
@@ -172,26 +146,6 @@ noise and detector-offset runs.
   cascaded leaky integrators, the first fed by the sign, stay.
 
 ## Known limits
-- Relock on the measured tt table: one run of 168 over 2 µs, N = 12, seed 3, +2 % drift
-  (2.22 µs): the drift and a wake phase offset of one CK point the same way, the ramp
-  overshoots by 5 LSB, the biased window at g = 1 (above) throws I 7 LSB the other way, and the
-  window at 2^-2 does not hold and runs twice (+0.4 µs). The −2 % cases at N = 12, 13 (fine
-  code ~170 rising to ~215, where a code is 0.05 % of f) take 1.9 to 2.0 µs: two ramp batches.
-- The window at g = 1 reads high where the code-to-frequency curve is concave; no correction is
-  made for it (a fixed one mended the tt table and broke the synthetic ones: see failures).
-- Other corners' curves are not measured yet. The tt table scaled by 0.85 and 1.15 (the same
-  curve, other lock codes; `build/closure2/osc_x0p85.json`, `osc_x1p15.json`, `--scenarios
-  lock`, folders `build/closure2/v085`, `v115`) misses: ×0.85 relock 2.36 µs at N = 15, 2.84 at
-  N = 16; ×1.15 lock 11.88 µs at N = 10 (five search windows: false position on 1/count with one
-  band step in nominal LSBs does not converge on this curve), relock 4.5 µs at N = 10, 10.4 at
-  N = 13 (−2 %: the lock code 198 of band 7 drifts past 255, the rail move re-centres I by one
-  band step in nominal LSBs where a code is 0.03 % of f, and the windows at g = 1 swing ±40 LSB),
-  and one N = 14 run whose phase reached 101 ps after lock. The logic of the previous round does
-  as badly or worse on both (`--rtl` of commit 6e3f325: relock up to 3.4 and 11 µs). The cause
-  is where the search leaves the fine code: it aims at F = 128 in code, which on a concave curve
-  is high in frequency (a 2 % drift from ~200 leaves the fine range); aiming the search at the
-  fine code of the band's middle frequency (~80 on the tt ring), and sizing the rail re-centre
-  from the search's counts rather than nominal LSBs, is the next step.
 - A stopped prescaler freezes the code and DITH; at g_min the loop cannot hold the frozen DITH's
   one LSB, the phase reaches ~250 ps before `lock` falls (~53 cycles) and the monitor's stale flag
   comes at ~119 cycles (`loop_stale_psc`). Before this work the loop held it at g ≈ 2^-5.

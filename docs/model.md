@@ -107,9 +107,7 @@ transfer goes to `figures.json` in the run folder.
 
 | command | lock_us | relock_us | bandwidth_mhz (peaking) | monitor | rj_model_ps | G |
 |---|---|---|---|---|---|---|
-| `python3 model/run.py --synthetic --dir build/closure2/final_syn --jobs 1` (this logic) | 7.92 (7.50–7.92 by N) | 1.72 (1.62–1.72) | 2.40 (≤ 0.4 dB) | 254, 0 false | 1.39 | 0.45 (g = g_min, σ_e 1.7 ps) |
-| measured tt record, `python3 model/run.py --osc build/closure2/osc.json --det build/closure2/det.json --corner tt --dir build/closure2/final_tt --jobs 1` (this logic) | 9.44 (7.44–9.44) | 2.22 (1.72–2.22; 167 of 168 runs ≤ 2.0) | 2.43 (≤ 0.2 dB) | 257, 0 false | 2.89 | 0.30 |
-| `python3 model/run.py --synthetic --dir build/closure/full3` (previous logic) | 8.04 (7.68–8.04 by N) | 1.80 (1.72–1.80) | 2.38 (≤ 0.4 dB) | 255, 0 false | 1.37 | 0.45 (g = g_min, σ_e 1.7 ps) |
+| `python3 model/run.py --synthetic --dir build/closure/full3` | 8.04 (7.68–8.04 by N) | 1.80 (1.72–1.80) | 2.38 (≤ 0.4 dB) | 255, 0 false | 1.37 | 0.45 (g = g_min, σ_e 1.7 ps) |
 | same, `--jit-ps 0.786 --rw-fs 0.873 --bw-us 60` (budget's placeholder ring; `build/closure/noise2`) | 8.08 | 1.80 | 1.62 (peaking read 0 to 3.2 dB: 5 ps of modulation against 8.7 ps of phase noise, a noisy estimate) | 256, 0 false | 8.35 | 0.47 (g ≈ 2^-6.5, σ_e 8.7 ps) |
 | `--seeds 8 --drift=0,-2,-1,-0.5,0.5,1,2 --scenarios lock` | 8.04 | 1.80 | | | | |
 | record of table variant 5, detector offset 25 ps, window 6 ps (`build/closure/rec`) | 7.98 | 1.82 | 1.87 | 286, 0 false | 2.41 | 0.30 |
