@@ -36,7 +36,7 @@ sign-off run in CI (`make test`) measures every row again; its table is
 | range_low: lowest band, code 0 | ≤ 500 MHz | 310 | 216 | 446 | blocks (schematic with wire loads; not drawn yet) |
 | range_high: top band, full code | ≥ 800 MHz | 1231 | 940 | 1584 | blocks (as above) |
 | band_overlap | ≥ 25 % | 53 | 42 | 59 | blocks |
-| lock (model, worst of N = 10..16, 8 seeds, drift 0/±2 %) | ≤ 12 µs | 9.70 | 9.86 | 9.46 | blocks |
+| lock (model, worst of N = 10..16, 8 seeds, drift 0/±2 %) | ≤ 12 µs | 9.70 | 9.86; **unmet** in the sign-off run (no lock at N = 10 in one run) | 9.46 | blocks |
 | relock (model) | ≤ 2 µs | **unmet**: no relock at some N | **unmet**: 3.34 | **unmet**: no relock at some N | blocks |
 | jitter_budget, jitter_model (ss) | ≤ 15 ps | — | **not measured**: ring noise not run | — | blocks |
 | ref_spur (model) | ≤ −30 dBc | −66.6 | −62.5 | −77.7 | blocks |
@@ -44,13 +44,19 @@ sign-off run in CI (`make test`) measures every row again; its table is
 | monitor_latency (model, ±1 %) | ≤ 512 cycles | 257 | 256 | 255 | blocks |
 | monitor_quiet (model) | 0 flags | 0 | 0 | 0 | blocks |
 | static_phase_error (transistors, mismatch) | ≤ 80 ps | 3.44 | 5.75 | 1.83 | detector, 8 samples (CI: 30) |
-| loop_lock (transistor loop, N = 16) | ≤ 12 µs | @TT_LOCK@ | 7.88 | 3.90 | loop |
-| power (transistor loop, locked at 800 MHz) | ≤ 20 mW | @TT_POWER@ | (2.33) | (4.16) | loop (the row is at tt) |
+| loop_lock (transistor loop, N = 16) | ≤ 12 µs | 9.48 | 7.88 | 3.90 | loop, by hand; **unmet** in the sign-off run (see below) |
+| power (transistor loop, locked at 800 MHz) | ≤ 20 mW | 2.93 | (2.33) | (4.16) | loop, by hand (the row is at tt); **unmet** in the sign-off run |
 | model_agreement | ≤ 20 % | **not built** | | | |
 | logic_tests | 0 failures | 0 of 23 | | | `python3 tests/run_logic.py` |
 | logic flow rows (slack, DRC, LVS, power) | | **not built** | | | |
 
-Other figures of the same runs: phase error after lock in the transistor loop @TT_PE@ / 37 / 44 ps
+The transistor loop figures above come from `python3 benches/secal.py loop --corner C` run by hand
+(ngspice with no compatibility mode; 68, 43 and 36 minutes at tt, ss and ff with the three running
+at once). In the sign-off run (`make test`), where ngspice takes signoff's own settings
+(`ngbehavior=hsa`), no corner of the loop bench finished within the bench's 60 minutes, so
+`loop_lock` and `power` stand unmet there and in `signoff/pending`.
+
+Other figures of the same runs: phase error after lock in the transistor loop 47 / 37 / 44 ps
 (tt / ss / ff, largest); the transistor loop ends at 800.0 MHz at every corner it locked at.
 Ring and DCR power near 800 MHz 2.77 / 2.21 / 3.99 mW; VR time constant 1.39 / 1.76 / 1.06 ns;
 detector offset without mismatch −0.38 / 0.50 / −0.80 ps; refbuf delay 0.26 / 0.29 / 0.25 ns;

@@ -64,5 +64,5 @@ the model as JSON.
 | module | record |
 |---|---|
 | `osc.py` | `corner`; `bands`: for each band, `band`, `u` (DCR codes swept) and `f_mhz`; `vr_tau_ns`; `start_ok` (ring started from 0 V); `p_mw_800` where measured |
-| `det.py` | `offset_ps` (input offset at equal up and down), `meta_ps` (window in which the decision is not settled before the strobe) |
-| `div.py` | `ok` for each N at the lowest and highest CK, `f_max_ghz` |
+| `det.py` | `offset_ps` (input offset at equal up and down), `meta_ps` (window in which the decision is not settled before the strobe), `r3_ok` (design review R3), `pfd_min_pulse_ps`, `refbuf_delay_ns`, `p_mw` |
+| `div.py` | `div_ok` (every N at 0.3 GHz, 0.8 GHz and the corner's top CK), `div_fail_count`, `f_max_ghz`, `p_div_mw`, `p_psc_mw` |

@@ -253,8 +253,8 @@
 - Fix: device bypass (`bypass=1`: load time 36 s against 58 s on a 0.4 µs probe run side by side),
   KLU, `reltol=2e-3`, a 40 ps step (a ring and DCR probe at 616 MHz read 0.25 % slow against a
   10 ps step; the loop takes that up in its code), and the run stops 1.5 µs after the lock pin
-  rises. A corner still takes 35 to 45 minutes: over the architecture's 30 minute budget (listed
-  in signoff/pending).
+  rises. A corner still took 36 to 68 minutes with three corners running at once: over the
+  architecture's 30 minute budget (listed in signoff/pending).
 
 ## Logic: no relock at N = 15, 16 on the measured tt oscillator table (gain surge after lock)
 - Cause: the ring's code-to-frequency curve is concave (one code 0.22 % of f at u = 0, 0.03 % at
@@ -302,3 +302,12 @@
 - Fix: reverted; the search needs its band step and preset from the measured counts, not a
   shifted aim (open).
 
+
+## Benches: design-time oscillator figures differ from the sign-off run's by about 1 % at ss and ff
+- Cause: under `signoff`, ngspice runs with signoff's own `.spiceinit` (`ngbehavior=hsa`,
+  `ng_nomodcheck`, `norefvalue`); the design-time runs of `benches/measure/*.py` (header from
+  `benches/corners.py`) ran with no compatibility mode. Same cells, same model files: band 0 at ss
+  read 215.8 MHz by hand and 218.2 MHz in the sign-off run, and the model's cold lock at ss moved
+  from 9.86 µs to no lock at N = 10 in one run; tt was unchanged.
+- Fix: none yet. Design-time runs should take the same settings as the sign-off run before their
+  figures are quoted; until then every figure in the README names its run.

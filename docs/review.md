@@ -9,7 +9,7 @@ real-number model of `model/` around the real RTL; "transistor loop" is `benches
 
 | finding | test or run | result | state |
 |---|---|---|---|
-| R1 integral tail: after capture the filter moves the mean proportional correction into I (transfer), α, β unchanged | model cold start, N = 10..16, 8 seeds (row `lock`, bench `blocks`, every corner); fault `r1_no_transfer` (tests/faults/r1_no_transfer.patch removes the transfer and the pull-in ramp; signoff reruns row `lock`) | tt, measured table: lock_us 9.70 worst (N = 10), 7.6 to 7.8 at N = 12..16. With the patch (model, synthetic table, N = 10 and 16, 2 seeds): no lock within 40 µs (printed 400) | built |
+| R1 integral tail: after capture the filter moves the mean proportional correction into I (transfer), α, β unchanged | model cold start, N = 10..16, 8 seeds (row `lock`, bench `blocks`, every corner); fault `r1_no_transfer` (tests/faults/r1_no_transfer.patch removes the transfer and the pull-in ramp; signoff reruns row `lock`) | tt, measured table: lock_us 9.70 worst (N = 10), 7.6 to 7.8 at N = 12..16; in the sign-off run one ss run at N = 10 did not lock (row `lock` open). With the patch (model, synthetic table, N = 10 and 16, 2 seeds): no lock within 40 µs (printed 400); the fault's sign-off judgement needs the row to pass first | built; the row is open at ss |
 | R2 latency and ALGC limit cycle: direct proportional path (BBUP switches the DCR's PROP bank), γ1, γ2, g_min set in the model | model at every corner prints `gain_settled`, `loop_gain_G`, `pe_rms_ps`; the jitter rows and the clocked-path test patch need the ring's measured noise | tt, measured table: gain settles at g_min = 2^-9 (0.00195), G = 0.30, phase error 3.2 ps rms without ring noise. Jitter rows and the R2 patch: not built | partly built; the jitter rows and the R2 fault come with the ring's .noise and ISF (the next issue's jitter work) |
 | R3 retimed pulses carry the arbiter's sign; strobe on FCLK's falling edge | `benches/retimer.sp` run inside `benches/measure/det.py` (bench `blocks`, every corner): 150 ps pulses 1 ps apart, both orders; `benches/detector.sp` drives FCLK from its own FB | r3_ok = 1 at tt, ss and ff (`python3 benches/measure/det.py --corner C`) | built |
 | R4 one crossing of W, PROP and band into PSC; every DCR input changes on one PSC edge | assertion in every model run (`assert_errors`) and in the stand-in loop tests (`tests/run_logic.py`); `dco_code` unit test | assert_errors = 0 over 278 model runs at tt (measured table); 23 of 23 logic tests pass. The integrator held at k + 0.95 and k + 0.05: not run | built; the k + 0.95 / k + 0.05 run is left for the model's next issue |
@@ -19,7 +19,7 @@ real-number model of `model/` around the real RTL; "transistor loop" is `benches
 | R8 restart and standby order: DCR_EN and RUN apart, RUN clamp, `wake` owns the order | `osc.py` start test from every node and VR at 0 V (bench `blocks`, every corner); model assertions (RUN after DCR_EN, lock low in standby); stand-in tests `loop_relock_*` | start_ok = 1 at tt, ss and ff; assertions clean; relock tests pass | built |
 | R9 bandwidth with latency | model bandwidth sweep with peaking at every N (bench `blocks`, every corner) | tt, measured table: 1.4 to 2.4 MHz, peaking ≤ 0.32 dB | built |
 | R10 honest phase-step comparison | bench `loop`, row `model_agreement` | not built | listed in signoff/pending; the next issue (model against transistors) |
-| R11 N[4:0], N static, written only in restart | model and transistor loop cold start at N = 16; stand-in test `loop_nwrite_16_to_10` (a write of N while locked restarts and relocks) | model lock at N = 16: 7.80 µs (tt, measured table); the write of N test passes | built |
+| R11 N[4:0], N static, written only in restart | model and transistor loop cold start at N = 16; stand-in test `loop_nwrite_16_to_10` (a write of N while locked restarts and relocks) | model lock at N = 16: 7.80 µs (tt, measured table); transistor loop at N = 16: 9.48 / 7.88 / 3.90 µs (tt / ss / ff); the write of N test passes | built |
 | R12 monitor armed one window after lock, disarmed by standby, restart and N | model: `monitor_false_flags` over every locked run (cold, relock with drift), `monitor_flag_cycles` at ±1 % | tt, measured table: 0 false flags, flag after 257 REF cycles worst | built (monitor first cut) |
 
 ## Second review of the plan (cases 1 to 4)
