@@ -28,7 +28,7 @@ The cases were found by reading the plan; each held for the plan as written.
 
 | case | what held | test or run | result | state |
 |---|---|---|---|---|
-| 1 relock after drift in standby | wake had no transfer of the mean proportional correction, so a ring that drifted 0.5 % relocked only through β (τ ≈ 20 µs) | model relock with −2 % and +2 % drift in standby (`relock_us_drift`, bench `blocks`); stand-in `loop_drift_relock_n16` | @C1@ | @C1S@ |
+| 1 relock after drift in standby | wake had no transfer of the mean proportional correction, so a ring that drifted 0.5 % relocked only through β (τ ≈ 20 µs) | model relock with −2 % and +2 % drift in standby (`relock_us_drift`, bench `blocks`); stand-in `loop_drift_relock_n16` | built: after wake the integrator ramps while the sign holds, then transfer windows. Stand-in test passes; model (bench `blocks`, measured tables): relock misses 2 µs at every corner in the sign-off run (some N with drift never relocked; by hand ss 3.34 µs) | still open: listed in signoff/pending (`secal:spec:relock`) |
 | 2 stopped oscillator keeps lock high | nothing in REF noticed a count that never came or a stopped FCLK, and the standby acknowledge could hang | stand-in tests `loop_stale_psc`, `loop_stale_fclk`, `loop_stby_ack_timeout` | lock falls and the frequency flag rises with PSC or FCLK stopped; the acknowledge times out with its flag | built |
 | 3 wake on codes that were never valid | a standby during the search woke into pull-in on a band several steps off | stand-in test `loop_codes_invalid_wake` (standby during the search: the search runs on wake) | passes | built |
 | 4 drift in service forces a band move that breaks lock | a rail move switches a whole band with an offset whose error is ~10 % of a band | none yet | not built: a rail move is one band step with I re-centred by the measured band step | listed in signoff/pending (`band_substeps`) |
