@@ -308,7 +308,41 @@ module secal_model;
     last_code = c;
   end
   always @(prop) if (rst_n === 1'b1 && prop != 10'd0) tracking = 1'b1;
+
+  // F15: each search window starts on the PSC domain's acknowledgement of a new
+  // code (the search tag on the legs), within WIN_ACK_MAX REF cycles of it, and
+  // no DCR input moves and no PROP leg conducts during a count. The gap from a
+  // window's end to the next window's start is printed (search_gap_cycles_max).
+  localparam real WIN_ACK_MAX = 6.0;      // REF sync (<= 3), the edge, windows' SETTLE (2)
+  int   win_edges = 0, win_gap_max = 0, win_n = 0;
+  real  t_win_end = -1.0, t_tag = -1.0;
+  logic tag_pend = 1'b0, counting = 1'b0;
+  always @(dut.tag_p) if (rst_n === 1'b1) begin
+    t_tag = now();
+    tag_pend = 1'b1;
+  end
+  always @(dut.bnd_a_tgl) if (rst_n === 1'b1) begin
+    win_edges++;
+    if (win_edges % 2 == 1) begin            // a start
+      win_n++;
+      if (!tag_pend) fail("search window started with no new code acknowledged by PSC");
+      else if (now() - t_tag > WIN_ACK_MAX * TREF)
+        fail($sformatf("search window started %0.1f REF cycles after PSC took its code",
+                       (now() - t_tag) / TREF));
+      if (prop != 10'd0) fail("search window started with PROP legs on");
+      if (t_win_end > 0.0 && $rtoi((now() - t_win_end) / TREF + 0.5) > win_gap_max)
+        win_gap_max = $rtoi((now() - t_win_end) / TREF + 0.5);
+      tag_pend = 1'b0;
+      counting = 1'b1;
+    end else begin                           // an end
+      t_win_end = now();
+      counting = 1'b0;
+    end
+  end
+  always @(band_t or fine_t or fine_b or dith or prop)
+    if (rst_n === 1'b1 && counting) fail("DCR code moved during a search count");
   always @(negedge rst_n) begin
+    win_edges = 0; win_gap_max = 0; win_n = 0; t_win_end = -1.0; tag_pend = 1'b0; counting = 1'b0;
     search_codes = 0;
     last_code = -1;
     tracking = 1'b0;
@@ -349,10 +383,13 @@ module secal_model;
   always @(posedge lock) if (tr_st) $display("lockrise t=%0.3f us g=%0d", now() * 1.0e-3, dut.g);
   always @(posedge fclk) if (tr_st && dut.xfer_done)
     $display("xfer t=%0.3f us I=%0.3f g=%0d big=%b fine=%b", now() * 1.0e-3, real'(dut.w_f) / 65536.0, dut.g, dut.xfer_big, dut.xfer_fine);
-  always @(posedge fclk) if (tr_st && (dut.mreq_f || dut.res_f_v || dut.bs_code_set || dut.bs_done))
-    $display("search t=%0.3f us mreq=%b res=%b code_set=%b done=%b", now() * 1.0e-3,
-             dut.mreq_f, dut.res_f_v, dut.bs_code_set, dut.bs_done);
+  always @(posedge fclk) if (tr_st && (dut.res_f_v || dut.bs_code_set || dut.bs_done))
+    $display("search t=%0.3f us res=%b code_set=%b done=%b", now() * 1.0e-3,
+             dut.res_f_v, dut.bs_code_set, dut.bs_done);
   always @(dut.bnd_a_tgl) if (tr_st) $display("search t=%0.3f us window boundary", now() * 1.0e-3);
+  always @(dut.u_bs.st) if (tr_st)
+    $display("bs t=%0.3f us st=%0d band=%0d fine=%0d nwin=%0d ca=%0d", now() * 1.0e-3, dut.u_bs.st,
+             dut.u_bs.band, dut.u_bs.fine, dut.u_bs.nwin, dut.u_bs.ca);
   always @(posedge ref_clk) if (tr_st && (dut.res_v || dut.mreq_r))
     $display("search t=%0.3f us REF res_v=%b mreq_r=%b", now() * 1.0e-3, dut.res_v, dut.mreq_r);
   always @(dut.blk_tgl) if (tr_st)
@@ -423,6 +460,10 @@ module secal_model;
     wait_locked(t0, hold_us, limit_us, tl);
     report_lock("lock_us", t0, tl, limit_us);
     $display("search_codes = %0d", search_codes + 1);
+    apb_read(`SECAL_A_FINE, f);
+    $display("search_windows = %0d", f[14:12]);      // every run, locked or not (F12)
+    $display("search_windows_model = %0d", win_n);
+    $display("search_gap_cycles_max = %0d", win_gap_max);
     $display("pe_max_ps = %0.1f", pe_max_after);
     if (tl < 0.0) begin
       finish_run();
@@ -431,8 +472,6 @@ module secal_model;
     $display("lock_band = %0d", $countones(band_t));
     $display("lock_fine = %0d", 16 * $countones(fine_t) + fine_b);
     $display("lock_prop = %0d", prop);
-    apb_read(`SECAL_A_FINE, f);
-    $display("search_windows = %0d", f[14:12]);
     if ($value$plusargs("wr_lock=%h", wr)) begin                       // one write once locked
       apb_write(wr[19:16], wr[15:0]);
       #(1.0e3 * hold_us);

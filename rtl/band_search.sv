@@ -16,6 +16,9 @@
 //   3-5 false position between the newest point and the last point on the
 //      other side of the target; the result sets band and fine together (one
 //      fine window using the measured band step).
+// Every code_set is a window: the word crossing carries a search tag with
+// the new code, and REF starts the count a few cycles after the PSC domain
+// acknowledges it (F15); here the search only waits for the count.
 // Stop when |c - T| < 2 % of T (|c - T|.50 < T), or after window 5 (flag).
 // The integrator preset comes from the last two counts (the same false
 // position, fine only, band kept), or when no pair exists, from the last
@@ -30,8 +33,6 @@ module band_search #(
   input  logic          abort,
   input  logic [4:0]    n,
   input  logic [3:0]    s_sh,
-  input  logic          xload,         // the DCO word was taken by the crossing
-  output logic          meas_req,      // pulse: measure a window
   input  logic          res_valid,
   input  logic [CW-1:0] res_cnt,
   output logic          code_set,      // pulse: apply band, fine
@@ -44,7 +45,7 @@ module band_search #(
   output logic [2:0]    nwin,
   output logic          busy
 );
-  typedef enum logic [3:0] {S_IDLE, S_LD0, S_LD, S_MEAS, S_EVAL, S_BDIV, S_FP, S_FPW,
+  typedef enum logic [3:0] {S_IDLE, S_MEAS, S_EVAL, S_BDIV, S_FP, S_FPW,
                             S_MOVE, S_NOM, S_NOMW, S_DONE} st_t;
   st_t st;
 
@@ -65,8 +66,8 @@ module band_search #(
   logic        dv_start, dv_busy, dv_done;
   logic [33:0] dv_num;
   logic [23:0] dv_den;
-  logic [13:0] dv_q;
-  divu #(.NW(34), .DW(24), .QW(14)) u_div (
+  logic [15:0] dv_q;
+  divu #(.NW(34), .DW(24), .QW(16), .QB(4)) u_div (
     .clk(clk), .rst_n(rst_n), .start(dv_start), .num(dv_num), .den(dv_den),
     .busy(dv_busy), .done(dv_done), .q(dv_q));
 
@@ -105,28 +106,26 @@ module band_search #(
   logic [12:0]          qsat;
   logic signed [XW-1:0] qs;
   logic [7:0]           bq;
-  assign qsat = (dv_q > 14'd4095) ? 13'd4095 : dv_q[12:0];
+  assign qsat = (dv_q > 16'd4095) ? 13'd4095 : dv_q[12:0];
   assign qs   = neg ? -$signed({1'b0, qsat}) : $signed({1'b0, qsat});
-  assign bq   = (dv_q > 14'd255) ? 8'd255 : (dv_q < 14'd8 ? 8'd8 : dv_q[7:0]);
+  assign bq   = (dv_q > 16'd255) ? 8'd255 : (dv_q < 16'd8 ? 8'd8 : dv_q[7:0]);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      st <= S_IDLE; meas_req <= 1'b0; code_set <= 1'b0; done <= 1'b0; not_br <= 1'b0;
+      st <= S_IDLE; code_set <= 1'b0; done <= 1'b0; not_br <= 1'b0;
       lim <= 1'b0; band <= 4'd8; fine <= 8'd128; bstep <= B_DEF; nwin <= '0;
       xa <= '0; xo <= '0; ca <= '0; co <= '0; ba <= 4'd8; fa <= 8'd128;
       o_ok <= 1'b0; fin <= 1'b0; sm <= 1'b0; dx <= '0; off <= '0; neg <= 1'b0;
       dv_start <= 1'b0; dv_num <= '0; dv_den <= '0;
     end else begin
-      meas_req <= 1'b0; code_set <= 1'b0; done <= 1'b0; not_br <= 1'b0; lim <= 1'b0;
+      code_set <= 1'b0; done <= 1'b0; not_br <= 1'b0; lim <= 1'b0;
       dv_start <= 1'b0;
       if (abort) st <= S_IDLE;
       else case (st)
         S_IDLE: if (start) begin
                   nwin <= '0; o_ok <= 1'b0; band <= 4'd8; fine <= 8'd128;
-                  code_set <= 1'b1; st <= S_LD0;
+                  code_set <= 1'b1; st <= S_MEAS;
                 end
-        S_LD0:  st <= S_LD;                       // the code is in seq's word now
-        S_LD:   if (xload) begin meas_req <= 1'b1; st <= S_MEAS; end
         S_MEAS: if (res_valid) begin
                   nwin <= nwin + 1'b1;
                   if (nwin != 3'd0 && (d_new[CW+1] != dca[CW+1])) begin
@@ -141,7 +140,7 @@ module band_search #(
                   if (nwin >= 3'd3 && o_ok) st <= S_FP; else st <= S_NOM;
                 end else if (nwin == 3'd1) begin
                   band <= dca[CW+1] ? 4'd15 : 4'd0;   // slow: up to 15; fast: down to 0
-                  fine <= 8'd128; code_set <= 1'b1; st <= S_LD0;
+                  fine <= 8'd128; code_set <= 1'b1; st <= S_MEAS;
                 end else if (nwin == 3'd2) begin
                   if (!o_ok) begin                  // not bracketed: park at this end
                     not_br <= 1'b1; fin <= 1'b1; st <= S_NOM;
@@ -182,7 +181,7 @@ module band_search #(
                     band <= band - 1'b1; off <= off + $signed({6'd0, bstep});
                   end else begin
                     fine <= clampf(16'(off) + 16'sd128, 16, 240);
-                    code_set <= 1'b1; st <= S_LD0;
+                    code_set <= 1'b1; st <= S_MEAS;
                   end
                 end
         S_NOM:  begin                             // dF = 2^(S+1).(T - c)/c from the newest count

@@ -6,6 +6,9 @@
 //   P: proportional word, leg k = 2^(k-4) units, conducts only while BBUP:
 //      u = F + DITH + BBUP*P/16. W - P/32 is sent, so the step is +-P/32
 //      about W (symmetric), as docs/design.md fixes.
+// tag_q is the search tag of the word on the legs: it changes on the PSC edge
+// that applies a code to be counted, and REF starts that window on seeing it
+// (F15: the window starts on the PSC domain's acknowledgement of the code).
 // Reset code: band 8, F = 128, P = 0.
 module dco_code #(
   parameter int F = 16                    // fraction bits of W
@@ -16,6 +19,8 @@ module dco_code #(
   input  logic [3:0]    band,
   input  logic [8+F-1:0] w,               // 8.F fine code
   input  logic [9:0]    p,
+  input  logic          tag,              // search tag: toggles with each code to be counted
+  output logic          tag_q,            // the tag of the word on the legs (to REF: a window may start)
   output logic [14:0]   band_t,
   output logic [14:0]   fine_t,
   output logic [3:0]    fine_b,
@@ -44,7 +49,9 @@ module dco_code #(
       fine_b <= 4'd0;
       prop   <= 10'd0;
       frac   <= '0;
+      tag_q  <= 1'b0;
     end else if (word_valid) begin
+      tag_q  <= tag;
       for (int i = 0; i < 15; i++) begin
         band_t[i] <= (band > 4'(i));
         fine_t[i] <= (fi[7:4] > 4'(i));

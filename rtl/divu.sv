@@ -1,12 +1,14 @@
 `timescale 1ns/1ps
-// divu: unsigned restoring divider, two quotient bits a cycle (QW/2 cycles),
-// for the band search's false position on FCLK (a handful of divisions per
-// search: no need for a fast array). q = min(floor(num/den), 2^QW - 1);
-// den = 0 gives the saturated quotient.
+// divu: unsigned restoring divider, QB quotient bits a cycle (QW/QB cycles),
+// for the band search's false position on FCLK. The search waits for its
+// divisions between two windows (F15: windows back to back), so it takes
+// four bits a cycle (four cycles for 16 bits); QB = 2 is the small form.
+// q = min(floor(num/den), 2^QW - 1); den = 0 gives the saturated quotient.
 module divu #(
   parameter int NW = 32,
   parameter int DW = 20,
-  parameter int QW = 14                 // even
+  parameter int QW = 14,                // a multiple of QB
+  parameter int QB = 2                  // quotient bits a cycle
 ) (
   input  logic          clk,
   input  logic          rst_n,
@@ -18,17 +20,21 @@ module divu #(
   output logic [QW-1:0] q
 );
   localparam int RW = (NW > DW + QW) ? NW : DW + QW;
-  logic [RW-1:0] rem, dsh, r1, d1, r2;
+  localparam int CW = $clog2(QW + 1);
+  logic [RW-1:0] rem, dsh, rn, dn;
   logic [QW-1:0] qq;
-  logic          q1, q2;
-  logic [$clog2(QW+1)-1:0] left;
+  logic [QB-1:0] qb;
+  logic [CW-1:0] left;
 
+  // QB restoring steps in cascade: the divisor shifted down one place a step
   always_comb begin
-    q1 = rem >= dsh;
-    r1 = q1 ? rem - dsh : rem;
-    d1 = dsh >> 1;
-    q2 = r1 >= d1;
-    r2 = q2 ? r1 - d1 : r1;
+    rn = rem;
+    dn = dsh;
+    for (int i = QB - 1; i >= 0; i--) begin
+      qb[i] = rn >= dn;
+      if (qb[i]) rn = rn - dn;
+      dn = dn >> 1;
+    end
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -43,16 +49,16 @@ module divu #(
           rem  <= RW'(num);
           dsh  <= RW'(den) << (QW - 1);
           qq   <= '0;
-          left <= ($clog2(QW+1))'(QW);
+          left <= CW'(QW);
           busy <= 1'b1;
         end
       end else if (busy) begin
-        rem  <= r2;
-        dsh  <= d1 >> 1;
-        qq   <= {qq[QW-3:0], q1, q2};
-        left <= left - ($clog2(QW+1))'(2);
-        if (left == ($clog2(QW+1))'(2)) begin
-          busy <= 1'b0; done <= 1'b1; q <= {qq[QW-3:0], q1, q2};
+        rem  <= rn;
+        dsh  <= dn;
+        qq   <= (qq << QB) | QW'(qb);
+        left <= left - CW'(QB);
+        if (left == CW'(QB)) begin
+          busy <= 1'b0; done <= 1'b1; q <= (qq << QB) | QW'(qb);
         end
       end
     end

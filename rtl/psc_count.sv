@@ -4,8 +4,12 @@
 // monitor window. REF toggles a boundary bit; PSC sees it through a two-flop
 // synchroniser, so both ends of a window are delayed by the same two PSC
 // edges and the count is the true one +-1 (a boundary near a PSC edge only
-// moves by a fraction of an edge). At each boundary the count since the last
-// boundary is held and offered to REF (xing_word, in the top).
+// moves by a fraction of an edge). Channel A: REF toggles its boundary in
+// pairs from reset (a start, then an end), so a rising edge of the level
+// opens a window and a falling one closes it; only the count of a whole
+// window (start to end) is offered, to REF and straight to FCLK (F15: the
+// search gets its count without the detour through REF). Channel B: at
+// each boundary the count since the last one is offered to REF.
 module psc_count #(
   parameter int WA = 9,                 // 64 x 150 MHz / 50 MHz = 192 < 512
   parameter int WB = 11                 // 256 x 150 / 50 = 768 < 2048
@@ -25,6 +29,7 @@ module psc_count #(
   sync2 #(.W(2)) u_sync (.clk(clk), .rst_n(rst_n), .d({bnd_b_tgl, bnd_a_tgl}), .q(bs));
 
   wire edge_a = bs[0] ^ bs_d[0];
+  wire end_a  = bs_d[0] & ~bs[0];               // the window's end
   wire edge_b = bs[1] ^ bs_d[1];
 
   always_ff @(posedge clk or negedge rst_n)
@@ -35,11 +40,11 @@ module psc_count #(
       cnt_a_load <= 1'b0; cnt_b_load <= 1'b0;
     end else begin
       bs_d <= bs;
-      cnt_a_load <= edge_a;
+      cnt_a_load <= end_a;
       cnt_b_load <= edge_b;
       // count = edges in (previous boundary edge, this boundary edge]
       if (edge_a) begin
-        cnt_a <= (&ca) ? ca : ca + 1'b1;
+        if (end_a) cnt_a <= (&ca) ? ca : ca + 1'b1;
         ca    <= '0;
       end else if (!(&ca)) ca <= ca + 1'b1;     // saturate, never wrap
       if (edge_b) begin

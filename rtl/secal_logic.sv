@@ -85,10 +85,18 @@ module secal_logic (
     .ack_timeout(ack_timeout), .wstate(wstate));
 
   // search window: request from FCLK, count from PSC, result to FCLK
-  logic           mreq_f, mreq_r, bnd_a_tgl, bnd_b_tgl, cnt_a_v, cnt_b_v, res_v, res_stale, b_edge;
+  logic           mreq_r, bnd_a_tgl, bnd_b_tgl, cnt_a_v, cnt_b_v, res_v, res_stale, b_edge;
   logic [CWA-1:0] cnt_a_r, res_cnt;
   logic [CWB-1:0] cnt_b_r, last_cnt;
-  windows #(.WA(CWA)) u_win (
+  // F15: a search window starts on the PSC domain's acknowledgement of the new
+  // code (the word's search tag, back to REF), two REF cycles after REF sees it
+  logic tag_p, tag_r, tag_r_d;
+  sync2 u_s_tag (.clk(ref_clk), .rst_n(rst_ref_n), .d(tag_p), .q(tag_r));
+  always_ff @(posedge ref_clk or negedge rst_ref_n)
+    if (!rst_ref_n) tag_r_d <= 1'b0;
+    else            tag_r_d <= tag_r;
+  assign mreq_r = tag_r ^ tag_r_d;
+  windows #(.WA(CWA), .SETTLE(2)) u_win (
     .clk(ref_clk), .rst_n(rst_ref_n), .meas_req(mreq_r), .bnd_a_tgl(bnd_a_tgl),
     .cnt_a_valid(cnt_a_v), .cnt_a(cnt_a_r), .res_valid(res_v), .res_cnt(res_cnt),
     .res_stale(res_stale), .running(running), .bnd_b_tgl(bnd_b_tgl), .b_edge(b_edge));
@@ -149,10 +157,9 @@ module secal_logic (
   logic [CFW-1:0] cfg_f;
 
   // ================================================================ crossings
-  logic cfg_v_unused, snap_busy_unused, cfg_busy_unused, mreq_busy_unused, res_busy_unused;
+  logic cfg_v_unused, snap_busy_unused, cfg_busy_unused, res_busy_unused;
   logic ca_busy_unused, cb_busy_unused, code_busy_unused;
-  logic cfg_tk_unused, snap_tk_unused, mreq_tk_unused, res_tk_unused, ca_tk_unused, cb_tk_unused;
-  logic [0:0] mreq_d_unused;
+  logic cfg_tk_unused, snap_tk_unused, res_tk_unused, ca_tk_unused, cb_tk_unused;
 
   xing_word #(.W(CFW), .RST_VAL(CF_RST)) u_x_cfg (
     .s_clk(ref_clk), .s_rst_n(rst_ref_n), .s_load(1'b1), .s_data(cfg_r),
@@ -170,17 +177,16 @@ module secal_logic (
   sync2 #(.W(4)) u_s_fr (.clk(ref_clk), .rst_n(rst_ref_n),
     .d({stby_ack_f, in_restart_f, lock_f, hb_f}), .q({seq_ack_s, in_restart_s, lock_s, hb_s}));
 
-  xing_word #(.W(1)) u_x_mreq (
-    .s_clk(fclk), .s_rst_n(rst_f_n), .s_load(mreq_f), .s_data(1'b1),
-    .s_busy(mreq_busy_unused), .s_taken(mreq_tk_unused),
-    .d_clk(ref_clk), .d_rst_n(rst_ref_n), .d_valid(mreq_r), .d_data(mreq_d_unused));
-
-  logic           res_f_v;
-  logic [CWA-1:0] res_f;
+  // the search count: straight from PSC (F15); through REF only when no count
+  // came back (stale: the prescaler stopped), so the search never waits forever
+  logic           res_f_v, res_fp_v, res_fr_v;
+  logic [CWA-1:0] res_f, res_fp, res_fr;
   xing_word #(.W(CWA)) u_x_res (
-    .s_clk(ref_clk), .s_rst_n(rst_ref_n), .s_load(res_v), .s_data(res_cnt),
+    .s_clk(ref_clk), .s_rst_n(rst_ref_n), .s_load(res_v && res_stale), .s_data(res_cnt),
     .s_busy(res_busy_unused), .s_taken(res_tk_unused),
-    .d_clk(fclk), .d_rst_n(rst_f_n), .d_valid(res_f_v), .d_data(res_f));
+    .d_clk(fclk), .d_rst_n(rst_f_n), .d_valid(res_fr_v), .d_data(res_fr));
+  assign res_f_v = res_fp_v || res_fr_v;
+  assign res_f   = res_fp_v ? res_fp : res_fr;
 
   xing_word #(.W(SW)) u_x_snap (
     .s_clk(fclk), .s_rst_n(rst_f_n), .s_load(1'b1), .s_data(snap_f),
@@ -237,7 +243,7 @@ module secal_logic (
 
   band_search #(.CW(CWA)) u_bs (
     .clk(fclk), .rst_n(rst_f_n), .start(bs_start), .abort(bs_abort), .n(f_n), .s_sh(f_s),
-    .xload(xload), .meas_req(mreq_f), .res_valid(res_f_v), .res_cnt(res_f),
+    .res_valid(res_f_v), .res_cnt(res_f),
     .code_set(bs_code_set), .band(bs_band), .fine(bs_fine), .done(bs_done),
     .not_br(bs_not_br), .lim(bs_lim), .bstep(bs_bstep), .nwin(bs_nwin), .busy(bs_busy));
 
@@ -261,13 +267,26 @@ module secal_logic (
 
   assign snap_f = {state, band, i_int, g, imbalance, blk_tgl, bs_bstep, bs_nwin, ev_rail, ev_search};
 
-  // the DCO word, whole, to PSC
-  localparam int DWW = 4 + 8 + FW + 10;
-  localparam logic [DWW-1:0] DW_RST = {4'd8, 8'd128, {FW{1'b0}}, 10'd0};
+  // the DCO word, whole, to PSC, with the search tag (F15): the tag toggles on
+  // the edge that puts a search code into the word (seq takes band and I one
+  // cycle after code_set); in the search the crossing loads only a new code, so
+  // it is idle when one comes and no round trip is waited for
+  logic mtag, mtag_sent, cs_d1;
+  always_ff @(posedge fclk or negedge rst_f_n)
+    if (!rst_f_n) begin
+      mtag <= 1'b0; mtag_sent <= 1'b0; cs_d1 <= 1'b0;
+    end else begin
+      cs_d1 <= bs_code_set;
+      if (cs_d1) mtag <= ~mtag;
+      if (xload) mtag_sent <= mtag;
+    end
+  wire code_load = !bs_busy || (mtag != mtag_sent);
+  localparam int DWW = 1 + 4 + 8 + FW + 10;
+  localparam logic [DWW-1:0] DW_RST = {1'b0, 4'd8, 8'd128, {FW{1'b0}}, 10'd0};
   logic [DWW-1:0] dw_p;
   logic           dw_v;
   xing_word #(.W(DWW), .RST_VAL(DW_RST)) u_x_code (
-    .s_clk(fclk), .s_rst_n(rst_f_n), .s_load(1'b1), .s_data({band, w_f, p_f}),
+    .s_clk(fclk), .s_rst_n(rst_f_n), .s_load(code_load), .s_data({mtag, band, w_f, p_f}),
     .s_busy(code_busy), .s_taken(xload),
     .d_clk(psc), .d_rst_n(rst_p_n), .d_valid(dw_v), .d_data(dw_p));
 
@@ -275,7 +294,8 @@ module secal_logic (
   logic [FW-1:0] frac;
   dco_code #(.F(FW)) u_code (
     .clk(psc), .rst_n(rst_p_n), .word_valid(dw_v),
-    .band(dw_p[DWW-1 -: 4]), .w(dw_p[DWW-5 -: 8+FW]), .p(dw_p[9:0]),
+    .band(dw_p[DWW-2 -: 4]), .w(dw_p[DWW-6 -: 8+FW]), .p(dw_p[9:0]),
+    .tag(dw_p[DWW-1]), .tag_q(tag_p),
     .band_t(band_t), .fine_t(fine_t), .fine_b(fine_b), .prop(prop), .frac(frac));
 
   dsm #(.F(FW)) u_dsm (.clk(psc), .rst_n(rst_p_n), .frac(frac), .dith(dith));
@@ -286,6 +306,12 @@ module secal_logic (
   psc_count #(.WA(CWA), .WB(CWB)) u_cnt (
     .clk(psc), .rst_n(rst_p_n), .bnd_a_tgl(bnd_a_tgl), .bnd_b_tgl(bnd_b_tgl),
     .cnt_a_load(ca_load), .cnt_a(ca_p), .cnt_b_load(cb_load), .cnt_b(cb_p));
+
+  logic caf_busy_unused, caf_tk_unused;
+  xing_word #(.W(CWA)) u_x_caf (
+    .s_clk(psc), .s_rst_n(rst_p_n), .s_load(ca_load), .s_data(ca_p),
+    .s_busy(caf_busy_unused), .s_taken(caf_tk_unused),
+    .d_clk(fclk), .d_rst_n(rst_f_n), .d_valid(res_fp_v), .d_data(res_fp));
 
   xing_word #(.W(CWA)) u_x_ca (
     .s_clk(psc), .s_rst_n(rst_p_n), .s_load(ca_load), .s_data(ca_p),

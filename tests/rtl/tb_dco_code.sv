@@ -2,12 +2,12 @@
 // tb_dco_code: the DCO word to the legs (reset code, thermometer codes,
 // W - P/32 with its saturation), and the mean of the first-order dither.
 module tb_dco_code;
-  logic clk = 0, rst_n = 1, wv = 0, dith;
+  logic clk = 0, rst_n = 1, wv = 0, dith, tag = 0, tag_q;
   logic [3:0] band; logic [23:0] w; logic [9:0] p;
   logic [14:0] band_t, fine_t; logic [3:0] fine_b; logic [9:0] prop; logic [15:0] frac;
   int seed = 3;
   int errors = 0;
-  dco_code #(.F(16)) dut (.clk(clk), .rst_n(rst_n), .word_valid(wv), .band(band), .w(w), .p(p),
+  dco_code #(.F(16)) dut (.clk(clk), .rst_n(rst_n), .word_valid(wv), .band(band), .w(w), .p(p), .tag(tag), .tag_q(tag_q),
     .band_t(band_t), .fine_t(fine_t), .fine_b(fine_b), .prop(prop), .frac(frac));
   dsm #(.F(16)) u_dsm (.clk(clk), .rst_n(rst_n), .frac(frac), .dith(dith));
   always #5 clk = ~clk;
@@ -21,7 +21,7 @@ module tb_dco_code;
     chk("reset fine 128", fine_t == 15'h00ff && fine_b == 0 && prop == 0);
     rst_n = 1;
     for (int i = 0; i < 2000; i++) begin
-      band = $urandom; w = $urandom; p = $urandom;
+      band = $urandom; w = $urandom; p = $urandom; tag = $urandom;
       @(negedge clk) wv = 1;
       @(negedge clk) wv = 0;
       weff = real'(w) / 65536.0 - real'(p) / 32.0;
@@ -31,6 +31,7 @@ module tb_dco_code;
       chk($sformatf("fine %0d got %0d", f, 16 * $countones(fine_t) + fine_b),
           16 * $countones(fine_t) + fine_b == f && fine_t == ((15'h7fff << (f / 16)) ^ 15'h7fff));
       chk("prop", prop == p);
+      chk("search tag taken with the word", tag_q == tag);
       chk("frac", (weff - f) * 65536.0 - real'(frac) < 1.0 && (weff - f) * 65536.0 - real'(frac) > -1.0);
     end
     // dither mean
