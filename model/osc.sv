@@ -4,6 +4,11 @@
 //   u  = 16*ones(FINE_T) + FINE_B + DITH + BBUP*PROP/16     (DCR code, LSB units)
 //   uf : VR lag, first order:  uf <- u + (uf - u)*exp(-dt/tau)   (exact for a
 //        piecewise-constant u; advanced on every change of u and at every edge)
+//        for the fine part F + DITH; the proportional part BBUP * sum_k
+//        PROP[k] 2^(k-4) wp[k] has its own lag, tau_b (VR's response to BBUP),
+//        and leg weights wp[k] from the DCR's measured dynamic step (F2; written
+//        by model/run.py --dcr so that the model's mean step over a REF half
+//        period equals the measured one; 1 and tau without a record)
 //   f(b, uf): measured table, linear interpolation in u (linear extrapolation
 //        beyond the first and last point), times fscale (1.0; the harness moves it
 //        for the monitor test)
@@ -18,7 +23,8 @@
 //        settled: the wake order is wrong).
 //
 // Table file (written by model/run.py): "nbands tau_ns", then for each band
-// "band npts" and npts lines "u f_mhz".
+// "band npts" and npts lines "u f_mhz"; then, optional, "prop tau_b_ns" and
+// ten leg weights wp[0..9].
 `timescale 1ns/1ps
 module secal_osc #(
   parameter real START_NS = 0.2,        // RUN rise to the first CK rise (ring bench)
@@ -59,8 +65,10 @@ module secal_osc #(
   real rw_fs  = 0.0;                    // random-walk period step, rms per period
   real w_ns   = 0.0;                    // random-walk period offset
 
-  // VR lag state.
-  real u_in, uf, t_uf, t_en;
+  // VR lag state: fine (u_in, uf) and proportional (p_in, pf) parts.
+  real u_in, uf, t_uf, t_en, p_in, pf;
+  real tau_b;                           // VR's response to BBUP
+  real wp [0:9];                        // PROP leg weights (dynamic over static)
   int  b_in;
   int  gen = 0;                         // launch count: a stop ends the old edge loop
 
@@ -72,6 +80,15 @@ module secal_osc #(
   function automatic real code_u();
     return real'(16 * $countones(fine_t) + fine_b + dith)
          + (bbup ? real'(prop) / 16.0 : 0.0);
+  endfunction
+  function automatic real code_fine();
+    return real'(16 * $countones(fine_t) + fine_b + dith);
+  endfunction
+  function automatic real code_prop();
+    real v;
+    v = 0.0;
+    if (bbup) for (int k = 0; k < 10; k++) if (prop[k]) v += wp[k] * (2.0 ** (k - 4));
+    return v;
   endfunction
 
   function automatic real f_table(int b, real u);
@@ -90,7 +107,10 @@ module secal_osc #(
   task automatic advance();
     real dt;
     dt = now() - t_uf;
-    if (dt > 0.0) uf = u_in + (uf - u_in) * $exp(-dt / tau_ns);
+    if (dt > 0.0) begin
+      uf = u_in + (uf - u_in) * $exp(-dt / tau_ns);
+      pf = p_in + (pf - p_in) * $exp(-dt / tau_b);
+    end
     t_uf = now();
   endtask
 
@@ -121,16 +141,37 @@ module secal_osc #(
         tf[b][i] = ff;
       end
     end
+    tau_b = tau_ns;
+    for (i = 0; i < 10; i++) wp[i] = 1.0;
+    begin
+      string key;
+      real w;
+      r = $fscanf(fd, "%s %f", key, uu);
+      if (r == 2 && key == "prop") begin
+        tau_b = uu;
+        for (i = 0; i < 10; i++) begin
+          r = $fscanf(fd, "%f", w);
+          if (r != 1) begin
+            $display("osc: FATAL bad prop line in %s", path);
+            $fatal(1);
+          end
+          wp[i] = w;
+        end
+      end
+    end
     $fclose(fd);
     if (tau_ns < 0.001) tau_ns = 0.001;
+    if (tau_b < 0.001) tau_b = 0.001;
     void'($value$plusargs("osc_jit_ps=%f", jit_ps));
     void'($value$plusargs("osc_rw_fs=%f", rw_fs));
     seed = 64'd1;
     void'($value$plusargs("seed=%d", seed));
     rng_s = seed * 64'd1000003 + 64'd17;
     if (seed != 64'd1) start_ns = START_NS * (0.5 + rng_uniform());
-    u_in = code_u();
+    u_in = code_fine();
     uf = u_in;
+    p_in = code_prop();
+    pf = p_in;
     t_uf = 0.0;
     t_en = 0.0;
     b_in = $countones(band_t);
@@ -139,13 +180,15 @@ module secal_osc #(
   // VR lag: advance with the old code, then take the new one.
   always @(fine_t or fine_b or dith or prop or bbup) begin
     advance();
-    u_in = code_u();
+    u_in = code_fine();
+    p_in = code_prop();
   end
   always @(band_t) b_in = $countones(band_t);
 
   always @(posedge dcr_en) begin
     advance();
-    uf = code_u();   // VR rises from 0; the wake order gives it >= 3 REF cycles
+    uf = code_fine();   // VR rises from 0; the wake order gives it >= 3 REF cycles
+    pf = code_prop();
     t_en = now();
   end
 
@@ -169,7 +212,7 @@ module secal_osc #(
         ck = ~ck;
         edges++;
         advance();
-        f_now_mhz = f_table(b_in, uf) * fscale;
+        f_now_mhz = f_table(b_in, uf + pf) * fscale;
         per = 1000.0 / f_now_mhz;
         if (ck) h = 0.5 * per;                       // high half: ends in a fall
         else begin                                   // low half: ends in a rise

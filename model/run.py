@@ -21,7 +21,7 @@ times its limit. Exit status: 1 when a simulation fails to build or run, 2 when
 a model assertion fired (see the run folder's logs), else 0.
 
   python3 model/run.py --synthetic
-  python3 model/run.py --osc osc.json --det det.json --build build/model/tt
+  python3 model/run.py --osc osc.json --det det.json --dcr dcr.json --build build/model/tt
 """
 import argparse
 import concurrent.futures as cf
@@ -88,7 +88,35 @@ def synthetic_table(variant=1):
     return {"corner": f"synthetic-v{variant}", "bands": bands, "vr_tau_ns": float(tau)}
 
 
-def write_table(rec, path):
+T_HALF_NS = 10.0   # BBUP toggling at the reference rate: a REF half period
+
+
+def lag_ratio(tau_ns, t_ns=T_HALF_NS):
+    """Mean step over a half period of a first-order lag driven by a square wave
+    of half period t, over the static step: 1 - (2 tau/t) tanh(t / 2 tau)."""
+    return 1.0 - 2.0 * tau_ns / t_ns * math.tanh(t_ns / (2.0 * tau_ns))
+
+
+def dcr_weights(dcr):
+    """PROP leg weights for the model from the DCR's measured dynamic step (F2):
+    the model lags the proportional part with vr_bbup_tau_ns, so leg k's static
+    weight is prop_ratio[k] over that lag's own mean ratio; the model's mean step
+    over a REF half period is then the measured one."""
+    tau = float(dcr["vr_bbup_tau_ns"])
+    ratios = [float(x) for x in dcr["prop_ratio"]]
+    if len(ratios) != 10:
+        raise SystemExit("--dcr: prop_ratio needs 10 values (PROP legs 0..9)")
+    lr = lag_ratio(tau)
+    return tau, [r / lr for r in ratios]
+
+
+def synthetic_dcr():
+    """The synthetic run's DCR record: VR's response to BBUP 1.4 ns and the mean
+    step of that lag alone (0.72), so each leg keeps its static weight."""
+    return {"corner": "synthetic", "prop_ratio": [lag_ratio(1.4)] * 10, "vr_bbup_tau_ns": 1.4}
+
+
+def write_table(rec, path, dcr=None):
     bands = sorted(rec["bands"], key=lambda d: d["band"])
     with open(path, "w") as f:
         f.write(f"{len(bands)} {float(rec.get('vr_tau_ns', 1.0)):.6f}\n")
@@ -97,6 +125,9 @@ def write_table(rec, path):
             f.write(f"{int(d['band'])} {len(pts)}\n")
             for u, fm in pts:
                 f.write(f"{float(u):.6f} {float(fm):.6f}\n")
+        if dcr is not None:
+            tau, w = dcr_weights(dcr)
+            f.write(f"prop {tau:.6f}\n" + " ".join(f"{x:.6f}" for x in w) + "\n")
 
 # --------------------------------------------------------------------------------------
 # Build and run
@@ -225,6 +256,9 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--osc", help="oscillator record (JSON): bands[{band,u,f_mhz}], vr_tau_ns")
     ap.add_argument("--det", help="detector record (JSON): offset_ps, meta_ps")
+    ap.add_argument("--dcr", help="DCR record (JSON): prop_ratio (10 legs, dynamic over static step, "
+                    "BBUP toggling at the reference rate), vr_bbup_tau_ns (F2); --synthetic without it "
+                    "takes a synthetic record")
     ap.add_argument("--synthetic", action="store_true", help="analytic oscillator table")
     ap.add_argument("--rtl", default=os.path.join(ROOT, "rtl"), help="folder of the logic (secal_logic)")
     ap.add_argument("--build", "--dir", dest="build", default=os.path.join(ROOT, "build", "model", "run"),
@@ -261,7 +295,19 @@ def main():
     os.makedirs(bdir, exist_ok=True)
     rec = synthetic_table(a.seed) if a.synthetic else json.load(open(a.osc))
     det = json.load(open(a.det)) if a.det else {"offset_ps": 0.0, "meta_ps": 0.0}
-    write_table(rec, os.path.join(bdir, "osc_table.txt"))
+    dcr_missing = 0
+    if a.dcr:
+        dcr = json.load(open(a.dcr))
+    elif a.synthetic:
+        dcr = synthetic_dcr()
+    else:
+        # a measured oscillator record without the DCR's dynamic step (F2): the
+        # static step with VR's fine time constant, and a printed figure saying so
+        sys.stderr.write("run.py: no --dcr record: PROP legs at their static step (F2 open)\n")
+        dcr = {"prop_ratio": [lag_ratio(float(rec.get("vr_tau_ns", 1.0)))] * 10,
+               "vr_bbup_tau_ns": float(rec.get("vr_tau_ns", 1.0))}
+        dcr_missing = 1
+    write_table(rec, os.path.join(bdir, "osc_table.txt"), dcr)
 
     def table_for(seed):
         # lock and relock runs: with --synthetic each seed has its own table (seed 1
@@ -269,7 +315,7 @@ def main():
         if not a.synthetic or seed == a.seed:
             return os.path.join(bdir, "osc_table.txt")
         path = os.path.join(bdir, f"osc_table_v{seed}.txt")
-        write_table(synthetic_table(seed), path)
+        write_table(synthetic_table(seed), path, dcr)
         return path
     jit = a.jit_ps if a.jit_ps is not None else float(rec.get("jit_ps", 0.0))
     rw = a.rw_fs if a.rw_fs is not None else float(rec.get("rw_fs", 0.0))
@@ -438,6 +484,10 @@ def main():
                 fig["pe_rms_ps"] = r["pe_rms_ps"]
                 fig["loop_gain_G"] = (16 * r["gain_mean"] * 2.0 ** -4 * 2.0 ** 9 * kt *
                                       math.sqrt(2 / math.pi) / r["pe_rms_ps"])
+    fig["dcr_record_missing"] = dcr_missing
+    fig["dcr_bbup_tau_ns"] = dcr_weights(dcr)[0]
+    fig["dcr_prop_weight_min"] = min(dcr_weights(dcr)[1])
+    fig["dcr_prop_weight_max"] = max(dcr_weights(dcr)[1])
     fig["monitor_false_flags"] = false_flags
     fig["assert_errors"] = asserts
     fig["runs"] = len(results)

@@ -24,6 +24,8 @@ module algc (
   input  logic        clk,            // FCLK
   input  logic        rst_n,
   input  logic        en,             // update this cycle (else hold)
+  input  logic        no_fall,        // y2 may rise but not fall (the sequencer: a
+                                      // transfer at this gain has not yet held)
   input  logic        e,              // 1: +1 (speed up), 0: -1
   input  logic        init,           // y1 = 0, y2 = 1 (full gain, no history)
   input  logic        load_wake,      // y1 = 0, y2 = 2^-gw_sh (wake gain)
@@ -50,6 +52,7 @@ module algc (
     if (a1 < QUART)                x2 = 24'sd0;           // balanced: fall
     else if (a1 < HALF || e != e_d) x2 = y2;              // biased: hold
     else                           x2 = (y2 >= (ONE >>> 2)) ? ONE : (y2 <<< 2);  // run: rise
+    if (no_fall && x2 < y2) x2 = y2;
     y2n = y2 + ((x2 - y2) >>> g2_sh);
     if (y2n < gmin) y2n = gmin;
   end

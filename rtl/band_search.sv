@@ -19,7 +19,8 @@
 // Every code_set is a window: the word crossing carries a search tag with
 // the new code, and REF starts the count a few cycles after the PSC domain
 // acknowledges it (F15); here the search only waits for the count.
-// Stop when |c - T| < 2 % of T (|c - T|.50 < T), or after window 5 (flag).
+// Stop when the true error is below 2 % of T: (|c - T| + 1).50 < T, the count
+// being the true one +-1 (F12), or after window 5 (flag).
 // The integrator preset comes from the last two counts (the same false
 // position, fine only, band kept), or when no pair exists, from the last
 // count and the nominal LSB: dF = 2^(S+1).(T - c)/c.
@@ -78,7 +79,10 @@ module band_search #(
   always_comb begin
     d_new  = $signed({2'b00, res_cnt}) - $signed({{(CW-6){1'b0}}, tgt});
     ad_new = d_new[CW+1] ? (CW+1)'(-d_new) : (CW+1)'(d_new);
-    near  = (16'(ad_new) * 16'd50) < 16'(tgt);
+    // the true 2 % bound (F12): a count is the true one +-1, so the true error
+    // is below (|c - T| + 1)/T; stop only when that is below 2 % (c = T for
+    // N <= 12, |c - T| <= 1 for N >= 13)
+    near  = ((16'(ad_new) + 16'd1) * 16'd50) < 16'(tgt);
   end
 
   // false position operands (a newest, o other)

@@ -218,7 +218,7 @@ module secal_logic (
   logic [2:0]  xfer_k;
   logic [23:0] w_f;
   logic [9:0]  p_f;
-  logic        g_en, g_init, g_wake, ld_en, ld_clear, ld_lock, ld_lost, blk_tgl;
+  logic        g_en, g_nofall, g_init, g_wake, ld_en, ld_clear, ld_lock, ld_lost, blk_tgl;
   logic [15:0] g, ymag;
   logic        g_run, g_bias, xfer_fine, g_load;
   logic [3:0]  g_ls;
@@ -236,7 +236,7 @@ module secal_logic (
     .p_en(p_en), .int_en(int_en), .pi_hold(pi_hold), .pi_load(pi_load), .pi_adj(pi_adj),
     .xfer_start(xfer_start), .ramp(pi_ramp), .pi_load_val(pi_load_val), .pi_adj_val(pi_adj_val), .xfer_k(xfer_k),
     .xfer_busy(xfer_busy), .xfer_done(xfer_done), .i_int(i_int),
-    .g_en(g_en), .g_init(g_init), .g_wake(g_wake), .ld_en(ld_en), .ld_clear(ld_clear),
+    .g_en(g_en), .g_nofall(g_nofall), .g_init(g_init), .g_wake(g_wake), .ld_en(ld_en), .ld_clear(ld_clear),
     .ld_lock(ld_lock), .ld_lost(ld_lost), .band(band), .state(state),
     .stby_ack(stby_ack_f), .in_restart(in_restart_f), .lock_f(lock_f),
     .ev_rail(ev_rail), .ev_search(ev_search), .hb(hb_f));
@@ -248,7 +248,7 @@ module secal_logic (
     .not_br(bs_not_br), .lim(bs_lim), .bstep(bs_bstep), .nwin(bs_nwin), .busy(bs_busy));
 
   algc u_algc (
-    .clk(fclk), .rst_n(rst_f_n), .en(g_en), .e(sgn), .init(g_init), .load_wake(g_wake),
+    .clk(fclk), .rst_n(rst_f_n), .en(g_en), .no_fall(g_nofall), .e(sgn), .init(g_init), .load_wake(g_wake),
     .load_s(g_load), .ls_sh(g_ls),
     .g1_sh(f_g1), .g2_sh(f_g2), .gmin_sh(f_gmin), .gw_sh(f_gw), .g(g), .ymag(ymag),
     .run_s(g_run), .bias_s(g_bias));

@@ -10,16 +10,20 @@
 //           anywhere in the reference period (up to ~1 us of slewing).
 //   PULLIN  g = 1 (ALGC held), I held but for the ramp: once the sign has
 //           held for 4 cycles, I follows the proportional correction at 1/8
-//           of it a cycle, at most 6 cycles (a drift, or the search's
-//           residual); left at the first sign change after 8 cycles. After
-//           the resync it first waits for the PROP word to reach the DCR.
+//           of it a cycle, in batches of 6 cycles (a drift, or the search's
+//           residual); a batch after which the run still holds 6 cycles lets
+//           another go (a 2 % drift is ~50 LSB where a code is 0.04 % of f);
+//           left at the first sign change after 8 cycles. After the resync it
+//           first waits for the PROP word to reach the DCR.
 //   XFER    the transfer (R1) as a gain schedule: windows from sign change to
-//           sign change (8 cycles at g = 1, 16 below) move the mean
+//           sign change (8 cycles at g = 1 and 2^-2) move the mean
 //           proportional correction into I; a window that held the phase
 //           (sign mean <= 3/4) lets the next run at a quarter of the gain,
 //           one that did not runs again (at most 12). After the window at
-//           2^-2 the ALGC takes over at 2^-4.
-//   TRACK   the ALGC runs free (down to g_min, up on runs); lock detection;
+//           2^-2 the ALGC takes over at 2^-4. (The window at g = 1 reads high
+//           on a concave code-to-frequency curve: the one at 2^-2 takes it out.)
+//   TRACK   the ALGC runs (down to g_min, up on runs), but does not fall
+//           until a first window at the entry gain has held; lock detection;
 //           16-cycle transfer windows go on until lock and the end of the
 //           gain's descent, then one last 128-cycle window. A fine code at a
 //           rail moves one band and re-centres I by the measured band step;
@@ -38,7 +42,13 @@
 // lock detector and the state are held (the monitor's frequency test).
 module seq #(
   parameter logic [7:0] RAIL_LO = 8'd8,
-  parameter logic [7:0] RAIL_HI = 8'd247
+  parameter logic [7:0] RAIL_HI = 8'd247,
+  // the transfer schedule: windows at g = 1, then 2^-XSTEP of the last, TRACK
+  // (the ALGC) from 2^-TRK on; windows of 8 cycles down to 2^-XK8, else 16
+  parameter logic [3:0] XSTEP = 4'd2,
+  parameter logic [3:0] TRK   = 4'd4,
+  parameter logic [3:0] XK8   = 4'd2,
+  parameter logic [2:0] RB    = 3'd6     // pull-in ramp cycles a batch (3/4 of the step)
 ) (
   input  logic        clk,            // FCLK
   input  logic        rst_n,
@@ -68,7 +78,7 @@ module seq #(
   input  logic        xfer_busy, xfer_done,
   input  logic [7:0]  i_int,
   // algc
-  output logic        g_en, g_init, g_wake,
+  output logic        g_en, g_nofall, g_init, g_wake,
   // lock_detect
   output logic        ld_en, ld_clear,
   input  logic        ld_lock, ld_lost,
@@ -88,12 +98,14 @@ module seq #(
   logic [6:0] holdoff;
   logic [2:0] hbc;
   logic [2:0] rl;                     // length of the current run of signs
+  logic [2:0] rw;                     // PULLIN: cycles the run held after a ramp batch
   logic [2:0] rc;                     // PULLIN: ramp cycles so far (at most 6: 3/4 of the
                                       // step, the most a 2 % drift needs; the windows do the rest)
   logic       xlong, fin_done;        // TRACK: the last, long transfer window
   logic       xs_wait, xs_taken;      // the last I move is not yet in the DCR
   logic [3:0] gsh;                    // XFER: the schedule's gain, 2^-gsh
   logic       pwait;                  // PULLIN after the resync: the PROP word not yet in the DCR
+  logic       tk_hold;                // TRACK: no transfer has held at the entry gain yet
   logic [1:0] wcnt;                   // FREEZE: cycles since entry
   logic       wtaken, wdone;          // FREEZE: a word with the wake gain taken, delivered
 
@@ -111,14 +123,19 @@ module seq #(
     int_en  = run_f && (st != ST_PULLIN);
     pi_hold = !run_f;
     g_en    = run_f && (st == ST_TRACK);   // held at the schedule's gain until TRACK
+    // the descent waits for the first TRACK window that held the phase at the
+    // entry gain: the schedule's last window leaves up to a fraction of an LSB
+    // (more where the ring's gain per code is curved), which a gain falling at
+    // gamma2 a cycle outruns before a window can measure it (a surge after lock)
+    g_nofall = tk_hold;
     ld_en   = run_f && (st == ST_TRACK);
     // pull-in (after a wake or the resync): once the sign has held for 4 cycles
     // the ring drifted in standby, or the search left a residual (a phase offset
     // of up to one CK is gone in <= 4 cycles at g = 1): I follows the
     // proportional correction at 1/8 of it a cycle, at most 6 cycles (the I path
     // has ~5 cycles of latency through the word crossing: more overshoots)
-    ramp    = run_f && (st == ST_PULLIN) && (rl >= 3'd3) && (e == e_d) && (rc != 3'd6) && !pwait;
-    xfer_k  = xlong ? 3'd7 : ((st == ST_XFER && gsh == 4'd0) ? 3'd3 : 3'd4);   // 8 cycles at g = 1, else 16
+    ramp    = run_f && (st == ST_PULLIN) && (rl >= 3'd3) && (e == e_d) && (rc != RB) && !pwait;
+    xfer_k  = xlong ? 3'd7 : ((st == ST_XFER && gsh <= XK8) ? 3'd3 : 3'd4);   // 8 cycles at g >= 2^-XK8, else 16
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -127,10 +144,10 @@ module seq #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      st <= ST_RESET; cnt <= '0; nx <= '0; rl <= '0; rc <= '0; rs_req <= 1'b0; pwait <= 1'b0;
+      st <= ST_RESET; cnt <= '0; nx <= '0; rl <= '0; rc <= '0; rw <= '0; rs_req <= 1'b0; pwait <= 1'b0;
       xlong <= 1'b0; fin_done <= 1'b0;
       wcnt <= '0; wtaken <= 1'b0; wdone <= 1'b0; xs_wait <= 1'b0; xs_taken <= 1'b0;
-      gsh <= '0; g_load <= 1'b0; g_ls <= '0;
+      gsh <= '0; g_load <= 1'b0; g_ls <= '0; tk_hold <= 1'b0;
       woke <= 1'b0; e_d <= 1'b0; band <= 4'd8;
       bs_start <= 1'b0; bs_abort <= 1'b0; pi_load <= 1'b0; pi_load_val <= 8'd128;
       pi_adj <= 1'b0; pi_adj_val <= '0; xfer_start <= 1'b0; g_init <= 1'b0; g_wake <= 1'b0;
@@ -138,8 +155,18 @@ module seq #(
     end else begin
       bs_start <= 1'b0; bs_abort <= 1'b0; pi_load <= 1'b0; pi_adj <= 1'b0;
       xfer_start <= 1'b0; g_init <= 1'b0; g_wake <= 1'b0; ld_clear <= 1'b0; g_load <= 1'b0;
-      if (st != ST_PULLIN) rc <= '0;
+      // the ramp goes in batches of 6 cycles; a batch whose effect (after the
+      // word crossing's ~5 cycles) has not broken the run lets another one go:
+      // a drift larger than 3/4 of the step (where the ring's gain per code is
+      // low, a 2 % drift is up to ~50 LSB) is followed without the overshoot
+      // of an open-ended ramp (a phase offset breaks its run in fewer cycles)
+      if (st != ST_PULLIN) begin rc <= '0; rw <= '0; end
       else if (ramp) rc <= rc + 1'b1;
+      else if (rc == RB && run_f && !pwait) begin
+        if (e != e_d) rw <= '0;
+        else if (rw == 3'd5) begin rc <= '0; rw <= '0; end
+        else rw <= rw + 1'b1;
+      end
       if (run_f) begin
         e_d <= e;
         if (e == e_d) begin                  // run length of the sign
@@ -147,6 +174,7 @@ module seq #(
         end else rl <= '0;
       end
       if (st != ST_TRACK) begin xlong <= 1'b0; fin_done <= 1'b0; end
+      if (st != ST_TRACK || (run_f && xfer_done && xfer_fine)) tk_hold <= 1'b0;
       // a transfer (or the pull-in ramp) moved I: the next window opens only
       // once a word taken after the move is in the DCR (the crossing's ~5
       // cycles), or that window would count the old bias a second time
@@ -193,7 +221,7 @@ module seq #(
         ST_CAPTURE: if (run_f) begin
                     cnt <= cnt + 1'b1;
                     if ((cnt != '0 && e != e_d) || cnt == 7'd63) begin
-                      nx <= '0; gsh <= '0; st <= ST_XFER;
+                      nx <= '0; gsh <= '0; g_load <= 1'b1; g_ls <= '0; st <= ST_XFER;
                     end
                   end
         ST_XFER:  if (run_f && xfer_done) begin
@@ -204,8 +232,8 @@ module seq #(
                     // 2^-2 the ALGC takes over at 2^-4 (TRACK).
                     nx <= nx + 1'b1;
                     if (xfer_fine || nx == 5'd11) begin
-                      g_load <= 1'b1; g_ls <= gsh + 4'd2; gsh <= gsh + 4'd2;
-                      if (gsh >= 4'd2) begin ld_clear <= 1'b1; st <= ST_TRACK; end
+                      g_load <= 1'b1; g_ls <= gsh + XSTEP; gsh <= gsh + XSTEP;
+                      if (gsh + XSTEP >= TRK) begin g_ls <= TRK; ld_clear <= 1'b1; tk_hold <= 1'b1; st <= ST_TRACK; end
                     end
                   end else if (run_f && !xfer_busy && !xfer_start && !xs_wait) begin
                     xfer_start <= 1'b1;     // next window, once the last one's I is in the DCR
@@ -249,7 +277,7 @@ module seq #(
                     // waits for the ramp's last move to reach the DCR)
                     cnt <= cnt + 1'b1;
                     if ((cnt >= 7'd7 && e != e_d) || cnt == 7'd63) begin
-                      nx <= '0; gsh <= '0; st <= ST_XFER;
+                      nx <= '0; gsh <= '0; g_load <= 1'b1; g_ls <= '0; st <= ST_XFER;
                     end
                   end
         default:  st <= ST_RESET;

@@ -3,15 +3,17 @@
 //   alternating signs, a mean sign under 1/4, or the dither's pairs: g falls to g_min
 //   a mean sign between 1/4 and 1/2: g holds (a residual the transfer will take)
 //   a constant sign: g rises to 1 (geometrically from g_min, then to 1)
+//   no_fall (TRACK until a window held at the entry gain): alternating signs hold g,
+//   a constant sign still raises it
 //   loads: init 1, wake 2^-gw, schedule 2^-ls; g >= g_min always
 module tb_algc;
-  logic clk = 0, rst_n = 1, en = 0, e = 0, init = 0, lw = 0, ls = 0;
+  logic clk = 0, rst_n = 1, en = 0, e = 0, init = 0, lw = 0, ls = 0, nf = 0;
   logic [3:0] g1, g2, gmin, gw, lsh;
   logic [15:0] g, ymag;
   logic run_s, bias_s;
   int errors = 0;
   logic [15:0] gh;
-  algc dut (.clk(clk), .rst_n(rst_n), .en(en), .e(e), .init(init), .load_wake(lw),
+  algc dut (.clk(clk), .rst_n(rst_n), .en(en), .no_fall(nf), .e(e), .init(init), .load_wake(lw),
     .load_s(ls), .ls_sh(lsh), .g1_sh(g1), .g2_sh(g2), .gmin_sh(gmin), .gw_sh(gw),
     .g(g), .ymag(ymag), .run_s(run_s), .bias_s(bias_s));
   always #5 clk = ~clk;
@@ -62,6 +64,12 @@ module tb_algc;
     e = 0; start_at(9);
     pattern(600, 1, 0);
     chk($sformatf("constant negative sign: g = %h", g), g >= 16'h7f00);
+    // no_fall: alternating signs hold the gain; a run still raises it
+    start_at(4); nf = 1; pattern(100, 2, 1);
+    chk($sformatf("no_fall, alternating: g = %h", g), g == 16'h0800);
+    e = 1; pattern(40, 1, 1);
+    chk($sformatf("no_fall, constant sign: g = %h rises", g), g > 16'h0800);
+    nf = 0;
     // loads
     en = 0;
     @(negedge clk) lw = 1; @(negedge clk) lw = 0;
