@@ -45,47 +45,49 @@ BIG = 10.0        # a missing lock prints BIG x its limit
 
 
 def synthetic_table(variant=1):
-    """Analytic DCO for development: period linear in the band (capacitive bands),
-    f(b, u) = f0(b) * (1 + 0.00085 u): LSB 0.085 %, span 21.7 % over u = 0..255;
-    f(0, 0) = 440 MHz, f(15, 255) = 950 MHz; VR tau 1 ns.
+    """Development DCO drawn around the measured ring (F13), never narrower.
 
-    variant > 1 draws a table inside what the transistor ring may give (seeded by
-    the variant): LSB 0.078 to 0.1 % of f, the gain per code bowed by up to +-30 %
-    over the fine range (one bow for the DCR, +-5 % more a band), band ends f(0, 0)
-    430 to 455 MHz and f(15, 255) 900 to 1000 MHz with the period still linear in
-    the band plus a +-0.3 % scatter a band, VR tau 1 to 2 ns."""
-    us = list(range(0, 321, 16))
+    Fine curve: the triode DCR compresses its gain over the code; the measured
+    tables (tt, ss, ff) follow a relative gain per code a/(1 + u/c)^2 (tt:
+    0.214 % at u = 0, 0.064 % at 128, 0.031 % at 247: a = 0.214 %, c = 154), so
+    f(b, u) = f(b, 0) exp(a c u / (c + u)). Bands: the period nearly linear in
+    the band code, t(x) = t0 + (t15 - t0) x + bow (t0 - t15) x (1 - x), x = b/15
+    (tt: bow -0.08), band ends f(0, 0) and f(15, 255) from the table; VR tau.
+
+    variant 1 is the measured tt ring's shape (a 0.214 %, c 154, bow -0.08,
+    310 and 1231 MHz, tau 1.39 ns). variant > 1 (seeded) draws a in 0.17 to
+    0.27 % and c in 110 to 200 (a gain ratio over the fine range of 5:1 to 10:1,
+    the measured 6.9:1 inside), each band's a within +-8 % (measured +-7 %), bow
+    -0.15 to +0.02, f(0, 0) 265 to 455 MHz, f(15, 255) 880 to 1400 MHz, a +-0.5 %
+    scatter a band, tau 1 to 2 ns."""
+    us = [0, 8, 16, 32, 48, 64, 96, 128, 160, 192, 224, 247, 255, 320]
     if variant <= 1:
-        t0 = 1.0 / 440.0
-        t15 = 1.0 / (950.0 / (1.0 + 0.00085 * 255))
-        bands = []
-        for b in range(16):
-            f0 = 1.0 / (t0 + (t15 - t0) * b / 15.0)
-            bands.append({"band": b, "u": us, "f_mhz": [f0 * (1.0 + 0.00085 * u) for u in us]})
-        return {"corner": "synthetic", "bands": bands, "vr_tau_ns": 1.0}
-    rng = np.random.RandomState(1000 + variant)
-    lsb = rng.uniform(0.00078, 0.0010)
-    tau = rng.uniform(1.0, 2.0)
-    f_lo = rng.uniform(430.0, 455.0)
-    f_hi = rng.uniform(900.0, 1000.0)
+        a, c, bow, f_lo, f_hi, tau = 0.00214, 154.0, -0.08, 310.0, 1231.0, 1.39
+        rng = None
+    else:
+        rng = np.random.RandomState(1000 + variant)
+        a = rng.uniform(0.0017, 0.0027)
+        c = rng.uniform(110.0, 200.0)
+        bow = rng.uniform(-0.15, 0.02)
+        f_lo = rng.uniform(265.0, 455.0)
+        f_hi = rng.uniform(880.0, 1400.0)
+        tau = rng.uniform(1.0, 2.0)
 
-    def shape(u, bow):
-        # relative frequency over u: slope lsb * (1 + bow * (u - 128) / 128), so the
-        # gain per code is (1 +- bow) at the ends of the fine range
+    def shape(u, ab):
         x = np.asarray(u, float)
-        return 1.0 + lsb * (x + bow * ((x - 128.0) ** 2 - 128.0 ** 2) / 256.0)
+        return np.exp(ab * c * x / (c + x))
 
-    bow_all = rng.uniform(-0.25, 0.25)         # the DCR's bow, shared by the bands
-    bow15 = bow_all + rng.uniform(-0.05, 0.05)
+    a_b = [a if rng is None or b in (0, 15) else a * (1.0 + rng.uniform(-0.08, 0.08)) for b in range(16)]
     t0 = 1.0 / f_lo
-    t15 = 1.0 / (f_hi / shape(255, bow15))
+    t15 = 1.0 / (f_hi / shape(255, a_b[15]))
     bands = []
     for b in range(16):
-        bow = bow15 if b == 15 else bow_all + rng.uniform(-0.05, 0.05)
-        sc = 1.0 if b in (0, 15) else (1.0 + rng.uniform(-0.003, 0.003))
-        f0 = sc / (t0 + (t15 - t0) * b / 15.0)
-        bands.append({"band": b, "u": us, "f_mhz": [float(v) for v in f0 * shape(us, bow)]})
-    return {"corner": f"synthetic-v{variant}", "bands": bands, "vr_tau_ns": float(tau)}
+        x = b / 15.0
+        sc = 1.0 if (rng is None or b in (0, 15)) else (1.0 + rng.uniform(-0.005, 0.005))
+        f0 = sc / (t0 + (t15 - t0) * x + bow * (t0 - t15) * x * (1.0 - x))
+        bands.append({"band": b, "u": us, "f_mhz": [float(v) for v in f0 * shape(us, a_b[b])]})
+    return {"corner": "synthetic" if variant <= 1 else f"synthetic-v{variant}", "bands": bands,
+            "vr_tau_ns": float(tau)}
 
 
 T_HALF_NS = 10.0   # BBUP toggling at the reference rate: a REF half period
@@ -347,7 +349,7 @@ def main():
                     nm = f"relock_n{n}" + (f"_s{sk}" if a.seeds > 1 else "") + (
                         f"_d{dr:+g}" if dr != 0.0 else "")
                     runs.append((nm, sd + noise + ["scenario=relock", f"N={n}", f"stby_drift_pct={dr}"],
-                                 "relock", {"n": n, "drift": dr}))
+                                 "relock", {"n": n, "drift": dr, "seed": sk}))
     if "monitor" in scen:
         for n in sorted({ns[0], ns[-1]}):
             for d in (1, -1):
@@ -484,6 +486,22 @@ def main():
                 fig["pe_rms_ps"] = r["pe_rms_ps"]
                 fig["loop_gain_G"] = (16 * r["gain_mean"] * 2.0 ** -4 * 2.0 ** 9 * kt *
                                       math.sqrt(2 / math.pi) / r["pe_rms_ps"])
+    # F17: the proportional step at g = 1 (P = 1023: +-32 LSB) in % of f at each
+    # cold lock's code, from the table the model ran (the PROP bank's full scale:
+    # U cannot make it larger)
+    ap_pct = []
+    for nm, kind, info, r in results:
+        if "lock_band" in r and "lock_fine" in r and (not a.synthetic or info.get("seed") == a.seed):
+            b = int(r["lock_band"])
+            d = [x for x in rec["bands"] if int(x["band"]) == b][0]
+            uu, ff = zip(*sorted(zip(d["u"], d["f_mhz"])))
+            u0 = float(r["lock_fine"])
+            f0 = float(np.interp(u0, uu, ff))
+            kf = (float(np.interp(u0 + 8, uu, ff)) - float(np.interp(u0 - 8, uu, ff))) / 16.0 / f0
+            ap_pct.append(32.0 * kf * 100.0)
+    if ap_pct:
+        fig["alpha_p_pct_min"] = min(ap_pct)
+        fig["alpha_p_pct_max"] = max(ap_pct)
     fig["dcr_record_missing"] = dcr_missing
     fig["dcr_bbup_tau_ns"] = dcr_weights(dcr)[0]
     fig["dcr_prop_weight_min"] = min(dcr_weights(dcr)[1])
