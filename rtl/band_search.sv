@@ -3,16 +3,23 @@
 // cycles. Target count T = 8N (PSC = CK/8 over 64 REF cycles).
 // The capacitive bands make the period linear in the band code, so the search
 // works on the period estimate 1/count over the combined code
-//   x = band.B + (F - 128)        (fine LSBs; B = band step in LSBs)
+//   x = band.B + L(F)              (nominal LSBs of 2^-10 of f; B = band step)
+// where L is the DCR's fine curve linearised: the triode legs compress the
+// gain per code about 7:1 over the code (0.21 % of f at F = 0, 0.03 % at 247,
+// measured tt ring, band 8; bands 0 and 15 within 15 %), so L(F) = 1024 ln
+// (f(F)/f(0)), piecewise linear in 16-code steps, and its inverse in 16-unit
+// steps. The search aims at the middle of L (L = 111, F ~ 70), not at code
+// 128: a drift of +-2 % then stays inside the fine range (from F ~ 190, where
+// the old aim often landed, -2 % ran into the rail), and the gain per code
+// there (0.07 to 0.17 %) gives the proportional step 2.2 to 5.4 % of f (F17).
 // and false position on 1/count solves p(x*) = 1/T between two points:
 //   x* = xa + (xo - xa).(ca - T).co / (T.(ca - co)).
 // Windows:
-//   1  band 8, F 128 (reset code).
-//   2  the bracket end it points to (0 if fast, 15 if slow). Not bracketed:
+//   1  band 8, F_AIM.
+//   2  the bracket end it points to (0 if fast, 15 if slow), F_AIM. Not bracketed:
 //      flag, park at that end (the nearer to the target), preset, still lock.
-//      The band step is measured here: B = 2^(S+1).T.|c2 - c1| / (c1.c2.|b2 - b1|)
-//      (relative period step a band over the nominal fine LSB 2^-(S+1), since
-//      U = 2^S LSB is about half the frequency).
+//      The band step is measured here: B = 2^10.T.|c2 - c1| / (c1.c2.|b2 - b1|)
+//      (relative period step a band in the units of L).
 //   3-5 false position between the newest point and the last point on the
 //      other side of the target; the result sets band and fine together (one
 //      fine window using the measured band step).
@@ -23,7 +30,7 @@
 // being the true one +-1 (F12), or after window 5 (flag).
 // The integrator preset comes from the last two counts (the same false
 // position, fine only, band kept), or when no pair exists, from the last
-// count and the nominal LSB: dF = 2^(S+1).(T - c)/c.
+// count: dL = 2^10.(T - c)/c, F = L^-1(L(F) + dL).
 module band_search #(
   parameter int   CW    = 9,           // count width
   parameter logic [7:0] B_DEF = 8'd64  // band step before it is measured (7 % / 0.1 %)
@@ -33,7 +40,7 @@ module band_search #(
   input  logic          start,         // pulse
   input  logic          abort,
   input  logic [4:0]    n,
-  input  logic [3:0]    s_sh,
+  input  logic [3:0]    s_sh,          // not used: the search works in the units of L
   input  logic          res_valid,
   input  logic [CW-1:0] res_cnt,
   output logic          code_set,      // pulse: apply band, fine
@@ -51,6 +58,79 @@ module band_search #(
   st_t st;
 
   localparam int XW = 14;
+  // L(F) at F = 16k (k = 0..16), and F at L = 16j (j = 0..15): the measured tt
+  // ring's band 8 (benches/measure/osc.py), 1024 ln(f(F)/f(0))
+  function automatic logic [7:0] lk(input logic [4:0] k);
+    case (k)
+      5'd0: return 8'd0;
+      5'd1: return 8'd32;
+      5'd2: return 8'd62;
+      5'd3: return 8'd83;
+      5'd4: return 8'd105;
+      5'd5: return 8'd121;
+      5'd6: return 8'd137;
+      5'd7: return 8'd150;
+      5'd8: return 8'd162;
+      5'd9: return 8'd172;
+      5'd10: return 8'd182;
+      5'd11: return 8'd190;
+      5'd12: return 8'd198;
+      5'd13: return 8'd205;
+      5'd14: return 8'd211;
+      5'd15: return 8'd217;
+      5'd16: return 8'd222;
+      default: return 8'd222;
+    endcase
+  endfunction
+  function automatic logic [7:0] fj(input logic [3:0] k);
+    case (k)
+      4'd0: return 8'd0;
+      4'd1: return 8'd7;
+      4'd2: return 8'd16;
+      4'd3: return 8'd24;
+      4'd4: return 8'd34;
+      4'd5: return 8'd45;
+      4'd6: return 8'd57;
+      4'd7: return 8'd71;
+      4'd8: return 8'd87;
+      4'd9: return 8'd105;
+      4'd10: return 8'd125;
+      4'd11: return 8'd150;
+      4'd12: return 8'd180;
+      4'd13: return 8'd216;
+      4'd14: return 8'd255;
+      4'd15: return 8'd255;
+      default: return 8'd255;
+    endcase
+  endfunction
+  localparam int   L_AIM = 111;             // the middle of L(0..255)
+  localparam logic [7:0] F_AIM = 8'd70;     // L^-1(L_AIM)
+
+  function automatic logic signed [XW-1:0] lfun(input logic [7:0] f);
+    logic [7:0]  l0, l1;
+    logic [11:0] d;
+    l0 = lk({1'b0, f[7:4]});
+    l1 = lk({1'b0, f[7:4]} + 5'd1);
+    d  = 12'(l1 - l0) * 12'(f[3:0]);
+    return XW'({1'b0, l0}) + XW'(d[11:4]);
+  endfunction
+
+  function automatic logic [7:0] linv(input logic signed [XW-1:0] v, input int lo, input int hi);
+    logic [7:0]  f0, f1;
+    logic [11:0] d;
+    int          r;
+    if (v <= 0) r = 0;
+    else if (v >= 224) r = 255;
+    else begin
+      f0 = fj(v[7:4]);
+      f1 = fj(v[7:4] + 4'd1);
+      d  = 12'(f1 - f0) * 12'(v[3:0]);
+      r  = int'(f0) + int'(d[11:4]);
+    end
+    if (r < lo) r = lo;
+    if (r > hi) r = hi;
+    return 8'(r);
+  endfunction
   logic [7:0]  tgt;
   assign tgt = {n, 3'b000};
 
@@ -99,12 +179,6 @@ module band_search #(
     adcc = dcc[CW+1] ? (CW+1)'(-dcc) : (CW+1)'(dcc);
   end
 
-  // clamp helpers
-  function automatic logic [7:0] clampf(input logic signed [XW+1:0] v, input int lo, input int hi);
-    if (32'(v) < lo) return 8'(lo);
-    else if (32'(v) > hi) return 8'(hi);
-    else return v[7:0];
-  endfunction
 
   // signed, saturated quotient; measured band step clamped to [8, 255]
   logic [12:0]          qsat;
@@ -127,7 +201,7 @@ module band_search #(
       if (abort) st <= S_IDLE;
       else case (st)
         S_IDLE: if (start) begin
-                  nwin <= '0; o_ok <= 1'b0; band <= 4'd8; fine <= 8'd128;
+                  nwin <= '0; o_ok <= 1'b0; band <= 4'd8; fine <= F_AIM;
                   code_set <= 1'b1; st <= S_MEAS;
                 end
         S_MEAS: if (res_valid) begin
@@ -136,7 +210,7 @@ module band_search #(
                     xo <= xa; co <= ca; o_ok <= 1'b1;     // the old newest is on the other side
                   end
                   ca <= res_cnt; ba <= band; fa <= fine; sm <= near;
-                  xa <= XW'($signed({1'b0, band}) * $signed({1'b0, bstep})) + XW'($signed({2'b0, fine}) - 11'sd128);
+                  xa <= XW'($signed({1'b0, band}) * $signed({1'b0, bstep})) + lfun(fine);
                   st <= S_EVAL;
                 end
         S_EVAL: if (sm) begin                     // below 2 %: preset and stop
@@ -144,13 +218,13 @@ module band_search #(
                   if (nwin >= 3'd3 && o_ok) st <= S_FP; else st <= S_NOM;
                 end else if (nwin == 3'd1) begin
                   band <= dca[CW+1] ? 4'd15 : 4'd0;   // slow: up to 15; fast: down to 0
-                  fine <= 8'd128; code_set <= 1'b1; st <= S_MEAS;
+                  fine <= F_AIM; code_set <= 1'b1; st <= S_MEAS;
                 end else if (nwin == 3'd2) begin
                   if (!o_ok) begin                  // not bracketed: park at this end
                     not_br <= 1'b1; fin <= 1'b1; st <= S_NOM;
                   end else begin
                     // band step: B = 2^(S+1).T.|c2-c1| / (c1.c2.|b2-b1|)
-                    dv_num   <= (34'(tgt) * 34'(adcc)) << ({1'b0, s_sh} + 5'd1);
+                    dv_num   <= (34'(tgt) * 34'(adcc)) << 10;
                     dv_den   <= 24'(ca) * 24'(co) * {20'd0, (ba > 4'd8) ? ba - 4'd8 : 4'd8 - ba};
                     dv_start <= 1'b1; fin <= 1'b0; st <= S_BDIV;
                   end
@@ -162,8 +236,8 @@ module band_search #(
                 end
         S_BDIV: if (dv_done) begin
                   bstep <= bq;
-                  xa <= XW'($signed({1'b0, ba})   * $signed({1'b0, bq}));
-                  xo <= XW'($signed({1'b0, 4'd8}) * $signed({1'b0, bq}));
+                  xa <= XW'($signed({1'b0, ba})   * $signed({1'b0, bq})) + lfun(fa);
+                  xo <= XW'($signed({1'b0, 4'd8}) * $signed({1'b0, bq})) + lfun(fa);
                   st <= S_FP;
                 end
         S_FP:   if (dcc == '0 || !o_ok) st <= S_NOM;
@@ -175,21 +249,21 @@ module band_search #(
                 end
         S_FPW:  if (dv_done) begin
                   dx  <= qs;
-                  off <= XW'($signed({2'b0, fa}) - 11'sd128) + qs;
+                  off <= lfun(fa) + qs;
                   if (fin) st <= S_DONE; else st <= S_MOVE;
                 end
-        S_MOVE: begin                             // one band a cycle toward |off| <= B/2
-                  if (off > $signed({7'd0, bstep[7:1]}) && band != 4'd15) begin
+        S_MOVE: begin                             // one band a cycle toward |off - L_AIM| <= B/2
+                  if (off > XW'(L_AIM) + $signed({7'd0, bstep[7:1]}) && band != 4'd15) begin
                     band <= band + 1'b1; off <= off - $signed({6'd0, bstep});
-                  end else if (off < -$signed({7'd0, bstep[7:1]}) && band != 4'd0) begin
+                  end else if (off < XW'(L_AIM) - $signed({7'd0, bstep[7:1]}) && band != 4'd0) begin
                     band <= band - 1'b1; off <= off + $signed({6'd0, bstep});
                   end else begin
-                    fine <= clampf(16'(off) + 16'sd128, 16, 240);
+                    fine <= linv(off, 16, 240);
                     code_set <= 1'b1; st <= S_MEAS;
                   end
                 end
-        S_NOM:  begin                             // dF = 2^(S+1).(T - c)/c from the newest count
-                  dv_num   <= 34'(adca) << ({1'b0, s_sh} + 5'd1);
+        S_NOM:  begin                             // dL = 2^10.(T - c)/c from the newest count
+                  dv_num   <= 34'(adca) << 10;
                   dv_den   <= 24'(ca);
                   neg      <= !dca[CW+1];         // c > T: slow down
                   dv_start <= 1'b1; st <= S_NOMW;
@@ -197,7 +271,7 @@ module band_search #(
         S_NOMW: if (dv_done) begin dx <= qs; st <= S_DONE; end
         S_DONE: begin
                   band <= ba;
-                  fine <= clampf($signed({8'b0, fa}) + 16'(dx), 8, 247);
+                  fine <= linv(lfun(fa) + dx, 8, 247);
                   done <= 1'b1; st <= S_IDLE;
                 end
         default: st <= S_IDLE;

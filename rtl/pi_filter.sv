@@ -11,6 +11,8 @@
 //     I; `xfer_fine` says the sign mean was <= 3/4 (the phase was held, the
 //     mean is sound), `xfer_big` that it was over one LSB and two signs.
 //   ramp (pull-in): I <- I + e.P/256, the same move in a continuous form.
+//   dead zone: a window at g = 1 whose mean is under a quarter of the step
+//   does not move I (the step's own bias on the concave fine curve).
 // alpha = 2^-a, beta = 2^-b keep their values throughout: the transfer, not a
 // gear shift, removes the integral tail (tau = alpha/beta cycles).
 module pi_filter (
@@ -53,6 +55,7 @@ module pi_filter (
   logic               flip, xfer_run;      // a sign change this cycle; window open
   logic signed [18:0] pa, acc_c;           // e.P at the opening crossing; corrected sum
   logic [18:0]        acc_a;               // |acc_c|
+  logic               g_one, xfer_dz_in;   // g = 1; the window's mean is under a quarter step
 
   // P = g << (S - a - 10); integral step = g << (S - b + 5)
   always_comb begin
@@ -80,6 +83,9 @@ module pi_filter (
     dxm   = 40'(dxs) * $signed({32'd0, rr[7:0]});
     dxf   = dxs - 30'(dxm >>> ({1'b0, kq} + 4'd1));
     adj_x = {{20{adj_val[9]}}, adj_val} <<< FB;
+    g_one = (g == 16'h8000);
+    // |the mean to move| < P/4 P-units (P/128 LSB; I has 20 fraction bits)
+    xfer_dz_in = (dxf[29] ? -dxf : dxf) < $signed({7'd0, p, 13'd0});
   end
 
   function automatic logic signed [29:0] clampi(input logic signed [29:0] v);
@@ -127,8 +133,12 @@ module pi_filter (
           end
         end else if (xfer_busy && xcnt >= (8'd1 << kq) - 8'd1 &&
                      (flip || xcnt >= (8'd1 << kq) + (8'd1 << (kq - 3'd1)) - 8'd1)) begin
-          // window complete: this cycle's correction included
-          ii <= clampi(ii_n + dxf);
+          // window complete: this cycle's correction included; at g = 1 a mean
+          // under a quarter of the step is not moved (dead zone): on the ring's
+          // concave fine curve the +-32 LSB step reads the mean 4 to 7 LSB high,
+          // which a retained or a preset I must not take (the window at 2^-2
+          // measures what is left with a quarter of the bias)
+          ii <= (g_one && xfer_dz_in) ? clampi(ii_n) : clampi(ii_n + dxf);
           xfer_busy <= 1'b0; xfer_run <= 1'b0;
           xfer_done <= 1'b1;
           // big: the mean is over one LSB and above the window's own
