@@ -51,7 +51,12 @@ module band_search #(
   output logic          lim,           // pulse: 5 windows without reaching 2 %
   output logic [7:0]    bstep,
   output logic [2:0]    nwin,
-  output logic          busy
+  output logic          busy,
+  // a band move at a fine rail (seq): the fine code that keeps the frequency,
+  // through L, as a change of I (codes): one band up, one band down
+  input  logic [7:0]    i_now,
+  output logic signed [9:0] rc_up,
+  output logic signed [9:0] rc_dn
 );
   typedef enum logic [3:0] {S_IDLE, S_MEAS, S_EVAL, S_BDIV, S_FP, S_FPW,
                             S_MOVE, S_NOM, S_NOMW, S_DONE} st_t;
@@ -279,4 +284,6 @@ module band_search #(
     end
 
   assign busy = (st != S_IDLE);
+  assign rc_up = $signed({2'b0, linv(lfun(i_now) - $signed({6'd0, bstep}), 0, 255)}) - $signed({2'b0, i_now});
+  assign rc_dn = $signed({2'b0, linv(lfun(i_now) + $signed({6'd0, bstep}), 0, 255)}) - $signed({2'b0, i_now});
 endmodule

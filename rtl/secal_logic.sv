@@ -211,6 +211,7 @@ module secal_logic (
   logic [7:0]  bs_fine, bs_bstep, i_int;
   logic [2:0]  bs_nwin;
   logic        pi_ramp;
+  logic signed [9:0] bs_rc_up, bs_rc_dn, pi_adj_lin;   // rail band move through L
   logic        code_busy;                       // the DCO word crossing is delivering a word
   logic        p_en, int_en, pi_hold, pi_load, pi_adj, xfer_start, xfer_busy, xfer_done, xfer_big;
   logic [7:0]  pi_load_val;
@@ -245,7 +246,11 @@ module secal_logic (
     .clk(fclk), .rst_n(rst_f_n), .start(bs_start), .abort(bs_abort), .n(f_n), .s_sh(f_s),
     .res_valid(res_f_v), .res_cnt(res_f),
     .code_set(bs_code_set), .band(bs_band), .fine(bs_fine), .done(bs_done),
-    .not_br(bs_not_br), .lim(bs_lim), .bstep(bs_bstep), .nwin(bs_nwin), .busy(bs_busy));
+    .not_br(bs_not_br), .lim(bs_lim), .bstep(bs_bstep), .nwin(bs_nwin), .busy(bs_busy),
+    .i_now(i_int), .rc_up(bs_rc_up), .rc_dn(bs_rc_dn));
+  // a rail band move re-centres I through the fine curve (band_search's L),
+  // not by the band step in nominal LSBs: seq gives the direction
+  assign pi_adj_lin = pi_adj_val[9] ? bs_rc_up : bs_rc_dn;
 
   algc u_algc (
     .clk(fclk), .rst_n(rst_f_n), .en(g_en), .no_fall(g_nofall), .e(sgn), .init(g_init), .load_wake(g_wake),
@@ -256,7 +261,7 @@ module secal_logic (
   pi_filter u_pi (
     .clk(fclk), .rst_n(rst_f_n), .e(sgn), .g(g), .a_sh(f_a), .s_sh(f_s), .b_sh(f_b),
     .p_en(p_en), .int_en(int_en), .ramp(pi_ramp), .hold(pi_hold), .load(pi_load), .load_val(pi_load_val),
-    .adj(pi_adj), .adj_val(pi_adj_val), .xfer_start(xfer_start), .xfer_k(xfer_k),
+    .adj(pi_adj), .adj_val(pi_adj_lin), .xfer_start(xfer_start), .xfer_k(xfer_k),
     .xfer_busy(xfer_busy), .xfer_done(xfer_done), .xfer_big(xfer_big), .xfer_fine(xfer_fine),
     .w(w_f), .p(p_f), .i_int(i_int));
 

@@ -288,12 +288,18 @@ module seq #(
         if (holdoff == '0 && i_int >= RAIL_HI) begin
           if (band != 4'd15) begin
             band <= band + 1'b1; pi_adj <= 1'b1; pi_adj_val <= -$signed({2'b0, bs_bstep});
+            if (st == ST_XFER) begin          // acquisition: the schedule again from g = 1
+              g_load <= 1'b1; g_ls <= '0; gsh <= '0; nx <= '0;
+            end
           end else if (!rail_done) ev_rail <= ~ev_rail;
           rail_done <= (band == 4'd15);
           holdoff <= 7'd64;
         end else if (holdoff == '0 && i_int <= RAIL_LO) begin
           if (band != 4'd0) begin
             band <= band - 1'b1; pi_adj <= 1'b1; pi_adj_val <= $signed({2'b0, bs_bstep});
+            if (st == ST_XFER) begin          // acquisition: the schedule again from g = 1
+              g_load <= 1'b1; g_ls <= '0; gsh <= '0; nx <= '0;
+            end
           end else if (!rail_done) ev_rail <= ~ev_rail;
           rail_done <= (band == 4'd0);
           holdoff <= 7'd64;
