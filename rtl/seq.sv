@@ -16,17 +16,22 @@
 //           left at the first sign change after 8 cycles. After the resync it
 //           first waits for the PROP word to reach the DCR.
 //   XFER    the transfer (R1) as a gain schedule: windows from sign change to
-//           sign change (8 cycles at g = 1 and 2^-2) move the mean
+//           sign change (8 cycles at g = 1, 2^-2 and 2^-4) move the mean
 //           proportional correction into I; a window that held the phase
 //           (sign mean <= 3/4) lets the next run at a quarter of the gain,
 //           one that did not runs again (at most 12). After the window at
-//           2^-2 the ALGC takes over at 2^-4. (The window at g = 1 reads high
-//           on a concave code-to-frequency curve: the one at 2^-2 takes it out.)
+//           2^-4 the ALGC takes over at 2^-5: with the search aimed at the
+//           middle of the fine curve the gain per code is near nominal, and
+//           TRACK entered at 2^-4 left up to 1.5 LSB to a loop whose step was
+//           2 LSB (a gain surge past 100 ps after lock on the ss table). (The
+//           window at g = 1 reads high on a concave code-to-frequency curve:
+//           the filter's dead zone and the window at 2^-2 take it out.) A rail
+//           band move in XFER starts the schedule again at g = 1.
 //   TRACK   the ALGC runs (down to g_min, up on runs), but does not fall
 //           until a first window at the entry gain has held; lock detection;
 //           16-cycle transfer windows go on until lock and the end of the
 //           gain's descent, then one last 128-cycle window. A fine code at a
-//           rail moves one band and re-centres I by the measured band step;
+//           rail moves one band and re-centres I through the fine curve;
 //           bands saturate at 0 and 15 with the rail event, never wrap (R6).
 //           Loss of lock: CAPTURE at g = 1.
 //   CAPTURE after a loss of lock: g = 1, waits for the first sign change.
@@ -46,8 +51,8 @@ module seq #(
   // the transfer schedule: windows at g = 1, then 2^-XSTEP of the last, TRACK
   // (the ALGC) from 2^-TRK on; windows of 8 cycles down to 2^-XK8, else 16
   parameter logic [3:0] XSTEP = 4'd2,
-  parameter logic [3:0] TRK   = 4'd4,
-  parameter logic [3:0] XK8   = 4'd2,
+  parameter logic [3:0] TRK   = 4'd5,
+  parameter logic [3:0] XK8   = 4'd4,
   parameter logic [2:0] RB    = 3'd6     // pull-in ramp cycles a batch (3/4 of the step)
 ) (
   input  logic        clk,            // FCLK
