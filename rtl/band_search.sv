@@ -185,6 +185,11 @@ module band_search #(
   end
 
 
+  // three and four band steps (S_MOVE)
+  logic signed [XW-1:0] b3, b4;
+  assign b3 = XW'($signed({1'b0, bstep}) * 3);
+  assign b4 = XW'($signed({1'b0, bstep}) * 4);
+
   // signed, saturated quotient; measured band step clamped to [8, 255]
   logic [12:0]          qsat;
   logic signed [XW-1:0] qs;
@@ -257,8 +262,14 @@ module band_search #(
                   off <= lfun(fa) + qs;
                   if (fin) st <= S_DONE; else st <= S_MOVE;
                 end
-        S_MOVE: begin                             // one band a cycle toward |off - L_AIM| <= B/2
-                  if (off > XW'(L_AIM) + $signed({7'd0, bstep[7:1]}) && band != 4'd15) begin
+        S_MOVE: begin                             // toward |off - L_AIM| <= B/2: four bands
+                                                  // a cycle while that far, then one (F15: the
+                                                  // walk from band 0 or 15 at a slow FCLK)
+                  if (off > XW'(L_AIM) + $signed({7'd0, bstep[7:1]}) + b3 && band <= 4'd11) begin
+                    band <= band + 4'd4; off <= off - b4;
+                  end else if (off < XW'(L_AIM) - $signed({7'd0, bstep[7:1]}) - b3 && band >= 4'd4) begin
+                    band <= band - 4'd4; off <= off + b4;
+                  end else if (off > XW'(L_AIM) + $signed({7'd0, bstep[7:1]}) && band != 4'd15) begin
                     band <= band + 1'b1; off <= off - $signed({6'd0, bstep});
                   end else if (off < XW'(L_AIM) - $signed({7'd0, bstep[7:1]}) && band != 4'd0) begin
                     band <= band - 1'b1; off <= off + $signed({6'd0, bstep});
