@@ -32,18 +32,23 @@ One module a file in `rtl/`, SystemVerilog, `timescale 1ns/1ps`; compiles in Ica
     is off in RESYNC.
   - PULLIN (after RESYNC, and after a wake with codes valid): g = 1, ALGC held, I held but for
     the ramp: once the sign has held 4 cycles, I follows the proportional correction at 1/8 of
-    it a cycle (P/256 LSB), at most 6 cycles (3/4 of the step: a 2 % drift or the search's
-    residual; the transfer does the rest). It ends at the first sign change after 8 cycles (a
+    it a cycle (P/256 LSB), in batches of 6 cycles (3/4 of the step), another batch when the
+    run still holds 6 cycles after one (a 2 % drift is up to ~50 LSB where a code is 0.04 % of
+    f; second closure round, commit 3b1d587, back in). It ends at the first sign change after 8 cycles (a
     phase offset of up to one CK is gone in ≤ 4 cycles at g = 1). After the resync it first
     waits for the PROP word to reach the DCR.
-  - XFER, the transfer (R1) run as a gain schedule: a window of 8 cycles at g = 1, then 16, moves
-    the mean proportional correction into I; a window that held the phase (sign mean ≤ 3/4)
-    lets the next one run at a quarter of the gain (the ALGC's y2 is loaded: 1, 2^-2, then
-    2^-4 into TRACK); one that did not runs again at the same gain (at most 12 windows).
-  - TRACK: the ALGC runs free; lock detection on; transfer windows of 16 cycles go on until
+  - XFER, the transfer (R1) run as a gain schedule: windows of 8 cycles at g = 1, 2^-2 and 2^-4
+    move the mean proportional correction into I; a window that held the phase (sign mean
+    ≤ 3/4) lets the next one run at a quarter of the gain (the ALGC's y2 is loaded: 1, 2^-2,
+    2^-4, then 2^-5 into TRACK); one that did not runs again at the same gain (at most 12
+    windows). TRACK from 2^-5 (not 2^-4): with the lock codes near the nominal gain a code, a
+    TRACK entered at 2^-4 (step 2 LSB) with up to 1.5 LSB left let the gain surge after lock past
+    100 ps (ss N = 13). A rail band move in XFER starts the schedule again at g = 1.
+  - TRACK: the ALGC runs, but does not fall until a first window at the entry gain has held
+    (`algc.no_fall`; commit 3b1d587, back in); lock detection on; transfer windows of 16 cycles go on until
     lock and until the gain is within 2 g_min, then one last window of 128 cycles (its finer
     mean leaves the sign nearly unbiased at g_min; the integral path, β, does the rest). A fine
-    code at a rail (I ≥ 247 or ≤ 8) moves one band and re-centres I by the measured band step,
+    code at a rail (I ≥ 247 or ≤ 8) moves one band and re-centres I through the fine curve L,
     64-cycle hold-off; at band 0 or 15 it raises the rail event, never wraps (R6). Loss of lock
     → CAPTURE at g = 1 (first sign change) → XFER.
   - FREEZE (standby): I, ALGC and state held, lock dropped. The wake gain is loaded at entry and
@@ -55,15 +60,39 @@ One module a file in `rtl/`, SystemVerilog, `timescale 1ns/1ps`; compiles in Ica
     gain load (`xload`, then the crossing not busy: the word crossing's ~5 FCLK cycles); a
     window that opens earlier counts the old bias a second time and overshoots.
   - Heartbeat: a bit that toggles every 4 FCLK cycles.
-- `band_search`: target T = 8N counts in 64 REF cycles. Windows: band 8; the end it points to; then
-  false position on 1/count over x = band·B + (F − 128), which sets band and fine together; stop at
-  \|c − T\|·50 < T; ≤ 5 windows (R5). B, the band step in fine LSBs, is measured from the first two
-  windows against the nominal LSB 2^-(S+1). Preset of I: false position between the last two
-  points (fine only), or the nominal step from the last count. Not bracketed: flag, park at that
-  end, preset, go on. The code reaches PSC before the window starts: the request leaves FCLK only
-  after the crossing took the new word, and `windows` waits 2 REF cycles more. A window costs
-  about 80 REF cycles (64 counted, ~16 of crossings and arithmetic).
-- `divu`: restoring divider, two quotient bits a cycle (14 bits in 7 cycles).
+- `band_search`: target T = 8N counts in 64 REF cycles. Windows: band 8 at F_AIM; the end it
+  points to at F_AIM; then false position on 1/count over x = band·B + L(F), which sets band and
+  fine together; ≤ 5 windows (R5).
+  - L is the DCR's fine curve linearised: the triode legs compress the gain per code about 7:1
+    (0.21 % of f at F = 0, 0.065 % at 128, 0.03 % at 247, tt; ss and ff within 5 %), so
+    L(F) = 1024·ln(f(F)/f(0)) from the measured tt ring's band 8, piecewise linear in 16-code
+    steps (17 points), with its inverse in 16-unit steps. B, the band step in units of L
+    (2^-10 of f), is measured from the first two windows: B = 2^10·T·|c2 − c1|/(c1·c2·|b2 − b1|).
+  - Aim: the middle of L (L = 111, F_AIM = 70), not code 128: the bands are chosen so that
+    |L − 111| ≤ B/2, which leaves a ±2 % drift inside the fine range (from F ≈ 190, where the
+    old aim often landed on the measured curve, −2 % ran into the rail) and puts the lock code
+    where the gain per code is 0.07 to 0.17 % (α_p 2.3 to 4.3 % of f at tt and ff; F17).
+  - Stop on the true 2 % bound (F12): a count is the true one ±1, so stop when
+    (|c − T| + 1)·50 < T, i.e. c = T for N ≤ 12, |c − T| ≤ 1 for N ≥ 13. After 5 windows: flag,
+    preset from the last pair, go on.
+  - Preset of I: false position between the last two points (fine only, through L), or
+    dL = 2^10·(T − c)/c from the last count. Not bracketed: flag, park at that end, preset, go on.
+  - Windows back to back (F15): every search code carries a tag in the DCO word (it toggles on
+    the FCLK edge that puts the code into the word, one cycle after `seq` takes it); in the
+    search the word crossing loads only a new code, so it is idle when one comes. The PSC domain
+    applies the word with its tag (`dco_code.tag_q`); REF sees the tag change through a
+    synchroniser and `windows` starts the count 2 cycles later. The count of a whole window
+    (`psc_count`: a rising boundary opens it, a falling one closes it) goes straight from PSC to
+    FCLK; through REF only when no count came (stale), so the search never waits forever. The
+    PROP legs are off during a count (`seq`: no P in SEARCH). The model asserts that each window
+    starts within 6 REF cycles of the PSC domain taking a new code, with no PROP leg on and no
+    DCR input moving during the count, and prints the gap from a window's end to the next
+    start: 20 to 28 REF cycles, up to 51 at tt where window 2 is band 0 or 15 (the slow FCLK
+    then runs two divisions), against 26 to 38 (and 33 read from the transistor loop) before.
+  - A rail band move in tracking re-centres I through L (`rc_up`, `rc_dn`: the fine code that
+    keeps the frequency one band up or down), not by B in nominal LSBs.
+- `divu`: restoring divider, QB quotient bits a cycle; the search uses 16 bits at 4 a cycle (4
+  cycles), which keeps the gap between windows short.
 - `pi_filter`: P = g·2^(S−a+5) (= 2gαU·16) saturated at 1023, zero in search and resync;
   I ← I + g·2^(S−b) LSB with 20 fraction bits, clamped to [0, 256); α and β never change.
   - Transfer window (k latched at its start): it opens at the first sign change after the
@@ -73,6 +102,10 @@ One module a file in `rtl/`, SystemVerilog, `timescale 1ns/1ps`; compiles in Ica
     Σ e·P − (e_a·P_a + e_b·P_b)/2; I += that sum /32 over the window length (n = 2^k + r cycles,
     taken as 1/2^k·(1 − r/2^(k+1)), within 12 %). A window of a steady pattern moves I by its
     exact mean (unit test). `xfer_fine`: the sign mean was ≤ 3/4 (the phase was held).
+  - Dead zone at g = 1: a window whose mean is under a quarter of the step (8 LSB) does not move
+    I. On the concave fine curve the ±32 LSB step reads the mean 4 to 7 LSB high; a retained I
+    (zero drift) or a good preset must not take that bias, and the window at 2^-2 measures what
+    is left with a quarter of it.
   - Ramp (PULLIN): I ← I + e·P/256.
   - A hold (standby, open loop) drops an open window.
 - `algc` (reference paper III.B–C: two cascaded leaky integrators, the first fed by the sign):
@@ -127,11 +160,21 @@ One module a file in `rtl/`, SystemVerilog, `timescale 1ns/1ps`; compiles in Ica
   ring's noise the locked loop reaches ~80), gain flag above 2^-3.
 - `lock` pin = lock from `seq` ∧ running ∧ no forced low ∧ no restart.
 
-## Figures (model, synthetic tables, 8 seeds a N, drift 0 and ±2 %)
-`python3 model/run.py --synthetic --dir build/closure/full3`: lock 7.7–8.0 µs by N (worst 8.04),
-relock 1.72–1.80 µs (worst 1.80, the ±2 % drift cases included), bandwidth 1.4–2.4 MHz with
-≤ 0.4 dB peaking, settled gain g_min, monitor latency 255 cycles, no false flag. See
-`docs/model.md` for the run set and the noise and detector-offset runs.
+## Figures (model, measured tables, 8 seeds a N, drift 0 and ±2 %)
+Tables: `python3 benches/measure/osc.py --corner C` and `det.py --corner C` (design-time header,
+this branch's cells), DCR record: VR's response to BBUP 1.4 ns with the mean step of that lag
+alone (the DCR bench's record is not on this branch). `python3 model/run.py --osc osc_C.json
+--det det.json --dcr dcr.json --scenarios lock --seeds 8`, then `--scenarios spur,bw,monitor`:
+
+| corner | lock µs (worst of N) | relock µs (worst) | windows | α_p at lock % | bandwidth MHz | ref_spur dBc |
+|---|---|---|---|---|---|---|
+| tt | 9.62 | 2.66 (N = 10) | 3–4 | 2.39–4.27 | 2.58 | −64.4 |
+| ss | 11.06 | 3.36 (N = 16) | 3–5 | 1.48–4.86 | 2.59 | −70.9 |
+| ff | 11.06 | 2.56 (N = 10) | 3–5 | 2.30–4.14 | 4.56 | −80.1 |
+
+Every N and seed locks and relocks at the three corners; `relock` (≤ 2 µs) is not met. The
+synthetic tables now follow the measured curve (`docs/model.md`), and the figures above replace
+the earlier synthetic ones (lock 8.0, relock 1.80 µs on tables of 0.078 to 0.1 % a code).
 
 ## Where this leaves the architecture and the paper
 - R1: α = 2^-4 and β = 2^-14 never change. The transfer moves the mean proportional correction
@@ -152,12 +195,18 @@ relock 1.72–1.80 µs (worst 1.80, the ±2 % drift cases included), bandwidth 1
 - At g_min the proportional range is 1/16 LSB: an instantaneous frequency step of 0.2 % while
   locked swings the phase past 100 ps before the gain rises; the loop relocks in ~2 µs (model
   `fstep` scenario), 2.8 µs for 1 %, 4 to 6 µs for 2 %. Slow drifts are followed.
-- Relock with a 2 % standby drift rests on the proportional step at g = 1 (32 LSB: 2.5 to 3.2 %
-  of f, 2.2 % where the ring's gain per code is 30 % low); a larger drift pulls in slowly.
+- Relock with a 2 % standby drift rests on the proportional step at g = 1: 32 LSB, the PROP
+  bank's full scale (64 units), so U cannot make it larger (F17): 2.3 to 4.3 % of f at the lock
+  codes the search now aims at, 1.5 % at ss N = 16 (band 14, F ≈ 175: at ss the top bands'
+  step is about the whole fine range). A normalisation of U from the fine gain at the code
+  (L's slope) was tried and left out: at the aim the gain is nominal, and above it P saturates.
+- Relock is ~2.0 to 2.7 µs: wake 0.15, pull-in 0.2 to 0.6, three 8-cycle transfer windows of
+  ~20 cycles each (the window, then the word crossing's round trip before the next), 16 cycles
+  of lock detection.
 
 ## Not built
 - Case 4 of the second review (a band move while locked in sub-steps of a few LSB, offsetting the
   fine code and letting the loop settle after each): a rail move is one band step with I
-  re-centred by the measured band step in the same word.
+  re-centred through the fine curve in the same word.
 - Unit benches of `regs`, `wake`, `monitor`, `band_search` and `psc_count` on their own: they are
   exercised only through the closed-loop scenarios.

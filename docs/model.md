@@ -7,7 +7,7 @@ unchanged in Verilator 5 (`--binary --timing`, the default) and Icarus 13 (`-g20
 
 ```
 python3 model/run.py --synthetic                       # synthetic tables, Verilator, ~25 s
-python3 model/run.py --osc osc.json --det det.json --dir build/model/tt --corner tt
+python3 model/run.py --osc osc.json --det det.json --dcr dcr.json --dir build/model/tt --corner tt
 python3 model/budget.py --synthetic                    # budget with placeholder ring inputs
 python3 model/plot_lock.py --synthetic --n 16          # docs/img/lock_transient.png
 ```
@@ -17,8 +17,15 @@ python3 model/plot_lock.py --synthetic --n 16          # docs/img/lock_transient
 - Band b = ones in `BAND_T`; DCR code u = 16·ones(`FINE_T`) + `FINE_B` + `DITH` + `BBUP`·P/16
   (docs/design.md).
 - VR lag: u_f ← u + (u_f − u)·exp(−Δt/τ), exact for a code that is constant between changes; it is
-  advanced at every code change and every CK edge. τ = `vr_tau_ns` of the record.
-- f(b, u_f): the measured table (`bands[].u`, `bands[].f_mhz`), linear interpolation in u, linear
+  advanced at every code change and every CK edge. τ = `vr_tau_ns` of the record, for the fine
+  part F + DITH.
+- Proportional part (F2): BBUP·Σ_k PROP[k]·2^(k−4)·w_k with its own lag τ_b = `vr_bbup_tau_ns` of
+  the DCR record (VR's response to BBUP). The leg weights come from the DCR's measured dynamic
+  step, `prop_ratio[k]` (the dynamic over the static step of leg k, BBUP toggling at the
+  reference rate): w_k = prop_ratio[k] / (1 − (2τ_b/T)·tanh(T/2τ_b)), T = 10 ns, the second
+  factor being the mean step of the lag alone over a REF half period, so that the model's mean
+  step equals the measured one. `model/run.py` writes them into the table file (a `prop` line).
+- f(b, u_f + u_p): the measured table (`bands[].u`, `bands[].f_mhz`), linear interpolation in u, linear
   extrapolation past the end points; times `fscale` (1; the monitor test sets 1 ± 0.01).
 - Period T_k = 1/f + j_k + w_k: j_k white, N(0, `osc_jit_ps`); w_k = w_{k−1} + N(0, `osc_rw_fs`)
   random walk. Both zero by default; seeded (splitmix64, Box–Muller, `model/secal_rng.svh`).
@@ -76,7 +83,9 @@ and search event. Time is read through `now()` (a real copy of `$realtime`), whi
 |---|---|
 | `lock_us`, `lock_us_nN` | `relock` runs at N = 10..16, `--seeds` (8) seeds, each drift of `--drift` (0, −2, +2 %): `rst_n` rising to locked; worst |
 | `relock_us`, `relock_us_nN` | same runs: 5 µs standby, request falling to locked; worst over seeds and drifts; `relock_us_drift` the worst of the drift runs |
-| `windows_max` | search windows used, read from the logic's status (register A, bits 14:12) once locked, worst of N; the harness also prints `search_codes`, the codes tried before PROP first acts |
+| `windows_max` | search windows used, read from the logic's status (register A, bits 14:12) in every run, locked or not (F12), worst over all runs; the harness also prints `search_codes`, the codes tried before PROP first acts, `search_windows_model` (windows it saw start) and `search_gap_cycles_max` (REF cycles from a window's end to the next one's start) |
+| `alpha_p_pct_min`, `alpha_p_pct_max` | the proportional step at g = 1 (±32 LSB, the PROP bank's full scale) in % of f at each cold lock's band and fine code, from the table (the local slope over ±8 codes), over the runs (F17) |
+| `dcr_bbup_tau_ns`, `dcr_prop_weight_min`, `_max`, `dcr_record_missing` | the DCR record the run used (`--dcr`; `--synthetic` without it takes a synthetic one: τ_b 1.4 ns and the lag's own mean step, weights 1). A measured oscillator record without `--dcr` runs the static step and prints `dcr_record_missing = 1` |
 | `monitor_flag_cycles` | `monitor` runs at the lowest and highest N, +1 % and −1 %, the move at eight phases (every 32 REF cycles) after the monitor armed: REF cycles from the move to the frequency flag (`irq` enabled for it alone), worst |
 | `monitor_false_flags` | `irq` (enabled for the frequency, phase and gain flags) rising while locked, summed over every run; flags are cleared at each lock rise; the runs that flagged are listed in `figures.json` |
 | `ref_spur_dbc` | 5 µs of CK rises once locked; excess phase φ_k = 2π·(t_k − fit)/T; Hann-windowed tone at 50 MHz, sideband 20·log10(\|φ\|/2); worst of N |
@@ -85,10 +94,15 @@ and search event. Time is read through `now()` (a real copy of `$realtime`), whi
 | `gain_settled`, `pe_rms_ps`, `loop_gain_G` | the same run: mean gain word and rms detector phase error over the record; G = N·g·α·U·K_T·√(2/π)/σ_e (R9), K_T at 800 MHz from the table |
 
 Seeds: with `--synthetic`, seed 1 is the nominal table and every other seed draws its own table
-inside what the transistor ring may give (`synthetic_table(seed)`): LSB 0.078 to 0.1 % of f, the
-gain per code bowed by up to ±30 % over the fine range (one bow for the DCR, ±5 % more a band),
-band ends f(0, 0) 430 to 455 MHz and f(15, 255) 900 to 1000 MHz with the period linear in the band
-plus ±0.3 % a band, VR τ 1 to 2 ns. With a measured record every seed runs the same table. Every
+around the measured ring, never narrower (F13; `synthetic_table(seed)`): the relative gain per code
+a/(1 + u/c)², f = f(b, 0)·exp(a·c·u/(c + u)), the form the measured tables follow (tt: a 0.214 %,
+c 154; 0.21 % of f a code at u = 0, 0.064 % at 128, 0.031 % at 247); seed 1 is that tt shape with
+the tt band ends (310 and 1231 MHz) and τ 1.39 ns; other seeds draw a 0.17 to 0.27 % and c 110 to
+200 (gain ratios 5:1 to 10:1 over the fine range, the measured 6.9:1 inside), each band's a within
+±8 % (measured ±7 %), band periods t0 + (t15 − t0)·x + bow·(t0 − t15)·x(1 − x) with bow −0.15 to
++0.02 (tt −0.08), f(0, 0) 265 to 455 MHz, f(15, 255) 880 to 1400 MHz, ±0.5 % a band, τ 1 to 2 ns.
+The earlier tables (0.078 to 0.1 % a code, nearly straight) relocked in 1.8 µs where the measured
+ones took up to 7.6 µs. With a measured record every seed runs the same table. Every
 seed also moves the ring's start (above) and the arbiter's tie-breaks.
 
 Every run carries the oscillator noise, `--jit-ps` and `--rw-fs` (or the record's `jit_ps`, `rw_fs`;
@@ -103,7 +117,15 @@ A run that does not lock prints ten times its limit (400 µs). Exit 1 when a sim
 or run, 2 when an assertion fired. At most 2 simulations at once (`--jobs`). Per-frequency jitter
 transfer goes to `figures.json` in the run folder.
 
-## Figures, synthetic tables (this logic)
+## Figures, this branch (logic after F12, F15, F17's search aim)
+
+Measured tables at tt, ss and ff: `docs/logic.md`, Figures. Synthetic tables drawn around the
+measured ring, `python3 model/run.py --synthetic --scenarios lock,spur,bw --seeds 8`
+(`build/model/syn_fin`, 245 runs): lock 11.90 µs, relock 2.44 µs (every run locks and relocks),
+windows ≤ 5, α_p at lock 2.8 to 4.7 %, bandwidth 3.11 MHz (peaking ≤ 0.6 dB), ref_spur −80.0 dBc.
+The rows below are the earlier logic on the earlier, narrower tables.
+
+## Figures, earlier synthetic tables (the logic before F12, F15, F17)
 
 | command | lock_us | relock_us | bandwidth_mhz (peaking) | monitor | rj_model_ps | G |
 |---|---|---|---|---|---|---|
