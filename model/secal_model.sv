@@ -61,13 +61,13 @@ module secal_model;
   `define SECAL_CTRL_OPEN     16'h0004
 `endif
 `ifndef SECAL_FLAG_MON
-  `define SECAL_FLAG_MON      16'h0007   // monitor flags: frequency, phase, gain
+  `define SECAL_FLAG_MON      16'h00c7   // monitor flags: frequency, phase, gain, lock lost, stale clock
 `endif
 `ifndef SECAL_FLAG_FREQ
   `define SECAL_FLAG_FREQ     16'h0001
 `endif
 `ifndef SECAL_FLAG_ALL
-  `define SECAL_FLAG_ALL      16'h003f
+  `define SECAL_FLAG_ALL      16'h00ff
 `endif
 
   localparam real TREF = 20.0;              // ns, 50 MHz
@@ -321,6 +321,27 @@ module secal_model;
   always @(posedge irq) if (lk_ok) false_flags++;
 
   // ---------------------------------------------------------------------------
+  // Healthy-loop statistics while locked (lock up and the phase within +-100 ps):
+  // the longest run of equal signs the lock detector saw (F16), and, while the
+  // monitor is armed, the peak gain word and the largest |RUP - RDN| block (F10).
+  int  run_len = 0, run_max_locked = 0, imb_max_armed = 0;
+  logic sgn_d = 1'b0;
+  real gain_peak_armed = 0.0;
+  always @(posedge fclk) begin
+    if (sgn == sgn_d) run_len++;
+    else run_len = 1;
+    sgn_d = sgn;
+    if (lk_ok && dut.ld_en && run_len > run_max_locked) run_max_locked = run_len;
+    if (lk_ok && dut.armed && real'(dut.g) / 32768.0 > gain_peak_armed)
+      gain_peak_armed = real'(dut.g) / 32768.0;
+  end
+  always @(dut.blk_tgl) if (lk_ok && dut.armed) begin
+    int a;
+    a = (dut.imbalance < 0) ? -int'(dut.imbalance) : int'(dut.imbalance);
+    if (a > imb_max_armed) imb_max_armed = a;
+  end
+
+  // ---------------------------------------------------------------------------
   // Recording (CK rises for spur and jitter; FCLK and REF rises for bandwidth).
   int  rec_fd = 0;
   logic rec_ck = 1'b0, rec_fb = 1'b0;
@@ -382,6 +403,9 @@ module secal_model;
     $display("flags_end = %0d", f);
     $display("lock_rises = %0d", lock_rises);
     $display("false_flags = %0d", false_flags);
+    $display("run_max_locked = %0d", run_max_locked);
+    $display("gain_peak_armed = %0.5f", gain_peak_armed);
+    $display("imb_max_armed = %0d", imb_max_armed);
     $display("stby_lock_rises = %0d", stby_lock_rises);
     $display("osc_errors = %0d", osc.errors);
     $display("det_random_decisions = %0d", det.random_decisions);

@@ -6,10 +6,23 @@
 //   signs look random (half change) and its phase is held, so it locks too;
 //   a slewing loop comes in runs and does not. At y2 <= 2^-4 the step is
 //   ~34 ps at every N.
-// Loss: while locked, y2 > 2^-ul_sh for 8 cycles in a row (the ALGC rose on
-//   runs: the loop is slewing again).
+// Loss (design review, F7 and F16), while locked, on either of:
+//   - a run of equal signs of at least run_len(N) cycles that began with the
+//     gain at or below 2^-ul_sh. The gain is latched at the run's first sign:
+//     the ALGC raises g during any run, so a rule on the gain seen at the
+//     run's end would disarm itself. run_len(N) = lr16 + ((16 - N) lr_sl)/2
+//     (register LOCK): a healthy loop needs more equal signs at small N to
+//     work off a dither pulse near a fraction of 0 or 1 (the proportional
+//     step in time is N g alpha U K_T), and the length sits above the longest
+//     healthy run the model shows at each N (docs/logic.md). A slip of 0.3 %
+//     or more makes a run of ~30 cycles from g_min before the ALGC catches it:
+//     lock falls run_len cycles after the slip begins.
+//   - y2 > 2^-ul_sh for 8 cycles in a row (a slip that began at a higher gain).
+//   `lost` pulses once a loss; the sequencer's reacquisition follows it.
 // Also counts RUP - RDN over blocks of 256 FCLK cycles for the monitor's
-// phase flag (up/down imbalance).
+// phase flag (up/down imbalance), and whether the gain word rose above the
+// loss threshold 2^-ul_sh at any cycle of the block (its peak; the monitor's
+// gain flag, F10).
 module lock_detect (
   input  logic        clk,            // FCLK
   input  logic        rst_n,
@@ -20,15 +33,23 @@ module lock_detect (
   input  logic        run_s,          // ALGC: the sign is being held (|y1| >= 1/2)
   input  logic [3:0]  lk_sh, ul_sh,
   input  logic [4:0]  lk_cnt,
+  input  logic [4:0]  n,              // divide ratio (10..16)
+  input  logic [5:0]  lr16,           // loss run length at N = 16
+  input  logic [2:0]  lr_sl,          // half-cycles more for each unit of 16 - N
   input  logic        rup, rdn,
   output logic        lock,
   output logic        lost,           // pulse
   output logic signed [9:0] imbalance,
+  output logic        gain_hi,        // the last block's peak gain above 2^-ul_sh
   output logic        blk_tgl
 );
   logic       e_d;
   logic [4:0] cnt, chg;
   logic [2:0] bad;
+  logic [6:0] rl;                     // run of equal signs so far (locked), saturates
+  logic       g0_low;                 // the gain at the run's first sign was <= 2^-ul_sh
+  logic [6:0] run_len;
+  always_comb run_len = {1'b0, lr16} + 7'((({2'b0, 5'd16 - n}) * {4'd0, lr_sl}) >> 1);
   wire near = (ymag <= (16'h8000 >> lk_sh)) && !run_s;
   wire far  = ymag >  (16'h8000 >> ul_sh);
   wire flip = (e != e_d);
@@ -39,10 +60,11 @@ module lock_detect (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       e_d <= 1'b0; cnt <= '0; chg <= '0; bad <= '0; lock <= 1'b0; lost <= 1'b0;
+      rl <= '0; g0_low <= 1'b0;
     end else begin
       lost <= 1'b0;
       if (clear) begin
-        lock <= 1'b0; cnt <= '0; chg <= '0; bad <= '0;
+        lock <= 1'b0; cnt <= '0; chg <= '0; bad <= '0; rl <= '0; g0_low <= 1'b0;
       end else if (en) begin
         e_d <= e;
         if (!lock) begin
@@ -50,7 +72,9 @@ module lock_detect (
             cnt <= '0; chg <= '0;
           end else if (cnt >= lk_cnt - 1'b1) begin
             // block complete: this cycle included
-            if ({1'b0, chg} + {5'd0, flip} >= {2'b0, lk_cnt[4:1]} - {3'b0, lk_cnt[4:3]}) lock <= 1'b1;
+            if ({1'b0, chg} + {5'd0, flip} >= {2'b0, lk_cnt[4:1]} - {3'b0, lk_cnt[4:3]}) begin
+              lock <= 1'b1; rl <= 7'd1; g0_low <= 1'b1;   // this sign starts the first run
+            end
             cnt <= '0; chg <= '0;
           end else begin
             cnt <= cnt + 1'b1;
@@ -58,8 +82,14 @@ module lock_detect (
           end
         end else begin
           cnt <= '0; chg <= '0;
-          if (far) begin
-            if (bad == 3'd7) begin lock <= 1'b0; lost <= 1'b1; bad <= '0; end
+          // run of equal signs, the gain latched at its first sign
+          if (flip) begin
+            rl <= 7'd1; g0_low <= !far;
+          end else if (rl != 7'h7f) rl <= rl + 1'b1;
+          if (!flip && g0_low && rl + 1'b1 >= run_len) begin
+            lock <= 1'b0; lost <= 1'b1; bad <= '0; rl <= '0; g0_low <= 1'b0;
+          end else if (far) begin
+            if (bad == 3'd7) begin lock <= 1'b0; lost <= 1'b1; bad <= '0; rl <= '0; g0_low <= 1'b0; end
             else bad <= bad + 1'b1;
           end else bad <= '0;
         end
@@ -69,13 +99,16 @@ module lock_detect (
   // up/down imbalance, blocks of 256 FCLK cycles (always counting)
   logic [7:0]        bcnt;
   logic signed [9:0] acc;
+  logic              ghi;
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      bcnt <= '0; acc <= '0; imbalance <= '0; blk_tgl <= 1'b0;
+      bcnt <= '0; acc <= '0; imbalance <= '0; blk_tgl <= 1'b0; ghi <= 1'b0; gain_hi <= 1'b0;
     end else begin
       bcnt <= bcnt + 1'b1;
+      ghi  <= ghi | far;
       if (bcnt == 8'hff) begin
         imbalance <= acc + $signed({9'd0, rup}) - $signed({9'd0, rdn});
+        gain_hi <= ghi | far; ghi <= 1'b0;
         acc <= '0; blk_tgl <= ~blk_tgl;
       end else if (rup && !rdn && acc != 10'sd511) acc <= acc + 10'sd1;
       else if (rdn && !rup && acc != -10'sd511) acc <= acc - 10'sd1;

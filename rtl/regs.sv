@@ -18,7 +18,9 @@ module regs #(
   parameter logic [3:0] GW_SH    = 4'd0,   // wake gain 1
   parameter logic [3:0] LK_SH    = 4'd5,   // lock at |y| <= 2^-5
   parameter logic [3:0] UL_SH    = 4'd2,   // loss at |y| > 2^-2
-  parameter logic [4:0] LK_CNT   = 5'd16   // for 16 cycles
+  parameter logic [4:0] LK_CNT   = 5'd16,  // for 16 cycles
+  parameter logic [5:0] LR16     = 6'd24,  // loss: a run of 24 equal signs at N = 16
+  parameter logic [2:0] LR_SL    = 3'd2    // one more for each unit of 16 - N
 ) (
   input  logic        clk,             // REF
   input  logic        rst_n,
@@ -33,17 +35,24 @@ module regs #(
   output logic [4:0]  n,
   input  logic        seq_in_restart,  // synchronised
   // configuration
-  output logic [3:0]  a_sh, s_sh, g1_sh, g2_sh, gmin_sh, gw_sh, lk_sh, ul_sh, f_th, gm_sh,
+  output logic [3:0]  a_sh, s_sh, g1_sh, g2_sh, gmin_sh, gw_sh, lk_sh, ul_sh, f_th,
   output logic [4:0]  b_sh, lk_cnt,
+  output logic [5:0]  lr16,
+  output logic [2:0]  lr_sl,
   output logic [9:0]  p_th,
+  // code preset (F20): written to FINE's address while the sequencer is held
+  // in restart; sets codes valid, so that a wake pulls in on these codes
+  output logic        preset_wr,       // pulse
+  output logic [3:0]  pre_band,
+  output logic [7:0]  pre_fine,
   // status
   input  logic [15:0] status, fine_word, gain, cnt_word, search_word, bstep_word, phase_word,
   // flags: set pulses
-  input  logic [5:0]  flag_set,
+  input  logic [7:0]  flag_set,
   output logic        irq
 );
   logic [15:0] ctrl, filt, algc_r, lock_r, mon_r, monp_r, irqen;
-  logic [5:0]  flags;
+  logic [7:0]  flags;
   logic [4:0]  n_pend;
   logic [1:0]  nr_st;
   logic [5:0]  nr_cnt;
@@ -64,10 +73,11 @@ module regs #(
   assign lk_sh   = lock_r[3:0];
   assign ul_sh   = lock_r[7:4];
   assign lk_cnt  = lock_r[12:8];
+  assign lr_sl   = lock_r[15:13];
   assign f_th    = mon_r[3:0];
-  assign gm_sh   = mon_r[7:4];
+  assign lr16    = mon_r[13:8];
   assign p_th    = monp_r[9:0];
-  assign irq     = |(flags & irqen[5:0]);
+  assign irq     = |(flags & irqen[7:0]);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -75,14 +85,16 @@ module regs #(
       n      <= 5'd16;
       filt   <= {3'd0, S_SH, B_SH, A_SH};
       algc_r <= {GW_SH, GMIN_SH, G2_SH, G1_SH};
-      lock_r <= {3'd0, LK_CNT, UL_SH, LK_SH};
-      mon_r  <= {8'd0, 4'd3, 4'd2};                 // gain flag above 2^-3, |count-32N| >= 2
+      lock_r <= {LR_SL, LK_CNT, UL_SH, LK_SH};
+      mon_r  <= {2'd0, LR16, 4'd0, 4'd2};           // loss run at N = 16; |count-32N| >= 2
       monp_r <= 16'd128;                            // |RUP-RDN| >= 128 in 256 cycles
       irqen  <= 16'h0000;
       flags  <= '0;
+      preset_wr <= 1'b0; pre_band <= 4'd8; pre_fine <= 8'd128;
       n_pend <= 5'd16; nr_st <= 2'd0; nr_cnt <= '0; nrst <= 1'b0; n_write <= 1'b0;
     end else begin
       n_write <= 1'b0;
+      preset_wr <= 1'b0;
       flags   <= flags | flag_set;
       if (wr) case (paddr)
         4'h0: ctrl   <= {13'd0, pwdata[2:0]};
@@ -94,11 +106,14 @@ module regs #(
               end
         4'h2: filt   <= {3'd0, pwdata[12:0]};
         4'h3: algc_r <= pwdata;
-        4'h4: lock_r <= {3'd0, pwdata[12:0]};
-        4'h5: mon_r  <= {8'd0, pwdata[7:0]};
+        4'h4: lock_r <= pwdata;
+        4'h5: mon_r  <= {2'd0, pwdata[13:8], 4'd0, pwdata[3:0]};
         4'h6: monp_r <= {6'd0, pwdata[9:0]};
-        4'h7: irqen  <= {10'd0, pwdata[5:0]};
-        4'h9: flags  <= (flags & ~pwdata[5:0]) | flag_set;   // write 1 to clear
+        4'h7: irqen  <= {8'd0, pwdata[7:0]};
+        4'h9: flags  <= (flags & ~pwdata[7:0]) | flag_set;   // write 1 to clear
+        4'hA: if (ctrl[1] && seq_in_restart) begin            // code preset, in restart only
+                pre_band <= pwdata[11:8]; pre_fine <= pwdata[7:0]; preset_wr <= 1'b1;
+              end
         default: ;
       endcase
       // restart around a write of N
@@ -123,7 +138,7 @@ module regs #(
       4'h6: prdata = monp_r;
       4'h7: prdata = irqen;
       4'h8: prdata = status;
-      4'h9: prdata = {10'd0, flags};
+      4'h9: prdata = {8'd0, flags};
       4'hA: prdata = fine_word;
       4'hB: prdata = gain;
       4'hC: prdata = cnt_word;

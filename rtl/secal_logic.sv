@@ -48,20 +48,29 @@ module secal_logic (
   localparam logic [4:0] B_SH = 5'd14, LK_CNT = 5'd16;
 
   // ---------------------------------------------------------------- resets
-  logic rst_ref_n, rst_f_n, rst_p_n;
+  // wake's acknowledge time-out holds the FCLK domain in reset (asserted from
+  // REF, released on FCLK: F8, F20). The PSC domain keeps its word: the reset
+  // FCLK side sends the reset code through the crossing, on a PSC edge (R4).
+  logic rst_ref_n, rst_f_n, rst_p_n, dom_rst;
   rst_sync u_rs_ref (.clk(ref_clk), .rst_n(rst_n), .rst_n_out(rst_ref_n));
-  rst_sync u_rs_f   (.clk(fclk),    .rst_n(rst_n), .rst_n_out(rst_f_n));
+  rst_sync u_rs_f   (.clk(fclk),    .rst_n(rst_n & ~dom_rst), .rst_n_out(rst_f_n));
   rst_sync u_rs_p   (.clk(psc),     .rst_n(rst_n), .rst_n_out(rst_p_n));
 
   // ================================================================ REF
   logic       ctrl_stby, ctrl_open, restart, n_write;
-  logic [3:0] a_sh, s_sh, g1_sh, g2_sh, gmin_sh, gw_sh, lk_sh, ul_sh, f_th, gm_sh;
+  logic [3:0] a_sh, s_sh, g1_sh, g2_sh, gmin_sh, gw_sh, lk_sh, ul_sh, f_th;
   logic [4:0] b_sh, lk_cnt;
+  logic [5:0] lr16;
+  logic [2:0] lr_sl;
+  logic       preset_wr;
+  logic [3:0] pre_band;
+  logic [7:0] pre_fine;
   logic [9:0] p_th;
   logic [15:0] st_word, fine_word, gain_word, cnt_word, search_word, bstep_word, phase_word;
-  logic [5:0] flag_set;
+  logic [7:0] flag_set;
   logic       seq_ack_s, in_restart_s, lock_s, hb_s;
   logic       stby_req, running, codes_valid, ack_timeout;
+  logic       stale, stale_ev, reacq, wd_armed, cnt_stale;
   logic [2:0] wstate;
 
   regs #(.A_SH(A_SH), .B_SH(B_SH), .S_SH(S_SH), .G1_SH(G1_SH), .G2_SH(G2_SH), .GMIN_SH(GMIN_SH),
@@ -71,7 +80,8 @@ module secal_logic (
     .ctrl_stby(ctrl_stby), .ctrl_open(ctrl_open), .restart(restart), .n_write(n_write), .n(n),
     .seq_in_restart(in_restart_s),
     .a_sh(a_sh), .s_sh(s_sh), .g1_sh(g1_sh), .g2_sh(g2_sh), .gmin_sh(gmin_sh), .gw_sh(gw_sh),
-    .lk_sh(lk_sh), .ul_sh(ul_sh), .f_th(f_th), .gm_sh(gm_sh), .b_sh(b_sh), .lk_cnt(lk_cnt), .p_th(p_th),
+    .lk_sh(lk_sh), .ul_sh(ul_sh), .f_th(f_th), .b_sh(b_sh), .lk_cnt(lk_cnt), .lr16(lr16), .lr_sl(lr_sl),
+    .p_th(p_th), .preset_wr(preset_wr), .pre_band(pre_band), .pre_fine(pre_fine),
     .status(st_word), .fine_word(fine_word), .gain(gain_word), .cnt_word(cnt_word),
     .search_word(search_word), .bstep_word(bstep_word), .phase_word(phase_word),
     .flag_set(flag_set), .irq(irq));
@@ -79,10 +89,12 @@ module secal_logic (
   logic rs_req_f, rs_req_s, rs_ack_r, rs_ack_f;   // divider resync after the search
   wake u_wake (
     .clk(ref_clk), .rst_n(rst_ref_n), .stby_in(stby | ctrl_stby), .seq_ack(seq_ack_s),
-    .lock_s(lock_s), .cv_clear(restart | n_write), .rs_req(rs_req_s), .rs_ack(rs_ack_r),
+    .lock_s(lock_s), .cv_clear(n_write), .hold(restart), .cv_set(preset_wr), .hb_s(hb_s),
+    .cnt_stale(cnt_stale), .seq_in_restart(in_restart_s), .rs_req(rs_req_s), .rs_ack(rs_ack_r),
     .dcr_en(dcr_en), .run(run), .psc_rstb(psc_rstb), .pfd_rstb(pfd_rstb), .sync(sync),
     .stby_req(stby_req), .running(running), .codes_valid(codes_valid),
-    .ack_timeout(ack_timeout), .wstate(wstate));
+    .ack_timeout(ack_timeout), .stale(stale), .stale_ev(stale_ev), .reacq(reacq), .dom_rst(dom_rst),
+    .wd_armed(wd_armed), .wstate(wstate));
 
   // search window: request from FCLK, count from PSC, result to FCLK
   logic           mreq_f, mreq_r, bnd_a_tgl, bnd_b_tgl, cnt_a_v, cnt_b_v, res_v, res_stale, b_edge;
@@ -94,9 +106,11 @@ module secal_logic (
     .res_stale(res_stale), .running(running), .bnd_b_tgl(bnd_b_tgl), .b_edge(b_edge));
 
   // status from FCLK (snapshot)
-  localparam int SW = 56;
+  localparam int SW = 58;
   logic [SW-1:0] snap_f, snap_r;
   logic          snap_v;
+  wire        r_evlost = snap_r[57];
+  wire        r_ghi    = snap_r[56];
   wire [3:0]  r_state  = snap_r[55:52];
   wire [3:0]  r_band   = snap_r[51:48];
   wire [7:0]  r_fine   = snap_r[47:40];
@@ -108,28 +122,31 @@ module secal_logic (
   wire        r_evrail = snap_r[1];
   wire        r_evsrch = snap_r[0];
 
-  logic flag_freq, flag_phase, flag_gain, force_low, armed;
+  logic flag_freq, flag_phase, flag_gain, armed;
   monitor #(.WB(CWB)) u_mon (
     .clk(ref_clk), .rst_n(rst_ref_n), .running(running), .lock_s(lock_s),
-    .disarm(stby_req | restart | n_write), .n(n), .b_edge(b_edge),
-    .cnt_valid(cnt_b_v), .cnt(cnt_b_r), .hb_s(hb_s), .f_th(f_th), .p_th(p_th), .g_sh(gm_sh),
-    .blk_tgl(r_blk), .imbalance(r_imb), .gain(r_gain),
+    .disarm(stby_req | restart | n_write | stale), .n(n), .b_edge(b_edge),
+    .cnt_valid(cnt_b_v), .cnt(cnt_b_r), .f_th(f_th), .p_th(p_th),
+    .blk_tgl(r_blk), .imbalance(r_imb), .gain_hi(r_ghi),
     .flag_freq(flag_freq), .flag_phase(flag_phase), .flag_gain(flag_gain),
-    .force_low(force_low), .armed(armed), .last_cnt(last_cnt));
+    .cnt_stale(cnt_stale), .armed(armed), .last_cnt(last_cnt));
 
   // event toggles from FCLK become sticky flags
-  logic evrail_d, evsrch_d;
+  logic evrail_d, evsrch_d, evlost_d;
   logic [CWA-1:0] last_search;
   always_ff @(posedge ref_clk or negedge rst_ref_n)
     if (!rst_ref_n) begin
-      evrail_d <= 1'b0; evsrch_d <= 1'b0; last_search <= '0;
+      evrail_d <= 1'b0; evsrch_d <= 1'b0; evlost_d <= 1'b0; last_search <= '0;
     end else begin
-      if (snap_v) begin evrail_d <= r_evrail; evsrch_d <= r_evsrch; end
+      if (dom_rst) begin evrail_d <= 1'b0; evsrch_d <= 1'b0; evlost_d <= 1'b0; end   // FCLK's toggles restart at 0
+      else if (snap_v) begin evrail_d <= r_evrail; evsrch_d <= r_evsrch; evlost_d <= r_evlost; end
       if (res_v) last_search <= res_cnt;
     end
-  assign flag_set = {ack_timeout,
-                     snap_v && (r_evsrch != evsrch_d),
-                     snap_v && (r_evrail != evrail_d),
+  assign flag_set = {stale_ev,
+                     snap_v && !dom_rst && (r_evlost != evlost_d),
+                     ack_timeout,
+                     snap_v && !dom_rst && (r_evsrch != evsrch_d),
+                     snap_v && !dom_rst && (r_evrail != evrail_d),
                      flag_gain, flag_phase, flag_freq};
 
   assign st_word     = {r_band, stby_req, wstate, armed, codes_valid, running, lock, r_state};
@@ -140,12 +157,16 @@ module secal_logic (
   assign bstep_word  = {8'd0, r_bstep};
   assign phase_word  = {{6{r_imb[9]}}, r_imb};
 
-  assign lock = lock_s & running & ~force_low & ~restart;   // restart (or a write of N) drops it at once
+  // restart (or a write of N) drops it at once; a stale clock holds it low
+  // until a fresh lock after the forced reacquisition (wake's watchdog, F8)
+  assign lock = lock_s & running & ~stale & ~restart & ~reacq;
 
   // configuration to FCLK, whole
-  localparam int CFW = 47;
-  localparam logic [CFW-1:0] CF_RST = {5'd16, A_SH, B_SH, S_SH, G1_SH, G2_SH, GMIN_SH, GW_SH, LK_SH, UL_SH, LK_CNT};
-  wire [CFW-1:0] cfg_r = {n, a_sh, b_sh, s_sh, g1_sh, g2_sh, gmin_sh, gw_sh, lk_sh, ul_sh, lk_cnt};
+  localparam int CFW = 68;
+  localparam logic [CFW-1:0] CF_RST = {4'd8, 8'd128, 6'd24, 3'd2,
+                                       5'd16, A_SH, B_SH, S_SH, G1_SH, G2_SH, GMIN_SH, GW_SH, LK_SH, UL_SH, LK_CNT};
+  wire [CFW-1:0] cfg_r = {pre_band, pre_fine, lr16, lr_sl,
+                          n, a_sh, b_sh, s_sh, g1_sh, g2_sh, gmin_sh, gw_sh, lk_sh, ul_sh, lk_cnt};
   logic [CFW-1:0] cfg_f;
 
   // ================================================================ crossings
@@ -161,7 +182,7 @@ module secal_logic (
 
   logic stby_req_f, restart_f, open_f, cv_f;
   sync2 #(.W(4), .RST_VAL(4'b0100)) u_s_rf (.clk(fclk), .rst_n(rst_f_n),
-    .d({stby_req, restart, ctrl_open, codes_valid}), .q({stby_req_f, restart_f, open_f, cv_f}));
+    .d({stby_req, restart | reacq, ctrl_open, codes_valid}), .q({stby_req_f, restart_f, open_f, cv_f}));
 
   sync2 u_s_rsq (.clk(ref_clk), .rst_n(rst_ref_n), .d(rs_req_f), .q(rs_req_s));
   sync2 u_s_rsa (.clk(fclk), .rst_n(rst_f_n), .d(rs_ack_r), .q(rs_ack_f));
@@ -199,6 +220,10 @@ module secal_logic (
   wire [3:0] f_lk     = cfg_f[12:9];
   wire [3:0] f_ul     = cfg_f[8:5];
   wire [4:0] f_lkcnt  = cfg_f[4:0];
+  wire [2:0] f_lrsl   = cfg_f[49:47];
+  wire [5:0] f_lr16   = cfg_f[55:50];
+  wire [7:0] f_pfine  = cfg_f[63:56];
+  wire [3:0] f_pband  = cfg_f[67:64];
 
   logic        bs_start, bs_abort, bs_code_set, bs_done, bs_not_br, bs_lim, bs_busy;
   logic [3:0]  bs_band, band;
@@ -218,11 +243,11 @@ module secal_logic (
   logic [3:0]  g_ls;
   logic signed [9:0] imbalance;
   logic [3:0]  state;
-  logic        ev_rail, ev_search, xload;
+  logic        ev_rail, ev_search, xload, ev_lost, ld_ghi;
 
   seq u_seq (
     .clk(fclk), .rst_n(rst_f_n), .stby_req(stby_req_f), .restart(restart_f), .open_loop(open_f),
-    .cv(cv_f), .e(sgn), .rs_req(rs_req_f), .rs_ack(rs_ack_f),
+    .cv(cv_f), .pre_band(f_pband), .pre_fine(f_pfine), .e(sgn), .rs_req(rs_req_f), .rs_ack(rs_ack_f),
     .g_load(g_load), .g_ls(g_ls), .g_low(g <= (16'h8000 >> (f_gmin - 4'd1))),
     .xfer_fine(xfer_fine), .xload(xload), .xbusy(code_busy),
     .bs_start(bs_start), .bs_abort(bs_abort), .bs_code_set(bs_code_set), .bs_done(bs_done),
@@ -256,10 +281,16 @@ module secal_logic (
 
   lock_detect u_ld (
     .clk(fclk), .rst_n(rst_f_n), .en(ld_en), .clear(ld_clear), .e(sgn), .ymag(ymag), .run_s(g_run),
-    .lk_sh(f_lk), .ul_sh(f_ul), .lk_cnt(f_lkcnt), .rup(rup), .rdn(rdn),
-    .lock(ld_lock), .lost(ld_lost), .imbalance(imbalance), .blk_tgl(blk_tgl));
+    .lk_sh(f_lk), .ul_sh(f_ul), .lk_cnt(f_lkcnt), .n(f_n), .lr16(f_lr16), .lr_sl(f_lrsl),
+    .rup(rup), .rdn(rdn),
+    .lock(ld_lock), .lost(ld_lost), .imbalance(imbalance), .gain_hi(ld_ghi), .blk_tgl(blk_tgl));
 
-  assign snap_f = {state, band, i_int, g, imbalance, blk_tgl, bs_bstep, bs_nwin, ev_rail, ev_search};
+  // loss of lock: a toggle to REF (the sticky lock-lost flag)
+  always_ff @(posedge fclk or negedge rst_f_n)
+    if (!rst_f_n) ev_lost <= 1'b0;
+    else if (ld_lost) ev_lost <= ~ev_lost;
+
+  assign snap_f = {ev_lost, ld_ghi, state, band, i_int, g, imbalance, blk_tgl, bs_bstep, bs_nwin, ev_rail, ev_search};
 
   // the DCO word, whole, to PSC
   localparam int DWW = 4 + 8 + FW + 10;

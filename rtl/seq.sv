@@ -46,6 +46,8 @@ module seq #(
   input  logic        restart,
   input  logic        open_loop,
   input  logic        cv,             // codes valid
+  input  logic [3:0]  pre_band,       // host code preset (valid with cv in RESET: F20)
+  input  logic [7:0]  pre_fine,
   input  logic        e,              // sign
   input  logic        g_low,          // ALGC gain within 2 g_min: descent over
   output logic        g_load,         // ALGC: load the schedule's gain 2^-g_ls
@@ -96,6 +98,7 @@ module seq #(
   logic       pwait;                  // PULLIN after the resync: the PROP word not yet in the DCR
   logic [1:0] wcnt;                   // FREEZE: cycles since entry
   logic       wtaken, wdone;          // FREEZE: a word with the wake gain taken, delivered
+  logic       cap_init;               // CAPTURE entered in open loop: load g = 1 when it ends
 
   assign state      = st;
   assign in_restart = (st == ST_RESET);
@@ -111,7 +114,9 @@ module seq #(
     int_en  = run_f && (st != ST_PULLIN);
     pi_hold = !run_f;
     g_en    = run_f && (st == ST_TRACK);   // held at the schedule's gain until TRACK
-    ld_en   = run_f && (st == ST_TRACK);
+    // the lock detector also watches a locked loop in open loop (the monitor's
+    // frequency test): its loss drops lock while the filter stays held (F7)
+    ld_en   = (st == ST_TRACK) && (run_f || (active && ld_lock));
     // pull-in (after a wake or the resync): once the sign has held for 4 cycles
     // the ring drifted in standby, or the search left a residual (a phase offset
     // of up to one CK is gone in <= 4 cycles at g = 1): I follows the
@@ -131,7 +136,7 @@ module seq #(
       xlong <= 1'b0; fin_done <= 1'b0;
       wcnt <= '0; wtaken <= 1'b0; wdone <= 1'b0; xs_wait <= 1'b0; xs_taken <= 1'b0;
       gsh <= '0; g_load <= 1'b0; g_ls <= '0;
-      woke <= 1'b0; e_d <= 1'b0; band <= 4'd8;
+      woke <= 1'b0; e_d <= 1'b0; band <= 4'd8; cap_init <= 1'b0;
       bs_start <= 1'b0; bs_abort <= 1'b0; pi_load <= 1'b0; pi_load_val <= 8'd128;
       pi_adj <= 1'b0; pi_adj_val <= '0; xfer_start <= 1'b0; g_init <= 1'b0; g_wake <= 1'b0;
       ld_clear <= 1'b1; holdoff <= '0; ev_rail <= 1'b0; ev_search <= 1'b0; rail_done <= 1'b0;
@@ -180,7 +185,11 @@ module seq #(
         ST_RESET: begin
                     band <= 4'd8; pi_load <= 1'b1; pi_load_val <= 8'd128; g_init <= 1'b1;
                     ld_clear <= 1'b1; woke <= 1'b0;
-                    if (!restart) begin bs_start <= 1'b1; st <= ST_SEARCH; end
+                    if (!restart && cv) begin
+                      // codes valid in restart: a host preset (F20); pull in on it
+                      band <= pre_band; pi_load_val <= pre_fine; cnt <= '0;
+                      rs_req <= ~rs_req; st <= ST_RESYNC;
+                    end else if (!restart) begin bs_start <= 1'b1; st <= ST_SEARCH; end
                   end
         ST_SEARCH: begin
                     if (bs_code_set) begin band <= bs_band; pi_load <= 1'b1; pi_load_val <= bs_fine; end
@@ -190,7 +199,9 @@ module seq #(
                       rs_req <= ~rs_req; st <= ST_RESYNC;
                     end
                   end
-        ST_CAPTURE: if (run_f) begin
+        ST_CAPTURE: if (run_f && cap_init) begin
+                    g_init <= 1'b1; cap_init <= 1'b0; cnt <= '0;   // open loop released
+                  end else if (run_f) begin
                     cnt <= cnt + 1'b1;
                     if ((cnt != '0 && e != e_d) || cnt == 7'd63) begin
                       nx <= '0; gsh <= '0; st <= ST_XFER;
@@ -211,8 +222,10 @@ module seq #(
                     xfer_start <= 1'b1;     // next window, once the last one's I is in the DCR
                   end
         ST_TRACK: begin
-                  if (run_f && ld_lost) begin
-                    cnt <= '0; woke <= 1'b0; g_init <= 1'b1; st <= ST_CAPTURE;
+                  if (ld_lost) begin
+                    // in open loop the gain stays held until the host releases it
+                    cnt <= '0; woke <= 1'b0; st <= ST_CAPTURE;
+                    if (run_f) g_init <= 1'b1; else cap_init <= 1'b1;
                   end else if (run_f && !xfer_busy && !xfer_start && !xs_wait) begin
                     // until lock and the end of the gain's descent: the mean into I
                     // every 16 cycles; then one last window of 128 cycles, whose

@@ -3,14 +3,37 @@
 // (the ALGC's |y1| under 1/2) and at least 6 sign changes; none with a large
 // |y|, with signs in runs, or while the ALGC reports a run; loss after 8
 // cycles of |y| > 2^-2; the RUP/RDN imbalance over 256 cycles.
+// Loss on a run of equal signs (F7, F16): run_len(N) = lr16 + (16 - N) lr_sl / 2
+// = 24 at N = 16, 30 at N = 10 (lr16 = 24, lr_sl = 2): loss on the run's
+// run_len-th sign, none with runs one shorter; the gain latched at the run's
+// first sign (a gain that rises during the run, as the ALGC's does, below the
+// loss threshold: the run still drops lock); none over long random signs; the
+// block's peak gain above 2^-2 (gain_hi).
 module tb_lock_detect;
-  logic clk = 0, rst_n = 1, en = 1, clear = 0, e = 0, rup = 0, rdn = 0, lock, lost, bt, run_s = 0;
+  logic clk = 0, rst_n = 1, en = 1, clear = 0, e = 0, rup = 0, rdn = 0, lock, lost, bt, run_s = 0, ghi;
+  logic [4:0] nn = 5'd16; int lost_n = 0, k;
   logic [15:0] ymag; logic signed [9:0] imb;
   int seed = 5;
   int errors = 0, n;
   lock_detect dut (.clk(clk), .rst_n(rst_n), .en(en), .clear(clear), .e(e), .ymag(ymag), .run_s(run_s),
-    .lk_sh(4'd4), .ul_sh(4'd2), .lk_cnt(5'd16), .rup(rup), .rdn(rdn), .lock(lock), .lost(lost),
-    .imbalance(imb), .blk_tgl(bt));
+    .lk_sh(4'd4), .ul_sh(4'd2), .lk_cnt(5'd16), .n(nn), .lr16(6'd24), .lr_sl(3'd2),
+    .rup(rup), .rdn(rdn), .lock(lock), .lost(lost), .imbalance(imb), .gain_hi(ghi), .blk_tgl(bt));
+  always @(posedge clk) if (lost) lost_n++;
+  // lock again (small |y|, alternating), then hold e for `len` signs; returns
+  // the cycles to lock low (0: still locked)
+  task automatic run_of(input int len, input logic [15:0] y0, input logic [15:0] y1, output int at);
+    ymag = y0; k = 0;
+    while (!lock && k < 100) begin @(negedge clk) e = ~e; k++; end
+    repeat (40) @(negedge clk) e = ~e;
+    at = 0;
+    for (int i = 1; i <= len; i++) begin
+      @(negedge clk); e = 1'b1;
+      if (i > len / 2) ymag = y1;       // the gain rises during the run
+      @(posedge clk); #1;
+      if (!lock && at == 0) at = i;
+    end
+    @(negedge clk) e = 1'b0;
+  endtask
   always #5 clk = ~clk;
   task automatic chk(input string m, input bit ok); if (!ok) begin errors++; $display("FAIL %s", m); end endtask
   initial begin
@@ -51,6 +74,38 @@ module tb_lock_detect;
     @(negedge clk);
     $display("imbalance = %0d", imb);
     chk("imbalance", imb >= 178 && imb <= 182);
+    // run rule at N = 16: runs of 23 hold lock, a run of 24 drops it on its 24th sign
+    nn = 5'd16;
+    run_of(23, 16'h0040, 16'h0040, n);
+    chk($sformatf("N = 16: a run of 23 dropped lock at %0d", n), n == 0 && lock);
+    run_of(40, 16'h0040, 16'h0040, n);
+    $display("loss_run_n16 = %0d", n);
+    chk($sformatf("N = 16: run of 40 lost lock at sign %0d (24 wanted)", n), n == 24);
+    // N = 10: 30
+    nn = 5'd10;
+    run_of(29, 16'h0040, 16'h0040, n);
+    chk($sformatf("N = 10: a run of 29 dropped lock at %0d", n), n == 0 && lock);
+    run_of(40, 16'h0040, 16'h0040, n);
+    $display("loss_run_n10 = %0d", n);
+    chk($sformatf("N = 10: run of 40 lost lock at sign %0d (30 wanted)", n), n == 30);
+    // the gain rises during the run to 2^-2.4 (below the loss gain): the gain
+    // latched at the run's first sign keeps the rule armed
+    nn = 5'd16;
+    run_of(40, 16'h0040, 16'h1800, n);
+    chk($sformatf("rising gain: lost at sign %0d (24 wanted)", n), n == 24);
+    // healthy: random signs with small |y| for 20000 cycles (longest run well
+    // under 24) and the dither's runs of 13: no loss
+    run_of(1, 16'h0040, 16'h0040, n);
+    k = lost_n;
+    for (int i = 0; i < 10000; i++) @(negedge clk) e = ((i / 13) % 2 == 1);
+    for (int i = 0; i < 10000; i++) @(negedge clk) e = $urandom % 2;
+    chk($sformatf("losses over a healthy run: %0d", lost_n - k), lost_n == k && lock);
+    // peak gain: one cycle above 2^-2 in a block raises gain_hi for that block
+    @(posedge bt or negedge bt);
+    chk("gain_hi with a small gain", !ghi);
+    @(negedge clk) ymag = 16'h2400; @(negedge clk) ymag = 16'h0040;
+    @(posedge bt or negedge bt); #1;
+    chk("gain_hi missed a one-cycle peak", ghi);
     if (errors == 0) $display("RESULT PASS"); else $display("RESULT FAIL %0d", errors);
     $finish;
   end

@@ -312,10 +312,11 @@ module tb_loop;
         if (lock) fail("lock still high with a stopped clock");
         else $display("fault_to_lock_low_cycles = %0d", int'(($realtime - t0) / 20.0));
         // the loop may lose lock by itself first (a stopped PSC freezes the
-        // code and DITH); the monitor's stale-count flag follows within a window
+        // code and DITH); the watchdog's stale clock flag (FLAGS[7]) follows
+        // within a window (a missing count) or HB_TO cycles (no heartbeat)
         apb_read(4'h9, d);
-        while (!d[0] && $realtime < t0 + 20.0 * 600) apb_read(4'h9, d);
-        if (!d[0]) fail("frequency flag not raised");
+        while (!d[7] && $realtime < t0 + 20.0 * 600) apb_read(4'h9, d);
+        if (!d[7]) fail("stale clock flag not raised");
         else $display("fault_to_flag_cycles = %0d", int'(($realtime - t0) / 20.0));
       end
       else if (scn == "ackto") begin                            // case 2: seq never acknowledges
