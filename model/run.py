@@ -11,6 +11,18 @@ scenarios (at most --jobs simulations at once) and prints the figures as
   relock_us, relock_us_n10..          after --stby-us of standby, request falling to locked
   monitor_flag_cycles                 locked, filter held (open loop), oscillator +-1 %
   monitor_false_flags                 flags raised after lock in every locked run
+  armed_us_min                        the shortest armed time of a held locked segment (F11)
+  run_max_locked_nN                   the longest run of equal signs in a healthy locked run (F16)
+  lock_false_losses                   lock falls with no fault, standby or restart (F16)
+  loss_cycles_max, loss_missed        frequency steps of 0.3, 1, 3 % while locked: REF cycles
+                                      to lock low, runs that kept lock (F7)
+  slow_slip_locked_max                slow steps (ramps): comparisons with lock up and
+                                      |pe| > 100 ps
+  stop_lock_low_cycles_max            the oscillator stopped 10 and 300 cycles after lock and
+  stop_relock_us_max                  after a wake, and a standby during a stop (F8, F20)
+  bad_relock                          comparisons with |pe| > 100 ps under a lock that rose
+                                      after a fault ended (a lock on a wrong phase)
+  flag_*_runs, flags_missed           each monitor flag raised by its own fault (F10)
   ref_spur_dbc                        largest tone at +-50 MHz from the carrier, worst of N
   bandwidth_mhz                       -3 dB of the jitter transfer, worst of N
   rj_model_ps                         N = 16 with the noise sources, 10 kHz to 25 MHz
@@ -236,8 +248,12 @@ def main():
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--seeds", type=int, default=8, help="lock and relock runs at this many seeds from --seed (worst)")
     ap.add_argument("--n", default="10-16", help="N values, e.g. 10-16 or 10,16")
-    ap.add_argument("--scenarios", default="lock,monitor,spur,bw,jitter",
-                    help="lock (cold start and relock), monitor, spur, bw, jitter")
+    ap.add_argument("--scenarios", default="lock,monitor,modes,spur,bw,jitter",
+                    help="lock (cold start and relock), monitor, modes (loss of lock, stopped "
+                         "clock, the dither near 0 and 1), spur, bw, jitter")
+    ap.add_argument("--armed-us", type=float, default=20.0,
+                    help="each locked segment of the lock, relock and dither runs holds this long "
+                         "with the monitor armed (F11)")
     ap.add_argument("--hold-us", type=float, default=3.0, help="lock must hold this long")
     ap.add_argument("--limit-us", type=float, default=40.0, help="a lock not reached by then fails")
     ap.add_argument("--stby-us", type=float, default=5.0, help="standby length")
@@ -300,7 +316,8 @@ def main():
                 for dr in drifts:
                     nm = f"relock_n{n}" + (f"_s{sk}" if a.seeds > 1 else "") + (
                         f"_d{dr:+g}" if dr != 0.0 else "")
-                    runs.append((nm, sd + noise + ["scenario=relock", f"N={n}", f"stby_drift_pct={dr}"],
+                    runs.append((nm, sd + noise + ["scenario=relock", f"N={n}", f"stby_drift_pct={dr}",
+                                                   f"armed_us={a.armed_us}"],
                                  "relock", {"n": n, "drift": dr}))
     if "monitor" in scen:
         for n in sorted({ns[0], ns[-1]}):
@@ -309,6 +326,28 @@ def main():
                     runs.append((f"monitor_n{n}_{'p' if d > 0 else 'm'}_d{k}",
                                  common + noise + ["scenario=monitor", f"N={n}", f"mon_dir={d}", f"mon_delay={k}"],
                                  "monitor", {"n": n}))
+    if "modes" in scen:
+        # loss of lock (F7, F16), the stopped clock (F8, F20), each flag by its fault (F10)
+        for n in sorted({ns[0], ns[-1]}):
+            for pct in (0.3, -0.3, 1, -1, 3, -3):
+                runs.append((f"fstep_n{n}_{pct:+g}", common + noise + [
+                    "scenario=fstep", f"N={n}", f"fstep_pct={pct}", "armed_us=1"], "fstep", {"n": n}))
+            for pct, rus in ((1, 5), (-1, 5), (0.3, 2)):   # slow steps: the ALGC's gain rises first
+                runs.append((f"slow_n{n}_{pct:+g}_r{rus:g}", common + noise + [
+                    "scenario=fstep", f"N={n}", f"fstep_pct={pct}", f"fstep_ramp_us={rus}", "armed_us=1"],
+                    "slow", {"n": n}))
+            stop_c = [c for c in common if not c.startswith("hold_us")] + noise + ["hold_us=0.02"]
+            for k in (10, 300):
+                for w in (0, 1):
+                    runs.append((f"stop_n{n}_{'wake' if w else 'lock'}_k{k}", stop_c + [
+                        "scenario=stop", f"N={n}", f"stop_after={k}", f"stop_wake={w}"], "stop", {"n": n}))
+            runs.append((f"stop_n{n}_stby", stop_c + ["scenario=stop", f"N={n}", "stop_after=10",
+                                                      "stop_stby=1"], "stop_stby", {"n": n}))
+        for n in ns:
+            for fr in (0.03, 0.97):
+                runs.append((f"dither_n{n}_f{fr:g}", common + noise + [
+                    "scenario=dither", f"N={n}", f"dither_frac={fr}", f"armed_us={a.armed_us}"],
+                    "dither", {"n": n}))
     if "spur" in scen:
         for n in ns:
             runs.append((f"spur_n{n}", common + noise + ["scenario=record", f"N={n}", "rec_us=5",
@@ -438,6 +477,46 @@ def main():
                 fig["pe_rms_ps"] = r["pe_rms_ps"]
                 fig["loop_gain_G"] = (16 * r["gain_mean"] * 2.0 ** -4 * 2.0 ** 9 * kt *
                                       math.sqrt(2 / math.pi) / r["pe_rms_ps"])
+    if "modes" in scen or "lock" in scen:
+        healthy = ("relock", "dither", "spur", "bw", "jitter", "monitor")
+        for n in ns:
+            v = [int(r.get("run_max_locked", 0)) for nm, kind, info, r in results
+                 if kind in healthy and info["n"] == n]
+            if v:
+                fig[f"run_max_locked_n{n}"] = max(v)
+        for o in range(10):                       # by the octave of the gain at the run's first sign
+            v = [int(r.get(f"run_max_oct{o}", 0)) for nm, kind, info, r in results if kind in healthy]
+            if v and max(v) > 0:
+                fig[f"run_max_locked_g{o}"] = max(v)
+        fig["lock_false_losses"] = sum(int(r.get("unexpected_losses", 0)) for nm, kind, info, r in results)
+        hr = [r for nm, kind, info, r in results if kind in healthy]
+        if hr:                                    # what the monitor's thresholds must clear (F10)
+            fig["imb_max_healthy"] = max(int(r.get("imb_max_armed", 0)) for r in hr)
+            fig["gain_peak_healthy"] = max(r.get("gain_peak_armed", 0.0) for r in hr)
+        arm = [r.get("armed_us_min", 0.0) for nm, kind, info, r in results if kind in ("relock", "dither")]
+        if arm:
+            fig["armed_us_min"] = min(arm)
+    if "modes" in scen:
+        def of(kind):
+            return [r for nm, k, info, r in results if k == kind]
+        lc = [int(r.get("loss_cycles", -1)) for r in of("fstep")]
+        fig["loss_cycles_max"] = max(v if v >= 0 else 100000 for v in lc)
+        fig["loss_missed"] = sum(1 for v in lc if v < 0)
+        fig["loss_pe_ps_max"] = max(abs(r.get("pe_at_loss_ps", 0.0)) for r in of("fstep"))
+        fig["slow_slip_locked_max"] = max(int(r.get("slip_locked", 0)) for r in of("slow"))
+        fig["slow_pe_locked_ps_max"] = max(r.get("pe_locked_fault_ps", 0.0) for r in of("slow"))
+        st = [r for r in of("stop") if int(r.get("lock_at_stop", 0)) == 1]
+        fig["stop_lock_low_cycles_max"] = max(int(r.get("stop_lock_low_cycles", 100000)) for r in st) if st else 0
+        fig["stop_relock_us_max"] = max(r.get("stop_relock_us", big_lock) for r in of("stop") + of("stop_stby"))
+        fig["bad_relock"] = sum(int(r.get("bad_relock", 0)) for kind in ("fstep", "slow", "stop", "stop_stby")
+                                for r in of(kind))
+        bits = {"freq": 0, "phase": 1, "gain": 2, "lost": 6, "stale": 7, "ack_timeout": 5}
+        for name, b in bits.items():
+            fig[f"flag_{name}_runs"] = sum(1 for nm, kind, info, r in results
+                                          if (int(r.get("fault_flags", 0)) >> b) & 1)
+        want = {"monitor": 0, "fstep": 6, "stop": 7, "stop_stby": 5}
+        fig["flags_missed"] = sum(1 for nm, kind, info, r in results if kind in want
+                                  and not (int(r.get("fault_flags", 0)) >> want[kind]) & 1)
     fig["monitor_false_flags"] = false_flags
     fig["assert_errors"] = asserts
     fig["runs"] = len(results)

@@ -318,20 +318,40 @@ module secal_model;
   // Flags raised after lock (monitor quiet): irq (enabled for the monitor's
   // flags only) rising while locked; the flags are cleared at each lock rise.
   int false_flags = 0;
-  always @(posedge irq) if (lk_ok) false_flags++;
+  logic fault_done = 1'b0;        // the scenario's fault has ended
+  // In a fault run, windows that began before the fault ended report it late:
+  // only flags from windows begun after it (512 cycles after its end) count.
+  longint k_done = 0;
+  always @(posedge fault_done) k_done = ref_k;
+  always @(posedge irq) if (lk_ok && (!fault_on || (fault_done && ref_k - k_done > 512))) false_flags++;
 
   // ---------------------------------------------------------------------------
   // Healthy-loop statistics while locked (lock up and the phase within +-100 ps):
   // the longest run of equal signs the lock detector saw (F16), and, while the
   // monitor is armed, the peak gain word and the largest |RUP - RDN| block (F10).
   int  run_len = 0, run_max_locked = 0, imb_max_armed = 0;
+  int  tr_runs = 0;                     // +trace_runs=L: print each cycle of a locked run >= L
+  initial void'($value$plusargs("trace_runs=%d", tr_runs));
   logic sgn_d = 1'b0;
   real gain_peak_armed = 0.0;
+  // the same by the octave of the gain at the run's first sign above g_min
+  int  run_max_oct [0:9];
+  int  g0_oct = 0;
+  initial for (int i = 0; i < 10; i++) run_max_oct[i] = 0;
   always @(posedge fclk) begin
     if (sgn == sgn_d) run_len++;
-    else run_len = 1;
+    else begin
+      run_len = 1;
+      g0_oct = 0;
+      for (int i = 1; i < 10; i++) if (int'(dut.g) >= (64 << i)) g0_oct = i;
+    end
     sgn_d = sgn;
-    if (lk_ok && dut.ld_en && run_len > run_max_locked) run_max_locked = run_len;
+    // closed loop only: in open loop (the monitor test) the ALGC is held and a run has no end
+    if (lk_ok && dut.ld_en && !dut.open_f && run_len > run_max_locked) run_max_locked = run_len;
+    if (lk_ok && dut.ld_en && !dut.open_f && run_len > run_max_oct[g0_oct]) run_max_oct[g0_oct] = run_len;
+    if (tr_runs && lk_ok && run_len >= tr_runs)
+      $display("run t=%0.3f us len=%0d sgn=%b pe=%0.1f g=%0d st=%0d I=%0.3f prop=%0d", now() * 1.0e-3, run_len, sgn,
+               pe_ps, dut.g, dut.state, real'(dut.w_f) / 65536.0, prop);
     if (lk_ok && dut.armed && real'(dut.g) / 32768.0 > gain_peak_armed)
       gain_peak_armed = real'(dut.g) / 32768.0;
   end
@@ -340,6 +360,59 @@ module secal_model;
     a = (dut.imbalance < 0) ? -int'(dut.imbalance) : int'(dut.imbalance);
     if (a > imb_max_armed) imb_max_armed = a;
   end
+
+  // ---------------------------------------------------------------------------
+  // Loss of lock and the stopped clock (F7, F8, F16, F20), and the monitor's
+  // armed time (F11). A scenario sets fault_on when its fault begins.
+  logic   fault_on = 1'b0;
+  longint k_fault = 0;
+  int     loss_cycles = -1;       // REF cycles from the fault to lock falling
+  real    pe_at_loss = 0.0;       // the last phase error seen then (ps)
+  int     unexpected_losses = 0;  // lock fell with no fault, no standby, no restart
+  int     slip_locked = 0;        // comparisons with lock up and |pe| > 100 ps after the fault
+  int     bad_relock = 0;         // the same after lock first fell (a lock on a wrong phase)
+  logic   fell = 1'b0;
+  real    pe_locked_fault = 0.0;  // largest |pe| with lock up after the fault (ps)
+  logic [15:0] fault_flags = 16'h0;
+  longint armed_cyc = 0, armed_min = -1;
+  real    armed_us = 0.0;         // +armed_us=A: each held locked segment holds A us armed
+  logic   host_restart = 1'b0;
+  always @(negedge lock) begin
+    if (fault_on && !fell) begin
+      loss_cycles = int'(ref_k - k_fault);
+      pe_at_loss = pe_ps;
+    end
+    if (fault_on) fell = 1'b1;
+    if (!fault_on && !in_stby && !host_restart && !dut.open_f && rst_n === 1'b1) unexpected_losses++;
+  end
+  always @(posedge fclk) if (fault_on && lock === 1'b1) begin
+    if ((pe_ps < 0 ? -pe_ps : pe_ps) > pe_locked_fault) pe_locked_fault = (pe_ps < 0 ? -pe_ps : pe_ps);
+    if (pe_ps > 100.0 || pe_ps < -100.0) begin
+      slip_locked++;
+      if (fell && fault_done) bad_relock++;   // a lock after the fault, on a wrong phase
+    end
+  end
+  always @(posedge ref_clk) begin
+    if (fault_on) fault_flags = fault_flags | 16'(dut.u_regs.flags);
+    if (lk_ok && dut.armed) armed_cyc++;
+  end
+  always @(posedge lock) armed_cyc = 0;
+  task automatic seg_end();
+    if (armed_min < 0 || armed_cyc < armed_min) armed_min = armed_cyc;
+  endtask
+  // hold a locked segment until it has been armed armed_us (or lock is lost)
+  task automatic hold_armed();
+    longint k0;
+    k0 = ref_k;
+    while (armed_us > 0.0 && lk_ok && real'(armed_cyc) < armed_us * 50.0 && ref_k - k0 < 100000)
+      @(posedge ref_clk);
+  endtask
+  task automatic start_fault();
+    fault_on = 1'b1;
+    k_fault = ref_k;
+    fell = (lock !== 1'b1);
+    fault_flags = 16'h0;
+  endtask
 
   // ---------------------------------------------------------------------------
   // Recording (CK rises for spur and jitter; FCLK and REF rises for bandwidth).
@@ -404,6 +477,17 @@ module secal_model;
     $display("lock_rises = %0d", lock_rises);
     $display("false_flags = %0d", false_flags);
     $display("run_max_locked = %0d", run_max_locked);
+    for (int i = 0; i < 10; i++) $display("run_max_oct%0d = %0d", i, run_max_oct[i]);
+    $display("unexpected_losses = %0d", unexpected_losses);
+    if (armed_min >= 0) $display("armed_us_min = %0.3f", real'(armed_min) * TREF * 1.0e-3);
+    if (fault_on) begin
+      $display("loss_cycles = %0d", loss_cycles);
+      $display("pe_at_loss_ps = %0.1f", pe_at_loss);
+      $display("slip_locked = %0d", slip_locked);
+      $display("pe_locked_fault_ps = %0.1f", pe_locked_fault);
+      $display("bad_relock = %0d", bad_relock);
+      $display("fault_flags = %0d", fault_flags);
+    end
     $display("gain_peak_armed = %0.5f", gain_peak_armed);
     $display("imb_max_armed = %0d", imb_max_armed);
     $display("stby_lock_rises = %0d", stby_lock_rises);
@@ -430,6 +514,7 @@ module secal_model;
     if (!$value$plusargs("rec_us=%f", rec_us)) rec_us = 0.0;
     if (!$value$plusargs("rec_file=%s", rec_file)) rec_file = "rec.txt";
     void'($value$plusargs("pm_ps=%f", pm_ps));
+    void'($value$plusargs("armed_us=%f", armed_us));
     void'($value$plusargs("stby_drift_pct=%f", stby_drift_pct));
     void'($value$plusargs("pm_mhz=%f", pm_mhz));
     $display("scenario = %s N = %0d", scenario, nn);
@@ -463,6 +548,8 @@ module secal_model;
     end
 
     if (scenario == "relock") begin
+      hold_armed();
+      seg_end();
       read_flags(f);
       $display("flags_cold = %0d", f);
       @(posedge ref_clk); #2;
@@ -475,6 +562,8 @@ module secal_model;
       t1 = now();
       wait_locked(t1, hold_us, limit_us, tl);
       report_lock("relock_us", t1, tl, limit_us);
+      hold_armed();
+      seg_end();
       $display("pe_max_relock_ps = %0.1f", pe_max_after);
     end
 
@@ -482,14 +571,101 @@ module secal_model;
       // locked, closed loop: the oscillator steps by fstep_pct; the loop must
       // follow (losing lock and relocking, or holding it)
       real fs;
+      real ramp_us, f0;
+      int  nr;
       if (!$value$plusargs("fstep_pct=%f", fs)) fs = 1.0;
+      if (!$value$plusargs("fstep_ramp_us=%f", ramp_us)) ramp_us = 0.0;
+      hold_armed();                     // the monitor armed, so its flags are seen
       @(posedge ref_clk); #2;
       t1 = now();
-      osc.fscale = 1.0 + 0.01 * fs;
+      start_fault();
+      f0 = osc.fscale;
+      if (ramp_us > 0.0) begin          // a slow step: a ramp over ramp_us
+        nr = int'(ramp_us * 50.0);
+        for (int i = 1; i <= nr; i++) begin
+          osc.fscale = f0 * (1.0 + 0.01 * fs * real'(i) / real'(nr));
+          @(posedge ref_clk);
+        end
+        t1 = now();
+      end else osc.fscale = f0 * (1.0 + 0.01 * fs);
+      fault_done = 1'b1;
       repeat (20) @(posedge ref_clk);
       $display("fstep_lock_held = %0d", lk_ok);
       wait_locked(t1, hold_us, limit_us, tl);
       report_lock("fstep_relock_us", t1, tl, limit_us);
+    end
+
+    else if (scenario == "dither") begin
+      // the dither near 0 or 1 (F16): from the locked code, the oscillator
+      // moves in standby so that the relock needs I = floor(I) + dither_frac;
+      // then the relock holds armed_us armed
+      real dfr, u, du, lsb;
+      int  b;
+      if (!$value$plusargs("dither_frac=%f", dfr)) dfr = 0.03;
+      hold_armed();
+      seg_end();
+      u = real'(dut.w_f) / 65536.0;
+      b = $countones(band_t);
+      lsb = osc.f_table(b, u + 1.0) / osc.f_table(b, u) - 1.0;
+      du = ($floor(u) + dfr) - u;
+      if (du < -0.5) du += 1.0;
+      if (du > 0.5) du -= 1.0;
+      @(posedge ref_clk); #2;
+      stby = 1'b1;
+      #(1.0e3 * stby_us / 2.0);
+      osc.fscale = osc.fscale / (1.0 + lsb * du);
+      #(1.0e3 * stby_us / 2.0);
+      @(posedge ref_clk); #2;
+      stby = 1'b0;
+      t1 = now();
+      wait_locked(t1, hold_us, limit_us, tl);
+      report_lock("relock_us", t1, tl, limit_us);
+      hold_armed();
+      seg_end();
+      $display("dither_frac_locked = %0.4f", real'(dut.w_f[15:0]) / 65536.0);
+    end
+
+    else if (scenario == "stop") begin
+      // the oscillator stops (CK held low) stop_after REF cycles after lock,
+      // or after a wake (+stop_wake=1), for stop_us; +stop_stby=1 requests
+      // standby 10 cycles into the stop and wakes stby_us later
+      int  k_after, s_wake, s_stby;
+      real s_us;
+      if (!$value$plusargs("stop_after=%d", k_after)) k_after = 10;
+      if (!$value$plusargs("stop_us=%f", s_us)) s_us = 2.0;
+      if (!$value$plusargs("stop_wake=%d", s_wake)) s_wake = 0;
+      if (!$value$plusargs("stop_stby=%d", s_stby)) s_stby = 0;
+      if (s_wake != 0) begin
+        @(posedge ref_clk); #2;
+        stby = 1'b1;
+        #(1.0e3 * stby_us);
+        @(posedge ref_clk); #2;
+        stby = 1'b0;
+      end
+      repeat (k_after) @(posedge ref_clk);
+      #2;
+      $display("lock_at_stop = %0d", lock);
+      $display("stop_cycles_after_lock = %0d", lock ? int'((now() - lk_t) / TREF) : -1);
+      start_fault();
+      force ck = 1'b0;
+      if (s_stby != 0) begin
+        repeat (10) @(posedge ref_clk);
+        #2 stby = 1'b1;
+        #(1.0e3 * s_us);
+        release ck;
+        fault_done = 1'b1;
+        #(1.0e3 * stby_us);
+        @(posedge ref_clk); #2;
+        stby = 1'b0;
+      end else begin
+        #(1.0e3 * s_us);
+        release ck;
+        fault_done = 1'b1;
+      end
+      t1 = now();
+      $display("stop_lock_low_cycles = %0d", loss_cycles < 0 ? 100000 : loss_cycles);
+      wait_locked(t1, 3.0, limit_us, tl);        // a fresh lock that holds 3 us
+      report_lock("stop_relock_us", t1, tl, limit_us);
     end
 
     else if (scenario == "monitor") begin
@@ -508,6 +684,7 @@ module secal_model;
       repeat (mon_delay) @(posedge ref_clk);           // phase of the move in the windows
       $display("false_flags_before_move = %0d", false_flags);
       ff = false_flags;
+      start_fault();
       osc.fscale = 1.0 + 0.01 * real'(mon_dir);
       k0 = ref_k;
       while (!(irq === 1'b1) && ref_k - k0 < 4096) @(posedge ref_clk);

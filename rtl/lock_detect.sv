@@ -14,9 +14,11 @@
 //     (register LOCK): a healthy loop needs more equal signs at small N to
 //     work off a dither pulse near a fraction of 0 or 1 (the proportional
 //     step in time is N g alpha U K_T), and the length sits above the longest
-//     healthy run the model shows at each N (docs/logic.md). A slip of 0.3 %
-//     or more makes a run of ~30 cycles from g_min before the ALGC catches it:
-//     lock falls run_len cycles after the slip begins.
+//     healthy run the model shows at each N (docs/logic.md). A run that began
+//     at a higher gain needs fewer cycles (the ALGC's rise starts higher up):
+//     with g0 in [8, 16) g_min the length is 3/4 of run_len, in [16, 32) g_min
+//     1/2, above 32 g_min 1/4 (the model's longest healthy runs: 39, 37, 34
+//     cycles for g0 below 8 g_min; 19, 7, 3 in the three octaves above).
 //   - y2 > 2^-ul_sh for 8 cycles in a row (a slip that began at a higher gain).
 //   `lost` pulses once a loss; the sequencer's reacquisition follows it.
 // Also counts RUP - RDN over blocks of 256 FCLK cycles for the monitor's
@@ -36,6 +38,7 @@ module lock_detect (
   input  logic [4:0]  n,              // divide ratio (10..16)
   input  logic [5:0]  lr16,           // loss run length at N = 16
   input  logic [2:0]  lr_sl,          // half-cycles more for each unit of 16 - N
+  input  logic [3:0]  gmin_sh,        // g_min = 2^-gmin_sh (the octaves of g0)
   input  logic        rup, rdn,
   output logic        lock,
   output logic        lost,           // pulse
@@ -48,8 +51,21 @@ module lock_detect (
   logic [2:0] bad;
   logic [6:0] rl;                     // run of equal signs so far (locked), saturates
   logic       g0_low;                 // the gain at the run's first sign was <= 2^-ul_sh
-  logic [6:0] run_len;
-  always_comb run_len = {1'b0, lr16} + 7'((({2'b0, 5'd16 - n}) * {4'd0, lr_sl}) >> 1);
+  logic [1:0] g0_oct;                 // its octave class: < 8, < 16, < 32, >= 32 g_min
+  logic [1:0] oct_now;
+  logic [6:0] len_n, run_len;
+  wire  [15:0] gmin = 16'h8000 >> gmin_sh;
+  always_comb begin
+    len_n   = {1'b0, lr16} + 7'((({2'b0, 5'd16 - n}) * {4'd0, lr_sl}) >> 1);
+    oct_now = (ymag >= (gmin << 5)) ? 2'd3 : (ymag >= (gmin << 4)) ? 2'd2 :
+              (ymag >= (gmin << 3)) ? 2'd1 : 2'd0;
+    case (g0_oct)
+      2'd0:    run_len = len_n;
+      2'd1:    run_len = len_n - (len_n >> 2);
+      2'd2:    run_len = len_n >> 1;
+      default: run_len = len_n >> 2;
+    endcase
+  end
   wire near = (ymag <= (16'h8000 >> lk_sh)) && !run_s;
   wire far  = ymag >  (16'h8000 >> ul_sh);
   wire flip = (e != e_d);
@@ -60,7 +76,7 @@ module lock_detect (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       e_d <= 1'b0; cnt <= '0; chg <= '0; bad <= '0; lock <= 1'b0; lost <= 1'b0;
-      rl <= '0; g0_low <= 1'b0;
+      rl <= '0; g0_low <= 1'b0; g0_oct <= '0;
     end else begin
       lost <= 1'b0;
       if (clear) begin
@@ -73,7 +89,7 @@ module lock_detect (
           end else if (cnt >= lk_cnt - 1'b1) begin
             // block complete: this cycle included
             if ({1'b0, chg} + {5'd0, flip} >= {2'b0, lk_cnt[4:1]} - {3'b0, lk_cnt[4:3]}) begin
-              lock <= 1'b1; rl <= 7'd1; g0_low <= 1'b1;   // this sign starts the first run
+              lock <= 1'b1; rl <= 7'd1; g0_low <= 1'b1; g0_oct <= oct_now;   // this sign starts the first run
             end
             cnt <= '0; chg <= '0;
           end else begin
@@ -84,7 +100,7 @@ module lock_detect (
           cnt <= '0; chg <= '0;
           // run of equal signs, the gain latched at its first sign
           if (flip) begin
-            rl <= 7'd1; g0_low <= !far;
+            rl <= 7'd1; g0_low <= !far; g0_oct <= oct_now;
           end else if (rl != 7'h7f) rl <= rl + 1'b1;
           if (!flip && g0_low && rl + 1'b1 >= run_len) begin
             lock <= 1'b0; lost <= 1'b1; bad <= '0; rl <= '0; g0_low <= 1'b0;

@@ -19,8 +19,8 @@ module regs #(
   parameter logic [3:0] LK_SH    = 4'd5,   // lock at |y| <= 2^-5
   parameter logic [3:0] UL_SH    = 4'd2,   // loss at |y| > 2^-2
   parameter logic [4:0] LK_CNT   = 5'd16,  // for 16 cycles
-  parameter logic [5:0] LR16     = 6'd24,  // loss: a run of 24 equal signs at N = 16
-  parameter logic [2:0] LR_SL    = 3'd2    // one more for each unit of 16 - N
+  parameter logic [5:0] LR16     = 6'd44,  // loss: a run of 44 equal signs (model: <= 40 healthy)
+  parameter logic [2:0] LR_SL    = 3'd0    // none more at small N (the noise's runs do not grow)
 ) (
   input  logic        clk,             // REF
   input  logic        rst_n,

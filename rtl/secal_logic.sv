@@ -163,7 +163,7 @@ module secal_logic (
 
   // configuration to FCLK, whole
   localparam int CFW = 68;
-  localparam logic [CFW-1:0] CF_RST = {4'd8, 8'd128, 6'd24, 3'd2,
+  localparam logic [CFW-1:0] CF_RST = {4'd8, 8'd128, 6'd44, 3'd0,
                                        5'd16, A_SH, B_SH, S_SH, G1_SH, G2_SH, GMIN_SH, GW_SH, LK_SH, UL_SH, LK_CNT};
   wire [CFW-1:0] cfg_r = {pre_band, pre_fine, lr16, lr_sl,
                           n, a_sh, b_sh, s_sh, g1_sh, g2_sh, gmin_sh, gw_sh, lk_sh, ul_sh, lk_cnt};
@@ -281,7 +281,7 @@ module secal_logic (
 
   lock_detect u_ld (
     .clk(fclk), .rst_n(rst_f_n), .en(ld_en), .clear(ld_clear), .e(sgn), .ymag(ymag), .run_s(g_run),
-    .lk_sh(f_lk), .ul_sh(f_ul), .lk_cnt(f_lkcnt), .n(f_n), .lr16(f_lr16), .lr_sl(f_lrsl),
+    .lk_sh(f_lk), .ul_sh(f_ul), .lk_cnt(f_lkcnt), .n(f_n), .lr16(f_lr16), .lr_sl(f_lrsl), .gmin_sh(f_gmin),
     .rup(rup), .rdn(rdn),
     .lock(ld_lock), .lost(ld_lost), .imbalance(imbalance), .gain_hi(ld_ghi), .blk_tgl(blk_tgl));
 

@@ -8,7 +8,8 @@
 // run_len-th sign, none with runs one shorter; the gain latched at the run's
 // first sign (a gain that rises during the run, as the ALGC's does, below the
 // loss threshold: the run still drops lock); none over long random signs; the
-// block's peak gain above 2^-2 (gain_hi).
+// block's peak gain above 2^-2 (gain_hi); a run begun at 16 and 32 g_min drops
+// lock at 1/2 and 1/4 of the length.
 module tb_lock_detect;
   logic clk = 0, rst_n = 1, en = 1, clear = 0, e = 0, rup = 0, rdn = 0, lock, lost, bt, run_s = 0, ghi;
   logic [4:0] nn = 5'd16; int lost_n = 0, k;
@@ -16,7 +17,7 @@ module tb_lock_detect;
   int seed = 5;
   int errors = 0, n;
   lock_detect dut (.clk(clk), .rst_n(rst_n), .en(en), .clear(clear), .e(e), .ymag(ymag), .run_s(run_s),
-    .lk_sh(4'd4), .ul_sh(4'd2), .lk_cnt(5'd16), .n(nn), .lr16(6'd24), .lr_sl(3'd2),
+    .lk_sh(4'd4), .ul_sh(4'd2), .lk_cnt(5'd16), .n(nn), .lr16(6'd24), .lr_sl(3'd2), .gmin_sh(4'd9),
     .rup(rup), .rdn(rdn), .lock(lock), .lost(lost), .imbalance(imb), .gain_hi(ghi), .blk_tgl(bt));
   always @(posedge clk) if (lost) lost_n++;
   // lock again (small |y|, alternating), then hold e for `len` signs; returns
@@ -93,6 +94,12 @@ module tb_lock_detect;
     nn = 5'd16;
     run_of(40, 16'h0040, 16'h1800, n);
     chk($sformatf("rising gain: lost at sign %0d (24 wanted)", n), n == 24);
+    // a run that begins at a higher gain (F16, "a slow step where g rises
+    // first"): 16 g_min -> half the length (12), 32 g_min -> a quarter (6)
+    run_of(40, 16'h0400, 16'h0400, n);
+    chk($sformatf("g0 = 16 g_min: lost at sign %0d (12 wanted)", n), n == 12);
+    run_of(40, 16'h0800, 16'h0800, n);
+    chk($sformatf("g0 = 32 g_min: lost at sign %0d (6 wanted)", n), n == 6);
     // healthy: random signs with small |y| for 20000 cycles (longest run well
     // under 24) and the dither's runs of 13: no loss
     run_of(1, 16'h0040, 16'h0040, n);
