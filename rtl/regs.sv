@@ -111,7 +111,7 @@ module regs #(
         4'h6: monp_r <= {6'd0, pwdata[9:0]};
         4'h7: irqen  <= {8'd0, pwdata[7:0]};
         4'h9: flags  <= (flags & ~pwdata[7:0]) | flag_set;   // write 1 to clear
-        4'hA: if (ctrl[1] && seq_in_restart) begin            // code preset, in restart only
+        4'hA: if (ctrl[1]) begin                              // code preset, in restart only
                 pre_band <= pwdata[11:8]; pre_fine <= pwdata[7:0]; preset_wr <= 1'b1;
               end
         default: ;

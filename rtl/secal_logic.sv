@@ -51,8 +51,12 @@ module secal_logic (
   // wake's acknowledge time-out holds the FCLK domain in reset (asserted from
   // REF, released on FCLK: F8, F20). The PSC domain keeps its word: the reset
   // FCLK side sends the reset code through the crossing, on a PSC edge (R4).
-  logic rst_ref_n, rst_f_n, rst_p_n, dom_rst;
+  // The REF ends of the FCLK crossings and the search windows go through the
+  // same reset (rst_x_n), or a reset FCLK side would take a stale request or
+  // result from a REF side that kept its toggle.
+  logic rst_ref_n, rst_f_n, rst_p_n, rst_x_n, dom_rst;
   rst_sync u_rs_ref (.clk(ref_clk), .rst_n(rst_n), .rst_n_out(rst_ref_n));
+  rst_sync u_rs_x   (.clk(ref_clk), .rst_n(rst_n & ~dom_rst), .rst_n_out(rst_x_n));
   rst_sync u_rs_f   (.clk(fclk),    .rst_n(rst_n & ~dom_rst), .rst_n_out(rst_f_n));
   rst_sync u_rs_p   (.clk(psc),     .rst_n(rst_n), .rst_n_out(rst_p_n));
 
@@ -101,7 +105,7 @@ module secal_logic (
   logic [CWA-1:0] cnt_a_r, res_cnt;
   logic [CWB-1:0] cnt_b_r, last_cnt;
   windows #(.WA(CWA)) u_win (
-    .clk(ref_clk), .rst_n(rst_ref_n), .meas_req(mreq_r), .bnd_a_tgl(bnd_a_tgl),
+    .clk(ref_clk), .rst_n(rst_x_n), .meas_req(mreq_r), .bnd_a_tgl(bnd_a_tgl),
     .cnt_a_valid(cnt_a_v), .cnt_a(cnt_a_r), .res_valid(res_v), .res_cnt(res_cnt),
     .res_stale(res_stale), .running(running), .bnd_b_tgl(bnd_b_tgl), .b_edge(b_edge));
 
@@ -176,7 +180,7 @@ module secal_logic (
   logic [0:0] mreq_d_unused;
 
   xing_word #(.W(CFW), .RST_VAL(CF_RST)) u_x_cfg (
-    .s_clk(ref_clk), .s_rst_n(rst_ref_n), .s_load(1'b1), .s_data(cfg_r),
+    .s_clk(ref_clk), .s_rst_n(rst_x_n), .s_load(1'b1), .s_data(cfg_r),
     .s_busy(cfg_busy_unused), .s_taken(cfg_tk_unused),
     .d_clk(fclk), .d_rst_n(rst_f_n), .d_valid(cfg_v_unused), .d_data(cfg_f));
 
@@ -194,19 +198,19 @@ module secal_logic (
   xing_word #(.W(1)) u_x_mreq (
     .s_clk(fclk), .s_rst_n(rst_f_n), .s_load(mreq_f), .s_data(1'b1),
     .s_busy(mreq_busy_unused), .s_taken(mreq_tk_unused),
-    .d_clk(ref_clk), .d_rst_n(rst_ref_n), .d_valid(mreq_r), .d_data(mreq_d_unused));
+    .d_clk(ref_clk), .d_rst_n(rst_x_n), .d_valid(mreq_r), .d_data(mreq_d_unused));
 
   logic           res_f_v;
   logic [CWA-1:0] res_f;
   xing_word #(.W(CWA)) u_x_res (
-    .s_clk(ref_clk), .s_rst_n(rst_ref_n), .s_load(res_v), .s_data(res_cnt),
+    .s_clk(ref_clk), .s_rst_n(rst_x_n), .s_load(res_v), .s_data(res_cnt),
     .s_busy(res_busy_unused), .s_taken(res_tk_unused),
     .d_clk(fclk), .d_rst_n(rst_f_n), .d_valid(res_f_v), .d_data(res_f));
 
   xing_word #(.W(SW)) u_x_snap (
     .s_clk(fclk), .s_rst_n(rst_f_n), .s_load(1'b1), .s_data(snap_f),
     .s_busy(snap_busy_unused), .s_taken(snap_tk_unused),
-    .d_clk(ref_clk), .d_rst_n(rst_ref_n), .d_valid(snap_v), .d_data(snap_r));
+    .d_clk(ref_clk), .d_rst_n(rst_x_n), .d_valid(snap_v), .d_data(snap_r));
 
   // ================================================================ FCLK
   wire [4:0] f_n      = cfg_f[46:42];

@@ -50,6 +50,8 @@ LOOP = [
     ("loop_stale_psc", ["+scn=stale_psc", "+N=16"]),         # case 2
     ("loop_stale_fclk", ["+scn=stale_fclk", "+N=16"]),       # case 2
     ("loop_stby_ack_timeout", ["+scn=ackto", "+N=16"]),      # case 2
+    ("loop_ckstop_n16", ["+scn=ckstop", "+N=16"]),           # F8: a stalled ring restarts
+    ("loop_preset_n12", ["+scn=preset", "+N=12"]),           # F20: host code preset in restart
     ("loop_monitor_up_1pct", ["+scn=monitor", "+N=10"]),     # R12, monitor latency
     ("loop_monitor_down_1pct", ["+scn=monitor", "+N=16", "+down"]),
 ]

@@ -10,7 +10,9 @@
 //   prescaler (RSTB holds it), tri-state PFD with an ideal arbiter and latch,
 //   retimer on FCLK's falling edge (RUP, RDN, SGN).
 // Scenarios (+scn=): cold, relock, drift, nwrite, cvwake, rail_hi, rail_lo,
-//   stale_psc, stale_fclk, ackto, monitor, open_quiet. +N= sets N.
+//   stale_psc, stale_fclk, ackto, monitor, open_quiet, ckstop (the ring stalls
+//   2 us while locked and restarts on a random phase: F8), preset (a host code
+//   preset written in restart: no search, F20). +N= sets N.
 // Checks (each failure prints "FAIL" and counts): lock reached within the
 // limit and the phase error within +-100 ps from lock to the end; every DCR
 // input changes only on a PSC rising edge (R4); the band never steps 15 <-> 0
@@ -44,7 +46,7 @@ module tb_loop;
 
   // ------------------------------------------------------------ DCO
   real fs = 1.0;                 // frequency scale
-  bit  psc_stuck = 0, fclk_stuck = 0;
+  bit  psc_stuck = 0, fclk_stuck = 0, ck_stop = 0;   // ck_stop: the ring stalls (no CK edge)
   function automatic real f_mhz();
     real t0, t15, u;
     int  b;
@@ -63,7 +65,7 @@ module tb_loop;
       t_next = t + 0.2;
       #(0.2);
       while (run === 1'b1 && dcr_en === 1'b1) begin
-        ck = ~ck;
+        if (!ck_stop) ck = ~ck;
         t_next += 500.0 / f_mhz();
         t = $realtime;
         #(t_next - t);
@@ -113,6 +115,8 @@ module tb_loop;
   end
 
   // ------------------------------------------------------------ checks
+  bit searched = 0;
+  always @(dut.state) if (dut.state == 4'd1 && $realtime > 0.0) searched = 1;
   // R4: every DCR input changes on a PSC rising edge
   real t_psc = -1.0;
   always @(posedge psc) t_psc = $realtime;
@@ -355,6 +359,60 @@ module tb_loop;
           $display("monitor_flag_cycles = %0d", int'(($realtime - t0) / 20.0));
           if (($realtime - t0) / 20.0 > 512.0 + 4) fail("frequency flag later than 512 cycles");
         end
+      end
+      else if (scn == "ckstop") begin                           // F8: a stalled ring restarts
+        wait_lock(t0, 30.0, t_us);
+        if (t_us < 0) fail("no lock after cold start");
+        hold_lock(1.0, "before the stop");
+        ck_stop = 1; t0 = $realtime;
+        while (lock && $realtime < t0 + 20.0 * 200) @(posedge ref_clk);
+        if (lock) fail("lock still high with the ring stalled");
+        else $display("stop_to_lock_low_cycles = %0d", int'(($realtime - t0) / 20.0));
+        repeat (100) @(posedge ref_clk);
+        searched = 0;
+        ck_stop = 0; t0 = $realtime; check_pe = 0;
+        // lock stays low until a fresh lock: a lock that rises must hold the phase
+        lock_rises = 0;
+        while (!lock && $realtime < t0 + 30000.0) @(posedge ref_clk);
+        if (!lock) fail("no fresh lock after the ring restarted");
+        else $display("restart_to_lock_us = %0.3f", ($realtime - t0) / 1000.0);
+        if (lock && !searched) fail("lock came back without the forced reacquisition (search)");
+        check_pe = 1; pe_max = 0.0;
+        hold_lock(3.0, "after the restart");
+        if (pe_max > 100.0) fail($sformatf("lock came back on a wrong phase: %0.1f ps", pe_max));
+        apb_read(4'h9, d);
+        if (!d[7]) fail("stale clock flag not raised");
+      end
+      else if (scn == "preset") begin                           // F20: host preset in restart
+        int  pb;
+        real f0, u;
+        // the code for N x 50 MHz from this DCO's equation: the band whose fine code is mid-range
+        pb = 8;
+        for (int b = 0; b < 16; b++) begin
+          f0 = 1.0 / (1.0 / 440.0 + (1.0 / (950.0 / (1.0 + 0.00085 * 255.0)) - 1.0 / 440.0) * b / 15.0);
+          u = (real'(nn) * 50.0 / f0 - 1.0) / 0.00085;
+          if (u >= 64.0 && u <= 192.0) pb = b;
+        end
+        f0 = 1.0 / (1.0 / 440.0 + (1.0 / (950.0 / (1.0 + 0.00085 * 255.0)) - 1.0 / 440.0) * pb / 15.0);
+        u = (real'(nn) * 50.0 / f0 - 1.0) / 0.00085;
+        stby = 1'b1;
+        repeat (100) @(posedge ref_clk);
+        apb_write(4'h0, 16'h0002);               // restart held: codes valid cleared
+        apb_write(4'hA, 16'(pb * 256 + int'(u)));
+        apb_read(4'h8, d);
+        if (!d[6]) fail("codes not valid after the preset");
+        stby = 1'b0;
+        repeat (40) @(posedge ref_clk);          // the ring runs, the sequencer held in restart
+        searched = 0;
+        apb_write(4'h0, 16'h0000);
+        t0 = $realtime;
+        wait_lock(t0, 10.0, t_us);
+        if (t_us < 0) fail("no lock from the preset");
+        else $display("preset_lock_us = %0.3f", t_us);
+        if (searched) fail("the search ran with a preset");
+        apb_read(4'hA, d);
+        $display("preset band = %0d fine = %0d, locked band = %0d fine = %0d", pb, int'(u), d[11:8], d[7:0]);
+        hold_lock(2.0, "after the preset lock");
       end
       else fail({"unknown scenario ", scn});
 
