@@ -90,12 +90,26 @@ One module a file in `rtl/`, SystemVerilog, `timescale 1ns/1ps`; compiles in Ica
   Loads: init (y1 = 0, y2 = 1), wake (2^-gw), schedule (2^-ls). Outputs `run_s` (|y1| ≥ 1/2)
   for lock_detect.
 - `lock_detect`: lock after a block of 16 cycles, each with y2 ≤ 2^-lk (2^-4) and no run
-  (`run_s` low), in which at least 6 cycles change sign (lk_cnt/2 − lk_cnt/8); loss after 8
-  cycles of y2 > 2^-2. A noise-dominated loop (random signs with a small gain) locks; a slewing
-  one (runs) does not. The threshold 2^-4 holds the phase: at g = 2^-4 the step is ~34 ps at
+  (`run_s` low), in which at least 6 cycles change sign (lk_cnt/2 − lk_cnt/8). A
+  noise-dominated loop (random signs with a small gain) locks; a slewing one (runs) does not.
+  Loss (design review, F7 and F16), either of: a run of equal signs of run_len(N) cycles
+  (44 at every N by default: registers LOCK and MON) whose first sign came with y2 ≤ 2^-2, the
+  gain latched at that first sign (the ALGC raises g during any run, so a rule on the gain seen
+  later disarms itself); a run begun at ≥ 8, 16 or 32 g_min needs 3/4, 1/2 or 1/4 of the length;
+  or y2 > 2^-2 for 8 cycles. The length sits above the longest healthy run the model shows
+  (`run_max_locked_nN` and `_gK` of `model/run.py`): 37 with the budget's placeholder ring noise,
+  40 with twice it, at every N; 22 without noise (the dither near 0 and 1 at N = 10). A sign is
+  all the detector gives (RUP and RDN are the sign and its complement when UP and DN both pulse
+  every cycle), and a healthy loop at g_min in the ring's noise makes runs of ~40 with the phase
+  held within 50 ps while the ALGC rises: a 0.3 % step from g_min is no different until its run
+  outlasts them, so lock falls 44 to 48 cycles after a step (the phase 1.3 to 8 ns by then).
+  A `lost` pulse toggles `ev_lost` (FLAGS[6] in REF). The detector also watches a locked loop
+  in open loop, so the monitor-latency test loses lock with the filter held (seq enters
+  CAPTURE and loads g = 1 only once open loop clears). The threshold 2^-4 holds the phase: at g = 2^-4 the step is ~34 ps at
   every N and no run after lock drove |pe| past 62 ps in any model run (the earlier schedule
   reached 250 ps with the same threshold, see failures). Also counts RUP − RDN over 256-cycle
-  blocks for the monitor.
+  blocks for the monitor, and whether the gain word rose above 2^-2 at any cycle of the block
+  (its peak, for the monitor's gain flag).
 
 ## PSC
 - `psc_count`: two channels, each counting PSC edges between boundary toggles from REF (through
@@ -112,8 +126,20 @@ One module a file in `rtl/`, SystemVerilog, `timescale 1ns/1ps`; compiles in Ica
   and codes invalid) → SYNC and PFD RSTB low → prescaler RSTB → RUN → DCR_EN (R8). The request to
   `seq` stays high until SYNC rises again. Resync on `seq`'s request (end of search): SYNC and
   PFD RSTB low one REF cycle, up on the next REF edge; a request not begun when standby comes is
-  dropped. Codes valid: set at lock, cleared by reset, restart, a write of N and an acknowledge
-  time-out.
+  dropped. Codes valid: set by a lock (not the stale one) or a host preset written in restart;
+  cleared by reset, restart as it begins, a write of N, an acknowledge time-out and a stale
+  clock (F20).
+  Stopped-clock watchdog (F8, F20), here and apart from the monitor's arming: armed in W_ON with
+  SYNC up from 4 REF cycles after SYNC rose (the first FCLK comes N CK after SYNC, the first
+  heartbeat toggle 4 FCLK later) until standby or restart begins. An FCLK heartbeat missing 16 REF
+  cycles, or a monitor window without a PSC count, is a stale event: FLAGS[7], codes invalid,
+  `stale` latched (the `lock` pin low until a fresh lock after the reacquisition) and `reacq`
+  holds seq in restart, so it searches. No restart reported within 64 cycles (FCLK stopped): the
+  acknowledge time-out (FLAGS[5]) holds the FCLK domain in reset (`dom_rst`, with the REF ends of
+  its crossings and the search windows, `rst_x_n`) through a stop and restart of the ring in the
+  standby and wake orders; the PSC domain keeps its word and takes the reset code on a PSC edge.
+  A standby acknowledge time-out takes the same reset: a sequencer that missed the standby cannot
+  come back in tracking on its old lock.
 - `windows`: search window on request (2 settle cycles, 64 cycles, result or 0 with `stale` after
   32 cycles); monitor boundaries every 128 cycles while running.
 - `monitor`: frequency flag at \|count − 32N\| ≥ 2 over 256 cycles, compared every 128 cycles
@@ -121,11 +147,14 @@ One module a file in `rtl/`, SystemVerilog, `timescale 1ns/1ps`; compiles in Ica
   256-cycle count), which cuts the worst latency from about two windows to about one and a
   half (model: 255 REF cycles from a move made once the monitor is armed). Armed at the first boundary ≥ 256 cycles
   after lock; a window (or RUP/RDN block) is compared only if it started armed; disarmed by
-  standby, restart and N (R12). A half window with no count within 32 cycles, or the FCLK
-  heartbeat missing for 32 cycles, raises the frequency flag and forces `lock` low (case 2);
-  phase flag at \|RUP − RDN\| ≥ 128 of 256 (a sign mean ≥ 1/2 held over a block: with the
-  ring's noise the locked loop reaches ~80), gain flag above 2^-3.
-- `lock` pin = lock from `seq` ∧ running ∧ no forced low ∧ no restart.
+  standby, restart, N and a stale clock (R12); a loss of lock does not disarm it. A half window
+  with no count within 32 cycles goes to the watchdog (`cnt_stale`). Flags (F10): frequency
+  (above); phase at \|RUP − RDN\| ≥ 128 of 256 (a sign mean ≥ 1/2 held over a block: the model's
+  healthy locked runs reach 88 with the ring's noise); gain when the block's peak gain word rose
+  above the loss threshold 2^-2 (healthy peak 0.14 with the placeholder noise, 0.24 with twice
+  it); lock lost; stale clock. Each is raised by its own fault in the model (`modes` runs) and by
+  no locked run.
+- `lock` pin = lock from `seq` ∧ running ∧ no stale latch ∧ no restart ∧ no forced reacquisition.
 
 ## Figures (model, synthetic tables, 8 seeds a N, drift 0 and ±2 %)
 `python3 model/run.py --synthetic --dir build/closure/full3`: lock 7.7–8.0 µs by N (worst 8.04),
@@ -147,8 +176,11 @@ relock 1.72–1.80 µs (worst 1.80, the ±2 % drift cases included), bandwidth 1
 
 ## Known limits
 - A stopped prescaler freezes the code and DITH; at g_min the loop cannot hold the frozen DITH's
-  one LSB, the phase reaches ~250 ps before `lock` falls (~53 cycles) and the monitor's stale flag
-  comes at ~119 cycles (`loop_stale_psc`). Before this work the loop held it at g ≈ 2^-5.
+  one LSB, the phase passes 100 ps before `lock` falls (28 cycles, the loss rule) and the stale
+  clock flag comes at ~121 cycles (`loop_stale_psc`: the monitor window's missing count).
+- Loss of lock takes 44 to 48 cycles from a step at g_min (above): a sign-only detector cannot
+  tell a slip from the healthy runs of a loop at g_min in the ring's noise sooner. The length is
+  set from placeholder noise; set it again (MON[13:8]) from the measured ring noise.
 - At g_min the proportional range is 1/16 LSB: an instantaneous frequency step of 0.2 % while
   locked swings the phase past 100 ps before the gain rises; the loop relocks in ~2 µs (model
   `fstep` scenario), 2.8 µs for 1 %, 4 to 6 µs for 2 %. Slow drifts are followed.

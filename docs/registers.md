@@ -7,17 +7,17 @@ read 0. Shifts are powers of two: a value k means 2^-k.
 
 | addr | name | access | bits (reset) |
 |---|---|---|---|
-| 0x0 | CTRL | RW | [0] standby request (ORed with the `stby` pin) (0); [1] restart: the sequencer held in restart while 1 (0); [2] open loop: I, ALGC, lock detector and sequencer state held (0) |
+| 0x0 | CTRL | RW | [0] standby request (ORed with the `stby` pin) (0); [1] restart: the sequencer held in restart while 1 (0); [2] open loop: I, ALGC, lock acquisition and sequencer state held; a locked loop's loss still drops `lock` and raises FLAGS[6], the filter stays held until the bit clears (0) |
 | 0x1 | N | RW | [4:0] divide ratio (16). A write while the sequencer runs restarts it: restart is held until `seq` is in restart (or 32 REF cycles), N changes, restart is released and the search runs again (R11). A write while CTRL.restart is 1 takes effect at once. Clears codes valid and disarms the monitor. |
 | 0x2 | FILT | RW | [3:0] α shift (4); [8:4] β shift (14); [12:9] S, U = 2^S LSB (9) |
 | 0x3 | ALGC | RW | [3:0] γ1 shift (4); [7:4] γ2 shift (4); [11:8] g_min shift (9); [15:12] wake gain shift (0) |
-| 0x4 | LOCK | RW | [3:0] lock threshold shift, lock at y2 ≤ 2^-k (4); [7:4] loss threshold shift, loss after 8 cycles of y2 > 2^-k (2); [12:8] lock count, cycles (16): a block with no ALGC run and ≥ count/2 − count/8 sign changes |
-| 0x5 | MON | RW | [3:0] frequency threshold, flag at \|count − 32N\| ≥ k (2); [7:4] gain flag above 2^-k (3) |
+| 0x4 | LOCK | RW | [3:0] lock threshold shift, lock at y2 ≤ 2^-k (4); [7:4] loss gain shift k (2): loss after 8 cycles of y2 > 2^-k; a run counts only if its first sign came with y2 ≤ 2^-k; the gain flag's threshold; [12:8] lock count, cycles (16): a block with no ALGC run and ≥ count/2 − count/8 sign changes; [15:13] loss run slope: run_len(N) = MON[13:8] + ((16 − N)·k)/2 (0) |
+| 0x5 | MON | RW | [3:0] frequency threshold, flag at \|count − 32N\| ≥ k (2); [13:8] loss run length at N = 16 (44): while locked, a run of run_len(N) equal signs drops lock; a run whose first sign came with y2 ≥ 8, 16, 32 g_min needs 3/4, 1/2, 1/4 of it (design review, F7 and F16) |
 | 0x6 | MONP | RW | [9:0] phase threshold: \|RUP − RDN\| over 256 FCLK cycles ≥ k (128) |
-| 0x7 | IRQ_EN | RW | [5:0] one enable a flag of 0x9 (0) |
-| 0x8 | STATUS | RO | [3:0] sequencer state (0 reset, 1 search, 2 capture, 3 transfer, 4 track, 5 standby, 6 pull-in, 7 resync); [4] `lock` pin; [5] running; [6] codes valid; [7] monitor armed; [10:8] wake state; [11] standby request to `seq`; [15:12] band |
-| 0x9 | FLAGS | RW1C | sticky, write 1 to clear: [0] frequency (monitor count, stale count, FCLK heartbeat lost); [1] phase; [2] gain; [3] fine rail at band 0 or 15; [4] search (not bracketed, or 5 windows without reaching 2 %); [5] standby acknowledge time-out |
-| 0xA | FINE | RO | [7:0] fine code (I integer); [11:8] band; [14:12] search windows used |
+| 0x7 | IRQ_EN | RW | [7:0] one enable a flag of 0x9 (0) |
+| 0x8 | STATUS | RO | [3:0] sequencer state (0 reset, 1 search, 2 capture, 3 transfer, 4 track, 5 standby, 6 pull-in, 7 resync); [4] `lock` pin; [5] running; [6] codes valid (set by a lock or a preset; cleared by reset, restart, a write of N, an acknowledge time-out and a stale clock); [7] monitor armed; [10:8] wake state; [11] standby request to `seq`; [15:12] band |
+| 0x9 | FLAGS | RW1C | sticky, write 1 to clear (F10): [0] frequency: \|count − 32N\| ≥ MON[3:0] over a 256-cycle window that began armed; [1] phase: \|RUP − RDN\| ≥ MONP over a 256-FCLK-cycle block that began armed; [2] gain: the block's peak gain word above 2^-LOCK[7:4] (the loss threshold), block begun armed; [3] fine rail at band 0 or 15; [4] search (not bracketed, or 5 windows without reaching 2 %); [5] acknowledge time-out (standby, or the forced reacquisition after a stale clock: the sequencer went through reset); [6] lock lost (the lock detector's loss while locked); [7] stale clock (the watchdog: no FCLK heartbeat for 16 REF cycles, or a monitor window with no PSC count) |
+| 0xA | FINE | RO; W in restart | read: [7:0] fine code (I integer); [11:8] band; [14:12] search windows used. Write while CTRL.restart is 1: code preset, [11:8] band, [7:0] fine; sets codes valid, and the sequencer leaving restart pulls in on it without a search (F20). Ignored outside restart |
 | 0xB | GAIN | RO | gain word g, Q1.15 (0x8000 = 1) |
 | 0xC | COUNT | RO | [10:0] last 256-REF-cycle PSC count (the monitor's sum of two halves) |
 | 0xD | SEARCH | RO | [8:0] last 64-REF-cycle search count |
@@ -33,3 +33,18 @@ and without placeholder ring noise; they are to be checked again with the measur
 γ1 = 2^-5 lowers the noisy loop gain G from 0.47 to 0.42 but raises the jitter by ~20 %; γ2 =
 2^-3 loses lock (docs/failures.md). The wake gain shift sets the pull-in gain after standby: 0
 (g = 1) holds a 2 % drift; the transfer schedule then loads 2^-2 and 2^-4 whatever it was.
+
+Loss of lock (F7, F16). The run length sits above the longest run of equal signs that the model
+shows on a healthy locked loop: 37 cycles with the budget's placeholder ring noise, 40 with twice
+it, for every N (the noise's runs do not grow at small N, so the slope is 0), and 22 without noise
+(the dither near 0 and 1 at N = 10). Runs that began at a higher gain are shorter: longest 19, 7 and
+3 in the octaves from 8, 16 and 32 g_min. Set MON[13:8] again from the measured ring noise.
+
+Stopped clock (F8, F20). The watchdog lives in `wake`, armed by its state (W_ON with SYNC up, from 4
+REF cycles after SYNC rose) until standby or restart begins, apart from the monitor's arming. A
+stale event raises FLAGS[7], clears codes valid, forces `lock` low and holds it low until a fresh
+lock after a forced reacquisition: the sequencer is held in restart and searches; if it does not
+report restart within 64 REF cycles (FCLK stopped) the FCLK domain is held in reset through a
+stop and restart of the ring in the standby and wake orders (FLAGS[5]). A standby whose
+acknowledge times out takes the same reset, so a sequencer that missed the standby cannot wake on
+its old lock.
