@@ -319,10 +319,12 @@ module secal_model;
   // flags only) rising while locked; the flags are cleared at each lock rise.
   int false_flags = 0;
   logic fault_done = 1'b0;        // the scenario's fault has ended
-  // In a fault run, windows that began before the fault ended report it late:
-  // only flags from windows begun after it (512 cycles after its end) count.
+  // In a fault run, windows that began before the fault ended (the relock that
+  // follows it included) report it late: only flags from windows begun after
+  // it (512 cycles after the fault's end and after each later lock rise) count.
   longint k_done = 0;
   always @(posedge fault_done) k_done = ref_k;
+  always @(posedge lock) if (fault_done) k_done = ref_k;   // the fault's windows end with the relock
   always @(posedge irq) if (lk_ok && (!fault_on || (fault_done && ref_k - k_done > 512))) false_flags++;
 
   // ---------------------------------------------------------------------------

@@ -6,20 +6,26 @@
 //   signs look random (half change) and its phase is held, so it locks too;
 //   a slewing loop comes in runs and does not. At y2 <= 2^-4 the step is
 //   ~34 ps at every N.
-// Loss (design review, F7 and F16), while locked, on either of:
-//   - a run of equal signs of at least run_len(N) cycles that began with the
-//     gain at or below 2^-ul_sh. The gain is latched at the run's first sign:
-//     the ALGC raises g during any run, so a rule on the gain seen at the
-//     run's end would disarm itself. run_len(N) = lr16 + ((16 - N) lr_sl)/2
+// Loss (design review, F7 and F16), while locked: a run of equal signs of
+//     run_len(N, g0) cycles, g0 the gain latched at the run's first sign (the
+//     ALGC raises g during any run, so a rule on the gain seen later would
+//     disarm itself). run_len(N) = lr16 + ((16 - N) lr_sl)/2
 //     (register LOCK): a healthy loop needs more equal signs at small N to
 //     work off a dither pulse near a fraction of 0 or 1 (the proportional
 //     step in time is N g alpha U K_T), and the length sits above the longest
 //     healthy run the model shows at each N (docs/logic.md). A run that began
 //     at a higher gain needs fewer cycles (the ALGC's rise starts higher up):
-//     with g0 in [8, 16) g_min the length is 3/4 of run_len, in [16, 32) g_min
-//     1/2, above 32 g_min 1/4 (the model's longest healthy runs: 39, 37, 34
-//     cycles for g0 below 8 g_min; 19, 7, 3 in the three octaves above).
-//   - y2 > 2^-ul_sh for 8 cycles in a row (a slip that began at a higher gain).
+//     with g0 in [16, 32) g_min the length is 3/4 of run_len, from 32 g_min
+//     1/2 (the model's longest healthy runs, measured tt table and synthetic
+//     ones with ring noise: 41 below 8 g_min, 21 in [8, 16), 26 in [16, 32),
+//     3 above).
+//   Or y2 > 2^-ul_sh (2^-1) for 8 cycles in a row: the proportional step alone
+//     then swings the phase past +-100 ps (at g = 1 it is 2.7 % of f, ~540 ps
+//     a cycle at N = 16), so the loop is not locked whatever its signs (after
+//     a 1 % step on the measured table the loop held g ~ 0.85 in a wide limit
+//     cycle of alternating signs, 2.6 ns, with no long run). At 2^-2 this rule
+//     fired on a healthy loop just after a relock (g 0.31 for 14 cycles, phase
+//     within 77 ps).
 //   `lost` pulses once a loss; the sequencer's reacquisition follows it.
 // Also counts RUP - RDN over blocks of 256 FCLK cycles for the monitor's
 // phase flag (up/down imbalance), and whether the gain word rose above the
@@ -48,22 +54,19 @@ module lock_detect (
 );
   logic       e_d;
   logic [4:0] cnt, chg;
-  logic [2:0] bad;
   logic [6:0] rl;                     // run of equal signs so far (locked), saturates
-  logic       g0_low;                 // the gain at the run's first sign was <= 2^-ul_sh
-  logic [1:0] g0_oct;                 // its octave class: < 8, < 16, < 32, >= 32 g_min
+  logic [2:0] bad;                    // cycles in a row with y2 > 2^-ul_sh
+  logic [1:0] g0_oct;                 // the gain at the run's first sign: < 16, < 32, >= 32 g_min
   logic [1:0] oct_now;
   logic [6:0] len_n, run_len;
   wire  [15:0] gmin = 16'h8000 >> gmin_sh;
   always_comb begin
     len_n   = {1'b0, lr16} + 7'((({2'b0, 5'd16 - n}) * {4'd0, lr_sl}) >> 1);
-    oct_now = (ymag >= (gmin << 5)) ? 2'd3 : (ymag >= (gmin << 4)) ? 2'd2 :
-              (ymag >= (gmin << 3)) ? 2'd1 : 2'd0;
+    oct_now = (ymag >= (gmin << 5)) ? 2'd2 : (ymag >= (gmin << 4)) ? 2'd1 : 2'd0;
     case (g0_oct)
       2'd0:    run_len = len_n;
       2'd1:    run_len = len_n - (len_n >> 2);
-      2'd2:    run_len = len_n >> 1;
-      default: run_len = len_n >> 2;
+      default: run_len = len_n >> 1;
     endcase
   end
   wire near = (ymag <= (16'h8000 >> lk_sh)) && !run_s;
@@ -75,12 +78,12 @@ module lock_detect (
   // still slewing, or lost in noise, changes sign about half the time or less)
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      e_d <= 1'b0; cnt <= '0; chg <= '0; bad <= '0; lock <= 1'b0; lost <= 1'b0;
-      rl <= '0; g0_low <= 1'b0; g0_oct <= '0;
+      e_d <= 1'b0; cnt <= '0; chg <= '0; lock <= 1'b0; lost <= 1'b0;
+      rl <= '0; g0_oct <= '0; bad <= '0;
     end else begin
       lost <= 1'b0;
       if (clear) begin
-        lock <= 1'b0; cnt <= '0; chg <= '0; bad <= '0; rl <= '0; g0_low <= 1'b0;
+        lock <= 1'b0; cnt <= '0; chg <= '0; rl <= '0; bad <= '0;
       end else if (en) begin
         e_d <= e;
         if (!lock) begin
@@ -89,7 +92,7 @@ module lock_detect (
           end else if (cnt >= lk_cnt - 1'b1) begin
             // block complete: this cycle included
             if ({1'b0, chg} + {5'd0, flip} >= {2'b0, lk_cnt[4:1]} - {3'b0, lk_cnt[4:3]}) begin
-              lock <= 1'b1; rl <= 7'd1; g0_low <= 1'b1; g0_oct <= oct_now;   // this sign starts the first run
+              lock <= 1'b1; rl <= 7'd1; g0_oct <= oct_now;   // this sign starts the first run
             end
             cnt <= '0; chg <= '0;
           end else begin
@@ -100,14 +103,13 @@ module lock_detect (
           cnt <= '0; chg <= '0;
           // run of equal signs, the gain latched at its first sign
           if (flip) begin
-            rl <= 7'd1; g0_low <= !far; g0_oct <= oct_now;
+            rl <= 7'd1; g0_oct <= oct_now;
           end else if (rl != 7'h7f) rl <= rl + 1'b1;
-          if (!flip && g0_low && rl + 1'b1 >= run_len) begin
-            lock <= 1'b0; lost <= 1'b1; bad <= '0; rl <= '0; g0_low <= 1'b0;
-          end else if (far) begin
-            if (bad == 3'd7) begin lock <= 1'b0; lost <= 1'b1; bad <= '0; rl <= '0; g0_low <= 1'b0; end
-            else bad <= bad + 1'b1;
-          end else bad <= '0;
+          if (far) bad <= (bad == 3'd7) ? bad : bad + 1'b1;
+          else bad <= '0;
+          if ((!flip && rl + 1'b1 >= run_len) || (far && bad == 3'd7)) begin
+            lock <= 1'b0; lost <= 1'b1; rl <= '0; bad <= '0;
+          end
         end
       end
     end

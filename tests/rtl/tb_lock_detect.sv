@@ -1,15 +1,16 @@
 `timescale 1ns/1ps
 // tb_lock_detect: lock after a block of 16 cycles with |y| <= 2^-4, no run
 // (the ALGC's |y1| under 1/2) and at least 6 sign changes; none with a large
-// |y|, with signs in runs, or while the ALGC reports a run; loss after 8
-// cycles of |y| > 2^-2; the RUP/RDN imbalance over 256 cycles.
+// |y|, with signs in runs, or while the ALGC reports a run; no loss at
+// g = 0.375 with alternating signs, loss after 8 cycles above 2^-1;
+// the RUP/RDN imbalance over 256 cycles.
 // Loss on a run of equal signs (F7, F16): run_len(N) = lr16 + (16 - N) lr_sl / 2
 // = 24 at N = 16, 30 at N = 10 (lr16 = 24, lr_sl = 2): loss on the run's
 // run_len-th sign, none with runs one shorter; the gain latched at the run's
 // first sign (a gain that rises during the run, as the ALGC's does, below the
 // loss threshold: the run still drops lock); none over long random signs; the
-// block's peak gain above 2^-2 (gain_hi); a run begun at 16 and 32 g_min drops
-// lock at 1/2 and 1/4 of the length.
+// block's peak gain above 2^-1 (gain_hi); a run begun at 16 and 32 g_min drops
+// lock at 3/4 and 1/2 of the length.
 module tb_lock_detect;
   logic clk = 0, rst_n = 1, en = 1, clear = 0, e = 0, rup = 0, rdn = 0, lock, lost, bt, run_s = 0, ghi;
   logic [4:0] nn = 5'd16; int lost_n = 0, k;
@@ -17,7 +18,7 @@ module tb_lock_detect;
   int seed = 5;
   int errors = 0, n;
   lock_detect dut (.clk(clk), .rst_n(rst_n), .en(en), .clear(clear), .e(e), .ymag(ymag), .run_s(run_s),
-    .lk_sh(4'd4), .ul_sh(4'd2), .lk_cnt(5'd16), .n(nn), .lr16(6'd24), .lr_sl(3'd2), .gmin_sh(4'd9),
+    .lk_sh(4'd4), .ul_sh(4'd1), .lk_cnt(5'd16), .n(nn), .lr16(6'd24), .lr_sl(3'd2), .gmin_sh(4'd9),
     .rup(rup), .rdn(rdn), .lock(lock), .lost(lost), .imbalance(imb), .gain_hi(ghi), .blk_tgl(bt));
   always @(posedge clk) if (lost) lost_n++;
   // lock again (small |y|, alternating), then hold e for `len` signs; returns
@@ -59,10 +60,22 @@ module tb_lock_detect;
     chk($sformatf("lock after %0d cycles", n), lock && n <= 33);
     // small |y| with a pair every 8 cycles (dither): stays locked
     repeat (100) @(negedge clk) e = ~e;
-    // loss: |y| > 2^-2 for 8 cycles
-    ymag = 16'h3000; n = 0;
+    // a gain of 2^-1.4 with alternating signs is no loss (on the measured table
+    // a healthy loop after a relock held g = 0.31 for 14 cycles)
+    ymag = 16'h3000;
+    repeat (100) @(negedge clk) e = ~e;
+    chk("lock lost at g = 0.375 with alternating signs", lock);
+    // a run begun at that gain (>= 32 g_min): lost at half the length (12)
+    n = 0;
     while (lock && n < 50) begin @(negedge clk); n++; end
-    chk($sformatf("loss after %0d cycles", n), !lock && n >= 8 && n <= 10);
+    chk($sformatf("a run begun at 2^-1.4 lost lock after %0d cycles (12 wanted)", n), !lock && n >= 11 && n <= 12);
+    // g above 2^-1 for 8 cycles, alternating signs (a wide limit cycle): loss
+    ymag = 16'h0100; n = 0;
+    while (!lock && n < 100) begin @(negedge clk) e = ~e; n++; end
+    ymag = 16'h5000; n = 0;
+    while (lock && n < 50) begin @(negedge clk) e = ~e; n++; end
+    chk($sformatf("g = 0.625 alternating: lost after %0d cycles (8 wanted)", n), !lock && n >= 8 && n <= 9);
+    ymag = 16'h0100;
     // small |y|, random signs (a noise-dominated loop, phase held): lock
     ymag = 16'h0100; n = 0;
     while (!lock && n < 200) begin @(negedge clk) e = $urandom; n++; end
@@ -95,11 +108,14 @@ module tb_lock_detect;
     run_of(40, 16'h0040, 16'h1800, n);
     chk($sformatf("rising gain: lost at sign %0d (24 wanted)", n), n == 24);
     // a run that begins at a higher gain (F16, "a slow step where g rises
-    // first"): 16 g_min -> half the length (12), 32 g_min -> a quarter (6)
+    // first"): 8 g_min -> the whole length (24), 16 g_min -> 3/4 (18), 32 g_min
+    // -> half (12)
+    run_of(40, 16'h0200, 16'h0200, n);
+    chk($sformatf("g0 = 8 g_min: lost at sign %0d (24 wanted)", n), n == 24);
     run_of(40, 16'h0400, 16'h0400, n);
-    chk($sformatf("g0 = 16 g_min: lost at sign %0d (12 wanted)", n), n == 12);
+    chk($sformatf("g0 = 16 g_min: lost at sign %0d (18 wanted)", n), n == 18);
     run_of(40, 16'h0800, 16'h0800, n);
-    chk($sformatf("g0 = 32 g_min: lost at sign %0d (6 wanted)", n), n == 6);
+    chk($sformatf("g0 = 32 g_min: lost at sign %0d (12 wanted)", n), n == 12);
     // healthy: random signs with small |y| for 20000 cycles (longest run well
     // under 24) and the dither's runs of 13: no loss
     run_of(1, 16'h0040, 16'h0040, n);
@@ -107,10 +123,10 @@ module tb_lock_detect;
     for (int i = 0; i < 10000; i++) @(negedge clk) e = ((i / 13) % 2 == 1);
     for (int i = 0; i < 10000; i++) @(negedge clk) e = $urandom % 2;
     chk($sformatf("losses over a healthy run: %0d", lost_n - k), lost_n == k && lock);
-    // peak gain: one cycle above 2^-2 in a block raises gain_hi for that block
+    // peak gain: one cycle above 2^-1 in a block raises gain_hi for that block
     @(posedge bt or negedge bt);
     chk("gain_hi with a small gain", !ghi);
-    @(negedge clk) ymag = 16'h2400; @(negedge clk) ymag = 16'h0040;
+    @(negedge clk) ymag = 16'h4400; @(negedge clk) ymag = 16'h0040;
     @(posedge bt or negedge bt); #1;
     chk("gain_hi missed a one-cycle peak", ghi);
     if (errors == 0) $display("RESULT PASS"); else $display("RESULT FAIL %0d", errors);
