@@ -370,7 +370,7 @@ module secal_model;
   longint k_fault = 0;
   int     loss_cycles = -1;       // REF cycles from the fault to lock falling
   real    pe_at_loss = 0.0;       // the last phase error seen then (ps)
-  int     unexpected_losses = 0;  // lock fell with no fault, no standby, no restart
+  int     unexpected_losses = 0;  // lock fell on a healthy loop (no fault, phase within +-100 ps)
   int     slip_locked = 0;        // comparisons with lock up and |pe| > 100 ps after the fault
   int     bad_relock = 0;         // the same after lock first fell (a lock on a wrong phase)
   logic   fell = 1'b0;
@@ -385,7 +385,11 @@ module secal_model;
       pe_at_loss = pe_ps;
     end
     if (fault_on) fell = 1'b1;
-    if (!fault_on && !in_stby && !host_restart && !dut.open_f && rst_n === 1'b1) unexpected_losses++;
+    // a false loss: no fault, standby, restart or open loop, and the phase held
+    // within +-100 ps from the lock rise to the loss (pe_max_after is updated
+    // before lk_ok clears)
+    if (!fault_on && !in_stby && !host_restart && !dut.open_f && rst_n === 1'b1 && pe_max_after <= 100.0)
+      unexpected_losses++;
   end
   always @(posedge fclk) if (fault_on && lock === 1'b1) begin
     if ((pe_ps < 0 ? -pe_ps : pe_ps) > pe_locked_fault) pe_locked_fault = (pe_ps < 0 ? -pe_ps : pe_ps);

@@ -19,13 +19,17 @@
 //     1/2 (the model's longest healthy runs, measured tt table and synthetic
 //     ones with ring noise: 41 below 8 g_min, 21 in [8, 16), 26 in [16, 32),
 //     3 above).
-//   Or y2 > 2^-ul_sh (2^-1) for 8 cycles in a row: the proportional step alone
-//     then swings the phase past +-100 ps (at g = 1 it is 2.7 % of f, ~540 ps
-//     a cycle at N = 16), so the loop is not locked whatever its signs (after
-//     a 1 % step on the measured table the loop held g ~ 0.85 in a wide limit
-//     cycle of alternating signs, 2.6 ns, with no long run). At 2^-2 this rule
-//     fired on a healthy loop just after a relock (g 0.31 for 14 cycles, phase
-//     within 77 ps).
+//   Or y2 > 2^-ul_sh (2^-2) for 8 cycles in a row: the proportional step alone
+//     then swings the phase by g alpha U K_f of a reference period, so a loop
+//     held there is not locked whatever its signs (after a 1 % step on the
+//     measured table the loop held g ~ 0.85 in a wide limit cycle of
+//     alternating signs, 2.6 ns, with no long run; after a cold lock at N = 10
+//     g ~ 0.3 swung the phase to 137 ps). The swing at a given g follows the
+//     ring's fine gain K_f, which varies 7:1 over the code (design review,
+//     F17): at 2^-2 the rule also drops a healthy loop where K_f is small (g
+//     0.31 for 14 cycles with the phase within 77 ps, 1 run in 137 with ring
+//     noise); at 2^-1 it misses the 137 ps swings. Until U is normalised by
+//     the measured fine gain, 2^-2 (the register LOCK[7:4]).
 //   `lost` pulses once a loss; the sequencer's reacquisition follows it.
 // Also counts RUP - RDN over blocks of 256 FCLK cycles for the monitor's
 // phase flag (up/down imbalance), and whether the gain word rose above the

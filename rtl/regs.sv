@@ -17,7 +17,7 @@ module regs #(
   parameter logic [3:0] GMIN_SH  = 4'd9,   // g_min 2^-9
   parameter logic [3:0] GW_SH    = 4'd0,   // wake gain 1
   parameter logic [3:0] LK_SH    = 4'd5,   // lock at |y| <= 2^-5
-  parameter logic [3:0] UL_SH    = 4'd1,   // loss at |y| > 2^-1 for 8 cycles; the gain flag
+  parameter logic [3:0] UL_SH    = 4'd2,   // loss at |y| > 2^-2 for 8 cycles; the gain flag
   parameter logic [4:0] LK_CNT   = 5'd16,  // for 16 cycles
   parameter logic [5:0] LR16     = 6'd44,  // loss: a run of 44 equal signs (model: <= 40 healthy)
   parameter logic [2:0] LR_SL    = 3'd0    // none more at small N (the noise's runs do not grow)

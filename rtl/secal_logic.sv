@@ -44,7 +44,7 @@ module secal_logic (
   localparam int FW  = 16;   // W fraction bits to the DCO word
   // register defaults (docs/registers.md)
   localparam logic [3:0] A_SH = 4'd4, S_SH = 4'd9, G1_SH = `SECAL_G1, G2_SH = `SECAL_G2, GMIN_SH = 4'd9,
-                         GW_SH = 4'd0, LK_SH = 4'd4, UL_SH = 4'd1;
+                         GW_SH = 4'd0, LK_SH = 4'd4, UL_SH = 4'd2;
   localparam logic [4:0] B_SH = 5'd14, LK_CNT = 5'd16;
 
   // ---------------------------------------------------------------- resets

@@ -60,8 +60,8 @@ module tb_lock_detect;
     chk($sformatf("lock after %0d cycles", n), lock && n <= 33);
     // small |y| with a pair every 8 cycles (dither): stays locked
     repeat (100) @(negedge clk) e = ~e;
-    // a gain of 2^-1.4 with alternating signs is no loss (on the measured table
-    // a healthy loop after a relock held g = 0.31 for 14 cycles)
+    // the gain rule at the register's shift (here 1: 2^-1): g = 0.375 with
+    // alternating signs is below it, no loss
     ymag = 16'h3000;
     repeat (100) @(negedge clk) e = ~e;
     chk("lock lost at g = 0.375 with alternating signs", lock);

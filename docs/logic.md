@@ -92,17 +92,21 @@ One module a file in `rtl/`, SystemVerilog, `timescale 1ns/1ps`; compiles in Ica
 - `lock_detect`: lock after a block of 16 cycles, each with y2 ≤ 2^-lk (2^-4) and no run
   (`run_s` low), in which at least 6 cycles change sign (lk_cnt/2 − lk_cnt/8). A
   noise-dominated loop (random signs with a small gain) locks; a slewing one (runs) does not.
-  Loss (design review, F7 and F16), either of: a run of equal signs of run_len(N) cycles
-  (44 at every N by default: registers LOCK and MON) whose first sign came with y2 ≤ 2^-2, the
-  gain latched at that first sign (the ALGC raises g during any run, so a rule on the gain seen
-  later disarms itself); a run begun at ≥ 8, 16 or 32 g_min needs 3/4, 1/2 or 1/4 of the length;
-  or y2 > 2^-2 for 8 cycles. The length sits above the longest healthy run the model shows
-  (`run_max_locked_nN` and `_gK` of `model/run.py`): 37 with the budget's placeholder ring noise,
-  40 with twice it, at every N; 22 without noise (the dither near 0 and 1 at N = 10). A sign is
+  Loss (design review, F7 and F16), either of: a run of equal signs of run_len(N, g0) cycles,
+  g0 the gain latched at the run's first sign (the ALGC raises g during any run, so a rule on the
+  gain seen later disarms itself): 44 at every N by default (registers LOCK and MON), 3/4 of it
+  for a run begun at ≥ 16 g_min and 1/2 from 32 g_min; or y2 > 2^-2 for 8 cycles (the
+  proportional step alone then swings the phase by g·α·U·K_f of a period: after a 1 % step on
+  the measured table the loop held g ≈ 0.85 with alternating signs and 2.6 ns of error, no long
+  run). The length sits above the longest healthy run the model shows (`run_max_locked_nN` and
+  `_gK` of `model/run.py`): 41 on the measured tt table with the budget's placeholder ring noise,
+  40 on synthetic tables with twice it, at every N; 30 on the tt table without noise. A sign is
   all the detector gives (RUP and RDN are the sign and its complement when UP and DN both pulse
   every cycle), and a healthy loop at g_min in the ring's noise makes runs of ~40 with the phase
   held within 50 ps while the ALGC rises: a 0.3 % step from g_min is no different until its run
-  outlasts them, so lock falls 44 to 48 cycles after a step (the phase 1.3 to 8 ns by then).
+  outlasts them, so lock falls 28 to 48 cycles after a step (the phase 0.2 to 8.6 ns by then).
+  The gain rule's threshold in phase follows the ring's fine gain (F17): at 2^-2 it dropped one
+  healthy loop in 137 runs (g 0.31, phase within 77 ps), at 2^-1 it would miss 137 ps swings.
   A `lost` pulse toggles `ev_lost` (FLAGS[6] in REF). The detector also watches a locked loop
   in open loop, so the monitor-latency test loses lock with the filter held (seq enters
   CAPTURE and loads g = 1 only once open loop clears). The threshold 2^-4 holds the phase: at g = 2^-4 the step is ~34 ps at
@@ -176,9 +180,9 @@ relock 1.72–1.80 µs (worst 1.80, the ±2 % drift cases included), bandwidth 1
 
 ## Known limits
 - A stopped prescaler freezes the code and DITH; at g_min the loop cannot hold the frozen DITH's
-  one LSB, the phase passes 100 ps before `lock` falls (28 cycles, the loss rule) and the stale
-  clock flag comes at ~121 cycles (`loop_stale_psc`: the monitor window's missing count).
-- Loss of lock takes 44 to 48 cycles from a step at g_min (above): a sign-only detector cannot
+  one LSB, the phase reaches ~220 ps before `lock` falls (48 cycles, the run rule) and the stale
+  clock flag comes at ~120 cycles (`loop_stale_psc`: the monitor window's missing count).
+- Loss of lock takes 28 to 48 cycles from a step at g_min (above): a sign-only detector cannot
   tell a slip from the healthy runs of a loop at g_min in the ring's noise sooner. The length is
   set from placeholder noise; set it again (MON[13:8]) from the measured ring noise.
 - At g_min the proportional range is 1/16 LSB: an instantaneous frequency step of 0.2 % while
