@@ -166,6 +166,24 @@ relock 1.72–1.80 µs (worst 1.80, the ±2 % drift cases included), bandwidth 1
 ≤ 0.4 dB peaking, settled gain g_min, monitor latency 255 cycles, no false flag. See
 `docs/model.md` for the run set and the noise and detector-offset runs.
 
+## Figures of the modes (model, measured tt table and detector, no ring noise)
+`python3 model/run.py --osc osc.json --det det.json --corner tt` (the blocks bench's suite, 320
+runs, 62 s at two jobs; `osc.json` and `det.json` from `benches/measure/osc.py` and `det.py` at tt):
+- Frequency steps of ±0.3, ±1, ±3 % while locked (N = 10 and 16): lock falls 43 to 48 cycles
+  after the step, the phase 1.6 to 8.4 ns by then (`loss_cycles_max` 48, `loss_missed` 0); relock
+  2.2 to 7.6 µs. Slow steps (1 % over 5 µs, 0.3 % over 2 µs; the gain rises first): lock falls 45
+  to 52 cycles into the ramp with the phase at up to 540 ps before it.
+- The ring stopped 2 µs, 10 and 300 cycles after lock and after a wake (N = 10 and 16): `lock`
+  low 17 to 18 cycles after the stop (a stop 10 cycles after a wake comes before lock), a fresh
+  lock after a search 7.9 to 9.5 µs after the restart, never a lock on a wrong phase
+  (`bad_relock` 0); stale clock and acknowledge time-out flags. A standby requested during a
+  stop: acknowledge time-out, reset, search on wake, lock 8.1 to 9.5 µs.
+- Flags by fault: frequency in 32 of 32 monitor moves, phase in 5 of them and 1 step, gain in 12
+  steps and ramps, lock lost in every step, ramp and monitor move, stale clock in 8 of 8 stops;
+  `monitor_false_flags` 0, `monitor_flag_cycles` 257, every relock and dither run held 20 µs
+  armed but the four N = 16 relocks after a +2 % drift, whose phase reached 110 to 121 ps (the
+  same on the logic before this work).
+
 ## Where this leaves the architecture and the paper
 - R1: α = 2^-4 and β = 2^-14 never change. The transfer moves the mean proportional correction
   into I more than "once, again if over one LSB": through acquisition as the gain schedule's
