@@ -112,14 +112,17 @@ def lag_ratio(tau_ns, t_ns=T_HALF_NS):
 
 
 def dcr_weights(dcr):
-    """PROP leg weights for the model from the DCR's measured dynamic step (F2):
-    the model lags the proportional part with vr_bbup_tau_ns, so leg k's static
-    weight is prop_ratio[k] over that lag's own mean ratio; the model's mean step
-    over a REF half period is then the measured one."""
+    """PROP leg weights for the model from the DCR's measured dynamic step (F2).
+    prop_free_ratio[k] is the mean step that the ring sees over a REF half period
+    with BBUP toggling and VR free on the ring's load (the DCR's own dynamics and
+    VR's lag together), over the static step; prop_ratio, with VR held, is the
+    DCR's own part and the bench's row. The model lags the proportional part with
+    vr_bbup_tau_ns, so leg k's weight is prop_free_ratio[k] over that lag's own mean
+    ratio: the model's mean step over a REF half period is then the measured one."""
     tau = float(dcr["vr_bbup_tau_ns"])
-    ratios = [float(x) for x in dcr["prop_ratio"]]
+    ratios = [float(x) for x in dcr["prop_free_ratio"]]
     if len(ratios) != 10:
-        raise SystemExit("--dcr: prop_ratio needs 10 values (PROP legs 0..9)")
+        raise SystemExit("--dcr: prop_free_ratio needs 10 values (PROP legs 0..9)")
     lr = lag_ratio(tau)
     return tau, [r / lr for r in ratios]
 
@@ -127,7 +130,7 @@ def dcr_weights(dcr):
 def synthetic_dcr():
     """The synthetic run's DCR record: VR's response to BBUP 1.4 ns and the mean
     step of that lag alone (0.72), so each leg keeps its static weight."""
-    return {"corner": "synthetic", "prop_ratio": [lag_ratio(1.4)] * 10, "vr_bbup_tau_ns": 1.4}
+    return {"corner": "synthetic", "prop_free_ratio": [lag_ratio(1.4)] * 10, "vr_bbup_tau_ns": 1.4}
 
 
 def write_table(rec, path, dcr=None):
@@ -270,8 +273,8 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--osc", help="oscillator record (JSON): bands[{band,u,f_mhz}], vr_tau_ns")
     ap.add_argument("--det", help="detector record (JSON): offset_ps, meta_ps")
-    ap.add_argument("--dcr", help="DCR record (JSON): prop_ratio (10 legs, dynamic over static step, "
-                    "BBUP toggling at the reference rate), vr_bbup_tau_ns (F2); --synthetic without it "
+    ap.add_argument("--dcr", help="DCR record (JSON): prop_free_ratio (10 legs, dynamic over static step "
+                    "with VR free on the ring's load, BBUP toggling at the reference rate), vr_bbup_tau_ns (F2); --synthetic without it "
                     "takes a synthetic record")
     ap.add_argument("--synthetic", action="store_true", help="analytic oscillator table")
     ap.add_argument("--rtl", default=os.path.join(ROOT, "rtl"), help="folder of the logic (secal_logic)")
@@ -322,7 +325,7 @@ def main():
         # a measured oscillator record without the DCR's dynamic step (F2): the
         # static step with VR's fine time constant, and a printed figure saying so
         sys.stderr.write("run.py: no --dcr record: PROP legs at their static step (F2 open)\n")
-        dcr = {"prop_ratio": [lag_ratio(float(rec.get("vr_tau_ns", 1.0)))] * 10,
+        dcr = {"prop_free_ratio": [lag_ratio(float(rec.get("vr_tau_ns", 1.0)))] * 10,
                "vr_bbup_tau_ns": float(rec.get("vr_tau_ns", 1.0))}
         dcr_missing = 1
     write_table(rec, os.path.join(bdir, "osc_table.txt"), dcr)

@@ -21,8 +21,9 @@ python3 model/plot_lock.py --synthetic --n 16          # docs/img/lock_transient
   part F + DITH.
 - Proportional part (F2): BBUP·Σ_k PROP[k]·2^(k−4)·w_k with its own lag τ_b = `vr_bbup_tau_ns` of
   the DCR record (VR's response to BBUP). The leg weights come from the DCR's measured dynamic
-  step, `prop_ratio[k]` (the dynamic over the static step of leg k, BBUP toggling at the
-  reference rate): w_k = prop_ratio[k] / (1 − (2τ_b/T)·tanh(T/2τ_b)), T = 10 ns, the second
+  step, `prop_free_ratio[k]` (the dynamic over the static step of leg k, BBUP toggling at the
+  reference rate, VR free on the ring's load, as the loop uses it; `prop_ratio`, with VR held, is
+  the DCR's own part): w_k = prop_free_ratio[k] / (1 − (2τ_b/T)·tanh(T/2τ_b)), T = 10 ns, the second
   factor being the mean step of the lag alone over a REF half period, so that the model's mean
   step equals the measured one. `model/run.py` writes them into the table file (a `prop` line).
 - f(b, u_f + u_p): the measured table (`bands[].u`, `bands[].f_mhz`), linear interpolation in u, linear
