@@ -321,7 +321,13 @@ module secal_model;
     t_tag = now();
     tag_pend = 1'b1;
   end
-  always @(dut.bnd_a_tgl) if (rst_n === 1'b1) begin
+  // a domain reset (the watchdog's, F8) clears the REF windows mid-count: the
+  // bookkeeping starts again with them
+  always @(negedge dut.rst_x_n) begin
+    win_edges = 0;
+    counting = 1'b0;
+  end
+  always @(dut.bnd_a_tgl) if (rst_n === 1'b1 && dut.rst_x_n === 1'b1) begin
     win_edges++;
     if (win_edges % 2 == 1) begin            // a start
       win_n++;

@@ -106,12 +106,16 @@ module secal_logic (
   logic [CWB-1:0] cnt_b_r, last_cnt;
   // F15: a search window starts on the PSC domain's acknowledgement of the new
   // code (the word's search tag, back to REF), two REF cycles after REF sees it
-  logic tag_p, tag_r, tag_r_d;
+  // The window starts only while the search runs (its busy level, synchronised
+  // to REF): a domain reset of FCLK (the watchdog's restart) returns the tag to
+  // its reset value, which REF would otherwise take for a new search code.
+  logic tag_p, tag_r, tag_r_d, srch_s;
+  logic bs_busy;                          // FCLK: band_search running
   sync2 u_s_tag (.clk(ref_clk), .rst_n(rst_ref_n), .d(tag_p), .q(tag_r));
   always_ff @(posedge ref_clk or negedge rst_ref_n)
     if (!rst_ref_n) tag_r_d <= 1'b0;
     else            tag_r_d <= tag_r;
-  assign mreq_r = tag_r ^ tag_r_d;
+  assign mreq_r = (tag_r ^ tag_r_d) && srch_s;
   windows #(.WA(CWA), .SETTLE(2)) u_win (
     .clk(ref_clk), .rst_n(rst_x_n), .meas_req(mreq_r), .bnd_a_tgl(bnd_a_tgl),
     .cnt_a_valid(cnt_a_v), .cnt_a(cnt_a_r), .res_valid(res_v), .res_cnt(res_cnt),
@@ -199,8 +203,9 @@ module secal_logic (
   sync2 u_s_rsa (.clk(fclk), .rst_n(rst_f_n), .d(rs_ack_r), .q(rs_ack_f));
 
   logic stby_ack_f, in_restart_f, lock_f, hb_f;
-  sync2 #(.W(4)) u_s_fr (.clk(ref_clk), .rst_n(rst_ref_n),
-    .d({stby_ack_f, in_restart_f, lock_f, hb_f}), .q({seq_ack_s, in_restart_s, lock_s, hb_s}));
+  sync2 #(.W(5)) u_s_fr (.clk(ref_clk), .rst_n(rst_ref_n),
+    .d({stby_ack_f, in_restart_f, lock_f, hb_f, bs_busy}),
+    .q({seq_ack_s, in_restart_s, lock_s, hb_s, srch_s}));
 
   // the search count: straight from PSC (F15); through REF only when no count
   // came back (stale: the prescaler stopped), so the search never waits forever
@@ -235,7 +240,7 @@ module secal_logic (
   wire [7:0] f_pfine  = cfg_f[63:56];
   wire [3:0] f_pband  = cfg_f[67:64];
 
-  logic        bs_start, bs_abort, bs_code_set, bs_done, bs_not_br, bs_lim, bs_busy;
+  logic        bs_start, bs_abort, bs_code_set, bs_done, bs_not_br, bs_lim;
   logic [3:0]  bs_band, band;
   logic [7:0]  bs_fine, bs_bstep, i_int;
   logic [2:0]  bs_nwin;
