@@ -116,10 +116,10 @@ def blocks(args):
     t0 = time.time()
     corner, header, netlist, workdir = setup(args)
     print(f"bench blocks at {corner} in {workdir}", flush=True)
-    from measure import osc, det, div  # noqa: E402  (benches/measure)
+    from measure import osc, det, div, dcr  # noqa: E402  (benches/measure)
 
     rec = {}
-    for name, mod in (("osc", osc), ("det", det), ("div", div)):
+    for name, mod in (("osc", osc), ("det", det), ("div", div), ("dcr", dcr)):
         sub = os.path.join(workdir, name)
         os.makedirs(sub, exist_ok=True)
         t1 = time.time()
@@ -138,6 +138,7 @@ def blocks(args):
     cmd = [sys.executable, os.path.join(ROOT, "model", "run.py"),
            "--osc", os.path.join(workdir, "osc.json"),
            "--det", os.path.join(workdir, "det.json"),
+           "--dcr", os.path.join(workdir, "dcr.json"),
            "--corner", corner, "--dir", model_dir, "--jobs", str(args.jobs)]
     t1 = time.time()
     p = subprocess.run(cmd, capture_output=True, text=True)
