@@ -9,7 +9,7 @@
 .subckt dcr DCR_EN FINE_T14 FINE_T13 FINE_T12 FINE_T11 FINE_T10 FINE_T9 FINE_T8 FINE_T7 FINE_T6 FINE_T5 FINE_T4 FINE_T3 FINE_T2 FINE_T1 FINE_T0 FINE_B3 FINE_B2 FINE_B1 FINE_B0 DITH PROP9 PROP8 PROP7 PROP6 PROP5 PROP4 PROP3 PROP2 PROP1 PROP0 BBUP VR VDD VSS
 XIENN enb DCR_EN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; DCR_EN inverter: swings the header and base gates in ~1 ns
 XIENP enb DCR_EN VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMH vh enb VDD VDD sky130_fd_pr__pfet_01v8 w=800 l=0.15 ad=232 as=232 pd=1600.58 ps=1600.58  ; HEADER
+XMH vh enb VDD VDD sky130_fd_pr__pfet_01v8 w=800 l=0.15 ad=232 as=232 pd=1600.58 ps=1600.58  ; header, 4.1 ohm (tt) to 4.8 (ss): drop budget 1 % of f, <= ~7 mV at 0.12 to 0.13 % of f a mV; the ring draws 0.9 to 1.7 mA near 800 MHz (4 to 6 mV). Narrower lowers every band (F5); it cuts no time step (probe in docs/osc.md)
 XMB VR enb vh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=130  ; base: 130 units set VR ~0.85 VDD at F = 0 (fewer: more span, larger LSB at F = 0)
 * thermometer legs, 16 units each
 XIT0N ft0 FINE_T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -90,25 +90,25 @@ XP0NB pn0 BBUP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XP0PA pb0 BBUP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP0PB pb0 PROP0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP0 VR pb0 ps0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; switch, minimum gate charge
-XRP0 ps0 VSS vh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; RLEG0
+XRP0 ps0 VSS vh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; always on: 1/16 unit with the switch (L set on the static step at tt)
 XP1NA pb1 PROP1 pn1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP1NB pn1 BBUP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP1PA pb1 BBUP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP1PB pb1 PROP1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP1 VR pb1 ps1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; switch, minimum gate charge
-XRP1 ps1 VSS vh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; RLEG1
+XRP1 ps1 VSS vh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; always on: 1/8 unit with the switch (L set on the static step at tt)
 XP2NA pb2 PROP2 pn2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP2NB pn2 BBUP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP2PA pb2 BBUP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP2PB pb2 PROP2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP2 VR pb2 ps2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; switch, minimum gate charge
-XRP2 ps2 VSS vh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.97 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; RLEG2
+XRP2 ps2 VSS vh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.97 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; always on: 1/4 unit with the switch (L set on the static step at tt)
 XP3NA pb3 PROP3 pn3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP3NB pn3 BBUP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP3PA pb3 BBUP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP3PB pb3 PROP3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP3 VR pb3 ps3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; switch, minimum gate charge
-XRP3 ps3 VSS vh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.34 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; RLEG3
+XRP3 ps3 VSS vh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.34 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; always on: 1/2 unit with the switch (L set on the static step at tt)
 XP4NA pb4 PROP4 pn4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP4NB pn4 BBUP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP4PA pb4 BBUP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

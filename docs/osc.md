@@ -24,15 +24,61 @@ Device count: 74 MOSFETs, 30 MIM capacitors, 30 resistors.
 | part | devices | why |
 |---|---|---|
 | unit leg | PMOS 0.42/0.72 um, triode (~38 kohm at low VDS) | one fine LSB |
-| header | PMOS 800/0.15 (~4 ohm), gate = DCR_EN inverted | DCR_EN low opens every leg (sources at `vh`); the base shares its gate |
+| header | PMOS 800/0.15, gate = DCR_EN inverted; 4.1 ohm (tt), 4.8 (ss), 3.5 (ff) | DCR_EN low opens every leg, the PROP legs too (all sources at `vh`). Drop budget: 1 % of f, i.e. <= ~7 mV at the ring's gain (0.12 to 0.13 % of f a mV): the ring draws 0.94 (ss) to 1.72 mA (ff) near 800 MHz, 4 to 6 mV. Half the width doubles the drop and moves every band down by ~0.7 % of f (the ss top band's margin, design review F5); it saves no time step (below) |
 | base | unit x130 | VR ~0.85 VDD at F = 0 |
 | fine | 15 thermometer legs of 16 units; binary 8 4 2 1 (m=); DITH 1 unit | identical unit devices, so a 16-unit leg equals 8+4+2+1+1 by construction: monotonic |
-| PROP | a shared 150/0.15 switch gated by BBUP inverted (the fast path: one inverter, one gate), then legs of 2^(k-4) units gated by PROP[k] (k >= 4: m = 2^(k-4); k < 4: L x 16, 8, 4, 2) | the direct proportional path |
-| input inverters | 0.42/0.84 (DCR_EN 3/6, BBUP 2/4) | the legs need complements |
+| PROP, k >= 4 | legs of 2^(k-4) unit devices, each gate driven by its own NAND(PROP[k], BBUP) | the direct proportional path with no switched shared node (design review F1). A unit leg's channel charge returns on the opposite edge: ~6 % of its 10 ns step |
+| PROP, k < 4 | a minimum switch (0.42/0.15) at VR, gate from the NAND, in series with an always-on PMOS 0.42 x L to `vh` (L 12.9, 6.3, 2.97, 1.34 um for 1/16, 1/8, 1/4, 1/2 unit) | a long switched leg would move ~L^2 times the channel charge per unit of step, ~10x the step at 1/16 unit, against it. The series node sits at `vh` while off, so what it holds goes into VR on turn-on: with the step (ratio 1.3 at k = 0) |
+| PROP NANDs | minimum (0.42/0.15) for k <= 6; x2, x4, x8 for k = 7, 8, 9 | ~0.2 ns edges on each leg's gate; BBUP drives the NMOS at VSS, so no off leg has a node that BBUP pumps while floating |
+| input inverters | 0.42/0.84 (DCR_EN 3/6) | the fine and DITH legs need complements |
 | decap | NMOS gate capacitor 10 x (10 x 10 um), ~8 pF | tau <= 2 ns at ss |
 
-Device count: 98 MOSFETs, 64 of them in the 32 input inverters. Ring and DCR together: 172
-MOSFETs, not the ~150 asked for; the inverters make the difference.
+Device count: 119 MOSFETs: 40 in the 20 fine and DITH inverters, 40 in the 10 PROP NANDs. Ring
+and DCR together: 193 MOSFETs. BBUP's load: 20.1 to 20.5 fF at PROP word 0 and 22.3 to 22.8 fF at
+word 1023 (the charge its source gives on a rising edge, over VDD; three corners). The detector's
+BBUP buffer drives this.
+
+Time cost, probed with `rusage` on a ring + DCR deck (band 12, u 128, BBUP toggling every 20 ns,
+40 ps largest step, 120 ns, tt; `build/dcr/probe/c2_*.sp`): the old cell (shared BBUP header) 3846
+time points and 15,947 iterations; this cell 3894 and 16,104; this cell with a 200 um header 3865
+and 16,021, and with no header at all 3846 and 16,035. The header does not cut the step here; the
+new cell costs ~13 % more per iteration (21 more devices), read on a loaded machine.
+
+## The proportional path in time (`benches/measure/dcr.py`)
+
+BBUP alternates every 10 ns (a REF half period) at each PROP weight alone, code u = 128, at the
+band whose mid code runs nearest 800 MHz. (a) VR held by a source at its level there: charge into
+VR over the BBUP-high half minus the low half, over the static step (.dc) x 10 ns. (b) VR free: the
+ring at that band (VR's 63 % time from BBUP's edge, at k = 9, against a word-0 run), and, per
+weight, the DCR on the ring's load measured in that run (mean current against mean VR on the two
+plateaux); the integral of VR over the high half minus the low half over (plateau step x 10 ns) is
+the share of the step the ring sees once VR's lag is in.
+
+| figure | tt | ss | ff | target |
+|---|---|---|---|---|
+| dcr_dyn_ratio_min (VR held, worst k) | 0.936 (k 6) | 0.909 (k 6) | 0.952 (k 6) | right sign, >= 0.8 |
+| prop_ratio k = 0..3 | 1.35 1.06 0.96 0.96 | 1.28 1.06 0.94 0.94 | 1.32 1.04 0.97 0.97 | |
+| prop_ratio k = 4..9 | 0.94 to 0.94 | 0.91 to 0.92 | 0.95 to 0.96 | |
+| prop_all_ratio (word 1023) | 0.940 | 0.917 | 0.954 | |
+| static weights over 2^(k-4) units, k = 0..3 | 0.98 0.99 1.01 0.99 | 0.93 0.96 0.95 0.94 | 1.07 1.06 1.07 1.02 | |
+| vr_bbup_tau_ns (ring, k = 9) | 1.235 | 1.588 | 1.006 | VR tau <= 2 |
+| the same on the measured load | 1.123 | 1.490 | 0.883 | |
+| prop_free_ratio k = 4..9 (VR free) | 0.77 to 0.78 | 0.69 to 0.71 | 0.82 to 0.83 | |
+| ring_free_ratio_k9 (the ring itself) | 0.773 | 0.699 | 0.818 | |
+| k_vr (% of f a mV) | 0.133 | 0.131 | 0.120 | |
+| operating point: band, f, VR | 12, 834 MHz, 1.642 V | 14, 779 MHz, 1.555 V | 8, 814 MHz, 1.727 V | |
+| wall time | 67 s (2 jobs) | 212 s (1 job) | 304 s (1 job) | ~2 min with 2 jobs |
+
+The old cell (a 150 um BBUP header on a shared node) gave -21 fC against +9.3 wanted at word 1
+(design review F1). The wall times at ss and ff were taken with one job beside a second bench on a
+machine at load 11 to 13.
+
+Records: `prop_ratio` (VR held, per k) is the architecture's test; `prop_free_ratio` and
+`prop_step_pct` (the free-VR integral as a frequency step, in % of f, through k_vr) already hold
+VR's lag. A model that lags the proportional part with `vr_bbup_tau_ns` takes `prop_ratio` as the
+dynamic over static step of the legs themselves.
+
+Command: `python3 benches/measure/dcr.py --corner C --jobs 2 --out build/dcr/C.json`.
 
 ## For the loop deck
 
@@ -119,10 +165,10 @@ edge before RUN, then at least 15 cycles at the swept frequency (within 1 %).
   size. We chose span, because overlap and range are locked rows.
 - **Fine span >= 20 %: not met.** The least band span is 17.8 % (tt), 18.4 % (ss) and 16.2 % (ff);
   the top band has the least. Overlap is still 42 % or more, because the top band's step is ~11 %.
-- **Device count:** 172 MOSFETs, not ~150 (the DCR's 32 input inverters).
+- **Device count:** 193 MOSFETs, not ~150 (the DCR's 20 input inverters and 10 PROP NANDs).
 - **Duty:** CK's duty is 0.465 to 0.504, read from five of the sweep's waveforms (50 points a cycle) at bands 0, 12 and 15, tt, ss and ff.
 - **Not measured:** DNL (single-code steps are below the bench's accuracy), monotonicity under
-  mismatch, PSRR, phase noise, the PROP path in time (BBUP edge to VR), and starts from states other
+  mismatch, PSRR, phase noise, and starts from states other
   than the DC point and all-zero. The absolute frequencies carry the trapezoidal rule's bias,
   about -0.1 % at 50 points a cycle, common to every point.
 - **Run time:** `osc.py` takes 6.7 to 7.2 min a corner with 2 jobs, on a machine loaded by other
