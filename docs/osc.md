@@ -119,6 +119,11 @@ the same with `--corner ss` (6 min 42 s) and `--corner ff` (7 min 14 s). The wir
 f_wire 1174.85, f_bare 1808.33, wire_factor 0.6497 (band 15, u 128). VR rises 7.4 mV for the
 16-code step (tt).
 
+With the DCR of F1 (PROP legs gated at their own gates), `osc.py --corner C --jobs 1` again at tt
+and ss (two benches at once, 36 min each on a machine at load 11 to 13): every figure above is
+unchanged to the last digit except f_top_prop_mhz, 1249.46 (tt) and 954.78 (ss), where the PROP
+legs are on; the table's u <= 255 columns are the same. FF_NOTE
+
 Tuning table at tt (MHz; u = 0, 32, ..., 224, 255, then 320 with every PROP leg on):
 
 ```
@@ -174,6 +179,28 @@ edge before RUN, then at least 15 cycles at the swept frequency (within 1 %).
 - **Run time:** `osc.py` takes 6.7 to 7.2 min a corner with 2 jobs, on a machine loaded by other
   runs (load ~6 on 8 cores). That is close to the 8 min limit: 200 one-point decks of ~1,200 time
   points each.
+
+## Design review F17: one attempt at the DCR's local fine gain (not kept)
+
+The fine and DITH legs' input inverters take their low rail from a bias VB instead of VSS, so an
+on leg's gate sits at VB and the leg runs saturated (a current set by VB), no longer a triode
+conductance times VDD - VR; the legs are widened S times to carry the current at ~0.1 V of
+overdrive. Base, PROP and header unchanged; no device added but the bias. Probe only, with an
+ideal VB inside the cell (`build/dcr/gen/mkdcr_sat.py`, not committed).
+
+1. DC, the DCR on a ring-like load (tt, band 12's 1.28 mA at 1.64 V and 2.7 mS; VR steps times
+   the measured 0.133 % of f a mV; `build/dcr/f17/probe.py`): the triode cell reads 19.6 % span,
+   0.176 % a code at F 0, 0.033 % at the top (5.3:1). VB 0.75 V, S 16: 11.4 %, 1.22:1; VB 0.78 V,
+   S 56: 20.2 %, 0.096 % at F 0, 1.59:1; VB 0.75 V, S 36: 21.0 %, 0.102 %, 1.80:1.
+2. The ring itself, band 8 at tt, VB 0.78 V, S 56 (`osc.point`, u 0, 8, 128, 247, 255): 500.70,
+   505.45, 568.54, 618.27, 621.09 MHz: span 21.2 % (triode: 20.7 %), 0.119 % a code at u 0
+   (triode: 0.219 %), 0.057 % at the top (0.033 %): 2.1:1 against 6.7:1.
+
+The step at code 0 halves at the same span, but the row (<= 0.1 % and >= 20 %) needs about 1.6:1
+on the ring, which the saturated legs' output conductance near the top code and the ring's own
+curve do not give. Not kept: it needs a VB that tracks the ring over corners (a replica bias), legs
+56 times wider (a thermometer leg's gate ~2 pF on a minimum inverter), and the lead's decision to
+leave the architecture's triode legs; the DCO-gain calibration (normalised U) of F17 remains.
 
 ## Proposal: a current-steering fine bank
 
