@@ -28,7 +28,7 @@ Device count: 74 MOSFETs, 30 MIM capacitors, 30 resistors.
 | base | unit x130 | VR ~0.85 VDD at F = 0 |
 | fine | 15 thermometer legs of 16 units; binary 8 4 2 1 (m=); DITH 1 unit | identical unit devices, so a 16-unit leg equals 8+4+2+1+1 by construction: monotonic |
 | PROP, k >= 4 | legs of 2^(k-4) unit devices, each gate driven by its own NAND(PROP[k], BBUP) | the direct proportional path with no switched shared node (design review F1). A unit leg's channel charge returns on the opposite edge: ~6 % of its 10 ns step |
-| PROP, k < 4 | a minimum switch (0.42/0.15) at VR, gate from the NAND, in series with an always-on PMOS 0.42 x L to `vh` (L 12.9, 6.3, 2.97, 1.34 um for 1/16, 1/8, 1/4, 1/2 unit) | a long switched leg would move ~L^2 times the channel charge per unit of step, ~10x the step at 1/16 unit, against it. The series node sits at `vh` while off, so what it holds goes into VR on turn-on: with the step (ratio 1.3 at k = 0) |
+| PROP, k < 4 | a minimum switch (0.42/0.15) at VR, gate from the NAND, in series with an always-on PMOS 0.42 x L to `vh` (L 12.9, 6.3, 2.97, 1.34 um for 1/16, 1/8, 1/4, 1/2 unit) | a long switched leg (L x 16, 8, 4, 2, NAND-gated) moves ~L^2 times the channel charge per unit of step, against it: measured -8.5, -1.38, 0.38, 0.83 of the step at k = 0..3 (tt, VR held, 10 ns halves). The series node sits at `vh` while off, so what it holds goes into VR on turn-on: with the step (ratio 1.3 at k = 0) |
 | PROP NANDs | minimum (0.42/0.15) for k <= 6; x2, x4, x8 for k = 7, 8, 9 | ~0.2 ns edges on each leg's gate; BBUP drives the NMOS at VSS, so no off leg has a node that BBUP pumps while floating |
 | input inverters | 0.42/0.84 (DCR_EN 3/6) | the fine and DITH legs need complements |
 | decap | NMOS gate capacitor 10 x (10 x 10 um), ~8 pF | tau <= 2 ns at ss |
