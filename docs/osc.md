@@ -24,15 +24,61 @@ Device count: 74 MOSFETs, 30 MIM capacitors, 30 resistors.
 | part | devices | why |
 |---|---|---|
 | unit leg | PMOS 0.42/0.72 um, triode (~38 kohm at low VDS) | one fine LSB |
-| header | PMOS 800/0.15 (~4 ohm), gate = DCR_EN inverted | DCR_EN low opens every leg (sources at `vh`); the base shares its gate |
+| header | PMOS 800/0.15, gate = DCR_EN inverted; 4.1 ohm (tt), 4.8 (ss), 3.5 (ff) | DCR_EN low opens every leg, the PROP legs too (all sources at `vh`). Drop budget: 1 % of f, i.e. <= ~7 mV at the ring's gain (0.12 to 0.13 % of f a mV): the ring draws 0.94 (ss) to 1.72 mA (ff) near 800 MHz, 4 to 6 mV. Half the width doubles the drop and moves every band down by ~0.7 % of f (the ss top band's margin, design review F5); it saves no time step (below) |
 | base | unit x130 | VR ~0.85 VDD at F = 0 |
 | fine | 15 thermometer legs of 16 units; binary 8 4 2 1 (m=); DITH 1 unit | identical unit devices, so a 16-unit leg equals 8+4+2+1+1 by construction: monotonic |
-| PROP | a shared 150/0.15 switch gated by BBUP inverted (the fast path: one inverter, one gate), then legs of 2^(k-4) units gated by PROP[k] (k >= 4: m = 2^(k-4); k < 4: L x 16, 8, 4, 2) | the direct proportional path |
-| input inverters | 0.42/0.84 (DCR_EN 3/6, BBUP 2/4) | the legs need complements |
+| PROP, k >= 4 | legs of 2^(k-4) unit devices, each gate driven by its own NAND(PROP[k], BBUP) | the direct proportional path with no switched shared node (design review F1). A unit leg's channel charge returns on the opposite edge: ~6 % of its 10 ns step |
+| PROP, k < 4 | a minimum switch (0.42/0.15) at VR, gate from the NAND, in series with an always-on PMOS 0.42 x L to `vh` (L 12.9, 6.3, 2.97, 1.34 um for 1/16, 1/8, 1/4, 1/2 unit) | a long switched leg (L x 16, 8, 4, 2, NAND-gated) moves ~L^2 times the channel charge per unit of step, against it: measured -8.5, -1.38, 0.38, 0.83 of the step at k = 0..3 (tt, VR held, 10 ns halves). The series node sits at `vh` while off, so what it holds goes into VR on turn-on: with the step (ratio 1.3 at k = 0) |
+| PROP NANDs | minimum (0.42/0.15) for k <= 6; x2, x4, x8 for k = 7, 8, 9 | ~0.2 ns edges on each leg's gate; BBUP drives the NMOS at VSS, so no off leg has a node that BBUP pumps while floating |
+| input inverters | 0.42/0.84 (DCR_EN 3/6) | the fine and DITH legs need complements |
 | decap | NMOS gate capacitor 10 x (10 x 10 um), ~8 pF | tau <= 2 ns at ss |
 
-Device count: 98 MOSFETs, 64 of them in the 32 input inverters. Ring and DCR together: 172
-MOSFETs, not the ~150 asked for; the inverters make the difference.
+Device count: 119 MOSFETs: 40 in the 20 fine and DITH inverters, 40 in the 10 PROP NANDs. Ring
+and DCR together: 193 MOSFETs. BBUP's load: 20.1 to 20.5 fF at PROP word 0 and 22.3 to 22.8 fF at
+word 1023 (the charge its source gives on a rising edge, over VDD; three corners). The detector's
+BBUP buffer drives this.
+
+Time cost, probed with `rusage` on a ring + DCR deck (band 12, u 128, BBUP toggling every 20 ns,
+40 ps largest step, 120 ns, tt; `build/dcr/probe/c2_*.sp`): the old cell (shared BBUP header) 3846
+time points and 15,947 iterations; this cell 3894 and 16,104; this cell with a 200 um header 3865
+and 16,021, and with no header at all 3846 and 16,035. The header does not cut the step here; the
+new cell costs ~13 % more per iteration (21 more devices), read on a loaded machine.
+
+## The proportional path in time (`benches/measure/dcr.py`)
+
+BBUP alternates every 10 ns (a REF half period) at each PROP weight alone, code u = 128, at the
+band whose mid code runs nearest 800 MHz. (a) VR held by a source at its level there: charge into
+VR over the BBUP-high half minus the low half, over the static step (.dc) x 10 ns. (b) VR free: the
+ring at that band (VR's 63 % time from BBUP's edge, at k = 9, against a word-0 run), and, per
+weight, the DCR on the ring's load measured in that run (mean current against mean VR on the two
+plateaux); the integral of VR over the high half minus the low half over (plateau step x 10 ns) is
+the share of the step the ring sees once VR's lag is in.
+
+| figure | tt | ss | ff | target |
+|---|---|---|---|---|
+| dcr_dyn_ratio_min (VR held, worst k) | 0.936 (k 6) | 0.909 (k 6) | 0.952 (k 6) | right sign, >= 0.8 |
+| prop_ratio k = 0..3 | 1.35 1.06 0.96 0.96 | 1.28 1.06 0.94 0.94 | 1.32 1.04 0.97 0.97 | |
+| prop_ratio k = 4..9 | 0.94 to 0.94 | 0.91 to 0.92 | 0.95 to 0.96 | |
+| prop_all_ratio (word 1023) | 0.940 | 0.917 | 0.954 | |
+| static weights over 2^(k-4) units, k = 0..3 | 0.98 0.99 1.01 0.99 | 0.93 0.96 0.95 0.94 | 1.07 1.06 1.07 1.02 | |
+| vr_bbup_tau_ns (ring, k = 9) | 1.235 | 1.588 | 1.006 | VR tau <= 2 |
+| the same on the measured load | 1.123 | 1.490 | 0.883 | |
+| prop_free_ratio k = 4..9 (VR free) | 0.77 to 0.78 | 0.69 to 0.71 | 0.82 to 0.83 | |
+| ring_free_ratio_k9 (the ring itself) | 0.773 | 0.699 | 0.818 | |
+| k_vr (% of f a mV) | 0.133 | 0.131 | 0.120 | |
+| operating point: band, f, VR | 12, 834 MHz, 1.642 V | 14, 779 MHz, 1.555 V | 8, 814 MHz, 1.727 V | |
+| wall time | 67 s (2 jobs) | 212 s (1 job) | 304 s (1 job) | ~2 min with 2 jobs |
+
+The old cell (a 150 um BBUP header on a shared node) gave -21 fC against +9.3 wanted at word 1
+(design review F1). The wall times at ss and ff were taken with one job beside a second bench on a
+machine at load 11 to 13.
+
+Records: `prop_ratio` (VR held, per k) is the architecture's test; `prop_free_ratio` and
+`prop_step_pct` (the free-VR integral as a frequency step, in % of f, through k_vr) already hold
+VR's lag. A model that lags the proportional part with `vr_bbup_tau_ns` takes `prop_ratio` as the
+dynamic over static step of the legs themselves.
+
+Command: `python3 benches/measure/dcr.py --corner C --jobs 2 --out build/dcr/C.json`.
 
 ## For the loop deck
 
@@ -72,6 +118,11 @@ the same with `--corner ss` (6 min 42 s) and `--corner ff` (7 min 14 s). The wir
 `python3 benches/measure/osc.py --corner tt --wire-factor --workdir build/osc/wf_tt` gives
 f_wire 1174.85, f_bare 1808.33, wire_factor 0.6497 (band 15, u 128). VR rises 7.4 mV for the
 16-code step (tt).
+
+With the DCR of F1 (PROP legs gated at their own gates), `osc.py --corner C --jobs 1` again at tt
+and ss (two benches at once, 36 min each on a machine at load 11 to 13): every figure above is
+unchanged to the last digit except f_top_prop_mhz, 1249.46 (tt) and 954.78 (ss), where the PROP
+legs are on; the table's u <= 255 columns are the same. FF_NOTE
 
 Tuning table at tt (MHz; u = 0, 32, ..., 224, 255, then 320 with every PROP leg on):
 
@@ -119,15 +170,37 @@ edge before RUN, then at least 15 cycles at the swept frequency (within 1 %).
   size. We chose span, because overlap and range are locked rows.
 - **Fine span >= 20 %: not met.** The least band span is 17.8 % (tt), 18.4 % (ss) and 16.2 % (ff);
   the top band has the least. Overlap is still 42 % or more, because the top band's step is ~11 %.
-- **Device count:** 172 MOSFETs, not ~150 (the DCR's 32 input inverters).
+- **Device count:** 193 MOSFETs, not ~150 (the DCR's 20 input inverters and 10 PROP NANDs).
 - **Duty:** CK's duty is 0.465 to 0.504, read from five of the sweep's waveforms (50 points a cycle) at bands 0, 12 and 15, tt, ss and ff.
 - **Not measured:** DNL (single-code steps are below the bench's accuracy), monotonicity under
-  mismatch, PSRR, phase noise, the PROP path in time (BBUP edge to VR), and starts from states other
+  mismatch, PSRR, phase noise, and starts from states other
   than the DC point and all-zero. The absolute frequencies carry the trapezoidal rule's bias,
   about -0.1 % at 50 points a cycle, common to every point.
 - **Run time:** `osc.py` takes 6.7 to 7.2 min a corner with 2 jobs, on a machine loaded by other
   runs (load ~6 on 8 cores). That is close to the 8 min limit: 200 one-point decks of ~1,200 time
   points each.
+
+## Design review F17: one attempt at the DCR's local fine gain (not kept)
+
+The fine and DITH legs' input inverters take their low rail from a bias VB instead of VSS, so an
+on leg's gate sits at VB and the leg runs saturated (a current set by VB), no longer a triode
+conductance times VDD - VR; the legs are widened S times to carry the current at ~0.1 V of
+overdrive. Base, PROP and header unchanged; no device added but the bias. Probe only, with an
+ideal VB inside the cell (`build/dcr/gen/mkdcr_sat.py`, not committed).
+
+1. DC, the DCR on a ring-like load (tt, band 12's 1.28 mA at 1.64 V and 2.7 mS; VR steps times
+   the measured 0.133 % of f a mV; `build/dcr/f17/probe.py`): the triode cell reads 19.6 % span,
+   0.176 % a code at F 0, 0.033 % at the top (5.3:1). VB 0.75 V, S 16: 11.4 %, 1.22:1; VB 0.78 V,
+   S 56: 20.2 %, 0.096 % at F 0, 1.59:1; VB 0.75 V, S 36: 21.0 %, 0.102 %, 1.80:1.
+2. The ring itself, band 8 at tt, VB 0.78 V, S 56 (`osc.point`, u 0, 8, 128, 247, 255): 500.70,
+   505.45, 568.54, 618.27, 621.09 MHz: span 21.2 % (triode: 20.7 %), 0.119 % a code at u 0
+   (triode: 0.219 %), 0.057 % at the top (0.033 %): 2.1:1 against 6.7:1.
+
+The step at code 0 halves at the same span, but the row (<= 0.1 % and >= 20 %) needs about 1.6:1
+on the ring, which the saturated legs' output conductance near the top code and the ring's own
+curve do not give. Not kept: it needs a VB that tracks the ring over corners (a replica bias), legs
+56 times wider (a thermometer leg's gate ~2 pF on a minimum inverter), and the lead's decision to
+leave the architecture's triode legs; the DCO-gain calibration (normalised U) of F17 remains.
 
 ## Proposal: a current-steering fine bank
 
