@@ -26,11 +26,20 @@ Vdn dn 0 pwl(0 0 {1*tp+dt} 0 {1*tp+dt+tr} {vdd} {1*tp+dt+tr+tw} {vdd} {1*tp+dt+2
 Vfclk fclk 0 pulse(0 {vdd} {tp} 50p 50p {tp/2-50p} {tp})
 Xarb up dn bbup bbdn vdd 0 arbiter
 Xret up dn bbup bbdn fclk rup rdn sgn vdd 0 retimer
-* loads: the logic's inputs; BBUP also drives the DCR's proportional bank
+* loads: the logic's inputs
 Crup rup 0 5f
 Crdn rdn 0 5f
 Csgn sgn 0 5f
-Cbbup bbup 0 15f
+* BBUP drives the DCR's proportional legs, each at its own gate by NAND(PROP[k], BBUP): ten
+* minimum NAND2 lumped as one of ten times the width, every PROP bit high (the largest load),
+* and ~20 fF of wire (estimate); BBDN goes to the retimer only (as in benches/detector.sp)
+Vprop prop 0 {vdd}
+XLp1 nlo bbup vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15
+XLp2 nlo prop vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15
+XLn1 nlo bbup nlx 0 sky130_fd_pr__nfet_01v8 w=8.4 l=0.15
+XLn2 nlx prop 0 0 sky130_fd_pr__nfet_01v8 w=8.4 l=0.15
+Cleg nlo 0 20f
+Cbbup bbup 0 20f
 Cbbdn bbdn 0 3f
 .tran 5p 121n 0 20p
 

@@ -6,8 +6,8 @@
 * driven straight from n1/n2 loaded them by its state and gave ~1 ps of hysteresis), and a
 * threshold just below the metastable level, so a half-resolved mutex barely sets the latch.
 * Output latch: NOR SR latch, ld = NOR(s1, lu), lu = NOR(s2, ld); s1 high (UP won) sets lu, and
-* the latch holds the last decision until the opposite one. BBUP = NOT ld, BBDN = NOT lu
-* (BBUP high: REF's edge came first).
+* the latch holds the last decision until the opposite one. BBUP = lu, BBDN = ld, each through
+* the same two-inverter buffer (BBUP high: REF's edge came first).
 * The decision must be made while UP and DN are both high (the PFD's least width, >= 150 ps):
 * when both fall the mutex returns to n1 = n2 = 1 and the latch keeps its state. The set path
 * (mutex, buffer, set NMOS, latch) is sized for 1 ps in 150 ps pulses at ss; the Seitz filter and
@@ -40,11 +40,25 @@ XPm1 m1 s1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XPm2 ld lu m1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XNm1 ld s1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 XNm2 ld lu VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* --- output inverters: drive the retimer and the DCR's proportional bank (~15 fF)
-XPou BBUP ld VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XNou BBUP ld VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XPod BBDN lu VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XNod BBDN lu VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+* --- output buffers, BBUP and BBDN alike (same stages, same load on the latch): two inverters
+* each, BBUP = lu buffered (high: UP won), BBDN = ld buffered. Each latch node carries one first
+* stage of the size the single output inverter had, so the latch sees the same load on both
+* nodes whatever BBUP drives. BBUP drives the DCR's ten NAND(PROP[k], BBUP) gates: 14 fF of
+* input with every PROP bit low to 22 fF with every bit high (ten minimum NAND2 inputs, measured
+* by charge at tt), ~20 fF of wire (estimate) and the retimer's two gates. The single inverter
+* (P 1.68 / N 0.84) gave BBUP 395 ps rise and 342 ps fall (10-90 %) at ss on that load.
+* first stage: FO ~4 into the second
+XPbu1 bu1 lu VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+XNbu1 bu1 lu VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+* second stage: P:N = 2.5 for equal edges; 112 ps rise, 97 ps fall (10-90 %) at ss on the largest load
+* (P 10.5 / N 4.2 bought only 9 ps more)
+XPbu2 BBUP bu1 VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.15
+XNbu2 BBUP bu1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15
+* BBDN: the same two stages on ld
+XPbd1 bd1 ld VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+XNbd1 bd1 ld VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XPbd2 BBDN bd1 VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.15
+XNbd2 BBDN bd1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15
 * wire loads
 Cwn1 n1 VSS 0.5f
 Cwn2 n2 VSS 0.5f
@@ -52,6 +66,8 @@ Cws1 s1 VSS 0.5f
 Cws2 s2 VSS 0.5f
 Cwlu lu VSS 1f
 Cwld ld VSS 1f
-Cwbu BBUP VSS 1.5f
-Cwbd BBDN VSS 1.5f
+Cwb1 bu1 VSS 2f
+Cwd1 bd1 VSS 2f
+Cwbu BBUP VSS 3f
+Cwbd BBDN VSS 3f
 .ends arbiter

@@ -6,7 +6,11 @@ them (`ngspice -b`, one thread each, `jobs` at a time), checks every measure, ra
 when a simulation fails, and returns the record of docs/design.md:
 
   offset_ps         input offset t(FB) - t(REF) at which the detector says UP and DN equally
-                    often (benches/detector.sp, this header: no mismatch unless it has it)
+                    often: the mean of the two searches of benches/detector.sp (from +50 ps
+                    and from -50 ps), this header (no mismatch unless it has it)
+  hold_ps           half the distance between the two searches' ends (a detector that holds
+                    its decision over a dead zone reads its half-width here)
+  spe_ps            the larger magnitude of the two ends (the bench's figure)
   meta_ps           width of the input window, about zero, in which the decision is wrong or
                     not settled 5 ns before the strobe: arbiter + retimer driven by UP and DN
                     pulses of the PFD's least width at this corner, dt apart, both orders; the
@@ -24,7 +28,10 @@ when a simulation fails, and returns the record of docs/design.md:
 CLI: python3 benches/measure/det.py --corner tt [--jobs 2] [--dir build/det/measure]
 (writes its own header and netlist through benches/corners.py).
      python3 benches/measure/det.py --corner tt --plot docs/img/det_search_tt.png
-(only the plot: the detector bench's search from -50, 0 and +50 ps).
+(only the plot: the detector bench's two searches, from +50 and from -50 ps).
+     python3 benches/measure/det.py --corner tt --hold 50
+(only the dead-zone check of design review F6: the detector bench on an arbiter copy that holds
+its last decision for leads under 50 ps; the bench must read that dead zone).
 """
 import argparse
 import json
@@ -201,7 +208,16 @@ Xdet ref fb rstb fb rup rdn sgn bbup bbdn vddd 0 bbpd
 Crup rup 0 5f
 Crdn rdn 0 5f
 Csgn sgn 0 5f
-Cbbup bbup 0 15f
+* BBUP drives the DCR's proportional legs, each at its own gate by NAND(PROP[k], BBUP): ten
+* minimum NAND2 lumped as one of ten times the width, every PROP bit high (the largest load),
+* and ~20 fF of wire (estimate); BBDN goes to the retimer only (as in benches/detector.sp)
+Vprop prop 0 {{vdd}}
+XLp1 nlo bbup vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15
+XLp2 nlo prop vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15
+XLn1 nlo bbup nlx 0 sky130_fd_pr__nfet_01v8 w=8.4 l=0.15
+XLn2 nlx prop 0 0 sky130_fd_pr__nfet_01v8 w=8.4 l=0.15
+Cleg nlo 0 20f
+Cbbup bbup 0 20f
 Cbbdn bbdn 0 3f
 .tran 5p 220n 0 20p
 .control
@@ -228,7 +244,8 @@ def measure(header, netlist, workdir, corner, jobs=2):
     with open(os.path.join(workdir, ".spiceinit"), "w") as f:
         f.write(SPICEINIT)
     jobs_list = {
-        "offset": (deck_offset(header, netlist), ["threshold_ps"]),
+        "offset": (deck_offset(header, netlist),
+                   ["threshold_ps", "hold_ps", "spe_ps", "thr_a_ps", "thr_b_ps", "a_moved_ps"]),
         "pfd": (deck_pfd(header, netlist), ["pfd_min_pulse_ps", "pfd_reset_ns", "pfd_rstb_ok"]),
         "refbuf_slow": (deck_refbuf(header, netlist, 2.0), ["d_ns"]),
         "refbuf_fast": (deck_refbuf(header, netlist, 0.2), ["d_ns"]),
@@ -248,6 +265,8 @@ def measure(header, netlist, workdir, corner, jobs=2):
                            ["p_mw", "p_refbuf_mw", "p_det_mw", "sgn_toggles"])
         meta = {dt: f.result()["r3_fail"] for dt, f in futs.items()}
         res["power"] = fpow.result()
+    if res["offset"]["a_moved_ps"] > 0.001:
+        raise SimError("detector deck: search a moved after search b began (the schedule broke)")
     if res["power"]["sgn_toggles"] < 0.5 * corners.CORNERS[corner]["vdd"]:
         raise SimError("power deck: SGN did not toggle, so the detector was not deciding")
     failing = [dt for dt, n in meta.items() if n > 0]
@@ -255,6 +274,10 @@ def measure(header, netlist, workdir, corner, jobs=2):
     return {
         "corner": corner,
         "offset_ps": res["offset"]["threshold_ps"],
+        "offset_a_ps": res["offset"]["thr_a_ps"],
+        "offset_b_ps": res["offset"]["thr_b_ps"],
+        "hold_ps": res["offset"]["hold_ps"],
+        "spe_ps": res["offset"]["spe_ps"],
         "meta_ps": meta_ps,
         "meta_bound_only": 0 if failing else 1,
         "pfd_min_pulse_ps": width,
@@ -270,35 +293,76 @@ def measure(header, netlist, workdir, corner, jobs=2):
     }
 
 
+def hold_arbiter(td_ps):
+    """A copy of cells/arbiter.spice with a deliberate dead zone (design review F6 check; not a
+    design): the mutex and its buffers are replaced by set pulses that need the winner to lead by
+    more than td, s1 = UP AND UP(t - td) AND NOT DN AND NOT DN(t - td) and its mirror, so for a
+    lead under td (plus the latch's set time) neither side sets and the latch holds its last
+    decision. The delays are R = 1k into C (the 50 % point of a step at td)."""
+    text = open(os.path.join(ROOT, "cells", "arbiter.spice")).read()
+    keep = [l for l in text.split("\n")
+            if not re.match(r"^X(Pa|Na|Pb|Nb|Ps|Ns)\d", l) and not re.match(r"^Cwn[12] ", l)]
+    cf = td_ps / 0.693
+
+    def hi(n):
+        return f"0.5*(1+tanh(20*(v({n},VSS)-0.5*v(VDD,VSS))))"
+
+    def lo(n):
+        return f"0.5*(1-tanh(20*(v({n},VSS)-0.5*v(VDD,VSS))))"
+    beh = [f"* HOLD COPY, td = {td_ps:g} ps (benches/measure/det.py --hold)",
+           "Bhu hu VSS V=v(UP,VSS)", "Rhu hu upd 1k", f"Chu upd VSS {cf:.2f}f",
+           "Bhd hd VSS V=v(DN,VSS)", "Rhd hd dnd 1k", f"Chd dnd VSS {cf:.2f}f",
+           f"Bs1 s1 VSS V=v(VDD,VSS)*{hi('UP')}*{hi('upd')}*{lo('DN')}*{lo('dnd')}",
+           f"Bs2 s2 VSS V=v(VDD,VSS)*{hi('DN')}*{hi('dnd')}*{lo('UP')}*{lo('upd')}"]
+    k = next(n for n, l in enumerate(keep) if l.startswith("* --- NOR latch"))
+    return "\n".join(keep[:k] + beh + keep[k:])
+
+
+def hold_check(header, workdir, td_ps):
+    """The detector bench on a detector whose arbiter holds over a dead zone (hold_arbiter)."""
+    cells = os.path.join(workdir, f"cells_hold{td_ps:g}ps.spice")
+    with open(cells, "w") as f:
+        f.write("* SECAL leaf cells with the arbiter's hold copy\n")
+        for c in LEAVES:
+            f.write((hold_arbiter(td_ps) if c == "arbiter"
+                     else open(os.path.join(ROOT, "cells", c + ".spice")).read()) + "\n")
+    return run(workdir, f"hold{td_ps:g}ps", head(header, cells, f"F6 hold check, td {td_ps:g} ps")
+               + body_of(DETECTOR_DECK), ["thr_a_ps", "thr_b_ps", "hold_ps", "spe_ps"])
+
+
 def plot_search(header, netlist, workdir, path, jobs=2):
-    """tau against cycle for the detector bench's search from three starts."""
+    """tau against test for the detector bench's two searches (from +50 ps and from -50 ps)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    starts = ["-50p", "0", "50p"]
+    name = "search"
+    dat = os.path.join(workdir, name + ".dat")
+    text = (head(header, netlist, "the detector bench's two searches") + body_of(DETECTOR_DECK)
+            ).replace("\nrun\n", f"\nrun\nwrdata {dat} v(taua) v(taub)\n", 1)
+    r = run(workdir, name, text, ["thr_a_ps", "thr_b_ps", "spe_ps"])
+    rows = [[float(x) for x in l.split()] for l in open(dat) if l.strip()]
+    tper, ntest = 20e-9, 10
 
-    def one(t0):
-        name = f"search_{t0}"
-        dat = os.path.join(workdir, name + ".dat")
-        text = (head(header, netlist, f"search from {t0}") + body_of(DETECTOR_DECK, tau0=t0)
-                ).replace("\nrun\n", f"\nrun\nwrdata {dat} v(tau)\n", 1)
-        r = run(workdir, name, text, ["threshold_ps"])
-        rows = [l.split() for l in open(dat) if l.strip()]
-        return [float(a[0]) for a in rows], [100 * float(a[1]) for a in rows], r["threshold_ps"]
-
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        res = list(pool.map(one, starts))
+    def at(t, col):
+        k = min(range(len(rows)), key=lambda i: abs(rows[i][0] - t))
+        return 100 * rows[k][col]
+    # tau of test j: search a tests in cycles 2 + 2j, search b in 2 ntest + 2 + 2j (mid-cycle);
+    # the last point is the end
+    ja = [at((2 + 2 * j + 0.3) * tper, 1) for j in range(ntest)] + [r["thr_a_ps"]]
+    jb = [at((2 * ntest + 2 + 2 * j + 0.3) * tper, 3) for j in range(ntest)] + [r["thr_b_ps"]]
     fig, ax = plt.subplots(figsize=(5.2, 3.0), dpi=110)
-    for t0, (t, tau, thr) in zip(starts, res):
-        ax.plot([x / 20e-9 for x in t], tau, lw=1.2, label=f"start {t0}s: {thr:+.2f} ps")
-    ax.set_xlabel("REF cycle (50 MHz)")
+    ax.plot(range(ntest + 1), ja, "o-", ms=3, lw=1.2,
+            label=f"a: from +50 ps after FB-late presets, end {r['thr_a_ps']:+.2f} ps")
+    ax.plot(range(ntest + 1), jb, "s-", ms=3, lw=1.2,
+            label=f"b: from -50 ps after FB-early presets, end {r['thr_b_ps']:+.2f} ps")
+    ax.set_xlabel("test (one every second 50 MHz cycle)")
     ax.set_ylabel("FB lag tau (ps)")
-    ax.set_title("Detector bench: search for the balance point", fontsize=9)
+    ax.set_title(f"Detector bench: both searches, spe_ps = {r['spe_ps']:.2f}", fontsize=9)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(path)
-    return [r[2] for r in res]
+    return [r["thr_a_ps"], r["thr_b_ps"]]
 
 
 def main():
@@ -307,12 +371,23 @@ def main():
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--dir", default=os.path.join("build", "det", "measure"))
     ap.add_argument("--plot", help="write the search plot to this PNG and stop")
+    ap.add_argument("--hold", type=float, metavar="TD_PS",
+                    help="only the dead-zone check: the detector bench on an arbiter copy that "
+                         "holds its decision for leads under TD_PS (design review F6)")
     args = ap.parse_args()
     t0 = time.time()
     workdir = os.path.join(ROOT, args.dir, args.corner)
     os.makedirs(workdir, exist_ok=True)
     header = corners.write_header(args.corner, os.path.join(workdir, "header.spice"))
     netlist = corners.write_netlist(LEAVES, os.path.join(workdir, "cells.spice"), ROOT)
+    if args.hold is not None:
+        with open(os.path.join(workdir, ".spiceinit"), "w") as f:
+            f.write(SPICEINIT)
+        r = hold_check(header, workdir, args.hold)
+        for k, v in r.items():
+            print(f"hold copy td {args.hold:g} ps: {k} = {v:.4g}")
+        print(f"det hold check wall time {time.time() - t0:.0f} s")
+        return
     if args.plot:
         with open(os.path.join(workdir, ".spiceinit"), "w") as f:
             f.write(SPICEINIT)

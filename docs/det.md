@@ -11,27 +11,43 @@ sampling flop on FCLK's falling edge. BBUP high means REF's edge came first (FB 
 |---|---|---|---|
 | refbuf | 6 | input inverter (P 5 / N 1.6 um) whose output is held by a weak latch: the output inverter and a feedback inverter of long devices (P 0.42/0.4, N 0.42/1.3) | 71 to 78 mV of hysteresis about VDD/2; once xs crosses the output inverter's trip point the latch regenerates, so a 2 ns edge costs ~0.13 ns beyond a fast one. A 6-device Schmitt gave 0.3 to 0.6 V and 0.45 to 0.55 ns |
 | pfd | 26 | per side a dynamic D = 1 flop: node a precharged through two series PMOS (RST, input), pulled low by RST; node b evaluates through input and a in series; output inverter. Reset: NOR(bu, bd), one inverter at L = 0.3 (the delay), NAND with RSTB | the series PMOS keep RST from fighting the precharge; L = 0.3 sets the least width at 238 ps at ff and the reset at 0.50 ns at ss (L = 0.5 gave 0.61 ns at ss); RSTB low holds RST high |
-| arbiter | 24 | NAND mutex (3x minimum, cross-coupled device at the stack bottom); inverters s1, s2 (P:N = 2:1); NOR SR latch with strong set NMOS (1.26) and weak hold NMOS (0.42); output inverters for BBUP, BBDN | the decision must be made while UP and DN are both high (>= 150 ps); the inverters keep the latch's state off the mutex nodes (a latch driven from them gave ~1 ps of hysteresis); the output inverters keep the 15 fF BBUP load off the latch |
+| arbiter | 28 | NAND mutex (3x minimum, cross-coupled device at the stack bottom); inverters s1, s2 (P:N = 2:1); NOR SR latch with strong set NMOS (1.26) and weak hold NMOS (0.42); BBUP and BBDN buffered alike: two inverters on each latch node (P 1.68 / N 0.84, then P 8.4 / N 3.36), BBUP = lu, BBDN = ld | the decision must be made while UP and DN are both high (>= 150 ps); the inverters keep the latch's state off the mutex nodes (a latch driven from them gave ~1 ps of hysteresis); BBUP drives the DCR's ten NAND(PROP[k], BBUP) gates, whose load varies with the PROP word: the same first stage on both latch nodes keeps that load off the latch, and the second stage drives the largest load (~44 fF) with 112 ps rise and 97 ps fall (10-90 %) at ss, 74 and 61 ps at ff |
 | retimer | 63 | fb = NOT FCLK; clr = NOR(x1, x2), a ~0.3 to 0.8 ns pulse after each strobe (x2 from an L = 1.5 inverter); NOR-latch edge detectors su, sd set by UP, DN and cleared by clr; three TSPC flops on fb's rising edge (FCLK falling): RUP = su AND BBUP, RDN = sd AND BBDN (the AND folded into the first stage), SGN = BBUP; static output inverters | the latches hold a pulse of any width to the strobe (no dead zone); TSPC keeps the flops small, dynamic for at most half an FCLK cycle |
-| bbpd | 113 | pfd -> arbiter -> retimer; FB and FCLK are one net | |
+| bbpd | 117 | pfd -> arbiter -> retimer; FB and FCLK are one net | |
 
 Every internal net carries a wire-load capacitor of ~0.55 x its device capacitance (0.5 to 2 fF),
 sized for an extraction factor of 0.65 as the ring's are; the cells are not drawn.
 
-The detector has 113 MOSFETs, over the ~100 aimed at; the retimer's three flops with their
+The detector has 117 MOSFETs, over the ~100 aimed at; the retimer's three flops with their
 output inverters (39) are most of it. Dropping the output inverters would save 6 at the cost of
 outputs that float while FCLK is high.
 
 ## Benches
 
 - `benches/detector.sp` (signoff bench `detector`, row `static_phase_error`): the detector in a
-  bang-bang search loop of its own. REF and FB are 50 MHz tanh-of-sine edges (60 ps 10-90 %)
-  through 500 ohm; FB is also FCLK. FB lags REF by tau, a capacitor voltage (1 V = 100 ps) that
-  each cycle's SGN moves against itself by a step shrinking from 30 ps by 0.75 a cycle (reach
-  120 ps, 36 cycles, last step < 0.01 ps): a successive approximation that ends where the detector
-  says UP and DN equally often. Prints `threshold_ps` (tau at the end, > 0: balance with FB
-  late) and `spe_ps = |threshold_ps|`. reltol 1e-4: with the default, the step placement on the
-  smooth edges moved a decision by up to 4 ps. One run takes 15 to 26 s.
+  bang-bang search of its own, from both sides (design review F6). REF and FB are 50 MHz
+  tanh-of-sine edges (60 ps 10-90 %) through 500 ohm; FB is also FCLK. FB lags REF by d (1 V =
+  100 ps). Two successive approximations run one after the other in one transient, so on one
+  mismatch sample: search a starts at +50 ps, search b at -50 ps. Cycles alternate between a
+  preset cycle (FB 500 ps late for a, early for b), which leaves the detector holding that
+  side's decision, and a test cycle at the search's tau; after each test's strobe SGN moves tau
+  against itself by 80 ps x 0.5^j (ten tests a search: reach +-160 ps about the start, last step
+  0.16 ps). A detector that decides in every cycle ends at the same point from both sides; one
+  that holds its decision over a dead zone [o - D, o + D] is always tested from the held side, so
+  a ends at o - D, b at o + D, and `spe_ps` reads |o| + D. Prints `thr_a_ps`, `thr_b_ps` (> 0:
+  balance with FB late), `threshold_ps` (their mean), `hold_ps` (half their distance), `spe_ps`
+  (the larger magnitude) and `a_moved_ps` (0: search a was frozen while b ran). BBUP carries the
+  DCR's load (below); BBDN the retimer's only, as in the loop. reltol 1e-4 (with the default, the
+  step placement on the smooth edges moved a decision by up to 4 ps); largest step 100 ps (against
+  50 ps the ends moved by at most 0.31 ps on three mismatch samples, in 0.7 of the time; 200 ps
+  moved them by up to 0.9 ps). 41 cycles; 25 to 35 s a run with the machine shared.
+- BBUP's load in the decks (`detector.sp`, `retimer.sp`, the power deck of `det.py`): the DCR's
+  ten NAND(PROP[k], BBUP) gates as ten minimum NAND2 (P 0.84, N 0.84 in series, BBUP's NMOS next to
+  the output) lumped into one of ten times the width, with every PROP bit high, the largest load:
+  22 fF against 14 fF with every bit low (charge drawn from an ideal 100 ps ramp, tt); each output
+  on ~2 fF of leg gate; and 20 fF of wire to the bank. The wire and the NAND sizes are estimates
+  until the DCR reports its BBUP input capacitance (the DCR's branch still had one BBUP inverter,
+  P 4 / N 2 um, when this was written).
 - `benches/retimer.sp` (design review R3): arbiter and retimer driven by UP and DN pulses 150 ps
   wide (50 % to 50 %, 40 ps edges) that rise and fall 1 ps apart, FCLK rising with them and
   falling 10 ns later. Five cycles: UP first, DN first, DN first, UP first, no pulses. Checks BBUP
