@@ -24,6 +24,9 @@ when a simulation fails, and returns the record of docs/design.md:
   p_mw              refbuf + detector supply power at 50 MHz, near lock (FB +-50 ps about REF,
                     the decision alternating each cycle)
   r3_ok, r3_fail    design review R3 (benches/retimer.sp): 150 ps pulses 1 ps apart, both orders
+  f6_hold_ps        design review F6, the bench's own check: the detector bench on an arbiter copy
+                    that holds its decision for leads under 50 ps (hold_arbiter) must read a dead
+                    zone (hold_ps) of at least 50 ps, or this raises SimError
 
 CLI: python3 benches/measure/det.py --corner tt [--jobs 2] [--dir build/det/measure]
 (writes its own header and netlist through benches/corners.py).
@@ -52,6 +55,7 @@ BBPD = os.path.join(ROOT, "cells", "bbpd.spice")
 DETECTOR_DECK = os.path.join(ROOT, "benches", "detector.sp")
 RETIMER_DECK = os.path.join(ROOT, "benches", "retimer.sp")
 META_DT_PS = [10, 3, 1, 0.3, 0.1, 0.03, 0.01]
+HOLD_CHECK_PS = 50   # the F6 check's arbiter copy holds for leads under this
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n"
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 
@@ -252,6 +256,8 @@ def measure(header, netlist, workdir, corner, jobs=2):
         "refbuf_hyst": (deck_refbuf_hyst(header, netlist), ["hyst_mv"]),
         "r3": (deck_r3(header, netlist), ["r3_fail", "r3_ok"]),
     }
+    jobs_list["f6_hold"] = (hold_deck(header, workdir, HOLD_CHECK_PS),
+                            ["thr_a_ps", "thr_b_ps", "hold_ps", "spe_ps"])
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futs = {k: pool.submit(run, workdir, k, text, want) for k, (text, want) in jobs_list.items()}
         res = {k: f.result() for k, f in futs.items()}
@@ -267,6 +273,9 @@ def measure(header, netlist, workdir, corner, jobs=2):
         res["power"] = fpow.result()
     if res["offset"]["a_moved_ps"] > 0.001:
         raise SimError("detector deck: search a moved after search b began (the schedule broke)")
+    if res["f6_hold"]["hold_ps"] < HOLD_CHECK_PS:
+        raise SimError(f"detector deck: an arbiter that holds for leads under {HOLD_CHECK_PS} ps "
+                       f"read a dead zone of only {res['f6_hold']['hold_ps']:.1f} ps (F6)")
     if res["power"]["sgn_toggles"] < 0.5 * corners.CORNERS[corner]["vdd"]:
         raise SimError("power deck: SGN did not toggle, so the detector was not deciding")
     failing = [dt for dt, n in meta.items() if n > 0]
@@ -290,6 +299,7 @@ def measure(header, netlist, workdir, corner, jobs=2):
         "p_refbuf_mw": res["power"]["p_refbuf_mw"],
         "r3_ok": int(res["r3"]["r3_ok"]),
         "r3_fail": int(res["r3"]["r3_fail"]),
+        "f6_hold_ps": res["f6_hold"]["hold_ps"],
     }
 
 
@@ -318,7 +328,7 @@ def hold_arbiter(td_ps):
     return "\n".join(keep[:k] + beh + keep[k:])
 
 
-def hold_check(header, workdir, td_ps):
+def hold_deck(header, workdir, td_ps):
     """The detector bench on a detector whose arbiter holds over a dead zone (hold_arbiter)."""
     cells = os.path.join(workdir, f"cells_hold{td_ps:g}ps.spice")
     with open(cells, "w") as f:
@@ -326,8 +336,12 @@ def hold_check(header, workdir, td_ps):
         for c in LEAVES:
             f.write((hold_arbiter(td_ps) if c == "arbiter"
                      else open(os.path.join(ROOT, "cells", c + ".spice")).read()) + "\n")
-    return run(workdir, f"hold{td_ps:g}ps", head(header, cells, f"F6 hold check, td {td_ps:g} ps")
-               + body_of(DETECTOR_DECK), ["thr_a_ps", "thr_b_ps", "hold_ps", "spe_ps"])
+    return head(header, cells, f"F6 hold check, td {td_ps:g} ps") + body_of(DETECTOR_DECK)
+
+
+def hold_check(header, workdir, td_ps):
+    return run(workdir, f"hold{td_ps:g}ps", hold_deck(header, workdir, td_ps),
+               ["thr_a_ps", "thr_b_ps", "hold_ps", "spe_ps"])
 
 
 def plot_search(header, netlist, workdir, path, jobs=2):
