@@ -59,11 +59,15 @@ outputs that float while FCLK is high.
 
 Design-time headers (`benches/corners.py`), schematic with wire loads, final cells.
 
-`python3 benches/measure/det.py --corner C` (no mismatch; 49 to 59 s a corner with 2 jobs):
+`python3 benches/measure/det.py --corner C` (no mismatch; 104 to 130 s a corner with 2 jobs on
+the shared machine; arbiter with the BBUP and BBDN buffers, BBUP on the DCR's largest load):
 
 | figure | tt | ss | ff | budget |
 |---|---|---|---|---|
-| offset_ps (static phase error, nominal) | -0.38 | +0.50 | -0.80 | systematic <= 10 |
+| offset_ps (mean of the two searches' ends, nominal) | -0.47 | -0.00 | -0.78 | systematic <= 10 |
+| offset_a_ps, offset_b_ps (from +50 ps, from -50 ps) | -0.47, -0.47 | -0.16, +0.15 | -0.78, -0.78 | |
+| hold_ps (half their distance) | 0.00 | 0.16 | 0.00 | (one last step, 0.16) |
+| spe_ps | 0.47 | 0.16 | 0.78 | 80 |
 | meta_ps (window wrong or unsettled, PFD-width pulses) | <= 0.02 | <= 0.02 | <= 0.02 | |
 | pfd_min_pulse_ps | 307 | 409 | 238 | >= 150 at ff |
 | pfd_reset_ns (later edge to both outputs low) | 0.38 | 0.50 | 0.29 | <= 0.6 at ss |
@@ -71,26 +75,69 @@ Design-time headers (`benches/corners.py`), schematic with wire loads, final cel
 | refbuf_delay_ns (2 ns input edges, worse edge) | 0.261 | 0.292 | 0.249 | <= 0.3 |
 | refbuf_delay_fast_ns (0.2 ns edges) | 0.125 | 0.150 | 0.106 | |
 | refbuf_hyst_mv | 78 | 71 | 71 | |
-| p_mw (refbuf + detector, 50 MHz) | 0.029 | 0.027 | 0.032 | 0.2 (refbuf), 0.4 (with detector) |
+| p_mw (refbuf + detector, 50 MHz) | 0.035 | 0.032 | 0.038 | 0.2 (refbuf), 0.4 (with detector) |
 | p_refbuf_mw | 0.0032 | 0.0029 | 0.0036 | |
-| r3_ok (150 ps pulses, 1 ps apart, both orders, empty cycle) | 1 | 1 | 1 | 1 |
+| r3_ok (150 ps pulses, 1 ps apart, both orders, empty cycle; BBUP on the DCR load) | 1 | 1 | 1 | 1 |
+| f6_hold_ps (the bench's dead-zone check, below) | 83.6 | 97.8 | 76.3 | >= 50 |
 
-The search converges to the same balance point from -50, 0 and +50 ps within 0.2 ps at every
-corner (tt -0.38 to -0.56, ss 0.33 to 0.60, ff -0.77 to -0.84 ps);
-`python3 benches/measure/det.py --corner tt --plot docs/img/det_search_tt.png` draws it.
+BBUP and BBDN edges with BBUP on the largest DCR load (hand bench: arbiter and retimer, UP and
+DN 300 ps pulses 1 ps apart; 10-90 % and from the leading input's 50 % point):
 
-Static phase error under mismatch, `signoff sim signoff/secal.toml detector --corner C --samples 8
--j 2` (8 samples at each corner, the seeds signoff draws for samples 1 to 8):
-
-| corner | spe_ps, 8 samples | worst | limit |
+| | tt | ss | ff |
 |---|---|---|---|
-| tt | 0.12 to 3.44 | 3.44 | 80 |
-| ss | 1.03 to 5.75 | 5.75 | 80 |
-| ff | 0.03 to 1.83 | 1.83 | 80 |
+| BBUP rise / fall (ps) | 90 / 73 | 112 / 97 | 74 / 61 |
+| BBDN rise / fall (ps), retimer load | 36 / 31 | 47 / 38 | 30 / 27 |
+| leading edge to BBUP rise / fall (ps), inputs 1 ps apart | 364 / 273 | 468 / 350 | 288 / 218 |
+| the single output inverter before: BBUP rise / fall (ps) | 344 / 238 | 395 / 342 | 311 / 178 |
 
-With a spread of this size (sigma about 1.7 ps at tt and ss), 3 sigma of the arbiter and PFD
-mismatch is about 6 ps against a budget of 40. Frequency detection: FB at 40 MHz gives SGN = 1 in
-every cycle, FB at 60 MHz SGN = 0 (hand run, tt).
+The rise takes one latch stage more than the fall (lu rises after ld falls) in both outputs alike;
+both are settled some 9.5 ns before the strobe.
+
+`python3 benches/measure/det.py --corner tt --plot docs/img/det_search_tt.png` draws the two
+searches at tt.
+
+### The bench against a dead zone (design review F6)
+
+`python3 benches/measure/det.py --corner tt --hold TD` runs the detector bench on a copy of the
+arbiter that holds its last decision for leads under TD: the mutex and its buffers are replaced by
+set pulses s1 = UP AND UP(t - TD) AND NOT DN AND NOT DN(t - TD) (and the mirror), so the latch is
+set only when the winner leads by more than TD plus its own set time. The same copies on the
+previous bench (one search from 0, 36 cycles of steps shrinking from 30 ps by 0.75), by hand:
+
+| hold copy | dead zone found (thr_a, thr_b) | spe_ps, this bench | spe_ps, previous bench |
+|---|---|---|---|
+| TD = 30 ps | -65.2, +62.7 | 65.2 | 37.6 (ended inside the zone) |
+| TD = 50 ps | -83.6, +83.6 | 83.6: fails the row | 76.2: passed the row |
+| TD = 100 ps | -109.8, +109.8 (the reach) | 109.8: fails the row | 104.2 |
+
+`benches/measure/det.py` (so bench `blocks`, at every corner) runs the TD = 50 ps copy as well and
+fails when the bench reads its dead zone (`f6_hold_ps`, half the distance between the two ends)
+under 50 ps: 83.6 at tt, 97.8 at ss, 76.3 at ff (the latch sets faster at ff, so the zone is
+narrower).
+
+### Static phase error under mismatch
+
+`signoff sim signoff/secal.toml detector --corner C --samples 8 -j 2` (the seeds signoff draws for
+samples 1 to 8; 38 to 66 s a run with the machine shared, two at a time):
+
+| corner | spe_ps, 8 samples | worst | thr_a vs thr_b (hold_ps) | limit |
+|---|---|---|---|---|
+| tt | 0.16 to 2.66 | 2.66 | within 0.16 | 80 |
+| ss | 0.78 to 4.22 | 4.22 | within 0.31 | 80 |
+| ff | 0.16 to 2.03 | 2.03 | within 0.31 | 80 |
+
+At the worst corner, `signoff sim signoff/secal.toml detector --corner ss --samples 30 -j 2`: spe_ps
+0.16 to 6.09 ps (sample 15), threshold sigma 2.87 ps, thr_a and thr_b within 1.24 ps of each
+other on every sample (hold_ps at most 0.62, sample 27; within 0.31 on 29 of 30). 31 to 49 s a
+run, 39.5 s mean, two at a time on the shared machine (load 7 to 11): 90 runs are ~60 core-minutes,
+within 15 minutes on four cores. The previous deck took ~1.25 times as long a run (40 s against
+32 s side by side at tt).
+
+The two searches end within a few last steps (0.16 ps) of each other on every sample: the
+detector decides in every cycle, with no hold (the largest difference, 1.24 ps, is the size of the
+ends' movement with the time step). With sigma 2.87 ps at ss (30 samples), 3 sigma of the arbiter
+and PFD mismatch is about 9 ps against a budget of 40. Frequency detection: FB at 40 MHz
+gives SGN = 1 in every cycle, FB at 60 MHz SGN = 0 (hand run, tt, before the buffers).
 
 ## Not done
 
@@ -98,3 +145,8 @@ every cycle, FB at 60 MHz SGN = 0 (hand run, tt).
 - The meta window is only bounded (no failure down to 0.01 ps apart with the PFD's least pulse
   width); the arbiter's resolution time against input difference is not fitted.
 - No layout; the wire loads stand for it.
+- BBUP's load is an estimate (ten minimum NAND2 inputs, every PROP bit high, plus 20 fF of wire)
+  until the DCR reports its BBUP input capacitance; a larger figure goes into the three decks'
+  load and the buffer's second stage is checked again at ss.
+- The dead-zone check's arbiter copy is behavioural (set pulses from B-sources), a test of the
+  bench, not a circuit.
