@@ -116,10 +116,10 @@ def blocks(args):
     t0 = time.time()
     corner, header, netlist, workdir = setup(args)
     print(f"bench blocks at {corner} in {workdir}", flush=True)
-    from measure import osc, det, div  # noqa: E402  (benches/measure)
+    from measure import osc, det, div, noise  # noqa: E402  (benches/measure)
 
     rec = {}
-    for name, mod in (("osc", osc), ("det", det), ("div", div)):
+    for name, mod in (("osc", osc), ("det", det), ("div", div), ("noise", noise)):
         sub = os.path.join(workdir, name)
         os.makedirs(sub, exist_ok=True)
         t1 = time.time()
@@ -131,6 +131,13 @@ def blocks(args):
             if isinstance(v, (int, float)) and not isinstance(v, bool):
                 fig(k, float(v))
         print(f"{name} measured in {time.time() - t1:.0f} s", flush=True)
+
+    # The ring's and the DCR's measured noise (benches/measure/noise.py) sizes the model's seeded
+    # sequences: white period jitter and random-walk period step, into the oscillator record.
+    for k in ("jit_ps", "rw_fs"):
+        rec["osc"][k] = rec["noise"][k]
+    with open(os.path.join(workdir, "osc.json"), "w") as f:
+        json.dump(rec["osc"], f, indent=1)
 
     # The model around the real RTL, with this corner's measured oscillator and detector.
     model_dir = os.path.join(workdir, "model")
@@ -158,6 +165,24 @@ def blocks(args):
     if p.returncode != 0:
         print(p.stderr[-3000:], file=sys.stderr)
         raise SystemExit(f"the model failed (exit {p.returncode}); see {workdir}/model.log")
+
+    # The jitter budget (an estimate) from the noise record, with the model's bandwidth and
+    # settled gain.
+    cmd = [sys.executable, os.path.join(ROOT, "model", "budget.py"),
+           "--noise", os.path.join(workdir, "noise.json"),
+           "--model", os.path.join(model_dir, "figures.json")]
+    b = subprocess.run(cmd, capture_output=True, text=True)
+    with open(os.path.join(workdir, "budget.log"), "w") as f:
+        f.write(b.stdout + b.stderr)
+    if b.returncode != 0:
+        raise SystemExit(f"the jitter budget failed (exit {b.returncode}): {b.stderr[-1000:]}")
+    for line in b.stdout.splitlines():
+        if line.startswith("#"):
+            print("note: " + line[1:].strip())
+        elif " = " in line and line.split(" = ")[0].strip().startswith("rj_"):
+            print(line.strip(), flush=True)
+        elif " = " in line:
+            print("budget_" + line.strip(), flush=True)
     print(f"bench blocks wall time {time.time() - t0:.0f} s", flush=True)
 
 

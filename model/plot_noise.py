@@ -50,7 +50,7 @@ def main():
     ax.semilogx(f, db(L_dcr), "C1--", lw=1, label="DCR and PROP legs, free-running")
     ax.semilogx(f, db(L_dcr * hp), "C1-", lw=1.5, label=f"DCR and PROP legs, in the loop: {r['rj_dcr_ps']:.2f} ps")
     ax.semilogx(f, db(L_rd), "C2-", lw=1.5, label=f"reference buffer and detector: {r['rj_ref_det_ps']:.2f} ps")
-    ax.semilogx(f, db(tot), "k-", lw=2, label="sum of the densities")
+    ax.semilogx(f, db(tot), "k:", lw=2, label="sum of the densities")
     ax.plot([], [], " ", label=f"limit cycle {r['rj_limit_cycle_ps']:.2f} ps, delta-sigma {r['rj_dsm_ps']:.2f} ps (not densities)")
     ax.plot([], [], " ", label=f"budget (RSS, an estimate): {r['rj_budget_ps']:.2f} ps")
     ax.axvspan(1e4, 25e6, color="0.93", zorder=0)
