@@ -329,10 +329,11 @@ def ring_isf(ref, kick):
 
 # --- .noise at bias points -------------------------------------------------------------------
 
-def noise_deck(header, netlist, includes, body, held, outs, points, tag):
+def noise_deck(header, netlist, includes, body, held, outs, points, tag, point_outs=None):
     """One deck: for each bias point (dict node -> V), alter the holding sources and run a
     .noise of the short-circuit current of each node in outs (output v(o_node) = 1 ohm x the
-    current of its holding source). Prints `NZ tag k node density...` lines (A/rtHz)."""
+    current of its holding source), or of the nodes point_outs[k] names for point k.
+    Prints `NZ tag k node density...` lines (A/rtHz)."""
     lines = [f"* noise bench: short-circuit noise currents ({tag})",
              f".include {os.path.abspath(header)}", f".include {os.path.abspath(netlist)}"]
     lines += [f".include {p}" for p in includes]
@@ -346,7 +347,7 @@ def noise_deck(header, netlist, includes, body, held, outs, points, tag):
     for k, pt in enumerate(points):
         for nd in held:
             lines.append(f"alter @vh_{nd}[dc] = {pt[nd]:.6f}")
-        for nd in outs:
+        for nd in (outs if point_outs is None else point_outs[k]):
             lines.append(f"noise v(o_{nd}) vsrc dec 1 {F_FLICK:g} {F_WHITE:g}")
             plot += 2
             lines += [f"setplot noise{plot - 1}", "let a = onoise_spectrum",
@@ -356,16 +357,17 @@ def noise_deck(header, netlist, includes, body, held, outs, points, tag):
 
 
 def noise_job(job):
-    header, netlist, includes, body, held, outs, points, tag, wd = job
-    out = run_text(noise_deck(header, netlist, includes, body, held, outs, points, tag), wd,
-                   f"noise_{tag}")
+    header, netlist, includes, body, held, outs, points, tag, wd = job[:9]
+    point_outs = job[9] if len(job) > 9 else None
+    out = run_text(noise_deck(header, netlist, includes, body, held, outs, points, tag,
+                              point_outs), wd, f"noise_{tag}")
     res = {}
     for ln in out.splitlines():
         if ln.startswith("NZ "):
             v = ln.split()
             dens = [float(x) for x in v[4:]]
             res[(int(v[2]), v[3])] = (dens[0] ** 2, dens[-1] ** 2)   # A^2/Hz at F_FLICK, F_WHITE
-    want = len(points) * len(outs)
+    want = len(points) * len(outs) if point_outs is None else sum(len(o) for o in point_outs)
     if len(res) != want:
         raise SimError(f"noise {tag}: {len(res)} of {want} densities")
     return res
@@ -422,13 +424,13 @@ def dcr_noise(header, netlist, wd, pt, p_word):
 
 CHAIN_KICK = [("rb_xs", "refbuf"), ("ref", "refbuf"), ("pf_au", "pfd"), ("pf_bu", "pfd"),
               ("pf_bu1", "pfd"), ("up", "pfd"), ("ar_n1", "arbiter"), ("ar_na", "arbiter")]
-CHAIN_EDGES = 20
+CHAIN_EDGES = 16
 CHAIN_PER_NS = 4.0
 DQ_CHAIN_FC = 0.05        # the chain's nodes hold 2 to 10 fF: 5 to 25 mV a kick (linear)
 CHAIN_LEAD_NS = 0.25      # kicks start this long before a node first moves (it is sensitive
                           # as soon as the device that holds it lets go)
 CHAIN_EDGE_NS = 2.0       # the reference pin's slowest edge (architecture, refbuf row)
-CHAIN_TMAX_PS = 2.0
+CHAIN_TMAX_PS = 3.0       # kicks 12 ps wide against 30 to 100 ps transitions
 
 
 def chain_parts(netlist, wd):
@@ -546,9 +548,13 @@ def measure(header, netlist, workdir, corner, jobs=2):
         body = ["Vdd vdd 0 {vdd}", "Vsrc vsrc 0 dc 0 ac 1", "Vrstb rstb 0 {vdd}"] + cinst
         kicked = [n for n, _ in CHAIN_KICK]
         half = len(cpts) // 2
+        # each bias point needs only its own kicked node's density
+        pouts = [[key[0]] for key in ckeys]
         cn = list(pool.map(noise_job, [
-            (header, netlist, [cprobe], body, cnodes, kicked, cpts[:half], "chain0", wd),
-            (header, netlist, [cprobe], body, cnodes, kicked, cpts[half:], "chain1", wd)]))
+            (header, netlist, [cprobe], body, cnodes, kicked, cpts[:half], "chain0", wd,
+             pouts[:half]),
+            (header, netlist, [cprobe], body, cnodes, kicked, cpts[half:], "chain1", wd,
+             pouts[half:])]))
     cdens = {}
     for part, off in ((cn[0], 0), (cn[1], half)):
         for (k, nd), v in part.items():

@@ -15,7 +15,7 @@ transistors; `benches/secal.py blocks` runs it beside osc, det and div, puts its
 | impulse sensitivity | one transient, trap, 200 steps a cycle, 32 triangular charge kicks of 1 fC (about 1 % of a stage node's swing charge), 3 cycles apart, alternately on p0 and n0, stepping through the cycle; the same deck with zero kicks (the same break points, so the same time steps up to the first kick) is the reference. h(phase) = the shift of p3 − n3's crossing before the next kick, minus the shift before this kick, over the charge (s/C) | the other six stage nodes take h of p0 or n0 delayed by their measured crossing phase (identical stages; n0 measured, not assumed, checks the symmetry) |
 | the ring's noise sources | at each kick's bias point (every stage node and VR held at the reference run's voltages), `.noise` of each stage node's short-circuit current (a 0 V source holding the node, read through a 1 Ω CCVS), default solver (KLU breaks `.noise`): white density at 100 MHz, 1/f density at 1 kHz | the cyclostationary noise is the bias points' noise, weighted by h at the same phase |
 | DCR and PROP legs | `.noise` of v(VR) at the lock code with BBUP high and the PROP word of g_min (P = 2), the ring replaced by its measured noiseless load (a G source of dI/dVR and a DC current source) | the legs' thermal and 1/f noise, filtered by the decap and the ring's load, as the loop's VR sees it |
-| reference buffer, detector | one chain IN → refbuf → PFD → arbiter, IN with 2 ns edges (the slowest the refbuf row allows), FB 300 ps after REF; 20 edges, one kick of 0.05 fC an edge at offsets across each node's transition, timed at the arbiter's n1 (the decision node); `.noise` at each kick's bias point (every node of the chain held) | the same edge-sensitivity method as the ring: the jitter of the decision against REF's edge |
+| reference buffer, detector | one chain IN → refbuf → PFD → arbiter, IN with 2 ns edges (the slowest the refbuf row allows), FB 300 ps after REF; 16 edges, trap at 3 ps, one kick of 0.05 fC an edge at offsets across each node's transition, timed at the arbiter's n1 (the decision node); `.noise` at each kick's bias point (every node of the chain held) | the same edge-sensitivity method as the ring: the jitter of the decision against REF's edge |
 
 Formulas (S one-sided, A²/Hz; h in s/C; T the period):
 
@@ -93,6 +93,30 @@ pip for this session).
   (refbuf row, tt): the slow input edge makes its input node the most sensitive node of the chain
   (11.6 ps/fC). With 100 ps edges (the loop bench's REF_IN) it would be far less; this bench did not
   run that case.
+
+## Design review R2's test: `tests/faults/r2_clocked_prop.patch`
+
+The patch (for `patch -p1`; its first lines say it is a deliberate test bug) moves the
+proportional step back into the clocked path: `secal_logic` adds ±P/32 LSB to W on FCLK from the
+retimed sign, so the step reaches the legs through the PSC crossing and the delta-sigma, and the
+PROP word sent is 0 (BBUP's direct path carries nothing). Run by hand at ss on the blocks bench's
+own ss records:
+
+    mkdir -p build/r2 && cp -r rtl build/r2/ && patch -p1 -d build/r2 < tests/faults/r2_clocked_prop.patch
+    python3 model/run.py --osc build/secal/ss/osc.json --det build/secal/ss/det.json --corner ss \
+        --rtl build/r2/rtl --scenarios jitter --dir build/r2/model --jobs 2
+
+| | rj_model_ps | what the run shows |
+|---|---|---|
+| design (blocks bench, ss) | 4.48 | locked, settled gain 0.0169, phase error 5.2 ps rms |
+| with the patch | 1000 (the runner's figure for a run that never locks: no jitter is claimed) | never locked in 40 µs; from 20 to 40 µs (trace every 20 ns) the phase error is 439 ps rms and 1.45 ns peak, the gain word averages 0.36 and never falls below 0.047: the limit cycle R2 foresaw |
+
+The row misses with the patch, so the test can judge; the sign-off entry is
+
+    [[fault]]
+    name = "r2_clocked_prop"
+    patch = "tests/faults/r2_clocked_prop.patch"
+    fails = "spec:jitter_model"
 
 ## Not measured
 
