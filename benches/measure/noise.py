@@ -7,7 +7,8 @@ corner header and the leaf-cell netlist (ring, dcr, refbuf, pfd, arbiter) and re
   band, code, f_mhz      the point that gives 800 MHz at this corner, found by this bench's own
                          short transients (ring supplied by the DCR as in the loop; 50 steps a
                          cycle): band from the period's linearity in the band, code from two
-                         codes of that band, then checked
+                         codes of that band, then measured with code + 8 (and again from that
+                         local slope while more than 0.5 % off)
   kvr_mhz_v, g_ring_ms   ring gain on VR and the ring's small-signal load on VR, from two codes
   isf_*                  the ring's impulse sensitivity: one transient with charge kicks of DQ_FC
                          on p0 and n0 (KICKS, alternately, each 3 cycles after the last, at phases
@@ -264,6 +265,14 @@ def find_800(pool, header, netlist, probe, wd):
     F = min(247, max(8, F))
     q = list(pool.map(freq_job, [(header, netlist, probe, wd, band, F, F_TARGET),
                                  (header, netlist, probe, wd, band, F + 8, F_TARGET)]))
+    for _ in range(2):
+        # the fine curve bends: once more from the local slope when more than 0.5 % off
+        if abs(q[0]["f_mhz"] / F_TARGET - 1) <= 0.005:
+            break
+        slope = (q[1]["f_mhz"] - q[0]["f_mhz"]) / 8
+        F = int(min(247, max(8, round(F + (F_TARGET - q[0]["f_mhz"]) / slope))))
+        q = list(pool.map(freq_job, [(header, netlist, probe, wd, band, F, F_TARGET),
+                                     (header, netlist, probe, wd, band, F + 8, F_TARGET)]))
     kvr = (q[1]["f_mhz"] - q[0]["f_mhz"]) / (q[1]["vr"] - q[0]["vr"])        # MHz/V
     g_ring = (q[1]["i_ma"] - q[0]["i_ma"]) / (q[1]["vr"] - q[0]["vr"])        # mS (dI/dVR)
     kf = (q[1]["f_mhz"] - q[0]["f_mhz"]) / 8 / q[0]["f_mhz"] * 100             # % of f a code

@@ -70,9 +70,18 @@ Run: `python3 benches/secal.py blocks --corner ss --jobs 2` (design-time header;
 | DCR and PROP legs | v(VR) 1.49 nV/√Hz white (5.3 at 1 kHz), pole 200 MHz; 0.048 ps a period | |
 | model sequences | `jit_ps` = 0.236, `rw_fs` = 2.33 | |
 | refbuf, PFD side, arbiter input | 0.63, 0.30, 0.15 ps rms; detector 0.47 | refbuf with 2 ns input edges (see below) |
-| noise bench time | 368 s with 2 jobs (impulse transients 116 s) | |
+| noise bench time | 368 s with 2 jobs in that run (impulse transients 116 s); 312 s with the chain at 3 ps steps and 16 edges (committed settings) | the standalone rerun gives refbuf 0.62, PFD 0.29, arbiter 0.14, detector 0.45 ps (within 4 % of the finer chain), and the budget 3.99 ps again |
 | **rj_model_ps** | **4.48 ps** (≤ 15, stretch ≤ 12: met) | model, N = 16, 200 µs, seed 1; settled gain 0.0169, phase error 5.2 ps rms |
 | **rj_budget_ps** | **3.99 ps** (≤ 15: met) | model's bandwidth 3.03 MHz and settled gain |
+
+Other corners, standalone (`python3 benches/measure/noise.py --corner C --jobs 2`; rows not judged
+there):
+
+| corner | point | ring σ a period | L(1 MHz) | flicker corner | DCR σ | jit_ps, rw_fs | refbuf, detector | time |
+|---|---|---|---|---|---|---|---|---|
+| ss | band 14, code 171, 798.7 MHz | 0.231 ps | −104.7 dBc/Hz | 238 kHz | 0.048 ps | 0.236, 2.33 | 0.62, 0.45 ps | 312 s |
+| ff | band 8, code 103, 800.8 MHz | 0.189 ps | −107.0 dBc/Hz | 98 kHz | 0.029 ps | 0.191, 1.22 | 0.48, 0.24 ps | 400 s (old chain noise deck) |
+| tt | band 12, code 75, 800.0 MHz | 0.205 ps | −106.3 dBc/Hz | 80 kHz | 0.045 ps | 0.210, 1.21 | 0.57, 0.31 ps | 212 s |
 
 ![phase noise by source at ss](img/phase_noise_ss.png)
 
@@ -80,17 +89,32 @@ Run: `python3 benches/secal.py blocks --corner ss --jobs 2` (design-time header;
 build/secal/ss/model/figures.json --out docs/img/phase_noise_ss.png` (matplotlib, installed with
 pip for this session).
 
+The model's jitter at ss against its noise sources (`python3 model/run.py --osc
+build/secal/ss/osc.json --det build/secal/ss/det.json --corner ss --scenarios jitter` with
+`--seed`, `--jit-ps`, `--rw-fs` as below; N = 16, 200 µs):
+
+| sources | rj_model_ps | settled gain | phase error rms |
+|---|---|---|---|
+| measured (jit 0.236 ps, rw 2.33 fs), seeds 1, 2, 3 | 4.48, 4.96, 5.97 | 0.0169, 0.0176, 0.0199 | 5.2, 6.1, 6.6 ps |
+| none (noise-free) | 0.88 | 0.00195 (g_min) | 1.1 ps |
+| twice the measured (0.471 ps, 4.65 fs) | 9.63 | 0.0322 | 11.0 ps |
+
 ### Reading
 
 - The ring is far inside its budget (1.2 ps of 8): no change to the ring is proposed.
+- The ring's noise matters through the gain controller more than directly: noise-free, the ALGC
+  settles at g_min and the model gives 0.88 ps; with the measured noise the signs come in runs,
+  the gain settles 8.7 times higher and the jitter is 4.5 to 6 ps; twice the noise gives 9.6 ps.
+  The margin to 15 ps (12 stretch) holds for up to about twice the measured ring noise; the drawn,
+  extracted ring must be measured again (its nodes carry other capacitance).
 - The limit cycle, not the ring, is the largest term: the ALGC settles at g = 0.0169 (about
   2^-5.9), 8.7 times g_min, so σ_LC = 3.5 ps against the architecture's 1 ps at g_min. The model's
   own loop gain there is G = 0.77 (R9 asks G ≤ 0.4 at D = 0 for ≤ 1 dB of peaking; the model shows
   0.9 to 2.2 dB of peaking over N). With the ring's noise as measured the signs come in runs and
   the gain settles high, as design review R2 foresaw; γ1, γ2 and g_min are to be set in the model
   with this measured noise (R2's fix).
-- The reference buffer adds 0.63 ps at ss with 2 ns input edges, over the architecture's 0.3 ps
-  (refbuf row, tt): the slow input edge makes its input node the most sensitive node of the chain
+- The reference buffer adds 0.62 ps at ss and 0.57 ps at tt with 2 ns input edges, over the
+  architecture's 0.3 ps (refbuf row, tt): the slow input edge makes its input node the most sensitive node of the chain
   (11.6 ps/fC). With 100 ps edges (the loop bench's REF_IN) it would be far less; this bench did not
   run that case.
 
