@@ -147,6 +147,10 @@ The row misses with the patch, so the test can judge; the sign-off entry is
 - The divider's, the prescaler's and the CK buffer's noise; the retimer (it carries a decision,
   not a time); supply and substrate noise; the ring's own current noise returned to it through
   the DCR's impedance.
+- The PFD's dynamic node bu floats before REF's edge and keeps its full sensitivity (about
+  7.5 ps/fC) from the start of its kick window, 0.25 ns before it moves: noise while it floats
+  longer than that is not counted (its devices are off there, so their noise should be small, but
+  this bench does not show it).
 - Per-device flicker: the devices on one node are taken as one source modulated by √K(t).
 - The reference source (no figure given).
 
