@@ -1,7 +1,10 @@
 `timescale 1ns/1ps
 // The loop logic as the whole transistor loop co-simulates it (d_cosim, Icarus): the real
 // `secal_logic` with its host port idle, so N, the gains and the thresholds keep their reset
-// values (N = 16). Inputs and outputs are in the order that benches/secal.py wires them.
+// values (N = 16). Inputs and outputs are in the order that benches/loop.sp wires them.
+// It also writes loop_logic.txt in the run folder: on every FCLK rise, the time (ns), the ALGC
+// gain word g (32768 = 1), the band and the fine code and the PROP word, and the lock pin, so that
+// the bench can print the settled gain word without a pin for it.
 module loop_cosim (
   input  logic        ref_clk, fclk, psc, sgn, rup, rdn, rst_n, stby,
   output logic        lock, irq, dcr_en, run, psc_rstb, pfd_rstb, sync,
@@ -21,4 +24,14 @@ module loop_cosim (
     .pfd_rstb(pfd_rstb), .sync(sync), .n(n), .band_t(band_t), .fine_t(fine_t),
     .fine_b(fine_b), .dith(dith), .prop(prop)
   );
+
+  // the bench's record of the logic's state (read by benches/secal.py, never by the logic)
+  integer fd;
+  initial fd = $fopen("loop_logic.txt", "w");
+  always @(posedge fclk)
+    if (fd != 0) begin
+      $fdisplay(fd, "%0.3f %0d %0d %0d %0d %0d", $realtime, u_logic.g, $countones(band_t),
+                16 * $countones(fine_t) + fine_b, prop, lock);
+      $fflush(fd);
+    end
 endmodule
