@@ -258,8 +258,9 @@ def settled_gain(path, t_from_s):
 
 def osc_table_near(header, netlist, workdir, corner, f_target=N_LOOP * REF_MHZ, log=print):
     """The model's oscillator table, measured here (benches share no results): every band at
-    five fine codes (the search's path), and the full sweep of osc.py in the bands that hold
-    f_target (where the loop locks). One ngspice at a time, beside the transistor loop."""
+    fine codes 0, 128 and 255 (the search counts at the reset code 128), and the full sweep of
+    osc.py in the bands whose mid code lies within 15 % of f_target (where the loop locks). One
+    ngspice at a time, beside the transistor loop."""
     from measure import osc  # noqa: E402  (benches/measure)
     t0 = time.time()
     pts = {}
@@ -272,11 +273,10 @@ def osc_table_near(header, netlist, workdir, corner, f_target=N_LOOP * REF_MHZ, 
     T15, T0 = 1 / pts[(15, 128)]["f_mhz"], 1 / pts[(0, 128)]["f_mhz"]
     fmid = {b: 1 / (T0 + (T15 - T0) * b / 15) for b in range(16)}
     for b in range(16):
-        for u in (0, 64, 128, 192, 255):
+        for u in (128, 0, 255):
             if (b, u) not in pts:
                 pt(b, u, fmid[b] * osc.u_shape(u))
-    near = [b for b in range(16)
-            if pts[(b, 0)]["f_mhz"] <= 1.03 * f_target and pts[(b, 255)]["f_mhz"] >= 0.97 * f_target]
+    near = [b for b in range(16) if abs(pts[(b, 128)]["f_mhz"] / f_target - 1) <= 0.15]
     for b in near:
         for u in osc.U_SWEEP:
             if (b, u) not in pts:
@@ -287,7 +287,7 @@ def osc_table_near(header, netlist, workdir, corner, f_target=N_LOOP * REF_MHZ, 
         us = sorted(u for (bb, u) in pts if bb == b)
         bands.append(dict(band=b, u=us, f_mhz=[round(pts[(b, u)]["f_mhz"], 3) for u in us]))
     log(f"oscillator table for the model: {len(pts)} points, full sweep in bands {near}, "
-        f"vr_tau_ns {tau['vr_tau_ns']:.3f}, in {time.time() - t0:.0f} s")
+        f"vr_tau_ns {tau['vr_tau_ns']:.3f}, in {time.time() - t0:.0f} s", flush=True)
     return dict(corner=corner, bands=bands, vr_tau_ns=tau["vr_tau_ns"], near_bands=near)
 
 
@@ -314,7 +314,7 @@ def model_compare(rec, workdir, corner, rtl, log=print):
                 out[k] = float(r[k])
     except (OSError, KeyError, ValueError):
         pass
-    log(f"model ran in {time.time() - t0:.0f} s (exit {p.returncode})")
+    log(f"model ran in {time.time() - t0:.0f} s (exit {p.returncode})", flush=True)
     return out, p.returncode
 
 
