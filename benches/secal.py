@@ -385,6 +385,8 @@ def loop(args):
                     ("pe_rms_ps", "model_pe_rms_ps"), ("pe_max_ps", "model_pe_peak_ps")):
         if k in model:
             fig(name, model[k])
+    if "gain_mean" in model:
+        fig("model_gain_word", model["gain_mean"] * 32768)
     if not args.no_model:
         print("note: transistor pe_rms_ps is the rms about the mean from lock to the end of the run; "
               "the model's is over 5 us recorded after 5 us locked; both noise-free, N = 16; the "

@@ -66,3 +66,44 @@ the model as JSON.
 | `osc.py` | `corner`; `bands`: for each band, `band`, `u` (DCR codes swept) and `f_mhz`; `vr_tau_ns`; `start_ok` (ring started from 0 V); `p_mw_800` where measured |
 | `det.py` | `offset_ps` (input offset at equal up and down), `meta_ps` (window in which the decision is not settled before the strobe), `r3_ok` (design review R3), `pfd_min_pulse_ps`, `refbuf_delay_ns`, `p_mw` |
 | `div.py` | `div_ok` (every N at 0.3 GHz, 0.8 GHz and the corner's top CK), `div_fail_count`, `f_max_ghz`, `p_div_mw`, `p_psc_mw` |
+
+## The whole-loop deck (bench loop)
+
+`benches/loop.sp` is the whole transistor loop as a plain ngspice deck: supplies, the 50 MHz
+reference, reset, the bridges, the logic by `d_cosim` (Icarus, `benches/loop_cosim.sv` around the
+real `secal_logic`), options, `.tran` and `.control`. `benches/secal.py loop` writes a top deck in
+the run folder that includes the corner's header, the leaf cells, the run's own `loop_run.spice`
+(`.param tstop tspan` and the `d_cosim` model with the compiled RTL's path) and then
+`benches/loop.sp`. The run goes to the lock pin's rise and on for `tspan` = 5.2 us (design review
+F3: at least 5 us locked); if lock is down then, on to its next rise; `tstop` = 12 + 5.2 us caps a
+run that does not lock. The logic writes `loop_logic.txt` (time, gain word, band, fine, PROP, lock
+on each FCLK rise), from which the bench prints the settled gain word.
+
+Figures: `lock_us` (rst_n rising to locked: lock up and, from then to the end of the run, every
+FCLK rise within +-100 ps of its REF rise; a run that does not lock, or holds fewer than 5 us,
+prints the run's length), `power_mw` (VDDA over the locked span, >= 5 us at 800 MHz), `f_ck_mhz`,
+`gain_word` (mean of the ALGC word over the locked span; 32768 = 1), `pe_rms_ps` (about the mean)
+and `pe_peak_ps` from lock to the end, `pe_mean_ps`; beside them the model's `model_lock_us`,
+`model_gain`, `model_pe_rms_ps` and `model_pe_peak_ps` (model/run.py, scenario jitter, N = 16,
+noise-free, around the same RTL). The model's oscillator table is measured by the bench itself on a
+second process while the loop runs (benches share no results): every band at fine codes 0, 128
+and 255 (the search counts at the reset code), the full sweep of `osc.py` in the bands within 15 %
+of 800 MHz at mid code, and VR's time constant. The model's detector has no offset (the bench
+does not measure the detector).
+
+Simulation speed (design review F4), each measured on a 0.4 to 0.6 us probe of the deck with
+`rusage` (Newton iterations are the measure; CPU seconds move with the machine's load):
+
+| change | measured | kept |
+|---|---|---|
+| largest step 40 -> 25 ps | ring + DCR near 800 MHz against a 2.5 ps, reltol 1e-4 reference: 40 ps 0.55 % slow (tt), 30 ps 0.24 %, 25 ps 0.13 (tt), 0.14 (ss), 0.16 % (ff); the loop's iterations a microsecond +4 % (fewer rejected points: 10 % against 20 %) | 25 ps: the 40 ps step moved the ring by more than 0.3 % |
+| `adc_bridge` delay 1 -> 20 ps | 69854 against 69763 iterations over 0.4 us: no change | 20 ps (harmless) |
+| device bypass on | ring + DCR: 12 % less load time | on |
+| ngbehavior=hsa (signoff) against none | same iterations and time points; the hsa run's load time +18 % on a loaded machine, but equal on the ring alone | signoff's, as CI |
+
+Where the time goes (tt, 0.6 us probe): about 45 000 accepted points and 175 000 Newton iterations
+a simulated microsecond; 70 % of the time is device load, 1.6 ms an iteration on an idle core for
+~450 kit MOSFETs (each with five internal nodes: rbodymod = 1 and source and drain resistance;
+2491 equations). The ring's 30 `res_xhigh_po` plate resistors (a behavioural body resistor and
+two internal nodes each) take 0.46 ms of it (29 %); ideal 200 kohm resistors in their place run the
+ring 1.8 % fast (their substrate capacitance is gone), so they stay.
