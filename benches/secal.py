@@ -29,6 +29,9 @@ import corners  # noqa: E402
 
 LEAVES = ["refbuf", "pfd", "arbiter", "retimer", "dcr", "ring", "divider", "prescaler"]
 REF_MHZ = 50.0
+# signoff's ngspice start-up lines for this kit (what CI runs), used when a bench runs alone
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+             "set ngbehavior=hsa"]
 
 
 def fig(name, value):
@@ -50,6 +53,13 @@ def setup(args):
         header = corners.write_header(corner, os.path.join(workdir, "header.spice"))
     if not netlist:
         netlist = corners.write_netlist(LEAVES, os.path.join(workdir, "cells.spice"), ROOT)
+    if not os.environ.get("SIGNOFF_DIR"):
+        # alone, ngspice starts as under signoff (its .spiceinit for this kit): the compatibility
+        # mode ngbehavior=hsa moves the kit's NMOS at L 0.25 by +7 % (ss, 125 C) and -3 % (ff,
+        # -40 C) in drain current against no mode, and the ring by +1.3 % at ss
+        with open(os.path.join(workdir, ".spiceinit"), "w") as f:
+            f.write("\n".join(SPICEINIT) + "\n")
+        os.environ["SPICE_USERINIT_DIR"] = workdir
     return corner, os.path.abspath(header), os.path.abspath(netlist), os.path.abspath(workdir)
 
 
