@@ -302,17 +302,24 @@ def osc_table_near(header, netlist, workdir, corner, f_target=N_LOOP * REF_MHZ, 
     return dict(corner=corner, bands=bands, vr_tau_ns=tau["vr_tau_ns"], near_bands=near)
 
 
-def model_compare(rec, workdir, corner, rtl, log=print):
-    """The model around the same RTL at N = 16, noise-free like the transistor loop: lock, then
-    5 us held and 5 us recorded. Returns its lock time, settled gain, rms and peak phase error."""
+def model_compare(rec, workdir, corner, rtl, dcr=None, log=print):
+    """The model around the same RTL at N = 16, noise-free like the transistor loop, with this
+    bench's oscillator table and DCR record: lock, then 5 us held and 5 us recorded. Returns its
+    lock time, settled gain, rms and peak phase error."""
     mdir = os.path.join(workdir, "model")
     os.makedirs(mdir, exist_ok=True)
     path = os.path.join(workdir, "osc_loop.json")
     with open(path, "w") as f:
         json.dump(rec, f, indent=1)
+    extra = []
+    if dcr is not None:
+        dpath = os.path.join(workdir, "dcr_loop.json")
+        with open(dpath, "w") as f:
+            json.dump(dcr, f, indent=1)
+        extra = ["--dcr", dpath]
     cmd = [sys.executable, os.path.join(ROOT, "model", "run.py"), "--osc", path, "--corner", corner,
            "--dir", mdir, "--jobs", "1", "--rtl", rtl, "--scenarios", "jitter", "--n", str(N_LOOP),
-           "--jitter-us", "5", "--jit-ps", "0", "--rw-fs", "0"]
+           "--jitter-us", "5", "--jit-ps", "0", "--rw-fs", "0"] + extra
     t0 = time.time()
     p = subprocess.run(cmd, capture_output=True, text=True)
     with open(os.path.join(workdir, "model.log"), "w") as f:
@@ -353,7 +360,13 @@ def loop(args):
             osc_dir = os.path.join(workdir, "osc")
             os.makedirs(osc_dir, exist_ok=True)
             rec = osc_table_near(header, netlist, osc_dir, corner)
-            model, model_rc = model_compare(rec, workdir, corner, rtl)
+            # the DCR's dynamic proportional step, as the blocks bench gives it to the model
+            from measure import dcr as dcr_meas  # noqa: E402  (benches/measure)
+            t2 = time.time()
+            dcr = dcr_meas.measure(header, netlist, os.path.join(workdir, "dcr"), corner, jobs=1)
+            print(f"DCR's proportional path measured for the model in {time.time() - t2:.0f} s",
+                  flush=True)
+            model, model_rc = model_compare(rec, workdir, corner, rtl, dcr)
         except Exception as e:          # reported after the loop, and the bench fails
             side_err = e
     rc = proc.wait()

@@ -88,8 +88,9 @@ and `pe_peak_ps` from lock to the end, `pe_mean_ps`; beside them the model's `mo
 noise-free, around the same RTL). The model's oscillator table is measured by the bench itself on a
 second process while the loop runs (benches share no results): every band at fine codes 0, 128
 and 255 (the search counts at the reset code), the full sweep of `osc.py` in the bands within 15 %
-of 800 MHz at mid code, and VR's time constant. The model's detector has no offset (the bench
-does not measure the detector).
+of 800 MHz at mid code, and VR's time constant; then the DCR's dynamic proportional step
+(`benches/measure/dcr.py`, as bench blocks gives it to the model). The model's detector has no
+offset (the bench does not measure the detector).
 
 Simulation speed (design review F4), each measured on a 0.4 to 0.6 us probe of the deck with
 `rusage` (Newton iterations are the measure; CPU seconds move with the machine's load):
