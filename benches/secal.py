@@ -344,7 +344,7 @@ def loop(args):
     rtl = os.path.abspath(args.rtl)
     vvp = build_rtl(workdir, rtl)
     t_stop_us = args.t_stop_us
-    top = loop_files(workdir, header, netlist, vvp, t_stop_us, LOCKED_SPAN_US)
+    top = loop_files(workdir, header, netlist, vvp, t_stop_us, args.span_us)
     for f in ("loop.raw", "loop_logic.txt"):
         if os.path.exists(os.path.join(workdir, f)):
             os.remove(os.path.join(workdir, f))
@@ -432,6 +432,9 @@ def main():
     ap.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
     ap.add_argument("--t-stop-us", type=float, default=LOCK_LIMIT_US + LOCKED_SPAN_US,
                     help="loop: longest simulated time (lock by 12 us, then 5.2 us locked)")
+    ap.add_argument("--span-us", type=float, default=LOCKED_SPAN_US,
+                    help="loop: how long the run goes on after lock rises (a shorter span, for a "
+                         "design-time look, prints lock_us as the run's length)")
     ap.add_argument("--no-model", action="store_true",
                     help="loop: the transistor loop alone (no table, no model comparison)")
     ap.add_argument("--rtl", default=os.path.join(ROOT, "rtl"), help="loop: the RTL's folder")
