@@ -51,7 +51,12 @@ module band_search #(
   output logic          lim,           // pulse: 5 windows without reaching 2 %
   output logic [7:0]    bstep,
   output logic [2:0]    nwin,
-  output logic          busy
+  output logic          busy,
+  // a band move at a fine rail (seq): the fine code that keeps the frequency,
+  // through L, as a change of I (codes): one band up, one band down
+  input  logic [7:0]    i_now,
+  output logic signed [9:0] rc_up,
+  output logic signed [9:0] rc_dn
 );
   typedef enum logic [3:0] {S_IDLE, S_MEAS, S_EVAL, S_BDIV, S_FP, S_FPW,
                             S_MOVE, S_NOM, S_NOMW, S_DONE} st_t;
@@ -180,6 +185,11 @@ module band_search #(
   end
 
 
+  // three and four band steps (S_MOVE)
+  logic signed [XW-1:0] b3, b4;
+  assign b3 = XW'($signed({1'b0, bstep}) * 3);
+  assign b4 = XW'($signed({1'b0, bstep}) * 4);
+
   // signed, saturated quotient; measured band step clamped to [8, 255]
   logic [12:0]          qsat;
   logic signed [XW-1:0] qs;
@@ -252,8 +262,14 @@ module band_search #(
                   off <= lfun(fa) + qs;
                   if (fin) st <= S_DONE; else st <= S_MOVE;
                 end
-        S_MOVE: begin                             // one band a cycle toward |off - L_AIM| <= B/2
-                  if (off > XW'(L_AIM) + $signed({7'd0, bstep[7:1]}) && band != 4'd15) begin
+        S_MOVE: begin                             // toward |off - L_AIM| <= B/2: four bands
+                                                  // a cycle while that far, then one (F15: the
+                                                  // walk from band 0 or 15 at a slow FCLK)
+                  if (off > XW'(L_AIM) + $signed({7'd0, bstep[7:1]}) + b3 && band <= 4'd11) begin
+                    band <= band + 4'd4; off <= off - b4;
+                  end else if (off < XW'(L_AIM) - $signed({7'd0, bstep[7:1]}) - b3 && band >= 4'd4) begin
+                    band <= band - 4'd4; off <= off + b4;
+                  end else if (off > XW'(L_AIM) + $signed({7'd0, bstep[7:1]}) && band != 4'd15) begin
                     band <= band + 1'b1; off <= off - $signed({6'd0, bstep});
                   end else if (off < XW'(L_AIM) - $signed({7'd0, bstep[7:1]}) && band != 4'd0) begin
                     band <= band - 1'b1; off <= off + $signed({6'd0, bstep});
@@ -279,4 +295,6 @@ module band_search #(
     end
 
   assign busy = (st != S_IDLE);
+  assign rc_up = $signed({2'b0, linv(lfun(i_now) - $signed({6'd0, bstep}), 0, 255)}) - $signed({2'b0, i_now});
+  assign rc_dn = $signed({2'b0, linv(lfun(i_now) + $signed({6'd0, bstep}), 0, 255)}) - $signed({2'b0, i_now});
 endmodule
