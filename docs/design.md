@@ -108,3 +108,12 @@ a simulated microsecond; 70 % of the time is device load, 1.6 ms an iteration on
 2491 equations). The ring's 30 `res_xhigh_po` plate resistors (a behavioural body resistor and
 two internal nodes each) take 0.46 ms of it (29 %); ideal 200 kohm resistors in their place run the
 ring 1.8 % fast (their substrate capacitance is gone), so they stay.
+
+With the DCR of design review F1's fix (NAND-gated PROP legs: 2608 equations) and the logic with
+back-to-back search windows, a 0.4 us probe takes 71 000 iterations (+2 % on the earlier DCR), the
+same 18 000 accepted points. The CPU time of an iteration doubles when the machine is loaded (5 ms
+against 2.5 ms for the same probe at load ~13 and ~9 on 8 cores): the bench's wall time follows the
+machine. Estimate on an idle core: 175 000 iterations a microsecond x 1.6 ms, plus factor and solve,
+about 5.5 min a simulated microsecond; a tt run (lock ~9 us by the model, then 5.2 us) about 75
+minutes. Seen at load ~13: 26 to 29 minutes a simulated microsecond. The architecture's 30 minutes
+a corner is not reached (signoff/pending, loop_bench_time).
