@@ -311,3 +311,94 @@
   from 9.86 µs to no lock at N = 10 in one run; tt was unchanged.
 - Fix: none yet. Design-time runs should take the same settings as the sign-off run before their
   figures are quoted; until then every figure in the README names its run.
+
+## Issue of logic, model and corners (design review F1 to F20)
+
+## Model: the development DCR record of ratio 0.9 with a 1.4 ns lag did not lock
+- Cause: the model's proportional weight divides the measured ratio by the mean step of VR's lag
+  alone; a ratio of 0.9 over a 1.4 ns lag (whose own mean is 0.72) gave legs of weight 1.25, and at
+  tt N = 10 and 16 the locked phase reached 107 ps.
+- Fix: the model takes the DCR bench's ratio with VR free on the ring's load (`prop_free_ratio`,
+  the step as the loop uses it), whose mean already holds VR's lag; the ratio with VR held
+  (`prop_ratio`) is the DCR's own part and the bench's row.
+
+## Logic: relock up to 7.4 µs once the development tables were drawn around the measured ring
+- Cause: the search aimed at fine code 128 of a concave fine curve and left lock codes at 177 to
+  201, where a −2 % drift in standby ran the fine code into its rail.
+- Fix: the search works on the DCR's fine curve made linear (a table from the tt ring's band 8; ss
+  agrees within 3 %) and aims at its middle, fine code ~70.
+
+## Logic: the strict 2 % stop took five windows at N ≤ 12 with the old aim
+- Cause: false position on the nominal LSB scale converged slowly on the concave curve.
+- Fix: the linearised search; tt now uses at most 4 windows.
+
+## Logic: a gain surge after lock (tt N = 12, ss N = 13: 105 to 109 ps)
+- Cause: TRACK entered at 2^-4 with 1.5 LSB of the transfer left, once lock codes sat where the
+  ring's gain is nominal.
+- Fix: TRACK from 2^-5, after an added 2^-4 window.
+
+## Logic: the g = 1 transfer window moved a right retained integrator by 4 to 7 LSB
+- Cause: on the concave curve the window's mean proportional correction is biased; a relock with
+  no drift failed.
+- Fix: a dead zone of a quarter step on the mean that is applied.
+
+## Logic: a rail band move at ss N = 16 re-centred the integrator in nominal LSBs
+- Cause: the 2^-2 windows then wandered; lock took 15.8 to 18.4 µs.
+- Fix: re-centre through the linearised curve and restart the transfer schedule at g = 1 (10.6 µs).
+
+## Logic: trials that lost (reverted)
+- A lock threshold of 2^-5 (relock +0.8 µs, one failure left); U normalised from the curve's slope
+  (no effect at the aim); S − 1 in TRACK (relock 5.5 µs, lock 20.7 µs); TRACK after an unheld 2^-2
+  window (3.2 µs). Icarus has no unpacked-array localparams, so the curve's tables are case
+  functions; `windows` with SETTLE = 1 trips Verilator's UNSIGNED lint and runs with 2.
+
+## Logic: a loss-of-lock run of 24 equal signs dropped healthy loops
+- Cause: F16's noise-free figure; with ring noise a healthy loop at g_min makes runs of up to 41
+  (126 false losses in 116 runs).
+- Fix: 44, measured with noise; 3/4 of it from 16·g_min and 1/2 from 32·g_min (1/4 from 32·g_min
+  and 3/4 from 8·g_min dropped a healthy loop on the tt table).
+
+## Logic: without a gain rule, a +1 % step held lock at g ≈ 0.85 with 2.6 ns of error
+- Cause: the run rule sees alternating signs once the gain is high.
+- Fix: lock also falls when the gain stays above 2^-2 for 8 cycles (2^-1 let N = 10 cold locks
+  hold 137 ps). It still drops one healthy loop in 137 runs without ring noise: the swing at a
+  gain follows the ring's fine gain (F17).
+
+## Logic: the watchdog's FCLK reset took a stale search result from REF
+- Cause: only the FCLK domain was reset; the REF side handed it the last search count: wrong
+  band, relock 20 µs.
+- Fix: the REF ends of FCLK's crossings and the search windows are reset with it; the PSC domain
+  is not (resetting it changed the DCR code off a PSC edge: R4's assertion fired).
+
+## Logic: the codes-valid bit cleared on the restart level
+- Cause: a code preset written in restart could never set it.
+- Fix: cleared as restart begins.
+
+## Logic: a search window counted on the reset code after the watchdog's restart
+- Cause: the FCLK domain reset returned the DCO word's search tag to its reset value; REF took the
+  change for a new search code and started a window, and the search's first code then moved the
+  DCR during that count (model assertion in every stopped-clock run at ss and ff, some at tt).
+- Fix: a window starts on a tag change only while the search runs (band_search's busy level,
+  synchronised to REF).
+
+## Benches: the noise bench filed densities under the wrong bias point
+- Cause: the bias points were split over two decks as c, c+2, … and kept their local numbers.
+- Fix: mapped back to c + 2k.
+
+## Benches: 1 fC kicks on the detector chain's nodes left the linear range
+- Cause: the chain's nodes hold 2 to 10 fF; 1 fC moved them 0.1 to 0.5 V.
+- Fix: 0.05 fC kicks; the figures moved by under 5 %. Kick windows start 0.25 ns before a node
+  moves (30 ps missed sensitive time); the PFD's floating node is still sensitive at that start
+  (stated in the noise notes). The run kicking node `ref` shared its name with the no-kick run
+  and overwrote it: the no-kick run is `chain_nokick`.
+
+## Detector bench: a detector with a ±84 ps dead zone read 76 ps and passed (F6)
+- Cause: one search from zero with shrinking steps keeps moving while a held decision never
+  changes, and can end anywhere inside the zone.
+- Fix: two searches from ±50 ps, each test after a preset cycle on its own side, the larger end
+  reported; the same copy now reads 83.6 ps.
+
+## Arbiter: BBUP's single output inverter gave 395 / 342 ps edges at ss
+- Cause: with each PROP leg on its own NAND (F1) BBUP drives ten gates whose load follows the PROP
+  word; the inverter was sized for 15 fF.
+- Fix: two-stage buffers on both latch nodes alike: 112 / 97 ps at ss on the largest load.
