@@ -119,10 +119,11 @@ the same with `--corner ss` (6 min 42 s) and `--corner ff` (7 min 14 s). The wir
 f_wire 1174.85, f_bare 1808.33, wire_factor 0.6497 (band 15, u 128). VR rises 7.4 mV for the
 16-code step (tt).
 
-With the DCR of F1 (PROP legs gated at their own gates), `osc.py --corner C --jobs 1` again at tt
-and ss (two benches at once, 36 min each on a machine at load 11 to 13): every figure above is
-unchanged to the last digit except f_top_prop_mhz, 1249.46 (tt) and 954.78 (ss), where the PROP
-legs are on; the table's u <= 255 columns are the same. FF_NOTE
+With the DCR of F1 (PROP legs gated at their own gates), `osc.py --corner C --jobs 1 --out
+build/osc/C.json` again at tt, ss and ff (two benches at once, 28 to 36 min each on a machine at
+load 11 to 13): every figure above is unchanged to the last digit except f_top_prop_mhz, 1249.46
+(tt), 954.78 (ss) and 1604.82 (ff), where the PROP legs are on; the table's u <= 255 columns are
+the same.
 
 Tuning table at tt (MHz; u = 0, 32, ..., 224, 255, then 320 with every PROP leg on):
 
