@@ -67,11 +67,10 @@ the share of the step the ring sees once VR's lag is in.
 | ring_free_ratio_k9 (the ring itself) | 0.773 | 0.699 | 0.818 | |
 | k_vr (% of f a mV) | 0.133 | 0.131 | 0.120 | |
 | operating point: band, f, VR | 12, 834 MHz, 1.642 V | 14, 779 MHz, 1.555 V | 8, 814 MHz, 1.727 V | |
-| wall time | 67 s (2 jobs) | 212 s (1 job) | 304 s (1 job) | ~2 min with 2 jobs |
+| wall time, 2 jobs | 80 s | 77 s | 107 s | ~2 min |
 
 The old cell (a 150 um BBUP header on a shared node) gave -21 fC against +9.3 wanted at word 1
-(design review F1). The wall times at ss and ff were taken with one job beside a second bench on a
-machine at load 11 to 13.
+(design review F1). Wall times on a machine at load 5 to 6.
 
 Records: `prop_ratio` (VR held, per k) is the architecture's test; `prop_free_ratio` and
 `prop_step_pct` (the free-VR integral as a frequency step, in % of f, through k_vr) already hold
@@ -120,7 +119,7 @@ f_wire 1174.85, f_bare 1808.33, wire_factor 0.6497 (band 15, u 128). VR rises 7.
 16-code step (tt).
 
 With the DCR of F1 (PROP legs gated at their own gates), `osc.py --corner C --jobs 1 --out
-build/osc/C.json` again at tt, ss and ff (two benches at once, 28 to 36 min each on a machine at
+build/osc/C.json` again at tt, ss and ff (two benches at once, 27 to 36 min each on a machine at
 load 11 to 13): every figure above is unchanged to the last digit except f_top_prop_mhz, 1249.46
 (tt), 954.78 (ss) and 1604.82 (ff), where the PROP legs are on; the table's u <= 255 columns are
 the same.
