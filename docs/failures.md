@@ -402,3 +402,28 @@
 - Cause: with each PROP leg on its own NAND (F1) BBUP drives ten gates whose load follows the PROP
   word; the inverter was sized for 15 fF.
 - Fix: two-stage buffers on both latch nodes alike: 112 / 97 ps at ss on the largest load.
+
+## DCR: long switched PROP legs pushed the wrong way even when gated at their own gates
+- Cause: the legs of 1/16 to 1/2 unit were long PMOS (L up to 11.5 µm) switched at their gate: the
+  gate's own charge, moved each BBUP edge, outweighed the leg's current over a REF half period
+  (−8.5, −1.38, 0.38 and 0.83 of the step at k = 0..3, tt).
+- Fix: for k < 4 a minimum switch at VR in series with an always-on long PMOS (k = 0: 1.35 of the
+  step, the right sign).
+
+## DCR: the largest PROP legs gave 0.84 of their step
+- Cause: minimum NANDs drove ~80 fF of leg gate with ~1 ns edges, unequal up and down.
+- Fix: the NANDs of k = 7, 8, 9 are ×2, ×4, ×8 (0.939).
+
+## DCR: the NAND nodes of off legs pumped to 1.2 V while floating
+- Cause: BBUP's NMOS sat at the NAND's output in the stack.
+- Fix: BBUP's NMOS at VSS.
+
+## DCR bench: "timestep too small" at the fourth BBUP fall with VR held
+- Cause: not found; it went away with a resistor in series with DCR_EN or DCR_EN tied to VDD.
+- Fix: DCR_EN tied to VDD in the held-VR decks (the DCR_EN path is run in the start test).
+
+## DCR bench: 50 fC read at PROP word 0, and 264 s a corner
+- Cause: the last window ran past the stop time; one deck holding every word stepped for the
+  worst of them.
+- Fix: 0.5 ns more and the pre-edge current subtracted; one small deck a word with a 50 ps largest
+  step (ratios within 0.001): 80 s a corner.
