@@ -28,7 +28,7 @@ Device count: 74 MOSFETs, 30 MIM capacitors, 30 resistors.
 | base | unit x130 | VR ~0.85 VDD at F = 0 |
 | fine | 15 thermometer legs of 16 units; binary 8 4 2 1 (m=); DITH 1 unit | identical unit devices, so a 16-unit leg equals 8+4+2+1+1 by construction: monotonic |
 | PROP, k >= 4 | legs of 2^(k-4) unit devices, each gate driven by its own NAND(PROP[k], BBUP) | the direct proportional path with no switched shared node (design review F1). A unit leg's channel charge returns on the opposite edge: ~6 % of its 10 ns step |
-| PROP, k < 4 | a minimum switch (0.42/0.15) at VR, gate from the NAND, in series with an always-on PMOS 0.42 x L to `vh` (L 12.9, 6.3, 2.97, 1.34 um for 1/16, 1/8, 1/4, 1/2 unit) | a long switched leg would move ~L^2 times the channel charge per unit of step, ~10x the step at 1/16 unit, against it. The series node sits at `vh` while off, so what it holds goes into VR on turn-on: with the step (ratio 1.3 at k = 0) |
+| PROP, k < 4 | a minimum switch (0.42/0.15) at VR, gate from the NAND, in series with an always-on PMOS 0.42 x L to `vh` (L 12.9, 6.3, 2.97, 1.34 um for 1/16, 1/8, 1/4, 1/2 unit) | a long switched leg (L x 16, 8, 4, 2, NAND-gated) moves ~L^2 times the channel charge per unit of step, against it: measured -8.5, -1.38, 0.38, 0.83 of the step at k = 0..3 (tt, VR held, 10 ns halves). The series node sits at `vh` while off, so what it holds goes into VR on turn-on: with the step (ratio 1.3 at k = 0) |
 | PROP NANDs | minimum (0.42/0.15) for k <= 6; x2, x4, x8 for k = 7, 8, 9 | ~0.2 ns edges on each leg's gate; BBUP drives the NMOS at VSS, so no off leg has a node that BBUP pumps while floating |
 | input inverters | 0.42/0.84 (DCR_EN 3/6) | the fine and DITH legs need complements |
 | decap | NMOS gate capacitor 10 x (10 x 10 um), ~8 pF | tau <= 2 ns at ss |
@@ -67,11 +67,10 @@ the share of the step the ring sees once VR's lag is in.
 | ring_free_ratio_k9 (the ring itself) | 0.773 | 0.699 | 0.818 | |
 | k_vr (% of f a mV) | 0.133 | 0.131 | 0.120 | |
 | operating point: band, f, VR | 12, 834 MHz, 1.642 V | 14, 779 MHz, 1.555 V | 8, 814 MHz, 1.727 V | |
-| wall time | 67 s (2 jobs) | 212 s (1 job) | 304 s (1 job) | ~2 min with 2 jobs |
+| wall time, 2 jobs | 80 s | 77 s | 107 s | ~2 min |
 
 The old cell (a 150 um BBUP header on a shared node) gave -21 fC against +9.3 wanted at word 1
-(design review F1). The wall times at ss and ff were taken with one job beside a second bench on a
-machine at load 11 to 13.
+(design review F1). Wall times on a machine at load 5 to 6.
 
 Records: `prop_ratio` (VR held, per k) is the architecture's test; `prop_free_ratio` and
 `prop_step_pct` (the free-VR integral as a frequency step, in % of f, through k_vr) already hold
@@ -118,6 +117,12 @@ the same with `--corner ss` (6 min 42 s) and `--corner ff` (7 min 14 s). The wir
 `python3 benches/measure/osc.py --corner tt --wire-factor --workdir build/osc/wf_tt` gives
 f_wire 1174.85, f_bare 1808.33, wire_factor 0.6497 (band 15, u 128). VR rises 7.4 mV for the
 16-code step (tt).
+
+With the DCR of F1 (PROP legs gated at their own gates), `osc.py --corner C --jobs 1 --out
+build/osc/C.json` again at tt, ss and ff (two benches at once, 27 to 36 min each on a machine at
+load 11 to 13): every figure above is unchanged to the last digit except f_top_prop_mhz, 1249.46
+(tt), 954.78 (ss) and 1604.82 (ff), where the PROP legs are on; the table's u <= 255 columns are
+the same.
 
 Tuning table at tt (MHz; u = 0, 32, ..., 224, 255, then 320 with every PROP leg on):
 
@@ -174,6 +179,28 @@ edge before RUN, then at least 15 cycles at the swept frequency (within 1 %).
 - **Run time:** `osc.py` takes 6.7 to 7.2 min a corner with 2 jobs, on a machine loaded by other
   runs (load ~6 on 8 cores). That is close to the 8 min limit: 200 one-point decks of ~1,200 time
   points each.
+
+## Design review F17: one attempt at the DCR's local fine gain (not kept)
+
+The fine and DITH legs' input inverters take their low rail from a bias VB instead of VSS, so an
+on leg's gate sits at VB and the leg runs saturated (a current set by VB), no longer a triode
+conductance times VDD - VR; the legs are widened S times to carry the current at ~0.1 V of
+overdrive. Base, PROP and header unchanged; no device added but the bias. Probe only, with an
+ideal VB inside the cell (`build/dcr/gen/mkdcr_sat.py`, not committed).
+
+1. DC, the DCR on a ring-like load (tt, band 12's 1.28 mA at 1.64 V and 2.7 mS; VR steps times
+   the measured 0.133 % of f a mV; `build/dcr/f17/probe.py`): the triode cell reads 19.6 % span,
+   0.176 % a code at F 0, 0.033 % at the top (5.3:1). VB 0.75 V, S 16: 11.4 %, 1.22:1; VB 0.78 V,
+   S 56: 20.2 %, 0.096 % at F 0, 1.59:1; VB 0.75 V, S 36: 21.0 %, 0.102 %, 1.80:1.
+2. The ring itself, band 8 at tt, VB 0.78 V, S 56 (`osc.point`, u 0, 8, 128, 247, 255): 500.70,
+   505.45, 568.54, 618.27, 621.09 MHz: span 21.2 % (triode: 20.7 %), 0.119 % a code at u 0
+   (triode: 0.219 %), 0.057 % at the top (0.033 %): 2.1:1 against 6.7:1.
+
+The step at code 0 halves at the same span, but the row (<= 0.1 % and >= 20 %) needs about 1.6:1
+on the ring, which the saturated legs' output conductance near the top code and the ring's own
+curve do not give. Not kept: it needs a VB that tracks the ring over corners (a replica bias), legs
+56 times wider (a thermometer leg's gate ~2 pF on a minimum inverter), and the lead's decision to
+leave the architecture's triode legs; the DCO-gain calibration (normalised U) of F17 remains.
 
 ## Proposal: a current-steering fine bank
 
