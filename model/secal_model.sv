@@ -345,8 +345,10 @@ module secal_model;
       counting = 1'b0;
     end
   end
+  // (a count of a search that a restart cut is dropped by the logic: only a
+  // running search's count is judged)
   always @(band_t or fine_t or fine_b or dith or prop)
-    if (rst_n === 1'b1 && counting) fail("DCR code moved during a search count");
+    if (rst_n === 1'b1 && counting && dut.bs_busy) fail("DCR code moved during a search count");
   always @(negedge rst_n) begin
     win_edges = 0; win_gap_max = 0; win_n = 0; t_win_end = -1.0; tag_pend = 1'b0; counting = 1'b0;
     search_codes = 0;

@@ -59,6 +59,8 @@ module secal_logic (
   rst_sync u_rs_x   (.clk(ref_clk), .rst_n(rst_n & ~dom_rst), .rst_n_out(rst_x_n));
   rst_sync u_rs_f   (.clk(fclk),    .rst_n(rst_n & ~dom_rst), .rst_n_out(rst_f_n));
   rst_sync u_rs_p   (.clk(psc),     .rst_n(rst_n), .rst_n_out(rst_p_n));
+  logic rst_fg_n;   // FCLK, power-on reset only: the DCO word's tag and crossing
+  rst_sync u_rs_fg  (.clk(fclk),    .rst_n(rst_n), .rst_n_out(rst_fg_n));
 
   // ================================================================ REF
   logic       ctrl_stby, ctrl_open, restart, n_write;
@@ -117,7 +119,7 @@ module secal_logic (
     else            tag_r_d <= tag_r;
   assign mreq_r = (tag_r ^ tag_r_d) && srch_s;
   windows #(.WA(CWA), .SETTLE(2)) u_win (
-    .clk(ref_clk), .rst_n(rst_x_n), .meas_req(mreq_r), .bnd_a_tgl(bnd_a_tgl),
+    .clk(ref_clk), .rst_n(rst_x_n), .meas_req(mreq_r), .abort(!srch_s), .bnd_a_tgl(bnd_a_tgl),
     .cnt_a_valid(cnt_a_v), .cnt_a(cnt_a_r), .res_valid(res_v), .res_cnt(res_cnt),
     .res_stale(res_stale), .running(running), .bnd_b_tgl(bnd_b_tgl), .b_edge(b_edge));
 
@@ -316,12 +318,17 @@ module secal_logic (
   // the edge that puts a search code into the word (seq takes band and I one
   // cycle after code_set); in the search the crossing loads only a new code, so
   // it is idle when one comes and no round trip is waited for
+  // The tag keeps its value through the watchdog's domain reset (power-on reset
+  // only): PSC keeps the last word, and a tag returned to 0 would read there as
+  // a new search code.
   logic mtag, mtag_sent, cs_d1;
   always_ff @(posedge fclk or negedge rst_f_n)
-    if (!rst_f_n) begin
-      mtag <= 1'b0; mtag_sent <= 1'b0; cs_d1 <= 1'b0;
+    if (!rst_f_n) cs_d1 <= 1'b0;
+    else          cs_d1 <= bs_code_set;
+  always_ff @(posedge fclk or negedge rst_fg_n)
+    if (!rst_fg_n) begin
+      mtag <= 1'b0; mtag_sent <= 1'b0;
     end else begin
-      cs_d1 <= bs_code_set;
       if (cs_d1) mtag <= ~mtag;
       if (xload) mtag_sent <= mtag;
     end
@@ -330,8 +337,11 @@ module secal_logic (
   localparam logic [DWW-1:0] DW_RST = {1'b0, 4'd8, 8'd128, {FW{1'b0}}, 10'd0};
   logic [DWW-1:0] dw_p;
   logic           dw_v;
+  // its FCLK side keeps its handshake through the watchdog's domain reset
+  // (rst_fg_n), as the tag does: a reset source would send its word again and
+  // turn the tag at PSC
   xing_word #(.W(DWW), .RST_VAL(DW_RST)) u_x_code (
-    .s_clk(fclk), .s_rst_n(rst_f_n), .s_load(code_load), .s_data({mtag, band, w_f, p_f}),
+    .s_clk(fclk), .s_rst_n(rst_fg_n), .s_load(code_load), .s_data({mtag, band, w_f, p_f}),
     .s_busy(code_busy), .s_taken(xload),
     .d_clk(psc), .d_rst_n(rst_p_n), .d_valid(dw_v), .d_data(dw_p));
 

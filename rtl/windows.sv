@@ -5,6 +5,10 @@
 // start boundary, 64 cycles later the end boundary; the next count PSC
 // returns is the result, handed to FCLK. No count within TO cycles: the
 // result is 0 with `stale` (the ring or the prescaler is not running).
+// `abort` (the search is not running: a restart cut it) drops a window: before
+// its start boundary it never starts; after it, the end boundary is sent at once
+// (so PSC's boundary count stays paired) and the count that comes back is
+// discarded, never handed to the search that follows.
 // Monitor (channel B): while `running`, a boundary at start and then every
 // 128 cycles (half a monitor window: monitor adds two halves, so a 256-cycle
 // count is compared every 128 cycles); `b_edge` marks each boundary.
@@ -17,6 +21,7 @@ module windows #(
   input  logic          rst_n,
   // search channel
   input  logic          meas_req,       // pulse: start a 64-cycle window
+  input  logic          abort,          // level: drop the window in flight
   output logic          bnd_a_tgl,
   input  logic          cnt_a_valid,    // count from PSC
   input  logic [WA-1:0] cnt_a,
@@ -28,7 +33,7 @@ module windows #(
   output logic          bnd_b_tgl,
   output logic          b_edge          // pulse at each monitor boundary
 );
-  typedef enum logic [1:0] {A_IDLE, A_SETTLE, A_RUN, A_WAIT} a_st_t;
+  typedef enum logic [2:0] {A_IDLE, A_SETTLE, A_RUN, A_WAIT, A_DROP} a_st_t;
   a_st_t    ast;
   logic [6:0] acnt;
 
@@ -40,18 +45,24 @@ module windows #(
       res_valid <= 1'b0;
       res_stale <= 1'b0;
       case (ast)
-        A_IDLE:   if (meas_req) begin ast <= A_SETTLE; acnt <= '0; end
-        A_SETTLE: if (acnt >= 7'(SETTLE - 1)) begin
+        A_IDLE:   if (meas_req && !abort) begin ast <= A_SETTLE; acnt <= '0; end
+        A_SETTLE: if (abort) ast <= A_IDLE;
+                  else if (acnt >= 7'(SETTLE - 1)) begin
                     bnd_a_tgl <= ~bnd_a_tgl; ast <= A_RUN; acnt <= '0;
                   end else acnt <= acnt + 1'b1;
-        A_RUN:    if (acnt == 7'd63) begin
+        A_RUN:    if (abort) begin
+                    bnd_a_tgl <= ~bnd_a_tgl; ast <= A_DROP; acnt <= '0;
+                  end else if (acnt == 7'd63) begin
                     bnd_a_tgl <= ~bnd_a_tgl; ast <= A_WAIT; acnt <= '0;
                   end else acnt <= acnt + 1'b1;
-        A_WAIT:   if (cnt_a_valid) begin
+        A_WAIT:   if (abort) ast <= A_DROP;
+                  else if (cnt_a_valid) begin
                     res_valid <= 1'b1; res_cnt <= cnt_a; ast <= A_IDLE;
                   end else if (acnt >= 7'(TO)) begin
                     res_valid <= 1'b1; res_cnt <= '0; res_stale <= 1'b1; ast <= A_IDLE;
                   end else acnt <= acnt + 1'b1;
+        A_DROP:   if (cnt_a_valid || acnt >= 7'(TO)) ast <= A_IDLE;
+                  else acnt <= acnt + 1'b1;
         default:  ast <= A_IDLE;
       endcase
     end
