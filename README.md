@@ -24,47 +24,53 @@ REF_IN ─[refbuf]─ REF ─┬──────────► [pfd]─UP,DN�
 ## Results
 
 Figures at each corner (tt 1.80 V 25 °C, ss 1.71 V 125 °C, ff 1.89 V −40 °C). "blocks" is
-`python3 benches/secal.py blocks --corner C --jobs 1` (the same script as the sign-off bench
-`blocks`), "loop" is `python3 benches/secal.py loop --corner C` (sign-off bench `loop`; the RTL as
-committed), "detector" is `signoff sim signoff/secal.toml detector --corner C --samples 8`. The
-sign-off run in CI (`make test`) measures every row again; its table is
-`build/signoff/secal/spec/table.md`. Unmet rows are marked **unmet**; all of them stand in
-`signoff/pending` with their reasons.
+`signoff sim signoff/secal.toml blocks --corner tt,ss,ff` (signoff's ngspice settings, as in CI:
+every leaf measured in transistors, then the model around the real RTL with those measurements);
+its model figures are from `python3 model/run.py` on that run's own records (`osc.json`,
+`det.json`, `dcr.json`) with the logic as committed, which is what the bench runs. "detector" is
+`signoff sim signoff/secal.toml detector --corner C --samples N`. The sign-off run in CI
+(`make test`) measures every row again; its table is `build/signoff/secal/spec/table.md`. Unmet rows
+are marked **unmet**; all of them stand in `signoff/pending` with their reasons.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| range_low: lowest band, code 0 | ≤ 500 MHz | 310 | 216 | 446 | blocks (schematic with wire loads; not drawn yet) |
-| range_high: top band, full code | ≥ 800 MHz | 1231 | 940 | 1584 | blocks (as above) |
-| band_overlap | ≥ 25 % | 53 | 42 | 59 | blocks |
-| lock (model, worst of N = 10..16, 8 seeds, drift 0/±2 %) | ≤ 12 µs | 9.70 | 9.86; **unmet** in the sign-off run (no lock at N = 10 in one run) | 9.46 | blocks |
-| relock (model) | ≤ 2 µs | **unmet**: no relock at some N | **unmet**: 3.34 | **unmet**: no relock at some N | blocks |
-| jitter_budget, jitter_model (ss) | ≤ 15 ps | — | **not measured**: ring noise not run | — | blocks |
-| ref_spur (model) | ≤ −30 dBc | −66.6 | −62.5 | −77.7 | blocks |
-| bandwidth (model, worst N) | ≤ 5 MHz | 2.40 | 2.77 | 2.32 | blocks |
-| monitor_latency (model, ±1 %) | ≤ 512 cycles | 257 | 256 | 255 | blocks |
-| monitor_quiet (model) | 0 flags | 0 | 0 | 0 | blocks |
-| static_phase_error (transistors, mismatch) | ≤ 80 ps | 3.44 | 5.75 | 1.83 | detector, 8 samples (CI: 30) |
-| loop_lock (transistor loop, N = 16) | ≤ 12 µs | 9.48 | 7.88 | 3.90 | loop, by hand; **unmet** in the sign-off run (see below) |
-| power (transistor loop, locked at 800 MHz) | ≤ 20 mW | 2.93 | (2.33) | (4.16) | loop, by hand (the row is at tt); **unmet** in the sign-off run |
+| range_low: lowest band, code 0 | ≤ 500 MHz | 310 | 218 | 450 | blocks (schematic with wire loads; not drawn yet) |
+| range_high: top band, full code | ≥ 800 MHz | 1231 | 952 | 1599 | blocks (as above) |
+| band_overlap | ≥ 25 % | 53.3 | 43.9 | 60.9 | blocks |
+| lock (model, worst of N = 10..16, 8 seeds) | ≤ 12 µs | 9.60 | 9.50 | 8.00 | blocks |
+| relock (model, 0 and ±2 % drift) | ≤ 2 µs | **unmet**: 2.44 | **unmet**: 2.70 | **unmet**: 5.32 | blocks |
+| jitter_budget (ss, an estimate) | ≤ 15 ps | (3.43) | 3.30 | (2.87) | blocks (`model/budget.py`) |
+| jitter_model (ss; stretch ≤ 12) | ≤ 15 ps | (3.18) | 3.94 | (3.19) | blocks |
+| ref_spur (model) | ≤ −30 dBc | −60.3 | −70.3 | −76.5 | blocks |
+| bandwidth (model, worst N) | ≤ 5 MHz | 3.42 | 3.16 | 3.07 | blocks |
+| monitor_latency (model, ±1 %) | ≤ 512 cycles | 287 | 256 | 257 | blocks |
+| monitor_quiet (model, every locked run ≥ 20 µs armed) | 0 flags | 0 | 0 | 0 | blocks |
+| static_phase_error (transistors, mismatch, both-sided search) | ≤ 80 ps | 2.66 (8 samples) | 6.09 (30 samples) | 2.03 (8 samples) | detector (CI: 30 samples a corner) |
+| loop_lock (transistor loop, N = 16) | ≤ 12 µs | **unmet**: the bench exceeds its 30 minutes | **unmet** | **unmet** | loop |
+| power (transistor loop, locked at 800 MHz) | ≤ 20 mW | **unmet**: no figure (as above) | | | loop |
 | model_agreement | ≤ 20 % | **not built** | | | |
-| logic_tests | 0 failures | 0 of 23 | | | `python3 tests/run_logic.py` |
+| logic_tests | 0 failures | 0 of 25 | | | `python3 tests/run_logic.py` |
 | logic flow rows (slack, DRC, LVS, power) | | **not built** | | | |
 
-The transistor loop figures above come from `python3 benches/secal.py loop --corner C` run by hand
-(ngspice with no compatibility mode; 68, 43 and 36 minutes at tt, ss and ff with the three running
-at once). In the sign-off run (`make test`), where ngspice takes signoff's own settings
-(`ngbehavior=hsa`), no corner of the loop bench finished within the bench's 60 minutes, so
-`loop_lock` and `power` stand unmet there and in `signoff/pending`.
+Figures in brackets are printed at corners where the row is not judged.
 
-Other figures of the same runs: phase error after lock in the transistor loop 47 / 37 / 44 ps
-(tt / ss / ff, largest); the transistor loop ends at 800.0 MHz at every corner it locked at.
-Ring and DCR power near 800 MHz 2.77 / 2.21 / 3.99 mW; VR time constant 1.39 / 1.76 / 1.06 ns;
-detector offset without mismatch −0.38 / 0.50 / −0.80 ps; refbuf delay 0.26 / 0.29 / 0.25 ns;
-divider works at every N to 1.84 / 1.38 / 2.3 GHz (`benches/measure/div.py`); the model's gain
-settles at g_min = 2^-9 with a loop gain G of 0.30 / 0.40 / 0.39 (R9: ≤ 0.4). Tuning curves:
-`docs/img/tuning_{tt,ss,ff}.png` (`python3 benches/measure/osc.py --corner C`); lock transient of
-the model: `docs/img/lock_transient.png` (`python3 model/plot_lock.py --synthetic --n 16`).
-Area: nothing is drawn yet.
+Other figures of the same runs: the DCR's proportional step with BBUP toggling every REF half
+period, worst over the ten PROP weights with VR held, 0.936 / 0.910 / 0.952 of the static step,
+right sign (architecture: ≥ 0.8; `benches/measure/dcr.py`); VR's response to BBUP 1.24 / 1.59 /
+1.00 ns; VR time constant 1.39 / 1.74 / 1.09 ns; detector offset without mismatch −0.47 / 0.00 /
+−0.78 ps, and the both-sided search reads 84 / 98 / 76 ps on an arbiter copy with a dead zone (as
+it must); refbuf delay 0.26 / 0.29 / 0.25 ns; the ring's white period jitter at 800 MHz 0.21 /
+0.24 / 0.19 ps (`benches/measure/noise.py`); the model's gain settles at 0.0039 / 0.011 / 0.0035
+(g_min = 0.00195) with a loop gain G of 0.45 / 0.70 / 0.49 (R9: ≤ 0.4; open, `limit_cycle_budget`);
+search windows at most 4 / 4 / 3; loss of lock 47 to 48 REF cycles after a frequency step (F7:
+open). The whole transistor loop (`python3 benches/secal.py loop --corner tt`) simulates at 12 to
+29 minutes a microsecond on this machine under load and had not locked within any run of this
+issue: its rows stand unmet. Tuning curves: `docs/img/tuning_{tt,ss,ff}.png`
+(`python3 benches/measure/osc.py --corner C`); phase noise by source at ss:
+`docs/img/phase_noise_ss.png` (`python3 model/plot_noise.py`, see `docs/noise.md`); detector
+search: `docs/img/det_search_tt.png` (`python3 benches/measure/det.py --corner tt --plot`); lock
+transient of the model: `docs/img/lock_transient.png` (`python3 model/plot_lock.py --synthetic
+--n 16`). Area: nothing is drawn yet.
 
 ## Running it
 
@@ -73,14 +79,18 @@ Verilog, Verilator, Yosys, the SKY130 kit under `$PDK_ROOT` and `signoff`):
 
 ```
 make          # main job: the blocks bench at tt — every leaf measured in transistors,
-              # the model locked around the real RTL with those figures, the figures printed
+              # the model locked around the real RTL with those figures; every row is
+              # printed, met or missed, and the job fails only when a simulation fails
 make test     # the tests: `signoff run signoff/secal.toml` (every bench at every corner,
               # the RTL's own tests among them), then the open items of signoff/pending
+              # and each bench run's wall time
 ```
 
 `.ci/run` installs what the project uses and runs `make test`. While designing: `make loop
 CORNER=tt`, `make detector CORNER=ss`, `make logic`, `make model`; each block's own measurement
-runs alone as `python3 benches/measure/osc.py --corner tt` (also `det.py`, `div.py`).
+runs alone as `python3 benches/measure/osc.py --corner tt` (also `det.py`, `div.py`, `dcr.py`,
+`noise.py`). The whole-loop deck `benches/loop.sp` runs as it stands after its corner's header,
+the cells and a small run file (`benches/secal.py loop` writes them; `docs/design.md`).
 
 ## Sign-off
 
@@ -96,7 +106,7 @@ failed is listed, with its reason, in `signoff/pending`, which CI prints.
 | `cells/` | one analog leaf a file (refbuf, pfd, arbiter, retimer, dcr, ring, divider, prescaler) and the parents `bbpd`, `secal_analog` |
 | `rtl/` | the loop logic, one module a file; top `secal_logic` |
 | `model/` | real-number models of the oscillator, divider, prescaler and detector around the real RTL; `run.py`; `budget.py` |
-| `benches/` | `secal.py` (benches `blocks` and `loop`), `detector.sp`, `retimer.sp`, `measure/` (each block's measurement) |
-| `tests/` | the RTL's own tests (`run_logic.py`) |
+| `benches/` | `secal.py` (benches `blocks` and `loop`), `loop.sp` (the whole-loop deck), `detector.sp`, `retimer.sp`, `measure/` (each block's measurement: oscillator, detector, divider, the DCR's dynamic step, noise) |
+| `tests/` | the RTL's own tests (`run_logic.py`), the fault patches of design review R1 and R2 (`faults/`), CI's bench wall times (`schedule.py`) |
 | `signoff/` | the sign-off configuration, the locked limits' copy, the pending list |
-| `docs/` | design conventions, block notes, registers, the review table, design failures |
+| `docs/` | design conventions, block notes (oscillator and DCR, detector, divider, noise, model, logic), registers, the review table, design failures |
