@@ -32,3 +32,32 @@ The cases were found by reading the plan; each held for the plan as written.
 | 2 stopped oscillator keeps lock high | nothing in REF noticed a count that never came or a stopped FCLK, and the standby acknowledge could hang | stand-in tests `loop_stale_psc`, `loop_stale_fclk`, `loop_stby_ack_timeout` | lock falls and the frequency flag rises with PSC or FCLK stopped; the acknowledge times out with its flag | built |
 | 3 wake on codes that were never valid | a standby during the search woke into pull-in on a band several steps off | stand-in test `loop_codes_invalid_wake` (standby during the search: the search runs on wake) | passes | built |
 | 4 drift in service forces a band move that breaks lock | a rail move switches a whole band with an offset whose error is ~10 % of a band | none yet | not built: a rail move is one band step with I re-centred by the measured band step | listed in signoff/pending (`band_substeps`) |
+
+## Review of the first landing and of the revised plan (F1 to F20)
+
+"Blocks" is the sign-off bench `blocks` (`signoff sim signoff/secal.toml blocks --corner C`, the
+model on the corner's own measured tables); "by hand" names its command. F5, F9, F18 and F19 come
+with the drawn ring; the rest of F13 with the model against the transistors.
+
+| finding | test or run | result | state |
+|---|---|---|---|
+| F1 the proportional path pushed the wrong way | `cells/dcr.spice`: each PROP leg gated at its own gate by NAND(PROP[k], BBUP), no BBUP header or shared node; `benches/measure/dcr.py` (in blocks, every corner): BBUP toggling every REF half period at each PROP weight alone, VR held, charge against the static step | worst ratio 0.936 / 0.909 / 0.952 (tt / ss / ff), right sign at every weight (by hand, `python3 benches/measure/dcr.py --corner C`; blocks prints `dcr_dyn_ratio_min`) | built, met |
+| F2 the model never saw the proportional path's dynamics | the same bench with VR free on the ring: VR's response to BBUP (`vr_bbup_tau_ns` 1.24 / 1.59 / 1.01 ns) and the step the ring sees per weight (`prop_free_ratio`, 0.77 / 0.70 / 0.83 for k ≥ 4); `model/run.py --dcr` gives each leg that measured mean step | blocks passes the record to the model at every corner (`dcr_record_missing = 0`) | built |
+| F3 the loop bench judged lock over 1.5 µs and compared nothing | `benches/loop.sp` with `benches/secal.py loop`: on 5.2 µs after the lock pin rises; prints the settled gain word, the rms and peak phase error after lock and the model's beside them (the model on a table the bench measures itself) | the model side ran at tt (lock 8.80 µs, gain 2^-9, 2.96 ps rms, 65 ps peak); the transistor side did not reach lock within any run of this issue (see F4) | built; not run to its end |
+| F4 the whole transistor loop is too slow for CI | `rusage` probes of 0.4 to 0.6 µs (`docs/design.md`, the loop deck's table): 25 ps largest step (the ring within 0.16 % of a 2.5 ps reference), bridge delays 20 ps, bypass, the DCR's header (no time-step cost) | about 45 000 points and 175 000 Newton iterations a simulated µs; 5.5 minutes a µs on an idle core, 12 to 29 under load; a tt run (≈ 14 µs) takes over an hour | open: `loop_bench_time`, and rows `loop_lock`, `power` in signoff/pending |
+| F6 the detector bench searched from zero only | `benches/detector.sp`: two searches from ±50 ps in one transient, each test after a preset cycle on its own side, the larger end reported; `det.py` runs it on an arbiter copy that holds over a ±84 ps dead zone | held copy: 83.6 ps (fails, as it must; the old bench read 76.2 and passed); real detector, 8 samples: 2.66 / 4.22 / 2.03 ps; 30 samples at ss: 6.09 ps (by hand, `signoff sim … detector --samples N`) | built, met |
+| F7 `lock` stayed up ~0.9 µs through slips | `lock_detect`: loss on a run of equal signs with the gain latched at the run's first sign (44, shortened at higher gain), or the gain above 2^-2 for 8 cycles; sticky lock-lost flag; model frequency steps of 0.3, 1 and 3 % at N = 10 and 16 | lock falls 43 to 48 cycles after the step, none missed (blocks `loss_cycles_max`, `loss_missed`) | built; the latency is not "a few cycles": open (`loss_latency` in signoff/pending) |
+| F8 lock came back on a random phase after a stopped oscillator | REF watchdog in `wake` (armed 4 REF cycles after SYNC, until standby or restart); the pin low until a fresh lock after a forced reacquisition; an acknowledge time-out resets the FCLK domain and the REF ends of its crossings; model stops 10 and 300 cycles after lock and after a wake; tests `loop_ckstop_n16`, `loop_stale_psc`, `loop_stale_fclk` | the pin falls within 19 cycles of a stop, no false relock (`bad_relock = 0`) at every corner | built |
+| F10 the gain flag fired in locked runs and missed losses | `monitor`: frequency, phase (RUP/RDN imbalance), gain (the window's peak), lock lost, stale clock, in FLAGS; each raised by its own fault in a model run | every flag raised by its fault, none in a locked run (`flags_missed = 0`, `monitor_false_flags = 0`) | built |
+| F11 `monitor_quiet` saw only short runs | every locked model run holds ≥ 20 µs armed (cold start, relock with drift, the dither near 0 and 1); the latency run holds the filter through a loss of lock | `armed_us_min` = 20 at every corner | built |
+| F12 the search could fail at ss and the runner hid it | the search stops on the true 2 % bound ((\|c − T\| + 1)·50 < T); `search_windows` printed by every run, `windows_max` over all runs | every N and seed locks at tt, ss, ff; windows_max 4 / 4 / 3 (blocks) | built |
+| F13 (in part) the model flattered the design | synthetic tables drawn around the measured ring (compressing fine gain inside 5:1 to 10:1); every row from the corner's own measured blocks; the DCR's measured step (F2) | the synthetic run locks in 11.9 µs worst, relock 2.44 µs | in part; per-code DCR data, VR's start-up and the decision time come with the model comparison |
+| F14 relock missed 2 µs with drift | relock at every N, 8 seeds, 0 and ±2 % drift, three corners (row `relock`) | misses: see signoff/pending for the sign-off figures | open, three recorded attempts |
+| F15 each search window cost ~97 REF cycles | windows back to back: each count starts on the PSC domain's acknowledgement of the new code (a search tag in the DCO word), the count straight from PSC to FCLK; model assertion on every window start (within 6 REF cycles, PROP off, no DCR input moving) | gap 20 to 28 REF cycles, up to 51 at band 0 or 15 (was 26 to 38); budget ~10 | built; the gap over budget is open (`search_window_gap`) |
+| F16 a run rule fires on a healthy loop or disarms itself | the run length set from the model's longest healthy runs (41 with ring noise) with the gain latched at the run's first sign; healthy runs in every locked model run | `lock_false_losses` = 0 in blocks at every corner | built |
+| F17 the proportional step misses the search residual where the fine gain is small | the search on the DCR's linearised fine curve aimed at its middle; α_p printed at each lock code (`alpha_p_pct_min/max`); a saturated-leg DCR tried (span 21.2 %, 2.1:1 compression, not kept) | α_p at the lock codes from 2.39 / 1.83 / 2.61 % (blocks, smallest): under 4 % at the smallest gain; the 64-unit PROP bank caps the g = 1 step, so U cannot raise it | open: `dcr_fine_lsb_span`, `prop_step_cover` |
+| F20 the stopped-clock latch collided with standby, arming and codes | watchdog armed by `wake`'s state; codes-valid cleared by reset, restart, a write of N, a time-out or a stale event and set by a lock or a preset written in restart; a standby request during a stop | tests `loop_stby_ack_timeout`, `loop_preset_n12`; model `stop_n*_stby` at every corner | built |
+| smaller: BBUP and BBDN buffered alike, the detector deck carries the load | two-stage buffers on both latch nodes; `detector.sp`, `retimer.sp` and `det.py` load BBUP with the DCR's NAND inputs (44 fF: 22 fF measured by the DCR bench at the largest word, plus legs and wire) | BBUP edges 112 / 97 ps at ss (were 395 / 342); R3 passes at every corner | built |
+| smaller: PROP legs off during a search count; each window on the PSC acknowledgement | model assertion (F15's) | no assertion in any blocks run | built |
+| smaller: CI's budget as a schedule in core-minutes | `make test` prints each bench run's wall time (`tests/schedule.py`) | printed by CI | built |
+| F5, F9, F18, F19 | the drawn ring's issue | | not built (`drawn_ring`, `band_substeps` in signoff/pending) |
