@@ -311,6 +311,10 @@
   from 9.86 µs to no lock at N = 10 in one run; tt was unchanged.
 - Fix: none yet. Design-time runs should take the same settings as the sign-off run before their
   figures are quoted; until then every figure in the README names its run.
+- Found since: signoff's `ngbehavior=hsa` changes the kit's NMOS at L = 0.25 µm against no mode
+  (drain current +7.2 % at ss, −2.8 % at ff, equal at tt and at L = 0.15); the ring runs 1.3 % fast
+  at ss under it. `benches/secal.py` now writes signoff's `.spiceinit` lines for runs by hand; the
+  stand-alone commands of `benches/measure/*.py` still lack them (open).
 
 ## Issue of logic, model and corners (design review F1 to F20)
 
@@ -375,11 +379,16 @@
 - Fix: cleared as restart begins.
 
 ## Logic: a search window counted on the reset code after the watchdog's restart
-- Cause: the FCLK domain reset returned the DCO word's search tag to its reset value; REF took the
-  change for a new search code and started a window, and the search's first code then moved the
-  DCR during that count (model assertion in every stopped-clock run at ss and ff, some at tt).
-- Fix: a window starts on a tag change only while the search runs (band_search's busy level,
-  synchronised to REF).
+- Cause: the watchdog's domain reset returned the DCO word's search tag and its crossing's FCLK
+  side to their reset state; the crossing sent its word again and the tag turned at PSC, REF took
+  that for a new search code and started a window, and the search's first code then moved the DCR
+  during the count (model assertion in the stopped-clock runs at every corner). A search cut by a
+  second restart left its window running the same way.
+- Fix: the tag and the crossing's FCLK side take the power-on reset only; a window starts on a tag
+  change only while the search runs (band_search's busy level, synchronised to REF), and a window
+  in flight is dropped when the search stops (its end boundary sent at once, its count discarded).
+  Tried and reverted: starting windows only 4 REF cycles after the search starts (at ff a search
+  code's tag came sooner, and lock was lost).
 
 ## Benches: the noise bench filed densities under the wrong bias point
 - Cause: the bias points were split over two decks as c, c+2, … and kept their local numbers.
@@ -427,3 +436,17 @@
   worst of them.
 - Fix: 0.5 ns more and the pre-edge current subtracted; one small deck a word with a 50 ps largest
   step (ratios within 0.001): 80 s a corner.
+
+## Loop deck: the 40 ps largest step ran the ring 0.55 % slow at 800 MHz
+- Cause: the trapezoidal rule at 31 steps a cycle.
+- Fix: 25 ps (0.13 to 0.16 % against a 2.5 ps reference at every corner), for 4 % more Newton
+  iterations (fewer rejected points).
+
+## Loop bench: the whole transistor loop cannot run within its 30 minutes
+- Cause: about 45 000 accepted points and 175 000 Newton iterations a simulated microsecond, at
+  1.6 ms an iteration on an idle core (2.5 to 5 ms under load): ~480 kit MOSFETs with five internal
+  nodes each, and the ring's 30 plate resistors (behavioural, 29 % of each iteration; ideal
+  resistors in their place run the ring 1.8 % fast). Bridge delays, bypass and the DCR's header were
+  measured and are not the cause. A cold start and 5.2 µs locked is about 14 µs at tt: over an hour
+  idle, 3 hours under load.
+- Fix: none yet (`loop_bench_time` in signoff/pending).
