@@ -45,14 +45,16 @@ are marked **unmet**; all of them stand in `signoff/pending` with their reasons.
 | bandwidth (model, worst N) | ≤ 5 MHz | 3.42 | 3.16 | 3.07 | blocks |
 | monitor_latency (model, ±1 %) | ≤ 512 cycles | 287 | 256 | 257 | blocks |
 | monitor_quiet (model, every locked run ≥ 20 µs armed) | 0 flags | 0 | 0 | 0 | blocks |
-| static_phase_error (transistors, mismatch, both-sided search) | ≤ 80 ps | 2.66 (8 samples) | 6.09 (30 samples) | 2.03 (8 samples) | detector (CI: 30 samples a corner) |
+| static_phase_error (transistors, 30 mismatch samples, both-sided search) | ≤ 80 ps | 4.22 | 6.09 | 3.60 | detector, in the sign-off run of CI |
 | loop_lock (transistor loop, N = 16) | ≤ 12 µs | **unmet**: the bench exceeds its 30 minutes | **unmet** | **unmet** | loop |
 | power (transistor loop, locked at 800 MHz) | ≤ 20 mW | **unmet**: no figure (as above) | | | loop |
 | model_agreement | ≤ 20 % | **not built** | | | |
 | logic_tests | 0 failures | 0 of 25 | | | `python3 tests/run_logic.py` |
 | logic flow rows (slack, DRC, LVS, power) | | **not built** | | | |
 
-Figures in brackets are printed at corners where the row is not judged.
+Figures in brackets are printed at corners where the row is not judged. The sign-off run of CI on
+commit 681057a (`bash .ci/run` on a fresh clone, empty HOME) gave the same figures, ended SIGNOFF
+OPEN with both faults caught (R1 on row lock, R2 on row jitter_model), and took 80 minutes.
 
 Other figures of the same runs: the DCR's proportional step with BBUP toggling every REF half
 period, worst over the ten PROP weights with VR held, 0.936 / 0.910 / 0.952 of the static step,
