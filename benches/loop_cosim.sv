@@ -5,7 +5,15 @@
 // It also writes loop_logic.txt in the run folder: on every FCLK rise, the time (ns), the ALGC
 // gain word g (32768 = 1), the band and the fine code and the PROP word, and the lock pin, so that
 // the bench can print the settled gain word without a pin for it.
-module loop_cosim (
+module loop_cosim #(
+  // A warm start (benches/secal.py loop --preset, a design-time run; the sign-off bench never sets
+  // it): after rst_n rises the host port holds the sequencer in restart, writes the code preset
+  // (FINE register, band and fine) and releases restart once the ring has run 24 REF cycles, so
+  // the loop pulls in on the preset without a search (design review F20; architecture, benches:
+  // a warm run beside the cold start). -1: the host port stays idle (a cold start).
+  parameter int PRESET_BAND = -1,
+  parameter int PRESET_FINE = 128
+) (
   input  logic        ref_clk, fclk, psc, sgn, rup, rdn, rst_n, stby,
   output logic        lock, irq, dcr_en, run, psc_rstb, pfd_rstb, sync,
   output logic [4:0]  n,
@@ -16,10 +24,35 @@ module loop_cosim (
   output logic [9:0]  prop
 );
   logic [15:0] prdata;
+  logic [3:0]  paddr = 4'd0;
+  logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [15:0] pwdata = 16'd0;
+
+  // one host write: set up on a REF fall, access on the next; the register takes it on the REF
+  // rise that sees psel, penable and pwrite
+  task automatic host_write(input logic [3:0] a, input logic [15:0] d);
+    @(negedge ref_clk);
+    paddr = a; pwdata = d; pwrite = 1'b1; psel = 1'b1; penable = 1'b0;
+    @(negedge ref_clk);
+    penable = 1'b1;
+    @(negedge ref_clk);
+    psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
+  endtask
+
+  initial
+    if (PRESET_BAND >= 0) begin
+      @(posedge rst_n);
+      host_write(4'h0, 16'h0002);                                   // CTRL: restart held
+      host_write(4'hA, 16'(PRESET_BAND * 256 + PRESET_FINE));       // FINE: the code preset
+      repeat (24) @(posedge ref_clk);                               // the ring runs in restart
+      host_write(4'h0, 16'h0000);                                   // restart released: pull-in
+    end
+
   secal_logic u_logic (
     .ref_clk(ref_clk), .fclk(fclk), .psc(psc), .sgn(sgn), .rup(rup), .rdn(rdn),
     .rst_n(rst_n), .stby(stby),
-    .paddr(4'd0), .psel(1'b0), .penable(1'b0), .pwrite(1'b0), .pwdata(16'd0), .prdata(prdata),
+    .paddr(paddr), .psel(psel), .penable(penable), .pwrite(pwrite), .pwdata(pwdata),
+    .prdata(prdata),
     .lock(lock), .irq(irq), .dcr_en(dcr_en), .run(run), .psc_rstb(psc_rstb),
     .pfd_rstb(pfd_rstb), .sync(sync), .n(n), .band_t(band_t), .fine_t(fine_t),
     .fine_b(fine_b), .dith(dith), .prop(prop)

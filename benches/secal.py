@@ -210,11 +210,15 @@ def loop_files(workdir, header, netlist, vvp, t_stop_us, span_us):
     return top
 
 
-def build_rtl(workdir, rtl_dir):
-    """Compile the real RTL with its co-simulation wrapper for Icarus (d_cosim's ivlng)."""
+def build_rtl(workdir, rtl_dir, preset=None):
+    """Compile the real RTL with its co-simulation wrapper for Icarus (d_cosim's ivlng); preset
+    (band, fine) compiles the wrapper's warm start (a design-time option)."""
     rtl = sorted(os.path.join(rtl_dir, f) for f in os.listdir(rtl_dir) if f.endswith(".sv"))
     out = os.path.join(workdir, "secal_rtl")
-    cmd = ["iverilog", "-g2012", "-o", out, "-s", "loop_cosim",
+    pre = []
+    if preset is not None:
+        pre = ["-P", f"loop_cosim.PRESET_BAND={preset[0]}", "-P", f"loop_cosim.PRESET_FINE={preset[1]}"]
+    cmd = ["iverilog", "-g2012", "-o", out, "-s", "loop_cosim"] + pre + [
            os.path.join(ROOT, "benches", "loop_cosim.sv")] + rtl
     p = subprocess.run(cmd, capture_output=True, text=True)
     if p.returncode != 0:
@@ -359,7 +363,14 @@ def loop(args):
     vdd = float(os.environ.get("SIGNOFF_VDD") or corners.CORNERS[corner]["vdd"])
     print(f"bench loop at {corner} in {workdir}", flush=True)
     rtl = os.path.abspath(args.rtl)
-    vvp = build_rtl(workdir, rtl)
+    preset = None
+    if args.preset:
+        if os.environ.get("SIGNOFF_DIR"):
+            raise SystemExit("--preset is a design-time option: the sign-off bench runs a cold start")
+        preset = tuple(int(x) for x in args.preset.split(","))
+        print(f"note: warm start: band {preset[0]} and fine {preset[1]} preset through the host port "
+              "in restart, no search; lock_us counts from rst_n as for a cold start", flush=True)
+    vvp = build_rtl(workdir, rtl, preset)
     t_stop_us = args.t_stop_us
     top = loop_files(workdir, header, netlist, vvp, t_stop_us, args.span_us)
     for f in ("loop.raw", "loop_logic.txt"):
@@ -386,7 +397,28 @@ def loop(args):
             model, model_rc = model_compare(rec, workdir, corner, rtl, dcr)
         except Exception as e:          # reported after the loop, and the bench fails
             side_err = e
-    rc = proc.wait()
+    # while the transistor loop runs, its progress every 5 minutes from the logic's record (time,
+    # gain word, band, fine, PROP, lock), so that a run stopped by its time-out still shows in its
+    # log how far it got; this decides nothing
+    rec_path = os.path.join(workdir, "loop_logic.txt")
+    while True:
+        try:
+            rc = proc.wait(timeout=300)
+            break
+        except subprocess.TimeoutExpired:
+            last = ""
+            if os.path.exists(rec_path):
+                with open(rec_path, errors="replace") as f:
+                    rows = f.read().splitlines()
+                last = rows[-1] if rows else ""
+            v = last.split()
+            if len(v) == 6:
+                print(f"transistor loop after {time.time() - t1:.0f} s wall: {float(v[0]) / 1e3:.3f} us "
+                      f"simulated, gain word {v[1]}, band {v[2]}, fine {v[3]}, PROP {v[4]}, "
+                      f"lock {v[5]}", flush=True)
+            else:
+                print(f"transistor loop after {time.time() - t1:.0f} s wall: no FCLK edge yet",
+                      flush=True)
     text = open(log, errors="replace").read()
     bad = [l for l in text.splitlines()
            if l.lower().startswith("error") or "fatal" in l.lower() or "aborted" in l.lower()]
@@ -456,6 +488,8 @@ def main():
                     help="loop: the transistor loop alone (no table, no model comparison)")
     ap.add_argument("--rtl", default=os.path.join(ROOT, "rtl"), help="loop: the RTL's folder")
     ap.add_argument("--keep-raw", action="store_true", help="loop: keep the waveform file")
+    ap.add_argument("--preset", metavar="BAND,FINE",
+                    help="loop, by hand only: a warm start on this code preset (no search)")
     args = ap.parse_args()
     {"blocks": blocks, "loop": loop}[args.bench](args)
 

@@ -101,6 +101,13 @@ Simulation speed (design review F4), each measured on a 0.4 to 0.6 us probe of t
 | `adc_bridge` delay 1 -> 20 ps | 69854 against 69763 iterations over 0.4 us: no change | 20 ps (harmless) |
 | device bypass on | ring + DCR: 12 % less load time | on |
 | ngbehavior=hsa (signoff) against none | same iterations and time points; the hsa run's load time +18 % on a loaded machine, but equal on the ring alone | signoff's, as CI |
+| `trtol` 7 -> 14 (0.5 us probe, tt, from rst_n: wake and the first search window) | the same 22 774 accepted points and 91 500 iterations: the step is the 25 ps ceiling, not the truncation error | 7 |
+| largest step 40 ps with `trtol` 14 | points -25 %, but 4.75 iterations a point against 4.0: iterations -11 %, time -10 %; the ring 0.17 % slow against the 25 ps run | 25 ps (the ring's accuracy) |
+| `reltol` 2e-3 -> 5e-3 | iterations -16 %, time -9 %; the ring 0.03 % slow | 2e-3 (the ring and VR as every other bench measures them) |
+| `method=gear` | iterations +26 %, time +13 % | trap |
+| device bypass off (again, whole deck) | iterations -2 %, time +11 % | on |
+| the DCR's 20 code inverters removed (probe only: each leg's gate on its logic pin) | load time -9.5 %, time -8.7 % | inverters kept: they put each leg's gate on the analog supply; driven from the logic's outputs, the digital supply's noise would reach VR through every leg that is on |
+| each block added once more on its own nets (probe; 8 runs at once, so only the differences count) | load time an iteration 1.95 ms for the deck; a second divider adds 0.57 ms, a second detector (PFD, arbiter, retimer) 0.56, DCR 0.64, prescaler 0.13, ring 1.0 (0.39 of it the 30 plate resistors: ideal resistors in their place) | - |
 
 Where the time goes (tt, 0.6 us probe): about 45 000 accepted points and 175 000 Newton iterations
 a simulated microsecond; 70 % of the time is device load, 1.6 ms an iteration on an idle core for
@@ -117,3 +124,18 @@ machine. Estimate on an idle core: 175 000 iterations a microsecond x 1.6 ms, pl
 about 5.5 min a simulated microsecond; a tt run (lock ~9 us by the model, then 5.2 us) about 75
 minutes. Seen at load ~13: 26 to 29 minutes a simulated microsecond. The architecture's 30 minutes
 a corner is not reached (signoff/pending, loop_bench_time).
+
+What bounds the deck's time (third round of probes, this issue, on the same 0.5 us probe): the
+Newton iterations are the circuit's, about 180 000 a simulated microsecond whatever the step
+control (a larger step takes more iterations a point, a looser truncation tolerance changes no
+point); 70 % of each iteration is the kit's BSIM4 load of ~450 MOSFETs, spread over every block
+(above: no block is more than a quarter of it, and an idle block costs about what an active one
+does: the detector, idle between reference edges, costs as much as the divider); factor and solve
+are 15 %. Every removal the probes show, together (the 30 plate resistors replaced by ideal ones,
+which the ring's accuracy forbids, and the DCR's code inverters), takes 27 % off. At 1.6 ms an
+iteration on an idle core, x 0.73, a cold start to lock at N = 16 (~9 us, the architecture's own
+cold-lock budget is 9.0) and 5 us locked (design review F3) need at least 14 us x 180 000 x 1.17 ms
+= 49 minutes on an idle core, and each ngspice run is one thread (the project's rule). Under the
+load of a sign-off run the time of an iteration grows 1.8 to 3 times (seen: 2.8 ms at 8 processes,
+3.5 to 5 ms at 7 to 13). The 30 minutes a corner of design review F4 cannot be reached by this
+deck on this machine; the by-hand runs of this issue (below) give the figures that CI cannot.

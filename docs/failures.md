@@ -449,4 +449,8 @@
   resistors in their place run the ring 1.8 % fast). Bridge delays, bypass and the DCR's header were
   measured and are not the cause. A cold start and 5.2 µs locked is about 14 µs at tt: over an hour
   idle, 3 hours under load.
-- Fix: none yet (`loop_bench_time` in signoff/pending).
+- Fix: none. A third round of probes (docs/design.md, the loop deck) found the Newton iterations
+  fixed by the circuit (~180 000 a µs under any step control) and the load spread over every block;
+  all the removals it found together take 27 % off, which leaves at least 49 minutes on an idle core
+  for a cold start and 5 µs locked. The budget is out of reach for this deck on this machine with
+  one thread a ngspice run (`loop_bench_time` in signoff/pending, with the request for a change).
