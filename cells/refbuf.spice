@@ -8,7 +8,8 @@
 * sets the added jitter, sigma^2 ~ 2kT.gamma / (gm . s_in^2 . t_c), t_c ~ sqrt(C_xs / gm) the
 * time xs takes to cross. Every device is m = 6 copies of the unit that gave 0.62 ps at ss:
 * gm and C_xs x 6, so t_c, delay and hysteresis stay, and sigma falls by sqrt(6) (0.25 ps at ss,
-* benches/measure/noise.py). Input capacitance 35 to 61 fF (tt); power 20 to 56 uW at 50 MHz.
+* benches/measure/noise.py). Input capacitance 35 to 61 fF (tt); 19 to 24 uW at 50 MHz with
+* 0.2 ns input edges (det.py), 35 to 56 uW with 2 ns edges (crowbar current while IN crawls).
 * (A classic 6-device Schmitt gave 0.3 to 0.6 V of hysteresis and 0.45 to 0.55 ns of delay on a
 * 2 ns edge; the unit cell alone added 0.62 ps at ss: docs/failures.md.) OUT follows IN.
 * Wire loads: C on each internal net ~0.55 x its device capacitance (extraction factor 0.65),

@@ -9,14 +9,19 @@ sampling flop on FCLK's falling edge. BBUP high means REF's edge came first (FB 
 
 | cell | devices | circuit | why |
 |---|---|---|---|
-| refbuf | 6 | input inverter (P 5 / N 1.6 um) whose output is held by a weak latch: the output inverter and a feedback inverter of long devices (P 0.42/0.4, N 0.42/1.3) | 71 to 78 mV of hysteresis about VDD/2; once xs crosses the output inverter's trip point the latch regenerates, so a 2 ns edge costs ~0.13 ns beyond a fast one. A 6-device Schmitt gave 0.3 to 0.6 V and 0.45 to 0.55 ns |
+| refbuf | 6 (each m = 6) | input inverter (P 5 / N 1.6 um) whose output xs is held by a weak latch: the output inverter (P 1.26 / N 0.63) and a feedback inverter of long devices (P 0.45/0.4, N 0.45/1.3); every device six copies in parallel | 70 to 78 mV of hysteresis about VDD/2; once xs crosses the output inverter's trip point the latch regenerates, so a 2 ns edge costs ~0.15 ns beyond a fast one. m = 6 for the added jitter: the m = 1 cell gave 0.62 ps at ss on a 2 ns edge, the noise of xs over its crossing; six copies divide σ² by 6 at the same delay (docs/noise.md). A 6-device Schmitt gave 0.3 to 0.6 V and 0.45 to 0.55 ns |
 | pfd | 26 | per side a dynamic D = 1 flop: node a precharged through two series PMOS (RST, input), pulled low by RST; node b evaluates through input and a in series; output inverter. Reset: NOR(bu, bd), one inverter at L = 0.3 (the delay), NAND with RSTB | the series PMOS keep RST from fighting the precharge; L = 0.3 sets the least width at 238 ps at ff and the reset at 0.50 ns at ss (L = 0.5 gave 0.61 ns at ss); RSTB low holds RST high |
 | arbiter | 28 | NAND mutex (3x minimum, cross-coupled device at the stack bottom); inverters s1, s2 (P:N = 2:1); NOR SR latch with strong set NMOS (1.26) and weak hold NMOS (0.42); BBUP and BBDN buffered alike: two inverters on each latch node (P 1.68 / N 0.84, then P 8.4 / N 3.36), BBUP = lu, BBDN = ld | the decision must be made while UP and DN are both high (>= 150 ps); the inverters keep the latch's state off the mutex nodes (a latch driven from them gave ~1 ps of hysteresis); BBUP drives the DCR's ten NAND(PROP[k], BBUP) gates, whose load varies with the PROP word: the same first stage on both latch nodes keeps that load off the latch, and the second stage drives the largest load (~44 fF) with 112 ps rise and 97 ps fall (10-90 %) at ss, 74 and 61 ps at ff |
 | retimer | 63 | fb = NOT FCLK; clr = NOR(x1, x2), a ~0.3 to 0.8 ns pulse after each strobe (x2 from an L = 1.5 inverter); NOR-latch edge detectors su, sd set by UP, DN and cleared by clr; three TSPC flops on fb's rising edge (FCLK falling): RUP = su AND BBUP, RDN = sd AND BBDN (the AND folded into the first stage), SGN = BBUP; static output inverters | the latches hold a pulse of any width to the strobe (no dead zone); TSPC keeps the flops small, dynamic for at most half an FCLK cycle |
 | bbpd | 117 | pfd -> arbiter -> retimer; FB and FCLK are one net | |
 
-Every internal net carries a wire-load capacitor of ~0.55 x its device capacitance (0.5 to 2 fF),
-sized for an extraction factor of 0.65 as the ring's are; the cells are not drawn.
+Every internal net carries a wire-load capacitor of ~0.55 x its device capacitance (0.5 to 2 fF;
+the refbuf's m = 6 nets 16.5 and 16.8 fF, from their device capacitance measured by AC over the
+swing at tt), sized for an extraction factor of 0.65 as the ring's are; the cells are not drawn.
+
+The m = 6 refbuf in the whole transistor loop: a 0.3 us probe of `benches/loop.sp` at tt (the same
+deck with the m = 1 and the m = 6 refbuf, side by side, rusage) took 51 636 Newton iterations and
+172 s of CPU against 50 087 and 168 s (+3 %): its faster REF edge; the device count is unchanged.
 
 The detector has 117 MOSFETs, over the ~100 aimed at; the retimer's three flops with their
 output inverters (39) are most of it. Dropping the output inverters would save 6 at the cost of
@@ -60,7 +65,10 @@ outputs that float while FCLK is high.
 Design-time headers (`benches/corners.py`), schematic with wire loads, final cells.
 
 `python3 benches/measure/det.py --corner C` (no mismatch; 104 to 130 s a corner with 2 jobs on
-the shared machine; arbiter with the BBUP and BBDN buffers, BBUP on the DCR's largest load):
+the shared machine; arbiter with the BBUP and BBDN buffers, BBUP on the DCR's largest load). The refbuf's
+rows and p_mw are from the m = 6 refbuf (commit 83b9797: `python3 benches/measure/det.py --corner C
+--jobs 2 --dir build/refbuf/det`, 88 to 95 s a corner); that run gave every other row of this table
+again to the digits shown.
 
 | figure | tt | ss | ff | budget |
 |---|---|---|---|---|
@@ -72,11 +80,11 @@ the shared machine; arbiter with the BBUP and BBDN buffers, BBUP on the DCR's la
 | pfd_min_pulse_ps | 307 | 409 | 238 | >= 150 at ff |
 | pfd_reset_ns (later edge to both outputs low) | 0.38 | 0.50 | 0.29 | <= 0.6 at ss |
 | pfd_rstb_ok | 1 | 1 | 1 | |
-| refbuf_delay_ns (2 ns input edges, worse edge) | 0.261 | 0.292 | 0.249 | <= 0.3 |
-| refbuf_delay_fast_ns (0.2 ns edges) | 0.125 | 0.150 | 0.106 | |
-| refbuf_hyst_mv | 78 | 71 | 71 | |
-| p_mw (refbuf + detector, 50 MHz) | 0.035 | 0.032 | 0.038 | 0.2 (refbuf), 0.4 (with detector) |
-| p_refbuf_mw | 0.0032 | 0.0029 | 0.0036 | |
+| refbuf_delay_ns (2 ns input edges, worse edge) | 0.249 | 0.272 | 0.236 | <= 0.3 |
+| refbuf_delay_fast_ns (0.2 ns edges) | 0.103 | 0.121 | 0.084 | |
+| refbuf_hyst_mv | 78 | 71 | 70 | |
+| p_mw (refbuf + detector, 50 MHz) | 0.053 | 0.049 | 0.059 | 0.2 (refbuf), 0.4 (with detector) |
+| p_refbuf_mw | 0.021 | 0.019 | 0.024 | |
 | r3_ok (150 ps pulses, 1 ps apart, both orders, empty cycle; BBUP on the DCR load) | 1 | 1 | 1 | 1 |
 | f6_hold_ps (the bench's dead-zone check, below) | 83.6 | 97.8 | 76.3 | >= 50 |
 
@@ -141,7 +149,10 @@ gives SGN = 1 in every cycle, FB at 60 MHz SGN = 0 (hand run, tt, before the buf
 
 ## Not done
 
-- refbuf added jitter (budget 0.3 ps rms) is not measured.
+- refbuf added jitter (budget 0.3 ps rms) is measured by `benches/measure/noise.py` (2 ns input
+  edges): 0.215 / 0.255 / 0.215 ps at tt / ss / ff (docs/noise.md); its power with 2 ns input
+  edges (crowbar current while IN crawls) is not a bench figure: a design-time deck gave 35 to 56
+  uW with 10 fF on OUT.
 - The meta window is only bounded (no failure down to 0.01 ps apart with the PFD's least pulse
   width); the arbiter's resolution time against input difference is not fitted.
 - No layout; the wire loads stand for it.

@@ -450,3 +450,15 @@
   measured and are not the cause. A cold start and 5.2 µs locked is about 14 µs at tt: over an hour
   idle, 3 hours under load.
 - Fix: none yet (`loop_bench_time` in signoff/pending).
+
+## Detector: the reference buffer added 0.62 ps on a 2 ns input edge
+- Cause: on a slow edge the refbuf's inner node xs (the input inverter's output, held by the weak
+  latch) crosses slowly and is the chain's most sensitive node (11.6 ps/fC at ss); its devices'
+  white noise over that crossing gave 0.60 of the 0.62 ps at ss (0.57 at tt; budget 0.3). Its wire
+  loads were also under the convention: 1.5 fF against 0.55 x 5.0 and 4.7 fF of measured device
+  capacitance; at 2.8 and 2.6 fF the same cell took 0.313 ns at ss (budget 0.3).
+- Fix: every device six copies in parallel (m = 6) with wire loads of 0.55 x the measured device
+  capacitance (16.8 and 16.5 fF): g_m and C x 6 keep the crossing time, and σ² falls by 6. The
+  feedback devices at w 0.45 (from 0.42) bring the hysteresis back to 70 to 78 mV. 0.255 / 0.215 /
+  0.215 ps added, 0.272 / 0.249 / 0.236 ns at ss / tt / ff (`benches/measure/noise.py`,
+  `benches/measure/det.py`); output inverter at m = 3 only: 0.292 ns at ss, not kept.

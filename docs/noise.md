@@ -49,7 +49,7 @@ jitter input); the budget carries them.
 | DCR and PROP legs | the same, from v(VR) | 0.21 |
 | limit cycle | (1+D)/√3 · N·g·α·U·K_T, D = 0.2, g the model's settled gain (`gain_settled`), K_T at the 800 MHz point | 3.48 (g = 0.0169, not g_min) |
 | delta-sigma | 8 K_T/√12 (not loop-shaped) | 1.34 (K_T = 0.58 ps) |
-| reference buffer and detector | the chain's figures; the reference source is taken as ideal (the specification gives it no noise; `--ref-src-ps`) | 0.78 (refbuf 0.63, detector 0.47) |
+| reference buffer and detector | the chain's figures; the reference source is taken as ideal (the specification gives it no noise; `--ref-src-ps`) | 0.78 (refbuf 0.63, detector 0.47; the refbuf before its m = 6 change: with today's, 0.25 ps at ss, this term would be 0.53 and the RSS about 3.95 ps, by hand: the budget was not rerun) |
 | **rj_budget_ps** | RSS, an estimate | **3.99** |
 
 Architecture budget: ring 8, limit cycle 1, ΔΣ 3, DCR and PROP legs 3, reference and detector 2:
@@ -69,19 +69,24 @@ Run: `python3 benches/secal.py blocks --corner ss --jobs 2` (design-time header;
 | ring | white period jitter 0.231 ps rms; L(1 MHz) = −104.7 dBc/Hz; flicker corner 238 kHz | FOM ≈ −161 dBc/Hz (1.54 mW from VR) |
 | DCR and PROP legs | v(VR) 1.49 nV/√Hz white (5.3 at 1 kHz), pole 200 MHz; 0.048 ps a period | |
 | model sequences | `jit_ps` = 0.236, `rw_fs` = 2.33 | |
-| refbuf, PFD side, arbiter input | 0.63, 0.30, 0.15 ps rms; detector 0.47 | refbuf with 2 ns input edges (see below) |
+| refbuf, PFD side, arbiter input | 0.63, 0.30, 0.15 ps rms; detector 0.47 | refbuf with 2 ns input edges, the m = 1 cell of that run (today's: 0.25 ps, below) |
 | noise bench time | 368 s with 2 jobs in that run (impulse transients 116 s); 312 s with the chain at 3 ps steps and 16 edges (committed settings) | the standalone rerun gives refbuf 0.62, PFD 0.29, arbiter 0.14, detector 0.45 ps (within 4 % of the finer chain), and the budget 3.99 ps again |
 | **rj_model_ps** | **4.48 ps** (≤ 15, stretch ≤ 12: met) | model, N = 16, 200 µs, seed 1; settled gain 0.0169, phase error 5.2 ps rms |
 | **rj_budget_ps** | **3.99 ps** (≤ 15: met) | model's bandwidth 3.03 MHz and settled gain |
 
-Other corners, standalone (`python3 benches/measure/noise.py --corner C --jobs 2`; rows not judged
-there):
+Every corner, standalone, with today's refbuf (m = 6; commit 83b9797): `python3
+benches/measure/noise.py --corner C --jobs 2 --workdir build/refbuf/C`, one corner after another,
+20:58 to 21:17 UTC on the shared machine (rows not judged there). The ring's, the DCR's and the sequences'
+figures equal the earlier standalone runs' to the digits shown (the same ring); only the chain changed.
 
 | corner | point | ring σ a period | L(1 MHz) | flicker corner | DCR σ | jit_ps, rw_fs | refbuf, detector | time |
 |---|---|---|---|---|---|---|---|---|
-| ss | band 14, code 171, 798.7 MHz | 0.231 ps | −104.7 dBc/Hz | 238 kHz | 0.048 ps | 0.236, 2.33 | 0.62, 0.45 ps | 312 s |
-| ff | band 8, code 103, 800.8 MHz | 0.189 ps | −107.0 dBc/Hz | 98 kHz | 0.029 ps | 0.191, 1.22 | 0.48, 0.24 ps | 400 s (old chain noise deck) |
-| tt | band 12, code 75, 800.0 MHz | 0.205 ps | −106.3 dBc/Hz | 80 kHz | 0.045 ps | 0.210, 1.21 | 0.57, 0.31 ps | 212 s |
+| ss | band 14, code 171, 798.7 MHz | 0.231 ps | −104.7 dBc/Hz | 238 kHz | 0.048 ps | 0.236, 2.33 | 0.255, 0.462 ps | 221 s |
+| tt | band 12, code 75, 800.0 MHz | 0.205 ps | −106.3 dBc/Hz | 80 kHz | 0.045 ps | 0.210, 1.21 | 0.215, 0.305 ps | 222 s |
+| ff | band 8, code 103, 800.8 MHz | 0.189 ps | −107.0 dBc/Hz | 98 kHz | 0.029 ps | 0.191, 1.22 | 0.215, 0.246 ps | 228 s |
+
+With the m = 1 refbuf the same bench gave refbuf 0.62 / 0.57 / 0.48 ps and detector 0.45 / 0.31 /
+0.24 ps (ss / tt / ff, the runs quoted above, 212 to 400 s).
 
 ![phase noise by source at ss](img/phase_noise_ss.png)
 
@@ -113,10 +118,18 @@ build/secal/ss/osc.json --det build/secal/ss/det.json --corner ss --scenarios ji
   0.9 to 2.2 dB of peaking over N). With the ring's noise as measured the signs come in runs and
   the gain settles high, as design review R2 foresaw; γ1, γ2 and g_min are to be set in the model
   with this measured noise (R2's fix).
-- The reference buffer adds 0.62 ps at ss and 0.57 ps at tt with 2 ns input edges, over the
-  architecture's 0.3 ps (refbuf row, tt): the slow input edge makes its input node the most sensitive node of the chain
-  (11.6 ps/fC). With 100 ps edges (the loop bench's REF_IN) it would be far less; this bench did not
-  run that case.
+- The reference buffer adds 0.25 ps at ss, 0.21 at tt and 0.22 at ff with 2 ns input edges
+  (architecture: ≤ 0.3 ps), from 0.62 / 0.57 / 0.48 ps with the m = 1 cell. On a slow edge its
+  inner node xs (the input inverter's output, held by the weak latch) was the chain's most
+  sensitive node (11.6 ps/fC at ss): of the m = 1 cell's 0.62 ps, xs gave 0.60 white and 0.10
+  flicker, OUT 0.14 (the bench's chain decks run alone by a design-time script, the same decks
+  and sums; not kept). The white noise of xs over its crossing gives σ² ≈ 2kTγ/(g_m s_in² t_c),
+  with t_c ~ √(C_xs/g_m) the time xs takes to cross, so copies of the whole cell in parallel
+  (g_m and C × m, t_c unchanged) divide σ² by m with the delay and hysteresis kept. m = 6: h at
+  xs 1.84 ps/fC, xs 0.24 ps white and 0.045 flicker, OUT 0.06 (the same script) and the bench's
+  0.255 ps at ss. Now the PFD's bu (7.8 ps/fC) is the chain's most sensitive node. With 100 ps
+  edges (the loop bench's REF_IN) the buffer's figure would be far less; this bench does not run
+  that case.
 
 ## Design review R2's test: `tests/faults/r2_clocked_prop.patch`
 
