@@ -466,3 +466,23 @@
   feedback devices at w 0.45 (from 0.42) bring the hysteresis back to 70 to 78 mV. 0.255 / 0.215 /
   0.215 ps added, 0.272 / 0.249 / 0.236 ns at ss / tt / ff (`benches/measure/noise.py`,
   `benches/measure/det.py`); output inverter at m = 3 only: 0.292 ns at ss, not kept.
+
+## Transistor loop: the phase left ±100 ps 0.8 µs after lock while the gain descended
+- Seen: the first whole transistor loop to lock (by hand at tt, a warm start on the code preset
+  band 12, fine 75, the 800 MHz point of the ring and DCR alone; `python3 benches/secal.py loop
+  --corner tt --preset 12,75 --span-us 1.2 --t-stop-us 8 --no-model`, 50 minutes at load 6 to 9):
+  pull-in, the transfer schedule and the lock pin at 2.64 µs, 800.1 MHz, 2.91 mW over the 1.2 µs
+  after it. The phase held within ±45 ps to 3.4 µs while the ALGC's gain word fell from 1024 to
+  147 (~2.3 g_min), then drifted to −144 ps at 3.74 µs (FB early: the ring fast); the ALGC raised
+  the gain again (1159 at 3.84 µs, the phase back to −111 ps) and the lock pin stayed up. By the
+  specification's definition the run is locked only from 3.82 µs.
+- Cause (read from the logic's record, not yet shown by a run): at the descending gain the
+  proportional step (PROP 4 to 6, about 0.15 LSB) no longer covers the integral path's residual
+  error (about 0.5 LSB, 0.04 % of f, 8 ps of phase a reference cycle), which β = 2^-14 takes ~16
+  cycles to remove: the descent runs ahead of the integrator. The model on the same corner's
+  tables (the loop bench's own table and DCR record, noise-free, N = 16, cold start) locks at
+  9.26 µs and holds within 26 ps at g_min over 5 µs recorded after 5 µs held; its descent right
+  after the lock pin is not in that record.
+- Fix: none yet. Next: the model's phase over the descent on this table, and a descent held until
+  the integral window has settled (the transfer's last window), checked in the model and then in
+  the transistor loop.
