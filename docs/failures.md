@@ -481,8 +481,10 @@
   error (about 0.5 LSB, 0.04 % of f, 8 ps of phase a reference cycle), which β = 2^-14 takes ~16
   cycles to remove: the descent runs ahead of the integrator. The model on the same corner's
   tables (the loop bench's own table and DCR record, noise-free, N = 16, cold start) locks at
-  9.26 µs and holds within 26 ps at g_min over 5 µs recorded after 5 µs held; its descent right
-  after the lock pin is not in that record.
+  9.26 µs and holds within 26 ps at g_min over 5 µs recorded after 5 µs held; its trace over the
+  descent (`python3 model/plot_lock.py --osc <that table> --n 16 --drift 0`, lock 9.16 µs) stays
+  within about ±30 ps from g = 2^-5 to g_min: the transistor loop's excursion is a difference
+  between the model and the transistors (design review F13), for the model comparison to find.
 - Fix: none yet. Next: the model's phase over the descent on this table, and a descent held until
   the integral window has settled (the transfer's last window), checked in the model and then in
   the transistor loop.
