@@ -46,8 +46,8 @@ are marked **unmet**; all of them stand in `signoff/pending` with their reasons.
 | monitor_latency (model, ±1 %) | ≤ 512 cycles | 287 | 256 | 257 | blocks |
 | monitor_quiet (model, every locked run ≥ 20 µs armed) | 0 flags | 0 | 0 | 0 | blocks |
 | static_phase_error (transistors, 30 mismatch samples, both-sided search) | ≤ 80 ps | 4.22 | 6.09 | 3.60 | detector, in the sign-off run of CI |
-| loop_lock (transistor loop, N = 16) | ≤ 12 µs | **unmet**: the bench exceeds its 30 minutes | **unmet** | **unmet** | loop |
-| power (transistor loop, locked at 800 MHz) | ≤ 20 mW | **unmet**: no figure (as above) | | | loop |
+| loop_lock (transistor loop, N = 16) | ≤ 12 µs | **unmet** in CI: the bench exceeds its 30 minutes (by hand: see below) | **unmet** | **unmet** | loop |
+| power (transistor loop, locked at 800 MHz) | ≤ 20 mW | **unmet** in CI: no figure (by hand, warm start: 2.91) | | | loop |
 | model_agreement | ≤ 20 % | **not built** | | | |
 | logic_tests | 0 failures | 0 of 25 | | | `python3 tests/run_logic.py` |
 | logic flow rows (slack, DRC, LVS, power) | | **not built** | | | |
@@ -65,9 +65,14 @@ it must); refbuf delay 0.26 / 0.29 / 0.25 ns; the ring's white period jitter at 
 0.24 / 0.19 ps (`benches/measure/noise.py`); the model's gain settles at 0.0039 / 0.011 / 0.0035
 (g_min = 0.00195) with a loop gain G of 0.45 / 0.70 / 0.49 (R9: ≤ 0.4; open, `limit_cycle_budget`);
 search windows at most 4 / 4 / 3; loss of lock 47 to 48 REF cycles after a frequency step (F7:
-open). The whole transistor loop (`python3 benches/secal.py loop --corner tt`) simulates at 12 to
-29 minutes a microsecond on this machine under load and had not locked within any run of this
-issue: its rows stand unmet. Tuning curves: `docs/img/tuning_{tt,ss,ff}.png`
+open). The whole transistor loop (`python3 benches/secal.py loop --corner tt`) needs about 180 000
+Newton iterations a simulated microsecond, 5 minutes a microsecond on an idle core and 10 to 20
+under load: a cold start and 5 µs locked cannot end within the bench's 30 minutes (docs/design.md,
+the loop deck), so its rows stand unmet in CI. By hand at tt, a warm start on the code preset
+(`--preset 12,75 --span-us 1.2`) raised the lock pin at 2.64 µs at 800.1 MHz and drew 2.91 mW over
+the next 1.2 µs, but its phase left ±100 ps (to −144 ps) while the ALGC's gain descended, where the
+model on the same table holds within ±30 ps (docs/failures.md; plot `docs/img/loop_warm_tt.png`,
+`python3 benches/plot_loop.py`). The cold start's search in transistors chose band 12. Tuning curves: `docs/img/tuning_{tt,ss,ff}.png`
 (`python3 benches/measure/osc.py --corner C`); phase noise by source at ss:
 `docs/img/phase_noise_ss.png` (`python3 model/plot_noise.py`, see `docs/noise.md`); detector
 search: `docs/img/det_search_tt.png` (`python3 benches/measure/det.py --corner tt --plot`); lock
