@@ -87,9 +87,13 @@ PSC's edges are not phase-critical: they clock the counters and the DCR code.
 
 ## Measured figures
 
-The figures come from `python3 benches/measure/div.py --corner C --jobs 2`. Each CK frequency is
-one deck holding one divider per N plus the prescaler, each with its own supply and CK source. The
-CK sources have 50 ps edges. The loads are FCLK 10 fF and PSC 5 fF. SYNC/RSTB rise T/2 before a CK
+The figures come from `python3 benches/measure/div.py --corner C --jobs 2`. Each CK frequency
+tests one divider per N plus the prescaler, each with its own supply and CK source, each in a deck
+of its own with the frequency's one timing (`--combined`: one deck a frequency holding them all,
+as the figures below were first taken; the same checks at two to three times the CPU time. At tt
+the split decks give the same pass and fail list and f_max, p_div_mw 0.0657308 against 0.0657132,
+ck_cin_ff 17.1545 against 17.1583, fclk_dip_v 0.111821 against 0.111817: within the figures' own
+error at the T/40 step; 149 s against ~390 s with two jobs). The CK sources have 50 ps edges. The loads are FCLK 10 fF and PSC 5 fF. SYNC/RSTB rise T/2 before a CK
 edge, and the deck also restarts after SYNC falls in a high phase.
 
 The checks:
