@@ -8,11 +8,12 @@
 #   make detector     the detector deck under mismatch at one corner
 #   make logic        the RTL's own tests
 #   make model        the model alone on its synthetic table (development)
+#   make flow         the logic's OpenROAD flow and its checks (bench flow) in build/flow
 CORNER ?= tt
 CONFIG := signoff/secal.toml
 export TMPDIR := /tmp
 
-.PHONY: all blocks loop detector logic model test pending schedule clean
+.PHONY: all blocks loop detector logic model flow test pending schedule clean
 
 # The main job prints each row of the bench as signoff judges it. A missed row is a result, not a
 # failure of the job: the job fails when the bench itself failed (a simulation failed, so the bench
@@ -33,6 +34,9 @@ logic:
 
 model:
 	python3 model/run.py --synthetic --dir build/model-synthetic
+
+flow:
+	python3 flow/run.py
 
 test:
 	signoff run $(CONFIG)

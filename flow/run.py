@@ -143,7 +143,7 @@ def parse_sta(text, cross_file):
         fig[f"tns_{corner}_ns"] = float(tns[0])
     fig["setup_slack_ns"] = min(fig["setup_slack_slow_ns"], fig["setup_slack_fast_ns"])
     fig["hold_slack_ns"] = min(fig["hold_slack_slow_ns"], fig["hold_slack_fast_ns"])
-    m = re.search(r"^Design area (\S+) u\^2 (\S+)% utilization", text, flags=re.M)
+    m = re.search(r"^Design area (\S+) u(?:m)?\^2 (\S+)% utilization", text, flags=re.M)
     n = re.search(r"^secal instance count (\d+)$", text, flags=re.M)
     if not m or not n:
         raise BenchError("timing report: no design area or instance count")
@@ -159,7 +159,7 @@ def parse_sta(text, cross_file):
 # A cross-clock path may end only on: a two-flop synchroniser's first flop (sync2 .meta), a held
 # word's destination register (xing_word .d_data), or a reset synchroniser (rst_sync), which the
 # asynchronous reset of wake's dom_rst reaches. Names as flow/views.tcl makes them plain.
-CROSS_OK = [r"(^|_)meta_\d+__", r"(^|_)meta_DFF", r"_d_data_\d+__", r"^i_u_rs_\w+_(r1|rst_n_out)_"]
+CROSS_OK = [r"_meta(_+\d+)?_+DFF", r"_d_data_+\d+_+DFF", r"^u_rs_[a-z]+_(r1|rst_n_out)_+DFF"]
 
 
 def check_crossings(path):

@@ -450,3 +450,26 @@
   measured and are not the cause. A cold start and 5.2 µs locked is about 14 µs at tt: over an hour
   idle, 3 hours under load.
 - Fix: none yet (`loop_bench_time` in signoff/pending).
+
+## Flow: the routed netlist's flip-flops passed a synchroniser in one cycle in Verilator
+- Cause: the kit's Verilog models (`sky130_fd_sc_hd.v`, `FUNCTIONAL`) build each flip-flop from a
+  sequential UDP; Verilator 5.046 evaluates it without an edge's isolation, so in a chain of two
+  flops on one clock the second took the first's new value (each `rst_sync` and `sync2` released in
+  one cycle). The power bench's netlist, run beside the RTL in the model, differed from it from
+  the first REF cycles after reset (`gl_mismatches` 542 of 542); a delay on the UDPs
+  (`UNIT_DELAY=#0.05`) changed nothing. The netlist itself was right.
+- Fix: `flow/run.py` models the cells from the kit's typical Liberty at run time (Yosys
+  `read_liberty`, `write_verilog`: `always @(posedge CLK ...)` with non-blocking assignments);
+  the netlist then equals the RTL at every sample from reset on (`gl_mismatches = 0`).
+
+## Flow: OpenSTA 3 takes no `-corner` in its reports
+- Cause: `report_worst_slack -corner` and `report_checks -corner` stop with STA-0562 in the
+  machine's OpenROAD (26Q2): its OpenSTA names corners scenes.
+- Fix: `flow/sta.tcl` reports with `-scenes` and takes each corner's worst slack from
+  `find_timing_paths -scenes`.
+
+## Flow: OpenSTA rejected the model's VCD
+- Cause: the VCD that Verilator writes for the power run holds the whole model, with real-valued
+  variables; `read_vcd` stopped with "stoll".
+- Fix: `flow/run.py` keeps only the routed netlist's scope (`flow_power_top.gl`) before OpenROAD
+  reads it; every pin is then annotated.
