@@ -28,6 +28,11 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# Magic's sky130A DRC flags licon.8a (poly overlap of a poly contact) inside the kit's
+# a2111oi_0 layout: each of the first run's 199 markers that was looked up lay in one of its
+# instances (docs/flow.md). Not yet run with this line.
+export DONT_USE_CELLS += sky130_fd_sc_hd__a2111oi_0
+
 # Floorplan: a small block; 40 % utilisation leaves room for hold buffers at the fast corner.
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60

@@ -30,6 +30,7 @@ missing report or a line that cannot be parsed ends it with a non-zero exit.
 """
 import argparse
 import glob
+import importlib.util
 import json
 import os
 import re
@@ -40,7 +41,6 @@ import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
-sys.path.insert(0, os.path.join(ROOT, "model"))
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
@@ -274,7 +274,10 @@ def vcd_scope(src, dst, scope):
 
 
 def step_power(rdir):
-    import run as model_run            # model/run.py: the model's tables and its build
+    # model/run.py (its tables and sources), loaded by path: this file is a run.py too
+    spec = importlib.util.spec_from_file_location("secal_model_run", os.path.join(ROOT, "model", "run.py"))
+    model_run = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(model_run)
     d = os.path.join(rdir, "power")
     os.makedirs(d, exist_ok=True)
     gl_src = need(os.path.join(rdir, "views", "secal_logic_gl.v"), "routed netlist")

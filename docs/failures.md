@@ -473,3 +473,18 @@
   variables; `read_vcd` stopped with "stoll".
 - Fix: `flow/run.py` keeps only the routed netlist's scope (`flow_power_top.gl`) before OpenROAD
   reads it; every pin is then annotated.
+
+## Flow: the FCLK domain misses its 160 MHz by a factor of five
+- Cause: the loop filter's integrator update (`pi_filter`: configuration shifts, the transfer
+  sum, the clamp) and the ALGC's second stage are single-cycle datapaths: 35.0 ns at the slow
+  library and 13.6 ns at the fast one against FCLK's 6.25 ns (N = 10 at the ff top band's
+  1599 MHz); the prescaler word's thermometer decode takes 8.2 ns against PSC's 5.0 ns at slow.
+  Timing repair cannot close it (setup slack -27.4 ns at slow, -6.9 at fast).
+- Fix: none yet; the datapaths in `rtl/` need pipelining or a multi-cycle update
+  (`secal:spec:logic_setup_slack` in signoff/pending).
+
+## Flow: Magic's DRC flags licon.8a in the kit cell a2111oi_0
+- Cause: the first run's final GDS gave 199 Magic markers, all licon.8a (poly overlap of a poly
+  contact under 0.08 um in one direction); the three looked up lie in instances of
+  `sky130_fd_sc_hd__a2111oi_0` (19 in the design).
+- Fix: `flow/config.mk` keeps the cell out (`DONT_USE_CELLS`); not yet run.
