@@ -30,7 +30,7 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 
 # Magic's sky130A DRC flags licon.8a (poly overlap of a poly contact) inside the kit's
 # a2111oi_0 layout: each of the first run's 199 markers that was looked up lay in one of its
-# instances (docs/flow.md). Not yet run with this line.
+# instances (the flow's notes, Figures). Not yet run with this line.
 export DONT_USE_CELLS += sky130_fd_sc_hd__a2111oi_0
 
 # Floorplan: a small block; 40 % utilisation leaves room for hold buffers at the fast corner.
@@ -41,7 +41,7 @@ export PLACE_DENSITY    = 0.60
 export HOLD_SLACK_MARGIN  = 0.10
 export SETUP_SLACK_MARGIN = 0.05
 # Repair effort, not constraints: the FCLK domain's filter paths miss their 6.25 ns by far (see
-# docs/flow.md), so setup repair works on the worst 5 % of the violating endpoints (the flow's
+# the flow's notes, Figures), so setup repair works on the worst 5 % of the violating endpoints (the flow's
 # documented setting for run time; the worst path is always repaired), without the last-gasp
 # pass, and global routing skips its incremental repair (DRT-9419 after a far-missed clock).
 export TNS_END_PERCENT         = 5

@@ -7,12 +7,14 @@
 // (module renamed secal_logic_gl by flow/run.py) takes the very same inputs. Its cells are
 // modelled from the kit's typical Liberty (Yosys read_liberty, at run time): the kit's own Verilog
 // models build their flip-flops from UDPs, which Verilator evaluates without an edge's
-// isolation, so each two-flop synchroniser passed its input in one cycle (docs/failures.md). Once the model starts recording, locked, the netlist's signals are dumped for
+// isolation, so each two-flop synchroniser passed its input in one cycle (design failures: the
+// routed netlist's flip-flops in Verilator). Once the model starts recording, locked, the
+// netlist's signals are dumped for
 // +vcd_us (default 2 us) to +vcd=FILE; OpenROAD reads that file with the scope
 // flow_power_top/gl.
 //
-// The netlist's outputs are compared with the RTL's half a clock after each edge of their own
-// clock (PSC for the DCR word, REF for the rest) from the first lock on; each differing sample
+// The netlist's outputs are compared with the RTL's shortly after each edge of their own
+// clock (1 ns after PSC for the DCR word, 5 ns after REF for the rest) from the first lock on; each differing sample
 // counts into gl_mismatches, which flow/run.py requires to be 0 (else the activity is not that
 // of the design that was simulated).
 module flow_power_top;

@@ -322,6 +322,9 @@ def step_power(rdir):
         raise BenchError("power: the model run did not lock, so no locked activity was recorded")
     if fig["gl_samples"] <= 0:
         raise BenchError("power: the routed netlist was never compared with the RTL")
+    if fig["gl_mismatches"] != 0:
+        raise BenchError(f"power: the routed netlist differed from the RTL at {fig['gl_mismatches']:.0f} samples "
+                         "(power_sim.log): its activity is not the design's")
     need(vcd, "VCD")
     vcd_gl = os.path.join(d, "secal_logic_gl.vcd")
     if vcd_scope(vcd, vcd_gl, "flow_power_top.gl") == 0:

@@ -66,7 +66,7 @@ set_input_delay -clock FCLK -clock_fall -min 0.1 [get_ports {sgn rup rdn}]
 # The host port (APB) and the standby pin: a host register clocked by REF drives them and takes
 # prdata; the host's clock-to-output and the wire across the chip take up to 40 % of REF's period
 # (8 ns), at least 0.5 ns. stby is taken by wake's state machine directly, as a REF-synchronous
-# input (the RTL has no synchroniser on it: see docs/flow.md).
+# input (the RTL has no synchroniser on it: the flow's notes, Findings).
 set host_in [get_ports {paddr[*] psel penable pwrite pwdata[*] stby}]
 set_input_delay -clock REF -max 8.0 $host_in
 set_input_delay -clock REF -min 0.5 $host_in

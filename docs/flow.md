@@ -117,6 +117,17 @@ Timing by group (worst endpoint):
 - Picture: `docs/img/logic_layout.png` (met1 to met5), by
   `python3 flow/plot_layout.py build/flow-hand/results/sky130hd/secal_logic/base/6_final.gds docs/img/logic_layout.png`.
 
+## Findings in files this part does not touch
+
+- `stby` (the standby pin) enters `wake`'s state machine with no synchroniser (`rtl/secal_logic.sv`
+  feeds `stby | ctrl_stby` to `wake.stby_in`, which several registers take at once). The SDC
+  times it as a REF-synchronous host input; if the pin is asynchronous, as the architecture's
+  pin list suggests beside `rst_n`, it needs a `sync2` in `rtl/`.
+- The model does not compile in Icarus (`model/run.py --sim icarus`): `model/secal_model.sv` uses
+  `fault_on` (line 370) before it declares it (line 410). Verilator, the default, accepts it.
+- The FCLK and PSC datapaths that miss timing (Figures) are in `rtl/pi_filter.sv`,
+  `rtl/algc.sv` and `rtl/dco_code.sv`.
+
 ## Not run, not met
 
 - The bench `flow` has not run through signoff (`signoff sim signoff/secal.toml flow`): it needs
