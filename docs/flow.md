@@ -124,7 +124,7 @@ Timing by group (worst endpoint):
   times it as a REF-synchronous host input; if the pin is asynchronous, as the architecture's
   pin list suggests beside `rst_n`, it needs a `sync2` in `rtl/`.
 - The model does not compile in Icarus (`model/run.py --sim icarus`): `model/secal_model.sv` uses
-  `fault_on` (line 370) before it declares it (line 410). Verilator, the default, accepts it.
+  `fault_on` (line 370) before it declares it (line 411). Verilator, the default, accepts it.
 - The FCLK and PSC datapaths that miss timing (Figures) are in `rtl/pi_filter.sv`,
   `rtl/algc.sv` and `rtl/dco_code.sv`.
 
