@@ -488,3 +488,41 @@
 - Fix: none yet. Next: the model's phase over the descent on this table, and a descent held until
   the integral window has settled (the transfer's last window), checked in the model and then in
   the transistor loop.
+
+## Flow: the routed netlist's flip-flops passed a synchroniser in one cycle in Verilator
+- Cause: the kit's Verilog models (`sky130_fd_sc_hd.v`, `FUNCTIONAL`) build each flip-flop from a
+  sequential UDP; Verilator 5.046 evaluates it without an edge's isolation, so in a chain of two
+  flops on one clock the second took the first's new value (each `rst_sync` and `sync2` released in
+  one cycle). The power bench's netlist, run beside the RTL in the model, differed from it from
+  the first REF cycles after reset (`gl_mismatches` 542 of 542); a delay on the UDPs
+  (`UNIT_DELAY=#0.05`) changed nothing. The netlist itself was right.
+- Fix: `flow/run.py` models the cells from the kit's typical Liberty at run time (Yosys
+  `read_liberty`, `write_verilog`: `always @(posedge CLK ...)` with non-blocking assignments);
+  the netlist then equals the RTL at every sample from reset on (`gl_mismatches = 0`).
+
+## Flow: OpenSTA 3 takes no `-corner` in its reports
+- Cause: `report_worst_slack -corner` and `report_checks -corner` stop with STA-0562 in the
+  machine's OpenROAD (26Q2): its OpenSTA names corners scenes.
+- Fix: `flow/sta.tcl` reports with `-scenes` and takes each corner's worst slack from
+  `find_timing_paths -scenes`.
+
+## Flow: OpenSTA rejected the model's VCD
+- Cause: the VCD that Verilator writes for the power run holds the whole model, with real-valued
+  variables; `read_vcd` stopped with "stoll".
+- Fix: `flow/run.py` keeps only the routed netlist's scope (`flow_power_top.gl`) before OpenROAD
+  reads it; every pin is then annotated.
+
+## Flow: the FCLK domain misses its 160 MHz by a factor of five
+- Cause: the loop filter's integrator update (`pi_filter`: configuration shifts, the transfer
+  sum, the clamp) and the ALGC's second stage are single-cycle datapaths: 35.0 ns at the slow
+  library and 13.6 ns at the fast one against FCLK's 6.25 ns (N = 10 at the ff top band's
+  1599 MHz); the prescaler word's thermometer decode takes 8.2 ns against PSC's 5.0 ns at slow.
+  Timing repair cannot close it (setup slack -27.4 ns at slow, -6.9 at fast).
+- Fix: none yet; the datapaths in `rtl/` need pipelining or a multi-cycle update
+  (`secal:spec:logic_setup_slack` in signoff/pending).
+
+## Flow: Magic's DRC flags licon.8a in the kit cell a2111oi_0
+- Cause: the first run's final GDS gave 199 Magic markers, all licon.8a (poly overlap of a poly
+  contact under 0.08 um in one direction); the three looked up lie in instances of
+  `sky130_fd_sc_hd__a2111oi_0` (19 in the design).
+- Fix: `flow/config.mk` keeps the cell out (`DONT_USE_CELLS`); not yet run.
