@@ -485,9 +485,15 @@
   descent (`python3 model/plot_lock.py --osc <that table> --n 16 --drift 0`, lock 9.16 µs) stays
   within about ±30 ps from g = 2^-5 to g_min: the transistor loop's excursion is a difference
   between the model and the transistors (design review F13), for the model comparison to find.
-- Fix: none yet. Next: the model's phase over the descent on this table, and a descent held until
-  the integral window has settled (the transfer's last window), checked in the model and then in
-  the transistor loop.
+- The cold start by hand (`python3 benches/secal.py loop --corner tt --no-model --keep-raw`, the
+  same logic) shows it too: the search chose band 12 in four windows, the lock pin rose at ~9.4 µs
+  (the model: 9.26 µs on the same tables), the gain word fell from 1024 to 320 and then rose to
+  3551 while the integrator moved from 73 to 69 and 70 LSB: at lock, I sat 3 to 4 LSB from where
+  the transistor loop settles, and the transfer schedule, which moves the mean proportional
+  correction into I as the model's DCR gives it, had not moved the transistors' share.
+- Fix: none yet. Next: the model's DCR step per PROP unit against the fine LSB at the lock code,
+  measured as the loop uses them (F13), and a descent held until the integral window has settled,
+  checked in the model and then in the transistor loop.
 
 ## Flow: the routed netlist's flip-flops passed a synchroniser in one cycle in Verilator
 - Cause: the kit's Verilog models (`sky130_fd_sc_hd.v`, `FUNCTIONAL`) build each flip-flop from a
