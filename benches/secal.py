@@ -201,7 +201,9 @@ def loop_files(workdir, header, netlist, vvp, t_stop_us, span_us):
     with open(run_inc, "w") as f:
         f.write("* this run's values for benches/loop.sp (written by benches/secal.py)\n"
                 f".param tstop={t_stop_us:g}u tspan={span_us:g}u\n"
-                f'.model secal_rtl d_cosim simulation="ivlng" sim_args=["{vvp}"]\n')
+                # the compiled logic by its name in the run folder (ngspice's working folder):
+                # ngspice lowercases this string, so a full path with capitals is not found
+                f'.model secal_rtl d_cosim simulation="ivlng" sim_args=["{os.path.basename(vvp)}"]\n')
     top = os.path.join(workdir, "loop_top.sp")
     with open(top, "w") as f:
         f.write("* SECAL whole transistor loop: benches/loop.sp with this run's corner and values\n"
@@ -401,7 +403,20 @@ def loop(args):
     # gain word, band, fine, PROP, lock), so that a run stopped by its time-out still shows in its
     # log how far it got; this decides nothing
     rec_path = os.path.join(workdir, "loop_logic.txt")
+
+    def cosim_failed():
+        """ngspice's log says the co-simulated logic did not load (the loop would run open)."""
+        text = open(log, errors="replace").read() if os.path.exists(log) else ""
+        return [l for l in text.splitlines() if "Unable to open input file" in l
+                or "mismatched XSPICE/co-simulator" in l]
+
     while True:
+        bad_cosim = cosim_failed()
+        if bad_cosim:
+            proc.kill()
+            proc.wait()
+            raise SystemExit("the logic's co-simulation did not load: " + "; ".join(bad_cosim[:3])
+                             + f"; see {log}")
         try:
             rc = proc.wait(timeout=300)
             break
@@ -421,7 +436,8 @@ def loop(args):
                       flush=True)
     text = open(log, errors="replace").read()
     bad = [l for l in text.splitlines()
-           if l.lower().startswith("error") or "fatal" in l.lower() or "aborted" in l.lower()]
+           if l.lower().startswith("error") or "fatal" in l.lower() or "aborted" in l.lower()
+           or "Unable to open input file" in l or "mismatched XSPICE/co-simulator" in l]
     t_loop = time.time() - t1
     cpu = [l.split("=")[1].strip() for l in text.splitlines() if l.startswith("Total analysis time")]
     print(f"transistor loop ran in {t_loop:.0f} s wall"

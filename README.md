@@ -39,7 +39,7 @@ are marked **unmet**; all of them stand in `signoff/pending` with their reasons.
 | band_overlap | ≥ 25 % | 53.3 | 43.9 | 60.9 | blocks |
 | lock (model, worst of N = 10..16, 8 seeds) | ≤ 12 µs | 9.60 | 9.50 | 8.00 | blocks |
 | relock (model, 0 and ±2 % drift) | ≤ 2 µs | **unmet**: 2.44 | **unmet**: 2.70 | **unmet**: 5.32 | blocks |
-| jitter_budget (ss, an estimate) | ≤ 15 ps | (3.43) | 3.30 | (2.87) | blocks (`model/budget.py`) |
+| jitter_budget (ss, an estimate) | ≤ 15 ps | (3.39) | 3.25 | (2.84) | blocks (`model/budget.py`) |
 | jitter_model (ss; stretch ≤ 12) | ≤ 15 ps | (3.18) | 3.94 | (3.19) | blocks |
 | ref_spur (model) | ≤ −30 dBc | −60.3 | −70.3 | −76.5 | blocks |
 | bandwidth (model, worst N) | ≤ 5 MHz | 3.42 | 3.16 | 3.07 | blocks |
@@ -50,18 +50,19 @@ are marked **unmet**; all of them stand in `signoff/pending` with their reasons.
 | power (transistor loop, locked at 800 MHz) | ≤ 20 mW | **unmet** in CI: no figure (by hand, warm start: 2.91) | | | loop |
 | model_agreement | ≤ 20 % | **not built** | | | |
 | logic_tests | 0 failures | 0 of 25 | | | `python3 tests/run_logic.py` |
-| logic flow rows (slack, DRC, LVS, power) | | **not built** | | | |
+| logic flow rows (slack, DRC, LVS, power) | | by hand, not in CI (about 2 hours): setup **unmet** −27.4 ns, hold 0.085 ns, DRC **unmet** 199, LVS 0, power 9.07 mW | | | `python3 flow/run.py` (docs/flow.md) |
 
-Figures in brackets are printed at corners where the row is not judged. The sign-off run of CI on
-commit 681057a (`bash .ci/run` on a fresh clone, empty HOME) gave the same figures, ended SIGNOFF
-OPEN with both faults caught (R1 on row lock, R2 on row jitter_model), and took 80 minutes.
+Figures in brackets are printed at corners where the row is not judged. The figures of the
+blocks and detector rows are those of the sign-off run on this issue's commit c9a60f5 (`bash .ci/run`
+on a fresh clone, empty HOME; its blocks bench took 34 to 37 minutes a corner), which were the same
+as the earlier run on 681057a but for the reference buffer's (the m = 6 cell) and the jitter budget.
 
 Other figures of the same runs: the DCR's proportional step with BBUP toggling every REF half
 period, worst over the ten PROP weights with VR held, 0.936 / 0.910 / 0.952 of the static step,
 right sign (architecture: ≥ 0.8; `benches/measure/dcr.py`); VR's response to BBUP 1.24 / 1.59 /
 1.00 ns; VR time constant 1.39 / 1.74 / 1.09 ns; detector offset without mismatch −0.47 / 0.00 /
 −0.78 ps, and the both-sided search reads 84 / 98 / 76 ps on an arbiter copy with a dead zone (as
-it must); refbuf delay 0.26 / 0.29 / 0.25 ns; the ring's white period jitter at 800 MHz 0.21 /
+it must); refbuf delay 0.249 / 0.272 / 0.236 ns and added jitter 0.21 / 0.25 / 0.22 ps (the m = 6 cell of this issue); the ring's white period jitter at 800 MHz 0.21 /
 0.24 / 0.19 ps (`benches/measure/noise.py`); the model's gain settles at 0.0039 / 0.011 / 0.0035
 (g_min = 0.00195) with a loop gain G of 0.45 / 0.70 / 0.49 (R9: ≤ 0.4; open, `limit_cycle_budget`);
 search windows at most 4 / 4 / 3; loss of lock 47 to 48 REF cycles after a frequency step (F7:
