@@ -532,3 +532,13 @@
   contact under 0.08 um in one direction); the three looked up lie in instances of
   `sky130_fd_sc_hd__a2111oi_0` (19 in the design).
 - Fix: `flow/config.mk` keeps the cell out (`DONT_USE_CELLS`); not yet run.
+
+## Loop bench: under a run folder with capitals the logic never loaded
+- Cause: the run's `.model secal_rtl d_cosim ... sim_args=["<full path>"]` is lowercased by
+  ngspice, so in a folder such as `/tmp/ci.El8S/...` (a clean clone for CI) `vvp` could not open the
+  compiled logic; ngspice went on with a co-simulator of 0 inputs and 0 outputs (a warning only),
+  the loop ran open and the bench simply timed out, as it does anyway, so the sign-off runs did not
+  show it (seen in this issue's CI run: "Unable to open input file", no loop_logic.txt).
+- Fix: the logic is named relative to the run folder, which is ngspice's working folder
+  (`sim_args=["secal_rtl"]`); the bench fails as soon as ngspice's log says the co-simulation did
+  not load, and counts those lines among its errors at the end.
