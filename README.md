@@ -46,8 +46,8 @@ are marked **unmet**; all of them stand in `signoff/pending` with their reasons.
 | monitor_latency (model, ±1 %) | ≤ 512 cycles | 287 | 256 | 257 | blocks |
 | monitor_quiet (model, every locked run ≥ 20 µs armed) | 0 flags | 0 | 0 | 0 | blocks |
 | static_phase_error (transistors, 30 mismatch samples, both-sided search) | ≤ 80 ps | 4.22 | 6.09 | 3.60 | detector, in the sign-off run of CI |
-| loop_lock (transistor loop, N = 16) | ≤ 12 µs | **unmet** in CI: the bench exceeds its 30 minutes (by hand: see below) | **unmet** | **unmet** | loop |
-| power (transistor loop, locked at 800 MHz) | ≤ 20 mW | **unmet** in CI: no figure (by hand, warm start: 2.91) | | | loop |
+| loop_lock (transistor loop, N = 16) | ≤ 12 µs | **unmet** in CI: the bench exceeds its 30 minutes (by hand: 12.80, lock pin 9.20; see below) | **unmet** | **unmet** | loop |
+| power (transistor loop, locked at 800 MHz) | ≤ 20 mW | **unmet** in CI: no figure (by hand: 2.91) | | | loop |
 | model_agreement | ≤ 20 % | **not built** | | | |
 | logic_tests | 0 failures | 0 of 25 | | | `python3 tests/run_logic.py` |
 | logic flow rows (slack, DRC, LVS, power) | | by hand, not in CI (about 2 hours): setup **unmet** −27.4 ns, hold 0.085 ns, DRC **unmet** 199, LVS 0, power 9.07 mW | | | `python3 flow/run.py` (docs/flow.md) |
@@ -73,7 +73,11 @@ the loop deck), so its rows stand unmet in CI. By hand at tt, a warm start on th
 (`--preset 12,75 --span-us 1.2`) raised the lock pin at 2.64 µs at 800.1 MHz and drew 2.91 mW over
 the next 1.2 µs, but its phase left ±100 ps (to −144 ps) while the ALGC's gain descended, where the
 model on the same table holds within ±30 ps (docs/failures.md; plot `docs/img/loop_warm_tt.png`,
-`python3 benches/plot_loop.py`). The cold start's search in transistors chose band 12. Tuning curves: `docs/img/tuning_{tt,ss,ff}.png`
+`python3 benches/plot_loop.py`). The cold start by hand (`python3 benches/secal.py loop --corner
+tt`, 14.4 µs simulated in 3 h 57 min, `docs/img/loop_cold_tt.png`): the search chose band 12 in
+four windows, the lock pin rose at 9.20 µs (the model on the same tables: 9.26 µs), the phase
+left ±100 ps twice during the gain's descent (to −165 ps), and it held within 82 ps over the last
+1.58 µs at 800.07 MHz and 2.91 mW: locked by the specification's definition at 12.80 µs, unmet. Tuning curves: `docs/img/tuning_{tt,ss,ff}.png`
 (`python3 benches/measure/osc.py --corner C`); phase noise by source at ss:
 `docs/img/phase_noise_ss.png` (`python3 model/plot_noise.py`, see `docs/noise.md`); detector
 search: `docs/img/det_search_tt.png` (`python3 benches/measure/det.py --corner tt --plot`); lock

@@ -486,10 +486,14 @@
   within about ±30 ps from g = 2^-5 to g_min: the transistor loop's excursion is a difference
   between the model and the transistors (design review F13), for the model comparison to find.
 - The cold start by hand (`python3 benches/secal.py loop --corner tt --no-model --keep-raw`, the
-  same logic) shows it too: the search chose band 12 in four windows, the lock pin rose at ~9.4 µs
-  (the model: 9.26 µs on the same tables), the gain word fell from 1024 to 320 and then rose to
-  3551 while the integrator moved from 73 to 69 and 70 LSB: at lock, I sat 3 to 4 LSB from where
-  the transistor loop settles, and the transfer schedule, which moves the mean proportional
+  same logic; 14.4 µs simulated in 3 h 57 min; plot `docs/img/loop_cold_tt.png`) shows it twice:
+  the search chose band 12 in four windows, the lock pin rose at 9.20 µs (the model: 9.26 µs on
+  the same tables); the gain word fell from 1024 to 320, rose to 3551 while the integrator moved
+  from 73 to 69 and 70 LSB, fell again to g_min, and at 11.8 µs rose to 6276 with I moving from
+  73 to 67 and back and the phase at −165 ps; from 12.82 µs to the end (1.58 µs) the phase stayed
+  within 82 ps (25 ps rms), at 800.07 MHz and 2.91 mW. By the specification's definition the run
+  locks at 12.80 µs (limit 12) and holds 1.58 µs of the bench's 5. At lock, I sat 3 to 6 LSB from
+  where the transistor loop settles, and the transfer schedule, which moves the mean proportional
   correction into I as the model's DCR gives it, had not moved the transistors' share.
 - Fix: none yet. Next: the model's DCR step per PROP unit against the fine LSB at the lock code,
   measured as the loop uses them (F13), and a descent held until the integral window has settled,
