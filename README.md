@@ -52,10 +52,12 @@ are marked **unmet**; all of them stand in `signoff/pending` with their reasons.
 | logic_tests | 0 failures | 0 of 25 | | | `python3 tests/run_logic.py` |
 | logic flow rows (slack, DRC, LVS, power) | | by hand, not in CI (about 2 hours): setup **unmet** −27.4 ns, hold 0.085 ns, DRC **unmet** 199, LVS 0, power 9.07 mW | | | `python3 flow/run.py` (docs/flow.md) |
 
-Figures in brackets are printed at corners where the row is not judged. The figures of the
-blocks and detector rows are those of the sign-off run on this issue's commit c9a60f5 (`bash .ci/run`
-on a fresh clone, empty HOME; its blocks bench took 34 to 37 minutes a corner), which were the same
-as the earlier run on 681057a but for the reference buffer's (the m = 6 cell) and the jitter budget.
+Figures in brackets are printed at corners where the row is not judged. The sign-off run of CI on
+this issue's commit 54ae5d5 (`bash .ci/run` on a fresh clone in a folder with capitals, empty HOME)
+gave the figures above, ended SIGNOFF OPEN with both faults caught (R1 on row lock, R2 on row
+jitter_model) and took 72 minutes (bench blocks 43 to 46 minutes a corner, the loop bench stopped
+at its 30 minutes with 1.5 / 1.8 / 1.2 µs simulated at tt / ss / ff). They are the earlier run's
+(681057a) but for the reference buffer's (the m = 6 cell) and the jitter budget.
 
 Other figures of the same runs: the DCR's proportional step with BBUP toggling every REF half
 period, worst over the ten PROP weights with VR held, 0.936 / 0.910 / 0.952 of the static step,
