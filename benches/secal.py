@@ -193,6 +193,8 @@ LOCK_LIMIT_US = 12.0
 LOCKED_SPAN_US = 5.2
 T_RST_NS = 20.0           # rst_n rises here (benches/loop.sp); lock time counts from it
 N_LOOP = 16
+# ngspice's lines when the co-simulated logic did not load (the loop would run open)
+COSIM_FAILED = ("Unable to open input file", "mismatched XSPICE/co-simulator")
 
 
 def loop_files(workdir, header, netlist, vvp, t_stop_us, span_us):
@@ -407,8 +409,7 @@ def loop(args):
     def cosim_failed():
         """ngspice's log says the co-simulated logic did not load (the loop would run open)."""
         text = open(log, errors="replace").read() if os.path.exists(log) else ""
-        return [l for l in text.splitlines() if "Unable to open input file" in l
-                or "mismatched XSPICE/co-simulator" in l]
+        return [l for l in text.splitlines() if any(m in l for m in COSIM_FAILED)]
 
     while True:
         bad_cosim = cosim_failed()
@@ -437,7 +438,7 @@ def loop(args):
     text = open(log, errors="replace").read()
     bad = [l for l in text.splitlines()
            if l.lower().startswith("error") or "fatal" in l.lower() or "aborted" in l.lower()
-           or "Unable to open input file" in l or "mismatched XSPICE/co-simulator" in l]
+           or any(m in l for m in COSIM_FAILED)]
     t_loop = time.time() - t1
     cpu = [l.split("=")[1].strip() for l in text.splitlines() if l.startswith("Total analysis time")]
     print(f"transistor loop ran in {t_loop:.0f} s wall"
