@@ -293,8 +293,8 @@ def settled_gain(path, t_from_s):
 
 
 def osc_table_near(header, netlist, workdir, corner, f_target=N_LOOP * REF_MHZ, log=print):
-    """The model's oscillator table, measured here (benches share no results): every band at
-    fine codes 0, 128 and 255 (the search counts at the reset code 128), and the full sweep of
+    """The model's oscillator table, measured here (benches share no results): every band (and
+    band 16, the vernier's top: osc.py) at fine codes 0, 128 and 255 (the search counts at the reset code 128), and the full sweep of
     osc.py in the bands whose mid code lies within 15 % of f_target (where the loop locks). One
     ngspice at a time, beside the transistor loop."""
     from measure import osc  # noqa: E402  (benches/measure)
@@ -307,19 +307,19 @@ def osc_table_near(header, netlist, workdir, corner, f_target=N_LOOP * REF_MHZ, 
     pt(15, 128, 1200.0)
     pt(0, 128, 500.0)
     T15, T0 = 1 / pts[(15, 128)]["f_mhz"], 1 / pts[(0, 128)]["f_mhz"]
-    fmid = {b: 1 / (T0 + (T15 - T0) * b / 15) for b in range(16)}
-    for b in range(16):
+    fmid = {b: 1 / (T0 + (T15 - T0) * b / 15) for b in range(osc.NB)}
+    for b in range(osc.NB):
         for u in (128, 0, 255):
             if (b, u) not in pts:
                 pt(b, u, fmid[b] * osc.u_shape(u))
-    near = [b for b in range(16) if abs(pts[(b, 128)]["f_mhz"] / f_target - 1) <= 0.15]
+    near = [b for b in range(osc.NB) if abs(pts[(b, 128)]["f_mhz"] / f_target - 1) <= 0.15]
     for b in near:
         for u in osc.U_SWEEP:
             if (b, u) not in pts:
                 pt(b, u, fmid[b] * osc.u_shape(u))
     tau = osc.tau_job((header, netlist, workdir, corner, pts[(15, 128)]["f_mhz"]))
     bands = []
-    for b in range(16):
+    for b in range(osc.NB):
         us = sorted(u for (bb, u) in pts if bb == b)
         bands.append(dict(band=b, u=us, f_mhz=[round(pts[(b, u)]["f_mhz"], 3) for u in us]))
     log(f"oscillator table for the model: {len(pts)} points, full sweep in bands {near}, "

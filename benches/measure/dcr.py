@@ -212,7 +212,7 @@ def ring_job(job):
         "XD " + " ".join(pins_with_bbup(P)) + " vr vdd 0 dcr",
         "Vm vr vrr 0",
         "XR vrr " + " ".join(osc.ring_pins(band)) + " ck vdd 0 ring",
-        f"Cext ck 0 {osc.C_EXT_FF}f  ; divider and prescaler inputs",
+        f"Cext ck 0 {osc.C_EXT_FF}f  ; CLK_OUT pin, divider and prescaler inputs",
         f".tran {tmax:.4g}n {tstop:.4g}n",
         ".control",
         "set num_threads=1",

@@ -197,7 +197,7 @@ def ring_deck(header, netlist, probe, band, F, tstop_ns, tmax_ns, kicks=None, sa
              "XD " + " ".join(dp) + " vrd vdd 0 dcr",
              "Vm vrd vr 0  ; ammeter: the ring's current from the DCR",
              "XR vr " + " ".join(osc.ring_pins(band)) + " ck vdd 0 " + " ".join(NODES) + " ring_nz",
-             f"Cext ck 0 {osc.C_EXT_FF}f  ; divider and prescaler inputs"]
+             f"Cext ck 0 {osc.C_EXT_FF}f  ; CLK_OUT pin, divider and prescaler inputs"]
     if kicks:
         w = 4 * tmax_ns
         for node in sorted({k[0] for k in kicks}):

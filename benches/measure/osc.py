@@ -4,10 +4,21 @@ measure(header, netlist, workdir, corner, jobs=2) runs plain ngspice decks that
 .include the corner header and the leaf-cell netlist (cells ring and dcr) and
 returns the record of docs/design.md:
 
-  bands          per band b: u (DCR codes swept), f_mhz, vr (mean VR, V), p_mw
+  bands          per band b: u (DCR codes swept), f_mhz, vr (mean VR, V), p_mw; bands 0 to 15
+                 with the vernier's 16 sub-units on (BAND_V low, where the search leaves it),
+                 and band 16: band 15 with the vernier's sub-units off, the ring's top, which
+                 the loop reaches by walking the vernier from band 15
   f_low_mhz      band 0, u = 0
-  f_high_mhz     band 15, F = 255, PROP off
-  band_overlap_pct  least over adjacent pairs of
+  f_high_mhz     band 16 (band 15, vernier off), F = 255, PROP off
+  vernier        at u = 128 of bands 8 and 14: f with 4, 8, 12, 16 (band 8) and 8, 16 (band 14)
+                 sub-units off, beside the next band with all on
+  vernier_ratio  the vernier's full period change over the band unit's, (T(b, 0) - T(b, 16 off)) /
+                 (T(b, 0) - T(b + 1, 0)), mean of bands 8 and 14 (the model's vernier gain)
+  vernier_swap_pct  largest |T(b, 16 off) - T(b + 1, all on)| in % of the band step: the swap of
+                 the vernier for a band unit leaves this, from the unit's bleeder and larger
+                 switch, which the sub-units do not carry (cells/ring.spice)
+  vernier_inl_pct   largest deviation of T(b, v) from a line in v, in % of the band step
+  band_overlap_pct  least over adjacent pairs (0 to 16) of
                  (f(b, 255) - f(b+1, 0)) / (f(b+1, 128) - f(b, 128)) * 100
   span_pct_min   (f(b, 255) - f(b, 0)) / f(b, 128) * 100, worst band
   lsb_pct_max    largest step per code as % of f: 32-code steps over the sweep,
@@ -49,7 +60,9 @@ import corners  # noqa: E402
 
 U_SWEEP = [0, 32, 64, 96, 128, 160, 192, 224, 255, 320]
 LSB_CODES = [8, 136, 247]   # with 0, 128, 255 of the sweep: 8-code steps at the ends and mid-code
-C_EXT_FF = 20          # divider and prescaler inputs on CK (outside the ring cell)
+NB = 17                # bands of a record: 0..15 with the vernier's sub-units on, and 16 (band_v)
+VERNIER = [(8, (4, 8, 12, 16)), (14, (8, 16))]   # (band, vernier settings) at u = 128
+C_EXT_FF = 120         # on CK, outside the ring cell: the CLK_OUT pin (100 fF), divider and prescaler inputs (20)
 SETTLE_NS = 10.0       # VR settling before the window; measure() sets it to 5.5 tau (6 to 10 ns)
 N_CYC = 10             # cycles averaged
 VDD = {k: v["vdd"] for k, v in corners.CORNERS.items()}
@@ -93,12 +106,20 @@ def dcr_pins(F, dith, P, bbup, en="en"):
     return pins
 
 
-def ring_pins(band, run="run"):
-    return [run] + ["vdd" if band > i else "0" for i in range(14, -1, -1)]
+def band_v(band, v=0):
+    """Band 16 of a record is band 15 with the vernier's 16 sub-units off: the ring's top."""
+    return (15, 16) if band == 16 else (band, v)
+
+
+def ring_pins(band, run="run", v=0):
+    """RUN, BAND_T14..0 (band b: b ones) and BAND_V15..0 (vernier v: v sub-units off, 0..16)."""
+    return ([run] + ["vdd" if band > i else "0" for i in range(14, -1, -1)]
+            + ["vdd" if v > j else "0" for j in range(15, -1, -1)])
 
 
 def deck_text(header, netlist, band, code, tstop, tmax, en_src, run_src, uic=False,
-              fine_step=None, save="v(ck) v(vr) i(Vdd) v(xr.p3,xr.n3)", datafile="out.dat"):
+              fine_step=None, save="v(ck) v(vr) i(Vdd) v(xr.p3,xr.n3)", datafile="out.dat", v=0):
+    band, v = band_v(band, v)
     dp = dcr_pins(**code)
     if fine_step is not None:
         # fine_step = (t_step, F_after): thermometer/binary pins driven by PWL
@@ -118,7 +139,7 @@ def deck_text(header, netlist, band, code, tstop, tmax, en_src, run_src, uic=Fal
     else:
         step_src = ""
     lines = [
-        f"* osc point: band {band}, code {code}",
+        f"* osc point: band {band}, vernier {v}, code {code}",
         f".include {os.path.abspath(header)}",
         f".include {os.path.abspath(netlist)}",
         "Vdd vdd 0 {vdd}",
@@ -126,8 +147,8 @@ def deck_text(header, netlist, band, code, tstop, tmax, en_src, run_src, uic=Fal
         run_src,
         step_src,
         "XD " + " ".join(dp) + " vr vdd 0 dcr",
-        "XR vr " + " ".join(ring_pins(band)) + " ck vdd 0 ring",
-        f"Cext ck 0 {C_EXT_FF}f  ; divider and prescaler inputs",
+        "XR vr " + " ".join(ring_pins(band, v=v)) + " ck vdd 0 ring",
+        f"Cext ck 0 {C_EXT_FF}f  ; CLK_OUT pin, divider and prescaler inputs",
         f".tran {tmax:.4g}n {tstop:.4g}n{' uic' if uic else ''}",
         ".control",
         "set num_threads=1",
@@ -204,17 +225,19 @@ def point(job):
     frequency was too high to give the cycles needed."""
     header, netlist, workdir, corner, band, u, f_guess_mhz = job[:7]
     settle = job[7] if len(job) > 7 else SETTLE_NS
-    f_step_mhz = job[8] if len(job) > 8 else f_guess_mhz
+    f_step_mhz = job[8] if len(job) > 8 and job[8] else f_guess_mhz
+    v = job[9] if len(job) > 9 else 0
     vdd = VDD[corner]
     code = code_of_u(u)
     t_run = 0.1
-    name = f"pt_b{band:02d}_u{u:03d}"
+    name = f"pt_b{band:02d}_u{u:03d}" + (f"_v{v:02d}" if v else "")
     for attempt in range(3):
         T = 1e3 / f_guess_mhz                    # ns
         tstop = t_run + settle + (N_CYC + 1.5) * T * 1.08
         tmax = 1e3 / max(f_step_mhz, f_guess_mhz) / 50
         text = deck_text(header, netlist, band, code, tstop, tmax,
-                         "Ven en 0 {vdd}", f"Vrun run 0 pwl(0 0 {t_run}n 0 {t_run + 0.05}n {{vdd}})")
+                         "Ven en 0 {vdd}", f"Vrun run 0 pwl(0 0 {t_run}n 0 {t_run + 0.05}n {{vdd}})",
+                         v=v)
         t, (ck, vr, idd, vd) = run_deck(text, workdir, name)
         tc = [x for x in rising(t, vd, 0.0) if x > (t_run + settle) * 1e-9]
         if len(tc) >= N_CYC + 1:
@@ -233,7 +256,7 @@ def point(job):
         raise SimError(f"{name}: CK has {len(tk)} edges in the window")
     ck_per = (tk[N_CYC] - tk[0]) / N_CYC
     p_mw = -mean_between(t, idd, tc[0], tc[-1]) * vdd * 1e3
-    return dict(band=band, u=u, f_mhz=1e-6 / per, vr=mean_between(t, vr, tc[0], tc[-1]),
+    return dict(band=band, u=u, v=v, f_mhz=1e-6 / per, vr=mean_between(t, vr, tc[0], tc[-1]),
                 p_mw=p_mw, drift=drift, ck_err=ck_per / per - 1, tmax_ps=tmax * 1e3)
 
 
@@ -295,19 +318,23 @@ def measure(header, netlist, workdir, corner, jobs=2):
         tau = tau.result()
         settle = min(10.0, max(6.0, 5.5 * tau["vr_tau_ns"]))
         T15, T0 = 1 / ends[0]["f_mhz"], 1 / ends[1]["f_mhz"]
-        fmid = {b: 1 / (T0 + (T15 - T0) * b / 15) for b in range(16)}
+        fmid = {b: 1 / (T0 + (T15 - T0) * b / 15) for b in range(NB)}
         # pass 2: the rest of the sweep, each point's step from its expected frequency
         # (bands 0 and 15 at u = 128 again: the trapezoidal rule's frequency error, ~0.1 % at 50
         # points a cycle, depends on the step, so every point takes 1/50 of its own period)
         rest = [(header, netlist, workdir, corner, b, u, fmid[b] * u_shape(u), settle)
-                for b in range(16) for u in U_SWEEP]
+                for b in range(NB) for u in U_SWEEP]
         rest += [(header, netlist, workdir, corner, b, u, fmid[b] * u_shape(u), settle)
                  for b in (0, 8, 15) for u in LSB_CODES]
+        # the vernier walked across a band unit, and its swap for the unit (F19)
+        vjobs = [(header, netlist, workdir, corner, b, 128, fmid[b] * (1 + vv / 16 * (fmid[b + 1] / fmid[b] - 1)),
+                  settle, None, vv) for b, vs in VERNIER for vv in vs]
         mid = []
         starts = [pool.submit(start_job, (header, netlist, workdir, corner, 0, 0, False, fmid[0])),
                   pool.submit(start_job, (header, netlist, workdir, corner, 15, 255, True,
                                           fmid[15] * 1.1))]
         pts = mid + list(pool.map(point, rest))
+        vpts = list(pool.map(point, vjobs))
         fpt = {(r["band"], r["u"]): r["f_mhz"] for r in pts}
         starts = [s.result() for s in starts]
     for s in starts:
@@ -315,20 +342,35 @@ def measure(header, netlist, workdir, corner, jobs=2):
         s["ok"] = int(s["ok"] and abs(s["f_mhz"] / fpt[(s["band"], s["u"])] - 1) < 0.01)
     vdd = VDD[corner]
     bands = []
-    for b in range(16):
+    for b in range(NB):
         rows = sorted([r for r in pts if r["band"] == b], key=lambda r: r["u"])
         bands.append(dict(band=b, u=[r["u"] for r in rows],
                           f_mhz=[round(r["f_mhz"], 3) for r in rows],
                           vr=[round(r["vr"], 4) for r in rows],
                           p_mw=[round(r["p_mw"], 3) for r in rows]))
     f = lambda b, u: fpt[(b, u)]
-    overlap = min((f(b, 255) - f(b + 1, 0)) / (f(b + 1, 128) - f(b, 128)) * 100 for b in range(15))
-    span = min((f(b, 255) - f(b, 0)) / f(b, 128) * 100 for b in range(16))
+    overlap = min((f(b, 255) - f(b + 1, 0)) / (f(b + 1, 128) - f(b, 128)) * 100 for b in range(NB - 1))
+    span = min((f(b, 255) - f(b, 0)) / f(b, 128) * 100 for b in range(NB))
+    # vernier: the swap's residual (band b with its 16 sub-units off against band b + 1 with
+    # them on) and the walk's deviation from a period linear in v, both in % of the band step
+    fv = {(r["band"], r["v"]): r["f_mhz"] for r in vpts}
+    vern, swap, inl, ratios = [], 0.0, 0.0, []
+    for b, vs in VERNIER:
+        step = 1 / f(b, 128) - 1 / f(b + 1, 128)
+        t16 = 1 / fv[(b, 16)]
+        for vv in vs:
+            t = 1 / fv[(b, vv)]
+            inl = max(inl, abs(t - (1 / f(b, 128) - (1 / f(b, 128) - t16) * vv / 16)) / step * 100)
+        swap = max(swap, abs(t16 - 1 / f(b + 1, 128)) / step * 100)
+        ratios.append((1 / f(b, 128) - t16) / step)
+        vern.append(dict(band=b, u=128, v=[0] + list(vs), f_mhz=[round(f(b, 128), 3)]
+                         + [round(fv[(b, vv)], 3) for vv in vs], f_next_mhz=round(f(b + 1, 128), 3),
+                         ratio=round(ratios[-1], 5)))
     # LSB: local slope df/du / f from the sweep (three-point slope at u = 0), and
     # one-code steps measured at the ends and mid-code of bands 0, 8 and 15
     lsb_sweep, lsb_op = 0.0, 0.0
     fine = [u for u in U_SWEEP if u <= 255]
-    for b in range(16):
+    for b in range(NB):
         fu = [f(b, u) for u in fine]
         for k in range(len(fine) - 1):
             s = (fu[k + 1] - fu[k]) / (fine[k + 1] - fine[k]) / fu[k] * 100
@@ -345,13 +387,15 @@ def measure(header, netlist, workdir, corner, jobs=2):
     lsb = max(lsb_sweep, max(steps.values()))
     mono = all(b["f_mhz"][k + 1] > b["f_mhz"][k] for b in bands for k in range(len(b["u"]) - 1))
     # the printed table: the sweep codes only
-    table = [[round(f(b, u), 1) for u in U_SWEEP] for b in range(16)]
+    table = [[round(f(b, u), 1) for u in U_SWEEP] for b in range(NB)]
     vr_min = min(r["vr"] for r in pts if r["u"] == 0) / vdd
     near = [r for r in pts if 64 <= r["u"] <= 192]
     p800 = min(near, key=lambda r: abs(r["f_mhz"] - 800))
     rec = dict(corner=corner, bands=bands, table=table,
-               f_low_mhz=round(f(0, 0), 2), f_high_mhz=round(f(15, 255), 2),
-               f_top_prop_mhz=round(f(15, 320), 2),
+               f_low_mhz=round(f(0, 0), 2), f_high_mhz=round(f(16, 255), 2),
+               f_top_prop_mhz=round(f(16, 320), 2),
+               vernier=vern, vernier_ratio=round(sum(ratios) / len(ratios), 5),
+               vernier_swap_pct=round(swap, 3), vernier_inl_pct=round(inl, 3),
                band_overlap_pct=round(overlap, 2), span_pct_min=round(span, 2),
                lsb_pct_max=round(lsb, 4), lsb_pct_op=round(lsb_op, 4), lsb_steps_pct=steps,
                monotonic=int(mono),
@@ -404,7 +448,8 @@ def plot(rec, path):
     fig.savefig(path)
 
 
-FIGURES = ["f_low_mhz", "f_high_mhz", "f_top_prop_mhz", "band_overlap_pct", "lsb_pct_max",
+FIGURES = ["f_low_mhz", "f_high_mhz", "f_top_prop_mhz", "band_overlap_pct", "vernier_swap_pct",
+           "vernier_inl_pct", "lsb_pct_max",
            "lsb_pct_op",
            "span_pct_min", "monotonic", "vr_tau_ns", "start_ok", "vr_min_ratio", "p_mw_800",
            "max_drift", "ck_err_max"]
