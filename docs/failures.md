@@ -546,3 +546,17 @@
 - Fix: the logic is named relative to the run folder, which is ngspice's working folder
   (`sim_args=["secal_rtl"]`); the bench fails as soon as ngspice's log says the co-simulation did
   not load, and counts those lines among its errors at the end.
+
+## The vernier's sub-units with bleeders scaled from the band unit's (this issue, first try)
+- **What failed:** each vernier sub-unit (an eighth of a node's band unit) first had a bleeder of
+  8 x the unit's 200 kohm (xhigh-poly 0.35 x 280 um), and then, to make every band unit eight exact
+  copies, units and sub-units had 400 kohm bleeders (the unit's as `m=8`) and 0.5 um switches. The
+  top band fell from 1220 to 1144 MHz at tt with the first, and to 724 MHz with the second.
+- **Cause:** a poly resistor's capacitance to the substrate grows with its length while its
+  conductance falls, so C.G is fixed by the sheet: a bleeder scaled up by 8 carries 8 x the plate
+  capacitance, and eight in parallel carry 64 x the C.G of one. Behind an off switch that load stays
+  on the stage node.
+- **Fix:** the sub-units have no bleeder (an off plate rests on its switch's drain junction and
+  settles within 30 ns of a switch); band units keep one 200 kohm bleeder and a 4 um switch, and
+  only their MIM is made of the sub-unit. The swap then leaves 2 to 5 % of a band step (measured,
+  `vernier_ratio`), which the logic learns like each sub-step.

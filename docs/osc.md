@@ -4,7 +4,7 @@ The DCO is a lightly starved four-stage pseudo-differential ring. The DCR, an ar
 from VDD, supplies its rail VR. Bands are switched capacitors in the ring (R7), so the DCR carries
 fine tuning only. Measured by `benches/measure/osc.py` (record in `docs/design.md`).
 
-## Ring (`ring VR RUN BAND_T14..BAND_T0 CK VDD VSS`)
+## Ring (`ring VR RUN BAND_T14..BAND_T0 BAND_V15..BAND_V0 CK VDD VSS`)
 
 | part | devices | why |
 |---|---|---|
@@ -12,12 +12,22 @@ fine tuning only. Measured by `benches/measure/osc.py` (record in `docs/design.m
 | latch pairs, 4 | N 1.5/0.25, P 3.0/0.15 (~0.4 of main) | hold p/n complementary without stalling the edge |
 | PMOS bulk | at VDD, not VR | body effect steepens f(VR): +6 % fine span; one well for ring and buffer |
 | RUN clamp | N 6/0.15 p0 to VSS (gate RUN inverted), P 12/0.15 n0 to VR (gate RUN) | each ~1.7x the main device it overrides. A differential state: RUN's rise releases one edge. Every other stage settles from stage 0 while clamped |
-| bands | 15 bits x 2 outputs: MIM 4.6 x 4.6 um (~42 fF), PMOS switch 4/0.15 to VDD, 200 kohm xhigh-poly plate resistor (0.35 x 35 um) to VSS | bit i loads both outputs of stage i mod 4. BAND_T high opens the switch (no inverter). An off plate averages 0 V and swings inside the rails (see failures). Period linear in b |
+| bands | 15 bits x 2 outputs: MIM of 8 sub-units 1.6 x 1.6 um (`m=8`, 49 fF at tt), PMOS switch 4/0.15 to VDD, 200 kohm xhigh-poly plate resistor (0.35 x 35 um) to VSS | bit i loads both outputs of stage i mod 4. BAND_T high opens the switch (no inverter). An off plate averages 0 V and swings inside the rails (see failures). Period linear in b. The MIM is built of the vernier's sub-unit so that the two track at every corner: the kit's MIM grows its edges by 0.055 to 0.245 um, which a 4.6 um square and a 1.6 um square feel differently |
+| vernier (F19) | 16 sub-units: one 1.6 x 1.6 um MIM, PMOS switch 0.5/0.15 to VDD, no bleeder; BAND_V[j] on stage node j mod 8 (p0 n0 p1 n1 p2 n2 p3 n3) | one more band unit in sixteenths, for band moves while locked: band b with v sub-units off runs between b and b + 1, period linear in v; band 15 with all 16 off is the ring's top ("band 16" of the records). No bleeder: a poly bleeder scaled to 8 x the unit's resistance carries 8 x its plate capacitance (poly's C.G is fixed by its sheet) and loaded an off sub-unit like a third of its MIM (top 1144 against 1220 MHz at tt, first try); with none an off plate rests on its switch's drain junction, and a switch of 8 sub-units settles within 30 ns of the step (tt, band 8, u 128, a deck that switches 8 sub-units at 50 ns, both directions, by hand; not a bench) |
 | buffer | B1 2/2 from p3 (2/2 dummy on n3), B2 4/6, B3 10/20 to CK, all VDD | the first PMOS, gated at 0..VR, stays off (\|Vt\| > VDD - VR). Its threshold sits near VR/2 for ~50 % duty |
-| loads | `CLOAD` 100 fF on CK (CLK_OUT pin); the divider and prescaler are outside (the bench adds 20 fF) | |
+| loads | none in the cell: the CLK_OUT pin's 100 fF is in `cells/secal_analog.spice`, and the benches add 120 fF (the pin, the divider and prescaler inputs) | the drawn ring is the cell alone |
 | **wire loads** | `CW*` 24 fF on each of the 8 stage nodes, 3 fF on b1, 10 fF on CK | sized for a factor of 0.65: measured 0.6497 at tt (below). The drawn ring loses them |
 
-Device count: 74 MOSFETs, 30 MIM capacitors, 30 resistors.
+Device count: 90 MOSFETs, 46 MIM capacitor instances (30 of them `m=8`), 30 resistors.
+
+The vernier as measured (`python3 benches/measure/osc.py --corner tt`, schematic with its wire
+loads, this issue): at u = 128 band 8 runs 519.3, 528.9, 538.9, 549.1 and 559.8 MHz with 0, 4, 8,
+12 and 16 sub-units off, against 560.6 MHz for band 9 with all on; band 14 runs 910.0, 963.4 and
+1021.5 MHz with 0, 8 and 16 off, against 1028.2 for band 15. The vernier's full step is 0.982 of the
+band unit's at band 8 and 0.949 at band 14 (`vernier_ratio` 0.966, `vernier_swap_pct` 5.07, its
+walk within 0.69 % of the band step of a line in period, `vernier_inl_pct`): the swap leaves 2 to 5 %
+of a band step, 0.14 to 0.35 % of f, one to three fine LSBs, which the logic learns like the
+sub-steps. The top (band 16, u = 255) is 1220 MHz and the bottom 278 MHz.
 
 ## DCR (`dcr DCR_EN FINE_T14..0 FINE_B3..0 DITH PROP9..0 BBUP VR VDD VSS`)
 
