@@ -208,16 +208,7 @@ XB2P b2 b1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps
 XB3N CK b2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6  ; drives 100 fF + divider and prescaler
 XB3P CK b2 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
 * (the CLK_OUT pin's 100 fF and the divider and prescaler inputs are loads outside the cell)
-* WIRE LOADS (schematic only; the drawn ring loses them): 24 fF on each stage node,
-* sized so that the ring runs at 0.65 of the bare schematic (band 15, F = 128, tt).
-CWp0 p0 VSS 24f  ; wire load
-CWn0 n0 VSS 24f  ; wire load
-CWp1 p1 VSS 24f  ; wire load
-CWn1 n1 VSS 24f  ; wire load
-CWp2 p2 VSS 24f  ; wire load
-CWn2 n2 VSS 24f  ; wire load
-CWp3 p3 VSS 24f  ; wire load
-CWn3 n3 VSS 24f  ; wire load
-CWb1 b1 VSS 3f  ; wire load
-CWck CK VSS 10f  ; wire load
+* No wire-load capacitors: the ring is drawn (layout/ring.py), and signoff simulates the extracted
+* netlist, whose wiring capacitance replaces them (docs/layout.md). This schematic alone is the bare
+* ring, the reference of the drawing's speed factor (benches/measure/osc.py --drawn).
 .ends ring
