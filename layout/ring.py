@@ -38,14 +38,15 @@ X0 = 12.0           # stage 0 origin; RUN clamp and inverter to its left
 PW, PH = 4.32, 9.2  # band-unit plate: 2 x 4 sub-units of 1.6 um at 2.44 um pitch, 0.14 met3 margin
 UNIT_PITCH = 10.8   # plate 9.2 + 1.6 (plate-to-plate >= 1.2, capm to other met3 >= 1.34)
 VP = 1.88           # vernier plate: one sub-unit
-YCOL = 17.0         # first plate's bottom
+YCOL = 17.0 + 0.9  # first plate's bottom
 # core rows
 Y_PTOP = 5.2        # PMOS diff top (all PMOS), gate bars above it
-Y_NBOT = 11.4       # NMOS diff bottom, gate bars below it
+TRACK0, TRACK_P = 6.0, 0.62   # met2 tracks (0.26 wide) in the channel, 0.36 apart
+Y_NBOT = 12.3       # NMOS diff bottom (gate bars below it), above the ten tracks
+DY = Y_NBOT - 11.4  # everything above the NMOS row moves with it
 Y_VDD = (0.0, 0.6)  # VDD met1 rail over the n-tap strip
 Y_VR = (0.9, 1.3)   # VR met2 rail over the PMOS sources
-Y_VSS = (15.7, 16.3)
-TRACK0, TRACK_P = 6.0, 0.48   # met2 tracks (0.26 wide) in the channel
+Y_VSS = (15.7 + DY, 16.3 + DY)
 
 
 def g(v):
@@ -269,7 +270,7 @@ def build():
     d.box("m1", X0 - 7.3, Y_VDD[0], XR - 0.5, Y_VDD[1])
     d.box("nwell", X0 - 7.6, -0.4, XR - 0.2, Y_PTOP + 0.25)   # main nwell: ring PMOS, XMIP, buffer
     d.box("m2", X0 - 11.3, Y_VR[0], X0 + 4 * S - 0.5, Y_VR[1])   # VR rail
-    tap_strip(d, "p", XL + 0.4, XR - 0.4, 15.8)             # VSS p-tap strip
+    tap_strip(d, "p", XL + 0.4, XR - 0.4, 15.8 + DY)        # VSS p-tap strip
     d.box("m1", XL + 0.3, Y_VSS[0], XR - 0.3, Y_VSS[1])
     # one implant over each core row (devices closer than the implant spacing)
     d.box("psdm", XL + 0.2, Y_PTOP - 4.125, XR - 0.2, Y_PTOP + 0.125)
@@ -296,7 +297,9 @@ def build():
         d.via12(x, track_y(t))
 
     PBAR, NBAR = "top", "bot"
-    node_t = {f"{h}{k}": 2 * k + (h == "n") for k in range(4) for h in "pn"}   # p0 n0 p1 ... n3
+    # tracks in the order of the nodes' phases (p_k lags p_(k-1) by 225 degrees): each track's
+    # neighbours swing 45 degrees from it, never in anti-phase (no Miller doubling)
+    node_t = {n: t for t, n in enumerate(["p0", "n1", "p2", "n3", "n0", "p1", "n2", "p3"])}
     t_ends = {n: [] for n in node_t}
 
     # ------------------------------------------------------------------ the four stages
@@ -355,8 +358,8 @@ def build():
     for x in (rp[0], rp[2]):
         pmos_src_vr(x)
     for x in (rp[1], rp[3]):
-        d.box("m1", x - 0.13, Y_PTOP - 0.3, x + 0.13, track_y(1) + 0.2)
-        tap_to(1, x)
+        d.box("m1", x - 0.13, Y_PTOP - 0.3, x + 0.13, track_y(node_t["n0"]) + 0.2)
+        tap_to(node_t["n0"], x)
         t_ends["n0"].append(x)
     d.box("nwell", X0 - 11.8, -0.4, X0 - 8.9, Y_PTOP + 0.25)
     tap_strip(d, "n", X0 - 11.2, X0 - 9.4, 0.1)
@@ -379,8 +382,8 @@ def build():
     rn, _ = d.mos("n", X0 - 4.085, Y_NBOT, 3.0, 0.15, 2, NBAR, pads=X0 - 4.4)
     nmos_src_vss(rn[0], Y_NBOT + 3.0)
     nmos_src_vss(rn[2], Y_NBOT + 3.0)
-    d.box("m1", rn[1] - 0.13, track_y(0) - 0.2, rn[1] + 0.13, Y_NBOT + 0.3)
-    tap_to(0, rn[1])
+    d.box("m1", rn[1] - 0.13, track_y(node_t["p0"]) - 0.2, rn[1] + 0.13, Y_NBOT + 0.3)
+    tap_to(node_t["p0"], rn[1])
     t_ends["p0"].append(rn[1])
     gate_line(X0 - 4.4, track_y(8), Y_NBOT - 0.275)
     tap_to(8, X0 - 4.4)
@@ -395,7 +398,7 @@ def build():
     nmos_src_vss(b1n[0], Y_NBOT + 2.0)
     drain_line(b1p[1])
     gate_line(B + 0.7)
-    tap_to(6, B + 0.7)
+    tap_to(node_t["p3"], B + 0.7)
     t_ends["p3"].append(B + 0.7)
     d1p, _ = d.mos("p", B + 2.6, Y_PTOP - 2.0, 2.0, 0.15, 1, PBAR, pads=B + 2.3)
     d1n, _ = d.mos("n", B + 2.6, Y_NBOT, 2.0, 0.15, 1, NBAR, pads=B + 2.3)
@@ -403,7 +406,7 @@ def build():
     nmos_src_vss(d1n[0], Y_NBOT + 2.0)
     drain_line(d1p[1])
     gate_line(B + 2.3)
-    tap_to(7, B + 2.3)
+    tap_to(node_t["n3"], B + 2.3)
     t_ends["n3"].append(B + 2.3)
     # B2: b1 -> b2 (PMOS 2 x 3.0, NMOS 4.0)
     b2p, _ = d.mos("p", B + 4.3, Y_PTOP - 3.0, 3.0, 0.15, 2, PBAR, pads=B + 4.0)

@@ -43,6 +43,7 @@ expected period, KLU.
 
 CLI: python3 benches/measure/osc.py --corner tt [--jobs 2] [--out build/osc/tt.json]
      python3 benches/measure/osc.py --corner tt --wire-factor
+     python3 benches/measure/osc.py --corner ss --drawn build/extracted/ring.spice
      python3 benches/measure/osc.py --plot build/osc/tt.json docs/img/tuning_tt.png
 """
 import argparse
@@ -427,6 +428,25 @@ def wire_factor(header, netlist, workdir, corner, jobs=2):
                 wire_factor=round(w["f_mhz"] / b["f_mhz"], 4))
 
 
+def drawn_factor(header, extracted, workdir, corner, jobs=2):
+    """The drawing's speed factor (design review F5): the same DCR and deck as the sweep, on the
+    bare schematic ring (cells/ring.spice) and on the ring extracted from layout/ring.py, at the
+    top (band 16, u = 255) and the bottom (band 0, u = 0). Returns both rings' f and the ratios."""
+    bare = corners.write_netlist(["ring", "dcr"], os.path.join(workdir, "netlist_bare.spice"), root=ROOT)
+    drawn = os.path.join(workdir, "netlist_drawn.spice")
+    with open(drawn, "w") as f, open(extracted) as x, open(os.path.join(ROOT, "cells", "dcr.spice")) as c:
+        f.write("* SECAL ring extracted from its layout, and the DCR schematic\n" + x.read() + "\n" + c.read() + "\n")
+    wd_b, wd_d = os.path.join(workdir, "bare"), os.path.join(workdir, "drawn")
+    jobs_ = [(header, bare, wd_b, corner, 16, 255, 2500.0), (header, bare, wd_b, corner, 0, 0, 700.0),
+             (header, drawn, wd_d, corner, 16, 255, 1500.0), (header, drawn, wd_d, corner, 0, 0, 450.0)]
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        bt, bb, dt, db_ = pool.map(point, jobs_)
+    return dict(f_top_bare_mhz=round(bt["f_mhz"], 2), f_top_drawn_mhz=round(dt["f_mhz"], 2),
+                drawn_factor_top=round(dt["f_mhz"] / bt["f_mhz"], 4),
+                f_bottom_bare_mhz=round(bb["f_mhz"], 2), f_bottom_drawn_mhz=round(db_["f_mhz"], 2),
+                drawn_factor_bottom=round(db_["f_mhz"] / bb["f_mhz"], 4))
+
+
 def plot(rec, path):
     """Tuning curves f(u) of every band, one corner (matplotlib, imported here only)."""
     import matplotlib
@@ -465,6 +485,9 @@ def main():
                     help="only draw the tuning curves of a record written by --out")
     ap.add_argument("--wire-factor", action="store_true",
                     help="only compare the ring with and without its wire loads (band 15, u 128)")
+    ap.add_argument("--drawn", metavar="EXTRACTED_NETLIST",
+                    help="only the drawing's speed factor: bare schematic ring against this extracted "
+                         "ring (signoff extract), band 16 at u 255 and band 0 at u 0")
     a = ap.parse_args()
     if a.plot:
         with open(a.plot[0]) as f:
@@ -474,6 +497,12 @@ def main():
     os.makedirs(wd, exist_ok=True)
     h = corners.write_header(a.corner, os.path.join(wd, "header.spice"))
     n = corners.write_netlist(["ring", "dcr"], os.path.join(wd, "netlist.spice"), root=ROOT)
+    if a.drawn:
+        wdd = os.path.join(wd, "drawn")
+        os.makedirs(wdd, exist_ok=True)
+        for k, v in drawn_factor(h, os.path.abspath(a.drawn), wdd, a.corner, jobs=a.jobs).items():
+            print(f"{k} = {v}")
+        return
     if a.wire_factor:
         for k, v in wire_factor(h, n, wd, a.corner, jobs=a.jobs).items():
             print(f"{k} = {v}")
