@@ -2,8 +2,12 @@
 #   make              the main job: the `blocks` bench at tt - every leaf measured in transistors,
 #                     the model locked around the real RTL with those figures, every row printed,
 #                     met or missed; it fails only when a simulation fails
-#   make test         the sign-off run of every bench at every corner (signoff run), then the
-#                     open items of signoff/pending and the benches' wall times
+#   make test         the ring's layout, its own sign-off (signoff/ring.toml: DRC, LVS, extraction,
+#                     ring_ceiling), the sign-off run of every bench at every corner (signoff run
+#                     signoff/secal.toml), then the open items of signoff/pending and the benches'
+#                     wall times; both verdicts are printed, and either failing fails the target
+#   make layout       the ring's GDS (layout/ring.py -> build/layout/ring.gds), which every
+#                     configuration extracts; make layout-png redraws docs/img/ring_layout.png
 #   make loop         the whole transistor loop at one corner (CORNER=tt)
 #   make detector     the detector deck under mismatch at one corner
 #   make logic        the RTL's own tests
@@ -13,12 +17,13 @@ CORNER ?= tt
 CONFIG := signoff/secal.toml
 export TMPDIR := /tmp
 
-.PHONY: all blocks loop detector logic model flow test pending schedule clean
+.PHONY: all blocks loop detector logic model flow layout layout-png test pending schedule clean
+RING_GDS := build/layout/ring.gds
 
 # The main job prints each row of the bench as signoff judges it. A missed row is a result, not a
 # failure of the job: the job fails when the bench itself failed (a simulation failed, so the bench
 # did not reach its last line, its wall time) or signoff could not run it.
-all:
+all: layout
 	@signoff sim $(CONFIG) blocks --corner $(CORNER); rc=$$?; \
 	log=build/signoff/secal.sim.blocks/spec/blocks/$(CORNER)/command.log; \
 	if [ $$rc -ne 0 ] && [ -f $$log ] && grep -q '^bench blocks wall time' $$log; then \
@@ -26,7 +31,7 @@ all:
 	  exit 0; \
 	fi; exit $$rc
 
-blocks loop detector:
+blocks loop detector: layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic:
@@ -38,9 +43,18 @@ model:
 flow:
 	python3 flow/run.py
 
-test:
-	signoff run $(CONFIG)
-	@$(MAKE) --no-print-directory pending schedule
+layout:
+	python3 layout/ring.py --gds $(RING_GDS)
+
+layout-png:
+	python3 layout/ring.py --gds $(RING_GDS) --png docs/img/ring_layout.png
+
+test: layout
+	@rc=0; \
+	signoff run signoff/ring.toml || rc=1; \
+	signoff run $(CONFIG) || rc=1; \
+	$(MAKE) --no-print-directory pending schedule; \
+	exit $$rc
 
 pending:
 	@echo "--- signoff/pending: open items ---"
