@@ -562,9 +562,15 @@ def png(gds, path):
     lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
     if os.path.exists(lyp):
         view.load_layer_props(lyp)
+    it = view.begin_layers()
+    while not it.at_end():                      # the boundary's hatch would hide the drawing
+        lp = it.current()
+        if (lp.source_layer, lp.source_datatype) == L["boundary"]:
+            lp.visible = False
+        it.next()
     view.max_hier()
     view.zoom_fit()
-    view.save_image(path, 900, 720)
+    view.save_image(path, 900, 680)
 
 
 def main():

@@ -546,3 +546,24 @@
 - Fix: the logic is named relative to the run folder, which is ngspice's working folder
   (`sim_args=["secal_rtl"]`); the bench fails as soon as ngspice's log says the co-simulation did
   not load, and counts those lines among its errors at the end.
+
+## Layout: the bleeders extracted 1.75 um short
+- Cause: `layout/ring.py` sized the snaked 200 kohm bleeder (six legs under its plate) on its
+  centreline, 35 um; Magic takes one width (0.35 um) off for each of the five bends and extracted
+  l = 33.25, which LVS refused against the schematic's 35.
+- Fix: the centreline is 36.75 um, so that Magic extracts l = 35 (34.99).
+
+## Layout: first drawing at 0.57 of the bare ring's speed at the ss top (F5 wants 0.62)
+- Cause: the eight node tracks lay in the order p0 n0 p1 n1 ... 0.22 um apart, so each node ran
+  beside its own complement (anti-phase, Miller-doubled: p3-n3 6.8 fF over 75 um); and each band
+  unit's bottom plate adds ~3.6 fF to ground (plate fringe, switch-drain metal) in series with the
+  MIM when the unit is off.
+- Fix (part): tracks in the order of the nodes' phases (p0 n1 p2 n3 n0 p1 n2 p3: neighbours 45
+  degrees apart) and 0.36 um apart: 0.598 at the ss top (838 MHz extracted). Still short of 0.62 and
+  of R6's 880 MHz: see docs/layout.md (what was not tried).
+
+## Layout: a second via over a source strap's via
+- Cause: the VR n-tap of the RUN clamp's well was tied to the VR rail by a via 0.1 um beside the
+  source strap's own via; KLayout read the two as one via longer than 0.15 um (via.1a_b) and Magic
+  found met1 0.07 um apart (met1.2).
+- Fix: the n-tap's met1 runs into the source strap, which already has its via to the VR rail.
