@@ -1,13 +1,13 @@
 """SECAL ring (cells/ring.spice) drawn with klayout.db on SKY130's GDS layers.
 
 Floorplan (x to the right, y up; um):
-  core, y 0..16.3: VDD n-tap rail, PMOS row (diff top at 5.2, gate bars toward the channel),
-      channel of met2 tracks (the eight stage nodes and local nets), NMOS row (diff bottom at
-      11.4), VSS p-tap rail. Stage k sits at X0 + k*S: its true half (p_k) on the left, its
+  core, y 0..17.2: VDD n-tap rail, PMOS row (diff top at 5.2, gate bars toward the channel),
+      channel of ten met2 tracks (the eight stage nodes in the order of their phases, and local
+      nets), NMOS row (diff bottom at 12.3), VSS p-tap rail. Stage k sits at X0 + k*S: its true half (p_k) on the left, its
       complement half (n_k) mirrored on the right; every inverter's PMOS and NMOS drains share one
       vertical met1 line, every gate pair one vertical met1 line. RUN inverter and clamps to the
       left of stage 0, output buffer to the right of stage 3.
-  columns, y >= 17: above each stage, p_k's capacitors (left), the switch strip (middle) and n_k's
+  columns, y >= 17.9: above each stage, p_k's capacitors (left), the switch strip (middle) and n_k's
       capacitors (right). A band unit is 2 x 4 MIM sub-units (the cell mim_unit) on one met3
       bottom plate, its 200 kohm bleeder snaked in poly under its own plate, its switch pair (one
       2-finger PMOS, p and n drains, shared VDD source and BAND_T gate) in the strip beside it.
