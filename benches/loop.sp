@@ -28,7 +28,7 @@ VRST RST_N 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 20n 0 20.1n {vdd})
 VSTBY STBY 0 0
 
 Xana REF_IN DCR_EN RUN PSC_RSTB PFD_RSTB SYNC N4 N3 N2 N1 N0
-+ BAND_T14 BAND_T13 BAND_T12 BAND_T11 BAND_T10 BAND_T9 BAND_T8 BAND_T7
++ BAND_T13 BAND_T12 BAND_T11 BAND_T10 BAND_T9 BAND_T8 BAND_T7
 + BAND_T6 BAND_T5 BAND_T4 BAND_T3 BAND_T2 BAND_T1 BAND_T0
 + BAND_V15 BAND_V14 BAND_V13 BAND_V12 BAND_V11 BAND_V10 BAND_V9 BAND_V8 BAND_V7 BAND_V6 BAND_V5 BAND_V4 BAND_V3 BAND_V2 BAND_V1 BAND_V0
 + FINE_T14 FINE_T13 FINE_T12 FINE_T11 FINE_T10 FINE_T9 FINE_T8 FINE_T7

@@ -293,8 +293,8 @@ def settled_gain(path, t_from_s):
 
 
 def osc_table_near(header, netlist, workdir, corner, f_target=N_LOOP * REF_MHZ, log=print):
-    """The model's oscillator table, measured here (benches share no results): every band (and
-    band 16, the vernier's top: osc.py) at fine codes 0, 128 and 255 (the search counts at the reset code 128), and the full sweep of
+    """The model's oscillator table, measured here (benches share no results): every band at
+    fine codes 0, 128 and 255 (the search counts at the reset code 128), and the full sweep of
     osc.py in the bands whose mid code lies within 15 % of f_target (where the loop locks). One
     ngspice at a time, beside the transistor loop."""
     from measure import osc  # noqa: E402  (benches/measure)

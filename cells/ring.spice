@@ -3,19 +3,22 @@
 * cross-coupled latch pair on each stage; supplied from VR (the DCR output).
 * Stage 0 takes stage 3 crossed (p0 = not n3, n0 = not p3): three inversions
 * differentially, so the ring oscillates with period 8 stage delays.
-* Bands: BAND_T<i> high removes a band unit from both outputs of stage
-* (i mod 4); band b = ones in BAND_T, period linear in b.
-* Vernier (design review F19): one more band unit split into 16 equal
-* sub-units, BAND_V<j> high removing sub-unit j from stage node j mod 8 (in
-* the order p0 n0 p1 n1 p2 n2 p3 n3). Every band unit's MIM is 8 of the same
-* MIM sub-unit per node, so 16 sub-units track one band unit at every corner,
-* the MIM's edge term included. Band b with its vernier walked to 16 runs as
-* band b + 1 with the vernier at 0 (the swap); band 15 with the vernier at 16
-* is the ring's top.
+* Bands: 14 band units; BAND_T<i> high removes unit i from both outputs of
+* stage (i mod 4). Vernier (design review F19): a 15th band unit split into
+* 16 equal sub-units, BAND_V<j> high removing sub-unit j from stage node
+* j mod 8 (in the order p0 n0 p1 n1 p2 n2 p3 n3). Band b (0..14) is b ones in
+* BAND_T with the vernier on (BAND_V low); band 15, the top, is all 14 off
+* and the vernier off. The period is linear in the capacitors switched off:
+* a walk of the vernier from band b (b < 14) to 16 sub-units off runs as
+* band b + 1, which is then taken as one more BAND_T unit with the vernier
+* back on (the swap); from band 14 the walk itself ends on band 15, so the
+* band code's whole range (0..15) is the ring's whole range. Every band
+* unit's MIM is 8 of the same MIM sub-unit per node, so the vernier tracks
+* a band unit at every corner, the MIM's edge term included.
 * RUN low clamps p0 low and n0 high (a differential state the ring can hold);
 * the rise of RUN launches one edge.
 * CK: VDD-domain inverter chain from p3 (n3 carries a matched dummy).
-.subckt ring VR RUN BAND_T14 BAND_T13 BAND_T12 BAND_T11 BAND_T10 BAND_T9 BAND_T8 BAND_T7 BAND_T6 BAND_T5 BAND_T4 BAND_T3 BAND_T2 BAND_T1 BAND_T0
+.subckt ring VR RUN BAND_T13 BAND_T12 BAND_T11 BAND_T10 BAND_T9 BAND_T8 BAND_T7 BAND_T6 BAND_T5 BAND_T4 BAND_T3 BAND_T2 BAND_T1 BAND_T0
 + BAND_V15 BAND_V14 BAND_V13 BAND_V12 BAND_V11 BAND_V10 BAND_V9 BAND_V8 BAND_V7 BAND_V6 BAND_V5 BAND_V4 BAND_V3 BAND_V2 BAND_V1 BAND_V0 CK VDD VSS
 * stage 0: main inverters: NMOS L 0.25 (flicker; longer misses R6 at ss after the 0.65 wire factor), PMOS L 0.15 (|Vt| ~0.8 V at 0.9 VDD leaves no room)
 XMNp0 p0 n3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.25 ad=1.04 as=1.04 pd=7.78 ps=7.78  ; pull-down
@@ -152,12 +155,6 @@ XR13p1 cb13p1 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
 XC13n1 n1 cb13n1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
 XS13n1 cb13n1 BAND_T13 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XR13n1 cb13n1 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
-XC14p2 p2 cb14p2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS14p2 cb14p2 BAND_T14 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR14p2 cb14p2 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
-XC14n2 n2 cb14n2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS14n2 cb14n2 BAND_T14 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR14n2 cb14n2 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
 * vernier: 16 sub-units, each one MIM sub-unit (an eighth of a node's band unit) with its own plate
 * and a switch w 4/8 (the unit's R.C). No bleeder: a poly bleeder of 8 x the unit's resistance
 * carries 8 x its plate capacitance (poly's C.G is fixed by its sheet), which loaded an off sub-unit

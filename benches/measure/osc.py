@@ -4,21 +4,21 @@ measure(header, netlist, workdir, corner, jobs=2) runs plain ngspice decks that
 .include the corner header and the leaf-cell netlist (cells ring and dcr) and
 returns the record of docs/design.md:
 
-  bands          per band b: u (DCR codes swept), f_mhz, vr (mean VR, V), p_mw; bands 0 to 15
-                 with the vernier's 16 sub-units on (BAND_V low, where the search leaves it),
-                 and band 16: band 15 with the vernier's sub-units off, the ring's top, which
-                 the loop reaches by walking the vernier from band 15
+  bands          per band b: u (DCR codes swept), f_mhz, vr (mean VR, V), p_mw; band b < 15 is
+                 b of the 14 BAND_T units off with the vernier's 16 sub-units on (BAND_V low,
+                 where the search leaves it); band 15 is every unit and sub-unit off
   f_low_mhz      band 0, u = 0
-  f_high_mhz     band 16 (band 15, vernier off), F = 255, PROP off
-  vernier        at u = 128 of bands 8 and 14: f with 4, 8, 12, 16 (band 8) and 8, 16 (band 14)
+  f_high_mhz     band 15, F = 255, PROP off
+  vernier        at u = 128 of bands 8 and 13: f with 4, 8, 12, 16 (band 8) and 8, 16 (band 13)
                  sub-units off, beside the next band with all on
   vernier_ratio  the vernier's full period change over the band unit's, (T(b, 0) - T(b, 16 off)) /
-                 (T(b, 0) - T(b + 1, 0)), mean of bands 8 and 14 (the model's vernier gain)
+                 (T(b, 0) - T(b + 1, 0)), mean of bands 8 and 13 (the model's vernier gain; from
+                 band 14 the walk ends on band 15 itself, a ratio of 1 by construction)
   vernier_swap_pct  largest |T(b, 16 off) - T(b + 1, all on)| in % of the band step: the swap of
                  the vernier for a band unit leaves this, from the unit's bleeder and larger
                  switch, which the sub-units do not carry (cells/ring.spice)
   vernier_inl_pct   largest deviation of T(b, v) from a line in v, in % of the band step
-  band_overlap_pct  least over adjacent pairs (0 to 16) of
+  band_overlap_pct  least over adjacent pairs of
                  (f(b, 255) - f(b+1, 0)) / (f(b+1, 128) - f(b, 128)) * 100
   span_pct_min   (f(b, 255) - f(b, 0)) / f(b, 128) * 100, worst band
   lsb_pct_max    largest step per code as % of f: 32-code steps over the sweep,
@@ -61,8 +61,8 @@ import corners  # noqa: E402
 
 U_SWEEP = [0, 32, 64, 96, 128, 160, 192, 224, 255, 320]
 LSB_CODES = [8, 136, 247]   # with 0, 128, 255 of the sweep: 8-code steps at the ends and mid-code
-NB = 17                # bands of a record: 0..15 with the vernier's sub-units on, and 16 (band_v)
-VERNIER = [(8, (4, 8, 12, 16)), (14, (8, 16))]   # (band, vernier settings) at u = 128
+NB = 16                # bands of a record: 0..14 with the vernier's sub-units on, 15 with them off
+VERNIER = [(8, (4, 8, 12, 16)), (13, (8, 16))]   # (band, vernier settings) at u = 128
 C_EXT_FF = 120         # on CK, outside the ring cell: the CLK_OUT pin (100 fF), divider and prescaler inputs (20)
 SETTLE_NS = 10.0       # VR settling before the window; measure() sets it to 5.5 tau (6 to 10 ns)
 N_CYC = 10             # cycles averaged
@@ -108,13 +108,13 @@ def dcr_pins(F, dith, P, bbup, en="en"):
 
 
 def band_v(band, v=0):
-    """Band 16 of a record is band 15 with the vernier's 16 sub-units off: the ring's top."""
-    return (15, 16) if band == 16 else (band, v)
+    """Band 15 is the 14 BAND_T units and the vernier's 16 sub-units off: the ring's top."""
+    return (14, 16) if band == 15 else (band, v)
 
 
 def ring_pins(band, run="run", v=0):
-    """RUN, BAND_T14..0 (band b: b ones) and BAND_V15..0 (vernier v: v sub-units off, 0..16)."""
-    return ([run] + ["vdd" if band > i else "0" for i in range(14, -1, -1)]
+    """RUN, BAND_T13..0 (b ones, 0..14) and BAND_V15..0 (vernier v: v sub-units off, 0..16)."""
+    return ([run] + ["vdd" if band > i else "0" for i in range(13, -1, -1)]
             + ["vdd" if v > j else "0" for j in range(15, -1, -1)])
 
 
@@ -393,8 +393,8 @@ def measure(header, netlist, workdir, corner, jobs=2):
     near = [r for r in pts if 64 <= r["u"] <= 192]
     p800 = min(near, key=lambda r: abs(r["f_mhz"] - 800))
     rec = dict(corner=corner, bands=bands, table=table,
-               f_low_mhz=round(f(0, 0), 2), f_high_mhz=round(f(16, 255), 2),
-               f_top_prop_mhz=round(f(16, 320), 2),
+               f_low_mhz=round(f(0, 0), 2), f_high_mhz=round(f(15, 255), 2),
+               f_top_prop_mhz=round(f(15, 320), 2),
                vernier=vern, vernier_ratio=round(sum(ratios) / len(ratios), 5),
                vernier_swap_pct=round(swap, 3), vernier_inl_pct=round(inl, 3),
                band_overlap_pct=round(overlap, 2), span_pct_min=round(span, 2),
