@@ -138,6 +138,19 @@ def blocks(args):
                 fig(k, float(v))
         print(f"{name} measured in {time.time() - t1:.0f} s", flush=True)
 
+    # The drawing's speed factor (design review F5): the ring that signoff extracted from
+    # layout/ring.py against the bare schematic (cells/ring.spice), top and bottom of the range.
+    sub = os.path.join(workdir, "drawn")
+    os.makedirs(sub, exist_ok=True)
+    t1 = time.time()
+    ext = os.path.join(sub, "ring_extracted.spice")
+    with open(ext, "w") as f:
+        f.write("\n".join(noise.subckt_text(netlist, "ring")) + "\n")
+    rec["drawn"] = osc.drawn_factor(header, ext, sub, corner, jobs=args.jobs)
+    for k, v in rec["drawn"].items():
+        fig(k, float(v))
+    print(f"drawn measured in {time.time() - t1:.0f} s", flush=True)
+
     # The ring's and the DCR's measured noise (benches/measure/noise.py) sizes the model's seeded
     # sequences: white period jitter and random-walk period step, into the oscillator record.
     for k in ("jit_ps", "rw_fs"):
