@@ -454,7 +454,7 @@ def build():
         lines_l = [xs(k, 6.5 + 0.46 * j) for j in range(4)]
         lines_r = [xm(k, 6.5 + 0.46 * j) for j in range(4)]
         names_l = [f"BAND_T{k}", f"BAND_T{k + 4}", f"BAND_V{2 * k}", f"BAND_V{2 * k + 8}"]
-        names_r = [f"BAND_T{k + 8}", f"BAND_T{k + 12}" if k + 12 <= 14 else None,
+        names_r = [f"BAND_T{k + 8}", f"BAND_T{k + 12}" if k + 12 <= 13 else None,
                    f"BAND_V{2 * k + 1}", f"BAND_V{2 * k + 9}"]
         line_y0 = {}
         # strip nwell and VDD met3 line (down into the core to the VDD rail)
@@ -467,7 +467,7 @@ def build():
             d.box("m4", xsp - 0.2, track_y(node_t[f"{half}{k}"]) - 0.25, xsp + 0.2, ytop_col - 1.0)
         for u in range(4):
             i = k + 4 * u
-            if i > 14:
+            if i > 13:
                 continue
             y0 = YCOL + u * UNIT_PITCH
             cb = {}

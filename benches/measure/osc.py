@@ -431,14 +431,15 @@ def wire_factor(header, netlist, workdir, corner, jobs=2):
 def drawn_factor(header, extracted, workdir, corner, jobs=2):
     """The drawing's speed factor (design review F5): the same DCR and deck as the sweep, on the
     bare schematic ring (cells/ring.spice) and on the ring extracted from layout/ring.py, at the
-    top (band 16, u = 255) and the bottom (band 0, u = 0). Returns both rings' f and the ratios."""
+    top (band 15: every unit and sub-unit off, u = 255) and the bottom (band 0, u = 0). Returns
+    both rings' f and the ratios."""
     bare = corners.write_netlist(["ring", "dcr"], os.path.join(workdir, "netlist_bare.spice"), root=ROOT)
     drawn = os.path.join(workdir, "netlist_drawn.spice")
     with open(drawn, "w") as f, open(extracted) as x, open(os.path.join(ROOT, "cells", "dcr.spice")) as c:
         f.write("* SECAL ring extracted from its layout, and the DCR schematic\n" + x.read() + "\n" + c.read() + "\n")
     wd_b, wd_d = os.path.join(workdir, "bare"), os.path.join(workdir, "drawn")
-    jobs_ = [(header, bare, wd_b, corner, 16, 255, 2500.0), (header, bare, wd_b, corner, 0, 0, 700.0),
-             (header, drawn, wd_d, corner, 16, 255, 1500.0), (header, drawn, wd_d, corner, 0, 0, 450.0)]
+    jobs_ = [(header, bare, wd_b, corner, 15, 255, 2500.0), (header, bare, wd_b, corner, 0, 0, 700.0),
+             (header, drawn, wd_d, corner, 15, 255, 1500.0), (header, drawn, wd_d, corner, 0, 0, 450.0)]
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         bt, bb, dt, db_ = pool.map(point, jobs_)
     return dict(f_top_bare_mhz=round(bt["f_mhz"], 2), f_top_drawn_mhz=round(dt["f_mhz"], 2),
