@@ -38,12 +38,16 @@ X0 = 12.0           # stage 0 origin; RUN clamp and inverter to its left
 PW, PH = 4.32, 9.2  # band-unit plate: 2 x 4 sub-units of 1.6 um at 2.44 um pitch, 0.14 met3 margin
 UNIT_PITCH = 10.8   # plate 9.2 + 1.6 (plate-to-plate >= 1.2, capm to other met3 >= 1.34)
 VP = 1.88           # vernier plate: one sub-unit
-YCOL = 17.0 + 0.9  # first plate's bottom
 # core rows
 Y_PTOP = 5.2        # PMOS diff top (all PMOS), gate bars above it
 TRACK0, TRACK_P = 6.0, 0.62   # met2 tracks (0.26 wide) in the channel, 0.36 apart
-Y_NBOT = 12.3       # NMOS diff bottom (gate bars below it), above the ten tracks
+N_TRACK = 8         # the eight stage nodes; the local nets at the ends reuse tracks free there
+Y_NBOT = TRACK0 + N_TRACK * TRACK_P + 0.3   # NMOS diff bottom (gate bars below it), above the tracks
 DY = Y_NBOT - 11.4  # everything above the NMOS row moves with it
+YCOL = 17.0 + DY    # first plate's bottom
+# local nets on tracks that no stage node uses at that end
+T_RUN, T_RUNB = 1, 2            # left of stage 0 (n1 and p2 begin at stage 1)
+T_B1, T_B2, T_CK = 0, 1, 2      # right of stage 3 (p0, n1, p2 end before it)
 Y_VDD = (0.0, 0.6)  # VDD met1 rail over the n-tap strip
 Y_VR = (0.9, 1.3)   # VR met2 rail over the PMOS sources
 Y_VSS = (15.7 + DY, 16.3 + DY)
@@ -365,7 +369,7 @@ def build():
     tap_strip(d, "n", X0 - 11.2, X0 - 9.4, 0.1)
     d.box("m1", X0 - 11.3, Y_VDD[0], X0 - 9.3, Y_VDD[1])
     d.box("m1", rp[2] - 0.13, Y_VDD[0], rp[2] + 0.13, Y_VR[0] + 0.1)   # its n-tap on VR
-    gate_line(X0 - 11.3, Y_PTOP + 0.275, track_y(9))
+    gate_line(X0 - 11.3, Y_PTOP + 0.275, track_y(T_RUN))
     # XMIP / XMIN: RUN inverter (VDD), output runb
     ip, _ = d.mos("p", X0 - 6.5, Y_PTOP - 1.0, 1.0, 0.15, 1, PBAR, pads=X0 - 6.8)
     pmos_src_vdd(ip[0], Y_PTOP - 1.0)
@@ -373,11 +377,11 @@ def build():
     nmos_src_vss(inn[0], Y_NBOT + 0.5)
     drain_line(ip[1])
     gate_line(X0 - 6.8)
-    tap_to(9, X0 - 6.8)
-    tap_to(9, X0 - 11.3)
-    track(d, 9, X0 - 11.9, X0 - 6.8)
-    d.label("m2", "RUN", X0 - 11.8, track_y(9))
-    tap_to(8, ip[1])
+    tap_to(T_RUN, X0 - 6.8)
+    tap_to(T_RUN, X0 - 11.3)
+    track(d, T_RUN, X0 - 11.9, X0 - 6.8)
+    d.label("m2", "RUN", X0 - 11.8, track_y(T_RUN))
+    tap_to(T_RUNB, ip[1])
     # XMRN: NMOS 2 x 3.0, drain p0, gate runb
     rn, _ = d.mos("n", X0 - 4.085, Y_NBOT, 3.0, 0.15, 2, NBAR, pads=X0 - 4.4)
     nmos_src_vss(rn[0], Y_NBOT + 3.0)
@@ -385,9 +389,9 @@ def build():
     d.box("m1", rn[1] - 0.13, track_y(node_t["p0"]) - 0.2, rn[1] + 0.13, Y_NBOT + 0.3)
     tap_to(node_t["p0"], rn[1])
     t_ends["p0"].append(rn[1])
-    gate_line(X0 - 4.4, track_y(8), Y_NBOT - 0.275)
-    tap_to(8, X0 - 4.4)
-    track(d, 8, ip[1], X0 - 4.4)
+    gate_line(X0 - 4.4, track_y(T_RUNB), Y_NBOT - 0.275)
+    tap_to(T_RUNB, X0 - 4.4)
+    track(d, T_RUNB, ip[1], X0 - 4.4)
 
     # ------------------------------------------------------------------ output buffer
     B = X0 + 4 * S
@@ -416,9 +420,9 @@ def build():
     nmos_src_vss(b2n[0], Y_NBOT + 4.0)
     drain_line(b2p[1])
     gate_line(B + 4.0)
-    tap_to(8, b1p[1])
-    tap_to(8, B + 4.0)
-    track(d, 8, b1p[1], B + 4.0)
+    tap_to(T_B1, b1p[1])
+    tap_to(T_B1, B + 4.0)
+    track(d, T_B1, b1p[1], B + 4.0)
     # B3: b2 -> CK (PMOS 5 x 4.0, NMOS 3 x 3.335)
     b3p, _ = d.mos("p", B + 6.3, Y_PTOP - 4.0, 4.0, 0.15, 5, PBAR, pads=B + 6.0)
     b3n, _ = d.mos("n", B + 6.3, Y_NBOT, 3.335, 0.15, 3, NBAR, pads=B + 6.0)
@@ -428,15 +432,15 @@ def build():
         nmos_src_vss(x, Y_NBOT + 3.335)
     drain_line(b3p[1])
     drain_line(b3p[3])
-    d.box("m1", b3p[5] - 0.13, Y_PTOP - 0.3, b3p[5] + 0.13, track_y(8) + 0.2)
+    d.box("m1", b3p[5] - 0.13, Y_PTOP - 0.3, b3p[5] + 0.13, track_y(T_CK) + 0.2)
     for x in (b3p[1], b3p[3], b3p[5]):
-        tap_to(8, x)
-    track(d, 8, b3p[1], XR - 0.3)
-    d.label("m2", "CK", XR - 0.4, track_y(8))
+        tap_to(T_CK, x)
+    track(d, T_CK, b3p[1], XR - 0.3)
+    d.label("m2", "CK", XR - 0.4, track_y(T_CK))
     gate_line(B + 6.0)
-    tap_to(9, b2p[1])
-    tap_to(9, B + 6.0)
-    track(d, 9, b2p[1], B + 6.0)
+    tap_to(T_B2, b2p[1])
+    tap_to(T_B2, B + 6.0)
+    track(d, T_B2, b2p[1], B + 6.0)
 
     # node tracks
     for n, t in node_t.items():
