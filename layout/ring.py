@@ -40,7 +40,7 @@ UNIT_PITCH = 10.8   # plate 9.2 + 1.6 (plate-to-plate >= 1.2, capm to other met3
 VP = 1.88           # vernier plate: one sub-unit
 # core rows
 Y_PTOP = 5.2        # PMOS diff top (all PMOS), gate bars above it
-TRACK0, TRACK_P = 6.0, 0.62   # met2 tracks (0.26 wide) in the channel, 0.36 apart
+TRACK0, TRACK_P = 5.75, 0.48  # met2 tracks (0.26 wide) in the channel, 0.22 apart
 N_TRACK = 8         # the eight stage nodes; the local nets at the ends reuse tracks free there
 Y_NBOT = TRACK0 + N_TRACK * TRACK_P + 0.3   # NMOS diff bottom (gate bars below it), above the tracks
 DY = Y_NBOT - 11.4  # everything above the NMOS row moves with it
