@@ -95,8 +95,10 @@ class Draw:
         if top >= 4:
             self.via34(x, y)
 
-    def sd_column(self, xc, y1, y2):
-        """licon column on diffusion y1..y2, li strap, mcon column and a met1 strap over the diff."""
+    def sd_column(self, xc, y1, y2, m1=None):
+        """licon column on diffusion y1..y2, li strap, mcon column and a met1 strap over the diff.
+        m1 = (ya, yb): met1 (and mcons) only there, the li strap carrying the rest (for switches,
+        whose drain metal beside the source metal would load an off plate)."""
         w = y2 - y1
         n = max(1, int((w - 0.24 + 0.17) / 0.34 + 1e-6))
         span = n * 0.34 - 0.17
@@ -107,6 +109,16 @@ class Draw:
         ext = max(0.08, (0.36 - span) / 2)          # li.6: area >= 0.0561 um^2
         lil, lih = y0 - ext, y0 + span + ext
         self.box("li", xc - 0.085, lil, xc + 0.085, lih)
+        if m1 is not None:
+            ya, yb = max(m1[0], lil), min(m1[1], lih)
+            nm = max(1, int((yb - ya - 0.17) / 0.36 + 1e-6) + 1)
+            mspan = nm * 0.36 - 0.19
+            m0 = g((ya + yb) / 2 - mspan / 2)
+            for i in range(nm):
+                yy = m0 + i * 0.36
+                self.box("mcon", xc - 0.085, yy, xc + 0.085, yy + 0.17)
+            self.box("m1", xc - 0.13, min(m0 - 0.06, ya), xc + 0.13, max(m0 + mspan + 0.06, yb))
+            return
         nm = max(1, int((lih - lil - 0.17) / 0.36 + 1e-6) + 1)
         mspan = nm * 0.36 - 0.19
         m0 = g((lil + lih) / 2 - mspan / 2)
@@ -123,11 +135,12 @@ class Draw:
         self.box("mcon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
         self.box("m1", xc - 0.145, yc - 0.145, xc + 0.145, yc + 0.145)
 
-    def mos(self, kind, x0, yb, w, l, nf, bar, pads=None, bars=None):
+    def mos(self, kind, x0, yb, w, l, nf, bar, pads=None, bars=None, stubs=None):
         """A MOS of nf vertical fingers of width w, diff from x0, bottom yb.
         bar: 'top' or 'bot', the side where all gates join in one poly bar with a contact at pads
         (x of the contact, left or right of the diffusion). bars: per-gate list of (side, pad x)
-        for separate gates. Returns the sd column centres (S D S D ... from the left)."""
+        for separate gates. stubs: {column index: (ya, yb)}, met1 only there on that column.
+        Returns the sd column centres (S D S D ... from the left)."""
         sd = 0.29
         xs, gates, x = [], [], x0
         for i in range(nf + 1):
@@ -141,8 +154,8 @@ class Draw:
         self.box("diff", x0, yb, x1, yt)
         imp = "nsdm" if kind == "n" else "psdm"
         self.box(imp, x0 - 0.125, yb - 0.125, x1 + 0.125, yt + 0.125)
-        for xc in xs:
-            self.sd_column(xc, yb, yt)
+        for i, xc in enumerate(xs):
+            self.sd_column(xc, yb, yt, (stubs or {}).get(i))
         if bars is None:
             bars = [(bar, pads)] * nf
             joined = True
@@ -479,6 +492,8 @@ def build():
                 mirror = half == "n"
                 px = X(k, 0.8) if not mirror else X(k, 0.8) - PW
                 d.box("m3", px, y0, px + PW, y0 + PH)
+                if os.environ.get("RING_LABEL_CB"):     # net names for a study of the plates' loads
+                    d.label("m3", f"cb{i}{half}{k}", px + PW / 2, y0 + 0.07)
                 for a in range(2):
                     for b in range(4):
                         place_mim(px + 0.14 + 2.44 * a, y0 + 0.14 + 2.44 * b)
@@ -498,7 +513,10 @@ def build():
             # switch pair: D(cb_p) g S(VDD) g D(cb_n), 2 x 4.0, gates joined, pad left (u 0, 1) or right
             left = u < 2
             padx = xcen - 0.585 - 0.3 if left else xcen + 0.585 + 0.3
-            sw, _ = d.mos("p", xcen - 0.585, y0 + 1.0, 4.0, 0.15, 2, "top", pads=padx)
+            # drains: met1 only where the strap lands (the li carries 4 um; the switch is off at the top)
+            stub = (y0 + 1.0, y0 + 1.6)
+            sw, _ = d.mos("p", xcen - 0.585, y0 + 1.0, 4.0, 0.15, 2, "top", pads=padx,
+                          stubs={0: stub, 2: stub})
             for half in "pn":
                 xt, cbx = cb[half]
                 xdrain = sw[0] if half == "p" else sw[2]
