@@ -250,10 +250,12 @@ def bleeder(d, px, y0, mirror):
         xc = X(x)
         d.box("licon", xc - 0.095, yc - 2.0, xc + 0.095, yc)
         d.box("li", xc - 0.175, yc - 2.16, xc + 0.175, yc + 0.08)
-        for k in range(6):
+        # met1 only where the strap at y0 + 1.1 .. 1.5 lands (the li carries the contact's length):
+        # less metal on the plate's net, which an off unit leaves on the stage node
+        for k in (2, 3):
             yy = yc - 0.07 - 0.17 - 0.36 * k
             d.box("mcon", xc - 0.085, yy, xc + 0.085, yy + 0.17)
-        d.box("m1", xc - 0.125, yc - 2.135, xc + 0.125, yc + 0.05)
+        d.box("m1", xc - 0.125, yc - 0.07 - 0.17 - 0.36 * 3 - 0.06, xc + 0.125, yc - 0.07 - 0.36 * 2 + 0.06)
         ends.append(xc)
     body.merge()
     poly.merge()
