@@ -464,9 +464,12 @@ def build():
     # ------------------------------------------------------------------ columns
     ytop_col = YCOL + 4 * UNIT_PITCH + 2 * (VP + 1.6)
     Y_TOP = ytop_col + 1.2
-    for k in range(5):                        # VSS lines between the stages' columns
+    n_units = [len([i for i in range(k, 14, 4)]) for k in range(4)]   # 4, 4, 3, 3
+    y_vern = [YCOL + n * UNIT_PITCH for n in n_units]   # each column's vernier rows, right above its units
+    for k in range(5):                        # VSS lines between the stages' columns, up to the top bleeder
         x = X0 + k * S
-        d.box("m1", x - 0.2, Y_VSS[0], x + 0.2, ytop_col)
+        nu = max(n_units[j] for j in (k - 1, k) if 0 <= j < 4)
+        d.box("m1", x - 0.2, Y_VSS[0], x + 0.2, YCOL + (nu - 1) * UNIT_PITCH + 1.6)
     pins = []
     for k in range(4):
         xcen = X0 + k * S + S / 2             # strip centre (9.1)
@@ -477,13 +480,16 @@ def build():
                    f"BAND_V{2 * k + 1}", f"BAND_V{2 * k + 9}"]
         line_y0 = {}
         # strip nwell and VDD met3 line (down into the core to the VDD rail)
-        d.box("nwell", xcen - 0.9, YCOL - 0.3, xcen + 0.9, ytop_col - 0.2)
-        d.box("m3", xcen - 0.2, (Y_VDD[0] + Y_VDD[1]) / 2 - 0.25, xcen + 0.2, ytop_col - 0.5)
+        ytop_k = y_vern[k] + 2 * (VP + 1.6)
+        d.box("nwell", xcen - 0.9, YCOL - 0.3, xcen + 0.9, ytop_k - 0.2)
+        d.box("m3", xcen - 0.2, (Y_VDD[0] + Y_VDD[1]) / 2 - 0.25, xcen + 0.2, ytop_k - 0.5)
         d.stack(xcen, (Y_VDD[0] + Y_VDD[1]) / 2, 3)
         # met4 spines of p_k and n_k
         for half, X in (("p", xs), ("n", xm)):
             xsp = X(k, 2.96)
-            d.box("m4", xsp - 0.2, track_y(node_t[f"{half}{k}"]) - 0.25, xsp + 0.2, ytop_col - 1.0)
+            # up to the last vernier sub-unit's pad (which it crosses), no further
+            d.box("m4", xsp - 0.2, track_y(node_t[f"{half}{k}"]) - 0.25, xsp + 0.2,
+                  y_vern[k] + (VP + 1.6) + 0.14 + 1.4)
         for u in range(4):
             i = k + 4 * u
             if i > 13:
@@ -536,17 +542,17 @@ def build():
             line_y0[name] = (lx, yg)
         # vernier rows
         for v in range(2):
-            yv = YCOL + 4 * UNIT_PITCH + v * (VP + 1.6)
+            yv = y_vern[k] + v * (VP + 1.6)
             for half, X in (("p", xs), ("n", xm)):
                 mirror = half == "n"
-                px = X(k, 0.8 + PW - VP) if not mirror else X(k, 0.8 + PW - VP) - VP
+                # the sub-unit straight under the node's spine (whose met4 is its top plate's pad),
+                # so that the spine runs over no bare field
+                px = X(k, 2.96 - VP / 2) if not mirror else X(k, 2.96 - VP / 2) - VP
                 d.box("m3", px, yv, px + VP, yv + VP)
                 place_mim(px + 0.14, yv + 0.14)
                 xt = X(k, 5.85)
-                d.box("m3", min(xt, X(k, 4.9)) - 0.25, yv + 0.6, max(xt, X(k, 4.9)) + 0.25, yv + 1.3)
+                d.box("m3", min(xt, X(k, 3.5)) - 0.25, yv + 0.6, max(xt, X(k, 3.5)) + 0.25, yv + 1.3)
                 d.stack(xt, yv + 0.95, 3)
-                xsp, xpad = X(k, 2.96), X(k, 4.18)      # met4 from the node's spine to the sub-unit
-                d.box("m4", min(xsp, xpad) - 0.2, yv + 0.74, max(xsp, xpad) + 0.2, yv + 1.14)
             # D(cbv_p) g1 S g2 D(cbv_n), w 0.5, gate 1 to the left group, gate 2 to the right
             x0 = xcen - 0.585
             pl, pr = x0 - 0.3, x0 + 1.17 + 0.3
