@@ -373,7 +373,11 @@ def build():
 
     # ------------------------------------------------------------------ RUN inverter and clamps
     # XMRP: PMOS 3 x 4.0 in its own nwell tied to VR (bulk VR), drains n0, gate RUN
-    rp, _ = d.mos("p", X0 - 11.0, Y_PTOP - 4.0, 4.0, 0.15, 3, PBAR, pads=X0 - 11.3)
+    # the clamps hold a static state: their drains (ring nodes) carry met1 only at the end where it
+    # leaves for the track, so that the node's metal does not run beside the sources' (li carries 4 um)
+    dstub = (Y_PTOP - 0.6, Y_PTOP)
+    rp, _ = d.mos("p", X0 - 11.0, Y_PTOP - 4.0, 4.0, 0.15, 3, PBAR, pads=X0 - 11.3,
+                  stubs={1: dstub, 3: dstub})
     for x in (rp[0], rp[2]):
         pmos_src_vr(x)
     for x in (rp[1], rp[3]):
@@ -398,7 +402,8 @@ def build():
     d.label("m2", "RUN", X0 - 11.8, track_y(T_RUN))
     tap_to(T_RUNB, ip[1])
     # XMRN: NMOS 2 x 3.0, drain p0, gate runb
-    rn, _ = d.mos("n", X0 - 4.085, Y_NBOT, 3.0, 0.15, 2, NBAR, pads=X0 - 4.4)
+    rn, _ = d.mos("n", X0 - 4.085, Y_NBOT, 3.0, 0.15, 2, NBAR, pads=X0 - 4.4,
+                  stubs={1: (Y_NBOT, Y_NBOT + 0.6)})
     nmos_src_vss(rn[0], Y_NBOT + 3.0)
     nmos_src_vss(rn[2], Y_NBOT + 3.0)
     d.box("m1", rn[1] - 0.13, track_y(node_t["p0"]) - 0.2, rn[1] + 0.13, Y_NBOT + 0.3)
