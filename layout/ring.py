@@ -33,7 +33,7 @@ L = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), polyres=(66
 LABEL = dict(li=(67, 5), m1=(68, 5), m2=(69, 5), m3=(70, 5), m4=(71, 5))
 PIN = dict(li=(67, 16), m1=(68, 16), m2=(69, 16), m3=(70, 16), m4=(71, 16))
 
-S = 18.2            # stage pitch: p plate 4.32 | 0.4 | strip 7.16 | 0.4 | n plate 4.32 | 1.6 gap (VSS line)
+S = 17.8            # stage pitch: p plate 4.32 | 0.4 | strip 6.76 | 0.4 | n plate 4.32 | 1.6 gap (VSS line)
 X0 = 12.0           # stage 0 origin; RUN clamp and inverter to its left
 PW, PH = 4.32, 9.2  # band-unit plate: 2 x 4 sub-units of 1.6 um at 2.44 um pitch, 0.14 met3 margin
 UNIT_PITCH = 10.8   # plate 9.2 + 1.6 (plate-to-plate >= 1.2, capm to other met3 >= 1.34)
