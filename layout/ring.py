@@ -1,9 +1,10 @@
 """SECAL ring (cells/ring.spice) drawn with klayout.db on SKY130's GDS layers.
 
 Floorplan (x to the right, y up; um):
-  core, y 0..17.2: VDD n-tap rail, PMOS row (diff top at 5.2, gate bars toward the channel),
-      channel of ten met2 tracks (the eight stage nodes in the order of their phases, and local
-      nets), NMOS row (diff bottom at 12.3), VSS p-tap rail. Stage k sits at X0 + k*S: its true half (p_k) on the left, its
+  core, y 0..14.8: VDD n-tap rail, PMOS row (diff top at 5.2, gate bars toward the channel),
+      channel of eight met2 tracks 0.48 um apart (the eight stage nodes in the order of their
+      phases; RUN, runb, b1, b2 and CK reuse tracks where no node runs), NMOS row (diff bottom at
+      9.89), VSS p-tap rail. Stage k sits at X0 + k*S: its true half (p_k) on the left, its
       complement half (n_k) mirrored on the right; every inverter's PMOS and NMOS drains share one
       vertical met1 line, every gate pair one vertical met1 line. RUN inverter and clamps to the
       left of stage 0, output buffer to the right of stage 3.
@@ -11,8 +12,11 @@ Floorplan (x to the right, y up; um):
       capacitors (right). A band unit is 2 x 4 MIM sub-units (the cell mim_unit) on one met3
       bottom plate, its 200 kohm bleeder snaked in poly under its own plate, its switch pair (one
       2-finger PMOS, p and n drains, shared VDD source and BAND_T gate) in the strip beside it.
-      The vernier's sub-units are single mim_unit cells on their own plates at the column tops.
+      The vernier's sub-units are single mim_unit cells on their own plates right above the
+      column's own units (4 in columns 0 and 1, 3 in columns 2 and 3), under the node's spine.
       The node reaches its capacitors by one met4 spine straight up from its drain line.
+      An off unit leaves its plate's net on the node: switch drains, bleeder contacts and the RUN
+      clamps' drains carry met1 only where their strap lands (li carries the rest).
   BAND_T*/BAND_V* pins: met2 lines from the strips to the top edge. VDD, VSS, VR, RUN, CK: on the
       core's rails and tracks.
 

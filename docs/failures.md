@@ -581,3 +581,31 @@
   source strap's own via; KLayout read the two as one via longer than 0.15 um (via.1a_b) and Magic
   found met1 0.07 um apart (met1.2).
 - Fix: the n-tap's met1 runs into the source strap, which already has its via to the VR rail.
+
+## Layout: the drawing's top measured with the vernier on, after the ring lost unit 14
+- Cause: with 14 band units (bf90521) band 16 of `drawn_factor()` in `benches/measure/osc.py`
+  became the 14 units off with the vernier's 16 sub-units still on (`band_v` maps only band 15 to
+  the top): it gave 0.632 at ss against a bare "top" of 1200.8 MHz, not the ring's top.
+- Fix: `drawn_factor()` measures band 15 (every unit and sub-unit off): 1417.98 MHz bare, 852.04
+  extracted, 0.601, before this round's changes.
+
+## Layout: ring_ceiling's deck had one pin too many for the 14-unit ring
+- Cause: `benches/ring_ceiling.sp` still tied 15 BAND_T pins (36 nodes for the ring's 35 ports)
+  after bf90521 removed BAND_T14.
+- Fix: 14 BAND_T pins; the deck's comment names BAND_T13..0.
+
+## Layout: an off band unit left 3.3 fF of its plate's metal on the stage node
+- Cause: an off unit puts its bottom plate's capacitance to VSS and VDD in series with its 49 fF
+  MIM, so nearly all of it loads the node; of its 3.3 fF the met3 plate itself was 1.1 fF, and the
+  switch's drain met1 running its full 4 um beside the source's VDD met1 (0.85 fF to VDD) and the
+  bleeder contact's 2.2 um met1 column most of the rest (Magic on single pieces left out).
+- Fix: the switch drains and the bleeder contacts carry met1 only where the strap lands, the li
+  carrying the rest: 2.6 fF a plate, ss top 862 to 883 MHz extracted.
+
+## Layout: folding the stage order does not shorten the tracks
+- Cause: in one row, any order of the four stages has the same total track length (about twice
+  the row's span: order 0 1 2 3 has steps 1, 1, 1 and 3 pitches, order 0 3 1 2 has 2, 1, 2, 1),
+  so folding only moves the long track from n3/p3 to others; the ring's period follows the sum.
+- Fix: not folded; the pitch, the channel and the plates' metal were cut instead (docs/layout.md).
+  Two rows would shorten the sum (not tried).
+
