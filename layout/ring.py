@@ -509,8 +509,6 @@ def build():
                 mirror = half == "n"
                 px = X(k, 0.8) if not mirror else X(k, 0.8) - PW
                 d.box("m3", px, y0, px + PW, y0 + PH)
-                if os.environ.get("RING_LABEL_CB"):     # net names for a study of the plates' loads
-                    d.label("m3", f"cb{i}{half}{k}", px + PW / 2, y0 + 0.07)
                 for a in range(2):
                     for b in range(4):
                         place_mim(px + 0.14 + 2.44 * a, y0 + 0.14 + 2.44 * b)
