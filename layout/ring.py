@@ -2,7 +2,7 @@
 
 Floorplan (x to the right, y up; um):
   core, y 0..14.8: VDD n-tap rail, PMOS row (diff top at 5.2, gate bars toward the channel),
-      channel of eight met2 tracks 0.48 um apart (the eight stage nodes in the order of their
+      channel of eight met2 tracks at a 0.48 um pitch (the eight stage nodes in the order of their
       phases; RUN, runb, b1, b2 and CK reuse tracks where no node runs), NMOS row (diff bottom at
       9.89), VSS p-tap rail. Stage k sits at X0 + k*S: its true half (p_k) on the left, its
       complement half (n_k) mirrored on the right; every inverter's PMOS and NMOS drains share one

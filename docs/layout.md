@@ -29,8 +29,9 @@ right; each inverter's PMOS and NMOS drains share one vertical met1 line and its
 
 A column: band units stacked at a 10.8 um pitch, stage k holding units k, k+4, k+8 and (stages 0
 and 1) k+12; right above its own units, the node's two vernier sub-units, each straight under the
-node's met4 spine (so the spine crosses no bare field and ends on the last sub-unit's pad). A band unit is eight copies of the one MIM sub-unit cell
-(`ring_mim_unit`: capm 1.6 x 1.6 um, 3 x 3 via3, met4 pad) in 2 x 4 on one met3 bottom plate
+node's met4 spine (so the spine crosses no bare field and ends on the last sub-unit's pad). A band
+unit is eight copies of the one MIM sub-unit cell (`ring_mim_unit`: capm 1.6 x 1.6 um, 3 x 3
+via3, met4 pad) in 2 x 4 on one met3 bottom plate
 (4.32 x 9.2 um); a vernier sub-unit is the same cell on a plate of its own (1.88 um square), so the
 16 sub-units and a band unit's 8 are the same drawn capacitor. Under each plate its 200 kohm
 bleeder is snaked in six xhigh-poly legs (centreline 36.75 um, which Magic extracts as l = 35:
@@ -109,11 +110,15 @@ point of `benches/measure/osc.py` (the factor's deck):
 | stage pitch 17.8 um (18.2) | 895.1 | 0.631 |
 
 Tried and not kept: track pitch 0.42 um (893.8 MHz, no gain over 0.48) and 0.56 um (891.7); stage
-pitch 17.4 um (895.4 MHz, no gain over 17.8, less room in the strip).
+pitch 17.4 um (895.4 MHz, no gain over 17.8, less room in the strip); the tracks' cyclic phase
+order turned so that the long tracks run least beside others (n0 p1 n2 p3 p0 n1 p2 n3: 75 um of
+neighbouring runs against 103): 894.4 MHz, no gain (the tracks' crossings with the drain, gate and
+spine lines weigh as much as their side-by-side runs).
 
 Not tried: the stages in two rows (the ring's closing tracks, n3 and p3 from stage 3 back to stage 0,
 and the tracks beside them carry the largest node-to-node capacitance; in one row any order of the
 four stages has the same total track length, about twice the row's span, so folding the order
-alone gains nothing); BAND lines on met5 over the strip (a narrower strip, a shorter plate-to-switch
+alone gains nothing; the eight node tracks now total 285 um, and at about 0.085 fF/um to ground
+and neighbours, halving them would take about 1.4 fF off each node, some 3 % at the top); BAND lines on met5 over the strip (a narrower strip, a shorter plate-to-switch
 strap); the 1.6 um gap between columns cut to the 1.2 um that the MIM rules allow; node tracks
 over the device rows (the channel is now 3.7 um high, from 5.8).
