@@ -283,16 +283,16 @@ def build():
     def place_mim(x, y):
         top.insert(db.DCellInstArray(mim.cell_index(), db.DTrans(db.DVector(g(x), g(y)))))
 
-    XL = X0 - 12.2                  # block's left edge
-    XR = X0 + 4 * S + 10.0          # block's right edge
+    XL = X0 - 6.8                   # block's left edge
+    XR = X0 + 4 * S + 7.0           # block's right edge
     xs = lambda k, x: X0 + k * S + x            # p half (left) of stage k
     xm = lambda k, x: X0 + k * S + (S - x)      # its mirror: n half (right)
 
     # ------------------------------------------------------------------ rails and wells
-    tap_strip(d, "n", X0 - 7.2, XR - 0.6, 0.1)               # VDD n-tap strip in the main nwell
-    d.box("m1", X0 - 7.3, Y_VDD[0], XR - 0.5, Y_VDD[1])
-    d.box("nwell", X0 - 7.6, -0.4, XR - 0.2, Y_PTOP + 0.25)   # main nwell: ring PMOS, XMIP, buffer
-    d.box("m2", X0 - 11.3, Y_VR[0], X0 + 4 * S - 0.5, Y_VR[1])   # VR rail
+    tap_strip(d, "n", X0 + 2.0, XR - 0.6, 0.1)               # VDD n-tap strip in the main nwell
+    d.box("m1", X0 + 0.6, Y_VDD[0], XR - 0.5, Y_VDD[1])
+    d.box("nwell", X0 + 1.8, -0.4, XR - 0.2, Y_PTOP + 0.25)   # main nwell: ring PMOS, buffer
+    d.box("m2", X0 - 2.4, Y_VR[0], X0 + 4 * S - 0.5, Y_VR[1])   # VR rail
     tap_strip(d, "p", XL + 0.4, XR - 0.4, 15.8 + DY)        # VSS p-tap strip
     d.box("m1", XL + 0.3, Y_VSS[0], XR - 0.3, Y_VSS[1])
     # one implant over each core row (devices closer than the implant spacing)
@@ -376,11 +376,14 @@ def build():
             t_ends[other].append(X(k, 5.2))
 
     # ------------------------------------------------------------------ RUN inverter and clamps
+    # Left to right: the RUN inverter (its own VDD n-well), XMRP in its n-well tied to VR right
+    # beside stage 0 (n0 runs 1.4 um left of X0, not 10), and XMRN in stage 0's free middle (p0
+    # does not leave the stage); runb, static, runs to it on a track free there.
     # XMRP: PMOS 3 x 4.0 in its own nwell tied to VR (bulk VR), drains n0, gate RUN
     # the clamps hold a static state: their drains (ring nodes) carry met1 only at the end where it
     # leaves for the track, so that the node's metal does not run beside the sources' (li carries 4 um)
     dstub = (Y_PTOP - 0.6, Y_PTOP)
-    rp, _ = d.mos("p", X0 - 11.0, Y_PTOP - 4.0, 4.0, 0.15, 3, PBAR, pads=X0 - 11.3,
+    rp, _ = d.mos("p", X0 - 2.0, Y_PTOP - 4.0, 4.0, 0.15, 3, PBAR, pads=X0 - 2.3,
                   stubs={1: dstub, 3: dstub})
     for x in (rp[0], rp[2]):
         pmos_src_vr(x)
@@ -388,54 +391,63 @@ def build():
         d.box("m1", x - 0.13, Y_PTOP - 0.3, x + 0.13, track_y(node_t["n0"]) + 0.2)
         tap_to(node_t["n0"], x)
         t_ends["n0"].append(x)
-    d.box("nwell", X0 - 11.8, -0.4, X0 - 8.9, Y_PTOP + 0.25)
-    tap_strip(d, "n", X0 - 11.2, X0 - 9.4, 0.1)
-    d.box("m1", X0 - 11.3, Y_VDD[0], X0 - 9.3, Y_VDD[1])
+    d.box("nwell", X0 - 2.6, -0.4, X0 + 0.5, Y_PTOP + 0.25)     # 1.3 from each VDD n-well
+    tap_strip(d, "n", X0 - 2.2, X0 - 0.4, 0.1)
+    d.box("m1", X0 - 2.5, Y_VDD[0], X0 + 0.3, Y_VDD[1])
     d.box("m1", rp[2] - 0.13, Y_VDD[0], rp[2] + 0.13, Y_VR[0] + 0.1)   # its n-tap on VR
-    gate_line(X0 - 11.3, Y_PTOP + 0.275, track_y(T_RUN))
-    # XMIP / XMIN: RUN inverter (VDD), output runb
-    ip, _ = d.mos("p", X0 - 6.5, Y_PTOP - 1.0, 1.0, 0.15, 1, PBAR, pads=X0 - 6.8)
+    gate_line(X0 - 2.3, Y_PTOP + 0.275, track_y(T_RUN))
+    # XMIP / XMIN: RUN inverter (VDD, its own n-well and tap), output runb
+    ip, _ = d.mos("p", X0 - 5.3, Y_PTOP - 1.0, 1.0, 0.15, 1, PBAR, pads=X0 - 5.6)
+    d.box("nwell", X0 - 6.2, -0.4, X0 - 3.9, Y_PTOP + 0.25)
+    tap_strip(d, "n", X0 - 5.8, X0 - 4.1, 0.1)
+    d.box("m1", X0 - 5.9, Y_VDD[0], X0 - 4.0, Y_VDD[1])
+    d.box("m2", X0 - 4.3 - 0.16, 0.05, X0 + 0.9 + 0.16, 0.55)   # VDD over XMRP's tap to the main rail
+    d.via12(X0 - 4.3, (Y_VDD[0] + Y_VDD[1]) / 2)
+    d.via12(X0 + 0.9, (Y_VDD[0] + Y_VDD[1]) / 2)
     pmos_src_vdd(ip[0], Y_PTOP - 1.0)
-    inn, _ = d.mos("n", X0 - 6.5, Y_NBOT, 0.5, 0.15, 1, NBAR, pads=X0 - 6.8)
+    inn, _ = d.mos("n", X0 - 5.3, Y_NBOT, 0.5, 0.15, 1, NBAR, pads=X0 - 5.6)
     nmos_src_vss(inn[0], Y_NBOT + 0.5)
     drain_line(ip[1])
-    gate_line(X0 - 6.8)
-    tap_to(T_RUN, X0 - 6.8)
-    tap_to(T_RUN, X0 - 11.3)
-    track(d, T_RUN, X0 - 11.9, X0 - 6.8)
-    d.label("m2", "RUN", X0 - 11.8, track_y(T_RUN))
+    gate_line(X0 - 5.6)
+    tap_to(T_RUN, X0 - 5.6)
+    tap_to(T_RUN, X0 - 2.3)
+    track(d, T_RUN, XL + 0.1, X0 - 2.3)
+    d.label("m2", "RUN", XL + 0.2, track_y(T_RUN))
     tap_to(T_RUNB, ip[1])
-    # XMRN: NMOS 2 x 3.0, drain p0, gate runb
-    rn, _ = d.mos("n", X0 - 4.085, Y_NBOT, 3.0, 0.15, 2, NBAR, pads=X0 - 4.4,
+    # XMRN: NMOS 2 x 3.0, drain p0, gate runb, in stage 0's middle
+    rn, _ = d.mos("n", X0 + 6.6, Y_NBOT, 3.0, 0.15, 2, NBAR, pads=X0 + 6.3,
                   stubs={1: (Y_NBOT, Y_NBOT + 0.6)})
     nmos_src_vss(rn[0], Y_NBOT + 3.0)
     nmos_src_vss(rn[2], Y_NBOT + 3.0)
     d.box("m1", rn[1] - 0.13, track_y(node_t["p0"]) - 0.2, rn[1] + 0.13, Y_NBOT + 0.3)
     tap_to(node_t["p0"], rn[1])
     t_ends["p0"].append(rn[1])
-    gate_line(X0 - 4.4, track_y(T_RUNB), Y_NBOT - 0.275)
-    tap_to(T_RUNB, X0 - 4.4)
-    track(d, T_RUNB, ip[1], X0 - 4.4)
+    gate_line(X0 + 6.3, track_y(T_RUNB), Y_NBOT - 0.275)
+    tap_to(T_RUNB, X0 + 6.3)
+    track(d, T_RUNB, ip[1], X0 + 6.3)
 
     # ------------------------------------------------------------------ output buffer
     B = X0 + 4 * S
-    # B1: p3 -> b1 (PMOS 2, NMOS 2); D1: n3 -> d1 (dummy)
-    b1p, _ = d.mos("p", B + 1.0, Y_PTOP - 2.0, 2.0, 0.15, 1, PBAR, pads=B + 0.7)
-    b1n, _ = d.mos("n", B + 1.0, Y_NBOT, 2.0, 0.15, 1, NBAR, pads=B + 0.7)
+    # B1: p3 -> b1 (PMOS 2, NMOS 2); D1: n3 -> d1 (dummy): in stage 3's free middle, so that p3 and
+    # n3 end inside stage 3; b1 (not a ring node) runs on to B2
+    bx, dx = X0 + 3 * S + 6.2, X0 + 3 * S + 10.0
+    b1p, _ = d.mos("p", bx, Y_PTOP - 2.0, 2.0, 0.15, 1, PBAR, pads=bx - 0.3)
+    b1n, _ = d.mos("n", bx, Y_NBOT, 2.0, 0.15, 1, NBAR, pads=bx - 0.3)
     pmos_src_vdd(b1p[0], Y_PTOP - 2.0)
     nmos_src_vss(b1n[0], Y_NBOT + 2.0)
     drain_line(b1p[1])
-    gate_line(B + 0.7)
-    tap_to(node_t["p3"], B + 0.7)
-    t_ends["p3"].append(B + 0.7)
-    d1p, _ = d.mos("p", B + 2.6, Y_PTOP - 2.0, 2.0, 0.15, 1, PBAR, pads=B + 2.3)
-    d1n, _ = d.mos("n", B + 2.6, Y_NBOT, 2.0, 0.15, 1, NBAR, pads=B + 2.3)
+    gate_line(bx - 0.3)
+    tap_to(node_t["p3"], bx - 0.3)
+    t_ends["p3"].append(bx - 0.3)
+    d1p, _ = d.mos("p", dx, Y_PTOP - 2.0, 2.0, 0.15, 1, PBAR, pads=dx - 0.3)
+    d1n, _ = d.mos("n", dx, Y_NBOT, 2.0, 0.15, 1, NBAR, pads=dx - 0.3)
     pmos_src_vdd(d1p[0], Y_PTOP - 2.0)
     nmos_src_vss(d1n[0], Y_NBOT + 2.0)
     drain_line(d1p[1])
-    gate_line(B + 2.3)
-    tap_to(node_t["n3"], B + 2.3)
-    t_ends["n3"].append(B + 2.3)
+    gate_line(dx - 0.3)
+    tap_to(node_t["n3"], dx - 0.3)
+    t_ends["n3"].append(dx - 0.3)
+    B -= 3.0                                    # B2 and B3 right of stage 3
     # B2: b1 -> b2 (PMOS 2 x 3.0, NMOS 4.0)
     b2p, _ = d.mos("p", B + 4.3, Y_PTOP - 3.0, 3.0, 0.15, 2, PBAR, pads=B + 4.0)
     b2n, _ = d.mos("n", B + 4.3, Y_NBOT, 4.0, 0.15, 1, NBAR, pads=B + 4.0)
@@ -584,9 +596,9 @@ def build():
             d.label("m2", name, lx, Y_TOP - 0.3)
             pins.append(name)
 
-    d.label("m1", "VDD", X0 - 7.0, (Y_VDD[0] + Y_VDD[1]) / 2)
+    d.label("m1", "VDD", X0 + 2.5, (Y_VDD[0] + Y_VDD[1]) / 2)
     d.label("m1", "VSS", XL + 0.5, (Y_VSS[0] + Y_VSS[1]) / 2)
-    d.label("m2", "VR", X0 - 11.1, (Y_VR[0] + Y_VR[1]) / 2)
+    d.label("m2", "VR", X0 - 2.2, (Y_VR[0] + Y_VR[1]) / 2)
     d.box("boundary", XL, -0.6, XR, Y_TOP)
     return ly, top
 
