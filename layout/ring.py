@@ -494,15 +494,18 @@ def build():
     pins = []
     for k in range(4):
         xcen = X0 + k * S + S / 2             # strip centre (9.1)
-        lines_l = [xs(k, 6.5 + 0.46 * j) for j in range(4)]
-        lines_r = [xm(k, 6.5 + 0.46 * j) for j in range(4)]
+        # BAND lines in the strip's middle at a 0.42 um pitch, clear of the switches beside the
+        # plates and of the VDD via stacks on the strip's centre; the BAND_V lines (vias in the
+        # vernier rows) outside, away from the vernier switches on the centre
+        lines_l = [xs(k, x) for x in (7.94, 8.36, 7.1, 7.52)]
+        lines_r = [xm(k, x) for x in (7.94, 8.36, 7.1, 7.52)]
         names_l = [f"BAND_T{k}", f"BAND_T{k + 4}", f"BAND_V{2 * k}", f"BAND_V{2 * k + 8}"]
         names_r = [f"BAND_T{k + 8}", f"BAND_T{k + 12}" if k + 12 <= 13 else None,
                    f"BAND_V{2 * k + 1}", f"BAND_V{2 * k + 9}"]
         line_y0 = {}
         # strip nwell and VDD met3 line (down into the core to the VDD rail)
         ytop_k = y_vern[k] + 2 * (VP + 1.6)
-        d.box("nwell", xcen - 0.9, YCOL - 0.3, xcen + 0.9, ytop_k - 0.2)
+        d.box("nwell", xs(k, 5.42), YCOL - 0.3, xm(k, 5.42), ytop_k - 0.2)
         d.box("m3", xcen - 0.2, (Y_VDD[0] + Y_VDD[1]) / 2 - 0.25, xcen + 0.2, ytop_k - 0.5)
         d.stack(xcen, (Y_VDD[0] + Y_VDD[1]) / 2, 3)
         # met4 spines of p_k and n_k
@@ -532,31 +535,40 @@ def build():
                 # bleeder's VSS end to the VSS line between the stages
                 xv = X0 + k * S if not mirror else X0 + (k + 1) * S
                 d.box("m1", min(vss_x, xv), y0 + 1.1, max(vss_x, xv), y0 + 1.5)
-                # tab from the plate to the strip, via stack, met1 to the switch drain and bleeder
-                xt = X(k, 5.85)
-                d.box("m3", min(xt, X(k, 4.9)) - 0.25, y0 + 0.95, max(xt, X(k, 4.9)) + 0.25, y0 + 1.65)
-                d.stack(xt, y0 + 1.3, 3)
-                cb[half] = (xt, cb_x)
-            # switch pair: D(cb_p) g S(VDD) g D(cb_n), 2 x 4.0, gates joined, pad left (u 0, 1) or right
-            left = u < 2
-            padx = xcen - 0.585 - 0.3 if left else xcen + 0.585 + 0.3
-            # drains: met1 only where the strap lands (the li carries 4 um; the switch is off at the top)
-            stub = (y0 + 1.0, y0 + 1.6)
-            sw, _ = d.mos("p", xcen - 0.585, y0 + 1.0, 4.0, 0.15, 2, "top", pads=padx,
-                          stubs={0: stub, 2: stub})
-            for half in "pn":
-                xt, cbx = cb[half]
-                xdrain = sw[0] if half == "p" else sw[2]
-                d.box("m1", min(xt, cbx, xdrain), y0 + 1.1, max(xt, cbx, xdrain), y0 + 1.5)
-            d.stack(sw[1], y0 + 3.0, 3)
-            # n-tap below the switch, joined to the source strap
+                # the plate's switch right beside it (w 4, one finger, drain toward the plate): the
+                # plate's net is the tab, one via stack on the drain and 0.85 um of met1 to the
+                # bleeder, with no strap across the strip. Drain met1 only where the stack lands
+                # (the li carries 4 um; the switch is off at the top); gate pad away from the plate.
+                # (diffusion 0.6 um from the plate: its implant 0.39 from the bleeder's)
+                xdn = X(k, 5.865)
+                stub = (y0 + 1.0, y0 + 1.6)
+                if not mirror:
+                    sw, _ = d.mos("p", X(k, 5.72), y0 + 1.0, 4.0, 0.15, 1, "top", pads=X(k, 6.82),
+                                  stubs={0: stub})
+                else:
+                    sw, _ = d.mos("p", X(k, 6.45), y0 + 1.0, 4.0, 0.15, 1, "top", pads=X(k, 6.82),
+                                  stubs={1: stub})
+                d.box("m3", min(xdn, X(k, 4.9)) - 0.25, y0 + 0.95, max(xdn, X(k, 4.9)) + 0.25, y0 + 1.65)
+                d.stack(xdn, y0 + 1.3, 3)
+                d.box("m1", min(xdn, cb_x), y0 + 1.1, max(xdn, cb_x), y0 + 1.5)
+                # source to the VDD bar: via1 on the source, a met2 jog, via2 where the bar's met3
+                # keeps 1.34 um from the plate's capm (capm.11)
+                d.via12(X(k, 6.305), y0 + 3.0)
+                d.box("m2", min(X(k, 6.305), X(k, 6.62)) - 0.16, y0 + 2.87,
+                      max(X(k, 6.305), X(k, 6.62)) + 0.16, y0 + 3.13)
+                d.via23(X(k, 6.62), y0 + 3.0)
+            # VDD: one met3 bar across the strip from the two sources to the strip's VDD line
+            d.box("m3", xs(k, 6.62) - 0.25, y0 + 2.75, xm(k, 6.62) + 0.25, y0 + 3.25)
+            # n-tap of the strip's n-well at its centre, up to the VDD line
             tap_strip(d, "n", xcen - 0.5, xcen + 0.5, y0 + 0.2)
             d.box("m1", xcen - 0.13, y0 + 0.25, xcen + 0.13, y0 + 1.2)
-            # gate to its BAND_T line
+            d.stack(xcen, y0 + 1.0, 3)
+            # both gates to their BAND_T line, one met1 across the strip
+            left = u < 2
             name = names_l[u] if left else names_r[u - 2]
             lx = lines_l[u] if left else lines_r[u - 2]
             yg = y0 + 5.0 + 0.275
-            d.box("m1", min(lx, padx) - 0.145, yg - 0.145, max(lx, padx) + 0.145, yg + 0.145)
+            d.box("m1", xs(k, 6.82) - 0.145, yg - 0.145, xm(k, 6.82) + 0.145, yg + 0.145)
             d.via12(lx, yg)
             line_y0[name] = (lx, yg)
         # vernier rows
