@@ -6,17 +6,19 @@ Floorplan (x to the right, y up; um):
       phases; RUN, runb, b1, b2 and CK reuse tracks where no node runs), NMOS row (diff bottom at
       9.89), VSS p-tap rail. Stage k sits at X0 + k*S: its true half (p_k) on the left, its
       complement half (n_k) mirrored on the right; every inverter's PMOS and NMOS drains share one
-      vertical met1 line, every gate pair one vertical met1 line. RUN inverter and clamps to the
-      left of stage 0, output buffer to the right of stage 3.
-  columns, y >= 17.9: above each stage, p_k's capacitors (left), the switch strip (middle) and n_k's
+      vertical met1 line, every gate pair one vertical met1 line. RUN inverter and XMRP (own
+      n-wells) left of stage 0, XMRN in stage 0's middle; B1 and D1 in stage 3's middle, B2 and
+      B3 right of it, so that no ring node leaves the span of the stages it joins.
+  columns, y >= 15.5: above each stage, p_k's capacitors (left), the switch strip (middle) and n_k's
       capacitors (right). A band unit is 2 x 4 MIM sub-units (the cell mim_unit) on one met3
-      bottom plate, its 200 kohm bleeder snaked in poly under its own plate, its switch pair (one
-      2-finger PMOS, p and n drains, shared VDD source and BAND_T gate) in the strip beside it.
+      bottom plate, its 200 kohm bleeder snaked in poly under its own plate, its switch (one
+      finger, w 4, drain toward the plate) right beside it; the BAND lines in the strip's middle,
+      VDD from the strip's centre line by a met3 bar.
       The vernier's sub-units are single mim_unit cells on their own plates right above the
       column's own units (4 in columns 0 and 1, 3 in columns 2 and 3), under the node's spine.
       The node reaches its capacitors by one met4 spine straight up from its drain line.
       An off unit leaves its plate's net on the node: switch drains, bleeder contacts and the RUN
-      clamps' drains carry met1 only where their strap lands (li carries the rest).
+      clamps' drains carry met1 only where their via or strap lands (li carries the rest).
   BAND_T*/BAND_V* pins: met2 lines from the strips to the top edge. VDD, VSS, VR, RUN, CK: on the
       core's rails and tracks.
 
