@@ -609,3 +609,12 @@
 - Fix: not folded; the pitch, the channel and the plates' metal were cut instead (docs/layout.md).
   Two rows would shorten the sum (not tried).
 
+## Layout: the switches beside their plates first failed DRC
+- Cause: the first drawing put each band switch's diffusion 0.48 um from its plate: its p+ implant
+  came 0.29 um from the bleeder's (psdm.1, 0.38); the source's via stack put met3 0.95 um from the
+  plate's capm (capm.11, 1.34; capm.2b_a, 1.2 from the bottom plate); the BAND lines, moved to the
+  strip's middle, landed their vias on the vernier switches' drains (met1.2).
+- Fix: diffusion 0.6 um from the plate; the source goes up by via1, a met2 jog and via2 1.34 um
+  from the capm; the BAND lines at a 0.42 um pitch with the BAND_V lines outside, clear of the
+  vernier switches. DRC 0 in both decks, LVS match.
+

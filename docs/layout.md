@@ -133,10 +133,11 @@ spine lines weigh as much as their side-by-side runs). Track length is worth lit
 clamp and buffer moves took 24 um off n0, p0, p3 and n3 for 0.24 % (about 0.1 fF an um); the
 plates' metal was worth far more (28 off units at the top).
 
-Not tried: the stages in two rows (the ring's closing tracks, n3 and p3 from stage 3 back to stage 0,
-and the tracks beside them carry the largest node-to-node capacitance; in one row any order of the
-four stages has the same total track length, about twice the row's span, so folding the order
-alone gains nothing; the eight node tracks now total about 260 um, and at the 0.01 % an um that
-the clamp and buffer moves gave, halving them would gain about 1.3 %); BAND lines on met5 over the strip (a narrower strip, a shorter plate-to-switch
-strap); the 1.6 um gap between columns cut to the 1.2 um that the MIM rules allow; node tracks
-over the device rows (the channel is now 3.7 um high, from 5.8).
+Not tried: the stages in two rows (the ring's closing tracks, n3 and p3 from stage 3 back to
+stage 0, and the tracks beside them carry the largest node-to-node capacitance; in one row any
+order of the four stages has the same total track length, about twice the row's span, so folding
+the order alone gains nothing; the eight node tracks now total about 260 um, and at the 0.01 % an
+um that the clamp and buffer moves gave, halving them would gain about 1.3 %); the 1.6 um gap
+between columns cut to the 1.2 um that the MIM rules allow; node tracks over the device rows (the
+channel is now 3.7 um high, from 5.8); the switches' source metal cut like their drains' (it would
+add li resistance to an on switch, which the capacitance-only extraction would not show).
