@@ -111,7 +111,7 @@ point of `benches/measure/osc.py` (the factor's deck):
 
 | step | extracted MHz | factor |
 |---|---|---|
-| first round, on the 14-unit netlist (unit 14 removed) | 852.0 | 0.601 |
+| first round, on the 14-unit netlist (unit 14 removed) | 850.7 | 0.600 |
 | eight tracks (RUN, runb, b1, b2, CK on node tracks free at the ends): channel 1 um lower | 857.4 | 0.605 |
 | tracks 0.48 um apart (0.62) from y 5.75 (6.0): channel 1.2 um lower | 862.1 | 0.608 |
 | switch drains: met1 only at the strap | 878.2 | 0.619 |
@@ -122,8 +122,9 @@ point of `benches/measure/osc.py` (the factor's deck):
 | XMRP beside stage 0, XMRN in stage 0's middle, B1 and D1 in stage 3's middle | 897.2 | 0.633 |
 | each band switch beside its plate, the BAND lines in the strip's middle | 910.4 | 0.642 |
 
-(The last row's full run, above, gives 911.96: the factor's deck settles a little longer than this
-single point.)
+These single points were run with a guess of 900 MHz, so a maximum step of 1/50 of 1.11 ns; the
+factor's own run (the table above) guesses 1500 MHz and steps finer, and gives 852.04 for the first
+row and 911.96 for the last.
 
 Tried and not kept: track pitch 0.42 um (893.8 MHz, no gain over 0.48) and 0.56 um (891.7); stage
 pitch 17.4 um (895.4 MHz, no gain over 17.8, less room in the strip); the tracks' cyclic phase
