@@ -497,8 +497,8 @@ def build():
     for k in range(4):
         xcen = X0 + k * S + S / 2             # strip centre (9.1)
         # BAND lines in the strip's middle at a 0.42 um pitch, clear of the switches beside the
-        # plates and of the VDD via stacks on the strip's centre; the BAND_V lines (vias in the
-        # vernier rows) outside, away from the vernier switches on the centre
+        # plates and of the VDD via stacks on the strip's centre; the BAND_V lines outside, next
+        # to the vernier switches' gate pads
         lines_l = [xs(k, x) for x in (7.94, 8.36, 7.1, 7.52)]
         lines_r = [xm(k, x) for x in (7.94, 8.36, 7.1, 7.52)]
         names_l = [f"BAND_T{k}", f"BAND_T{k + 4}", f"BAND_V{2 * k}", f"BAND_V{2 * k + 8}"]
@@ -583,27 +583,33 @@ def build():
                 px = X(k, 2.96 - VP / 2) if not mirror else X(k, 2.96 - VP / 2) - VP
                 d.box("m3", px, yv, px + VP, yv + VP)
                 place_mim(px + 0.14, yv + 0.14)
-                xt = X(k, 5.85)
-                d.box("m3", min(xt, X(k, 3.5)) - 0.25, yv + 0.6, max(xt, X(k, 3.5)) + 0.25, yv + 1.3)
-                d.stack(xt, yv + 0.95, 3)
-            # D(cbv_p) g1 S g2 D(cbv_n), w 0.5, gate 1 to the left group, gate 2 to the right
-            x0 = xcen - 0.585
-            pl, pr = x0 - 0.3, x0 + 1.17 + 0.3
-            sv, _ = d.mos("p", x0, yv + 0.7, 0.5, 0.15, 2, None,
-                          bars=[("top", pl), ("bot", pr)])
-            for half, xdrain in (("p", sv[0]), ("n", sv[2])):
-                xt = xs(k, 5.85) if half == "p" else xm(k, 5.85)
-                d.box("m1", min(xt, xdrain) - 0.13, yv + 0.8, max(xt, xdrain) + 0.13, yv + 1.1)
-            d.box("m1", sv[1] - 0.16, yv + 0.55, sv[1] + 0.16, yv + 1.35)
-            d.stack(sv[1], yv + 0.95, 3)
-            tap_strip(d, "n", xcen - 0.5, xcen + 0.5, yv - 0.35)
-            d.box("m1", xcen - 0.13, yv - 0.3, xcen + 0.13, yv + 0.6)
-            for side, px_, names, lines in (("top", pl, names_l, lines_l), ("bot", pr, names_r, lines_r)):
+                # its switch beside it as a band unit's (w 0.5, one finger, drain toward the plate):
+                # tab, one via stack on the drain; gate pad away from the plate, to its BAND_V line
+                xdn = X(k, 5.865)
+                if not mirror:
+                    d.mos("p", X(k, 5.72), yv + 0.7, 0.5, 0.15, 1, "top", pads=X(k, 6.82))
+                else:
+                    d.mos("p", X(k, 6.45), yv + 0.7, 0.5, 0.15, 1, "top", pads=X(k, 6.82))
+                d.box("m3", min(xdn, X(k, 3.5)) - 0.25, yv + 0.6, max(xdn, X(k, 3.5)) + 0.25, yv + 1.3)
+                d.stack(xdn, yv + 0.95, 3)
+                # source: met1 up past the gate bar, via1 and a met2 jog clear of the drain's
+                # stack, via2 under the row's VDD bar (0.3 um of met3 spacing above the tab)
+                xsrc, xv2 = X(k, 6.305), X(k, 6.55)
+                d.box("m1", xsrc - 0.13, yv + 0.9, xsrc + 0.13, yv + 1.96)
+                d.via12(xsrc, yv + 1.8)
+                d.box("m2", min(xsrc, xv2) - 0.16, yv + 1.65, max(xsrc, xv2) + 0.2, yv + 2.05)
+                d.via23(xv2, yv + 1.85)
+                names, lines = (names_l, lines_l) if not mirror else (names_r, lines_r)
                 name, lx = names[2 + v], lines[2 + v]
-                yg = yv + 1.2 + 0.275 if side == "top" else yv + 0.7 - 0.275
-                d.box("m1", min(lx, px_) - 0.145, yg - 0.145, max(lx, px_) + 0.145, yg + 0.145)
+                yg = yv + 1.2 + 0.275
+                d.box("m1", min(lx, X(k, 6.82)) - 0.145, yg - 0.145, max(lx, X(k, 6.82)) + 0.145, yg + 0.145)
                 d.via12(lx, yg)
                 line_y0[name] = (lx, yg)
+            d.box("m3", xs(k, 6.55) - 0.25, yv + 1.6, xm(k, 6.55) + 0.25, yv + 2.1)   # VDD bar
+            # n-tap of the strip's n-well on the centre, up to the VDD line
+            tap_strip(d, "n", xcen - 0.5, xcen + 0.5, yv - 0.35)
+            d.box("m1", xcen - 0.13, yv - 0.3, xcen + 0.13, yv + 0.6)
+            d.stack(xcen, yv + 0.4, 3)
         for name, (lx, yy) in line_y0.items():
             d.box("m2", lx - 0.1, yy - 0.13, lx + 0.1, Y_TOP)
             d.box("m2", lx - 0.14, Y_TOP - 0.6, lx + 0.14, Y_TOP)
