@@ -15,7 +15,8 @@ Floorplan (x to the right, y up; um):
       finger, w 4, drain toward the plate) right beside it; the BAND lines in the strip's middle,
       VDD from the strip's centre line by a met3 bar.
       The vernier's sub-units are single mim_unit cells on their own plates right above the
-      column's own units (4 in columns 0 and 1, 3 in columns 2 and 3), under the node's spine.
+      column's own units (4 in columns 0 and 1, 3 in columns 2 and 3), under the node's spine,
+      each with its switch (w 0.5) beside it as a band unit's.
       The node reaches its capacitors by one met4 spine straight up from its drain line.
       An off unit leaves its plate's net on the node: switch drains, bleeder contacts and the RUN
       clamps' drains carry met1 only where their via or strap lands (li carries the rest).

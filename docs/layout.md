@@ -30,26 +30,26 @@ joins: n0 starts 1.4 um left of stage 0 (10.4 before), p3 and n3 end inside stag
 In each stage the true half (p_k) is on the left and the complement half (n_k) mirrored on the
 right; each inverter's PMOS and NMOS drains share one vertical met1 line and its gates another.
 
-A column: band units stacked at a 10.8 um pitch, stage k holding units k, k+4, k+8 and (stages 0
-and 1) k+12; right above its own units, the node's two vernier sub-units, each straight under the
-node's met4 spine (so the spine crosses no bare field and ends on the last sub-unit's pad). A band
-unit is eight copies of the one MIM sub-unit cell (`ring_mim_unit`: capm 1.6 x 1.6 um, 3 x 3
-via3, met4 pad) in 2 x 4 on one met3 bottom plate
-(4.32 x 9.2 um); a vernier sub-unit is the same cell on a plate of its own (1.88 um square), so the
-16 sub-units and a band unit's 8 are the same drawn capacitor. Under each plate its 200 kohm
-bleeder is snaked in six xhigh-poly legs (centreline 36.75 um, which Magic extracts as l = 35:
-it takes one width off each bend). Each band unit's switch (w = 4, one finger) sits right beside
-its plate in the strip between a stage's two columns, drain toward the plate: the plate's net is
-its met3 tab, one via stack on the switch's drain and 0.85 um of met1 to the bleeder's contact.
-One n-well spans the strip, tapped on its centre under each unit; the sources reach the strip's
-VDD line (met3, on the centre, down into the core) by one met3 bar a unit, whose via2 keeps 1.34
-um from the plate's capm. The eight BAND lines run up the strip's middle in met2 (pitch 0.42),
-the BAND_V lines outside the BAND_T lines, clear of the vernier switches (w = 0.5, two 2-finger
-pairs with separate gates on the centre). Each unit's two switches share one met1 gate line
-across the strip. The switch drains and both bleeder contacts carry met1 only where the via or
-the strap lands (0.6 um; the li strap carries the rest of the 4 um drain and of the 2 um
-contact), and so do the RUN clamps' drains (static), at their track end. The VSS lines between
-the columns end at the top bleeder's strap.
+A column: band units stacked at a 10.8 um pitch, stage k holding units k, k+4, k+8 and (stages 0 and
+1) k+12; right above its own units, the node's two vernier sub-units, each straight under the node's
+met4 spine (so the spine crosses no bare field and ends on the last sub-unit's pad). A band unit is
+eight copies of the one MIM sub-unit cell (`ring_mim_unit`: capm 1.6 x 1.6 um, 3 x 3 via3, met4 pad)
+in 2 x 4 on one met3 bottom plate (4.32 x 9.2 um); a vernier sub-unit is the same cell on a plate of
+its own (1.88 um square), so the 16 sub-units and a band unit's 8 are the same drawn capacitor.
+Under each plate its 200 kohm bleeder is snaked in six xhigh-poly legs (centreline 36.75 um, which
+Magic extracts as l = 35: it takes one width off each bend). Each band unit's switch (w = 4, one
+finger) sits right beside its plate in the strip between a stage's two columns, drain toward the
+plate: the plate's net is its met3 tab, one via stack on the switch's drain and 0.85 um of met1 to
+the bleeder's contact. One n-well spans the strip, tapped on its centre under each unit; the sources
+reach the strip's VDD line (met3, on the centre, down into the core) by one met3 bar a unit, whose
+via2 keeps 1.34 um from the plate's capm. The eight BAND lines run up the strip's middle in met2
+(pitch 0.42), the BAND_V lines outside the BAND_T lines, next to the vernier switches' gate pads.
+Each unit's two switches share one met1 gate line across the strip. Each vernier sub-unit's switch
+(w = 0.5, one finger) sits beside its plate in the same way, its source reaching a VDD bar of its
+row by via1, a met2 jog and via2 (clear of the drain's stack). The switch drains and both bleeder
+contacts carry met1 only where the via or the strap lands (0.6 um; the li strap carries the rest of
+the 4 um drain and of the 2 um contact), and so do the RUN clamps' drains (static), at their track
+end. The VSS lines between the columns end at the top bleeder's strap.
 
 ## Why the nodes are short
 
@@ -75,8 +75,8 @@ build/signoff/ring/spec/values.csv):
 | DRC, Magic's full rules (`drc(full)`) | 0 |
 | LVS (Magic, Netgen, signoff's compare) | match (160 devices and 35 ports) |
 | ring.area_um2 | 5737.3 (6636.7 in the first round) |
-| ring.wiring_fF (every extracted capacitor) | 650.2 |
-| ring_ceiling, f_vdd_mhz (>= 800) | tt 1329.7, ss 1035.9, ff 1690.8 |
+| ring.wiring_fF (every extracted capacitor) | 647.3 |
+| ring_ceiling, f_vdd_mhz (>= 800) | tt 1340.7, ss 1044.6, ff 1704.2 |
 
 ring.wiring_fF rose from 588.6: the strip's n-well now spans the strip (VDD to VSS 219 fF, from
 111) and the BAND lines run over it (BAND to VDD 35 fF, from 12); both are static nets.
@@ -87,18 +87,18 @@ or 14.9 fF (stages 0, 1) to the node's own bottom plates (in parallel with the M
 to VSS (substrate), 2.1 to 3.4 fF to VR, 1.1 to 1.7 fF to VDD, 2.9 to 11.1 fF to other nodes (n3,
 n0 and p3 most: the tracks that close the ring run beside the others). Each band unit's bottom
 plate has 1.4 fF to VSS and 0.9 fF to VDD (2.3 and 1.0 in the first round), which an off unit puts
-in series with its MIM.
+in series with its MIM; each vernier sub-unit's, 0.3 and 0.2 fF.
 
 `python3 benches/measure/osc.py --corner C --drawn build/extracted/ring.spice` (the sweep's DCR
 and deck, CK loaded by 120 fF; bare = cells/ring.spice without wire loads):
 
 | corner | top: band 15, u 255, bare / extracted (MHz) | drawn_factor_top | bottom: band 0, u 0, bare / extracted (MHz) | drawn_factor_bottom |
 |---|---|---|---|---|
-| ss | 1417.98 / 911.96 | 0.643 | 211.44 / 188.22 | 0.890 |
-| tt | 1887.39 / 1193.54 | 0.632 | 326.54 / 284.00 | 0.870 |
-| ff | 2459.36 / 1527.36 | 0.621 | 506.51 / 426.58 | 0.842 |
+| ss | 1417.98 / 919.70 | 0.649 | 211.44 / 188.21 | 0.890 |
+| tt | 1887.39 / 1203.49 | 0.638 | 326.54 / 283.99 | 0.870 |
+| ff | 2459.36 / 1539.61 | 0.626 | 506.51 / 426.56 | 0.842 |
 
-- F5 and R6, the top: the ss top keeps 0.643 of the bare ring (F5: >= 0.62) and runs at 912 MHz
+- F5 and R6, the top: the ss top keeps 0.649 of the bare ring (F5: >= 0.62) and runs at 920 MHz
   extracted (R6: >= 880 MHz).
 - R6, the bottom: band 0 at u 0 extracted at ff is 426.6 MHz, within 455 MHz. The extraction is
   capacitance only: the li that now carries the switch drains (about 0.1 kohm beside a switch of
@@ -121,17 +121,31 @@ point of `benches/measure/osc.py` (the factor's deck):
 | stage pitch 17.8 um (18.2) | 895.1 | 0.631 |
 | XMRP beside stage 0, XMRN in stage 0's middle, B1 and D1 in stage 3's middle | 897.2 | 0.633 |
 | each band switch beside its plate, the BAND lines in the strip's middle | 910.4 | 0.642 |
+| each vernier switch beside its plate | 918.2 | 0.648 |
 
 These single points were run with a guess of 900 MHz, so a maximum step of 1/50 of 1.11 ns; the
 factor's own run (the table above) guesses 1500 MHz and steps finer, and gives 852.04 for the first
-row and 911.96 for the last.
+row and 919.70 for the last.
 
-Tried and not kept: track pitch 0.42 um (893.8 MHz, no gain over 0.48) and 0.56 um (891.7); stage
-pitch 17.4 um (895.4 MHz, no gain over 17.8, less room in the strip); the tracks' cyclic phase
-order turned so that the long tracks run least beside others (n0 p1 n2 p3 p0 n1 p2 n3: 75 um of
-neighbouring runs against 103): 894.4 MHz, no gain (the tracks' crossings with the drain, gate and
-spine lines weigh as much as their side-by-side runs). Track length is worth little here: the
-clamp and buffer moves took 24 um off n0, p0, p3 and n3 for 0.24 % (about 0.1 fF an um); the
+The vernier on the drawn ring (ss, u 128, single points as above; ratio = the vernier's period
+change over the band step, swap = T(b, 16 off) - T(b + 1, all on) in % of the band step):
+
+| drawing | band 8: ratio, swap | band 13: ratio, swap |
+|---|---|---|
+| vernier switches on the strip's centre (the commit before the last row) | 0.878, 12.2 % | 0.854, 14.6 % |
+| vernier switches beside their plates (now) | 0.924, 7.6 % | 0.905, 9.5 % |
+
+The bare schematic leaves 2 to 5 % (cells/ring.spice); the drawn ring's larger swap is the band
+units' plate metal, which the sub-units carry less of. The logic learns the swap; the oscillator
+bench on the extracted ring (signoff/secal.toml) measures it.
+
+Tried and not kept: wider gaps beside the n3 and p3 tracks (0.12 to 0.36 um more, channel 0.36 um
+higher): 909.9 against 910.5 MHz; track pitch 0.42 um (893.8 MHz, no gain over 0.48) and 0.56 um
+(891.7); stage pitch 17.4 um (895.4 MHz, no gain over 17.8, less room in the strip); the tracks'
+cyclic phase order turned so that the long tracks run least beside others (n0 p1 n2 p3 p0 n1 p2 n3:
+75 um of neighbouring runs against 103): 894.4 MHz, no gain (the tracks' crossings with the drain,
+gate and spine lines weigh as much as their side-by-side runs). Track length is worth little here:
+the clamp and buffer moves took 24 um off n0, p0, p3 and n3 for 0.24 % (about 0.1 fF an um); the
 plates' metal was worth far more (28 off units at the top).
 
 Not tried: the stages in two rows (the ring's closing tracks, n3 and p3 from stage 3 back to
