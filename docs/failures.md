@@ -600,7 +600,8 @@
   switch's drain met1 running its full 4 um beside the source's VDD met1 (0.85 fF to VDD) and the
   bleeder contact's 2.2 um met1 column most of the rest (Magic on single pieces left out).
 - Fix: the switch drains and the bleeder contacts carry met1 only where the strap lands, the li
-  carrying the rest: 2.6 fF a plate, ss top 862 to 883 MHz extracted.
+  carrying the rest: 2.6 fF a plate, ss top 862 to 883 MHz extracted; then each switch beside its
+  plate (no strap across the strip): 2.3 fF, 910 MHz.
 
 ## Layout: folding the stage order does not shorten the tracks
 - Cause: in one row, any order of the four stages has the same total track length (about twice
