@@ -488,7 +488,7 @@ def main():
                     help="only compare the ring with and without its wire loads (band 15, u 128)")
     ap.add_argument("--drawn", metavar="EXTRACTED_NETLIST",
                     help="only the drawing's speed factor: bare schematic ring against this extracted "
-                         "ring (signoff extract), band 16 at u 255 and band 0 at u 0")
+                         "ring (signoff extract), band 15 (the top) at u 255 and band 0 at u 0")
     a = ap.parse_args()
     if a.plot:
         with open(a.plot[0]) as f:
