@@ -14,7 +14,7 @@ real-number model of `model/` around the real RTL; "transistor loop" is `benches
 | R3 retimed pulses carry the arbiter's sign; strobe on FCLK's falling edge | `benches/retimer.sp` run inside `benches/measure/det.py` (bench `blocks`, every corner): 150 ps pulses 1 ps apart, both orders; `benches/detector.sp` drives FCLK from its own FB | r3_ok = 1 at tt, ss and ff (`python3 benches/measure/det.py --corner C`) | built |
 | R4 one crossing of W, PROP and band into PSC; every DCR input changes on one PSC edge | assertion in every model run (`assert_errors`) and in the stand-in loop tests (`tests/run_logic.py`); `dco_code` unit test | assert_errors = 0 in every blocks model run at tt, ss, ff; 25 of 25 logic tests pass. The integrator held at k + 0.95 and k + 0.05: not run | built; the k + 0.95 / k + 0.05 run is open (`r4_fraction_run`) |
 | R5 search in ≤ 5 windows: false position on the period, start from the reset band and the end it points to | model prints `search_windows` for every run and `windows_max` over all runs at every N and corner (F12) | windows_max 4 / 4 / 3 (blocks) | built |
-| R6 range after extraction and no band wrap | `benches/measure/osc.py` prints `f_high_mhz` and `f_low_mhz` (bench `blocks`); stand-in tests `loop_rail_band15`, `loop_rail_band0`; model runs with the table scaled to park at each end | f(15, 255) = 952 MHz at ss (≥ 880), f(0, 0) = 450 MHz at ff (≤ 455) (blocks in the sign-off run of CI), schematic with wire loads for a factor of 0.65; rail tests pass, no wrap. The drawn ring: not built | built on the schematic; the extracted ring comes with the layout |
+| R6 range after extraction and no band wrap | `benches/measure/osc.py` prints `f_high_mhz` and `f_low_mhz` (bench `blocks`, on the ring extracted from `layout/ring.py`), and `drawn_factor_top/bottom` against the bare schematic; stand-in tests `loop_rail_band15`, `loop_rail_band0`; model runs with the table scaled to park at each end | the drawn ring, extracted (by hand, `python3 benches/measure/osc.py --corner C --drawn build/extracted/ring.spice`): band 15 at u = 255 runs 919.7 MHz at ss (≥ 880), band 0 at u = 0 426.6 MHz at ff (≤ 455); rail tests pass, no wrap | built on the drawn ring |
 | R7 capacitive bands, DCR for fine tuning only | `osc.py` prints the LSB and span of every band (tuning curves `docs/img/tuning_{tt,ss,ff}.png`) | span 17.8 / 18.4 / 16.2 % (budget ≥ 20 %), largest LSB 0.22 % at code 0 (budget ≤ 0.1 %) at tt / ss / ff: the triode legs compress 7:1 over the code | open: listed in signoff/pending (`dcr_fine_lsb_span`) |
 | R8 restart and standby order: DCR_EN and RUN apart, RUN clamp, `wake` owns the order | `osc.py` start test from every node and VR at 0 V (bench `blocks`, every corner); model assertions (RUN after DCR_EN, lock low in standby); stand-in tests `loop_relock_*` | start_ok = 1 at tt, ss and ff; assertions clean; relock tests pass | built |
 | R9 bandwidth with latency | model bandwidth sweep with peaking at every N (bench `blocks`, every corner) | bandwidth 3.42 / 3.16 / 3.07 MHz worst of N (row met); with the measured ring noise G = 0.45 / 0.70 / 0.49 against 0.4 | row met; G over its budget is open (`limit_cycle_budget`) |
@@ -36,8 +36,8 @@ The cases were found by reading the plan; each held for the plan as written.
 ## Review of the first landing and of the revised plan (F1 to F20)
 
 "Blocks" is the sign-off bench `blocks` (`signoff sim signoff/secal.toml blocks --corner C`, the
-model on the corner's own measured tables); "by hand" names its command. F5, F9, F18 and F19 come
-with the drawn ring; the rest of F13 with the model against the transistors.
+model on the corner's own measured tables); "by hand" names its command. The rest of F13 comes
+with the model against the transistors.
 
 | finding | test or run | result | state |
 |---|---|---|---|
@@ -60,4 +60,5 @@ with the drawn ring; the rest of F13 with the model against the transistors.
 | smaller: BBUP and BBDN buffered alike, the detector deck carries the load | two-stage buffers on both latch nodes; `detector.sp`, `retimer.sp` and `det.py` load BBUP with the DCR's NAND inputs (44 fF: 22 fF measured by the DCR bench at the largest word, plus legs and wire) | BBUP edges 112 / 97 ps at ss (were 395 / 342); R3 passes at every corner | built |
 | smaller: PROP legs off during a search count; each window on the PSC acknowledgement | model assertion (F15's) | no assertion in any blocks run | built |
 | smaller: CI's budget as a schedule in core-minutes | `make test` prints each bench run's wall time (`tests/schedule.py`) | printed by CI | built |
-| F5, F9, F18, F19 | the drawn ring's issue | | not built (`drawn_ring`, `band_substeps` in signoff/pending) |
+| F5 the top band at ss needs 0.56 to 0.62 of the bare speed after drawing | `layout/ring.py` (docs/layout.md): the stage nodes' capacitors over their own devices, one met4 spine a node, node tracks in phase order, bottom-plate metal only where its via lands, each switch beside its plate; `osc.py --drawn` (blocks prints `drawn_factor_top`, `drawn_factor_bottom`) | by hand on the final drawing: 0.649 / 0.638 / 0.626 at the top (ss / tt / ff; 919.7 MHz extracted at ss), 0.890 / 0.870 / 0.842 at the bottom; first drawing 0.573, second 0.598 (docs/failures.md) | built, met |
+| F9, F18, F19 | the vernier (`BAND_V`, 16 sub-units of one band unit, `cells/ring.spice`) and its walk in the logic | | see the rows below |
