@@ -56,7 +56,10 @@ module band_search #(
   // through L, as a change of I (codes): one band up, one band down
   input  logic [7:0]    i_now,
   output logic signed [9:0] rc_up,
-  output logic signed [9:0] rc_dn
+  output logic signed [9:0] rc_dn,
+  // the vernier walk's first estimates (seq): codes a unit of L at i_now,
+  // 16/(L(16k + 16) - L(16k)) for its 16-code segment k, Q2.8
+  output logic [9:0]    cpl
 );
   typedef enum logic [3:0] {S_IDLE, S_MEAS, S_EVAL, S_BDIV, S_FP, S_FPW,
                             S_MOVE, S_NOM, S_NOMW, S_DONE} st_t;
@@ -295,6 +298,13 @@ module band_search #(
     end
 
   assign busy = (st != S_IDLE);
+  always_comb
+    case (i_now[7:4])
+      4'd0: cpl = 10'd128;   4'd1: cpl = 10'd137;   4'd2: cpl = 10'd195;   4'd3: cpl = 10'd186;
+      4'd4: cpl = 10'd256;   4'd5: cpl = 10'd256;   4'd6: cpl = 10'd315;   4'd7: cpl = 10'd341;
+      4'd8: cpl = 10'd410;   4'd9: cpl = 10'd410;   4'd10: cpl = 10'd512;  4'd11: cpl = 10'd512;
+      4'd12: cpl = 10'd585;  4'd13: cpl = 10'd683;  4'd14: cpl = 10'd683;  default: cpl = 10'd819;
+    endcase
   assign rc_up = $signed({2'b0, linv(lfun(i_now) - $signed({6'd0, bstep}), 0, 255)}) - $signed({2'b0, i_now});
   assign rc_dn = $signed({2'b0, linv(lfun(i_now) + $signed({6'd0, bstep}), 0, 255)}) - $signed({2'b0, i_now});
 endmodule

@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 // dco_code: the filter word to the DCR legs and the band capacitors, on PSC.
-// The word {band, W, P} arrives whole (one xing_word from FCLK); every output
+// The word {band, v, W, P} arrives whole (one xing_word from FCLK); every output
 // is a flop on PSC, so all DCR inputs change on one PSC edge (R4).
 //   W: 8.16 fine code (integer to the legs, fraction to dsm)
 //   P: proportional word, leg k = 2^(k-4) units, conducts only while BBUP:
@@ -9,7 +9,10 @@
 // tag_q is the search tag of the word on the legs: it changes on the PSC edge
 // that applies a code to be counted, and REF starts that window on seeing it
 // (F15: the window starts on the PSC domain's acknowledgement of the code).
-// Reset code: band 8, F = 128, P = 0.
+//   v: the vernier, 0..16, to BAND_V as a thermometer (BAND_V[j] high takes
+//      sub-unit j off): a band move while locked changes band, v and W on one
+//      PSC edge (F19).
+// Reset code: band 8, v = 0, F = 128, P = 0.
 module dco_code #(
   parameter int F = 16                    // fraction bits of W
 ) (
@@ -17,11 +20,13 @@ module dco_code #(
   input  logic          rst_n,
   input  logic          word_valid,       // new word this cycle (from xing_word)
   input  logic [3:0]    band,
+  input  logic [4:0]    vern,             // vernier v, 0..16
   input  logic [8+F-1:0] w,               // 8.F fine code
   input  logic [9:0]    p,
   input  logic          tag,              // search tag: toggles with each code to be counted
   output logic          tag_q,            // the tag of the word on the legs (to REF: a window may start)
   output logic [14:0]   band_t,
+  output logic [15:0]   band_v,
   output logic [14:0]   fine_t,
   output logic [3:0]    fine_b,
   output logic [9:0]    prop,
@@ -45,6 +50,7 @@ module dco_code #(
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       band_t <= 15'h00ff;                 // band 8
+      band_v <= 16'h0000;                 // v = 0: every sub-unit on
       fine_t <= 15'h00ff;                 // F = 128: eight thermometer legs
       fine_b <= 4'd0;
       prop   <= 10'd0;
@@ -56,6 +62,7 @@ module dco_code #(
         band_t[i] <= (band > 4'(i));
         fine_t[i] <= (fi[7:4] > 4'(i));
       end
+      for (int j = 0; j < 16; j++) band_v[j] <= (vern > 5'(j));
       fine_b <= fi[3:0];
       prop   <= p;
       frac   <= fr;

@@ -8,7 +8,8 @@
 //   transfer (R1): from a sign change to the first sign change 2^k cycles
 //     on, sum the proportional correction (e.P/32 LSB a cycle), take out the
 //     phase moved in the window (e.P/2 at each crossing) and add the mean to
-//     I; `xfer_fine` says the sign mean was <= 3/4 (the phase was held, the
+//     I; `xfer_small` that it was <= 1/4 (little was left to move: a band
+//     move's compensation has settled); `xfer_fine` says the sign mean was <= 3/4 (the phase was held, the
 //     mean is sound), `xfer_big` that it was over one LSB and two signs.
 //   ramp (pull-in): I <- I + e.P/256, the same move in a continuous form.
 //   dead zone: a window at g = 1 whose mean is under a quarter of the step
@@ -28,14 +29,16 @@ module pi_filter (
   input  logic        hold,           // freeze I, P and the transfer
   input  logic        load,           // I <- load_val.0
   input  logic [7:0]  load_val,
-  input  logic        adj,            // I <- I + adj_val (band move re-centre)
-  input  logic signed [9:0] adj_val,
+  input  logic        adj,            // I <- I + adj_val/256 (a band move's compensation);
+                                      // drops an open transfer window (its average restarts)
+  input  logic signed [17:0] adj_val, // 10.8 codes
   input  logic        xfer_start,
   input  logic [2:0]  xfer_k,         // window 2^k cycles, taken at the start
   output logic        xfer_busy,
   output logic        xfer_done,      // pulse
   output logic        xfer_big,       // valid with xfer_done
   output logic        xfer_fine,      // valid with xfer_done: sign mean <= 3/4 (phase held)
+  output logic        xfer_small,     // valid with xfer_done: sign mean <= 1/4 (little left to move)
   output logic [23:0] w,              // I as 8.16
   output logic [9:0]  p,
   output logic [7:0]  i_int
@@ -82,7 +85,7 @@ module pi_filter (
     rr    = {1'b0, xcnt} + 9'd1 - (9'd1 << kq);
     dxm   = 40'(dxs) * $signed({32'd0, rr[7:0]});
     dxf   = dxs - 30'(dxm >>> ({1'b0, kq} + 4'd1));
-    adj_x = {{20{adj_val[9]}}, adj_val} <<< FB;
+    adj_x = {{12{adj_val[17]}}, adj_val} <<< (FB - 8);
     g_one = (g == 16'h8000);
     // |the mean to move| < P/4 P-units (P/128 LSB; I has 20 fraction bits)
     xfer_dz_in = (dxf[29] ? -dxf : dxf) < $signed({7'd0, p, 13'd0});
@@ -104,7 +107,7 @@ module pi_filter (
     if (!rst_n) begin
       ii <= 30'sd128 <<< FB;
       acc <= '0; xcnt <= '0; xfer_busy <= 1'b0; xfer_run <= 1'b0; xfer_done <= 1'b0; xfer_big <= 1'b0;
-      xfer_fine <= 1'b0; e_d <= 1'b0; pa <= '0; kq <= 3'd4;
+      xfer_fine <= 1'b0; xfer_small <= 1'b0; e_d <= 1'b0; pa <= '0; kq <= 3'd4;
     end else begin
       xfer_done <= 1'b0;
       if (!hold) e_d <= e;
@@ -112,7 +115,10 @@ module pi_filter (
         ii <= $signed({2'b0, load_val, 20'd0});
         xfer_busy <= 1'b0; xfer_run <= 1'b0; acc <= '0;
       end else if (adj) begin
+        // a band move: one writer on I (F18); the open window's sum holds the
+        // old code's bias and is dropped, the sequencer opens the next one
         ii <= clampi(ii + adj_x);
+        xfer_busy <= 1'b0; xfer_run <= 1'b0; acc <= '0;
       end else if (hold) begin
         xfer_busy <= 1'b0; xfer_run <= 1'b0; acc <= '0;     // a window cut by a hold (standby, open
                                           // loop) is dropped, never finished later
@@ -148,6 +154,7 @@ module pi_filter (
           // held: the sign mean over the window was at most 3/4 (|acc| <= 3n.P/4),
           // so the phase was held and the mean is a sound estimate
           xfer_fine <= ({11'd0, acc_a, 2'b00} <= 32'd3 * ({24'd0, xcnt} + 32'd2) * {22'd0, p});
+          xfer_small <= ({11'd0, acc_a, 2'b00} <= ({24'd0, xcnt} + 32'd2) * {22'd0, p});
           acc <= '0;
         end else begin
           ii <= clampi(ii_n);

@@ -20,7 +20,8 @@ module regs #(
   parameter logic [3:0] UL_SH    = 4'd2,   // loss at |y| > 2^-2 for 8 cycles; the gain flag
   parameter logic [4:0] LK_CNT   = 5'd16,  // for 16 cycles
   parameter logic [5:0] LR16     = 6'd44,  // loss: a run of 44 equal signs (model: <= 40 healthy)
-  parameter logic [2:0] LR_SL    = 3'd0    // none more at small N (the noise's runs do not grow)
+  parameter logic [2:0] LR_SL    = 3'd0,   // none more at small N (the noise's runs do not grow)
+  parameter logic [3:0] VRES     = 4'd9    // vernier swap residual 9/256: the tt record's rho 0.966 (0.982 at band 8, 0.949 at 14)
 ) (
   input  logic        clk,             // REF
   input  logic        rst_n,
@@ -40,6 +41,7 @@ module regs #(
   output logic [5:0]  lr16,
   output logic [2:0]  lr_sl,
   output logic [9:0]  p_th,
+  output logic [3:0]  vres,            // the vernier's swap residual, 1 - rho, in 1/256 of a band
   // code preset (F20): written to FINE's address while the sequencer is held
   // in restart; sets codes valid, so that a wake pulls in on these codes
   output logic        preset_wr,       // pulse
@@ -76,6 +78,7 @@ module regs #(
   assign lr_sl   = lock_r[15:13];
   assign f_th    = mon_r[3:0];
   assign lr16    = mon_r[13:8];
+  assign vres    = mon_r[7:4];
   assign p_th    = monp_r[9:0];
   assign irq     = |(flags & irqen[7:0]);
 
@@ -86,7 +89,8 @@ module regs #(
       filt   <= {3'd0, S_SH, B_SH, A_SH};
       algc_r <= {GW_SH, GMIN_SH, G2_SH, G1_SH};
       lock_r <= {LR_SL, LK_CNT, UL_SH, LK_SH};
-      mon_r  <= {2'd0, LR16, 4'd0, 4'd2};           // loss run at N = 16; |count-32N| >= 2
+      mon_r  <= {2'd0, LR16, VRES, 4'd2};           // loss run at N = 16; the swap's residual;
+                                                    // |count-32N| >= 2
       monp_r <= 16'd128;                            // |RUP-RDN| >= 128 in 256 cycles
       irqen  <= 16'h0000;
       flags  <= '0;
@@ -107,7 +111,7 @@ module regs #(
         4'h2: filt   <= {3'd0, pwdata[12:0]};
         4'h3: algc_r <= pwdata;
         4'h4: lock_r <= pwdata;
-        4'h5: mon_r  <= {2'd0, pwdata[13:8], 4'd0, pwdata[3:0]};
+        4'h5: mon_r  <= {2'd0, pwdata[13:8], pwdata[7:0]};
         4'h6: monp_r <= {6'd0, pwdata[9:0]};
         4'h7: irqen  <= {8'd0, pwdata[7:0]};
         4'h9: flags  <= (flags & ~pwdata[7:0]) | flag_set;   // write 1 to clear

@@ -6,7 +6,7 @@
 //   PSC  (prescaler output; stopped in reset and standby): psc_count,
 //        dco_code, dsm
 // Crossings: words by xing_word (toggle-and-hold with acknowledge), levels by
-// sync2. The DCO word {band, W, P} crosses FCLK -> PSC once, whole (R4);
+// sync2. The DCO word {band, v, W, P} crosses FCLK -> PSC once, whole (R4);
 // counts cross PSC -> REF -> FCLK; the configuration (and N) REF -> FCLK; the
 // status FCLK -> REF. Reset: rst_n asserts everywhere at once; each domain
 // releases on its own clock (rst_sync).
@@ -34,6 +34,7 @@ module secal_logic (
   output logic        dcr_en, run, psc_rstb, pfd_rstb, sync,
   output logic [4:0]  n,
   output logic [14:0] band_t,
+  output logic [15:0] band_v,   // the vernier: BAND_V[j] high takes sub-unit j off (F19)
   output logic [14:0] fine_t,
   output logic [3:0]  fine_b,
   output logic        dith,
@@ -72,6 +73,7 @@ module secal_logic (
   logic [3:0] pre_band;
   logic [7:0] pre_fine;
   logic [9:0] p_th;
+  logic [3:0] vres;
   logic [15:0] st_word, fine_word, gain_word, cnt_word, search_word, bstep_word, phase_word;
   logic [7:0] flag_set;
   logic       seq_ack_s, in_restart_s, lock_s, hb_s;
@@ -87,7 +89,7 @@ module secal_logic (
     .seq_in_restart(in_restart_s),
     .a_sh(a_sh), .s_sh(s_sh), .g1_sh(g1_sh), .g2_sh(g2_sh), .gmin_sh(gmin_sh), .gw_sh(gw_sh),
     .lk_sh(lk_sh), .ul_sh(ul_sh), .f_th(f_th), .b_sh(b_sh), .lk_cnt(lk_cnt), .lr16(lr16), .lr_sl(lr_sl),
-    .p_th(p_th), .preset_wr(preset_wr), .pre_band(pre_band), .pre_fine(pre_fine),
+    .p_th(p_th), .vres(vres), .preset_wr(preset_wr), .pre_band(pre_band), .pre_fine(pre_fine),
     .status(st_word), .fine_word(fine_word), .gain(gain_word), .cnt_word(cnt_word),
     .search_word(search_word), .bstep_word(bstep_word), .phase_word(phase_word),
     .flag_set(flag_set), .irq(irq));
@@ -124,9 +126,10 @@ module secal_logic (
     .res_stale(res_stale), .running(running), .bnd_b_tgl(bnd_b_tgl), .b_edge(b_edge));
 
   // status from FCLK (snapshot)
-  localparam int SW = 58;
+  localparam int SW = 63;
   logic [SW-1:0] snap_f, snap_r;
   logic          snap_v;
+  wire [4:0]  r_vern   = snap_r[62:58];
   wire        r_evlost = snap_r[57];
   wire        r_ghi    = snap_r[56];
   wire [3:0]  r_state  = snap_r[55:52];
@@ -172,7 +175,7 @@ module secal_logic (
   assign gain_word   = r_gain;
   assign cnt_word    = {{(16-CWB){1'b0}}, last_cnt};
   assign search_word = {{(16-CWA){1'b0}}, last_search};
-  assign bstep_word  = {8'd0, r_bstep};
+  assign bstep_word  = {3'd0, r_vern, r_bstep};
   assign phase_word  = {{6{r_imb[9]}}, r_imb};
 
   // restart (or a write of N) drops it at once; a stale clock holds it low
@@ -180,10 +183,10 @@ module secal_logic (
   assign lock = lock_s & running & ~stale & ~restart & ~reacq;
 
   // configuration to FCLK, whole
-  localparam int CFW = 68;
-  localparam logic [CFW-1:0] CF_RST = {4'd8, 8'd128, 6'd44, 3'd0,
+  localparam int CFW = 72;
+  localparam logic [CFW-1:0] CF_RST = {4'd9, 4'd8, 8'd128, 6'd44, 3'd0,
                                        5'd16, A_SH, B_SH, S_SH, G1_SH, G2_SH, GMIN_SH, GW_SH, LK_SH, UL_SH, LK_CNT};
-  wire [CFW-1:0] cfg_r = {pre_band, pre_fine, lr16, lr_sl,
+  wire [CFW-1:0] cfg_r = {vres, pre_band, pre_fine, lr16, lr_sl,
                           n, a_sh, b_sh, s_sh, g1_sh, g2_sh, gmin_sh, gw_sh, lk_sh, ul_sh, lk_cnt};
   logic [CFW-1:0] cfg_f;
 
@@ -241,23 +244,26 @@ module secal_logic (
   wire [5:0] f_lr16   = cfg_f[55:50];
   wire [7:0] f_pfine  = cfg_f[63:56];
   wire [3:0] f_pband  = cfg_f[67:64];
+  wire [3:0] f_vres   = cfg_f[71:68];
 
   logic        bs_start, bs_abort, bs_code_set, bs_done, bs_not_br, bs_lim;
   logic [3:0]  bs_band, band;
   logic [7:0]  bs_fine, bs_bstep, i_int;
   logic [2:0]  bs_nwin;
   logic        pi_ramp;
-  logic signed [9:0] bs_rc_up, bs_rc_dn, pi_adj_lin;   // rail band move through L
+  logic signed [9:0] bs_rc_up, bs_rc_dn;              // a whole band's re-centre through L
+  logic [9:0]  bs_cpl;                                 // codes a unit of L at I
+  logic [4:0]  vern;                                   // the vernier v, 0..16
   logic        code_busy;                       // the DCO word crossing is delivering a word
   logic        p_en, int_en, pi_hold, pi_load, pi_adj, xfer_start, xfer_busy, xfer_done, xfer_big;
   logic [7:0]  pi_load_val;
-  logic signed [9:0] pi_adj_val;
+  logic signed [17:0] pi_adj_val;
   logic [2:0]  xfer_k;
   logic [23:0] w_f;
   logic [9:0]  p_f;
   logic        g_en, g_nofall, g_init, g_wake, ld_en, ld_clear, ld_lock, ld_lost, blk_tgl;
   logic [15:0] g, ymag;
-  logic        g_run, g_bias, xfer_fine, g_load;
+  logic        g_run, g_bias, xfer_fine, xfer_small, g_load;
   logic [3:0]  g_ls;
   logic signed [9:0] imbalance;
   logic [3:0]  state;
@@ -267,9 +273,11 @@ module secal_logic (
     .clk(fclk), .rst_n(rst_f_n), .stby_req(stby_req_f), .restart(restart_f), .open_loop(open_f),
     .cv(cv_f), .pre_band(f_pband), .pre_fine(f_pfine), .e(sgn), .rs_req(rs_req_f), .rs_ack(rs_ack_f),
     .g_load(g_load), .g_ls(g_ls), .g_low(g <= (16'h8000 >> (f_gmin - 4'd1))),
-    .xfer_fine(xfer_fine), .xload(xload), .xbusy(code_busy),
+    .g_rise(g > (16'h8000 >> (f_gmin - 4'd3))),
+    .xfer_fine(xfer_fine), .xfer_small(xfer_small), .xload(xload), .xbusy(code_busy),
     .bs_start(bs_start), .bs_abort(bs_abort), .bs_code_set(bs_code_set), .bs_done(bs_done),
     .bs_not_br(bs_not_br), .bs_lim(bs_lim), .bs_band(bs_band), .bs_fine(bs_fine), .bs_bstep(bs_bstep),
+    .rc_up(bs_rc_up), .rc_dn(bs_rc_dn), .cpl(bs_cpl), .vres(f_vres), .w_i(w_f), .vern(vern),
     .p_en(p_en), .int_en(int_en), .pi_hold(pi_hold), .pi_load(pi_load), .pi_adj(pi_adj),
     .xfer_start(xfer_start), .ramp(pi_ramp), .pi_load_val(pi_load_val), .pi_adj_val(pi_adj_val), .xfer_k(xfer_k),
     .xfer_busy(xfer_busy), .xfer_done(xfer_done), .i_int(i_int),
@@ -283,10 +291,7 @@ module secal_logic (
     .res_valid(res_f_v), .res_cnt(res_f),
     .code_set(bs_code_set), .band(bs_band), .fine(bs_fine), .done(bs_done),
     .not_br(bs_not_br), .lim(bs_lim), .bstep(bs_bstep), .nwin(bs_nwin), .busy(bs_busy),
-    .i_now(i_int), .rc_up(bs_rc_up), .rc_dn(bs_rc_dn));
-  // a rail band move re-centres I through the fine curve (band_search's L),
-  // not by the band step in nominal LSBs: seq gives the direction
-  assign pi_adj_lin = pi_adj_val[9] ? bs_rc_up : bs_rc_dn;
+    .i_now(i_int), .rc_up(bs_rc_up), .rc_dn(bs_rc_dn), .cpl(bs_cpl));
 
   algc u_algc (
     .clk(fclk), .rst_n(rst_f_n), .en(g_en), .no_fall(g_nofall), .e(sgn), .init(g_init), .load_wake(g_wake),
@@ -297,8 +302,8 @@ module secal_logic (
   pi_filter u_pi (
     .clk(fclk), .rst_n(rst_f_n), .e(sgn), .g(g), .a_sh(f_a), .s_sh(f_s), .b_sh(f_b),
     .p_en(p_en), .int_en(int_en), .ramp(pi_ramp), .hold(pi_hold), .load(pi_load), .load_val(pi_load_val),
-    .adj(pi_adj), .adj_val(pi_adj_lin), .xfer_start(xfer_start), .xfer_k(xfer_k),
-    .xfer_busy(xfer_busy), .xfer_done(xfer_done), .xfer_big(xfer_big), .xfer_fine(xfer_fine),
+    .adj(pi_adj), .adj_val(pi_adj_val), .xfer_start(xfer_start), .xfer_k(xfer_k),
+    .xfer_busy(xfer_busy), .xfer_done(xfer_done), .xfer_big(xfer_big), .xfer_fine(xfer_fine), .xfer_small(xfer_small),
     .w(w_f), .p(p_f), .i_int(i_int));
 
   lock_detect u_ld (
@@ -312,7 +317,7 @@ module secal_logic (
     if (!rst_f_n) ev_lost <= 1'b0;
     else if (ld_lost) ev_lost <= ~ev_lost;
 
-  assign snap_f = {ev_lost, ld_ghi, state, band, i_int, g, imbalance, blk_tgl, bs_bstep, bs_nwin, ev_rail, ev_search};
+  assign snap_f = {vern, ev_lost, ld_ghi, state, band, i_int, g, imbalance, blk_tgl, bs_bstep, bs_nwin, ev_rail, ev_search};
 
   // the DCO word, whole, to PSC, with the search tag (F15): the tag toggles on
   // the edge that puts a search code into the word (seq takes band and I one
@@ -333,15 +338,15 @@ module secal_logic (
       if (xload) mtag_sent <= mtag;
     end
   wire code_load = !bs_busy || (mtag != mtag_sent);
-  localparam int DWW = 1 + 4 + 8 + FW + 10;
-  localparam logic [DWW-1:0] DW_RST = {1'b0, 4'd8, 8'd128, {FW{1'b0}}, 10'd0};
+  localparam int DWW = 1 + 4 + 5 + 8 + FW + 10;
+  localparam logic [DWW-1:0] DW_RST = {1'b0, 4'd8, 5'd0, 8'd128, {FW{1'b0}}, 10'd0};
   logic [DWW-1:0] dw_p;
   logic           dw_v;
   // its FCLK side keeps its handshake through the watchdog's domain reset
   // (rst_fg_n), as the tag does: a reset source would send its word again and
   // turn the tag at PSC
   xing_word #(.W(DWW), .RST_VAL(DW_RST)) u_x_code (
-    .s_clk(fclk), .s_rst_n(rst_fg_n), .s_load(code_load), .s_data({mtag, band, w_f, p_f}),
+    .s_clk(fclk), .s_rst_n(rst_fg_n), .s_load(code_load), .s_data({mtag, band, vern, w_f, p_f}),
     .s_busy(code_busy), .s_taken(xload),
     .d_clk(psc), .d_rst_n(rst_p_n), .d_valid(dw_v), .d_data(dw_p));
 
@@ -349,9 +354,9 @@ module secal_logic (
   logic [FW-1:0] frac;
   dco_code #(.F(FW)) u_code (
     .clk(psc), .rst_n(rst_p_n), .word_valid(dw_v),
-    .band(dw_p[DWW-2 -: 4]), .w(dw_p[DWW-6 -: 8+FW]), .p(dw_p[9:0]),
+    .band(dw_p[DWW-2 -: 4]), .vern(dw_p[DWW-6 -: 5]), .w(dw_p[DWW-11 -: 8+FW]), .p(dw_p[9:0]),
     .tag(dw_p[DWW-1]), .tag_q(tag_p),
-    .band_t(band_t), .fine_t(fine_t), .fine_b(fine_b), .prop(prop), .frac(frac));
+    .band_t(band_t), .band_v(band_v), .fine_t(fine_t), .fine_b(fine_b), .prop(prop), .frac(frac));
 
   dsm #(.F(FW)) u_dsm (.clk(psc), .rst_n(rst_p_n), .frac(frac), .dith(dith));
 

@@ -30,10 +30,10 @@
 //   TRACK   the ALGC runs (down to g_min, up on runs), but does not fall
 //           until a first window at the entry gain has held; lock detection;
 //           16-cycle transfer windows go on until lock and the end of the
-//           gain's descent, then one last 128-cycle window. A fine code at a
-//           rail moves one band and re-centres I through the fine curve;
-//           bands saturate at 0 and 15 with the rail event, never wrap (R6).
-//           Loss of lock: CAPTURE at g = 1.
+//           gain's descent, then one last 128-cycle window, then the
+//           background transfer: windows of 2^XBG cycles for as long as the
+//           gain stays within 2 g_min (F9, F18). A fine code near a rail walks
+//           the band through the vernier (below). Loss of lock: CAPTURE at g = 1.
 //   CAPTURE after a loss of lock: g = 1, waits for the first sign change.
 //   FREEZE  standby: I, the ALGC and the state held, lock dropped; the wake
 //           gain is loaded at entry and the acknowledge waits until its PROP
@@ -43,6 +43,39 @@
 // Every window opens only once the DCR holds a word taken after the last I
 // move or gain load (the word crossing's ~5 cycles), or it would count the
 // old bias a second time.
+// Band moves (F9, F19; architecture, Operation). The code is (band, v): band
+// b = ones in BAND_T, v = ones in BAND_V (0..16), each of the vernier's 16
+// sub-units one sixteenth of a band unit; (b, 16) runs as (b + 1, 0) but for
+// a residual of about 2 % of a band step (the swap).
+//   Acquisition (CAPTURE, XFER), I at RAIL_LO / RAIL_HI: one whole band (v
+//     kept), I re-centred through the fine curve L (band_search's rc_up,
+//     rc_dn); at band 15 the top is v = 16 and at band 0 the bottom v = 0,
+//     then the rail event. XFER starts its schedule again at g = 1.
+//   Tracking (TRACK), I at WALK_LO / WALK_HI: the vernier walk, one move at
+//     a time, each waiting for I to settle before the next:
+//       up:   v < 16: v + 1 (a sub-step);  v = 16, band < 15: the swap to
+//             (band + 1, 0);  band 15, v = 16: the rail event
+//       down: v = 0, band > 0: the swap to (band - 1, 16);  v > 0: v - 1;
+//             band 0, v = 0: the rail event
+//     Each move is compensated in I on the same FCLK edge (the band and v
+//     wait one cycle for the filter's adjust, so the word crossing never
+//     takes one without the other; R4) by the move's learnt fine code: four
+//     values (sub-step and swap, walking up at the top rail and walking down
+//     at the bottom one, where the fine gain differs up to 7:1), each the
+//     integrator's settled change over the last move of its kind; before the
+//     first, from the search's band step B (units of L): a sub-step
+//     rho.B/16, a swap (1 - rho).B, rho = 1 - VRES/256 (register MON[7:4]),
+//     through the local codes a unit of L (band_search's cpl). A move loads
+//     the gain 2^-SBN (first of its kind) or 2^-SBL (learnt), one octave
+//     lower where cpl <= 2 and two where cpl <= 1 (the fine gain a code is up
+//     to 5x larger at the bottom rail: the same step in % of f), and holds the
+//     ALGC's fall until a window at that gain held, so the proportional path
+//     carries the compensation's error; I has settled once two windows in a
+//     row found little left to move (sign mean <= 1/4) and the last one's I
+//     is in the DCR. Every
+//     move drops the open transfer window (pi_filter) and the next one opens
+//     on a word taken after it: one writer on I at a time (F18).
+//   Bands never wrap (R6); the rail event raises the sticky flag.
 // Open loop (register): in PULLIN, XFER, TRACK and CAPTURE, I, the ALGC, the
 // lock detector and the state are held (the monitor's frequency test).
 module seq #(
@@ -53,7 +86,16 @@ module seq #(
   parameter logic [3:0] XSTEP = 4'd2,
   parameter logic [3:0] TRK   = 4'd5,
   parameter logic [3:0] XK8   = 4'd4,
-  parameter logic [2:0] RB    = 3'd6     // pull-in ramp cycles a batch (3/4 of the step)
+  parameter logic [2:0] RB    = 3'd6,    // pull-in ramp cycles a batch (3/4 of the step)
+  // the vernier walk in TRACK: thresholds on I (inside the acquisition rails,
+  // so that a walk has codes left while it settles), the gain a move loads
+  // (first of its kind, learnt), the background transfer's window 2^XBG
+  parameter logic [7:0] WALK_LO = 8'd24,
+  parameter logic [7:0] WALK_HI = 8'd232,
+  parameter logic [3:0] SBN   = 4'd3,
+  parameter logic [3:0] SBL   = 4'd4,
+  parameter logic [2:0] XBG   = 3'd5,
+  parameter bit         DRC   = 1'b1     // take the drift's share out of a learnt compensation
 ) (
   input  logic        clk,            // FCLK
   input  logic        rst_n,
@@ -65,9 +107,11 @@ module seq #(
   input  logic [7:0]  pre_fine,
   input  logic        e,              // sign
   input  logic        g_low,          // ALGC gain within 2 g_min: descent over
+  input  logic        g_rise,         // ALGC gain above 8 g_min: a drift the proportional path carries
   output logic        g_load,         // ALGC: load the schedule's gain 2^-g_ls
   output logic [3:0]  g_ls,
   input  logic        xfer_fine,      // the last window held the phase (sign mean <= 3/4)
+  input  logic        xfer_small,     // the last window had little left to move (sign mean <= 1/4)
   output logic        rs_req,         // toggle: restart the divider on a REF edge (wake)
   input  logic        rs_ack,         // synchronised acknowledge toggle
   input  logic        xload,          // the DCO word crossing took a word
@@ -77,13 +121,17 @@ module seq #(
   input  logic        bs_code_set, bs_done, bs_not_br, bs_lim,
   input  logic [3:0]  bs_band,
   input  logic [7:0]  bs_fine, bs_bstep,
+  input  logic signed [9:0] rc_up, rc_dn,   // a whole band's re-centre through L (codes)
+  input  logic [9:0]  cpl,            // codes a unit of L at I (Q2.8)
+  input  logic [3:0]  vres,           // the swap's residual, 1 - rho, in 1/256 of a band
   // pi_filter
   output logic        p_en, int_en, pi_hold, pi_load, pi_adj, xfer_start, ramp,
   output logic [7:0]  pi_load_val,
-  output logic signed [9:0] pi_adj_val,
+  output logic signed [17:0] pi_adj_val,   // I += pi_adj_val / 256 (codes)
   output logic [2:0]  xfer_k,
   input  logic        xfer_busy, xfer_done,
   input  logic [7:0]  i_int,
+  input  logic [23:0] w_i,            // I, 8.16
   // algc
   output logic        g_en, g_nofall, g_init, g_wake,
   // lock_detect
@@ -91,6 +139,7 @@ module seq #(
   input  logic        ld_lock, ld_lost,
   // state
   output logic [3:0]  band,
+  output logic [4:0]  vern,           // vernier v: sub-units off, 0..16
   output logic [3:0]  state,
   output logic        stby_ack, in_restart, lock_f,
   output logic        ev_rail, ev_search, // toggles: sticky flags in REF
@@ -109,6 +158,33 @@ module seq #(
   logic [2:0] rc;                     // PULLIN: ramp cycles so far (at most 6: 3/4 of the
                                       // step, the most a 2 % drift needs; the windows do the rest)
   logic       xlong, fin_done;        // TRACK: the last, long transfer window
+  logic       xbg, xl_run, fin_over;  // TRACK: a background window; a long one runs; it ended
+  logic       xq_run;                 // TRACK: the running window is a long or a background one
+  logic       bv_pend;                // a move's band and v wait one cycle for I's adjust (R4)
+  logic [3:0] band_n;
+  logic [4:0] vern_n;
+  logic       wk_busy;                // TRACK: a walk move waits for I to settle
+  logic [1:0] wk_n;                   // windows that held at <= 8 g_min since the move
+  logic [1:0] wk_k;                   // its kind {down, swap}: 0 sub-step up, 1 swap up,
+                                      // 2 sub-step down, 3 swap down
+  logic [15:0] wk_ref;                // I (8.8) just before its adjust
+  logic signed [16:0] lc [0:3];       // learnt compensations, 8.8 codes (magnitude, signed)
+  // the drift's share of a settled change: I moved by dr_d (8.8) over dr_t1
+  // cycles from the last settle (or TRACK entry) to the move; the settle took
+  // dr_t cycles more, in which the drift moved I by dr_d.dr_t/dr_t1 (divu)
+  logic [15:0] dr_i0;                 // I (8.8) at the last settle or TRACK entry
+  logic signed [16:0] dr_d;
+  logic [11:0] dr_t, dr_t1;
+  logic        dv_start, dv_busy, dv_done, lrn_pend;
+  logic [15:0] dv_q;
+  logic signed [16:0] lrn_raw;
+  logic [16:0] dr_a;                  // |dr_d|
+  assign dr_a = dr_d[16] ? 17'(-dr_d) : 17'(dr_d);
+  divu #(.NW(28), .DW(12), .QW(16), .QB(2)) u_dv (
+    .clk(clk), .rst_n(rst_n), .start(dv_start),
+    .num(28'(dr_a) * 28'(dr_t)), .den(dr_t1),
+    .busy(dv_busy), .done(dv_done), .q(dv_q));
+  logic [3:0] lv;                     // learnt valid
   logic       xs_wait, xs_taken;      // the last I move is not yet in the DCR
   logic [3:0] gsh;                    // XFER: the schedule's gain, 2^-gsh
   logic       pwait;                  // PULLIN after the resync: the PROP word not yet in the DCR
@@ -145,7 +221,38 @@ module seq #(
     // proportional correction at 1/8 of it a cycle, at most 6 cycles (the I path
     // has ~5 cycles of latency through the word crossing: more overshoots)
     ramp    = run_f && (st == ST_PULLIN) && (rl >= 3'd3) && (e == e_d) && (rc != RB) && !pwait;
-    xfer_k  = xlong ? 3'd7 : ((st == ST_XFER && gsh <= XK8) ? 3'd3 : 3'd4);   // 8 cycles at g >= 2^-XK8, else 16
+    xfer_k  = xlong ? 3'd7 : (xbg ? XBG : ((st == ST_XFER && gsh <= XK8) ? 3'd3 : 3'd4));   // 8 cycles at g >= 2^-XK8, else 16
+  end
+
+  // the first estimates of a walk move (8.8 codes), from the search's band
+  // step B (units of L) through the local codes a unit of L:
+  //   sub-step rho.B/16 = B.(256 - VRES).cpl / 2^12,  swap (1 - rho).B = B.VRES.cpl / 2^8
+  logic [27:0] e_sub, e_sw;
+  logic        w_up, w_dn, w_can;
+  logic [1:0]  w_k;
+  logic signed [16:0] w_c;           // the move's compensation magnitude (8.8 codes)
+  logic [4:0]  mv_v;
+  logic [3:0]  mv_b;
+  logic [3:0]  sb_kf;                // the boost's octaves below 2^-SBN where the fine gain is large
+  always_comb begin
+    // the same proportional step in % of f at every code: the fine gain a code
+    // is ~5x larger at the bottom rail than at the top (F17)
+    sb_kf = (cpl <= 10'd256) ? 4'd2 : ((cpl <= 10'd512) ? 4'd1 : 4'd0);
+    e_sub = (28'(bs_bstep) * 28'(9'd256 - {5'd0, vres}) * 28'(cpl)) >> 12;
+    e_sw  = (28'(bs_bstep) * 28'(vres) * 28'(cpl)) >> 8;
+    w_up  = (i_int >= WALK_HI);
+    w_dn  = (i_int <= WALK_LO);
+    mv_b  = band; mv_v = vern; w_k = 2'd0; w_can = 1'b0;
+    if (w_up) begin
+      if (vern != 5'd16)      begin w_k = 2'd0; mv_v = vern + 5'd1; w_can = 1'b1; end
+      else if (band != 4'd15) begin w_k = 2'd1; mv_b = band + 4'd1; mv_v = 5'd0; w_can = 1'b1; end
+    end else if (w_dn) begin
+      if (vern == 5'd0 && band != 4'd0) begin w_k = 2'd3; mv_b = band - 4'd1; mv_v = 5'd16; w_can = 1'b1; end
+      else if (vern != 5'd0)           begin w_k = 2'd2; mv_v = vern - 5'd1; w_can = 1'b1; end
+    end
+    if (lv[w_k])     w_c = lc[w_k];
+    else if (w_k[0]) w_c = (e_sw  > 28'hffff) ? 17'sh0ffff : $signed({1'b0, e_sw[15:0]});
+    else             w_c = (e_sub > 28'hffff) ? 17'sh0ffff : $signed({1'b0, e_sub[15:0]});
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -162,7 +269,12 @@ module seq #(
       bs_start <= 1'b0; bs_abort <= 1'b0; pi_load <= 1'b0; pi_load_val <= 8'd128;
       pi_adj <= 1'b0; pi_adj_val <= '0; xfer_start <= 1'b0; g_init <= 1'b0; g_wake <= 1'b0;
       ld_clear <= 1'b1; holdoff <= '0; ev_rail <= 1'b0; ev_search <= 1'b0; rail_done <= 1'b0;
+      vern <= '0; xbg <= 1'b0; xl_run <= 1'b0; xq_run <= 1'b0; fin_over <= 1'b0; bv_pend <= 1'b0; band_n <= 4'd8;
+      vern_n <= '0; wk_busy <= 1'b0; wk_n <= '0; wk_k <= '0; wk_ref <= '0; lv <= '0;
+      for (int i = 0; i < 4; i++) lc[i] <= '0;
+      dr_i0 <= '0; dr_d <= '0; dr_t <= '0; dr_t1 <= '0; dv_start <= 1'b0; lrn_pend <= 1'b0; lrn_raw <= '0;
     end else begin
+      dv_start <= 1'b0;
       bs_start <= 1'b0; bs_abort <= 1'b0; pi_load <= 1'b0; pi_adj <= 1'b0;
       xfer_start <= 1'b0; g_init <= 1'b0; g_wake <= 1'b0; ld_clear <= 1'b0; g_load <= 1'b0;
       // the ramp goes in batches of 6 cycles; a batch whose effect (after the
@@ -183,12 +295,15 @@ module seq #(
           if (rl != 3'd7) rl <= rl + 1'b1;
         end else rl <= '0;
       end
-      if (st != ST_TRACK) begin xlong <= 1'b0; fin_done <= 1'b0; end
+      if (st != ST_TRACK) begin xlong <= 1'b0; fin_done <= 1'b0; xbg <= 1'b0; fin_over <= 1'b0; end
+      if (xfer_start) begin xl_run <= xlong; xq_run <= xlong | xbg; end
+      if (xfer_done) xq_run <= 1'b0;
+      if (xfer_done && xl_run) begin fin_over <= 1'b1; xl_run <= 1'b0; end
       if (st != ST_TRACK || (run_f && xfer_done && xfer_fine)) tk_hold <= 1'b0;
       // a transfer (or the pull-in ramp) moved I: the next window opens only
       // once a word taken after the move is in the DCR (the crossing's ~5
       // cycles), or that window would count the old bias a second time
-      if (xfer_done || ramp || g_load || st == ST_RESYNC) begin   // an I move or a new PROP word
+      if (xfer_done || ramp || g_load || pi_adj || bv_pend || st == ST_RESYNC) begin   // an I move or a new PROP word
         xs_wait <= 1'b1; xs_taken <= 1'b0;
       end else if (xs_wait) begin
         if (xload) xs_taken <= 1'b1;
@@ -216,15 +331,16 @@ module seq #(
         bs_abort <= 1'b1; ld_clear <= 1'b1; st <= ST_RESET;
       end else case (st)
         ST_RESET: begin
-                    band <= 4'd8; pi_load <= 1'b1; pi_load_val <= 8'd128; g_init <= 1'b1;
-                    ld_clear <= 1'b1; woke <= 1'b0;
+                    band <= 4'd8; vern <= '0; pi_load <= 1'b1; pi_load_val <= 8'd128; g_init <= 1'b1;
+                    ld_clear <= 1'b1; woke <= 1'b0; lv <= '0;   // a new search measures B again
                     if (!restart && cv) begin
                       // codes valid in restart: a host preset (F20); pull in on it
-                      band <= pre_band; pi_load_val <= pre_fine; cnt <= '0;
+                      band <= pre_band; vern <= '0; pi_load_val <= pre_fine; cnt <= '0;
                       rs_req <= ~rs_req; st <= ST_RESYNC;
                     end else if (!restart) begin bs_start <= 1'b1; st <= ST_SEARCH; end
                   end
         ST_SEARCH: begin
+                    vern <= '0;                   // the search leaves the vernier at v = 0
                     if (bs_code_set) begin band <= bs_band; pi_load <= 1'b1; pi_load_val <= bs_fine; end
                     if (bs_done) begin
                       band <= bs_band; pi_load <= 1'b1; pi_load_val <= bs_fine;
@@ -259,17 +375,25 @@ module seq #(
                     // in open loop the gain stays held until the host releases it
                     cnt <= '0; woke <= 1'b0; st <= ST_CAPTURE;
                     if (run_f) g_init <= 1'b1; else cap_init <= 1'b1;
-                  end else if (run_f && !xfer_busy && !xfer_start && !xs_wait) begin
+                  end else if (run_f && g_rise && xfer_busy && xq_run && !xfer_start && !pi_adj && !bv_pend) begin
+                    // the gain rose in a long or background window (a drift): its
+                    // average restarts in a 16-cycle window, which moves the drift
+                    // into I before the ALGC's geometric rise overshoots (F18)
+                    xfer_start <= 1'b1; xlong <= 1'b0; xbg <= 1'b0;
+                  end else if (run_f && !xfer_busy && !xfer_start && !xs_wait && !pi_adj && !bv_pend) begin
                     // until lock and the end of the gain's descent: the mean into I
-                    // every 16 cycles; then one last window of 128 cycles, whose
-                    // finer mean leaves the sign nearly unbiased at g_min
+                    // every 16 cycles; then one window of 128 cycles, whose finer
+                    // mean leaves the sign nearly unbiased at g_min; then the
+                    // background transfer, windows of 2^XBG cycles (F9, F18)
                     if (!ld_lock || !g_low) begin
-                      xfer_start <= 1'b1; xlong <= 1'b0;
+                      xfer_start <= 1'b1; xlong <= 1'b0; xbg <= 1'b0;
                     end else if (!fin_done) begin
-                      xfer_start <= 1'b1; xlong <= 1'b1; fin_done <= 1'b1;
+                      xfer_start <= 1'b1; xlong <= 1'b1; xbg <= 1'b0; fin_done <= 1'b1;
+                    end else if (fin_over) begin
+                      xfer_start <= 1'b1; xlong <= 1'b0; xbg <= 1'b1;
                     end
                   end
-                  if (run_f && !g_low) fin_done <= 1'b0;
+                  if (run_f && !g_low) begin fin_done <= 1'b0; fin_over <= 1'b0; end
                   end
         ST_FREEZE: if (!stby_req) begin
                     if (restart)  st <= ST_RESET;
@@ -277,7 +401,7 @@ module seq #(
                       cnt <= '0; rl <= '0; woke <= 1'b1; pwait <= 1'b0; st <= ST_PULLIN;
                     end
                     else begin
-                      band <= 4'd8; pi_load <= 1'b1; pi_load_val <= 8'd128;
+                      band <= 4'd8; vern <= '0; pi_load <= 1'b1; pi_load_val <= 8'd128; lv <= '0;
                       bs_start <= 1'b1; st <= ST_SEARCH;
                     end
                   end
@@ -301,27 +425,91 @@ module seq #(
         default:  st <= ST_RESET;
       endcase
 
-      // fine rail: one band move, I re-centred by the measured band step
-      if (run_f && (st == ST_CAPTURE || st == ST_XFER || st == ST_TRACK) && !stby_req && !restart) begin
-        if (holdoff == '0 && i_int >= RAIL_HI) begin
-          if (band != 4'd15) begin
-            band <= band + 1'b1; pi_adj <= 1'b1; pi_adj_val <= -$signed({2'b0, bs_bstep});
-            if (st == ST_XFER) begin          // acquisition: the schedule again from g = 1
-              g_load <= 1'b1; g_ls <= '0; gsh <= '0; nx <= '0;
+      // band moves: the band and v follow I's adjust by one cycle, so that both
+      // change on one FCLK edge and the word crossing never takes one alone (R4)
+      if (bv_pend) begin band <= band_n; vern <= vern_n; bv_pend <= 1'b0; end
+      if (st != ST_TRACK) wk_busy <= 1'b0;
+      // a walk move has settled once two transfer windows in a row found little
+      // left to move (sign mean <= 1/4) and the last one's I is in the DCR (a
+      // drift keeps the gain up, so the descent's end is no test, and a drift's
+      // share of the change grows with the time taken): learn its compensation
+      // as the integrator's change since the move (its adjust included)
+      if (run_f && wk_busy && xfer_done) wk_n <= xfer_small ? ((wk_n == 2'd3) ? wk_n : wk_n + 1'b1) : 2'd0;
+      if (run_f && dr_t != 12'hfff) dr_t <= dr_t + 1'b1;
+      if (st != ST_TRACK) begin dr_i0 <= w_i[23:8]; dr_t <= '0; lrn_pend <= 1'b0; end
+      if (st == ST_TRACK && run_f && wk_busy && wk_n >= 2'd2 && !xs_wait && !lrn_pend) begin
+        // the change since the move (its kind's sign), less the drift's share
+        lrn_pend <= 1'b1; dv_start <= 1'b1;
+        lrn_raw <= wk_k[1] ? $signed({1'b0, w_i[23:8]}) - $signed({1'b0, wk_ref})
+                           : $signed({1'b0, wk_ref}) - $signed({1'b0, w_i[23:8]});
+        dr_i0 <= w_i[23:8];
+      end
+      if (lrn_pend && dv_done) begin
+        // the drift moved I by sgn(dr_d).q over the settle: an up move's change
+        // is wk_ref - I, a down move's I - wk_ref
+        wk_busy <= 1'b0; lv[wk_k] <= 1'b1; lrn_pend <= 1'b0; dr_t <= '0;
+        lc[wk_k] <= !DRC ? lrn_raw : lrn_raw + ((dr_d[16] == wk_k[1]) ? $signed({1'b0, dv_q}) : -$signed({1'b0, dv_q}));
+      end
+      if (run_f && (st == ST_CAPTURE || st == ST_XFER || st == ST_TRACK) && !stby_req && !restart &&
+          !bv_pend && !pi_adj && holdoff == '0) begin
+        if (st == ST_TRACK) begin
+          // tracking: the vernier walk, one move at a time
+          if ((w_up || w_dn) && !wk_busy) begin
+            if (w_can) begin
+              pi_adj <= 1'b1;
+              pi_adj_val <= w_up ? -18'(w_c) : 18'(w_c);
+              band_n <= mv_b; vern_n <= mv_v; bv_pend <= 1'b1;
+              wk_busy <= 1'b1; wk_n <= '0; wk_k <= w_k; wk_ref <= w_i[23:8];
+              dr_d <= $signed({1'b0, w_i[23:8]}) - $signed({1'b0, dr_i0}); dr_t1 <= (dr_t == '0) ? 12'd1 : dr_t;
+              dr_t <= '0;
+              g_load <= 1'b1; g_ls <= (lv[w_k] ? SBL : SBN) + sb_kf; tk_hold <= 1'b1;
+              fin_done <= 1'b0; fin_over <= 1'b0; rail_done <= 1'b0;
+            end else begin                      // band 15 at v = 16, or band 0 at v = 0
+              if (!rail_done) ev_rail <= ~ev_rail;
+              rail_done <= 1'b1; holdoff <= 7'd64;
             end
-          end else if (!rail_done) ev_rail <= ~ev_rail;
-          rail_done <= (band == 4'd15);
-          holdoff <= 7'd64;
-        end else if (holdoff == '0 && i_int <= RAIL_LO) begin
-          if (band != 4'd0) begin
-            band <= band - 1'b1; pi_adj <= 1'b1; pi_adj_val <= $signed({2'b0, bs_bstep});
-            if (st == ST_XFER) begin          // acquisition: the schedule again from g = 1
-              g_load <= 1'b1; g_ls <= '0; gsh <= '0; nx <= '0;
+          end else if (!w_up && !w_dn) rail_done <= 1'b0;
+        end else begin
+          // acquisition: a whole band (v kept); at band 15 the top is v = 16,
+          // at band 0 the bottom v = 0; I re-centred through L
+          if (i_int >= RAIL_HI) begin
+            if (band != 4'd15 || vern != 5'd16) begin
+              pi_adj <= 1'b1; bv_pend <= 1'b1;
+              if (band != 4'd15) begin
+                band_n <= band + 1'b1; vern_n <= vern; pi_adj_val <= 18'(rc_up) <<< 8;
+              end else begin
+                band_n <= band; vern_n <= 5'd16;
+                pi_adj_val <= 18'(rc_up * $signed({1'b0, 5'd16 - vern})) <<< 4;
+              end
+              if (st == ST_XFER) begin          // acquisition: the schedule again from g = 1
+                g_load <= 1'b1; g_ls <= '0; gsh <= '0; nx <= '0;
+              end
+              rail_done <= 1'b0;
+            end else begin
+              if (!rail_done) ev_rail <= ~ev_rail;
+              rail_done <= 1'b1;
             end
-          end else if (!rail_done) ev_rail <= ~ev_rail;
-          rail_done <= (band == 4'd0);
-          holdoff <= 7'd64;
-        end else if (holdoff == '0) rail_done <= 1'b0;
+            holdoff <= 7'd64;
+          end else if (i_int <= RAIL_LO) begin
+            if (band != 4'd0 || vern != 5'd0) begin
+              pi_adj <= 1'b1; bv_pend <= 1'b1;
+              if (band != 4'd0) begin
+                band_n <= band - 1'b1; vern_n <= vern; pi_adj_val <= 18'(rc_dn) <<< 8;
+              end else begin
+                band_n <= band; vern_n <= 5'd0;
+                pi_adj_val <= 18'(rc_dn * $signed({1'b0, vern})) <<< 4;
+              end
+              if (st == ST_XFER) begin
+                g_load <= 1'b1; g_ls <= '0; gsh <= '0; nx <= '0;
+              end
+              rail_done <= 1'b0;
+            end else begin
+              if (!rail_done) ev_rail <= ~ev_rail;
+              rail_done <= 1'b1;
+            end
+            holdoff <= 7'd64;
+          end else rail_done <= 1'b0;
+        end
       end
     end
 endmodule

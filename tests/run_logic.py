@@ -54,6 +54,8 @@ LOOP = [
     ("loop_preset_n12", ["+scn=preset", "+N=12"]),           # F20: host code preset in restart
     ("loop_monitor_up_1pct", ["+scn=monitor", "+N=10"]),     # R12, monitor latency
     ("loop_monitor_down_1pct", ["+scn=monitor", "+N=16", "+down"]),
+    ("loop_walk_up_n16", ["+scn=walk", "+N=16", "+ramp_us=700", "+limit_us=780"]),           # F9, F19: vernier walk
+    ("loop_walk_down_n10", ["+scn=walk", "+N=10", "+down", "+ramp_us=700", "+limit_us=780"]),
 ]
 
 

@@ -2,15 +2,21 @@
 // tb_loop: closed-loop test of secal_logic with a minimal behavioural loop of
 // its own (the project's real-number model lives in model/; this stand-in
 // keeps the logic's tests independent of it).
-//   DCO: period linear in the band (capacitive bands), fine gain 0.085 %/LSB:
-//        f(b, u) = fs / (t0 + (t15 - t0) b/15) . (1 + 0.00085 u),
-//        u = F + DITH + BBUP.P/16; f(0,0) = 440 MHz, f(15,255) = 950 MHz;
-//        `fs` (+fs_ppm=) scales it: drift in standby, monitor moves, rails.
+//   DCO: period linear in the band (capacitive bands) and in the vernier v
+//        (one band unit in 16 sub-units, rho = 0.98 of it: the swap leaves 2 %),
+//        the fine curve compressive like the measured ring's (the shape the
+//        logic's L table assumes: 0.214 % a code at u = 0, 0.03 % at 255):
+//        f(b, v, u) = fs / (t0 + dt (b + rho v/16)) . exp(a c u/(c + u)),
+//        a = 0.00214, c = 154, dt = (t15 - t0)/15, u = F + DITH + BBUP.P/16;
+//        f(0,0,0) = 440 MHz, f(15,0,255) = 950 MHz;
+//        `fs` scales it: drift in standby, monitor moves, rails, ramps.
 //   divider /N (SYNC holds it; first FCLK rise N CK rises after SYNC), /8
 //   prescaler (RSTB holds it), tri-state PFD with an ideal arbiter and latch,
 //   retimer on FCLK's falling edge (RUP, RDN, SGN).
 // Scenarios (+scn=): cold, relock, drift, nwrite, cvwake, rail_hi, rail_lo,
-//   stale_psc, stale_fclk, ackto, monitor, open_quiet, ckstop (the ring stalls
+//   stale_psc, stale_fclk, ackto, monitor, open_quiet, walk (locked on a
+//   preset near a walk threshold, fs ramps across a band edge: +down walks
+//   down, else up; F9, F19), ckstop (the ring stalls
 //   2 us while locked and restarts on a random phase: F8), preset (a host code
 //   preset written in restart: no search, F20). +N= sets N.
 // Checks (each failure prints "FAIL" and counts): lock reached within the
@@ -29,6 +35,7 @@ module tb_loop;
   logic        lock, irq, dcr_en, run, psc_rstb, pfd_rstb, sync;
   logic [4:0]  n;
   logic [14:0] band_t, fine_t;
+  logic [15:0] band_v;
   logic [3:0]  fine_b;
   logic        dith;
   logic [9:0]  prop;
@@ -47,14 +54,20 @@ module tb_loop;
   // ------------------------------------------------------------ DCO
   real fs = 1.0;                 // frequency scale
   bit  psc_stuck = 0, fclk_stuck = 0, ck_stop = 0;   // ck_stop: the ring stalls (no CK edge)
-  function automatic real f_mhz();
-    real t0, t15, u;
-    int  b;
+  localparam real KA = 0.00214, KC = 154.0, RHO = 0.98;
+  function automatic real shape(input real u);
+    return $exp(KA * KC * u / (KC + u));
+  endfunction
+  function automatic real f_of(input int b, input real v, input real u);
+    real t0, t15;
     t0  = 1.0 / 440.0;
-    t15 = 1.0 / (950.0 / (1.0 + 0.00085 * 255.0));
-    b   = $countones(band_t);
-    u   = real'(16 * $countones(fine_t) + fine_b + dith) + (bbup ? real'(prop) / 16.0 : 0.0);
-    return fs / (t0 + (t15 - t0) * b / 15.0) * (1.0 + 0.00085 * u);
+    t15 = 1.0 / (950.0 / shape(255.0));
+    return fs / (t0 + (t15 - t0) / 15.0 * (real'(b) + RHO * v / 16.0)) * shape(u);
+  endfunction
+  function automatic real f_mhz();
+    real u;
+    u = real'(16 * $countones(fine_t) + fine_b + dith) + (bbup ? real'(prop) / 16.0 : 0.0);
+    return f_of($countones(band_t), real'($countones(band_v)), u);
   endfunction
 
   initial begin
@@ -120,14 +133,31 @@ module tb_loop;
   // R4: every DCR input changes on a PSC rising edge
   real t_psc = -1.0;
   always @(posedge psc) t_psc = $realtime;
-  always @(band_t or fine_t or fine_b or prop or dith)
+  always @(band_t or band_v or fine_t or fine_b or prop or dith)
     if ($realtime > 0.0 && $realtime != t_psc && rst_n) fail("DCR input changed off a PSC edge");
   // R6: the band never wraps
   int band_d = 8;
-  always @(band_t) begin
+  int v_d = 0, n_sub = 0, n_swap = 0;
+  always @(band_t or band_v) begin
+    #0; #0;
     if ((band_d == 15 && $countones(band_t) == 0) || (band_d == 0 && $countones(band_t) == 15))
       fail("band wrapped");
     band_d = $countones(band_t);
+    v_d = $countones(band_v);
+  end
+  // the vernier: a thermometer, v <= 16; the band and v move as the walk says
+  // (one sub-step, or a swap (b, 16) <-> (b + 1, 0)) once locked
+  always @(band_v) if (rst_n) begin
+    if (((band_v + 16'd1) & band_v) != 16'd0) fail($sformatf("BAND_V not a thermometer: %h", band_v));
+  end
+  always @(band_t or band_v) if (rst_n && lock) begin
+    int b, v;
+    #0;
+    b = $countones(band_t); v = $countones(band_v);
+    if (b == band_d && (v == v_d + 1 || v == v_d - 1)) n_sub++;
+    else if ((b == band_d + 1 && v_d == 16 && v == 0) || (b == band_d - 1 && v_d == 0 && v == 16)) n_swap++;
+    else if (b != band_d || v != v_d) fail($sformatf("band move while locked (%0d, %0d) -> (%0d, %0d) is no walk step",
+                                                     band_d, v_d, b, v));
   end
   // locked: phase error within +-100 ps while lock is up (after the first FB
   // edge following the rise)
@@ -140,6 +170,31 @@ module tb_loop;
   end
   // R8: lock low in standby
   always @(posedge lock) if (!run || !dcr_en || !sync) fail("lock rose while the loop is stopped");
+
+  // +trace: each sequencer state, lock and band/v change with I and the gain (debug)
+  bit trace = 0;
+  initial trace = $test$plusargs("trace");
+  always @(dut.state or lock or band_t or band_v) if (trace)
+    $display("trace %0.3f us st=%0d lock=%b band=%0d v=%0d I=%0.3f g=%0d pe=%0.1f", $realtime / 1000.0, dut.state, lock,
+             $countones(band_t), $countones(band_v), real'(dut.w_f) / 65536.0, dut.g, pe_ps);
+
+  always @(posedge fclk) if (trace && (dut.xfer_done || dut.xfer_start || dut.pi_adj))
+    $display("tracex %0.3f us done=%b start=%b k=%0d adj=%b I=%0.4f g=%0d pe=%0.1f", $realtime / 1000.0, dut.xfer_done,
+             dut.xfer_start, dut.xfer_k, dut.pi_adj, real'(dut.w_f) / 65536.0, dut.g, pe_ps);
+
+  always @(posedge fclk) if (trace && dut.u_seq.wk_busy && dut.u_seq.wk_n >= 2 && !dut.u_seq.xs_wait && dut.u_seq.run_f)
+    $display("learn %0.3f us kind=%0d I=%0.4f ref=%0.4f", $realtime / 1000.0, dut.u_seq.wk_k, real'(dut.w_f) / 65536.0,
+             real'(dut.u_seq.wk_ref) / 256.0);
+  always @(posedge fclk) if (trace && dut.pi_adj)
+    $display("move %0.3f us adj=%0.4f g_ls=%0d", $realtime / 1000.0, real'(dut.pi_adj_val) / 256.0, dut.u_seq.g_ls);
+  always @(posedge fclk) if (trace && lock && check_pe && (pe_ps > 80.0 || pe_ps < -80.0))
+    $display("pe80 %0.3f us pe=%0.1f band=%0d v=%0d I=%0.4f g=%0d", $realtime / 1000.0, pe_ps, $countones(band_t),
+             $countones(band_v), real'(dut.w_f) / 65536.0, dut.g);
+  real tr_from = 1.0e9;
+  initial void'($value$plusargs("trace_from=%f", tr_from));
+  always @(posedge fclk) if ($realtime / 1000.0 >= tr_from && $realtime / 1000.0 < tr_from + 1.0)
+    $display("cyc %0.3f us sgn=%b I=%0.4f g=%0d pe=%0.1f band=%0d v=%0d F=%0d prop=%0d", $realtime / 1000.0, sgn,
+             real'(dut.w_f) / 65536.0, dut.g, pe_ps, $countones(band_t), $countones(band_v), 16 * $countones(fine_t) + fine_b, prop);
 
   // ------------------------------------------------------------ host port
   task automatic apb_write(input logic [3:0] a, input logic [15:0] d);
@@ -196,6 +251,13 @@ module tb_loop;
   int    nn;
   real   t_us, t0;
   logic [15:0] d;
+
+  // the fine code that gives f_t in band b (v = 0): the inverse of the shape
+  function automatic real u_for(input int b, input real f_t);
+    real x;
+    x = $ln(f_t / f_of(b, 0.0, 0.0));
+    return KC * x / (KA * KC - x);
+  endfunction
 
   task automatic standby(input real us, input real drift_ppm);
     int cnt;
@@ -360,6 +422,58 @@ module tb_loop;
           if (($realtime - t0) / 20.0 > 512.0 + 4) fail("frequency flag later than 512 cycles");
         end
       end
+      else if (scn == "walk") begin                             // F9, F19: the vernier walk
+        int  pb, s0, w0;
+        real u, pct, rus, fs0, uf;
+        bit  dn;
+        dn = $test$plusargs("down");
+        if (!$value$plusargs("ramp_pct=%f", pct)) pct = dn ? 7.0 : -7.0;
+        if (!$value$plusargs("ramp_us=%f", rus)) rus = 120.0;
+        // a preset near the threshold the ramp walks from: the fine code ~48 (down) or
+        // ~208 (up); down starts with the swap (band - 1, v = 16), up walks v to 16 first
+        uf = dn ? 48.0 : 208.0;
+        pb = 8;
+        for (int b = 0; b < 16; b++) begin
+          u = u_for(b, real'(nn) * 50.0);
+          if ((u - uf) * (u - uf) < (u_for(pb, real'(nn) * 50.0) - uf) * (u_for(pb, real'(nn) * 50.0) - uf)) pb = b;
+        end
+        u = u_for(pb, real'(nn) * 50.0);
+        $display("walk preset band = %0d fine = %0d", pb, int'(u));
+        // a cold lock first: the search measures the band step the walk starts from
+        wait_lock(t0, 30.0, t_us);
+        if (t_us < 0) fail("no lock after cold start");
+        hold_lock(1.0, "cold");
+        stby = 1'b1;
+        repeat (100) @(posedge ref_clk);
+        apb_write(4'h0, 16'h0002);
+        apb_write(4'hA, 16'(pb * 256 + int'(u)));
+        stby = 1'b0;
+        repeat (40) @(posedge ref_clk);
+        apb_write(4'h0, 16'h0000);
+        t0 = $realtime;
+        wait_lock(t0, 10.0, t_us);
+        if (t_us < 0) fail("no lock from the preset");
+        hold_lock(3.0, "before the ramp");
+        apb_read(4'h9, d);
+        if (d != 0) fail($sformatf("flags before the ramp: %h", d));
+        s0 = n_sub; w0 = n_swap;
+        // the ramp, one step a REF cycle, lock held throughout
+        fs0 = fs;
+        for (int i = 1; i <= int'(rus * 50.0); i++) begin
+          fs = fs0 * (1.0 + 0.01 * pct * real'(i) / (rus * 50.0));
+          @(posedge ref_clk);
+          if (!lock) begin fail("walk: lock fell during the ramp"); break; end
+        end
+        hold_lock(5.0, "after the ramp");
+        apb_read(4'hE, d);
+        $display("walk sub_steps = %0d swaps = %0d band_v = %0d (status %0d) band = %0d", n_sub - s0, n_swap - w0,
+                 $countones(band_v), d[12:8], $countones(band_t));
+        if (d[12:8] != 5'($countones(band_v))) fail("status v is not the vernier's");
+        if (n_swap - w0 < 1) fail("walk: no swap across the band edge");
+        if (n_sub - s0 < 4) fail("walk: fewer than 4 sub-steps");
+        apb_read(4'h9, d);
+        if (d != 0) fail($sformatf("flags raised by the walk: %h", d));
+      end
       else if (scn == "ckstop") begin                           // F8: a stalled ring restarts
         wait_lock(t0, 30.0, t_us);
         if (t_us < 0) fail("no lock after cold start");
@@ -389,12 +503,10 @@ module tb_loop;
         // the code for N x 50 MHz from this DCO's equation: the band whose fine code is mid-range
         pb = 8;
         for (int b = 0; b < 16; b++) begin
-          f0 = 1.0 / (1.0 / 440.0 + (1.0 / (950.0 / (1.0 + 0.00085 * 255.0)) - 1.0 / 440.0) * b / 15.0);
-          u = (real'(nn) * 50.0 / f0 - 1.0) / 0.00085;
+          u = u_for(b, real'(nn) * 50.0);
           if (u >= 64.0 && u <= 192.0) pb = b;
         end
-        f0 = 1.0 / (1.0 / 440.0 + (1.0 / (950.0 / (1.0 + 0.00085 * 255.0)) - 1.0 / 440.0) * pb / 15.0);
-        u = (real'(nn) * 50.0 / f0 - 1.0) / 0.00085;
+        u = u_for(pb, real'(nn) * 50.0);
         stby = 1'b1;
         repeat (100) @(posedge ref_clk);
         apb_write(4'h0, 16'h0002);               // restart held: codes valid cleared
@@ -422,9 +534,11 @@ module tb_loop;
     $finish;
   end
 
-  // cycle-count limit: 100 us of REF
+  // cycle-count limit: 100 us of REF (+limit_us= more for the walk)
   initial begin
-    repeat (5000 + 50 * 100) @(posedge ref_clk);
+    real lim;
+    if (!$value$plusargs("limit_us=%f", lim)) lim = 100.0;
+    repeat (5000 + int'(50.0 * lim)) @(posedge ref_clk);
     $display("FAIL time-out (cycle count)");
     $display("RESULT FAIL time-out");
     $finish;

@@ -5,7 +5,7 @@
 // change 2^k cycles on, less e.P/2 at each end).
 module tb_pi_filter;
   logic clk = 0, rst_n = 1, e = 1, p_en = 1, int_en = 0, hold = 0, load = 0, adj = 0, xs = 0, ramp = 0;
-  logic [15:0] g; logic [3:0] a, s; logic [4:0] b; logic [7:0] lv; logic signed [9:0] av;
+  logic [15:0] g; logic [3:0] a, s; logic [4:0] b; logic [7:0] lv; logic signed [17:0] av;
   logic [2:0] k; logic xb, xd, xg, xf; logic [23:0] w; logic [9:0] p; logic [7:0] ii;
   int errors = 0;
   pi_filter dut (.clk(clk), .rst_n(rst_n), .e(e), .g(g), .a_sh(a), .s_sh(s), .b_sh(b), .p_en(p_en),
@@ -54,12 +54,26 @@ module tb_pi_filter;
     $display("transfer moved I by %0.4f LSB, want %0.4f (fine %b)", w1 - w0, want, xf);
     chk("transfer", (w1 - w0) > 0.8 * want && (w1 - w0) < 1.2 * want);
     chk("transfer: phase held (mean 1/2 < 3/4)", xf);
-    // band move re-centre
-    av = -10'sd40;
+    // band move re-centre (10.8 codes)
+    av = -18'sd40 * 256;
     @(negedge clk) adj = 1; @(negedge clk) adj = 0;
     chk("adjust", ii == 8'(int'(w1) - 40));
+    // a fractional compensation (a vernier sub-step): +2.375 codes, exact
+    w0 = w / 65536.0;
+    av = 18'sd608;
+    @(negedge clk) adj = 1; @(negedge clk) adj = 0;
+    w1 = w / 65536.0;
+    chk($sformatf("fractional adjust %0.4f, want 2.375", w1 - w0), (w1 - w0) > 2.3749 && (w1 - w0) < 2.3751);
+    // a move drops the open transfer window (its average restarts: F18)
+    @(negedge clk) xs = 1;
+    @(negedge clk) xs = 0;
+    repeat (3) @(negedge clk);
+    chk("window open before the move", xb);
+    av = 18'sd0;
+    @(negedge clk) adj = 1; @(negedge clk) adj = 0;
+    chk("window dropped by the move", !xb);
     // saturation at 0
-    av = -10'sd300;
+    av = -18'sd300 * 256;
     @(negedge clk) adj = 1; @(negedge clk) adj = 0;
     chk("clamp at 0", w == 0);
     if (errors == 0) $display("RESULT PASS"); else $display("RESULT FAIL %0d", errors);
