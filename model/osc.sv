@@ -1,6 +1,7 @@
 // SECAL model: the DCO (DCR + four-stage ring + buffer) as a CK edge source.
 //
 //   b  = ones in BAND_T                      (band, 0..15)
+//   v  = the vernier: BAND_V[j] high takes sub-unit j off (thermometer, 0..16)
 //   u  = 16*ones(FINE_T) + FINE_B + DITH + BBUP*PROP/16     (DCR code, LSB units)
 //   uf : VR lag, first order:  uf <- u + (uf - u)*exp(-dt/tau)   (exact for a
 //        piecewise-constant u; advanced on every change of u and at every edge)
@@ -11,7 +12,16 @@
 //        period equals the measured one; 1 and tau without a record)
 //   f(b, uf): measured table, linear interpolation in u (linear extrapolation
 //        beyond the first and last point), times fscale (1.0; the harness moves it
-//        for the monitor test)
+//        for the monitor test, the standby drift and the ramps)
+//   the vernier (design review F19): with T(b, u) = 1/f(b, u),
+//        T(b, v, u) = T(b, u) - (T(b, u) - T(b+1, u)) . rho_b . S / (16 w_b),
+//        S = sum of the weights w_j of the walked sub-units (BAND_V[j] high),
+//        w_j = 1 + N(0, sigma_sub), w_b = 1 + N(0, sigma_unit) the band unit's
+//        own (seeded; the table's rows are the nominal ring, so the unit's
+//        mismatch shows against the vernier, as in the swap); rho_b = rho (the
+//        record's vernier_ratio) for b < 15, 1 for b = 15, whose row 16 is band
+//        15 with its 16 sub-units off (measured: rho is in it). A table without
+//        row b + 1 takes the step of rows b - 1 and b.
 //   period T_k = 1/f + j_k + w_k,  j_k ~ N(0, jit_ps) white,
 //                                  w_k = w_{k-1} + N(0, rw_fs) random walk
 //   CK: half periods T/2 (noise on the half that ends in a rising edge); edge
@@ -23,8 +33,9 @@
 //        settled: the wake order is wrong).
 //
 // Table file (written by model/run.py): "nbands tau_ns", then for each band
-// "band npts" and npts lines "u f_mhz"; then, optional, "prop tau_b_ns" and
-// ten leg weights wp[0..9].
+// (0..16) "band npts" and npts lines "u f_mhz"; then, optional, "prop tau_b_ns"
+// and ten leg weights wp[0..9]; then, optional, "vernier rho sigma_sub
+// sigma_unit" (without it: 1, 0, 0).
 `timescale 1ns/1ps
 module secal_osc #(
   parameter real START_NS = 0.2,        // RUN rise to the first CK rise (ring bench)
@@ -33,6 +44,7 @@ module secal_osc #(
   input  logic        dcr_en,
   input  logic        run,
   input  logic [14:0] band_t,
+  input  logic [15:0] band_v,
   input  logic [14:0] fine_t,
   input  logic [3:0]  fine_b,
   input  logic        dith,
@@ -52,9 +64,12 @@ module secal_osc #(
   // Table.
   int  nb;
   real tau_ns;
-  int  np   [0:15];
-  real tu   [0:15][0:MAXP-1];
-  real tf   [0:15][0:MAXP-1];
+  int  np   [0:16];
+  real tu   [0:16][0:MAXP-1];
+  real tf   [0:16][0:MAXP-1];
+  real v_rho = 1.0, v_sig = 0.0, u_sig = 0.0;   // vernier ratio, sub-unit and unit mismatch
+  real wv [0:15];                                // sub-unit weights
+  real wu [0:15];                                // band unit weights
 
   // Noise and test knobs (set by plusargs here or by the harness).
   real fscale = 1.0;                    // frequency multiplier (monitor test, standby drift)
@@ -70,6 +85,7 @@ module secal_osc #(
   real tau_b;                           // VR's response to BBUP
   real wp [0:9];                        // PROP leg weights (dynamic over static)
   int  b_in;
+  real v_in;                            // walked sub-units, in weights
   int  gen = 0;                         // launch count: a stop ends the old edge loop
 
   // Observed by the harness.
@@ -95,13 +111,32 @@ module secal_osc #(
     int k, n;
     real a;
     if (b < 0) b = 0;
-    if (b > nb - 1) b = nb - 1;
+    if (b > 16) b = 16;
+    if (np[b] == 0) b = b - 1;
     n = np[b];
     if (n == 1) return tf[b][0];
     k = 0;
     while (k < n - 2 && u > tu[b][k+1]) k++;
     a = (u - tu[b][k]) / (tu[b][k+1] - tu[b][k]);
     return tf[b][k] + a * (tf[b][k+1] - tf[b][k]);
+  endfunction
+
+  // period of band b with the vernier walked by vs (sum of weights), code u (ns)
+  function automatic real f_dco(int b, real vs, real u);
+    real t0, t1;
+    if (b < 0) b = 0;
+    if (b > 15) b = 15;
+    t0 = 1.0 / f_table(b, u);
+    if (vs == 0.0) return 1.0 / t0;
+    if (np[b + 1] > 0) t1 = 1.0 / f_table(b + 1, u);
+    else t1 = t0 - (1.0 / f_table(b - 1, u) - t0);
+    return 1.0 / (t0 - (t0 - t1) * (b == 15 ? 1.0 : v_rho) * vs / (16.0 * wu[b]));
+  endfunction
+  function automatic real vern_sum(input logic [15:0] bv);
+    real x;
+    x = 0.0;
+    for (int j = 0; j < 16; j++) if (bv[j]) x += wv[j];
+    return x;
   endfunction
 
   task automatic advance();
@@ -127,10 +162,10 @@ module secal_osc #(
       $fatal(1);
     end
     r = $fscanf(fd, "%d %f", nb, tau_ns);
-    for (i = 0; i < 16; i++) np[i] = 0;
+    for (i = 0; i < 17; i++) np[i] = 0;
     for (int k = 0; k < nb; k++) begin
       r = $fscanf(fd, "%d %d", b, n);
-      if (r != 2 || b < 0 || b > 15 || n < 1 || n > MAXP) begin
+      if (r != 2 || b < 0 || b > 16 || n < 1 || n > MAXP) begin
         $display("osc: FATAL bad table at band entry %0d", k);
         $fatal(1);
       end
@@ -157,6 +192,15 @@ module secal_osc #(
           end
           wp[i] = w;
         end
+        r = $fscanf(fd, "%s %f", key, uu);
+      end
+      if (r == 2 && key == "vernier") begin
+        v_rho = uu;
+        r = $fscanf(fd, "%f %f", v_sig, u_sig);
+        if (r != 2) begin
+          $display("osc: FATAL bad vernier line in %s", path);
+          $fatal(1);
+        end
       end
     end
     $fclose(fd);
@@ -166,6 +210,11 @@ module secal_osc #(
     void'($value$plusargs("osc_rw_fs=%f", rw_fs));
     seed = 64'd1;
     void'($value$plusargs("seed=%d", seed));
+    // the vernier's and band units' mismatch: their own seeded stream, so the
+    // noise sequences stay those of a seed
+    rng_s = seed * 64'd7919 + 64'd101;
+    for (i = 0; i < 16; i++) wv[i] = 1.0 + v_sig * rng_gauss();
+    for (i = 0; i < 16; i++) wu[i] = 1.0 + u_sig * rng_gauss();
     rng_s = seed * 64'd1000003 + 64'd17;
     if (seed != 64'd1) start_ns = START_NS * (0.5 + rng_uniform());
     u_in = code_fine();
@@ -175,6 +224,7 @@ module secal_osc #(
     t_uf = 0.0;
     t_en = 0.0;
     b_in = $countones(band_t);
+    v_in = vern_sum(band_v);
   end
 
   // VR lag: advance with the old code, then take the new one.
@@ -184,6 +234,7 @@ module secal_osc #(
     p_in = code_prop();
   end
   always @(band_t) b_in = $countones(band_t);
+  always @(band_v) v_in = vern_sum(band_v);
 
   always @(posedge dcr_en) begin
     advance();
@@ -212,7 +263,7 @@ module secal_osc #(
         ck = ~ck;
         edges++;
         advance();
-        f_now_mhz = f_table(b_in, uf + pf) * fscale;
+        f_now_mhz = f_dco(b_in, v_in, uf + pf) * fscale;
         per = 1000.0 / f_now_mhz;
         if (ck) h = 0.5 * per;                       // high half: ends in a fall
         else begin                                   // low half: ends in a rise

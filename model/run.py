@@ -26,6 +26,13 @@ scenarios (at most --jobs simulations at once) and prints the figures as
   ref_spur_dbc                        largest tone at +-50 MHz from the carrier, worst of N
   bandwidth_mhz                       -3 dB of the jitter transfer, worst of N
   rj_model_ps                         N = 16 with the noise sources, 10 kHz to 25 MHz
+  ramp_lock_lost, ramp_pe_max_ps,     locked, supply and temperature ramps (the oscillator's
+  ramp_gain_max, ramp_flags,          fscale) across a band edge through the vernier, both
+  ramp_moves, ramp_swaps              ways, low (N = 10) and high (N = 16) in the range (F9,
+                                      F19): runs where lock fell, peak phase error, peak gain,
+                                      runs with a monitor flag, sub-steps and swaps done
+  ramp_drift_max_pct_us               the fastest ramp (of a doubling ladder) that kept lock,
+                                      with no flag, at N = 16 walking up
 
 Locked (specification): lock up, and from then to the end of the run the
 divider's phase error within +-100 ps. A run that does not lock prints ten
@@ -98,8 +105,53 @@ def synthetic_table(variant=1):
         sc = 1.0 if (rng is None or b in (0, 15)) else (1.0 + rng.uniform(-0.005, 0.005))
         f0 = sc / (t0 + (t15 - t0) * x + bow * (t0 - t15) * x * (1.0 - x))
         bands.append({"band": b, "u": us, "f_mhz": [float(v) for v in f0 * shape(us, a_b[b])]})
+    add_band16(bands)
     return {"corner": "synthetic" if variant <= 1 else f"synthetic-v{variant}", "bands": bands,
             "vr_tau_ns": float(tau)}
+
+
+def add_band16(bands, rho=1.0):
+    """Band 16 (band 15 with the vernier's 16 sub-units off) for a record without it (a
+    synthetic table or a 16-band stand-in): band 15's period less rho times the period step of
+    bands 14 to 15, at every code of band 15."""
+    if any(int(d["band"]) == 16 for d in bands):
+        return False
+    d14 = [d for d in bands if int(d["band"]) == 14][0]
+    d15 = [d for d in bands if int(d["band"]) == 15][0]
+    f16 = []
+    for u, f15 in zip(d15["u"], d15["f_mhz"]):
+        f14 = float(np.interp(u, d14["u"], d14["f_mhz"]))
+        t15 = 1.0 / f15
+        f16.append(float(1.0 / (t15 - rho * (1.0 / f14 - t15))))
+    bands.append({"band": 16, "u": list(d15["u"]), "f_mhz": f16})
+    return True
+
+
+def mim_sigma():
+    """Mismatch of one vernier sub-unit (MIM 1.6 x 1.6 um) and of a band unit (16 of them:
+    8 a node on both outputs of a stage, cells/ring.spice), from the kit: sw_mm_cmim (models
+    _global.spice) over sqrt(wc.lc.mult), wc = w + sw_cap_mim_dw (the carea line of
+    sky130_fd_pr__cap_mim_m3_1, models_capacitors.spice; dw from parameters_cap_nom.spice)."""
+    base = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined",
+                        "continuous")
+    mm, dw = None, 0.0
+    try:
+        for line in open(os.path.join(base, "models_global.spice")):
+            m = re.search(r"sw_mm_cmim\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", line)
+            if m:
+                mm = float(m.group(1))
+        for line in open(os.path.join(base, "parameters_cap_nom.spice")):
+            m = re.search(r"sw_cap_mim_dw\s*=\s*\{?\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", line)
+            if m:
+                dw = float(m.group(1))
+    except OSError:
+        pass
+    if mm is None:
+        sys.stderr.write("run.py: sw_mm_cmim not found under $PDK_ROOT: the vernier's mismatch at 0.0047\n")
+        mm = 4.7e-3
+    wc = 1.6 + dw * 1e6
+    sub = mm / math.sqrt(wc * wc)
+    return sub, sub / 4.0
 
 
 T_HALF_NS = 10.0   # BBUP toggling at the reference rate: a REF half period
@@ -133,8 +185,38 @@ def synthetic_dcr():
     return {"corner": "synthetic", "prop_free_ratio": [lag_ratio(1.4)] * 10, "vr_bbup_tau_ns": 1.4}
 
 
+def ramp_size(rec, n, up):
+    """The ramp of a band-edge run at N = n: the fine code of its preset (208 walking up, 48
+    down: inside the walk's thresholds 232 and 24) and the ramp in %% of f: the codes from the
+    preset to the threshold plus one band step at N x 50 MHz, with 30 %% margin. Walking up the
+    ring must slow down (fscale falls)."""
+    f_t = 50.0 * n
+    fine = 208 if up else 48
+    thr = 232 if up else 24
+    best = None
+    for d in rec["bands"]:
+        b = int(d["band"])
+        if b > 15:
+            continue
+        uu, ff = zip(*sorted(zip(d["u"], d["f_mhz"])))
+        if min(ff) <= f_t <= max(ff):
+            u = float(np.interp(f_t, ff, uu))
+            if best is None or abs(u - fine) < abs(best[1] - fine):
+                best = (b, u, uu, ff)
+    b, u, uu, ff = best
+    nxt = [d for d in rec["bands"] if int(d["band"]) == b + 1][0]
+    f_next = float(np.interp(u, nxt["u"], nxt["f_mhz"]))
+    step = abs(f_next / f_t - 1.0)
+    to_thr = abs(float(np.interp(thr, uu, ff)) / float(np.interp(fine, uu, ff)) - 1.0)
+    pct = 100.0 * 1.3 * (step + to_thr)
+    return (-pct if up else pct), fine
+
+
 def write_table(rec, path, dcr=None):
     bands = sorted(rec["bands"], key=lambda d: d["band"])
+    if len(bands) < 17:
+        add_band16(bands, float(rec.get("vernier_ratio", 1.0)))
+        sys.stderr.write("run.py: a 16-band record: band 16 drawn from the step of bands 14 and 15\n")
     with open(path, "w") as f:
         f.write(f"{len(bands)} {float(rec.get('vr_tau_ns', 1.0)):.6f}\n")
         for d in bands:
@@ -142,9 +224,27 @@ def write_table(rec, path, dcr=None):
             f.write(f"{int(d['band'])} {len(pts)}\n")
             for u, fm in pts:
                 f.write(f"{float(u):.6f} {float(fm):.6f}\n")
-        if dcr is not None:
-            tau, w = dcr_weights(dcr)
-            f.write(f"prop {tau:.6f}\n" + " ".join(f"{x:.6f}" for x in w) + "\n")
+        if dcr is None:
+            dcr = {"prop_free_ratio": [lag_ratio(float(rec.get('vr_tau_ns', 1.0)))] * 10,
+                   "vr_bbup_tau_ns": float(rec.get('vr_tau_ns', 1.0))}
+        tau, w = dcr_weights(dcr)
+        f.write(f"prop {tau:.6f}\n" + " ".join(f"{x:.6f}" for x in w) + "\n")
+        sub, unit = mim_sigma()
+        f.write(f"vernier {vernier_ratio(rec):.6f} {sub:.6f} {unit:.6f}\n")
+
+
+def vernier_ratio(rec):
+    """The record's vernier_ratio (the vernier's full period change over the band unit's);
+    1.0 with a printed note when the record has none."""
+    if "vernier_ratio" in rec:
+        return float(rec["vernier_ratio"])
+    if not VNOTE:
+        sys.stderr.write("run.py: no vernier_ratio in the oscillator record: the model's vernier at 1.0\n")
+        VNOTE.append(1)
+    return 1.0
+
+
+VNOTE = []
 
 # --------------------------------------------------------------------------------------
 # Build and run
@@ -287,9 +387,14 @@ def main():
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--seeds", type=int, default=8, help="lock and relock runs at this many seeds from --seed (worst)")
     ap.add_argument("--n", default="10-16", help="N values, e.g. 10-16 or 10,16")
-    ap.add_argument("--scenarios", default="lock,monitor,modes,spur,bw,jitter",
+    ap.add_argument("--scenarios", default="lock,monitor,modes,spur,bw,jitter,ramp",
                     help="lock (cold start and relock), monitor, modes (loss of lock, stopped "
-                         "clock, the dither near 0 and 1), spur, bw, jitter")
+                         "clock, the dither near 0 and 1), spur, bw, jitter, ramp (supply and "
+                         "temperature ramps across a band edge; the fastest drift followed)")
+    ap.add_argument("--ramp-rate", type=float, default=0.01,
+                    help="ramp rate of the band-edge runs, %% of f a us")
+    ap.add_argument("--ramp-ladder", default="0.005,0.01,0.02,0.04,0.08",
+                    help="rates (%% a us) of the fastest-drift search, N = 16 walking up")
     ap.add_argument("--armed-us", type=float, default=20.0,
                     help="each locked segment of the lock, relock and dither runs holds this long "
                          "with the monitor armed (F11)")
@@ -412,6 +517,26 @@ def main():
                                                            f"pm_ps={a.pm_ps}", f"pm_mhz={fm}"] + noise + [
                                                            f"rec_file=bw_n{n}_f{fm:g}.txt"],
                              "bw", {"n": n, "fm": fm}))
+    if "ramp" in scen:
+        # a preset near a walk threshold (fine 208 walking up, 48 walking down) in the band
+        # whose fine code gives N x 50 MHz there, then a ramp of the band step there plus the
+        # codes to the threshold, with 30 % margin: the walk crosses one band edge
+        for n in sorted({ns[0], ns[-1]}):
+            for up in (1, 0):
+                pct, fine = ramp_size(rec, n, up)
+                runs.append((f"ramp_n{n}_{'up' if up else 'dn'}", common + noise + [
+                    "scenario=ramp", f"N={n}", f"ramp_fine={fine}", f"ramp_pct={pct:.4f}",
+                    f"ramp_us={abs(pct) / a.ramp_rate:.1f}", "armed_us=1", "hold_us=5",
+                    f"limit_us={a.limit_us}"], "ramp", {"n": n, "up": up, "rate": a.ramp_rate}))
+        n = ns[-1]
+        pct, fine = ramp_size(rec, n, 1)
+        for rate in [float(x) for x in a.ramp_ladder.split(",")]:
+            if rate == a.ramp_rate:
+                continue
+            runs.append((f"rampx_n{n}_r{rate:g}", common + noise + [
+                "scenario=ramp", f"N={n}", f"ramp_fine={fine}", f"ramp_pct={pct:.4f}",
+                f"ramp_us={abs(pct) / rate:.1f}", "armed_us=1", "hold_us=5", f"limit_us={a.limit_us}"],
+                "rampx", {"n": n, "up": 1, "rate": rate}))
     if "jitter" in scen:
         runs.append(("jitter_n16", [c for c in common if not c.startswith("hold_us")] +
                      ["scenario=record", "N=16", "hold_us=5", f"rec_us={a.jitter_us}",
@@ -588,6 +713,29 @@ def main():
         want = {"monitor": 0, "fstep": 6, "stop": 7, "stop_stby": 5}
         fig["flags_missed"] = sum(1 for nm, kind, info, r in results if kind in want
                                   and not (int(r.get("fault_flags", 0)) >> want[kind]) & 1)
+    if "ramp" in scen:
+        rr = [(info, r) for nm, kind, info, r in results if kind == "ramp"]
+        fig["ramp_runs"] = len(rr)
+        fig["ramp_lock_lost"] = sum(1 for info, r in rr if int(r.get("ramp_lock_lost", 1)) or not r["_ok"])
+        fig["ramp_pe_max_ps"] = max(float(r.get("ramp_pe_max_ps", 1000.0)) for info, r in rr)
+        fig["ramp_gain_max"] = max(float(r.get("ramp_gain_max", 1.0)) for info, r in rr)
+        fig["ramp_flags"] = sum(1 for info, r in rr if int(r.get("ramp_flags", 1)))
+        fig["ramp_moves"] = sum(int(r.get("ramp_substeps", 0)) for info, r in rr)
+        fig["ramp_swaps"] = sum(int(r.get("ramp_swaps", 0)) for info, r in rr)
+        fig["ramp_swap_missing"] = sum(1 for info, r in rr if int(r.get("ramp_swaps", 0)) < 1)
+        fig["ramp_other_moves"] = sum(int(r.get("ramp_other_moves", 0)) for info, r in rr)
+        fig["ramp_rate_pct_us"] = a.ramp_rate
+        # the fastest drift followed: every rate of the ladder up to it kept lock with no flag
+        ok = {info["rate"]: (not int(r.get("ramp_lock_lost", 1)) and not int(r.get("ramp_flags", 1))
+                             and r["_ok"])
+              for nm, kind, info, r in results if kind in ("ramp", "rampx") and info["n"] == ns[-1]
+              and info["up"] == 1}
+        best = 0.0
+        for rate in sorted(ok):
+            if not ok[rate]:
+                break
+            best = rate
+        fig["ramp_drift_max_pct_us"] = best
     fig["monitor_false_flags"] = false_flags
     fig["assert_errors"] = asserts
     fig["runs"] = len(results)

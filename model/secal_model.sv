@@ -6,7 +6,11 @@
 //   tasks. Each run is one scenario chosen by plusargs; results print as
 //   "name = number" for model/run.py.
 //
-// Plusargs: +scenario=cold|relock|monitor|record|fstep  +N=10..16  +seed=S
+// Plusargs: +scenario=cold|relock|monitor|record|fstep|ramp  +N=10..16  +seed=S
+//   +ramp_pct=P +ramp_us=R (ramp: locked, the oscillator moves by P % linearly over R
+//   us, a supply or temperature drift; +ramp_fine=F first presets the code (host, in
+//   restart) to the band whose fine code F gives N x 50 MHz, after the cold lock, so
+//   that the walk starts near a rail: F19)
 //   +fstep_pct=P (fstep: locked, the oscillator steps by P % in closed loop)
 //   +osc_table=FILE +osc_jit_ps= +osc_rw_fs= +det_offset_ps= +det_meta_ps=
 //   +hold_us=H (how long lock must hold with the phase error in +-100 ps before a
@@ -90,6 +94,7 @@ module secal_model;
   logic        lock, irq, dcr_en, run, psc_rstb, pfd_rstb, sync;
   logic [4:0]  n;
   logic [14:0] band_t, fine_t;
+  logic [15:0] band_v;
   logic [3:0]  fine_b;
   logic        dith;
   logic [9:0]  prop;
@@ -101,11 +106,11 @@ module secal_model;
     .pwdata(pwdata), .prdata(prdata),
     .lock(lock), .irq(irq),
     .dcr_en(dcr_en), .run(run), .psc_rstb(psc_rstb), .pfd_rstb(pfd_rstb), .sync(sync),
-    .n(n), .band_t(band_t), .fine_t(fine_t), .fine_b(fine_b), .dith(dith), .prop(prop)
+    .n(n), .band_t(band_t), .band_v(band_v), .fine_t(fine_t), .fine_b(fine_b), .dith(dith), .prop(prop)
   );
 
   secal_osc osc (
-    .dcr_en(dcr_en), .run(run), .band_t(band_t), .fine_t(fine_t), .fine_b(fine_b),
+    .dcr_en(dcr_en), .run(run), .band_t(band_t), .band_v(band_v), .fine_t(fine_t), .fine_b(fine_b),
     .dith(dith), .prop(prop), .bbup(bbup), .ck(ck)
   );
 
@@ -248,10 +253,11 @@ module secal_model;
 
   // codes in range, band never wraps
   int band_prev = -1;
-  always @(band_t or fine_t or fine_b or dith or prop or bbup) begin
+  always @(band_t or band_v or fine_t or fine_b or dith or prop or bbup) begin
     #0;
     if (rst_n === 1'b1) begin
       if (!is_thermo(band_t)) fail($sformatf("BAND_T not thermometer: %h", band_t));
+      if (((band_v + 16'd1) & band_v) != 16'd0) fail($sformatf("BAND_V not thermometer: %h", band_v));
       if (!is_thermo(fine_t)) fail($sformatf("FINE_T not thermometer: %h", fine_t));
       if ((^{band_t, fine_t, fine_b, dith, prop}) === 1'bx) fail($sformatf("DCR code unknown %h %h %h %b %h", band_t, fine_t, fine_b, dith, prop));
       if (osc.code_u() > 320.0) fail($sformatf("u = %0.2f above 320", osc.code_u()));
@@ -268,7 +274,7 @@ module secal_model;
   // every DCR input changes on a PSC rising edge (same time step)
   real t_psc_rise = -1.0;
   always @(posedge psc) t_psc_rise = now();
-  always @(band_t or fine_t or fine_b or dith or prop) begin
+  always @(band_t or band_v or fine_t or fine_b or dith or prop) begin
     if (rst_n === 1'b1 && now() > 0.0 && now() != t_psc_rise)
       fail($sformatf("DCR code changed %0.3f ns after the last PSC rise", now() - t_psc_rise));
   end
@@ -293,6 +299,21 @@ module secal_model;
   end
   int stby_lock_rises = 0;
   always @(posedge lock) if (in_stby) stby_lock_rises++;
+
+  // the band moves once tracking (F9, F19): vernier sub-steps, swaps (b, 16) <->
+  // (b + 1, 0), and any other move while lock is up (a whole band: none expected)
+  int   mv_sub = 0, mv_swap = 0, mv_other = 0, mv_b = 8, mv_v = 0;
+  always @(band_t or band_v) begin
+    int b, v;
+    #0;
+    b = $countones(band_t); v = $countones(band_v);
+    if (rst_n === 1'b1 && lock === 1'b1) begin
+      if (b == mv_b && (v == mv_v + 1 || v == mv_v - 1)) mv_sub++;
+      else if ((b == mv_b + 1 && mv_v == 16 && v == 0) || (b == mv_b - 1 && mv_v == 0 && v == 16)) mv_swap++;
+      else if (b != mv_b || v != mv_v) mv_other++;
+    end
+    mv_b = b; mv_v = v;
+  end
 
   // ---------------------------------------------------------------------------
   // Search windows: codes (band, fine) tried from rst_n rising until the
@@ -482,6 +503,16 @@ module secal_model;
     end
   end
 
+  // +trace_walk: each band move and each lock change, with I and the gain (debug)
+  logic tr_wk = 1'b0;
+  initial tr_wk = $test$plusargs("trace_walk");
+  always @(posedge fclk) if (tr_wk && dut.pi_adj)
+    $display("walk t=%0.3f us adj=%0.4f g_ls=%0d band=%0d v=%0d I=%0.4f pe=%0.1f", now() * 1.0e-3,
+             real'(dut.pi_adj_val) / 256.0, dut.u_seq.g_ls, $countones(band_t), $countones(band_v),
+             real'(dut.w_f) / 65536.0, pe_ps);
+  always @(lock) if (tr_wk)
+    $display("walk t=%0.3f us lock=%b g=%0d I=%0.4f pe=%0.1f", now() * 1.0e-3, lock, dut.g, real'(dut.w_f) / 65536.0, pe_ps);
+
   // +trace_states: each sequencer state change with the gain and I (debug).
   logic tr_st = 1'b0;
   initial tr_st = $test$plusargs("trace_states");
@@ -659,7 +690,7 @@ module secal_model;
       seg_end();
       u = real'(dut.w_f) / 65536.0;
       b = $countones(band_t);
-      lsb = osc.f_table(b, u + 1.0) / osc.f_table(b, u) - 1.0;
+      lsb = osc.f_dco(b, osc.v_in, u + 1.0) / osc.f_dco(b, osc.v_in, u) - 1.0;
       du = ($floor(u) + dfr) - u;
       if (du < -0.5) du += 1.0;
       if (du > 0.5) du -= 1.0;
@@ -719,6 +750,70 @@ module secal_model;
       $display("stop_lock_low_cycles = %0d", loss_cycles < 0 ? 100000 : loss_cycles);
       wait_locked(t1, 3.0, limit_us, tl);        // a fresh lock that holds 3 us
       report_lock("stop_relock_us", t1, tl, limit_us);
+    end
+
+    else if (scenario == "ramp") begin
+      // locked, a supply or temperature ramp: the oscillator moves by ramp_pct over
+      // ramp_us; the walk crosses a band edge through the vernier (F9, F19)
+      real rp, rus, rfine, f0, fl, gmax, pmax, best, u;
+      int  pb, lost, s0, w0, o0;
+      logic [15:0] fl0;
+      if (!$value$plusargs("ramp_pct=%f", rp)) rp = 5.0;
+      if (!$value$plusargs("ramp_us=%f", rus)) rus = 500.0;
+      if ($value$plusargs("ramp_fine=%f", rfine)) begin
+        // the band (v = 0) whose fine code rfine lies nearest N x 50 MHz, from the table
+        pb = 8; best = 1.0e9;
+        for (int b = 0; b < 16; b++) begin
+          for (int k = 0; k < 256; k++)
+            if ((osc.f_table(b, real'(k)) - 50.0 * real'(nn)) * (osc.f_table(b, real'(k + 1)) - 50.0 * real'(nn)) <= 0.0 &&
+                (real'(k) - rfine) * (real'(k) - rfine) < best) begin
+              best = (real'(k) - rfine) * (real'(k) - rfine); pb = b; u = real'(k);
+            end
+        end
+        $display("ramp_preset_band = %0d", pb);
+        $display("ramp_preset_fine = %0d", int'(u));
+        host_restart = 1'b1;
+        apb_write(`SECAL_A_CTRL, `SECAL_CTRL_RESTART);
+        apb_write(`SECAL_A_FINE, 16'(pb * 256 + int'(u)));
+        repeat (8) @(posedge ref_clk);
+        apb_write(`SECAL_A_CTRL, 16'h0000);
+        host_restart = 1'b0;
+        t1 = now();
+        wait_locked(t1, hold_us, limit_us, tl);
+        report_lock("ramp_prelock_us", t1, tl, limit_us);
+        if (tl < 0.0) begin
+          $display("ramp_lock_lost = 1");
+          finish_run();
+          wait (0);
+        end
+      end
+      hold_armed();                       // the monitor armed, so its flags count
+      apb_write(`SECAL_A_FLAGS, `SECAL_FLAG_ALL);
+      read_flags(fl0);
+      @(posedge ref_clk); #2;
+      s0 = mv_sub; w0 = mv_swap; o0 = mv_other;
+      lost = 0; gmax = 0.0; pmax = 0.0;
+      f0 = osc.fscale;
+      // the ramp, one step a REF cycle, then held hold_us; lock, the phase and the
+      // gain watched every REF cycle (the phase error updates once a comparison)
+      for (int i = 1; i <= int'(rus * 50.0) + int'(hold_us * 50.0); i++) begin
+        if (i <= int'(rus * 50.0)) osc.fscale = f0 * (1.0 + 0.01 * rp * real'(i) / (rus * 50.0));
+        @(posedge ref_clk);
+        if (!lk_ok) lost = 1;               // lock fell, or |pe| > 100 ps with lock up
+        if (real'(dut.g) / 32768.0 > gmax) gmax = real'(dut.g) / 32768.0;
+        if (lock === 1'b1 && (pe_ps < 0 ? -pe_ps : pe_ps) > pmax) pmax = (pe_ps < 0 ? -pe_ps : pe_ps);
+      end
+      read_flags(f);
+      $display("ramp_lock_lost = %0d", lost);
+      $display("ramp_pe_max_ps = %0.1f", pmax);
+      $display("ramp_gain_max = %0.5f", gmax);
+      $display("ramp_flags = %0d", f & `SECAL_FLAG_MON);
+      $display("ramp_rail = %0d", (f >> 3) & 1);
+      $display("ramp_substeps = %0d", mv_sub - s0);
+      $display("ramp_swaps = %0d", mv_swap - w0);
+      $display("ramp_other_moves = %0d", mv_other - o0);
+      $display("ramp_end_band = %0d", $countones(band_t));
+      $display("ramp_end_v = %0d", $countones(band_v));
     end
 
     else if (scenario == "monitor") begin
