@@ -36,23 +36,8 @@ Xana REF_IN DCR_EN RUN PSC_RSTB PFD_RSTB SYNC N4 N3 N2 N1 N0
 + PROP9 PROP8 PROP7 PROP6 PROP5 PROP4 PROP3 PROP2 PROP1 PROP0
 + REF FCLK PSC SGN RUP RDN BBUP CK VR VDDA 0 secal_analog
 
-* the vernier rests with its 16 sub-units on (BAND_V low), where the search leaves it
-VBANDV BAND_V0 0 0
-RBANDV1 BAND_V1 BAND_V0 1
-RBANDV2 BAND_V2 BAND_V0 1
-RBANDV3 BAND_V3 BAND_V0 1
-RBANDV4 BAND_V4 BAND_V0 1
-RBANDV5 BAND_V5 BAND_V0 1
-RBANDV6 BAND_V6 BAND_V0 1
-RBANDV7 BAND_V7 BAND_V0 1
-RBANDV8 BAND_V8 BAND_V0 1
-RBANDV9 BAND_V9 BAND_V0 1
-RBANDV10 BAND_V10 BAND_V0 1
-RBANDV11 BAND_V11 BAND_V0 1
-RBANDV12 BAND_V12 BAND_V0 1
-RBANDV13 BAND_V13 BAND_V0 1
-RBANDV14 BAND_V14 BAND_V0 1
-RBANDV15 BAND_V15 BAND_V0 1
+* BAND_V comes from the logic (the vernier walk while locked: design review F9, F19); the search
+* leaves it low (v = 0, every sub-unit on)
 
 * --- the logic ---------------------------------------------------------------------------------
 * clocks and detector outputs into the logic, at mid-supply. The delay is not seen by the analog
@@ -66,6 +51,8 @@ Alogic [d_ref d_fclk d_psc d_sgn d_rup d_rdn d_rst_n d_stby]
 + [d_lock d_irq d_dcr_en d_run d_psc_rstb d_pfd_rstb d_sync d_n4 d_n3 d_n2 d_n1 d_n0
 + d_band_t14 d_band_t13 d_band_t12 d_band_t11 d_band_t10 d_band_t9 d_band_t8 d_band_t7
 + d_band_t6 d_band_t5 d_band_t4 d_band_t3 d_band_t2 d_band_t1 d_band_t0
++ d_band_v15 d_band_v14 d_band_v13 d_band_v12 d_band_v11 d_band_v10 d_band_v9 d_band_v8
++ d_band_v7 d_band_v6 d_band_v5 d_band_v4 d_band_v3 d_band_v2 d_band_v1 d_band_v0
 + d_fine_t14 d_fine_t13 d_fine_t12 d_fine_t11 d_fine_t10 d_fine_t9 d_fine_t8 d_fine_t7
 + d_fine_t6 d_fine_t5 d_fine_t4 d_fine_t3 d_fine_t2 d_fine_t1 d_fine_t0
 + d_fine_b3 d_fine_b2 d_fine_b1 d_fine_b0 d_dith
@@ -76,6 +63,8 @@ Alogic [d_ref d_fclk d_psc d_sgn d_rup d_rdn d_rst_n d_stby]
 Adac [d_lock d_irq d_dcr_en d_run d_psc_rstb d_pfd_rstb d_sync d_n4 d_n3 d_n2 d_n1 d_n0
 + d_band_t14 d_band_t13 d_band_t12 d_band_t11 d_band_t10 d_band_t9 d_band_t8 d_band_t7
 + d_band_t6 d_band_t5 d_band_t4 d_band_t3 d_band_t2 d_band_t1 d_band_t0
++ d_band_v15 d_band_v14 d_band_v13 d_band_v12 d_band_v11 d_band_v10 d_band_v9 d_band_v8
++ d_band_v7 d_band_v6 d_band_v5 d_band_v4 d_band_v3 d_band_v2 d_band_v1 d_band_v0
 + d_fine_t14 d_fine_t13 d_fine_t12 d_fine_t11 d_fine_t10 d_fine_t9 d_fine_t8 d_fine_t7
 + d_fine_t6 d_fine_t5 d_fine_t4 d_fine_t3 d_fine_t2 d_fine_t1 d_fine_t0
 + d_fine_b3 d_fine_b2 d_fine_b1 d_fine_b0 d_dith
@@ -83,6 +72,8 @@ Adac [d_lock d_irq d_dcr_en d_run d_psc_rstb d_pfd_rstb d_sync d_n4 d_n3 d_n2 d_
 + [LOCK IRQ DCR_EN RUN PSC_RSTB PFD_RSTB SYNC N4 N3 N2 N1 N0
 + BAND_T14 BAND_T13 BAND_T12 BAND_T11 BAND_T10 BAND_T9 BAND_T8 BAND_T7
 + BAND_T6 BAND_T5 BAND_T4 BAND_T3 BAND_T2 BAND_T1 BAND_T0
++ BAND_V15 BAND_V14 BAND_V13 BAND_V12 BAND_V11 BAND_V10 BAND_V9 BAND_V8
++ BAND_V7 BAND_V6 BAND_V5 BAND_V4 BAND_V3 BAND_V2 BAND_V1 BAND_V0
 + FINE_T14 FINE_T13 FINE_T12 FINE_T11 FINE_T10 FINE_T9 FINE_T8 FINE_T7
 + FINE_T6 FINE_T5 FINE_T4 FINE_T3 FINE_T2 FINE_T1 FINE_T0 FINE_B3 FINE_B2 FINE_B1 FINE_B0 DITH
 + PROP9 PROP8 PROP7 PROP6 PROP5 PROP4 PROP3 PROP2 PROP1 PROP0] dac_vdd

@@ -18,6 +18,7 @@ module loop_cosim #(
   output logic        lock, irq, dcr_en, run, psc_rstb, pfd_rstb, sync,
   output logic [4:0]  n,
   output logic [14:0] band_t,
+  output logic [15:0] band_v,
   output logic [14:0] fine_t,
   output logic [3:0]  fine_b,
   output logic        dith,
@@ -54,7 +55,7 @@ module loop_cosim #(
     .paddr(paddr), .psel(psel), .penable(penable), .pwrite(pwrite), .pwdata(pwdata),
     .prdata(prdata),
     .lock(lock), .irq(irq), .dcr_en(dcr_en), .run(run), .psc_rstb(psc_rstb),
-    .pfd_rstb(pfd_rstb), .sync(sync), .n(n), .band_t(band_t), .fine_t(fine_t),
+    .pfd_rstb(pfd_rstb), .sync(sync), .n(n), .band_t(band_t), .band_v(band_v), .fine_t(fine_t),
     .fine_b(fine_b), .dith(dith), .prop(prop)
   );
 

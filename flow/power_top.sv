@@ -24,6 +24,7 @@ module flow_power_top;
   logic        lock, irq, dcr_en, run, psc_rstb, pfd_rstb, sync, dith;
   logic [4:0]  n;
   logic [14:0] band_t, fine_t;
+  logic [15:0] band_v;
   logic [3:0]  fine_b;
   logic [9:0]  prop;
 
@@ -33,7 +34,7 @@ module flow_power_top;
     .paddr(m.paddr), .psel(m.psel), .penable(m.penable), .pwrite(m.pwrite), .pwdata(m.pwdata),
     .prdata(prdata), .lock(lock), .irq(irq),
     .dcr_en(dcr_en), .run(run), .psc_rstb(psc_rstb), .pfd_rstb(pfd_rstb), .sync(sync),
-    .n(n), .band_t(band_t), .fine_t(fine_t), .fine_b(fine_b), .dith(dith), .prop(prop));
+    .n(n), .band_t(band_t), .band_v(band_v), .fine_t(fine_t), .fine_b(fine_b), .dith(dith), .prop(prop));
 
   // The model drives rst_n x, then low at 1 ns, for a real falling edge ("FCLK and PSC do not
   // run in reset, so their domains are reset only by the edge"). Verilator has no x: rst_n
@@ -55,10 +56,10 @@ module flow_power_top;
   always @(posedge m.psc) if (cmp_on) begin
     #1.0;
     gl_samples++;
-    if ({band_t, fine_t, fine_b, prop, dith} !== {m.band_t, m.fine_t, m.fine_b, m.prop, m.dith}) begin
+    if ({band_t, band_v, fine_t, fine_b, prop, dith} !== {m.band_t, m.band_v, m.fine_t, m.fine_b, m.prop, m.dith}) begin
       if (gl_mismatches < 10)
         $display("gl_mismatch t=%0.3f us DCR word gl %h rtl %h", $realtime * 1.0e-3,
-                 {band_t, fine_t, fine_b, prop, dith}, {m.band_t, m.fine_t, m.fine_b, m.prop, m.dith});
+                 {band_t, band_v, fine_t, fine_b, prop, dith}, {m.band_t, m.band_v, m.fine_t, m.fine_b, m.prop, m.dith});
       gl_mismatches++;
     end
   end

@@ -85,11 +85,12 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs -no_clocks]
 # ---------------------------------------------------------------------------------------------
 # Outputs.
 
-# The DCR legs and the dither (band_t, fine_t, fine_b, prop, dith) change on one PSC edge
+# The DCR legs, the band and vernier capacitors and the dither (band_t, band_v, fine_t, fine_b, prop,
+# dith) change on one PSC edge
 # (architecture: the whole word on one edge). The legs' gates are analog: they should all have
 # moved within a quarter of PSC's shortest period, so the logic's clock-to-pin is at most
 # 1.25 ns: an output delay of 3.75 ns at 5.0 ns. No hold requirement beyond a non-negative path.
-set dcr_out [get_ports {band_t[*] fine_t[*] fine_b[*] prop[*] dith}]
+set dcr_out [get_ports {band_t[*] band_v[*] fine_t[*] fine_b[*] prop[*] dith}]
 set_output_delay -clock PSC -max 3.75 $dcr_out
 set_output_delay -clock PSC -min 0.0  $dcr_out
 
