@@ -535,7 +535,8 @@ def main():
                 continue
             runs.append((f"rampx_n{n}_r{rate:g}", common + noise + [
                 "scenario=ramp", f"N={n}", f"ramp_fine={fine}", f"ramp_pct={pct:.4f}",
-                f"ramp_us={abs(pct) / rate:.1f}", "armed_us=1", "hold_us=5", f"limit_us={a.limit_us}"],
+                f"ramp_us={abs(pct) / rate:.1f}", "armed_us=1", "hold_us=5", f"limit_us={a.limit_us}",
+                "ramp_fault"],
                 "rampx", {"n": n, "up": 1, "rate": rate}))
     if "jitter" in scen:
         runs.append(("jitter_n16", [c for c in common if not c.startswith("hold_us")] +

@@ -10,7 +10,8 @@
 //   +ramp_pct=P +ramp_us=R (ramp: locked, the oscillator moves by P % linearly over R
 //   us, a supply or temperature drift; +ramp_fine=F first presets the code (host, in
 //   restart) to the band whose fine code F gives N x 50 MHz, after the cold lock, so
-//   that the walk starts near a rail: F19)
+//   that the walk starts near a rail: F19; +ramp_fault marks the ramp as a fault, for
+//   the rates of the fastest-drift search that the loop may not follow)
 //   +fstep_pct=P (fstep: locked, the oscillator steps by P % in closed loop)
 //   +osc_table=FILE +osc_jit_ps= +osc_rw_fs= +det_offset_ps= +det_meta_ps=
 //   +hold_us=H (how long lock must hold with the phase error in +-100 ps before a
@@ -792,6 +793,9 @@ module secal_model;
       read_flags(fl0);
       @(posedge ref_clk); #2;
       s0 = mv_sub; w0 = mv_swap; o0 = mv_other;
+      // +ramp_fault: a ramp of the fastest-drift search, which may be more than the loop
+      // follows: its losses and flags are the fault's, not a locked run's
+      if ($test$plusargs("ramp_fault")) start_fault();
       lost = 0; gmax = 0.0; pmax = 0.0;
       f0 = osc.fscale;
       // the ramp, one step a REF cycle, then held hold_us; lock, the phase and the

@@ -89,12 +89,14 @@ module seq #(
   parameter logic [2:0] RB    = 3'd6,    // pull-in ramp cycles a batch (3/4 of the step)
   // the vernier walk in TRACK: thresholds on I (inside the acquisition rails,
   // so that a walk has codes left while it settles), the gain a move loads
-  // (first of its kind, learnt), the background transfer's window 2^XBG
+  // (first of its kind, learnt), the background transfer's window 2^XBG (128 cycles: a
+  // stronger background integral raised the jitter transfer's peaking to 1.5 dB; a drift
+  // is taken by 16-cycle windows once the gain rises)
   parameter logic [7:0] WALK_LO = 8'd24,
   parameter logic [7:0] WALK_HI = 8'd232,
   parameter logic [3:0] SBN   = 4'd3,
   parameter logic [3:0] SBL   = 4'd4,
-  parameter logic [2:0] XBG   = 3'd5,
+  parameter logic [2:0] XBG   = 3'd7,
   parameter bit         DRC   = 1'b1     // take the drift's share out of a learnt compensation
 ) (
   input  logic        clk,            // FCLK
@@ -174,15 +176,15 @@ module seq #(
   // dr_t cycles more, in which the drift moved I by dr_d.dr_t/dr_t1 (divu)
   logic [15:0] dr_i0;                 // I (8.8) at the last settle or TRACK entry
   logic signed [16:0] dr_d;
-  logic [11:0] dr_t, dr_t1;
+  logic [15:0] dr_t, dr_t1;           // cycles (up to 1.3 ms; the baseline restarts there)
   logic        dv_start, dv_busy, dv_done, lrn_pend;
   logic [15:0] dv_q;
   logic signed [16:0] lrn_raw;
   logic [16:0] dr_a;                  // |dr_d|
   assign dr_a = dr_d[16] ? 17'(-dr_d) : 17'(dr_d);
-  divu #(.NW(28), .DW(12), .QW(16), .QB(2)) u_dv (
+  divu #(.NW(34), .DW(16), .QW(16), .QB(2)) u_dv (
     .clk(clk), .rst_n(rst_n), .start(dv_start),
-    .num(28'(dr_a) * 28'(dr_t)), .den(dr_t1),
+    .num(34'(dr_a) * 34'(dr_t)), .den(dr_t1),
     .busy(dv_busy), .done(dv_done), .q(dv_q));
   logic [3:0] lv;                     // learnt valid
   logic       xs_wait, xs_taken;      // the last I move is not yet in the DCR
@@ -435,7 +437,10 @@ module seq #(
       // share of the change grows with the time taken): learn its compensation
       // as the integrator's change since the move (its adjust included)
       if (run_f && wk_busy && xfer_done) wk_n <= xfer_small ? ((wk_n == 2'd3) ? wk_n : wk_n + 1'b1) : 2'd0;
-      if (run_f && dr_t != 12'hfff) dr_t <= dr_t + 1'b1;
+      if (run_f) begin
+        if (dr_t != 16'hffff) dr_t <= dr_t + 1'b1;
+        else if (!wk_busy) begin dr_i0 <= w_i[23:8]; dr_t <= '0; end   // a fresh baseline
+      end
       if (st != ST_TRACK) begin dr_i0 <= w_i[23:8]; dr_t <= '0; lrn_pend <= 1'b0; end
       if (st == ST_TRACK && run_f && wk_busy && wk_n >= 2'd2 && !xs_wait && !lrn_pend) begin
         // the change since the move (its kind's sign), less the drift's share
@@ -460,7 +465,7 @@ module seq #(
               pi_adj_val <= w_up ? -18'(w_c) : 18'(w_c);
               band_n <= mv_b; vern_n <= mv_v; bv_pend <= 1'b1;
               wk_busy <= 1'b1; wk_n <= '0; wk_k <= w_k; wk_ref <= w_i[23:8];
-              dr_d <= $signed({1'b0, w_i[23:8]}) - $signed({1'b0, dr_i0}); dr_t1 <= (dr_t == '0) ? 12'd1 : dr_t;
+              dr_d <= $signed({1'b0, w_i[23:8]}) - $signed({1'b0, dr_i0}); dr_t1 <= (dr_t == '0) ? 16'd1 : dr_t;
               dr_t <= '0;
               g_load <= 1'b1; g_ls <= (lv[w_k] ? SBL : SBN) + sb_kf; tk_hold <= 1'b1;
               fin_done <= 1'b0; fin_over <= 1'b0; rail_done <= 1'b0;
