@@ -187,9 +187,9 @@ def synthetic_dcr():
 
 def ramp_size(rec, n, up):
     """The ramp of a band-edge run at N = n: the fine code of its preset (208 walking up, 48
-    down: inside the walk's thresholds 232 and 24) and the ramp in %% of f: the codes from the
-    preset to the threshold plus one band step at N x 50 MHz, with 30 %% margin. Walking up the
-    ring must slow down (fscale falls)."""
+    down: inside the walk's thresholds 232 and 24; the harness takes the band whose code for N x
+    50 MHz lies nearest it) and the ramp in % of f: from that code to the threshold plus one band
+    step at N x 50 MHz, with 30 % margin. Walking up the ring must slow down (fscale falls)."""
     f_t = 50.0 * n
     fine = 208 if up else 48
     thr = 232 if up else 24
@@ -198,7 +198,7 @@ def ramp_size(rec, n, up):
         b = int(d["band"])
         if b > 15:
             continue
-        uu, ff = zip(*sorted(zip(d["u"], d["f_mhz"])))
+        uu, ff = zip(*sorted((u, f) for u, f in zip(d["u"], d["f_mhz"]) if u <= 255))   # fine codes only
         if min(ff) <= f_t <= max(ff):
             u = float(np.interp(f_t, ff, uu))
             if best is None or abs(u - fine) < abs(best[1] - fine):
@@ -207,9 +207,21 @@ def ramp_size(rec, n, up):
     nxt = [d for d in rec["bands"] if int(d["band"]) == b + 1][0]
     f_next = float(np.interp(u, nxt["u"], nxt["f_mhz"]))
     step = abs(f_next / f_t - 1.0)
-    to_thr = abs(float(np.interp(thr, uu, ff)) / float(np.interp(fine, uu, ff)) - 1.0)
+    # from the code the preset lands on (the nearest the table allows, not always near the aim)
+    to_thr = abs(float(np.interp(thr, uu, ff)) / f_t - 1.0)
     pct = 100.0 * 1.3 * (step + to_thr)
-    return (-pct if up else pct), fine
+    return (-pct if up else pct), fine, b
+
+
+def ramp_n(rec, n, up, ns):
+    """N of a band-edge run: n, or the nearest N inside the range whose preset band leaves an
+    edge to cross (walking up from band 15 there is none: v = 16 is the top; down from band 0
+    neither)."""
+    order = sorted(ns, key=lambda m: abs(m - n))
+    for m in order:
+        if (ramp_size(rec, m, up)[2] < 15) if up else (ramp_size(rec, m, up)[2] > 0):
+            return m
+    return n
 
 
 def write_table(rec, path, dcr=None):
@@ -521,15 +533,16 @@ def main():
         # a preset near a walk threshold (fine 208 walking up, 48 walking down) in the band
         # whose fine code gives N x 50 MHz there, then a ramp of the band step there plus the
         # codes to the threshold, with 30 % margin: the walk crosses one band edge
-        for n in sorted({ns[0], ns[-1]}):
+        for n0 in sorted({ns[0], ns[-1]}):
             for up in (1, 0):
-                pct, fine = ramp_size(rec, n, up)
+                n = ramp_n(rec, n0, up, ns)
+                pct, fine, _ = ramp_size(rec, n, up)
                 runs.append((f"ramp_n{n}_{'up' if up else 'dn'}", common + noise + [
                     "scenario=ramp", f"N={n}", f"ramp_fine={fine}", f"ramp_pct={pct:.4f}",
                     f"ramp_us={abs(pct) / a.ramp_rate:.1f}", "armed_us=1", "hold_us=5",
                     f"limit_us={a.limit_us}"], "ramp", {"n": n, "up": up, "rate": a.ramp_rate}))
-        n = ns[-1]
-        pct, fine = ramp_size(rec, n, 1)
+        n = ramp_n(rec, ns[-1], 1, ns)
+        pct, fine, _ = ramp_size(rec, n, 1)
         for rate in [float(x) for x in a.ramp_ladder.split(",")]:
             if rate == a.ramp_rate:
                 continue
@@ -729,8 +742,8 @@ def main():
         # the fastest drift followed: every rate of the ladder up to it kept lock with no flag
         ok = {info["rate"]: (not int(r.get("ramp_lock_lost", 1)) and not int(r.get("ramp_flags", 1))
                              and r["_ok"])
-              for nm, kind, info, r in results if kind in ("ramp", "rampx") and info["n"] == ns[-1]
-              and info["up"] == 1}
+              for nm, kind, info, r in results if kind in ("ramp", "rampx")
+              and info["n"] == ramp_n(rec, ns[-1], 1, ns) and info["up"] == 1}
         best = 0.0
         for rate in sorted(ok):
             if not ok[rate]:

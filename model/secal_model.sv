@@ -498,8 +498,8 @@ module secal_model;
     real tp;
     if ($value$plusargs("trace_ns=%f", tp)) forever begin
       #(tp);
-      $display("trace t=%0.3f us st=%0d band=%0d F=%0d dith=%b prop=%0d bbup=%b f=%0.3f MHz pe=%0.1f ps lock=%b sync=%b I=%0.3f g=%0d",
-               now() * 1.0e-3, dut.state, $countones(band_t), 16 * $countones(fine_t) + fine_b, dith, prop,
+      $display("trace t=%0.3f us st=%0d band=%0d v=%0d F=%0d dith=%b prop=%0d bbup=%b f=%0.3f MHz pe=%0.1f ps lock=%b sync=%b I=%0.3f g=%0d",
+               now() * 1.0e-3, dut.state, $countones(band_t), $countones(band_v), 16 * $countones(fine_t) + fine_b, dith, prop,
                bbup, osc.f_now_mhz, pe_ps, lock, sync, real'(dut.w_f) / 65536.0, dut.g);
     end
   end

@@ -145,6 +145,8 @@ module band_search #(
   // points: a newest, o last on the other side (o_ok), p previous
   logic signed [XW-1:0] xa, xo;
   logic [CW-1:0]        ca, co;
+  logic [CW-1:0]        c1;                 // window 1's count (band 8): B when not bracketed
+  logic [CW:0]          ad1;                // |ca - c1|
   logic [3:0]           ba;
   logic [7:0]           fa;
   logic                 o_ok, fin, sm;
@@ -185,6 +187,7 @@ module band_search #(
     addx = ddx[XW]   ? (XW+1)'(-ddx) : (XW+1)'(ddx);
     adca = dca[CW+1] ? (CW+1)'(-dca) : (CW+1)'(dca);
     adcc = dcc[CW+1] ? (CW+1)'(-dcc) : (CW+1)'(dcc);
+    ad1  = (ca >= c1) ? (CW+1)'(ca - c1) : (CW+1)'(c1 - ca);
   end
 
 
@@ -205,7 +208,7 @@ module band_search #(
     if (!rst_n) begin
       st <= S_IDLE; code_set <= 1'b0; done <= 1'b0; not_br <= 1'b0;
       lim <= 1'b0; band <= 4'd8; fine <= 8'd128; bstep <= B_DEF; nwin <= '0;
-      xa <= '0; xo <= '0; ca <= '0; co <= '0; ba <= 4'd8; fa <= 8'd128;
+      xa <= '0; xo <= '0; ca <= '0; co <= '0; c1 <= '0; ba <= 4'd8; fa <= 8'd128;
       o_ok <= 1'b0; fin <= 1'b0; sm <= 1'b0; dx <= '0; off <= '0; neg <= 1'b0;
       dv_start <= 1'b0; dv_num <= '0; dv_den <= '0;
     end else begin
@@ -223,6 +226,7 @@ module band_search #(
                     xo <= xa; co <= ca; o_ok <= 1'b1;     // the old newest is on the other side
                   end
                   ca <= res_cnt; ba <= band; fa <= fine; sm <= near;
+                  if (nwin == 3'd0) c1 <= res_cnt;
                   xa <= XW'($signed({1'b0, band}) * $signed({1'b0, bstep})) + lfun(fine);
                   st <= S_EVAL;
                 end
@@ -233,8 +237,13 @@ module band_search #(
                   band <= dca[CW+1] ? 4'd15 : 4'd0;   // slow: up to 15; fast: down to 0
                   fine <= F_AIM; code_set <= 1'b1; st <= S_MEAS;
                 end else if (nwin == 3'd2) begin
-                  if (!o_ok) begin                  // not bracketed: park at this end
-                    not_br <= 1'b1; fin <= 1'b1; st <= S_NOM;
+                  if (!o_ok) begin                  // not bracketed: park at this end, but
+                    // measure B all the same: the vernier walk's first moves start from
+                    // it (the reset value 64 was 2.5x short of ss's top band step)
+                    not_br <= 1'b1; fin <= 1'b1;
+                    dv_num   <= (34'(tgt) * 34'(ad1)) << 10;
+                    dv_den   <= 24'(ca) * 24'(c1) * {20'd0, (ba > 4'd8) ? ba - 4'd8 : 4'd8 - ba};
+                    dv_start <= 1'b1; st <= S_BDIV;
                   end else begin
                     // band step: B = 2^(S+1).T.|c2-c1| / (c1.c2.|b2-b1|)
                     dv_num   <= (34'(tgt) * 34'(adcc)) << 10;

@@ -49,8 +49,9 @@
 // a residual of about 2 % of a band step (the swap).
 //   Acquisition (CAPTURE, XFER), I at RAIL_LO / RAIL_HI: one whole band (v
 //     kept), I re-centred through the fine curve L (band_search's rc_up,
-//     rc_dn); at band 15 the top is v = 16 and at band 0 the bottom v = 0,
-//     then the rail event. XFER starts its schedule again at g = 1.
+//     rc_dn); at band 15 and 0 the rail event. XFER starts its schedule
+//     again at g = 1. Only the walk moves v (band 15 at v = 16, the ring's
+//     top, is reached by walking while locked).
 //   Tracking (TRACK), I at WALK_LO / WALK_HI: the vernier walk, one move at
 //     a time, each waiting for I to settle before the next:
 //       up:   v < 16: v + 1 (a sub-step);  v = 16, band < 15: the swap to
@@ -66,7 +67,8 @@
 //     first, from the search's band step B (units of L): a sub-step
 //     rho.B/16, a swap (1 - rho).B, rho = 1 - VRES/256 (register MON[7:4]),
 //     through the local codes a unit of L (band_search's cpl). A move loads
-//     the gain 2^-SBN (first of its kind) or 2^-SBL (learnt), one octave
+//     the gain 2^-SBN (first of its kind, and every swap) or 2^-SBL (a learnt
+//     sub-step), one octave
 //     lower where cpl <= 2 and two where cpl <= 1 (the fine gain a code is up
 //     to 5x larger at the bottom rail: the same step in % of f), and holds the
 //     ALGC's fall until a window at that gain held, so the proportional path
@@ -430,18 +432,22 @@ module seq #(
       // band moves: the band and v follow I's adjust by one cycle, so that both
       // change on one FCLK edge and the word crossing never takes one alone (R4)
       if (bv_pend) begin band <= band_n; vern <= vern_n; bv_pend <= 1'b0; end
-      if (st != ST_TRACK) wk_busy <= 1'b0;
+      // a move whose compensation lost lock is still learnt once TRACK settles
+      // again (else a poor first estimate would be used again at every move);
+      // standby, restart, a search or an acquisition band move drop it
+      if (st != ST_TRACK && st != ST_CAPTURE && st != ST_XFER) wk_busy <= 1'b0;
       // a walk move has settled once two transfer windows in a row found little
       // left to move (sign mean <= 1/4) and the last one's I is in the DCR (a
       // drift keeps the gain up, so the descent's end is no test, and a drift's
       // share of the change grows with the time taken): learn its compensation
       // as the integrator's change since the move (its adjust included)
-      if (run_f && wk_busy && xfer_done) wk_n <= xfer_small ? ((wk_n == 2'd3) ? wk_n : wk_n + 1'b1) : 2'd0;
+      if (st != ST_TRACK) wk_n <= '0;
+      else if (run_f && wk_busy && xfer_done) wk_n <= xfer_small ? ((wk_n == 2'd3) ? wk_n : wk_n + 1'b1) : 2'd0;
       if (run_f) begin
         if (dr_t != 16'hffff) dr_t <= dr_t + 1'b1;
         else if (!wk_busy) begin dr_i0 <= w_i[23:8]; dr_t <= '0; end   // a fresh baseline
       end
-      if (st != ST_TRACK) begin dr_i0 <= w_i[23:8]; dr_t <= '0; lrn_pend <= 1'b0; end
+      if (st != ST_TRACK) begin lrn_pend <= 1'b0; if (!wk_busy) begin dr_i0 <= w_i[23:8]; dr_t <= '0; end end
       if (st == ST_TRACK && run_f && wk_busy && wk_n >= 2'd2 && !xs_wait && !lrn_pend) begin
         // the change since the move (its kind's sign), less the drift's share
         lrn_pend <= 1'b1; dv_start <= 1'b1;
@@ -467,7 +473,9 @@ module seq #(
               wk_busy <= 1'b1; wk_n <= '0; wk_k <= w_k; wk_ref <= w_i[23:8];
               dr_d <= $signed({1'b0, w_i[23:8]}) - $signed({1'b0, dr_i0}); dr_t1 <= (dr_t == '0) ? 16'd1 : dr_t;
               dr_t <= '0;
-              g_load <= 1'b1; g_ls <= (lv[w_k] ? SBL : SBN) + sb_kf; tk_hold <= 1'b1;
+              // a swap's residual differs from band to band (1.8 % of a band step at
+              // band 8, 5 % at 14, measured): every swap loads 2^-SBN
+              g_load <= 1'b1; g_ls <= ((lv[w_k] && !w_k[0]) ? SBL : SBN) + sb_kf; tk_hold <= 1'b1;
               fin_done <= 1'b0; fin_over <= 1'b0; rail_done <= 1'b0;
             end else begin                      // band 15 at v = 16, or band 0 at v = 0
               if (!rail_done) ev_rail <= ~ev_rail;
@@ -475,17 +483,14 @@ module seq #(
             end
           end else if (!w_up && !w_dn) rail_done <= 1'b0;
         end else begin
-          // acquisition: a whole band (v kept); at band 15 the top is v = 16,
-          // at band 0 the bottom v = 0; I re-centred through L
+          // acquisition: a whole band (v kept), I re-centred through L; the
+          // rail event at band 15 and 0 (a jump of v there re-centred by L over-
+          // shot at ss, whose top band step is ~15 % of f, and the loop went back
+          // and forth between (15, 16) and (14, 16): the walk alone moves v)
           if (i_int >= RAIL_HI) begin
-            if (band != 4'd15 || vern != 5'd16) begin
+            if (band != 4'd15) begin
               pi_adj <= 1'b1; bv_pend <= 1'b1;
-              if (band != 4'd15) begin
-                band_n <= band + 1'b1; vern_n <= vern; pi_adj_val <= 18'(rc_up) <<< 8;
-              end else begin
-                band_n <= band; vern_n <= 5'd16;
-                pi_adj_val <= 18'(rc_up * $signed({1'b0, 5'd16 - vern})) <<< 4;
-              end
+              band_n <= band + 1'b1; vern_n <= vern; pi_adj_val <= 18'(rc_up) <<< 8; wk_busy <= 1'b0;
               if (st == ST_XFER) begin          // acquisition: the schedule again from g = 1
                 g_load <= 1'b1; g_ls <= '0; gsh <= '0; nx <= '0;
               end
@@ -496,14 +501,9 @@ module seq #(
             end
             holdoff <= 7'd64;
           end else if (i_int <= RAIL_LO) begin
-            if (band != 4'd0 || vern != 5'd0) begin
+            if (band != 4'd0) begin
               pi_adj <= 1'b1; bv_pend <= 1'b1;
-              if (band != 4'd0) begin
-                band_n <= band - 1'b1; vern_n <= vern; pi_adj_val <= 18'(rc_dn) <<< 8;
-              end else begin
-                band_n <= band; vern_n <= 5'd0;
-                pi_adj_val <= 18'(rc_dn * $signed({1'b0, vern})) <<< 4;
-              end
+              band_n <= band - 1'b1; vern_n <= vern; pi_adj_val <= 18'(rc_dn) <<< 8; wk_busy <= 1'b0;
               if (st == ST_XFER) begin
                 g_load <= 1'b1; g_ls <= '0; gsh <= '0; nx <= '0;
               end

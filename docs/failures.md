@@ -546,3 +546,58 @@
 - Fix: the logic is named relative to the run folder, which is ngspice's working folder
   (`sim_args=["secal_rtl"]`); the bench fails as soon as ngspice's log says the co-simulation did
   not load, and counts those lines among its errors at the end.
+
+## Issue of the vernier walk (band moves while locked, F9, F18, F19)
+
+## Logic: a long transfer window held back a drift (lock lost at 0.058 % of f a µs)
+- Cause: in tracking the 128-cycle window ran on while a ramp began; the gain rose ×1.19 a
+  cycle on the sign's run, passed 2^-2 and lock fell (tb_loop, N = 16, −7 % over 120 µs).
+- Fix: a 128-cycle (or background) window is dropped when the gain rises above 8 g_min and
+  16-cycle windows take over (`seq`, `g_rise`).
+
+## Logic: the walk never settled under a drift, and I ran into its clamp
+- Cause: a move counted as settled once the gain was back within 2 g_min and the 128-cycle window
+  after it had ended; a drift keeps the gain above 2 g_min, so after one sub-step I ran on to 256.
+- Fix: settled after two transfer windows in a row with a sign mean ≤ 1/4 (`xfer_small`).
+
+## Logic: a learnt compensation of the wrong sign
+- Cause: the learnt value, the integrator's change from the move to its settling, carried the
+  drift over a 20 µs settling: −8 codes for a sub-step of +8 (tb_loop, 0.02 %/µs); the next move
+  stepped the frequency by 0.5 % and lock fell.
+- Fix: the drift's share d·T2/T1 is taken out (the drift over the T1 cycles before the move,
+  scaled to the T2 cycles of settling), with the shorter settling above.
+
+## Logic: the drift's baseline counter saturated (first learnt sub-step 2 codes large)
+- Cause: the 12-bit cycle count from TRACK's entry to the first move saturated at 82 µs while the
+  drift went on for 640 µs (model, tt, N = 16): the drift's share came out 30 times too large,
+  and three sub-steps of 19.3 codes for 17.2 lost lock.
+- Fix: 16 bits, and a fresh baseline when it saturates.
+
+## Logic: the first walk move used the reset band step (tb_loop preset)
+- Cause: the test locked on a host preset with no search, so B was the reset value 64 and the
+  first sub-step's compensation 10.5 codes for 7.4.
+- Fix: the test locks cold first (the search measures B), then presets; a walk after a preset
+  without a search is a known limit (docs/logic.md).
+
+## Logic: the first swap's estimate with ρ = 0.966 was 1.7 codes off (0.06 % of f)
+- Cause: the proportional step at the move's gain 2^-4 covered 0.068 % of f at the top rail;
+  the ALGC rose past 2^-2 and lock fell (tb_loop, whose ring has ρ = 0.98).
+- Fix: the first move of each kind loads 2^-3, learnt ones 2^-4 (octaves lower where the fine
+  gain is large).
+
+## Logic: learnt moves at 2^-7 at the bottom rail let the phase reach 120 ps
+- Cause: with the learnt boost at 2^-5 (2^-7 where cpl ≤ 1), a sub-step learnt 0.44 codes short
+  (0.07 % of f) was more than the proportional step held.
+- Fix: learnt moves load 2^-4 (2^-6 at the bottom rail).
+
+## Logic: background windows of 32 cycles raised the jitter transfer's peaking to 1.5 dB
+- Cause: a transfer every 32 cycles is an integral path of 1/32 of the proportional one; the
+  model's peaking went from ≤ 0.35 dB to 1.25 to 1.47 dB at every N (tt).
+- Fix: 128-cycle background windows (peaking ≤ 0.22 dB); the drift is taken by the 16-cycle
+  windows once the gain rises (same fastest drift, 0.02 %/µs).
+
+## Model: the fastest-drift ladder's lost runs counted as false losses
+- Cause: the ramps above the drift the loop follows lose lock by design; `lock_false_losses`
+  went from 0 to 31.
+- Fix: those ramps start as a fault (`+ramp_fault`); the band-edge ramps do not, so their losses
+  and flags still count as a locked run's.

@@ -46,11 +46,20 @@ One module a file in `rtl/`, SystemVerilog, `timescale 1ns/1ps`; compiles in Ica
     100 ps (ss N = 13). A rail band move in XFER starts the schedule again at g = 1.
   - TRACK: the ALGC runs, but does not fall until a first window at the entry gain has held
     (`algc.no_fall`; commit 3b1d587, back in); lock detection on; transfer windows of 16 cycles go on until
-    lock and until the gain is within 2 g_min, then one last window of 128 cycles (its finer
-    mean leaves the sign nearly unbiased at g_min; the integral path, β, does the rest). A fine
-    code at a rail (I ≥ 247 or ≤ 8) moves one band and re-centres I through the fine curve L,
-    64-cycle hold-off; at band 0 or 15 it raises the rail event, never wraps (R6). Loss of lock
-    → CAPTURE at g = 1 (first sign change) → XFER.
+    lock and until the gain is within 2 g_min, then one window of 128 cycles (its finer
+    mean leaves the sign nearly unbiased at g_min), then the background transfer (F9, F18):
+    windows of 128 cycles for as long as the gain stays within 2 g_min. When the gain rises
+    above 8 g_min in a 128-cycle window (a drift the proportional path carries), that window is
+    dropped and 16-cycle windows take over at once, so the drift goes into I before the ALGC's
+    geometric rise overshoots. A fine code near a rail (I ≥ 232 or ≤ 24) walks the band through
+    the vernier (below). Loss of lock → CAPTURE at g = 1 (first sign change) → XFER.
+  - Acquisition (CAPTURE, XFER): a fine code at a rail (I ≥ 247 or ≤ 8) moves one whole band
+    (v kept) and re-centres I through the fine curve L, 64-cycle hold-off; at band 15 the last
+    move up is v → 16 (the ring's top), at band 0 the last move down v → 0; then the rail
+    event, never a wrap (R6).
+  - Every band move (both kinds) waits one FCLK cycle for the filter's adjust, so band, v and
+    I change on the same FCLK edge and the word crossing never takes one without the other (R4;
+    before, the band moved a cycle ahead of I).
   - FREEZE (standby): I, ALGC and state held, lock dropped. The wake gain is loaded at entry and
     the acknowledge waits until a DCO word carrying its PROP word has reached PSC (FCLK stops
     with SYNC: there is no later cycle to send it, and a wake that starts with the old PROP of
@@ -89,8 +98,9 @@ One module a file in `rtl/`, SystemVerilog, `timescale 1ns/1ps`; compiles in Ica
     DCR input moving during the count, and prints the gap from a window's end to the next
     start: 20 to 28 REF cycles, up to 51 at tt where window 2 is band 0 or 15 (the slow FCLK
     then runs two divisions), against 26 to 38 (and 33 read from the transistor loop) before.
-  - A rail band move in tracking re-centres I through L (`rc_up`, `rc_dn`: the fine code that
-    keeps the frequency one band up or down), not by B in nominal LSBs.
+  - A rail band move in acquisition re-centres I through L (`rc_up`, `rc_dn`: the fine code that
+    keeps the frequency one band up or down), not by B in nominal LSBs. For the vernier walk it
+    gives `cpl`, the codes a unit of L in I's 16-code segment (16/(L(16k + 16) − L(16k)), Q2.8).
 - `divu`: restoring divider, QB quotient bits a cycle; the search uses 16 bits at 4 a cycle (4
   cycles), which keeps the gap between windows short.
 - `pi_filter`: P = g·2^(S−a+5) (= 2gαU·16) saturated at 1023, zero in search and resync;
@@ -107,7 +117,9 @@ One module a file in `rtl/`, SystemVerilog, `timescale 1ns/1ps`; compiles in Ica
     (zero drift) or a good preset must not take that bias, and the window at 2^-2 measures what
     is left with a quarter of it.
   - Ramp (PULLIN): I ← I + e·P/256.
-  - A hold (standby, open loop) drops an open window.
+  - A hold (standby, open loop) drops an open window; so does a band move's adjust (10.8 codes,
+    fractional: a vernier sub-step is 1 to 20 codes and its compensation must be right to a
+    fraction of one). `xfer_small`: the window's sign mean was ≤ 1/4 (little left to move).
 - `algc` (reference paper III.B–C: two cascaded leaky integrators, the first fed by the sign):
   y1 ← y1 + γ1(e − y1); y2 ← y2 + γ2(x2 − y2); g = y2 ≥ g_min (y2 floored), in Q2.20 / Q1.15.
   The second stage's input is a dead zone on |y1| instead of the paper's e·|y1|:
@@ -152,8 +164,10 @@ One module a file in `rtl/`, SystemVerilog, `timescale 1ns/1ps`; compiles in Ica
 - `psc_count`: two channels, each counting PSC edges between boundary toggles from REF (through
   `sync2`: both ends move by the same two edges, so a count is true ±1).
 - `dco_code`: W − P/32 (so the BBUP step is ±P/32 about W), saturated at 0; integer → FINE_T
-  (thermometer of 16s) and FINE_B, fraction → `dsm`; band → BAND_T; P → PROP. Every output is a PSC
-  flop: all DCR inputs change on one PSC edge (R4). Reset code band 8, F 128, P 0.
+  (thermometer of 16s) and FINE_B, fraction → `dsm`; band → BAND_T; the vernier v → BAND_V
+  (thermometer, BAND_V[j] high takes sub-unit j off); P → PROP. The word {tag, band, v, W, P}
+  crosses whole; every output is a PSC flop: all DCR and ring inputs change on one PSC edge
+  (R4). Reset code band 8, v 0, F 128, P 0.
 - `dsm`: first-order accumulator of the 16-bit fraction, carry → DITH.
 
 ## REF
@@ -193,6 +207,53 @@ One module a file in `rtl/`, SystemVerilog, `timescale 1ns/1ps`; compiles in Ica
   no locked run.
 - `lock` pin = lock from `seq` ∧ running ∧ no stale latch ∧ no restart ∧ no forced reacquisition.
 
+## Band moves while locked: the vernier walk (F9, F14, F18, F19)
+The ring's BAND_V (cells/ring.spice, commit 1b9ba4f) is one more band unit in 16 equal MIM
+sub-units: the code is (b, v), b = ones in BAND_T, v = ones in BAND_V, and (b, 16) runs as
+(b + 1, 0) but for the swap's residual (measured at tt: 1.8 % of a band step at band 8, 5.1 % at
+band 14; `vernier_ratio` 0.966). `seq` in TRACK, I at a walk threshold (≥ 232 or ≤ 24, inside
+the acquisition rails, so that a walk has codes left while it settles):
+- up: v < 16 → v + 1 (a sub-step); v = 16, b < 15 → the swap to (b + 1, 0); (15, 16) → the
+  rail event. Down: v = 0, b > 0 → the swap to (b − 1, 16); v > 0 → v − 1; (0, 0) → the rail
+  event. Never a wrap; band 15 walks v up to 16, the ring's top.
+- Each move is compensated in I on the same FCLK edge by its learnt fine code. Four values: the
+  sub-step and the swap, walking up (at the top rail) and walking down (at the bottom rail),
+  where the fine gain a code differs up to 7:1 (F17). Each is the integrator's settled change
+  over the last move of its kind, its adjust included, less the drift's share: the drift moved
+  I by d over the T1 cycles from the last settle to the move, so over the T2 cycles of settling
+  it moved I by d·T2/T1 (a small divider; the baseline restarts after 2^16 cycles). Without
+  that correction the learnt values carried the drift over a settling (up to 20 µs where the
+  gain stayed up): a negative compensation once (failures). Before the first move of a kind:
+  the sub-step ρ·B/16 and the swap (1 − ρ)·B, B the search's band step in units of L (the
+  relative period step at the lock frequency: period-linear bands), ρ = 1 − MON[7:4]/256 (9:
+  the tt record's 0.966), through `cpl`. A host preset without a search keeps B = 64 (the reset
+  value), which made the first sub-step 40 % large in the logic tests: a walk after a preset
+  should follow a search (known limit).
+- A move loads the gain 2^-3 (first of its kind) or 2^-4 (learnt), one octave lower where
+  cpl ≤ 2 and two where cpl ≤ 1 (the step in % of f is then about the same at both rails), and
+  holds the ALGC's fall until a window at that gain held: the proportional path carries the
+  compensation's error while 16-cycle windows move it into I. The swap's first estimate was
+  off by 1.7 codes (0.06 % of f) in the logic test, which the proportional step at 2^-4 did not
+  hold: the first of a kind gets 2^-3.
+- Settled: two transfer windows in a row with a sign mean ≤ 1/4 (`xfer_small`) and the last
+  one's I in the DCR, ~1 to 3 µs (the gain's descent to 2 g_min is no test: a drift keeps the
+  gain up). Then the next move may come.
+- One writer on I at a time (F18): the move's adjust drops the open window; the next window
+  opens on a word taken after it.
+
+Logic tests (`tests/run_logic.py`, `loop_walk_up_n16`, `loop_walk_down_n10`; tb_loop's DCO has
+the measured ring's compressive fine curve, the vernier with ρ = 0.98): cold lock, then a preset
+near the threshold, then a ramp of ∓7 % over 700 µs (0.01 % of f a µs): up 18 sub-steps and one
+swap, phase within 38 ps; down 25 sub-steps and two swaps (bands 2 → 0), within 57 ps; no flag,
+`lock` held throughout. At 0.02 %/µs (350 µs) N = 10 down and N = 12 up lost lock.
+
+Model (`python3 model/run.py --osc build/osc/tt.json --corner tt`, scenario `ramp`, measured tt
+record of 17 rows): cold lock, preset near the threshold, a ramp of the band step there plus the
+codes to the threshold with 30 % margin (11 to 22 % of f) at 0.01 %/µs, both ways, at N = 10 and
+16: no lock lost, peak phase error 74 ps, peak gain 0.17 (the move's boost, 2^-3), no flag, 89
+sub-steps and 6 swaps; the fastest drift followed (N = 16 walking up, rates 0.005 to 0.08 %/µs):
+0.02 %/µs (0.04 %/µs lost lock). Figures of all corners: docs/model.md.
+
 ## Figures (model, measured tables, 8 seeds a N, drift 0 and ±2 %)
 Tables: `python3 benches/measure/osc.py --corner C` and `det.py --corner C` (design-time header,
 this branch's cells), DCR record: VR's response to BBUP 1.4 ns with the mean step of that lag
@@ -230,7 +291,8 @@ runs, 62 s at two jobs; `osc.json` and `det.json` from `benches/measure/osc.py` 
 ## Where this leaves the architecture and the paper
 - R1: α = 2^-4 and β = 2^-14 never change. The transfer moves the mean proportional correction
   into I more than "once, again if over one LSB": through acquisition as the gain schedule's
-  windows, in TRACK until lock and the end of the descent, then one 128-cycle window. The
+  windows, in TRACK until lock and the end of the descent, then one 128-cycle window, then
+  the background transfer in 128-cycle windows (16-cycle ones while a drift raises the gain). The
   pull-in ramp is the same move in a continuous form (1/8 of the correction a cycle, ≤ 6 cycles).
 - Architecture, wake: "holds I for 16 cycles of pull-in" became the ramp and the schedule; the
   wake gain is loaded at standby entry; a resync of the divider follows the search.
@@ -259,8 +321,6 @@ runs, 62 s at two jobs; `osc.json` and `det.json` from `benches/measure/osc.py` 
   of lock detection.
 
 ## Not built
-- Case 4 of the second review (a band move while locked in sub-steps of a few LSB, offsetting the
-  fine code and letting the loop settle after each): a rail move is one band step with I
-  re-centred through the fine curve in the same word.
+- A walk after a host preset with no search starts from the reset band step (above).
 - Unit benches of `regs`, `wake`, `monitor`, `band_search` and `psc_count` on their own: they are
   exercised only through the closed-loop scenarios.

@@ -27,7 +27,25 @@ python3 model/plot_lock.py --synthetic --n 16          # docs/img/lock_transient
   factor being the mean step of the lag alone over a REF half period, so that the model's mean
   step equals the measured one. `model/run.py` writes them into the table file (a `prop` line).
 - f(b, u_f + u_p): the measured table (`bands[].u`, `bands[].f_mhz`), linear interpolation in u, linear
-  extrapolation past the end points; times `fscale` (1; the monitor test sets 1 ± 0.01).
+  extrapolation past the end points; times `fscale` (1; the monitor test sets 1 ± 0.01, the
+  standby drift and the ramps move it).
+- The vernier (design review F19; `cells/ring.spice`, BAND_V): with T(b, u) = 1/f(b, u) and v
+  sub-units walked (BAND_V[j] high takes sub-unit j off),
+  T(b, v, u) = T(b, u) − (T(b, u) − T(b+1, u))·ρ_b·Σ_walked w_j / (16·w_b).
+  The table has 17 rows: row 16 is band 15 with its 16 sub-units off (the ring's top, measured),
+  so ρ_15 = 1; below, ρ_b = ρ, the record's `vernier_ratio` (the vernier's full period change
+  over the band unit's: 0.966 at tt, 0.965 at ss, 0.969 at ff, mean of bands 8 and 14; the
+  measured residual of the swap is 1.8 % of a band step at band 8 and 4.4 to 5.2 % at band 14).
+  `model/run.py` writes ρ into the table file (a `vernier` line); without it, 1.0 and a printed
+  note. w_j = 1 + N(0, σ_sub) for each sub-unit and w_b = 1 + N(0, σ_unit) for each band unit,
+  seeded by the run's seed from their own stream (the noise sequences of a seed are unchanged):
+  σ_sub = sw_mm_cmim/√(wc·lc) with wc = lc = 1.6 µm + sw_cap_mim_dw, read from the kit
+  (`models_global.spice`: 4.7e-3; the `carea` line of `sky130_fd_pr__cap_mim_m3_1` in
+  `models_capacitors.spice`; dw 0.15 µm from `parameters_cap_nom.spice`): 0.27 %; a band unit
+  is 16 of the same sub-units (8 a node on both outputs of its stage): σ_unit = σ_sub/4 =
+  0.067 %. The table's rows are the nominal ring, so w_b shows as the unit's mismatch against
+  the vernier (the swap). A 16-band record gets a row 16 drawn from the period step of bands
+  14 and 15 (times ρ), with a printed note; so does every synthetic table.
 - Period T_k = 1/f + j_k + w_k: j_k white, N(0, `osc_jit_ps`); w_k = w_{k−1} + N(0, `osc_rw_fs`)
   random walk. Both zero by default; seeded (splitmix64, Box–Muller, `model/secal_rng.svh`).
 - `RUN` rising: the first CK rise comes `START_NS` (0.2 ns) later at seed 1, and at a seeded
@@ -93,6 +111,8 @@ and search event. Time is read through `now()` (a real copy of `$realtime`), whi
 | `bandwidth_mhz`, `peaking_db_nN` | `--pm-ps` (5 ps) sinusoidal REF phase modulation at 0.25 to 15 MHz, ≥ `--bw-us` (10) µs recorded (60 with ring noise); \|H\| = tone of FCLK's time error over REF's; −3 dB by log interpolation; 15 when no point of the sweep falls 3 dB; worst of N |
 | `rj_model_ps` | N = 16, 200 µs of CK rises; periodogram of the edge time error, 10 kHz to 25 MHz |
 | `gain_settled`, `pe_rms_ps`, `loop_gain_G` | the same run: mean gain word and rms detector phase error over the record; G = N·g·α·U·K_T·√(2/π)/σ_e (R9), K_T at 800 MHz from the table |
+| `ramp_lock_lost`, `ramp_pe_max_ps`, `ramp_gain_max`, `ramp_flags`, `ramp_moves`, `ramp_swaps`, `ramp_swap_missing`, `ramp_other_moves` | `ramp` runs (F9, F19): at the lowest and highest N (the smallest and the largest band step in % of f), walking up and down: cold lock, then a host code preset (in restart) in the band whose fine code for N × 50 MHz lies nearest 208 (up) or 48 (down), a pull-in lock, the monitor armed, then `fscale` ramps linearly at `--ramp-rate` (0.01 % of f a µs) by the band step there plus the codes to the walk's threshold (232 or 24), with 30 % margin (9 to 24 % of f), and holds 5 µs: runs where lock fell or the phase left ±100 ps with lock up, the peak \|phase error\| with lock up, the peak gain word, runs with a monitor flag (FLAGS & 0xC7), sub-steps and swaps summed, runs with no swap, and moves that were neither (must be 0) |
+| `ramp_drift_max_pct_us` | the highest N walking up at the rates of `--ramp-ladder` (0.005, 0.01, 0.02, 0.04, 0.08 % of f a µs): the fastest rate up to which every rate kept lock with no flag; the ladder's runs start as a fault (`+ramp_fault`), so their losses are not a locked run's |
 
 Seeds: with `--synthetic`, seed 1 is the nominal table and every other seed draws its own table
 around the measured ring, never narrower (F13; `synthetic_table(seed)`): the relative gain per code
@@ -112,11 +132,32 @@ noise (`model_jit_ps`, `model_rw_fs`). `--wr AHHHH` makes one register write aft
 (e.g. `--wr 30944`: ALGC γ1 = γ2 = 2^-4, g_min 2^-9, wake gain 1). `--sim icarus` runs the same
 sources in Icarus (slower); the two simulators order same-time events differently, so their
 figures agree as two seeds do, not bit for bit. The default set (278 runs) takes ~25 s with two
-processes in Verilator.
+processes in Verilator; the ramps (8 runs of 0.2 to 5 ms simulated) add about a minute.
 
 A run that does not lock prints ten times its limit (400 µs). Exit 1 when a simulation fails to build
 or run, 2 when an assertion fired. At most 2 simulations at once (`--jobs`). Per-frequency jitter
 transfer goes to `figures.json` in the run folder.
+
+## Ramps across a band edge: the vernier walk (F9, F18, F19)
+
+`python3 model/run.py --osc build/osc/C.json --corner C` (the blocks bench's model suite, which now
+includes `ramp`), no DCR record (`dcr_record_missing = 1`: the static PROP step), no ring noise,
+measured 17-row records of this branch's ring (`build/osc/tt.json` copied from the main session's
+`osc_v/tt.json`; ss and ff measured here with `python3 benches/measure/osc.py --corner C --jobs 1
+--out build/osc/C.json`, ss resumed from its run folder after the first run was stopped before
+its vernier points):
+
+RAMP_TABLE
+
+The figure `docs/img/ramp_walk_tt.png` (`python3 model/plot_ramp.py --osc build/osc/tt.json --n 16
+--up --out docs/img/ramp_walk_tt.png`) shows one of these runs: the band code b + v/16 climbing
+one sub-step at a time and the swap, I held between 215 and 232 by the compensations, the phase
+error within ±100 ps and the gain's boost at each move.
+
+Against the logic before this work (the same command on the parent commit's model and logic,
+`build/base/model/run.py`, the same records cut to 16 rows), every figure of the suite:
+
+COMPARE_TABLE
 
 ## Figures, this branch (logic after F12, F15, F17's search aim)
 
