@@ -45,7 +45,7 @@ def main():
         sys.exit(r.stderr[-2000:])
     import json
     rec = json.load(open(a.osc))
-    pct, fine, _ = runner.ramp_size(rec, a.n, 1 if a.up else 0)
+    pct, fine = runner.ramp_size(rec, a.n, 1 if a.up else 0)[:2]
     exe = os.path.join(a.dir, "obj_dir", "secal_model_vl")
     cmd = [exe, f"+osc_table={os.path.join(a.dir, 'osc_table.txt')}", f"+seed={a.seed}", "+scenario=ramp",
            f"+N={a.n}", f"+ramp_fine={fine}", f"+ramp_pct={pct:.4f}", f"+ramp_us={abs(pct) / a.rate:.1f}",

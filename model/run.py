@@ -32,7 +32,7 @@ scenarios (at most --jobs simulations at once) and prints the figures as
                                       F19): runs where lock fell, peak phase error, peak gain,
                                       runs with a monitor flag, sub-steps and swaps done
   ramp_drift_max_pct_us               the fastest ramp (of a doubling ladder) that kept lock,
-                                      with no flag, at N = 16 walking up
+                                      with no flag, in all four band-edge cases
 
 Locked (specification): lock up, and from then to the end of the run the
 divider's phase error within +-100 ps. A run that does not lock prints ten
@@ -194,15 +194,21 @@ def ramp_size(rec, n, up):
     fine = 208 if up else 48
     thr = 232 if up else 24
     best = None
-    for d in rec["bands"]:
-        b = int(d["band"])
-        if b > 15:
-            continue
-        uu, ff = zip(*sorted((u, f) for u, f in zip(d["u"], d["f_mhz"]) if u <= 255))   # fine codes only
-        if min(ff) <= f_t <= max(ff):
-            u = float(np.interp(f_t, ff, uu))
-            if best is None or abs(u - fine) < abs(best[1] - fine):
-                best = (b, u, uu, ff)
+    for inside in (True, False):            # inside the walk's thresholds first (the harness too)
+        for d in rec["bands"]:
+            b = int(d["band"])
+            if b > 15:
+                continue
+            uu, ff = zip(*sorted((u, f) for u, f in zip(d["u"], d["f_mhz"]) if u <= 255))   # fine codes
+            if min(ff) <= f_t <= max(ff):
+                u = float(np.interp(f_t, ff, uu))
+                if inside and not 40 <= u <= 216:
+                    continue
+                if best is None or abs(u - fine) < abs(best[1] - fine):
+                    best = (b, u, uu, ff)
+        if best is not None:
+            break
+    ok = inside
     b, u, uu, ff = best
     nxt = [d for d in rec["bands"] if int(d["band"]) == b + 1][0]
     f_next = float(np.interp(u, nxt["u"], nxt["f_mhz"]))
@@ -210,16 +216,28 @@ def ramp_size(rec, n, up):
     # from the code the preset lands on (the nearest the table allows, not always near the aim)
     to_thr = abs(float(np.interp(thr, uu, ff)) / f_t - 1.0)
     pct = 100.0 * 1.3 * (step + to_thr)
-    return (-pct if up else pct), fine, b
+    # never past the ring's range: the walk's top (band 16 = band 15 at v = 16, code 232) or
+    # bottom (band 0, code 24), with 3 % to spare
+    d0 = [d for d in rec["bands"] if int(d["band"]) == 0][0]
+    d16 = [d for d in rec["bands"] if int(d["band"]) == 16][0]
+    f_top = float(np.interp(232, d16["u"], d16["f_mhz"]))
+    f_bot = float(np.interp(24, d0["u"], d0["f_mhz"]))
+    if up:
+        pct = min(pct, -100.0 * (f_t / (0.97 * f_top) - 1.0))
+    else:
+        pct = min(pct, 100.0 * (f_t / (1.03 * f_bot) - 1.0))
+    return (-pct if up else pct), fine, b, ok
 
 
 def ramp_n(rec, n, up, ns):
     """N of a band-edge run: n, or the nearest N inside the range whose preset band leaves an
     edge to cross (walking up from band 15 there is none: v = 16 is the top; down from band 0
-    neither)."""
+    neither) and whose preset code lies inside 40..216 (a preset near a rail moves the band in
+    the pull-in)."""
     order = sorted(ns, key=lambda m: abs(m - n))
     for m in order:
-        if (ramp_size(rec, m, up)[2] < 15) if up else (ramp_size(rec, m, up)[2] > 0):
+        r = ramp_size(rec, m, up)
+        if r[3] and ((r[2] < 15) if up else (r[2] > 0)):
             return m
     return n
 
@@ -403,10 +421,10 @@ def main():
                     help="lock (cold start and relock), monitor, modes (loss of lock, stopped "
                          "clock, the dither near 0 and 1), spur, bw, jitter, ramp (supply and "
                          "temperature ramps across a band edge; the fastest drift followed)")
-    ap.add_argument("--ramp-rate", type=float, default=0.01,
+    ap.add_argument("--ramp-rate", type=float, default=0.005,
                     help="ramp rate of the band-edge runs, %% of f a us")
-    ap.add_argument("--ramp-ladder", default="0.005,0.01,0.02,0.04,0.08",
-                    help="rates (%% a us) of the fastest-drift search, N = 16 walking up")
+    ap.add_argument("--ramp-ladder", default="0.0025,0.005,0.01,0.02,0.04",
+                    help="rates (%% a us) of the fastest-drift search, highest N, walking up and down")
     ap.add_argument("--armed-us", type=float, default=20.0,
                     help="each locked segment of the lock, relock and dither runs holds this long "
                          "with the monitor armed (F11)")
@@ -536,21 +554,22 @@ def main():
         for n0 in sorted({ns[0], ns[-1]}):
             for up in (1, 0):
                 n = ramp_n(rec, n0, up, ns)
-                pct, fine, _ = ramp_size(rec, n, up)
+                pct, fine = ramp_size(rec, n, up)[:2]
                 runs.append((f"ramp_n{n}_{'up' if up else 'dn'}", common + noise + [
                     "scenario=ramp", f"N={n}", f"ramp_fine={fine}", f"ramp_pct={pct:.4f}",
                     f"ramp_us={abs(pct) / a.ramp_rate:.1f}", "armed_us=1", "hold_us=5",
                     f"limit_us={a.limit_us}"], "ramp", {"n": n, "up": up, "rate": a.ramp_rate}))
-        n = ramp_n(rec, ns[-1], 1, ns)
-        pct, fine, _ = ramp_size(rec, n, 1)
-        for rate in [float(x) for x in a.ramp_ladder.split(",")]:
-            if rate == a.ramp_rate:
-                continue
-            runs.append((f"rampx_n{n}_r{rate:g}", common + noise + [
-                "scenario=ramp", f"N={n}", f"ramp_fine={fine}", f"ramp_pct={pct:.4f}",
-                f"ramp_us={abs(pct) / rate:.1f}", "armed_us=1", "hold_us=5", f"limit_us={a.limit_us}",
-                "ramp_fault"],
-                "rampx", {"n": n, "up": 1, "rate": rate}))
+        for n0, up in ((n0, up) for n0 in sorted({ns[0], ns[-1]}) for up in (1, 0)):
+            n = ramp_n(rec, n0, up, ns)
+            pct, fine = ramp_size(rec, n, up)[:2]
+            for rate in [float(x) for x in a.ramp_ladder.split(",")]:
+                if rate == a.ramp_rate:
+                    continue
+                runs.append((f"rampx_n{n}_{'up' if up else 'dn'}_r{rate:g}", common + noise + [
+                    "scenario=ramp", f"N={n}", f"ramp_fine={fine}", f"ramp_pct={pct:.4f}",
+                    f"ramp_us={abs(pct) / rate:.1f}", "armed_us=1", "hold_us=5", f"limit_us={a.limit_us}",
+                    "ramp_fault"],
+                    "rampx", {"n": n, "up": up, "rate": rate}))
     if "jitter" in scen:
         runs.append(("jitter_n16", [c for c in common if not c.startswith("hold_us")] +
                      ["scenario=record", "N=16", "hold_us=5", f"rec_us={a.jitter_us}",
@@ -739,11 +758,13 @@ def main():
         fig["ramp_swap_missing"] = sum(1 for info, r in rr if int(r.get("ramp_swaps", 0)) < 1)
         fig["ramp_other_moves"] = sum(int(r.get("ramp_other_moves", 0)) for info, r in rr)
         fig["ramp_rate_pct_us"] = a.ramp_rate
-        # the fastest drift followed: every rate of the ladder up to it kept lock with no flag
-        ok = {info["rate"]: (not int(r.get("ramp_lock_lost", 1)) and not int(r.get("ramp_flags", 1))
-                             and r["_ok"])
-              for nm, kind, info, r in results if kind in ("ramp", "rampx")
-              and info["n"] == ramp_n(rec, ns[-1], 1, ns) and info["up"] == 1}
+        # the fastest drift followed: every rate of the ladder up to it kept lock with no flag,
+        # in all four band-edge cases (lowest and highest N, walking up and down)
+        ok = {}
+        for nm, kind, info, r in results:
+            if kind in ("ramp", "rampx"):
+                good = not int(r.get("ramp_lock_lost", 1)) and not int(r.get("ramp_flags", 1)) and r["_ok"]
+                ok[info["rate"]] = ok.get(info["rate"], True) and good
         best = 0.0
         for rate in sorted(ok):
             if not ok[rate]:

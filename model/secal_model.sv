@@ -514,6 +514,13 @@ module secal_model;
   always @(lock) if (tr_wk)
     $display("walk t=%0.3f us lock=%b g=%0d I=%0.4f pe=%0.1f", now() * 1.0e-3, lock, dut.g, real'(dut.w_f) / 65536.0, pe_ps);
 
+  // +trace_pe=P: each comparison with lock up and |phase error| above P ps (debug)
+  real tr_pe = -1.0;
+  initial void'($value$plusargs("trace_pe=%f", tr_pe));
+  always @(posedge fclk) if (tr_pe > 0.0 && lock === 1'b1 && (pe_ps > tr_pe || pe_ps < -tr_pe))
+    $display("pe t=%0.3f us pe=%0.1f g=%0d I=%0.4f band=%0d v=%0d st=%0d", now() * 1.0e-3, pe_ps, dut.g,
+             real'(dut.w_f) / 65536.0, $countones(band_t), $countones(band_v), dut.state);
+
   // +trace_states: each sequencer state change with the gain and I (debug).
   logic tr_st = 1'b0;
   initial tr_st = $test$plusargs("trace_states");
@@ -762,15 +769,18 @@ module secal_model;
       if (!$value$plusargs("ramp_pct=%f", rp)) rp = 5.0;
       if (!$value$plusargs("ramp_us=%f", rus)) rus = 500.0;
       if ($value$plusargs("ramp_fine=%f", rfine)) begin
-        // the band (v = 0) whose fine code rfine lies nearest N x 50 MHz, from the table
+        // the band (v = 0) whose fine code for N x 50 MHz lies nearest rfine, inside
+        // 40..216 if any band has it there (a preset near a rail
+        // moves the band in the pull-in), from the table
         pb = 8; best = 1.0e9;
-        for (int b = 0; b < 16; b++) begin
-          for (int k = 0; k < 256; k++)
-            if ((osc.f_table(b, real'(k)) - 50.0 * real'(nn)) * (osc.f_table(b, real'(k + 1)) - 50.0 * real'(nn)) <= 0.0 &&
-                (real'(k) - rfine) * (real'(k) - rfine) < best) begin
-              best = (real'(k) - rfine) * (real'(k) - rfine); pb = b; u = real'(k);
-            end
-        end
+        for (int pass = 0; pass < 2 && best > 1.0e8; pass++)
+          for (int b = 0; b < 16; b++) begin
+            for (int k = (pass == 0 ? 40 : 0); k < (pass == 0 ? 216 : 256); k++)
+              if ((osc.f_table(b, real'(k)) - 50.0 * real'(nn)) * (osc.f_table(b, real'(k + 1)) - 50.0 * real'(nn)) <= 0.0 &&
+                  (real'(k) - rfine) * (real'(k) - rfine) < best) begin
+                best = (real'(k) - rfine) * (real'(k) - rfine); pb = b; u = real'(k);
+              end
+          end
         $display("ramp_preset_band = %0d", pb);
         $display("ramp_preset_fine = %0d", int'(u));
         host_restart = 1'b1;

@@ -168,7 +168,9 @@ module seq #(
   logic [3:0] band_n;
   logic [4:0] vern_n;
   logic       wk_busy;                // TRACK: a walk move waits for I to settle
-  logic [1:0] wk_n;                   // windows that held at <= 8 g_min since the move
+  logic [1:0] wk_n;                   // windows in a row with little left to move since the move
+  logic       wk_frz;                 // the ALGC held at the move's gain until its first window ends
+  logic       sw_new;                 // a swap came since the last learnt sub-step (a new band)
   logic [1:0] wk_k;                   // its kind {down, swap}: 0 sub-step up, 1 swap up,
                                       // 2 sub-step down, 3 swap down
   logic [15:0] wk_ref;                // I (8.8) just before its adjust
@@ -210,7 +212,8 @@ module seq #(
     p_en    = (st != ST_RESET) && (st != ST_SEARCH) && (st != ST_RESYNC);
     int_en  = run_f && (st != ST_PULLIN);
     pi_hold = !run_f;
-    g_en    = run_f && (st == ST_TRACK);   // held at the schedule's gain until TRACK
+    g_en    = run_f && (st == ST_TRACK) && !wk_frz;   // held at the schedule's gain until TRACK,
+                                                      // and at a walk move's until its first window
     // the descent waits for the first TRACK window that held the phase at the
     // entry gain: the schedule's last window leaves up to a fraction of an LSB
     // (more where the ring's gain per code is curved), which a gain falling at
@@ -225,7 +228,9 @@ module seq #(
     // proportional correction at 1/8 of it a cycle, at most 6 cycles (the I path
     // has ~5 cycles of latency through the word crossing: more overshoots)
     ramp    = run_f && (st == ST_PULLIN) && (rl >= 3'd3) && (e == e_d) && (rc != RB) && !pwait;
-    xfer_k  = xlong ? 3'd7 : (xbg ? XBG : ((st == ST_XFER && gsh <= XK8) ? 3'd3 : 3'd4));   // 8 cycles at g >= 2^-XK8, else 16
+    // 8 cycles at g >= 2^-XK8 in XFER and after a walk move until it is learnt (the
+    // compensation's error goes into I before a run of equal signs drops lock), else 16
+    xfer_k  = xlong ? 3'd7 : (xbg ? XBG : (((st == ST_XFER && gsh <= XK8) || (st == ST_TRACK && wk_busy)) ? 3'd3 : 3'd4));
   end
 
   // the first estimates of a walk move (8.8 codes), from the search's band
@@ -274,7 +279,7 @@ module seq #(
       pi_adj <= 1'b0; pi_adj_val <= '0; xfer_start <= 1'b0; g_init <= 1'b0; g_wake <= 1'b0;
       ld_clear <= 1'b1; holdoff <= '0; ev_rail <= 1'b0; ev_search <= 1'b0; rail_done <= 1'b0;
       vern <= '0; xbg <= 1'b0; xl_run <= 1'b0; xq_run <= 1'b0; fin_over <= 1'b0; bv_pend <= 1'b0; band_n <= 4'd8;
-      vern_n <= '0; wk_busy <= 1'b0; wk_n <= '0; wk_k <= '0; wk_ref <= '0; lv <= '0;
+      vern_n <= '0; wk_busy <= 1'b0; wk_n <= '0; wk_k <= '0; wk_frz <= 1'b0; sw_new <= 1'b0; wk_ref <= '0; lv <= '0;
       for (int i = 0; i < 4; i++) lc[i] <= '0;
       dr_i0 <= '0; dr_d <= '0; dr_t <= '0; dr_t1 <= '0; dv_start <= 1'b0; lrn_pend <= 1'b0; lrn_raw <= '0;
     end else begin
@@ -441,6 +446,10 @@ module seq #(
       // drift keeps the gain up, so the descent's end is no test, and a drift's
       // share of the change grows with the time taken): learn its compensation
       // as the integrator's change since the move (its adjust included)
+      // a move's first window carries its compensation's error at the move's gain:
+      // the ALGC neither rises (a geometric surge past 2^-2 dropped lock with the
+      // phase within 80 ps, ss) nor falls until it ends
+      if (st != ST_TRACK || (run_f && xfer_done)) wk_frz <= 1'b0;
       if (st != ST_TRACK) wk_n <= '0;
       else if (run_f && wk_busy && xfer_done) wk_n <= xfer_small ? ((wk_n == 2'd3) ? wk_n : wk_n + 1'b1) : 2'd0;
       if (run_f) begin
@@ -459,6 +468,7 @@ module seq #(
         // the drift moved I by sgn(dr_d).q over the settle: an up move's change
         // is wk_ref - I, a down move's I - wk_ref
         wk_busy <= 1'b0; lv[wk_k] <= 1'b1; lrn_pend <= 1'b0; dr_t <= '0;
+        if (!wk_k[0]) sw_new <= 1'b0;
         lc[wk_k] <= !DRC ? lrn_raw : lrn_raw + ((dr_d[16] == wk_k[1]) ? $signed({1'b0, dv_q}) : -$signed({1'b0, dv_q}));
       end
       if (run_f && (st == ST_CAPTURE || st == ST_XFER || st == ST_TRACK) && !stby_req && !restart &&
@@ -475,7 +485,17 @@ module seq #(
               dr_t <= '0;
               // a swap's residual differs from band to band (1.8 % of a band step at
               // band 8, 5 % at 14, measured): every swap loads 2^-SBN
-              g_load <= 1'b1; g_ls <= ((lv[w_k] && !w_k[0]) ? SBL : SBN) + sb_kf; tk_hold <= 1'b1;
+              // the first sub-step in a new band (after a swap) as a first of its kind:
+              // the sub-step in codes follows the band's step, which is not the same in
+              // every band (ss: 10 to 15 % apart at the top)
+              // (a first sub-step near the top rail, where a sixteenth of ss's 15 % band step
+              // is 0.9 % of f and the estimate's 20 % error more than 2^-3 holds, one
+              // octave more: 2^-2, not above the loss rule's 2^-2, the ALGC held)
+              g_load <= 1'b1; tk_hold <= 1'b1;
+              g_ls <= (!(lv[w_k] && !sw_new) && !w_k[0] && sb_kf == '0) ? SBN - 4'd1
+                      : ((lv[w_k] && !w_k[0] && !sw_new) ? SBL : SBN) + sb_kf;
+              wk_frz <= 1'b1;
+              if (w_k[0]) sw_new <= 1'b1;
               fin_done <= 1'b0; fin_over <= 1'b0; rail_done <= 1'b0;
             end else begin                      // band 15 at v = 16, or band 0 at v = 0
               if (!rail_done) ev_rail <= ~ev_rail;
