@@ -601,3 +601,28 @@
   went from 0 to 31.
 - Fix: those ramps start as a fault (`+ramp_fault`); the band-edge ramps do not, so their losses
   and flags still count as a locked run's.
+
+## Logic: the first sub-step at ss's top rail dropped lock (gain rule, then run rule)
+- Cause: at ss N = 13 to 16 the top band step is ~15 % of f, so a sub-step is 0.9 % of f and the
+  first estimate's 23 % error 0.2 % of f. At 2^-3 the ALGC rose past 2^-2 for 8 cycles with the
+  phase within 80 ps (the gain rule); with the ALGC held, the 16-cycle window's I came 24 cycles
+  after the move and 22 equal signs from 32 g_min dropped lock (the run rule).
+- Fix: the ALGC held at the move's gain until its first window ends, 8-cycle windows until the
+  move is learnt, 2^-2 for a first sub-step near the top rail.
+
+## Logic: the search left the band step at its reset value when not bracketed
+- Cause: at ss N = 16 the target lies at the top of band 15's fine range; the search parks
+  there without measuring B, and the walk's first estimates came out 2.5 times short.
+- Fix: B measured from the first two windows in that case too.
+
+## Logic: a jump of v to 16 at band 15 in acquisition ping-ponged (ss, N = 16)
+- Cause: the re-centre of a whole band through L overshot by ~100 codes at ss's ~15 % top band
+  step; the fine code fell to the bottom rail and the acquisition moved back to (14, 16).
+- Fix: acquisition moves whole bands only; v moves by the walk alone.
+
+## Model: band-edge ramps that could not cross an edge
+- Cause: walking up from a lock in band 15 (ss N = 16) there is no edge (v = 16 is the top),
+  and a ramp sized for one ran the ring out of range; a preset near a rail (ss N = 14, code 230)
+  moved the band in the pull-in.
+- Fix: the runner takes the nearest N whose preset code lies inside 40..216 with an edge to
+  cross, and caps the ramp at the walk's top and bottom with 3 % to spare.

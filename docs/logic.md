@@ -54,9 +54,10 @@ One module a file in `rtl/`, SystemVerilog, `timescale 1ns/1ps`; compiles in Ica
     geometric rise overshoots. A fine code near a rail (I ≥ 232 or ≤ 24) walks the band through
     the vernier (below). Loss of lock → CAPTURE at g = 1 (first sign change) → XFER.
   - Acquisition (CAPTURE, XFER): a fine code at a rail (I ≥ 247 or ≤ 8) moves one whole band
-    (v kept) and re-centres I through the fine curve L, 64-cycle hold-off; at band 15 the last
-    move up is v → 16 (the ring's top), at band 0 the last move down v → 0; then the rail
-    event, never a wrap (R6).
+    (v kept) and re-centres I through the fine curve L, 64-cycle hold-off; at band 0 and 15 the
+    rail event, never a wrap (R6). Only the walk moves v: a jump of v to 16 at band 15,
+    re-centred through L, overshot at ss (a top band step of ~15 % of f) and the loop went back
+    and forth between (15, 16) and (14, 16).
   - Every band move (both kinds) waits one FCLK cycle for the filter's adjust, so band, v and
     I change on the same FCLK edge and the word crossing never takes one without the other (R4;
     before, the band moved a cycle ahead of I).
@@ -226,33 +227,44 @@ the acquisition rails, so that a walk has codes left while it settles):
   gain stayed up): a negative compensation once (failures). Before the first move of a kind:
   the sub-step ρ·B/16 and the swap (1 − ρ)·B, B the search's band step in units of L (the
   relative period step at the lock frequency: period-linear bands), ρ = 1 − MON[7:4]/256 (9:
-  the tt record's 0.966), through `cpl`. A host preset without a search keeps B = 64 (the reset
-  value), which made the first sub-step 40 % large in the logic tests: a walk after a preset
-  should follow a search (known limit).
-- A move loads the gain 2^-3 (first of its kind) or 2^-4 (learnt), one octave lower where
-  cpl ≤ 2 and two where cpl ≤ 1 (the step in % of f is then about the same at both rails), and
-  holds the ALGC's fall until a window at that gain held: the proportional path carries the
-  compensation's error while 16-cycle windows move it into I. The swap's first estimate was
-  off by 1.7 codes (0.06 % of f) in the logic test, which the proportional step at 2^-4 did not
-  hold: the first of a kind gets 2^-3.
+  the tt record's 0.966), through `cpl`. The search now measures B also when the target is not
+  bracketed (from window 1's count at band 8 and window 2's at the end band): at ss N = 16 it
+  parks at band 15 and B stayed at its reset value 64, 2.5 times short of the top band's step.
+  A host preset without a search keeps B = 64 (the reset value), which made the first sub-step
+  40 % large in the logic tests: a walk after a preset should follow a search (known limit).
+- A move loads a gain and holds the ALGC there (no rise, no fall) until its first transfer
+  window ends: the proportional path carries the compensation's error while 8-cycle windows
+  (until the move is learnt) move it into I; the ALGC then runs, its fall held until a window
+  at that gain held. The gain: 2^-3 for a first move of its kind, every swap, and the first
+  sub-step in a new band (after a swap: the sub-step in codes follows the band's step, 10 to
+  15 % apart between the top bands at ss); 2^-4 for a learnt sub-step; one octave lower where
+  cpl ≤ 2 and two where cpl ≤ 1 (the step in % of f is then about the same at both rails); a
+  first sub-step near the top rail 2^-2 (a sixteenth of ss's 15 % top band step is 0.9 % of f,
+  and the first estimate's 20 % error, 0.2 % of f, is more than 2^-3 holds there; 2^-2 is not
+  above the loss rule's threshold and the ALGC is held). Without the hold the ALGC's geometric
+  rise passed 2^-2 and dropped lock with the phase within 80 ps; without the 8-cycle windows
+  the first window's I came 24 cycles after the move and the run rule (22 equal signs from 32
+  g_min) dropped lock.
 - Settled: two transfer windows in a row with a sign mean ≤ 1/4 (`xfer_small`) and the last
   one's I in the DCR, ~1 to 3 µs (the gain's descent to 2 g_min is no test: a drift keeps the
-  gain up). Then the next move may come.
+  gain up). Then the next move may come. A move whose compensation lost lock is learnt once the
+  loop is back in TRACK and settled (a poor first estimate is then used once only); standby,
+  restart, a search or an acquisition band move drop it.
 - One writer on I at a time (F18): the move's adjust drops the open window; the next window
   opens on a word taken after it.
 
-Logic tests (`tests/run_logic.py`, `loop_walk_up_n16`, `loop_walk_down_n10`; tb_loop's DCO has
-the measured ring's compressive fine curve, the vernier with ρ = 0.98): cold lock, then a preset
-near the threshold, then a ramp of ∓7 % over 700 µs (0.01 % of f a µs): up 18 sub-steps and one
-swap, phase within 38 ps; down 25 sub-steps and two swaps (bands 2 → 0), within 57 ps; no flag,
-`lock` held throughout. At 0.02 %/µs (350 µs) N = 10 down and N = 12 up lost lock.
+Logic tests (`python3 tests/run_logic.py`: `loop_walk_up_n16`, `loop_walk_down_n10`; tb_loop's
+DCO has the measured ring's compressive fine curve, the vernier with ρ = 0.98): cold lock, then a
+preset near the threshold, then a ramp of ∓7 % over 700 µs (0.01 % of f a µs): up 18 sub-steps
+and one swap, phase within 38 ps; down 25 sub-steps and two swaps (bands 2 → 0), within 53 ps;
+no flag, `lock` held throughout. The status reads v (BSTEP[12:8]) as the vernier's.
 
-Model (`python3 model/run.py --osc build/osc/tt.json --corner tt`, scenario `ramp`, measured tt
-record of 17 rows): cold lock, preset near the threshold, a ramp of the band step there plus the
-codes to the threshold with 30 % margin (11 to 22 % of f) at 0.01 %/µs, both ways, at N = 10 and
-16: no lock lost, peak phase error 74 ps, peak gain 0.17 (the move's boost, 2^-3), no flag, 89
-sub-steps and 6 swaps; the fastest drift followed (N = 16 walking up, rates 0.005 to 0.08 %/µs):
-0.02 %/µs (0.04 %/µs lost lock). Figures of all corners: docs/model.md.
+Model (`python3 model/run.py --osc build/osc/C.json --corner C`, scenario `ramp`, measured
+17-row records of this ring at tt, ss and ff): cold lock, a preset, a ramp at 0.005 %/µs across
+one or two band edges, both ways, low and high in the range: no lock lost, peak phase error 65,
+79 and 67 ps, no flag, 102 to 103 sub-steps and 6 to 7 swaps a corner; the fastest drift
+followed 0.005 %/µs (tt) and 0.01 %/µs (ss, ff), set by the bottom rail. docs/model.md has the
+table, the comparison with the logic before and the plot `docs/img/ramp_walk_tt.png`.
 
 ## Figures (model, measured tables, 8 seeds a N, drift 0 and ±2 %)
 Tables: `python3 benches/measure/osc.py --corner C` and `det.py --corner C` (design-time header,
@@ -302,6 +314,18 @@ runs, 62 s at two jobs; `osc.json` and `det.json` from `benches/measure/osc.py` 
   cascaded leaky integrators, the first fed by the sign, stay.
 
 ## Known limits
+- The walk follows a drift of 0.005 % of f a µs at every corner and band edge in the model
+  (0.01 at ss and ff): the background transfer's 128-cycle windows, with the proportional
+  path at g_min holding 1/16 LSB, set it where the fine gain a code is largest (the bottom
+  rail). Shorter windows follow more and raise the jitter transfer's peaking.
+- A first move of each kind (and the first sub-step in a new band) is compensated from an
+  estimate, right to ~20 % at ss's top bands, where a sub-step is 0.9 % of f: held in the model
+  by the 2^-2 boost, with little margin. A vernier of 32 sub-units there, or a band step
+  measured where the walk starts, would leave more.
+- After a fault much faster than the drift followed (a 1 % slow step over 5 µs), the lock
+  detector can declare lock while the ramp's residual is still in the proportional path: a few
+  comparisons past 100 ps under lock (`bad_relock`, tt 3; 18 over 72 seeded runs, 5 before the
+  background transfer).
 - A stopped prescaler freezes the code and DITH; at g_min the loop cannot hold the frozen DITH's
   one LSB, the phase reaches ~220 ps before `lock` falls (48 cycles, the run rule) and the stale
   clock flag comes at ~120 cycles (`loop_stale_psc`: the monitor window's missing count).

@@ -111,8 +111,8 @@ and search event. Time is read through `now()` (a real copy of `$realtime`), whi
 | `bandwidth_mhz`, `peaking_db_nN` | `--pm-ps` (5 ps) sinusoidal REF phase modulation at 0.25 to 15 MHz, ≥ `--bw-us` (10) µs recorded (60 with ring noise); \|H\| = tone of FCLK's time error over REF's; −3 dB by log interpolation; 15 when no point of the sweep falls 3 dB; worst of N |
 | `rj_model_ps` | N = 16, 200 µs of CK rises; periodogram of the edge time error, 10 kHz to 25 MHz |
 | `gain_settled`, `pe_rms_ps`, `loop_gain_G` | the same run: mean gain word and rms detector phase error over the record; G = N·g·α·U·K_T·√(2/π)/σ_e (R9), K_T at 800 MHz from the table |
-| `ramp_lock_lost`, `ramp_pe_max_ps`, `ramp_gain_max`, `ramp_flags`, `ramp_moves`, `ramp_swaps`, `ramp_swap_missing`, `ramp_other_moves` | `ramp` runs (F9, F19): at the lowest and highest N (the smallest and the largest band step in % of f), walking up and down: cold lock, then a host code preset (in restart) in the band whose fine code for N × 50 MHz lies nearest 208 (up) or 48 (down), a pull-in lock, the monitor armed, then `fscale` ramps linearly at `--ramp-rate` (0.01 % of f a µs) by the band step there plus the codes to the walk's threshold (232 or 24), with 30 % margin (9 to 24 % of f), and holds 5 µs: runs where lock fell or the phase left ±100 ps with lock up, the peak \|phase error\| with lock up, the peak gain word, runs with a monitor flag (FLAGS & 0xC7), sub-steps and swaps summed, runs with no swap, and moves that were neither (must be 0) |
-| `ramp_drift_max_pct_us` | the highest N walking up at the rates of `--ramp-ladder` (0.005, 0.01, 0.02, 0.04, 0.08 % of f a µs): the fastest rate up to which every rate kept lock with no flag; the ladder's runs start as a fault (`+ramp_fault`), so their losses are not a locked run's |
+| `ramp_lock_lost`, `ramp_pe_max_ps`, `ramp_gain_max`, `ramp_flags`, `ramp_moves`, `ramp_swaps`, `ramp_swap_missing`, `ramp_other_moves` | `ramp` runs (F9, F19): at the lowest and highest N (the smallest and the largest band step in % of f), walking up and down: cold lock, then a host code preset (in restart) in the band whose fine code for N × 50 MHz lies nearest 208 (up) or 48 (down), a pull-in lock, the monitor armed, then `fscale` ramps linearly at `--ramp-rate` (0.005 % of f a µs) by the band step there plus the codes to the walk's threshold (232 or 24), with 30 % margin (9 to 38 % of f, never past the walk's top, band 16 at code 232, or its bottom, band 0 at code 24); a preset code inside 40..216 (else the nearest N that has one and an edge to cross), and holds 5 µs: runs where lock fell or the phase left ±100 ps with lock up, the peak \|phase error\| with lock up, the peak gain word, runs with a monitor flag (FLAGS & 0xC7), sub-steps and swaps summed, runs with no swap, and moves that were neither (must be 0) |
+| `ramp_drift_max_pct_us` | the four band-edge cases again at the rates of `--ramp-ladder` (0.0025, 0.005, 0.01, 0.02, 0.04 % of f a µs): the fastest rate up to which every case at every rate kept lock with no flag; the ladder's runs start as a fault (`+ramp_fault`), so their losses are not a locked run's |
 
 Seeds: with `--synthetic`, seed 1 is the nominal table and every other seed draws its own table
 around the measured ring, never narrower (F13; `synthetic_table(seed)`): the relative gain per code
@@ -132,7 +132,7 @@ noise (`model_jit_ps`, `model_rw_fs`). `--wr AHHHH` makes one register write aft
 (e.g. `--wr 30944`: ALGC γ1 = γ2 = 2^-4, g_min 2^-9, wake gain 1). `--sim icarus` runs the same
 sources in Icarus (slower); the two simulators order same-time events differently, so their
 figures agree as two seeds do, not bit for bit. The default set (278 runs) takes ~25 s with two
-processes in Verilator; the ramps (8 runs of 0.2 to 5 ms simulated) add about a minute.
+processes in Verilator; the ramps (20 runs of 0.2 to 15 ms simulated) add about two minutes.
 
 A run that does not lock prints ten times its limit (400 µs). Exit 1 when a simulation fails to build
 or run, 2 when an assertion fired. At most 2 simulations at once (`--jobs`). Per-frequency jitter
@@ -147,17 +147,60 @@ measured 17-row records of this branch's ring (`build/osc/tt.json` copied from t
 --out build/osc/C.json`, ss resumed from its run folder after the first run was stopped before
 its vernier points):
 
-RAMP_TABLE
+| corner | runs | lock lost | peak \|pe\| ps | peak gain | flags | sub-steps | swaps | fastest drift %/µs | per run (N, way, preset band: sub-steps + swaps, peak \|pe\|) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 4 at 0.005 %/µs | 0 | 65 | 0.25 | 0 | 103 | 6 | 0.005 | n10_dn b8: 24+2, 64 ps; n10_up b7: 25+1, 65 ps; n16_dn b13: 23+2, 47 ps; n16_up b13: 31+1, 61 ps |
+| ss | 4 at 0.005 %/µs | 0 | 79 | 0.25 | 0 | 102 | 7 | 0.01 | n10_dn b12: 23+2, 79 ps; n10_up b12: 32+2, 69 ps; n13_up b14: 29+1, 76 ps; n16_dn b15: 18+2, 56 ps |
+| ff | 4 at 0.005 %/µs | 0 | 67 | 0.25 | 0 | 103 | 6 | 0.01 | n10_dn b2: 22+2, 67 ps; n10_up b0: 26+1, 57 ps; n16_dn b9: 25+2, 47 ps; n16_up b9: 30+1, 59 ps |
+
+Run folders `build/model/C_fin` (`figures.json` holds every run). Walking up at ss the highest N
+with an edge to cross is 13 (at N = 14 to 16 the lock code is in band 15 or at the top of band
+14, whose preset the pull-in moves). The peak gain 0.25 is the boost of a first sub-step near the
+top rail (below). The fastest drift, the first rate of the ladder (0.0025, 0.005, 0.01, 0.02, 0.04
+%/µs) at which a band-edge case failed, came from the bottom rail at the lowest N walking down,
+where the fine gain a code is largest: tt `rampx_n10_dn_r0.01` (phase 133 ps with lock up; every
+case held at 0.005); ss `rampx_n10_dn_r0.02` (111 ps) and `rampx_n10_up_r0.02`, `rampx_n13_up_r0.02`
+(the gain flag); ff `rampx_n10_dn_r0.02` (309 ps), `rampx_n10_up_r0.02` (gain flag). The limit is the
+background transfer's window (128 cycles): at g_min the proportional path holds 1/16 LSB, 0.011 %
+of f where a code is 0.17 %; a faster drift raises the gain, whose geometric rise then swings
+the phase where the fine gain is large. 64-cycle windows followed 0.01 %/µs at tt but raised the
+jitter transfer's peaking to 0.64 dB (tt) and 0.96 dB (ss), 32-cycle ones to 1.5 dB.
 
 The figure `docs/img/ramp_walk_tt.png` (`python3 model/plot_ramp.py --osc build/osc/tt.json --n 16
---up --out docs/img/ramp_walk_tt.png`) shows one of these runs: the band code b + v/16 climbing
-one sub-step at a time and the swap, I held between 215 and 232 by the compensations, the phase
-error within ±100 ps and the gain's boost at each move.
+--up --out docs/img/ramp_walk_tt.png`; the plot's rate is 0.01 %/µs, which this case follows)
+shows tt N = 16 walking up: the band code b + v/16 climbing one sub-step at a time from 13 to
+14 + 15/16 with the swap at 14, I held between 215 and 232 by the compensations, the largest
+\|phase error\| a microsecond within 57 ps, and the gain's boost at each move.
 
 Against the logic before this work (the same command on the parent commit's model and logic,
 `build/base/model/run.py`, the same records cut to 16 rows), every figure of the suite:
 
-COMPARE_TABLE
+| figure | tt before → now | ss before → now | ff before → now |
+|---|---|---|---|
+| lock_us | 9.138 → 9.138 | 13.5 → 13.68 | 9.438 → 9.438 |
+| relock_us | 2.518 → 2.438 | 400 (no relock at N = 16) → 16.64 | 3.738 → 5.298 |
+| windows_max, monitor_flag_cycles, monitor_false_flags, lock_false_losses, flags_missed, loss_missed, armed_us_min, assert_errors | unchanged (4, 286, 0, 0, 0, 0, 20, 0) | unchanged (5, 256, 0, 0, 0, 0, 20, 0) | unchanged (4, 286, 0, 0, 0, 0, 20, 0) |
+| stop_relock_us_max | 7.838 → 7.838 | 12.88 → 13.16 | 11.08 → 11.08 |
+| ref_spur_dbc | −79.93 → −81.46 | −68.92 → −69.26 | −74.87 → −76.31 |
+| bandwidth_mhz (peaking max dB) | 2.364 (0.35) → 2.327 (0.22) | 2.235 (0.49) → 3.301 (0.68) | 3.04 (0.31) → 3.113 (0.23) |
+| rj_model_ps | 1.897 → 1.889 | 0.959 → 0.967 | 1.148 → 1.151 |
+| loop_gain_G | 0.335 → 0.333 | 0.384 → 0.349 | 0.579 → 0.575 |
+| gain_peak_healthy | 0.0092 → 0.0257 | 0.0305 → 0.0257 | 0.0257 → 0.0295 |
+| bad_relock | 0 → 3 | 0 → 0 | 0 → 0 |
+| slow_slip_locked_max | 34 → 35 | 32 → 41 | 34 → 34 |
+| runs | 320 → 340 | 320 → 340 | 320 → 340 |
+
+Worse: `bad_relock` at tt (3 comparisons past 100 ps under a lock that rose after the slow step
+of +1 % over 5 µs at N = 10, `slow_n10_+1_r5`: a fault 40 times faster than the drift the loop
+follows; the lock detector declares lock while the ramp's residual is still in the proportional
+path; the same run over 12 seeds and N = 10, 16 at ±1 and 0.3 %: 5 such comparisons before, 18
+now), the ff relock (one run, N = 10 seed 2 with +2 % drift: the transfer schedule's windows at
+2^-4 rang for 3 µs; every other ff relock within 3.8 µs; the background windows change the
+retained I in its last digits, and the relock of that seed lands elsewhere) and the ss lock (N =
+16, 13.5 → 13.68 µs; both over the 12 µs row: at ss 800 MHz lies at the top of band 15's fine
+range, u ≈ 230, outside the search's bracket). Better: the ss relock at N = 16 (none before).
+The healthy gain peak rises where the background windows move I in lock (0.026, far under the
+flag's 2^-2).
 
 ## Figures, this branch (logic after F12, F15, F17's search aim)
 
