@@ -18,8 +18,9 @@
 //        S = sum of the weights w_j of the walked sub-units (BAND_V[j] high),
 //        w_j = 1 + N(0, sigma_sub), w_b = 1 + N(0, sigma_unit) the band unit's
 //        own (seeded; the table's rows are the nominal ring, so the unit's
-//        mismatch shows against the vernier, as in the swap); rho_b = rho (the
-//        record's vernier_ratio) for b < 15, 1 for b = 15, whose row 16 is band
+//        mismatch shows against the vernier, as in the swap); rho_b for b < 15
+//        from the record (its ratios at bands 8 and 14, linear in b: the swap's
+//        residual grows toward the top bands), 1 for b = 15, whose row 16 is band
 //        15 with its 16 sub-units off (measured: rho is in it). A table without
 //        row b + 1 takes the step of rows b - 1 and b.
 //   period T_k = 1/f + j_k + w_k,  j_k ~ N(0, jit_ps) white,
@@ -34,8 +35,8 @@
 //
 // Table file (written by model/run.py): "nbands tau_ns", then for each band
 // (0..16) "band npts" and npts lines "u f_mhz"; then, optional, "prop tau_b_ns"
-// and ten leg weights wp[0..9]; then, optional, "vernier rho sigma_sub
-// sigma_unit" (without it: 1, 0, 0).
+// and ten leg weights wp[0..9]; then, optional, "vernier rho_0 .. rho_14
+// sigma_sub sigma_unit" (without it: 1, 0, 0).
 `timescale 1ns/1ps
 module secal_osc #(
   parameter real START_NS = 0.2,        // RUN rise to the first CK rise (ring bench)
@@ -67,7 +68,8 @@ module secal_osc #(
   int  np   [0:16];
   real tu   [0:16][0:MAXP-1];
   real tf   [0:16][0:MAXP-1];
-  real v_rho = 1.0, v_sig = 0.0, u_sig = 0.0;   // vernier ratio, sub-unit and unit mismatch
+  real v_rho [0:15];                             // vernier ratio of each band (15: unused)
+  real v_sig = 0.0, u_sig = 0.0;                 // sub-unit and unit mismatch
   real wv [0:15];                                // sub-unit weights
   real wu [0:15];                                // band unit weights
 
@@ -130,7 +132,7 @@ module secal_osc #(
     if (vs == 0.0) return 1.0 / t0;
     if (np[b + 1] > 0) t1 = 1.0 / f_table(b + 1, u);
     else t1 = t0 - (1.0 / f_table(b - 1, u) - t0);
-    return 1.0 / (t0 - (t0 - t1) * (b == 15 ? 1.0 : v_rho) * vs / (16.0 * wu[b]));
+    return 1.0 / (t0 - (t0 - t1) * (b == 15 ? 1.0 : v_rho[b]) * vs / (16.0 * wu[b]));
   endfunction
   function automatic real vern_sum(input logic [15:0] bv);
     real x;
@@ -178,6 +180,7 @@ module secal_osc #(
     end
     tau_b = tau_ns;
     for (i = 0; i < 10; i++) wp[i] = 1.0;
+    for (i = 0; i < 16; i++) v_rho[i] = 1.0;
     begin
       string key;
       real w;
@@ -195,8 +198,9 @@ module secal_osc #(
         r = $fscanf(fd, "%s %f", key, uu);
       end
       if (r == 2 && key == "vernier") begin
-        v_rho = uu;
-        r = $fscanf(fd, "%f %f", v_sig, u_sig);
+        v_rho[0] = uu;
+        for (i = 1; i < 15; i++) if ($fscanf(fd, "%f", v_rho[i]) != 1) r = 0;
+        if (r == 2) r = $fscanf(fd, "%f %f", v_sig, u_sig);
         if (r != 2) begin
           $display("osc: FATAL bad vernier line in %s", path);
           $fatal(1);

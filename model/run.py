@@ -78,7 +78,8 @@ def synthetic_table(variant=1):
     0.27 % and c in 110 to 200 (a gain ratio over the fine range of 5:1 to 10:1,
     the measured 6.9:1 inside), each band's a within +-8 % (measured +-7 %), bow
     -0.15 to +0.02, f(0, 0) 265 to 455 MHz, f(15, 255) 880 to 1400 MHz, a +-0.5 %
-    scatter a band, tau 1 to 2 ns."""
+    scatter a band, tau 1 to 2 ns. The vernier: band 16 is band 15 with rho of the band 14-15
+    step; rho at bands 8 and 14 the measured tt ring's (0.982, 0.949), or drawn around them."""
     us = [0, 8, 16, 32, 48, 64, 96, 128, 160, 192, 224, 247, 255, 320]
     if variant <= 1:
         a, c, bow, f_lo, f_hi, tau = 0.00214, 154.0, -0.08, 310.0, 1231.0, 1.39
@@ -97,6 +98,11 @@ def synthetic_table(variant=1):
         return np.exp(ab * c * x / (c + x))
 
     a_b = [a if rng is None or b in (0, 15) else a * (1.0 + rng.uniform(-0.08, 0.08)) for b in range(16)]
+    # the vernier (F19): the measured tt ring's ratios at bands 8 and 14 (0.982, 0.949), or drawn
+    # around them (a residual of 0.5 to 3 % at band 8 and 3 to 7 % at band 14)
+    # (their own stream: the earlier tables of each seed stay as they were)
+    vr = None if rng is None else np.random.RandomState(5000 + variant)
+    v8, v14 = (0.982, 0.949) if vr is None else (1.0 - vr.uniform(0.005, 0.03), 1.0 - vr.uniform(0.03, 0.07))
     t0 = 1.0 / f_lo
     t15 = 1.0 / (f_hi / shape(255, a_b[15]))
     bands = []
@@ -105,8 +111,9 @@ def synthetic_table(variant=1):
         sc = 1.0 if (rng is None or b in (0, 15)) else (1.0 + rng.uniform(-0.005, 0.005))
         f0 = sc / (t0 + (t15 - t0) * x + bow * (t0 - t15) * x * (1.0 - x))
         bands.append({"band": b, "u": us, "f_mhz": [float(v) for v in f0 * shape(us, a_b[b])]})
-    add_band16(bands)
-    return {"corner": "synthetic" if variant <= 1 else f"synthetic-v{variant}", "bands": bands,
+    add_band16(bands, v14 - (v8 - v14) / 6.0)
+    return {"vernier": [{"band": 8, "ratio": v8}, {"band": 14, "ratio": v14}],
+            "vernier_ratio": 0.5 * (v8 + v14), "corner": "synthetic" if variant <= 1 else f"synthetic-v{variant}", "bands": bands,
             "vr_tau_ns": float(tau)}
 
 
@@ -242,6 +249,9 @@ def ramp_n(rec, n, up, ns):
     return n
 
 
+VPB = []   # --vernier-per-band
+
+
 def write_table(rec, path, dcr=None):
     bands = sorted(rec["bands"], key=lambda d: d["band"])
     if len(bands) < 17:
@@ -260,7 +270,20 @@ def write_table(rec, path, dcr=None):
         tau, w = dcr_weights(dcr)
         f.write(f"prop {tau:.6f}\n" + " ".join(f"{x:.6f}" for x in w) + "\n")
         sub, unit = mim_sigma()
-        f.write(f"vernier {vernier_ratio(rec):.6f} {sub:.6f} {unit:.6f}\n")
+        rho = vernier_rho_bands(rec) if VPB else [vernier_ratio(rec)] * 15
+        f.write("vernier " + " ".join(f"{x:.6f}" for x in rho) + f" {sub:.6f} {unit:.6f}\n")
+
+
+def vernier_rho_bands(rec):
+    """rho for bands 0..14: the record's per-band ratios (`vernier`: bands 8 and 14 measured)
+    interpolated and extrapolated linearly in the band, within 0.9 to 1.0 (the swap's residual
+    grows toward the top bands: 1.8 % of a band step at band 8, 5.1 % at 14, tt); the record's
+    mean `vernier_ratio` where it has no per-band data; 1.0 with a note where it has neither."""
+    pts = sorted((int(v["band"]), float(v["ratio"])) for v in rec.get("vernier", []) if "ratio" in v)
+    if len(pts) >= 2:
+        (b0, r0), (b1, r1) = pts[0], pts[-1]
+        return [min(1.0, max(0.9, r0 + (r1 - r0) * (b - b0) / (b1 - b0))) for b in range(15)]
+    return [vernier_ratio(rec)] * 15
 
 
 def vernier_ratio(rec):
@@ -421,6 +444,10 @@ def main():
                     help="lock (cold start and relock), monitor, modes (loss of lock, stopped "
                          "clock, the dither near 0 and 1), spur, bw, jitter, ramp (supply and "
                          "temperature ramps across a band edge; the fastest drift followed)")
+    ap.add_argument("--vernier-per-band", action="store_true",
+                    help="the vernier's rho of each band from the record's ratios at bands 8 and 14, "
+                         "linear in the band (the swap's residual grows toward the top bands), not the "
+                         "record's mean vernier_ratio")
     ap.add_argument("--ramp-rate", type=float, default=0.005,
                     help="ramp rate of the band-edge runs, %% of f a us")
     ap.add_argument("--ramp-ladder", default="0.0025,0.005,0.01,0.02,0.04",
@@ -446,6 +473,8 @@ def main():
 
     if not (a.osc or a.synthetic):
         ap.error("give --osc FILE or --synthetic")
+    if a.vernier_per_band:
+        VPB.append(1)
     jobs = max(1, min(2, a.jobs))
     bdir = os.path.abspath(a.build)
     os.makedirs(bdir, exist_ok=True)

@@ -626,3 +626,12 @@
   moved the band in the pull-in.
 - Fix: the runner takes the nearest N whose preset code lies inside 40..216 with an edge to
   cross, and caps the ramp at the walk's top and bottom with 3 % to spare.
+
+## Model: with the swap's residual growing by band, the walk lost lock (not fixed)
+- Cause: the ring's residual is 1.8 % of a band step at band 8 and 5.1 % at band 14; with ρ
+  linear in the band (`model/run.py --vernier-per-band`) the first swap (one MON[7:4] for every
+  band) and a swap learnt one band below are up to 0.2 % of f off at the top bands: 3 of 4
+  band-edge runs lost lock at tt and at ss.
+- Tried: every swap at 2^-2 (held tt, lost one at ss, and one at ff with the mean ρ, where
+  2^-3 holds all): reverted. Open: a swap residual the same at every band (the ring), or
+  measured at more bands.

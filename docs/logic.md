@@ -322,6 +322,12 @@ runs, 62 s at two jobs; `osc.json` and `det.json` from `benches/measure/osc.py` 
   estimate, right to ~20 % at ss's top bands, where a sub-step is 0.9 % of f: held in the model
   by the 2^-2 boost, with little margin. A vernier of 32 sub-units there, or a band step
   measured where the walk starts, would leave more.
+- The swap's residual is one register value (MON[7:4]) until learnt, and a learnt swap is
+  used in the next band: the ring's measured residual is 1.8 % of a band step at band 8 and
+  5.1 % at band 14. With ρ linear in the band in the model (`--vernier-per-band`) 3 of 4
+  band-edge runs lost lock at tt and at ss (docs/model.md): the walk holds only where the
+  residual is about the same from band to band, as the model's default (the record's mean ρ)
+  has it.
 - After a fault much faster than the drift followed (a 1 % slow step over 5 µs), the lock
   detector can declare lock while the ramp's residual is still in the proportional path: a few
   comparisons past 100 ps under lock (`bad_relock`, tt 3; 18 over 72 seeded runs, 5 before the

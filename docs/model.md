@@ -36,8 +36,12 @@ python3 model/plot_lock.py --synthetic --n 16          # docs/img/lock_transient
   so ρ_15 = 1; below, ρ_b = ρ, the record's `vernier_ratio` (the vernier's full period change
   over the band unit's: 0.966 at tt, 0.965 at ss, 0.969 at ff, mean of bands 8 and 14; the
   measured residual of the swap is 1.8 % of a band step at band 8 and 4.4 to 5.2 % at band 14).
-  `model/run.py` writes ρ into the table file (a `vernier` line); without it, 1.0 and a printed
-  note. w_j = 1 + N(0, σ_sub) for each sub-unit and w_b = 1 + N(0, σ_unit) for each band unit,
+  `model/run.py` writes ρ into the table file (a `vernier` line: ρ_0 to ρ_14, then σ_sub and
+  σ_unit); without it, 1.0 and a printed note. `--vernier-per-band` writes instead each band's ρ
+  from the record's ratios at bands 8 and 14, linear in the band within 0.9 to 1 (the measured
+  residual grows toward the top bands); see the finding below. Synthetic tables carry the tt
+  ring's ratios (0.982 at band 8, 0.949 at 14), or for seeds > 1 ratios drawn around them from
+  their own stream (the earlier tables of each seed are unchanged). w_j = 1 + N(0, σ_sub) for each sub-unit and w_b = 1 + N(0, σ_unit) for each band unit,
   seeded by the run's seed from their own stream (the noise sequences of a seed are unchanged):
   σ_sub = sw_mm_cmim/√(wc·lc) with wc = lc = 1.6 µm + sw_cap_mim_dw, read from the kit
   (`models_global.spice`: 4.7e-3; the `carea` line of `sky130_fd_pr__cap_mim_m3_1` in
@@ -171,6 +175,16 @@ The figure `docs/img/ramp_walk_tt.png` (`python3 model/plot_ramp.py --osc build/
 shows tt N = 16 walking up: the band code b + v/16 climbing one sub-step at a time from 13 to
 14 + 15/16 with the swap at 14, I held between 215 and 232 by the compensations, the largest
 \|phase error\| a microsecond within 57 ps, and the gain's boost at each move.
+
+With the swap's residual varying by band (`--vernier-per-band`, the same logic): tt 3 of 4
+band-edge runs lost lock (peak 116 ps), ss 3 of 4 (474 ps) (`build/model/tt_vpb`, `ss_vpb`).
+The first swap's estimate (one MON[7:4] for every band) and a swap learnt one band below are
+then off by up to 1.6 % of a band step, 0.2 % of f at the top bands; at 2^-3 the loop does not
+hold that. Loading 2^-2 for every swap held tt (4 of 4, 95 ps) but lost one at ss (120 ps), and
+with the mean ρ it lost one at ff (117 ps) where 2^-3 held all: not kept. The residual of the
+swap is the ring's (the band unit's bleeder and wider switch, which the sub-units lack); a swap
+that leaves under ~0.5 % of a band step at every band, or a residual measured at more bands
+than 8 and 14, is what the walk needs (a finding for the ring).
 
 Against the logic before this work (the same command on the parent commit's model and logic,
 `build/base/model/run.py`, the same records cut to 16 rows), every figure of the suite:
