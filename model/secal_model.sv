@@ -383,6 +383,8 @@ module secal_model;
   // flags only) rising while locked; the flags are cleared at each lock rise.
   int false_flags = 0;
   logic fault_done = 1'b0;        // the scenario's fault has ended
+  logic fault_on = 1'b0;          // the scenario's fault has begun (declared here: Icarus binds
+                                  // names in declaration order)
   // In a fault run, windows that began before the fault ended (the relock that
   // follows it included) report it late: only flags from windows begun after
   // it (512 cycles after the fault's end and after each later lock rise) count.
@@ -430,7 +432,6 @@ module secal_model;
   // ---------------------------------------------------------------------------
   // Loss of lock and the stopped clock (F7, F8, F16, F20), and the monitor's
   // armed time (F11). A scenario sets fault_on when its fault begins.
-  logic   fault_on = 1'b0;
   longint k_fault = 0;
   int     loss_cycles = -1;       // REF cycles from the fault to lock falling
   real    pe_at_loss = 0.0;       // the last phase error seen then (ps)
