@@ -66,17 +66,22 @@
 //     integrator's settled change over the last move of its kind; before the
 //     first, from the search's band step B (units of L): a sub-step
 //     rho.B/16, a swap (1 - rho).B, rho = 1 - VRES/256 (register MON[7:4]),
-//     through the local codes a unit of L (band_search's cpl). A move loads
-//     the gain 2^-SBN (first of its kind, and every swap) or 2^-SBL (a learnt
-//     sub-step), one octave
-//     lower where cpl <= 2 and two where cpl <= 1 (the fine gain a code is up
-//     to 5x larger at the bottom rail: the same step in % of f), and holds the
-//     ALGC's fall until a window at that gain held, so the proportional path
-//     carries the compensation's error; I has settled once two windows in a
-//     row found little left to move (sign mean <= 1/4) and the last one's I
-//     is in the DCR. Every
-//     move drops the open transfer window (pi_filter) and the next one opens
-//     on a word taken after it: one writer on I at a time (F18).
+//     through the local codes a unit of L (band_search's cpl; B is measured
+//     by the search even when it does not bracket the target). A move loads
+//     the gain 2^-SBN (a first of its kind, every swap, the first sub-step
+//     after a swap) or 2^-SBL (a learnt sub-step), one octave lower where
+//     cpl <= 2 and two where cpl <= 1 (the fine gain a code is up to 5x
+//     larger at the bottom rail: the same step in % of f); a first sub-step
+//     near the top rail loads 2^-(SBN-1) (a sixteenth of ss's 15 % top band
+//     step is 0.9 % of f). The ALGC is held at that gain until the move's
+//     first transfer window ends, then may not fall until a window at that
+//     gain held; windows are 8 cycles until the move is learnt: the
+//     proportional path carries the compensation's error while the windows
+//     move it into I. I has settled once two windows in a row found little
+//     left to move (sign mean <= 1/4) and the last one's I is in the DCR; a
+//     move whose compensation lost lock is learnt once TRACK settles again.
+//     Every move drops the open transfer window (pi_filter) and the next one
+//     opens on a word taken after it: one writer on I at a time (F18).
 //   Bands never wrap (R6); the rail event raises the sticky flag.
 // Open loop (register): in PULLIN, XFER, TRACK and CAPTURE, I, the ALGC, the
 // lock detector and the state are held (the monitor's frequency test).
