@@ -26,6 +26,13 @@ scenarios (at most --jobs simulations at once) and prints the figures as
   ref_spur_dbc                        largest tone at +-50 MHz from the carrier, worst of N
   bandwidth_mhz                       -3 dB of the jitter transfer, worst of N
   rj_model_ps                         N = 16 with the noise sources, 10 kHz to 25 MHz
+  ramp_lock_lost, ramp_pe_max_ps,     locked, supply and temperature ramps (the oscillator's
+  ramp_gain_max, ramp_flags,          fscale) across a band edge through the vernier, both
+  ramp_moves, ramp_swaps              ways, low (N = 10) and high (N = 16) in the range (F9,
+                                      F19): runs where lock fell, peak phase error, peak gain,
+                                      runs with a monitor flag, sub-steps and swaps done
+  ramp_drift_max_pct_us               the fastest ramp (of a doubling ladder) that kept lock,
+                                      with no flag, in all four band-edge cases
 
 Locked (specification): lock up, and from then to the end of the run the
 divider's phase error within +-100 ps. A run that does not lock prints ten
@@ -71,7 +78,8 @@ def synthetic_table(variant=1):
     0.27 % and c in 110 to 200 (a gain ratio over the fine range of 5:1 to 10:1,
     the measured 6.9:1 inside), each band's a within +-8 % (measured +-7 %), bow
     -0.15 to +0.02, f(0, 0) 265 to 455 MHz, f(15, 255) 880 to 1400 MHz, a +-0.5 %
-    scatter a band, tau 1 to 2 ns."""
+    scatter a band, tau 1 to 2 ns. The vernier: band 16 is band 15 with rho of the band 14-15
+    step; rho at bands 8 and 14 the measured tt ring's (0.982, 0.949), or drawn around them."""
     us = [0, 8, 16, 32, 48, 64, 96, 128, 160, 192, 224, 247, 255, 320]
     if variant <= 1:
         a, c, bow, f_lo, f_hi, tau = 0.00214, 154.0, -0.08, 310.0, 1231.0, 1.39
@@ -90,6 +98,11 @@ def synthetic_table(variant=1):
         return np.exp(ab * c * x / (c + x))
 
     a_b = [a if rng is None or b in (0, 15) else a * (1.0 + rng.uniform(-0.08, 0.08)) for b in range(16)]
+    # the vernier (F19): the measured tt ring's ratios at bands 8 and 14 (0.982, 0.949), or drawn
+    # around them (a residual of 0.5 to 3 % at band 8 and 3 to 7 % at band 14)
+    # (their own stream: the earlier tables of each seed stay as they were)
+    vr = None if rng is None else np.random.RandomState(5000 + variant)
+    v8, v14 = (0.982, 0.949) if vr is None else (1.0 - vr.uniform(0.005, 0.03), 1.0 - vr.uniform(0.03, 0.07))
     t0 = 1.0 / f_lo
     t15 = 1.0 / (f_hi / shape(255, a_b[15]))
     bands = []
@@ -98,8 +111,54 @@ def synthetic_table(variant=1):
         sc = 1.0 if (rng is None or b in (0, 15)) else (1.0 + rng.uniform(-0.005, 0.005))
         f0 = sc / (t0 + (t15 - t0) * x + bow * (t0 - t15) * x * (1.0 - x))
         bands.append({"band": b, "u": us, "f_mhz": [float(v) for v in f0 * shape(us, a_b[b])]})
-    return {"corner": "synthetic" if variant <= 1 else f"synthetic-v{variant}", "bands": bands,
+    add_band16(bands, v14 - (v8 - v14) / 6.0)
+    return {"vernier": [{"band": 8, "ratio": v8}, {"band": 14, "ratio": v14}],
+            "vernier_ratio": 0.5 * (v8 + v14), "corner": "synthetic" if variant <= 1 else f"synthetic-v{variant}", "bands": bands,
             "vr_tau_ns": float(tau)}
+
+
+def add_band16(bands, rho=1.0):
+    """Band 16 (band 15 with the vernier's 16 sub-units off) for a record without it (a
+    synthetic table or a 16-band stand-in): band 15's period less rho times the period step of
+    bands 14 to 15, at every code of band 15."""
+    if any(int(d["band"]) == 16 for d in bands):
+        return False
+    d14 = [d for d in bands if int(d["band"]) == 14][0]
+    d15 = [d for d in bands if int(d["band"]) == 15][0]
+    f16 = []
+    for u, f15 in zip(d15["u"], d15["f_mhz"]):
+        f14 = float(np.interp(u, d14["u"], d14["f_mhz"]))
+        t15 = 1.0 / f15
+        f16.append(float(1.0 / (t15 - rho * (1.0 / f14 - t15))))
+    bands.append({"band": 16, "u": list(d15["u"]), "f_mhz": f16})
+    return True
+
+
+def mim_sigma():
+    """Mismatch of one vernier sub-unit (MIM 1.6 x 1.6 um) and of a band unit (16 of them:
+    8 a node on both outputs of a stage, cells/ring.spice), from the kit: sw_mm_cmim (models
+    _global.spice) over sqrt(wc.lc.mult), wc = w + sw_cap_mim_dw (the carea line of
+    sky130_fd_pr__cap_mim_m3_1, models_capacitors.spice; dw from parameters_cap_nom.spice)."""
+    base = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined",
+                        "continuous")
+    mm, dw = None, 0.0
+    try:
+        for line in open(os.path.join(base, "models_global.spice")):
+            m = re.search(r"sw_mm_cmim\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", line)
+            if m:
+                mm = float(m.group(1))
+        for line in open(os.path.join(base, "parameters_cap_nom.spice")):
+            m = re.search(r"sw_cap_mim_dw\s*=\s*\{?\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", line)
+            if m:
+                dw = float(m.group(1))
+    except OSError:
+        pass
+    if mm is None:
+        sys.stderr.write("run.py: sw_mm_cmim not found under $PDK_ROOT: the vernier's mismatch at 0.0047\n")
+        mm = 4.7e-3
+    wc = 1.6 + dw * 1e6
+    sub = mm / math.sqrt(wc * wc)
+    return sub, sub / 4.0
 
 
 T_HALF_NS = 10.0   # BBUP toggling at the reference rate: a REF half period
@@ -133,8 +192,71 @@ def synthetic_dcr():
     return {"corner": "synthetic", "prop_free_ratio": [lag_ratio(1.4)] * 10, "vr_bbup_tau_ns": 1.4}
 
 
+def ramp_size(rec, n, up):
+    """The ramp of a band-edge run at N = n: the fine code of its preset (208 walking up, 48
+    down: inside the walk's thresholds 232 and 24; the harness takes the band whose code for N x
+    50 MHz lies nearest it) and the ramp in % of f: from that code to the threshold plus one band
+    step at N x 50 MHz, with 30 % margin. Walking up the ring must slow down (fscale falls)."""
+    f_t = 50.0 * n
+    fine = 208 if up else 48
+    thr = 232 if up else 24
+    best = None
+    for inside in (True, False):            # inside the walk's thresholds first (the harness too)
+        for d in rec["bands"]:
+            b = int(d["band"])
+            if b > 15:
+                continue
+            uu, ff = zip(*sorted((u, f) for u, f in zip(d["u"], d["f_mhz"]) if u <= 255))   # fine codes
+            if min(ff) <= f_t <= max(ff):
+                u = float(np.interp(f_t, ff, uu))
+                if inside and not 40 <= u <= 216:
+                    continue
+                if best is None or abs(u - fine) < abs(best[1] - fine):
+                    best = (b, u, uu, ff)
+        if best is not None:
+            break
+    ok = inside
+    b, u, uu, ff = best
+    nxt = [d for d in rec["bands"] if int(d["band"]) == b + 1][0]
+    f_next = float(np.interp(u, nxt["u"], nxt["f_mhz"]))
+    step = abs(f_next / f_t - 1.0)
+    # from the code the preset lands on (the nearest the table allows, not always near the aim)
+    to_thr = abs(float(np.interp(thr, uu, ff)) / f_t - 1.0)
+    pct = 100.0 * 1.3 * (step + to_thr)
+    # never past the ring's range: the walk's top (band 16 = band 15 at v = 16, code 232) or
+    # bottom (band 0, code 24), with 3 % to spare
+    d0 = [d for d in rec["bands"] if int(d["band"]) == 0][0]
+    d16 = [d for d in rec["bands"] if int(d["band"]) == 16][0]
+    f_top = float(np.interp(232, d16["u"], d16["f_mhz"]))
+    f_bot = float(np.interp(24, d0["u"], d0["f_mhz"]))
+    if up:
+        pct = min(pct, -100.0 * (f_t / (0.97 * f_top) - 1.0))
+    else:
+        pct = min(pct, 100.0 * (f_t / (1.03 * f_bot) - 1.0))
+    return (-pct if up else pct), fine, b, ok
+
+
+def ramp_n(rec, n, up, ns):
+    """N of a band-edge run: n, or the nearest N inside the range whose preset band leaves an
+    edge to cross (walking up from band 15 there is none: v = 16 is the top; down from band 0
+    neither) and whose preset code lies inside 40..216 (a preset near a rail moves the band in
+    the pull-in)."""
+    order = sorted(ns, key=lambda m: abs(m - n))
+    for m in order:
+        r = ramp_size(rec, m, up)
+        if r[3] and ((r[2] < 15) if up else (r[2] > 0)):
+            return m
+    return n
+
+
+VPB = []   # --vernier-per-band
+
+
 def write_table(rec, path, dcr=None):
     bands = sorted(rec["bands"], key=lambda d: d["band"])
+    if len(bands) < 17:
+        add_band16(bands, float(rec.get("vernier_ratio", 1.0)))
+        sys.stderr.write("run.py: a 16-band record: band 16 drawn from the step of bands 14 and 15\n")
     with open(path, "w") as f:
         f.write(f"{len(bands)} {float(rec.get('vr_tau_ns', 1.0)):.6f}\n")
         for d in bands:
@@ -142,9 +264,40 @@ def write_table(rec, path, dcr=None):
             f.write(f"{int(d['band'])} {len(pts)}\n")
             for u, fm in pts:
                 f.write(f"{float(u):.6f} {float(fm):.6f}\n")
-        if dcr is not None:
-            tau, w = dcr_weights(dcr)
-            f.write(f"prop {tau:.6f}\n" + " ".join(f"{x:.6f}" for x in w) + "\n")
+        if dcr is None:
+            dcr = {"prop_free_ratio": [lag_ratio(float(rec.get('vr_tau_ns', 1.0)))] * 10,
+                   "vr_bbup_tau_ns": float(rec.get('vr_tau_ns', 1.0))}
+        tau, w = dcr_weights(dcr)
+        f.write(f"prop {tau:.6f}\n" + " ".join(f"{x:.6f}" for x in w) + "\n")
+        sub, unit = mim_sigma()
+        rho = vernier_rho_bands(rec) if VPB else [vernier_ratio(rec)] * 15
+        f.write("vernier " + " ".join(f"{x:.6f}" for x in rho) + f" {sub:.6f} {unit:.6f}\n")
+
+
+def vernier_rho_bands(rec):
+    """rho for bands 0..14: the record's per-band ratios (`vernier`: bands 8 and 14 measured)
+    interpolated and extrapolated linearly in the band, within 0.9 to 1.0 (the swap's residual
+    grows toward the top bands: 1.8 % of a band step at band 8, 5.1 % at 14, tt); the record's
+    mean `vernier_ratio` where it has no per-band data; 1.0 with a note where it has neither."""
+    pts = sorted((int(v["band"]), float(v["ratio"])) for v in rec.get("vernier", []) if "ratio" in v)
+    if len(pts) >= 2:
+        (b0, r0), (b1, r1) = pts[0], pts[-1]
+        return [min(1.0, max(0.9, r0 + (r1 - r0) * (b - b0) / (b1 - b0))) for b in range(15)]
+    return [vernier_ratio(rec)] * 15
+
+
+def vernier_ratio(rec):
+    """The record's vernier_ratio (the vernier's full period change over the band unit's);
+    1.0 with a printed note when the record has none."""
+    if "vernier_ratio" in rec:
+        return float(rec["vernier_ratio"])
+    if not VNOTE:
+        sys.stderr.write("run.py: no vernier_ratio in the oscillator record: the model's vernier at 1.0\n")
+        VNOTE.append(1)
+    return 1.0
+
+
+VNOTE = []
 
 # --------------------------------------------------------------------------------------
 # Build and run
@@ -287,9 +440,18 @@ def main():
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--seeds", type=int, default=8, help="lock and relock runs at this many seeds from --seed (worst)")
     ap.add_argument("--n", default="10-16", help="N values, e.g. 10-16 or 10,16")
-    ap.add_argument("--scenarios", default="lock,monitor,modes,spur,bw,jitter",
+    ap.add_argument("--scenarios", default="lock,monitor,modes,spur,bw,jitter,ramp",
                     help="lock (cold start and relock), monitor, modes (loss of lock, stopped "
-                         "clock, the dither near 0 and 1), spur, bw, jitter")
+                         "clock, the dither near 0 and 1), spur, bw, jitter, ramp (supply and "
+                         "temperature ramps across a band edge; the fastest drift followed)")
+    ap.add_argument("--vernier-per-band", action="store_true",
+                    help="the vernier's rho of each band from the record's ratios at bands 8 and 14, "
+                         "linear in the band (the swap's residual grows toward the top bands), not the "
+                         "record's mean vernier_ratio")
+    ap.add_argument("--ramp-rate", type=float, default=0.005,
+                    help="ramp rate of the band-edge runs, %% of f a us")
+    ap.add_argument("--ramp-ladder", default="0.0025,0.005,0.01,0.02,0.04",
+                    help="rates (%% a us) of the fastest-drift search, highest N, walking up and down")
     ap.add_argument("--armed-us", type=float, default=20.0,
                     help="each locked segment of the lock, relock and dither runs holds this long "
                          "with the monitor armed (F11)")
@@ -311,6 +473,8 @@ def main():
 
     if not (a.osc or a.synthetic):
         ap.error("give --osc FILE or --synthetic")
+    if a.vernier_per_band:
+        VPB.append(1)
     jobs = max(1, min(2, a.jobs))
     bdir = os.path.abspath(a.build)
     os.makedirs(bdir, exist_ok=True)
@@ -412,6 +576,29 @@ def main():
                                                            f"pm_ps={a.pm_ps}", f"pm_mhz={fm}"] + noise + [
                                                            f"rec_file=bw_n{n}_f{fm:g}.txt"],
                              "bw", {"n": n, "fm": fm}))
+    if "ramp" in scen:
+        # a preset near a walk threshold (fine 208 walking up, 48 walking down) in the band
+        # whose fine code gives N x 50 MHz there, then a ramp of the band step there plus the
+        # codes to the threshold, with 30 % margin: the walk crosses one band edge
+        for n0 in sorted({ns[0], ns[-1]}):
+            for up in (1, 0):
+                n = ramp_n(rec, n0, up, ns)
+                pct, fine = ramp_size(rec, n, up)[:2]
+                runs.append((f"ramp_n{n}_{'up' if up else 'dn'}", common + noise + [
+                    "scenario=ramp", f"N={n}", f"ramp_fine={fine}", f"ramp_pct={pct:.4f}",
+                    f"ramp_us={abs(pct) / a.ramp_rate:.1f}", "armed_us=1", "hold_us=5",
+                    f"limit_us={a.limit_us}"], "ramp", {"n": n, "up": up, "rate": a.ramp_rate}))
+        for n0, up in ((n0, up) for n0 in sorted({ns[0], ns[-1]}) for up in (1, 0)):
+            n = ramp_n(rec, n0, up, ns)
+            pct, fine = ramp_size(rec, n, up)[:2]
+            for rate in [float(x) for x in a.ramp_ladder.split(",")]:
+                if rate == a.ramp_rate:
+                    continue
+                runs.append((f"rampx_n{n}_{'up' if up else 'dn'}_r{rate:g}", common + noise + [
+                    "scenario=ramp", f"N={n}", f"ramp_fine={fine}", f"ramp_pct={pct:.4f}",
+                    f"ramp_us={abs(pct) / rate:.1f}", "armed_us=1", "hold_us=5", f"limit_us={a.limit_us}",
+                    "ramp_fault"],
+                    "rampx", {"n": n, "up": up, "rate": rate}))
     if "jitter" in scen:
         runs.append(("jitter_n16", [c for c in common if not c.startswith("hold_us")] +
                      ["scenario=record", "N=16", "hold_us=5", f"rec_us={a.jitter_us}",
@@ -588,6 +775,31 @@ def main():
         want = {"monitor": 0, "fstep": 6, "stop": 7, "stop_stby": 5}
         fig["flags_missed"] = sum(1 for nm, kind, info, r in results if kind in want
                                   and not (int(r.get("fault_flags", 0)) >> want[kind]) & 1)
+    if "ramp" in scen:
+        rr = [(info, r) for nm, kind, info, r in results if kind == "ramp"]
+        fig["ramp_runs"] = len(rr)
+        fig["ramp_lock_lost"] = sum(1 for info, r in rr if int(r.get("ramp_lock_lost", 1)) or not r["_ok"])
+        fig["ramp_pe_max_ps"] = max(float(r.get("ramp_pe_max_ps", 1000.0)) for info, r in rr)
+        fig["ramp_gain_max"] = max(float(r.get("ramp_gain_max", 1.0)) for info, r in rr)
+        fig["ramp_flags"] = sum(1 for info, r in rr if int(r.get("ramp_flags", 1)))
+        fig["ramp_moves"] = sum(int(r.get("ramp_substeps", 0)) for info, r in rr)
+        fig["ramp_swaps"] = sum(int(r.get("ramp_swaps", 0)) for info, r in rr)
+        fig["ramp_swap_missing"] = sum(1 for info, r in rr if int(r.get("ramp_swaps", 0)) < 1)
+        fig["ramp_other_moves"] = sum(int(r.get("ramp_other_moves", 0)) for info, r in rr)
+        fig["ramp_rate_pct_us"] = a.ramp_rate
+        # the fastest drift followed: every rate of the ladder up to it kept lock with no flag,
+        # in all four band-edge cases (lowest and highest N, walking up and down)
+        ok = {}
+        for nm, kind, info, r in results:
+            if kind in ("ramp", "rampx"):
+                good = not int(r.get("ramp_lock_lost", 1)) and not int(r.get("ramp_flags", 1)) and r["_ok"]
+                ok[info["rate"]] = ok.get(info["rate"], True) and good
+        best = 0.0
+        for rate in sorted(ok):
+            if not ok[rate]:
+                break
+            best = rate
+        fig["ramp_drift_max_pct_us"] = best
     fig["monitor_false_flags"] = false_flags
     fig["assert_errors"] = asserts
     fig["runs"] = len(results)
