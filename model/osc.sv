@@ -1,6 +1,7 @@
 // SECAL model: the DCO (DCR + four-stage ring + buffer) as a CK edge source.
 //
-//   b  = ones in BAND_T                      (band, 0..15)
+//   b  = ones in BAND_T                      (band, 0..15: the logic's band_t[14]
+//        is band 15, every capacitor off, which reaches no ring pin)
 //   v  = the vernier: BAND_V[j] high takes sub-unit j off (thermometer, 0..16)
 //   u  = 16*ones(FINE_T) + FINE_B + DITH + BBUP*PROP/16     (DCR code, LSB units)
 //   uf : VR lag, first order:  uf <- u + (uf - u)*exp(-dt/tau)   (exact for a
@@ -13,16 +14,17 @@
 //   f(b, uf): measured table, linear interpolation in u (linear extrapolation
 //        beyond the first and last point), times fscale (1.0; the harness moves it
 //        for the monitor test, the standby drift and the ramps)
-//   the vernier (design review F19): with T(b, u) = 1/f(b, u),
-//        T(b, v, u) = T(b, u) - (T(b, u) - T(b+1, u)) . rho_b . S / (16 w_b),
-//        S = sum of the weights w_j of the walked sub-units (BAND_V[j] high),
-//        w_j = 1 + N(0, sigma_sub), w_b = 1 + N(0, sigma_unit) the band unit's
-//        own (seeded; the table's rows are the nominal ring, so the unit's
-//        mismatch shows against the vernier, as in the swap); rho_b for b < 15
-//        from the record (its ratios at bands 8 and 14, linear in b: the swap's
-//        residual grows toward the top bands), 1 for b = 15, whose row 16 is band
-//        15 with its 16 sub-units off (measured: rho is in it). A table without
-//        row b + 1 takes the step of rows b - 1 and b.
+//   the vernier (design review F19): the ring has 14 band units and the vernier
+//        (a 15th unit of 16 sub-units); table row b < 15 is band b with the
+//        vernier on, row 15 every capacitor off. With T(b, u) = 1/f(b, u),
+//        T(b, v, u) = T(b, u) - (T(b, u) - T(b+1, u)) . rho_b . S / (16 w_b)  (b < 14),
+//        T(14, v, u) = T(14, u) - (T(14, u) - T(15, u)) . S / S16,   T(15, v, u) = T(15, u),
+//        S = sum of the weights w_j of the walked sub-units (BAND_V[j] high), S16
+//        that of all 16, w_j = 1 + N(0, sigma_sub), w_b = 1 + N(0, sigma_unit) the
+//        band unit's own (seeded; the table's rows are the nominal ring, so the
+//        unit's mismatch shows against the vernier, as in the swap); rho_b from the
+//        record (its ratios at bands 8 and 13, linear in b: the swap's residual,
+//        5 to 10 % of a band step on the drawn ring).
 //   period T_k = 1/f + j_k + w_k,  j_k ~ N(0, jit_ps) white,
 //                                  w_k = w_{k-1} + N(0, rw_fs) random walk
 //   CK: half periods T/2 (noise on the half that ends in a rising edge); edge
@@ -34,7 +36,7 @@
 //        settled: the wake order is wrong).
 //
 // Table file (written by model/run.py): "nbands tau_ns", then for each band
-// (0..16) "band npts" and npts lines "u f_mhz"; then, optional, "prop tau_b_ns"
+// (0..15) "band npts" and npts lines "u f_mhz"; then, optional, "prop tau_b_ns"
 // and ten leg weights wp[0..9]; then, optional, "vernier rho_0 .. rho_14
 // sigma_sub sigma_unit" (without it: 1, 0, 0).
 `timescale 1ns/1ps
@@ -127,12 +129,15 @@ module secal_osc #(
   function automatic real f_dco(int b, real vs, real u);
     real t0, t1;
     if (b < 0) b = 0;
-    if (b > 15) b = 15;
+    if (b > nb - 1) b = nb - 1;
     t0 = 1.0 / f_table(b, u);
-    if (vs == 0.0) return 1.0 / t0;
-    if (np[b + 1] > 0) t1 = 1.0 / f_table(b + 1, u);
-    else t1 = t0 - (1.0 / f_table(b - 1, u) - t0);
-    return 1.0 / (t0 - (t0 - t1) * (b == 15 ? 1.0 : v_rho[b]) * vs / (16.0 * wu[b]));
+    if (vs == 0.0 || b == nb - 1) return 1.0 / t0;   // the top row: every capacitor off
+    t1 = 1.0 / f_table(b + 1, u);
+    // below the top row the walk ends rho_b short of the next band's row (the swap's
+    // residual); from the row under the top one the walk is the vernier alone, which
+    // ends on the top row itself
+    if (b == nb - 2) return 1.0 / (t0 - (t0 - t1) * vs / vern_sum(16'hffff));
+    return 1.0 / (t0 - (t0 - t1) * v_rho[b] * vs / (16.0 * wu[b]));
   endfunction
   function automatic real vern_sum(input logic [15:0] bv);
     real x;

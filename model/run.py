@@ -78,8 +78,8 @@ def synthetic_table(variant=1):
     0.27 % and c in 110 to 200 (a gain ratio over the fine range of 5:1 to 10:1,
     the measured 6.9:1 inside), each band's a within +-8 % (measured +-7 %), bow
     -0.15 to +0.02, f(0, 0) 265 to 455 MHz, f(15, 255) 880 to 1400 MHz, a +-0.5 %
-    scatter a band, tau 1 to 2 ns. The vernier: band 16 is band 15 with rho of the band 14-15
-    step; rho at bands 8 and 14 the measured tt ring's (0.982, 0.949), or drawn around them."""
+    scatter a band, tau 1 to 2 ns. Band 15 is the top (every capacitor off); the vernier's rho
+    at bands 8 and 13 the drawn tt ring's (0.912, 0.895), or drawn around them."""
     us = [0, 8, 16, 32, 48, 64, 96, 128, 160, 192, 224, 247, 255, 320]
     if variant <= 1:
         a, c, bow, f_lo, f_hi, tau = 0.00214, 154.0, -0.08, 310.0, 1231.0, 1.39
@@ -98,11 +98,11 @@ def synthetic_table(variant=1):
         return np.exp(ab * c * x / (c + x))
 
     a_b = [a if rng is None or b in (0, 15) else a * (1.0 + rng.uniform(-0.08, 0.08)) for b in range(16)]
-    # the vernier (F19): the measured tt ring's ratios at bands 8 and 14 (0.982, 0.949), or drawn
-    # around them (a residual of 0.5 to 3 % at band 8 and 3 to 7 % at band 14)
+    # the vernier (F19): the drawn tt ring's ratios at bands 8 and 13 (0.912, 0.895), or drawn
+    # around them (a residual of 4 to 13 % of a band step at band 8 and 6 to 15 % at band 13)
     # (their own stream: the earlier tables of each seed stay as they were)
     vr = None if rng is None else np.random.RandomState(5000 + variant)
-    v8, v14 = (0.982, 0.949) if vr is None else (1.0 - vr.uniform(0.005, 0.03), 1.0 - vr.uniform(0.03, 0.07))
+    v8, v13 = (0.912, 0.895) if vr is None else (1.0 - vr.uniform(0.04, 0.13), 1.0 - vr.uniform(0.06, 0.15))
     t0 = 1.0 / f_lo
     t15 = 1.0 / (f_hi / shape(255, a_b[15]))
     bands = []
@@ -111,27 +111,9 @@ def synthetic_table(variant=1):
         sc = 1.0 if (rng is None or b in (0, 15)) else (1.0 + rng.uniform(-0.005, 0.005))
         f0 = sc / (t0 + (t15 - t0) * x + bow * (t0 - t15) * x * (1.0 - x))
         bands.append({"band": b, "u": us, "f_mhz": [float(v) for v in f0 * shape(us, a_b[b])]})
-    add_band16(bands, v14 - (v8 - v14) / 6.0)
-    return {"vernier": [{"band": 8, "ratio": v8}, {"band": 14, "ratio": v14}],
-            "vernier_ratio": 0.5 * (v8 + v14), "corner": "synthetic" if variant <= 1 else f"synthetic-v{variant}", "bands": bands,
+    return {"vernier": [{"band": 8, "ratio": v8}, {"band": 13, "ratio": v13}],
+            "vernier_ratio": 0.5 * (v8 + v13), "corner": "synthetic" if variant <= 1 else f"synthetic-v{variant}", "bands": bands,
             "vr_tau_ns": float(tau)}
-
-
-def add_band16(bands, rho=1.0):
-    """Band 16 (band 15 with the vernier's 16 sub-units off) for a record without it (a
-    synthetic table or a 16-band stand-in): band 15's period less rho times the period step of
-    bands 14 to 15, at every code of band 15."""
-    if any(int(d["band"]) == 16 for d in bands):
-        return False
-    d14 = [d for d in bands if int(d["band"]) == 14][0]
-    d15 = [d for d in bands if int(d["band"]) == 15][0]
-    f16 = []
-    for u, f15 in zip(d15["u"], d15["f_mhz"]):
-        f14 = float(np.interp(u, d14["u"], d14["f_mhz"]))
-        t15 = 1.0 / f15
-        f16.append(float(1.0 / (t15 - rho * (1.0 / f14 - t15))))
-    bands.append({"band": 16, "u": list(d15["u"]), "f_mhz": f16})
-    return True
 
 
 def mim_sigma():
@@ -223,11 +205,11 @@ def ramp_size(rec, n, up):
     # from the code the preset lands on (the nearest the table allows, not always near the aim)
     to_thr = abs(float(np.interp(thr, uu, ff)) / f_t - 1.0)
     pct = 100.0 * 1.3 * (step + to_thr)
-    # never past the ring's range: the walk's top (band 16 = band 15 at v = 16, code 232) or
+    # never past the ring's range: the walk's top (band 15, every capacitor off, code 232) or
     # bottom (band 0, code 24), with 3 % to spare
     d0 = [d for d in rec["bands"] if int(d["band"]) == 0][0]
-    d16 = [d for d in rec["bands"] if int(d["band"]) == 16][0]
-    f_top = float(np.interp(232, d16["u"], d16["f_mhz"]))
+    d15 = [d for d in rec["bands"] if int(d["band"]) == 15][0]
+    f_top = float(np.interp(232, d15["u"], d15["f_mhz"]))
     f_bot = float(np.interp(24, d0["u"], d0["f_mhz"]))
     if up:
         pct = min(pct, -100.0 * (f_t / (0.97 * f_top) - 1.0))
@@ -238,7 +220,7 @@ def ramp_size(rec, n, up):
 
 def ramp_n(rec, n, up, ns):
     """N of a band-edge run: n, or the nearest N inside the range whose preset band leaves an
-    edge to cross (walking up from band 15 there is none: v = 16 is the top; down from band 0
+    edge to cross (walking up from band 15 there is none: it is the top; down from band 0
     neither) and whose preset code lies inside 40..216 (a preset near a rail moves the band in
     the pull-in)."""
     order = sorted(ns, key=lambda m: abs(m - n))
@@ -249,14 +231,14 @@ def ramp_n(rec, n, up, ns):
     return n
 
 
-VPB = []   # --vernier-per-band
+VMEAN = []   # --vernier-mean
 
 
 def write_table(rec, path, dcr=None):
     bands = sorted(rec["bands"], key=lambda d: d["band"])
-    if len(bands) < 17:
-        add_band16(bands, float(rec.get("vernier_ratio", 1.0)))
-        sys.stderr.write("run.py: a 16-band record: band 16 drawn from the step of bands 14 and 15\n")
+    if len(bands) != 16:
+        raise SystemExit(f"run.py: the oscillator record has {len(bands)} bands, not 16 (0..14 with the "
+                         "vernier on, 15 every capacitor off: benches/measure/osc.py)")
     with open(path, "w") as f:
         f.write(f"{len(bands)} {float(rec.get('vr_tau_ns', 1.0)):.6f}\n")
         for d in bands:
@@ -270,20 +252,21 @@ def write_table(rec, path, dcr=None):
         tau, w = dcr_weights(dcr)
         f.write(f"prop {tau:.6f}\n" + " ".join(f"{x:.6f}" for x in w) + "\n")
         sub, unit = mim_sigma()
-        rho = vernier_rho_bands(rec) if VPB else [vernier_ratio(rec)] * 15
+        rho = [vernier_ratio(rec)] * 14 + [1.0] if VMEAN else vernier_rho_bands(rec)
         f.write("vernier " + " ".join(f"{x:.6f}" for x in rho) + f" {sub:.6f} {unit:.6f}\n")
 
 
 def vernier_rho_bands(rec):
-    """rho for bands 0..14: the record's per-band ratios (`vernier`: bands 8 and 14 measured)
-    interpolated and extrapolated linearly in the band, within 0.9 to 1.0 (the swap's residual
-    grows toward the top bands: 1.8 % of a band step at band 8, 5.1 % at 14, tt); the record's
-    mean `vernier_ratio` where it has no per-band data; 1.0 with a note where it has neither."""
+    """rho for bands 0..14: the record's per-band ratios (`vernier`: bands 8 and 13 measured)
+    interpolated and extrapolated linearly in the band over bands 0..13, within 0.8 to 1.0 (the
+    swap's residual on the drawn ring: 8.8 % of a band step at band 8, 10.5 % at 13, tt); the
+    record's mean `vernier_ratio` where it has no per-band data; 1.0 with a note where it has
+    neither. Band 14's walk is the vernier alone, ending on band 15's row: osc.sv takes no rho."""
     pts = sorted((int(v["band"]), float(v["ratio"])) for v in rec.get("vernier", []) if "ratio" in v)
     if len(pts) >= 2:
         (b0, r0), (b1, r1) = pts[0], pts[-1]
-        return [min(1.0, max(0.9, r0 + (r1 - r0) * (b - b0) / (b1 - b0))) for b in range(15)]
-    return [vernier_ratio(rec)] * 15
+        return [min(1.0, max(0.8, r0 + (r1 - r0) * (b - b0) / (b1 - b0))) for b in range(14)] + [1.0]
+    return [vernier_ratio(rec)] * 14 + [1.0]
 
 
 def vernier_ratio(rec):
@@ -444,10 +427,9 @@ def main():
                     help="lock (cold start and relock), monitor, modes (loss of lock, stopped "
                          "clock, the dither near 0 and 1), spur, bw, jitter, ramp (supply and "
                          "temperature ramps across a band edge; the fastest drift followed)")
-    ap.add_argument("--vernier-per-band", action="store_true",
-                    help="the vernier's rho of each band from the record's ratios at bands 8 and 14, "
-                         "linear in the band (the swap's residual grows toward the top bands), not the "
-                         "record's mean vernier_ratio")
+    ap.add_argument("--vernier-mean", action="store_true",
+                    help="development only: one rho (the record's mean vernier_ratio) for bands 0..13, "
+                         "not the measured ratio of each band")
     ap.add_argument("--ramp-rate", type=float, default=0.005,
                     help="ramp rate of the band-edge runs, %% of f a us")
     ap.add_argument("--ramp-ladder", default="0.0025,0.005,0.01,0.02,0.04",
@@ -473,8 +455,8 @@ def main():
 
     if not (a.osc or a.synthetic):
         ap.error("give --osc FILE or --synthetic")
-    if a.vernier_per_band:
-        VPB.append(1)
+    if a.vernier_mean:
+        VMEAN.append(1)
     jobs = max(1, min(2, a.jobs))
     bdir = os.path.abspath(a.build)
     os.makedirs(bdir, exist_ok=True)

@@ -302,16 +302,20 @@ module secal_model;
   always @(posedge lock) if (in_stby) stby_lock_rises++;
 
   // the band moves once tracking (F9, F19): vernier sub-steps, swaps (b, 16) <->
-  // (b + 1, 0), and any other move while lock is up (a whole band: none expected)
+  // (b + 1, 0), and any other move while lock is up (a whole band: none expected).
+  // The position 16 b + v counts the capacitors off in sixteenths of a unit (band 15,
+  // every capacitor off, is 240 whatever BAND_V reads): a sub-step moves it by one, a
+  // swap not at all
   int   mv_sub = 0, mv_swap = 0, mv_other = 0, mv_b = 8, mv_v = 0;
   always @(band_t or band_v) begin
-    int b, v;
+    int b, v, p0, p1;
     #0;
-    b = $countones(band_t); v = $countones(band_v);
+    b = $countones(band_t); v = (b == 15) ? 0 : $countones(band_v);
+    p0 = 16 * mv_b + mv_v; p1 = 16 * b + v;
     if (rst_n === 1'b1 && lock === 1'b1) begin
-      if (b == mv_b && (v == mv_v + 1 || v == mv_v - 1)) mv_sub++;
-      else if ((b == mv_b + 1 && mv_v == 16 && v == 0) || (b == mv_b - 1 && mv_v == 0 && v == 16)) mv_swap++;
-      else if (b != mv_b || v != mv_v) mv_other++;
+      if (p1 == p0 + 1 || p1 == p0 - 1) mv_sub++;
+      else if (p1 == p0 && b != mv_b) mv_swap++;
+      else if (p1 != p0) mv_other++;
     end
     mv_b = b; mv_v = v;
   end

@@ -62,7 +62,9 @@ module dco_code #(
         band_t[i] <= (band > 4'(i));
         fine_t[i] <= (fi[7:4] > 4'(i));
       end
-      for (int j = 0; j < 16; j++) band_v[j] <= (vern > 5'(j));
+      // band 15 is every capacitor off: the ring's 14 band units (band_t[13:0]) and the
+      // vernier's 16 sub-units; band_t[14] reaches no ring pin
+      for (int j = 0; j < 16; j++) band_v[j] <= (band == 4'd15) || (vern > 5'(j));
       fine_b <= fi[3:0];
       prop   <= p;
       frac   <= fr;

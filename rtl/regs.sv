@@ -21,7 +21,7 @@ module regs #(
   parameter logic [4:0] LK_CNT   = 5'd16,  // for 16 cycles
   parameter logic [5:0] LR16     = 6'd44,  // loss: a run of 44 equal signs (model: <= 40 healthy)
   parameter logic [2:0] LR_SL    = 3'd0,   // none more at small N (the noise's runs do not grow)
-  parameter logic [3:0] VRES     = 4'd9    // vernier swap residual 9/256: the tt record's rho 0.966 (0.982 at band 8, 0.949 at 14)
+  parameter logic [3:0] VRES     = 4'd12   // vernier swap residual 12/128: the drawn ring's tt rho 0.904 (0.912 at band 8, 0.895 at 13)
 ) (
   input  logic        clk,             // REF
   input  logic        rst_n,
@@ -41,7 +41,7 @@ module regs #(
   output logic [5:0]  lr16,
   output logic [2:0]  lr_sl,
   output logic [9:0]  p_th,
-  output logic [3:0]  vres,            // the vernier's swap residual, 1 - rho, in 1/256 of a band
+  output logic [3:0]  vres,            // the vernier's swap residual, 1 - rho, in 1/128 of a band
   // code preset (F20): written to FINE's address while the sequencer is held
   // in restart; sets codes valid, so that a wake pulls in on these codes
   output logic        preset_wr,       // pulse

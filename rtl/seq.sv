@@ -43,21 +43,22 @@
 // Every window opens only once the DCR holds a word taken after the last I
 // move or gain load (the word crossing's ~5 cycles), or it would count the
 // old bias a second time.
-// Band moves (F9, F19; architecture, Operation). The code is (band, v): band
-// b = ones in BAND_T, v = ones in BAND_V (0..16), each of the vernier's 16
-// sub-units one sixteenth of a band unit; (b, 16) runs as (b + 1, 0) but for
-// a residual of about 2 % of a band step (the swap).
+// Band moves (F9, F19; architecture, Operation). The code is (band, v): the
+// ring has 14 band units and the vernier, a 15th unit of 16 sub-units; band
+// b < 15 is b units off with v sub-units off (0..16), band 15 every capacitor
+// off (dco_code). (b, 16) runs as (b + 1, 0) but for a residual of 5 to 10 %
+// of a band step on the drawn ring (the swap); (14, 16) is band 15 itself.
 //   Acquisition (CAPTURE, XFER), I at RAIL_LO / RAIL_HI: one whole band (v
-//     kept), I re-centred through the fine curve L (band_search's rc_up,
-//     rc_dn); at band 15 and 0 the rail event. XFER starts its schedule
-//     again at g = 1. Only the walk moves v (band 15 at v = 16, the ring's
-//     top, is reached by walking while locked).
+//     kept, 0 into band 15), I re-centred through the fine curve L
+//     (band_search's rc_up, rc_dn); at band 15 and 0 the rail event. XFER
+//     starts its schedule again at g = 1. Only the walk moves v.
 //   Tracking (TRACK), I at WALK_LO / WALK_HI: the vernier walk, one move at
 //     a time, each waiting for I to settle before the next:
-//       up:   v < 16: v + 1 (a sub-step);  v = 16, band < 15: the swap to
-//             (band + 1, 0);  band 15, v = 16: the rail event
-//       down: v = 0, band > 0: the swap to (band - 1, 16);  v > 0: v - 1;
-//             band 0, v = 0: the rail event
+//       up:   v < 16: v + 1 (a sub-step; from (14, 15) it lands on (15, 0));
+//             v = 16, band < 14: the swap to (band + 1, 0); band 15: the
+//             rail event
+//       down: band 15: a sub-step to (14, 15); v = 0, band > 0: the swap to
+//             (band - 1, 16);  v > 0: v - 1;  band 0, v = 0: the rail event
 //     Each move is compensated in I on the same FCLK edge (the band and v
 //     wait one cycle for the filter's adjust, so the word crossing never
 //     takes one without the other; R4) by the move's learnt fine code: four
@@ -65,7 +66,7 @@
 //     at the bottom one, where the fine gain differs up to 7:1), each the
 //     integrator's settled change over the last move of its kind; before the
 //     first, from the search's band step B (units of L): a sub-step
-//     rho.B/16, a swap (1 - rho).B, rho = 1 - VRES/256 (register MON[7:4]),
+//     rho.B/16, a swap (1 - rho).B, rho = 1 - VRES/128 (register MON[7:4]),
 //     through the local codes a unit of L (band_search's cpl; B is measured
 //     by the search even when it does not bracket the target). A move loads
 //     the gain 2^-SBN (a first of its kind, every swap, the first sub-step
@@ -132,7 +133,7 @@ module seq #(
   input  logic [7:0]  bs_fine, bs_bstep,
   input  logic signed [9:0] rc_up, rc_dn,   // a whole band's re-centre through L (codes)
   input  logic [9:0]  cpl,            // codes a unit of L at I (Q2.8)
-  input  logic [3:0]  vres,           // the swap's residual, 1 - rho, in 1/256 of a band
+  input  logic [3:0]  vres,           // the swap's residual, 1 - rho, in 1/128 of a band
   // pi_filter
   output logic        p_en, int_en, pi_hold, pi_load, pi_adj, xfer_start, ramp,
   output logic [7:0]  pi_load_val,
@@ -240,7 +241,7 @@ module seq #(
 
   // the first estimates of a walk move (8.8 codes), from the search's band
   // step B (units of L) through the local codes a unit of L:
-  //   sub-step rho.B/16 = B.(256 - VRES).cpl / 2^12,  swap (1 - rho).B = B.VRES.cpl / 2^8
+  //   sub-step rho.B/16 = B.(128 - VRES).cpl / 2^11,  swap (1 - rho).B = B.VRES.cpl / 2^7
   logic [27:0] e_sub, e_sw;
   logic        w_up, w_dn, w_can;
   logic [1:0]  w_k;
@@ -252,16 +253,24 @@ module seq #(
     // the same proportional step in % of f at every code: the fine gain a code
     // is ~5x larger at the bottom rail than at the top (F17)
     sb_kf = (cpl <= 10'd256) ? 4'd2 : ((cpl <= 10'd512) ? 4'd1 : 4'd0);
-    e_sub = (28'(bs_bstep) * 28'(9'd256 - {5'd0, vres}) * 28'(cpl)) >> 12;
-    e_sw  = (28'(bs_bstep) * 28'(vres) * 28'(cpl)) >> 8;
+    e_sub = (28'(bs_bstep) * 28'(9'd128 - {5'd0, vres}) * 28'(cpl)) >> 11;
+    e_sw  = (28'(bs_bstep) * 28'(vres) * 28'(cpl)) >> 7;
     w_up  = (i_int >= WALK_HI);
     w_dn  = (i_int <= WALK_LO);
     mv_b  = band; mv_v = vern; w_k = 2'd0; w_can = 1'b0;
+    // band 15 is the ring's top (its 14 units and the vernier off: dco_code), so band 14
+    // walked to v = 16 is band 15 itself: that sub-step lands on (15, 0), and a walk down
+    // from band 15 is a sub-step to (14, 15); band 15 has no vernier to walk
     if (w_up) begin
-      if (vern != 5'd16)      begin w_k = 2'd0; mv_v = vern + 5'd1; w_can = 1'b1; end
-      else if (band != 4'd15) begin w_k = 2'd1; mv_b = band + 4'd1; mv_v = 5'd0; w_can = 1'b1; end
+      if (band == 4'd15)      ;                       // the top: the rail event
+      else if (vern != 5'd16) begin
+        w_k = 2'd0; w_can = 1'b1;
+        if (band == 4'd14 && vern == 5'd15) begin mv_b = 4'd15; mv_v = 5'd0; end
+        else mv_v = vern + 5'd1;
+      end else begin w_k = 2'd1; mv_b = band + 4'd1; mv_v = 5'd0; w_can = 1'b1; end
     end else if (w_dn) begin
-      if (vern == 5'd0 && band != 4'd0) begin w_k = 2'd3; mv_b = band - 4'd1; mv_v = 5'd16; w_can = 1'b1; end
+      if (band == 4'd15)                begin w_k = 2'd2; mv_b = 4'd14; mv_v = 5'd15; w_can = 1'b1; end
+      else if (vern == 5'd0 && band != 4'd0) begin w_k = 2'd3; mv_b = band - 4'd1; mv_v = 5'd16; w_can = 1'b1; end
       else if (vern != 5'd0)           begin w_k = 2'd2; mv_v = vern - 5'd1; w_can = 1'b1; end
     end
     if (lv[w_k])     w_c = lc[w_k];
@@ -502,7 +511,7 @@ module seq #(
               wk_frz <= 1'b1;
               if (w_k[0]) sw_new <= 1'b1;
               fin_done <= 1'b0; fin_over <= 1'b0; rail_done <= 1'b0;
-            end else begin                      // band 15 at v = 16, or band 0 at v = 0
+            end else begin                      // band 15 (the top), or band 0 at v = 0
               if (!rail_done) ev_rail <= ~ev_rail;
               rail_done <= 1'b1; holdoff <= 7'd64;
             end
@@ -515,7 +524,7 @@ module seq #(
           if (i_int >= RAIL_HI) begin
             if (band != 4'd15) begin
               pi_adj <= 1'b1; bv_pend <= 1'b1;
-              band_n <= band + 1'b1; vern_n <= vern; pi_adj_val <= 18'(rc_up) <<< 8; wk_busy <= 1'b0;
+              band_n <= band + 1'b1; vern_n <= (band == 4'd14) ? 5'd0 : vern; pi_adj_val <= 18'(rc_up) <<< 8; wk_busy <= 1'b0;
               if (st == ST_XFER) begin          // acquisition: the schedule again from g = 1
                 g_load <= 1'b1; g_ls <= '0; gsh <= '0; nx <= '0;
               end

@@ -32,7 +32,9 @@ module tb_dco_code;
       chk($sformatf("band_t %0d", band), $countones(band_t) == band && band_t == ((15'h7fff << band) ^ 15'h7fff));
       chk($sformatf("fine %0d got %0d", f, 16 * $countones(fine_t) + fine_b),
           16 * $countones(fine_t) + fine_b == f && fine_t == ((15'h7fff << (f / 16)) ^ 15'h7fff));
-      chk($sformatf("band_v %0d", vern), $countones(band_v) == vern && band_v == 16'((17'h1ffff << vern) ^ 17'h1ffff));
+      // band 15 is every capacitor off: the vernier's 16 sub-units too, whatever v
+      if (band == 4'd15) chk($sformatf("band_v at band 15, v %0d", vern), band_v == 16'hffff);
+      else chk($sformatf("band_v %0d", vern), $countones(band_v) == vern && band_v == 16'((17'h1ffff << vern) ^ 17'h1ffff));
       chk("prop", prop == p);
       chk("search tag taken with the word", tag_q == tag);
       chk("frac", (weff - f) * 65536.0 - real'(frac) < 1.0 && (weff - f) * 65536.0 - real'(frac) > -1.0);

@@ -3,7 +3,8 @@
 // its own (the project's real-number model lives in model/; this stand-in
 // keeps the logic's tests independent of it).
 //   DCO: period linear in the band (capacitive bands) and in the vernier v
-//        (one band unit in 16 sub-units, rho = 0.98 of it: the swap leaves 2 %),
+//        (one band unit in 16 sub-units, rho = 0.904 of it: the drawn ring's swap
+//        leaves ~10 %; from band 14 the vernier ends on band 15, every capacitor off),
 //        the fine curve compressive like the measured ring's (the shape the
 //        logic's L table assumes: 0.214 % a code at u = 0, 0.03 % at 255):
 //        f(b, v, u) = fs / (t0 + dt (b + rho v/16)) . exp(a c u/(c + u)),
@@ -54,7 +55,7 @@ module tb_loop;
   // ------------------------------------------------------------ DCO
   real fs = 1.0;                 // frequency scale
   bit  psc_stuck = 0, fclk_stuck = 0, ck_stop = 0;   // ck_stop: the ring stalls (no CK edge)
-  localparam real KA = 0.00214, KC = 154.0, RHO = 0.98;
+  localparam real KA = 0.00214, KC = 154.0, RHO = 0.904;
   function automatic real shape(input real u);
     return $exp(KA * KC * u / (KC + u));
   endfunction
@@ -62,7 +63,8 @@ module tb_loop;
     real t0, t15;
     t0  = 1.0 / 440.0;
     t15 = 1.0 / (950.0 / shape(255.0));
-    return fs / (t0 + (t15 - t0) / 15.0 * (real'(b) + RHO * v / 16.0)) * shape(u);
+    if (b >= 15) v = 0.0;                        // band 15: every capacitor off
+    return fs / (t0 + (t15 - t0) / 15.0 * (real'(b) + (b == 14 ? 1.0 : RHO) * v / 16.0)) * shape(u);
   endfunction
   function automatic real f_mhz();
     real u;
@@ -143,7 +145,7 @@ module tb_loop;
     if ((band_d == 15 && $countones(band_t) == 0) || (band_d == 0 && $countones(band_t) == 15))
       fail("band wrapped");
     band_d = $countones(band_t);
-    v_d = $countones(band_v);
+    v_d = (band_d == 15) ? 0 : $countones(band_v);
   end
   // the vernier: a thermometer, v <= 16; the band and v move as the walk says
   // (one sub-step, or a swap (b, 16) <-> (b + 1, 0)) once locked
@@ -153,9 +155,10 @@ module tb_loop;
   always @(band_t or band_v) if (rst_n && lock) begin
     int b, v;
     #0;
-    b = $countones(band_t); v = $countones(band_v);
-    if (b == band_d && (v == v_d + 1 || v == v_d - 1)) n_sub++;
-    else if ((b == band_d + 1 && v_d == 16 && v == 0) || (b == band_d - 1 && v_d == 0 && v == 16)) n_swap++;
+    // positions 16 b + v (band 15 is 240 whatever BAND_V reads): a sub-step moves one, a swap none
+    b = $countones(band_t); v = (b == 15) ? 0 : $countones(band_v);
+    if (16 * b + v == 16 * band_d + v_d + 1 || 16 * b + v == 16 * band_d + v_d - 1) n_sub++;
+    else if (16 * b + v == 16 * band_d + v_d && b != band_d) n_swap++;
     else if (b != band_d || v != v_d) fail($sformatf("band move while locked (%0d, %0d) -> (%0d, %0d) is no walk step",
                                                      band_d, v_d, b, v));
   end
