@@ -16,7 +16,7 @@ REF_IN ─[refbuf]─ REF ─┬──────────► [pfd]─UP,DN�
                        │              │                              └──────┼──────┐ (direct     ▼ (one crossing)
                        │      [divider ÷N]◄──┐                              │      ▼  prop path)  PSC logic
                        │                     ├── CK ◄─[ring + buffer]◄─ VR ◄─[dcr]◄─ FINE, DITH, PROP
-                       │      [prescaler ÷8]◄┘  ▲ BAND_T   (CLK_OUT)                  ▲
+                       │      [prescaler ÷8]◄┘  ▲ BAND_T, BAND_V (vernier)  (CLK_OUT)  ▲
                        │            └─ PSC ─────┼─────────────────────────────────────┘ counters, ΔΣ, code
                        └────────────────────────┴──► REF logic: regs, wake, windows, monitor
 ```
@@ -95,9 +95,11 @@ Verilog, Verilator, Yosys, the SKY130 kit under `$PDK_ROOT` and `signoff`):
 make          # main job: the blocks bench at tt — every leaf measured in transistors,
               # the model locked around the real RTL with those figures; every row is
               # printed, met or missed, and the job fails only when a simulation fails
-make test     # the tests: `signoff run signoff/secal.toml` (every bench at every corner,
-              # the RTL's own tests among them), then the open items of signoff/pending
-              # and each bench run's wall time
+make test     # the tests: the ring's layout (layout/ring.py), `signoff run signoff/ring.toml`
+              # (the drawn ring: DRC, LVS, extraction, ring_ceiling), `signoff run
+              # signoff/secal.toml` (every bench at every corner on the extracted ring, the
+              # RTL's own tests among them), then the open items of signoff/pending and each
+              # bench run's wall time
 ```
 
 `.ci/run` installs what the project uses and runs `make test`. While designing: `make loop
@@ -109,8 +111,9 @@ the cells and a small run file (`benches/secal.py loop` writes them; `docs/desig
 ## Sign-off
 
 `signoff` is a tool this project needs: it judges the specification's rows from the project's
-benches (`signoff/secal.toml`, which includes the locked `signoff/secal.limits.toml`). Its last
-line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
+benches (`signoff/secal.toml`, which includes the locked `signoff/secal.limits.toml`) and the
+drawn ring (`signoff/ring.toml`, which includes the locked `signoff/ring.limits.toml`). The last
+line of each run is its verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is listed, with its reason, in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
@@ -118,9 +121,10 @@ failed is listed, with its reason, in `signoff/pending`, which CI prints.
 | path | what |
 |---|---|
 | `cells/` | one analog leaf a file (refbuf, pfd, arbiter, retimer, dcr, ring, divider, prescaler) and the parents `bbpd`, `secal_analog` |
+| `layout/` | `ring.py`: the ring drawn with klayout.db (`make layout` writes `build/layout/ring.gds`; docs/layout.md) |
 | `rtl/` | the loop logic, one module a file; top `secal_logic` |
 | `model/` | real-number models of the oscillator, divider, prescaler and detector around the real RTL; `run.py`; `budget.py` |
 | `benches/` | `secal.py` (benches `blocks` and `loop`), `loop.sp` (the whole-loop deck), `detector.sp`, `retimer.sp`, `measure/` (each block's measurement: oscillator, detector, divider, the DCR's dynamic step, noise) |
 | `tests/` | the RTL's own tests (`run_logic.py`), the fault patches of design review R1 and R2 (`faults/`), CI's bench wall times (`schedule.py`) |
-| `signoff/` | the sign-off configuration, the locked limits' copy, the pending list |
+| `signoff/` | the sign-off configurations (`secal.toml`, `ring.toml`), the locked limits' copies, the pending list |
 | `docs/` | design conventions, block notes (oscillator and DCR, detector, divider, noise, model, logic), registers, the review table, design failures |

@@ -57,7 +57,7 @@ One module a file in `rtl/`, SystemVerilog, `timescale 1ns/1ps`; compiles in Ica
     (v kept) and re-centres I through the fine curve L, 64-cycle hold-off; at band 0 and 15 the
     rail event, never a wrap (R6). Only the walk moves v: a jump of v to 16 at band 15,
     re-centred through L, overshot at ss (a top band step of ~15 % of f) and the loop went back
-    and forth between (15, 16) and (14, 16).
+    and forth between (15, 16) and (14, 16) on the schematic ring of 15 units and the vernier.
   - Every band move (both kinds) waits one FCLK cycle for the filter's adjust, so band, v and
     I change on the same FCLK edge and the word crossing never takes one without the other (R4;
     before, the band moved a cycle ahead of I).
@@ -209,14 +209,16 @@ One module a file in `rtl/`, SystemVerilog, `timescale 1ns/1ps`; compiles in Ica
 - `lock` pin = lock from `seq` ∧ running ∧ no stale latch ∧ no restart ∧ no forced reacquisition.
 
 ## Band moves while locked: the vernier walk (F9, F14, F18, F19)
-The ring's BAND_V (cells/ring.spice, commit 1b9ba4f) is one more band unit in 16 equal MIM
-sub-units: the code is (b, v), b = ones in BAND_T, v = ones in BAND_V, and (b, 16) runs as
-(b + 1, 0) but for the swap's residual (measured at tt: 1.8 % of a band step at band 8, 5.1 % at
-band 14; `vernier_ratio` 0.966). `seq` in TRACK, I at a walk threshold (≥ 232 or ≤ 24, inside
-the acquisition rails, so that a walk has codes left while it settles):
-- up: v < 16 → v + 1 (a sub-step); v = 16, b < 15 → the swap to (b + 1, 0); (15, 16) → the
-  rail event. Down: v = 0, b > 0 → the swap to (b − 1, 16); v > 0 → v − 1; (0, 0) → the rail
-  event. Never a wrap; band 15 walks v up to 16, the ring's top.
+The ring (cells/ring.spice) has 14 band units and BAND_V, a 15th unit in 16 equal MIM
+sub-units: the code is (b, v), b the band (band_t[13:0] to the ring; band_t[14] reaches no pin),
+v = ones in BAND_V; band 15 is every capacitor off (`dco_code` drives BAND_V all high there), so
+the search's 16 bands are the ring's whole range. (b, 16) runs as (b + 1, 0) but for the swap's
+residual (the drawn ring, extracted, tt: 8.8 % of a band step at band 8, 10.5 % at band 13;
+`vernier_ratio` 0.904); (14, 16) is band 15 itself. `seq` in TRACK, I at a walk threshold (≥ 232
+or ≤ 24, inside the acquisition rails, so that a walk has codes left while it settles):
+- up: v < 16 → v + 1 (a sub-step; from (14, 15) it lands on (15, 0)); v = 16, b < 14 → the swap
+  to (b + 1, 0); band 15 → the rail event. Down: band 15 → a sub-step to (14, 15); v = 0, b > 0
+  → the swap to (b − 1, 16); v > 0 → v − 1; (0, 0) → the rail event. Never a wrap.
 - Each move is compensated in I on the same FCLK edge by its learnt fine code. Four values: the
   sub-step and the swap, walking up (at the top rail) and walking down (at the bottom rail),
   where the fine gain a code differs up to 7:1 (F17). Each is the integrator's settled change
@@ -226,8 +228,9 @@ the acquisition rails, so that a walk has codes left while it settles):
   that correction the learnt values carried the drift over a settling (up to 20 µs where the
   gain stayed up): a negative compensation once (failures). Before the first move of a kind:
   the sub-step ρ·B/16 and the swap (1 − ρ)·B, B the search's band step in units of L (the
-  relative period step at the lock frequency: period-linear bands), ρ = 1 − MON[7:4]/256 (9:
-  the tt record's 0.966), through `cpl`. The search now measures B also when the target is not
+  relative period step at the lock frequency: period-linear bands), ρ = 1 − MON[7:4]/128 (12:
+  the drawn ring's tt ρ 0.904; with 9/256, the first helper's value for the schematic ring, all
+  four band-edge ramps lost lock at the first swap on the drawn ring's tt table), through `cpl`. The search now measures B also when the target is not
   bracketed (from window 1's count at band 8 and window 2's at the end band): at ss N = 16 it
   parks at band 15 and B stayed at its reset value 64, 2.5 times short of the top band's step.
   A host preset without a search keeps B = 64 (the reset value), which made the first sub-step
@@ -254,17 +257,19 @@ the acquisition rails, so that a walk has codes left while it settles):
   opens on a word taken after it.
 
 Logic tests (`python3 tests/run_logic.py`: `loop_walk_up_n16`, `loop_walk_down_n10`; tb_loop's
-DCO has the measured ring's compressive fine curve, the vernier with ρ = 0.98): cold lock, then a
+DCO has the measured ring's compressive fine curve, the vernier with ρ = 0.904, band 14's walk
+ending on band 15): cold lock, then a
 preset near the threshold, then a ramp of ∓7 % over 700 µs (0.01 % of f a µs): up 18 sub-steps
 and one swap, phase within 38 ps; down 25 sub-steps and two swaps (bands 2 → 0), within 53 ps;
 no flag, `lock` held throughout. The status reads v (BSTEP[12:8]) as the vernier's.
 
-Model (`python3 model/run.py --osc build/osc/C.json --corner C`, scenario `ramp`, measured
-17-row records of this ring at tt, ss and ff): cold lock, a preset, a ramp at 0.005 %/µs across
-one or two band edges, both ways, low and high in the range: no lock lost, peak phase error 65,
-79 and 67 ps, no flag, 102 to 103 sub-steps and 6 to 7 swaps a corner; the fastest drift
-followed 0.005 %/µs (tt) and 0.01 %/µs (ss, ff), set by the bottom rail. docs/model.md has the
-table, the comparison with the logic before and the plot `docs/img/ramp_walk_tt.png`.
+Model, the drawn ring (`python3 model/run.py --osc OSC --det DET --dcr DCR --corner tt`, the
+records of `signoff sim signoff/secal.toml blocks --corner tt` on the extracted ring, ρ of each
+band as measured): cold lock, a preset, a ramp at 0.005 %/µs across one or two band edges, both
+ways, low and high in the range: no lock lost, peak phase error 71 ps, peak gain 0.25, no flag,
+109 sub-steps and 6 swaps; the fastest drift followed 0.01 %/µs (`ramp_drift_max_pct_us`, the
+ladder's runs `rampx_*`). The first helper's figures on the schematic ring's 17-row records (15
+units and the vernier above them) are in docs/model.md with the plot `docs/img/ramp_walk_tt.png`.
 
 ## Figures (model, measured tables, 8 seeds a N, drift 0 and ±2 %)
 Tables: `python3 benches/measure/osc.py --corner C` and `det.py --corner C` (design-time header,

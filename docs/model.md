@@ -32,16 +32,18 @@ python3 model/plot_lock.py --synthetic --n 16          # docs/img/lock_transient
 - The vernier (design review F19; `cells/ring.spice`, BAND_V): with T(b, u) = 1/f(b, u) and v
   sub-units walked (BAND_V[j] high takes sub-unit j off),
   T(b, v, u) = T(b, u) − (T(b, u) − T(b+1, u))·ρ_b·Σ_walked w_j / (16·w_b).
-  The table has 17 rows: row 16 is band 15 with its 16 sub-units off (the ring's top, measured),
-  so ρ_15 = 1; below, ρ_b = ρ, the record's `vernier_ratio` (the vernier's full period change
-  over the band unit's: 0.966 at tt, 0.965 at ss, 0.969 at ff, mean of bands 8 and 14; the
-  measured residual of the swap is 1.8 % of a band step at band 8 and 4.4 to 5.2 % at band 14).
-  `model/run.py` writes ρ into the table file (a `vernier` line: ρ_0 to ρ_14, then σ_sub and
-  σ_unit); without it, 1.0 and a printed note. `--vernier-per-band` writes instead each band's ρ
-  from the record's ratios at bands 8 and 14, linear in the band within 0.9 to 1 (the measured
-  residual grows toward the top bands); see the finding below. Synthetic tables carry the tt
-  ring's ratios (0.982 at band 8, 0.949 at 14), or for seeds > 1 ratios drawn around them from
-  their own stream (the earlier tables of each seed are unchanged). w_j = 1 + N(0, σ_sub) for each sub-unit and w_b = 1 + N(0, σ_unit) for each band unit,
+  The ring has 14 band units and the vernier as a 15th (cells/ring.spice): the table's 16 rows are
+  bands 0 to 14 with the vernier on and band 15 with every capacitor off (the ring's top,
+  measured). Below band 14, ρ_b is the record's measured ratio of the vernier's full period
+  change over the band unit's, at bands 8 and 13, linear in the band within 0.8 to 1 (the drawn
+  ring at tt: 0.912 and 0.895, `vernier_ratio` 0.904: the swap leaves 9 to 10.5 % of a band
+  step); band 14's walk is the vernier alone and ends on row 15:
+  T(14, v, u) = T(14, u) − (T(14, u) − T(15, u))·Σ_walked w_j / Σ_all w_j, and band 15 takes no
+  vernier. `model/run.py` writes ρ into the table file (a `vernier` line: ρ_0 to ρ_14, then σ_sub
+  and σ_unit); without ratios, the record's mean or 1.0 with a printed note. `--vernier-mean`
+  (development only) writes one ρ for bands 0 to 13. Synthetic tables carry the drawn tt ring's
+  ratios (0.912 at band 8, 0.895 at 13), or for seeds > 1 ratios drawn around them from their
+  own stream (the earlier tables of each seed are unchanged). w_j = 1 + N(0, σ_sub) for each sub-unit and w_b = 1 + N(0, σ_unit) for each band unit,
   seeded by the run's seed from their own stream (the noise sequences of a seed are unchanged):
   σ_sub = sw_mm_cmim/√(wc·lc) with wc = lc = 1.6 µm + sw_cap_mim_dw, read from the kit
   (`models_global.spice`: 4.7e-3; the `carea` line of `sky130_fd_pr__cap_mim_m3_1` in
@@ -115,7 +117,7 @@ and search event. Time is read through `now()` (a real copy of `$realtime`), whi
 | `bandwidth_mhz`, `peaking_db_nN` | `--pm-ps` (5 ps) sinusoidal REF phase modulation at 0.25 to 15 MHz, ≥ `--bw-us` (10) µs recorded (60 with ring noise); \|H\| = tone of FCLK's time error over REF's; −3 dB by log interpolation; 15 when no point of the sweep falls 3 dB; worst of N |
 | `rj_model_ps` | N = 16, 200 µs of CK rises; periodogram of the edge time error, 10 kHz to 25 MHz |
 | `gain_settled`, `pe_rms_ps`, `loop_gain_G` | the same run: mean gain word and rms detector phase error over the record; G = N·g·α·U·K_T·√(2/π)/σ_e (R9), K_T at 800 MHz from the table |
-| `ramp_lock_lost`, `ramp_pe_max_ps`, `ramp_gain_max`, `ramp_flags`, `ramp_moves`, `ramp_swaps`, `ramp_swap_missing`, `ramp_other_moves` | `ramp` runs (F9, F19): at the lowest and highest N (the smallest and the largest band step in % of f), walking up and down: cold lock, then a host code preset (in restart) in the band whose fine code for N × 50 MHz lies nearest 208 (up) or 48 (down), a pull-in lock, the monitor armed, then `fscale` ramps linearly at `--ramp-rate` (0.005 % of f a µs) by the band step there plus the codes to the walk's threshold (232 or 24), with 30 % margin (9 to 38 % of f, never past the walk's top, band 16 at code 232, or its bottom, band 0 at code 24); a preset code inside 40..216 (else the nearest N that has one and an edge to cross), and holds 5 µs: runs where lock fell or the phase left ±100 ps with lock up, the peak \|phase error\| with lock up, the peak gain word, runs with a monitor flag (FLAGS & 0xC7), sub-steps and swaps summed, runs with no swap, and moves that were neither (must be 0) |
+| `ramp_lock_lost`, `ramp_pe_max_ps`, `ramp_gain_max`, `ramp_flags`, `ramp_moves`, `ramp_swaps`, `ramp_swap_missing`, `ramp_other_moves` | `ramp` runs (F9, F19): at the lowest and highest N (the smallest and the largest band step in % of f), walking up and down: cold lock, then a host code preset (in restart) in the band whose fine code for N × 50 MHz lies nearest 208 (up) or 48 (down), a pull-in lock, the monitor armed, then `fscale` ramps linearly at `--ramp-rate` (0.005 % of f a µs) by the band step there plus the codes to the walk's threshold (232 or 24), with 30 % margin (9 to 38 % of f, never past the walk's top, band 15 at code 232, or its bottom, band 0 at code 24); a preset code inside 40..216 (else the nearest N that has one and an edge to cross), and holds 5 µs: runs where lock fell or the phase left ±100 ps with lock up, the peak \|phase error\| with lock up, the peak gain word, runs with a monitor flag (FLAGS & 0xC7), sub-steps and swaps summed, runs with no swap, and moves that were neither (must be 0) |
 | `ramp_drift_max_pct_us` | the four band-edge cases again at the rates of `--ramp-ladder` (0.0025, 0.005, 0.01, 0.02, 0.04 % of f a µs): the fastest rate up to which every case at every rate kept lock with no flag; the ladder's runs start as a fault (`+ramp_fault`), so their losses are not a locked run's |
 
 Seeds: with `--synthetic`, seed 1 is the nominal table and every other seed draws its own table
