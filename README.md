@@ -24,40 +24,39 @@ REF_IN ─[refbuf]─ REF ─┬──────────► [pfd]─UP,DN�
 ## Results
 
 Figures at each corner (tt 1.80 V 25 °C, ss 1.71 V 125 °C, ff 1.89 V −40 °C). "blocks" is
-`signoff sim signoff/secal.toml blocks --corner tt,ss,ff` (signoff's ngspice settings, as in CI:
-every leaf measured in transistors, then the model around the real RTL with those measurements);
-its model figures are from `python3 model/run.py` on that run's own records (`osc.json`,
-`det.json`, `dcr.json`) with the logic as committed, which is what the bench runs. "detector" is
-`signoff sim signoff/secal.toml detector --corner C --samples N`. The sign-off run in CI
-(`make test`) measures every row again; its table is `build/signoff/secal/spec/table.md`. Unmet rows
-are marked **unmet**; all of them stand in `signoff/pending` with their reasons.
+`signoff sim signoff/secal.toml blocks --corner C` by hand in this issue (signoff's ngspice
+settings, as in CI: the ring extracted from its layout, every other leaf in transistors from its
+schematic, then the model around the real RTL with those measurements; tt's model figures from
+`python3 model/run.py` on that run's records with the logic as committed). "ring" is the drawn
+ring's own configuration. "detector" is `signoff sim signoff/secal.toml detector --corner C
+--samples N`. The sign-off run in CI (`make test`) measures every row again; its table is
+`build/signoff/secal/spec/table.md`. Unmet rows are marked **unmet**; all of them stand in
+`signoff/pending` with their reasons.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| range_low: lowest band, code 0 | ≤ 500 MHz | 310 | 218 | 450 | blocks (schematic with wire loads; not drawn yet) |
-| range_high: top band, full code | ≥ 800 MHz | 1231 | 952 | 1599 | blocks (as above) |
-| band_overlap | ≥ 25 % | 53.3 | 43.9 | 60.9 | blocks |
-| lock (model, worst of N = 10..16, 8 seeds) | ≤ 12 µs | 9.60 | 9.50 | 8.00 | blocks |
-| relock (model, 0 and ±2 % drift) | ≤ 2 µs | **unmet**: 2.44 | **unmet**: 2.70 | **unmet**: 5.32 | blocks |
-| jitter_budget (ss, an estimate) | ≤ 15 ps | (3.39) | 3.25 | (2.84) | blocks (`model/budget.py`) |
-| jitter_model (ss; stretch ≤ 12) | ≤ 15 ps | (3.18) | 3.94 | (3.19) | blocks |
-| ref_spur (model) | ≤ −30 dBc | −60.3 | −70.3 | −76.5 | blocks |
-| bandwidth (model, worst N) | ≤ 5 MHz | 3.42 | 3.16 | 3.07 | blocks |
-| monitor_latency (model, ±1 %) | ≤ 512 cycles | 287 | 256 | 257 | blocks |
+| range_low: lowest band, code 0 | ≤ 500 MHz | 283.7 | 190.1 | 429.2 | blocks, the drawn ring extracted |
+| range_high: top band, full code | ≥ 800 MHz | 1202.4 | 929.8 | 1549.9 | blocks, the drawn ring extracted |
+| band_overlap | ≥ 25 % | 61.7 | 44.2 | 74.6 | blocks |
+| lock (model, worst of N = 10..16, 8 seeds) | ≤ 12 µs | 9.54 | 11.04 | 11.04 | blocks |
+| relock (model, 0 and ±2 % drift) | ≤ 2 µs | **unmet**: 2.12 | **unmet**: none within ±100 ps at N = 16, +2 % | **unmet**: 3.28 | blocks |
+| jitter_budget (ss, an estimate) | ≤ 15 ps | (2.92) | 1.87 | (3.73) | blocks (`model/budget.py`) |
+| jitter_model (ss; stretch ≤ 12) | ≤ 15 ps | (3.51) | 5.99 | (3.24) | blocks |
+| ref_spur (model) | ≤ −30 dBc | −73.4 | −71.4 | −73.9 | blocks |
+| bandwidth (model, worst N) | ≤ 5 MHz | 3.30 | **unmet**: 5.09 | **unmet**: 5.01 | blocks |
+| monitor_latency (model, ±1 %) | ≤ 512 cycles | 257 | 286 | 286 | blocks |
 | monitor_quiet (model, every locked run ≥ 20 µs armed) | 0 flags | 0 | 0 | 0 | blocks |
+| ring_ceiling (the drawn ring alone at its top, VR at VDD) | ≥ 800 MHz | 1340.7 | 1044.6 | 1704.2 | ring (`signoff run signoff/ring.toml`, SIGNOFF PASS: DRC 0 in the kit's KLayout deck and Magic, LVS match, ring.area_um2 5737.3) |
 | static_phase_error (transistors, 30 mismatch samples, both-sided search) | ≤ 80 ps | 4.22 | 6.09 | 3.60 | detector, in the sign-off run of CI |
 | loop_lock (transistor loop, N = 16) | ≤ 12 µs | **unmet** in CI: the bench exceeds its 30 minutes (by hand: 12.80, lock pin 9.20; see below) | **unmet** | **unmet** | loop |
 | power (transistor loop, locked at 800 MHz) | ≤ 20 mW | **unmet** in CI: no figure (by hand: 2.91) | | | loop |
 | model_agreement | ≤ 20 % | **not built** | | | |
-| logic_tests | 0 failures | 0 of 25 | | | `python3 tests/run_logic.py` |
+| logic_tests | 0 failures | 0 of 27 | | | `python3 tests/run_logic.py` |
 | logic flow rows (slack, DRC, LVS, power) | | by hand, not in CI (about 2 hours): setup **unmet** −27.4 ns, hold 0.085 ns, DRC **unmet** 199, LVS 0, power 9.07 mW | | | `python3 flow/run.py` (docs/flow.md) |
 
-Figures in brackets are printed at corners where the row is not judged. The sign-off run of CI on
-this issue's commit 54ae5d5 (`bash .ci/run` on a fresh clone in a folder with capitals, empty HOME)
-gave the figures above, ended SIGNOFF OPEN with both faults caught (R1 on row lock, R2 on row
-jitter_model) and took 72 minutes (bench blocks 43 to 46 minutes a corner, the loop bench stopped
-at its 30 minutes with 1.5 / 1.8 / 1.2 µs simulated at tt / ss / ff). They are the earlier run's
-(681057a) but for the reference buffer's (the m = 6 cell) and the jitter budget.
+Figures in brackets are printed at corners where the row is not judged. The previous issue's
+sign-off run of CI (commit 54ae5d5, the schematic ring with wire loads) ended SIGNOFF OPEN with both
+faults caught in 72 minutes.
 
 Other figures of the same runs: the DCR's proportional step with BBUP toggling every REF half
 period, worst over the ten PROP weights with VR held, 0.936 / 0.910 / 0.952 of the static step,
@@ -84,7 +83,15 @@ left ±100 ps twice during the gain's descent (to −165 ps), and it held within
 `docs/img/phase_noise_ss.png` (`python3 model/plot_noise.py`, see `docs/noise.md`); detector
 search: `docs/img/det_search_tt.png` (`python3 benches/measure/det.py --corner tt --plot`); lock
 transient of the model: `docs/img/lock_transient.png` (`python3 model/plot_lock.py --synthetic
---n 16`). Area: nothing is drawn yet.
+--n 16`). Area: the drawn ring 5737.3 µm² (`signoff run signoff/ring.toml`; layout
+`docs/img/ring_layout.png`, `make layout-png`, docs/layout.md); the other analog blocks are not
+drawn. The drawing keeps 0.649 / 0.638 / 0.626 of the bare ring's speed at the top (ss / tt / ff;
+design review F5 asks 0.62 at ss) and 0.890 / 0.870 / 0.842 at the bottom (blocks:
+`drawn_factor_top`, `drawn_factor_bottom`). Band moves while locked go through the vernier, one
+sixteenth of a band at a time (docs/logic.md): the model's band-edge ramps at 0.005 %/µs hold lock
+with no flag at tt (peak 71 ps; the fastest drift followed 0.01 %/µs), and lose lock in 3 of 4 at
+ss and 1 of 4 at ff (`band_substeps` in signoff/pending); plot of the walk
+`docs/img/ramp_walk_tt.png` (`python3 model/plot_ramp.py`, the schematic ring's first round).
 
 ## Running it
 

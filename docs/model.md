@@ -146,6 +146,23 @@ transfer goes to `figures.json` in the run folder.
 
 ## Ramps across a band edge: the vernier walk (F9, F18, F19)
 
+### The drawn ring (14 band units and the vernier as the 15th)
+
+`signoff sim signoff/secal.toml blocks --corner tt` and `--corner ss,ff` by hand (the ring
+extracted from `layout/ring.py`; the model on each run's own records, ρ of each band as measured,
+MON[7:4] = 12):
+
+| corner | vernier_ratio (band 8 / 13) | runs | lock lost | peak \|pe\| ps | peak gain | flags | sub-steps | swaps | fastest drift %/µs |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.904 (0.912 / 0.895) | 4 at 0.005 %/µs | 0 | 71 | 0.25 | 0 | 109 | 6 | 0.01 |
+| ss | 0.914 | 4 at 0.005 %/µs | 3 | 582 | 1 | 3 | 85 | 6 (one run with none) | below 0.0025 |
+| ff | 0.893 | 4 at 0.005 %/µs | 1 | 63 | 1 | 1 | 86 | 5 | below 0.0025 |
+
+With MON[7:4] = 9/256 (the value set for the schematic ring's ρ = 0.966) all four tt ramps lost
+lock at the first swap, whose residual on the drawn ring is 9 to 11 % of a band step. The ss and
+ff misses stand in `signoff/pending` (`band_substeps`). The rest of this section is the first
+round, on the schematic ring of 15 band units with the vernier above them (17-row records).
+
 `python3 model/run.py --osc build/osc/C.json --corner C` (the blocks bench's model suite, which now
 includes `ramp`), no DCR record (`dcr_record_missing = 1`: the static PROP step), no ring noise,
 measured 17-row records of this branch's ring (`build/osc/tt.json` copied from the main session's

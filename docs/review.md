@@ -31,7 +31,7 @@ The cases were found by reading the plan; each held for the plan as written.
 | 1 relock after drift in standby | wake had no transfer of the mean proportional correction, so a ring that drifted 0.5 % relocked only through β (τ ≈ 20 µs) | model relock with −2 % and +2 % drift in standby (`relock_us_drift`, bench `blocks`); stand-in `loop_drift_relock_n16` | built: after wake the integrator ramps while the sign holds, then transfer windows; every N relocks at every corner, in 2.44 / 2.70 / 5.32 µs worst (blocks) | still open: listed in signoff/pending (`secal:spec:relock`, three attempts) |
 | 2 stopped oscillator keeps lock high | nothing in REF noticed a count that never came or a stopped FCLK, and the standby acknowledge could hang | stand-in tests `loop_stale_psc`, `loop_stale_fclk`, `loop_stby_ack_timeout` | lock falls and the frequency flag rises with PSC or FCLK stopped; the acknowledge times out with its flag | built |
 | 3 wake on codes that were never valid | a standby during the search woke into pull-in on a band several steps off | stand-in test `loop_codes_invalid_wake` (standby during the search: the search runs on wake) | passes | built |
-| 4 drift in service forces a band move that breaks lock | a rail move switches a whole band with an offset whose error is ~10 % of a band | none yet | not built: a rail move is one band step with I re-centred by the measured band step | listed in signoff/pending (`band_substeps`) |
+| 4 drift in service forces a band move that breaks lock | a rail move switched a whole band with an offset whose error is ~10 % of a band | model scenario `ramp` and its rate ladder (bench blocks); logic tests `loop_walk_up_n16`, `loop_walk_down_n10` | the vernier walk holds every band-edge ramp at tt (0.005 %/µs, 71 ps) and the logic tests (pass); at ss 3 of 4 and at ff 1 of 4 ramps lost lock on the extracted ring | built; open at ss and ff (`band_substeps`) |
 
 ## Review of the first landing and of the revised plan (F1 to F20)
 
@@ -61,4 +61,6 @@ with the model against the transistors.
 | smaller: PROP legs off during a search count; each window on the PSC acknowledgement | model assertion (F15's) | no assertion in any blocks run | built |
 | smaller: CI's budget as a schedule in core-minutes | `make test` prints each bench run's wall time (`tests/schedule.py`) | printed by CI | built |
 | F5 the top band at ss needs 0.56 to 0.62 of the bare speed after drawing | `layout/ring.py` (docs/layout.md): the stage nodes' capacitors over their own devices, one met4 spine a node, node tracks in phase order, bottom-plate metal only where its via lands, each switch beside its plate; `osc.py --drawn` (blocks prints `drawn_factor_top`, `drawn_factor_bottom`) | by hand on the final drawing: 0.649 / 0.638 / 0.626 at the top (ss / tt / ff; 919.7 MHz extracted at ss), 0.890 / 0.870 / 0.842 at the bottom; first drawing 0.573, second 0.598 (docs/failures.md) | built, met |
-| F9, F18, F19 | the vernier (`BAND_V`, 16 sub-units of one band unit, `cells/ring.spice`) and its walk in the logic | | see the rows below |
+| F19 band sub-steps had no hardware | `cells/ring.spice`: 14 band units and the vernier as the 15th, 16 MIM sub-units (`BAND_V`), each band unit's MIM eight of the same sub-unit; `osc.py` measures the walk and the swap at bands 8 and 13 (`vernier_ratio`, `vernier_swap_pct`, `vernier_inl_pct`) | drawn ring, extracted (blocks by hand): the vernier's full step 0.904 / 0.914 / 0.893 of a band unit (tt / ss / ff), its walk within 0.8 to 1.1 % of a band step of a line; the swap leaves 9 to 11 % of a band step (the band unit's bleeder and wider switch, which the sub-units lack: docs/failures.md) | built |
+| F9 every band move while locked slipped ~10 ns | `seq`: in tracking a fine code at 232 or 24 walks the vernier one sub-step at a time, each compensated in I on the same edge by a learnt fine code (sub-step and swap, up and down), the swap for a band unit at v = 16; model scenario `ramp` (supply and temperature as fscale ramps across band edges, both ways, at the lowest and highest N, every corner) and the rate ladder | tt: 0 of 4 lost, peak 71 ps, gain 0.25, no flag, 109 sub-steps and 6 swaps, fastest drift followed 0.01 %/µs; ss 3 of 4 lost (582 ps), ff 1 of 4 (a flag) (blocks by hand on the extracted ring) | built; open at ss and ff (`band_substeps`) |
+| F18 a background transfer fought the ALGC | `seq`: transfer windows of 128 cycles in tracking, 16-cycle ones when the gain rises above 8 g_min; a walk move drops the open window (one writer on I); the ALGC held at a move's gain until its first window | the ramps above print the peak gain (0.25, the boost of a first sub-step near the top rail) and the flags; the jitter transfer's bandwidth at ss N = 16 rose from 4.79 to 5.09 MHz on the same table (`secal:spec:bandwidth`) | built; bandwidth open |
