@@ -54,9 +54,14 @@ ring's own configuration. "detector" is `signoff sim signoff/secal.toml detector
 | logic_tests | 0 failures | 0 of 27 | | | `python3 tests/run_logic.py` |
 | logic flow rows (slack, DRC, LVS, power) | | by hand, not in CI (about 2 hours): setup **unmet** −27.4 ns, hold 0.085 ns, DRC **unmet** 199, LVS 0, power 9.07 mW | | | `python3 flow/run.py` (docs/flow.md) |
 
-Figures in brackets are printed at corners where the row is not judged. The previous issue's
-sign-off run of CI (commit 54ae5d5, the schematic ring with wire loads) ended SIGNOFF OPEN with both
-faults caught in 72 minutes.
+Figures in brackets are printed at corners where the row is not judged. This issue's sign-off run
+of CI (`bash .ci/run` on a fresh clone of commit 0ebf98d, empty HOME) gave the same table as the
+runs by hand above: `signoff run signoff/ring.toml` SIGNOFF PASS (DRC, LVS, extraction,
+ring_ceiling), `signoff run signoff/secal.toml` SIGNOFF OPEN with both faults caught (R1 on row
+lock, R2 on row jitter_model), exit 0, in 59 minutes (bench blocks 24 to 25 minutes a corner, the
+loop bench stopped at its 30 minutes). The previous issue's run (54ae5d5, the schematic ring with
+wire loads) took 72 minutes. Later commits change docs, the README and the reason texts of
+`signoff/pending` only.
 
 Other figures of the same runs: the DCR's proportional step with BBUP toggling every REF half
 period, worst over the ten PROP weights with VR held, 0.936 / 0.910 / 0.952 of the static step,

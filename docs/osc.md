@@ -12,22 +12,26 @@ fine tuning only. Measured by `benches/measure/osc.py` (record in `docs/design.m
 | latch pairs, 4 | N 1.5/0.25, P 3.0/0.15 (~0.4 of main) | hold p/n complementary without stalling the edge |
 | PMOS bulk | at VDD, not VR | body effect steepens f(VR): +6 % fine span; one well for ring and buffer |
 | RUN clamp | N 6/0.15 p0 to VSS (gate RUN inverted), P 12/0.15 n0 to VR (gate RUN) | each ~1.7x the main device it overrides. A differential state: RUN's rise releases one edge. Every other stage settles from stage 0 while clamped |
-| bands | 15 bits x 2 outputs: MIM of 8 sub-units 1.6 x 1.6 um (`m=8`, 49 fF at tt), PMOS switch 4/0.15 to VDD, 200 kohm xhigh-poly plate resistor (0.35 x 35 um) to VSS | bit i loads both outputs of stage i mod 4. BAND_T high opens the switch (no inverter). An off plate averages 0 V and swings inside the rails (see failures). Period linear in b. The MIM is built of the vernier's sub-unit so that the two track at every corner: the kit's MIM grows its edges by 0.055 to 0.245 um, which a 4.6 um square and a 1.6 um square feel differently |
-| vernier (F19) | 16 sub-units: one 1.6 x 1.6 um MIM, PMOS switch 0.5/0.15 to VDD, no bleeder; BAND_V[j] on stage node j mod 8 (p0 n0 p1 n1 p2 n2 p3 n3) | one more band unit in sixteenths, for band moves while locked: band b with v sub-units off runs between b and b + 1, period linear in v; band 15 with all 16 off is the ring's top ("band 16" of the records). No bleeder: a poly bleeder scaled to 8 x the unit's resistance carries 8 x its plate capacitance (poly's C.G is fixed by its sheet) and loaded an off sub-unit like a third of its MIM (top 1144 against 1220 MHz at tt, first try); with none an off plate rests on its switch's drain junction, and a switch of 8 sub-units settles within 30 ns of the step (tt, band 8, u 128, a deck that switches 8 sub-units at 50 ns, both directions, by hand; not a bench) |
+| bands | 14 bits x 2 outputs: MIM of 8 sub-units 1.6 x 1.6 um (`m=8`, 49 fF at tt), PMOS switch 4/0.15 to VDD, 200 kohm xhigh-poly plate resistor (0.35 x 35 um) to VSS | bit i loads both outputs of stage i mod 4 (stages 0 and 1 hold four units, 2 and 3 three). BAND_T high opens the switch (no inverter). An off plate averages 0 V and swings inside the rails (see failures). Period linear in b. The MIM is built of the vernier's sub-unit so that the two track at every corner: the kit's MIM grows its edges by 0.055 to 0.245 um, which a 4.6 um square and a 1.6 um square feel differently |
+| vernier (F19) | 16 sub-units: one 1.6 x 1.6 um MIM, PMOS switch 0.5/0.15 to VDD, no bleeder; BAND_V[j] on stage node j mod 8 (p0 n0 p1 n1 p2 n2 p3 n3) | the 15th band unit in sixteenths, for band moves while locked: band b with v sub-units off runs between b and b + 1, period linear in v; band 15 is the 14 units and all 16 sub-units off, the ring's top (the logic drives BAND_V all high there), so the search's 16 bands are the ring's whole range. No bleeder: a poly bleeder scaled to 8 x the unit's resistance carries 8 x its plate capacitance (poly's C.G is fixed by its sheet) and loaded an off sub-unit like a third of its MIM (top 1144 against 1220 MHz at tt, first try); with none an off plate rests on its switch's drain junction, and a switch of 8 sub-units settles within 30 ns of the step (tt, band 8, u 128, a deck that switches 8 sub-units at 50 ns, both directions, by hand; not a bench) |
 | buffer | B1 2/2 from p3 (2/2 dummy on n3), B2 4/6, B3 10/20 to CK, all VDD | the first PMOS, gated at 0..VR, stays off (\|Vt\| > VDD - VR). Its threshold sits near VR/2 for ~50 % duty |
 | loads | none in the cell: the CLK_OUT pin's 100 fF is in `cells/secal_analog.spice`, and the benches add 120 fF (the pin, the divider and prescaler inputs) | the drawn ring is the cell alone |
-| **wire loads** | `CW*` 24 fF on each of the 8 stage nodes, 3 fF on b1, 10 fF on CK | sized for a factor of 0.65: measured 0.6497 at tt (below). The drawn ring loses them |
+| wiring | none in the schematic: the ring is drawn (`layout/ring.py`, docs/layout.md) and every bench simulates its extraction (capacitance) | the schematic's wire loads (24 fF a stage node for a factor of 0.65) went with the drawing; the drawing keeps 0.626 to 0.649 of the bare speed at the top |
 
-Device count: 90 MOSFETs, 46 MIM capacitor instances (30 of them `m=8`), 30 resistors.
+Device count: 88 MOSFETs, 44 MIM capacitor instances (28 of them `m=8`), 28 resistors.
 
-The vernier as measured (`python3 benches/measure/osc.py --corner tt`, schematic with its wire
-loads, this issue): at u = 128 band 8 runs 519.3, 528.9, 538.9, 549.1 and 559.8 MHz with 0, 4, 8,
-12 and 16 sub-units off, against 560.6 MHz for band 9 with all on; band 14 runs 910.0, 963.4 and
-1021.5 MHz with 0, 8 and 16 off, against 1028.2 for band 15. The vernier's full step is 0.982 of the
-band unit's at band 8 and 0.949 at band 14 (`vernier_ratio` 0.966, `vernier_swap_pct` 5.07, its
-walk within 0.69 % of the band step of a line in period, `vernier_inl_pct`): the swap leaves 2 to 5 %
-of a band step, 0.14 to 0.35 % of f, one to three fine LSBs, which the logic learns like the
-sub-steps. The top (band 16, u = 255) is 1220 MHz and the bottom 278 MHz.
+The vernier as measured on the drawn ring, extracted (bench blocks in this issue's sign-off run of
+CI, tt): at u = 128 band 8 runs 550.2, 560.4, 571.1, 582.3 and 593.9 MHz with 0, 4, 8, 12 and 16
+sub-units off, against 598.5 MHz for band 9 with all on; band 13 runs 903.1, 953.5 and 1007.6 MHz
+with 0, 8 and 16 off, against 1021.5 for band 14. The vernier's full step is 0.912 of the band
+unit's at band 8 and 0.895 at band 13 (`vernier_ratio` 0.904; 0.914 at ss, 0.893 at ff), its walk
+within 0.93 % of the band step of a line in period (`vernier_inl_pct`): the swap leaves 9 to 11 %
+of a band step (`vernier_swap_pct` 10.5), which the logic learns like the sub-steps, its first
+estimate from the register MON[7:4]. The schematic before the drawing (with its wire loads, 15
+units and the vernier above them) left 2 to 5 %; the drawing widened it (its second round moved
+each switch beside its plate, which took the residual at ss from 12 to 14 % down to 8 to 10 %:
+docs/layout.md). The top (band 15, u = 255) is 1202.4 MHz and the bottom
+283.7 MHz at tt.
 
 ## DCR (`dcr DCR_EN FINE_T14..0 FINE_B3..0 DITH PROP9..0 BBUP VR VDD VSS`)
 
