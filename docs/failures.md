@@ -708,3 +708,20 @@
 - Tried: every swap at 2^-2 (held tt, lost one at ss, and one at ff with the mean ρ, where
   2^-3 holds all): reverted. Open: a swap residual the same at every band (the ring), or
   measured at more bands.
+
+## The walk's first swap on the drawn ring (this issue)
+- **What failed:** with the register field MON[7:4] at 9/256 (the swap's residual set for the
+  schematic ring's ρ = 0.966), all four of the model's band-edge ramps lost lock at the first swap on
+  the drawn ring's tt table (`python3 model/run.py ... --scenarios ramp`, by hand).
+- **Cause:** the drawn ring's swap leaves 9 to 11 % of a band step (ρ 0.89 to 0.91), which the field,
+  in 1/256 of a band, could not hold (at most 5.9 %); the first swap's compensation was off by about
+  6 % of a band step, 0.5 % of f.
+- **Fix:** the field counts in 1/128 of a band, default 12 (ρ 0.906, the drawn tt ring's 0.904): 0 of
+  4 tt ramps lost lock. ss and ff still lose 3 and 1 of 4 (`band_substeps` in signoff/pending).
+
+## The R2 fault patch no longer applied (this issue)
+- **What failed:** the first CI run of this issue (commit aed7ba6) ended SIGNOFF FAIL: the patch of
+  fault r2_clocked_prop did not apply to `rtl/secal_logic.sv`.
+- **Cause:** the DCO word to PSC now carries the vernier code, so the patched line had changed.
+- **Fix:** the patch regenerated against the new word (commit 0ebf98d); both faults caught in the
+  second CI run.
