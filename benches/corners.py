@@ -17,6 +17,16 @@ CORNERS = {
     "ff": dict(process="ff", vdd=1.89, temp=-40, res="low", cap="low"),
 }
 
+# crossings that the ranges allow, run once outside CI (make crossings): slow and cold, fast and
+# hot at the low supply, and the passives at their ends against typical transistors
+CROSSINGS = {
+    "ss_cold": dict(process="ss", vdd=1.71, temp=-40, res="high", cap="high"),
+    "ff_hot": dict(process="ff", vdd=1.71, temp=125, res="low", cap="low"),
+    "tt_rc_high": dict(process="tt", vdd=1.80, temp=25, res="high", cap="high"),
+    "tt_rc_low": dict(process="tt", vdd=1.80, temp=25, res="low", cap="low"),
+}
+CORNERS.update(CROSSINGS)
+
 
 def header_text(corner, seed=1, mismatch=False):
     c = CORNERS[corner]
