@@ -156,3 +156,14 @@ um that the clamp and buffer moves gave, halving them would gain about 1.3 %); t
 between columns cut to the 1.2 um that the MIM rules allow; node tracks over the device rows (the
 channel is now 3.7 um high, from 5.8); the switches' source metal cut like their drains' (it would
 add li resistance to an on switch, which the capacitance-only extraction would not show).
+
+## Planted fault
+
+The fault `band_plate_via` (`tests/faults/band_plate_via.patch`) stops every band switch's drain
+stack at met2, so the via2 under each band plate's met3 tab is missing. The 28 band plates then
+float, cut from their switches and bleeders. The drawing stays clean in both DRC decks (checked
+once on the patched GDS), so LVS is the check that must catch it. Its entry in `signoff/ring.toml`
+draws the GDS again from the patched script (`make layout`) and expects `lvs:ring` to fail. It
+does: 119 nets in the layout against 91 in the schematic, with the 28 plates and the 28 nets of
+switch drain and bleeder unmatched. `signoff run signoff/ring.toml -j 2` with the entry in place
+gives SIGNOFF PASS in 49 s, the fault caught by `lvs:ring`.
