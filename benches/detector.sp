@@ -1,116 +1,112 @@
 SECAL detector bench: static phase error of the bang-bang detector, searched from both sides (transistors, one mismatch sample)
-* The detector (pfd, arbiter, retimer) sits in a bang-bang search of its own. REF and FB are
-* 50 MHz edges of equal shape (tanh of a sine: 60 ps 10-90 % edges, 50 % duty) through equal
-* source resistances; FB is also FCLK (as in the loop, where both are the divider output: FCLK
-* falls half a period after FB rises, the strobe). FB lags REF by d (node d, 1 V = 100 ps).
-*
-* Two successive-approximation searches run one after the other in the same transient (so on the
-* same mismatch sample), design review F6:
-*   search a: from tau = +50 ps (FB late), cycles 1 to 2*ntest
-*   search b: from tau = -50 ps (FB early), cycles 2*ntest+1 to 4*ntest
-* Cycles alternate: a preset cycle with FB treset = 500 ps late (search a) or early (search b),
-* which leaves the detector holding that side's decision, then a test cycle with FB at the
-* search's tau. After each test's strobe, SGN moves tau against itself by step0 * ratio^j (test
-* j): SGN high (FB late) moves tau down. With step0 = 80 ps and ratio 0.5, ten tests reach
-* +-160 ps about the start and end within 0.16 ps of the point where the decision changes.
-* A detector that decides in every cycle ends at the same point from both sides. One that holds
-* its last decision over a dead zone [o - D, o + D] is always tested from the held side, so
-* search a ends at o - D and search b at o + D, and spe_ps reads |o| + D; a point beyond the
-* reach reads about 110 ps or more. Either fails the row when it passes 80 ps.
-*     thr_a_ps, thr_b_ps   the two ends (> 0: the detector balances with FB late)
-*     threshold_ps         their mean (the offset the model takes), hold_ps half their distance
-*     spe_ps               max(|thr_a_ps|, |thr_b_ps|)
-* Run by signoff at each corner with mismatch samples; alone: benches/measure/det.py.
+* Each test is one comparison in its own transient: REF rises at t0, FB (also FCLK) tau later,
+* and SGN is read after FCLK's fall, the strobe. Before each test the arbiter's output latch holds
+* the decision of its search's side (.ic on lu and ld): FB late for search a, which starts at
+* tau = +50 ps, FB early for search b, from -50 ps. SGN high moves tau down by 80 ps x 0.5^j,
+* low moves it up, ten tests a search. A detector that decides in every cycle ends at the same
+* point from both sides. One that holds its decision over a dead zone [o - D, o + D] is always
+* tested from the held side, so a ends at o - D and b at o + D, and spe_ps reads |o| + D.
 .include ../cells/bbpd.spice
 
-.param tper=20n       $ REF period (50 MHz)
-.param tedge=60p      $ 10-90 % edge time of REF and FB
-.param kedge={2.197/(2*3.14159265*tedge/tper)}
+.param held=1         $ latch before the test: 1 FB late (BBUP high), 0 FB early
+.param tedge=75p      $ 0-100 % edges of REF and FB (60 ps 10-90 %)
 .param rsrc=500       $ source resistance of REF and FB (a 4x logic driver)
-.param start=50p      $ the searches start at +start (a) and -start (b)
-.param treset=500p    $ FB offset of each preset cycle, on the search's own side
-.param step0=80p      $ first step of tau
-.param ratio=0.5      $ step ratio, test to test
-.param ntest=10       $ tests a search
-.param ctau=1p        $ tau nodes
-.param twin=2n        $ area of one update window (pulse of 1 V): the step's current flows in it
-.param tend={(4*ntest+0.9)*tper}
+.param t0=1n          $ REF's rising edge
+.param thalf=10n      $ half period at 50 MHz: FCLK falls, and the retimer samples, thalf after FB rises
+.csparam vsup={vdd}
+.csparam tedge={tedge}
+.csparam t0={t0}
+.csparam thalf={thalf}
 
 Vdd vdd 0 {vdd}
-Vrstb rstb 0 pwl(0 0 4n 0 4.1n {vdd})
-* REF: rising edges at k*tper; FB: the same shape, d later
-Bref refs 0 V={vdd}/2*(1+tanh({kedge}*sin(2*3.14159265*time/{tper})))
-Bfb fbs 0 V={vdd}/2*(1+tanh({kedge}*sin(2*3.14159265*(time-v(d)*100p)/{tper})))
+Vrstb rstb 0 pwl(0 0 0.3n 0 0.4n {vdd})
+Vref refs 0 pulse(0 {vdd} {t0} {tedge} {tedge} {thalf-tedge} {2*thalf})
+Vfb fbs 0 pulse(0 {vdd} {t0} {tedge} {tedge} {thalf-tedge} {2*thalf})
 Rref refs ref {rsrc}
 Rfb fbs fb {rsrc}
 
-* --- the schedule; every change falls at 0.75 of a cycle (FB low, after the strobe)
-* m = 1 in preset cycles (odd), 0 in test cycles (even): low from 1.75 to 2.75 tper, period 2 tper
-Vm m 0 pulse(1 0 {1.75*tper} 0.1n 0.1n {tper-0.1n} {2*tper})
-* side = +1 for search a, -1 for search b (switches after the last test of a has moved tau a)
-Vside side 0 pwl(0 1 {(2*ntest+0.85)*tper} 1 {(2*ntest+0.85)*tper+0.1n} -1)
-* update window after each test's strobe: 0.7 tper + 2.2 ns in every test cycle
-Vw w 0 pulse(0 1 {2.7*tper} 0.2n 0.2n {twin-0.2n} {2*tper})
-* FB lag: the side's preset offset, or the active search's tau
-Bd d 0 V=v(m)*v(side)*{treset/100p} + (1-v(m))*((1+v(side))/2*v(taua) + (1-v(side))/2*v(taub))
-* the searches: in each window, tau moves by -step_j x (2 SGN/vdd - 1) (units of 100 ps);
-* j counts the tests of each search from 0
-Bta 0 taua I={ctau/twin}*v(w)*(1+v(side))/2*{step0/100p}*exp(ln({ratio})*floor((time-2*{tper})/(2*{tper})))*(1-2*v(sgn)/{vdd})
-Btb 0 taub I={ctau/twin}*v(w)*(1-v(side))/2*{step0/100p}*exp(ln({ratio})*floor((time-(2*{ntest}+2)*{tper})/(2*{tper})))*(1-2*v(sgn)/{vdd})
-Cta taua 0 {ctau}
-Ctb taub 0 {ctau}
-
-* --- the detector; FCLK = FB
 Xdet ref fb rstb fb rup rdn sgn bbup bbdn vdd 0 bbpd
-* loads: the logic's inputs and wiring
-Crup rup 0 5f
-Crdn rdn 0 5f
-Csgn sgn 0 5f
-* BBUP drives the DCR's proportional legs, each at its own gate by NAND(PROP[k], BBUP): ten
-* minimum NAND2 (P 0.84, N 0.84 in series, BBUP's NMOS next to the output) lumped as one of ten
-* times the width, every PROP bit high (the largest load: 22 fF against 14 fF with every bit
-* low, by charge at tt), each output on its leg's gate (~2 fF, 20 fF lumped); ~20 fF of wire to
-* the bank (estimate until the DCR is drawn). BBDN goes to the retimer only: wire.
-Vprop prop 0 {vdd}
-XLp1 nlo bbup vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15
-XLp2 nlo prop vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15
-XLn1 nlo bbup nlx 0 sky130_fd_pr__nfet_01v8 w=8.4 l=0.15
-XLn2 nlx prop 0 0 sky130_fd_pr__nfet_01v8 w=8.4 l=0.15
-Cleg nlo 0 20f
-Cbbup bbup 0 20f
-Cbbdn bbdn 0 3f
-* probes of the schedule for the control section
-Vptend ptend 0 {tend}
-Vptmid ptmid 0 {(2*ntest+0.83)*tper}
+.ic v(xdet.xarb.lu)={held*vdd} v(xdet.xarb.ld)={(1-held)*vdd}
 
-.ic v(taua)={start/100p} v(taub)={-start/100p}
-* reltol 1e-4: the edges are smooth sources without breakpoints; at the default 1e-3 the step
-* placement on them moved a decision by up to 4 ps (docs/failures.md). Largest step 100 ps: the
-* ends moved by at most 0.31 ps against 50 ps (three mismatch samples at tt), in 0.7 of the time;
-* 200 ps moved them by up to 0.9 ps.
-.option reltol=1e-4
-.tran 10p {tend} 0 100p
+* RUP, RDN, SGN: a D pin of sky130_fd_sc_hd__dfrtp_1 (2.0 fF) and 150 um of met1 at 0.17 fF/um
+Crup rup 0 28f
+Crdn rdn 0 28f
+Csgn sgn 0 28f
+
+* BBUP load: the DCR's proportional gates, NAND(PROP[k], BBUP) of legs 9 to 0 with every PROP
+* bit high, each output on its leg's gate, and 20 fF of wire to the bank (115 um of met1). It
+* stands for the dcr instance, which doubled the run time; benches/measure/det.py holds its
+* charge to the dcr's own on every run (bbup_load_ratio).
+Vvr vr 0 {0.85*vdd}
+XP9NA pb9 vdd pn9 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XP9NB pn9 bbup 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XP9PA pb9 bbup vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XP9PB pb9 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMP9 vr pb9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
+XP8NA pb8 vdd pn8 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XP8NB pn8 bbup 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XP8PA pb8 bbup vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XP8PB pb8 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMP8 vr pb8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
+XP7NA pb7 vdd pn7 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP7NB pn7 bbup 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP7PA pb7 bbup vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP7PB pb7 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP7 vr pb7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
+* legs 6 to 0: minimum NAND2, lumped as one of seven times the width; legs 6 to 4 are 7 units,
+* legs 3 to 0 minimum switches
+XPLNA pbl vdd pnl 0 sky130_fd_pr__nfet_01v8 w=2.94 l=0.15 ad=0.8526 as=0.8526 pd=6.46 ps=6.46
+XPLNB pnl bbup 0 0 sky130_fd_pr__nfet_01v8 w=2.94 l=0.15 ad=0.8526 as=0.8526 pd=6.46 ps=6.46
+XPLPA pbl bbup vdd vdd sky130_fd_pr__pfet_01v8 w=2.94 l=0.15 ad=0.8526 as=0.8526 pd=6.46 ps=6.46
+XPLPB pbl vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2.94 l=0.15 ad=0.8526 as=0.8526 pd=6.46 ps=6.46
+XMPL vr pbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=7
+XMPS vr pbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
+Cbbup bbup 0 20f
+
+.option reltol=1e-3
 
 .control
-run
-meas tran t_end find v(ptend) at=1n
-meas tran t_mid find v(ptmid) at=1n
-meas tran ta_mid find v(taua) at=$&t_mid
-meas tran ta_end find v(taua) at=$&t_end
-meas tran tb_end find v(taub) at=$&t_end
-let thr_a_ps = ta_end * 100
-let thr_b_ps = tb_end * 100
-* search a must have ended before search b began
-let a_moved_ps = abs(ta_end - ta_mid) * 100
+save v(sgn)
+setplot new
+set search = $curplot
+let width = thalf - tedge
+let period = 2 * thalf
+let tstop = t0 + thalf + 1.5n
+let tests = 10
+let side = 0
+while side < 2
+  if side = 1
+    alterparam held = 0
+    reset
+  end
+  let tau = 50 - 100 * side
+  let step = 80
+  let j = 0
+  while j < tests
+    let delay = t0 + tau * 1e-12
+    alter @vfb[pulse] = [ 0 $&vsup $&delay $&tedge $&tedge $&width $&period ]
+    tran 2p $&tstop 0 1n
+    let sg = v(sgn)[length(v(sgn)) - 1]
+    set late = "$&sg"
+    set done = $curplot
+    setplot $search
+    destroy $done
+    let tau = tau - step * (2 * ($late gt vsup / 2) - 1)
+    let step = step / 2
+    let j = j + 1
+  end
+  if side = 0
+    let thr_a_ps = tau
+  else
+    let thr_b_ps = tau
+  end
+  let side = side + 1
+end
 let threshold_ps = (thr_a_ps + thr_b_ps) / 2
 let hold_ps = (thr_b_ps - thr_a_ps) / 2
-let spe_ps = abs(thr_a_ps)
-if abs(thr_b_ps) > spe_ps
-  let spe_ps = abs(thr_b_ps)
-end
+let spe_ps = max(abs(thr_a_ps), abs(thr_b_ps))
 echo "thr_a_ps = $&thr_a_ps"
 echo "thr_b_ps = $&thr_b_ps"
-echo "a_moved_ps = $&a_moved_ps"
 echo "threshold_ps = $&threshold_ps"
 echo "hold_ps = $&hold_ps"
 echo "spe_ps = $&spe_ps"

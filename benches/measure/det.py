@@ -56,6 +56,7 @@ DETECTOR_DECK = os.path.join(ROOT, "benches", "detector.sp")
 RETIMER_DECK = os.path.join(ROOT, "benches", "retimer.sp")
 META_DT_PS = [10, 3, 1, 0.3, 0.1, 0.03, 0.01]
 HOLD_CHECK_PS = 50   # the F6 check's arbiter copy holds for leads under this
+BBUP_LOAD_TOLERANCE = 0.15   # detector.sp's copy of the dcr's BBUP gates against the dcr
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n"
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 
@@ -106,6 +107,57 @@ def run(workdir, name, text, want):
     return {w: found[w] for w in want}
 
 
+def dcr_load(netlist, bbup="bbup", vdd="vdd"):
+    """The netlist's dcr as BBUP's load, its pins wired by name: every PROP bit high (the largest
+    load), the fine code mid-scale, DITH low, DCR_EN high and VR held at 0.85 VDD."""
+    ports = dcr_ports(netlist)
+    thermometer = sorted(int(p[6:]) for p in ports if p.startswith("FINE_T"))
+    nets = []
+    for port in ports:
+        if port.startswith("PROP") or port in ("DCR_EN", "VDD"):
+            nets.append(vdd)
+        elif port.startswith("FINE_T"):
+            nets.append(vdd if int(port[6:]) < (len(thermometer) + 1) // 2 else "0")
+        elif port.startswith("FINE_B") or port in ("DITH", "VSS"):
+            nets.append("0")
+        elif port in ("BBUP", "VR"):
+            nets.append({"BBUP": bbup, "VR": "dcr_vr"}[port])
+        else:
+            raise SimError(f"dcr port {port} has no connection in the BBUP load")
+    return (f"Xdcr {' '.join(nets)} dcr\n"
+            "Vdcr_vr dcr_vr 0 {0.85*vdd}\n")
+
+
+def bbup_copy():
+    """benches/detector.sp's stand-in for the dcr: its lines from Vvr to the last device."""
+    lines = open(DETECTOR_DECK).read().split("\n")
+    start = next(k for k, l in enumerate(lines) if l.startswith("Vvr "))
+    end = next(k for k, l in enumerate(lines) if l.startswith("Cbbup "))
+    return [l for l in lines[start:end] if not l.startswith("*")]
+
+
+def deck_bbup_load(header, netlist):
+    """Charge that a BBUP edge draws into the dcr and into detector.sp's copy of its gates."""
+    copy = [re.sub(r"\bbbup\b", "bb_copy", re.sub(r"\bvr\b", "vr_copy", l)) for l in bbup_copy()]
+    return head(header, netlist, "BBUP load: the dcr against detector.sp's copy") + f"""
+Vdd vdd 0 {{vdd}}
+Vb1 bb_dcr 0 pwl(0 0 1n 0 1.1n {{vdd}} 5n {{vdd}} 5.1n 0)
+Vb2 bb_copy 0 pwl(0 0 1n 0 1.1n {{vdd}} 5n {{vdd}} 5.1n 0)
+{dcr_load(netlist, "bb_dcr")}{chr(10).join(copy)}
+.tran 2p 9n 0 20p
+.control
+run
+meas tran q_dcr integ i(vb1) from=0.5n to=4n
+meas tran q_copy integ i(vb2) from=0.5n to=4n
+let bbup_q_dcr_fc = -q_dcr * 1e15
+let bbup_q_copy_fc = -q_copy * 1e15
+echo "bbup_q_dcr_fc = $&bbup_q_dcr_fc"
+echo "bbup_q_copy_fc = $&bbup_q_copy_fc"
+.endc
+.end
+"""
+
+
 def deck_offset(header, netlist):
     return head(header, netlist, "offset: benches/detector.sp") + body_of(DETECTOR_DECK)
 
@@ -113,23 +165,32 @@ def deck_offset(header, netlist):
 def deck_r3(header, netlist, dt_ps=1, width_ps=150):
     tw = max(width_ps - 40, 10)   # 50 % width = flat top + one 40 ps edge
     return (head(header, netlist, f"R3: benches/retimer.sp, dt {dt_ps} ps, {width_ps} ps pulses")
-            + body_of(RETIMER_DECK, dt=f"{dt_ps}p", tw=f"{tw}p"))
+            + dcr_load(netlist) + body_of(RETIMER_DECK, dt=f"{dt_ps}p", tw=f"{tw}p"))
+
+
+# REF's load besides the PFD: the logic's REF clock pin (sky130_fd_sc_hd__dfrtp_1 CLK, 1.79 fF at
+# tt) and 150 um of met3, the flow's clock layer, at 0.215 fF/um
+REF_PIN_LOAD = "34f"
+# REF_IN's source: a CMOS driver of about 2x strength
+REF_IN_SOURCE = "1k"
 
 
 def deck_pfd(header, netlist):
     return head(header, netlist, "pfd: least width, reset time, RSTB") + """
 Vdd vdd 0 {vdd}
 * REF and FB together at 10 ns and 30 ns (RSTB high from 4 ns); at 50 ns with RSTB low
-Vref ref 0 pulse(0 {vdd} 10n 60p 60p 9.94n 20n)
-Vfb fb 0 pulse(0 {vdd} 10n 60p 60p 9.94n 20n)
+Vref refs 0 pulse(0 {vdd} 10n 75p 75p 9.925n 20n)
+Vfb fbs 0 pulse(0 {vdd} 10n 75p 75p 9.925n 20n)
+Rref refs ref 500
+Rfb fbs fb 500
 Vrstb rstb 0 pwl(0 0 4n 0 4.05n {vdd} 45n {vdd} 45.05n 0)
 X1 ref fb rstb up dn vdd 0 pfd
-* loads: the arbiter's and the retimer's inputs are in the cell's wire load; wiring to them
-Cu up 0 2f
-Cd dn 0 2f
-.tran 1p 60n 0 5p
+* loads: the arbiter and the retimer, FCLK = FB
+Xarb up dn bbup bbdn vdd 0 arbiter
+Xret up dn bbup bbdn fb rup rdn sgn vdd 0 retimer
+Cbbup bbup 0 20f
+.tran 1p 60n 0 20p
 .control
-set num_threads=1
 run
 meas tran vsup find v(vdd) at=1n
 let vh = vsup / 2
@@ -150,37 +211,46 @@ echo "pfd_rstb_ok = $&pfd_rstb_ok"
 """
 
 
-def deck_refbuf(header, netlist, edge_ns):
-    return head(header, netlist, f"refbuf: delay, {edge_ns} ns edges") + f"""
-Vdd vdd 0 {{vdd}}
-Vin in 0 pulse(0 {{vdd}} 2n {edge_ns}n {edge_ns}n {{10n-{edge_ns}n}} 20n)
+def refbuf_bench(source):
+    """REF_IN through its source, and OUT on the PFD's REF input and the logic's clock pin."""
+    return f"""Vdd vdd 0 {{vdd}}
+{source}
+Rin ins in {REF_IN_SOURCE}
 X1 in out vdd 0 refbuf
-* the PFD's REF input and the REF logic clock pin
-Cl out 0 10f
-.tran 2p 44n 0 10p
+Xpfd out fb vdd up dn vdd 0 pfd
+Clogic out 0 {REF_PIN_LOAD}
+"""
+
+
+def deck_refbuf(header, netlist, edge_ns):
+    source = f"Vin ins 0 pulse(0 {{vdd}} 2n {edge_ns}n {edge_ns}n {{10n-{edge_ns}n}} 20n)"
+    return head(header, netlist, f"refbuf: delay, {edge_ns} ns edges") + refbuf_bench(source) + f"""
+* FB about 0.3 ns after REF, so the PFD resets as in lock
+Vfb fbs 0 pulse(0 {{vdd}} {2 + edge_ns / 2 + 0.3:.3f}n 75p 75p 9.925n 20n)
+Rfb fbs fb 500
+.tran 2p 40n 0 10p
 .control
-set num_threads=1
 run
 meas tran vsup find v(vdd) at=1n
 let vh = vsup / 2
 meas tran tdr trig v(in) val=$&vh rise=2 targ v(out) val=$&vh rise=2
 meas tran tdf trig v(in) val=$&vh fall=2 targ v(out) val=$&vh fall=2
+meas tran tsr trig v(ins) val=$&vh rise=2 targ v(out) val=$&vh rise=2
 let d_ns = max(tdr, tdf) * 1e9
+let d_src_ns = tsr * 1e9
 echo "d_ns = $&d_ns"
+echo "d_src_ns = $&d_src_ns"
 .endc
 .end
 """
 
 
 def deck_refbuf_hyst(header, netlist):
-    return head(header, netlist, "refbuf: trip points on slow ramps") + """
-Vdd vdd 0 {vdd}
-Vin in 0 pwl(0 0 100n {vdd} 200n 0)
-X1 in out vdd 0 refbuf
-Cl out 0 10f
+    source = "Vin ins 0 pwl(0 0 100n {vdd} 200n 0)"
+    return head(header, netlist, "refbuf: trip points on slow ramps") + refbuf_bench(source) + """
+Vfb fb 0 0
 .tran 0.1n 200n
 .control
-set num_threads=1
 run
 meas tran vsup find v(vdd) at=1n
 let vh = vsup / 2
@@ -194,38 +264,34 @@ echo "hyst_mv = $&hyst_mv"
 
 
 def deck_power(header, netlist, t_align_ns):
+    # FB: 75 ps ramps, +-50 ps about REF's edge (REF_IN's plus the refbuf's measured delay), the
+    # sign changing every cycle
+    points = ["0 0"]
+    for k in range(1, 12):
+        rise = 20 * k + t_align_ns + (0.05 if k % 2 else -0.05)
+        points += [f"{rise:.4f}n 0", f"{rise + 0.075:.4f}n {{vdd}}",
+                   f"{rise + 10:.4f}n {{vdd}}", f"{rise + 10.075:.4f}n 0"]
     return head(header, netlist, "refbuf + detector power, 50 MHz near lock") + f"""
 .include {BBPD}
-.param tedge=60p
-.param kedge={{2.197/(2*3.14159265*tedge/20n)}}
 Vdda vdda 0 {{vdd}}
 Vddd vddd 0 {{vdd}}
+Vdd vdd 0 {{vdd}}
 Vrstb rstb 0 pwl(0 0 4n 0 4.1n {{vdd}})
-* REF_IN: 0.2 ns CMOS edges into refbuf; FB: 60 ps edges, +-50 ps about REF's edge (REF_IN's
-* plus the measured refbuf delay), the sign changing every cycle (tau, 1 V = 100 ps)
-Vin refin 0 pulse(0 {{vdd}} 19.9n 0.2n 0.2n 9.8n 20n)
+* REF_IN: 0.2 ns CMOS edges into refbuf
+Vin refins 0 pulse(0 {{vdd}} 19.9n 0.2n 0.2n 9.8n 20n)
+Rin refins refin {REF_IN_SOURCE}
 Xrb refin ref vdda 0 refbuf
-Vtau tau 0 pulse(-0.5 0.5 15n 0.1n 0.1n 19.9n 40n)
-Bfb fbs 0 V={{vdd}}/2*(1+tanh({{kedge}}*sin(2*3.14159265*(time-{t_align_ns:.6f}n-v(tau)*100p)/20n)))
+Clogic ref 0 {REF_PIN_LOAD}
+Vfb fbs 0 pwl({" ".join(points)})
 Rfb fbs fb 500
 Xdet ref fb rstb fb rup rdn sgn bbup bbdn vddd 0 bbpd
-Crup rup 0 5f
-Crdn rdn 0 5f
-Csgn sgn 0 5f
-* BBUP drives the DCR's proportional legs, each at its own gate by NAND(PROP[k], BBUP): ten
-* minimum NAND2 lumped as one of ten times the width, every PROP bit high (the largest load),
-* and ~20 fF of wire (estimate); BBDN goes to the retimer only (as in benches/detector.sp)
-Vprop prop 0 {{vdd}}
-XLp1 nlo bbup vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15
-XLp2 nlo prop vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15
-XLn1 nlo bbup nlx 0 sky130_fd_pr__nfet_01v8 w=8.4 l=0.15
-XLn2 nlx prop 0 0 sky130_fd_pr__nfet_01v8 w=8.4 l=0.15
-Cleg nlo 0 20f
-Cbbup bbup 0 20f
-Cbbdn bbdn 0 3f
-.tran 5p 220n 0 20p
+Crup rup 0 28f
+Crdn rdn 0 28f
+Csgn sgn 0 28f
+* BBUP: the dcr on its own supply (vdd), and 20 fF of wire to its bank
+{dcr_load(netlist)}Cbbup bbup 0 20f
+.tran 5p 220n 0 100p
 .control
-set num_threads=1
 run
 meas tran vsup find v(vdda) at=1n
 meas tran ia avg i(vdda) from=60n to=220n
@@ -249,12 +315,13 @@ def measure(header, netlist, workdir, corner, jobs=2):
         f.write(SPICEINIT)
     jobs_list = {
         "offset": (deck_offset(header, netlist),
-                   ["threshold_ps", "hold_ps", "spe_ps", "thr_a_ps", "thr_b_ps", "a_moved_ps"]),
+                   ["threshold_ps", "hold_ps", "spe_ps", "thr_a_ps", "thr_b_ps"]),
         "pfd": (deck_pfd(header, netlist), ["pfd_min_pulse_ps", "pfd_reset_ns", "pfd_rstb_ok"]),
         "refbuf_slow": (deck_refbuf(header, netlist, 2.0), ["d_ns"]),
-        "refbuf_fast": (deck_refbuf(header, netlist, 0.2), ["d_ns"]),
+        "refbuf_fast": (deck_refbuf(header, netlist, 0.2), ["d_ns", "d_src_ns"]),
         "refbuf_hyst": (deck_refbuf_hyst(header, netlist), ["hyst_mv"]),
         "r3": (deck_r3(header, netlist), ["r3_fail", "r3_ok"]),
+        "bbup_load": (deck_bbup_load(header, netlist), ["bbup_q_dcr_fc", "bbup_q_copy_fc"]),
     }
     jobs_list["f6_hold"] = (hold_deck(header, workdir, HOLD_CHECK_PS),
                             ["thr_a_ps", "thr_b_ps", "hold_ps", "spe_ps"])
@@ -262,7 +329,7 @@ def measure(header, netlist, workdir, corner, jobs=2):
         futs = {k: pool.submit(run, workdir, k, text, want) for k, (text, want) in jobs_list.items()}
         res = {k: f.result() for k, f in futs.items()}
     width = res["pfd"]["pfd_min_pulse_ps"]
-    t_align = res["refbuf_fast"]["d_ns"]
+    t_align = res["refbuf_fast"]["d_src_ns"]
     # meta window: the arbiter and retimer with the PFD's least pulses, dt apart, both orders
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futs = {dt: pool.submit(run, workdir, f"meta_{dt:g}ps", deck_r3(header, netlist, dt, width),
@@ -271,8 +338,10 @@ def measure(header, netlist, workdir, corner, jobs=2):
                            ["p_mw", "p_refbuf_mw", "p_det_mw", "sgn_toggles"])
         meta = {dt: f.result()["r3_fail"] for dt, f in futs.items()}
         res["power"] = fpow.result()
-    if res["offset"]["a_moved_ps"] > 0.001:
-        raise SimError("detector deck: search a moved after search b began (the schedule broke)")
+    load = res["bbup_load"]["bbup_q_copy_fc"] / res["bbup_load"]["bbup_q_dcr_fc"]
+    if abs(load - 1) > BBUP_LOAD_TOLERANCE:
+        raise SimError(f"benches/detector.sp: its copy of the dcr's BBUP gates draws {load:.2f} of the "
+                       "dcr's charge; copy the dcr's NAND(PROP[k], BBUP) gates into it again")
     if res["f6_hold"]["hold_ps"] < HOLD_CHECK_PS:
         raise SimError(f"detector deck: an arbiter that holds for leads under {HOLD_CHECK_PS} ps "
                        f"read a dead zone of only {res['f6_hold']['hold_ps']:.1f} ps (F6)")
@@ -300,7 +369,76 @@ def measure(header, netlist, workdir, corner, jobs=2):
         "r3_ok": int(res["r3"]["r3_ok"]),
         "r3_fail": int(res["r3"]["r3_fail"]),
         "f6_hold_ps": res["f6_hold"]["hold_ps"],
+        "bbup_load_ratio": load,
     }
+
+
+def subckt_lines(netlist, cell):
+    """The lines of `.subckt cell ... .ends` in the netlist, continuation lines joined."""
+    out, on = [], False
+    for line in open(netlist).read().split("\n"):
+        if re.match(rf"(?i)^\.subckt\s+{cell}\s", line):
+            on = True
+        if on:
+            if line.startswith("+") and out:
+                out[-1] += " " + line[1:]
+            else:
+                out.append(line)
+            if re.match(r"(?i)^\.ends", line):
+                return out
+    raise SimError(f"no .subckt {cell} in {netlist}")
+
+
+CAP_INPUTS = {"refbuf": ["IN"], "pfd": ["REF", "FB", "RSTB"], "arbiter": ["UP", "DN"],
+              "retimer": ["UP", "DN", "BBUP", "BBDN", "FCLK"]}
+CAP_BIASES = 7
+WIRE_FACTOR = 0.55   # wire load over device capacitance, for an extraction factor of 0.65
+
+
+def net_caps(header, netlist, workdir, cell, vdd):
+    """Device capacitance of every net of a leaf, its wire loads left out: each net in turn at
+    CAP_BIASES voltages over the swing, every other net held at its operating point (inputs all
+    low, then all high), and C = -Im(I) / omega at 100 MHz. Returns {net: fF}, the mean."""
+    body = [l for l in subckt_lines(netlist, cell)[1:-1]
+            if l.strip() and not l.startswith("*") and not re.match(r"(?i)^C", l)]
+    nets = []
+    for line in body:
+        words = line.split(";")[0].split()
+        model = next(k for k, w in enumerate(words) if w.startswith("sky130_fd_pr__"))
+        nets += [n for n in words[1:model] if n not in nets and n not in ("VDD", "VSS")]
+    inputs = CAP_INPUTS[cell]
+    sums = {n: 0.0 for n in nets}
+    for level in (0.0, vdd):
+        drive = [f"V{n} {n} 0 {vdd if n == 'RSTB' else level}" for n in inputs]
+        deck = (head(header, netlist, f"{cell}: operating point, inputs at {level} V")
+                + "\n".join(body + ["Vdd VDD 0 {vdd}", "Vss VSS 0 0"] + drive)
+                + "\n.control\nop\n" + "".join(f"echo \"op_{n} = $&v({n})\"\n" for n in nets)
+                + ".endc\n.end\n")
+        op = run(workdir, f"caps_{cell}_op{level:g}", deck, [f"op_{n}".lower() for n in nets])
+        pin = [f"Vx{n} {n} 0 dc {op['op_' + n.lower()]:.4f} ac 0" for n in nets if n not in inputs]
+        pin += [f"Vx{n} {n} 0 dc {vdd if n == 'RSTB' else level} ac 0" for n in inputs]
+        ctl = []
+        for n in nets:
+            ctl.append(f"alter vx{n} acmag = 1")
+            for k in range(CAP_BIASES):
+                ctl += [f"alter vx{n} dc = {vdd * k / (CAP_BIASES - 1):.4f}", "ac lin 1 1e8 1e8",
+                        f"let c = -imag(i(vx{n})) / (2 * pi * 1e8) * 1e15",
+                        f"echo \"c_{n}_{k} = $&c\""]
+            ctl += [f"alter vx{n} dc = {op.get('op_' + n.lower(), level):.4f}",
+                    f"alter vx{n} acmag = 0"]
+        deck = (head(header, netlist, f"{cell}: net capacitance, inputs at {level} V")
+                + "\n".join(body + ["Vdd VDD 0 {vdd}", "Vss VSS 0 0"] + pin)
+                + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
+        want = [f"c_{n}_{k}".lower() for n in nets for k in range(CAP_BIASES)]
+        c = run(workdir, f"caps_{cell}_{level:g}", deck, want)
+        for n in nets:
+            sums[n] += sum(c[f"c_{n}_{k}".lower()] for k in range(CAP_BIASES)) / CAP_BIASES / 2
+    return sums
+
+
+def dcr_ports(netlist):
+    """Port names of the netlist's dcr, in order."""
+    return subckt_lines(netlist, "dcr")[0].split()[2:]
 
 
 def hold_arbiter(td_ps):
@@ -311,7 +449,7 @@ def hold_arbiter(td_ps):
     decision. The delays are R = 1k into C (the 50 % point of a step at td)."""
     text = open(os.path.join(ROOT, "cells", "arbiter.spice")).read()
     keep = [l for l in text.split("\n")
-            if not re.match(r"^X(Pa|Na|Pb|Nb|Ps|Ns)\d", l) and not re.match(r"^Cwn[12] ", l)]
+            if not re.match(r"^X(Pa|Na|Pb|Nb|Ps|Ns)\d", l) and not re.match(r"^Cwn[12ab] ", l)]
     cf = td_ps / 0.693
 
     def hi(n):
@@ -324,7 +462,7 @@ def hold_arbiter(td_ps):
            "Bhd hd VSS V=v(DN,VSS)", "Rhd hd dnd 1k", f"Chd dnd VSS {cf:.2f}f",
            f"Bs1 s1 VSS V=v(VDD,VSS)*{hi('UP')}*{hi('upd')}*{lo('DN')}*{lo('dnd')}",
            f"Bs2 s2 VSS V=v(VDD,VSS)*{hi('DN')}*{hi('dnd')}*{lo('UP')}*{lo('upd')}"]
-    k = next(n for n, l in enumerate(keep) if l.startswith("* --- NOR latch"))
+    k = next(n for n, l in enumerate(keep) if l.startswith("XPl "))
     return "\n".join(keep[:k] + beh + keep[k:])
 
 
@@ -350,26 +488,24 @@ def plot_search(header, netlist, workdir, path, jobs=2):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     name = "search"
-    dat = os.path.join(workdir, name + ".dat")
-    text = (head(header, netlist, "the detector bench's two searches") + body_of(DETECTOR_DECK)
-            ).replace("\nrun\n", f"\nrun\nwrdata {dat} v(taua) v(taub)\n", 1)
+    text = head(header, netlist, "the detector bench's two searches") + body_of(DETECTOR_DECK)
+    text = text.replace("    tran 2p", '    echo "search $&side $&j $&tau"\n    tran 2p', 1)
     r = run(workdir, name, text, ["thr_a_ps", "thr_b_ps", "spe_ps"])
-    rows = [[float(x) for x in l.split()] for l in open(dat) if l.strip()]
-    tper, ntest = 20e-9, 10
-
-    def at(t, col):
-        k = min(range(len(rows)), key=lambda i: abs(rows[i][0] - t))
-        return 100 * rows[k][col]
-    # tau of test j: search a tests in cycles 2 + 2j, search b in 2 ntest + 2 + 2j (mid-cycle);
-    # the last point is the end
-    ja = [at((2 + 2 * j + 0.3) * tper, 1) for j in range(ntest)] + [r["thr_a_ps"]]
-    jb = [at((2 * ntest + 2 + 2 * j + 0.3) * tper, 3) for j in range(ntest)] + [r["thr_b_ps"]]
+    taus = {0: [], 1: []}
+    for line in open(os.path.join(workdir, name + ".log")):
+        if line.startswith("search "):
+            side, _, tau = line.split()[1:4]
+            taus[int(float(side))].append(float(tau))
+    ja = taus[0] + [r["thr_a_ps"]]
+    jb = taus[1] + [r["thr_b_ps"]]
+    if len(ja) != len(jb) or len(ja) < 2:
+        raise SimError(f"{name}: the log has no test of the searches")
     fig, ax = plt.subplots(figsize=(5.2, 3.0), dpi=110)
-    ax.plot(range(ntest + 1), ja, "o-", ms=3, lw=1.2,
-            label=f"a: from +50 ps after FB-late presets, end {r['thr_a_ps']:+.2f} ps")
-    ax.plot(range(ntest + 1), jb, "s-", ms=3, lw=1.2,
-            label=f"b: from -50 ps after FB-early presets, end {r['thr_b_ps']:+.2f} ps")
-    ax.set_xlabel("test (one every second 50 MHz cycle)")
+    ax.plot(range(len(ja)), ja, "o-", ms=3, lw=1.2,
+            label=f"a: from +50 ps, FB-late decision held, end {r['thr_a_ps']:+.2f} ps")
+    ax.plot(range(len(jb)), jb, "s-", ms=3, lw=1.2,
+            label=f"b: from -50 ps, FB-early decision held, end {r['thr_b_ps']:+.2f} ps")
+    ax.set_xlabel("test (one comparison each)")
     ax.set_ylabel("FB lag tau (ps)")
     ax.set_title(f"Detector bench: both searches, spe_ps = {r['spe_ps']:.2f}", fontsize=9)
     ax.grid(alpha=0.3)
@@ -388,12 +524,14 @@ def main():
     ap.add_argument("--hold", type=float, metavar="TD_PS",
                     help="only the dead-zone check: the detector bench on an arbiter copy that "
                          "holds its decision for leads under TD_PS (design review F6)")
+    ap.add_argument("--net-caps", choices=LEAVES, metavar="CELL",
+                    help="only each net's device capacitance in CELL and its wire load (0.55 x)")
     args = ap.parse_args()
     t0 = time.time()
     workdir = os.path.join(ROOT, args.dir, args.corner)
     os.makedirs(workdir, exist_ok=True)
     header = corners.write_header(args.corner, os.path.join(workdir, "header.spice"))
-    netlist = corners.write_netlist(LEAVES, os.path.join(workdir, "cells.spice"), ROOT)
+    netlist = corners.write_netlist(LEAVES + ["dcr"], os.path.join(workdir, "cells.spice"), ROOT)
     if args.hold is not None:
         with open(os.path.join(workdir, ".spiceinit"), "w") as f:
             f.write(SPICEINIT)
@@ -401,6 +539,13 @@ def main():
         for k, v in r.items():
             print(f"hold copy td {args.hold:g} ps: {k} = {v:.4g}")
         print(f"det hold check wall time {time.time() - t0:.0f} s")
+        return
+    if args.net_caps:
+        with open(os.path.join(workdir, ".spiceinit"), "w") as f:
+            f.write(SPICEINIT)
+        caps = net_caps(header, netlist, workdir, args.net_caps, corners.CORNERS[args.corner]["vdd"])
+        for net, c in caps.items():
+            print(f"{args.net_caps} {net}: devices {c:.2f} fF, wire load {WIRE_FACTOR * c:.2g} fF")
         return
     if args.plot:
         with open(os.path.join(workdir, ".spiceinit"), "w") as f:
