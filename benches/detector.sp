@@ -10,7 +10,7 @@ SECAL detector bench: static phase error of the bang-bang detector, searched fro
 
 .param held=1         $ latch before the test: 1 FB late (BBUP high), 0 FB early
 .param tedge=75p      $ 0-100 % edges of REF and FB (60 ps 10-90 %)
-.param rsrc=500       $ source resistance of REF and FB (a 4x logic driver)
+.param rsrc=500       $ source resistance of REF, FB and RSTB (a 4x logic driver)
 .param t0=1n          $ REF's rising edge
 .param thalf=10n      $ half period at 50 MHz: FCLK falls, and the retimer samples, thalf after FB rises
 .csparam vsup={vdd}
@@ -19,7 +19,8 @@ SECAL detector bench: static phase error of the bang-bang detector, searched fro
 .csparam thalf={thalf}
 
 Vdd vdd 0 {vdd}
-Vrstb rstb 0 pwl(0 0 0.3n 0 0.4n {vdd})
+Vrstb rstbs 0 pwl(0 0 0.3n 0 0.4n {vdd})
+Rrstb rstbs rstb {rsrc}
 Vref refs 0 pulse(0 {vdd} {t0} {tedge} {tedge} {thalf-tedge} {2*thalf})
 Vfb fbs 0 pulse(0 {vdd} {t0} {tedge} {tedge} {thalf-tedge} {2*thalf})
 Rref refs ref {rsrc}

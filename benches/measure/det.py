@@ -1,7 +1,7 @@
 """Detector measurement: reference buffer and bang-bang detector in transistors at one corner.
 
 measure(header, netlist, workdir, corner, jobs=2) writes plain ngspice decks that .include the
-corner header, the leaf-cell netlist (refbuf, pfd, arbiter, retimer) and cells/bbpd.spice, runs
+corner header, the leaf-cell netlist (refbuf, pfd, arbiter, retimer, dcr) and cells/bbpd.spice, runs
 them (`ngspice -b`, one thread each, `jobs` at a time), checks every measure, raises SimError
 when a simulation fails, and returns the record of docs/design.md:
 
@@ -18,7 +18,8 @@ when a simulation fails, and returns the record of docs/design.md:
   pfd_min_pulse_ps  least UP/DN width (REF and FB together), 50 % to 50 %
   pfd_reset_ns      from the later input edge to both outputs low (50 %)
   pfd_rstb_ok       1 if RSTB low holds UP and DN low through input edges
-  refbuf_delay_ns   IN 50 % to OUT 50 %, 2 ns (0 to 100 %) input edges, worse of rise and fall
+  refbuf_delay_ns   IN 50 % to OUT 50 %, 2 ns (0 to 100 %) edges through 1 kohm, worse of rise
+                    and fall, OUT on the PFD's REF input and the logic's REF clock pin
   refbuf_delay_fast_ns  the same with 0.2 ns input edges
   refbuf_hyst_mv    rising minus falling trip point (100 ns ramps up and down)
   p_mw              refbuf + detector supply power at 50 MHz, near lock (FB +-50 ps about REF,
@@ -27,6 +28,8 @@ when a simulation fails, and returns the record of docs/design.md:
   f6_hold_ps        design review F6, the bench's own check: the detector bench on an arbiter copy
                     that holds its decision for leads under 50 ps (hold_arbiter) must read a dead
                     zone (hold_ps) of at least 50 ps, or this raises SimError
+  bbup_load_ratio   charge of a BBUP edge into benches/detector.sp's copy of the dcr's gates over
+                    that into the dcr itself; outside 1 +- BBUP_LOAD_TOLERANCE this raises SimError
 
 CLI: python3 benches/measure/det.py --corner tt [--jobs 2] [--dir build/det/measure]
 (writes its own header and netlist through benches/corners.py).
@@ -35,6 +38,8 @@ CLI: python3 benches/measure/det.py --corner tt [--jobs 2] [--dir build/det/meas
      python3 benches/measure/det.py --corner tt --hold 50
 (only the dead-zone check of design review F6: the detector bench on an arbiter copy that holds
 its last decision for leads under 50 ps; the bench must read that dead zone).
+     python3 benches/measure/det.py --corner tt --net-caps pfd
+(only each net's device capacitance in one leaf, and its wire load).
 """
 import argparse
 import json
@@ -183,7 +188,8 @@ Vref refs 0 pulse(0 {vdd} 10n 75p 75p 9.925n 20n)
 Vfb fbs 0 pulse(0 {vdd} 10n 75p 75p 9.925n 20n)
 Rref refs ref 500
 Rfb fbs fb 500
-Vrstb rstb 0 pwl(0 0 4n 0 4.05n {vdd} 45n {vdd} 45.05n 0)
+Vrstb rstbs 0 pwl(0 0 4n 0 4.05n {vdd} 45n {vdd} 45.05n 0)
+Rrstb rstbs rstb 500
 X1 ref fb rstb up dn vdd 0 pfd
 * loads: the arbiter and the retimer, FCLK = FB
 Xarb up dn bbup bbdn vdd 0 arbiter
@@ -276,7 +282,8 @@ def deck_power(header, netlist, t_align_ns):
 Vdda vdda 0 {{vdd}}
 Vddd vddd 0 {{vdd}}
 Vdd vdd 0 {{vdd}}
-Vrstb rstb 0 pwl(0 0 4n 0 4.1n {{vdd}})
+Vrstb rstbs 0 pwl(0 0 4n 0 4.1n {{vdd}})
+Rrstb rstbs rstb 500
 * REF_IN: 0.2 ns CMOS edges into refbuf
 Vin refins 0 pulse(0 {{vdd}} 19.9n 0.2n 0.2n 9.8n 20n)
 Rin refins refin {REF_IN_SOURCE}
