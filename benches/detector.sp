@@ -2,10 +2,13 @@ SECAL detector bench: static phase error of the bang-bang detector, searched fro
 * Each test is one comparison in its own transient: REF rises at t0, FB (also FCLK) tau later,
 * and SGN is read after FCLK's fall, the strobe. Before each test the arbiter's output latch holds
 * the decision of its search's side (.ic on lu and ld): FB late for search a, which starts at
-* tau = +50 ps, FB early for search b, from -50 ps. SGN high moves tau down by 80 ps x 0.5^j,
-* low moves it up, ten tests a search. A detector that decides in every cycle ends at the same
-* point from both sides. One that holds its decision over a dead zone [o - D, o + D] is always
-* tested from the held side, so a ends at o - D and b at o + D, and spe_ps reads |o| + D.
+* tau = +50 ps, FB early for search b, from -50 ps. SGN high moves tau down by 160 ps x 0.5^j,
+* low moves it up, ten tests a search: it reaches 320 ps either side of its start and ends within
+* 0.31 ps of the balance point. A detector that decides in every cycle ends at the same point
+* from both sides. One that holds its decision over a dead zone [o - D, o + D] is always tested
+* from the held side, so a ends at o - D and b at o + D, and spe_ps reads |o| + D.
+* reltol 1e-3 with a largest step of 1 ns: the pulse edges are breakpoints, and the ends came
+* within 0.94 ps of those at reltol 1e-5 and 20 ps steps (three samples at each corner).
 .include ../cells/bbpd.spice
 
 .param held=1         $ latch before the test: 1 FB late (BBUP high), 0 FB early
@@ -81,7 +84,7 @@ while side < 2
     reset
   end
   let tau = 50 - 100 * side
-  let step = 80
+  let step = 160
   let j = 0
   while j < tests
     let delay = t0 + tau * 1e-12

@@ -1,12 +1,12 @@
 * arbiter: SECAL bang-bang decision, a NAND mutex and an output latch (paper, III.A).
 * n1 = NAND(UP, n2), n2 = NAND(DN, n1): the first input to rise pulls its node low and locks the
 * other out; inputs within a few ps leave the pair at its metastable point, which it leaves with
-* tau ~ 15 ps at tt and ss. s1 = NOT n1 and s2 = NOT n2 set a latch (lu, ld) that holds the last
-* decision until the opposite one; BBUP = lu and BBDN = ld, buffered alike. The decision must be
-* made while UP and DN are both high (>= 150 ps): when both fall the mutex returns to n1 = n2 = 1
-* and the latch keeps its state.
+* tau 15 ps at tt and ss, 11 ps at ff. s1 = NOT n1 and s2 = NOT n2 set a latch (lu, ld) that
+* holds the last decision until the opposite one; BBUP = lu and BBDN = ld, buffered alike. The
+* decision must be made while UP and DN are both high (>= 150 ps): when both fall the mutex
+* returns to n1 = n2 = 1 and the latch keeps its state.
 * The mutex is LVT so that it regenerates at ss and cold, where a regular pair near its
-* metastable point (~0.75 V) has almost no overdrive: tau 139 ps at ss and -40 C against 40 ps.
+* metastable point (~0.75 V) has almost no overdrive: tau 131 ps at ss and -40 C against 50 ps.
 * Junctions: ad = as = 0.29 W, pd = ps = 2 (W + 0.29), every device with its own contacted
 * source and drain. Wire loads: 0.55 x each net's device capacitance with the junctions (mean
 * over the swing at tt, benches/measure/det.py --net-caps arbiter).
