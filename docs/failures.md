@@ -725,3 +725,49 @@
 - **Cause:** the DCO word to PSC now carries the vernier code, so the patched line had changed.
 - **Fix:** the patch regenerated against the new word (commit 0ebf98d); both faults caught in the
   second CI run.
+
+## Detector: junctions and wire loads slowed the arbiter past R3
+- Cause: with ad, as, pd, ps on every device and wire loads of 0.55 x the device capacitance
+  measured with them, the mutex nodes carried 6.6 fF of devices and 3.6 fF of wire (0.5 fF
+  before); the mutex left its metastable point with tau = 37 ps at tt against 22, and 150 ps
+  pulses 1 ps apart failed R3 at tt (r3_fail 8), also with an ideal source.
+- Fix: the mutex in LVT at 2.52 with a minimum input PMOS and an LVT cross-coupled PMOS at
+  1.26/0.35, wider buffers, and a latch of cross-coupled inverters set by NMOS (tau 15 ps at tt
+  and ss). At ss and -40 C the regular mutex had tau = 131 ps, the LVT one 50 ps.
+
+## Detector: the PFD's reset took 0.67 ns at ss with junctions and the arbiter's load
+- Cause: the L = 0.3 delay inverter, the minimum NOR, NAND and a-node pull-downs, and a larger
+  UP and DN load (the arbiter's LVT input).
+- Fix: the delay stage at minimum length, the NOR's series PMOS and the b precharge at 1.68, the
+  NAND's PMOS at 1.26, the a pull-downs at 0.84, the output inverters at 2.52 / 1.26: reset
+  0.53 ns at ss, least width 220 ps at ff.
+
+## Detector: the reference buffer missed 0.3 ns on its real load, and at ss and -40 C
+- Cause: on the PFD and the logic's clock pin with its route (34 fF) the cell took 0.30 ns at tt
+  and 0.34 at ss; the feedback inverter's long gates (six copies at L = 1.3) put 28 fF on OUT. At
+  ss and -40 C the regular input pair had Vtn + |Vtp| close to VDD: 0.53 ns and 250 mV of
+  hysteresis (the earlier cell too).
+- Fix: the feedback as three short copies of the same strength (5 fF on OUT), and an LVT input
+  pair: 0.22 ns at tt, ss and ff, 0.28 ns at ss and -40 C.
+
+## Detector bench: 40 s a sample
+- Cause: two searches in one transient of 41 cycles, with tanh-of-sine edges that give ngspice no
+  breakpoints, needed reltol 1e-4 and 100 ps steps: 46,000 Newton iterations a sample. A control
+  loop of one comparison a transient with `alterparam` and `reset` a test spent 0.4 s a reset.
+- Fix: each test is one comparison from an operating point whose latch holds the search's side
+  (`.ic`), with pulse edges and the FB pulse moved by `alter`, one reset between the searches:
+  about 10 s a sample, the ends within 0.94 ps of those at reltol 1e-5.
+
+## Detector benches: numerical failures of the new decks
+- The refbuf deck stopped with "timestep too small" at its last time point while the PFD on OUT
+  took RSTB from a source of its own: RSTB is tied to VDD there.
+- The R3 deck with 100 ps steps and the default reltol missed the edge detectors' set at ff, which
+  passes with 20 ps steps and with pulses of 100 ps: 50 ps steps and reltol 1e-4.
+
+## Detector fault: a PFD held in reset read the same at every sample
+- Cause: a fault that stops the PFD (its reset NAND on x0, before the delay stage) sent both
+  searches to the end of their reach on every sample, so signoff found no mismatch acting and
+  judged the row not measured.
+- Fix: the fault is an offset that mismatch moves (the FB evaluation NMOS at L = 1 um), and the
+  search's first step is 160 ps, so that it reaches 320 ps either side of its start and measures
+  the fault's 220 ps at ss.
