@@ -102,7 +102,7 @@ def dcr_pins(F, dith, P, bbup, en="en"):
     pins += ["vdd" if t > i else "0" for i in range(14, -1, -1)]
     pins += ["vdd" if (b >> i) & 1 else "0" for i in range(3, -1, -1)]
     pins += ["vdd" if dith else "0"]
-    pins += ["vdd" if (P >> k) & 1 else "0" for k in range(9, -1, -1)]
+    pins += ["vdd" if (P >> k) & 1 else "0" for k in range(11, -1, -1)]
     pins += ["vdd" if bbup else "0"]
     return pins
 
