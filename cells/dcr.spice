@@ -86,19 +86,18 @@ XBU1P bbx BBUP VDD VDD sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd
 XBU2N bbi bbx VSS VSS sky130_fd_pr__nfet_01v8 w=15.12 l=0.15 ad=4.3848 as=4.3848 pd=30.82 ps=30.82  ; fan-out ~4
 XBU2P bbi bbx VDD VDD sky130_fd_pr__pfet_01v8 w=37.8 l=0.15 ad=10.962 as=10.962 pd=76.18 ps=76.18
 
-* proportional bank. Each leg's gate is NAND(PROP[k], bbi), with bbi's NMOS at VSS so that a leg
-* held off has no node that bbi pumps while floating.
-* Legs k >= 4 are 2^(k-4) unit cells in parallel (m), each a minimum NAND2 driving one unit device:
-* every leg's gate has the same edge and conducts over the same window, so a word's charge is the
-* sum of its legs' and a carry compares two nearly equal sets of identical cells.
-* Legs k < 4 are dividers: a units from vh to a mid node pm, b units from pm to VR, and a minimum
-* switch from vh to pm that lifts pm by ~10 mV, a step of b^2 s / ((a + b)(a + b + s)) units for a
-* switch worth s units. The switch's channel charge goes to vh and pm, and only b / (a + b + s) of
-* pm's share reaches VR; pm settles in ~50 ps. Each leg then gives the same share of its step at
-* both toggle rates, with no charge kept from one period to the next.
-* The switch widths are set on the dynamic step: each small leg delivers 0.92 of the unit leg's
-* charge per nominal unit at tt (0.97 at ss, 0.88 at ff), so the four together stay under one unit
-* leg at every corner and every carry of the word adds charge.
+* proportional bank: each leg's gate is NAND(PROP[k], bbi), with the NMOS on bbi at VSS so that a
+* leg held off has no node that bbi pumps while floating.
+* Legs k >= 4 are 2^(k-4) copies (m) of one cell, a minimum NAND2 and one unit device: every leg
+* conducts over the same window, and a carry compares two nearly equal sets of cells.
+* Legs k < 4 are dividers: a units from vh to pm, b units from pm to VR and a minimum switch from vh
+* to pm, a step of b^2 s / ((a + b)(a + b + s)) units for a switch worth s units. A switch at VR in
+* series with a long PMOS dumped the long channel's charge into VR on every rise (1.36 of the step
+* at k = 0); here the switch's charge goes mostly to vh, pm settles in ~0.1 ns, and each leg gives
+* the same share of its step at both toggle rates.
+* The switch widths are set on the charge as the loop drives it: each small leg gives 0.92 of the
+* unit leg's charge per nominal unit at tt (0.87 to 1.02 over the corners and crossings), so the
+* four stay under one unit leg and every carry of the word adds charge.
 * leg 0, 1/16: a 5, b 1
 XP0NA pb0 PROP0 pn0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP0NB pn0 bbi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -279,7 +279,7 @@ def ring_analysis(base, r, f_mhz):
 
     def m(w, x0, x1):
         return osc.mean_between(grid, w, x0, x1)
-    lo, hi, lo2 = m(d, a - 2.5e-9, a - 0.5e-9), m(d, fa - 2.5e-9, fa - 0.5e-9), m(d, a2 - 2.5e-9, a2 - 0.5e-9)
+    lo, hi, lo2 = (m(d, x - 2.5e-9, x - 0.5e-9) for x in (a, fa, a2))
     step = hi - 0.5 * (lo + lo2)
     ih, il = integ(grid, d, a, fa), integ(grid, d, fa, a2)
 
@@ -307,51 +307,49 @@ def summarize(held, free):
     """held: {word: period_charges of its held instance}, free: {word: those of its free instance},
     with every single leg, both words of every carry and 4095 in held, every single leg in free."""
     rates = [h for h, _ in HALVES]
-    unit = held[16][20.0]["plateau"]
-
-    def own(P, h):
-        q = held[P][h]
-        return q["dq"] / (abs(held[P][20.0]["plateau"]) * q["len"])
-
     legs = [1 << k for k in range(NLEG)]
     nom = [2.0 ** (k - 4) for k in range(NLEG)]
+    unit = held[16][20.0]["plateau"]
+
+    def static(P):
+        return held[P][20.0]["plateau"]
+
+    def own(P, h):
+        return held[P][h]["dq"] / (abs(static(P)) * held[P][h]["len"])
+
+    def legsum(P, h):
+        return sum(held[1 << k][h]["dq"] for k in bits(P))
+
     rec = {}
     for h, tag in zip(rates, ("", "_20")):
-        rec["prop_ratio" + tag] = [held[P][h]["dq"] / (n * unit * held[P][h]["len"]) for P, n in zip(legs, nom)]
+        rec["prop_ratio" + tag] = [held[P][h]["dq"] / (n * unit * held[P][h]["len"])
+                                   for P, n in zip(legs, nom)]
         rec["prop_free_ratio" + tag] = [free[P][h]["dq"] / (free[P][20.0]["plateau"] * free[P][h]["len"])
-                                        * held[P][20.0]["plateau"] / (n * unit) for P, n in zip(legs, nom)]
+                                        * static(P) / (n * unit) for P, n in zip(legs, nom)]
         rec["prop_carry_dq_fc" + tag] = [(held[1 << k][h]["dq"] - held[(1 << k) - 1][h]["dq"]) * 1e15
                                          for k in range(1, NLEG)]
     rec["prop_own_ratio"] = [own(P, 10.0) for P in legs]
-    rec["prop_static_ua"] = [held[P][20.0]["plateau"] * 1e6 for P in legs]
-    rec["prop_unit_ratio"] = [held[P][20.0]["plateau"] / (n * unit) for P, n in zip(legs, nom)]
+    rec["prop_static_ua"] = [static(P) * 1e6 for P in legs]
+    rec["prop_unit_ratio"] = [static(P) / (n * unit) for P, n in zip(legs, nom)]
     rec["prop_dq_fc"] = [held[P][10.0]["dq"] * 1e15 for P in legs]
     rec["prop_free_dv_mv"] = [free[P][20.0]["plateau"] * 1e3 for P in legs]
-    ratios = [own(P, h) for P in held for h in rates]
-    rec["dcr_dyn_ratio_min"] = min(ratios)
+    rec["dcr_dyn_ratio_min"] = min(own(P, h) for P in held for h in rates)
     rec["dcr_dyn_ratio_min_10"] = min(own(P, 10.0) for P in held)
     rec["dcr_dyn_ratio_min_20"] = min(own(P, 20.0) for P in held)
     rec["prop_carry_dq_min_fc"] = min(rec["prop_carry_dq_fc"] + rec["prop_carry_dq_fc_20"])
+
     # additivity: a word against the sum of its legs measured alone
-    devs, factors = [], []
-    for P in held:
-        if len(bits(P)) < 2:
-            continue
-        for h in rates:
-            qsum = sum(held[1 << k][h]["dq"] for k in bits(P))
-            ssum = sum(held[1 << k][20.0]["plateau"] for k in bits(P))
-            devs.append(held[P][h]["dq"] / qsum - 1)
-            factors.append((held[P][h]["dq"] / qsum) / (held[P][20.0]["plateau"] / ssum))
-    rec["prop_sum_dev_pct"] = 100 * max(devs, key=abs)
     multi = sorted(P for P in held if len(bits(P)) > 1)
+    devs = [held[P][h]["dq"] / legsum(P, h) - 1 for P in multi for h in rates]
+    factors = [(held[P][h]["dq"] / legsum(P, h)) / (static(P) / sum(static(1 << k) for k in bits(P)))
+               for P in multi for h in rates]
+    rec["prop_sum_dev_pct"] = 100 * max(devs, key=abs)
     rec["prop_sum_dev_words"] = multi
-    rec["prop_sum_dev_pct_list"] = [100 * (held[P][10.0]["dq"] / sum(held[1 << k][10.0]["dq"] for k in bits(P)) - 1)
-                                    for P in multi]
+    rec["prop_sum_dev_pct_list"] = [100 * (held[P][10.0]["dq"] / legsum(P, 10.0) - 1) for P in multi]
     worst_leg = min(own(P, h) for P in legs for h in rates)
     rec["dcr_dyn_ratio_bound"] = worst_leg * min([1.0] + factors) if worst_leg > 0 else worst_leg
-    settle = [abs(held[P][10.0]["dq"] - held[P][10.0]["dq_prev"]) / abs(held[P][20.0]["plateau"] * held[P][10.0]["len"])
-              for P in held]
-    rec["prop_settle_max"] = max(settle)
+    rec["prop_settle_max"] = max(abs(held[P][10.0]["dq"] - held[P][10.0]["dq_prev"])
+                                 / abs(static(P) * held[P][10.0]["len"]) for P in held)
     return rec
 
 
@@ -394,11 +392,11 @@ def measure(header, netlist, workdir, corner, jobs=2):
     cin = {r["P"]: r["cin_ff"] for r in results if "cin_ff" in r}
     rec = dict(corner=corner)
     rec.update(summarize(held, free))
-    rec = {k: (round(v, 5) if isinstance(v, float) else [round(x, 5) for x in v] if isinstance(v, list) else v)
-           for k, v in rec.items()}
+    rec = {k: round(v, 5) if isinstance(v, float) else [round(x, 5) for x in v] if isinstance(v, list)
+           else v for k, v in rec.items()}
     rec["prop_sum_dev_words"] = [int(x) for x in rec["prop_sum_dev_words"]]
-    rec["prop_step_pct"] = [round(ra["k_vr"] * free[1 << k][10.0]["dq"] / free[1 << k][10.0]["len"] * 100, 6)
-                            for k in range(NLEG)]
+    rec["prop_step_pct"] = [round(ra["k_vr"] * free[P][10.0]["dq"] / free[P][10.0]["len"] * 100, 6)
+                            for P in (1 << k for k in range(NLEG))]
     rec.update(
         bbup_cin_ff_w1=round(cin[1], 2), bbup_cin_ff_wmax=round(cin[(1 << NLEG) - 1], 2),
         vr_bbup_tau_ns=round(max(ra["tau_rise_ns"], ra["tau_fall_ns"]), 3),
@@ -459,7 +457,8 @@ def self_test():
         h = {P: words[P] for P in order}
         r = summarize(h, h)
         assert abs(r["dcr_dyn_ratio_min"] - 0.85) < 1e-9, r["dcr_dyn_ratio_min"]
-        assert abs(r["prop_carry_dq_min_fc"] - (0.85 * 4 - 0.95 * 3.9375) * 20) < 1e-6, r["prop_carry_dq_min_fc"]
+        want = (0.85 * 4 - 0.95 * 3.9375) * 20      # fC, carry 6 at 20 ns halves
+        assert abs(r["prop_carry_dq_min_fc"] - want) < 1e-6, r["prop_carry_dq_min_fc"]
         assert r["prop_carry_dq_fc"][5] < 0 and min(r["prop_carry_dq_fc"][:5]) > 0
     # a leg of the wrong polarity: its static step and its charge both negative
     words[32] = fake(32, 0.9, -2e-6)

@@ -725,3 +725,30 @@
 - **Cause:** the DCO word to PSC now carries the vernier code, so the patched line had changed.
 - **Fix:** the patch regenerated against the new word (commit 0ebf98d); both faults caught in the
   second CI run.
+
+## DCR: the sub-unit PROP legs outweighed a unit leg as the loop drives them (design review F25)
+- **What failed:** with BBUP from the arbiter, the series sub-unit legs (a minimum switch at VR in
+  series with a long always-on PMOS) gave 1.36, 1.05, 0.94 and 0.93 of their static step against
+  the unit legs' 0.91 (10 ns halves, the review's figures), so the four together outweighed one
+  unit leg, and in the first twelve-leg draft every carry from word 2^k - 1 to 2^k with k >= 4 lost
+  charge (-0.09 to -0.19 fC at tt).
+- **Cause:** the long PMOS's channel, charged to `vh` while the leg is off, emptied into VR on
+  every rise. That charge is the same each period, so the leg's share moved with the toggle rate,
+  and at k = 0 the node recharged with ~10 ns through the long channel, so a period kept 7 % of
+  the leg's charge from the one before (17 % once lengthened to 20 um for a smaller static step).
+- **Fix:** the sub-unit legs are dividers of unit devices with a minimum switch from `vh` to a mid
+  node, whose charge goes mostly to `vh`; their widths are set on the charge at both toggle rates
+  (0.92 of the unit leg's share at tt). Every carry adds charge at tt, ss, ff and the four
+  crossings; the least is 1.7 fC (ss_cold, k = 2).
+
+## DCR: a sub-unit leg 20.6 um long stopped ngspice
+- **Cause:** the kit's `pfet_01v8` bins end at L = 20 um; ngspice reported an incomplete netlist.
+- **Fix:** none needed once the sub-unit legs became dividers of unit devices.
+
+## DCR bench: the large legs' free-VR weights fell to 0.54 of nominal
+- **What failed:** `prop_free_ratio` read 0.73 at the unit leg and 0.54 at leg 11 (tt).
+- **Cause:** the free-VR integral was taken over 2^(k-4) times the unit leg's VR step, so VR's own
+  compression of a 45 mV step (0.72 of 128 units' worth) entered the weight, which the oscillator
+  table already holds.
+- **Fix:** each leg's free-VR integral over its own VR plateau, times its static step over its
+  nominal units with VR held: 0.729 to 0.732 for every unit leg at tt.
