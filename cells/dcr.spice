@@ -16,50 +16,50 @@ XMH vh enb VDD VDD sky130_fd_pr__pfet_01v8 w=800 l=0.15 ad=232 as=232 pd=1600.58
 XMB VR enb vh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=126  ; base: VR ~0.85 VDD at F = 0; 126 units, because the four small PROP legs carry 3.9 units of their own
 
 * thermometer legs, 16 units each
-XIT0N ft0 FINE_T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIT0P ft0 FINE_T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIT0N ft0 FINE_T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; x2: at minimum size, with the wire load on its 16 gates, VR's tau for a code step was 2.00 ns at ss
+XIT0P ft0 FINE_T0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMT0 VR ft0 vh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-XIT1N ft1 FINE_T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIT1P ft1 FINE_T1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIT1N ft1 FINE_T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIT1P ft1 FINE_T1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMT1 VR ft1 vh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-XIT2N ft2 FINE_T2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIT2P ft2 FINE_T2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIT2N ft2 FINE_T2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIT2P ft2 FINE_T2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMT2 VR ft2 vh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-XIT3N ft3 FINE_T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIT3P ft3 FINE_T3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIT3N ft3 FINE_T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIT3P ft3 FINE_T3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMT3 VR ft3 vh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-XIT4N ft4 FINE_T4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIT4P ft4 FINE_T4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIT4N ft4 FINE_T4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIT4P ft4 FINE_T4 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMT4 VR ft4 vh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-XIT5N ft5 FINE_T5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIT5P ft5 FINE_T5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIT5N ft5 FINE_T5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIT5P ft5 FINE_T5 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMT5 VR ft5 vh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-XIT6N ft6 FINE_T6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIT6P ft6 FINE_T6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIT6N ft6 FINE_T6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIT6P ft6 FINE_T6 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMT6 VR ft6 vh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-XIT7N ft7 FINE_T7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIT7P ft7 FINE_T7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIT7N ft7 FINE_T7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIT7P ft7 FINE_T7 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMT7 VR ft7 vh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-XIT8N ft8 FINE_T8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIT8P ft8 FINE_T8 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIT8N ft8 FINE_T8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIT8P ft8 FINE_T8 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMT8 VR ft8 vh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-XIT9N ft9 FINE_T9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIT9P ft9 FINE_T9 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIT9N ft9 FINE_T9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIT9P ft9 FINE_T9 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMT9 VR ft9 vh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-XIT10N ft10 FINE_T10 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIT10P ft10 FINE_T10 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIT10N ft10 FINE_T10 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIT10P ft10 FINE_T10 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMT10 VR ft10 vh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-XIT11N ft11 FINE_T11 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIT11P ft11 FINE_T11 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIT11N ft11 FINE_T11 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIT11P ft11 FINE_T11 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMT11 VR ft11 vh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-XIT12N ft12 FINE_T12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIT12P ft12 FINE_T12 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIT12N ft12 FINE_T12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIT12P ft12 FINE_T12 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMT12 VR ft12 vh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-XIT13N ft13 FINE_T13 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIT13P ft13 FINE_T13 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIT13N ft13 FINE_T13 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIT13P ft13 FINE_T13 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMT13 VR ft13 vh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-XIT14N ft14 FINE_T14 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIT14P ft14 FINE_T14 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIT14N ft14 FINE_T14 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIT14P ft14 FINE_T14 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMT14 VR ft14 vh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
 
 * binary legs 8 4 2 1 units, and the DITH unit
@@ -188,21 +188,21 @@ Cwvh vh VSS 800f
 CwVR VR VSS 280f
 Cwbbx bbx VSS 28f
 Cwbbi bbi VSS 116f
-Cwft0 ft0 VSS 14f
-Cwft1 ft1 VSS 14f
-Cwft2 ft2 VSS 14f
-Cwft3 ft3 VSS 14f
-Cwft4 ft4 VSS 14f
-Cwft5 ft5 VSS 14f
-Cwft6 ft6 VSS 14f
-Cwft7 ft7 VSS 14f
-Cwft8 ft8 VSS 14f
-Cwft9 ft9 VSS 14f
-Cwft10 ft10 VSS 14f
-Cwft11 ft11 VSS 14f
-Cwft12 ft12 VSS 14f
-Cwft13 ft13 VSS 14f
-Cwft14 ft14 VSS 14f
+Cwft0 ft0 VSS 15f
+Cwft1 ft1 VSS 15f
+Cwft2 ft2 VSS 15f
+Cwft3 ft3 VSS 15f
+Cwft4 ft4 VSS 15f
+Cwft5 ft5 VSS 15f
+Cwft6 ft6 VSS 15f
+Cwft7 ft7 VSS 15f
+Cwft8 ft8 VSS 15f
+Cwft9 ft9 VSS 15f
+Cwft10 ft10 VSS 15f
+Cwft11 ft11 VSS 15f
+Cwft12 ft12 VSS 15f
+Cwft13 ft13 VSS 15f
+Cwft14 ft14 VSS 15f
 Cwfb0 fb0 VSS 1.5f
 Cwfb1 fb1 VSS 2.3f
 Cwfb2 fb2 VSS 4f

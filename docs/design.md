@@ -9,8 +9,8 @@ The conventions that every block, the logic, the model and the benches share. Th
 |---|---|
 | band b | b = number of ones in `BAND_T[14:0]`, thermometer: `BAND_T[i] = (b > i)`; 0 to 15; higher b, higher frequency; the period is linear in b (capacitive bands) |
 | fine code F | F = 16·(ones in `FINE_T[14:0]`) + `FINE_B[3:0]` (binary 8,4,2,1), 0 to 255, in fine LSB units; higher F, higher VR, higher frequency |
-| DCR unit | one fine LSB leg; `DITH` is one unit; `PROP[k]` is 2^(k−4) units (1/16 to 32) and conducts only while `BBUP` is high |
-| DCR code u | u = F + DITH + BBUP·P/16, P = `PROP[9:0]` as an integer; the oscillator table is given over u (0 to 320) |
+| DCR unit | one fine LSB leg; `DITH` is one unit; `PROP[k]` is 2^(k−4) units (1/16 to 128, full scale 255 15/16) as the loop drives it, and conducts only while `BBUP` is high |
+| DCR code u | u = F + DITH + BBUP·P/16, P = `PROP[11:0]` as an integer; the oscillator table is given over u (0 to 320, where 320 is F = 255 with DITH and PROP legs 0 to 9) |
 | sign | `BBUP` high means REF's edge came before FB's (FB late): speed up. `SGN` is `BBUP` sampled on FCLK's falling edge; e = +1 when `SGN` is 1 |
 | reset code | band 8, F = 128 |
 | proportional step | `PROP` holds P = 2·g·α·U·16 (saturated at 1023); the logic subtracts P/32 units from W, so the step is ±g·α·U LSB about W |
@@ -66,6 +66,7 @@ the model as JSON.
 | `osc.py` | `corner`; `bands`: for each band, `band`, `u` (DCR codes swept) and `f_mhz`; `vr_tau_ns`; `start_ok` (ring started from 0 V); `p_mw_800` where measured |
 | `det.py` | `offset_ps` (input offset at equal up and down), `meta_ps` (window in which the decision is not settled before the strobe), `r3_ok` (design review R3), `pfd_min_pulse_ps`, `refbuf_delay_ns`, `p_mw` |
 | `div.py` | `div_ok` (every N at 0.3 GHz, 0.8 GHz and the corner's top CK), `div_fail_count`, `f_max_ghz`, `p_div_mw`, `p_psc_mw` |
+| `dcr.py` | `prop_free_ratio` and `prop_ratio` (12 each: leg k's charge as the loop drives it over its nominal 2^(k−4) units, with VR free on the ring's load and with VR held), `vr_bbup_tau_ns`; `dcr_dyn_ratio_min`, `prop_carry_dq_min_fc` and the rest defined in its docstring |
 
 ## The whole-loop deck (bench loop)
 

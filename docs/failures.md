@@ -752,3 +752,10 @@
   table already holds.
 - **Fix:** each leg's free-VR integral over its own VR plateau, times its static step over its
   nominal units with VR held: 0.729 to 0.732 for every unit leg at tt.
+
+## DCR: VR's tau for a code step reached 2.00 ns at ss once the wire loads were in
+- **Cause:** each thermometer leg's gate carries 37 fF of gates when on and a 14 fF wire load, and
+  its minimum input inverter added its edge to VR's response (`osc.py`'s tau, band 15, F 128 to
+  144: 1.73 ns before the wire loads, 2.00 ns with them, against the budget of 2 ns).
+- **Fix:** the fifteen thermometer inverters at twice the minimum (N 0.84, P 1.68 um): 1.66 ns at
+  ss, 1.32 ns at tt and 1.03 ns at ff (`tau_job` of `benches/measure/osc.py` at each corner).

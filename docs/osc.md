@@ -33,65 +33,141 @@ each switch beside its plate, which took the residual at ss from 12 to 14 % down
 docs/layout.md). The top (band 15, u = 255) is 1202.4 MHz and the bottom
 283.7 MHz at tt.
 
-## DCR (`dcr DCR_EN FINE_T14..0 FINE_B3..0 DITH PROP9..0 BBUP VR VDD VSS`)
+## DCR (`dcr DCR_EN FINE_T14..0 FINE_B3..0 DITH PROP11..0 BBUP VR VDD VSS`)
 
 | part | devices | why |
 |---|---|---|
 | unit leg | PMOS 0.42/0.72 um, triode (~38 kohm at low VDS) | one fine LSB |
-| header | PMOS 800/0.15, gate = DCR_EN inverted; 4.1 ohm (tt), 4.8 (ss), 3.5 (ff) | DCR_EN low opens every leg, the PROP legs too (all sources at `vh`). Drop budget: 1 % of f, i.e. <= ~7 mV at the ring's gain (0.12 to 0.13 % of f a mV): the ring draws 0.94 (ss) to 1.72 mA (ff) near 800 MHz, 4 to 6 mV. Half the width doubles the drop and moves every band down by ~0.7 % of f (the ss top band's margin, design review F5); it saves no time step (below) |
-| base | unit x130 | VR ~0.85 VDD at F = 0 |
+| header | PMOS 800/0.15, gate = DCR_EN inverted; 4.1 ohm (tt), 4.8 (ss), 3.5 (ff) | DCR_EN low opens every leg, the PROP legs too (all sources at `vh`). Drop budget: 1 % of f, i.e. <= ~7 mV at the ring's gain (0.12 to 0.13 % of f a mV): the ring draws 0.94 (ss) to 1.72 mA (ff) near 800 MHz, 4 to 6 mV. Half the width doubles the drop and moves every band down by ~0.7 % of f (the ss top band's margin, design review F5) |
+| base | unit x126 | VR ~0.85 VDD at F = 0; the four sub-unit PROP legs carry 3.9 units of standing current, which the base gives back (130 before them) |
 | fine | 15 thermometer legs of 16 units; binary 8 4 2 1 (m=); DITH 1 unit | identical unit devices, so a 16-unit leg equals 8+4+2+1+1 by construction: monotonic |
-| PROP, k >= 4 | legs of 2^(k-4) unit devices, each gate driven by its own NAND(PROP[k], BBUP) | the direct proportional path with no switched shared node (design review F1). A unit leg's channel charge returns on the opposite edge: ~6 % of its 10 ns step |
-| PROP, k < 4 | a minimum switch (0.42/0.15) at VR, gate from the NAND, in series with an always-on PMOS 0.42 x L to `vh` (L 12.9, 6.3, 2.97, 1.34 um for 1/16, 1/8, 1/4, 1/2 unit) | a long switched leg (L x 16, 8, 4, 2, NAND-gated) moves ~L^2 times the channel charge per unit of step, against it: measured -8.5, -1.38, 0.38, 0.83 of the step at k = 0..3 (tt, VR held, 10 ns halves). The series node sits at `vh` while off, so what it holds goes into VR on turn-on: with the step (ratio 1.3 at k = 0) |
-| PROP NANDs | minimum (0.42/0.15) for k <= 6; x2, x4, x8 for k = 7, 8, 9 | ~0.2 ns edges on each leg's gate; BBUP drives the NMOS at VSS, so no off leg has a node that BBUP pumps while floating |
-| input inverters | 0.42/0.84 (DCR_EN 3/6) | the fine and DITH legs need complements |
-| decap | NMOS gate capacitor 10 x (10 x 10 um), ~8 pF | tau <= 2 ns at ss |
+| BBUP buffer | two inverters, N/P 2.52/6.3 and 15.12/37.8 um, to `bbi` | BBUP sees 10 to 11 fF whatever the PROP word (the charge on its rise over VDD, every corner); `bbi` drives the bank's 259 NAND inputs, ~330 fF with its wire, with ~150 ps edges |
+| PROP, k >= 4 | 2^(k-4) unit cells in parallel (m), each a minimum NAND2 (PROP[k], `bbi`) driving one unit device | identical cells, so every leg's gate has the same edge and conducts over the same window: legs add, and a carry compares two nearly equal sets of cells. The NMOS on `bbi` sits at VSS, so a leg held off has no node that `bbi` pumps while floating |
+| PROP, k < 4 | dividers: a units from `vh` to a node `pm`, b units from `pm` to VR, a minimum-length switch from `vh` to `pm` gated by the cell's NAND; (a, b) = (5, 1), (3, 1), (4, 2), (2, 2) and switch widths 0.45, 0.47, 0.42, 0.44 um for 1/16, 1/8, 1/4 and 1/2 unit | the switch, worth s ~3 units, lifts `pm` by 10 to 36 mV: a step of b^2 s / ((a + b)(a + b + s)) units. Its channel charge goes to `vh` and `pm`, and at most b / (a + b) of `pm`'s share reaches VR; `pm` settles in ~0.1 ns. The widths are set on the dynamic step (below) |
+| input inverters | thermometer 0.84/1.68, binary and DITH 0.42/0.84 (DCR_EN 3/6) | the fine and DITH legs need complements. A thermometer inverter drives 16 gates and their wire load: at minimum size VR's tau for a 16-code step was 2.00 ns at ss, and 1.66 ns at twice that (1.73 ns before the wire loads) |
+| decap | NMOS gate capacitor 10 x (10 x 10 um), 7.8 pF at tt | tau <= 2 ns at ss |
 
-Device count: 119 MOSFETs: 40 in the 20 fine and DITH inverters, 40 in the 10 PROP NANDs. Ring
-and DCR together: 193 MOSFETs. BBUP's load: 20.1 to 20.5 fF at PROP word 0 and 22.3 to 22.8 fF at
-word 1023 (the charge its source gives on a rising edge, over VDD; three corners). The detector's
-BBUP buffer drives this.
+Every device is drawn as unfingered copies (m), and every line carries ad = as = 0.29 W and pd =
+ps = 2 (W + 0.29) per copy, the decap included. Each internal net carries a wire load of 0.55 x its
+device capacitance (junctions in, from `.op` at tt: cgg, cdd + capbd and css + capbs of each device
+on the net, both BBUP states and both code states averaged), for an extraction factor of 0.65:
+1.26 fF a unit cell on each PROP leg's gate, 0.4 fF on each NAND's inner node, 3 to 4.9 fF on the
+dividers' `pm`, 15 fF on each thermometer leg's gate, 116 fF on `bbi`, 800 fF on `vh`, 700 fF on
+the header's gate. VR carries 280 fF, 0.55 x its legs' drain capacitance (312 fF with every leg
+off, 720 fF with every leg on), for its route to the ring; the decap is not counted in it.
 
-Time cost, probed with `rusage` on a ring + DCR deck (band 12, u 128, BBUP toggling every 20 ns,
-40 ps largest step, 120 ns, tt; `build/dcr/probe/c2_*.sp`): the old cell (shared BBUP header) 3846
-time points and 15,947 iterations; this cell 3894 and 16,104; this cell with a 200 um header 3865
-and 16,021, and with no header at all 3846 and 16,035. The header does not cut the step here; the
-new cell costs ~13 % more per iteration (21 more devices), read on a loaded machine.
+Device count: 137 MOSFETs (42 in the 20 code inverters and the DCR_EN inverter, 4 in the BBUP
+buffer, 48 in the 12 PROP NANDs, 12 in the dividers). Ring and DCR together: 225 MOSFETs.
 
-## The proportional path in time (`benches/measure/dcr.py`)
+### Why the bank is built this way
 
-BBUP alternates every 10 ns (a REF half period) at each PROP weight alone, code u = 128, at the
-band whose mid code runs nearest 800 MHz. (a) VR held by a source at its level there: charge into
-VR over the BBUP-high half minus the low half, over the static step (.dc) x 10 ns. (b) VR free: the
-ring at that band (VR's 63 % time from BBUP's edge, at k = 9, against a word-0 run), and, per
-weight, the DCR on the ring's load measured in that run (mean current against mean VR on the two
-plateaux); the integral of VR over the high half minus the low half over (plateau step x 10 ns) is
-the share of the step the ring sees once VR's lag is in.
+The bank must reach alpha_p >= 4 % of f at g = 1 where the fine gain of a lock code is smallest,
+and still resolve the settled step g_min alpha_p where it is largest. With the fine gain's 7:1
+spread that is about 4,000 steps (design review F32), so the bank has twelve binary legs, 1/16 to
+128 units.
+At the top carry a 1/16-unit step rides on 128 units, so the legs must conduct over windows that
+match to a few picoseconds and the small legs must deliver their share as the loop drives them,
+not as `.dc` sees them (design review F25). Three choices give that:
+- every unit leg is a copy of one cell with its own NAND, so the legs' windows match by
+  construction, and BBUP reaches them through the DCR's own buffer, whose load does not change with
+  the word;
+- the sub-unit legs keep their switch's channel charge out of VR (the dividers above). The first
+  cut's series legs (a minimum switch at VR in series with a long always-on PMOS) dumped the long
+  channel's charge into VR on each rise: 1.36 of their step at k = 0, a memory of ~10 ns, and a
+  carry that lost charge at every k >= 4 (`docs/failures.md`);
+- the sub-unit legs are sized on their charge at both toggle rates: each gives 0.92 of the unit
+  leg's charge per nominal unit at tt. Their minimum-length switch does not track the unit device
+  exactly (the same share is 0.97 at ss, 0.88 at ff, 0.87 at ss_cold and 1.02 at ff_hot), and the
+  four together still stay under one unit leg everywhere, so every carry adds charge.
+
+## The proportional bank as the loop drives it (`benches/measure/dcr.py`)
+
+Each DCR instance has its own arbiter (`cells/arbiter.spice`), whose UP and DN come through 1 kohm
+with 80 ps edges, and BBUP also drives the retimer's two BBUP gates, as in the detector. Each
+decision gives the winner a 100 ps lead, so BBUP alternates every 10 ns for two periods (a toggle
+every half REF period) and then every 20 ns (every REF period). VR is held at its locked level, at
+u = 128 in the band whose mid code runs nearest 800 MHz, or free on the ring's load measured there.
+A word's charge is the integral over BBUP's high half minus its low half, between BBUP's own 50 %
+crossings. Both words of each carry share a deck, so their difference carries no step noise. The
+words simulated are every single leg, both words of every carry (2^k - 1 and 2^k) and 4095; every
+other word is a sum of measured legs, which the header's drop shortens by less than it shortens
+4095, and `dcr_dyn_ratio_bound` is the floor that follows. The bench's docstring defines every
+figure.
 
 | figure | tt | ss | ff | target |
 |---|---|---|---|---|
-| dcr_dyn_ratio_min (VR held, worst k) | 0.936 (k 6) | 0.909 (k 6) | 0.952 (k 6) | right sign, >= 0.8 |
-| prop_ratio k = 0..3 | 1.35 1.06 0.96 0.96 | 1.28 1.06 0.94 0.94 | 1.32 1.04 0.97 0.97 | |
-| prop_ratio k = 4..9 | 0.94 to 0.94 | 0.91 to 0.92 | 0.95 to 0.96 | |
-| prop_all_ratio (word 1023) | 0.940 | 0.917 | 0.954 | |
-| static weights over 2^(k-4) units, k = 0..3 | 0.98 0.99 1.01 0.99 | 0.93 0.96 0.95 0.94 | 1.07 1.06 1.07 1.02 | |
-| vr_bbup_tau_ns (ring, k = 9) | 1.235 | 1.588 | 1.006 | VR tau <= 2 |
-| the same on the measured load | 1.123 | 1.490 | 0.883 | |
-| prop_free_ratio k = 4..9 (VR free) | 0.77 to 0.78 | 0.69 to 0.71 | 0.82 to 0.83 | |
-| ring_free_ratio_k9 (the ring itself) | 0.773 | 0.699 | 0.818 | |
-| k_vr (% of f a mV) | 0.133 | 0.131 | 0.120 | |
-| operating point: band, f, VR | 12, 834 MHz, 1.642 V | 14, 779 MHz, 1.555 V | 8, 814 MHz, 1.727 V | |
-| wall time, 2 jobs | 80 s | 77 s | 107 s | ~2 min |
+| operating point: band, f (MHz), VR (V) | 10, 854, 1.636 | 13, 932, 1.546 | 5, 801, 1.724 |  |
+| dcr_dyn_ratio_min (10 / 20 ns halves) | 0.878 / 0.939 | 0.843 / 0.919 | 0.905 / 0.953 | right sign, >= 0.8 |
+| dcr_dyn_ratio_bound (all 4095 words) | 0.876 | 0.841 | 0.904 | >= 0.8 |
+| prop_carry_dq_min_fc (k; 10 ns) | 2.42 (3) | 1.92 (3) | 3.11 (2) | > 0 |
+| carry q(2^k) - q(2^k - 1), k = 1..3 (fC, 10 ns) | 2.54 2.47 2.42 | 1.93 1.92 1.92 | 3.30 3.11 3.17 |  |
+| the same, k = 4..11 (fC, 10 ns) | 6.01 to 6.22 | 2.83 to 2.92 | 10.20 to 10.57 |  |
+| unit leg's charge / 16 (fC, 10 ns) | 2.75 | 1.98 | 3.71 |  |
+| prop_ratio k = 0..3 (10 ns) | 0.831 0.832 0.826 0.824 | 0.841 0.842 0.841 0.841 | 0.818 0.820 0.808 0.809 |  |
+| prop_ratio k = 4..11 (10 ns) | 0.902 to 0.885 | 0.868 to 0.854 | 0.924 to 0.906 |  |
+| prop_ratio_20 k = 0..3 | 0.889 0.880 0.866 0.860 | 0.917 0.906 0.896 0.890 | 0.861 0.856 0.837 0.836 |  |
+| prop_ratio_20 k = 4..11 | 0.951 to 0.934 | 0.934 to 0.920 | 0.962 to 0.943 |  |
+| prop_free_ratio k = 0..3 (VR free, 10 ns) | 0.668 0.672 0.670 0.669 | 0.617 0.623 0.625 0.627 | 0.692 0.697 0.689 0.691 |  |
+| prop_free_ratio k = 4..11 | 0.729 to 0.732 | 0.641 to 0.649 | 0.784 to 0.789 |  |
+| static steps over nominal, k = 0..3 | 0.947 0.927 0.906 0.896 | 0.997 0.971 0.950 0.939 | 0.904 0.891 0.867 0.862 |  |
+| prop_sum_dev_pct (word 4095) | -2.47 | -2.21 | -2.65 |  |
+| vr_bbup_tau_ns (ring, leg 9) | 1.427 | 1.819 | 1.162 | <= 2 |
+| k_vr (% of f a mV) | 0.150 | 0.153 | 0.126 |  |
+| bbup_cin_ff (word 1 / 4095) | 10.8 / 10.8 | 11.1 / 11.1 | 11.1 / 10.9 |  |
+| wall time, 2 jobs (s) | 261 | 314 | 282 |  |
 
-The old cell (a 150 um BBUP header on a shared node) gave -21 fC against +9.3 wanted at word 1
-(design review F1). Wall times on a machine at load 5 to 6.
+Command: `python3 benches/measure/dcr.py --corner C --jobs 2 --out build/dcr/C.json`, C = tt, ss,
+ff, one after another (the design-time header and the bare schematic ring, which runs faster than
+the drawn one: hence the bands).
 
-Records: `prop_ratio` (VR held, per k) is the architecture's test; `prop_free_ratio` and
-`prop_step_pct` (the free-VR integral as a frequency step, in % of f, through k_vr) already hold
-VR's lag. A model that lags the proportional part with `vr_bbup_tau_ns` takes `prop_ratio` as the
-dynamic over static step of the legs themselves.
+The crossings that the specification's ranges allow, once, outside CI: slow and cold, fast and hot
+at the low supply, and the kit's resistors and capacitors at their ends against typical
+transistors. The bank holds its row at each, and nothing needed mending.
 
-Command: `python3 benches/measure/dcr.py --corner C --jobs 2 --out build/dcr/C.json`.
+| figure | ss_cold | ff_hot | tt_rc_high | tt_rc_low | target |
+|---|---|---|---|---|---|
+| operating point: band, f (MHz), VR (V) | 12, 817, 1.567 | 9, 855, 1.548 | 11, 879, 1.633 | 9, 866, 1.638 |  |
+| dcr_dyn_ratio_min (10 / 20 ns halves) | 0.860 / 0.932 | 0.880 / 0.940 | 0.879 / 0.940 | 0.877 / 0.939 | right sign, >= 0.8 |
+| dcr_dyn_ratio_bound (all 4095 words) | 0.857 | 0.879 | 0.877 | 0.876 | >= 0.8 |
+| prop_carry_dq_min_fc (k; 10 ns) | 1.72 (2) | 2.34 (3) | 2.45 (3) | 2.39 (3) | > 0 |
+| carry q(2^k) - q(2^k - 1), k = 1..3 (fC, 10 ns) | 1.79 1.72 1.78 | 2.64 2.76 2.34 | 2.58 2.51 2.45 | 2.50 2.43 2.39 |  |
+| the same, k = 4..11 (fC, 10 ns) | 5.77 to 5.98 | 2.45 to 2.49 | 6.14 to 6.35 | 5.91 to 6.11 |  |
+| unit leg's charge / 16 (fC, 10 ns) | 2.02 | 2.67 | 2.80 | 2.71 |  |
+| prop_ratio k = 0..3 (10 ns) | 0.772 0.779 0.771 0.774 | 0.918 0.903 0.913 0.895 | 0.832 0.832 0.826 0.824 | 0.830 0.831 0.826 0.824 |  |
+| prop_ratio k = 4..11 (10 ns) | 0.889 to 0.873 | 0.898 to 0.883 | 0.903 to 0.886 | 0.901 to 0.884 |  |
+| prop_ratio_20 k = 0..3 | 0.836 0.833 0.817 0.817 | 0.981 0.954 0.956 0.934 | 0.890 0.880 0.866 0.860 | 0.889 0.879 0.866 0.860 |  |
+| prop_ratio_20 k = 4..11 | 0.947 to 0.930 | 0.949 to 0.933 | 0.952 to 0.934 | 0.951 to 0.934 |  |
+| prop_free_ratio k = 0..3 (VR free, 10 ns) | 0.594 0.605 0.603 0.608 | 0.731 0.723 0.734 0.722 | 0.670 0.673 0.671 0.670 | 0.666 0.670 0.667 0.667 |  |
+| prop_free_ratio k = 4..11 | 0.692 to 0.699 | 0.720 to 0.723 | 0.731 to 0.734 | 0.727 to 0.729 |  |
+| static steps over nominal, k = 0..3 | 0.897 0.886 0.862 0.858 | 1.043 1.004 0.999 0.972 | 0.947 0.927 0.906 0.896 | 0.947 0.927 0.906 0.896 |  |
+| prop_sum_dev_pct (word 4095) | -2.49 | -2.37 | -2.46 | -2.47 |  |
+| vr_bbup_tau_ns (ring, leg 9) | 1.604 | 1.474 | 1.415 | 1.437 | <= 2 |
+| k_vr (% of f a mV) | 0.246 | 0.117 | 0.158 | 0.142 |  |
+| bbup_cin_ff (word 1 / 4095) | 10.2 / 10.2 | 11.4 / 11.4 | 10.8 / 10.8 | 10.8 / 10.8 |  |
+| wall time, 2 jobs (s) | 281 | 290 | 277 | 268 |  |
+
+Command: `python3 benches/measure/dcr.py --corner C --jobs 2 --out build/dcr/C.json`, C = ss_cold,
+ff_hot, tt_rc_high, tt_rc_low, one after another.
+
+The small legs' ratios are over their nominal weight; over their own static step they are 0.88 to
+0.92 at tt. The free-VR ratios already hold VR's lag (1.4 ns at tt), which the model divides out
+with `vr_bbup_tau_ns`. A word's charge falls short of the sum of its legs' by 0.1 % or less up to
+word 255, 1.1 to 1.4 % at 2047 and 2.2 to 2.7 % at 4095, where the word's current drops `vh`
+through the header. A carry above word 15 adds 0.9 (ff_hot) to 2.9 (ss_cold) nominal LSBs of
+charge, the carries below it about one.
+
+The bench takes 4.3 to 5.4 minutes a corner with 2 jobs on a machine at load 6 to 11: 12 DCR decks
+of two or three instances, each with its own arbiter and retimer, and 4 ring decks. The bench
+before the twelve legs took 1.7 minutes at load 6 and drove BBUP from an ideal source with 50 ps
+edges. The blocks bench grows by about 3 minutes a corner.
+
+The static fine curve is unchanged by the bank. The full sweep, `python3 benches/measure/osc.py
+--corner tt --jobs 2 --out build/osc/tt.json`, run with this cell and, in a copy of commit ccadf8f
+(`git archive`), with the cell before the twelve legs, both on the design-time header and the bare
+schematic ring: every point at u <= 255 within 0.04 % (the integration's own scatter: the settling
+window follows VR's tau), f_low 326.08 and 326.02 MHz, f_high 1884.48 and 1884.44 MHz, least band
+overlap 17.80 and 17.93 %, lsb_pct_max 0.2353 and 0.2357 %, VR's tau 1.329 and 1.316 ns; the point
+at u = 320 (PROP legs 0 to 9 on) within 0.013 %.
 
 ## For the loop deck
 
@@ -138,7 +214,7 @@ load 11 to 13): every figure above is unchanged to the last digit except f_top_p
 (tt), 954.78 (ss) and 1604.82 (ff), where the PROP legs are on; the table's u <= 255 columns are
 the same.
 
-Tuning table at tt (MHz; u = 0, 32, ..., 224, 255, then 320 with every PROP leg on):
+Tuning table at tt (MHz; u = 0, 32, ..., 224, 255, then 320: F 255 with DITH and PROP legs 0 to 9 on):
 
 ```
 band  0:   310.3   329.1   343.1   353.8   362.3   369.1   374.8   379.6   383.5   389.9
@@ -184,7 +260,7 @@ edge before RUN, then at least 15 cycles at the swept frequency (within 1 %).
   size. We chose span, because overlap and range are locked rows.
 - **Fine span >= 20 %: not met.** The least band span is 17.8 % (tt), 18.4 % (ss) and 16.2 % (ff);
   the top band has the least. Overlap is still 42 % or more, because the top band's step is ~11 %.
-- **Device count:** 193 MOSFETs, not ~150 (the DCR's 20 input inverters and 10 PROP NANDs).
+- **Device count:** 225 MOSFETs, not ~150 (the DCR's 20 input inverters, its BBUP buffer and the twelve PROP legs' NANDs and dividers).
 - **Duty:** CK's duty is 0.465 to 0.504, read from five of the sweep's waveforms (50 points a cycle) at bands 0, 12 and 15, tt, ss and ff.
 - **Not measured:** DNL (single-code steps are below the bench's accuracy), monotonicity under
   mismatch, PSRR, phase noise, and starts from states other
@@ -213,8 +289,8 @@ ideal VB inside the cell (`build/dcr/gen/mkdcr_sat.py`, not committed).
 The step at code 0 halves at the same span, but the row (<= 0.1 % and >= 20 %) needs about 1.6:1
 on the ring, which the saturated legs' output conductance near the top code and the ring's own
 curve do not give. Not kept: it needs a VB that tracks the ring over corners (a replica bias), legs
-56 times wider (a thermometer leg's gate ~2 pF on a minimum inverter), and the lead's decision to
-leave the architecture's triode legs; the DCO-gain calibration (normalised U) of F17 remains.
+56 times wider (a thermometer leg's gate ~2 pF on a minimum inverter), and a change of the
+architecture's triode legs; the DCO-gain calibration (normalised U) of F17 remains.
 
 ## Proposal: a current-steering fine bank
 
@@ -240,5 +316,5 @@ Open before adopting it:
 - VB settles in ~20 ns after DCR_EN (an estimate): wake allows 60 ns.
 - The DCR grows by 32 devices.
 
-It departs from the architecture's "triode legs", so the cell keeps the triode design until the lead
-decides.
+It departs from the architecture's "triode legs", so the cell keeps the triode design unless the
+architecture changes.
