@@ -107,14 +107,14 @@ figure.
 | prop_ratio k = 4..11 (10 ns) | 0.902 to 0.885 | 0.868 to 0.854 | 0.924 to 0.906 |  |
 | prop_ratio_20 k = 0..3 | 0.889 0.880 0.866 0.860 | 0.917 0.906 0.896 0.890 | 0.861 0.856 0.837 0.836 |  |
 | prop_ratio_20 k = 4..11 | 0.951 to 0.934 | 0.934 to 0.920 | 0.962 to 0.943 |  |
-| prop_free_ratio k = 0..3 (VR free, 10 ns) | 0.668 0.672 0.670 0.669 | 0.617 0.623 0.625 0.627 | 0.692 0.697 0.689 0.691 |  |
+| prop_free_ratio k = 0..3 (VR free, 10 ns) | 0.668 0.672 0.670 0.669 | 0.617 0.623 0.626 0.628 | 0.692 0.697 0.689 0.691 |  |
 | prop_free_ratio k = 4..11 | 0.729 to 0.732 | 0.641 to 0.649 | 0.784 to 0.789 |  |
 | static steps over nominal, k = 0..3 | 0.947 0.927 0.906 0.896 | 0.997 0.971 0.950 0.939 | 0.904 0.891 0.867 0.862 |  |
-| prop_sum_dev_pct (word 4095) | -2.47 | -2.21 | -2.65 |  |
-| vr_bbup_tau_ns (ring, leg 9) | 1.427 | 1.819 | 1.162 | <= 2 |
+| prop_sum_dev_pct (word 4095) | -2.47 | -2.20 | -2.68 |  |
+| vr_bbup_tau_ns (ring, leg 9) | 1.427 | 1.817 | 1.161 | <= 2 |
 | k_vr (% of f a mV) | 0.150 | 0.153 | 0.126 |  |
 | bbup_cin_ff (word 1 / 4095) | 10.8 / 10.8 | 11.1 / 11.1 | 11.1 / 10.9 |  |
-| wall time, 2 jobs (s) | 261 | 314 | 282 |  |
+| wall time, 2 jobs (s) | 261 | 259 | 268 |  |
 
 Command: `python3 benches/measure/dcr.py --corner C --jobs 2 --out build/dcr/C.json`, C = tt, ss,
 ff, one after another (the design-time header and the bare schematic ring, which runs faster than
@@ -147,7 +147,9 @@ transistors. The bank holds its row at each, and nothing needed mending.
 | wall time, 2 jobs (s) | 281 | 290 | 277 | 268 |  |
 
 Command: `python3 benches/measure/dcr.py --corner C --jobs 2 --out build/dcr/C.json`, C = ss_cold,
-ff_hot, tt_rc_high, tt_rc_low, one after another.
+ff_hot, tt_rc_high, tt_rc_low, one after another, on the cell before its thermometer inverters
+were doubled; those hold static codes in every deck of the bench, and tt, ss and ff gave the same
+ratios and carries to 1e-3 with either.
 
 The small legs' ratios are over their nominal weight; over their own static step they are 0.88 to
 0.92 at tt. The free-VR ratios already hold VR's lag (1.4 ns at tt), which the model divides out
