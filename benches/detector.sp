@@ -37,34 +37,17 @@ Crup rup 0 28f
 Crdn rdn 0 28f
 Csgn sgn 0 28f
 
-* BBUP load: the DCR's proportional gates, NAND(PROP[k], BBUP) of legs 9 to 0 with every PROP
-* bit high, each output on its leg's gate, and 20 fF of wire to the bank (115 um of met1). It
-* stands for the dcr instance, which doubled the run time; benches/measure/det.py holds its
-* charge to the dcr's own on every run (bbup_load_ratio).
+* BBUP load: the DCR's BBUP buffer, its first inverter with the second as that one's load and the
+* bank's gates on bbi lumped (about 330 fF with their wire), and 20 fF of wire to the DCR (115 um
+* of met1). It stands for the dcr instance, which doubled the run time; benches/measure/det.py
+* holds its charge to the dcr's own on every run (bbup_load_ratio).
 Vvr vr 0 {0.85*vdd}
-XP9NA pb9 vdd pn9 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-XP9NB pn9 bbup 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-XP9PA pb9 bbup vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-XP9PB pb9 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-XMP9 vr pb9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
-XP8NA pb8 vdd pn8 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XP8NB pn8 bbup 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XP8PA pb8 bbup vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XP8PB pb8 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMP8 vr pb8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-XP7NA pb7 vdd pn7 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP7NB pn7 bbup 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP7PA pb7 bbup vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP7PB pb7 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMP7 vr pb7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-* legs 6 to 0: minimum NAND2, lumped as one of seven times the width; legs 6 to 4 are 7 units,
-* legs 3 to 0 minimum switches
-XPLNA pbl vdd pnl 0 sky130_fd_pr__nfet_01v8 w=2.94 l=0.15 ad=0.8526 as=0.8526 pd=6.46 ps=6.46
-XPLNB pnl bbup 0 0 sky130_fd_pr__nfet_01v8 w=2.94 l=0.15 ad=0.8526 as=0.8526 pd=6.46 ps=6.46
-XPLPA pbl bbup vdd vdd sky130_fd_pr__pfet_01v8 w=2.94 l=0.15 ad=0.8526 as=0.8526 pd=6.46 ps=6.46
-XPLPB pbl vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2.94 l=0.15 ad=0.8526 as=0.8526 pd=6.46 ps=6.46
-XMPL vr pbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=7
-XMPS vr pbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
+XBU1N bbux bbup 0 0 sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XBU1P bbux bbup vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+XBU2N bbui bbux 0 0 sky130_fd_pr__nfet_01v8 w=15.12 l=0.15 ad=4.3848 as=4.3848 pd=30.82 ps=30.82
+XBU2P bbui bbux vdd vdd sky130_fd_pr__pfet_01v8 w=37.8 l=0.15 ad=10.962 as=10.962 pd=76.18 ps=76.18
+Cbbux bbux 0 28f
+Cbbui bbui 0 330f
 Cbbup bbup 0 20f
 
 .option reltol=1e-3

@@ -40,8 +40,8 @@ XNls lu s2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=
 XNms ld s1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * output buffers, BBUP and BBDN alike, so the latch sees the same load on both nodes whatever
-* BBUP drives. BBUP drives the dcr's NAND(PROP[k], BBUP) gates (42 fC a rising edge at tt with
-* every PROP bit high) and ~20 fF of wire; first stage FO ~4 into the second
+* BBUP drives. BBUP drives the dcr's input buffer (20 fC a rising edge at tt, whatever the PROP
+* word) and ~20 fF of wire; first stage FO ~4 into the second
 XPbu1 bu1 lu VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XNbu1 bu1 lu VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * second stage: P:N = 2.5 for equal edges

@@ -40,7 +40,7 @@ Sources and loads, in every deck of these blocks:
 | UP, DN (PFD deck) | the `arbiter` and the `retimer` | the next stages |
 | RUP, RDN, SGN | 28 fF each | a dfrtp_1 D pin (2.0 fF) and 150 µm of met1 at 0.172 fF/µm |
 | BBUP (det.py decks) | the netlist's `dcr`, wired by name from its `.subckt` line (every PROP bit high, fine code mid-scale, DITH low, DCR_EN high, VR held at 0.85 VDD), and 20 fF | the largest BBUP load; 20 fF is 115 µm of met1 to the bank |
-| BBUP (`benches/detector.sp`) | a copy of the dcr's NAND(PROP[k], BBUP) gates, each on its leg's gate, every PROP bit high, and 20 fF | see below |
+| BBUP (`benches/detector.sp`) | a copy of the dcr's BBUP buffer with the bank's gates lumped on its output, and 20 fF | see below |
 | BBDN | the retimer only | as in the loop |
 
 The 150 µm routes stand for the logic's pins beside the detector until the block is placed.
@@ -63,13 +63,12 @@ cost 0.4 s a test, so the deck resets once, between the searches.
 
 BBUP's load in `benches/detector.sp` is the dcr's gate network, not the dcr: the whole dcr
 instance doubled a run (20.8 s against 10.4 s at tt, side by side, the same thresholds), which
-would have taken the 30-sample bench to 10 minutes a corner. The copy holds legs 9 to 7 as drawn
-in the dcr and legs 6 to 0 lumped in one NAND2 of seven times the width. `benches/measure/det.py`
-draws a BBUP edge into the dcr and into the copy on every run and raises SimError when the copy's
-charge is outside 1 ± 0.15 of the dcr's (`bbup_load_ratio`: 1.00 / 1.01 / 1.00 at tt / ss / ff,
-42 fC a rising edge at tt). When the dcr's proportional bank changes (twelve legs with larger
-drivers), det.py follows it by name and the check fails until the copy is taken again from the new
-bank.
+would have taken the 30-sample bench to 10 minutes a corner. The dcr receives BBUP in a buffer of
+its own (two inverters, N 2.52 / P 6.3 um first), so the copy is that buffer with the bank's gates
+lumped on its output (330 fF). `benches/measure/det.py` draws a BBUP edge into the dcr and into the
+copy on every run and raises SimError when the copy's charge is outside 1 ± 0.15 of the dcr's
+(`bbup_load_ratio`: 1.000 at tt, ss and ff, 19.6 fC a rising edge at tt). A change of the dcr's
+input stage fails the check until the copy is taken again.
 
 `benches/retimer.sp` (design review R3) drives the arbiter and the retimer with UP and DN pulses
 150 ps wide at 50 % that rise and fall 1 ps apart, FCLK rising with them and falling 10 ns later,
