@@ -3,7 +3,7 @@
 // The word {band, v, W, P} arrives whole (one xing_word from FCLK); every output
 // is a flop on PSC, so all DCR inputs change on one PSC edge (R4).
 //   W: 8.16 fine code (integer to the legs, fraction to dsm)
-//   P: proportional word, leg k = 2^(k-4) units, conducts only while BBUP:
+//   P: proportional word, 12 legs, leg k = 2^(k-4) units, conducts only while BBUP:
 //      u = F + DITH + BBUP*P/16. W - P/32 is sent, so the step is +-P/32
 //      about W (symmetric), as docs/design.md fixes.
 // tag_q is the search tag of the word on the legs: it changes on the PSC edge
@@ -22,14 +22,14 @@ module dco_code #(
   input  logic [3:0]    band,
   input  logic [4:0]    vern,             // vernier v, 0..16
   input  logic [8+F-1:0] w,               // 8.F fine code
-  input  logic [9:0]    p,
+  input  logic [11:0]   p,
   input  logic          tag,              // search tag: toggles with each code to be counted
   output logic          tag_q,            // the tag of the word on the legs (to REF: a window may start)
   output logic [14:0]   band_t,
   output logic [15:0]   band_v,
   output logic [14:0]   fine_t,
   output logic [3:0]    fine_b,
-  output logic [9:0]    prop,
+  output logic [11:0]   prop,
   output logic [F-1:0]  frac              // to dsm
 );
   // W - P/32 in 8.F units; P/32 = P << (F-5). Saturate at 0.
@@ -37,7 +37,7 @@ module dco_code #(
   logic [7:0]            fi;
   logic [F-1:0]          fr;
   always_comb begin
-    weff = $signed({2'b00, w}) - $signed({5'b0, p, {(F-5){1'b0}}});
+    weff = $signed({2'b00, w}) - $signed({3'b0, p, {(F-5){1'b0}}});
     if (weff < 0) begin
       fi = 8'd0;
       fr = '0;
@@ -53,7 +53,7 @@ module dco_code #(
       band_v <= 16'h0000;                 // v = 0: every sub-unit on
       fine_t <= 15'h00ff;                 // F = 128: eight thermometer legs
       fine_b <= 4'd0;
-      prop   <= 10'd0;
+      prop   <= 12'd0;
       frac   <= '0;
       tag_q  <= 1'b0;
     end else if (word_valid) begin

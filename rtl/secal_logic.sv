@@ -38,7 +38,7 @@ module secal_logic (
   output logic [14:0] fine_t,
   output logic [3:0]  fine_b,
   output logic        dith,
-  output logic [9:0]  prop
+  output logic [11:0] prop
 );
   localparam int CWA = 9;    // search count width
   localparam int CWB = 11;   // monitor count width
@@ -250,9 +250,10 @@ module secal_logic (
   logic [3:0]  bs_band, band;
   logic [7:0]  bs_fine, bs_bstep, i_int;
   logic [2:0]  bs_nwin;
-  logic        pi_ramp;
   logic signed [9:0] bs_rc_up, bs_rc_dn;              // a whole band's re-centre through L
   logic [9:0]  bs_cpl;                                 // codes a unit of L at I
+  logic [4:0]  bs_un;                                  // U's normalisation at I
+  logic signed [6:0] bs_ub;                            // a g = 1 window's bias at I
   logic [4:0]  vern;                                   // the vernier v, 0..16
   logic        code_busy;                       // the DCO word crossing is delivering a word
   logic        p_en, int_en, pi_hold, pi_load, pi_adj, xfer_start, xfer_busy, xfer_done, xfer_big;
@@ -260,7 +261,7 @@ module secal_logic (
   logic signed [17:0] pi_adj_val;
   logic [2:0]  xfer_k;
   logic [23:0] w_f;
-  logic [9:0]  p_f;
+  logic [11:0] p_f;
   logic        g_en, g_nofall, g_init, g_wake, ld_en, ld_clear, ld_lock, ld_lost, blk_tgl;
   logic [15:0] g, ymag;
   logic        g_run, g_bias, xfer_fine, xfer_small, g_load;
@@ -279,7 +280,7 @@ module secal_logic (
     .bs_not_br(bs_not_br), .bs_lim(bs_lim), .bs_band(bs_band), .bs_fine(bs_fine), .bs_bstep(bs_bstep),
     .rc_up(bs_rc_up), .rc_dn(bs_rc_dn), .cpl(bs_cpl), .vres(f_vres), .w_i(w_f), .vern(vern),
     .p_en(p_en), .int_en(int_en), .pi_hold(pi_hold), .pi_load(pi_load), .pi_adj(pi_adj),
-    .xfer_start(xfer_start), .ramp(pi_ramp), .pi_load_val(pi_load_val), .pi_adj_val(pi_adj_val), .xfer_k(xfer_k),
+    .xfer_start(xfer_start), .pi_load_val(pi_load_val), .pi_adj_val(pi_adj_val), .xfer_k(xfer_k),
     .xfer_busy(xfer_busy), .xfer_done(xfer_done), .i_int(i_int),
     .g_en(g_en), .g_nofall(g_nofall), .g_init(g_init), .g_wake(g_wake), .ld_en(ld_en), .ld_clear(ld_clear),
     .ld_lock(ld_lock), .ld_lost(ld_lost), .band(band), .state(state),
@@ -291,7 +292,7 @@ module secal_logic (
     .res_valid(res_f_v), .res_cnt(res_f),
     .code_set(bs_code_set), .band(bs_band), .fine(bs_fine), .done(bs_done),
     .not_br(bs_not_br), .lim(bs_lim), .bstep(bs_bstep), .nwin(bs_nwin), .busy(bs_busy),
-    .i_now(i_int), .rc_up(bs_rc_up), .rc_dn(bs_rc_dn), .cpl(bs_cpl));
+    .i_now(i_int), .rc_up(bs_rc_up), .rc_dn(bs_rc_dn), .cpl(bs_cpl), .un(bs_un), .ub(bs_ub));
 
   algc u_algc (
     .clk(fclk), .rst_n(rst_f_n), .en(g_en), .no_fall(g_nofall), .e(sgn), .init(g_init), .load_wake(g_wake),
@@ -300,8 +301,8 @@ module secal_logic (
     .run_s(g_run), .bias_s(g_bias));
 
   pi_filter u_pi (
-    .clk(fclk), .rst_n(rst_f_n), .e(sgn), .g(g), .a_sh(f_a), .s_sh(f_s), .b_sh(f_b),
-    .p_en(p_en), .int_en(int_en), .ramp(pi_ramp), .hold(pi_hold), .load(pi_load), .load_val(pi_load_val),
+    .clk(fclk), .rst_n(rst_f_n), .e(sgn), .g(g), .a_sh(f_a), .s_sh(f_s), .b_sh(f_b), .un(bs_un), .ub(bs_ub),
+    .p_en(p_en), .int_en(int_en), .hold(pi_hold), .load(pi_load), .load_val(pi_load_val),
     .adj(pi_adj), .adj_val(pi_adj_val), .xfer_start(xfer_start), .xfer_k(xfer_k),
     .xfer_busy(xfer_busy), .xfer_done(xfer_done), .xfer_big(xfer_big), .xfer_fine(xfer_fine), .xfer_small(xfer_small),
     .w(w_f), .p(p_f), .i_int(i_int));
@@ -338,8 +339,8 @@ module secal_logic (
       if (xload) mtag_sent <= mtag;
     end
   wire code_load = !bs_busy || (mtag != mtag_sent);
-  localparam int DWW = 1 + 4 + 5 + 8 + FW + 10;
-  localparam logic [DWW-1:0] DW_RST = {1'b0, 4'd8, 5'd0, 8'd128, {FW{1'b0}}, 10'd0};
+  localparam int DWW = 1 + 4 + 5 + 8 + FW + 12;
+  localparam logic [DWW-1:0] DW_RST = {1'b0, 4'd8, 5'd0, 8'd128, {FW{1'b0}}, 12'd0};
   logic [DWW-1:0] dw_p;
   logic           dw_v;
   // its FCLK side keeps its handshake through the watchdog's domain reset
@@ -354,7 +355,7 @@ module secal_logic (
   logic [FW-1:0] frac;
   dco_code #(.F(FW)) u_code (
     .clk(psc), .rst_n(rst_p_n), .word_valid(dw_v),
-    .band(dw_p[DWW-2 -: 4]), .vern(dw_p[DWW-6 -: 5]), .w(dw_p[DWW-11 -: 8+FW]), .p(dw_p[9:0]),
+    .band(dw_p[DWW-2 -: 4]), .vern(dw_p[DWW-6 -: 5]), .w(dw_p[DWW-11 -: 8+FW]), .p(dw_p[11:0]),
     .tag(dw_p[DWW-1]), .tag_q(tag_p),
     .band_t(band_t), .band_v(band_v), .fine_t(fine_t), .fine_b(fine_b), .prop(prop), .frac(frac));
 

@@ -8,25 +8,20 @@
 //   RESYNC  wake restarts the divider on a REF edge (SYNC low one REF
 //           cycle): capture starts within one CK of zero phase instead of
 //           anywhere in the reference period (up to ~1 us of slewing).
-//   PULLIN  g = 1 (ALGC held), I held but for the ramp: once the sign has
-//           held for 4 cycles, I follows the proportional correction at 1/8
-//           of it a cycle, in batches of 6 cycles (a drift, or the search's
-//           residual); a batch after which the run still holds 6 cycles lets
-//           another go (a 2 % drift is ~50 LSB where a code is 0.04 % of f);
-//           left at the first sign change after 8 cycles. After the resync it
-//           first waits for the PROP word to reach the DCR.
+//   PULLIN  g = 1 (ALGC held): one 8-cycle transfer window captures the
+//           phase and moves a standby drift or the search's residual into I
+//           (with U normalised the step at g = 1 is about 5 % of f, so a 2 %
+//           drift is held by the proportional path alone); then XFER from
+//           2^-1. After the resync it first waits for the PROP word to reach
+//           the DCR.
 //   XFER    the transfer (R1) as a gain schedule: windows from sign change to
-//           sign change (8 cycles at g = 1, 2^-2 and 2^-4) move the mean
-//           proportional correction into I; a window that held the phase
-//           (sign mean <= 3/4) lets the next run at a quarter of the gain,
-//           one that did not runs again (at most 12). After the window at
-//           2^-4 the ALGC takes over at 2^-5: with the search aimed at the
-//           middle of the fine curve the gain per code is near nominal, and
-//           TRACK entered at 2^-4 left up to 1.5 LSB to a loop whose step was
-//           2 LSB (a gain surge past 100 ps after lock on the ss table). (The
-//           window at g = 1 reads high on a concave code-to-frequency curve:
-//           the filter's dead zone and the window at 2^-2 take it out.) A rail
-//           band move in XFER starts the schedule again at g = 1.
+//           sign change (8 cycles) move the mean proportional correction into
+//           I; a window that held the phase (sign mean <= 3/4) lets the next
+//           run at a quarter of the gain, one that did not runs again (at most
+//           12). After a wake or the resync: 2^-1, 2^-3, then TRACK at 2^-5;
+//           after a loss of lock or a rail band move: 1, 2^-2, 2^-4, TRACK.
+//           The windows at g = 1 and 2^-1 read high on the concave fine curve
+//           by a known amount a code (pi_filter takes it out).
 //   TRACK   the ALGC runs (down to g_min, up on runs), but does not fall
 //           until a first window at the entry gain has held; lock detection;
 //           16-cycle transfer windows go on until lock and the end of the
@@ -70,11 +65,9 @@
 //     through the local codes a unit of L (band_search's cpl; B is measured
 //     by the search even when it does not bracket the target). A move loads
 //     the gain 2^-SBN (a first of its kind, every swap, the first sub-step
-//     after a swap) or 2^-SBL (a learnt sub-step), one octave lower where
-//     cpl <= 2 and two where cpl <= 1 (the fine gain a code is up to 5x
-//     larger at the bottom rail: the same step in % of f); a first sub-step
-//     near the top rail loads 2^-(SBN-1) (a sixteenth of ss's 15 % top band
-//     step is 0.9 % of f). The ALGC is held at that gain until the move's
+//     after a swap) or 2^-SBL (a learnt sub-step), the same step in % of f at
+//     both rails since U is normalised to the fine gain (a sixteenth of ss's
+//     15 % top band step is 0.9 % of f). The ALGC is held at that gain until the move's
 //     first transfer window ends, then may not fall until a window at that
 //     gain held; windows are 8 cycles until the move is learnt: the
 //     proportional path carries the compensation's error while the windows
@@ -94,7 +87,6 @@ module seq #(
   parameter logic [3:0] XSTEP = 4'd2,
   parameter logic [3:0] TRK   = 4'd5,
   parameter logic [3:0] XK8   = 4'd4,
-  parameter logic [2:0] RB    = 3'd6,    // pull-in ramp cycles a batch (3/4 of the step)
   // the vernier walk in TRACK: thresholds on I (inside the acquisition rails,
   // so that a walk has codes left while it settles), the gain a move loads
   // (first of its kind, learnt), the background transfer's window 2^XBG (128 cycles: a
@@ -102,8 +94,8 @@ module seq #(
   // is taken by 16-cycle windows once the gain rises)
   parameter logic [7:0] WALK_LO = 8'd24,
   parameter logic [7:0] WALK_HI = 8'd232,
-  parameter logic [3:0] SBN   = 4'd3,
-  parameter logic [3:0] SBL   = 4'd4,
+  parameter logic [3:0] SBN   = 4'd4,
+  parameter logic [3:0] SBL   = 4'd5,
   parameter logic [2:0] XBG   = 3'd7,
   parameter bit         DRC   = 1'b1     // take the drift's share out of a learnt compensation
 ) (
@@ -135,7 +127,7 @@ module seq #(
   input  logic [9:0]  cpl,            // codes a unit of L at I (Q2.8)
   input  logic [3:0]  vres,           // the swap's residual, 1 - rho, in 1/128 of a band
   // pi_filter
-  output logic        p_en, int_en, pi_hold, pi_load, pi_adj, xfer_start, ramp,
+  output logic        p_en, int_en, pi_hold, pi_load, pi_adj, xfer_start,
   output logic [7:0]  pi_load_val,
   output logic signed [17:0] pi_adj_val,   // I += pi_adj_val / 256 (codes)
   output logic [2:0]  xfer_k,
@@ -163,10 +155,6 @@ module seq #(
   logic       woke, e_d, rail_done;
   logic [6:0] holdoff;
   logic [2:0] hbc;
-  logic [2:0] rl;                     // length of the current run of signs
-  logic [2:0] rw;                     // PULLIN: cycles the run held after a ramp batch
-  logic [2:0] rc;                     // PULLIN: ramp cycles so far (at most 6: 3/4 of the
-                                      // step, the most a 2 % drift needs; the windows do the rest)
   logic       xlong, fin_done;        // TRACK: the last, long transfer window
   logic       xbg, xl_run, fin_over;  // TRACK: a background window; a long one runs; it ended
   logic       xq_run;                 // TRACK: the running window is a long or a background one
@@ -201,8 +189,9 @@ module seq #(
   logic [3:0] gsh;                    // XFER: the schedule's gain, 2^-gsh
   logic       pwait;                  // PULLIN after the resync: the PROP word not yet in the DCR
   logic       tk_hold;                // TRACK: no transfer has held at the entry gain yet
-  logic [1:0] wcnt;                   // FREEZE: cycles since entry
-  logic       wtaken, wdone;          // FREEZE: a word with the wake gain taken, delivered
+  logic [1:0] wcnt;                   // FREEZE, RESYNC: cycles since entry
+  logic       wtaken, wdone;          // FREEZE, RESYNC: a word taken after entry, delivered
+  logic       rs_sent;                // RESYNC: the divider's restart requested
   logic       cap_init;               // CAPTURE entered in open loop: load g = 1 when it ends
 
   assign state      = st;
@@ -228,15 +217,9 @@ module seq #(
     // the lock detector also watches a locked loop in open loop (the monitor's
     // frequency test): its loss drops lock while the filter stays held (F7)
     ld_en   = (st == ST_TRACK) && (run_f || (active && ld_lock));
-    // pull-in (after a wake or the resync): once the sign has held for 4 cycles
-    // the ring drifted in standby, or the search left a residual (a phase offset
-    // of up to one CK is gone in <= 4 cycles at g = 1): I follows the
-    // proportional correction at 1/8 of it a cycle, at most 6 cycles (the I path
-    // has ~5 cycles of latency through the word crossing: more overshoots)
-    ramp    = run_f && (st == ST_PULLIN) && (rl >= 3'd3) && (e == e_d) && (rc != RB) && !pwait;
     // 8 cycles at g >= 2^-XK8 in XFER and after a walk move until it is learnt (the
     // compensation's error goes into I before a run of equal signs drops lock), else 16
-    xfer_k  = xlong ? 3'd7 : (xbg ? XBG : (((st == ST_XFER && gsh <= XK8) || (st == ST_TRACK && wk_busy)) ? 3'd3 : 3'd4));
+    xfer_k  = xlong ? 3'd7 : (xbg ? XBG : (((st == ST_XFER && gsh <= XK8) || st == ST_PULLIN || (st == ST_TRACK && wk_busy)) ? 3'd3 : 3'd4));
   end
 
   // the first estimates of a walk move (8.8 codes), from the search's band
@@ -248,11 +231,7 @@ module seq #(
   logic signed [16:0] w_c;           // the move's compensation magnitude (8.8 codes)
   logic [4:0]  mv_v;
   logic [3:0]  mv_b;
-  logic [3:0]  sb_kf;                // the boost's octaves below 2^-SBN where the fine gain is large
   always_comb begin
-    // the same proportional step in % of f at every code: the fine gain a code
-    // is ~5x larger at the bottom rail than at the top (F17)
-    sb_kf = (cpl <= 10'd256) ? 4'd2 : ((cpl <= 10'd512) ? 4'd1 : 4'd0);
     e_sub = (28'(bs_bstep) * 28'(9'd128 - {5'd0, vres}) * 28'(cpl)) >> 11;
     e_sw  = (28'(bs_bstep) * 28'(vres) * 28'(cpl)) >> 7;
     w_up  = (i_int >= WALK_HI);
@@ -284,9 +263,9 @@ module seq #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      st <= ST_RESET; cnt <= '0; nx <= '0; rl <= '0; rc <= '0; rw <= '0; rs_req <= 1'b0; pwait <= 1'b0;
+      st <= ST_RESET; cnt <= '0; nx <= '0; rs_req <= 1'b0; pwait <= 1'b0;
       xlong <= 1'b0; fin_done <= 1'b0;
-      wcnt <= '0; wtaken <= 1'b0; wdone <= 1'b0; xs_wait <= 1'b0; xs_taken <= 1'b0;
+      wcnt <= '0; wtaken <= 1'b0; wdone <= 1'b0; xs_wait <= 1'b0; xs_taken <= 1'b0; rs_sent <= 1'b0;
       gsh <= '0; g_load <= 1'b0; g_ls <= '0; tk_hold <= 1'b0;
       woke <= 1'b0; e_d <= 1'b0; band <= 4'd8; cap_init <= 1'b0;
       bs_start <= 1'b0; bs_abort <= 1'b0; pi_load <= 1'b0; pi_load_val <= 8'd128;
@@ -300,41 +279,26 @@ module seq #(
       dv_start <= 1'b0;
       bs_start <= 1'b0; bs_abort <= 1'b0; pi_load <= 1'b0; pi_adj <= 1'b0;
       xfer_start <= 1'b0; g_init <= 1'b0; g_wake <= 1'b0; ld_clear <= 1'b0; g_load <= 1'b0;
-      // the ramp goes in batches of 6 cycles; a batch whose effect (after the
-      // word crossing's ~5 cycles) has not broken the run lets another one go:
-      // a drift larger than 3/4 of the step (where the ring's gain per code is
-      // low, a 2 % drift is up to ~50 LSB) is followed without the overshoot
-      // of an open-ended ramp (a phase offset breaks its run in fewer cycles)
-      if (st != ST_PULLIN) begin rc <= '0; rw <= '0; end
-      else if (ramp) rc <= rc + 1'b1;
-      else if (rc == RB && run_f && !pwait) begin
-        if (e != e_d) rw <= '0;
-        else if (rw == 3'd5) begin rc <= '0; rw <= '0; end
-        else rw <= rw + 1'b1;
-      end
-      if (run_f) begin
-        e_d <= e;
-        if (e == e_d) begin                  // run length of the sign
-          if (rl != 3'd7) rl <= rl + 1'b1;
-        end else rl <= '0;
-      end
+      if (run_f) e_d <= e;
       if (st != ST_TRACK) begin xlong <= 1'b0; fin_done <= 1'b0; xbg <= 1'b0; fin_over <= 1'b0; end
       if (xfer_start) begin xl_run <= xlong; xq_run <= xlong | xbg; end
       if (xfer_done) xq_run <= 1'b0;
       if (xfer_done && xl_run) begin fin_over <= 1'b1; xl_run <= 1'b0; end
       if (st != ST_TRACK || (run_f && xfer_done && xfer_fine)) tk_hold <= 1'b0;
-      // a transfer (or the pull-in ramp) moved I: the next window opens only
+      // a transfer moved I: the next window opens only
       // once a word taken after the move is in the DCR (the crossing's ~5
       // cycles), or that window would count the old bias a second time
-      if (xfer_done || ramp || g_load || pi_adj || bv_pend || st == ST_RESYNC) begin   // an I move or a new PROP word
+      if (xfer_done || g_load || pi_adj || bv_pend || st == ST_RESYNC) begin   // an I move or a new PROP word
         xs_wait <= 1'b1; xs_taken <= 1'b0;
       end else if (xs_wait) begin
         if (xload) xs_taken <= 1'b1;
         if (xs_taken && !xbusy) xs_wait <= 1'b0;
       end
       // standby entry: acknowledge once a word carrying the wake gain's PROP
-      // (taken two cycles or more after entry) has reached the PSC side
-      if (st != ST_FREEZE) begin
+      // (taken two cycles or more after entry) has reached the PSC side; the
+      // resync: restart the divider once the code to lock on is there
+      if (st != ST_RESYNC) rs_sent <= 1'b0;
+      if (st != ST_FREEZE && st != ST_RESYNC) begin
         wcnt <= '0; wtaken <= 1'b0; wdone <= 1'b0;
       end else begin
         if (wcnt != 2'd3) wcnt <= wcnt + 1'b1;
@@ -359,7 +323,7 @@ module seq #(
                     if (!restart && cv) begin
                       // codes valid in restart: a host preset (F20); pull in on it
                       band <= pre_band; vern <= '0; pi_load_val <= pre_fine; cnt <= '0;
-                      rs_req <= ~rs_req; st <= ST_RESYNC;
+                      st <= ST_RESYNC;
                     end else if (!restart) begin bs_start <= 1'b1; st <= ST_SEARCH; end
                   end
         ST_SEARCH: begin
@@ -368,7 +332,7 @@ module seq #(
                     if (bs_done) begin
                       band <= bs_band; pi_load <= 1'b1; pi_load_val <= bs_fine;
                       g_init <= 1'b1; cnt <= '0; woke <= 1'b0;
-                      rs_req <= ~rs_req; st <= ST_RESYNC;
+                      st <= ST_RESYNC;
                     end
                   end
         ST_CAPTURE: if (run_f && cap_init) begin
@@ -421,29 +385,31 @@ module seq #(
         ST_FREEZE: if (!stby_req) begin
                     if (restart)  st <= ST_RESET;
                     else if (cv) begin          // the wake PROP word is in the DCR (ack waited)
-                      cnt <= '0; rl <= '0; woke <= 1'b1; pwait <= 1'b0; st <= ST_PULLIN;
+                      cnt <= '0; woke <= 1'b1; pwait <= 1'b0; st <= ST_PULLIN;
                     end
                     else begin
                       band <= 4'd8; vern <= '0; pi_load <= 1'b1; pi_load_val <= 8'd128; lv <= '0;
                       bs_start <= 1'b1; st <= ST_SEARCH;
                     end
                   end
-        ST_RESYNC: if (rs_ack == rs_req) begin   // the divider restarted on a REF edge
-                    cnt <= '0; rl <= '0; pwait <= 1'b1; st <= ST_PULLIN;
+        // the divider restarts once the code to lock on is in the DCR: a restart
+        // while the last search code (or the reset code before a preset) still
+        // ran left the first comparison up to 16 ns off, and the pull-in's window
+        // took that capture for a drift
+        ST_RESYNC: if (!rs_sent) begin
+                    if (wdone) begin rs_req <= ~rs_req; rs_sent <= 1'b1; end
+                  end else if (rs_ack == rs_req) begin   // the divider restarted on a REF edge
+                    cnt <= '0; pwait <= 1'b1; st <= ST_PULLIN;
                   end
         ST_PULLIN: if (run_f && pwait) begin
-                    cnt <= '0; rl <= '0;          // after the resync: PROP not in the DCR yet
-                    if (!xs_wait) pwait <= 1'b0;
-                  end else if (run_f) begin
-                    // captured at the first sign change after 8 cycles (a
-                    // phase offset of up to one CK is gone in <= 4 cycles at
-                    // g = 1; a drift shows as a run, which the ramp follows);
-                    // what is left goes to the transfer windows (the first
-                    // waits for the ramp's last move to reach the DCR)
-                    cnt <= cnt + 1'b1;
-                    if ((cnt >= 7'd7 && e != e_d) || cnt == 7'd63) begin
-                      nx <= '0; gsh <= '0; g_load <= 1'b1; g_ls <= '0; st <= ST_XFER;
-                    end
+                    if (!xs_wait) pwait <= 1'b0;   // after the resync: PROP not in the DCR yet
+                  end else if (run_f && xfer_done) begin
+                    // a drift of up to 2 % left a residual of a fraction of the step
+                    // at g = 1 (the window's resolution), which 2^-1 holds: the
+                    // schedule saves its first octaves
+                    nx <= '0; gsh <= 4'd1; g_load <= 1'b1; g_ls <= 4'd1; st <= ST_XFER;
+                  end else if (run_f && !xfer_busy && !xfer_start && !xs_wait) begin
+                    xfer_start <= 1'b1;
                   end
         default:  st <= ST_RESET;
       endcase
@@ -502,12 +468,11 @@ module seq #(
               // the first sub-step in a new band (after a swap) as a first of its kind:
               // the sub-step in codes follows the band's step, which is not the same in
               // every band (ss: 10 to 15 % apart at the top)
-              // (a first sub-step near the top rail, where a sixteenth of ss's 15 % band step
-              // is 0.9 % of f and the estimate's 20 % error more than 2^-3 holds, one
-              // octave more: 2^-2, not above the loss rule's 2^-2, the ALGC held)
+              // (2^-SBN is 0.3 % of f at every code, U being normalised: as much as the
+              // limit cycle allows inside +-100 ps, and the first estimate's error at ss's
+              // top bands, 0.2 % of f; the ALGC held)
               g_load <= 1'b1; tk_hold <= 1'b1;
-              g_ls <= (!(lv[w_k] && !sw_new) && !w_k[0] && sb_kf == '0) ? SBN - 4'd1
-                      : ((lv[w_k] && !w_k[0] && !sw_new) ? SBL : SBN) + sb_kf;
+              g_ls <= (lv[w_k] && !w_k[0] && !sw_new) ? SBL : SBN;
               wk_frz <= 1'b1;
               if (w_k[0]) sw_new <= 1'b1;
               fin_done <= 1'b0; fin_over <= 1'b0; rail_done <= 1'b0;

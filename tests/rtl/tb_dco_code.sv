@@ -4,8 +4,8 @@
 // W - P/32 with its saturation), and the mean of the first-order dither.
 module tb_dco_code;
   logic clk = 0, rst_n = 1, wv = 0, dith, tag = 0, tag_q;
-  logic [3:0] band; logic [4:0] vern; logic [15:0] band_v; logic [23:0] w; logic [9:0] p;
-  logic [14:0] band_t, fine_t; logic [3:0] fine_b; logic [9:0] prop; logic [15:0] frac;
+  logic [3:0] band; logic [4:0] vern; logic [15:0] band_v; logic [23:0] w; logic [11:0] p;
+  logic [14:0] band_t, fine_t; logic [3:0] fine_b; logic [11:0] prop; logic [15:0] frac;
   int seed = 3;
   int errors = 0;
   dco_code #(.F(16)) dut (.clk(clk), .rst_n(rst_n), .word_valid(wv), .band(band), .vern(vern), .w(w), .p(p), .tag(tag), .tag_q(tag_q),

@@ -39,7 +39,7 @@ module tb_loop;
   logic [15:0] band_v;
   logic [3:0]  fine_b;
   logic        dith;
-  logic [9:0]  prop;
+  logic [11:0] prop;
 
   secal_logic dut (.*);
 
