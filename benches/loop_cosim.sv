@@ -22,7 +22,7 @@ module loop_cosim #(
   output logic [14:0] fine_t,
   output logic [3:0]  fine_b,
   output logic        dith,
-  output logic [9:0]  prop
+  output logic [11:0] prop
 );
   logic [15:0] prdata;
   logic [3:0]  paddr = 4'd0;
