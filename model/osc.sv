@@ -3,7 +3,8 @@
 //   b  = ones in BAND_T                      (band, 0..15: the logic's band_t[14]
 //        is band 15, every capacitor off, which reaches no ring pin)
 //   v  = the vernier: BAND_V[j] high takes sub-unit j off (thermometer, 0..16)
-//   u  = 16*ones(FINE_T) + FINE_B + DITH + BBUP*PROP/16     (DCR code, LSB units)
+//   u  = 16*ones(FINE_T) + FINE_B + DITH + BBUP*PROP/16     (DCR code, LSB units;
+//        PROP has 12 legs, leg k = 2^(k-4) units)
 //   uf : VR lag, first order:  uf <- u + (uf - u)*exp(-dt/tau)   (exact for a
 //        piecewise-constant u; advanced on every change of u and at every edge)
 //        for the fine part F + DITH; the proportional part BBUP * sum_k
@@ -37,7 +38,7 @@
 //
 // Table file (written by model/run.py): "nbands tau_ns", then for each band
 // (0..15) "band npts" and npts lines "u f_mhz"; then, optional, "prop tau_b_ns"
-// and ten leg weights wp[0..9]; then, optional, "vernier rho_0 .. rho_14
+// and twelve leg weights wp[0..11]; then, optional, "vernier rho_0 .. rho_14
 // sigma_sub sigma_unit" (without it: 1, 0, 0).
 `timescale 1ns/1ps
 module secal_osc #(
@@ -51,7 +52,7 @@ module secal_osc #(
   input  logic [14:0] fine_t,
   input  logic [3:0]  fine_b,
   input  logic        dith,
-  input  logic [9:0]  prop,
+  input  logic [11:0] prop,
   input  logic        bbup,              // direct proportional path (arbiter)
   output logic        ck
 );
@@ -87,7 +88,7 @@ module secal_osc #(
   // VR lag state: fine (u_in, uf) and proportional (p_in, pf) parts.
   real u_in, uf, t_uf, t_en, p_in, pf;
   real tau_b;                           // VR's response to BBUP
-  real wp [0:9];                        // PROP leg weights (dynamic over static)
+  real wp [0:11];                       // PROP leg weights (dynamic over static)
   int  b_in;
   real v_in;                            // walked sub-units, in weights
   int  gen = 0;                         // launch count: a stop ends the old edge loop
@@ -107,7 +108,7 @@ module secal_osc #(
   function automatic real code_prop();
     real v;
     v = 0.0;
-    if (bbup) for (int k = 0; k < 10; k++) if (prop[k]) v += wp[k] * (2.0 ** (k - 4));
+    if (bbup) for (int k = 0; k < 12; k++) if (prop[k]) v += wp[k] * (2.0 ** (k - 4));
     return v;
   endfunction
 
@@ -184,7 +185,7 @@ module secal_osc #(
       end
     end
     tau_b = tau_ns;
-    for (i = 0; i < 10; i++) wp[i] = 1.0;
+    for (i = 0; i < 12; i++) wp[i] = 1.0;
     for (i = 0; i < 16; i++) v_rho[i] = 1.0;
     begin
       string key;
@@ -192,7 +193,7 @@ module secal_osc #(
       r = $fscanf(fd, "%s %f", key, uu);
       if (r == 2 && key == "prop") begin
         tau_b = uu;
-        for (i = 0; i < 10; i++) begin
+        for (i = 0; i < 12; i++) begin
           r = $fscanf(fd, "%f", w);
           if (r != 1) begin
             $display("osc: FATAL bad prop line in %s", path);

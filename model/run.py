@@ -8,7 +8,8 @@ scenarios (at most --jobs simulations at once) and prints the figures as
 
   lock_us, lock_us_n10..lock_us_n16   cold start, rst_n rising to locked
   windows_max                         search windows used (the logic's status register)
-  relock_us, relock_us_n10..          after --stby-us of standby, request falling to locked
+  relock_us, relock_us_n10..          after --stby-us of standby, request falling to locked,
+                                      judged to the end of the run (--relock-span-us)
   monitor_flag_cycles                 locked, filter held (open loop), oscillator +-1 %
   monitor_false_flags                 flags raised after lock in every locked run
   armed_us_min                        the shortest armed time of a held locked segment (F11)
@@ -57,6 +58,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 MODEL_SRC = ["osc.sv", "divider.sv", "prescaler.sv", "detector.sv", "secal_model.sv"]
 NS = list(range(10, 17))
+NPROP = 12        # PROP legs, leg k = 2^(k-4) fine units
 BIG = 10.0        # a missing lock prints BIG x its limit
 
 # --------------------------------------------------------------------------------------
@@ -162,16 +164,22 @@ def dcr_weights(dcr):
     ratio: the model's mean step over a REF half period is then the measured one."""
     tau = float(dcr["vr_bbup_tau_ns"])
     ratios = [float(x) for x in dcr["prop_free_ratio"]]
-    if len(ratios) != 10:
-        raise SystemExit("--dcr: prop_free_ratio needs 10 values (PROP legs 0..9)")
+    if len(ratios) != NPROP:
+        raise SystemExit(f"--dcr: prop_free_ratio needs {NPROP} values (PROP legs 0..{NPROP - 1})")
     lr = lag_ratio(tau)
     return tau, [r / lr for r in ratios]
+
+
+def prop_step_lsb(p, w):
+    """The proportional step (+-, fine LSBs) of PROP word p at leg weights w: half the legs'
+    sum, 2^(k-4) units each (W carries -P/32)."""
+    return sum(2.0 ** (k - 4) * w[k] for k in range(NPROP) if (int(p) >> k) & 1) / 2.0
 
 
 def synthetic_dcr():
     """The synthetic run's DCR record: VR's response to BBUP 1.4 ns and the mean
     step of that lag alone (0.72), so each leg keeps its static weight."""
-    return {"corner": "synthetic", "prop_free_ratio": [lag_ratio(1.4)] * 10, "vr_bbup_tau_ns": 1.4}
+    return {"corner": "synthetic", "prop_free_ratio": [lag_ratio(1.4)] * NPROP, "vr_bbup_tau_ns": 1.4}
 
 
 def ramp_size(rec, n, up):
@@ -247,7 +255,7 @@ def write_table(rec, path, dcr=None):
             for u, fm in pts:
                 f.write(f"{float(u):.6f} {float(fm):.6f}\n")
         if dcr is None:
-            dcr = {"prop_free_ratio": [lag_ratio(float(rec.get('vr_tau_ns', 1.0)))] * 10,
+            dcr = {"prop_free_ratio": [lag_ratio(float(rec.get('vr_tau_ns', 1.0)))] * NPROP,
                    "vr_bbup_tau_ns": float(rec.get('vr_tau_ns', 1.0))}
         tau, w = dcr_weights(dcr)
         f.write(f"prop {tau:.6f}\n" + " ".join(f"{x:.6f}" for x in w) + "\n")
@@ -409,7 +417,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--osc", help="oscillator record (JSON): bands[{band,u,f_mhz}], vr_tau_ns")
     ap.add_argument("--det", help="detector record (JSON): offset_ps, meta_ps")
-    ap.add_argument("--dcr", help="DCR record (JSON): prop_free_ratio (10 legs, dynamic over static step "
+    ap.add_argument("--dcr", help="DCR record (JSON): prop_free_ratio (12 legs, dynamic over static step "
                     "with VR free on the ring's load, BBUP toggling at the reference rate), vr_bbup_tau_ns (F2); --synthetic without it "
                     "takes a synthetic record")
     ap.add_argument("--synthetic", action="store_true", help="analytic oscillator table")
@@ -440,6 +448,9 @@ def main():
     ap.add_argument("--hold-us", type=float, default=3.0, help="lock must hold this long")
     ap.add_argument("--limit-us", type=float, default=40.0, help="a lock not reached by then fails")
     ap.add_argument("--stby-us", type=float, default=5.0, help="standby length")
+    ap.add_argument("--relock-span-us", type=float, default=30.0,
+                    help="a relock run goes on this long after the wake at least; relock_us is the "
+                         "last lock rise from which the phase held to the end")
     ap.add_argument("--drift", default="0,-2,2",
                     help="oscillator drift during standby, %% (relock runs at each; second review, case 1)")
     ap.add_argument("--jit-ps", type=float, default=None, help="osc white period jitter, rms (jitter run)")
@@ -471,10 +482,11 @@ def main():
         # a measured oscillator record without the DCR's dynamic step (F2): the
         # static step with VR's fine time constant, and a printed figure saying so
         sys.stderr.write("run.py: no --dcr record: PROP legs at their static step (F2 open)\n")
-        dcr = {"prop_free_ratio": [lag_ratio(float(rec.get("vr_tau_ns", 1.0)))] * 10,
+        dcr = {"prop_free_ratio": [lag_ratio(float(rec.get("vr_tau_ns", 1.0)))] * NPROP,
                "vr_bbup_tau_ns": float(rec.get("vr_tau_ns", 1.0))}
         dcr_missing = 1
     write_table(rec, os.path.join(bdir, "osc_table.txt"), dcr)
+    wts = dcr_weights(dcr)[1]
 
     def table_for(seed):
         # lock and relock runs: with --synthetic each seed has its own table (seed 1
@@ -514,7 +526,8 @@ def main():
                     nm = f"relock_n{n}" + (f"_s{sk}" if a.seeds > 1 else "") + (
                         f"_d{dr:+g}" if dr != 0.0 else "")
                     runs.append((nm, sd + noise + ["scenario=relock", f"N={n}", f"stby_drift_pct={dr}",
-                                                   f"armed_us={a.armed_us}"],
+                                                   f"armed_us={a.armed_us}",
+                                                   f"relock_span_us={a.relock_span_us}"],
                                  "relock", {"n": n, "drift": dr, "seed": sk}))
     if "monitor" in scen:
         for n in sorted({ns[0], ns[-1]}):
@@ -613,8 +626,9 @@ def main():
         if int(r.get("false_flags", 0)):
             flag_runs.append(nm)
         if "lock_us" in r:
-            lock_n.setdefault(info["n"], r["lock_us"])
-            lock_n[info["n"]] = max(lock_n[info["n"]], r["lock_us"])
+            # a relock run judges its cold lock to the end of its segment (the standby request)
+            lk = r.get("lock_held_us", r["lock_us"]) if kind == "relock" else r["lock_us"]
+            lock_n[info["n"]] = max(lock_n.get(info["n"], 0.0), lk)
         if "search_windows" in r:                 # the logic's own count (status register)
             windows.append(r["search_windows"])
         if kind == "relock":
@@ -695,21 +709,28 @@ def main():
                 kt = k_t_ps(rec)[0]
                 fig["gain_settled"] = r["gain_mean"]
                 fig["pe_rms_ps"] = r["pe_rms_ps"]
-                fig["loop_gain_G"] = (16 * r["gain_mean"] * 2.0 ** -4 * 2.0 ** 9 * kt *
-                                      math.sqrt(2 / math.pi) / r["pe_rms_ps"])
-    # F17: the proportional step at g = 1 (P = 1023: +-32 LSB) in % of f at each
-    # cold lock's code, from the table the model ran (the PROP bank's full scale:
-    # U cannot make it larger)
+                au = prop_step_lsb(r.get("lock_p1", 1024), wts)
+                fig["alpha_u_lsb"] = au
+                fig["loop_gain_G"] = (16 * r["gain_mean"] * au * kt * math.sqrt(2 / math.pi) /
+                                      r["pe_rms_ps"])
+    # F17, F25, F32: the proportional step at g = 1 (alpha.U, the logic's PROP word at the
+    # lock code with the legs' measured weights) in % of f at every lock code (each lock and
+    # each relock that held), from the table the model ran: the local slope over +-8 codes
     ap_pct = []
     for nm, kind, info, r in results:
-        if "lock_band" in r and "lock_fine" in r and (not a.synthetic or info.get("seed") == a.seed):
-            b = int(r["lock_band"])
+        if a.synthetic and info.get("seed", a.seed) != a.seed:
+            continue
+        for pre, ok in (("lock", r.get("lock_us", big_lock) < a.limit_us),
+                        ("relock", kind == "relock" and r.get("relock_us", big_lock) < a.limit_us)):
+            if not ok or f"{pre}_band" not in r or f"{pre}_p1" not in r:
+                continue
+            b = int(r[f"{pre}_band"])
             d = [x for x in rec["bands"] if int(x["band"]) == b][0]
             uu, ff = zip(*sorted(zip(d["u"], d["f_mhz"])))
-            u0 = float(r["lock_fine"])
+            u0 = float(r[f"{pre}_fine"])
             f0 = float(np.interp(u0, uu, ff))
             kf = (float(np.interp(u0 + 8, uu, ff)) - float(np.interp(u0 - 8, uu, ff))) / 16.0 / f0
-            ap_pct.append(32.0 * kf * 100.0)
+            ap_pct.append(prop_step_lsb(r[f"{pre}_p1"], wts) * kf * 100.0)
     if ap_pct:
         fig["alpha_p_pct_min"] = min(ap_pct)
         fig["alpha_p_pct_max"] = max(ap_pct)

@@ -17,7 +17,9 @@
 //   +hold_us=H (how long lock must hold with the phase error in +-100 ps before a
 //   scenario goes on, default 3) +limit_us=L (give up on a lock after L, default 40)
 //   +stby_us=S (standby length, default 5) +stby_drift_pct=D (the oscillator
-//   moves by D % in the middle of the standby: second review, case 1)  +mon_dir=+1|-1 (monitor move: REF
+//   moves by D % in the middle of the standby: second review, case 1)
+//   +relock_span_us=R (the relock run's length after the wake, default 30: relock_us is
+//   the last lock rise from which the phase held to the end)  +mon_dir=+1|-1 (monitor move: REF
 //   cycles from the move to the frequency flag) +mon_delay=K (REF cycles added
 //   before the move, to place it at each phase of the monitor's windows)
 //   +rec_us=R +rec_file=F (record CK rises for R us once locked)
@@ -98,7 +100,7 @@ module secal_model;
   logic [15:0] band_v;
   logic [3:0]  fine_b;
   logic        dith;
-  logic [9:0]  prop;
+  logic [11:0] prop;
 
   secal_logic dut (
     .ref_clk(ref_clk), .fclk(fclk), .psc(psc), .sgn(sgn), .rup(rup), .rdn(rdn),
@@ -261,7 +263,7 @@ module secal_model;
       if (((band_v + 16'd1) & band_v) != 16'd0) fail($sformatf("BAND_V not thermometer: %h", band_v));
       if (!is_thermo(fine_t)) fail($sformatf("FINE_T not thermometer: %h", fine_t));
       if ((^{band_t, fine_t, fine_b, dith, prop}) === 1'bx) fail($sformatf("DCR code unknown %h %h %h %b %h", band_t, fine_t, fine_b, dith, prop));
-      if (osc.code_u() > 320.0) fail($sformatf("u = %0.2f above 320", osc.code_u()));
+      if (osc.code_u() > 385.0) fail($sformatf("u = %0.2f above 385", osc.code_u()));
     end
   end
   always @(band_t) begin
@@ -330,10 +332,10 @@ module secal_model;
     int c;
     #0;                                     // one count for a code that changes in one step
     c = 256 * $countones(band_t) + 16 * $countones(fine_t) + fine_b;
-    if (rst_n === 1'b1 && !tracking && prop == 10'd0 && c != last_code) search_codes++;
+    if (rst_n === 1'b1 && !tracking && prop == '0 && c != last_code) search_codes++;
     last_code = c;
   end
-  always @(prop) if (rst_n === 1'b1 && prop != 10'd0) tracking = 1'b1;
+  always @(prop) if (rst_n === 1'b1 && prop != '0) tracking = 1'b1;
 
   // F15: each search window starts on the PSC domain's acknowledgement of a new
   // code (the search tag on the legs), within WIN_ACK_MAX REF cycles of it, and
@@ -361,7 +363,7 @@ module secal_model;
       else if (now() - t_tag > WIN_ACK_MAX * TREF)
         fail($sformatf("search window started %0.1f REF cycles after PSC took its code",
                        (now() - t_tag) / TREF));
-      if (prop != 10'd0) fail("search window started with PROP legs on");
+      if (prop != '0) fail("search window started with PROP legs on");
       if (t_win_end > 0.0 && $rtoi((now() - t_win_end) / TREF + 0.5) > win_gap_max)
         win_gap_max = $rtoi((now() - t_win_end) / TREF + 0.5);
       tag_pend = 1'b0;
@@ -553,6 +555,8 @@ module secal_model;
   int    nn, mon_dir, mon_delay;
   real   hold_us, limit_us, stby_us, rec_us;
   real   stby_drift_pct = 0.0;    // oscillator frequency change during standby (relock)
+  real   relock_span_us = 30.0;   // the relock run goes on at least this long after the wake
+  int    rises_stby = 0;
   string rec_file;
 
   task automatic report_lock(input string name, input real t_from, input real t_lock,
@@ -560,6 +564,17 @@ module secal_model;
     if (t_lock < 0.0) $display("%s = %0.3f", name, limit_us * 10.0);
     else $display("%s = %0.4f", name, 1.0e-3 * (t_lock - t_from));
   endtask
+
+  // the PROP word at g = 1 at the present code: pi_filter's P with the gain word 1.0 and
+  // the code's normalisation (band_search's un), at the registers' shifts
+  function automatic int prop_at_g1();
+    longint gn;
+    int sh;
+    gn = longint'(32768 * (8 + int'(dut.bs_un[2:0]))) << dut.bs_un[4:3];
+    sh = int'(dut.f_s) - int'(dut.f_a) - 14;
+    gn = (sh >= 0) ? (gn << sh) : (gn >> (-sh));
+    return (gn > 4095) ? 4095 : int'(gn);
+  endfunction
 
   task automatic read_flags(output logic [15:0] f);
     apb_read(`SECAL_A_FLAGS, f);
@@ -611,6 +626,7 @@ module secal_model;
     void'($value$plusargs("pm_ps=%f", pm_ps));
     void'($value$plusargs("armed_us=%f", armed_us));
     void'($value$plusargs("stby_drift_pct=%f", stby_drift_pct));
+    void'($value$plusargs("relock_span_us=%f", relock_span_us));
     void'($value$plusargs("pm_mhz=%f", pm_mhz));
     $display("scenario = %s N = %0d", scenario, nn);
 
@@ -639,6 +655,7 @@ module secal_model;
     $display("lock_band = %0d", $countones(band_t));
     $display("lock_fine = %0d", 16 * $countones(fine_t) + fine_b);
     $display("lock_prop = %0d", prop);
+    $display("lock_p1 = %0d", prop_at_g1());
     if ($value$plusargs("wr_lock=%h", wr)) begin                       // one write once locked
       apb_write(wr[19:16], wr[15:0]);
       #(1.0e3 * hold_us);
@@ -647,6 +664,9 @@ module secal_model;
     if (scenario == "relock") begin
       hold_armed();
       seg_end();
+      // the cold lock judged to the end of its segment (the standby request)
+      report_lock("lock_held_us", t0, lk_ok ? lk_t : -1.0, limit_us);
+      rises_stby = lock_rises;
       read_flags(f);
       $display("flags_cold = %0d", f);
       @(posedge ref_clk); #2;
@@ -658,10 +678,19 @@ module secal_model;
       stby = 1'b0;
       t1 = now();
       wait_locked(t1, hold_us, limit_us, tl);
-      report_lock("relock_us", t1, tl, limit_us);
+      report_lock("relock_first_us", t1, tl, limit_us);
       hold_armed();
       seg_end();
+      // judged to the end of the run (specification, locked): the run goes on at least
+      // relock_span_us after the request fell, so that the walk and the background
+      // transfer act; the relock is the last lock rise from which the phase held
+      while (now() - t1 < 1.0e3 * relock_span_us) @(posedge ref_clk);
+      report_lock("relock_us", t1, lk_ok ? lk_t : -1.0, limit_us);
+      $display("relock_rises = %0d", lock_rises - rises_stby);
       $display("pe_max_relock_ps = %0.1f", pe_max_after);
+      $display("relock_band = %0d", $countones(band_t));
+      $display("relock_fine = %0d", 16 * $countones(fine_t) + fine_b);
+      $display("relock_p1 = %0d", prop_at_g1());
     end
 
     else if (scenario == "fstep") begin
