@@ -61,8 +61,9 @@ module band_search #(
   // 16/(L(16k + 16) - L(16k)) for its 16-code segment k, Q2.8
   output logic [9:0]    cpl,
   // U's normalisation at i_now (pi_filter): n = (8 + m).2^E / 16 {E, m}, the
-  // nearest to 0.8.cpl, so that alpha.U is 0.8 x 2^6 units of L (5 % of f) at
-  // every code; at codes 208 and up the PROP word saturates (4.7 %)
+  // least that gives alpha.U.K_f >= 4.4 % of f over the segment on the measured
+  // rings (tt, ss and ff, every band that reaches 485 to 825 MHz there); from
+  // code 192 the PROP word saturates at 4095 (+-128 LSB)
   output logic [4:0]    un,
   // the bias of a transfer window at g = 1 at i_now (pi_filter), LSB: the mean
   // correction (2d - 1).s that holds the frequency with steps +-s about I,
@@ -325,17 +326,17 @@ module band_search #(
     endcase
   always_comb
     case (i_now[7:4])
-      4'd0: un = {2'd0, 3'd5};   4'd1: un = {2'd0, 3'd6};   4'd2: un = {2'd1, 3'd2};   4'd3: un = {2'd1, 3'd1};
-      4'd4: un = {2'd1, 3'd5};   4'd5: un = {2'd1, 3'd5};   4'd6: un = {2'd2, 3'd0};   4'd7: un = {2'd2, 3'd1};
-      4'd8: un = {2'd2, 3'd2};   4'd9: un = {2'd2, 3'd2};   4'd10: un = {2'd2, 3'd5};  4'd11: un = {2'd2, 3'd5};
-      4'd12: un = {2'd2, 3'd7};  default: un = {2'd3, 3'd1};
+      4'd0: un = {2'd1, 3'd0};   4'd1: un = {2'd1, 3'd0};   4'd2: un = {2'd1, 3'd2};   4'd3: un = {2'd1, 3'd3};
+      4'd4: un = {2'd1, 3'd5};   4'd5: un = {2'd1, 3'd6};   4'd6: un = {2'd2, 3'd0};   4'd7: un = {2'd2, 3'd1};
+      4'd8: un = {2'd2, 3'd3};   4'd9: un = {2'd2, 3'd4};   4'd10: un = {2'd2, 3'd5};  4'd11: un = {2'd2, 3'd6};
+      4'd12: un = {2'd3, 3'd0};  4'd13: un = {2'd3, 3'd1};  4'd14: un = {2'd3, 3'd1};  default: un = {2'd3, 3'd3};
     endcase
   always_comb
     case (i_now[7:4])
-      4'd0: ub = -7'sd17;  4'd1: ub = 7'sd0;   4'd2: ub = 7'sd8;   4'd3: ub = 7'sd6;
-      4'd4: ub = 7'sd12;   4'd5: ub = 7'sd11;  4'd6: ub = 7'sd16;  4'd7: ub = 7'sd19;
-      4'd8: ub = 7'sd22;   4'd9: ub = 7'sd21;  4'd10: ub = 7'sd34; 4'd11: ub = 7'sd33;
-      4'd12: ub = 7'sd40;  4'd13: ub = 7'sd40; 4'd14: ub = 7'sd35; default: ub = 7'sd29;
+      4'd0: ub = -7'sd22;  4'd1: ub = -7'sd3;  4'd2: ub = 7'sd8;   4'd3: ub = 7'sd9;
+      4'd4: ub = 7'sd12;   4'd5: ub = 7'sd12;  4'd6: ub = 7'sd16;  4'd7: ub = 7'sd19;
+      4'd8: ub = 7'sd28;   4'd9: ub = 7'sd31;  4'd10: ub = 7'sd34; 4'd11: ub = 7'sd37;
+      4'd12: ub = 7'sd44;  4'd13: ub = 7'sd40; 4'd14: ub = 7'sd35; default: ub = 7'sd29;
     endcase
   assign rc_up = $signed({2'b0, linv(lfun(i_now) - $signed({6'd0, bstep}), 0, 255)}) - $signed({2'b0, i_now});
   assign rc_dn = $signed({2'b0, linv(lfun(i_now) + $signed({6'd0, bstep}), 0, 255)}) - $signed({2'b0, i_now});
