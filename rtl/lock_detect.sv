@@ -15,10 +15,10 @@
 //     step in time is N g alpha U K_T), and the length sits above the longest
 //     healthy run the model shows at each N (docs/logic.md). A run that began
 //     at a higher gain needs fewer cycles (the ALGC's rise starts higher up):
-//     with g0 in [16, 32) g_min the length is 3/4 of run_len, from 32 g_min
-//     1/2 (the model's longest healthy runs, measured tt table and synthetic
-//     ones with ring noise: 41 below 8 g_min, 21 in [8, 16), 26 in [16, 32),
-//     3 above).
+//     with g0 in [2^-5, 2^-4) the length is 3/4 of run_len, from 2^-4 1/2 (the
+//     model's longest healthy runs, measured tt table and synthetic ones with
+//     ring noise: 41 below 2^-6, 21 in [2^-6, 2^-5), 26 in [2^-5, 2^-4), 3
+//     above). The octaves are absolute: they follow the step, not g_min.
 //   Or y2 > 2^-ul_sh (2^-2) for 8 cycles in a row: the proportional step alone
 //     then swings the phase by g alpha U K_f of a reference period, so a loop
 //     held there is not locked whatever its signs (after a 1 % step on the
@@ -48,7 +48,6 @@ module lock_detect (
   input  logic [4:0]  n,              // divide ratio (10..16)
   input  logic [5:0]  lr16,           // loss run length at N = 16
   input  logic [2:0]  lr_sl,          // half-cycles more for each unit of 16 - N
-  input  logic [3:0]  gmin_sh,        // g_min = 2^-gmin_sh (the octaves of g0)
   input  logic        rup, rdn,
   output logic        lock,
   output logic        lost,           // pulse
@@ -60,13 +59,12 @@ module lock_detect (
   logic [4:0] cnt, chg;
   logic [6:0] rl;                     // run of equal signs so far (locked), saturates
   logic [2:0] bad;                    // cycles in a row with y2 > 2^-ul_sh
-  logic [1:0] g0_oct;                 // the gain at the run's first sign: < 16, < 32, >= 32 g_min
+  logic [1:0] g0_oct;                 // the gain at the run's first sign: < 2^-5, < 2^-4, >= 2^-4
   logic [1:0] oct_now;
   logic [6:0] len_n, run_len;
-  wire  [15:0] gmin = 16'h8000 >> gmin_sh;
   always_comb begin
     len_n   = {1'b0, lr16} + 7'((({2'b0, 5'd16 - n}) * {4'd0, lr_sl}) >> 1);
-    oct_now = (ymag >= (gmin << 5)) ? 2'd2 : (ymag >= (gmin << 4)) ? 2'd1 : 2'd0;
+    oct_now = (ymag >= 16'h0800) ? 2'd2 : (ymag >= 16'h0400) ? 2'd1 : 2'd0;
     case (g0_oct)
       2'd0:    run_len = len_n;
       2'd1:    run_len = len_n - (len_n >> 2);

@@ -14,7 +14,7 @@ module regs #(
   parameter logic [3:0] S_SH     = 4'd9,   // U = 2^9 LSB
   parameter logic [3:0] G1_SH    = 4'd3,   // gamma1
   parameter logic [3:0] G2_SH    = 4'd4,   // gamma2
-  parameter logic [3:0] GMIN_SH  = 4'd9,   // g_min 2^-9
+  parameter logic [3:0] GMIN_SH  = 4'd10,  // g_min 2^-10
   parameter logic [3:0] GW_SH    = 4'd0,   // wake gain 1
   parameter logic [3:0] LK_SH    = 4'd5,   // lock at |y| <= 2^-5
   parameter logic [3:0] UL_SH    = 4'd2,   // loss at |y| > 2^-2 for 8 cycles; the gain flag

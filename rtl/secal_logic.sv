@@ -44,7 +44,7 @@ module secal_logic (
   localparam int CWB = 11;   // monitor count width
   localparam int FW  = 16;   // W fraction bits to the DCO word
   // register defaults (docs/registers.md)
-  localparam logic [3:0] A_SH = 4'd4, S_SH = 4'd9, G1_SH = `SECAL_G1, G2_SH = `SECAL_G2, GMIN_SH = 4'd9,
+  localparam logic [3:0] A_SH = 4'd4, S_SH = 4'd9, G1_SH = `SECAL_G1, G2_SH = `SECAL_G2, GMIN_SH = 4'd10,
                          GW_SH = 4'd0, LK_SH = 4'd4, UL_SH = 4'd2;
   localparam logic [4:0] B_SH = 5'd14, LK_CNT = 5'd16;
 
@@ -184,7 +184,7 @@ module secal_logic (
 
   // configuration to FCLK, whole
   localparam int CFW = 72;
-  localparam logic [CFW-1:0] CF_RST = {4'd9, 4'd8, 8'd128, 6'd44, 3'd0,
+  localparam logic [CFW-1:0] CF_RST = {4'd12, 4'd8, 8'd128, 6'd44, 3'd0,
                                        5'd16, A_SH, B_SH, S_SH, G1_SH, G2_SH, GMIN_SH, GW_SH, LK_SH, UL_SH, LK_CNT};
   wire [CFW-1:0] cfg_r = {vres, pre_band, pre_fine, lr16, lr_sl,
                           n, a_sh, b_sh, s_sh, g1_sh, g2_sh, gmin_sh, gw_sh, lk_sh, ul_sh, lk_cnt};
@@ -274,7 +274,7 @@ module secal_logic (
     .clk(fclk), .rst_n(rst_f_n), .stby_req(stby_req_f), .restart(restart_f), .open_loop(open_f),
     .cv(cv_f), .pre_band(f_pband), .pre_fine(f_pfine), .e(sgn), .rs_req(rs_req_f), .rs_ack(rs_ack_f),
     .g_load(g_load), .g_ls(g_ls), .g_low(g <= (16'h8000 >> (f_gmin - 4'd1))),
-    .g_rise(g > (16'h8000 >> (f_gmin - 4'd3))),
+    .g_rise(g > 16'h0200),
     .xfer_fine(xfer_fine), .xfer_small(xfer_small), .xload(xload), .xbusy(code_busy),
     .bs_start(bs_start), .bs_abort(bs_abort), .bs_code_set(bs_code_set), .bs_done(bs_done),
     .bs_not_br(bs_not_br), .bs_lim(bs_lim), .bs_band(bs_band), .bs_fine(bs_fine), .bs_bstep(bs_bstep),
@@ -309,7 +309,7 @@ module secal_logic (
 
   lock_detect u_ld (
     .clk(fclk), .rst_n(rst_f_n), .en(ld_en), .clear(ld_clear), .e(sgn), .ymag(ymag), .run_s(g_run),
-    .lk_sh(f_lk), .ul_sh(f_ul), .lk_cnt(f_lkcnt), .n(f_n), .lr16(f_lr16), .lr_sl(f_lrsl), .gmin_sh(f_gmin),
+    .lk_sh(f_lk), .ul_sh(f_ul), .lk_cnt(f_lkcnt), .n(f_n), .lr16(f_lr16), .lr_sl(f_lrsl),
     .rup(rup), .rdn(rdn),
     .lock(ld_lock), .lost(ld_lost), .imbalance(imbalance), .gain_hi(ld_ghi), .blk_tgl(blk_tgl));
 

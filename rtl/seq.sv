@@ -109,7 +109,7 @@ module seq #(
   input  logic [7:0]  pre_fine,
   input  logic        e,              // sign
   input  logic        g_low,          // ALGC gain within 2 g_min: descent over
-  input  logic        g_rise,         // ALGC gain above 8 g_min: a drift the proportional path carries
+  input  logic        g_rise,         // ALGC gain above 2^-6: a drift the proportional path carries
   output logic        g_load,         // ALGC: load the schedule's gain 2^-g_ls
   output logic [3:0]  g_ls,
   input  logic        xfer_fine,      // the last window held the phase (sign mean <= 3/4)

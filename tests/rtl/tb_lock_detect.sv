@@ -9,7 +9,7 @@
 // run_len-th sign, none with runs one shorter; the gain latched at the run's
 // first sign (a gain that rises during the run, as the ALGC's does, below the
 // loss threshold: the run still drops lock); none over long random signs; the
-// block's peak gain above 2^-1 (gain_hi); a run begun at 16 and 32 g_min drops
+// block's peak gain above 2^-1 (gain_hi); a run begun at 2^-5 and 2^-4 drops
 // lock at 3/4 and 1/2 of the length.
 module tb_lock_detect;
   logic clk = 0, rst_n = 1, en = 1, clear = 0, e = 0, rup = 0, rdn = 0, lock, lost, bt, run_s = 0, ghi;
@@ -18,7 +18,7 @@ module tb_lock_detect;
   int seed = 5;
   int errors = 0, n;
   lock_detect dut (.clk(clk), .rst_n(rst_n), .en(en), .clear(clear), .e(e), .ymag(ymag), .run_s(run_s),
-    .lk_sh(4'd4), .ul_sh(4'd1), .lk_cnt(5'd16), .n(nn), .lr16(6'd24), .lr_sl(3'd2), .gmin_sh(4'd9),
+    .lk_sh(4'd4), .ul_sh(4'd1), .lk_cnt(5'd16), .n(nn), .lr16(6'd24), .lr_sl(3'd2),
     .rup(rup), .rdn(rdn), .lock(lock), .lost(lost), .imbalance(imb), .gain_hi(ghi), .blk_tgl(bt));
   always @(posedge clk) if (lost) lost_n++;
   // lock again (small |y|, alternating), then hold e for `len` signs; returns
@@ -65,7 +65,7 @@ module tb_lock_detect;
     ymag = 16'h3000;
     repeat (100) @(negedge clk) e = ~e;
     chk("lock lost at g = 0.375 with alternating signs", lock);
-    // a run begun at that gain (>= 32 g_min): lost at half the length (12)
+    // a run begun at that gain (>= 2^-4): lost at half the length (12)
     n = 0;
     while (lock && n < 50) begin @(negedge clk); n++; end
     chk($sformatf("a run begun at 2^-1.4 lost lock after %0d cycles (12 wanted)", n), !lock && n >= 11 && n <= 12);
@@ -108,14 +108,14 @@ module tb_lock_detect;
     run_of(40, 16'h0040, 16'h1800, n);
     chk($sformatf("rising gain: lost at sign %0d (24 wanted)", n), n == 24);
     // a run that begins at a higher gain (F16, "a slow step where g rises
-    // first"): 8 g_min -> the whole length (24), 16 g_min -> 3/4 (18), 32 g_min
+    // first"): 2^-6 -> the whole length (24), 2^-5 -> 3/4 (18), 2^-4
     // -> half (12)
     run_of(40, 16'h0200, 16'h0200, n);
-    chk($sformatf("g0 = 8 g_min: lost at sign %0d (24 wanted)", n), n == 24);
+    chk($sformatf("g0 = 2^-6: lost at sign %0d (24 wanted)", n), n == 24);
     run_of(40, 16'h0400, 16'h0400, n);
-    chk($sformatf("g0 = 16 g_min: lost at sign %0d (18 wanted)", n), n == 18);
+    chk($sformatf("g0 = 2^-5: lost at sign %0d (18 wanted)", n), n == 18);
     run_of(40, 16'h0800, 16'h0800, n);
-    chk($sformatf("g0 = 32 g_min: lost at sign %0d (12 wanted)", n), n == 12);
+    chk($sformatf("g0 = 2^-4: lost at sign %0d (12 wanted)", n), n == 12);
     // healthy: random signs with small |y| for 20000 cycles (longest run well
     // under 24) and the dither's runs of 13: no loss
     run_of(1, 16'h0040, 16'h0040, n);
