@@ -65,11 +65,14 @@ module band_search #(
   // rings (tt, ss and ff, every band that reaches 485 to 825 MHz there); from
   // code 192 the PROP word saturates at 4095 (+-128 LSB)
   output logic [4:0]    un,
-  // the bias of a transfer window at g = 1 at i_now (pi_filter), LSB: the mean
-  // correction (2d - 1).s that holds the frequency with steps +-s about I,
-  // d.L(I + s) + (1 - d).L(I - s) = L(I), s the normalised step (W - s
-  // saturated at 0 at the lowest codes), at the segment's middle
-  output logic signed [6:0] ub
+  // the bias of a transfer window at g = 1 (ub) and 2^-1 (uh) at i_now
+  // (pi_filter), LSB: the mean correction (2d - 1).s that holds the frequency
+  // with steps +-s about I, d.L(I + s) + (1 - d).L(max(I - s, 0)) = L(I), s the
+  // normalised step, at the segment's middle (codes 12 and 24 in the two lowest
+  // segments, where W - s saturates at 0 and the bias changes fastest; from
+  // code 192, where u passes 255, from the measured rings' curves)
+  output logic signed [6:0] ub,
+  output logic signed [4:0] uh
 );
   typedef enum logic [3:0] {S_IDLE, S_MEAS, S_EVAL, S_BDIV, S_FP, S_FPW,
                             S_MOVE, S_NOM, S_NOMW, S_DONE} st_t;
@@ -333,10 +336,17 @@ module band_search #(
     endcase
   always_comb
     case (i_now[7:4])
-      4'd0: ub = -7'sd22;  4'd1: ub = -7'sd3;  4'd2: ub = 7'sd8;   4'd3: ub = 7'sd9;
+      4'd0: ub = -7'sd17;  4'd1: ub = -7'sd3;  4'd2: ub = 7'sd8;   4'd3: ub = 7'sd9;
       4'd4: ub = 7'sd12;   4'd5: ub = 7'sd12;  4'd6: ub = 7'sd16;  4'd7: ub = 7'sd19;
       4'd8: ub = 7'sd28;   4'd9: ub = 7'sd31;  4'd10: ub = 7'sd34; 4'd11: ub = 7'sd37;
-      4'd12: ub = 7'sd44;  4'd13: ub = 7'sd40; 4'd14: ub = 7'sd35; default: ub = 7'sd29;
+      4'd12: ub = 7'sd46;  4'd13: ub = 7'sd43; 4'd14: ub = 7'sd39; default: ub = 7'sd35;
+    endcase
+  always_comb
+    case (i_now[7:4])
+      4'd0: uh = -5'sd4;   4'd1: uh = 5'sd2;   4'd2: uh = 5'sd2;   4'd3: uh = 5'sd2;
+      4'd4: uh = 5'sd3;    4'd5: uh = 5'sd3;   4'd6: uh = 5'sd4;   4'd7: uh = 5'sd5;
+      4'd8: uh = 5'sd7;    4'd9: uh = 5'sd8;   4'd10: uh = 5'sd9;  4'd11: uh = 5'sd9;
+      4'd12: uh = 5'sd12;  4'd13: uh = 5'sd15; 4'd14: uh = 5'sd14; default: uh = 5'sd15;
     endcase
   assign rc_up = $signed({2'b0, linv(lfun(i_now) - $signed({6'd0, bstep}), 0, 255)}) - $signed({2'b0, i_now});
   assign rc_dn = $signed({2'b0, linv(lfun(i_now) + $signed({6'd0, bstep}), 0, 255)}) - $signed({2'b0, i_now});

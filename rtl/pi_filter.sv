@@ -15,8 +15,8 @@
 //     mean is sound), `xfer_big` that it was over one LSB and two signs.
 //   bias: on the concave fine curve the step's up and down halves differ
 //   (about +4 and -7 % of f at g = 1), so a window reads the mean high by
-//   ub LSB at g = 1 (band_search's table for the code) and ub/4 at 2^-1;
-//   that is taken out. Below 2^-1 it is under a sixteenth of the step.
+//   ub LSB at g = 1 and uh at 2^-1 (band_search's tables for the code); that
+//   is taken out. Below 2^-1 it is under a sixteenth of the step.
 // alpha = 2^-a, beta = 2^-b keep their values throughout: the transfer, not a
 // gear shift, removes the integral tail (tau = alpha/beta cycles).
 module pi_filter (
@@ -28,6 +28,7 @@ module pi_filter (
   input  logic [4:0]  b_sh,
   input  logic [4:0]  un,             // U normalisation {E, m}: n = (8 + m).2^E / 16
   input  logic signed [6:0] ub,       // a g = 1 window's bias at this code (LSB)
+  input  logic signed [4:0] uh,       // a 2^-1 window's
   input  logic        p_en,           // proportional path on (off in search)
   input  logic        int_en,         // integrate this cycle
   input  logic        hold,           // freeze I, P and the transfer
@@ -96,7 +97,7 @@ module pi_filter (
     adj_x = {{12{adj_val[17]}}, adj_val} <<< (FB - 8);
     g_one  = (g == 16'h8000);
     g_half = (g == 16'h4000);
-    bias   = g_one ? {{3{ub[6]}}, ub, 20'd0} : (g_half ? {{5{ub[6]}}, ub, 18'd0} : 30'sd0);
+    bias   = g_one ? {{3{ub[6]}}, ub, 20'd0} : (g_half ? {{5{uh[4]}}, uh, 20'd0} : 30'sd0);
   end
 
   function automatic logic signed [29:0] clampi(input logic signed [29:0] v);

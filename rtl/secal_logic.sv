@@ -254,6 +254,7 @@ module secal_logic (
   logic [9:0]  bs_cpl;                                 // codes a unit of L at I
   logic [4:0]  bs_un;                                  // U's normalisation at I
   logic signed [6:0] bs_ub;                            // a g = 1 window's bias at I
+  logic signed [4:0] bs_uh;                            // a 2^-1 window's
   logic [4:0]  vern;                                   // the vernier v, 0..16
   logic        code_busy;                       // the DCO word crossing is delivering a word
   logic        p_en, int_en, pi_hold, pi_load, pi_adj, xfer_start, xfer_busy, xfer_done, xfer_big;
@@ -292,7 +293,7 @@ module secal_logic (
     .res_valid(res_f_v), .res_cnt(res_f),
     .code_set(bs_code_set), .band(bs_band), .fine(bs_fine), .done(bs_done),
     .not_br(bs_not_br), .lim(bs_lim), .bstep(bs_bstep), .nwin(bs_nwin), .busy(bs_busy),
-    .i_now(i_int), .rc_up(bs_rc_up), .rc_dn(bs_rc_dn), .cpl(bs_cpl), .un(bs_un), .ub(bs_ub));
+    .i_now(i_int), .rc_up(bs_rc_up), .rc_dn(bs_rc_dn), .cpl(bs_cpl), .un(bs_un), .ub(bs_ub), .uh(bs_uh));
 
   algc u_algc (
     .clk(fclk), .rst_n(rst_f_n), .en(g_en), .no_fall(g_nofall), .e(sgn), .init(g_init), .load_wake(g_wake),
@@ -301,7 +302,7 @@ module secal_logic (
     .run_s(g_run), .bias_s(g_bias));
 
   pi_filter u_pi (
-    .clk(fclk), .rst_n(rst_f_n), .e(sgn), .g(g), .a_sh(f_a), .s_sh(f_s), .b_sh(f_b), .un(bs_un), .ub(bs_ub),
+    .clk(fclk), .rst_n(rst_f_n), .e(sgn), .g(g), .a_sh(f_a), .s_sh(f_s), .b_sh(f_b), .un(bs_un), .ub(bs_ub), .uh(bs_uh),
     .p_en(p_en), .int_en(int_en), .hold(pi_hold), .load(pi_load), .load_val(pi_load_val),
     .adj(pi_adj), .adj_val(pi_adj_val), .xfer_start(xfer_start), .xfer_k(xfer_k),
     .xfer_busy(xfer_busy), .xfer_done(xfer_done), .xfer_big(xfer_big), .xfer_fine(xfer_fine), .xfer_small(xfer_small),

@@ -15,8 +15,8 @@
 //           2^-1. After the resync it first waits for the PROP word to reach
 //           the DCR.
 //   XFER    the transfer (R1) as a gain schedule: windows from sign change to
-//           sign change (8 cycles) move the mean proportional correction into
-//           I; a window that held the phase (sign mean <= 3/4) lets the next
+//           sign change (8 cycles down to 2^-2, then 16, whose finer mean leaves
+//           TRACK less to take) move the mean proportional correction into I; a window that held the phase (sign mean <= 3/4) lets the next
 //           run at a quarter of the gain, one that did not runs again (at most
 //           12). After a wake or the resync: 2^-1, 2^-3, then TRACK at 2^-5;
 //           after a loss of lock or a rail band move: 1, 2^-2, 2^-4, TRACK.
@@ -86,7 +86,7 @@ module seq #(
   // (the ALGC) from 2^-TRK on; windows of 8 cycles down to 2^-XK8, else 16
   parameter logic [3:0] XSTEP = 4'd2,
   parameter logic [3:0] TRK   = 4'd5,
-  parameter logic [3:0] XK8   = 4'd4,
+  parameter logic [3:0] XK8   = 4'd2,
   // the vernier walk in TRACK: thresholds on I (inside the acquisition rails,
   // so that a walk has codes left while it settles), the gain a move loads
   // (first of its kind, learnt), the background transfer's window 2^XBG (128 cycles: a

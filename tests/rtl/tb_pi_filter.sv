@@ -8,9 +8,9 @@ module tb_pi_filter;
   logic clk = 0, rst_n = 1, e = 1, p_en = 1, int_en = 0, hold = 0, load = 0, adj = 0, xs = 0;
   logic [15:0] g; logic [3:0] a, s; logic [4:0] b; logic [7:0] lv; logic signed [17:0] av;
   logic [2:0] k; logic xb, xd, xg, xf; logic [23:0] w; logic [11:0] p; logic [7:0] ii;
-  logic [4:0] un; logic signed [6:0] ub;
+  logic [4:0] un; logic signed [6:0] ub; logic signed [4:0] uh;
   int errors = 0;
-  pi_filter dut (.clk(clk), .rst_n(rst_n), .e(e), .g(g), .a_sh(a), .s_sh(s), .b_sh(b), .un(un), .ub(ub), .p_en(p_en),
+  pi_filter dut (.clk(clk), .rst_n(rst_n), .e(e), .g(g), .a_sh(a), .s_sh(s), .b_sh(b), .un(un), .ub(ub), .uh(uh), .p_en(p_en),
     .int_en(int_en), .hold(hold), .load(load), .load_val(lv), .adj(adj), .adj_val(av),
     .xfer_start(xs), .xfer_k(k), .xfer_busy(xb), .xfer_done(xd), .xfer_big(xg), .xfer_fine(xf), .w(w), .p(p), .i_int(ii));
   always #5 clk = ~clk;
@@ -19,7 +19,7 @@ module tb_pi_filter;
     real w0, w1, want;
     logic [15:0] gb [0:2] = '{16'h8000, 16'h4000, 16'h1000};
     int np;
-    a = 4; s = 9; b = 14; k = 5; av = 0; lv = 100; ub = 7'sd0;
+    a = 4; s = 9; b = 14; k = 5; av = 0; lv = 100; ub = 7'sd0; uh = 5'sd0;
     un = {2'd1, 3'd0};                          // n = 1
     #1 rst_n = 0; #10 rst_n = 1;
     // P word, n = 1: g = 1 -> 1024; g = 2^-5 -> 32; g = 2^-9 -> 2
@@ -67,21 +67,21 @@ module tb_pi_filter;
     $display("transfer moved I by %0.4f LSB, want %0.4f (fine %b)", w1 - w0, want, xf);
     chk("transfer", (w1 - w0) > 0.8 * want && (w1 - w0) < 1.2 * want);
     chk("transfer: phase held (mean 1/2 < 3/4)", xf);
-    // the curve's bias (ub = 8 LSB) at g = 1 (P = 1024, 32 LSB a step) and 2^-1
-    // (16 LSB, bias 2), k = 3, the same pattern: the mean less the bias; none at 2^-3
+    // the curve's bias (ub = 8 LSB) at g = 1 (P = 1024, 32 LSB a step) and (uh = 3)
+    // at 2^-1 (16 LSB), k = 3, the same pattern: the mean less the bias; none at 2^-3
     foreach (gb[j]) begin
-      g = gb[j]; ub = 7'sd8; k = 3; #1 np = p;
+      g = gb[j]; ub = 7'sd8; uh = 5'sd3; k = 3; #1 np = p;
       w0 = w / 65536.0;
       @(negedge clk) begin xs = 1; e = 0; end
       @(negedge clk) xs = 0;
       for (int i = 0; i < 40 && !xd; i++) begin e = (i % 4 != 3); @(negedge clk); end
       repeat (2) @(negedge clk);
       w1 = w / 65536.0;
-      want = np / 32.0 * 0.5 - (j == 0 ? 8.0 : (j == 1 ? 2.0 : 0.0));
+      want = np / 32.0 * 0.5 - (j == 0 ? 8.0 : (j == 1 ? 3.0 : 0.0));
       $display("transfer at g %h with bias 8 moved I by %0.4f LSB, want %0.4f", g, w1 - w0, want);
       chk($sformatf("bias at g %h", g), (w1 - w0) > want - 0.2 * np / 64.0 && (w1 - w0) < want + 0.2 * np / 64.0);
     end
-    ub = 7'sd0; g = 16'h1000;
+    ub = 7'sd0; uh = 5'sd0; g = 16'h1000;
     // band move re-centre (10.8 codes)
     av = -18'sd40 * 256;
     @(negedge clk) adj = 1; @(negedge clk) adj = 0;
