@@ -176,6 +176,15 @@ def prop_step_lsb(p, w):
     return sum(2.0 ** (k - 4) * w[k] for k in range(NPROP) if (int(p) >> k) & 1) / 2.0
 
 
+def local_kf(rec, band, fine):
+    """The fine gain at a code, relative to f, from the table: the slope over +-8 codes."""
+    d = [x for x in rec["bands"] if int(x["band"]) == int(band)][0]
+    uu, ff = zip(*sorted(zip(d["u"], d["f_mhz"])))
+    u0 = float(fine)
+    f0 = float(np.interp(u0, uu, ff))
+    return (float(np.interp(u0 + 8, uu, ff)) - float(np.interp(u0 - 8, uu, ff))) / 16.0 / f0
+
+
 def synthetic_dcr():
     """The synthetic run's DCR record: VR's response to BBUP 1.4 ns and the mean
     step of that lag alone (0.72), so each leg keeps its static weight."""
@@ -702,15 +711,15 @@ def main():
         fig["rj_model_jit_ps"] = jit
         fig["rj_model_rw_fs"] = rw
         # R9: G = N g alpha U K_T sqrt(2/pi) / sigma_e with the settled gain and the
-        # detector's phase error while recording (N = 16); K_T at 800 MHz from the table
+        # detector's phase error while recording (N = 16), alpha U and K_T (the period step a
+        # code) at the run's lock code: N alpha U K_T is alpha_p T_ref
         for nm, kind, info, r in results:
-            if kind == "jitter" and "gain_mean" in r and r.get("pe_rms_ps", 0) > 0:
-                from budget import k_t_ps
-                kt = k_t_ps(rec)[0]
+            if kind == "jitter" and "gain_mean" in r and r.get("pe_rms_ps", 0) > 0 and "lock_band" in r:
                 fig["gain_settled"] = r["gain_mean"]
                 fig["pe_rms_ps"] = r["pe_rms_ps"]
                 au = prop_step_lsb(r.get("lock_p1", 1024), wts)
                 fig["alpha_u_lsb"] = au
+                kt = 1e6 / (16 * 50.0) * local_kf(rec, r["lock_band"], r["lock_fine"])
                 fig["loop_gain_G"] = (16 * r["gain_mean"] * au * kt * math.sqrt(2 / math.pi) /
                                       r["pe_rms_ps"])
     # F17, F25, F32: the proportional step at g = 1 (alpha.U, the logic's PROP word at the
@@ -724,12 +733,7 @@ def main():
                         ("relock", kind == "relock" and r.get("relock_us", big_lock) < a.limit_us)):
             if not ok or f"{pre}_band" not in r or f"{pre}_p1" not in r:
                 continue
-            b = int(r[f"{pre}_band"])
-            d = [x for x in rec["bands"] if int(x["band"]) == b][0]
-            uu, ff = zip(*sorted(zip(d["u"], d["f_mhz"])))
-            u0 = float(r[f"{pre}_fine"])
-            f0 = float(np.interp(u0, uu, ff))
-            kf = (float(np.interp(u0 + 8, uu, ff)) - float(np.interp(u0 - 8, uu, ff))) / 16.0 / f0
+            kf = local_kf(rec, r[f"{pre}_band"], r[f"{pre}_fine"])
             ap_pct.append(prop_step_lsb(r[f"{pre}_p1"], wts) * kf * 100.0)
     if ap_pct:
         fig["alpha_p_pct_min"] = min(ap_pct)
