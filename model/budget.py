@@ -14,8 +14,9 @@ root-sum-square into rj_budget_ps. Every input comes from a transistor bench rec
              white and 1/f FM, high-passed the same way
   limit      bang-bang limit cycle (architecture): sigma_LC = (1+D)/sqrt(3) N g alpha U K_T,
              K_T the period step per code at the 800 MHz point (noise record), g the settled
-             ALGC gain (the model's when given, else g_min = 2^-9), alpha U the model's step at
-             g = 1 at its 800 MHz code (U normalised to the fine gain; else 2^-4 . 2^9), D = 0.2
+             ALGC gain (the model's when given, else g_min = 2^-9), D = 0.2; with the model's
+             alpha_p at its 800 MHz lock code (U normalised to the fine gain) N alpha U K_T is
+             alpha_p N / f0
   dsm        first-order delta-sigma on the one-unit DITH leg at PSC = CK/8: a time error within
              8 K_T peak to peak, uniform: 8 K_T / sqrt(12) (not loop-shaped: the larger figure)
   ref_det    the reference buffer's and the detector's added jitter (noise record; in band, at
@@ -103,9 +104,13 @@ def compute(nz, model=None, bw_mhz=None, g=None, d=0.2, n=16, alpha=2.0 ** -4, s
     out["rj_ring_free_ps"] = rms_ps(L_ring, f, f0)
     out["rj_ring_ps"] = rms_ps(L_ring * hp, f, f0)
     out["rj_dcr_ps"] = rms_ps(L_dcr * hp, f, f0)
-    au = float(model.get("alpha_u_lsb", alpha * 2.0 ** s))
-    out["alpha_u_lsb"] = au
-    out["rj_limit_cycle_ps"] = (1 + d) / math.sqrt(3) * n * g * au * kt
+    if "alpha_p_pct_jitter" in model:
+        # U normalised: N alpha U K_T is the step alpha_p of the model's own lock code times
+        # the reference period, whatever the code of the noise record's point
+        out["alpha_p_pct"] = float(model["alpha_p_pct_jitter"])
+        out["rj_limit_cycle_ps"] = (1 + d) / math.sqrt(3) * g * out["alpha_p_pct"] / 100 * n * 1e12 / f0
+    else:
+        out["rj_limit_cycle_ps"] = (1 + d) / math.sqrt(3) * n * g * alpha * 2.0 ** s * kt
     out["rj_dsm_ps"] = 8 * kt / math.sqrt(12)
     out["rj_refbuf_ps"] = nz["refbuf_ps"]
     out["rj_det_ps"] = nz["det_ps"]

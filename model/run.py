@@ -720,6 +720,7 @@ def main():
                 au = prop_step_lsb(r.get("lock_p1", 1024), wts)
                 fig["alpha_u_lsb"] = au
                 kt = 1e6 / (16 * 50.0) * local_kf(rec, r["lock_band"], r["lock_fine"])
+                fig["alpha_p_pct_jitter"] = au * local_kf(rec, r["lock_band"], r["lock_fine"]) * 100.0
                 fig["loop_gain_G"] = (16 * r["gain_mean"] * au * kt * math.sqrt(2 / math.pi) /
                                       r["pe_rms_ps"])
     # F17, F25, F32: the proportional step at g = 1 (alpha.U, the logic's PROP word at the

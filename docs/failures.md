@@ -725,3 +725,65 @@
 - **Cause:** the DCO word to PSC now carries the vernier code, so the patched line had changed.
 - **Fix:** the patch regenerated against the new word (commit 0ebf98d); both faults caught in the
   second CI run.
+
+## Loop logic and model with the twelve-leg proportional bank (F25, F29, F32)
+
+## Logic: the pull-in ramp ran a right preset into the rail
+- What failed: with U normalised (a step of about 5 % of f at g = 1, ±104 LSB at code 174) the
+  logic test `loop_walk_up_n16` made no walk: from its preset (band 12, code 174) the pull-in's
+  ramp moved I to 256 and the acquisition moved a whole band.
+- Cause: the ramp followed the proportional correction at 1/8 of the step a cycle, 3/4 of the
+  step a batch, and on the concave fine curve the step's halves differ (+4 and −7 % of f), so
+  the loop's mean correction was mostly the curve's bias, not a drift.
+- Fix: the pull-in became one transfer window at g = 1 with the bias taken out (below); the
+  ramp is gone.
+
+## Logic: the g = 1 window's dead zone lost drifts the next window could not hold
+- What failed: relock with a ±2 % drift took 3.2 µs on the synthetic tables (N = 10, 13), the
+  windows at 2^-2 ringing (I 40.6 → 28.2 → 20.6 → 27.9 → 27.1 for a truth of 26.9).
+- Cause: a window at g = 1 whose mean was under a quarter of the step did not move I (the old
+  guard against the curve's bias); with the normalised step a quarter is 1.2 % of f, so a
+  13 LSB drift read as 5 LSB (bias 8 LSB) was dropped and the window at 2^-2 slipped.
+- Fix: the bias of a window at g = 1 (ub/4 at 2^-1) is taken out by a table on I's segment,
+  and the schedule after the pull-in runs 2^-1, 2^-3: relock 1.6 to 1.7 µs on those tables.
+
+## Logic: the resync came before the code it locks on
+- What failed: after a host preset the first comparisons were 4 to 8 ns off and the pull-in's
+  window moved I by 82 LSB.
+- Cause: `seq` requested the divider's restart on entering RESYNC, while the DCO word with the
+  preset (or the search's last code) was still crossing to PSC; the divider restarted on the
+  reset code's frequency.
+- Fix: RESYNC requests the restart once a word taken after entry has reached PSC.
+
+## Logic: a first walk move after a relock could not be held at 2^-5
+- What failed: synthetic table, N = 15, +2 % drift: the relock landed below the walk's
+  threshold, the first swap down was compensated from its estimate and the phase reached
+  350 ps under lock.
+- Cause: the walk's gains had been moved two octaves down with the normalisation (2^-5 for a
+  first move, 0.16 % of f), under the estimate's error of 0.44 % of f.
+- Fix: 2^-4 for a first move and every swap, 2^-5 for a learnt sub-step (0.3 and 0.16 % of f
+  at every code, the steps the walk had at its rails before).
+
+## Logic: U's table from the tt curve left α_p at 4.16 % at ff
+- What failed: with n from the linearised tt curve (the nearest mantissa to 5 % of f), the
+  model gave α_p 4.16 % at ff (band 7, code 62).
+- Cause: the segment's secant of the tt band-8 curve is steeper than the local gain at the top
+  of the segment, and the ff and ss rings' curves are up to 15 % flatter in some bands.
+- Fix: n per segment as the least mantissa that gives 4.4 % over the three corners' measured
+  curves in every band that reaches 485 to 825 MHz.
+
+## Logic: g_min 2^-10 halved the run rule's octaves
+- What failed: with g_min 2^-10 (for the bandwidth) a relock at ss (N = 16, seed 7, +2 %)
+  lost lock with the phase at −34 ps, 2 µs after it rose.
+- Cause: the loss run rule shortens a run that began at 16 and 32 g_min; with the lower g_min
+  the walk's learnt sub-step at 2^-5 counted as 32 g_min and a healthy run of 23 ended lock.
+- Fix: the octaves are fixed gains, 2^-5 and 2^-4, and so is the drift window's trigger (2^-6).
+
+## Logic: the jitter transfer at 5.0 MHz with g_min 2^-9 and the normalised step
+- What failed: the model at ss, N = 16, with the ring's measured noise gave `bandwidth` 5.04
+  MHz (limit 5) once U was normalised; the 16-cycle transfer windows in place of the
+  background windows (the gain settles at 2 to 4 g_min in the noise) changed it by 1 %.
+- Cause: the settled proportional step g_min·α_p·T_ref, about 2.1 ps at 5 % of f, against a
+  detector phase error of 5.8 ps rms: a loop gain G near 0.55.
+- Fix: g_min 2^-10 (register ALGC[11:8]): 3.0 MHz on the same run; the PROP word at g_min
+  stays at least 1 (n ≥ 1 at every code).

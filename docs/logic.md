@@ -28,22 +28,28 @@ One module a file in `rtl/`, SystemVerilog, `timescale 1ns/1ps`; compiles in Ica
   - SEARCH → RESYNC: `wake` drops SYNC and PFD RSTB for one REF cycle and raises them on a REF
     edge (a toggle request and acknowledge through `sync2`), so the first comparison after the
     search is within one CK of zero phase; before, the divider's phase after the search was
-    anywhere in the reference period and capture slewed for up to ~1 µs. The proportional word
-    is off in RESYNC.
-  - PULLIN (after RESYNC, and after a wake with codes valid): g = 1, ALGC held, I held but for
-    the ramp: once the sign has held 4 cycles, I follows the proportional correction at 1/8 of
-    it a cycle (P/256 LSB), in batches of 6 cycles (3/4 of the step), another batch when the
-    run still holds 6 cycles after one (a 2 % drift is up to ~50 LSB where a code is 0.04 % of
-    f; second closure round, commit 3b1d587, back in). It ends at the first sign change after 8 cycles (a
-    phase offset of up to one CK is gone in ≤ 4 cycles at g = 1). After the resync it first
-    waits for the PROP word to reach the DCR.
-  - XFER, the transfer (R1) run as a gain schedule: windows of 8 cycles at g = 1, 2^-2 and 2^-4
-    move the mean proportional correction into I; a window that held the phase (sign mean
-    ≤ 3/4) lets the next one run at a quarter of the gain (the ALGC's y2 is loaded: 1, 2^-2,
-    2^-4, then 2^-5 into TRACK); one that did not runs again at the same gain (at most 12
-    windows). TRACK from 2^-5 (not 2^-4): with the lock codes near the nominal gain a code, a
-    TRACK entered at 2^-4 (step 2 LSB) with up to 1.5 LSB left let the gain surge after lock past
-    100 ps (ss N = 13). A rail band move in XFER starts the schedule again at g = 1.
+    anywhere in the reference period and capture slewed for up to ~1 µs. The request goes out
+    once a DCO word taken after RESYNC began has reached PSC, so the divider restarts on the
+    code the loop locks on (the last search code, or a host preset): a restart while the old
+    code still ran left the first comparison up to 16 ns off. The proportional word is off in
+    RESYNC.
+  - PULLIN (after RESYNC, and after a wake with codes valid): g = 1, ALGC held, one 8-cycle
+    transfer window (below). With U normalised the step at g = 1 is about 5 % of f at every
+    code, so a ±2 % standby drift or the search's residual is held by the proportional path,
+    and the window moves it into I. After the resync it first waits for the PROP word to reach
+    the DCR. It replaces a ramp of I that followed runs of the sign, which the normalised step
+    no longer needs.
+  - XFER, the transfer (R1) run as a gain schedule: windows of 8 cycles down to 2^-2 and of 16
+    below (their finer mean leaves TRACK less to take: relocks of 2.3 to 2.8 µs at tt went to
+    1.8) move the mean proportional correction into I; a window that held the phase (sign mean ≤ 3/4) lets the
+    next one run at a quarter of the gain (the ALGC's y2 is loaded); one that did not runs
+    again at the same gain (at most 12 windows). After the pull-in the schedule is 2^-1, 2^-3,
+    then TRACK at 2^-5: the pull-in's window leaves a residual of a fraction of the step, which
+    2^-1 holds, so the first octaves are saved (relock 1.8 µs against 2.2 to 3.2 with windows at
+    1, 2^-2, 2^-4 after the window). After a loss of lock (CAPTURE) and after a rail band move
+    the schedule is 1, 2^-2, 2^-4, then TRACK at 2^-5. TRACK from 2^-5 (not 2^-4): a TRACK
+    entered at 2^-4 with up to 1.5 LSB left let the gain surge after lock past 100 ps (ss N =
+    13).
   - TRACK: the ALGC runs, but does not fall until a first window at the entry gain has held
     (`algc.no_fall`; commit 3b1d587, back in); lock detection on; transfer windows of 16 cycles go on until
     lock and until the gain is within 2 g_min, then one window of 128 cycles (its finer
@@ -102,10 +108,24 @@ One module a file in `rtl/`, SystemVerilog, `timescale 1ns/1ps`; compiles in Ica
   - A rail band move in acquisition re-centres I through L (`rc_up`, `rc_dn`: the fine code that
     keeps the frequency one band up or down), not by B in nominal LSBs. For the vernier walk it
     gives `cpl`, the codes a unit of L in I's 16-code segment (16/(L(16k + 16) − L(16k)), Q2.8).
+  - Three more tables on I[7:4] serve the filter, computed once from the measured rings and
+    typed in. `un`, U's normalisation n: the least (8 + m)·2^E/16 that gives α·U·K_f ≥ 4.4 %
+    of f over the segment on the tt, ss and ff rings, in every band that reaches 485 to
+    825 MHz there (the curves differ from L by up to 15 % in some bands, so a table from L alone
+    left 4.16 % at ff); from code 192 the PROP word saturates at 4095. `ub` and `uh`, the bias
+    of a window at g = 1 and at 2^-1: the mean correction (2d − 1)·s that holds the frequency
+    with steps ±s about I, d·L(I + s) + (1 − d)·L(max(I − s, 0)) = L(I), at the segment's
+    middle (codes 12 and 24 in the two lowest segments; from code 192 from the measured
+    curves, which L does not cover past code 255).
 - `divu`: restoring divider, QB quotient bits a cycle; the search uses 16 bits at 4 a cycle (4
   cycles), which keeps the gap between windows short.
-- `pi_filter`: P = g·2^(S−a+5) (= 2gαU·16) saturated at 1023, zero in search and resync;
-  I ← I + g·2^(S−b) LSB with 20 fraction bits, clamped to [0, 256); α and β never change.
+- `pi_filter`: U = 2^S·n LSB, n the fine-gain normalisation of I's code (F17, F25, F32), so
+  that α·U·K_f, the step at g = 1 in % of f, is the same at every code. P = g·n·2^(S−a+5)
+  (= 2gαU·16) saturated at 4095, zero in search and resync; I ← I + g·n·2^(S−b) LSB with 20
+  fraction bits, clamped to [0, 256); α and β never change. n = (8 + m)·2^E/16 from
+  `band_search`'s table `un` (16 entries on I[7:4]: E 2 bits, m 3 bits), so g·n is three
+  adders and a shift of the gain word, with no multiplier on FCLK; the mantissa holds n within
+  6 % of its target.
   - Transfer window (k latched at its start): it opens at the first sign change after the
     start (or 2 cycles later) and closes at the first sign change after 2^k cycles (at most
     1.5·2^k), both crossing cycles inside. Just after a crossing into sign e the phase is e·s/2
@@ -113,11 +133,13 @@ One module a file in `rtl/`, SystemVerilog, `timescale 1ns/1ps`; compiles in Ica
     Σ e·P − (e_a·P_a + e_b·P_b)/2; I += that sum /32 over the window length (n = 2^k + r cycles,
     taken as 1/2^k·(1 − r/2^(k+1)), within 12 %). A window of a steady pattern moves I by its
     exact mean (unit test). `xfer_fine`: the sign mean was ≤ 3/4 (the phase was held).
-  - Dead zone at g = 1: a window whose mean is under a quarter of the step (8 LSB) does not move
-    I. On the concave fine curve the ±32 LSB step reads the mean 4 to 7 LSB high; a retained I
-    (zero drift) or a good preset must not take that bias, and the window at 2^-2 measures what
-    is left with a quarter of it.
-  - Ramp (PULLIN): I ← I + e·P/256.
+  - The curve's bias: on the concave fine curve the step's halves differ (about +4 and −7 % of
+    f at g = 1), so a window reads the mean high by `ub` LSB at g = 1 and `uh` at 2^-1, which
+    is taken out (`band_search`'s tables on I[7:4]: ub −17 to 46 LSB, uh −4 to 15; negative in
+    the lowest segments, where W − P/32 saturates at 0). Below 2^-1 the bias is under a
+    sixteenth of the step. A dead zone of a quarter step at g = 1 did this before; with the
+    normalised step it lost drifts of up to 1.2 % of f, which the window at 2^-1 could not
+    hold.
   - A hold (standby, open loop) drops an open window; so does a band move's adjust (10.8 codes,
     fractional: a vernier sub-step is 1 to 20 codes and its compensation must be right to a
     fraction of one). `xfer_small`: the window's sign mean was ≤ 1/4 (little left to move).
@@ -164,7 +186,8 @@ One module a file in `rtl/`, SystemVerilog, `timescale 1ns/1ps`; compiles in Ica
 ## PSC
 - `psc_count`: two channels, each counting PSC edges between boundary toggles from REF (through
   `sync2`: both ends move by the same two edges, so a count is true ±1).
-- `dco_code`: W − P/32 (so the BBUP step is ±P/32 about W), saturated at 0; integer → FINE_T
+- `dco_code`: W − P/32 (so the BBUP step is ±P/32 about W, up to ±128 LSB with the 12-bit
+  PROP word), saturated at 0; integer → FINE_T
   (thermometer of 16s) and FINE_B, fraction → `dsm`; band → BAND_T; the vernier v → BAND_V
   (thermometer, BAND_V[j] high takes sub-unit j off); P → PROP. The word {tag, band, v, W, P}
   crosses whole; every output is a PSC flop: all DCR and ring inputs change on one PSC edge
@@ -238,13 +261,14 @@ or ≤ 24, inside the acquisition rails, so that a walk has codes left while it 
 - A move loads a gain and holds the ALGC there (no rise, no fall) until its first transfer
   window ends: the proportional path carries the compensation's error while 8-cycle windows
   (until the move is learnt) move it into I; the ALGC then runs, its fall held until a window
-  at that gain held. The gain: 2^-3 for a first move of its kind, every swap, and the first
+  at that gain held. The gain: 2^-4 for a first move of its kind, every swap, and the first
   sub-step in a new band (after a swap: the sub-step in codes follows the band's step, 10 to
-  15 % apart between the top bands at ss); 2^-4 for a learnt sub-step; one octave lower where
-  cpl ≤ 2 and two where cpl ≤ 1 (the step in % of f is then about the same at both rails); a
-  first sub-step near the top rail 2^-2 (a sixteenth of ss's 15 % top band step is 0.9 % of f,
-  and the first estimate's 20 % error, 0.2 % of f, is more than 2^-3 holds there; 2^-2 is not
-  above the loss rule's threshold and the ALGC is held). Without the hold the ALGC's geometric
+  15 % apart between the top bands at ss); 2^-5 for a learnt sub-step. With U normalised these
+  are 0.3 and 0.16 % of f at both rails: 2^-4 covers the first estimate's 20 % error on a
+  sixteenth of ss's 15 % top band step (0.2 % of f) while its limit cycle stays near ±40 ps,
+  and 2^-3 would reach ±75 ps. (Before the normalisation the gains were 2^-3 and 2^-4, an
+  octave lower where cpl ≤ 2 and two where cpl ≤ 1, and 2^-2 for a first sub-step near the top
+  rail, to give about these steps where the fine gain a code differed 7:1.) Without the hold the ALGC's geometric
   rise passed 2^-2 and dropped lock with the phase within 80 ps; without the 8-cycle windows
   the first window's I came 24 cycles after the move and the run rule (22 equal signs from 32
   g_min) dropped lock.
@@ -309,10 +333,13 @@ runs, 62 s at two jobs; `osc.json` and `det.json` from `benches/measure/osc.py` 
 - R1: α = 2^-4 and β = 2^-14 never change. The transfer moves the mean proportional correction
   into I more than "once, again if over one LSB": through acquisition as the gain schedule's
   windows, in TRACK until lock and the end of the descent, then one 128-cycle window, then
-  the background transfer in 128-cycle windows (16-cycle ones while a drift raises the gain). The
-  pull-in ramp is the same move in a continuous form (1/8 of the correction a cycle, ≤ 6 cycles).
-- Architecture, wake: "holds I for 16 cycles of pull-in" became the ramp and the schedule; the
-  wake gain is loaded at standby entry; a resync of the divider follows the search.
+  the background transfer in 128-cycle windows (16-cycle ones while a drift raises the gain).
+- Architecture, U: normalised to the fine gain of the code (F17, F25, F32) by a table on I's
+  segment rather than from the search's last window (whose counts do not separate the fine gain
+  from the band step): a shift and a 3-bit mantissa of the gain word, no divider or wide product.
+- Architecture, wake: "holds I for 16 cycles of pull-in" became one transfer window at g = 1 and
+  a schedule from 2^-1; the wake gain is loaded at standby entry; a resync of the divider
+  follows the search, once the code to lock on is in the DCR.
 - Architecture, lock: "|y| ≤ 2^-5 for 16 cycles with alternating signs" became y2 ≤ 2^-4, no ALGC
   run and ≥ 6 of 16 sign changes (above).
 - Paper III.B: the second stage's multiplier e·|y1| became a dead zone on |y1| (above); the two
@@ -346,14 +373,16 @@ runs, 62 s at two jobs; `osc.json` and `det.json` from `benches/measure/osc.py` 
 - At g_min the proportional range is 1/16 LSB: an instantaneous frequency step of 0.2 % while
   locked swings the phase past 100 ps before the gain rises; the loop relocks in ~2 µs (model
   `fstep` scenario), 2.8 µs for 1 %, 4 to 6 µs for 2 %. Slow drifts are followed.
-- Relock with a 2 % standby drift rests on the proportional step at g = 1: 32 LSB, the PROP
-  bank's full scale (64 units), so U cannot make it larger (F17): 2.3 to 4.3 % of f at the lock
-  codes the search now aims at, 1.5 % at ss N = 16 (band 14, F ≈ 175: at ss the top bands'
-  step is about the whole fine range). A normalisation of U from the fine gain at the code
-  (L's slope) was tried and left out: at the aim the gain is nominal, and above it P saturates.
-- Relock is ~2.0 to 2.7 µs: wake 0.15, pull-in 0.2 to 0.6, three 8-cycle transfer windows of
-  ~20 cycles each (the window, then the word crossing's round trip before the next), 16 cycles
-  of lock detection.
+- Relock is ~1.8 µs: wake 0.18, the pull-in's window at g = 1 0.25, a window of 8 cycles at 2^-1
+  and one of 16 at 2^-3 (each followed by the word crossing's round trip before the next), 16
+  cycles of lock detection. A window that did not hold the phase runs again at its
+  gain (0.4 to 0.5 µs more); this happens where the step's halves are most unequal, at the
+  lowest codes, where W − P/32 saturates at 0 and the curve's bias changes fast within the
+  table's 16-code segment.
+- α_p at g = 1 is 4.4 to 6.6 % of f up to code 224 on the measured rings; the PROP word's full
+  scale (4095, ±128 LSB) caps it from code 192, and above code 224 it falls to about 3.9 % at
+  code 239 (ff). The normalisation and bias tables hold the shape of the fine curve measured on
+  the rings of this design (tt, ss, ff); a different DCR needs them set again.
 
 ## Not built
 - A walk after a host preset with no search starts from the reset band step (above).

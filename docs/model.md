@@ -19,13 +19,18 @@ python3 model/plot_lock.py --synthetic --n 16          # docs/img/lock_transient
 - VR lag: u_f ← u + (u_f − u)·exp(−Δt/τ), exact for a code that is constant between changes; it is
   advanced at every code change and every CK edge. τ = `vr_tau_ns` of the record, for the fine
   part F + DITH.
-- Proportional part (F2): BBUP·Σ_k PROP[k]·2^(k−4)·w_k with its own lag τ_b = `vr_bbup_tau_ns` of
+- Proportional part (F2): BBUP·Σ_k PROP[k]·2^(k−4)·w_k over the twelve legs (k = 0..11, 1/16 to
+  128 units) with its own lag τ_b = `vr_bbup_tau_ns` of
   the DCR record (VR's response to BBUP). The leg weights come from the DCR's measured dynamic
   step, `prop_free_ratio[k]` (the dynamic over the static step of leg k, BBUP toggling at the
   reference rate, VR free on the ring's load, as the loop uses it; `prop_ratio`, with VR held, is
   the DCR's own part): w_k = prop_free_ratio[k] / (1 − (2τ_b/T)·tanh(T/2τ_b)), T = 10 ns, the second
   factor being the mean step of the lag alone over a REF half period, so that the model's mean
   step equals the measured one. `model/run.py` writes them into the table file (a `prop` line).
+  A record needs twelve ratios; a leg of the wrong sign reaches the model as measured, never
+  rejected or clamped, so that a fault in the bank shows in the rows it moves.
+- u reaches up to 385 (W + P/32 + DITH with P at 4095): past the table's last point (320) f is
+  extrapolated linearly, which the assertion on u allows.
 - f(b, u_f + u_p): the measured table (`bands[].u`, `bands[].f_mhz`), linear interpolation in u, linear
   extrapolation past the end points; times `fscale` (1; the monitor test sets 1 ± 0.01, the
   standby drift and the ramps move it).
@@ -106,17 +111,17 @@ and search event. Time is read through `now()` (a real copy of `$realtime`), whi
 
 | figure | how |
 |---|---|
-| `lock_us`, `lock_us_nN` | `relock` runs at N = 10..16, `--seeds` (8) seeds, each drift of `--drift` (0, −2, +2 %): `rst_n` rising to locked; worst |
-| `relock_us`, `relock_us_nN` | same runs: 5 µs standby, request falling to locked; worst over seeds and drifts; `relock_us_drift` the worst of the drift runs |
+| `lock_us`, `lock_us_nN` | `relock` runs at N = 10..16, `--seeds` (8) seeds, each drift of `--drift` (0, −2, +2 %): `rst_n` rising to locked, judged to the standby request (`lock_held_us`: the last lock rise from which the phase held to the end of the cold segment, ≥ 20 µs armed); worst |
+| `relock_us`, `relock_us_nN` | same runs: 5 µs standby, request falling to locked, judged to the end of the run, which goes on at least `--relock-span-us` (30) after the wake and until the relock has held 20 µs armed: the last lock rise from which the phase held within ±100 ps to the end (`relock_first_us`, the first lock that held 3 µs, is printed beside it); worst over seeds and drifts; `relock_us_drift` the worst of the drift runs |
 | `windows_max` | search windows used, read from the logic's status (register A, bits 14:12) in every run, locked or not (F12), worst over all runs; the harness also prints `search_codes`, the codes tried before PROP first acts, `search_windows_model` (windows it saw start) and `search_gap_cycles_max` (REF cycles from a window's end to the next one's start) |
-| `alpha_p_pct_min`, `alpha_p_pct_max` | the proportional step at g = 1 (±32 LSB, the PROP bank's full scale) in % of f at each cold lock's band and fine code, from the table (the local slope over ±8 codes), over the runs (F17) |
+| `alpha_p_pct_min`, `alpha_p_pct_max` | α_p = α·U·K_f, the proportional step at g = 1 in % of f at every lock code (each cold lock's and each relock's band and fine code): the logic's PROP word at g = 1 there (`lock_p1`, `relock_p1`, U normalised) at the legs' measured weights, Σ 2^(k−4)·w_k/2 LSB, times the table's local slope over ±8 codes; over the runs (F17, F25, F32) |
 | `dcr_bbup_tau_ns`, `dcr_prop_weight_min`, `_max`, `dcr_record_missing` | the DCR record the run used (`--dcr`; `--synthetic` without it takes a synthetic one: τ_b 1.4 ns and the lag's own mean step, weights 1). A measured oscillator record without `--dcr` runs the static step and prints `dcr_record_missing = 1` |
 | `monitor_flag_cycles` | `monitor` runs at the lowest and highest N, +1 % and −1 %, the move at eight phases (every 32 REF cycles) after the monitor armed: REF cycles from the move to the frequency flag (`irq` enabled for it alone), worst |
 | `monitor_false_flags` | `irq` (enabled for the frequency, phase and gain flags) rising while locked, summed over every run; flags are cleared at each lock rise; the runs that flagged are listed in `figures.json` |
 | `ref_spur_dbc` | 5 µs of CK rises once locked; excess phase φ_k = 2π·(t_k − fit)/T; Hann-windowed tone at 50 MHz, sideband 20·log10(\|φ\|/2); worst of N |
 | `bandwidth_mhz`, `peaking_db_nN` | `--pm-ps` (5 ps) sinusoidal REF phase modulation at 0.25 to 15 MHz, ≥ `--bw-us` (10) µs recorded (60 with ring noise); \|H\| = tone of FCLK's time error over REF's; −3 dB by log interpolation; 15 when no point of the sweep falls 3 dB; worst of N |
 | `rj_model_ps` | N = 16, 200 µs of CK rises; periodogram of the edge time error, 10 kHz to 25 MHz |
-| `gain_settled`, `pe_rms_ps`, `loop_gain_G` | the same run: mean gain word and rms detector phase error over the record; G = N·g·α·U·K_T·√(2/π)/σ_e (R9), K_T at 800 MHz from the table |
+| `gain_settled`, `pe_rms_ps`, `alpha_u_lsb`, `loop_gain_G` | the same run: mean gain word and rms detector phase error over the record, α·U at its lock code (the PROP word at g = 1 at the legs' weights, LSB); G = N·g·α·U·K_T·√(2/π)/σ_e (R9), K_T at 800 MHz from the table |
 | `ramp_lock_lost`, `ramp_pe_max_ps`, `ramp_gain_max`, `ramp_flags`, `ramp_moves`, `ramp_swaps`, `ramp_swap_missing`, `ramp_other_moves` | `ramp` runs (F9, F19): at the lowest and highest N (the smallest and the largest band step in % of f), walking up and down: cold lock, then a host code preset (in restart) in the band whose fine code for N × 50 MHz lies nearest 208 (up) or 48 (down), a pull-in lock, the monitor armed, then `fscale` ramps linearly at `--ramp-rate` (0.005 % of f a µs) by the band step there plus the codes to the walk's threshold (232 or 24), with 30 % margin (9 to 38 % of f, never past the walk's top, band 15 at code 232, or its bottom, band 0 at code 24); a preset code inside 40..216 (else the nearest N that has one and an edge to cross), and holds 5 µs: runs where lock fell or the phase left ±100 ps with lock up, the peak \|phase error\| with lock up, the peak gain word, runs with a monitor flag (FLAGS & 0xC7), sub-steps and swaps summed, runs with no swap, and moves that were neither (must be 0) |
 | `ramp_drift_max_pct_us` | the four band-edge cases again at the rates of `--ramp-ladder` (0.0025, 0.005, 0.01, 0.02, 0.04 % of f a µs): the fastest rate up to which every case at every rate kept lock with no flag; the ladder's runs start as a fault (`+ramp_fault`), so their losses are not a locked run's |
 
@@ -274,7 +279,9 @@ Before this work (same command, one seed, Icarus): lock 14.1 µs, relock 3.6–1
 - ring: L(f) = L1·(f1/f)²·(1 + f_c/f), high-passed |1−H|² = f²/(f² + f_bw²),
   σ = √(2∫L|1−H|² df)/(2π f0); L1 from the ring's `.noise` and ISF,
   L1 = M·Γ_rms²·S_i/(2 q_max² (2π f1)²), or given;
-- limit cycle: σ_LC = (1+D)/√3 · N·g·α·U·K_T, K_T = period step per code at 800 MHz from the table;
+- limit cycle: σ_LC = (1+D)/√3 · N·g·α·U·K_T; with U normalised, N·α·U·K_T is α_p·N/f0 with the
+  model's α_p at its own 800 MHz lock code (`alpha_p_pct_jitter`), so the noise record's point
+  and the model's code need not be the same;
 - ΔΣ: 8·K_T/√12 (one LSB for at most one PSC period of 8 CK cycles);
 - DCR and PROP legs: VR noise S_v times K_VR² as white FM, high-passed as the ring;
 - reference, refbuf, detector: RSS, passed at unit gain in band.

@@ -9,10 +9,10 @@ read 0. Shifts are powers of two: a value k means 2^-k.
 |---|---|---|---|
 | 0x0 | CTRL | RW | [0] standby request (ORed with the `stby` pin) (0); [1] restart: the sequencer held in restart while 1 (0); [2] open loop: I, ALGC, lock acquisition and sequencer state held; a locked loop's loss still drops `lock` and raises FLAGS[6], the filter stays held until the bit clears (0) |
 | 0x1 | N | RW | [4:0] divide ratio (16). A write while the sequencer runs restarts it: restart is held until `seq` is in restart (or 32 REF cycles), N changes, restart is released and the search runs again (R11). A write while CTRL.restart is 1 takes effect at once. Clears codes valid and disarms the monitor. |
-| 0x2 | FILT | RW | [3:0] α shift (4); [8:4] β shift (14); [12:9] S, U = 2^S LSB (9) |
-| 0x3 | ALGC | RW | [3:0] γ1 shift (4); [7:4] γ2 shift (4); [11:8] g_min shift (9); [15:12] wake gain shift (0) |
+| 0x2 | FILT | RW | [3:0] α shift (4); [8:4] β shift (14); [12:9] S, U = 2^S·n LSB (9), n the fine-gain normalisation of the code, 1 to 5.5 (docs/logic.md, `pi_filter`): α·U·K_f is 4.4 to 6.6 % of f at every code up to 224 |
+| 0x3 | ALGC | RW | [3:0] γ1 shift (4); [7:4] γ2 shift (4); [11:8] g_min shift (10); [15:12] wake gain shift (0) |
 | 0x4 | LOCK | RW | [3:0] lock threshold shift, lock at y2 ≤ 2^-k (4); [7:4] loss gain shift k (2): loss after 8 cycles of y2 > 2^-k; the gain flag's threshold; [12:8] lock count, cycles (16): a block with no ALGC run and ≥ count/2 − count/8 sign changes; [15:13] loss run slope: run_len(N) = MON[13:8] + ((16 − N)·k)/2 (0) |
-| 0x5 | MON | RW | [3:0] frequency threshold, flag at \|count − 32N\| ≥ k (2); [7:4] the vernier's swap residual 1 − ρ in 1/128 of a band unit (12: the drawn ring's tt ρ = 0.904), the first estimate of a swap's compensation in the walk, learnt after the first swap; [13:8] loss run length at N = 16 (44): while locked, a run of run_len(N) equal signs drops lock; a run whose first sign came with y2 ≥ 16 or ≥ 32 g_min needs 3/4 or 1/2 of it (design review, F7 and F16) |
+| 0x5 | MON | RW | [3:0] frequency threshold, flag at \|count − 32N\| ≥ k (2); [7:4] the vernier's swap residual 1 − ρ in 1/128 of a band unit (12: the drawn ring's tt ρ = 0.904), the first estimate of a swap's compensation in the walk, learnt after the first swap; [13:8] loss run length at N = 16 (44): while locked, a run of run_len(N) equal signs drops lock; a run whose first sign came with y2 ≥ 2^-5 or ≥ 2^-4 needs 3/4 or 1/2 of it (design review, F7 and F16) |
 | 0x6 | MONP | RW | [9:0] phase threshold: \|RUP − RDN\| over 256 FCLK cycles ≥ k (128) |
 | 0x7 | IRQ_EN | RW | [7:0] one enable a flag of 0x9 (0) |
 | 0x8 | STATUS | RO | [3:0] sequencer state (0 reset, 1 search, 2 capture, 3 transfer, 4 track, 5 standby, 6 pull-in, 7 resync); [4] `lock` pin; [5] running; [6] codes valid (set by a lock or a preset; cleared by reset, restart, a write of N, an acknowledge time-out and a stale clock); [7] monitor armed; [10:8] wake state; [11] standby request to `seq`; [15:12] band |
@@ -32,14 +32,14 @@ model (docs/model.md) on synthetic tables drawn inside the transistor ring's exp
 and without placeholder ring noise; they are to be checked again with the measured ring noise.
 γ1 = 2^-5 lowers the noisy loop gain G from 0.47 to 0.42 but raises the jitter by ~20 %; γ2 =
 2^-3 loses lock (docs/failures.md). The wake gain shift sets the pull-in gain after standby: 0
-(g = 1) holds a 2 % drift; the transfer schedule then loads 2^-2 and 2^-4 whatever it was.
+(g = 1) holds a 2 % drift; the transfer schedule then loads 2^-1 and 2^-3 whatever it was.
 
 Loss of lock (F7, F16). The run length sits above the longest run of equal signs that the model
 shows on a healthy locked loop: 41 cycles on the measured tt table with the budget's placeholder
 ring noise, 40 on synthetic tables with twice it, 30 on the tt table without noise, at every N (the
 noise's runs do not grow at small N, so the slope is 0; without noise the dither near 0 and 1 gives
-22 at N = 10 and 8 at N = 16). Runs that began at a higher gain are shorter: longest 26 from 16
-g_min and 3 from 32 g_min. Set MON[13:8] again from the measured ring noise. The gain rule
+22 at N = 10 and 8 at N = 16). Runs that began at a higher gain are shorter: longest 26 from 2^-5
+and 3 from 2^-4 (with g_min at 2^-9; the octaves are fixed gains, so a lower g_min leaves them). The gain rule
 (LOCK[7:4]) at 2^-2 also dropped one healthy loop in 137 runs (tt table, placeholder noise: g 0.31
 with the phase within 77 ps, where the ring's fine gain is small); at 2^-1 it would miss swings of
 up to 137 ps at g ~ 0.3 where the fine gain is large (F17: the swing at a given g follows K_f).
