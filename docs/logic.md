@@ -177,9 +177,12 @@ One module a file in `rtl/`, SystemVerilog, `timescale 1ns/1ps`; compiles in Ica
   healthy loop in 137 runs (g 0.31, phase within 77 ps), at 2^-1 it would miss 137 ps swings.
   A `lost` pulse toggles `ev_lost` (FLAGS[6] in REF). The detector also watches a locked loop
   in open loop, so the monitor-latency test loses lock with the filter held (seq enters
-  CAPTURE and loads g = 1 only once open loop clears). The threshold 2^-4 holds the phase: at g = 2^-4 the step is ~34 ps at
-  every N and no run after lock drove |pe| past 62 ps in any model run (the earlier schedule
-  reached 250 ps with the same threshold, see failures). Also counts RUP − RDN over 256-cycle
+  CAPTURE and loads g = 1 only once open loop clears). The threshold 2^-4 holds the phase: with U normalised the step at
+  2^-4 is 0.3 to 0.4 % of f (65 to 80 ps of phase a reference period) at every code, TRACK is
+  entered at 2^-5, and the largest |pe| from a relock's lock rise to the end of its run is 52,
+  93 and 51 ps at tt, ss and ff (ss: N = 12 with +2 % drift, where the relock lands under the
+  walk's threshold and the first moves follow at once; the earlier schedule reached 250 ps with
+  the same threshold, see failures). Also counts RUP − RDN over 256-cycle
   blocks for the monitor, and whether the gain word rose above 2^-2 at any cycle of the block
   (its peak, for the monitor's gain flag).
 
@@ -296,20 +299,36 @@ ladder's runs `rampx_*`). The first helper's figures on the schematic ring's 17-
 units and the vernier above them) are in docs/model.md with the plot `docs/img/ramp_walk_tt.png`.
 
 ## Figures (model, measured tables, 8 seeds a N, drift 0 and ±2 %)
-Tables: `python3 benches/measure/osc.py --corner C` and `det.py --corner C` (design-time header,
-this branch's cells), DCR record: VR's response to BBUP 1.4 ns with the mean step of that lag
-alone (the DCR bench's record is not on this branch). `python3 model/run.py --osc osc_C.json
---det det.json --dcr dcr.json --scenarios lock --seeds 8`, then `--scenarios spur,bw,monitor`:
+Records of `signoff sim signoff/secal.toml blocks --corner C` on the drawn ring and the ten-leg
+PROP bank (oscillator, detector, DCR), the ring's noise from `benches/measure/noise.py` on that
+run's header and netlist; the DCR record widened to twelve legs with legs 10 and 11 at leg 9's
+ratio until the twelve-leg bank's record exists. `python3 model/run.py --osc osc.json --det
+det.json --dcr dcr.json --corner C` (the blocks bench's suite, 340 runs); the jitter budget by
+`model/budget.py` on its figures. Before: the logic and model of the parent commit on the same
+records (ten legs).
 
-| corner | lock µs (worst of N) | relock µs (worst) | windows | α_p at lock % | bandwidth MHz | ref_spur dBc |
-|---|---|---|---|---|---|---|
-| tt | 9.62 | 2.66 (N = 10) | 3–4 | 2.39–4.27 | 2.58 | −64.4 |
-| ss | 11.06 | 3.36 (N = 16) | 3–5 | 1.48–4.86 | 2.59 | −70.9 |
-| ff | 11.06 | 2.56 (N = 10) | 3–5 | 2.30–4.14 | 4.56 | −80.1 |
+| figure | tt before → now | ss before → now | ff before → now |
+|---|---|---|---|
+| lock µs (worst of N) | 9.54 → 9.42 | 11.04 → 11.20 | 11.04 → 11.22 |
+| relock µs (worst, judged to the end) | 2.12 → 1.84 | none at N = 16, +2 % → 1.86 | 3.28 → 1.86 |
+| α_p at every lock code, % of f | 2.37–4.36 → 5.06–6.08 | 2.96–5.72 → 5.32–6.50 | 2.91–4.02 → 4.88–5.74 |
+| bandwidth MHz (worst of N) | 3.30 → 2.29 | 5.09 → 2.86 | 5.01 → 2.50 |
+| rj_model ps | 3.51 → 3.42 | 5.99 → 6.25 | 3.24 → 3.46 |
+| rj_budget ps | | 3.81 | |
+| ref_spur dBc | −73.4 → −66.1 | −71.4 → −73.1 | −73.9 → −66.2 |
+| monitor_flag_cycles, monitor_false_flags | 257, 0 → 254, 0 | 286, 0 → 255, 0 | 286, 0 → 257, 0 |
+| lock_false_losses, assert_errors | 0, 0 → 0, 0 | 2, 0 → 0, 0 | 1, 0 → 0, 0 |
+| band-edge ramps lost (of 4), peak ps | 0, 71 → 0, 88 | 3, 582 → 2, 116 | 1, 63 → 1, 100 |
+| bad_relock (slow steps) | 0 → 14 | 1 → 3 | 7 → 7 |
 
-Every N and seed locks and relocks at the three corners; `relock` (≤ 2 µs) is not met. The
-synthetic tables now follow the measured curve (`docs/model.md`), and the figures above replace
-the earlier synthetic ones (lock 8.0, relock 1.80 µs on tables of 0.078 to 0.1 % a code).
+The α_p figures before are the static step of the ten-leg bank's full scale (±32 LSB); now they
+are the logic's PROP word at g = 1 at each lock and relock code with the legs' weights. The
+bandwidth's jitter transfer is measured with 5 ps of reference modulation against 4 to 6.5 ps
+rms of detector phase error, so its peaking reads 0.3 to 4.5 dB from run to run and is no
+figure to design on. `bad_relock` counts comparisons past 100 ps under a lock that rose after a
+1 % step over 5 µs (a fault 40 times faster than the drift the walk follows): the shorter
+schedule declares lock sooner after it, with the ramp's residual still in the proportional path
+(known limits).
 
 ## Figures of the modes (model, measured tt table and detector, no ring noise)
 `python3 model/run.py --osc osc.json --det det.json --corner tt` (the blocks bench's suite, 320
@@ -346,13 +365,15 @@ runs, 62 s at two jobs; `osc.json` and `det.json` from `benches/measure/osc.py` 
   cascaded leaky integrators, the first fed by the sign, stay.
 
 ## Known limits
-- The walk follows a drift of 0.005 % of f a µs at every corner and band edge in the model
-  (0.01 at ss and ff): the background transfer's 128-cycle windows, with the proportional
-  path at g_min holding 1/16 LSB, set it where the fine gain a code is largest (the bottom
-  rail). Shorter windows follow more and raise the jitter transfer's peaking.
+- The walk follows a drift of 0.005 % of f a µs at tt (`ramp_drift_max_pct_us`, drawn ring's
+  records), below 0.0025 at ss and 0.0025 at ff, where the band-edge ramps lose 2 and 1 of 4
+  (the swap's residual, below): the background transfer's 128-cycle windows, with the
+  proportional path at g_min holding a few hundredths of an LSB, set it where the fine gain a
+  code is largest (the bottom rail). Shorter windows follow more and raise the jitter
+  transfer's peaking.
 - A first move of each kind (and the first sub-step in a new band) is compensated from an
   estimate, right to ~20 % at ss's top bands, where a sub-step is 0.9 % of f: held in the model
-  by the 2^-2 boost, with little margin. A vernier of 32 sub-units there, or a band step
+  by the 2^-4 boost (0.3 % of f), with little margin. A vernier of 32 sub-units there, or a band step
   measured where the walk starts, would leave more.
 - The swap's residual is one register value (MON[7:4]) until learnt, and a learnt swap is
   used in the next band: the ring's measured residual is 1.8 % of a band step at band 8 and
@@ -362,8 +383,9 @@ runs, 62 s at two jobs; `osc.json` and `det.json` from `benches/measure/osc.py` 
   has it.
 - After a fault much faster than the drift followed (a 1 % slow step over 5 µs), the lock
   detector can declare lock while the ramp's residual is still in the proportional path: a few
-  comparisons past 100 ps under lock (`bad_relock`, tt 3; 18 over 72 seeded runs, 5 before the
-  background transfer).
+  comparisons past 100 ps under lock (`bad_relock`: 14, 3 and 7 at tt, ss and ff on the drawn
+  ring's records, from two, one and one runs; 0, 1 and 7 with the schedule before U's
+  normalisation).
 - A stopped prescaler freezes the code and DITH; at g_min the loop cannot hold the frozen DITH's
   one LSB, the phase reaches ~220 ps before `lock` falls (48 cycles, the run rule) and the stale
   clock flag comes at ~120 cycles (`loop_stale_psc`: the monitor window's missing count).

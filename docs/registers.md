@@ -27,9 +27,11 @@ read 0. Shifts are powers of two: a value k means 2^-k.
 Status words come from FCLK by one toggle-and-hold snapshot (refreshed every few FCLK cycles) and
 keep their last value in standby.
 
-The ALGC and lock defaults (γ1 = γ2 = 2^-4, g_min = 2^-9, lock at y2 ≤ 2^-4) are set in the
-model (docs/model.md) on synthetic tables drawn inside the transistor ring's expected range, with
-and without placeholder ring noise; they are to be checked again with the measured ring noise.
+The ALGC and lock defaults (γ1 = γ2 = 2^-4, g_min = 2^-10, lock at y2 ≤ 2^-4) are set in the
+model (docs/model.md). g_min is set for the jitter transfer with the ring's measured noise: with
+U normalised (α_p 5 to 6.5 % of f) g_min = 2^-9 gave 5.04 MHz at ss (N = 16, limit 5), 2^-10 gives
+2.3 to 2.9 MHz worst of N at tt, ss and ff; the PROP word at g_min is still at least 1 at every
+code (n ≥ 1). γ1 and γ2 were set on synthetic tables with placeholder noise.
 γ1 = 2^-5 lowers the noisy loop gain G from 0.47 to 0.42 but raises the jitter by ~20 %; γ2 =
 2^-3 loses lock (docs/failures.md). The wake gain shift sets the pull-in gain after standby: 0
 (g = 1) holds a 2 % drift; the transfer schedule then loads 2^-1 and 2^-3 whatever it was.
