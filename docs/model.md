@@ -121,7 +121,7 @@ and search event. Time is read through `now()` (a real copy of `$realtime`), whi
 | `ref_spur_dbc` | 5 µs of CK rises once locked; excess phase φ_k = 2π·(t_k − fit)/T; Hann-windowed tone at 50 MHz, sideband 20·log10(\|φ\|/2); worst of N |
 | `bandwidth_mhz`, `peaking_db_nN` | `--pm-ps` (5 ps) sinusoidal REF phase modulation at 0.25 to 15 MHz, ≥ `--bw-us` (10) µs recorded (60 with ring noise); \|H\| = tone of FCLK's time error over REF's; −3 dB by log interpolation; 15 when no point of the sweep falls 3 dB; worst of N |
 | `rj_model_ps` | N = 16, 200 µs of CK rises; periodogram of the edge time error, 10 kHz to 25 MHz |
-| `gain_settled`, `pe_rms_ps`, `alpha_u_lsb`, `loop_gain_G` | the same run: mean gain word and rms detector phase error over the record, α·U at its lock code (the PROP word at g = 1 at the legs' weights, LSB); G = N·g·α·U·K_T·√(2/π)/σ_e (R9), K_T at 800 MHz from the table |
+| `gain_settled`, `pe_rms_ps`, `alpha_u_lsb`, `alpha_p_pct_jitter`, `loop_gain_G` | the same run: mean gain word and rms detector phase error over the record, α·U at its lock code (the PROP word at g = 1 at the legs' weights, LSB) and α_p there; G = N·g·α·U·K_T·√(2/π)/σ_e (R9), K_T the period step a code at that code |
 | `ramp_lock_lost`, `ramp_pe_max_ps`, `ramp_gain_max`, `ramp_flags`, `ramp_moves`, `ramp_swaps`, `ramp_swap_missing`, `ramp_other_moves` | `ramp` runs (F9, F19): at the lowest and highest N (the smallest and the largest band step in % of f), walking up and down: cold lock, then a host code preset (in restart) in the band whose fine code for N × 50 MHz lies nearest 208 (up) or 48 (down), a pull-in lock, the monitor armed, then `fscale` ramps linearly at `--ramp-rate` (0.005 % of f a µs) by the band step there plus the codes to the walk's threshold (232 or 24), with 30 % margin (9 to 38 % of f, never past the walk's top, band 15 at code 232, or its bottom, band 0 at code 24); a preset code inside 40..216 (else the nearest N that has one and an edge to cross), and holds 5 µs: runs where lock fell or the phase left ±100 ps with lock up, the peak \|phase error\| with lock up, the peak gain word, runs with a monitor flag (FLAGS & 0xC7), sub-steps and swaps summed, runs with no swap, and moves that were neither (must be 0) |
 | `ramp_drift_max_pct_us` | the four band-edge cases again at the rates of `--ramp-ladder` (0.0025, 0.005, 0.01, 0.02, 0.04 % of f a µs): the fastest rate up to which every case at every rate kept lock with no flag; the ladder's runs start as a fault (`+ramp_fault`), so their losses are not a locked run's |
 
