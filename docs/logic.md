@@ -55,7 +55,7 @@ One module a file in `rtl/`, SystemVerilog, `timescale 1ns/1ps`; compiles in Ica
     lock and until the gain is within 2 g_min, then one window of 128 cycles (its finer
     mean leaves the sign nearly unbiased at g_min), then the background transfer (F9, F18):
     windows of 128 cycles for as long as the gain stays within 2 g_min. When the gain rises
-    above 8 g_min in a 128-cycle window (a drift the proportional path carries), that window is
+    above 2^-6 in a 128-cycle window (a drift the proportional path carries), that window is
     dropped and 16-cycle windows take over at once, so the drift goes into I before the ALGC's
     geometric rise overshoots. A fine code near a rail (I ≥ 232 or ≤ 24) walks the band through
     the vernier (below). Loss of lock → CAPTURE at g = 1 (first sign change) → XFER.
