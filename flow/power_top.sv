@@ -26,7 +26,7 @@ module flow_power_top;
   logic [14:0] band_t, fine_t;
   logic [15:0] band_v;
   logic [3:0]  fine_b;
-  logic [9:0]  prop;
+  logic [11:0] prop;
 
   secal_logic_gl gl (
     .ref_clk(m.ref_clk), .fclk(m.fclk), .psc(m.psc), .sgn(m.sgn), .rup(m.rup), .rdn(m.rdn),

@@ -59,7 +59,7 @@ ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.dirname(HERE))
 import corners  # noqa: E402
 
-U_SWEEP = [0, 32, 64, 96, 128, 160, 192, 224, 255, 320]
+U_SWEEP = [0, 32, 64, 96, 128, 160, 192, 224, 255, 320, 384]
 LSB_CODES = [8, 136, 247]   # with 0, 128, 255 of the sweep: 8-code steps at the ends and mid-code
 NB = 16                # bands of a record: 0..14 with the vernier's sub-units on, 15 with them off
 VERNIER = [(8, (4, 8, 12, 16)), (13, (8, 16))]   # (band, vernier settings) at u = 128
@@ -71,7 +71,7 @@ VDD = {k: v["vdd"] for k, v in corners.CORNERS.items()}
 
 # f(u) / f(128), a rough shape of the fine curve: only sets step and stop time
 U_SHAPE = {0: 0.85, 32: 0.90, 64: 0.945, 96: 0.975, 128: 1.0, 160: 1.02, 192: 1.035, 224: 1.05,
-           255: 1.06, 320: 1.08}
+           255: 1.06, 320: 1.08, 384: 1.10}
 
 
 def u_shape(u):
@@ -87,12 +87,13 @@ class SimError(RuntimeError):
 
 
 def code_of_u(u):
-    """DCR pin levels for a code u = F + DITH + BBUP * P / 16 (0 to 320)."""
+    """DCR pin levels for a code u = F + DITH + BBUP * P / 16 (0 to 383): above 255 the PROP legs
+    carry the rest, as they do at W + P/32 with BBUP high, the top of the loop's reach."""
     if u <= 255:
         return dict(F=int(u), dith=0, P=0, bbup=0)
-    if u >= 319.9:
+    if abs(u - 320) < 0.2:
         return dict(F=255, dith=1, P=1023, bbup=1)
-    return dict(F=255, dith=0, P=int(round((u - 255) * 16)), bbup=1)
+    return dict(F=255, dith=0, P=min(4095, int(round((u - 255) * 16))), bbup=1)
 
 
 def dcr_pins(F, dith, P, bbup, en="en"):

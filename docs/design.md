@@ -10,10 +10,10 @@ The conventions that every block, the logic, the model and the benches share. Th
 | band b | b = number of ones in `BAND_T[14:0]`, thermometer: `BAND_T[i] = (b > i)`; 0 to 15; higher b, higher frequency; the period is linear in b (capacitive bands) |
 | fine code F | F = 16·(ones in `FINE_T[14:0]`) + `FINE_B[3:0]` (binary 8,4,2,1), 0 to 255, in fine LSB units; higher F, higher VR, higher frequency |
 | DCR unit | one fine LSB leg; `DITH` is one unit; `PROP[k]` is 2^(k−4) units (1/16 to 128, full scale 255 15/16) as the loop drives it, and conducts only while `BBUP` is high |
-| DCR code u | u = F + DITH + BBUP·P/16, P = `PROP[11:0]` as an integer; the oscillator table is given over u (0 to 320, where 320 is F = 255 with DITH and PROP legs 0 to 9) |
+| DCR code u | u = F + DITH + BBUP·P/16, P = `PROP[11:0]` as an integer; the oscillator table is given over u (0 to 384: 320 is F = 255 with DITH and PROP legs 0 to 9, 384 is F = 255 with PROP 2064, the top of W + P/32) |
 | sign | `BBUP` high means REF's edge came before FB's (FB late): speed up. `SGN` is `BBUP` sampled on FCLK's falling edge; e = +1 when `SGN` is 1 |
 | reset code | band 8, F = 128 |
-| proportional step | `PROP` holds P = 2·g·α·U·16 (saturated at 1023); the logic subtracts P/32 units from W, so the step is ±g·α·U LSB about W |
+| proportional step | `PROP` holds P = 2·g·α·U·16 (saturated at 4095); the logic subtracts P/32 units from W, so the step is ±g·α·U LSB about W |
 
 ## Clocks and controls
 
@@ -51,7 +51,7 @@ module secal_logic (
   output logic [14:0] fine_t,
   output logic [3:0]  fine_b,
   output logic        dith,
-  output logic [9:0]  prop
+  output logic [11:0] prop
 );
 ```
 

@@ -216,7 +216,7 @@ load 11 to 13): every figure above is unchanged to the last digit except f_top_p
 (tt), 954.78 (ss) and 1604.82 (ff), where the PROP legs are on; the table's u <= 255 columns are
 the same.
 
-Tuning table at tt (MHz; u = 0, 32, ..., 224, 255, then 320: F 255 with DITH and PROP legs 0 to 9 on):
+Tuning table at tt (MHz; u = 0, 32, ..., 224, 255, then 320: F 255 with DITH and PROP legs 0 to 9 on; the sweep now also takes u = 384, not in this table):
 
 ```
 band  0:   310.3   329.1   343.1   353.8   362.3   369.1   374.8   379.6   383.5   389.9
