@@ -13,11 +13,13 @@
 #   make logic        the RTL's own tests
 #   make model        the model alone on its synthetic table (development)
 #   make flow         the logic's OpenROAD flow and its checks (bench flow) in build/flow
+#   make crossings    each block's shortest bench at the crossings (slow and cold, fast and hot at
+#                     the low supply, passives against typical transistors), outside CI
 CORNER ?= tt
 CONFIG := signoff/secal.toml
 export TMPDIR := /tmp
 
-.PHONY: all blocks loop detector logic model flow layout layout-png test pending schedule clean
+.PHONY: all blocks loop detector logic model flow layout layout-png crossings test pending schedule clean
 RING_GDS := build/layout/ring.gds
 
 # The main job prints each row of the bench as signoff judges it. A missed row is a result, not a
@@ -45,6 +47,9 @@ flow:
 
 layout:
 	python3 layout/ring.py --gds $(RING_GDS)
+
+crossings: layout
+	python3 benches/crossings.py
 
 layout-png:
 	python3 layout/ring.py --gds $(RING_GDS) --png docs/img/ring_layout.png
