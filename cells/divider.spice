@@ -11,183 +11,259 @@
 * j1 is high in cycle a only, j2 in cycle b only, so MC = j1*(N0*G + N4) + j2*(N1 + N4).
 * G (1 in the low half) is a negative-edge TSPC /2 clocked by y1, the precharged stage-2 node of
 * j1, which falls one gate after P at the start of each half. A CK-clocked TSPC flop retimes G
-* into FCLK, so both FCLK edges come from CK, one CK after the P edge that starts a half.
+* into fq, so both FCLK edges come from CK, one CK after the P edge that starts a half.
+* fq floats for half of every CK cycle and for as long as CK stops, so a keeper holds it and two
+* inverters take FCLK out of the cell, sized for the logic's clock root and its routed wire.
 *
 * SYNC low holds: fa is cleared synchronously and fb loads MC (CK must run for 2 cycles while SYNC
 * is low, as the wake order gives); P stops low and the P-side state is forced to "cycle a of a
 * high half, one CK after P rose" (j1 j2 = 10, G = 0); the armed node ab is precharged high, which
 * gates FCLK low. The first half after SYNC rises is thus a high half with FCLK held low; G rising
 * in the following low half discharges ab, which G or FCLK then keep low.
-* Start, precisely: CK edge 1 is the first CK rising edge that comes at least t_su after SYNC
-* crosses VDD/2 (t_su in docs/div.md). The gated half began at "edge -1", the first low half
-* starts on edge M-1, the next high half on edge N-1, and FCLK rises on edge N (tcq after it),
-* then falls on edge N+M, rises on 2N, and so on. N is read continuously; it must be static while
-* running (the logic writes it only while SYNC is low).
+* CK edge 1 is the first CK rising edge that comes at least t_su after SYNC crosses VDD/2 (t_su in
+* docs/div.md). FCLK rises after edge N, falls after edge N + M, rises after 2N, and so on. N is
+* read continuously, so it must be static while running (the logic writes it only while SYNC is
+* low).
 *
-* Devices: 95 MOSFETs. CK-rate: fa, fb, the retimer (TSPC) and the P inverters; the rest runs at
-* CK/2 or slower. Critical paths (one CK each): CK -> q1 -> pb -> p -> y1 -> G/j1 -> mcb -> fb
-* stage 1 (the /3 decision), and CK -> ... -> G -> retimer stage 1.
-* Wire loads: C on each internal net ~0.55 x its device capacitance (extraction factor 0.65).
+* Critical paths (one CK each): CK -> q1 -> pb -> p -> y1 -> G/j1 -> mcb -> fb stage 1 (the /3
+* decision), and CK -> ... -> G -> retimer stage 1.
+* Junctions: every device is one finger with a contacted source and drain of its own,
+* ad = as = 0.29 um x W and pd = ps = 2 (W + 0.29 um), stacks included.
+* Wire loads: each internal net carries 0.55 x its device capacitance (extraction factor 0.65),
+* the gate, overlap and junction capacitances of the devices on it averaged over a running
+* transient at tt, CK 0.8 GHz, N = 16 (python3 benches/measure/div.py --wire-loads).
 .subckt divider CK N4 N3 N2 N1 N0 SYNC FCLK VDD VSS
-*
-* --- SYNC inverter (static control) ---
-XPs syncb SYNC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XNs syncb SYNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-*
-* --- fa: TSPC flop on CK, q1+ = NOR(q1, z, syncb). q1 is P: high for one CK per cycle ---
-* stage 1: clocked NOR3; the stack of four PMOS (z, q1, syncb, clk) has a half CK to precharge,
-* so it is wide; the clocked PMOS sits next to xa, so that the precharged stack cannot share
-* its charge onto xa while CK is high (it did: docs/failures.md); syncb sits below z and q1,
-* which are low in reset, so that the upper stack is charged when SYNC rises (SYNC setup time)
-XPa1 a1 z VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XPa2 a2 q1 a1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XPa3 a3 syncb a2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XPa4 xa CK a3 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XNa1 xa q1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNa2 xa z VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNa3 xa syncb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* stage 2: precharged node, evaluates on CK high
-XPa5 ya CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XNa4 ya xa a4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XNa5 a4 CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-* stage 3: output latch; drives pb and its own and fb's stage 1 (~4 gates)
-XPa6 q1 ya VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XNa6 q1 ya a5 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XNa7 a5 CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-*
-* --- fb: TSPC flop on CK, z+ = q1 AND MC = NOT(pb*SYNC + mcb): the /3 extension bit ---
-* while SYNC is low, z+ = MC: the held state is that of the gated first cycle (a /3 for N = 16)
-XPb1 b1 pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XPb6 b1 SYNC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XPb2 b2 mcb b1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XPb3 xb CK b2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XNb1 xb pb b5 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-XNb7 b5 SYNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-XNb2 xb mcb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPb4 yb CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XNb3 yb xb b3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XNb4 b3 CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XPb5 z yb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XNb5 z yb b4 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XNb6 b4 CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-*
-* --- P buffers: pb = NOT q1 (static copy of the dynamic q1), p = NOT pb clocks j1 and j2 ---
-XPi1 pb q1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XNi1 pb q1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XPi2 p pb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XNi2 p pb VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-*
-* --- j1: TSPC flop on P, j1+ = NOT(j1 + (N2+N4)*j2): /2 for N = 10, 11, /3 for N = 12..16 ---
-* stage 1 PU: j1, (j2 | N2-N4), then the clocked PMOS next to x1
-XPj2 c2 j1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPj4 c1 j2 c2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPj5 c3 N2 c2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPj6 c1 N4 c3 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPj1 x1 p c1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-* stage 1 PD: j1 | j2-(N2|N4)
-XNj2 x1 j1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNj3 x1 j2 c5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNj4 c5 N2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNj5 c5 N4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* stage 2: y1 falls one gate after P when j1 is about to become 1 (start of cycle a, once per
-* half): it clocks G directly, which keeps G's edge one CK-independent gate behind P
-XPj7 y1 p VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
-XNj6 y1 x1 c6 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XNj7 c6 p VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+
+* sync inverter
+XPs syncb SYNC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNs syncb SYNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+
+* fa: TSPC flop on CK, q1+ = NOR(q1, z, syncb); q1 is P, high for one CK per cycle
+* stage 1: the four-PMOS stack (z, q1, syncb, CK) has half a CK to precharge, so it is wide; the
+* clocked PMOS sits next to xa so that the stack cannot share its charge onto xa while CK is high;
+* syncb sits below z and q1, which are low in reset, so the upper stack is charged when SYNC rises
+XPa1 a1 z VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XPa2 a2 q1 a1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XPa3 a3 syncb a2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XPa4 xa CK a3 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNa1 xa q1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNa2 xa z VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNa3 xa syncb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* stage 2
+XPa5 ya CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNa4 ya xa a4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNa5 a4 CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* stage 3: drives pb and its own and fb's stage 1 (about four gates)
+XPa6 q1 ya VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNa6 q1 ya a5 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNa7 a5 CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* fb: TSPC flop on CK, z+ = q1 AND MC = NOT(pb*SYNC + mcb), the /3 extension bit
+* while SYNC is low z+ = MC, so the held state is that of the gated first cycle (a /3 for N = 16)
+XPb1 b1 pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPb6 b1 SYNC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPb2 b2 mcb b1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPb3 xb CK b2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNb1 xb pb b5 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XNb7 b5 SYNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XNb2 xb mcb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPb4 yb CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNb3 yb xb b3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNb4 b3 CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPb5 z yb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNb5 z yb b4 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XNb6 b4 CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+
+* p buffers: pb is a static copy of q1, p clocks j1 and j2
+XPi1 pb q1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNi1 pb q1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPi2 p pb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNi2 p pb VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+
+* j1: TSPC flop on pb (P falling), j1+ = NOT(j1 + (N2+N4)*j2), /2 for N = 10, 11 and /3 for
+* N = 12..16; on P's fall the counter already names the next cycle, so MC has two CK to settle
+XPj2 c2 j1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPj4 c1 j2 c2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPj5 c3 N2 c2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPj6 c1 N4 c3 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPj1 x1 pb c1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNj2 x1 j1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNj3 x1 j2 c5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNj4 c5 N2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNj5 c5 N4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* stage 2: y1 falls one gate after pb rises only when j1 is about to become 1, and clocks h
+XPj7 y1 pb VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XNj6 y1 x1 c6 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNj7 c6 pb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * stage 3
-XPj8 j1 y1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XNj8 j1 y1 c7 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-XNj9 c7 p VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-* reset: j1 floats while P is held low, so a plain pull-up holds it at 1
-XPj9 j1 SYNC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-*
-* --- j2: C2MOS flop on P/pb, j2+ = j1 (j1 only changes after P has risen: no race) ---
-XPk1 k1 j1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
-XPk2 mj2 p k1 VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
-XNk1 mj2 pb k2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNk2 k2 j1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPk3 k3 mj2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
-XPk4 j2 pb k3 VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
-XNk3 j2 p k4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNk4 k4 mj2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* reset: the slave is off while P is low; hold j2 at 0
-XNk5 j2 syncb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-*
-* --- G: negative-edge TSPC /2 clocked by y1 (toggles when y1 falls, start of each half) ---
-* stage 1 (n-latch, open while y1 is high): xg = NOT G
-XPg1 xg g VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
-XNg1 xg y1 g1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNg2 g1 g VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* stage 2: yg discharged while y1 is high, charged on y1 low if xg is low
-XNg3 yg y1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPg2 g2 xg VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPg3 yg y1 g2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-* stage 3: G = NOT yg while y1 is low; G rises through the PMOS pair as soon as y1 falls
-XNg4 g yg VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-XPg4 g3 yg VDD VDD sky130_fd_pr__pfet_01v8 w=1.1 l=0.15
-XPg5 g y1 g3 VDD sky130_fd_pr__pfet_01v8 w=1.1 l=0.15
-* reset: y1 is precharged high while P is held low, so G floats; hold it at 0
-XNg5 g syncb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-*
-* --- mcb = NOT(j1*(N0*G + N4) + j2*(N1 + N4)): static AOI at P rate ---
-* cycle a (j1): N0 in the low half, N4 (N = 16) in both; cycle b (j2): N1 and N4 in both
-XPm1 m5 j1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPm2 m6 N0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPm3 m6 g VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPm4 m5 N4 m6 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPm5 mcb j2 m5 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPm6 m7 N1 m5 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPm7 mcb N4 m7 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XNm1 mcb j1 m2 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XNm2 m2 N0 m3 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XNm3 m3 g VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XNm4 m2 N4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XNm5 mcb j2 m4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XNm6 m4 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XNm7 m4 N4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-*
-* --- armed node ab: precharged by SYNC low, discharged by G (first low half), then held low
-* by G or by FCLK (weak, long: SYNC low must overpower it to clear a running divider) ---
-XPr1 ab SYNC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XNr1 ab g VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNr2 ab FCLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
-*
-* --- retimer: TSPC flop on CK, FCLK+ = NOR(G, ab) ---
-XPt1 t1 ab VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XPt2 t2 g t1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XPt3 xr CK t2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XNt1 xr g VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNt2 xr ab VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* stage 2 strong, stage 3 NMOS weaker: keeps the dip small while FCLK stays high over CK edges
-XPt4 yr CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XNt3 yr xr t3 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
-XNt4 t3 CK VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
-* stage 3 drives FCLK: the PFD's FB input, the retimer's strobe, the logic clock (~10 fF)
-XPt5 FCLK yr VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XNt5 FCLK yr t4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XNt6 t4 CK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-*
-* --- wire loads (extraction factor 0.65) ---
-Cwxa xa VSS 1.5f
-Cwya ya VSS 1f
-Cwq1 q1 VSS 2f
-Cwxb xb VSS 1f
-Cwyb yb VSS 1f
-Cwz z VSS 1.5f
-Cwpb pb VSS 1.5f
-Cwp p VSS 2f
-Cwx1 x1 VSS 1.5f
-Cwy1 y1 VSS 0.8f
-Cwj1 j1 VSS 1.5f
-Cwmj2 mj2 VSS 0.5f
-Cwj2 j2 VSS 1.5f
-Cwxg xg VSS 0.6f
-Cwyg yg VSS 0.6f
-Cwg g VSS 1.5f
-Cwmcb mcb VSS 1f
-Cwab ab VSS 1f
-Cwxr xr VSS 1f
-Cwyr yr VSS 1f
-Cwf FCLK VSS 2f
-Cwsb syncb VSS 1f
+XPj8 j1 y1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNj8 j1 y1 c7 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XNj9 c7 pb VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+* hold: x1 low and y1 high, so j1 = 0 with pb held high
+XNj10 x1 syncb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPj9 y1 SYNC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* j2: TSPC flop on pb, j2+ = NOT j1b = j1 (j1b changes three gates after pb rises, past the hold
+* time)
+XPl1 l1 j1b VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XPl2 x2 pb l1 VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XNl1 x2 j1b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPl3 y2 pb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNl2 y2 x2 l2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNl3 l2 pb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPl4 j2 y2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XNl4 j2 y2 l3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNl5 l3 pb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hold: y2 low, so j2 = 1
+XNl6 y2 syncb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* h: negative-edge TSPC /2 clocked by y1, 1 for a low half; it toggles on the P fall before the
+* half's first cycle
+XPg1 xg h VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XNg1 xg y1 g1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNg2 g1 h VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNg3 yg y1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPg2 g2 xg VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPg3 yg y1 g2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNg4 h yg VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XPg4 g3 yg VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPg5 h y1 g3 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* hold: h = 0 (high half)
+XNg5 h syncb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* mcb = NOT(j1*(N0*h + N4) + j2*(N1*SYNC + N4)), static AOI at P rate
+* the held state (j1 j2 = 01) gives MC = N4, which fb loads: the /3 decision of the gated cycle a
+XPm1 m5 j1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPm2 m6 N0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPm3 m6 h VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPm4 m5 N4 m6 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPm5 mcb j2 m5 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPm6 m7 N1 m5 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPm8 m7 SYNC m5 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPm7 mcb N4 m7 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNm1 mcb j1 m2 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XNm2 m2 N0 m3 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XNm3 m3 h VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XNm4 m2 N4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XNm5 mcb j2 m4 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XNm6 m4 N1 m8 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XNm8 m8 SYNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XNm7 m4 N4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+
+* next output level: dn = NOT(q1*j1*hb + fq*sr), sr = NAND(q1, j1, h); in a half's first cycle,
+* while P is high, fq loads NOT h, else it holds, so the retimer's path from CK is q1 and two
+* gates, each with at most two PMOS in series
+XPv1 hb h VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XNv1 hb h VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPv2 j1b j1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XNv2 j1b j1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPs1 sr q1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPs2 sr j1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPs3 sr h VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNs1 sr q1 s1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNs2 s1 j1 s2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNs3 s2 h VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPd1 d4 q1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPd2 d4 j1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPd3 d4 hb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPd4 dn fq d4 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPd5 dn sr d4 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNd1 dn q1 d1 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XNd2 d1 j1 d2 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XNd3 d2 hb VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XNd4 dn fq d3 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XNd5 d3 sr VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+
+* retimer: TSPC flop on CK, fq+ = NOR(dn, syncb); SYNC low clears it within a CK
+XPt1 t1 syncb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPt2 t2 dn t1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPt3 xr CK t2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNt1 xr dn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNt2 xr syncb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* stage 2 stronger than stage 3's NMOS: keeps fq's dip small while it stays high over CK edges
+XPt4 yr CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNt3 yr xr t3 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNt4 t3 CK VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* stage 3: fq drives the output stage, its keeper and dn
+XPt5 fq yr VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNt5 fq yr t4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNt6 t4 CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* keeper on fq: long devices, about a fifth of stage 3's drive, so stage 3 writes it in a few ps
+XPh fq fqb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNh fq fqb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output stage: fanout about 3 into a driver for the clock root and its wire (about 35 fF)
+XPo1 fqb fq VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNo1 fqb fq VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XPo2 FCLK fqb VDD VDD sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
+XNo2 FCLK fqb VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
+
+* wire loads
+Cwa1 a1 VSS 1.4f
+Cwa2 a2 VSS 1.4f
+Cwa3 a3 VSS 1.4f
+Cwa4 a4 VSS 1f
+Cwa5 a5 VSS 1.1f
+Cwb1 b1 VSS 1.4f
+Cwb2 b2 VSS 0.9f
+Cwb3 b3 VSS 1.1f
+Cwb4 b4 VSS 0.9f
+Cwb5 b5 VSS 0.8f
+Cwc1 c1 VSS 1.1f
+Cwc2 c2 VSS 1.5f
+Cwc3 c3 VSS 0.9f
+Cwc5 c5 VSS 0.9f
+Cwc6 c6 VSS 1.1f
+Cwc7 c7 VSS 0.8f
+Cwd1 d1 VSS 0.7f
+Cwd2 d2 VSS 0.8f
+Cwd3 d3 VSS 0.9f
+Cwd4 d4 VSS 2.8f
+Cwdn dn VSS 2.4f
+Cwfq fq VSS 4.1f
+Cwfqb fqb VSS 5.9f
+Cwg1 g1 VSS 0.5f
+Cwg2 g2 VSS 0.9f
+Cwg3 g3 VSS 1f
+Cwh h VSS 3.6f
+Cwhb hb VSS 1.6f
+Cwj1 j1 VSS 4.8f
+Cwj1b j1b VSS 1.1f
+Cwj2 j2 VSS 2.2f
+Cwl1 l1 VSS 0.5f
+Cwl2 l2 VSS 0.6f
+Cwl3 l3 VSS 0.6f
+Cwm2 m2 VSS 1.3f
+Cwm3 m3 VSS 0.8f
+Cwm4 m4 VSS 1.3f
+Cwm5 m5 VSS 2.1f
+Cwm6 m6 VSS 1.5f
+Cwm7 m7 VSS 1.2f
+Cwm8 m8 VSS 0.9f
+Cwmcb mcb VSS 2.2f
+Cwp p VSS 1f
+Cwpb pb VSS 5.6f
+Cwq1 q1 VSS 4.6f
+Cws1 s1 VSS 0.8f
+Cws2 s2 VSS 1f
+Cwsr sr VSS 2.1f
+Cwsyncb syncb VSS 3.3f
+Cwt1 t1 VSS 1.3f
+Cwt2 t2 VSS 0.9f
+Cwt3 t3 VSS 1.6f
+Cwt4 t4 VSS 1.1f
+Cwx1 x1 VSS 1.4f
+Cwx2 x2 VSS 0.7f
+Cwxa xa VSS 1.6f
+Cwxb xb VSS 1.4f
+Cwxg xg VSS 1f
+Cwxr xr VSS 1.6f
+Cwy1 y1 VSS 2.9f
+Cwy2 y2 VSS 1.1f
+Cwya ya VSS 2f
+Cwyb yb VSS 1.6f
+Cwyg yg VSS 1.5f
+Cwyr yr VSS 2.2f
+Cwz z VSS 1.8f
 .ends divider
