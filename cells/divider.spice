@@ -150,27 +150,31 @@ XNm6 m4 N1 m8 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1
 XNm8 m8 SYNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XNm7 m4 N4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
-* next output level: dn = NOT(q1*j1*hb + fq*sr), sr = NAND(q1, j1, h); in a half's first cycle,
-* while P is high, fq loads NOT h, else it holds, so the retimer's path from CK is q1 and two
-* gates, each with at most two PMOS in series
+* next output level: dn = NOT(q1*a + fq*sr), sr = NAND(q1, b), with a = j1*hb (a high half's
+* first cycle) and b = j1*h (a low half's) settled a CK ahead; while P is high in a half's first
+* cycle fq loads NOT h, else it holds, so the retimer's path from CK is q1 and two gates of two
 XPv1 hb h VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XNv1 hb h VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPv2 j1b j1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XNv2 j1b j1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPa7 a6 j1b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPa8 a h a6 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNa8 a j1b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNa9 a h VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPb7 b6 j1b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPb8 b hb b6 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNb8 b j1b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNb9 b hb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPs1 sr q1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPs2 sr j1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPs3 sr h VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPs2 sr b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNs1 sr q1 s1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNs2 s1 j1 s2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNs3 s2 h VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPd1 d4 q1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPd2 d4 j1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPd3 d4 hb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPd4 dn fq d4 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPd5 dn sr d4 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNd1 dn q1 d1 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XNd2 d1 j1 d2 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XNd3 d2 hb VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XNs2 s1 b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPd1 d4 q1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPd2 d4 a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPd4 dn fq d4 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPd5 dn sr d4 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNd1 dn q1 d1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNd2 d1 a VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNd4 dn fq d3 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XNd5 d3 sr VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
@@ -200,36 +204,39 @@ XPo2 FCLK fqb VDD VDD sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=
 XNo2 FCLK fqb VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
 
 * wire loads
+Cwa a VSS 1.9f
 Cwa1 a1 VSS 1.4f
 Cwa2 a2 VSS 1.4f
 Cwa3 a3 VSS 1.4f
 Cwa4 a4 VSS 1f
 Cwa5 a5 VSS 1.1f
+Cwa6 a6 VSS 0.7f
+Cwb b VSS 1.6f
 Cwb1 b1 VSS 1.4f
 Cwb2 b2 VSS 0.9f
 Cwb3 b3 VSS 1.1f
 Cwb4 b4 VSS 0.9f
 Cwb5 b5 VSS 0.8f
+Cwb6 b6 VSS 0.8f
 Cwc1 c1 VSS 1.1f
 Cwc2 c2 VSS 1.5f
 Cwc3 c3 VSS 0.9f
 Cwc5 c5 VSS 0.9f
 Cwc6 c6 VSS 1.1f
 Cwc7 c7 VSS 0.8f
-Cwd1 d1 VSS 0.7f
-Cwd2 d2 VSS 0.8f
+Cwd1 d1 VSS 0.9f
 Cwd3 d3 VSS 0.9f
-Cwd4 d4 VSS 2.8f
+Cwd4 d4 VSS 1.9f
 Cwdn dn VSS 2.4f
-Cwfq fq VSS 4.1f
+Cwfq fq VSS 4f
 Cwfqb fqb VSS 5.9f
 Cwg1 g1 VSS 0.5f
 Cwg2 g2 VSS 0.9f
 Cwg3 g3 VSS 1f
-Cwh h VSS 3.6f
-Cwhb hb VSS 1.6f
-Cwj1 j1 VSS 4.8f
-Cwj1b j1b VSS 1.1f
+Cwh h VSS 3.5f
+Cwhb hb VSS 1.2f
+Cwj1 j1 VSS 3f
+Cwj1b j1b VSS 2.6f
 Cwj2 j2 VSS 2.2f
 Cwl1 l1 VSS 0.5f
 Cwl2 l2 VSS 0.6f
@@ -246,8 +253,7 @@ Cwp p VSS 1f
 Cwpb pb VSS 5.6f
 Cwq1 q1 VSS 4.6f
 Cws1 s1 VSS 0.8f
-Cws2 s2 VSS 1f
-Cwsr sr VSS 2.1f
+Cwsr sr VSS 1.8f
 Cwsyncb syncb VSS 3.3f
 Cwt1 t1 VSS 1.3f
 Cwt2 t2 VSS 0.9f
