@@ -6,27 +6,26 @@
 *   cycle a (first):  N0 in the low half, N4 in both halves
 *   cycle b (second): N1 in both halves, N4 in both halves
 * so high = 2K + N1 + 2*N4 = M and low = M + N0 for every N in 10..16 (N = 16: 8 = 3 + 3 + 2).
-* The cycles of a half are counted on P by a two-flop Johnson-type counter (j1, j2):
+* The cycles of a half are counted by a two-flop Johnson-type counter (j1, j2) clocked on P's fall,
 *   j1+ = NOT(j1 + (N2 + N4)*j2),  j2+ = j1       (/2: 10 01;  /3: 10 01 00)
-* j1 is high in cycle a only, j2 in cycle b only, so MC = j1*(N0*G + N4) + j2*(N1 + N4).
-* G (1 in the low half) is a negative-edge TSPC /2 clocked by y1, the precharged stage-2 node of
-* j1, which falls one gate after P at the start of each half. A CK-clocked TSPC flop retimes G
-* into fq, so both FCLK edges come from CK, one CK after the P edge that starts a half.
+* so from P's fall on it names the next cycle: MC = j1*(N0*h + N4) + j2*(N1 + N4) has two CK to
+* settle. h (1 in a low half) is a negative-edge TSPC /2 clocked by y1, the precharged node of j1,
+* which falls only when j1 is about to become 1. A CK-clocked TSPC flop loads NOT h into fq while
+* q1 is high in a half's first cycle and holds otherwise, so both FCLK edges come from CK, one CK
+* after the P edge that starts a half.
 * fq floats for half of every CK cycle and for as long as CK stops, so a keeper holds it and two
 * inverters take FCLK out of the cell, sized for the logic's clock root and its routed wire.
 *
-* SYNC low holds: fa is cleared synchronously and fb loads MC (CK must run for 2 cycles while SYNC
-* is low, as the wake order gives); P stops low and the P-side state is forced to "cycle a of a
-* high half, one CK after P rose" (j1 j2 = 10, G = 0); the armed node ab is precharged high, which
-* gates FCLK low. The first half after SYNC rises is thus a high half with FCLK held low; G rising
-* in the following low half discharges ab, which G or FCLK then keep low.
-* CK edge 1 is the first CK rising edge that comes at least t_su after SYNC crosses VDD/2 (t_su in
-* docs/div.md). FCLK rises after edge N, falls after edge N + M, rises after 2N, and so on. N is
-* read continuously, so it must be static while running (the logic writes it only while SYNC is
-* low).
+* SYNC low holds the state just after P fell in a high half's first cycle: q1 low, j1 j2 = 01,
+* h = 0, fb loading MC = N4 (that cycle's /3 decision), fq cleared. CK must run for 2 cycles while
+* SYNC is low, as the wake order gives. The first half after SYNC rises is a high half with FCLK
+* low. CK edge 1 is the first CK rising edge that comes at least t_su after SYNC crosses VDD/2
+* (t_su in docs/div.md). FCLK rises after edge N, falls after edge N + M, rises after 2N, and so
+* on. N is read continuously, so it must be static while SYNC is high.
 *
-* Critical paths (one CK each): CK -> q1 -> pb -> p -> y1 -> G/j1 -> mcb -> fb stage 1 (the /3
-* decision), and CK -> ... -> G -> retimer stage 1.
+* Paths in one CK: CK -> q1 -> pb -> fb stage 1 (the /2-/3 core), and CK -> q1 -> sr -> dn ->
+* retimer stage 1. After a /2 cycle, P's fall -> pb -> y1 -> j1, h -> j1b, hb -> a, b must also
+* settle within a CK and two gates, which sets f_max at ss.
 * Junctions: every device is one finger with a contacted source and drain of its own,
 * ad = as = 0.29 um x W and pd = ps = 2 (W + 0.29 um), stacks included.
 * Wire loads: each internal net carries 0.55 x its device capacitance (extraction factor 0.65),
@@ -53,10 +52,10 @@ XNa3 xa syncb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XPa5 ya CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNa4 ya xa a4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNa5 a4 CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* stage 3: drives pb and its own and fb's stage 1 (about four gates)
-XPa6 q1 ya VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XNa6 q1 ya a5 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNa7 a5 CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* stage 3: q1 drives its own stage 1, pb, sr and dn (about seven gates)
+XPa6 q1 ya VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNa6 q1 ya a5 VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XNa7 a5 CK VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 
 * fb: TSPC flop on CK, z+ = q1 AND MC = NOT(pb*SYNC + mcb), the /3 extension bit
 * while SYNC is low z+ = MC, so the held state is that of the gated first cycle (a /3 for N = 16)
@@ -74,11 +73,9 @@ XPb5 z yb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 XNb5 z yb b4 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XNb6 b4 CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
-* p buffers: pb is a static copy of q1, p clocks j1 and j2
-XPi1 pb q1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNi1 pb q1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPi2 p pb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XNi2 p pb VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+* pb: static copy of q1, fb's input and the counter's clock (about six gates)
+XPi1 pb q1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNi1 pb q1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * j1: TSPC flop on pb (P falling), j1+ = NOT(j1 + (N2+N4)*j2), /2 for N = 10, 11 and /3 for
 * N = 12..16; on P's fall the counter already names the next cycle, so MC has two CK to settle
@@ -153,16 +150,16 @@ XNm7 m4 N4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=
 * next output level: dn = NOT(q1*a + fq*sr), sr = NAND(q1, b), with a = j1*hb (a high half's
 * first cycle) and b = j1*h (a low half's) settled a CK ahead; while P is high in a half's first
 * cycle fq loads NOT h, else it holds, so the retimer's path from CK is q1 and two gates of two
-XPv1 hb h VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XPv1 hb h VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNv1 hb h VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPv2 j1b j1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XPv2 j1b j1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNv2 j1b j1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPa7 a6 j1b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPa8 a h a6 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPa7 a6 j1b VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XPa8 a h a6 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNa8 a j1b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNa9 a h VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPb7 b6 j1b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPb8 b hb b6 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPb7 b6 j1b VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XPb8 b hb b6 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNb8 b j1b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNb9 b hb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPs1 sr q1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -204,20 +201,20 @@ XPo2 FCLK fqb VDD VDD sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=
 XNo2 FCLK fqb VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
 
 * wire loads
-Cwa a VSS 1.9f
+Cwa a VSS 2f
 Cwa1 a1 VSS 1.4f
 Cwa2 a2 VSS 1.4f
 Cwa3 a3 VSS 1.4f
 Cwa4 a4 VSS 1f
-Cwa5 a5 VSS 1.1f
-Cwa6 a6 VSS 0.7f
-Cwb b VSS 1.6f
+Cwa5 a5 VSS 1.4f
+Cwa6 a6 VSS 1.1f
+Cwb b VSS 1.7f
 Cwb1 b1 VSS 1.4f
 Cwb2 b2 VSS 0.9f
 Cwb3 b3 VSS 1.1f
 Cwb4 b4 VSS 0.9f
 Cwb5 b5 VSS 0.8f
-Cwb6 b6 VSS 0.8f
+Cwb6 b6 VSS 1.1f
 Cwc1 c1 VSS 1.1f
 Cwc2 c2 VSS 1.5f
 Cwc3 c3 VSS 0.9f
@@ -233,10 +230,10 @@ Cwfqb fqb VSS 5.9f
 Cwg1 g1 VSS 0.5f
 Cwg2 g2 VSS 0.9f
 Cwg3 g3 VSS 1f
-Cwh h VSS 3.5f
-Cwhb hb VSS 1.2f
-Cwj1 j1 VSS 3f
-Cwj1b j1b VSS 2.6f
+Cwh h VSS 3.9f
+Cwhb hb VSS 1.5f
+Cwj1 j1 VSS 3.2f
+Cwj1b j1b VSS 3.1f
 Cwj2 j2 VSS 2.2f
 Cwl1 l1 VSS 0.5f
 Cwl2 l2 VSS 0.6f
@@ -249,9 +246,8 @@ Cwm6 m6 VSS 1.5f
 Cwm7 m7 VSS 1.2f
 Cwm8 m8 VSS 0.9f
 Cwmcb mcb VSS 2.2f
-Cwp p VSS 1f
-Cwpb pb VSS 5.6f
-Cwq1 q1 VSS 4.6f
+Cwpb pb VSS 5f
+Cwq1 q1 VSS 5.5f
 Cws1 s1 VSS 0.8f
 Cwsr sr VSS 1.8f
 Cwsyncb syncb VSS 3.3f
@@ -267,7 +263,7 @@ Cwxg xg VSS 1f
 Cwxr xr VSS 1.6f
 Cwy1 y1 VSS 2.9f
 Cwy2 y2 VSS 1.1f
-Cwya ya VSS 2f
+Cwya ya VSS 2.3f
 Cwyb yb VSS 1.6f
 Cwyg yg VSS 1.5f
 Cwyr yr VSS 2.2f
