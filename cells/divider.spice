@@ -148,7 +148,7 @@ XNm8 m8 SYNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 p
 XNm7 m4 N4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
 * next output level: dn = NOT(q1*a + fq*sr), sr = NAND(q1, b), with a = j1*hb (a high half's
-* first cycle) and b = j1*h (a low half's) settled a CK ahead; while P is high in a half's first
+* first cycle) and b = j1*h (a low half's) set on P's fall; while P is high in a half's first
 * cycle fq loads NOT h, else it holds, so the retimer's path from CK is q1 and two gates of two
 XPv1 hb h VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNv1 hb h VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

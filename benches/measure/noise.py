@@ -193,11 +193,11 @@ def ring_deck(header, netlist, probe, band, F, tstop_ns, tmax_ns, kicks=None, sa
              f".include {os.path.abspath(header)}", f".include {os.path.abspath(netlist)}",
              f".include {probe}",
              "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
-             "Vrun run 0 pwl(0 0 0.1n 0 0.15n {vdd})",
+             osc.run_rise(0.1),
              "XD " + " ".join(dp) + " vrd vdd 0 dcr",
              "Vm vrd vr 0  ; ammeter: the ring's current from the DCR",
              "XR vr " + " ".join(osc.ring_pins(band)) + " ck vdd 0 " + " ".join(NODES) + " ring_nz",
-             f"Cext ck 0 {osc.C_EXT_FF}f  ; CLK_OUT pin, divider and prescaler inputs"]
+             osc.ck_load(t_sync_ns=0.1 + osc.SYNC_AFTER_RUN_NS)]
     if kicks:
         w = 4 * tmax_ns
         for node in sorted({k[0] for k in kicks}):
@@ -384,9 +384,9 @@ def noise_job(job):
 
 def ring_noise_jobs(header, netlist, probe, wd, band, vdd, pts, chunks):
     body = ["Vdd vdd 0 {vdd}", "Vsrc vsrc 0 dc 0 ac 1  ; the .noise input (unused)",
-            "Vrun run 0 {vdd}",
+            osc.logic_drive("run", [(0, 1), (1, 1)]),
             "XR vr " + " ".join(osc.ring_pins(band)) + " ck vdd 0 " + " ".join(NODES) + " ring_nz",
-            f"Cext ck 0 {osc.C_EXT_FF}f"]
+            osc.ck_load("held")]   # bias points are DC: the dividers cannot run there
     held = NODES + ["vr"]
     jobs = []
     for c in range(chunks):
@@ -718,7 +718,7 @@ def main():
     wd = os.path.abspath(a.workdir or os.path.join(ROOT, "build", "noise", a.corner))
     os.makedirs(wd, exist_ok=True)
     h = corners.write_header(a.corner, os.path.join(wd, "header.spice"))
-    n = corners.write_netlist(["ring", "dcr", "refbuf", "pfd", "arbiter"],
+    n = corners.write_netlist(["ring", "dcr", "refbuf", "pfd", "arbiter", "divider", "prescaler"],
                               os.path.join(wd, "netlist.spice"), root=ROOT)
     rec = measure(h, n, wd, a.corner, jobs=a.jobs)
     for k in FIGURES:

@@ -33,6 +33,8 @@ returns the record of docs/design.md:
   p_mw_800       VDD power of ring + buffer + DCR at the point nearest 800 MHz
                  with 64 <= u <= 192
 
+CK carries the CLK_OUT pin's 100 fF and the divider and prescaler cells, held
+(SYNC and RSTB low, DIVIDERS); RUN comes from a logic inverter.
 Every point is its own deck (a failed measure cannot keep an old value); a
 point without enough cycles is rerun longer, then raises, as does a failed
 simulation. Frequency: rising zero crossings of the ring's differential
@@ -42,6 +44,7 @@ against it (ck_err_max). Transient with trap, maximum step 1/50 of the
 expected period, KLU.
 
 CLI: python3 benches/measure/osc.py --corner tt [--jobs 2] [--out build/osc/tt.json]
+     python3 benches/measure/osc.py --corner tt --point 8 128 --f-guess 800 [--dividers running]
      python3 benches/measure/osc.py --corner tt --wire-factor
      python3 benches/measure/osc.py --corner ss --drawn build/extracted/ring.spice
      python3 benches/measure/osc.py --plot build/osc/tt.json docs/img/tuning_tt.png
@@ -63,7 +66,14 @@ U_SWEEP = [0, 32, 64, 96, 128, 160, 192, 224, 255, 320]
 LSB_CODES = [8, 136, 247]   # with 0, 128, 255 of the sweep: 8-code steps at the ends and mid-code
 NB = 16                # bands of a record: 0..14 with the vernier's sub-units on, 15 with them off
 VERNIER = [(8, (4, 8, 12, 16)), (13, (8, 16))]   # (band, vernier settings) at u = 128
-C_EXT_FF = 120         # on CK, outside the ring cell: the CLK_OUT pin (100 fF), divider and prescaler inputs (20)
+C_CLK_OUT_FF = 100     # the CLK_OUT pin's load, outside the ring cell
+C_EXT_FF = 125         # CK's load lumped, for decks without the cells: CLK_OUT and div.py's ck_cin_ff
+# CK drives the divider and prescaler cells in every ring deck, held (SYNC and RSTB low): running
+# cells moved f by 1.5 ppm at tt and 9 ppm at ss, under the step's own error, for 4 to 10 % more
+# time a point (docs/div.md)
+DIVIDERS = "held"
+SYNC_AFTER_RUN_NS = 5.0  # running dividers: SYNC rises this long after RUN, CK running
+CK_CELLS = ["dcr", "divider", "prescaler"]   # the ring decks' cells beside the ring
 SETTLE_NS = 10.0       # VR settling before the window; measure() sets it to 5.5 tau (6 to 10 ns)
 N_CYC = 10             # cycles averaged
 VDD = {k: v["vdd"] for k, v in corners.CORNERS.items()}
@@ -118,8 +128,42 @@ def ring_pins(band, run="run", v=0):
             + ["vdd" if v > j else "0" for j in range(15, -1, -1)])
 
 
-def deck_text(header, netlist, band, code, tstop, tmax, en_src, run_src, uic=False,
-              fine_step=None, save="v(ck) v(vr) i(Vdd) v(xr.p3,xr.n3)", datafile="out.dat", v=0):
+def logic_drive(node, steps):
+    """node driven as the logic drives it, by a sky130_fd_sc_hd__inv_1 whose input is the
+    inverse of steps [(t_ns, 0 or 1), ...]."""
+    pts = " ".join(f"{t:.6g}n {'0' if lv else '{vdd}'}" for t, lv in steps)
+    return "\n".join([
+        f"V{node}_in {node}_in 0 pwl({pts})",
+        f"X{node}_n {node} {node}_in 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88",
+        f"X{node}_p {node} {node}_in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"])
+
+
+def run_rise(t_ns, edge_ns=0.05):
+    return logic_drive("run", [(0, 0), (t_ns, 0), (t_ns + edge_ns, 1)])
+
+
+def ck_load(mode=None, t_sync_ns=None):
+    """CK's load outside the ring cell: CLK_OUT's 100 fF and the divider (N = 16) and prescaler
+    cells, held or running from t_sync_ns on."""
+    mode = mode or DIVIDERS
+    if mode == "lumped":
+        return f"Cext ck 0 {C_EXT_FF}f  ; CLK_OUT and both cells' inputs, lumped"
+    # the cells on a supply of their own, so that p_mw stays the ring's, the buffer's and the DCR's
+    lines = [f"Cclk ck 0 {C_CLK_OUT_FF}f  ; the CLK_OUT pin", "Vdv dv_vdd 0 {vdd}"]
+    if mode == "held":
+        return "\n".join(lines + ["Xdiv ck dv_vdd 0 0 0 0 0 dv_fclk dv_vdd 0 divider",
+                                  "Xpsc ck 0 dv_psc dv_vdd 0 prescaler"])
+    if mode != "running" or t_sync_ns is None:
+        raise SimError(f"dividers {mode!r}: held, lumped, or running with a SYNC time")
+    return "\n".join(lines + [logic_drive("dv_sync", [(0, 0), (t_sync_ns, 0), (t_sync_ns + 0.05, 1)]),
+                              "Xdiv ck dv_vdd 0 0 0 0 dv_sync dv_fclk dv_vdd 0 divider",
+                              "Xpsc ck dv_sync dv_psc dv_vdd 0 prescaler",
+                              "Cdv_f dv_fclk 0 20f", "Cdv_p dv_psc 0 20f"])
+
+
+def deck_text(header, netlist, band, code, tstop, tmax, en_src, run_ns, uic=False,
+              fine_step=None, save="v(ck) v(vr) i(Vdd) v(xr.p3,xr.n3)", datafile="out.dat", v=0,
+              run_edge_ns=0.05):
     band, v = band_v(band, v)
     dp = dcr_pins(**code)
     if fine_step is not None:
@@ -145,11 +189,11 @@ def deck_text(header, netlist, band, code, tstop, tmax, en_src, run_src, uic=Fal
         f".include {os.path.abspath(netlist)}",
         "Vdd vdd 0 {vdd}",
         en_src,
-        run_src,
+        run_rise(run_ns, run_edge_ns),
         step_src,
         "XD " + " ".join(dp) + " vr vdd 0 dcr",
         "XR vr " + " ".join(ring_pins(band, v=v)) + " ck vdd 0 ring",
-        f"Cext ck 0 {C_EXT_FF}f  ; CLK_OUT pin, divider and prescaler inputs",
+        ck_load(t_sync_ns=run_ns + SYNC_AFTER_RUN_NS),
         f".tran {tmax:.4g}n {tstop:.4g}n{' uic' if uic else ''}",
         ".control",
         "set num_threads=1",
@@ -237,8 +281,7 @@ def point(job):
         tstop = t_run + settle + (N_CYC + 1.5) * T * 1.08
         tmax = 1e3 / max(f_step_mhz, f_guess_mhz) / 50
         text = deck_text(header, netlist, band, code, tstop, tmax,
-                         "Ven en 0 {vdd}", f"Vrun run 0 pwl(0 0 {t_run}n 0 {t_run + 0.05}n {{vdd}})",
-                         v=v)
+                         "Ven en 0 {vdd}", t_run, v=v)
         t, (ck, vr, idd, vd) = run_deck(text, workdir, name)
         tc = [x for x in rising(t, vd, 0.0) if x > (t_run + settle) * 1e-9]
         if len(tc) >= N_CYC + 1:
@@ -269,8 +312,7 @@ def tau_job(job):
     t_run, t_step = 1.0, 1.0 + SETTLE_NS
     tstop = t_step + 14.0
     text = deck_text(header, netlist, 15, code_of_u(128), tstop, T / 50,
-                     "Ven en 0 {vdd}", f"Vrun run 0 pwl(0 0 {t_run}n 0 {t_run + 0.05}n {{vdd}})",
-                     fine_step=(t_step, 144))
+                     "Ven en 0 {vdd}", t_run, fine_step=(t_step, 144))
     t, (ck, vr, idd, vd) = run_deck(text, workdir, "tau")
     tc = rising(t, vd, 0.0)
     # VR averaged over each CK cycle removes the ripple at the ring's edges
@@ -298,7 +340,7 @@ def start_job(job):
     name = f"start_b{band:02d}_u{u:03d}_{'uic' if uic else 'op'}"
     text = deck_text(header, netlist, band, code_of_u(u), tstop, T / 50,
                      f"Ven en 0 pwl(0 0 {t_en}n 0 {t_en + 0.1}n {{vdd}})",
-                     f"Vrun run 0 pwl(0 0 {t_run}n 0 {t_run + 0.1}n {{vdd}})", uic=uic)
+                     t_run, uic=uic, run_edge_ns=0.1)
     t, (ck, vr, idd, vd) = run_deck(text, workdir, name)
     tc = [x for x in rising(t, ck, vdd / 2) if x > (t_run + 10.0) * 1e-9]
     early = [x for x in rising(t, ck, vdd / 2) if (t_en + 8.0) * 1e-9 < x < t_run * 1e-9]
@@ -433,10 +475,14 @@ def drawn_factor(header, extracted, workdir, corner, jobs=2):
     bare schematic ring (cells/ring.spice) and on the ring extracted from layout/ring.py, at the
     top (band 15: every unit and sub-unit off, u = 255) and the bottom (band 0, u = 0). Returns
     both rings' f and the ratios."""
-    bare = corners.write_netlist(["ring", "dcr"], os.path.join(workdir, "netlist_bare.spice"), root=ROOT)
+    bare = corners.write_netlist(["ring"] + CK_CELLS, os.path.join(workdir, "netlist_bare.spice"), root=ROOT)
     drawn = os.path.join(workdir, "netlist_drawn.spice")
-    with open(drawn, "w") as f, open(extracted) as x, open(os.path.join(ROOT, "cells", "dcr.spice")) as c:
-        f.write("* SECAL ring extracted from its layout, and the DCR schematic\n" + x.read() + "\n" + c.read() + "\n")
+    with open(drawn, "w") as f, open(extracted) as x:
+        f.write("* SECAL ring extracted from its layout, and the schematics of the DCR and CK's load\n"
+                + x.read() + "\n")
+        for c in CK_CELLS:
+            with open(os.path.join(ROOT, "cells", c + ".spice")) as g:
+                f.write(g.read() + "\n")
     wd_b, wd_d = os.path.join(workdir, "bare"), os.path.join(workdir, "drawn")
     jobs_ = [(header, bare, wd_b, corner, 15, 255, 2500.0), (header, bare, wd_b, corner, 0, 0, 700.0),
              (header, drawn, wd_d, corner, 15, 255, 1500.0), (header, drawn, wd_d, corner, 0, 0, 450.0)]
@@ -477,6 +523,7 @@ FIGURES = ["f_low_mhz", "f_high_mhz", "f_top_prop_mhz", "band_overlap_pct", "ver
 
 
 def main():
+    global DIVIDERS
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
     ap.add_argument("--jobs", type=int, default=2)
@@ -489,6 +536,12 @@ def main():
     ap.add_argument("--drawn", metavar="EXTRACTED_NETLIST",
                     help="only the drawing's speed factor: bare schematic ring against this extracted "
                          "ring (signoff extract), band 15 (the top) at u 255 and band 0 at u 0")
+    ap.add_argument("--dividers", choices=("held", "running", "lumped"), default=DIVIDERS,
+                    help="the divider and prescaler on CK: held (SYNC, RSTB low), running (N = 16), "
+                         "or lumped into C_EXT_FF with CLK_OUT")
+    ap.add_argument("--point", nargs=2, type=int, metavar=("BAND", "U"),
+                    help="only one tuning point (its f, VR, power and wall time)")
+    ap.add_argument("--f-guess", type=float, default=None, help="with --point: expected f, MHz")
     a = ap.parse_args()
     if a.plot:
         with open(a.plot[0]) as f:
@@ -497,7 +550,18 @@ def main():
     wd = os.path.abspath(a.workdir or os.path.join(ROOT, "build", "osc", a.corner))
     os.makedirs(wd, exist_ok=True)
     h = corners.write_header(a.corner, os.path.join(wd, "header.spice"))
-    n = corners.write_netlist(["ring", "dcr"], os.path.join(wd, "netlist.spice"), root=ROOT)
+    n = corners.write_netlist(["ring"] + CK_CELLS, os.path.join(wd, "netlist.spice"), root=ROOT)
+    DIVIDERS = a.dividers
+    if a.point:
+        band, u = a.point
+        t0 = time.time()
+        f_guess = a.f_guess or 1000.0
+        r = point((h, n, wd, a.corner, band, u, f_guess, SETTLE_NS))
+        print(f"dividers = {DIVIDERS}")
+        for k in ("band", "u", "f_mhz", "vr", "p_mw", "ck_err"):
+            print(f"{k} = {r[k]:.6g}" if isinstance(r[k], float) else f"{k} = {r[k]}")
+        print(f"wall_s = {time.time() - t0:.1f}")
+        return
     if a.drawn:
         wdd = os.path.join(wd, "drawn")
         os.makedirs(wdd, exist_ok=True)

@@ -725,3 +725,63 @@
 - **Cause:** the DCO word to PSC now carries the vernier code, so the patched line had changed.
 - **Fix:** the patch regenerated against the new word (commit 0ebf98d); both faults caught in the
   second CI run.
+
+## Divider: junction areas and wire loads cut f_max from 1.84 to about 1.3 GHz at tt
+- **What failed:** with ad, as, pd, ps on every device and wire loads sized from the device
+  capacitance measured with them, the divider missed 1.49 GHz at tt for N = 11 and 15 (and 1.86 GHz
+  for every N). The old bench and cell had reached 1.84 GHz.
+- **Cause:** the counter (j1, j2, G) was clocked on P's rise, so P → y1 → j1 and G → mcb → fb had
+  to fit in the same CK as CK → q1 → pb → p: eight gates a CK. The junctions slowed each gate by
+  about a third.
+- **Fix:** the counter and the half flag h are clocked on P's fall. The counter then names the
+  next cycle, so MC has two CK to settle. The retimer loads NOT h while q1 is high in a half's
+  first cycle and holds otherwise, so its path is q1 and two gates. tt and ff then work to
+  2.14 GHz and beyond, ss to 1.49 GHz.
+
+## Divider: j2 as a TSPC flop from j1 came out inverted
+- **What failed:** with the counter on P's fall, N = 12 to 16 gave no FCLK at all and N = 11
+  lost its low-half ÷3.
+- **Cause:** a TSPC flop whose first stage is an inverter gives q+ = NOT D (three inverting
+  stages), so j2 took NOT j1 and the counter stuck at j1 j2 = 01.
+- **Fix:** j2 takes j1b, the static inverse of j1.
+
+## Divider: FCLK stayed high at 1.86 GHz, tt (three PMOS in series)
+- **What failed:** FCLK rose once after SYNC and never fell at 1.86 GHz.
+- **Cause:** dn = NOT(q1·j1·hb + (pb + j1b)·fq) pulled up through three PMOS in series and did
+  not rise within the CK that q1 is high.
+- **Fix:** dn = NOT(q1·a + fq·NAND(q1, b)) with a = j1·NOT h and b = j1·h settled a CK ahead: two
+  devices in series on every path.
+
+## Divider: N = 15 and 16 failed at 1.49 GHz at ss_cold
+- **What failed:** at ss_cold (ss, -40 °C, 1.71 V) FCLK rose once after SYNC and never fell for
+  N = 15 and 16 at 1.49 GHz.
+- **Cause:** for N ≥ 12 the cycle before a half's first is a ÷2, so the decodes a and b have one
+  CK and two gates from P's fall to settle (pb, y1, j1 and h, j1b and hb, the NOR). q1 drove seven
+  gates from a 1.26/0.84 µm stage, pb nine from a 1/0.5 µm inverter (two of them an unused P
+  inverter), and the NORs pulled up through 0.84 µm PMOS.
+- **Fix:** the unused inverter removed, fa's third stage 1.68/1.1 µm, pb's inverter 1.68/0.84 µm,
+  the NORs' PMOS 1.26 µm. ss_cold then works at 1.49 GHz for every N tested.
+
+## Divider: 1.86 GHz at ss and ss_cold is missed (listed)
+- **What failed:** at 1.86 GHz (1.2 times the ff top band, the architecture's row at every
+  corner) N = 12 to 16 never fall at ss and ss_cold, and N = 10 and 11 rise 0.77 CK after edge N
+  at ss (the check allows 0.75).
+- **Cause:** the same one-CK path from P's fall to a and b after a ÷2 cycle, and a glitch on b
+  when j1 rises a gate before h falls.
+- **Fix:** none kept. Both corners work at 1.49 GHz, against 1.10 GHz for 1.2 times the ss
+  ring's own top band (920 MHz extracted). Clocking the retimer's enable from the cycle before
+  (a shift of two or three CK) would remove the path; it was not tried.
+
+## div.py: one deck a divider with the chip's loads took 531 s at tt
+- **What failed:** with the CK buffer copy, the prescaler beside every divider and the clock-root
+  loads, the 29 decks of one unit each took 531 s at tt (two jobs), against 149 s before.
+- **Cause:** about 165 devices a deck, 4 s of model expansion a deck, and each N simulated for 112
+  CK cycles.
+- **Fix:** one deck a frequency runs N = 10 to 16 in turn, N written while SYNC is low (the
+  logic's own order), every start but the first a restart: 227 to 302 s at tt (two jobs, machine
+  shared).
+
+## div.py: too many vectors for one save line
+- **What failed:** the wire-load probe saved 7 device capacitances of 156 devices on one `save`
+  and one `write` line; ngspice wrote none of them (`write: too many args`).
+- **Fix:** the probe saves them in chunks of 100 and writes the whole plot.
