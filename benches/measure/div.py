@@ -10,16 +10,18 @@ corner header and the leaf-cell netlist and returns:
   p_div_mw        divider supply power at CK = 0.8 GHz, N = 16 (the 800 MHz lock point)
   p_psc_mw        prescaler supply power at CK = 0.8 GHz
   ck_cin_ff       charge drawn from CK per cycle / VDD, divider (N = 16) + prescaler
-  tcq_fclk_ps     CK rise to FCLK rise (VDD/2 crossings at the pins), at F_RANGE, worst N
+  tcq_fclk_ps     CK rise to FCLK rise (VDD/2 crossings at the pins), at F_RANGE, worst N that
+                  passes there
   fclk_dip_v      deepest excursion of FCLK from its rail between edges, worst N and frequency
+                  of those that pass (a failing one is counted in div_fail_count)
   fclk_edge_ps    FCLK 20-80 % rise or fall time into its load at 0.8 GHz, the slower, worst N
   psc_edge_ps     the same for PSC
   ok              {f_ghz: {N: 1/0, "psc": 1/0}}
 
 Each deck holds one divider and one prescaler on one CK net, as on the chip: CK comes from a copy
 of the ring's last two buffer stages (cells/ring.spice) and carries the CLK_OUT pin's 100 fF. FCLK
-and PSC each drive the logic's clock root (sky130_fd_sc_hd__clkbuf_16, whose input the flow's
-clock tree puts there) over an estimated routed wire; FCLK also drives the PFD's FB and the
+and PSC each drive the logic's clock root (taken as sky130_fd_sc_hd__clkbuf_16, the library's
+largest clock buffer) over an estimated routed wire; FCLK also drives the PFD's FB and the
 retimer's strobe, stood for by an inverter of their gate widths. SYNC, RSTB and N come through
 the kit's inv_1 (SYNC, RSTB) or through a logic output's resistance (N). Frequencies: 0.3 and
 0.8 GHz and F_RANGE for N = 10..16, then one more for f_max at N = 10, 11, 15, 16, above F_RANGE
@@ -41,7 +43,7 @@ simulation or a missing vector raises.
 
 CLI: python3 benches/measure/div.py --corner tt [--jobs 2] [--dir build/div]
        [--mismatch SEED]                 the same with device mismatch (design-time header)
-       [--sync-sweep N [--offsets ps,..]] instead: SYNC setup sweep at F_RANGE
+       [--sync-sweep N [--offsets ps,..] [--f-ghz F]] instead: SYNC setup sweep (CK F_RANGE)
        [--wire-loads]                    instead: each internal net's device capacitance, tt
 """
 import argparse
@@ -399,9 +401,10 @@ def measure(header, netlist, workdir, corner, jobs=2):
             break
         f_max = f
     rec["f_max_ghz"] = f_max
-    tcq = [figs[(F_RANGE, n)]["tcq"] for n in N_ALL if "tcq" in figs[(F_RANGE, n)]]
+    tcq = [figs[(F_RANGE, n)]["tcq"] for n in N_ALL if figs[(F_RANGE, n)]["n_fail"] == 0]
     rec["tcq_fclk_ps"] = max(tcq) * 1e12 if tcq else float("nan")
-    rec["fclk_dip_v"] = max(figs[k].get("dip", vdd) for k in in_range)
+    dips = [figs[k]["dip"] for k in in_range if figs[k]["n_fail"] == 0]
+    rec["fclk_dip_v"] = max(dips) if dips else float("nan")
     rec["fclk_edge_ps"] = max(figs[(F_MID, n)].get("edge", np.inf) for n in N_ALL) * 1e12
     rec["psc_edge_ps"] = max(figs[(F_MID, n)]["psc_edge"] for n in N_ALL) * 1e12
     return rec
@@ -520,9 +523,10 @@ def main():
     ap.add_argument("--mismatch", type=int, metavar="SEED", default=None,
                     help="device mismatch on, with this seed (design-time header)")
     ap.add_argument("--sync-sweep", type=int, metavar="N", default=None,
-                    help="instead: SYNC setup sweep for this N at F_RANGE")
+                    help="instead: SYNC setup sweep for this N")
     ap.add_argument("--offsets", default="0,40,80,120,160,200,240",
                     help="SYNC lead before the CK edge, ps (with --sync-sweep)")
+    ap.add_argument("--f-ghz", type=float, default=F_RANGE, help="CK of the SYNC sweep, GHz")
     ap.add_argument("--wire-loads", action="store_true",
                     help="instead: each internal net's device capacitance at tt, and 0.55 x it")
     a = ap.parse_args()
@@ -543,7 +547,7 @@ def main():
     if a.sync_sweep is not None:
         offs = [float(x) for x in a.offsets.split(",")]
         n = a.sync_sweep
-        for o, first, per, hi in sync_sweep(header, netlist, wd, corner, n, F_RANGE, offs):
+        for o, first, per, hi in sync_sweep(header, netlist, wd, corner, n, a.f_ghz, offs):
             ok = first in (n, n + 1) and all(abs(p - n) < 0.25 for p in per) and len(per) >= 2 \
                 and all(abs(h - n // 2) < 0.25 for h in hi)
             print(f"sync lead {o:g} ps: first rise on CK edge {first}, periods {per}, "
