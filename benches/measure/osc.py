@@ -69,8 +69,8 @@ VERNIER = [(8, (4, 8, 12, 16)), (13, (8, 16))]   # (band, vernier settings) at u
 C_CLK_OUT_FF = 100     # the CLK_OUT pin's load, outside the ring cell
 C_EXT_FF = 125         # CK's load lumped, for decks without the cells: CLK_OUT and div.py's ck_cin_ff
 # CK drives the divider and prescaler cells in every ring deck, held (SYNC and RSTB low): running
-# cells moved f by 1.5 ppm at tt and 9 ppm at ss, under the step's own error, for 4 to 10 % more
-# time a point (docs/div.md)
+# cells moved f by under 3 ppm at tt and ss, far under the step's own error, and need a SYNC
+# sequence that the noise bench's DC bias points cannot have (docs/div.md)
 DIVIDERS = "held"
 SYNC_AFTER_RUN_NS = 5.0  # running dividers: SYNC rises this long after RUN, CK running
 CK_CELLS = ["dcr", "divider", "prescaler"]   # the ring decks' cells beside the ring
