@@ -203,9 +203,23 @@ Held and running cells differ by under 3 ppm and 3 % of the time, so the held ce
 they need no SYNC sequence in the start and VR-step decks, and the noise bench's bias points,
 which are DC, can only hold them. Against the lumped capacitor the cells take 1.7 to 2.0 times as
 long a point (at tt, ngspice's transient analysis 17.0 s against 11.1 s for the same 1,120 time
-points and about 4,300 iterations: the cells add half again to the device evaluations). Across
-the roughly 185 points of `osc.py` that is an estimate of half again the oscillator's share of
-bench `blocks` at each corner; the full sweep was not run with the cells.
+points and about 4,300 iterations: the cells add half again to the device evaluations).
+
+The whole sweep at tt, `python3 benches/measure/osc.py --corner tt --jobs 2 --dividers D --out
+...`, bare schematic ring:
+
+| figure | held cells | lumped 125 fF |
+|---|---|---|
+| f_low_mhz | 326.09 | 326.09 |
+| f_high_mhz | 1884.62 | 1884.61 |
+| band_overlap_pct, span_pct_min | 17.83, 16.9 | 17.83, 16.9 |
+| largest difference in the band table | 0.02 % (its 0.1 MHz rounding) | |
+| p_mw_800 | 2.811 | 2.837 |
+| wall time, two jobs | 1978 s | 980 s |
+
+The cells move no figure of the sweep, and they double the oscillator's share of bench `blocks`
+at this corner. `DIVIDERS = "lumped"` in `osc.py` would give that time back, with CK's load as one
+capacitor again.
 
 ## SYNC setup
 
