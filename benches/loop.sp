@@ -20,8 +20,9 @@
 * --- supplies and pins ------------------------------------------------------------------------
 * every analog block on VDDA (its current is the power figure); the bridges are ideal
 VDDA VDDA 0 {vdd}
-* 50 MHz CMOS reference, 100 ps edges
-VREF REF_IN 0 pulse(0 {vdd} 3n 100p 100p 9.9n 20n)
+* 50 MHz CMOS reference from a driver of about 2x strength (1 kohm), 200 ps edges at its source
+VREF REF_INS 0 pulse(0 {vdd} 3n 200p 200p 9.8n 20n)
+RREF REF_INS REF_IN 1k
 * rst_n: high for 1 ns, low until 20 ns, then high: the falling edge is what the RTL's asynchronous
 * reset flops act on in the co-simulation (FCLK and PSC do not run yet). Lock time counts from 20 ns.
 VRST RST_N 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 20n 0 20.1n {vdd})
@@ -35,6 +36,16 @@ Xana REF_IN DCR_EN RUN PSC_RSTB PFD_RSTB SYNC N4 N3 N2 N1 N0
 + FINE_T6 FINE_T5 FINE_T4 FINE_T3 FINE_T2 FINE_T1 FINE_T0 FINE_B3 FINE_B2 FINE_B1 FINE_B0 DITH
 + PROP11 PROP10 PROP9 PROP8 PROP7 PROP6 PROP5 PROP4 PROP3 PROP2 PROP1 PROP0
 + REF FCLK PSC SGN RUP RDN BBUP CK VR VDDA 0 secal_analog
+
+* the logic's pins: REF, FCLK and PSC each a clock root with its route (a dfrtp_1 CLK pin and
+* 150 um of met3 for REF; a clkbuf_16 A pin and 100 um of met2 for FCLK and PSC), and the
+* detector's outputs each a dfrtp_1 D pin and 150 um of met1
+CREFPIN REF 0 34f
+CFCLKPIN FCLK 0 27.4f
+CPSCPIN PSC 0 27.4f
+CSGNPIN SGN 0 28f
+CRUPPIN RUP 0 28f
+CRDNPIN RDN 0 28f
 
 * BAND_V comes from the logic (the vernier walk while locked: design review F9, F19); the search
 * leaves it low (v = 0, every sub-unit on)

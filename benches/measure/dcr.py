@@ -216,12 +216,12 @@ def ring_job(job):
     step = 1e3 / f_mhz / 50
     lines = [f"* dcr free-VR point: band {band}, u {U_LOCK}, PROP word {P}",
              f".include {os.path.abspath(header)}", f".include {os.path.abspath(netlist)}",
-             f"Vdd vdd 0 {vdd}", f"Vrun run 0 pwl(0 0 0.1n 0 0.15n {vdd})",
+             f"Vdd vdd 0 {vdd}", osc.run_rise(0.1),
              f"Vup upsrc 0 {pulse_pwl(ev, True, vdd)}", f"Vdn dnsrc 0 {pulse_pwl(ev, False, vdd)}"]
     lines += detector_lines(0)
     lines += ["XD " + " ".join(dcr_pins(P)) + " bbup0 vr vdd 0 dcr", "Vm vr vrr 0",
               "XR vrr " + " ".join(osc.ring_pins(band)) + " ck vdd 0 ring",
-              f"Cext ck 0 {osc.C_EXT_FF}f  ; CLK_OUT pin, divider and prescaler inputs",
+              osc.ck_load(),
               ".control", "set num_threads=1", "option method=trap", "option klu",
               f"tran {step:.4g}n {ev[-1][0] + 0.5:.4f}n 0 {step:.4g}n",
               "wrdata out.dat v(vr) i(Vm) v(xr.p3,xr.n3) v(bbup0)", ".endc", ".end"]
@@ -367,6 +367,8 @@ def decks_for(corner):
 def measure(header, netlist, workdir, corner, jobs=2):
     os.makedirs(workdir, exist_ok=True)
     t_start = time.time()
+    if osc.CK_CELLS_FF is None:
+        osc.ck_cells(header, netlist, workdir, corner)
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         # the operating point: the band whose mid code runs nearest 800 MHz (period linear in b)
         ends = list(pool.map(osc.point, [(header, netlist, workdir, corner, 0, U_LOCK, 600.0),
@@ -481,7 +483,7 @@ def main():
     wd = os.path.abspath(a.workdir or os.path.join(ROOT, "build", "dcr", a.corner))
     os.makedirs(wd, exist_ok=True)
     h = corners.write_header(a.corner, os.path.join(wd, "header.spice"))
-    n = corners.write_netlist(["ring", "dcr", "arbiter", "retimer"], os.path.join(wd, "netlist.spice"),
+    n = corners.write_netlist(["ring", "dcr", "arbiter", "retimer", "divider", "prescaler"], os.path.join(wd, "netlist.spice"),
                               root=ROOT)
     rec = measure(h, n, wd, a.corner, jobs=a.jobs)
     for k in FIGURES:

@@ -58,6 +58,7 @@ sys.path.insert(0, os.path.dirname(HERE))
 sys.path.insert(0, HERE)
 import corners  # noqa: E402
 import osc      # noqa: E402  (DCR and ring pin helpers)
+import det      # noqa: E402  (the reference pin's source and load)
 
 F_TARGET = 800.0          # MHz
 KB = 1.380649e-23
@@ -467,9 +468,13 @@ def chain_job(job):
     lines = [f"* noise bench: refbuf -> PFD -> arbiter, kicks on {node}",
              f".include {os.path.abspath(header)}", f".include {os.path.abspath(netlist)}",
              f".include {probe}", "Vdd vdd 0 {vdd}", "Vrstb rstb 0 {vdd}",
-             f"Vin in 0 pulse(0 {{vdd}} 2n {er}n 0.2n {per - er - 1.2}n {per}n)",
-             # FB: ~300 ps after REF's 50 % (refbuf delay ~0.25 to 0.35 ns after IN's 50 %)
-             f"Vfb fb 0 pulse(0 {{vdd}} {2.0 + er / 2 + 0.3 + 0.3 - 0.05}n 100p 100p {per / 2 - 0.1}n {per}n)"]
+             f"Vin ins 0 pulse(0 {{vdd}} 2n {er}n 0.2n {per - er - 1.2}n {per}n)",
+             f"Rin ins in {det.REF_IN_SOURCE}",
+             # FB: ~300 ps after REF's 50 % (refbuf delay ~0.25 to 0.35 ns after IN's 50 %), from
+             # the divider's output stage
+             f"Vfb fbs 0 pulse(0 {{vdd}} {2.0 + er / 2 + 0.3 + 0.3 - 0.05}n 100p 100p {per / 2 - 0.1}n {per}n)",
+             "Rfb fbs fb 500",
+             f"Cref ref 0 {det.REF_PIN_LOAD}  ; the logic's REF clock pin and its route"]
     lines += inst
     lines += ["Cu up 0 2f", "Cd dn 0 2f"]
     if node is not None:
@@ -493,6 +498,8 @@ def measure(header, netlist, workdir, corner, jobs=2):
     t0 = time.time()
     wd = os.path.abspath(workdir)
     os.makedirs(wd, exist_ok=True)
+    if osc.CK_CELLS_FF is None:
+        osc.ck_cells(header, netlist, wd, corner)
     vdd = VDD.get(corner, 1.8)
     temp_k = corners.CORNERS.get(corner, {"temp": 27})["temp"] + 273.15
     probe_txt, _, _ = probe_cell(netlist, "ring", NODES)

@@ -33,8 +33,10 @@ returns the record of docs/design.md:
   p_mw_800       VDD power of ring + buffer + DCR at the point nearest 800 MHz
                  with 64 <= u <= 192
 
-CK carries the CLK_OUT pin's 100 fF and the divider and prescaler cells, held
-(SYNC and RSTB low, DIVIDERS); RUN comes from a logic inverter.
+CK carries the CLK_OUT pin's 100 fF and the divider's and prescaler's load,
+measured on the cells themselves at the corner and carried as one capacitance
+(ck_cells, DIVIDERS); one point of the sweep runs with the held cells as a check
+(ck_check_pct). RUN comes from a logic inverter.
 Every point is its own deck (a failed measure cannot keep an old value); a
 point without enough cycles is rerun longer, then raises, as does a failed
 simulation. Frequency: rising zero crossings of the ring's differential
@@ -68,10 +70,13 @@ NB = 16                # bands of a record: 0..14 with the vernier's sub-units o
 VERNIER = [(8, (4, 8, 12, 16)), (13, (8, 16))]   # (band, vernier settings) at u = 128
 C_CLK_OUT_FF = 100     # the CLK_OUT pin's load, outside the ring cell
 C_EXT_FF = 125         # CK's load lumped, for decks without the cells: CLK_OUT and div.py's ck_cin_ff
-# CK drives the divider and prescaler cells in every ring deck, held (SYNC and RSTB low): running
-# cells moved f by under 3 ppm at tt and ss, far under the step's own error, and need a SYNC
-# sequence that the noise bench's DC bias points cannot have (docs/div.md)
-DIVIDERS = "held"
+# CK drives the divider and prescaler. Running cells moved f by under 3 ppm against held ones at
+# tt and ss, and held cells by 0.02 % against 25 fF over the tt sweep, but doubled its time, so
+# each ring deck carries the held cells' measured capacitance (ck_cells) and one point runs with
+# the cells themselves; a difference over CK_CHECK_PCT raises (docs/div.md)
+DIVIDERS = "measured"
+CK_CELLS_FF = None
+CK_CHECK_PCT = 0.05
 SYNC_AFTER_RUN_NS = 5.0  # running dividers: SYNC rises this long after RUN, CK running
 CK_CELLS = ["dcr", "divider", "prescaler"]   # the ring decks' cells beside the ring
 SETTLE_NS = 10.0       # VR settling before the window; measure() sets it to 5.5 tau (6 to 10 ns)
@@ -149,6 +154,11 @@ def ck_load(mode=None, t_sync_ns=None):
     mode = mode or DIVIDERS
     if mode == "lumped":
         return f"Cext ck 0 {C_EXT_FF}f  ; CLK_OUT and both cells' inputs, lumped"
+    if mode == "measured":
+        if CK_CELLS_FF is None:
+            raise SimError("CK's load of the divider and prescaler is not measured (ck_cells)")
+        return (f"Cclk ck 0 {C_CLK_OUT_FF}f  ; the CLK_OUT pin\n"
+                f"Ccells ck 0 {CK_CELLS_FF:.3f}f  ; the held divider and prescaler, measured")
     # the cells on a supply of their own, so that p_mw stays the ring's, the buffer's and the DCR's
     lines = [f"Cclk ck 0 {C_CLK_OUT_FF}f  ; the CLK_OUT pin", "Vdv dv_vdd 0 {vdd}"]
     if mode == "held":
@@ -164,7 +174,7 @@ def ck_load(mode=None, t_sync_ns=None):
 
 def deck_text(header, netlist, band, code, tstop, tmax, en_src, run_ns, uic=False,
               fine_step=None, save="v(ck) v(vr) i(Vdd) v(xr.p3,xr.n3)", datafile="out.dat", v=0,
-              run_edge_ns=0.05):
+              run_edge_ns=0.05, ck_mode=None):
     band, v = band_v(band, v)
     dp = dcr_pins(**code)
     if fine_step is not None:
@@ -194,7 +204,7 @@ def deck_text(header, netlist, band, code, tstop, tmax, en_src, run_ns, uic=Fals
         step_src,
         "XD " + " ".join(dp) + " vr vdd 0 dcr",
         "XR vr " + " ".join(ring_pins(band, v=v)) + " ck vdd 0 ring",
-        ck_load(t_sync_ns=run_ns + SYNC_AFTER_RUN_NS),
+        ck_load(ck_mode, t_sync_ns=run_ns + SYNC_AFTER_RUN_NS),
         f".tran {tmax:.4g}n {tstop:.4g}n{' uic' if uic else ''}",
         ".control",
         "set num_threads=1",
@@ -273,16 +283,17 @@ def point(job):
     settle = job[7] if len(job) > 7 else SETTLE_NS
     f_step_mhz = job[8] if len(job) > 8 and job[8] else f_guess_mhz
     v = job[9] if len(job) > 9 else 0
+    ck_mode = job[10] if len(job) > 10 else None
     vdd = VDD[corner]
     code = code_of_u(u)
     t_run = 0.1
-    name = f"pt_b{band:02d}_u{u:03d}" + (f"_v{v:02d}" if v else "")
+    name = f"pt_b{band:02d}_u{u:03d}" + (f"_v{v:02d}" if v else "") + (f"_{ck_mode}" if ck_mode else "")
     for attempt in range(3):
         T = 1e3 / f_guess_mhz                    # ns
         tstop = t_run + settle + (N_CYC + 1.5) * T * 1.08
         tmax = 1e3 / max(f_step_mhz, f_guess_mhz) / 50
         text = deck_text(header, netlist, band, code, tstop, tmax,
-                         "Ven en 0 {vdd}", t_run, v=v)
+                         "Ven en 0 {vdd}", t_run, v=v, ck_mode=ck_mode)
         t, (ck, vr, idd, vd) = run_deck(text, workdir, name)
         tc = [x for x in rising(t, vd, 0.0) if x > (t_run + settle) * 1e-9]
         if len(tc) >= N_CYC + 1:
@@ -303,6 +314,30 @@ def point(job):
     p_mw = -mean_between(t, idd, tc[0], tc[-1]) * vdd * 1e3
     return dict(band=band, u=u, v=v, f_mhz=1e-6 / per, vr=mean_between(t, vr, tc[0], tc[-1]),
                 p_mw=p_mw, drift=drift, ck_err=ck_per / per - 1, tmax_ps=tmax * 1e3)
+
+
+def ck_cells(header, netlist, workdir, corner):
+    """The held divider's and prescaler's load on CK as one capacitance (fF): a CK edge of the
+    ring buffer's speed into the cells, the charge of its rise and fall averaged, over VDD. Sets
+    CK_CELLS_FF for every ring deck that follows in this process and its workers."""
+    global CK_CELLS_FF
+    vdd = VDD[corner]
+    held = ck_load("held").split("\n")[1:]
+    text = "\n".join([
+        "* CK's load of the held divider and prescaler",
+        f".include {os.path.abspath(header)}", f".include {os.path.abspath(netlist)}",
+        "Vdd vdd 0 {vdd}", f"Vck ckd 0 pulse(0 {vdd} 1n 60p 60p 1.94n 4n)",
+        "Vm ckd ck 0"] + held + [
+        ".control", "set num_threads=1", "option method=trap", "tran 1p 5.2n",
+        "wrdata out.dat i(Vm)", ".endc", ".end"]) + "\n"
+    t, (im,) = run_deck(text, workdir, "ck_cells")
+    q_rise = mean_between(t, im, 0.95e-9, 2.95e-9) * 2e-9
+    q_fall = mean_between(t, im, 2.95e-9, 4.95e-9) * 2e-9
+    c_ff = abs(q_rise - q_fall) / 2 / vdd * 1e15
+    if not 5.0 < c_ff < 200.0 or q_rise * q_fall >= 0:
+        raise SimError(f"ck_cells: {c_ff:.3g} fF from charges {q_rise:.3g} and {q_fall:.3g} C")
+    CK_CELLS_FF = c_ff
+    return c_ff
 
 
 def tau_job(job):
@@ -354,6 +389,7 @@ def start_job(job):
 def measure(header, netlist, workdir, corner, jobs=2):
     os.makedirs(workdir, exist_ok=True)
     t0 = time.time()
+    c_cells = ck_cells(header, netlist, workdir, corner)
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         # pass 1: VR time constant (band 15) and the mid code of bands 15 and 0
         tau = pool.submit(tau_job, (header, netlist, workdir, corner, 1800.0))
@@ -374,6 +410,7 @@ def measure(header, netlist, workdir, corner, jobs=2):
         vjobs = [(header, netlist, workdir, corner, b, 128, fmid[b] * (1 + vv / 16 * (fmid[b + 1] / fmid[b] - 1)),
                   settle, None, vv) for b, vs in VERNIER for vv in vs]
         mid = []
+        check = pool.submit(point, (header, netlist, workdir, corner, 8, 128, fmid[8], settle, None, 0, "held"))
         starts = [pool.submit(start_job, (header, netlist, workdir, corner, 0, 0, False, fmid[0])),
                   pool.submit(start_job, (header, netlist, workdir, corner, 15, 255, True,
                                           fmid[15] * 1.1))]
@@ -381,6 +418,10 @@ def measure(header, netlist, workdir, corner, jobs=2):
         vpts = list(pool.map(point, vjobs))
         fpt = {(r["band"], r["u"]): r["f_mhz"] for r in pts}
         starts = [s.result() for s in starts]
+        ck_check_pct = (check.result()["f_mhz"] / fpt[(8, 128)] - 1) * 100
+    if abs(ck_check_pct) > CK_CHECK_PCT:
+        raise SimError(f"band 8, u 128: {ck_check_pct:+.3f} % with the held cells on CK against their "
+                       f"measured {c_cells:.2f} fF (limit {CK_CHECK_PCT} %)")
     for s in starts:
         # started, and running at the frequency of the same point in the sweep
         s["ok"] = int(s["ok"] and abs(s["f_mhz"] / fpt[(s["band"], s["u"])] - 1) < 0.01)
@@ -451,6 +492,7 @@ def measure(header, netlist, workdir, corner, jobs=2):
                settle_ns=round(settle, 2),
                max_drift=round(max(abs(r["drift"]) for r in pts), 6),
                ck_err_max=round(max(abs(r["ck_err"]) for r in pts), 6),
+               ck_cells_ff=round(c_cells, 3), ck_check_pct=round(ck_check_pct, 4),
                wall_s=round(time.time() - t0, 1))
     return rec
 
@@ -485,6 +527,8 @@ def drawn_factor(header, extracted, workdir, corner, jobs=2):
             with open(os.path.join(ROOT, "cells", c + ".spice")) as g:
                 f.write(g.read() + "\n")
     wd_b, wd_d = os.path.join(workdir, "bare"), os.path.join(workdir, "drawn")
+    if CK_CELLS_FF is None:
+        ck_cells(header, bare, wd_b, corner)
     jobs_ = [(header, bare, wd_b, corner, 15, 255, 2500.0), (header, bare, wd_b, corner, 0, 0, 700.0),
              (header, drawn, wd_d, corner, 15, 255, 1500.0), (header, drawn, wd_d, corner, 0, 0, 450.0)]
     with ProcessPoolExecutor(max_workers=jobs) as pool:
@@ -520,7 +564,7 @@ FIGURES = ["f_low_mhz", "f_high_mhz", "f_top_prop_mhz", "band_overlap_pct", "ver
            "vernier_inl_pct", "lsb_pct_max",
            "lsb_pct_op",
            "span_pct_min", "monotonic", "vr_tau_ns", "start_ok", "vr_min_ratio", "p_mw_800",
-           "max_drift", "ck_err_max"]
+           "max_drift", "ck_err_max", "ck_cells_ff", "ck_check_pct"]
 
 
 def main():
@@ -537,9 +581,10 @@ def main():
     ap.add_argument("--drawn", metavar="EXTRACTED_NETLIST",
                     help="only the drawing's speed factor: bare schematic ring against this extracted "
                          "ring (signoff extract), band 15 (the top) at u 255 and band 0 at u 0")
-    ap.add_argument("--dividers", choices=("held", "running", "lumped"), default=DIVIDERS,
-                    help="the divider and prescaler on CK: held (SYNC, RSTB low), running (N = 16), "
-                         "or lumped into C_EXT_FF with CLK_OUT")
+    ap.add_argument("--dividers", choices=("measured", "held", "running", "lumped"), default=DIVIDERS,
+                    help="the divider and prescaler on CK: their held load measured as one "
+                         "capacitance, held (SYNC, RSTB low), running (N = 16), or lumped into "
+                         "C_EXT_FF with CLK_OUT")
     ap.add_argument("--point", nargs=2, type=int, metavar=("BAND", "U"),
                     help="only one tuning point (its f, VR, power and wall time)")
     ap.add_argument("--f-guess", type=float, default=None, help="with --point: expected f, MHz")
@@ -553,6 +598,8 @@ def main():
     h = corners.write_header(a.corner, os.path.join(wd, "header.spice"))
     n = corners.write_netlist(["ring"] + CK_CELLS, os.path.join(wd, "netlist.spice"), root=ROOT)
     DIVIDERS = a.dividers
+    if DIVIDERS == "measured" and not a.drawn:
+        print(f"ck_cells_ff = {ck_cells(h, n, wd, a.corner):.3f}")
     if a.point:
         band, u = a.point
         t0 = time.time()
