@@ -126,7 +126,7 @@ about 5.5 min a simulated microsecond; a tt run (lock ~9 us by the model, then 5
 minutes. Seen at load ~13: 26 to 29 minutes a simulated microsecond. The architecture's 30 minutes
 a corner is not reached (signoff/pending, loop_bench_time).
 
-What bounds the deck's time (third round of probes, this issue, on the same 0.5 us probe): the
+What bounds the deck's time (third round of probes, on the same 0.5 us probe): the
 Newton iterations are the circuit's, about 180 000 a simulated microsecond whatever the step
 control (a larger step takes more iterations a point, a looser truncation tolerance changes no
 point); 70 % of each iteration is the kit's BSIM4 load of ~450 MOSFETs, spread over every block
@@ -139,4 +139,4 @@ cold-lock budget is 9.0) and 5 us locked (design review F3) need at least 14 us 
 = 49 minutes on an idle core, and each ngspice run is one thread (the project's rule). Under the
 load of a sign-off run the time of an iteration grows 1.8 to 3 times (seen: 2.8 ms at 8 processes,
 3.5 to 5 ms at 7 to 13). The 30 minutes a corner of design review F4 cannot be reached by this
-deck on this machine; the by-hand runs of this issue (below) give the figures that CI cannot.
+deck on this machine; the runs by hand (below) give the figures that CI cannot.

@@ -265,7 +265,7 @@
   ~2^-2.4 and the phase passed 100 ps (relock counted as never: N = 15 seed 4, N = 16 seeds 2
   and 8, +2 % drift). The synthetic tables are nearly linear: no bias, no surge.
 - Fix, made in commit 3b1d587 and taken back out of this release: the whole transistor loop of
-  this issue was run with the logic before it, so the release keeps that logic and the relock
+  that release was run with the logic before it, so the release keeps that logic and the relock
   row stays open. The fix: in TRACK the gain does not fall until a first window at the entry gain 2^-4 has held
   (`algc.no_fall`); the windows at g = 1 and 2^-2 are 8 cycles (a repeat costs less); the
   pull-in ramp runs in batches of 6 cycles, another batch when the run still holds after one
@@ -316,7 +316,7 @@
   at ss under it. `benches/secal.py` now writes signoff's `.spiceinit` lines for runs by hand; the
   stand-alone commands of `benches/measure/*.py` still lack them (open).
 
-## Issue of logic, model and corners (design review F1 to F20)
+## Logic, model and corners (design review F1 to F20)
 
 ## Model: the development DCR record of ratio 0.9 with a 1.4 ns lag did not lock
 - Cause: the model's proportional weight divides the measured ratio by the mean step of VR's lag
@@ -542,12 +542,12 @@
   ngspice, so in a folder such as `/tmp/ci.El8S/...` (a clean clone for CI) `vvp` could not open the
   compiled logic; ngspice went on with a co-simulator of 0 inputs and 0 outputs (a warning only),
   the loop ran open and the bench simply timed out, as it does anyway, so the sign-off runs did not
-  show it (seen in this issue's CI run: "Unable to open input file", no loop_logic.txt).
+  show it (seen in a CI run: "Unable to open input file", no loop_logic.txt).
 - Fix: the logic is named relative to the run folder, which is ngspice's working folder
   (`sim_args=["secal_rtl"]`); the bench fails as soon as ngspice's log says the co-simulation did
   not load, and counts those lines among its errors at the end.
 
-## The vernier's sub-units with bleeders scaled from the band unit's (this issue, first try)
+## The vernier's sub-units with bleeders scaled from the band unit's (first try)
 - **What failed:** each vernier sub-unit (an eighth of a node's band unit) first had a bleeder of
   8 x the unit's 200 kohm (xhigh-poly 0.35 x 280 um), and then, to make every band unit eight exact
   copies, units and sub-units had 400 kohm bleeders (the unit's as `m=8`) and 0.5 um switches. The
@@ -620,7 +620,7 @@
   vernier switches. DRC 0 in both decks, LVS match.
 
 
-## Issue of the vernier walk (band moves while locked, F9, F18, F19)
+## The vernier walk (band moves while locked, F9, F18, F19)
 
 ## Logic: a long transfer window held back a drift (lock lost at 0.058 % of f a µs)
 - Cause: in tracking the 128-cycle window ran on while a ramp began; the gain rose ×1.19 a
@@ -709,7 +709,7 @@
   2^-3 holds all): reverted. Open: a swap residual the same at every band (the ring), or
   measured at more bands.
 
-## The walk's first swap on the drawn ring (this issue)
+## The walk's first swap on the drawn ring
 - **What failed:** with the register field MON[7:4] at 9/256 (the swap's residual set for the
   schematic ring's ρ = 0.966), all four of the model's band-edge ramps lost lock at the first swap on
   the drawn ring's tt table (`python3 model/run.py ... --scenarios ramp`, by hand).
@@ -719,8 +719,8 @@
 - **Fix:** the field counts in 1/128 of a band, default 12 (ρ 0.906, the drawn tt ring's 0.904): 0 of
   4 tt ramps lost lock. ss and ff still lose 3 and 1 of 4 (`band_substeps` in signoff/pending).
 
-## The R2 fault patch no longer applied (this issue)
-- **What failed:** the first CI run of this issue (commit aed7ba6) ended SIGNOFF FAIL: the patch of
+## The R2 fault patch no longer applied
+- **What failed:** a CI run (commit aed7ba6) ended SIGNOFF FAIL: the patch of
   fault r2_clocked_prop did not apply to `rtl/secal_logic.sv`.
 - **Cause:** the DCO word to PSC now carries the vernier code, so the patched line had changed.
 - **Fix:** the patch regenerated against the new word (commit 0ebf98d); both faults caught in the

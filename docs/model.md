@@ -248,7 +248,7 @@ measured ring, `python3 model/run.py --synthetic --scenarios lock,spur,bw --seed
 windows ≤ 5, α_p at lock 2.8 to 4.7 %, bandwidth 3.11 MHz (peaking ≤ 0.6 dB), ref_spur −80.0 dBc.
 The rows below are the earlier logic on the earlier, narrower tables.
 
-How much the figures depend on the table's last digits (seen in this issue's work on the blocks
+How much the figures depend on the table's last digits (seen in the work on the blocks
 bench's time, tt): the oscillator sweep run in one ngspice session a band moved every point by at
 most 2.6e-5 of f, within the crossing interpolation's resolution, and the model's figures on that
 table moved far more than the table: ref_spur −60.28 → −74.62 dBc, bad_relock 1 → 4, relock

@@ -20,7 +20,7 @@ fine tuning only. Measured by `benches/measure/osc.py` (record in `docs/design.m
 
 Device count: 88 MOSFETs, 44 MIM capacitor instances (28 of them `m=8`), 28 resistors.
 
-The vernier as measured on the drawn ring, extracted (bench blocks in this issue's sign-off run of
+The vernier as measured on the drawn ring, extracted (bench blocks in the sign-off run of
 CI, tt): at u = 128 band 8 runs 550.2, 560.4, 571.1, 582.3 and 593.9 MHz with 0, 4, 8, 12 and 16
 sub-units off, against 598.5 MHz for band 9 with all on; band 13 runs 903.1, 953.5 and 1007.6 MHz
 with 0, 8 and 16 off, against 1021.5 for band 14. The vernier's full step is 0.912 of the band

@@ -1,8 +1,8 @@
 # SECAL review table
 
 Each finding of the design review of the plan (R1 to R12) and each case of the second review of
-the plan, with the test or run that covers it, its result, and for what is not built yet the issue
-that will carry it. "Stand-in" is the behavioural loop of `tests/rtl/tb_loop.sv`; "model" is the
+the plan, with the test or run that covers it, its result, and for what is not built yet
+its entry in `signoff/pending`. "Stand-in" is the behavioural loop of `tests/rtl/tb_loop.sv`; "model" is the
 real-number model of `model/` around the real RTL; "transistor loop" is `benches/secal.py loop`.
 
 ## First review (R1 to R12)
@@ -18,8 +18,8 @@ real-number model of `model/` around the real RTL; "transistor loop" is `benches
 | R7 capacitive bands, DCR for fine tuning only | `osc.py` prints the LSB and span of every band (tuning curves `docs/img/tuning_{tt,ss,ff}.png`) | span 17.8 / 18.4 / 16.2 % (budget ≥ 20 %), largest LSB 0.22 % at code 0 (budget ≤ 0.1 %) at tt / ss / ff: the triode legs compress 7:1 over the code | open: listed in signoff/pending (`dcr_fine_lsb_span`) |
 | R8 restart and standby order: DCR_EN and RUN apart, RUN clamp, `wake` owns the order | `osc.py` start test from every node and VR at 0 V (bench `blocks`, every corner); model assertions (RUN after DCR_EN, lock low in standby); stand-in tests `loop_relock_*` | start_ok = 1 at tt, ss and ff; assertions clean; relock tests pass | built |
 | R9 bandwidth with latency | model bandwidth sweep with peaking at every N (bench `blocks`, every corner) | bandwidth 3.42 / 3.16 / 3.07 MHz worst of N (row met); with the measured ring noise G = 0.45 / 0.70 / 0.49 against 0.4 | row met; G over its budget is open (`limit_cycle_budget`) |
-| R10 honest phase-step comparison | bench `loop`, row `model_agreement` | not built; the loop bench now prints the model's phase error beside the transistor loop's (F3) | listed in signoff/pending; the issue on the model against the transistors |
-| R11 N[4:0], N static, written only in restart | model and transistor loop cold start at N = 16; stand-in test `loop_nwrite_16_to_10` (a write of N while locked restarts and relocks) | model lock at N = 16 in blocks at every corner (lock_us_n16 within the row's 9.60 / 9.50 / 8.00 µs worst); the transistor loop at N = 16 locked in 9.48 / 7.88 / 3.90 µs (tt / ss / ff) with the first landing's logic and DCR, and has not been run to lock with this issue's (see F4); the write of N test passes | built |
+| R10 honest phase-step comparison | bench `loop`, row `model_agreement` | not built; the loop bench now prints the model's phase error beside the transistor loop's (F3) | listed in signoff/pending |
+| R11 N[4:0], N static, written only in restart | model and transistor loop cold start at N = 16; stand-in test `loop_nwrite_16_to_10` (a write of N while locked restarts and relocks) | model lock at N = 16 in blocks at every corner (lock_us_n16 within the row's 9.60 / 9.50 / 8.00 µs worst); the transistor loop at N = 16 locked in 9.48 / 7.88 / 3.90 µs (tt / ss / ff) with the first landing's logic and DCR, and has not been run to lock with the later logic (see F4); the write of N test passes | built |
 | R12 monitor armed one window after lock, disarmed by standby, restart and N | model: `monitor_false_flags` over every locked run, each held ≥ 20 µs armed (cold, relock with drift, the dither near 0 and 1; F11), `monitor_flag_cycles` at ±1 % with the filter held | 0 false flags, `armed_us_min` = 20, flag after 287 / 256 / 257 REF cycles worst (blocks) | built |
 
 ## Second review of the plan (cases 1 to 4)
@@ -43,8 +43,8 @@ with the model against the transistors.
 |---|---|---|---|
 | F1 the proportional path pushed the wrong way | `cells/dcr.spice`: each PROP leg gated at its own gate by NAND(PROP[k], BBUP), no BBUP header or shared node; `benches/measure/dcr.py` (in blocks, every corner): BBUP toggling every REF half period at each PROP weight alone, VR held, charge against the static step | worst ratio 0.936 / 0.909 / 0.952 (tt / ss / ff), right sign at every weight (by hand, `python3 benches/measure/dcr.py --corner C`; blocks prints `dcr_dyn_ratio_min`) | built, met |
 | F2 the model never saw the proportional path's dynamics | the same bench with VR free on the ring: VR's response to BBUP (`vr_bbup_tau_ns` 1.24 / 1.59 / 1.01 ns) and the step the ring sees per weight (`prop_free_ratio`, 0.77 / 0.70 / 0.83 for k ≥ 4); `model/run.py --dcr` gives each leg that measured mean step | blocks passes the record to the model at every corner (`dcr_record_missing = 0`) | built |
-| F3 the loop bench judged lock over 1.5 µs and compared nothing | `benches/loop.sp` with `benches/secal.py loop`: on 5.2 µs after the lock pin rises; prints the settled gain word, the rms and peak phase error after lock and the model's beside them (the model on a table the bench measures itself); progress lines every 5 minutes | the model side at tt: lock 9.26 µs, gain at g_min, 3.28 ps rms, 26 ps peak (this issue); the transistor side by hand: a warm start (`--preset 12,75`) raised the lock pin at 2.64 µs and its phase then left ±100 ps (−144 ps) while the gain descended, which the 1.5 µs window of the first landing would have judged locked (docs/failures.md); the cold start by hand (14.4 µs, 3 h 57 min): lock pin at 9.20 µs, excursions to −165 ps until 12.82 µs, then 1.58 µs within 82 ps (`docs/img/loop_cold_tt.png`) | built; a real miss found by hand (lock by the definition at 12.80 µs) |
-| F4 the whole transistor loop is too slow for CI | `rusage` probes of 0.4 to 0.6 µs (`docs/design.md`, the loop deck's table), three rounds: 25 ps largest step, bridge delays 20 ps, bypass, the DCR's header; this issue: trtol, a 40 ps step, reltol 5e-3, gear, bypass off, each block added twice, the DCR's code inverters removed | about 180 000 Newton iterations a simulated µs under any step control; 70 % of an iteration is the BSIM4 load spread over every block; all removals together −27 %: at least 49 minutes a corner on an idle core, 2 to 3 hours under load | out of reach on this machine with one thread a ngspice run: `loop_bench_time` (change asked for), rows `loop_lock`, `power` in signoff/pending |
+| F3 the loop bench judged lock over 1.5 µs and compared nothing | `benches/loop.sp` with `benches/secal.py loop`: on 5.2 µs after the lock pin rises; prints the settled gain word, the rms and peak phase error after lock and the model's beside them (the model on a table the bench measures itself); progress lines every 5 minutes | the model side at tt: lock 9.26 µs, gain at g_min, 3.28 ps rms, 26 ps peak; the transistor side by hand: a warm start (`--preset 12,75`) raised the lock pin at 2.64 µs and its phase then left ±100 ps (−144 ps) while the gain descended, which the 1.5 µs window of the first landing would have judged locked (docs/failures.md); the cold start by hand (14.4 µs, 3 h 57 min): lock pin at 9.20 µs, excursions to −165 ps until 12.82 µs, then 1.58 µs within 82 ps (`docs/img/loop_cold_tt.png`) | built; a real miss found by hand (lock by the definition at 12.80 µs) |
+| F4 the whole transistor loop is too slow for CI | `rusage` probes of 0.4 to 0.6 µs (`docs/design.md`, the loop deck's table), three rounds: 25 ps largest step, bridge delays 20 ps, bypass, the DCR's header; then trtol, a 40 ps step, reltol 5e-3, gear, bypass off, each block added twice, the DCR's code inverters removed | about 180 000 Newton iterations a simulated µs under any step control; 70 % of an iteration is the BSIM4 load spread over every block; all removals together −27 %: at least 49 minutes a corner on an idle core, 2 to 3 hours under load | out of reach on this machine with one thread a ngspice run: `loop_bench_time` (change asked for), rows `loop_lock`, `power` in signoff/pending |
 | F6 the detector bench searched from zero only | `benches/detector.sp`: two searches from ±50 ps in one transient, each test after a preset cycle on its own side, the larger end reported; `det.py` runs it on an arbiter copy that holds over a ±84 ps dead zone | held copy: 83.6 ps (fails, as it must; the old bench read 76.2 and passed); real detector, 8 samples: 2.66 / 4.22 / 2.03 ps; 30 samples at ss: 6.09 ps (by hand, `signoff sim … detector --samples N`) | built, met |
 | F7 `lock` stayed up ~0.9 µs through slips | `lock_detect`: loss on a run of equal signs with the gain latched at the run's first sign (44, shortened at higher gain), or the gain above 2^-2 for 8 cycles; sticky lock-lost flag; model frequency steps of 0.3, 1 and 3 % at N = 10 and 16 | lock falls 43 to 48 cycles after the step, none missed (blocks `loss_cycles_max`, `loss_missed`) | built; the latency is not "a few cycles": open (`loss_latency` in signoff/pending) |
 | F8 lock came back on a random phase after a stopped oscillator | REF watchdog in `wake` (armed 4 REF cycles after SYNC, until standby or restart); the pin low until a fresh lock after a forced reacquisition; an acknowledge time-out resets the FCLK domain and the REF ends of its crossings; model stops 10 and 300 cycles after lock and after a wake; tests `loop_ckstop_n16`, `loop_stale_psc`, `loop_stale_fclk` | the pin falls within 19 cycles of a stop, no false relock (`bad_relock = 0`) at every corner | built |
