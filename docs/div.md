@@ -183,12 +183,14 @@ f_max is tested at one more frequency with N = 10, 11, 15 and 16: 2.14 GHz when 
 
 ## CK's load in the ring benches
 
-The ring's decks (`osc.py`, `noise.py`) load CK with the CLK_OUT pin's 100 fF and the divider
-(N = 16) and prescaler cells themselves, each on a supply of its own so that the ring's power
-figure stays the ring's, the buffer's and the DCR's. RUN comes from an inv_1-sized inverter. The
-cells are held (SYNC and RSTB low, N = 16), so CK still toggles every clocked device.
-`C_EXT_FF` (125 fF: CLK_OUT and both cells' measured input charge) remains for decks that carry
-no cells, and `--dividers lumped` selects it.
+The ring's decks (`osc.py`, `noise.py`, the ring decks of `dcr.py`) load CK with the CLK_OUT pin's
+100 fF and the divider's and prescaler's own load. RUN comes from an inv_1-sized inverter. The
+cells' load is measured on the cells themselves at the start of each run (`ck_cells`: a CK edge
+of the ring buffer's speed into the held cells, the charge of its rise and fall averaged, over
+VDD; 15.7 fF at tt) and carried by every deck of the sweep as one capacitor beside CLK_OUT's.
+One point of every sweep (band 8, u = 128) is run again with the held cells themselves, and a
+difference over 0.05 % raises (`ck_check_pct`). The noise bench's `.noise` bias points carry
+the held cells. `--dividers held`, `running` and `lumped` select the other loads for a study.
 
 `python3 benches/measure/osc.py --corner C --point 8 128 --f-guess F --dividers D`, bare
 schematic ring, one guess a corner (the step, 1/50 of the guessed period, moves f by up to
@@ -217,9 +219,11 @@ The whole sweep at tt, `python3 benches/measure/osc.py --corner tt --jobs 2 --di
 | p_mw_800 | 2.811 | 2.837 |
 | wall time, two jobs | 1978 s | 980 s |
 
-The cells move no figure of the sweep, and they double the oscillator's share of bench `blocks`
-at this corner. `DIVIDERS = "lumped"` in `osc.py` would give that time back, with CK's load as one
-capacitor again.
+The cells move no figure of the sweep, and they double the oscillator's share of bench `blocks`,
+so the sweep carries their measured capacitance and checks it on the cells at one point. At tt
+the check reads 688.518 MHz with the measured 15.67 fF and 688.517 MHz with the held cells
+(`python3 benches/measure/osc.py --corner tt --point 8 128 --f-guess 690`, then `--dividers
+held`, the twelve-leg DCR).
 
 ## SYNC setup
 

@@ -15,7 +15,7 @@ fine tuning only. Measured by `benches/measure/osc.py` (record in `docs/design.m
 | bands | 14 bits x 2 outputs: MIM of 8 sub-units 1.6 x 1.6 um (`m=8`, 49 fF at tt), PMOS switch 4/0.15 to VDD, 200 kohm xhigh-poly plate resistor (0.35 x 35 um) to VSS | bit i loads both outputs of stage i mod 4 (stages 0 and 1 hold four units, 2 and 3 three). BAND_T high opens the switch (no inverter). An off plate averages 0 V and swings inside the rails (see failures). Period linear in b. The MIM is built of the vernier's sub-unit so that the two track at every corner: the kit's MIM grows its edges by 0.055 to 0.245 um, which a 4.6 um square and a 1.6 um square feel differently |
 | vernier (F19) | 16 sub-units: one 1.6 x 1.6 um MIM, PMOS switch 0.5/0.15 to VDD, no bleeder; BAND_V[j] on stage node j mod 8 (p0 n0 p1 n1 p2 n2 p3 n3) | the 15th band unit in sixteenths, for band moves while locked: band b with v sub-units off runs between b and b + 1, period linear in v; band 15 is the 14 units and all 16 sub-units off, the ring's top (the logic drives BAND_V all high there), so the search's 16 bands are the ring's whole range. No bleeder: a poly bleeder scaled to 8 x the unit's resistance carries 8 x its plate capacitance (poly's C.G is fixed by its sheet) and loaded an off sub-unit like a third of its MIM (top 1144 against 1220 MHz at tt, first try); with none an off plate rests on its switch's drain junction, and a switch of 8 sub-units settles within 30 ns of the step (tt, band 8, u 128, a deck that switches 8 sub-units at 50 ns, both directions, by hand; not a bench) |
 | buffer | B1 2/2 from p3 (2/2 dummy on n3), B2 4/6, B3 10/20 to CK, all VDD | the first PMOS, gated at 0..VR, stays off (\|Vt\| > VDD - VR). Its threshold sits near VR/2 for ~50 % duty |
-| loads | none in the cell: the CLK_OUT pin's 100 fF is in `cells/secal_analog.spice`, and the benches add 120 fF (the pin, the divider and prescaler inputs) | the drawn ring is the cell alone |
+| loads | none in the cell: the CLK_OUT pin's 100 fF is in `cells/secal_analog.spice`; the benches add it and the divider's and prescaler's load, measured on the held cells at the corner (docs/div.md) | the drawn ring is the cell alone |
 | wiring | none in the schematic: the ring is drawn (`layout/ring.py`, docs/layout.md) and every bench simulates its extraction (capacitance) | the schematic's wire loads (24 fF a stage node for a factor of 0.65) went with the drawing; the drawing keeps 0.626 to 0.649 of the bare speed at the top |
 
 Device count: 88 MOSFETs, 44 MIM capacitor instances (28 of them `m=8`), 28 resistors.
@@ -32,6 +32,17 @@ units and the vernier above them) left 2 to 5 %; the drawing widened it (its sec
 each switch beside its plate, which took the residual at ss from 12 to 14 % down to 8 to 10 %:
 docs/layout.md). The top (band 15, u = 255) is 1202.4 MHz and the bottom
 283.7 MHz at tt.
+
+The drawn ring at the crossings that the specification's ranges allow, extracted, with the DCR at
+the ends of its code (`python3 benches/crossings.py --blocks ring`, which runs `osc.py --drawn` on
+the ring that `signoff sim signoff/ring.toml ring` extracts). It covers the range at each.
+
+| crossing | top: band 15, u = 255 (MHz) | bottom: band 0, u = 0 (MHz) |
+|---|---|---|
+| ss_cold (ss, 1.71 V, -40 C) | 981.3 | 183.2 |
+| ff_hot (ff, 1.71 V, 125 C) | 1208 | 344.5 |
+| tt_rc_high | 1193 | 241.9 |
+| tt_rc_low | 1215 | 333.3 |
 
 ## DCR (`dcr DCR_EN FINE_T14..0 FINE_B3..0 DITH PROP11..0 BBUP VR VDD VSS`)
 
