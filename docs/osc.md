@@ -35,7 +35,8 @@ docs/layout.md). The top (band 15, u = 255) is 1202.4 MHz and the bottom
 
 The drawn ring at the crossings that the specification's ranges allow, extracted, with the DCR at
 the ends of its code (`python3 benches/crossings.py --blocks ring`, which runs `osc.py --drawn` on
-the ring that `signoff sim signoff/ring.toml ring` extracts). It covers the range at each.
+the ring that `signoff sim signoff/ring.toml ring` extracts; CK on 120 fF, the load before the
+dividers' measured one, which moves f by 0.02 % at most). It covers the range at each.
 
 | crossing | top: band 15, u = 255 (MHz) | bottom: band 0, u = 0 (MHz) |
 |---|---|---|
