@@ -16,6 +16,7 @@ Figures are printed as `name = number`. The script exits non-zero when a simulat
 """
 import argparse
 import json
+import multiprocessing
 import os
 import subprocess
 import sys
@@ -118,25 +119,53 @@ def run_ngspice(deck, log, timeout_s=None):
 
 # --- blocks -------------------------------------------------------------------------------
 
+def measure_to_file(name, header, netlist, workdir, corner, jobs, path):
+    """One block's measurement in a process of its own, its record written to path."""
+    from measure import osc, det, div, dcr, noise  # noqa: F401, E402  (benches/measure)
+    r = {"osc": osc, "det": det, "div": div, "dcr": dcr, "noise": noise}[name].measure(
+        header, netlist, workdir, corner, jobs=jobs)
+    with open(path, "w") as f:
+        json.dump(r, f, indent=1)
+
+
 def blocks(args):
     t0 = time.time()
     corner, header, netlist, workdir = setup(args)
     print(f"bench blocks at {corner} in {workdir}", flush=True)
     from measure import osc, det, div, dcr, noise  # noqa: E402  (benches/measure)
 
+    # the oscillator's sweep, the longest part, runs in a process of its own beside the others
     rec = {}
-    for name, mod in (("osc", osc), ("det", det), ("div", div), ("dcr", dcr), ("noise", noise)):
-        sub = os.path.join(workdir, name)
-        os.makedirs(sub, exist_ok=True)
-        t1 = time.time()
-        r = mod.measure(header, netlist, sub, corner, jobs=args.jobs)
+    sub = os.path.join(workdir, "osc")
+    os.makedirs(sub, exist_ok=True)
+    t_osc = time.time()
+    sweep = multiprocessing.get_context("spawn").Process(
+        target=measure_to_file, args=("osc", header, netlist, sub, corner, args.jobs,
+                                      os.path.join(workdir, "osc.json")))
+    sweep.start()
+
+    def report(name, r, t1):
         rec[name] = r
-        with open(os.path.join(workdir, name + ".json"), "w") as f:
-            json.dump(r, f, indent=1)
         for k, v in r.items():
             if isinstance(v, (int, float)) and not isinstance(v, bool):
                 fig(k, float(v))
         print(f"{name} measured in {time.time() - t1:.0f} s", flush=True)
+
+    try:
+        for name, mod in (("det", det), ("div", div), ("dcr", dcr), ("noise", noise)):
+            sub = os.path.join(workdir, name)
+            os.makedirs(sub, exist_ok=True)
+            t1 = time.time()
+            r = mod.measure(header, netlist, sub, corner, jobs=args.jobs)
+            with open(os.path.join(workdir, name + ".json"), "w") as f:
+                json.dump(r, f, indent=1)
+            report(name, r, t1)
+    finally:
+        sweep.join()
+    if sweep.exitcode != 0:
+        raise SystemExit(f"the oscillator's measurement failed (exit {sweep.exitcode}); see {workdir}/osc")
+    with open(os.path.join(workdir, "osc.json")) as f:
+        report("osc", json.load(f), t_osc)
 
     # The drawing's speed factor (design review F5): the ring that signoff extracted from
     # layout/ring.py against the bare schematic (cells/ring.spice), top and bottom of the range.
