@@ -121,6 +121,9 @@ def run_ngspice(deck, log, timeout_s=None):
 
 def measure_to_file(name, header, netlist, workdir, corner, jobs, path):
     """One block's measurement in a process of its own, its record written to path."""
+    # a spawned process hands spawn on to its pools, whose workers would then miss what this one
+    # measures first (the divider's load on CK); forking from here is safe, one thread
+    multiprocessing.set_start_method("fork", force=True)
     from measure import osc, det, div, dcr, noise  # noqa: F401, E402  (benches/measure)
     r = {"osc": osc, "det": det, "div": div, "dcr": dcr, "noise": noise}[name].measure(
         header, netlist, workdir, corner, jobs=jobs)
