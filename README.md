@@ -24,79 +24,72 @@ REF_IN ─[refbuf]─ REF ─┬──────────► [pfd]─UP,DN�
 ## Results
 
 Figures at each corner (tt 1.80 V 25 °C, ss 1.71 V 125 °C, ff 1.89 V −40 °C). "blocks" is
-`signoff sim signoff/secal.toml blocks --corner C` by hand in this issue (signoff's ngspice
-settings, as in CI: the ring extracted from its layout, every other leaf in transistors from its
-schematic, then the model around the real RTL with those measurements; tt's model figures from
-`python3 model/run.py` on that run's records with the logic as committed). "ring" is the drawn
-ring's own configuration. "detector" is `signoff sim signoff/secal.toml detector --corner C
---samples N`. The sign-off run in CI (`make test`) measures every row again; its table is
-`build/signoff/secal/spec/table.md`. Unmet rows are marked **unmet**; all of them stand in
-`signoff/pending` with their reasons.
+`signoff sim signoff/secal.toml blocks --corner C` by hand (signoff's ngspice settings, as in CI:
+the ring extracted from its layout, every other leaf in transistors from its schematic with
+junction areas and wire loads, then the model around the real RTL with those measurements), at ss
+and ff on commit c5383a4 and at tt on e268f56, which only runs the oscillator's sweep beside the
+other measurements. "ring" is the drawn ring's own configuration. "detector" is `signoff sim
+signoff/secal.toml detector --corner C --samples N` by hand. The sign-off run in CI (`make test`)
+measures every row again; its table is `build/signoff/secal/spec/table.md`. Unmet rows are marked
+**unmet**; each stands in `signoff/pending` with its reason.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| range_low: lowest band, code 0 | ≤ 500 MHz | 283.7 | 190.1 | 429.2 | blocks, the drawn ring extracted |
-| range_high: top band, full code | ≥ 800 MHz | 1202.4 | 929.8 | 1549.9 | blocks, the drawn ring extracted |
-| band_overlap | ≥ 25 % | 61.7 | 44.2 | 74.6 | blocks |
-| lock (model, worst of N = 10..16, 8 seeds) | ≤ 12 µs | 9.54 | 11.04 | 11.04 | blocks |
-| relock (model, 0 and ±2 % drift) | ≤ 2 µs | **unmet**: 2.12 | **unmet**: none within ±100 ps at N = 16, +2 % | **unmet**: 3.28 | blocks |
-| jitter_budget (ss, an estimate) | ≤ 15 ps | (2.92) | 1.87 | (3.73) | blocks (`model/budget.py`) |
-| jitter_model (ss; stretch ≤ 12) | ≤ 15 ps | (3.51) | 5.99 | (3.24) | blocks |
-| ref_spur (model) | ≤ −30 dBc | −73.4 | −71.4 | −73.9 | blocks |
-| bandwidth (model, worst N) | ≤ 5 MHz | 3.30 | **unmet**: 5.09 | **unmet**: 5.01 | blocks |
-| monitor_latency (model, ±1 %) | ≤ 512 cycles | 257 | 286 | 286 | blocks |
+| range_low: lowest band, code 0 | ≤ 500 MHz | 283.6 | 190.0 | 429.2 | blocks, the drawn ring extracted |
+| range_high: top band, full code | ≥ 800 MHz | 1202.2 | 929.8 | 1549.9 | blocks, the drawn ring extracted |
+| band_overlap | ≥ 25 % | 61.9 | 44.4 | 74.8 | blocks |
+| lock (model, worst of N = 10..16, 8 seeds) | ≤ 12 µs | 9.42 | 11.22 | 11.16 | blocks |
+| relock (model, 0 and ±2 % drift, judged to the end of the run) | ≤ 2 µs | 1.84 | **unmet**: 2.48 | 1.84 | blocks |
+| jitter_budget (ss, an estimate) | ≤ 15 ps | (3.65) | 5.15 | (4.54) | blocks (`model/budget.py`) |
+| jitter_model (ss; stretch ≤ 12) | ≤ 15 ps | (3.66) | 8.71 | (5.28) | blocks |
+| ref_spur (model) | ≤ −30 dBc | −73.6 | −71.8 | −65.0 | blocks |
+| bandwidth (model, worst N) | ≤ 5 MHz | 1.97 | 2.44 | 1.37 | blocks |
+| monitor_latency (model, ±1 %) | ≤ 512 cycles | 254 | 255 | 287 | blocks |
 | monitor_quiet (model, every locked run ≥ 20 µs armed) | 0 flags | 0 | 0 | 0 | blocks |
-| ring_ceiling (the drawn ring alone at its top, VR at VDD) | ≥ 800 MHz | 1340.7 | 1044.6 | 1704.2 | ring (`signoff run signoff/ring.toml`, SIGNOFF PASS: DRC 0 in the kit's KLayout deck and Magic, LVS match, ring.area_um2 5737.3) |
-| static_phase_error (transistors, 30 mismatch samples, both-sided search) | ≤ 80 ps | 4.22 | 6.09 | 3.60 | detector, in the sign-off run of CI |
-| loop_lock (transistor loop, N = 16) | ≤ 12 µs | **unmet** in CI: the bench exceeds its 30 minutes (by hand: 12.80, lock pin 9.20; see below) | **unmet** | **unmet** | loop |
-| power (transistor loop, locked at 800 MHz) | ≤ 20 mW | **unmet** in CI: no figure (by hand: 2.91) | | | loop |
+| ring_ceiling (the drawn ring alone at its top, VR at VDD) | ≥ 800 MHz | 1340.7 | 1044.6 | 1704.2 | ring (`signoff run signoff/ring.toml`, SIGNOFF PASS: DRC 0, LVS match, ring.area_um2 5737.3, fault `band_plate_via` caught) |
+| static_phase_error (transistors, mismatch, both-sided search) | ≤ 80 ps | 6.56 (8 samples) | 11.56 (30 samples) | 3.44 (8 samples) | detector |
+| loop_lock, loop_count, loop_sign, loop_hold, power | | **not built**: the settling run and the transistor run | | | loop |
 | model_agreement | ≤ 20 % | **not built** | | | |
 | logic_tests | 0 failures | 0 of 27 | | | `python3 tests/run_logic.py` |
-| logic flow rows (slack, DRC, LVS, power) | | by hand, not in CI (about 2 hours): setup **unmet** −27.4 ns, hold 0.085 ns, DRC **unmet** 199, LVS 0, power 9.07 mW | | | `python3 flow/run.py` (docs/flow.md) |
+| logic flow rows (slack, DRC, LVS, power) | | by hand on an earlier logic, not in CI (about 2 hours): setup **unmet** −27.4 ns, hold 0.085 ns, DRC **unmet** 199, LVS 0, power 9.07 mW | | | `python3 flow/run.py` (docs/flow.md) |
 
-Figures in brackets are printed at corners where the row is not judged. This issue's sign-off run
-of CI (`bash .ci/run` on a fresh clone of commit 0ebf98d, empty HOME) gave the same table as the
-runs by hand above: `signoff run signoff/ring.toml` SIGNOFF PASS (DRC, LVS, extraction,
-ring_ceiling), `signoff run signoff/secal.toml` SIGNOFF OPEN with both faults caught (R1 on row
-lock, R2 on row jitter_model), exit 0, in 59 minutes (bench blocks 24 to 25 minutes a corner, the
-loop bench stopped at its 30 minutes). The previous issue's run (54ae5d5, the schematic ring with
-wire loads) took 72 minutes. Later commits change docs, the README and the reason texts of
-`signoff/pending` only.
+Figures in brackets are printed at corners where the row is not judged.
 
-Other figures of the same runs: the DCR's proportional step with BBUP toggling every REF half
-period, worst over the ten PROP weights with VR held, 0.936 / 0.910 / 0.952 of the static step,
-right sign (architecture: ≥ 0.8; `benches/measure/dcr.py`); VR's response to BBUP 1.24 / 1.59 /
-1.00 ns; VR time constant 1.39 / 1.74 / 1.09 ns; detector offset without mismatch −0.47 / 0.00 /
-−0.78 ps, and the both-sided search reads 84 / 98 / 76 ps on an arbiter copy with a dead zone (as
-it must); refbuf delay 0.249 / 0.272 / 0.236 ns and added jitter 0.21 / 0.25 / 0.22 ps (the m = 6 cell of this issue); the ring's white period jitter at 800 MHz 0.21 /
-0.24 / 0.19 ps (`benches/measure/noise.py`); the model's gain settles at 0.0039 / 0.011 / 0.0035
-(g_min = 0.00195) with a loop gain G of 0.45 / 0.70 / 0.49 (R9: ≤ 0.4; open, `limit_cycle_budget`);
-search windows at most 4 / 4 / 3; loss of lock 47 to 48 REF cycles after a frequency step (F7:
-open). The whole transistor loop (`python3 benches/secal.py loop --corner tt`) needs about 180 000
-Newton iterations a simulated microsecond, 5 minutes a microsecond on an idle core and 10 to 20
-under load: a cold start and 5 µs locked cannot end within the bench's 30 minutes (docs/design.md,
-the loop deck), so its rows stand unmet in CI. By hand at tt, a warm start on the code preset
-(`--preset 12,75 --span-us 1.2`) raised the lock pin at 2.64 µs at 800.1 MHz and drew 2.91 mW over
-the next 1.2 µs, but its phase left ±100 ps (to −144 ps) while the ALGC's gain descended, where the
-model on the same table holds within ±30 ps (docs/failures.md; plot `docs/img/loop_warm_tt.png`,
-`python3 benches/plot_loop.py`). The cold start by hand (`python3 benches/secal.py loop --corner
-tt`, 14.4 µs simulated in 3 h 57 min, `docs/img/loop_cold_tt.png`): the search chose band 12 in
-four windows, the lock pin rose at 9.20 µs (the model on the same tables: 9.26 µs), the phase
-left ±100 ps twice during the gain's descent (to −165 ps), and it held within 82 ps over the last
-1.58 µs at 800.07 MHz and 2.91 mW: locked by the specification's definition at 12.80 µs, unmet. Tuning curves: `docs/img/tuning_{tt,ss,ff}.png`
-(`python3 benches/measure/osc.py --corner C`); phase noise by source at ss:
-`docs/img/phase_noise_ss.png` (`python3 model/plot_noise.py`, see `docs/noise.md`); detector
-search: `docs/img/det_search_tt.png` (`python3 benches/measure/det.py --corner tt --plot`); lock
-transient of the model: `docs/img/lock_transient.png` (`python3 model/plot_lock.py --synthetic
---n 16`). Area: the drawn ring 5737.3 µm² (`signoff run signoff/ring.toml`; layout
-`docs/img/ring_layout.png`, `make layout-png`, docs/layout.md); the other analog blocks are not
-drawn. The drawing keeps 0.649 / 0.638 / 0.626 of the bare ring's speed at the top (ss / tt / ff;
-design review F5 asks 0.62 at ss) and 0.890 / 0.870 / 0.842 at the bottom (blocks:
-`drawn_factor_top`, `drawn_factor_bottom`). Band moves while locked go through the vernier, one
-sixteenth of a band at a time (docs/logic.md): the model's band-edge ramps at 0.005 %/µs hold lock
-with no flag at tt (peak 71 ps; the fastest drift followed 0.01 %/µs), and lose lock in 3 of 4 at
-ss and 1 of 4 at ff (`band_substeps` in signoff/pending); plot of the walk
-`docs/img/ramp_walk_tt.png` (`python3 model/plot_ramp.py`, the schematic ring's first round).
+Other figures of the same runs (tt / ss / ff):
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| α_p at g = 1 over every lock and relock code (U normalised; ≥ 4 %) | 5.03 to 6.05 % | 5.28 to 6.34 % | 4.85 to 5.80 % | blocks (`alpha_p_pct_min`, `_max`) |
+| the PROP bank's worst dynamic charge over its static step, 10 / 20 ns halves, BBUP from the arbiter (≥ 0.8) | 0.875 / 0.938 | 0.844 / 0.922 | 0.900 / 0.950 | blocks (`dcr_dyn_ratio_min_10`, `_20`) |
+| smallest charge step across a carry of the PROP word (> 0) | 2.34 fC | 1.86 fC | 3.06 fC | blocks (`prop_carry_dq_min_fc`) |
+| settled gain (g_min 2^-10), loop gain G | 0.0037, 0.69 | 0.0063, 0.66 | 0.0034, 0.54 | blocks |
+| PFD reset (≤ 0.6 ns at ss), least pulse (≥ 150 ps at ff) | 0.400 ns, 279 ps | 0.534 ns, 372 ps | 0.317 ns, 220 ps | blocks (`det.py`) |
+| refbuf delay (≤ 0.3 ns), added jitter (≤ 0.3 ps) | 0.225 ns, 0.111 ps | 0.222 ns, 0.154 ps | 0.223 ns, 0.106 ps | blocks (`det.py`, `noise.py`) |
+| divider and prescaler to 1.86 GHz, every N | yes (f_max 2.14 GHz) | **no**: 1.49 GHz | yes (2.14 GHz) | blocks (`div.py`; `divider_range`) |
+| the drawing's speed against the bare ring, top and bottom | 0.638, 0.870 | 0.649, 0.890 | 0.624, 0.841 | blocks (`drawn_factor_*`) |
+| the ring's white period jitter at 800 MHz | 0.21 ps | 0.25 ps | 0.20 ps | blocks (`noise.py`) |
+
+The proportional bank has twelve binary legs (1/16 to 128 fine units), each unit leg built of one
+cell so that the legs add as the loop drives them, with BBUP from the arbiter's own buffers
+(docs/osc.md). The logic normalises U at each lock from the fine gain of its code, so α_p sits near
+5 % of f everywhere, and with g_min at 2^-10 the jitter transfer's bandwidth stays at or under
+2.5 MHz (docs/logic.md). Every block bench drives its inputs through a stated source impedance and
+loads each block with its next stage (docs/det.md, docs/div.md); the crossings (`make crossings`)
+are tabled in the same notes. The whole transistor loop (`python3 benches/secal.py loop --corner
+tt`) needs about 180 000 Newton iterations a simulated microsecond, so the closed loop is to be
+judged by the settling run and the short transistor run that the specification allows; neither is
+built yet. By hand on the logic before the twelve-leg bank, the cold start at tt locked by the
+specification's definition at 12.80 µs at 800.07 MHz and 2.91 mW (`docs/img/loop_cold_tt.png`).
+Tuning curves: `docs/img/tuning_{tt,ss,ff}.png` (`python3 benches/measure/osc.py --corner C`);
+phase noise by source at ss: `docs/img/phase_noise_ss.png` (`python3 model/plot_noise.py`,
+docs/noise.md); detector search: `docs/img/det_search_tt.png` (`python3 benches/measure/det.py
+--corner tt --plot docs/img/det_search_tt.png`); lock transient of the model:
+`docs/img/lock_transient.png` (`python3 model/plot_lock.py --synthetic --n 16`). Area: the drawn
+ring 5737.3 µm² (`signoff run signoff/ring.toml`; layout `docs/img/ring_layout.png`, `make
+layout-png`, docs/layout.md); the other analog blocks are not drawn. Band moves while locked go
+through the vernier, one sixteenth of a band at a time (docs/logic.md): the model's band-edge ramps
+at 0.005 %/µs lose lock in 1 of 4 at tt and 3 of 4 at ss, and in none at ff (`band_substeps` in
+signoff/pending).
 
 ## Running it
 
@@ -117,7 +110,7 @@ make test     # the tests: the ring's layout (layout/ring.py), `signoff run sign
 `.ci/run` installs what the project uses and runs `make test`. While designing: `make loop
 CORNER=tt`, `make detector CORNER=ss`, `make logic`, `make model`; each block's own measurement
 runs alone as `python3 benches/measure/osc.py --corner tt` (also `det.py`, `div.py`, `dcr.py`,
-`noise.py`). The whole-loop deck `benches/loop.sp` runs as it stands after its corner's header,
+`noise.py`); `make crossings` runs each block's shortest bench at the crossings outside CI. The whole-loop deck `benches/loop.sp` runs as it stands after its corner's header,
 the cells and a small run file (`benches/secal.py loop` writes them; `docs/design.md`).
 
 ## Sign-off
@@ -136,7 +129,7 @@ failed is listed, with its reason, in `signoff/pending`, which CI prints.
 | `layout/` | `ring.py`: the ring drawn with klayout.db (`make layout` writes `build/layout/ring.gds`; docs/layout.md) |
 | `rtl/` | the loop logic, one module a file; top `secal_logic` |
 | `model/` | real-number models of the oscillator, divider, prescaler and detector around the real RTL; `run.py`; `budget.py` |
-| `benches/` | `secal.py` (benches `blocks` and `loop`), `loop.sp` (the whole-loop deck), `detector.sp`, `retimer.sp`, `measure/` (each block's measurement: oscillator, detector, divider, the DCR's dynamic step, noise) |
-| `tests/` | the RTL's own tests (`run_logic.py`), the fault patches of design review R1 and R2 (`faults/`), CI's bench wall times (`schedule.py`) |
+| `benches/` | `secal.py` (benches `blocks` and `loop`), `loop.sp` (the whole-loop deck), `detector.sp`, `retimer.sp`, `measure/` (each block's measurement: oscillator, detector, divider, the DCR's dynamic step, noise), `crossings.py` (`make crossings`) |
+| `tests/` | the RTL's own tests (`run_logic.py`), the fault patches (`faults/`: R2's in the logic, the DCR's and the PFD's in circuits, the ring's layout, and R1's, kept by hand), CI's bench wall times (`schedule.py`) |
 | `signoff/` | the sign-off configurations (`secal.toml`, `ring.toml`), the locked limits' copies, the pending list |
 | `docs/` | design conventions, block notes (oscillator and DCR, detector, divider, noise, model, logic), registers, the review table, design failures |

@@ -927,3 +927,22 @@
 - **What failed:** the wire-load probe saved 7 device capacitances of 156 devices on one `save`
   and one `write` line; ngspice wrote none of them (`write: too many args`).
 - **Fix:** the probe saves them in chunks of 100 and writes the whole plot.
+
+## Bench blocks: the divider and prescaler cells on CK doubled the oscillator's sweep
+- What failed: with the held divider and prescaler cells on CK in every ring deck, `osc.py` took
+  1978 s at tt against 980 s with a lumped capacitor, and bench blocks reached 50 minutes a corner
+  with three corners at once, close to its 60-minute limit and past CI's schedule.
+- Cause: the cells add half again to the device evaluations of each point, and the sweep has about
+  200 points.
+- Fix: the cells' load on CK is measured on the held cells at the start of each run (`ck_cells`,
+  15.5 to 15.8 fF) and carried as one capacitor beside CLK_OUT's; one point is run again with the
+  cells themselves and a difference over 0.05 % raises (0.0001 to 0.0016 % at tt, ss, ff). The
+  sweep also runs in a process of its own beside the other blocks' measurements: 33 minutes at tt
+  beside a second blocks run.
+
+## Bench blocks: the sweep's spawned process gave spawned workers
+- What failed: the oscillator's sweep, moved into a process started by spawn, raised at its first
+  point: "CK's load of the divider and prescaler is not measured".
+- Cause: a spawned process hands its start method on to the pools it creates, so the sweep's
+  workers started afresh and missed the load that the process had measured first.
+- Fix: the sweep's process sets fork for its own pools (it has one thread there).
