@@ -345,6 +345,8 @@ def osc_table_near(header, netlist, workdir, corner, f_target=N_LOOP * REF_MHZ, 
     from measure import osc  # noqa: E402  (benches/measure)
     t0 = time.time()
     pts = {}
+    if osc.CK_CELLS_FF is None:
+        osc.ck_cells(header, netlist, workdir, corner)
 
     def pt(b, u, fg):
         pts[(b, u)] = osc.point((header, netlist, workdir, corner, b, u, fg, 8.0))
