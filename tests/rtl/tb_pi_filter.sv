@@ -14,9 +14,18 @@ module tb_pi_filter;
     .int_en(int_en), .hold(hold), .load(load), .load_val(lv), .adj(adj), .adj_val(av),
     .xfer_start(xs), .xfer_k(k), .xfer_busy(xb), .xfer_done(xd), .xfer_big(xg), .xfer_fine(xf), .w(w), .p(p), .i_int(ii));
   always #5 clk = ~clk;
+  real w0, w1, want;
   task automatic chk(input string m, input bit ok); if (!ok) begin errors++; $display("FAIL %s", m); end endtask
+  // + + + - from a window's start until it closes; w0 and w1 around it
+  task automatic pattern();
+    w0 = w / 65536.0;
+    @(negedge clk) begin xs = 1; e = 0; end
+    @(negedge clk) xs = 0;
+    for (int i = 0; i < 40 && !xd; i++) begin e = (i % 4 != 3); @(negedge clk); end
+    repeat (2) @(negedge clk);
+    w1 = w / 65536.0;
+  endtask
   initial begin
-    real w0, w1, want;
     logic [15:0] gb [0:2] = '{16'h8000, 16'h4000, 16'h1000};
     int np;
     a = 4; s = 9; b = 14; k = 5; av = 0; lv = 100; ub = 7'sd0; uh = 5'sd0;
@@ -57,12 +66,7 @@ module tb_pi_filter;
     // to the first change after 16 cycles. Expected: (sum e.P - (e_a P + e_b P)/2)
     // / (n - 1) / 32, and within 12 % for the linear n-correction.
     k = 4; #1 np = p;
-    w0 = w / 65536.0;
-    @(negedge clk) begin xs = 1; e = 0; end
-    @(negedge clk) xs = 0;
-    for (int i = 0; i < 40 && !xd; i++) begin e = (i % 4 != 3); @(negedge clk); end
-    repeat (2) @(negedge clk);
-    w1 = w / 65536.0;
+    pattern();
     want = np / 32.0 * 0.5;       // the mean of the pattern: 1/2 of a 4-LSB step
     $display("transfer moved I by %0.4f LSB, want %0.4f (fine %b)", w1 - w0, want, xf);
     chk("transfer", (w1 - w0) > 0.8 * want && (w1 - w0) < 1.2 * want);
@@ -71,12 +75,7 @@ module tb_pi_filter;
     // at 2^-1 (16 LSB), k = 3, the same pattern: the mean less the bias; none at 2^-3
     foreach (gb[j]) begin
       g = gb[j]; ub = 7'sd8; uh = 5'sd3; k = 3; #1 np = p;
-      w0 = w / 65536.0;
-      @(negedge clk) begin xs = 1; e = 0; end
-      @(negedge clk) xs = 0;
-      for (int i = 0; i < 40 && !xd; i++) begin e = (i % 4 != 3); @(negedge clk); end
-      repeat (2) @(negedge clk);
-      w1 = w / 65536.0;
+      pattern();
       want = np / 32.0 * 0.5 - (j == 0 ? 8.0 : (j == 1 ? 3.0 : 0.0));
       $display("transfer at g %h with bias 8 moved I by %0.4f LSB, want %0.4f", g, w1 - w0, want);
       chk($sformatf("bias at g %h", g), (w1 - w0) > want - 0.2 * np / 64.0 && (w1 - w0) < want + 0.2 * np / 64.0);
