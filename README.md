@@ -47,13 +47,22 @@ measures every row again; its table is `build/signoff/secal/spec/table.md`. Unme
 | monitor_latency (model, ±1 %) | ≤ 512 cycles | 254 | 255 | 287 | blocks |
 | monitor_quiet (model, every locked run ≥ 20 µs armed) | 0 flags | 0 | 0 | 0 | blocks |
 | ring_ceiling (the drawn ring alone at its top, VR at VDD) | ≥ 800 MHz | 1340.7 | 1044.6 | 1704.2 | ring (`signoff run signoff/ring.toml`, SIGNOFF PASS: DRC 0, LVS match, ring.area_um2 5737.3, fault `band_plate_via` caught) |
-| static_phase_error (transistors, mismatch, both-sided search) | ≤ 80 ps | 6.56 (8 samples) | 11.56 (30 samples) | 3.44 (8 samples) | detector |
+| static_phase_error (transistors, mismatch, both-sided search) | ≤ 80 ps | 7.81 (30 samples) | 11.56 (30 samples) | 5.94 (30 samples) | detector (CI's sign-off run) |
 | loop_lock, loop_count, loop_sign, loop_hold, power | | **not built**: the settling run and the transistor run | | | loop |
 | model_agreement | ≤ 20 % | **not built** | | | |
 | logic_tests | 0 failures | 0 of 27 | | | `python3 tests/run_logic.py` |
 | logic flow rows (slack, DRC, LVS, power) | | by hand on an earlier logic, not in CI (about 2 hours): setup **unmet** −27.4 ns, hold 0.085 ns, DRC **unmet** 199, LVS 0, power 9.07 mW | | | `python3 flow/run.py` (docs/flow.md) |
 
-Figures in brackets are printed at corners where the row is not judged.
+Figures in brackets are printed at corners where the row is not judged. CI's sign-off run (`bash
+.ci/run` on a fresh clone of commit f99c29b with `../shared` beside it, empty HOME) gave the same
+figures as the runs by hand above, and the detector's at 30 samples a corner:
+`signoff run signoff/ring.toml` SIGNOFF PASS (DRC, LVS, extraction, ring_ceiling, fault
+`band_plate_via` caught), `signoff run signoff/secal.toml` SIGNOFF OPEN with its three faults
+caught (`r2_clocked_prop` and `dcr_small_legs_inverted` on row jitter_model at ss, where the model
+never locks; `pfd_fb_eval_length` on row static_phase_error, 97.8 to 232.2 ps), exit 0, in 39
+minutes (bench blocks 20.3 minutes a corner at most, three corners at once; the loop bench stopped
+at its 30 minutes; the faults 6.5 minutes). Later commits change docs, the README and the reason
+texts of `signoff/pending` only.
 
 Other figures of the same runs (tt / ss / ff):
 

@@ -135,7 +135,8 @@ searches at tt.
 At ss, `signoff sim signoff/secal.toml detector --corner ss --samples 30 -j 2`: `spe_ps` 0.31 to
 11.56 ps (sample 10), threshold σ 4.97 ps, `hold_ps` 0 on 29 samples and −0.31 on one. The 30 runs
 took 4 min 6 s of CPU, 4.1 minutes a corner on one core (2 min 9 s wall with two jobs, machine load
-7). The arbiter and PFD mismatch is 3σ = 15 ps against the budget's 40.
+7). CI's sign-off run on commit f99c29b (30 samples at every corner, the seeds signoff draws): `spe_ps` 0.31
+to 7.81 ps at tt, 0.31 to 11.56 at ss (sample 10), 0.31 to 5.94 at ff. The arbiter and PFD mismatch is 3σ = 15 ps against the budget's 40.
 
 ## Crossings
 
