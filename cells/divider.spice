@@ -8,10 +8,11 @@
 * so high = 2K + N1 + 2*N4 = M and low = M + N0 for every N in 10..16 (N = 16: 8 = 3 + 3 + 2).
 * The cycles of a half are counted by a two-flop Johnson-type counter (j1, j2) clocked on P's fall,
 *   j1+ = NOT(j1 + (N2 + N4)*j2),  j2+ = j1       (/2: 10 01;  /3: 10 01 00)
-* so from P's fall on it names the next cycle: MC = j1*(N0*h + N4) + j2*(N1 + N4) has two CK to
+* so from P's fall on it names the next cycle: MC = N0*b + N4*j1 + j2*(N1 + N4) has two CK to
 * settle. h (1 in a low half) is a negative-edge TSPC /2 clocked by y1, the precharged node of j1,
-* which falls only when j1 is about to become 1. A CK-clocked TSPC flop loads NOT h into fq while
-* q1 is high in a half's first cycle and holds otherwise, so both FCLK edges come from CK, one CK
+* which falls only when j1 is about to become 1. Two flops beside j1, clocked on P's fall too, give
+* a = j1*NOT h and b = j1*h, the first cycle of a high and of a low half. A CK-clocked TSPC flop
+* loads NOT h into fq while q1 is high in a half's first cycle and holds otherwise, so both FCLK edges come from CK, one CK
 * after the P edge that starts a half.
 * fq floats for half of every CK cycle and for as long as CK stops, so a keeper holds it and two
 * inverters take FCLK out of the cell, sized for the logic's clock root and its routed wire.
@@ -23,9 +24,9 @@
 * (t_su in docs/div.md). FCLK rises after edge N, falls after edge N + M, rises after 2N, and so
 * on. N is read continuously, so it must be static while SYNC is high.
 *
-* Paths in one CK: CK -> q1 -> pb -> fb stage 1 (the /2-/3 core), and CK -> q1 -> sr -> dn ->
-* retimer stage 1. After a /2 cycle, P's fall -> pb -> y1 -> j1, h -> j1b, hb -> a, b must also
-* settle within a CK and two gates, which sets f_max at ss.
+* Paths in one CK: CK -> q1 -> pb -> fb stage 1 (the /2-/3 core), and CK -> q1 -> sr or a -> dn
+* -> retimer stage 1. After a /2 cycle, a and b settle two gates after P's fall (q1 -> pc -> the
+* flops), well inside the CK before q1 rises again.
 * Junctions: every device is one finger with a contacted source and drain of its own,
 * ad = as = 0.29 um x W and pd = ps = 2 (W + 0.29 um), stacks included.
 * Wire loads: each internal net carries 0.55 x its device capacitance (extraction factor 0.65),
@@ -33,9 +34,9 @@
 * transient at tt, CK 0.8 GHz, N = 16 (python3 benches/measure/div.py --wire-loads).
 .subckt divider CK N4 N3 N2 N1 N0 SYNC FCLK VDD VSS
 
-* sync inverter
-XPs syncb SYNC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNs syncb SYNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+* sync inverter: it also holds the flops a and b
+XPs syncb SYNC VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNs syncb SYNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * fa: TSPC flop on CK, q1+ = NOR(q1, z, syncb); q1 is P, high for one CK per cycle
 * stage 1: the four-PMOS stack (z, q1, syncb, CK) has half a CK to precharge, so it is wide; the
@@ -128,56 +129,101 @@ XPg5 h y1 g3 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.
 * hold: h = 0 (high half)
 XNg5 h syncb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* mcb = NOT(j1*(N0*h + N4) + j2*(N1*SYNC + N4)), static AOI at P rate
-* the held state (j1 j2 = 01) gives MC = N4, which fb loads: the /3 decision of the gated cycle a
-XPm1 m5 j1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* mcb = NOT(N0*b + N4*j1 + j2*(N1*SYNC + N4)), static AOI at P rate; b = j1*h comes from its flop
+* with j1, so the low half's first /3 does not wait for h and a three-high stack
+* the held state (j1 j2 = 01, b = 0) gives MC = N4, which fb loads: the /3 decision of the gated cycle a
+XPm1 m6 b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPm2 m6 N0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPm3 m6 h VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPm3 m5 j1 m6 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPm4 m5 N4 m6 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPm5 mcb j2 m5 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPm6 m7 N1 m5 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPm8 m7 SYNC m5 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPm7 mcb N4 m7 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNm1 mcb j1 m2 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XNm2 m2 N0 m3 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XNm3 m3 h VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XNm4 m2 N4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XNm5 mcb j2 m4 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XNm6 m4 N1 m8 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XNm8 m8 SYNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XNm1 mcb b m2 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XNm2 m2 N0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XNm3 mcb j1 m3 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XNm4 m3 N4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+* SYNC, the late input after a hold, sits next to m4, whose stack below it is already discharged
+XNm5 mcb j2 m4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNm6 m4 SYNC m8 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNm8 m8 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNm7 m4 N4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
 * next output level: dn = NOT(q1*a + fq*sr), sr = NAND(q1, b), with a = j1*hb (a high half's
-* first cycle) and b = j1*h (a low half's) set on P's fall; while P is high in a half's first
-* cycle fq loads NOT h, else it holds, so the retimer's path from CK is q1 and two gates of two
+* first cycle) and b = j1*h (a low half's); while P is high in a half's first cycle fq loads NOT h,
+* else it holds, so the retimer's path from CK is q1 and two gates of two in series
 XPv1 hb h VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNv1 hb h VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPv2 j1b j1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNv2 j1b j1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPa7 a6 j1b VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XPa8 a h a6 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XNa8 a j1b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNa9 a h VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPb7 b6 j1b VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XPb8 b hb b6 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XNb8 b j1b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNb9 b hb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* a and b are flops on P's fall beside j1, so they change with j1 and not after j1, h and a NOR:
+* j1+ = jn = NOT(j1 + (N2+N4)*j2), and h toggles when jn = 1, so a+ = jn*h and b+ = jn*hb;
+* ka, kb = NAND(jn, h), NAND(jn, hb) have a whole P cycle to settle
+XNn1 jn j1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNn2 jn j2 k1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNn3 k1 N2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNn4 k1 N4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPn1 k2 j1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPn2 jn j2 k2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPn3 k3 N2 k2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPn4 jn N4 k3 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPk1 ka jn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPk2 ka h VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNk1 ka jn k4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNk2 k4 h VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPk3 kb jn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPk4 kb hb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNk3 kb jn k5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNk4 k5 hb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pc: a second copy of q1 inverted for the flops a and b, so that pb's load, on the /2-/3 core's
+* one-CK path, stays as it was
+XPi2 pc q1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XNi2 pc q1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* flop a: TSPC on pc (P falling), a+ = NOT ka; stage 3 drives dn's two gates
+XPe1 ea1 ka VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPe2 xea pc ea1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNe1 xea ka VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPe3 yea pc VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNe2 yea xea ea2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNe3 ea2 pc VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPe4 a yea VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNe4 a yea ea3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNe5 ea3 pc VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* flop b: the same from kb; stage 3 drives sr's two gates
+XPf1 eb1 kb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPf2 xeb pc eb1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNf1 xeb kb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPf3 yeb pc VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNf2 yeb xeb eb2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNf3 eb2 pc VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPf4 b yeb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNf4 b yeb eb3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNf5 eb3 pc VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hold: x low and y high, so a = b = 0 with pc held high (j1 = 0 in the held state)
+XNe6 xea syncb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPe5 yea SYNC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNf6 xeb syncb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPf5 yeb SYNC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sr and dn: the pull-ups of a, sr and the pull-down of a are wide, for FCLK's fall and rise at ss
+* -40 C
 XPs1 sr q1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPs2 sr b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNs1 sr q1 s1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNs2 s1 b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNs2 s1 b VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 XPd1 d4 q1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPd2 d4 a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPd2 d4 a VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XPd4 dn fq d4 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPd5 dn sr d4 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPd5 dn sr d4 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XNd1 dn q1 d1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNd2 d1 a VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNd2 d1 a VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 XNd4 dn fq d3 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XNd5 d3 sr VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
-* retimer: TSPC flop on CK, fq+ = NOR(dn, syncb); SYNC low clears it within a CK
-XPt1 t1 syncb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPt2 t2 dn t1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* retimer: TSPC flop on CK, fq+ = NOR(dn, syncb); SYNC low clears it within a CK; syncb and dn
+* PMOS wide so xr rises within CK's low half after dn falls, CK's own PMOS as before
+XPt1 t1 syncb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XPt2 t2 dn t1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XPt3 xr CK t2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNt1 xr dn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNt2 xr syncb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -186,86 +232,104 @@ XPt4 yr CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 XNt3 yr xr t3 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNt4 t3 CK VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * stage 3: fq drives the output stage, its keeper and dn
-XPt5 fq yr VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XPt5 fq yr VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XNt5 fq yr t4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNt6 t4 CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* keeper on fq: long devices, about a fifth of stage 3's drive, so stage 3 writes it in a few ps
+* keeper on fq: long devices, a tenth of stage 3's drive or less, so stage 3 writes it in a few ps
 XPh fq fqb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNh fq fqb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* output stage: fanout about 3 into a driver for the clock root and its wire (about 35 fF)
-XPo1 fqb fq VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XNo1 fqb fq VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XPo2 FCLK fqb VDD VDD sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
-XNo2 FCLK fqb VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
+* output stage: fanout 2 into a driver for the clock root and its wire (about 35 fF), CK to FCLK
+* within 0.65 CK at ss, 1.86 GHz
+XPo1 fqb fq VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XNo1 fqb fq VSS VSS sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+XPo2 FCLK fqb VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XNo2 FCLK fqb VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 
 * wire loads
-Cwa a VSS 2f
+Cwa a VSS 2.5f
 Cwa1 a1 VSS 1.4f
 Cwa2 a2 VSS 1.4f
 Cwa3 a3 VSS 1.4f
-Cwa4 a4 VSS 1f
+Cwa4 a4 VSS 1.1f
 Cwa5 a5 VSS 1.4f
-Cwa6 a6 VSS 1.1f
-Cwb b VSS 1.7f
+Cwb b VSS 2.4f
 Cwb1 b1 VSS 1.4f
 Cwb2 b2 VSS 0.9f
 Cwb3 b3 VSS 1.1f
 Cwb4 b4 VSS 0.9f
 Cwb5 b5 VSS 0.8f
-Cwb6 b6 VSS 1.1f
 Cwc1 c1 VSS 1.1f
 Cwc2 c2 VSS 1.5f
 Cwc3 c3 VSS 0.9f
-Cwc5 c5 VSS 0.9f
+Cwc5 c5 VSS 0.8f
 Cwc6 c6 VSS 1.1f
 Cwc7 c7 VSS 0.8f
-Cwd1 d1 VSS 0.9f
+Cwd1 d1 VSS 1f
 Cwd3 d3 VSS 0.9f
-Cwd4 d4 VSS 1.9f
-Cwdn dn VSS 2.4f
-Cwfq fq VSS 4f
-Cwfqb fqb VSS 5.9f
+Cwd4 d4 VSS 2.8f
+Cwdn dn VSS 2.8f
+Cwea1 ea1 VSS 0.6f
+Cwea2 ea2 VSS 1.1f
+Cwea3 ea3 VSS 0.6f
+Cweb1 eb1 VSS 0.6f
+Cweb2 eb2 VSS 1.1f
+Cweb3 eb3 VSS 0.6f
+Cwfq fq VSS 4.9f
+Cwfqb fqb VSS 7.3f
 Cwg1 g1 VSS 0.5f
 Cwg2 g2 VSS 0.9f
 Cwg3 g3 VSS 1f
-Cwh h VSS 3.9f
-Cwhb hb VSS 1.5f
-Cwj1 j1 VSS 3.2f
-Cwj1b j1b VSS 3.1f
-Cwj2 j2 VSS 2.2f
+Cwh h VSS 2.6f
+Cwhb hb VSS 1.2f
+Cwj1 j1 VSS 4f
+Cwj1b j1b VSS 1.3f
+Cwj2 j2 VSS 3.1f
+Cwjn jn VSS 2.1f
+Cwk1 k1 VSS 0.8f
+Cwk2 k2 VSS 1.4f
+Cwk3 k3 VSS 0.9f
+Cwk4 k4 VSS 0.5f
+Cwk5 k5 VSS 0.6f
+Cwka ka VSS 1.4f
+Cwkb kb VSS 1.4f
 Cwl1 l1 VSS 0.5f
 Cwl2 l2 VSS 0.6f
 Cwl3 l3 VSS 0.6f
-Cwm2 m2 VSS 1.3f
-Cwm3 m3 VSS 0.8f
-Cwm4 m4 VSS 1.3f
+Cwm2 m2 VSS 0.8f
+Cwm3 m3 VSS 0.9f
+Cwm4 m4 VSS 2f
 Cwm5 m5 VSS 2.1f
-Cwm6 m6 VSS 1.5f
+Cwm6 m6 VSS 2.1f
 Cwm7 m7 VSS 1.2f
-Cwm8 m8 VSS 0.9f
-Cwmcb mcb VSS 2.2f
+Cwm8 m8 VSS 1.2f
+Cwmcb mcb VSS 2.7f
 Cwpb pb VSS 5f
-Cwq1 q1 VSS 5.5f
-Cws1 s1 VSS 0.8f
-Cwsr sr VSS 1.8f
-Cwsyncb syncb VSS 3.3f
-Cwt1 t1 VSS 1.3f
-Cwt2 t2 VSS 0.9f
+Cwpc pc VSS 3.4f
+Cwq1 q1 VSS 6.1f
+Cws1 s1 VSS 0.9f
+Cwsr sr VSS 2.1f
+Cwsyncb syncb VSS 4.6f
+Cwt1 t1 VSS 1.9f
+Cwt2 t2 VSS 1.1f
 Cwt3 t3 VSS 1.6f
 Cwt4 t4 VSS 1.1f
 Cwx1 x1 VSS 1.4f
 Cwx2 x2 VSS 0.7f
 Cwxa xa VSS 1.6f
 Cwxb xb VSS 1.4f
+Cwxea xea VSS 1.2f
+Cwxeb xeb VSS 1.2f
 Cwxg xg VSS 1f
 Cwxr xr VSS 1.6f
 Cwy1 y1 VSS 2.9f
 Cwy2 y2 VSS 1.1f
 Cwya ya VSS 2.3f
 Cwyb yb VSS 1.6f
+Cwyea yea VSS 1.6f
+Cwyeb yeb VSS 1.4f
 Cwyg yg VSS 1.5f
-Cwyr yr VSS 2.2f
+Cwyr yr VSS 2.4f
 Cwz z VSS 1.8f
 .ends divider
