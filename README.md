@@ -26,9 +26,8 @@ REF_IN ─[refbuf]─ REF ─┬──────────► [pfd]─UP,DN�
 Figures at each corner (tt 1.80 V 25 °C, ss 1.71 V 125 °C, ff 1.89 V −40 °C). "blocks" is
 `signoff sim signoff/secal.toml blocks --corner C` by hand (signoff's ngspice settings, as in CI:
 the ring extracted from its layout, every other leaf in transistors from its schematic with
-junction areas and wire loads, then the model around the real RTL with those measurements), at ss
-and ff on commit c5383a4 and at tt on e268f56, which only runs the oscillator's sweep beside the
-other measurements. "ring" is the drawn ring's own configuration. "detector" is `signoff sim
+junction areas and wire loads, then the model around the real RTL with those measurements), at
+tt, ss and ff on commit d12bbd6, the divider with its decodes as flops. "ring" is the drawn ring's own configuration. "detector" is `signoff sim
 signoff/secal.toml detector --corner C --samples N` by hand. The sign-off run in CI (`make test`)
 measures every row again; its table is `build/signoff/secal/spec/table.md`. Unmet rows are marked
 **unmet**; each stands in `signoff/pending` with its reason.
@@ -38,13 +37,13 @@ measures every row again; its table is `build/signoff/secal/spec/table.md`. Unme
 | range_low: lowest band, code 0 | ≤ 500 MHz | 283.6 | 190.0 | 429.2 | blocks, the drawn ring extracted |
 | range_high: top band, full code | ≥ 800 MHz | 1202.2 | 929.8 | 1549.9 | blocks, the drawn ring extracted |
 | band_overlap | ≥ 25 % | 61.9 | 44.4 | 74.8 | blocks |
-| lock (model, worst of N = 10..16, 8 seeds) | ≤ 12 µs | 9.42 | 11.22 | 11.16 | blocks |
-| relock (model, 0 and ±2 % drift, judged to the end of the run) | ≤ 2 µs | 1.84 | **unmet**: 2.48 | 1.84 | blocks |
-| jitter_budget (ss, an estimate) | ≤ 15 ps | (3.65) | 5.15 | (4.54) | blocks (`model/budget.py`) |
-| jitter_model (ss; stretch ≤ 12) | ≤ 15 ps | (3.66) | 8.71 | (5.28) | blocks |
-| ref_spur (model) | ≤ −30 dBc | −73.6 | −71.8 | −65.0 | blocks |
-| bandwidth (model, worst N) | ≤ 5 MHz | 1.97 | 2.44 | 1.37 | blocks |
-| monitor_latency (model, ±1 %) | ≤ 512 cycles | 254 | 255 | 287 | blocks |
+| lock (model, worst of N = 10..16, 8 seeds) | ≤ 12 µs | 9.42 | 11.26 | 11.16 | blocks |
+| relock (model, 0 and ±2 % drift, judged to the end of the run) | ≤ 2 µs | 1.84 | **unmet**: 400 printed (one N = 16 run's phase reaches 106 ps after its lock at 2.44 µs; the other 167 runs 1.70 to 2.46) | 1.84 | blocks |
+| jitter_budget (ss, an estimate) | ≤ 15 ps | (3.65) | 5.12 | (4.73) | blocks (`model/budget.py`) |
+| jitter_model (ss; stretch ≤ 12) | ≤ 15 ps | (3.66) | 8.24 | (5.15) | blocks |
+| ref_spur (model) | ≤ −30 dBc | −73.6 | −57.9 | −68.0 | blocks |
+| bandwidth (model, worst N) | ≤ 5 MHz | 1.97 | 2.13 | 1.86 | blocks |
+| monitor_latency (model, ±1 %) | ≤ 512 cycles | 254 | 286 | 287 | blocks |
 | monitor_quiet (model, every locked run ≥ 20 µs armed) | 0 flags | 0 | 0 | 0 | blocks |
 | ring_ceiling (the drawn ring alone at its top, VR at VDD) | ≥ 800 MHz | 1340.7 | 1044.6 | 1704.2 | ring (`signoff run signoff/ring.toml`, SIGNOFF PASS: DRC 0, LVS match, ring.area_um2 5737.3, fault `band_plate_via` caught) |
 | static_phase_error (transistors, mismatch, both-sided search) | ≤ 80 ps | 7.81 (30 samples) | 11.56 (30 samples) | 5.94 (30 samples) | detector (CI's sign-off run) |
@@ -68,13 +67,13 @@ Other figures of the same runs (tt / ss / ff):
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| α_p at g = 1 over every lock and relock code (U normalised; ≥ 4 %) | 5.03 to 6.05 % | 5.28 to 6.34 % | 4.85 to 5.80 % | blocks (`alpha_p_pct_min`, `_max`) |
+| α_p at g = 1 over every lock and relock code (U normalised; ≥ 4 %) | 5.03 to 6.05 % | 5.28 to 6.44 % | 4.85 to 5.70 % | blocks (`alpha_p_pct_min`, `_max`) |
 | the PROP bank's worst dynamic charge over its static step, 10 / 20 ns halves, BBUP from the arbiter (≥ 0.8) | 0.875 / 0.938 | 0.844 / 0.922 | 0.900 / 0.950 | blocks (`dcr_dyn_ratio_min_10`, `_20`) |
 | smallest charge step across a carry of the PROP word (> 0) | 2.34 fC | 1.86 fC | 3.06 fC | blocks (`prop_carry_dq_min_fc`) |
-| settled gain (g_min 2^-10), loop gain G | 0.0037, 0.69 | 0.0063, 0.66 | 0.0034, 0.54 | blocks |
+| settled gain (g_min 2^-10), loop gain G | 0.0037, 0.69 | 0.0062, 0.68 | 0.0040, 0.58 | blocks |
 | PFD reset (≤ 0.6 ns at ss), least pulse (≥ 150 ps at ff) | 0.400 ns, 279 ps | 0.534 ns, 372 ps | 0.317 ns, 220 ps | blocks (`det.py`) |
 | refbuf delay (≤ 0.3 ns), added jitter (≤ 0.3 ps) | 0.225 ns, 0.111 ps | 0.222 ns, 0.154 ps | 0.223 ns, 0.106 ps | blocks (`det.py`, `noise.py`) |
-| divider and prescaler to 1.86 GHz, every N | yes (f_max 2.14 GHz) | **no**: 1.49 GHz | yes (2.14 GHz) | blocks (`div.py`; `divider_range`) |
+| divider and prescaler to 1.86 GHz, every N; CK to FCLK there | yes (f_max 2.14 GHz); 269 ps | yes (1.86 GHz); 345 ps | yes (2.14 GHz); 220 ps | blocks (`div.py`) |
 | the drawing's speed against the bare ring, top and bottom | 0.638, 0.870 | 0.649, 0.890 | 0.624, 0.841 | blocks (`drawn_factor_*`) |
 | the ring's white period jitter at 800 MHz | 0.21 ps | 0.25 ps | 0.20 ps | blocks (`noise.py`) |
 
@@ -97,7 +96,7 @@ docs/noise.md); detector search: `docs/img/det_search_tt.png` (`python3 benches/
 ring 5737.3 µm² (`signoff run signoff/ring.toml`; layout `docs/img/ring_layout.png`, `make
 layout-png`, docs/layout.md); the other analog blocks are not drawn. Band moves while locked go
 through the vernier, one sixteenth of a band at a time (docs/logic.md): the model's band-edge ramps
-at 0.005 %/µs lose lock in 1 of 4 at tt and 3 of 4 at ss, and in none at ff (`band_substeps` in
+at 0.005 %/µs lose lock in 1 of 4 at tt, 3 of 4 at ss and 1 of 4 at ff (`band_substeps` in
 signoff/pending).
 
 ## Running it

@@ -1,6 +1,6 @@
 # Divider and prescaler
 
-`cells/divider.spice` (124 MOSFETs) divides CK by N = 10 to 16 into FCLK, the PFD's FB and the
+`cells/divider.spice` (156 MOSFETs) divides CK by N = 10 to 16 into FCLK, the PFD's FB and the
 FCLK logic's clock. `cells/prescaler.spice` (38 MOSFETs) divides CK by 8 into PSC, the clock of the
 counters and the DCR code. Both are measured by `benches/measure/div.py`, and failed attempts are
 in `docs/failures.md`.
@@ -29,8 +29,8 @@ control is a raw bit of N, with no adder and no comparator.
 ```
 CK ─┬─[fa]─q1─[inv]─pb
     │   ▲  z          └─ clocks, on P's fall: [j1: TSPC] [j2: TSPC] ── y1 ──[h: TSPC ÷2]
-    ├─[fb]┘  z+ = q1·MC,  mcb = NOT(j1(N0 h + N4) + j2(N1 SYNC + N4))   (settled 2 CK ahead)
-    │                  a = j1·NOT h, b = j1·h                   (settled before q1 rises)
+    ├─[fb]┘  z+ = q1·MC,  mcb = NOT(N0 b + N4 j1 + j2(N1 SYNC + N4))   (settled 2 CK ahead)
+    │        q1─[inv]─pc─ clocks, on P's fall: [a: TSPC] [b: TSPC]   a = j1·NOT h, b = j1·h
     └─[retimer: TSPC, fq+ = NOR(dn, syncb)]─ fq ─[keeper]─[inv]─[inv]─ FCLK
                  dn = NOT(q1·a + fq·NAND(q1, b))
 ```
@@ -44,14 +44,19 @@ CK ─┬─[fa]─q1─[inv]─pb
   falls only when j1 is about to become 1.
 - **The retimer** is a CK-clocked TSPC flop. While P is high in a half's first cycle (q1·j1) fq
   loads NOT h, and otherwise it holds, so both FCLK edges come from CK one CK after the P edge that
-  starts a half. The decodes a and b change after P's fall and settle before q1 rises again, which
-  leaves the retimer's path at CK → q1 and two gates of two devices in series. After a ÷2 cycle
-  they have one CK and two gates for that, which sets f_max at ss.
+  starts a half. The retimer's path is CK → q1 and two gates of two devices in series.
+- **a and b** are TSPC flops clocked on P's fall too, from pc, a second inverter of q1 (so that
+  pb's load on the ÷2/3 core's one-CK path stays as it was). j1 becomes jn = NOT(j1 + (N2 + N4) j2)
+  and h toggles when jn = 1, so a+ = jn·h and b+ = jn·NOT h; the NANDs ka and kb of jn and h have
+  a whole P cycle to settle. a and b therefore change with j1, two gates after P's fall, and not
+  after j1, h, their inverters and a NOR. The low half's ÷3 term of MC takes b (= j1·h) for the
+  same reason. Before, the decodes took five gates after pb, which left no time at ss after a ÷2
+  cycle (`docs/failures.md`).
 - **The output stage.** fq floats for half of every CK cycle and for as long as CK stops, so a
   keeper of long devices holds it. Two inverters take FCLK out of the cell (fanout about 3, then a
   3.4/1.7 µm driver) for the load below.
 - **SYNC low** holds the state of a high half's first cycle just after P fell: q1 low, j1 j2 = 01,
-  h = 0, fb loading MC = N4 (the ÷3 decision of that cycle), fq cleared. The first half after SYNC
+  h = 0, a = b = 0, fb loading MC = N4 (the ÷3 decision of that cycle), fq cleared. The first half after SYNC
   rises is therefore a high half with FCLK low, and FCLK first rises at the start of the next high
   half. CK must run for two cycles while SYNC is low, as the wake order gives.
 
@@ -69,12 +74,19 @@ in restart, with SYNC low).
 - fa's four-PMOS stack (z, q1, syncb, CK) is 1.26 µm because it must precharge within half a CK.
 - q1 drives about seven gates (fa, pb, sr, dn), so fa's third stage is 1.68/1.1 µm; pb drives fb
   and the counter's clocks, so its inverter is 1.68/0.84 µm.
-- The decodes a and b are NORs with 1.26 µm PMOS, because their rise is the edge that must come
-  before q1's.
+- The flops a and b: stage 3 of a 1.26/0.42 µm, of b 0.84/0.42 µm; pc's inverter 0.55/0.42 µm, so
+  that q1 carries one small gate more.
+- FCLK's fall at ss −40 °C: dn rises through the PMOS of a and sr (1.68 µm each) after sr falls
+  (NMOS of b 1.1 µm); FCLK's rise: dn falls through q1 and a (a's NMOS 1.1 µm) and xr rises
+  through the retimer's syncb and dn PMOS (1.68 and 1.26 µm; the CK PMOS stays 1 µm).
+- The syncb inverter (1.26/0.84 µm) also holds a and b. In mcb the SYNC NMOS sits next to the
+  node above it, whose stack below is already discharged when SYNC rises.
 - The retimer's second stage (NMOS 1.26 µm) is stronger than its third (0.84 µm), which keeps
   fq's dip small while it stays high across CK edges.
-- The keepers are 0.42/0.5 µm PMOS and 0.42/1 µm NMOS, about a fifth of the stage that writes
+- The keepers are 0.42/0.5 µm PMOS and 0.42/1 µm NMOS, a fifth or less of the stage that writes
   the node.
+- The output stage: fq (stage 3's PMOS 1.68 µm) into 2.1/1.05 µm, then a 4.2/2.1 µm driver, so
+  CK to FCLK is 345 ps at ss at 1.86 GHz (0.65 CK; the bench allows 0.75).
 - P-rate logic is 0.42 to 0.84 µm.
 
 ## Prescaler
@@ -126,60 +138,58 @@ when F_RANGE passes and 1.49 GHz when it does not. Transient with trap, maximum 
 
 ## Figures
 
-`python3 benches/measure/div.py --corner C --jobs 2 --dir build/div/final`, schematic with
-junction areas and wire loads:
+`python3 benches/measure/div.py --corner C --jobs 1` (four corners at once; ss_cold beside three
+blocks runs), schematic with junction areas and wire loads, on the cell with the flops a and b:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| div_ok (0.3, 0.8 and 1.86 GHz, every N) | 1 | 0 | 1 |
-| div_fail_count | 0 | 7 (all at 1.86 GHz) | 0 |
-| f_max_ghz (highest tested that works) | ≥ 2.14 | 1.49 | ≥ 2.14 |
-| p_div_mw at 0.8 GHz, N = 16 | 0.117 | 0.109 | 0.127 |
+| div_ok (0.3, 0.8 and 1.86 GHz, every N) | 1 | 1 | 1 |
+| div_fail_count | 0 | 0 | 0 |
+| f_max_ghz (highest tested that works) | ≥ 2.14 | 1.86 (2.14 fails) | ≥ 2.14 |
+| p_div_mw at 0.8 GHz, N = 16 | 0.138 | 0.129 | 0.150 |
 | p_psc_mw at 0.8 GHz | 0.053 | 0.049 | 0.058 |
-| ck_cin_ff (CK charge a cycle / VDD, both cells) | 26.1 | 20.8 | 24.3 |
-| tcq_fclk_ps (CK pin to FCLK pin at 1.86 GHz, worst N) | 321 | fails there | 264 |
-| fclk_edge_ps / psc_edge_ps (20 to 80 %, 0.8 GHz) | 94 / 106 | 112 / 134 | 81 / 92 |
-| fclk_dip_v (worst passing N) | 0.001 | 0.0003 | 0.0005 |
-| wall time, two jobs, machine shared | 302 s | 272 s | 315 s |
+| ck_cin_ff (CK charge a cycle / VDD, both cells) | 26.0 | 20.8 | 23.7 |
+| tcq_fclk_ps (CK pin to FCLK pin at 1.86 GHz, worst N) | 269 | 345 | 220 |
+| fclk_edge_ps / psc_edge_ps (20 to 80 %, 0.8 GHz) | 75 / 106 | 90 / 134 | 67 / 92 |
+| fclk_dip_v (worst passing N) | 0.0006 | 0.0025 | 0.0004 |
+| wall time, one job | 44 s | 42 s | 52 s |
 
 f_max is tested at one more frequency with N = 10, 11, 15 and 16: 2.14 GHz when 1.86 GHz passes
 ("≥ 2.14" is the highest point tried) and 1.49 GHz when it does not.
 
-- At ss the divider works to 1.49 GHz, against the ss ring's top band of 920 MHz extracted (1.2
-  times it is 1.10 GHz). The architecture's row, 1.2 times the ff top band at every corner, asks
-  for 1.86 GHz there, which is not met, so it stays a listed case. At 1.86 GHz the counter and the
-  prescaler still run. N = 10 and 11 count correctly but their first rise comes 0.77 CK after
-  edge N, past the check's 0.75 CK. For N = 12 to 16 the cycle before a half's first is a ÷2, so
-  a and b have one CK and two gates from P's fall to settle, and the retimer misses the fall.
+- The cell before the flops a and b worked to 1.49 GHz at ss: for N = 12 to 16 the cycle before
+  a half's first is a ÷2, and the decodes a and b, five gates after P's fall, missed FCLK's fall.
+  With the flops, three more sizes were needed at ss (`docs/failures.md`): the low half's ÷3 term
+  of MC from b, FCLK's output stage (CK to FCLK was 0.78 CK at 1.86 GHz), and pb's load kept off
+  the flops.
 - tcq includes the CK buffer copy and the two output inverters into about 35 fF. It is a fixed
   delay in the feedback path, which the loop takes up.
-- Power stays far inside the budgets (divider 1 mW, prescaler 0.7 mW). The CK input charge rose
-  from 17 to 26 fF at tt with the junction areas; it is paid by the ring's buffer.
+- Power stays far inside the budgets (divider 1 mW, prescaler 0.7 mW). The CK input charge is
+  the cell's before the flops within 0.1 fF (the flops are not on CK); it is paid by the ring's
+  buffer.
 
 ## Crossings
 
-`python3 benches/measure/div.py --corner C --jobs 2 --dir build/div/final` at the crossings of
-`benches/corners.py`:
+`python3 benches/measure/div.py --corner C --jobs 1` at the crossings of `benches/corners.py`, on
+the cell with the flops a and b:
 
 | figure | ss_cold | ff_hot | tt_rc_high | tt_rc_low |
 |---|---|---|---|---|
 | div_ok (0.3, 0.8 and 1.86 GHz, every N) | 0 | 1 | 1 | 1 |
-| div_fail_count | 10 (all at 1.86 GHz) | 0 | 0 | 0 |
+| div_fail_count | 6 (all at 1.86 GHz: the first rise one CK late) | 0 | 0 | 0 |
 | f_max_ghz (highest tested that works) | 1.49 | ≥ 2.14 | ≥ 2.14 | ≥ 2.14 |
-| p_div_mw at 0.8 GHz, N = 16 | 0.100 | 0.114 | 0.117 | 0.117 |
-| ck_cin_ff | 21.1 | 21.2 | 26.1 | 26.1 |
-| tcq_fclk_ps at 1.86 GHz | fails there | 295 | 321 | 321 |
-| fclk_edge_ps / psc_edge_ps | 110 / 129 | 94 / 109 | 94 / 106 | 94 / 106 |
-| wall time, two jobs | 293 s | 253 s | 249 s | 220 s |
+| p_div_mw at 0.8 GHz, N = 16 | 0.119 | 0.135 | 0.138 | 0.138 |
+| ck_cin_ff | 21.6 | 21.1 | 26.0 | 26.0 |
+| tcq_fclk_ps at 1.86 GHz | 375 (N = 16, the one that passes) | 255 | 269 | 269 |
+| fclk_edge_ps / psc_edge_ps | 91 / 129 | 76 / 109 | 75 / 106 | 75 / 106 |
 
-- ss_cold (ss, -40 °C, 1.71 V) is the divider's slowest case: the same 1.86 GHz miss as ss, and
-  it works at 1.49 GHz. Before fa's third stage, pb's inverter and the decode's pull-ups were
-  widened it failed at 1.49 GHz for N = 15 and 16 (`docs/failures.md`); that was mended and tt,
-  ss and ff run again (the table above). The 1.86 GHz miss at ss and ss_cold is kept as a listed
-  case.
+- ss_cold (ss, −40 °C, 1.71 V) is the divider's slowest case. At 1.86 GHz every N counts its
+  periods and highs correctly, but for N = 10 to 15 the first FCLK rise comes one CK late: the
+  bench's SYNC leads edge 1 by 0.7 CK (376 ps), less than the cell's SYNC setup there (SYNC setup,
+  below). At 1.49 GHz everything passes. The case stays listed (`divider_range`).
 - ff_hot passes everywhere.
 - The divider and prescaler hold no kit resistor or capacitor, so tt_rc_high and tt_rc_low give
-  the tt figures exactly.
+  the tt figures exactly (not run again on this cell).
 
 ## CK's load in the ring benches
 
@@ -233,14 +243,20 @@ pin's edge), each with a CK buffer copy and the load of the bench:
 
 | corner, N, CK | first rise after edge N when SYNC leads by | after edge N + 1 when it leads by | after the start |
 |---|---|---|---|
-| tt, 11, 1.86 GHz | ≥ 260 ps | ≤ 240 ps | correct at all 14 leads, 0 to 500 ps |
-| ss, 11, 1.2 GHz | ≥ 320 ps | ≤ 260 ps | correct at all 14 leads, 0 to 620 ps |
+| tt, 11, 1.86 GHz | ≥ 250 ps | ≤ 240 ps | correct at all 20 leads, 0 to 520 ps (steps of 10 ps from 200 to 280) |
+| ss, 11, 1.86 GHz | none up to 530 ps | 0 to 530 ps | correct at all 21 leads, 0 to 530 ps (steps of 10 ps from 450 to 530) |
+| ss_cold, 11, 1.86 GHz | 480 ps | 360 to 390 ps | **wrong** from 400 to 470 ps: first rise after edge N − 1 (N − 2 at 470), the first high half a CK short (leads 360 to 480 ps swept on this cell) |
+| ss_cold, 11, 1.2 GHz | ≥ 360 ps | ≤ 300 ps | correct at all 14 leads, 0 to 780 ps |
 
-So t_su ≤ 0.32 ns, the number that defines edge 1 (0.18 ns before the junction areas). SYNC
-releases fa through syncb, whose fall must precharge xa through the four-PMOS stack while CK is
-low. The loop's SYNC is asynchronous to CK anyway, so t_su only decides between edge N and N + 1
-for a SYNC that lands within about 0.3 ns of a CK edge. The bench's own SYNC leads by 0.7 CK.
-ff and N = 16 were not swept.
+On the cell with the flops a and b. Before them, tt at 1.86 GHz and ss at 1.2 GHz started correctly
+at every lead with t_su ≤ 0.32 ns (0.18 ns before the junction areas). SYNC releases fa through
+syncb, whose fall must precharge xa through the four-PMOS stack while CK is low. At ss_cold and
+1.86 GHz, a syncb that falls in CK's high half leaves xa half charged: q1 rises 0.50 CK after the
+edge instead of 0.37, pb falls too late for fb to take the first cycle's ÷3, and the first high
+half is a CK short (traced on the 400 ps lead). That crossing is listed
+(`crossing_ss_cold_divider`); at 1.2 GHz, 1.2 times the ss_cold ring's top, every lead starts
+correctly. The loop's SYNC is asynchronous to CK anyway, so t_su only decides between edge N and
+N + 1. The bench's own SYNC leads by 0.7 CK. ff and N = 16 were not swept.
 
 ## Not done
 

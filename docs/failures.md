@@ -904,15 +904,46 @@
 - **Fix:** the unused inverter removed, fa's third stage 1.68/1.1 µm, pb's inverter 1.68/0.84 µm,
   the NORs' PMOS 1.26 µm. ss_cold then works at 1.49 GHz for every N tested.
 
-## Divider: 1.86 GHz at ss and ss_cold is missed (listed)
+## Divider: 1.86 GHz at ss and ss_cold was missed
 - **What failed:** at 1.86 GHz (1.2 times the ff top band, the architecture's row at every
-  corner) N = 12 to 16 never fall at ss and ss_cold, and N = 10 and 11 rise 0.77 CK after edge N
+  corner) N = 12 to 16 never fell at ss and ss_cold, and N = 10 and 11 rose 0.77 CK after edge N
   at ss (the check allows 0.75).
-- **Cause:** the same one-CK path from P's fall to a and b after a ÷2 cycle, and a glitch on b
-  when j1 rises a gate before h falls.
-- **Fix:** none kept. Both corners work at 1.49 GHz, against 1.10 GHz for 1.2 times the ss
-  ring's own top band (920 MHz extracted). Clocking the retimer's enable from the cycle before
-  (a shift of two or three CK) would remove the path; it was not tried.
+- **Cause:** the same one-CK path from P's fall to a and b after a ÷2 cycle (pb, y1, j1 and h,
+  j1b and hb, a NOR), and a glitch on b when j1 rose a gate before h fell.
+- **Fix:** a and b as TSPC flops on P's fall beside j1, from a+ = jn·h and b+ = jn·NOT h (jn is
+  j1's next value), so they change with j1. The four notes below are the steps on the way; ss then
+  works at 1.86 GHz for every N, and ss_cold counts correctly there (its first rise is listed).
+
+## Divider: the flops a and b on pb lost ÷3 cycles at ss, 1.86 GHz
+- **What failed:** with the flops clocked from pb, N = 13 and 15 came out a CK short and N = 10,
+  14 rose a CK early.
+- **Cause:** the flops' clocked devices raised pb's wire load from 5 to 9 fF, and pb is on the
+  ÷2/3 core's one-CK path (CK → q1 → pb → fb's first stage).
+- **Fix:** the flops take pc, their own inverter of q1 (0.55/0.42 µm, so q1 carries one small gate).
+
+## Divider: the low half's ÷3 waited for h and a three-high stack
+- **What failed:** N = 13 still lost the ÷3 of its low half's first cycle at ss, 1.86 GHz.
+- **Cause:** MC's term j1·N0·h pulled mcb down through three 0.65 µm NMOS in series after h, which
+  settles two gates after y1: mcb fell 0.42 CK before fb sampled it.
+- **Fix:** the term is N0·b: b (= j1·h) comes from its flop two gates after P's fall, through two
+  NMOS in series.
+
+## Divider: CK to FCLK took 0.78 CK at ss, 1.86 GHz
+- **What failed:** every N counted correctly but the first rise came 0.78 CK after edge N.
+- **Cause:** fqb fell 140 ps after fq through a 0.65 µm NMOS into the 5.1 µm driver, its keeper
+  and 6 fF of wire.
+- **Fix:** stage 3's PMOS 1.68 µm, the first output inverter 2.1/1.05 µm, the driver 4.2/2.1 µm:
+  345 ps (0.65 CK).
+
+## Divider: FCLK's rise and fall missed at ss −40 °C, 1.86 GHz
+- **What failed:** at ss_cold FCLK rose once and never fell; with the fall mended, ÷3 cycles were
+  lost again.
+- **Cause:** xr rose after CK's edge through the retimer's 1 µm PMOS stack once dn fell, and dn
+  rose after sr fell through two 0.84 µm PMOS; widening dn's and sr's gates on q1 then slowed q1,
+  the core's first node.
+- **Fix:** the retimer's syncb and dn PMOS 1.68 and 1.26 µm, dn's PMOS of a and sr 1.68 µm, the
+  NMOS of a and b 1.1 µm, every gate on q1 at its earlier size. ss_cold then counts correctly at
+  1.86 GHz; its first rise after SYNC is a CK late (listed).
 
 ## div.py: one deck a divider with the chip's loads took 531 s at tt
 - **What failed:** with the CK buffer copy, the prescaler beside every divider and the clock-root
@@ -946,3 +977,12 @@
 - Cause: a spawned process hands its start method on to the pools it creates, so the sweep's
   workers started afresh and missed the load that the process had measured first.
 - Fix: the sweep's process sets fork for its own pools (it has one thread there).
+
+## Model at ss: a relock's phase reached 106 ps after the divider's change
+- **What failed:** with the divider whose decodes are flops (blocks at ss, d12bbd6), one relock of
+  168 (N = 16, seed 6, +2 % drift) locked at 2.438 µs and its phase later reached 106 ps, so
+  `relock` prints 400 (no relock by the definition); `bad_relock` went from 0 to 31 at ss.
+- **Cause:** not found. The new cell moved CK's held-cell load at ss by 0.06 fF (15.48 to
+  15.54 fF), which moved the oscillator table by a few ppm; the ss relocks land on band 14 near
+  fine code 29, close to where the walk starts, and their outcome changes with such a shift.
+- **Fix:** none; `relock` stays open with the figure (four attempts recorded).

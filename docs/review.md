@@ -79,12 +79,12 @@ row again.
 | F24 the logic is five times the field's size | the flow bench | 25,008 cells after Yosys (the twelve-leg word and U's table added about 500) | open: `flow_not_in_signoff`, `flow_bench_time`, the logic rows |
 | F25 the proportional bank's dynamic weights are not binary | `cells/dcr.spice`: twelve legs, each leg of one unit cell (a minimum NAND2 and one unit device) copied 2^(k−4) times behind the DCR's own BBUP buffer, the four sub-unit legs as dividers with the switch at the supply side; `benches/measure/dcr.py` (in blocks): BBUP from the arbiter's own buffers toggling every 10 ns and every 20 ns, every single leg, both words of every carry and the full word; the model takes each leg's measured weight; fault `dcr_small_legs_inverted` | `dcr_dyn_ratio_min` (10 / 20 ns halves) 0.875 / 0.938 at tt, 0.844 / 0.922 at ss, 0.900 / 0.950 at ff; `prop_carry_dq_min_fc` 2.34 / 1.86 / 3.06 fC, positive at every carry (tt / ss / ff, blocks by hand); at every crossing 0.843 or more and 1.72 fC or more (docs/osc.md) | built, met |
 | F26 leaves without junction areas, benches with ideal drivers and loads | every MOSFET of refbuf, pfd, arbiter, retimer, dcr, divider and prescaler carries ad, as, pd, ps; wire loads at 0.55 of each net's device capacitance with junctions; the block benches drive every clock and data input through a stated source impedance and load each block with its next stage (docs/det.md, docs/div.md, docs/osc.md); the ring's benches carry the held divider's and prescaler's load measured at the corner, checked against the cells at one point | PFD reset 0.534 ns at ss (≤ 0.6), least pulse 220 ps at ff (≥ 150), refbuf delay 0.222 ns (≤ 0.3), R3 at every corner (`python3 benches/measure/det.py --corner C`); the arbiter's mutex moved to LVT and a ratioed latch, the refbuf's input pair to LVT (docs/failures.md); every row of blocks measured again at tt, ss, ff | built |
-| F27 FCLK and PSC straight from floating TSPC nodes | `cells/divider.spice`, `cells/prescaler.spice`: a keeper and two inverters to each output, sized for a clkbuf_16 pin and 100 µm of wire; `div.py` drives CK through the ring buffer's last stages and loads FCLK and PSC as the logic does | div_ok at tt and ff (f_max 2.14 GHz and more); at ss 1.49 GHz against the architecture's 1.86 | built; the range at ss open (`divider_range`) |
+| F27 FCLK and PSC straight from floating TSPC nodes | `cells/divider.spice`, `cells/prescaler.spice`: a keeper and two inverters to each output, sized for a clkbuf_16 pin and 100 µm of wire; the divider's decodes a and b as flops on P's fall beside j1, so the retimer's inputs settle two gates after P's fall; `div.py` drives CK through the ring buffer's last stages and loads FCLK and PSC as the logic does | div_ok at tt, ss and ff (f_max ≥ 2.14 / 1.86 / ≥ 2.14 GHz; CK to FCLK 269 / 345 / 220 ps at 1.86 GHz); ss_cold at 1.86 GHz counts correctly with its first rise a CK late | built, met at the three corners; the ss_cold start listed (`crossing_ss_cold_divider`) |
 | F28 two faults, both in the logic | four `[[fault]]` entries: R2's (`r2_clocked_prop`, row `jitter_model`), `dcr_small_legs_inverted` (row `jitter_model` at ss, through the model), `pfd_fb_eval_length` (row `static_phase_error`) in `signoff/secal.toml`, `band_plate_via` (LVS) in `signoff/ring.toml`; R1's patch kept by hand (`tests/faults/r1_no_transfer.md`) | `pfd_fb_eval_length` by hand: spe 140 to 226 ps at tt, ss, ff (8 samples); `band_plate_via`: caught by LVS, SIGNOFF PASS; `dcr_small_legs_inverted` by hand at ss (`signoff sim … blocks --corner ss` on a patched copy): the loop never locks, `rj_model_ps` 1000 (caught) | built |
-| F29 a met row moved to pending, stale figures | bandwidth met again; relock and cold lock judged to the end of a run that goes on at least 30 µs after the wake (`model/run.py`) | bandwidth 1.97 / 2.44 / 1.37 MHz (blocks by hand); relock 1.838 / 2.478 / 1.838 µs | bandwidth met; relock open (`secal:spec:relock`, four attempts) |
+| F29 a met row moved to pending, stale figures | bandwidth met again; relock and cold lock judged to the end of a run that goes on at least 30 µs after the wake (`model/run.py`) | bandwidth 1.97 / 2.13 / 1.86 MHz (blocks by hand on d12bbd6); relock 1.838 / 400 (one run of 168 whose phase reaches 106 ps after its lock; 2.478 on the divider before) / 1.838 µs | bandwidth met; relock open (`secal:spec:relock`, four attempts) |
 | F30 the specification's own tests, the crossings, stby | `make crossings` (`benches/crossings.py`): each block's shortest bench at ss −40 °C, ff 125 °C 1.71 V, the kit's R and C high and low at tt | tables in docs/det.md, docs/div.md, docs/osc.md; the divider at ss_cold and R3 at ss_cold with 150 ps pulses miss and are listed | crossings built; the tests and `stby_sync` open |
 | F31 the transistor run cannot start in lock through a wake | start by initial state | not built | open (`loop_count`) |
-| F32 ten PROP legs cannot span α_p ≥ 4 % and resolve the settled step | twelve legs (1/16 to 128 units); U normalised at each lock from a table on the integrator's code segment (a shift and a 3-bit mantissa), set from the measured rings; `alpha_p_pct_min/max` over every cold lock's and relock's code (blocks) | α_p 5.03 to 6.05 / 5.28 to 6.34 / 4.85 to 5.80 % (blocks by hand); g_min 2^-10 leaves a settled PROP word of 1 to 4 at ss, N = 16 | built, met |
+| F32 ten PROP legs cannot span α_p ≥ 4 % and resolve the settled step | twelve legs (1/16 to 128 units); U normalised at each lock from a table on the integrator's code segment (a shift and a 3-bit mantissa), set from the measured rings; `alpha_p_pct_min/max` over every cold lock's and relock's code (blocks) | α_p 5.03 to 6.05 / 5.28 to 6.44 / 4.85 to 5.70 % (blocks by hand on d12bbd6); g_min 2^-10 leaves a settled PROP word of 1 to 4 at ss, N = 16 | built, met |
 | F33 the first vernier sub-step of a walk leaves ±100 ps | walk gains 2^-4 and 2^-5 (about 0.3 and 0.16 % of f at every code with U normalised); the model's band-edge ramps | tt loses 1 of 4 ramps (112 ps), ss 3 of 4 (110 ps), ff none (88 ps) | open (`band_substeps`) |
 | F34 a floor on the integral path's gain breaks the bandwidth | no floor in the settled state; g_min 2^-10 | bandwidth met at every corner (F29 row) | built in part: the transfers at the dynamic weights repeated to 1/16 LSB are open with F22 |
 | F35 "each limit-cycle state" has no bound at g_min | the comparison's states | not built | open (`model_agreement`) |
