@@ -92,7 +92,7 @@ With the m = 1 refbuf the same bench gave refbuf 0.62 / 0.57 / 0.48 ps and detec
 
 `python3 model/plot_noise.py --noise build/secal/ss/noise.json --model
 build/secal/ss/model/figures.json --out docs/img/phase_noise_ss.png` (matplotlib, installed with
-pip for this session).
+pip; CI does not draw it).
 
 The model's jitter at ss against its noise sources (`python3 model/run.py --osc
 build/secal/ss/osc.json --det build/secal/ss/det.json --corner ss --scenarios jitter` with
