@@ -53,8 +53,8 @@ CK ─┬─[fa]─q1─[inv]─pb
   same reason. Before, the decodes took five gates after pb, which left no time at ss after a ÷2
   cycle (`docs/failures.md`).
 - **The output stage.** fq floats for half of every CK cycle and for as long as CK stops, so a
-  keeper of long devices holds it. Two inverters take FCLK out of the cell (fanout about 3, then a
-  3.4/1.7 µm driver) for the load below.
+  keeper of long devices holds it. Two inverters take FCLK out of the cell (fanout 2, then a
+  4.2/2.1 µm driver) for the load below.
 - **SYNC low** holds the state of a high half's first cycle just after P fell: q1 low, j1 j2 = 01,
   h = 0, a = b = 0, fb loading MC = N4 (the ÷3 decision of that cycle), fq cleared. The first half after SYNC
   rises is therefore a high half with FCLK low, and FCLK first rises at the start of the next high
@@ -159,14 +159,15 @@ f_max is tested at one more frequency with N = 10, 11, 15 and 16: 2.14 GHz when 
 
 - The cell before the flops a and b worked to 1.49 GHz at ss: for N = 12 to 16 the cycle before
   a half's first is a ÷2, and the decodes a and b, five gates after P's fall, missed FCLK's fall.
-  With the flops, three more sizes were needed at ss (`docs/failures.md`): the low half's ÷3 term
+  With the flops, three more changes were needed at ss (`docs/failures.md`): the low half's ÷3 term
   of MC from b, FCLK's output stage (CK to FCLK was 0.78 CK at 1.86 GHz), and pb's load kept off
   the flops.
 - tcq includes the CK buffer copy and the two output inverters into about 35 fF. It is a fixed
   delay in the feedback path, which the loop takes up.
-- Power stays far inside the budgets (divider 1 mW, prescaler 0.7 mW). The CK input charge is
-  the cell's before the flops within 0.1 fF (the flops are not on CK); it is paid by the ring's
-  buffer.
+- Power stays far inside the budgets (divider 1 mW, prescaler 0.7 mW). The CK input charge moved
+  from 26.1 / 20.8 / 24.2 fF to 26.0 / 20.7 / 23.7 fF at tt / ss / ff (CI's blocks runs before and
+  after; the flops are not on CK, the retimer's stack above its CK device is wider); it is paid by
+  the ring's buffer.
 
 ## Crossings
 
