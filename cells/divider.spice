@@ -12,8 +12,8 @@
 * settle. h (1 in a low half) is a negative-edge TSPC /2 clocked by y1, the precharged node of j1,
 * which falls only when j1 is about to become 1. Two flops beside j1, clocked on P's fall too, give
 * a = j1*NOT h and b = j1*h, the first cycle of a high and of a low half. A CK-clocked TSPC flop
-* loads NOT h into fq while q1 is high in a half's first cycle and holds otherwise, so both FCLK edges come from CK, one CK
-* after the P edge that starts a half.
+* loads NOT h into fq while q1 is high in a half's first cycle and holds otherwise, so both FCLK
+* edges come from CK, one CK after the P edge that starts a half.
 * fq floats for half of every CK cycle and for as long as CK stops, so a keeper holds it and two
 * inverters take FCLK out of the cell, sized for the logic's clock root and its routed wire.
 *
@@ -131,7 +131,8 @@ XNg5 h syncb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 
 * mcb = NOT(N0*b + N4*j1 + j2*(N1*SYNC + N4)), static AOI at P rate; b = j1*h comes from its flop
 * with j1, so the low half's first /3 does not wait for h and a three-high stack
-* the held state (j1 j2 = 01, b = 0) gives MC = N4, which fb loads: the /3 decision of the gated cycle a
+* the held state (j1 j2 = 01, b = 0) gives MC = N4, which fb loads: the /3 decision of the gated
+* cycle a
 XPm1 m6 b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPm2 m6 N0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPm3 m5 j1 m6 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -159,7 +160,8 @@ XPv2 j1b j1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XNv2 j1b j1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * a and b are flops on P's fall beside j1, so they change with j1 and not after j1, h and a NOR:
 * j1+ = jn = NOT(j1 + (N2+N4)*j2), and h toggles when jn = 1, so a+ = jn*h and b+ = jn*hb;
-* ka, kb = NAND(jn, h), NAND(jn, hb) have a whole P cycle to settle
+* ka, kb = NAND(jn, h), NAND(jn, hb) have a whole P cycle to settle; jn is a static copy of x1,
+* j1's first stage, which is valid only while P is high
 XNn1 jn j1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNn2 jn j2 k1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNn3 k1 N2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
