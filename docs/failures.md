@@ -916,20 +916,23 @@
 
 ## Divider: the flops a and b on pb lost ÷3 cycles at ss, 1.86 GHz
 - **What failed:** with the flops clocked from pb, N = 13 and 15 came out a CK short and N = 10,
-  14 rose a CK early.
+  14 rose a CK early (`python3 benches/measure/div.py --corner ss`, and its 1.86 GHz deck run
+  again with the divider's nodes saved, for every note below).
 - **Cause:** the flops' clocked devices raised pb's wire load from 5 to 9 fF, and pb is on the
   ÷2/3 core's one-CK path (CK → q1 → pb → fb's first stage).
 - **Fix:** the flops take pc, their own inverter of q1 (0.55/0.42 µm, so q1 carries one small gate).
 
 ## Divider: the low half's ÷3 waited for h and a three-high stack
-- **What failed:** N = 13 still lost the ÷3 of its low half's first cycle at ss, 1.86 GHz.
+- **What failed:** N = 13 still lost the ÷3 of its low half's first cycle at ss, 1.86 GHz
+  (`div.py --corner ss`).
 - **Cause:** MC's term j1·N0·h pulled mcb down through three 0.65 µm NMOS in series after h, which
   settles two gates after y1: mcb fell 0.42 CK before fb sampled it.
 - **Fix:** the term is N0·b: b (= j1·h) comes from its flop two gates after P's fall, through two
   NMOS in series.
 
 ## Divider: CK to FCLK took 0.78 CK at ss, 1.86 GHz
-- **What failed:** every N counted correctly but the first rise came 0.78 CK after edge N.
+- **What failed:** every N counted correctly but the first rise came 0.78 CK after edge N
+  (`div.py --corner ss`).
 - **Cause:** fqb fell 140 ps after fq through a 0.65 µm NMOS into the 5.1 µm driver, its keeper
   and 6 fF of wire.
 - **Fix:** stage 3's PMOS 1.68 µm, the first output inverter 2.1/1.05 µm, the driver 4.2/2.1 µm:
@@ -937,7 +940,7 @@
 
 ## Divider: FCLK's rise and fall missed at ss −40 °C, 1.86 GHz
 - **What failed:** at ss_cold FCLK rose once and never fell; with the fall mended, ÷3 cycles were
-  lost again.
+  lost again (`div.py --corner ss_cold`).
 - **Cause:** xr rose after CK's edge through the retimer's 1 µm PMOS stack once dn fell, and dn
   rose after sr fell through two 0.84 µm PMOS; widening dn's and sr's gates on q1 then slowed q1,
   the core's first node.
