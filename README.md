@@ -52,17 +52,17 @@ measures every row again; its table is `build/signoff/secal/spec/table.md`. Unme
 | logic_tests | 0 failures | 0 of 27 | | | `python3 tests/run_logic.py` |
 | logic flow rows (slack, DRC, LVS, power) | | by hand on an earlier logic, not in CI (about 2 hours): setup **unmet** −27.4 ns, hold 0.085 ns, DRC **unmet** 199, LVS 0, power 9.07 mW | | | `python3 flow/run.py` (docs/flow.md) |
 
-Figures in brackets are printed at corners where the row is not judged. CI's sign-off run (`bash
-.ci/run` on a fresh clone of commit c79f1ef with `../shared` beside it, empty HOME) gave the same
-figures as the runs by hand above, and the detector's at 30 samples a corner:
+Figures in brackets are printed at corners where the row is not judged. CI's sign-off run
+(`CI=true bash .ci/run` on a fresh clone of commit 5b29e44 with `../shared` beside it, empty HOME)
+gave the same figures as the runs by hand above, and the detector's at 30 samples a corner:
 `signoff run signoff/ring.toml` SIGNOFF PASS (DRC, LVS, extraction, ring_ceiling, fault
 `band_plate_via` caught), `signoff run signoff/secal.toml` SIGNOFF OPEN with its three faults
 caught (`r2_clocked_prop` and `dcr_small_legs_inverted` on row jitter_model at ss, where the model
 never locks; `pfd_fb_eval_length` on row static_phase_error, 97.8 to 232.2 ps), exit 0, in 40
-minutes (bench blocks 17.7 minutes a corner at most, three corners at once; the loop bench stopped
-at its 30 minutes; the faults 7.2 minutes). The run before it, on f99c29b (the divider before its
-decodes became flops), ended the same way in 39 minutes. Later commits change docs, the README and
-the reason texts of `signoff/pending` only.
+minutes (bench blocks 17.9 minutes a corner at most, three corners at once; the loop bench stopped
+at its 30 minutes; the faults 7.3 minutes). The run on c79f1ef gave the same figures in 40
+minutes, and the one on f99c29b (the divider before its decodes became flops) ended the same way
+in 39. Later commits change the README and the reason texts of `signoff/pending` only.
 
 Other figures of the same runs (tt / ss / ff):
 
