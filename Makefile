@@ -8,7 +8,9 @@
 #                     wall times; both verdicts are printed, and either failing fails the target
 #   make layout       the ring's GDS (layout/ring.py -> build/layout/ring.gds), which every
 #                     configuration extracts; make layout-png redraws docs/img/ring_layout.png
-#   make loop         the whole transistor loop at one corner (CORNER=tt)
+#   make loop         bench loop at one corner (CORNER=tt)
+#   make loop-cold    the whole transistor loop's cold start at one corner, outside CI (hours a
+#                     corner): benches/secal.py cold in build/loop-cold/CORNER, schematic ring
 #   make detector     the detector deck under mismatch at one corner
 #   make logic        the RTL's own tests
 #   make model        the model alone on its synthetic table (development)
@@ -19,7 +21,7 @@ CORNER ?= tt
 CONFIG := signoff/secal.toml
 export TMPDIR := /tmp
 
-.PHONY: all blocks loop detector logic model flow layout layout-png crossings test pending schedule clean
+.PHONY: all blocks loop loop-cold detector logic model flow layout layout-png crossings test pending schedule clean
 RING_GDS := build/layout/ring.gds
 
 # The main job prints each row of the bench as signoff judges it. A missed row is a result, not a
@@ -35,6 +37,9 @@ all: layout
 
 blocks loop detector: layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+loop-cold:
+	python3 benches/secal.py cold --corner $(CORNER) --dir build/loop-cold
 
 logic:
 	python3 tests/run_logic.py

@@ -539,7 +539,7 @@ def loop(args):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawTextHelpFormatter)
-    ap.add_argument("bench", choices=["blocks", "loop"])
+    ap.add_argument("bench", choices=["blocks", "loop", "cold"])
     ap.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
     ap.add_argument("--dir", default="build/secal", help="run folder when not under signoff")
     ap.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
@@ -555,7 +555,7 @@ def main():
     ap.add_argument("--preset", metavar="BAND,FINE",
                     help="loop, by hand only: a warm start on this code preset (no search)")
     args = ap.parse_args()
-    {"blocks": blocks, "loop": loop}[args.bench](args)
+    {"blocks": blocks, "loop": loop, "cold": loop}[args.bench](args)
 
 
 if __name__ == "__main__":
