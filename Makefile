@@ -2,7 +2,8 @@
 #   make              the main job: the `blocks` bench at tt - every leaf measured in transistors,
 #                     the model locked around the real RTL with those figures, every row printed,
 #                     met or missed; it fails only when a simulation fails
-#   make test         the ring's layout, its own sign-off (signoff/ring.toml: DRC, LVS, extraction,
+#   make unit         the measurement scripts' own tests (tests/test_*.py)
+#   make test         the unit tests, the ring's layout, its own sign-off (signoff/ring.toml: DRC, LVS, extraction,
 #                     ring_ceiling), the sign-off run of every bench at every corner (signoff run
 #                     signoff/secal.toml), then the open items of signoff/pending and the benches'
 #                     wall times; both verdicts are printed, and either failing fails the target
@@ -21,7 +22,7 @@ CORNER ?= tt
 CONFIG := signoff/secal.toml
 export TMPDIR := /tmp
 
-.PHONY: all blocks loop loop-cold detector logic model flow layout layout-png crossings test pending schedule clean
+.PHONY: all unit blocks loop loop-cold detector logic model flow layout layout-png crossings test pending schedule clean
 RING_GDS := build/layout/ring.gds
 
 # The main job prints each row of the bench as signoff judges it. A missed row is a result, not a
@@ -59,8 +60,12 @@ crossings: layout
 layout-png:
 	python3 layout/ring.py --gds $(RING_GDS) --png docs/img/ring_layout.png
 
+unit:
+	python3 -m unittest discover -s tests -p 'test_*.py'
+
 test: layout
 	@rc=0; \
+	$(MAKE) --no-print-directory unit || rc=1; \
 	signoff run signoff/ring.toml || rc=1; \
 	signoff run $(CONFIG) || rc=1; \
 	$(MAKE) --no-print-directory pending schedule; \
