@@ -95,6 +95,7 @@ module secal_osc #(
 
   // Observed by the harness.
   real f_now_mhz;
+  real t_edge = 0.0;                    // the next CK edge, before rounding to the time step
   int  edges = 0;
   int  errors = 0;
 
@@ -283,6 +284,7 @@ module secal_osc #(
         end
         if (h < 0.05) h = 0.05;
         t_next += h;
+        t_edge = t_next;
         #(t_next - now());
       end
       ck = 1'b0;

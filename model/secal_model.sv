@@ -129,6 +129,7 @@ module secal_model;
   longint ref_k = 0;
   real    t_ref_ideal;
 
+`ifndef SECAL_STEP
   initial begin
     real t;
     forever begin
@@ -143,6 +144,7 @@ module secal_model;
       ref_clk = 1'b0;
     end
   end
+`endif
 
   // ---------------------------------------------------------------------------
   // Host port tasks (APB on REF, access phase one cycle, no wait states).
@@ -608,6 +610,7 @@ module secal_model;
     $finish;
   endtask
 
+`ifndef SECAL_STEP
   initial begin
     real t0, t1, tl;
     longint k0;
@@ -915,5 +918,8 @@ module secal_model;
 
     finish_run();
   end
+`else
+  `include "step.svh"
+`endif
 
 endmodule
