@@ -149,6 +149,65 @@ A run that does not lock prints ten times its limit (400 µs). Exit 1 when a sim
 or run, 2 when an assertion fired. At most 2 simulations at once (`--jobs`). Per-frequency jitter
 transfer goes to `figures.json` in the run folder.
 
+## Phase step from a given state, `model/step.py`
+
+The model's side of `model_agreement` starts the model at a snapshot of the settling run and
+applies the same 200 ps reference phase step. The harness is compiled with `+define+SECAL_STEP`,
+which replaces its reference and its scenarios with `model/step.svh`; the ordinary build is
+unchanged. The step mode runs in Icarus only.
+
+The settling run's folder holds `steps.json` and `settling_state.vcd` (one `$dumpon` section a
+snapshot of `secal_logic`). For each step `run_steps` writes the snapshot's registers as
+assignments under `dut` (`benches/rtl_state.py`, one `case` item a step in one preset file, so one
+build serves every step) and starts the model as follows. Model time 1 ns is the snapshot's
+`t_ns`, and nothing moves before it.
+
+| part | placed from |
+|---|---|
+| logic | every register of the snapshot, at 0.25 ns; `rst_n` rises at 0.3 ns, with no reset |
+| REF | the last REF rise before `t_ns`, then every 20 ns; from `step_cycle` on, `step_ps` late |
+| CK and divider | the next FCLK rise: the CK rise that makes it comes 0.15 ns (the model divider's delay) earlier, the rises before it one CK period apart, the period being the FCLK interval around `t_ns` over N; the divider's count follows, and FCLK is high when fewer than N/2 CK rises have passed since the last FCLK rise |
+| prescaler | the next PSC rise where the file has `psc_ns`, else count 0 |
+| detector | replayed from the REF and FCLK rises before `t_ns` with the model's rules (PFD reset 0.3 ns, decision 0.1 ns after the first edge, strobe on each FCLK fall ⌊N/2⌋ CK periods after the rise); an exact tie takes the file's `bbup` where given |
+| VR lag | the code's settled value, fine and proportional part (the file's `vr` is not used, since the model has no VR in volts) |
+
+The detector model has no offset, as in bench loop's model run. The phase error at every REF cycle
+is FCLK's rise minus the nearest REF rise, numbered as the settling run numbers them: REF rise k
+lies at φ + k·20 ns, the run's first rise within its first reference period.
+
+`make_steps` writes a step file of the same form from the model (a cold start at N = 16 held 5 µs,
+the locked sign pattern's period over 512 cycles, then one state for each REF cycle of it, or eight
+spread over 256 cycles when it has no period up to 256, each snapshot 20 REF cycles before its
+step, 15 ns after a REF rise). It also carries the model's own oscillator phase, VR lag and
+arbiter random stream (`model_state`), which `--exact` uses. Restarted from its own snapshots,
+noise-free, with the corner's `osc_loop.json` and `dcr_loop.json` of CI's last sign-off run:
+
+| corner | from the step file's fields alone | with `model_state` |
+|---|---|---|
+| tt | before the step within 2 ps; later up to 227 ps apart in the ringing; t50 0.9 %, t10 6.8 % apart | 7 of 8 states equal over all 1516 cycles, one equal for 93; 0.0 % |
+| ss | within 3 ps, one state 15 ps; t50 1.7 %, t10 4.5 % | equal for 326 to 1516 cycles, then within 1 ps; 0.0 % |
+| ff | within 2 ps; t50 1.3 %, t10 2.5 % | equal for 308 to 1516 cycles, then within 10 ps; 0.0 % |
+
+(`python3 model/step.py make --osc osc_loop.json --dcr dcr_loop.json --dir D`, then `python3
+model/step.py run --steps D/steps.json --vcd D/settling_state.vcd ... [--exact]`.) Note that a few
+picoseconds at the start move the settle time by several percent: after the ALGC has raised the
+gain, the loop rings at ±60 to ±130 ps for about 50 cycles and its averaged phase then wanders near
+the 10 % band, so that t10 ranges from 720 to 1350 ns over the eight states at tt.
+
+### The comparison, `benches/step_response.py`
+
+For each state the baseline is the mean phase error over the cycles before the step, and the
+remaining error is r = (baseline − pe)/200 ps, 1 just after the step. The limit cycle is averaged
+out by a centred moving average of r over one limit-cycle period (the file's `sign_period` up to 8,
+else the number of states, at most 8; the 2 × L average for even L). Between REF cycles r is
+interpolated linearly. t50 is its first fall through 0.5 after its peak, and t10 the time after
+which |r| stays within 0.1 to the end of the record, which must go on at least 32 cycles beyond
+it. Each side's times are averaged over the states, and `step_mismatch_pct` is the larger of the
+two relative differences of those means, model against the settling run. `model_agreement(run_dir,
+osc, dcr)` is the driver that bench loop calls: it runs the model from every step's snapshot (two
+at once) and returns the times of each state and the figure. Its tests are in
+`tests/test_step_response.py` (`python3 -m unittest tests/test_step_response.py`).
+
 ## Ramps across a band edge: the vernier walk (F9, F18, F19)
 
 ### The drawn ring (14 band units and the vernier as the 15th)
