@@ -8,9 +8,11 @@ Icarus with every snapshot as a preset (`+define+SECAL_PRESET`), places the osci
 dividers and the detector so that REF and FCLK continue where that run had them, applies the same
 step and returns the phase error at every REF cycle. `make_steps` writes such a file from the model
 itself (a cold start to lock, then one step at each limit-cycle state), which is how the preset is
-validated: restarted from its own snapshots, the model must repeat its own phase errors.
+validated (`validate`): restarted from its own snapshots, the model must repeat its own phase
+errors.
 
     python3 model/step.py make --osc osc_loop.json --dcr dcr_loop.json --dir build/step/tt
+    python3 model/step.py validate --osc osc_loop.json --dcr dcr_loop.json --dir build/step/tt
     python3 model/step.py run --steps DIR/steps.json --vcd DIR/settling_state.vcd \\
         --osc osc_loop.json --dcr dcr_loop.json --dir build/step/tt/model
 """
@@ -223,9 +225,14 @@ def placement(entry, n, tref=TREF_NS, exact=False):
                         f"of {t_ck:.4f} ns at N = {n}")
     args = {"ref0_ns": ref0, "step_ref": step_ref}
     t_prod = fb_next - TPD_DIV_NS        # the CK rise that makes the next FCLK rise
+    ck_after = sorted(float(x) for x in entry.get("ck_ns", []) if float(x) > t_ns)
     if t_prod > t_ns:
         m = min(n, int(math.floor((t_prod - t_ns) / t_ck)) + 1)
         t1 = t_prod - (m - 1) * t_ck
+        if ck_after:
+            # the other run's CK rises, where it gives them: the next one, and the count from it
+            t1 = ck_after[0]
+            m = min(n, max(1, int(round((t_prod - t1) / t_ck)) + 1))
         c = n - m
         args.update(pre_ck_ns=model(t1), pre_div_c=c, pre_div_q=int(c < n // 2))
     else:
@@ -462,9 +469,64 @@ def make_steps(osc, dcr, out, n=16, step_ps=200.0, hold_us=5.0, settle_cycles=15
     return path
 
 
+def validate(osc, dcr, out, corner="", jobs=2):
+    """The preset against the run it was taken from: a model-made step file, restarted from its
+    own snapshots with the step file's fields alone and with the model's own state, and once from
+    the lock snapshot with no step over 1000 cycles. Returns the per-cycle differences (ps)."""
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import step_response  # noqa: E402
+    out = os.path.abspath(out)
+    steps = make_steps(osc, dcr, out, corner=corner, jobs=jobs)
+    vcd = os.path.join(out, "settling_state.vcd")
+    with open(steps) as f:
+        doc = json.load(f)
+    report = {}
+
+    def diffs(ref, got):
+        m = min(len(ref), len(got))
+        d = [abs(a - b) for a, b in zip(ref[:m], got[:m])]
+        same = next((i for i, x in enumerate(d) if x > 0.5), m)
+        return dict(cycles=m, equal_cycles=same, max_ps=max(d))
+
+    for exact in (False, True):
+        res = run_steps(steps, vcd, osc, dcr, os.path.join(out, "exact" if exact else "fields"), jobs,
+                        exact=exact)
+        cmp = step_response.compare(doc, res)
+        per = {}
+        for s in doc["steps"]:
+            r = res[int(s["state"])]
+            pre = -int(s["pe_first"])
+            per[int(s["state"])] = dict(diffs(s["pe_ps"], r["pe_ps"]),
+                                        pre_step_max_ps=max(abs(a - b) for a, b in
+                                                            zip(s["pe_ps"][:pre], r["pe_ps"][:pre])))
+        report["exact" if exact else "fields"] = dict(
+            states=per, step_mismatch_pct=cmp["step_mismatch_pct"],
+            t50_pct=100.0 * abs(cmp["model_t50_ns"] / cmp["settling_t50_ns"] - 1.0),
+            t10_pct=100.0 * abs(cmp["model_t10_ns"] / cmp["settling_t10_ns"] - 1.0))
+
+    # no step: from the lock snapshot, the plan run's phase errors over the next 1000 cycles
+    e = read_edges(os.path.join(out, "make", "plan.edges"))
+    phase = ref_phase(e["r"])
+    pe = pe_by_cycle(e["r"], e["f"], phase)
+    lock = dict(doc["lock"])
+    k0 = ref_index(lock["t_ns"], phase) + 1
+    lock.update(state=0, step_cycle=k0 + 1000, pe_first=-1000, pe_ps=pe_sequence(pe, k0, k0 + 999))
+    nostep = dict(doc, steps=[lock], step_ps=0.0)
+    path = os.path.join(out, "nostep.json")
+    with open(path, "w") as f:
+        json.dump(nostep, f, indent=1)
+    for exact in (False, True):
+        res = run_steps(path, vcd, osc, dcr, os.path.join(out, "nostep_exact" if exact else "nostep"),
+                        jobs, exact=exact)
+        report["nostep_exact" if exact else "nostep"] = diffs(lock["pe_ps"], res[0]["pe_ps"])
+    with open(os.path.join(out, "validation.json"), "w") as f:
+        json.dump(report, f, indent=1)
+    return report
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("what", choices=("make", "run"))
+    ap.add_argument("what", choices=("make", "run", "validate"))
     ap.add_argument("--osc", required=True, help="the corner's oscillator table (bench loop's osc_loop.json)")
     ap.add_argument("--dcr", required=True, help="the corner's DCR record (bench loop's dcr_loop.json)")
     ap.add_argument("--dir", required=True, help="run folder")
@@ -476,7 +538,20 @@ def main():
                     help="run: also the model's own state that a model-made step file carries")
     a = ap.parse_args()
     try:
-        if a.what == "make":
+        if a.what == "validate":
+            rep = validate(a.osc, a.dcr, a.dir, corner=a.corner, jobs=a.jobs)
+            for mode in ("nostep", "nostep_exact"):
+                r = rep[mode]
+                print(f"{mode}: {r['equal_cycles']} of {r['cycles']} cycles equal, largest difference "
+                      f"{r['max_ps']:.0f} ps")
+            for mode in ("fields", "exact"):
+                r = rep[mode]
+                for k, v in sorted(r["states"].items()):
+                    print(f"{mode} state {k}: before the step within {v['pre_step_max_ps']:.0f} ps, "
+                          f"{v['equal_cycles']} of {v['cycles']} cycles equal, largest difference "
+                          f"{v['max_ps']:.0f} ps")
+                print(f"{mode}: t50 {r['t50_pct']:.2f} %, t10 {r['t10_pct']:.2f} % apart")
+        elif a.what == "make":
             print(make_steps(a.osc, a.dcr, a.dir, corner=a.corner, jobs=a.jobs))
         else:
             res = run_steps(a.steps, a.vcd, a.osc, a.dcr, a.dir, a.jobs, exact=a.exact)

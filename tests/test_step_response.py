@@ -141,5 +141,40 @@ class PhaseError(unittest.TestCase):
         self.assertEqual((s["up_s"], s["dn_s"], s["bbup"]), (1, 1, 0))
 
 
+class Placement(unittest.TestCase):
+    ref = [20.0 * k for k in range(1, 9)]
+    fb = [r + 0.010 for r in ref]
+
+    def entry(self, t_ns, **kw):
+        return dict(t_ns=t_ns, ref_ns=self.ref, fb_ns=self.fb, step_cycle=7, **kw)
+
+    def test_fclk_low(self):
+        # next FCLK rise 100.010: its CK rise at 99.860, four CK rises after 95 ns, the first at
+        # 96.110 (model time 2.110), 12 counted since the last FCLK rise
+        args, k0, phase = model_step.placement(self.entry(95.0), 16)
+        self.assertAlmostEqual(args["pre_ck_ns"], 2.110, places=6)
+        self.assertEqual((args["pre_div_c"], args["pre_div_q"], k0), (12, 0, 5))
+        self.assertAlmostEqual(args["ref0_ns"], 6.0, places=6)
+        self.assertEqual(args["step_ref"], 2)
+        self.assertEqual((args["pre_bbup"], args["pre_sgn"], args["pre_rup"], args["pre_rdn"]), (1, 1, 1, 0))
+
+    def test_fclk_high(self):
+        args, k0, phase = model_step.placement(self.entry(85.0), 16)
+        self.assertAlmostEqual(args["pre_ck_ns"], 86.110 - 85.0 + 1.0, places=6)
+        self.assertEqual((args["pre_div_c"], args["pre_div_q"]), (4, 1))
+
+    def test_ck_given(self):
+        ck = [99.8603 - 1.25 * j for j in range(8)]
+        args, k0, phase = model_step.placement(self.entry(95.0, ck_ns=ck), 16)
+        self.assertAlmostEqual(args["pre_ck_ns"], 2.1103, places=6)
+        self.assertEqual(args["pre_div_c"], 12)
+
+    def test_snapshot_after_step_fails(self):
+        with self.assertRaises(model_step.StepError):
+            model_step.placement(dict(self.entry(95.0), step_cycle=4), 16)
+        with self.assertRaises(model_step.StepError):
+            model_step.placement(dict(self.entry(95.0), fb_ns=self.fb[:4]), 16)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -179,20 +179,31 @@ lies at φ + k·20 ns, the run's first rise within its first reference period.
 the locked sign pattern's period over 512 cycles, then one state for each REF cycle of it, or eight
 spread over 256 cycles when it has no period up to 256, each snapshot 20 REF cycles before its
 step, 15 ns after a REF rise). It also carries the model's own oscillator phase, VR lag and
-arbiter random stream (`model_state`), which `--exact` uses. Restarted from its own snapshots,
-noise-free, with the corner's `osc_loop.json` and `dcr_loop.json` of CI's last sign-off run:
+arbiter random stream (`model_state`), which `--exact` uses. The noise-free locked sign pattern
+has no period up to 1138 cycles at tt (runs of three to five), so the states are spread.
 
-| corner | from the step file's fields alone | with `model_state` |
-|---|---|---|
-| tt | before the step within 2 ps; later up to 227 ps apart in the ringing; t50 0.9 %, t10 6.8 % apart | 7 of 8 states equal over all 1516 cycles, one equal for 93; 0.0 % |
-| ss | within 3 ps, one state 15 ps; t50 1.7 %, t10 4.5 % | equal for 326 to 1516 cycles, then within 1 ps; 0.0 % |
-| ff | within 2 ps; t50 1.3 %, t10 2.5 % | equal for 308 to 1516 cycles, then within 10 ps; 0.0 % |
+Restarted from its own snapshots (`python3 model/step.py validate --osc osc_loop.json --dcr
+dcr_loop.json --dir D`), with the corner's `osc_loop.json` and `dcr_loop.json` of CI's last
+sign-off run, the model repeats its own phase errors as follows. The lock snapshot runs 1000 cycles
+with no step, and the eight step snapshots run with the step to 1500 cycles after it.
 
-(`python3 model/step.py make --osc osc_loop.json --dcr dcr_loop.json --dir D`, then `python3
-model/step.py run --steps D/steps.json --vcd D/settling_state.vcd ... [--exact]`.) Note that a few
-picoseconds at the start move the settle time by several percent: after the ALGC has raised the
-gain, the loop rings at ±60 to ±130 ps for about 50 cycles and its averaged phase then wanders near
-the 10 % band, so that t10 ranges from 720 to 1350 ns over the eight states at tt.
+| corner | start | no step, 1000 cycles | with the step: before it | with the step: times |
+|---|---|---|---|---|
+| tt | step file's fields | within 36 ps | within 2 ps | t50 0.85 %, t10 6.8 % apart |
+| tt | with `model_state` | equal for 549 cycles, then within 2 ps | equal | 7 states equal to the end, one for 93 cycles; 0.00 % |
+| ss | step file's fields | within 29 ps | within 3 ps (one state 15 ps) | t50 1.7 %, t10 4.6 % |
+| ss | with `model_state` | equal for 950 cycles, then within 2 ps | equal | equal for 326 to 1516 cycles, then within 1 ps; 0.00 % |
+| ff | step file's fields | within 63 ps | within 2 ps | t50 1.3 %, t10 2.5 % |
+| ff | with `model_state` | equal for 261 cycles, then within 10 ps | equal | equal for 308 to 1516 cycles, then within 10 ps; 0.00 % |
+
+With its own state the restart is exact: the logic, the divider, the prescaler and the detector are
+placed correctly. From the step file's fields alone, the next CK rise is placed within about 0.5 ps
+(1.8 ps where the dither had just moved VR), which the 1 ps time step turns into 1 to 2 ps at the
+first comparisons. Note that such differences move the settle time by several percent: after the
+ALGC has raised the gain, the loop rings at ±60 to ±130 ps for about 50 cycles and its averaged
+phase then wanders near the 10 % band, so that t10 ranges from 720 to 1350 ns over the eight
+states at tt. A settling run that also writes its CK rises around each snapshot (`ck_ns`, four
+before and four after) has the next CK rise placed from them.
 
 ### The comparison, `benches/step_response.py`
 
