@@ -347,8 +347,10 @@ def run_steps(steps_path, vcd_path, osc, dcr, bdir, jobs=2, root=None, extra_cyc
         if not after:
             raise StepError(f"state {s['state']}: no phase error recorded after the preset")
         lo = max(first, min(after))
-        return dict(state=int(s["state"]), step_cycle=int(s["step_cycle"]), pe_first=lo - int(s["step_cycle"]),
-                    pe_ps=pe_sequence(pe, lo, last), lock_end=int(res.get("lock_end", 0)),
+        # the cycles before the snapshot are the other run's own: the model continues it from there
+        seq = [float(v) for v in s["pe_ps"][:lo - first]] + pe_sequence(pe, lo, last)
+        return dict(state=int(s["state"]), step_cycle=int(s["step_cycle"]), pe_first=int(s["pe_first"]),
+                    pe_ps=seq, model_first=lo - int(s["step_cycle"]), lock_end=int(res.get("lock_end", 0)),
                     gain_end=int(res.get("gain_end", 0)))
 
     with cf.ThreadPoolExecutor(max_workers=max(1, min(2, jobs))) as ex:

@@ -171,7 +171,8 @@ build serves every step) and starts the model as follows. Model time 1 ns is the
 | detector | replayed from the REF and FCLK rises before `t_ns` with the model's rules (PFD reset 0.3 ns, decision 0.1 ns after the first edge, strobe on each FCLK fall ⌊N/2⌋ CK periods after the rise); an exact tie takes the file's `bbup` where given |
 | VR lag | the code's settled value, fine and proportional part (the file's `vr` is not used, since the model has no VR in volts) |
 
-The detector model has no offset, as in bench loop's model run. The phase error at every REF cycle
+The detector model has no offset, as in bench loop's model run. Cycles of the record before the
+snapshot are the settling run's own, since the model continues that run from there. The phase error at every REF cycle
 is FCLK's rise minus the nearest REF rise, numbered as the settling run numbers them: REF rise k
 lies at φ + k·20 ns, the run's first rise within its first reference period.
 
