@@ -182,6 +182,39 @@ def model_agreement(run_dir, osc, dcr, out_dir=None, jobs=2):
     return res
 
 
+def plot(doc, res, path, labels=("settling run", "model")):
+    """Each state's phase error after the step, both sides, and the averaged remaining error."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    tref = float(doc.get("tref_ns", 20.0))
+    period = res["period"]
+    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(9, 3.4))
+    for s in doc["steps"]:
+        m = res["model_records"][int(s["state"])]
+        for pe, first, style, lab in ((s["pe_ps"], s["pe_first"], "-", labels[0]),
+                                      (m["pe_ps"], m["pe_first"], "--", labels[1])):
+            t = [(first + k) * tref * 1e-3 for k in range(len(pe))]
+            ax1.plot(t, pe, style, lw=0.6, color="C0" if style == "-" else "C3",
+                     label=lab if s is doc["steps"][0] else None)
+            base = sum(pe[:-first]) / -first
+            ra = moving_average([(base - v) / float(doc["step_ps"]) for v in pe], period)
+            ax2.plot([t[k + period // 2] for k in range(len(ra))], ra, style, lw=0.6,
+                     color="C0" if style == "-" else "C3", label=lab if s is doc["steps"][0] else None)
+    for key, style in (("settling", "-"), ("model", "--")):
+        for t in (res[f"{key}_t50_ns"], res[f"{key}_t10_ns"]):
+            ax2.axvline(t * 1e-3, ls=style, lw=0.8, color="k")
+    ax2.axhspan(-0.1, 0.1, color="0.9")
+    ax2.axhline(0.5, lw=0.5, color="0.5")
+    ax1.set(xlabel="time from the step (us)", ylabel="phase error (ps)", xlim=(-0.4, 3.0))
+    ax2.set(xlabel="time from the step (us)", ylabel=f"remaining error, averaged over {period} cycles",
+            xlim=(-0.4, 3.0), ylim=(-0.3, 1.1))
+    ax1.legend(fontsize=7)
+    ax2.set_title(f"mean t50, t10 (lines); step_mismatch_pct {res['step_mismatch_pct']:.1f}", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("run_dir", help="the settling run's folder (steps.json, settling_state.vcd)")
@@ -189,6 +222,8 @@ def main():
     ap.add_argument("--dcr", required=True, help="the corner's DCR record (dcr_loop.json)")
     ap.add_argument("--dir", help="the model's run folder")
     ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--png", help="plot both sides' responses here")
+    ap.add_argument("--labels", default="settling run,model", help="the two sides' names in the plot")
     a = ap.parse_args()
     try:
         res = model_agreement(a.run_dir, a.osc, a.dcr, a.dir, a.jobs)
@@ -200,6 +235,9 @@ def main():
               f"{s['model_t10_ns']:.1f}")
     for key in ("settling_t50_ns", "model_t50_ns", "settling_t10_ns", "model_t10_ns", "step_mismatch_pct"):
         print(f"{key} = {res[key]:.4g}")
+    if a.png:
+        with open(os.path.join(a.run_dir, "steps.json")) as f:
+            plot(json.load(f), res, a.png, tuple(a.labels.split(",")))
 
 
 if __name__ == "__main__":

@@ -206,6 +206,13 @@ phase then wanders near the 10 % band, so that t10 ranges from 720 to 1350 ns ov
 states at tt. A settling run that also writes its CK rises around each snapshot (`ck_ns`, four
 before and four after) has the next CK rise placed from them.
 
+![The model at tt, each of eight steps, against itself restarted from the step file's fields](img/step_validation_tt.png)
+
+The figure was made by `python3 model/step.py validate --osc osc_loop.json --dcr dcr_loop.json
+--dir D` and then `python3 benches/step_response.py D --osc osc_loop.json --dcr dcr_loop.json
+--png docs/img/step_validation_tt.png --labels "model run,restarted from its snapshots"`, with
+tt's records of CI's last sign-off run. Lines mark each side's mean t50 and t10.
+
 ### The comparison, `benches/step_response.py`
 
 For each state the baseline is the mean phase error over the cycles before the step, and the
