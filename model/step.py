@@ -319,6 +319,10 @@ def run_steps(steps_path, vcd_path, osc, dcr, bdir, jobs=2, root=None, extra_cyc
         snaps = rtl_state.snapshots(vcd_path)
     except (OSError, rtl_state.VcdError) as e:
         raise StepError(str(e))
+    # a dump opened without $dumpoff in its first time step writes an initial section at time 0,
+    # which is not a snapshot
+    if snaps and snaps[0][0] == 0:
+        snaps = snaps[1:]
     table = write_table(bdir, osc, dcr)
     preset = os.path.join(bdir, "preset.svh")
     preset_file(preset, snaps, [int(s["snapshot"]) for s in d["steps"]], root)
