@@ -989,3 +989,20 @@
   15.54 fF), which moved the oscillator table by a few ppm; the ss relocks land on band 14 near
   fine code 29, close to where the walk starts, and their outcome changes with such a shift.
 - **Fix:** none; `relock` stays open with the figure (four attempts recorded).
+
+## Model step mode: the preset tripped the harness's own checks
+- What failed: the first model runs started from a snapshot fired two assertions at the preset
+  (a DCR code changed away from a PSC rise, a search window started with PROP on) and the
+  oscillator's wake check (RUN rose with DCR_EN).
+- Cause: the preset sets every register at once with `rst_n` already high, so the checks took the
+  preset's own changes for the loop's.
+- Fix: `model/step.svh` raises `rst_n` (from X, with no falling edge) only after the preset, and
+  clears the oscillator's count of the wake check, which cannot apply to a preset start.
+
+## Model step mode: a high FCLK at the snapshot lost its fall
+- What failed: a state placed with FCLK high and only the divider's count set would never show the
+  retimer its strobe, so the next sign would be stale.
+- Cause: the divider's output is a register whose level changes only by its own edges, and setting
+  it high after the preset would clock the logic once more.
+- Fix: the divider's high level is set first, at 1 ps, and the logic and then the detector are
+  preset after the spurious FCLK rise has passed (0.25 and 0.6 ns).
