@@ -998,11 +998,3 @@
   preset's own changes for the loop's.
 - Fix: `model/step.svh` raises `rst_n` (from X, with no falling edge) only after the preset, and
   clears the oscillator's count of the wake check, which cannot apply to a preset start.
-
-## Model step mode: a high FCLK at the snapshot lost its fall
-- What failed: a state placed with FCLK high and only the divider's count set would never show the
-  retimer its strobe, so the next sign would be stale.
-- Cause: the divider's output is a register whose level changes only by its own edges, and setting
-  it high after the preset would clock the logic once more.
-- Fix: the divider's high level is set first, at 1 ps, and the logic and then the detector are
-  preset after the spurious FCLK rise has passed (0.25 and 0.6 ns).
