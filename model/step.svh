@@ -1,12 +1,6 @@
-// Reference phase step from a given loop state (compiled with +define+SECAL_STEP, Icarus only).
-// Included at the end of secal_model, in place of its reference and its scenarios.
-//
-// +scenario=snap   cold start as every scenario; the reference steps by step_ps from REF rise
-//                  step_ref on (none if negative); model/step_dump.sv takes the snapshots
-// +scenario=step   no reset: the whole loop is placed at the state of another run (model time
-//                  T_LEAD is that run's snapshot time), then the same step
-// Both write every REF rise, FCLK rise and fall, PSC rise, SGN at each FCLK rise and each
-// snapshot's analog state to +edge_file until +stop_ns.
+// Reference phase step from a given loop state, in place of the harness's reference and scenarios
+// (+define+SECAL_STEP, Icarus). In a preset run (+scenario=step) model time T_LEAD is the other
+// run's snapshot time; +scenario=snap is a cold start whose snapshots model/step_dump.sv takes.
 
   localparam real T_LEAD = 1.0;
 
@@ -103,9 +97,9 @@
       void'($value$plusargs("pre_rup=%d", pre_rup));
       void'($value$plusargs("pre_rdn=%d", pre_rdn));
 
-      // counters and levels first. FCLK high at the snapshot must rise here, before the logic is
-      // preset, or its fall (the retimer's strobe) would be lost; REF and PSC stay low, since only
-      // their rises act.
+      // counters and levels first. FCLK and PSC high at the snapshot rise here, before the logic
+      // is preset, or FCLK's fall (the retimer's strobe) would be lost. REF stays low, since only
+      // its rises act.
       #0.001;
       div.nl = nn;
       div.c = pre_div_c;
