@@ -171,10 +171,10 @@ build serves every step) and starts the model as follows. Model time 1 ns is the
 | detector | replayed from the REF and FCLK rises before `t_ns` with the model's rules (PFD reset 0.3 ns, decision 0.1 ns after the first edge, strobe on each FCLK fall ⌊N/2⌋ CK periods after the rise); an exact tie takes the file's `bbup` where given |
 | VR lag | the code's settled value, fine and proportional part (the file's `vr` is not used, since the model has no VR in volts) |
 
-The detector model has no offset, as in bench loop's model run. Cycles of the record before the
-snapshot are the settling run's own, since the model continues that run from there. The phase error at every REF cycle
+The detector model has no offset, as in bench loop's model run. The phase error at every REF cycle
 is FCLK's rise minus the nearest REF rise, numbered as the settling run numbers them: REF rise k
-lies at φ + k·20 ns, the run's first rise within its first reference period.
+lies at φ + k·20 ns, the run's first rise within its first reference period. Cycles of the record
+before the snapshot are the settling run's own, since the model continues that run from there.
 
 `make_steps` writes a step file of the same form from the model (a cold start at N = 16 held 5 µs,
 the locked sign pattern's period over 512 cycles, then one state for each REF cycle of it, or eight
@@ -223,7 +223,7 @@ interpolated linearly. t50 is its first fall through 0.5 after its peak, and t10
 which |r| stays within 0.1 to the end of the record, which must go on at least 32 cycles beyond
 it. Each side's times are averaged over the states, and `step_mismatch_pct` is the larger of the
 two relative differences of those means, model against the settling run. `model_agreement(run_dir,
-osc, dcr)` is the driver that bench loop calls: it runs the model from every step's snapshot (two
+osc, dcr)` is the driver for bench loop: it runs the model from every step's snapshot (two
 at once) and returns the times of each state and the figure. Its tests are in
 `tests/test_step_response.py` (`python3 -m unittest tests/test_step_response.py`).
 
