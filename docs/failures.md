@@ -989,3 +989,12 @@
   15.54 fF), which moved the oscillator table by a few ppm; the ss relocks land on band 14 near
   fine code 29, close to where the walk starts, and their outcome changes with such a shift.
 - **Fix:** none; `relock` stays open with the figure (four attempts recorded).
+
+## Model step mode: the preset tripped the harness's own checks
+- What failed: the first model runs started from a snapshot fired two assertions at the preset
+  (a DCR code changed away from a PSC rise, a search window started with PROP on) and the
+  oscillator's wake check (RUN rose with DCR_EN).
+- Cause: the preset sets every register at once with `rst_n` already high, so the checks took the
+  preset's own changes for the loop's.
+- Fix: `model/step.svh` raises `rst_n` (from X, with no falling edge) only after the preset, and
+  clears the oscillator's count of the wake check, which cannot apply to a preset start.
