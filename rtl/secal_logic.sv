@@ -328,17 +328,20 @@ module secal_logic (
   // The tag keeps its value through the watchdog's domain reset (power-on reset
   // only): PSC keeps the last word, and a tag returned to 0 would read there as
   // a new search code.
-  logic mtag, mtag_sent, cs_d1;
+  // A tag turn waits in mtag_new until a word carries it: two codes set while the
+  // crossing was busy (a search cut by a restart and begun again) turned the tag
+  // twice before any word was sent, so PSC never saw a new tag and no window opened.
+  logic mtag, mtag_q, mtag_new, mtag_sent, cs_d1;
   always_ff @(posedge fclk or negedge rst_f_n)
     if (!rst_f_n) cs_d1 <= 1'b0;
     else          cs_d1 <= bs_code_set;
+  assign mtag = mtag_q ^ mtag_new;
   always_ff @(posedge fclk or negedge rst_fg_n)
     if (!rst_fg_n) begin
-      mtag <= 1'b0; mtag_sent <= 1'b0;
-    end else begin
-      if (cs_d1) mtag <= ~mtag;
-      if (xload) mtag_sent <= mtag;
-    end
+      mtag_q <= 1'b0; mtag_new <= 1'b0; mtag_sent <= 1'b0;
+    end else if (xload) begin
+      mtag_q <= mtag; mtag_new <= cs_d1; mtag_sent <= mtag;
+    end else if (cs_d1) mtag_new <= 1'b1;
   wire code_load = !bs_busy || (mtag != mtag_sent);
   localparam int DWW = 1 + 4 + 5 + 8 + FW + 12;
   localparam logic [DWW-1:0] DW_RST = {1'b0, 4'd8, 5'd0, 8'd128, {FW{1'b0}}, 12'd0};

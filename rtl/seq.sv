@@ -193,6 +193,7 @@ module seq #(
   logic       wtaken, wdone;          // FREEZE, RESYNC: a word taken after entry, delivered
   logic       rs_sent;                // RESYNC: the divider's restart requested
   logic       cap_init;               // CAPTURE entered in open loop: load g = 1 when it ends
+  logic       cut;                    // RESET: a running search was cut, wait before the next
 
   assign state      = st;
   assign in_restart = (st == ST_RESET);
@@ -267,7 +268,7 @@ module seq #(
       xlong <= 1'b0; fin_done <= 1'b0;
       wcnt <= '0; wtaken <= 1'b0; wdone <= 1'b0; xs_wait <= 1'b0; xs_taken <= 1'b0; rs_sent <= 1'b0;
       gsh <= '0; g_load <= 1'b0; g_ls <= '0; tk_hold <= 1'b0;
-      woke <= 1'b0; e_d <= 1'b0; band <= 4'd8; cap_init <= 1'b0;
+      woke <= 1'b0; e_d <= 1'b0; band <= 4'd8; cap_init <= 1'b0; cut <= 1'b0;
       bs_start <= 1'b0; bs_abort <= 1'b0; pi_load <= 1'b0; pi_load_val <= 8'd128;
       pi_adj <= 1'b0; pi_adj_val <= '0; xfer_start <= 1'b0; g_init <= 1'b0; g_wake <= 1'b0;
       ld_clear <= 1'b1; holdoff <= '0; ev_rail <= 1'b0; ev_search <= 1'b0; rail_done <= 1'b0;
@@ -316,11 +317,18 @@ module seq #(
         ld_clear <= 1'b1; st <= ST_FREEZE;
       end else if (restart && st != ST_FREEZE && st != ST_RESET) begin
         bs_abort <= 1'b1; ld_clear <= 1'b1; st <= ST_RESET;
+        if (st == ST_SEARCH) begin cut <= 1'b1; cnt <= '0; end
       end else case (st)
         ST_RESET: begin
                     band <= 4'd8; vern <= '0; pi_load <= 1'b1; pi_load_val <= 8'd128; g_init <= 1'b1;
                     ld_clear <= 1'b1; woke <= 1'b0; lv <= '0;   // a new search measures B again
-                    if (!restart && cv) begin
+                    // A search cut by a restart leaves a tag on its way to REF, or a window
+                    // open there: the next search waits 128 cycles, so that REF sees the old
+                    // one end and drops them, or its first window counts a code that moves.
+                    if (cut) begin
+                      cnt <= cnt + 1'b1;
+                      if (cnt == 7'd127) cut <= 1'b0;
+                    end else if (!restart && cv) begin
                       // codes valid in restart: a host preset (F20); pull in on it
                       band <= pre_band; vern <= '0; pi_load_val <= pre_fine; cnt <= '0;
                       st <= ST_RESYNC;

@@ -36,6 +36,7 @@ module wake #(
   parameter int T_VR  = 3,             // REF cycles from DCR_EN to RUN
   parameter int T_ACK = 64,            // REF cycles to wait for seq's acknowledge
   parameter int T_FIRST = 4,           // REF cycles from SYNC rising to the watchdog's arming
+  parameter int T_REARM = 48,          // the same after a forced reacquisition was taken
   parameter int HB_TO = 16             // REF cycles without a heartbeat toggle: stale (a toggle
                                        // every 4 FCLK cycles: <= 8 REF cycles at the slowest band)
 ) (
@@ -70,11 +71,12 @@ module wake #(
   logic [6:0] cnt;
   logic       lock_d, hold_d;
   logic [5:0] wd_cnt, hb_age;
-  logic       hb_d, fresh_ok, rq_pend;
+  logic       hb_d, fresh_ok, rq_pend, rearm;
   logic [6:0] rq_cnt;
   assign wstate = st;
   wire  wd_ev = wd_armed && !rq_pend && ((hb_age >= 6'(HB_TO - 1)) || cnt_stale);
   wire  rq_to = rq_pend && !seq_in_restart && rq_cnt >= 7'(T_ACK - 1);
+  wire  rq_take = rq_pend && seq_in_restart;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -128,15 +130,21 @@ module wake #(
     if (!rst_n) begin
       wd_armed <= 1'b0; wd_cnt <= '0; hb_age <= '0; hb_d <= 1'b0;
       stale <= 1'b0; stale_ev <= 1'b0; reacq <= 1'b0; rq_pend <= 1'b0; rq_cnt <= '0; fresh_ok <= 1'b0;
+      rearm <= 1'b0;
     end else begin
       stale_ev <= 1'b0;
       hb_d <= hb_s;
       // arming: wake's state, from the expected first FCLK plus margin until
       // standby or restart begins
-      if (st != W_ON || !sync || stby_in || hold || dom_rst) begin
+      // A reacquisition that was taken arms it again from zero, and later: the
+      // heartbeat's age from the stop and a monitor count lost in it (up to TO
+      // cycles after the ring restarts) raised a second stale event, whose restart
+      // cut the search just begun.
+      if (st != W_ON || !sync || stby_in || hold || dom_rst || rq_take) begin
         wd_armed <= 1'b0; wd_cnt <= '0;
-      end else if (wd_cnt != 6'(T_FIRST)) wd_cnt <= wd_cnt + 1'b1;
-      else wd_armed <= 1'b1;
+        if (rq_take) rearm <= 1'b1;
+      end else if (wd_cnt != 6'(rearm ? T_REARM : T_FIRST)) wd_cnt <= wd_cnt + 1'b1;
+      else begin wd_armed <= 1'b1; rearm <= 1'b0; end
       if (!wd_armed || hb_s != hb_d || wd_ev) hb_age <= '0;
       else if (hb_age != 6'h3f) hb_age <= hb_age + 1'b1;
       // a stale event: latch, flag, forced reacquisition
