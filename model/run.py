@@ -6,10 +6,12 @@ oscillator table from the measured record (or an analytic one), runs the
 scenarios (at most --jobs simulations at once) and prints the figures as
 "name = number":
 
-  lock_us, lock_us_n10..lock_us_n16   cold start, rst_n rising to locked
+  lock_us, lock_us_n10..lock_us_n16   cold start, rst_n rising to locked, judged in the relock
+                                      runs' cold segments (lock_judged_us_min after the pin rose)
   windows_max                         search windows used (the logic's status register)
   relock_us, relock_us_n10..          after --stby-us of standby, request falling to locked,
-                                      judged to the end of the run (--relock-span-us)
+                                      judged to the end of the run (--relock-span-us, and
+                                      --judge-us after the last lock rise: relock_judged_us_min)
   monitor_flag_cycles                 locked, filter held (open loop), oscillator +-1 %
   monitor_false_flags                 flags raised after lock in every locked run
   armed_us_min                        the shortest armed time of a held locked segment (F11)
@@ -23,6 +25,13 @@ scenarios (at most --jobs simulations at once) and prints the figures as
   stop_relock_us_max                  after a wake, and a standby during a stop (F8, F20)
   bad_relock                          comparisons with |pe| > 100 ps under a lock that rose
                                       after a fault ended (a lock on a wrong phase)
+  stops_runs, stops_no_relock,        the ring stopped 0.25 to 3 us at every N, after lock and
+  stops_unreported, stops_stuck,      after a wake (F23): runs not locked again (judged to the
+  stops_relock_us_max                 end), runs neither locked again nor flagged, runs left in
+                                      the search with no window begun, the worst relock
+  ratio_up30_lock_us, ..._dn30_...    N = 16 with the PROP legs' weights 30 % above and below the
+                                      DCR record's (F22): lock and relock judged to the end, worst
+                                      of the seeds; ratio_unlocked counts the runs that missed
   flag_*_runs, flags_missed           each monitor flag raised by its own fault (F10)
   ref_spur_dbc                        largest tone at +-50 MHz from the carrier, worst of N
   bandwidth_mhz                       -3 dB of the jitter transfer, worst of N
@@ -33,7 +42,8 @@ scenarios (at most --jobs simulations at once) and prints the figures as
                                       F19): runs where lock fell, peak phase error, peak gain,
                                       runs with a monitor flag, sub-steps and swaps done
   ramp_drift_max_pct_us               the fastest ramp (of a doubling ladder) that kept lock,
-                                      with no flag, in all four band-edge cases
+                                      with no flag, in all four band-edge cases; each ramp run
+                                      goes on --judge-us after the ramp (ramp_judged_us)
 
 Locked (specification): lock up, and from then to the end of the run the
 divider's phase error within +-100 ps. A run that does not lock prints ten
@@ -440,10 +450,11 @@ def main():
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--seeds", type=int, default=8, help="lock and relock runs at this many seeds from --seed (worst)")
     ap.add_argument("--n", default="10-16", help="N values, e.g. 10-16 or 10,16")
-    ap.add_argument("--scenarios", default="lock,monitor,modes,spur,bw,jitter,ramp",
+    ap.add_argument("--scenarios", default="lock,monitor,modes,stops,ratio,spur,bw,jitter,ramp",
                     help="lock (cold start and relock), monitor, modes (loss of lock, stopped "
-                         "clock, the dither near 0 and 1), spur, bw, jitter, ramp (supply and "
-                         "temperature ramps across a band edge; the fastest drift followed)")
+                         "clock, the dither near 0 and 1), stops (the ring stopped 0.25 to 3 us "
+                         "at every N), ratio (the PROP legs' weights +-30 %%), spur, bw, jitter, "
+                         "ramp (supply and temperature ramps across a band edge; the fastest drift followed)")
     ap.add_argument("--vernier-mean", action="store_true",
                     help="development only: one rho (the record's mean vernier_ratio) for bands 0..13, "
                          "not the measured ratio of each band")
@@ -456,6 +467,12 @@ def main():
                          "with the monitor armed (F11)")
     ap.add_argument("--hold-us", type=float, default=3.0, help="lock must hold this long")
     ap.add_argument("--limit-us", type=float, default=40.0, help="a lock not reached by then fails")
+    ap.add_argument("--judge-us", type=float, default=20.0,
+                    help="a locked figure is judged to the end of a run that goes on at least this long "
+                         "after the lock pin rose (or after a ramp ended)")
+    ap.add_argument("--stop-us", default="0.25,0.5,1,1.5,2,3", help="stop lengths of the stops sweep (us)")
+    ap.add_argument("--stop-seeds", type=int, default=2, help="seeds of the stops sweep, from --seed")
+    ap.add_argument("--ratio-seeds", type=int, default=8, help="seeds of each ratio case, from --seed")
     ap.add_argument("--stby-us", type=float, default=5.0, help="standby length")
     ap.add_argument("--relock-span-us", type=float, default=30.0,
                     help="a relock run goes on this long after the wake at least; relock_us is the "
@@ -519,7 +536,8 @@ def main():
     common = [f"osc_table={os.path.join(bdir, 'osc_table.txt')}", f"seed={a.seed}",
               f"det_offset_ps={float(det.get('offset_ps', 0.0))}",
               f"det_meta_ps={float(det.get('meta_ps', 0.0))}",
-              f"hold_us={a.hold_us}", f"limit_us={a.limit_us}", f"stby_us={a.stby_us}"]
+              f"hold_us={a.hold_us}", f"limit_us={a.limit_us}", f"stby_us={a.stby_us}",
+              f"judge_us={a.judge_us}"]
     if a.wr:
         common.append(f"wr={a.wr}")
     noise = [f"osc_jit_ps={jit}", f"osc_rw_fs={rw}"]
@@ -567,6 +585,34 @@ def main():
                 runs.append((f"dither_n{n}_f{fr:g}", common + noise + [
                     "scenario=dither", f"N={n}", f"dither_frac={fr}", f"armed_us={a.armed_us}"],
                     "dither", {"n": n}))
+    if "stops" in scen:
+        # F23: the ring stopped (CK held low) 10 REF cycles after lock has held hold_us, or
+        # after a wake, for each length, at every N
+        for n in ns:
+            for k in range(a.stop_seeds):
+                sk = a.seed + k
+                sd = [c for c in common if not c.startswith(("seed=", "osc_table="))] + [
+                    f"seed={sk}", f"osc_table={table_for(sk)}"]
+                for w in (0, 1):
+                    for us in [float(v) for v in a.stop_us.split(",")]:
+                        runs.append((f"stops_n{n}_s{sk}_{'wake' if w else 'lock'}_{us:g}us", sd + noise + [
+                            "scenario=stop", f"N={n}", "stop_after=10", f"stop_wake={w}", f"stop_us={us}"],
+                            "stops", {"n": n, "seed": sk, "wake": w, "us": us}))
+    if "ratio" in scen:
+        # F22: the proportional bank 30 % stronger and weaker than the logic takes it (the DCR
+        # record's dynamic weights scaled), cold lock and relock at N = 16
+        for tag, sc in (("up30", 1.3), ("dn30", 0.7)):
+            dr = dict(dcr)
+            dr["prop_free_ratio"] = [sc * float(x) for x in dcr["prop_free_ratio"]]
+            path = os.path.join(bdir, f"osc_table_{tag}.txt")
+            write_table(rec, path, dr)
+            for k in range(a.ratio_seeds):
+                sk = a.seed + k
+                sd = [c for c in common if not c.startswith(("seed=", "osc_table="))] + [
+                    f"seed={sk}", f"osc_table={path}"]
+                runs.append((f"ratio_{tag}_n16_s{sk}", sd + noise + [
+                    "scenario=relock", "N=16", "stby_drift_pct=0", f"armed_us={a.armed_us}",
+                    f"relock_span_us={a.relock_span_us}"], "ratio", {"n": 16, "seed": sk, "tag": tag}))
     if "spur" in scen:
         for n in ns:
             runs.append((f"spur_n{n}", common + noise + ["scenario=record", f"N={n}", "rec_us=5",
@@ -626,17 +672,25 @@ def main():
 
     lock_n = {}
     relock_n = {}
+    stops_missed = []
     relock_drift = []
     windows = []
     false_flags = 0
     flag_runs = []
+    ratio_flags = 0
     for nm, kind, info, r in results:
-        false_flags += int(r.get("false_flags", 0))
         if int(r.get("false_flags", 0)):
             flag_runs.append(nm)
-        if "lock_us" in r:
-            # a relock run judges its cold lock to the end of its segment (the standby request)
-            lk = r.get("lock_held_us", r["lock_us"]) if kind == "relock" else r["lock_us"]
+        # the ratio cases model a bank 30 % off the logic's weights: their flags are theirs
+        if kind == "ratio":
+            ratio_flags += int(r.get("false_flags", 0))
+            continue
+        false_flags += int(r.get("false_flags", 0))
+        if "lock_us" in r and kind == "relock":
+            # judged to the end of the relock run's cold segment (the standby request), at
+            # least judge_us after the pin rose; the other scenarios go on from a lock that
+            # held hold_us, and their runs at seed 1 repeat the same cold start
+            lk = r.get("lock_held_us", r["lock_us"])
             lock_n[info["n"]] = max(lock_n.get(info["n"], 0.0), lk)
         if "search_windows" in r:                 # the logic's own count (status register)
             windows.append(r["search_windows"])
@@ -653,6 +707,12 @@ def main():
         fig["relock_us"] = max(fig[f"relock_us_n{n}"] for n in ns)
         if relock_drift:
             fig["relock_us_drift"] = max(relock_drift)
+        rl = [r for nm, kind, info, r in results if kind == "relock"]
+        # over the runs that locked (a miss shows in lock_us and relock_us)
+        fig["lock_judged_us_min"] = min((r["lock_judged_us"] for r in rl if r.get("lock_held_us", big_lock)
+                                         < a.limit_us), default=0.0)
+        fig["relock_judged_us_min"] = min((r["relock_judged_us"] for r in rl if r.get("relock_us", big_lock)
+                                           < a.limit_us), default=0.0)
         if windows:
             fig["windows_max"] = max(windows)
     if "monitor" in scen:
@@ -730,6 +790,8 @@ def main():
     for nm, kind, info, r in results:
         if a.synthetic and info.get("seed", a.seed) != a.seed:
             continue
+        if kind in ("stops", "ratio"):
+            continue
         for pre, ok in (("lock", r.get("lock_us", big_lock) < a.limit_us),
                         ("relock", kind == "relock" and r.get("relock_us", big_lock) < a.limit_us)):
             if not ok or f"{pre}_band" not in r or f"{pre}_p1" not in r:
@@ -754,7 +816,8 @@ def main():
             v = [int(r.get(f"run_max_oct{o}", 0)) for nm, kind, info, r in results if kind in healthy]
             if v and max(v) > 0:
                 fig[f"run_max_locked_g{o}"] = max(v)
-        fig["lock_false_losses"] = sum(int(r.get("unexpected_losses", 0)) for nm, kind, info, r in results)
+        fig["lock_false_losses"] = sum(int(r.get("unexpected_losses", 0)) for nm, kind, info, r in results
+                                       if kind != "ratio")
         hr = [r for nm, kind, info, r in results if kind in healthy]
         if hr:                                    # what the monitor's thresholds must clear (F10)
             fig["imb_max_healthy"] = max(int(r.get("imb_max_armed", 0)) for r in hr)
@@ -783,6 +846,30 @@ def main():
         want = {"monitor": 0, "fstep": 6, "stop": 7, "stop_stby": 5}
         fig["flags_missed"] = sum(1 for nm, kind, info, r in results if kind in want
                                   and not (int(r.get("fault_flags", 0)) >> want[kind]) & 1)
+    if "stops" in scen:
+        sr = [(nm, info, r) for nm, kind, info, r in results if kind == "stops"]
+        relocked = [r.get("stop_relock_us", big_lock) < a.limit_us and r["_ok"] for nm, info, r in sr]
+        fig["stops_runs"] = len(sr)
+        fig["stops_no_relock"] = sum(1 for ok in relocked if not ok)
+        fig["stops_unreported"] = sum(1 for ok, (nm, info, r) in zip(relocked, sr)
+                                      if not ok and not int(r.get("fault_flags", 0)))
+        fig["stops_stuck"] = sum(1 for nm, info, r in sr if int(r.get("stop_search_stuck", 1)) or not r["_ok"])
+        fig["stops_flagged"] = sum(1 for nm, info, r in sr if int(r.get("fault_flags", 0)) & 0xa0)
+        fig["stops_relock_us_max"] = max((r["stop_relock_us"] for ok, (nm, info, r) in zip(relocked, sr) if ok),
+                                         default=big_lock)
+        fig["stops_bad_relock"] = sum(int(r.get("bad_relock", 0)) for nm, info, r in sr)
+        stops_missed = [nm for ok, (nm, info, r) in zip(relocked, sr) if not ok]
+    if "ratio" in scen:
+        bad = 0
+        for tag in ("up30", "dn30"):
+            rr = [r for nm, kind, info, r in results if kind == "ratio" and info["tag"] == tag]
+            lk = [r.get("lock_held_us", r.get("lock_us", big_lock)) for r in rr]
+            rl = [r.get("relock_us", big_lock) for r in rr]
+            fig[f"ratio_{tag}_lock_us"] = max(lk) if lk else big_lock
+            fig[f"ratio_{tag}_relock_us"] = max(rl) if rl else big_lock
+            bad += sum(1 for v in lk if v >= a.limit_us)
+        fig["ratio_unlocked"] = bad
+        fig["ratio_false_flags"] = ratio_flags
     if "ramp" in scen:
         rr = [(info, r) for nm, kind, info, r in results if kind == "ramp"]
         fig["ramp_runs"] = len(rr)
@@ -795,6 +882,7 @@ def main():
         fig["ramp_swap_missing"] = sum(1 for info, r in rr if int(r.get("ramp_swaps", 0)) < 1)
         fig["ramp_other_moves"] = sum(int(r.get("ramp_other_moves", 0)) for info, r in rr)
         fig["ramp_rate_pct_us"] = a.ramp_rate
+        fig["ramp_judged_us"] = min(float(r.get("ramp_judged_us", 0.0)) for info, r in rr)
         # the fastest drift followed: every rate of the ladder up to it kept lock with no flag,
         # in all four band-edge cases (lowest and highest N, walking up and down)
         ok = {}
@@ -815,6 +903,7 @@ def main():
 
     with open(os.path.join(bdir, "figures.json"), "w") as f:
         json.dump({"corner": a.corner, "figures": fig, "jtf_db": jtf, "false_flag_runs": flag_runs,
+                   "stops_missed": stops_missed,
                    "runs": {nm: {k: v for k, v in r.items() if not k.startswith("_")}
                             for nm, kind, info, r in results}}, f, indent=1)
     for k, v in fig.items():

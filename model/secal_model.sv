@@ -16,6 +16,8 @@
 //   +osc_table=FILE +osc_jit_ps= +osc_rw_fs= +det_offset_ps= +det_meta_ps=
 //   +hold_us=H (how long lock must hold with the phase error in +-100 ps before a
 //   scenario goes on, default 3) +limit_us=L (give up on a lock after L, default 40)
+//   +judge_us=J (a locked figure is judged to the end of its run, which goes on at least
+//   J after the lock pin rose, or after a ramp ended; default 20)
 //   +stby_us=S (standby length, default 5) +stby_drift_pct=D (the oscillator
 //   moves by D % in the middle of the standby: second review, case 1)
 //   +relock_span_us=R (the relock run's length after the wake, default 30: relock_us is
@@ -242,6 +244,26 @@ module secal_model;
     end
   endtask
 
+  // A lock judged to the end: the last lock rise from which the phase held within
+  // +-100 ps for judge_us, the run going on that long after it (a walk, the
+  // transfers and the gain's descent act within it); -1 when none does by
+  // limit_us from t_from.
+  real judge_us = 20.0;
+  task automatic judge_locked(input real t_from, input real hold_us, input real limit_us,
+                              output real t_lock);
+    t_lock = -1.0;
+    forever begin
+      wait_locked(t_from, hold_us, limit_us, t_lock);
+      if (t_lock < 0.0) return;
+      while (lk_ok && now() - lk_t < 1.0e3 * judge_us) @(posedge ref_clk);
+      if (lk_ok) begin
+        t_lock = lk_t;
+        return;
+      end
+      t_lock = -1.0;
+    end
+  endtask
+
   // ---------------------------------------------------------------------------
   // Assertions.
   int assert_errors = 0;
@@ -355,8 +377,10 @@ module secal_model;
     win_edges = 0;
     counting = 1'b0;
   end
+  real  t_win_start = 0.0;
   always @(dut.bnd_a_tgl) if (rst_n === 1'b1 && dut.rst_x_n === 1'b1) begin
     win_edges++;
+    if (win_edges % 2 == 1) t_win_start = now();
     if (win_edges % 2 == 1) begin            // a start
       win_n++;
       if (!tag_pend) fail("search window started with no new code acknowledged by PSC");
@@ -627,6 +651,7 @@ module secal_model;
     void'($value$plusargs("armed_us=%f", armed_us));
     void'($value$plusargs("stby_drift_pct=%f", stby_drift_pct));
     void'($value$plusargs("relock_span_us=%f", relock_span_us));
+    void'($value$plusargs("judge_us=%f", judge_us));
     void'($value$plusargs("pm_mhz=%f", pm_mhz));
     $display("scenario = %s N = %0d", scenario, nn);
 
@@ -666,6 +691,7 @@ module secal_model;
       seg_end();
       // the cold lock judged to the end of its segment (the standby request)
       report_lock("lock_held_us", t0, lk_ok ? lk_t : -1.0, limit_us);
+      $display("lock_judged_us = %0.3f", lk_ok ? 1.0e-3 * (now() - lk_t) : 0.0);
       rises_stby = lock_rises;
       read_flags(f);
       $display("flags_cold = %0d", f);
@@ -685,7 +711,9 @@ module secal_model;
       // relock_span_us after the request fell, so that the walk and the background
       // transfer act; the relock is the last lock rise from which the phase held
       while (now() - t1 < 1.0e3 * relock_span_us) @(posedge ref_clk);
+      while (lk_ok && now() - lk_t < 1.0e3 * judge_us) @(posedge ref_clk);
       report_lock("relock_us", t1, lk_ok ? lk_t : -1.0, limit_us);
+      $display("relock_judged_us = %0.3f", lk_ok ? 1.0e-3 * (now() - lk_t) : 0.0);
       $display("relock_rises = %0d", lock_rises - rises_stby);
       $display("pe_max_relock_ps = %0.1f", pe_max_after);
       $display("relock_band = %0d", $countones(band_t));
@@ -717,7 +745,7 @@ module secal_model;
       fault_done = 1'b1;
       repeat (20) @(posedge ref_clk);
       $display("fstep_lock_held = %0d", lk_ok);
-      wait_locked(t1, hold_us, limit_us, tl);
+      judge_locked(t1, hold_us, limit_us, tl);
       report_lock("fstep_relock_us", t1, tl, limit_us);
     end
 
@@ -790,8 +818,11 @@ module secal_model;
       end
       t1 = now();
       $display("stop_lock_low_cycles = %0d", loss_cycles < 0 ? 100000 : loss_cycles);
-      wait_locked(t1, 3.0, limit_us, tl);        // a fresh lock that holds 3 us
+      judge_locked(t1, 3.0, limit_us, tl);       // a fresh lock, judged to the end
       report_lock("stop_relock_us", t1, tl, limit_us);
+      // a hang (design review F23): the sequencer in the search and no window begun
+      // for 10 us (a window takes about 1.5 us)
+      $display("stop_search_stuck = %0d", (dut.state == 4'd1 && now() - t_win_start > 1.0e4) ? 1 : 0);
     end
 
     else if (scenario == "ramp") begin
@@ -842,9 +873,9 @@ module secal_model;
       if ($test$plusargs("ramp_fault")) start_fault();
       lost = 0; gmax = 0.0; pmax = 0.0;
       f0 = osc.fscale;
-      // the ramp, one step a REF cycle, then held hold_us; lock, the phase and the
+      // the ramp, one step a REF cycle, then held judge_us (hold_us if longer); lock, the phase and the
       // gain watched every REF cycle (the phase error updates once a comparison)
-      for (int i = 1; i <= int'(rus * 50.0) + int'(hold_us * 50.0); i++) begin
+      for (int i = 1; i <= int'(rus * 50.0) + int'((hold_us > judge_us ? hold_us : judge_us) * 50.0); i++) begin
         if (i <= int'(rus * 50.0)) osc.fscale = f0 * (1.0 + 0.01 * rp * real'(i) / (rus * 50.0));
         @(posedge ref_clk);
         if (!lk_ok) lost = 1;               // lock fell, or |pe| > 100 ps with lock up
@@ -862,6 +893,7 @@ module secal_model;
       $display("ramp_other_moves = %0d", mv_other - o0);
       $display("ramp_end_band = %0d", $countones(band_t));
       $display("ramp_end_v = %0d", $countones(band_v));
+      $display("ramp_judged_us = %0.3f", hold_us > judge_us ? hold_us : judge_us);
     end
 
     else if (scenario == "monitor") begin

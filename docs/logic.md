@@ -95,7 +95,11 @@ One module a file in `rtl/`, SystemVerilog, `timescale 1ns/1ps`; compiles in Ica
     dL = 2^10·(T − c)/c from the last count. Not bracketed: flag, park at that end, preset, go on.
   - Windows back to back (F15): every search code carries a tag in the DCO word (it toggles on
     the FCLK edge that puts the code into the word, one cycle after `seq` takes it); in the
-    search the word crossing loads only a new code, so it is idle when one comes. The PSC domain
+    search the word crossing loads only a new code, so it is idle when one comes. A tag turn
+    waits until a word carries it, so two codes set while the crossing is busy give one turn
+    with the newer code, never two turns that cancel (F23: no window opened after a restart cut
+    a search just begun). A search cut by a restart holds `seq` in RESET 128 cycles before the
+    next one, so that REF sees the old search end and drops its tag or window. The PSC domain
     applies the word with its tag (`dco_code.tag_q`); REF sees the tag change through a
     synchroniser and `windows` starts the count 2 cycles later. The count of a whole window
     (`psc_count`: a rising boundary opens it, a falling one closes it) goes straight from PSC to
@@ -216,6 +220,9 @@ One module a file in `rtl/`, SystemVerilog, `timescale 1ns/1ps`; compiles in Ica
   acknowledge time-out (FLAGS[5]) holds the FCLK domain in reset (`dom_rst`, with the REF ends of
   its crossings and the search windows, `rst_x_n`) through a stop and restart of the ring in the
   standby and wake orders; the PSC domain keeps its word and takes the reset code on a PSC edge.
+  Once `seq` takes a reacquisition the watchdog arms again from zero, 48 REF cycles later: the
+  heartbeat's age from the stop and a monitor count lost in it (up to 32 cycles after the ring
+  restarts) raised a second stale event, whose restart cut the search just begun (F23).
   A standby acknowledge time-out takes the same reset: a sequencer that missed the standby cannot
   come back in tracking on its old lock.
 - `windows`: search window on request (2 settle cycles, 64 cycles, result or 0 with `stale` after

@@ -103,7 +103,10 @@ case 1), `monitor` (lock, open loop, wait until STATUS shows the monitor armed, 
 oscillator ×(1 ± 0.01), REF cycles to the frequency flag), `record` (lock, then record CK rises, or
 FCLK and REF rises under phase modulation; prints `pe_rms_ps`, the detector's phase error, and
 `gain_mean`, the gain word, over the record), `fstep` (locked, the oscillator steps by
-`+fstep_pct` in closed loop: `fstep_relock_us`). Debug: `+trace_ns=P` prints the loop state every P
+`+fstep_pct` in closed loop: `fstep_relock_us`), `stop` (the ring stopped `+stop_us` after lock or
+a wake: `stop_relock_us`, `stop_search_stuck`). A relock after a fault is judged to the end: the
+run goes on `+judge_us` (20 µs) after the last lock rise from which the phase held, and the ramp
+runs hold that long after the ramp. Debug: `+trace_ns=P` prints the loop state every P
 ns; `+trace_states` prints each sequencer state change, transfer (I, g), lock rise, RUP/RDN block
 and search event. Time is read through `now()` (a real copy of `$realtime`), which Verilator needs.
 
@@ -111,8 +114,8 @@ and search event. Time is read through `now()` (a real copy of `$realtime`), whi
 
 | figure | how |
 |---|---|
-| `lock_us`, `lock_us_nN` | `relock` runs at N = 10..16, `--seeds` (8) seeds, each drift of `--drift` (0, −2, +2 %): `rst_n` rising to locked, judged to the standby request (`lock_held_us`: the last lock rise from which the phase held to the end of the cold segment, ≥ 20 µs armed); worst |
-| `relock_us`, `relock_us_nN` | same runs: 5 µs standby, request falling to locked, judged to the end of the run, which goes on at least `--relock-span-us` (30) after the wake and until the relock has held 20 µs armed: the last lock rise from which the phase held within ±100 ps to the end (`relock_first_us`, the first lock that held 3 µs, is printed beside it); worst over seeds and drifts; `relock_us_drift` the worst of the drift runs |
+| `lock_us`, `lock_us_nN` | `relock` runs at N = 10..16, `--seeds` (8) seeds, each drift of `--drift` (0, −2, +2 %): `rst_n` rising to locked, judged to the standby request (`lock_held_us`: the last lock rise from which the phase held to the end of the cold segment, ≥ 20 µs armed); worst. Only these runs count: the other scenarios go on from a lock that held `hold_us` (3 µs), and their runs at seed 1 repeat the same cold start. `lock_judged_us_min` is the shortest time from a counted lock rise to the end of its segment |
+| `relock_us`, `relock_us_nN` | same runs: 5 µs standby, request falling to locked, judged to the end of the run, which goes on at least `--relock-span-us` (30) after the wake, until the relock has held 20 µs armed and at least `--judge-us` (20) after the last lock rise (`relock_judged_us_min`): the last lock rise from which the phase held within ±100 ps to the end (`relock_first_us`, the first lock that held 3 µs, is printed beside it); worst over seeds and drifts; `relock_us_drift` the worst of the drift runs |
 | `windows_max` | search windows used, read from the logic's status (register A, bits 14:12) in every run, locked or not (F12), worst over all runs; the harness also prints `search_codes`, the codes tried before PROP first acts, `search_windows_model` (windows it saw start) and `search_gap_cycles_max` (REF cycles from a window's end to the next one's start) |
 | `alpha_p_pct_min`, `alpha_p_pct_max` | α_p = α·U·K_f, the proportional step at g = 1 in % of f at every lock code (each cold lock's and each relock's band and fine code): the logic's PROP word at g = 1 there (`lock_p1`, `relock_p1`, U normalised) at the legs' measured weights, Σ 2^(k−4)·w_k/2 LSB, times the table's local slope over ±8 codes; over the runs (F17, F25, F32) |
 | `dcr_bbup_tau_ns`, `dcr_prop_weight_min`, `_max`, `dcr_record_missing` | the DCR record the run used (`--dcr`; `--synthetic` without it takes a synthetic one: τ_b 1.4 ns and the lag's own mean step, weights 1). A measured oscillator record without `--dcr` runs the static step and prints `dcr_record_missing = 1` |
@@ -122,7 +125,9 @@ and search event. Time is read through `now()` (a real copy of `$realtime`), whi
 | `bandwidth_mhz`, `peaking_db_nN` | `--pm-ps` (5 ps) sinusoidal REF phase modulation at 0.25 to 15 MHz, ≥ `--bw-us` (10) µs recorded (60 with ring noise); \|H\| = tone of FCLK's time error over REF's; −3 dB by log interpolation; 15 when no point of the sweep falls 3 dB; worst of N |
 | `rj_model_ps` | N = 16, 200 µs of CK rises; periodogram of the edge time error, 10 kHz to 25 MHz |
 | `gain_settled`, `pe_rms_ps`, `alpha_u_lsb`, `alpha_p_pct_jitter`, `loop_gain_G` | the same run: mean gain word and rms detector phase error over the record, α·U at its lock code (the PROP word at g = 1 at the legs' weights, LSB) and α_p there; G = N·g·α·U·K_T·√(2/π)/σ_e (R9), K_T the period step a code at that code |
-| `ramp_lock_lost`, `ramp_pe_max_ps`, `ramp_gain_max`, `ramp_flags`, `ramp_moves`, `ramp_swaps`, `ramp_swap_missing`, `ramp_other_moves` | `ramp` runs (F9, F19): at the lowest and highest N (the smallest and the largest band step in % of f), walking up and down: cold lock, then a host code preset (in restart) in the band whose fine code for N × 50 MHz lies nearest 208 (up) or 48 (down), a pull-in lock, the monitor armed, then `fscale` ramps linearly at `--ramp-rate` (0.005 % of f a µs) by the band step there plus the codes to the walk's threshold (232 or 24), with 30 % margin (9 to 38 % of f, never past the walk's top, band 15 at code 232, or its bottom, band 0 at code 24); a preset code inside 40..216 (else the nearest N that has one and an edge to cross), and holds 5 µs: runs where lock fell or the phase left ±100 ps with lock up, the peak \|phase error\| with lock up, the peak gain word, runs with a monitor flag (FLAGS & 0xC7), sub-steps and swaps summed, runs with no swap, and moves that were neither (must be 0) |
+| `ramp_lock_lost`, `ramp_pe_max_ps`, `ramp_gain_max`, `ramp_flags`, `ramp_moves`, `ramp_swaps`, `ramp_swap_missing`, `ramp_other_moves` | `ramp` runs (F9, F19): at the lowest and highest N (the smallest and the largest band step in % of f), walking up and down: cold lock, then a host code preset (in restart) in the band whose fine code for N × 50 MHz lies nearest 208 (up) or 48 (down), a pull-in lock, the monitor armed, then `fscale` ramps linearly at `--ramp-rate` (0.005 % of f a µs) by the band step there plus the codes to the walk's threshold (232 or 24), with 30 % margin (9 to 38 % of f, never past the walk's top, band 15 at code 232, or its bottom, band 0 at code 24); a preset code inside 40..216 (else the nearest N that has one and an edge to cross), and holds `--judge-us` (20 µs, `ramp_judged_us`): runs where lock fell or the phase left ±100 ps with lock up, the peak \|phase error\| with lock up, the peak gain word, runs with a monitor flag (FLAGS & 0xC7), sub-steps and swaps summed, runs with no swap, and moves that were neither (must be 0) |
+| `stops_runs`, `stops_no_relock`, `stops_unreported`, `stops_stuck`, `stops_flagged`, `stops_relock_us_max`, `stops_bad_relock` | F23: the ring stopped (CK held low) for each of `--stop-us` (0.25, 0.5, 1, 1.5, 2, 3 µs) at every N, 10 REF cycles after lock has held 3 µs and 10 cycles after a wake, at `--stop-seeds` (2) seeds (168 runs): runs not locked again by the definition within `--limit-us` of the release (judged `--judge-us` after the lock rise), runs neither locked again nor flagged, runs left in the search with no window begun for 10 µs (a hang), runs that raised the stale or time-out flag, the worst relock among those that relocked, comparisons past ±100 ps under a lock that rose after the stop; the runs not locked again are listed in `figures.json` (`stops_missed`) |
+| `ratio_up30_lock_us`, `ratio_dn30_lock_us`, `ratio_up30_relock_us`, `ratio_dn30_relock_us`, `ratio_unlocked`, `ratio_false_flags` | F22: `relock` runs at N = 16, `--ratio-seeds` (8) seeds, no drift, with the PROP legs' weights (the DCR record's dynamic weights) 30 % above and 30 % below what the logic assumes: cold lock and relock judged as above, worst of the seeds; runs whose cold lock missed; their monitor flags, kept out of `monitor_false_flags` since the bank is off on purpose |
 | `ramp_drift_max_pct_us` | the four band-edge cases again at the rates of `--ramp-ladder` (0.0025, 0.005, 0.01, 0.02, 0.04 % of f a µs): the fastest rate up to which every case at every rate kept lock with no flag; the ladder's runs start as a fault (`+ramp_fault`), so their losses are not a locked run's |
 
 Seeds: with `--synthetic`, seed 1 is the nominal table and every other seed draws its own table
