@@ -31,7 +31,8 @@ scenarios (at most --jobs simulations at once) and prints the figures as
                                       the search with no window begun, the worst relock
   ratio_up30_lock_us, ..._dn30_...    N = 16 with the PROP legs' weights 30 % above and below the
                                       DCR record's (F22): lock and relock judged to the end, worst
-                                      of the seeds; ratio_unlocked counts the runs that missed
+                                      of the seeds; ratio_unlocked (and each case's) counts the
+                                      runs whose cold lock missed
   flag_*_runs, flags_missed           each monitor flag raised by its own fault (F10)
   ref_spur_dbc                        largest tone at +-50 MHz from the carrier, worst of N
   bandwidth_mhz                       -3 dB of the jitter transfer, worst of N
@@ -867,7 +868,8 @@ def main():
             rl = [r.get("relock_us", big_lock) for r in rr]
             fig[f"ratio_{tag}_lock_us"] = max(lk) if lk else big_lock
             fig[f"ratio_{tag}_relock_us"] = max(rl) if rl else big_lock
-            bad += sum(1 for v in lk if v >= a.limit_us)
+            fig[f"ratio_{tag}_unlocked"] = sum(1 for v in lk if v >= a.limit_us)
+            bad += fig[f"ratio_{tag}_unlocked"]
         fig["ratio_unlocked"] = bad
         fig["ratio_false_flags"] = ratio_flags
     if "ramp" in scen:

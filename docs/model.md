@@ -261,6 +261,32 @@ table moved far more than the table: ref_spur −60.28 → −74.62 dBc, bad_rel
 limit cycles; ref_spur, bad_relock and peaking are single-run figures that carry this spread
 (not yet measured over tables perturbed on purpose), so a margin of a few dB or one run is within it.
 
+### Stopped ring and PROP ratio (F22, F23)
+
+`python3 model/run.py --osc C/osc.json --dcr C/dcr.json --det C/det.json --corner C --jobs 2` on
+the records of the sign-off run on 5b29e44, each corner alone (524 runs, 1.2 to 2.0 minutes and
+135 to 228 CPU seconds a corner). The stops sweep (168 runs a corner) found the search hung with
+no window begun in 6, 12 and 10 runs at tt, ss and ff on the logic before the fix (same sweep,
+`--scenarios stops --rtl` of that logic; 4 model assertions at ss), and none after it. The
+figures below are every corner's; rows not named here are unchanged by these scenarios.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| stops_no_relock, stops_unreported, stops_stuck | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| stops_relock_us_max | 13.54 | 14.88 | 13.12 |
+| stops_flagged (of 168) | 167 | 167 | 167 |
+| lock_judged_us_min, relock_judged_us_min | 25.56, 28.18 | 25.82, 27.56 | 25.18, 28.18 |
+| ratio_up30_unlocked (of 8) | 5 | 1 | 6 |
+| ratio_dn30_unlocked (of 8) | 8 | 8 | 8 |
+
+The ratio cases miss at every corner. With the bank 30 % weaker the transfers move 1/0.7 of the
+mean correction into I, and in TRACK the 16-cycle windows and the ALGC feed each other (ss, seed
+2: I swinging between 27 and 37 codes, the gain up to 2^-1, the phase to ±800 ps, no lock after
+the wake). With the bank 30 % stronger the cold lock rises at 2^-5, the next transfer window moves
+I by 0.75 to 1.5 LSB, the ALGC rises to about 2^-3.5, and the period-4 limit cycle there reaches
+±105 ps for about 0.3 µs (tt, seed 1). Halving the transfer below 2^-4 (tried at tt, not kept)
+took the misses from 8 to 3 in the weak case and from 5 to 3 in the strong one.
+
 ## Figures, earlier synthetic tables (the logic before F12, F15, F17)
 
 | command | lock_us | relock_us | bandwidth_mhz (peaking) | monitor | rj_model_ps | G |
