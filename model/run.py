@@ -719,6 +719,10 @@ def main():
     if "monitor" in scen:
         fig["monitor_flag_cycles"] = max(r.get("monitor_flag_cycles", 40960)
                                          for nm, kind, info, r in results if kind == "monitor")
+    rj = [r.get("rec_judged_us", 0.0) for nm, kind, info, r in results
+          if kind in ("spur", "bw", "jitter") and int(r.get("rec_locked", 0))]
+    if rj:
+        fig["rec_judged_us_min"] = min(rj)
     if "spur" in scen:
         sp = []
         for nm, kind, info, r in results:
@@ -740,7 +744,7 @@ def main():
             for nm, kind, info, r in results:
                 path = os.path.join(bdir, f"bw_n{n}_f{info['fm']:g}.txt") if kind == "bw" else ""
                 if (kind == "bw" and info["n"] == n and r["_ok"] and r.get("lock_us", big_lock) < a.limit_us
-                        and os.path.exists(path)):
+                        and r.get("rec_locked", 0) == 1 and os.path.exists(path)):
                     t_ck, t_fb, t_rf = read_rec(path)
                     h = transfer(t_fb, t_rf, info["fm"])
                     pts.append((info["fm"], h))

@@ -937,7 +937,10 @@ module secal_model;
       rec_fb = 1'b0;
       pe_acc = 1'b0;
       $fclose(rec_fd);
+      // judged to the end: the run goes on judge_us after the lock rose at least
+      while (lk_ok && now() - lk_t < 1.0e3 * judge_us) @(posedge ref_clk);
       $display("rec_locked = %0d", lk_ok);
+      $display("rec_judged_us = %0.3f", lk_ok ? 1.0e-3 * (now() - lk_t) : 0.0);
       $display("pe_max_ps = %0.1f", pe_max_after);
       if (pe_n > 0) begin
         $display("pe_rms_ps = %0.3f", $sqrt(pe_s2 / real'(pe_n) - (pe_s1 / real'(pe_n)) ** 2));

@@ -124,6 +124,7 @@ and search event. Time is read through `now()` (a real copy of `$realtime`), whi
 | `ref_spur_dbc` | 5 µs of CK rises once locked; excess phase φ_k = 2π·(t_k − fit)/T; Hann-windowed tone at 50 MHz, sideband 20·log10(\|φ\|/2); worst of N |
 | `bandwidth_mhz`, `peaking_db_nN` | `--pm-ps` (5 ps) sinusoidal REF phase modulation at 0.25 to 15 MHz, ≥ `--bw-us` (10) µs recorded (60 with ring noise); \|H\| = tone of FCLK's time error over REF's; −3 dB by log interpolation; 15 when no point of the sweep falls 3 dB; worst of N |
 | `rj_model_ps` | N = 16, 200 µs of CK rises; periodogram of the edge time error, 10 kHz to 25 MHz |
+| `rec_judged_us_min` | the spur, bandwidth and jitter runs go on after their record until `--judge-us` (20 µs) after the lock rise at least; a run whose phase left ±100 ps by then gives no spur, bandwidth or jitter figure (0 dBc, 100 MHz, 1000 ps). The shortest time from a lock rise to the end of such a run |
 | `gain_settled`, `pe_rms_ps`, `alpha_u_lsb`, `alpha_p_pct_jitter`, `loop_gain_G` | the same run: mean gain word and rms detector phase error over the record, α·U at its lock code (the PROP word at g = 1 at the legs' weights, LSB) and α_p there; G = N·g·α·U·K_T·√(2/π)/σ_e (R9), K_T the period step a code at that code |
 | `ramp_lock_lost`, `ramp_pe_max_ps`, `ramp_gain_max`, `ramp_flags`, `ramp_moves`, `ramp_swaps`, `ramp_swap_missing`, `ramp_other_moves` | `ramp` runs (F9, F19): at the lowest and highest N (the smallest and the largest band step in % of f), walking up and down: cold lock, then a host code preset (in restart) in the band whose fine code for N × 50 MHz lies nearest 208 (up) or 48 (down), a pull-in lock, the monitor armed, then `fscale` ramps linearly at `--ramp-rate` (0.005 % of f a µs) by the band step there plus the codes to the walk's threshold (232 or 24), with 30 % margin (9 to 38 % of f, never past the walk's top, band 15 at code 232, or its bottom, band 0 at code 24); a preset code inside 40..216 (else the nearest N that has one and an edge to cross), and holds `--judge-us` (20 µs, `ramp_judged_us`): runs where lock fell or the phase left ±100 ps with lock up, the peak \|phase error\| with lock up, the peak gain word, runs with a monitor flag (FLAGS & 0xC7), sub-steps and swaps summed, runs with no swap, and moves that were neither (must be 0) |
 | `stops_runs`, `stops_no_relock`, `stops_unreported`, `stops_stuck`, `stops_flagged`, `stops_relock_us_max`, `stops_bad_relock` | F23: the ring stopped (CK held low) for each of `--stop-us` (0.25, 0.5, 1, 1.5, 2, 3 µs) at every N, 10 REF cycles after lock has held 3 µs and 10 cycles after a wake, at `--stop-seeds` (2) seeds (168 runs): runs not locked again by the definition within `--limit-us` of the release (judged `--judge-us` after the lock rise), runs neither locked again nor flagged, runs left in the search with no window begun for 10 µs (a hang), runs that raised the stale or time-out flag, the worst relock among those that relocked, comparisons past ±100 ps under a lock that rose after the stop; the runs not locked again are listed in `figures.json` (`stops_missed`) |
