@@ -265,8 +265,9 @@ limit cycles; ref_spur, bad_relock and peaking are single-run figures that carry
 ### Stopped ring and PROP ratio (F22, F23)
 
 `python3 model/run.py --osc C/osc.json --dcr C/dcr.json --det C/det.json --corner C --jobs 2` on
-the records of the sign-off run on 5b29e44, each corner alone (524 runs, 1.2 to 2.0 minutes and
-135 to 228 CPU seconds a corner). The stops sweep (168 runs a corner) found the search hung with
+the records of the sign-off run on 5b29e44, each corner alone (524 runs, 1.2 to 2.1 minutes and
+135 to 228 CPU seconds a corner over two runs, against 1.5 to 2.3 minutes and 170 to 244 CPU
+seconds for the 340 runs before). The stops sweep (168 runs a corner) found the search hung with
 no window begun in 6, 12 and 10 runs at tt, ss and ff on the logic before the fix (same sweep,
 `--scenarios stops --rtl` of that logic; 4 model assertions at ss), and none after it. The
 figures below are every corner's; rows not named here are unchanged by these scenarios.
