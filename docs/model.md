@@ -286,8 +286,11 @@ mean correction into I, and in TRACK the 16-cycle windows and the ALGC feed each
 2: I swinging between 27 and 37 codes, the gain up to 2^-1, the phase to ±800 ps, no lock after
 the wake). With the bank 30 % stronger the cold lock rises at 2^-5, the next transfer window moves
 I by 0.75 to 1.5 LSB, the ALGC rises to about 2^-3.5, and the period-4 limit cycle there reaches
-±105 ps for about 0.3 µs (tt, seed 1). Halving the transfer below 2^-4 (tried at tt, not kept)
-took the misses from 8 to 3 in the weak case and from 5 to 3 in the strong one.
+±105 ps for about 0.3 µs (tt, seed 1). A window that moves half its mean below 2^-4 was tried
+and not kept: the misses fell from 13, 9 and 14 to 6, 5 and 9 (tt, ss, ff), relock at ss from no
+relock in one run to 2.48 µs, and the ramps lost lock in 0, 2 and 0 runs instead of 1, 3 and 1,
+but the slow steps held lock with the phase past ±100 ps for up to 53 comparisons instead of 37
+(tt) and 51 instead of 34 (ss), and one ss ramp raised a flag.
 
 ## Figures, earlier synthetic tables (the logic before F12, F15, F17)
 
