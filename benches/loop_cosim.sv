@@ -49,9 +49,21 @@ module loop_cosim #(
       host_write(4'h0, 16'h0000);                                   // restart released: pull-in
     end
 
+  // Started in lock (benches/transistor_run.py): every register of the logic is set at time zero
+  // from a snapshot, with no reset and no host write. rst_n is tied high so that the pin's first
+  // value from the bridge can never reach the logic as a reset edge.
+`ifdef SECAL_PRESET
+  initial begin
+`include "preset.svh"
+  end
+  wire rst_l = 1'b1;
+`else
+  wire rst_l = rst_n;
+`endif
+
   secal_logic u_logic (
     .ref_clk(ref_clk), .fclk(fclk), .psc(psc), .sgn(sgn), .rup(rup), .rdn(rdn),
-    .rst_n(rst_n), .stby(stby),
+    .rst_n(rst_l), .stby(stby),
     .paddr(paddr), .psel(psel), .penable(penable), .pwrite(pwrite), .pwdata(pwdata),
     .prdata(prdata),
     .lock(lock), .irq(irq), .dcr_en(dcr_en), .run(run), .psc_rstb(psc_rstb),
@@ -67,5 +79,18 @@ module loop_cosim #(
       $fdisplay(fd, "%0.3f %0d %0d %0d %0d %0d", $realtime, u_logic.g, $countones(band_t),
                 16 * $countones(fine_t) + fine_b, prop, lock);
       $fflush(fd);
+    end
+
+  // the sign checks' record (benches/transistor_run.py): on every FCLK rise, the values just
+  // before it of the sign the logic takes, the integrator and what else may write it
+  integer ft;
+  initial ft = $fopen("loop_trace.txt", "w");
+  always @(posedge fclk)
+    if (ft != 0) begin
+      $fdisplay(ft, "%0.3f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", $realtime, sgn,
+                rup, rdn, lock, u_logic.g, u_logic.u_pi.ii, u_logic.int_en, u_logic.pi_load,
+                u_logic.pi_adj, u_logic.pi_hold, u_logic.xfer_done, prop,
+                16 * $countones(fine_t) + fine_b, dith);
+      $fflush(ft);
     end
 endmodule

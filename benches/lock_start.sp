@@ -1,0 +1,38 @@
+* SECAL start of the transistor run: the analog blocks at the lock codes, the loop open
+*
+* benches/transistor_run.py writes a top deck that includes the corner's header, the leaf cells,
+* the run's own lock_start_run.spice (the code pins as sources, the arbiter's latch and .param
+* tstop) and this file. The ring starts from RUN, the divider from SYNC, and the detector is held
+* in reset, so its PFD is idle at every instant. Every node is saved: the run picks one instant to
+* start the locked run from, and predicts the first FB edge after it.
+
+VDDA VDDA 0 {vdd}
+* one reference pulse sets the buffer's state and gives its delay; then REF_IN stays low
+VREF REF_INS 0 pulse(0 {vdd} 10n 200p 200p 9.8n 1u)
+RREF REF_INS REF_IN 1k
+
+* the controls as the logic holds them in lock, but the detector in reset; the ring starts at
+* 1 ns and the divider and prescaler at 20 ns
+VDCREN DCR_EN 0 {vdd}
+VRUN RUN 0 pwl(0 0 1n 0 1.05n {vdd})
+VSYNC SYNC 0 pwl(0 0 20n 0 20.05n {vdd})
+VPSCR PSC_RSTB 0 pwl(0 0 20n 0 20.05n {vdd})
+VPFDR PFD_RSTB 0 0
+VN4 N4 0 {vdd}
+VN3 N3 0 0
+VN2 N2 0 0
+VN1 N1 0 0
+VN0 N0 0 0
+
+.include loop_analog.sp
+
+.options method=trap reltol=2e-3 abstol=1e-10 vntol=1e-5 klu bypass=1
+.tran 25p {tstop} 0 25p
+
+.control
+set num_threads=1
+set filetype=binary
+run
+rusage all
+write lock_start.raw all
+.endc

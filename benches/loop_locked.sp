@@ -1,0 +1,31 @@
+* SECAL transistor run: the whole transistor loop, started in lock
+*
+* Every analog block in transistors and the loop logic co-simulated, as in benches/loop.sp, but
+* with no reset and no wake: benches/transistor_run.py compiles the logic with its registers
+* preset from a locked snapshot, and writes a top deck that includes the corner's header, the leaf
+* cells, the run's own loop_locked_run.spice (.param tstop tref0, the d_cosim model and the
+* nodes' initial values from benches/lock_start.sp) and this file. The .ic values hold the nodes
+* during the operating point only, so each device's internal nodes start consistent with them.
+
+VDDA VDDA 0 {vdd}
+* the reference as in the cold start, its first edge placed at the predicted FB edge plus the
+* intended phase error
+VREF REF_INS 0 pulse(0 {vdd} {tref0} 200p 200p 9.8n 20n)
+RREF REF_INS REF_IN 1k
+VRST RST_N 0 {vdd}
+VSTBY STBY 0 0
+
+.include loop_analog.sp
+.include loop_logic.sp
+
+.options method=trap reltol=2e-3 abstol=1e-10 vntol=1e-5 klu bypass=1
+.tran 25p {tstop} 0 25p
+
+.control
+set num_threads=1
+set filetype=binary
+save v(ref) v(fclk) v(ck) v(vr) v(bbup) v(sgn) v(dith) v(lock) v(psc) i(vdda)
+run
+rusage all
+write loop_locked.raw v(ref) v(fclk) v(ck) v(vr) v(bbup) v(sgn) v(dith) v(lock) v(psc) i(vdda)
+.endc

@@ -1,0 +1,592 @@
+#!/usr/bin/env python3
+"""The transistor run: every analog block in transistors and the real RTL co-simulated, started in
+lock by its initial state (no reset, no wake), for ten reference cycles after the first comparison
+with a reference phase error of each sign, and at tt on for 1 us locked.
+
+The start has three parts. The logic's registers come from a VCD snapshot of `secal_logic` taken
+while locked (the settling run's, or one the model makes here), preset at time zero by the
+co-simulation wrapper (benches/loop_cosim.sv, `SECAL_PRESET`). The analog nodes come from a short
+open-loop run at the snapshot's codes (benches/lock_start.sp): the ring starts from RUN, the
+divider from SYNC, the PFD is held in reset so that it is idle, and the arbiter's latch holds the
+last decision. One instant of that run where FCLK has fallen and FCLK, PSC and REF are low is
+the locked run's time zero: every node is held at its value there through the operating point
+(.ic), and the same run, continued past that instant, predicts the first FB rise. The reference's
+first edge is then placed so that the buffered REF rises at the predicted FB rise minus the
+intended phase error (phase error = FB rise minus REF rise; positive is FB late).
+
+Figures, over the ten REF cycles after the first comparison, summed over both runs:
+
+    count_errors   FB periods whose count of CK rises between successive FCLK rises is not N
+    wrong_sign     comparisons whose correction moves the ring's frequency the wrong way
+
+A comparison k (FB rise k and its nearest buffered REF rise) is wrong when any link of the
+correction's chain has the wrong sign:
+
+    detector   |pe| > DEAD_BAND_PS and BBUP at the next FCLK fall disagrees with the edge order
+               (REF first means up), so a reversed PFD or arbiter is caught while the phase is
+               clear of the detector's offset and the edges' interpolation
+    retimer    SGN as the logic takes it at FB rise k + 1 differs from that BBUP
+    logic      the integrator's move at FB rise k + 1 has not the sign of that SGN, in every
+               cycle where the integral path alone writes it (no load, band move, hold or
+               finished transfer)
+    ring       pooled over both runs, each FB period's ring frequency is fitted as
+               f = a + K.x + c.p, with x the period's mean fine code with its dither (from the
+               DITH pin) and p the mean proportional code BBUP.P/16 (LSB); c must be positive.
+               The dither's quarter to half LSB a cycle is in x, so it cannot pose as the
+               proportional step. When c is not positive every judged comparison counts as
+               wrong (a reversed BBUP-to-DCR path turns every correction round).
+
+At tt one run goes on for at least 1 us: power_mw (mean VDDA power of every analog block from the
+first comparison to the end) and locked_pe_ps (the largest |phase error| there, with the lock pin
+held up throughout).
+
+    python3 benches/transistor_run.py --corner tt --dir build/trun --osc osc_loop.json \\
+        --dcr dcr_loop.json
+    python3 benches/transistor_run.py --corner ss --snapshot settling_state.vcd \\
+        --state-json steps.json
+"""
+import argparse
+import json
+import os
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import rtl_state  # noqa: E402
+import secal  # noqa: E402
+
+N_LOOP = 16
+TREF_NS = 20.0
+CYCLES = 10
+# The run starts 60 ps off: outside the detector's 3-sigma offset (40 ps) and the prediction's
+# error with room to spare, so the sign of every first decision is known, and 40 ps inside the
+# +-100 ps of lock, so the start is a locked state.
+PE_PS = 60.0
+DEAD_BAND_PS = 5.0
+HOLD_US = 1.0
+START_NS = 90.0           # the open-loop start run
+START_AFTER_NS = 50.0     # its instant is taken after the ring and divider have settled
+MODEL_AFTER_US = 4.0      # the model's snapshot, this long after its lock
+
+
+class RunError(RuntimeError):
+    pass
+
+
+# --- codes and states ---------------------------------------------------------------------
+
+def code_pins(band, vern, fine, dith, prop):
+    """The DCR and ring pins (name: 0 or 1) for one code, as rtl/dco_code.sv drives them."""
+    if not (0 <= band <= 15 and 0 <= vern <= 16 and 0 <= fine <= 255 and dith in (0, 1)
+            and 0 <= prop <= 4095):
+        raise RunError(f"code out of range: band {band} vern {vern} fine {fine} dith {dith} prop {prop}")
+    pins = {}
+    for i in range(14):
+        pins[f"band_t{i}"] = int(band > i)
+    for i in range(16):
+        pins[f"band_v{i}"] = int(vern > i)
+    for i in range(15):
+        pins[f"fine_t{i}"] = int(fine // 16 > i)
+    for i in range(4):
+        pins[f"fine_b{i}"] = (fine % 16 >> i) & 1
+    pins["dith"] = dith
+    for i in range(12):
+        pins[f"prop{i}"] = (prop >> i) & 1
+    return pins
+
+
+def model_snapshot(osc_json, dcr_json, workdir, rtl_dir, after_us=MODEL_AFTER_US, log=print):
+    """A snapshot of the logic from the model (cold start, N = 16, this corner's oscillator
+    table), taken after_us after lock at a quiet instant. Returns (vcd, root, state)."""
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import run as model_run  # noqa: E402  (model/run.py)
+    os.makedirs(workdir, exist_ok=True)
+    table = os.path.join(workdir, "osc_table.txt")
+    model_run.write_table(json.load(open(osc_json)), table,
+                          json.load(open(dcr_json)) if dcr_json else None)
+    mdir = os.path.join(ROOT, "model")
+    srcs = [os.path.join(mdir, s) for s in model_run.MODEL_SRC]
+    rtl = sorted(os.path.join(rtl_dir, f) for f in os.listdir(rtl_dir) if f.endswith(".sv"))
+    vvp = os.path.join(workdir, "snapshot.vvp")
+    cmd = ["iverilog", "-g2012", "-I", mdir, "-I", rtl_dir, "-s", "secal_model", "-s",
+           "model_snapshot", "-o", vvp] + srcs + rtl + [os.path.join(ROOT, "benches",
+                                                                    "model_snapshot.sv")]
+    p = subprocess.run(cmd, capture_output=True, text=True)
+    if p.returncode != 0:
+        raise RunError("iverilog failed on the model snapshot: " + p.stderr[-2000:])
+    p = subprocess.run(["vvp", "-n", vvp, f"+osc_table={table}", "+seed=1", "+N=16",
+                        f"+hold_us={after_us + 20}", "+limit_us=40", f"+snap_after_us={after_us}"],
+                       capture_output=True, text=True, cwd=workdir)
+    with open(os.path.join(workdir, "snapshot.log"), "w") as f:
+        f.write(p.stdout + p.stderr)
+    path = os.path.join(workdir, "model_state.txt")
+    if p.returncode != 0 or not os.path.exists(path):
+        raise RunError(f"the model did not lock or snap (see {workdir}/snapshot.log)")
+    state = {}
+    for line in open(path):
+        k, v = line.split()
+        state[k] = float(v) if "." in v else int(v)
+    log(f"model snapshot at {state['t_ns']:.3f} ns: band {state['band']} vern {state['vern']} "
+        f"fine {state['fine']} dith {state['dith']} prop {state['prop']} bbup {state['bbup']} "
+        f"gain word {state['g']}", flush=True)
+    return os.path.join(workdir, "model_state.vcd"), "secal_model.dut", state
+
+
+def settling_state(state_json, index):
+    """The codes and the last decision of one snapshot of the settling run's step file."""
+    d = json.load(open(state_json))
+    entries = [d["lock"]] + list(d.get("steps", []))
+    match = [e for e in entries if e.get("snapshot") == index]
+    if not match:
+        raise RunError(f"no entry with snapshot {index} in {state_json}")
+    e = dict(match[0])
+    if "bbup" not in e:
+        # the last comparison before the snapshot: FB late means up
+        ref = np.array(e["ref_ns"])
+        fb = np.array([t for t in e["fb_ns"] if t < e["t_ns"]])
+        if not len(fb) or not len(ref):
+            raise RunError("no FB edge before the snapshot in the step file")
+        near = ref[np.argmin(np.abs(ref - fb[-1]))]
+        e["bbup"] = int(fb[-1] > near)
+    return e, d
+
+
+# --- decks --------------------------------------------------------------------------------
+
+def write_start(workdir, header, netlist, pins, bbup, vdd):
+    """The open-loop start run's top deck."""
+    inc = os.path.join(workdir, "lock_start_run.spice")
+    with open(inc, "w") as f:
+        f.write(f".param tstop={START_NS:g}n\n")
+        for name, v in pins.items():
+            f.write(f"V{name} {name} 0 {vdd * v:g}\n")
+        # the last decision in the arbiter's latch, held through the operating point
+        lu, ld = (vdd, 0.0) if bbup else (0.0, vdd)
+        f.write(f".ic v(xana.xbbpd.xarb.lu)={lu:g} v(xana.xbbpd.xarb.ld)={ld:g}\n")
+    top = os.path.join(workdir, "lock_start_top.sp")
+    with open(top, "w") as f:
+        f.write("* SECAL transistor run: the open-loop start at the lock codes\n"
+                f".include {header}\n.include {netlist}\n.include {inc}\n"
+                f".include {os.path.join(ROOT, 'benches', 'lock_start.sp')}\n.end\n")
+    return top
+
+
+# nets outside the analog blocks that the blocks drive (the rest are the sources' and bridges')
+DRIVEN_TOP = ("ref", "fclk", "psc", "sgn", "rup", "rdn", "bbup", "ck", "vr")
+
+
+def pick_start(d, vdd, after_ns=START_AFTER_NS):
+    """The start run's instant for the locked run: after FCLK's fall, with FCLK, PSC and REF low
+    and clear of their edges, and at least 3 ns before the next FB rise. Returns the time point's
+    index, its time and the prediction (first FB rise, FB period, REF buffer delay), all ns."""
+    t = d["time"] * 1e9
+    half = vdd / 2
+    fr = secal.crossings(t, d["v(fclk)"], half)
+    ff = secal.crossings(t, d["v(fclk)"], half, rising=False)
+    pf = secal.crossings(t, d["v(psc)"], half, rising=False)
+    pr = secal.crossings(t, d["v(psc)"], half)
+    rr = secal.crossings(t, d["v(ref)"], half)
+    rf = secal.crossings(t, d["v(ref)"], half, rising=False)
+    if len(fr) < 3 or len(rr) != 1 or len(rf) != 1:
+        raise RunError(f"start run: {len(fr)} FB rises, {len(rr)} REF rises (the ring or the "
+                       "divider did not start)")
+    for tp in pf:
+        tc = tp + 0.25
+        if tc < after_ns or tc < rf[0] + 5:
+            continue
+        nxt = fr[fr > tc]
+        last_fall = ff[ff < tc]
+        if not len(nxt) or not len(last_fall) or np.interp(tc, t, d["v(fclk)"]) > 0.1 * vdd:
+            continue
+        if last_fall[-1] < fr[fr < tc][-1] or tc - last_fall[-1] < 0.5 or nxt[0] - tc < 3.0:
+            continue
+        if len(pr[pr > tp]) and pr[pr > tp][0] - tc < 0.5:
+            continue
+        i = int(np.searchsorted(t, tc))
+        period = float(np.mean(np.diff(fr[fr > after_ns - 20])))
+        # REF_IN's source edge starts at 10 ns and takes 200 ps: the buffered REF crosses vdd/2
+        # this long after the edge's start
+        return i, float(t[i]), dict(t_fb1_ns=float(nxt[0] - t[i]), fb_period_ns=period,
+                                    ref_delay_ns=float(rr[0] - 10.0))
+    raise RunError("start run: no quiet instant after the ring settled")
+
+
+def write_ic(d, index, path):
+    """Every analog node at the chosen time point, as .ic lines."""
+    names = [n[2:-1] for n in d if n.startswith("v(") and "#" not in n
+             and (n.startswith("v(xana.") or n[2:-1] in DRIVEN_TOP)]
+    with open(path, "w") as f:
+        for k in range(0, len(names), 4):
+            f.write(".ic " + " ".join(f"v({n})={d[f'v({n})'][index]:.6g}" for n in names[k:k + 4]) + "\n")
+    return len(names)
+
+
+def build_rtl(workdir, rtl_dir, preset_svh):
+    """The wrapper and the real RTL for d_cosim, with the registers' preset at time zero."""
+    out = os.path.join(workdir, "secal_rtl")
+    rtl = sorted(os.path.join(rtl_dir, f) for f in os.listdir(rtl_dir) if f.endswith(".sv"))
+    cmd = ["iverilog", "-g2012", "-DSECAL_PRESET", "-I", os.path.dirname(preset_svh), "-o", out,
+           "-s", "loop_cosim", os.path.join(ROOT, "benches", "loop_cosim.sv")] + rtl
+    p = subprocess.run(cmd, capture_output=True, text=True)
+    if p.returncode != 0:
+        raise RunError("iverilog failed: " + p.stderr[-2000:])
+    return out
+
+
+def write_locked(workdir, header, netlist, vvp, ic, tstop_ns, tref0_ns):
+    """The locked run's top deck."""
+    inc = os.path.join(workdir, "loop_locked_run.spice")
+    with open(inc, "w") as f:
+        f.write(f".param tstop={tstop_ns:.4f}n tref0={tref0_ns:.4f}n\n"
+                # the logic's outputs 1 ps after its inputs (d_cosim's default is 1 ns), so that
+                # the codes reach the pins at once at time zero
+                f'.model secal_rtl d_cosim simulation="ivlng" delay=1p '
+                f'sim_args=["{os.path.basename(vvp)}"]\n'
+                f".include {ic}\n")
+    top = os.path.join(workdir, "loop_locked_top.sp")
+    with open(top, "w") as f:
+        f.write("* SECAL transistor run: the whole loop started in lock\n"
+                f".include {header}\n.include {netlist}\n.include {inc}\n"
+                f".include {os.path.join(ROOT, 'benches', 'loop_locked.sp')}\n.end\n")
+    return top
+
+
+def rusage(text):
+    """CPU seconds and Newton iterations from ngspice's rusage."""
+    out = {}
+    for line in text.splitlines():
+        if line.startswith("Total analysis time"):
+            out["cpu_s"] = float(line.split("=")[1])
+        elif line.startswith("Transient iterations") and "=" in line:
+            out["iterations"] = max(out.get("iterations", 0), int(line.split("=")[1]))
+    return out
+
+
+# --- measurements -------------------------------------------------------------------------
+
+def count_errors(ck, fb, n=N_LOOP):
+    """FB periods (between successive FB rises) whose count of CK rises is not n, and the
+    counts. ck and fb are rise times in one unit, ascending."""
+    ck, fb = np.asarray(ck, float), np.asarray(fb, float)
+    if len(fb) < 2 or len(ck) < n:
+        raise ValueError("too few edges to count")
+    if np.any(np.diff(ck) <= 0) or np.any(np.diff(fb) <= 0):
+        raise ValueError("edges not ascending")
+    if ck[0] > fb[0] or ck[-1] < fb[-1]:
+        raise ValueError("the CK record does not cover the FB periods")
+    counts = np.diff(np.searchsorted(ck, fb))
+    return int(np.sum(counts != n)), counts.tolist()
+
+
+def comparisons(ref, fb, first, cycles=CYCLES, tref=TREF_NS):
+    """FB rises from `first` on and the nearest REF rise of each: [(t_fb, t_ref, pe = t_fb -
+    t_ref)], `cycles` of them. A comparison with no REF rise within a quarter period fails."""
+    ref, fb = np.asarray(ref, float), np.asarray(fb, float)
+    sel = fb[fb >= first][:cycles]
+    if len(sel) < cycles:
+        raise ValueError(f"{len(sel)} FB rises after the first comparison, {cycles} needed")
+    out = []
+    for tf in sel:
+        j = int(np.argmin(np.abs(ref - tf))) if len(ref) else -1
+        if j < 0 or abs(ref[j] - tf) > tref / 4:
+            raise ValueError(f"no REF rise near the FB rise at {tf:.4f}")
+        out.append((float(tf), float(ref[j]), float(tf - ref[j])))
+    return out
+
+
+def sign_links(cmp, bbup, sgn, moves, dead_band):
+    """The detector, retimer and logic links of each comparison: a list of dicts with pe, the
+    edge order's decision, BBUP, SGN, the integrator's move (None where another writer acts) and
+    the links found wrong. bbup, sgn: 0/1 per comparison; moves: the integrator's change (any
+    unit) or None, per comparison."""
+    if not (len(cmp) == len(bbup) == len(sgn) == len(moves)):
+        raise ValueError("one BBUP, SGN and move a comparison")
+    rows = []
+    for (tf, tr, pe), b, s, m in zip(cmp, bbup, sgn, moves):
+        if b not in (0, 1) or s not in (0, 1):
+            raise ValueError(f"BBUP {b} or SGN {s} not a logic level")
+        up = pe > 0
+        wrong = []
+        if abs(pe) > dead_band and bool(b) != up:
+            wrong.append("detector")
+        if s != b:
+            wrong.append("retimer")
+        if m is not None and not ((m > 0) if s else (m < 0)):
+            wrong.append("logic")
+        rows.append(dict(t_fb=tf, pe=pe, up=int(up), bbup=b, sgn=s, move=m, wrong=wrong))
+    return rows
+
+
+def ring_sign(freq, fine, prop_code):
+    """The ring's response to the proportional code, fitted over FB periods: freq = a + K.fine +
+    c.prop_code. Returns c. fine is each period's mean fine code with its dither, prop_code its
+    mean BBUP.P/16, both in LSB. Fails when prop_code does not vary."""
+    f, x, p = (np.asarray(v, float) for v in (freq, fine, prop_code))
+    if not (len(f) == len(x) == len(p)) or len(f) < 4:
+        raise ValueError("at least four periods, with a fine and a proportional code each")
+    if not np.all(np.isfinite(f) & np.isfinite(x) & np.isfinite(p)):
+        raise ValueError("a period's frequency or code is not a number")
+    if np.ptp(p) <= 1e-9:
+        raise ValueError("the proportional code does not vary: its sign cannot be judged")
+    cols = [np.ones_like(f), p]
+    if np.ptp(x) > 1e-9:
+        cols.insert(1, x)
+    coef, *_ = np.linalg.lstsq(np.column_stack(cols), f, rcond=None)
+    return float(coef[-1])
+
+
+def wrong_sign(runs):
+    """wrong_sign over the runs' comparisons (each run: `rows` from sign_links, and per FB period
+    `freq`, `fine`, `prop_code`); returns the count and the fitted ring coefficient."""
+    f = np.concatenate([r["freq"] for r in runs])
+    x = np.concatenate([r["fine"] for r in runs])
+    p = np.concatenate([r["prop_code"] for r in runs])
+    c = ring_sign(f, x, p)
+    n = 0
+    for r in runs:
+        for row in r["rows"]:
+            if c <= 0 and "ring" not in row["wrong"]:
+                row["wrong"].append("ring")
+            n += bool(row["wrong"])
+    return n, c
+
+
+def read_trace(path):
+    """The wrapper's record: one row an FCLK rise."""
+    cols = ("t", "sgn", "rup", "rdn", "lock", "g", "ii", "int_en", "load", "adj", "hold",
+            "xfer_done", "prop", "fine", "dith")
+    rows = []
+    for line in open(path):
+        v = line.split()
+        if len(v) != len(cols):
+            raise RunError(f"{path}: row not understood: {line!r}")
+        rows.append(dict(zip(cols, (float(v[0]),) + tuple(int(x) for x in v[1:]))))
+    return rows
+
+
+def analyse(raw, trace, vdd, t_fb1_ns, n=N_LOOP, cycles=CYCLES, dead_band=DEAD_BAND_PS):
+    """One locked run: counts, links, the ring's per-period codes, phase errors, power."""
+    d = secal.read_raw(raw)
+    t = d["time"] * 1e9
+    half = vdd / 2
+    ref = secal.crossings(t, d["v(ref)"], half)
+    fb = secal.crossings(t, d["v(fclk)"], half)
+    fbf = secal.crossings(t, d["v(fclk)"], half, rising=False)
+    ck = secal.crossings(t, d["v(ck)"], half)
+    first = fb[0]
+    cmp = comparisons(ref, fb, first, cycles)
+    fb_win = fb[fb >= first][:cycles + 1]
+    errors, counts = count_errors(ck, fb_win, n)
+    tr = read_trace(trace)
+    tt = np.array([r["t"] for r in tr])
+    bbup, sgn, moves = [], [], []
+    for tf, _, _ in cmp:
+        fall = fbf[fbf > tf]
+        if not len(fall):
+            raise RunError("no FCLK fall after a comparison")
+        bbup.append(int(np.interp(fall[0], t, d["v(bbup)"]) > half))
+        # the logic's rows at FB rise k + 1 and k + 2 (its record is written 20 ps after the pin)
+        k1 = int(np.searchsorted(tt, tf + 1.0))
+        if k1 + 1 >= len(tr) or abs(tt[k1] - tf - TREF_NS) > 2.0:
+            raise RunError(f"the logic's record has no FCLK rise one period after {tf:.3f} ns")
+        a, b = tr[k1], tr[k1 + 1]
+        sgn.append(a["sgn"])
+        alone = a["int_en"] and not (a["load"] or a["adj"] or a["hold"] or b["xfer_done"])
+        moves.append(b["ii"] - a["ii"] if alone else None)
+    rows = sign_links(cmp, bbup, sgn, moves, dead_band * 1e-3)
+    freq, fine, prop_code = [], [], []
+    for k in range(cycles):
+        t0, t1 = fb_win[k], fb_win[k + 1]
+        w = (t >= t0) & (t <= t1)
+        span = t1 - t0
+        dith = np.trapezoid(d["v(dith)"][w] / vdd, t[w]) / span
+        up = np.trapezoid(d["v(bbup)"][w] / vdd, t[w]) / span
+        row = tr[int(np.searchsorted(tt, t0 + 0.5))]
+        freq.append(n / span * 1e3)                       # MHz
+        fine.append(row["fine"] + dith)
+        prop_code.append(up * row["prop"] / 16.0)
+    pe_all = [e for _, _, e in comparisons(ref, fb, first, len(fb[fb >= first]) - 1)] \
+        if len(fb[fb >= first]) > 1 else []
+    res = dict(rows=rows, freq=np.array(freq), fine=np.array(fine),
+               prop_code=np.array(prop_code), count_errors=errors, counts=counts,
+               pe_ps=[e * 1e3 for e in pe_all], t_first_ns=float(first), t_end_ns=float(t[-1]))
+    w = t >= first
+    res["power_mw"] = float(-np.trapezoid(d["i(vdda)"][w], t[w]) / (t[w][-1] - t[w][0]) * vdd * 1e3)
+    res["lock_low"] = int(np.any(d["v(lock)"][w] < half))
+    ckw = ck[ck >= first]
+    res["f_ck_mhz"] = float((len(ckw) - 1) / (ckw[-1] - ckw[0]) * 1e3) if len(ckw) > 2 else 0.0
+    return res
+
+
+# --- the run ------------------------------------------------------------------------------
+
+def run_locked(name, workdir, header, netlist, vvp, ic, tstop_ns, tref0_ns):
+    """Start one locked run in its own folder; returns (process, folder, log)."""
+    sub = os.path.join(workdir, name)
+    os.makedirs(sub, exist_ok=True)
+    for f in ("loop_locked.raw", "loop_trace.txt", "loop_logic.txt"):
+        if os.path.exists(os.path.join(sub, f)):
+            os.remove(os.path.join(sub, f))
+    os.symlink(vvp, os.path.join(sub, "secal_rtl")) if not os.path.exists(
+        os.path.join(sub, "secal_rtl")) else None
+    top = write_locked(sub, header, netlist, os.path.join(sub, "secal_rtl"), ic, tstop_ns, tref0_ns)
+    log = os.path.join(sub, "loop_locked.log")
+    lf = open(log, "w")
+    p = subprocess.Popen(["ngspice", "-b", top], stdout=lf, stderr=subprocess.STDOUT, cwd=sub)
+    return p, sub, log
+
+
+def finish(p, sub, log):
+    rc = p.wait()
+    text = open(log, errors="replace").read()
+    bad = [l for l in text.splitlines()
+           if l.lower().startswith("error") or "fatal" in l.lower() or "aborted" in l.lower()
+           or any(m in l for m in secal.COSIM_FAILED)]
+    if rc != 0 or bad or not os.path.exists(os.path.join(sub, "loop_locked.raw")):
+        raise RunError(f"ngspice failed in {sub} (exit {rc}): " + "; ".join(bad[:5]))
+    return rusage(text)
+
+
+def transistor_run(corner, header, netlist, workdir, vcd, root, state, rtl_dir, vdd,
+                   pe_ps=PE_PS, hold_us=None, jobs=2, steps=None, log=print):
+    """The whole transistor run at one corner. state: band, vern, fine, dith, prop, bbup.
+    Returns the figures (dict) and the runs' records."""
+    os.makedirs(workdir, exist_ok=True)
+    t0 = time.time()
+    preset = os.path.join(workdir, "preset.svh")
+    snaps = rtl_state.snapshots(vcd)
+    enums = rtl_state.enum_registers(rtl_dir)
+    with open(preset, "w") as f:
+        f.write("\n".join(rtl_state.preset_lines(snaps[state.get("index", 0)][1], root,
+                                                 "u_logic", enums)) + "\n")
+    vvp = build_rtl(workdir, rtl_dir, preset)
+
+    # the open-loop start at the lock codes
+    pins = code_pins(int(state["band"]), int(state["vern"]), int(state["fine"]),
+                     int(state["dith"]), int(state["prop"]))
+    sdir = os.path.join(workdir, "start")
+    os.makedirs(sdir, exist_ok=True)
+    top = write_start(sdir, header, netlist, pins, int(state["bbup"]), vdd)
+    text = secal.run_ngspice(top, os.path.join(sdir, "lock_start.log"))
+    use = {"start": rusage(text)}
+    d = secal.read_raw(os.path.join(sdir, "lock_start.raw"))
+    idx, t_s, pred = pick_start(d, vdd)
+    ic = os.path.join(workdir, "start_ic.spice")
+    n_ic = write_ic(d, idx, ic)
+    log(f"start run: time zero at {t_s:.4f} ns of the open-loop run ({n_ic} nodes); first FB rise "
+        f"predicted at {pred['t_fb1_ns']:.4f} ns, FB period {pred['fb_period_ns']:.4f} ns "
+        f"(ring {N_LOOP / pred['fb_period_ns'] * 1e3:.2f} MHz), REF buffer "
+        f"{pred['ref_delay_ns'] * 1e3:.1f} ps", flush=True)
+
+    # the locked runs, each sign of error; at tt the first goes on for hold_us
+    span = CYCLES * TREF_NS + 22.0
+    plan = [("plus", pe_ps, span + (hold_us * 1e3 if hold_us else 0.0)), ("minus", -pe_ps, span)]
+    procs = []
+    for name, pe, tail in plan:
+        tref0 = pred["t_fb1_ns"] - pe * 1e-3 - pred["ref_delay_ns"]
+        procs.append((name, pe, run_locked(name, workdir, header, netlist, vvp, ic,
+                                           pred["t_fb1_ns"] + tail, tref0)))
+        if len(procs) >= jobs:
+            pass
+    runs = {}
+    for name, pe, (p, sub, lg) in procs:
+        use[name] = finish(p, sub, lg)
+        r = analyse(os.path.join(sub, "loop_locked.raw"), os.path.join(sub, "loop_trace.txt"),
+                    vdd, pred["t_fb1_ns"])
+        r["pe_intended_ps"] = pe
+        r["fb1_off_ps"] = (r["t_first_ns"] - pred["t_fb1_ns"]) * 1e3
+        runs[name] = r
+        log(f"run {name}: first FB rise {r['fb1_off_ps']:+.2f} ps from the prediction, first "
+            f"phase error {r['pe_ps'][0]:+.2f} ps (intended {pe:+.0f}), counts "
+            f"{r['counts']}", flush=True)
+        for k, row in enumerate(r["rows"]):
+            log(f"  {name} cycle {k + 1}: pe {row['pe'] * 1e3:+8.2f} ps  up {row['up']}  BBUP "
+                f"{row['bbup']}  SGN {row['sgn']}  integrator {row['move']}  f "
+                f"{r['freq'][k]:.4f} MHz  fine {r['fine'][k]:.3f}  prop {r['prop_code'][k]:.4f}"
+                + (f"  wrong: {','.join(row['wrong'])}" if row["wrong"] else ""), flush=True)
+    ws, c = wrong_sign(list(runs.values()))
+    fig = dict(count_errors=sum(r["count_errors"] for r in runs.values()), wrong_sign=ws,
+               ring_prop_mhz_lsb=c,
+               fb1_off_ps_max=max(abs(r["fb1_off_ps"]) for r in runs.values()))
+    if hold_us:
+        r = runs["plus"]
+        locked_span_us = (r["t_end_ns"] - r["t_first_ns"]) * 1e-3
+        if r["lock_low"] or max(abs(e) for e in r["pe_ps"]) > 100.0:
+            log("note: the long run did not hold lock (lock pin low or |pe| > 100 ps)", flush=True)
+        fig.update(power_mw=r["power_mw"], locked_pe_ps=max(abs(e) for e in r["pe_ps"]),
+                   locked_span_us=locked_span_us, f_ck_mhz=r["f_ck_mhz"],
+                   hold_locked=int(not r["lock_low"] and max(abs(e) for e in r["pe_ps"]) <= 100.0))
+    fig["cpu_s"] = sum(u.get("cpu_s", 0.0) for u in use.values())
+    fig["iterations"] = sum(u.get("iterations", 0) for u in use.values())
+    log("ngspice: " + ", ".join(f"{k} {u.get('cpu_s', 0):.0f} s {u.get('iterations', 0)} iterations"
+                                for k, u in use.items()) + f"; wall {time.time() - t0:.0f} s",
+        flush=True)
+    if steps is not None:
+        compare_settling(runs, steps, log)
+    return fig, runs
+
+
+def compare_settling(runs, entry, log=print):
+    """The phase error per REF cycle beside the settling run's from the same start."""
+    theirs = entry.get("pe_ps")
+    if theirs is None:
+        fb = [t for t in entry.get("fb_ns", []) if t > entry["t_ns"]]
+        ref = np.array(entry.get("ref_ns", []))
+        theirs = [(t - ref[np.argmin(np.abs(ref - t))]) * 1e3 for t in fb] if len(ref) else []
+    for name, r in runs.items():
+        log(f"phase error per REF cycle, transistor run {name} against the settling run (ps):")
+        for k in range(max(len(r["pe_ps"][:CYCLES]), len(theirs[:CYCLES]))):
+            a = f"{r['pe_ps'][k]:+8.2f}" if k < len(r["pe_ps"]) else "       -"
+            b = f"{theirs[k]:+8.2f}" if k < len(theirs) else "       -"
+            log(f"  {k + 1:2d} {a} {b}")
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawTextHelpFormatter)
+    ap.add_argument("--corner", default="tt", choices=sorted(secal.corners.CORNERS))
+    ap.add_argument("--dir", default="build/trun", help="run folder when not under signoff")
+    ap.add_argument("--snapshot", help="VCD of secal_logic snapshots (the settling run's)")
+    ap.add_argument("--index", type=int, default=0, help="which snapshot of the VCD")
+    ap.add_argument("--root", default="settling_cosim.u_logic", help="the snapshot's instance")
+    ap.add_argument("--state-json", help="the settling run's steps.json (codes of each snapshot)")
+    ap.add_argument("--osc", help="without --snapshot: the oscillator record for the model's own "
+                                  "snapshot (bench loop's osc_loop.json)")
+    ap.add_argument("--dcr", help="without --snapshot: the DCR record (dcr_loop.json)")
+    ap.add_argument("--pe-ps", type=float, default=PE_PS, help="reference phase error of each run")
+    ap.add_argument("--hold-us", type=float, default=None,
+                    help="the long run's extra length (default 1 us at tt, none elsewhere)")
+    ap.add_argument("--rtl", default=os.path.join(ROOT, "rtl"))
+    ap.add_argument("--jobs", type=int, default=2)
+    args = ap.parse_args()
+    corner, header, netlist, workdir = secal.setup(args)
+    vdd = float(os.environ.get("SIGNOFF_VDD") or secal.corners.CORNERS[corner]["vdd"])
+    hold = args.hold_us if args.hold_us is not None else (HOLD_US if corner == "tt" else 0.0)
+    print(f"transistor run at {corner} in {workdir}", flush=True)
+    entry = None
+    try:
+        if args.snapshot:
+            if not args.state_json:
+                raise RunError("--snapshot needs --state-json (the codes of each snapshot)")
+            entry, _ = settling_state(args.state_json, args.index)
+            vcd, root = os.path.abspath(args.snapshot), args.root
+            state = dict(entry, index=args.index)
+        else:
+            if not args.osc:
+                raise RunError("give --snapshot and --state-json, or --osc for the model's snapshot")
+            vcd, root, state = model_snapshot(args.osc, args.dcr, os.path.join(workdir, "model"),
+                                              os.path.abspath(args.rtl))
+        figs, _ = transistor_run(corner, header, netlist, workdir, vcd, root, state,
+                                 os.path.abspath(args.rtl), vdd, args.pe_ps, hold, args.jobs,
+                                 steps=entry)
+    except (RunError, ValueError, rtl_state.VcdError) as e:
+        sys.exit(f"transistor run: {e}")
+    for k, v in figs.items():
+        secal.fig(k, float(v))
+
+
+if __name__ == "__main__":
+    main()
