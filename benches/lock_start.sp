@@ -26,6 +26,12 @@ VN0 N0 0 0
 
 .include loop_analog.sp
 
+* the logic's input bridges as in the locked run, their outputs unused: each forces a time point
+* 20 ps after every edge it sees, and without them the ring runs about 0.1 % slower than in the
+* locked run (the step control sets the ring's frequency to that order)
+Aadc [REF FCLK PSC SGN RUP RDN] [d_ref d_fclk d_psc d_sgn d_rup d_rdn] adc_mid
+.model adc_mid adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
+
 .options method=trap reltol=2e-3 abstol=1e-10 vntol=1e-5 klu bypass=1
 .tran 25p {tstop} 0 25p
 

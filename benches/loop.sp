@@ -8,8 +8,8 @@
 *     .param tstop=...   longest simulated time
 *     .param tspan=...   how long the run goes on after the lock pin rises
 *     .model secal_rtl d_cosim simulation="ivlng" sim_args=["<run folder>/secal_rtl"]
-*   this file, which includes loop_analog.sp (the analog blocks and the logic's pin loads) and
-*   loop_logic.sp (the bridges and the co-simulated logic).
+*   this file, which includes loop_analog.sp (the analog blocks and the logic's pin loads),
+*   loop_logic.sp (the co-simulated logic and its input bridges) and loop_dac.sp (its outputs).
 * It writes loop.raw (the nets the bench reads) and the logic writes loop_logic.txt.
 *
 * Simulation speed (design review F4; docs/design.md, the loop deck): each choice below was timed
@@ -30,6 +30,7 @@ VSTBY STBY 0 0
 
 * --- the logic ---------------------------------------------------------------------------------
 .include loop_logic.sp
+.include loop_dac.sp
 
 * --- analysis ----------------------------------------------------------------------------------
 * trap (no numerical damping of the ring); KLU; reltol 2e-3; device bypass (12 % less load time).

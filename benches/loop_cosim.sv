@@ -51,14 +51,36 @@ module loop_cosim #(
 
   // Started in lock (benches/transistor_run.py): every register of the logic is set at time zero
   // from a snapshot, with no reset and no host write. rst_n is tied high so that the pin's first
-  // value from the bridge can never reach the logic as a reset edge.
+  // value from the bridge can never reach the logic as a reset edge. d_cosim gives every output
+  // as 0 until its first output event (its delay after time zero), so each output leaves the
+  // wrapper inverted where its preset value is 1 (OUT_MASK) and the deck's bridge for that pin
+  // inverts it back: the pins hold their preset values from the operating point on.
 `ifdef SECAL_PRESET
   initial begin
 `include "preset.svh"
   end
+`include "preset_mask.svh"
   wire rst_l = 1'b1;
 `else
+  localparam logic [74:0] OUT_MASK = '0;
   wire rst_l = rst_n;
+`endif
+
+  logic        lock_l, irq_l, dcr_en_l, run_l, psc_rstb_l, pfd_rstb_l, sync_l, dith_l;
+  logic [4:0]  n_l;
+  logic [14:0] band_t_l, fine_t_l;
+  logic [15:0] band_v_l;
+  logic [3:0]  fine_b_l;
+  logic [11:0] prop_l;
+  wire  [74:0] out_l = {lock_l, irq_l, dcr_en_l, run_l, psc_rstb_l, pfd_rstb_l, sync_l, n_l,
+                        band_t_l, band_v_l, fine_t_l, fine_b_l, dith_l, prop_l};
+  assign {lock, irq, dcr_en, run, psc_rstb, pfd_rstb, sync, n, band_t, band_v, fine_t, fine_b,
+          dith, prop} = out_l ^ OUT_MASK;
+
+`ifdef SECAL_PRESET
+  initial #0.5 if (out_l !== OUT_MASK)
+    $display("Error: the logic's outputs after the preset are %b, the pins started at %b", out_l,
+             OUT_MASK);
 `endif
 
   secal_logic u_logic (
@@ -66,9 +88,9 @@ module loop_cosim #(
     .rst_n(rst_l), .stby(stby),
     .paddr(paddr), .psel(psel), .penable(penable), .pwrite(pwrite), .pwdata(pwdata),
     .prdata(prdata),
-    .lock(lock), .irq(irq), .dcr_en(dcr_en), .run(run), .psc_rstb(psc_rstb),
-    .pfd_rstb(pfd_rstb), .sync(sync), .n(n), .band_t(band_t), .band_v(band_v), .fine_t(fine_t),
-    .fine_b(fine_b), .dith(dith), .prop(prop)
+    .lock(lock_l), .irq(irq_l), .dcr_en(dcr_en_l), .run(run_l), .psc_rstb(psc_rstb_l),
+    .pfd_rstb(pfd_rstb_l), .sync(sync_l), .n(n_l), .band_t(band_t_l), .band_v(band_v_l),
+    .fine_t(fine_t_l), .fine_b(fine_b_l), .dith(dith_l), .prop(prop_l)
   );
 
   // the bench's record of the logic's state (read by benches/secal.py, never by the logic)
@@ -76,8 +98,8 @@ module loop_cosim #(
   initial fd = $fopen("loop_logic.txt", "w");
   always @(posedge fclk)
     if (fd != 0) begin
-      $fdisplay(fd, "%0.3f %0d %0d %0d %0d %0d", $realtime, u_logic.g, $countones(band_t),
-                16 * $countones(fine_t) + fine_b, prop, lock);
+      $fdisplay(fd, "%0.3f %0d %0d %0d %0d %0d", $realtime, u_logic.g, $countones(band_t_l),
+                16 * $countones(fine_t_l) + fine_b_l, prop_l, lock_l);
       $fflush(fd);
     end
 
@@ -88,9 +110,9 @@ module loop_cosim #(
   always @(posedge fclk)
     if (ft != 0) begin
       $fdisplay(ft, "%0.3f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", $realtime, sgn,
-                rup, rdn, lock, u_logic.g, u_logic.u_pi.ii, u_logic.int_en, u_logic.pi_load,
-                u_logic.pi_adj, u_logic.pi_hold, u_logic.xfer_done, prop,
-                16 * $countones(fine_t) + fine_b, dith);
+                rup, rdn, lock_l, u_logic.g, u_logic.u_pi.ii, u_logic.int_en, u_logic.pi_load,
+                u_logic.pi_adj, u_logic.pi_hold, u_logic.xfer_done, prop_l,
+                16 * $countones(fine_t_l) + fine_b_l, dith_l);
       $fflush(ft);
     end
 endmodule

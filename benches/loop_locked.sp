@@ -18,6 +18,11 @@ VSTBY STBY 0 0
 .include loop_analog.sp
 .include loop_logic.sp
 
+* the logic's outputs: one bridge a pin, written by the run, inverting where the wrapper inverts
+* (benches/loop_cosim.sv, OUT_MASK); ramps as in the cold start
+.model dac_vdd dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
+.model dac_inv dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=50p t_fall=50p
+
 .options method=trap reltol=2e-3 abstol=1e-10 vntol=1e-5 klu bypass=1
 .tran 25p {tstop} 0 25p
 

@@ -155,6 +155,55 @@ def settling_state(state_json, index):
     return e, d
 
 
+def reg(lines, name):
+    """A register's value (int) in preset lines."""
+    for line in lines:
+        if line.startswith(name + " = "):
+            return int(line.split("'b")[1].rstrip(";"), 2)
+    raise RunError(f"{name} is not in the snapshot")
+
+
+def set_reg(lines, name, value):
+    for k, line in enumerate(lines):
+        if line.startswith(name + " = "):
+            width = int(line.split(" = ")[1].split("'b")[0])
+            lines[k] = f"{name} = {width}'b{value % (1 << width):0{width}b};"
+            return
+    raise RunError(f"{name} is not in the snapshot")
+
+
+W_FRAC = 16               # the DCO word's fraction bits (8.16)
+II_FRAC = 20              # the integrator's
+
+
+def shift_word(lines, delta):
+    """Move the filter word W by delta (LSB) in every register that holds it: the integrator,
+    both sides of the code crossing and the code on the legs. Returns the new code pins' fine
+    code and fraction."""
+    d = int(round(delta * (1 << W_FRAC)))
+    set_reg(lines, "u_logic.u_pi.ii", reg(lines, "u_logic.u_pi.ii") + (d << (II_FRAC - W_FRAC)))
+    for side in ("hold", "d_data"):
+        name = f"u_logic.u_x_code.{side}"
+        v = reg(lines, name)
+        w = ((v >> 12) & ((1 << 24) - 1)) + d
+        if not 0 <= w < (1 << 24):
+            raise RunError("the shifted word leaves the fine range")
+        set_reg(lines, name, (v & ~(((1 << 24) - 1) << 12)) | (w << 12))
+    v = reg(lines, "u_logic.u_x_code.d_data")
+    w, p = (v >> 12) & ((1 << 24) - 1), v & 0xfff
+    weff = max(0, w - (p << (W_FRAC - 5)))
+    fine, frac = weff >> W_FRAC, weff & ((1 << W_FRAC) - 1)
+    set_reg(lines, "u_logic.u_code.fine_t", (1 << (fine // 16)) - 1)
+    set_reg(lines, "u_logic.u_code.fine_b", fine % 16)
+    set_reg(lines, "u_logic.u_code.frac", frac)
+    return fine, frac / (1 << W_FRAC)
+
+
+def word(lines):
+    """The filter word W (LSB) in the snapshot's integrator."""
+    return reg(lines, "u_logic.u_pi.ii") / (1 << II_FRAC)
+
+
 # --- decks --------------------------------------------------------------------------------
 
 def write_start(workdir, header, netlist, pins, bbup, vdd):
@@ -173,6 +222,38 @@ def write_start(workdir, header, netlist, pins, bbup, vdd):
                 f".include {header}\n.include {netlist}\n.include {inc}\n"
                 f".include {os.path.join(ROOT, 'benches', 'lock_start.sp')}\n.end\n")
     return top
+
+
+def start_runs(workdir, header, netlist, vdd, bbup, jobs, plan):
+    """Open-loop start runs, at most jobs at once: {name: (raw data, rusage)}."""
+    out, todo, live = {}, list(plan), []
+    while todo or live:
+        while todo and len(live) < jobs:
+            name, pins = todo.pop(0)
+            sub = os.path.join(workdir, name)
+            os.makedirs(sub, exist_ok=True)
+            top = write_start(sub, header, netlist, pins, bbup, vdd)
+            lf = open(os.path.join(sub, "lock_start.log"), "w")
+            live.append((name, sub, subprocess.Popen(["ngspice", "-b", top], stdout=lf,
+                                                     stderr=subprocess.STDOUT, cwd=sub)))
+        name, sub, p = live.pop(0)
+        rc = p.wait()
+        text = open(os.path.join(sub, "lock_start.log"), errors="replace").read()
+        bad = [l for l in text.splitlines() if l.lower().startswith("error") or "fatal" in l.lower()]
+        if rc != 0 or bad or not os.path.exists(os.path.join(sub, "lock_start.raw")):
+            raise RunError(f"ngspice failed in {sub} (exit {rc}): " + "; ".join(bad[:5]))
+        out[name] = (secal.read_raw(os.path.join(sub, "lock_start.raw")), rusage(text))
+    return out
+
+
+def ring_mhz(d, vdd, after_ns=START_AFTER_NS - 25.0):
+    """The ring's mean frequency in an open-loop start run, from CK's rises after after_ns."""
+    t = d["time"] * 1e9
+    ck = secal.crossings(t, d["v(ck)"], vdd / 2)
+    ck = ck[ck > after_ns]
+    if len(ck) < 20:
+        raise RunError("the ring did not run in the start run")
+    return float((len(ck) - 1) / (ck[-1] - ck[0]) * 1e3)
 
 
 # nets outside the analog blocks that the blocks drive (the rest are the sources' and bridges')
@@ -237,16 +318,37 @@ def build_rtl(workdir, rtl_dir, preset_svh):
     return out
 
 
-def write_locked(workdir, header, netlist, vvp, ic, tstop_ns, tref0_ns):
+def out_pins(pins):
+    """The logic's outputs in the wrapper's order, each with its value in lock: [(pin, 0 or 1)].
+    pins: the code pins of code_pins."""
+    out = [("lock", 1), ("irq", 0), ("dcr_en", 1), ("run", 1), ("psc_rstb", 1), ("pfd_rstb", 1),
+           ("sync", 1)]
+    out += [(f"n{i}", (N_LOOP >> i) & 1) for i in range(4, -1, -1)]
+    band = sum(pins[f"band_t{i}"] for i in range(14))
+    out += [(f"band_t{i}", pins.get(f"band_t{i}", int(band > i))) for i in range(14, -1, -1)]
+    out += [(f"band_v{i}", pins[f"band_v{i}"]) for i in range(15, -1, -1)]
+    out += [(f"fine_t{i}", pins[f"fine_t{i}"]) for i in range(14, -1, -1)]
+    out += [(f"fine_b{i}", pins[f"fine_b{i}"]) for i in range(3, -1, -1)]
+    out += [("dith", pins["dith"])] + [(f"prop{i}", pins[f"prop{i}"]) for i in range(11, -1, -1)]
+    return out
+
+
+def write_mask(path, outs):
+    with open(path, "w") as f:
+        f.write(f"localparam logic [{len(outs) - 1}:0] OUT_MASK = {len(outs)}'b"
+                + "".join(str(v) for _, v in outs) + ";\n")
+
+
+def write_locked(workdir, header, netlist, vvp, ic, tstop_ns, tref0_ns, outs):
     """The locked run's top deck."""
     inc = os.path.join(workdir, "loop_locked_run.spice")
     with open(inc, "w") as f:
         f.write(f".param tstop={tstop_ns:.4f}n tref0={tref0_ns:.4f}n\n"
-                # the logic's outputs 1 ps after its inputs (d_cosim's default is 1 ns), so that
-                # the codes reach the pins at once at time zero
-                f'.model secal_rtl d_cosim simulation="ivlng" delay=1p '
-                f'sim_args=["{os.path.basename(vvp)}"]\n'
+                f'.model secal_rtl d_cosim simulation="ivlng" sim_args=["{os.path.basename(vvp)}"]\n'
                 f".include {ic}\n")
+        # each output's bridge, inverting where the wrapper inverts (its value in lock is 1)
+        for pin, v in outs:
+            f.write(f"Adac_{pin} [d_{pin}] [{pin.upper()}] {'dac_inv' if v else 'dac_vdd'}\n")
     top = os.path.join(workdir, "loop_locked_top.sp")
     with open(top, "w") as f:
         f.write("* SECAL transistor run: the whole loop started in lock\n"
@@ -324,7 +426,8 @@ def sign_links(cmp, bbup, sgn, moves, dead_band):
 def ring_sign(freq, fine, prop_code):
     """The ring's response to the proportional code, fitted over FB periods: freq = a + K.fine +
     c.prop_code. Returns c. fine is each period's mean fine code with its dither, prop_code its
-    mean BBUP.P/16, both in LSB. Fails when prop_code does not vary."""
+    mean BBUP.P/16, both in LSB. Returns c and its standard error. Fails when prop_code does
+    not vary."""
     f, x, p = (np.asarray(v, float) for v in (freq, fine, prop_code))
     if not (len(f) == len(x) == len(p)) or len(f) < 4:
         raise ValueError("at least four periods, with a fine and a proportional code each")
@@ -335,17 +438,26 @@ def ring_sign(freq, fine, prop_code):
     cols = [np.ones_like(f), p]
     if np.ptp(x) > 1e-9:
         cols.insert(1, x)
-    coef, *_ = np.linalg.lstsq(np.column_stack(cols), f, rcond=None)
-    return float(coef[-1])
+    a = np.column_stack(cols)
+    coef, *_ = np.linalg.lstsq(a, f, rcond=None)
+    dof = len(f) - a.shape[1]
+    resid = f - a @ coef
+    var = float(resid @ resid) / dof if dof > 0 else 0.0
+    se = float(np.sqrt(var * np.linalg.pinv(a.T @ a)[-1, -1]))
+    return float(coef[-1]), se
 
 
 def wrong_sign(runs):
     """wrong_sign over the runs' comparisons (each run: `rows` from sign_links, and per FB period
-    `freq`, `fine`, `prop_code`); returns the count and the fitted ring coefficient."""
+    `freq`, `fine`, `prop_code`); returns the count and the fitted ring coefficient. Fails when
+    the fit does not resolve the coefficient's sign (within two standard errors of zero)."""
     f = np.concatenate([r["freq"] for r in runs])
     x = np.concatenate([r["fine"] for r in runs])
     p = np.concatenate([r["prop_code"] for r in runs])
-    c = ring_sign(f, x, p)
+    c, se = ring_sign(f, x, p)
+    if abs(c) < 2 * se:
+        raise ValueError(f"the ring's answer to the proportional code ({c:.4g} MHz a LSB, standard "
+                         f"error {se:.2g}) is not resolved: its sign cannot be judged")
     n = 0
     for r in runs:
         for row in r["rows"]:
@@ -424,7 +536,7 @@ def analyse(raw, trace, vdd, t_fb1_ns, n=N_LOOP, cycles=CYCLES, dead_band=DEAD_B
 
 # --- the run ------------------------------------------------------------------------------
 
-def run_locked(name, workdir, header, netlist, vvp, ic, tstop_ns, tref0_ns):
+def run_locked(name, workdir, header, netlist, vvp, ic, tstop_ns, tref0_ns, outs):
     """Start one locked run in its own folder; returns (process, folder, log)."""
     sub = os.path.join(workdir, name)
     os.makedirs(sub, exist_ok=True)
@@ -433,7 +545,8 @@ def run_locked(name, workdir, header, netlist, vvp, ic, tstop_ns, tref0_ns):
             os.remove(os.path.join(sub, f))
     os.symlink(vvp, os.path.join(sub, "secal_rtl")) if not os.path.exists(
         os.path.join(sub, "secal_rtl")) else None
-    top = write_locked(sub, header, netlist, os.path.join(sub, "secal_rtl"), ic, tstop_ns, tref0_ns)
+    top = write_locked(sub, header, netlist, os.path.join(sub, "secal_rtl"), ic, tstop_ns, tref0_ns,
+                       outs)
     log = os.path.join(sub, "loop_locked.log")
     lf = open(log, "w")
     p = subprocess.Popen(["ngspice", "-b", top], stdout=lf, stderr=subprocess.STDOUT, cwd=sub)
@@ -457,23 +570,42 @@ def transistor_run(corner, header, netlist, workdir, vcd, root, state, rtl_dir, 
     Returns the figures (dict) and the runs' records."""
     os.makedirs(workdir, exist_ok=True)
     t0 = time.time()
-    preset = os.path.join(workdir, "preset.svh")
     snaps = rtl_state.snapshots(vcd)
-    enums = rtl_state.enum_registers(rtl_dir)
+    lines = rtl_state.preset_lines(snaps[state.get("index", 0)][1], root, "u_logic",
+                                   rtl_state.enum_registers(rtl_dir))
+    band, vern, fine, dith, prop, bbup = (int(state[k]) for k in
+                                          ("band", "vern", "fine", "dith", "prop", "bbup"))
+
+    # The snapshot's word puts the transistor ring near, not at, N x 50 MHz (its table is
+    # interpolated and its time step differs): two open-loop runs, at the code and 8 LSB above,
+    # give the ring's frequency and fine gain there, and the word is moved to where the ring's
+    # mean frequency is N x 50 MHz, in every register that holds it.
+    use = {}
+    runs0 = start_runs(workdir, header, netlist, vdd, bbup, jobs,
+                       [("start_code", code_pins(band, vern, fine, dith, prop)),
+                        ("start_above", code_pins(band, vern, min(fine + 8, 255), dith, prop))])
+    (d0, u0), (d1, u1) = runs0["start_code"], runs0["start_above"]
+    use.update(start_code=u0, start_above=u1)
+    f0, f1 = ring_mhz(d0, vdd), ring_mhz(d1, vdd)
+    gain = (f1 - f0) / (min(fine + 8, 255) - fine)
+    if gain <= 0:
+        raise RunError(f"the ring's fine gain is not positive ({f0:.3f} and {f1:.3f} MHz)")
+    target = fine + dith + bbup * prop / 16.0 + (N_LOOP * 1e3 / TREF_NS - f0) / gain
+    delta = target - word(lines)
+    fine1, frac1 = shift_word(lines, delta)
+    log(f"open loop at fine {fine} (DITH {dith}, PROP {prop}, BBUP {bbup}): {f0:.3f} MHz; 8 LSB "
+        f"above {f1:.3f} MHz ({gain:.4f} MHz a LSB); word {word(lines) - delta:.4f} moved by "
+        f"{delta:+.4f} LSB to fine {fine1} + {frac1:.4f}", flush=True)
+    preset = os.path.join(workdir, "preset.svh")
     with open(preset, "w") as f:
-        f.write("\n".join(rtl_state.preset_lines(snaps[state.get("index", 0)][1], root,
-                                                 "u_logic", enums)) + "\n")
+        f.write("\n".join(lines) + "\n")
+    pins = code_pins(band, vern, fine1, dith, prop)
+    outs = out_pins(pins)
+    write_mask(os.path.join(workdir, "preset_mask.svh"), outs)
     vvp = build_rtl(workdir, rtl_dir, preset)
 
-    # the open-loop start at the lock codes
-    pins = code_pins(int(state["band"]), int(state["vern"]), int(state["fine"]),
-                     int(state["dith"]), int(state["prop"]))
-    sdir = os.path.join(workdir, "start")
-    os.makedirs(sdir, exist_ok=True)
-    top = write_start(sdir, header, netlist, pins, int(state["bbup"]), vdd)
-    text = secal.run_ngspice(top, os.path.join(sdir, "lock_start.log"))
-    use = {"start": rusage(text)}
-    d = secal.read_raw(os.path.join(sdir, "lock_start.raw"))
+    # the open-loop start at the new code: the locked run's nodes and its first FB rise
+    d, use["start"] = start_runs(workdir, header, netlist, vdd, bbup, jobs, [("start", pins)])["start"]
     idx, t_s, pred = pick_start(d, vdd)
     ic = os.path.join(workdir, "start_ic.spice")
     n_ic = write_ic(d, idx, ic)
@@ -489,12 +621,13 @@ def transistor_run(corner, header, netlist, workdir, vcd, root, state, rtl_dir, 
     for name, pe, tail in plan:
         tref0 = pred["t_fb1_ns"] - pe * 1e-3 - pred["ref_delay_ns"]
         procs.append((name, pe, run_locked(name, workdir, header, netlist, vvp, ic,
-                                           pred["t_fb1_ns"] + tail, tref0)))
-        if len(procs) >= jobs:
-            pass
+                                           pred["t_fb1_ns"] + tail, tref0, outs)))
+        if jobs < 2:
+            procs[-1] += (finish(*procs[-1][2]),)
     runs = {}
-    for name, pe, (p, sub, lg) in procs:
-        use[name] = finish(p, sub, lg)
+    for item in procs:
+        name, pe, (p, sub, lg) = item[:3]
+        use[name] = item[3] if len(item) > 3 else finish(p, sub, lg)
         r = analyse(os.path.join(sub, "loop_locked.raw"), os.path.join(sub, "loop_trace.txt"),
                     vdd, pred["t_fb1_ns"])
         r["pe_intended_ps"] = pe
@@ -508,10 +641,12 @@ def transistor_run(corner, header, netlist, workdir, vcd, root, state, rtl_dir, 
                 f"{row['bbup']}  SGN {row['sgn']}  integrator {row['move']}  f "
                 f"{r['freq'][k]:.4f} MHz  fine {r['fine'][k]:.3f}  prop {r['prop_code'][k]:.4f}"
                 + (f"  wrong: {','.join(row['wrong'])}" if row["wrong"] else ""), flush=True)
-    ws, c = wrong_sign(list(runs.values()))
-    fig = dict(count_errors=sum(r["count_errors"] for r in runs.values()), wrong_sign=ws,
-               ring_prop_mhz_lsb=c,
-               fb1_off_ps_max=max(abs(r["fb1_off_ps"]) for r in runs.values()))
+    fig = dict(count_errors=sum(r["count_errors"] for r in runs.values()))
+    try:
+        fig["wrong_sign"], fig["ring_prop_mhz_lsb"] = wrong_sign(list(runs.values()))
+    except ValueError as e:
+        log(f"note: wrong_sign not judged: {e}", flush=True)
+    fig["fb1_off_ps_max"] = max(abs(r["fb1_off_ps"]) for r in runs.values())
     if hold_us:
         r = runs["plus"]
         locked_span_us = (r["t_end_ns"] - r["t_first_ns"]) * 1e-3
@@ -586,6 +721,8 @@ def main():
         sys.exit(f"transistor run: {e}")
     for k, v in figs.items():
         secal.fig(k, float(v))
+    if "wrong_sign" not in figs:
+        sys.exit("transistor run: wrong_sign could not be judged")
 
 
 if __name__ == "__main__":

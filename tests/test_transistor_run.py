@@ -131,7 +131,16 @@ class Signs(unittest.TestCase):
         x = 121 + rng.uniform(0, 0.5, p.size)
         for c in (0.8, -0.8):
             f = 800 + 0.8 * x + c * p
-            self.assertEqual(np.sign(tr.ring_sign(f, x, p)), np.sign(c))
+            self.assertEqual(np.sign(tr.ring_sign(f, x, p)[0]), np.sign(c))
+
+    def test_unresolved_ring_fails(self):
+        # the proportional code's effect buried in an unmodelled wander of the frequency
+        rng = np.random.default_rng(5)
+        p = np.tile([0.125, 0.0], 10)
+        f = 800 + 0.01 * p + rng.normal(0, 0.3, p.size)
+        run = dict(rows=[], freq=f, fine=np.full(p.size, 121.0), prop_code=p)
+        with self.assertRaises(ValueError):
+            tr.wrong_sign([run])
 
     def test_garbled_input_fails(self):
         with self.assertRaises(ValueError):
@@ -176,7 +185,7 @@ class RecordedRun(unittest.TestCase):
         self.assertGreater(n, 0, "reversed detector")
 
         # the BBUP-to-DCR path reversed: the ring answers the proportional code backwards
-        c0 = tr.ring_sign(*(np.concatenate([r[k] for r in base]) for k in ("freq", "fine", "prop_code")))
+        c0, _ = tr.ring_sign(*(np.concatenate([r[k] for r in base]) for k in ("freq", "fine", "prop_code")))
         runs = copy.deepcopy(base)
         for r in runs:
             r["freq"] = r["freq"] - 2 * c0 * r["prop_code"]
