@@ -29,12 +29,14 @@ correction's chain has the wrong sign:
     logic      the integrator's move at FB rise k + 1 has not the sign of that SGN, in every
                cycle where the integral path alone writes it (no load, band move, hold or
                finished transfer)
-    ring       pooled over both runs, each FB period's ring frequency is fitted as
+    ring       pooled over every FB period of both runs (the ten cycles of each, and the long
+               run's at tt), each period's ring frequency is fitted as
                f = a + K.x + c.p, with x the period's mean fine code with its dither (from the
                DITH pin) and p the mean proportional code BBUP.P/16 (LSB); c must be positive.
                The dither's quarter to half LSB a cycle is in x, so it cannot pose as the
                proportional step. When c is not positive every judged comparison counts as
-               wrong (a reversed BBUP-to-DCR path turns every correction round).
+               wrong (a reversed BBUP-to-DCR path turns every correction round); when c is
+               within two standard errors of zero, wrong_sign is not judged and the run fails.
 
 At tt one run goes on for at least 1 us: power_mw (mean VDDA power of every analog block from the
 first comparison to the end) and locked_pe_ps (the largest |phase error| there, with the lock pin
@@ -144,6 +146,13 @@ def settling_state(state_json, index):
     if not match:
         raise RunError(f"no entry with snapshot {index} in {state_json}")
     e = dict(match[0])
+    # every domain's registers change only on its clock's rise, so a snapshot stands for the
+    # whole interval to the next rises; it must not fall between a REF rise and its FB rise
+    ref, fb = np.array(e["ref_ns"]), np.array(e["fb_ns"])
+    for tf in fb:
+        tr_ = ref[np.argmin(np.abs(ref - tf))]
+        if min(tf, tr_) <= e["t_ns"] <= max(tf, tr_):
+            raise RunError(f"snapshot {index} at {e['t_ns']} ns lies between a REF and an FB rise")
     if "bbup" not in e:
         # the last comparison before the snapshot: FB late means up
         ref = np.array(e["ref_ns"])
@@ -262,8 +271,9 @@ DRIVEN_TOP = ("ref", "fclk", "psc", "sgn", "rup", "rdn", "bbup", "ck", "vr")
 
 def pick_start(d, vdd, after_ns=START_AFTER_NS):
     """The start run's instant for the locked run: after FCLK's fall, with FCLK, PSC and REF low
-    and clear of their edges, and at least 3 ns before the next FB rise. Returns the time point's
-    index, its time and the prediction (first FB rise, FB period, REF buffer delay), all ns."""
+    and clear of their edges, and at least 2 ns before the next FB rise (room for REF's edge).
+    Returns the time point's index, its time and the prediction (first FB rise, FB period, REF
+    buffer delay), all ns."""
     t = d["time"] * 1e9
     half = vdd / 2
     fr = secal.crossings(t, d["v(fclk)"], half)
@@ -283,7 +293,7 @@ def pick_start(d, vdd, after_ns=START_AFTER_NS):
         last_fall = ff[ff < tc]
         if not len(nxt) or not len(last_fall) or np.interp(tc, t, d["v(fclk)"]) > 0.1 * vdd:
             continue
-        if last_fall[-1] < fr[fr < tc][-1] or tc - last_fall[-1] < 0.5 or nxt[0] - tc < 3.0:
+        if last_fall[-1] < fr[fr < tc][-1] or tc - last_fall[-1] < 0.5 or nxt[0] - tc < 2.0:
             continue
         if len(pr[pr > tp]) and pr[pr > tp][0] - tc < 0.5:
             continue
@@ -451,9 +461,9 @@ def wrong_sign(runs):
     """wrong_sign over the runs' comparisons (each run: `rows` from sign_links, and per FB period
     `freq`, `fine`, `prop_code`); returns the count and the fitted ring coefficient. Fails when
     the fit does not resolve the coefficient's sign (within two standard errors of zero)."""
-    f = np.concatenate([r["freq"] for r in runs])
-    x = np.concatenate([r["fine"] for r in runs])
-    p = np.concatenate([r["prop_code"] for r in runs])
+    f = np.concatenate([r.get("freq_all", r["freq"]) for r in runs])
+    x = np.concatenate([r.get("fine_all", r["fine"]) for r in runs])
+    p = np.concatenate([r.get("prop_all", r["prop_code"]) for r in runs])
     c, se = ring_sign(f, x, p)
     if abs(c) < 2 * se:
         raise ValueError(f"the ring's answer to the proportional code ({c:.4g} MHz a LSB, standard "
@@ -510,9 +520,11 @@ def analyse(raw, trace, vdd, t_fb1_ns, n=N_LOOP, cycles=CYCLES, dead_band=DEAD_B
         alone = a["int_en"] and not (a["load"] or a["adj"] or a["hold"] or b["xfer_done"])
         moves.append(b["ii"] - a["ii"] if alone else None)
     rows = sign_links(cmp, bbup, sgn, moves, dead_band * 1e-3)
+    # every complete FB period from the first comparison on (the ten first)
+    fb_all = fb[fb >= first]
     freq, fine, prop_code = [], [], []
-    for k in range(cycles):
-        t0, t1 = fb_win[k], fb_win[k + 1]
+    for k in range(len(fb_all) - 1):
+        t0, t1 = fb_all[k], fb_all[k + 1]
         w = (t >= t0) & (t <= t1)
         span = t1 - t0
         dith = np.trapezoid(d["v(dith)"][w] / vdd, t[w]) / span
@@ -523,8 +535,10 @@ def analyse(raw, trace, vdd, t_fb1_ns, n=N_LOOP, cycles=CYCLES, dead_band=DEAD_B
         prop_code.append(up * row["prop"] / 16.0)
     pe_all = [e for _, _, e in comparisons(ref, fb, first, len(fb[fb >= first]) - 1)] \
         if len(fb[fb >= first]) > 1 else []
-    res = dict(rows=rows, freq=np.array(freq), fine=np.array(fine),
-               prop_code=np.array(prop_code), count_errors=errors, counts=counts,
+    res = dict(rows=rows, freq=np.array(freq[:cycles]), fine=np.array(fine[:cycles]),
+               prop_code=np.array(prop_code[:cycles]), freq_all=np.array(freq),
+               fine_all=np.array(fine), prop_all=np.array(prop_code),
+               count_errors=errors, counts=counts,
                pe_ps=[e * 1e3 for e in pe_all], t_first_ns=float(first), t_end_ns=float(t[-1]))
     w = t >= first
     res["power_mw"] = float(-np.trapezoid(d["i(vdda)"][w], t[w]) / (t[w][-1] - t[w][0]) * vdd * 1e3)
@@ -641,6 +655,7 @@ def transistor_run(corner, header, netlist, workdir, vcd, root, state, rtl_dir, 
                 f"{row['bbup']}  SGN {row['sgn']}  integrator {row['move']}  f "
                 f"{r['freq'][k]:.4f} MHz  fine {r['fine'][k]:.3f}  prop {r['prop_code'][k]:.4f}"
                 + (f"  wrong: {','.join(row['wrong'])}" if row["wrong"] else ""), flush=True)
+    save_records(os.path.join(workdir, "records.json"), corner, runs)
     fig = dict(count_errors=sum(r["count_errors"] for r in runs.values()))
     try:
         fig["wrong_sign"], fig["ring_prop_mhz_lsb"] = wrong_sign(list(runs.values()))
@@ -663,6 +678,17 @@ def transistor_run(corner, header, netlist, workdir, vcd, root, state, rtl_dir, 
     if steps is not None:
         compare_settling(runs, steps, log)
     return fig, runs
+
+
+def save_records(path, corner, runs):
+    """The runs' comparisons and per-period codes, as the sign measure reads them (JSON)."""
+    keys = ("rows", "freq", "fine", "prop_code", "freq_all", "fine_all", "prop_all", "counts",
+            "pe_ps", "pe_intended_ps", "fb1_off_ps")
+    out = {"corner": corner, "runs": [
+        dict(name=name, **{k: (r[k].tolist() if isinstance(r[k], np.ndarray) else r[k])
+                           for k in keys}) for name, r in runs.items()]}
+    with open(path, "w") as f:
+        json.dump(out, f, indent=0)
 
 
 def compare_settling(runs, entry, log=print):

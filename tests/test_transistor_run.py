@@ -153,6 +153,33 @@ class Signs(unittest.TestCase):
             tr.sign_links([(20.0, 19.94, 0.06)], [1, 1], [1], [1], 0.005)
 
 
+class StepFile(unittest.TestCase):
+    def write(self, entry):
+        import tempfile
+        f = tempfile.NamedTemporaryFile("w", suffix=".json", delete=False)
+        json.dump({"corner": "tt", "n": 16, "lock": entry, "steps": []}, f)
+        f.close()
+        return f.name
+
+    def entry(self, t_ns, late):
+        ref = [1000.0 + 20 * k for k in range(-4, 4)]
+        fb = [r + (0.03 if late else -0.03) for r in ref]
+        return {"snapshot": 0, "t_ns": t_ns, "band": 12, "vern": 0, "fine": 121, "prop": 2,
+                "dith": 0, "ref_ns": ref, "fb_ns": fb}
+
+    def test_last_decision_both_orders(self):
+        e, _ = tr.settling_state(self.write(self.entry(985.0, True)), 0)
+        self.assertEqual(e["bbup"], 1)
+        e, _ = tr.settling_state(self.write(self.entry(985.0, False)), 0)
+        self.assertEqual(e["bbup"], 0)
+
+    def test_snapshot_between_edges_fails(self):
+        with self.assertRaises(tr.RunError):
+            tr.settling_state(self.write(self.entry(1000.01, True)), 0)
+        with self.assertRaises(tr.RunError):
+            tr.settling_state(self.write(self.entry(985.0, True)), 3)
+
+
 @unittest.skipUnless(os.path.exists(CASE), "no recorded transistor run")
 class RecordedRun(unittest.TestCase):
     """The tt transistor run's per-cycle records, and copies of them with one link reversed."""
@@ -160,7 +187,7 @@ class RecordedRun(unittest.TestCase):
     def load(self):
         runs = json.load(open(CASE))["runs"]
         for r in runs:
-            for k in ("freq", "fine", "prop_code"):
+            for k in ("freq", "fine", "prop_code", "freq_all", "fine_all", "prop_all"):
                 r[k] = np.array(r[k])
         return runs
 
@@ -185,10 +212,11 @@ class RecordedRun(unittest.TestCase):
         self.assertGreater(n, 0, "reversed detector")
 
         # the BBUP-to-DCR path reversed: the ring answers the proportional code backwards
-        c0, _ = tr.ring_sign(*(np.concatenate([r[k] for r in base]) for k in ("freq", "fine", "prop_code")))
+        c0, _ = tr.ring_sign(*(np.concatenate([r[k] for r in base])
+                               for k in ("freq_all", "fine_all", "prop_all")))
         runs = copy.deepcopy(base)
         for r in runs:
-            r["freq"] = r["freq"] - 2 * c0 * r["prop_code"]
+            r["freq_all"] = r["freq_all"] - 2 * c0 * r["prop_all"]
         n, c = tr.wrong_sign(runs)
         self.assertLess(c, 0)
         self.assertEqual(n, sum(len(r["rows"]) for r in runs), "reversed BBUP-to-DCR path")

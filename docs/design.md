@@ -140,3 +140,62 @@ cold-lock budget is 9.0) and 5 us locked (design review F3) need at least 14 us 
 load of a sign-off run the time of an iteration grows 1.8 to 3 times (seen: 2.8 ms at 8 processes,
 3.5 to 5 ms at 7 to 13). The 30 minutes a corner of design review F4 cannot be reached by this
 deck on this machine; the runs by hand (below) give the figures that CI cannot.
+
+## The transistor run
+
+The transistor run is the second of the two runs that judge the closed loop: every analog block in
+transistors and the real RTL co-simulated, as in `benches/loop.sp`, but started in lock by its
+initial state rather than by a reset and a wake. `benches/transistor_run.py` builds it at one
+corner from a VCD snapshot of `secal_logic` taken while locked (the settling run's, with its step
+file for the codes; without them, one the model makes from the corner's oscillator and DCR
+records by `benches/model_snapshot.sv`).
+
+The start is built in four steps.
+
+1. The snapshot's registers become assignments (`benches/rtl_state.py`) that the wrapper
+   (`benches/loop_cosim.sv`, compiled with `SECAL_PRESET`) runs at time zero, with `rst_n` tied
+   high. Every register is set, the integrator, the ALGC, the ΔΣ and the sequencer's arrays
+   included.
+2. The snapshot's word places the transistor ring near, not at, 800 MHz (the model's table is
+   interpolated between measured codes, and the ring's frequency in this deck depends on its time
+   points). Two open-loop runs of `benches/lock_start.sp`, at the snapshot's code and 8 LSB above,
+   give the ring's frequency and fine gain there, and the word is moved to the code whose mean
+   frequency is N x 50 MHz in every register that holds it (integrator, both sides of the code
+   crossing, the code on the legs).
+3. A third open-loop run at the new code starts the ring from RUN and the divider from SYNC, with
+   the PFD held in reset so that it is idle, and the arbiter's latch holding the snapshot's last
+   decision. Its first instant after 50 ns where FCLK has fallen and FCLK, PSC and REF are low,
+   at least 2 ns before the next FB rise, becomes the locked run's time zero. Every node is held
+   at its value there through the operating point (`.ic`, so each device's internal nodes start
+   consistent), and the same run continued predicts the first FB rise.
+4. The reference's first edge is placed so that the buffered REF rises at that FB rise minus the
+   intended phase error. d_cosim gives every output as 0 at the operating point and until its
+   first output event, 1 ns after time zero, so the wrapper inverts each output whose value in
+   lock is 1 and the run's bridge for that pin inverts it back (`OUT_MASK`); the pins hold the
+   lock codes from the first instant.
+
+The open-loop runs carry the logic's input bridges, whose forced time points after every edge
+make the ring run about 0.1 % faster than the step control alone. The phase error is FB's rise
+minus the buffered REF's rise, so a positive error is FB late, and its correction speeds the ring
+up.
+
+Two locked runs start from the same state with a phase error of +60 ps and -60 ps. The value is
+outside the detector's 3σ offset (40 ps) and the prediction's error with room to spare, so every
+first decision has a known sign, and 40 ps inside the ±100 ps of lock, so the start is a locked
+state. At tt the +60 ps run goes on for 1 us more.
+
+| figure | definition |
+|---|---|
+| `count_errors` | FB periods, over the ten REF cycles after the first comparison of each run, whose count of CK rises between successive FCLK rises is not N |
+| `wrong_sign` | comparisons of those cycles with a link of the wrong sign: the detector (BBUP at the next FCLK fall against the edge order, where \|pe\| > 5 ps), the retimer (SGN as the logic takes it against BBUP), the logic (the integrator's move against SGN, where the integral path alone writes it) and the ring (below) |
+| ring link | every FB period of both runs fitted as f = a + K·x + c·p, x the period's mean fine code with its dither (from the DITH pin) and p its mean BBUP·P/16 (LSB): c must be positive; a c within two standard errors of zero leaves `wrong_sign` unjudged and the run fails |
+| `power_mw` | mean VDDA power of every analog block from the first comparison to the end of the long run |
+| `locked_pe_ps` | the largest \|phase error\| over the long run |
+
+The ring link is fitted over all the periods because at the settled gain the proportional code is
+1/8 LSB, and the ring's frequency in this deck moves by about ±0.05 % from one FB period to the
+next at a fixed code (the truncation error of the 25 ps step and reltol 2e-3; a 5 ps step halves
+the CK period's spread but not the 16-cycle one): ten cycles at the settled gain do not resolve it.
+The measures are tested in `tests/test_transistor_run.py` on made-up edges and on the tt run's
+records (`tests/cases/transistor_run_tt.json`), with copies in which the detector, the
+BBUP-to-DCR path or the logic is reversed.

@@ -989,3 +989,29 @@
   15.54 fF), which moved the oscillator table by a few ppm; the ss relocks land on band 14 near
   fine code 29, close to where the walk starts, and their outcome changes with such a shift.
 - **Fix:** none; `relock` stays open with the figure (four attempts recorded).
+
+## Transistor run: the divider restarted 20 ns after time zero
+- Cause: d_cosim gives every output as 0 at the operating point and until its first output
+  event, its delay (1 ns) after time zero. SYNC, RUN, DCR_EN and the codes fell to 0 for that
+  nanosecond, and the first FB rise came N CK cycles after the pins returned. A 1 ps delay
+  instead made the Icarus shim report time reversals whenever ngspice rejected a step.
+- Fix: the wrapper inverts each output whose value in lock is 1 (`OUT_MASK`, from the snapshot)
+  and the locked run's bridge for that pin inverts it back, so the pins hold the lock codes from
+  the operating point on; the wrapper reports an error if the preset outputs differ from the mask.
+
+## Transistor run: the open-loop start ran the ring 0.1 % slower than the locked run
+- Cause: the locked run's input bridges force a time point 20 ps after every edge, and at the
+  25 ps step ceiling the ring's frequency follows where the time points fall.
+- Fix: `benches/lock_start.sp` carries the same input bridges, unloaded.
+
+## Transistor run: the model's lock word ran the transistor ring 0.26 % fast
+- Cause: the model's oscillator table is interpolated between codes 32 apart and measured by its
+  own deck; at tt its lock word (121.11) gave 802.1 MHz in the loop deck, and the phase ran away
+  by 46 ps a cycle, far beyond what the settled gain corrects.
+- Fix: two open-loop runs measure the ring's frequency and fine gain at the lock code, and the
+  word is moved in every register that holds it to the code for N x 50 MHz (4.3 LSB at tt).
+
+## Transistor run: the first quiet instant at ss came 2.98 ns before the FB rise
+- Cause: the start instant needed 3 ns before the next FB rise, and at ss PSC fell 3.2 ns before
+  FCLK rose in every low half of FCLK.
+- Fix: 2 ns is enough room for the reference's edge and the PFD's reset release.
