@@ -23,7 +23,10 @@ VSTBY STBY 0 0
 .model dac_vdd dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 .model dac_inv dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=50p t_fall=50p
 
-.options method=trap reltol=2e-3 abstol=1e-10 vntol=1e-5 klu bypass=1
+* reltol 5e-4 where the cold start has 2e-3: at 2e-3 the ring at a fixed code wanders by
+* +-0.06 % from one FB period to the next, eight times the settled proportional step; at 5e-4
+* by +-0.014 %, for 1.6 times the iterations
+.options method=trap reltol=5e-4 abstol=1e-10 vntol=1e-5 klu bypass=1
 .tran 25p {tstop} 0 25p
 
 .control

@@ -598,28 +598,46 @@ def transistor_run(corner, header, netlist, workdir, vcd, root, state, rtl_dir, 
     runs0 = start_runs(workdir, header, netlist, vdd, bbup, jobs,
                        [("start_code", code_pins(band, vern, fine, dith, prop)),
                         ("start_above", code_pins(band, vern, min(fine + 8, 255), dith, prop))])
-    (d0, u0), (d1, u1) = runs0["start_code"], runs0["start_above"]
-    use.update(start_code=u0, start_above=u1)
+    (d0, r0), (d1, r1) = runs0["start_code"], runs0["start_above"]
+    use.update(start_code=r0, start_above=r1)
     f0, f1 = ring_mhz(d0, vdd), ring_mhz(d1, vdd)
     gain = (f1 - f0) / (min(fine + 8, 255) - fine)
     if gain <= 0:
         raise RunError(f"the ring's fine gain is not positive ({f0:.3f} and {f1:.3f} MHz)")
-    target = fine + dith + bbup * prop / 16.0 + (N_LOOP * 1e3 / TREF_NS - f0) / gain
+    u0 = fine + dith + bbup * prop / 16.0
+    target = u0 + (N_LOOP * 1e3 / TREF_NS - f0) / gain
     delta = target - word(lines)
     fine1, frac1 = shift_word(lines, delta)
     log(f"open loop at fine {fine} (DITH {dith}, PROP {prop}, BBUP {bbup}): {f0:.3f} MHz; 8 LSB "
         f"above {f1:.3f} MHz ({gain:.4f} MHz a LSB); word {word(lines) - delta:.4f} moved by "
         f"{delta:+.4f} LSB to fine {fine1} + {frac1:.4f}", flush=True)
+    # the open-loop start at the new code: the locked run's nodes and its first FB rise. The fine
+    # curve bends, so where the word moved by more than a quarter LSB too far or too short, by
+    # the slope through both codes, it moves once more and the start runs again.
+    target_mhz = N_LOOP * 1e3 / TREF_NS
+    for attempt in (1, 2):
+        pins = code_pins(band, vern, fine1, dith, prop)
+        name = "start" if attempt == 1 else "start_again"
+        d, use[name] = start_runs(workdir, header, netlist, vdd, bbup, jobs, [(name, pins)])[name]
+        u1 = fine1 + dith + bbup * prop / 16.0
+        f1 = ring_mhz(d, vdd)
+        slope = (f1 - f0) / (u1 - u0) if abs(u1 - u0) >= 2 else gain
+        rest = (target_mhz - (f1 + slope * (word(lines) - u1))) / slope
+        log(f"open loop at fine {fine1} (DITH {dith}): {f1:.3f} MHz; the word's mean code "
+            f"{rest:+.3f} LSB from N x 50 MHz", flush=True)
+        if attempt == 2 or abs(rest) <= 0.25 or slope <= 0:
+            break
+        u0, f0 = u1, f1
+        fine_was = fine1
+        fine1, frac1 = shift_word(lines, rest)
+        if fine1 == fine_was:
+            break                       # the same pins: only the dither's fraction moved
     preset = os.path.join(workdir, "preset.svh")
     with open(preset, "w") as f:
         f.write("\n".join(lines) + "\n")
-    pins = code_pins(band, vern, fine1, dith, prop)
     outs = out_pins(pins)
     write_mask(os.path.join(workdir, "preset_mask.svh"), outs)
     vvp = build_rtl(workdir, rtl_dir, preset)
-
-    # the open-loop start at the new code: the locked run's nodes and its first FB rise
-    d, use["start"] = start_runs(workdir, header, netlist, vdd, bbup, jobs, [("start", pins)])["start"]
     idx, t_s, pred = pick_start(d, vdd)
     ic = os.path.join(workdir, "start_ic.spice")
     n_ic = write_ic(d, idx, ic)
