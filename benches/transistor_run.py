@@ -36,7 +36,9 @@ correction's chain has the wrong sign:
                The dither's quarter to half LSB a cycle is in x, so it cannot pose as the
                proportional step. When c is not positive every judged comparison counts as
                wrong (a reversed BBUP-to-DCR path turns every correction round); when c is
-               within two standard errors of zero, wrong_sign is not judged and the run fails.
+               within two standard errors of zero, or moves the ring by less than RESOLVE times
+               the fit's residual over the code's range, wrong_sign is not judged and the run
+               fails.
 
 At tt one run goes on for at least 1 us: power_mw (mean VDDA power of every analog block from the
 first comparison to the end) and locked_pe_ps (the largest |phase error| there, with the lock pin
@@ -69,6 +71,13 @@ CYCLES = 10
 # +-100 ps of lock, so the start is a locked state.
 PE_PS = 60.0
 DEAD_BAND_PS = 5.0
+# the ring link is judged where the proportional code moves the ring by this many times the
+# fit's residual: the ring's numerical wander is correlated over many periods, so the standard
+# error alone overstates a fit of a few periods
+RESOLVE = 4.0
+# below tt (no hold run) the +60 ps run goes on this long, so that the gain rises while the sign
+# holds and the ring's answer to the proportional code stands clear of its wander
+RING_US = 0.6
 HOLD_US = 1.0
 START_NS = 90.0           # the open-loop start run
 START_AFTER_NS = 50.0     # its instant is taken after the ring and divider have settled
@@ -436,8 +445,8 @@ def sign_links(cmp, bbup, sgn, moves, dead_band):
 def ring_sign(freq, fine, prop_code):
     """The ring's response to the proportional code, fitted over FB periods: freq = a + K.fine +
     c.prop_code. Returns c. fine is each period's mean fine code with its dither, prop_code its
-    mean BBUP.P/16, both in LSB. Returns c and its standard error. Fails when prop_code does
-    not vary."""
+    mean BBUP.P/16, both in LSB. Returns c, its standard error and the residual's rms. Fails
+    when prop_code does not vary."""
     f, x, p = (np.asarray(v, float) for v in (freq, fine, prop_code))
     if not (len(f) == len(x) == len(p)) or len(f) < 4:
         raise ValueError("at least four periods, with a fine and a proportional code each")
@@ -454,7 +463,7 @@ def ring_sign(freq, fine, prop_code):
     resid = f - a @ coef
     var = float(resid @ resid) / dof if dof > 0 else 0.0
     se = float(np.sqrt(var * np.linalg.pinv(a.T @ a)[-1, -1]))
-    return float(coef[-1]), se
+    return float(coef[-1]), se, float(np.sqrt(np.mean(resid ** 2)))
 
 
 def wrong_sign(runs):
@@ -464,10 +473,12 @@ def wrong_sign(runs):
     f = np.concatenate([r.get("freq_all", r["freq"]) for r in runs])
     x = np.concatenate([r.get("fine_all", r["fine"]) for r in runs])
     p = np.concatenate([r.get("prop_all", r["prop_code"]) for r in runs])
-    c, se = ring_sign(f, x, p)
-    if abs(c) < 2 * se:
+    c, se, spread = ring_sign(f, x, p)
+    if abs(c) < 2 * se or abs(c) * np.ptp(p) < RESOLVE * spread:
         raise ValueError(f"the ring's answer to the proportional code ({c:.4g} MHz a LSB, standard "
-                         f"error {se:.2g}) is not resolved: its sign cannot be judged")
+                         f"error {se:.2g}, {abs(c) * np.ptp(p):.3g} MHz over the code's range "
+                         f"against a residual of {spread:.3g} MHz rms) is not resolved: its sign "
+                         "cannot be judged")
     n = 0
     for r in runs:
         for row in r["rows"]:
@@ -579,8 +590,10 @@ def finish(p, sub, log):
 
 
 def transistor_run(corner, header, netlist, workdir, vcd, root, state, rtl_dir, vdd,
-                   pe_ps=PE_PS, hold_us=None, jobs=2, steps=None, log=print):
+                   pe_ps=PE_PS, hold_us=None, jobs=2, steps=None, log=print, ring_us=RING_US):
     """The whole transistor run at one corner. state: band, vern, fine, dith, prop, bbup.
+    hold_us: the +pe_ps run's extra length, with the hold figures (power, locked phase error);
+    without it the run goes on ring_us for the ring link alone.
     Returns the figures (dict) and the runs' records."""
     os.makedirs(workdir, exist_ok=True)
     t0 = time.time()
@@ -648,7 +661,7 @@ def transistor_run(corner, header, netlist, workdir, vcd, root, state, rtl_dir, 
 
     # the locked runs, each sign of error; at tt the first goes on for hold_us
     span = CYCLES * TREF_NS + 22.0
-    plan = [("plus", pe_ps, span + (hold_us * 1e3 if hold_us else 0.0)), ("minus", -pe_ps, span)]
+    plan = [("plus", pe_ps, span + 1e3 * (hold_us or ring_us or 0.0)), ("minus", -pe_ps, span)]
     procs = []
     for name, pe, tail in plan:
         tref0 = pred["t_fb1_ns"] - pe * 1e-3 - pred["ref_delay_ns"]
@@ -738,6 +751,8 @@ def main():
     ap.add_argument("--pe-ps", type=float, default=PE_PS, help="reference phase error of each run")
     ap.add_argument("--hold-us", type=float, default=None,
                     help="the long run's extra length (default 1 us at tt, none elsewhere)")
+    ap.add_argument("--ring-us", type=float, default=RING_US,
+                    help="without a hold run: the +60 ps run's extra length, for the ring link")
     ap.add_argument("--rtl", default=os.path.join(ROOT, "rtl"))
     ap.add_argument("--jobs", type=int, default=2)
     args = ap.parse_args()
@@ -760,7 +775,7 @@ def main():
                                               os.path.abspath(args.rtl))
         figs, _ = transistor_run(corner, header, netlist, workdir, vcd, root, state,
                                  os.path.abspath(args.rtl), vdd, args.pe_ps, hold, args.jobs,
-                                 steps=entry)
+                                 steps=entry, ring_us=args.ring_us)
     except (RunError, ValueError, rtl_state.VcdError) as e:
         sys.exit(f"transistor run: {e}")
     for k, v in figs.items():

@@ -173,6 +173,13 @@ class StepFile(unittest.TestCase):
         e, _ = tr.settling_state(self.write(self.entry(985.0, False)), 0)
         self.assertEqual(e["bbup"], 0)
 
+    def test_side_by_side(self):
+        e = dict(self.entry(985.0, True), pe_ps=[-16.0, 4.0, 24.0])
+        lines = []
+        tr.compare_settling({"plus": {"pe_ps": [60.0, 50.0]}}, e, log=lines.append)
+        self.assertEqual(lines[1].split(), ["1", "+60.00", "-16.00"])
+        self.assertEqual(lines[3].split(), ["3", "-", "+24.00"])
+
     def test_snapshot_between_edges_fails(self):
         with self.assertRaises(tr.RunError):
             tr.settling_state(self.write(self.entry(1000.01, True)), 0)
@@ -212,7 +219,7 @@ class RecordedRun(unittest.TestCase):
         self.assertGreater(n, 0, "reversed detector")
 
         # the BBUP-to-DCR path reversed: the ring answers the proportional code backwards
-        c0, _ = tr.ring_sign(*(np.concatenate([r[k] for r in base])
+        c0, _, _ = tr.ring_sign(*(np.concatenate([r[k] for r in base])
                                for k in ("freq_all", "fine_all", "prop_all")))
         runs = copy.deepcopy(base)
         for r in runs:

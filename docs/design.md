@@ -162,9 +162,11 @@ The start is built in four steps.
    give the ring's frequency and fine gain there, and the word is moved to the code whose mean
    frequency is N x 50 MHz in every register that holds it (integrator, both sides of the code
    crossing, the code on the legs).
-3. A third open-loop run at the new code starts the ring from RUN and the divider from SYNC, with
-   the PFD held in reset so that it is idle, and the arbiter's latch holding the snapshot's last
-   decision. Its first instant after 50 ns where FCLK has fallen and FCLK, PSC and REF are low,
+3. A third open-loop run at the new code starts the ring from RUN, the prescaler and the divider
+   from their resets (PSC_RSTB 2.5 ns before SYNC, so that PSC is low for about 4 ns before each
+   FB rise), with the PFD held in reset so that it is idle, and the arbiter's latch holding the
+   snapshot's last decision. Where its frequency shows the word more than a quarter LSB off, by
+   the slope through both codes, the word moves once more and the run is repeated. Its first instant after 50 ns where FCLK has fallen and FCLK, PSC and REF are low,
    at least 2 ns before the next FB rise, becomes the locked run's time zero. Every node is held
    at its value there through the operating point (`.ic`, so each device's internal nodes start
    consistent), and the same run continued predicts the first FB rise.
@@ -175,7 +177,10 @@ The start is built in four steps.
    lock codes from the first instant.
 
 The open-loop runs carry the logic's input bridges, whose forced time points after every edge
-make the ring run about 0.1 % faster than the step control alone. The phase error is FB's rise
+make the ring run about 0.1 % faster than the step control alone. Both decks of the transistor run
+use reltol 5e-4 where the cold start has 2e-3: at 2e-3 the ring at a fixed code wanders by about
+±0.06 % from one FB period to the next, eight times the settled proportional step, so the settled
+loop cannot hold its phase; at 5e-4 the wander is ±0.014 %, for about twice the iterations. The phase error is FB's rise
 minus the buffered REF's rise, so a positive error is FB late, and its correction speeds the ring
 up.
 
@@ -193,9 +198,8 @@ state. At tt the +60 ps run goes on for 1 us more.
 | `locked_pe_ps` | the largest \|phase error\| over the long run |
 
 The ring link is fitted over all the periods because at the settled gain the proportional code is
-1/8 LSB, and the ring's frequency in this deck moves by about ±0.05 % from one FB period to the
-next at a fixed code (the truncation error of the 25 ps step and reltol 2e-3; a 5 ps step halves
-the CK period's spread but not the 16-cycle one): ten cycles at the settled gain do not resolve it.
+1/16 to 1/8 LSB, within the ring's numerical wander from period to period (a 5 ps step halves the
+CK period's spread but not the 16-cycle one), so ten cycles at the settled gain may not resolve it.
 The measures are tested in `tests/test_transistor_run.py` on made-up edges and on the tt run's
 records (`tests/cases/transistor_run_tt.json`), with copies in which the detector, the
 BBUP-to-DCR path or the logic is reversed.
