@@ -29,16 +29,18 @@ correction's chain has the wrong sign:
     logic      the integrator's move at FB rise k + 1 has not the sign of that SGN, in every
                cycle where the integral path alone writes it (no load, band move, hold or
                finished transfer)
-    ring       pooled over every FB period of both runs (the ten cycles of each, and the long
-               run's at tt), each period's ring frequency is fitted as
+    ring       in the open loop at the lock code with a PROP word of 64 LSB, the ring must run
+               faster with the arbiter's latch up than down (by at least 1 MHz, else wrong_sign
+               is not judged); and, pooled over every FB period of both locked runs (the ten
+               cycles of each and the longer run's), each period's ring frequency is fitted as
                f = a + K.x + c.p, with x the period's mean fine code with its dither (from the
                DITH pin) and p the mean proportional code BBUP.P/16 (LSB); c must be positive.
                The dither's quarter to half LSB a cycle is in x, so it cannot pose as the
-               proportional step. When c is not positive every judged comparison counts as
-               wrong (a reversed BBUP-to-DCR path turns every correction round); when c is
-               within two standard errors of zero, or moves the ring by less than RESOLVE times
-               the fit's residual over the code's range, wrong_sign is not judged and the run
-               fails.
+               proportional step. c counts where it is resolved: at least two standard errors
+               from zero, and moving the ring by RESOLVE times the fit's residual over the
+               code's range. When the open-loop step or a resolved c is not positive, every
+               judged comparison counts as wrong (a reversed BBUP-to-DCR path turns every
+               correction round).
 
 At tt one run goes on for at least 1 us: power_mw (mean VDDA power of every analog block from the
 first comparison to the end) and locked_pe_ps (the largest |phase error| there, with the lock pin
@@ -78,6 +80,10 @@ RESOLVE = 4.0
 # below tt (no hold run) the +60 ps run goes on this long, so that the gain rises while the sign
 # holds and the ring's answer to the proportional code stands clear of its wander
 RING_US = 0.6
+# the open-loop check of the BBUP-to-DCR path: a PROP word of 64 LSB, and the least step that
+# stands clear of the ring's wander (about 0.1 MHz)
+PROP_CHECK = 1024
+PROP_CHECK_MIN_MHZ = 1.0
 HOLD_US = 1.0
 START_NS = 90.0           # the open-loop start run
 START_AFTER_NS = 50.0     # its instant is taken after the ring and divider have settled
@@ -243,14 +249,15 @@ def write_start(workdir, header, netlist, pins, bbup, vdd):
 
 
 def start_runs(workdir, header, netlist, vdd, bbup, jobs, plan):
-    """Open-loop start runs, at most jobs at once: {name: (raw data, rusage)}."""
+    """Open-loop start runs, at most jobs at once: {name: (raw data, rusage)}. plan: (name, pins)
+    or (name, pins, the arbiter's decision)."""
     out, todo, live = {}, list(plan), []
     while todo or live:
         while todo and len(live) < jobs:
-            name, pins = todo.pop(0)
+            name, pins, *own = todo.pop(0)
             sub = os.path.join(workdir, name)
             os.makedirs(sub, exist_ok=True)
-            top = write_start(sub, header, netlist, pins, bbup, vdd)
+            top = write_start(sub, header, netlist, pins, own[0] if own else bbup, vdd)
             lf = open(os.path.join(sub, "lock_start.log"), "w")
             live.append((name, sub, subprocess.Popen(["ngspice", "-b", top], stdout=lf,
                                                      stderr=subprocess.STDOUT, cwd=sub)))
@@ -466,7 +473,17 @@ def ring_sign(freq, fine, prop_code):
     return float(coef[-1]), se, float(np.sqrt(np.mean(resid ** 2)))
 
 
-def wrong_sign(runs):
+def prop_check(workdir, header, netlist, vdd, jobs, band, vern, fine, dith):
+    """The BBUP-to-DCR path in the open loop: the ring at the lock code with PROP = PROP_CHECK
+    and the arbiter's latch up, then down. Returns (f up, f down, rusage of each), MHz."""
+    pins = code_pins(band, vern, fine, dith, PROP_CHECK)
+    runs = start_runs(workdir, header, netlist, vdd, 1, jobs,
+                      [("prop_up", pins, 1), ("prop_down", pins, 0)])
+    return (ring_mhz(runs["prop_up"][0], vdd), ring_mhz(runs["prop_down"][0], vdd),
+            runs["prop_up"][1], runs["prop_down"][1])
+
+
+def wrong_sign(runs, prop_step=None):
     """wrong_sign over the runs' comparisons (each run: `rows` from sign_links, and per FB period
     `freq`, `fine`, `prop_code`); returns the count and the fitted ring coefficient. Fails when
     the fit does not resolve the coefficient's sign (within two standard errors of zero)."""
@@ -474,18 +491,22 @@ def wrong_sign(runs):
     x = np.concatenate([r.get("fine_all", r["fine"]) for r in runs])
     p = np.concatenate([r.get("prop_all", r["prop_code"]) for r in runs])
     c, se, spread = ring_sign(f, x, p)
-    if abs(c) < 2 * se or abs(c) * np.ptp(p) < RESOLVE * spread:
+    resolved = abs(c) >= 2 * se and abs(c) * np.ptp(p) >= RESOLVE * spread
+    if prop_step is not None and abs(prop_step) < PROP_CHECK_MIN_MHZ:
+        raise ValueError(f"the open-loop PROP step ({prop_step:.3g} MHz) is not resolved")
+    if not resolved and prop_step is None:
         raise ValueError(f"the ring's answer to the proportional code ({c:.4g} MHz a LSB, standard "
                          f"error {se:.2g}, {abs(c) * np.ptp(p):.3g} MHz over the code's range "
                          f"against a residual of {spread:.3g} MHz rms) is not resolved: its sign "
                          "cannot be judged")
+    reversed_ring = (resolved and c <= 0) or (prop_step is not None and prop_step <= 0)
     n = 0
     for r in runs:
         for row in r["rows"]:
-            if c <= 0 and "ring" not in row["wrong"]:
+            if reversed_ring and "ring" not in row["wrong"]:
                 row["wrong"].append("ring")
             n += bool(row["wrong"])
-    return n, c
+    return n, (c if resolved else float("nan"))
 
 
 def read_trace(path):
@@ -624,6 +645,12 @@ def transistor_run(corner, header, netlist, workdir, vcd, root, state, rtl_dir, 
     log(f"open loop at fine {fine} (DITH {dith}, PROP {prop}, BBUP {bbup}): {f0:.3f} MHz; 8 LSB "
         f"above {f1:.3f} MHz ({gain:.4f} MHz a LSB); word {word(lines) - delta:.4f} moved by "
         f"{delta:+.4f} LSB to fine {fine1} + {frac1:.4f}", flush=True)
+    # the BBUP-to-DCR path's sign at the lock code, in the open loop
+    f_up, f_down, use["prop_up"], use["prop_down"] = prop_check(workdir, header, netlist, vdd,
+                                                                jobs, band, vern, fine, dith)
+    log(f"open loop at fine {fine} with PROP {PROP_CHECK}: {f_up:.3f} MHz with BBUP up, "
+        f"{f_down:.3f} MHz down", flush=True)
+
     # the open-loop start at the new code: the locked run's nodes and its first FB rise. The fine
     # curve bends, so where the word moved by more than a quarter LSB too far or too short, by
     # the slope through both codes, it moves once more and the start runs again.
@@ -688,8 +715,14 @@ def transistor_run(corner, header, netlist, workdir, vcd, root, state, rtl_dir, 
                 + (f"  wrong: {','.join(row['wrong'])}" if row["wrong"] else ""), flush=True)
     save_records(os.path.join(workdir, "records.json"), corner, runs)
     fig = dict(count_errors=sum(r["count_errors"] for r in runs.values()))
+    fig["prop_step_mhz"] = f_up - f_down
     try:
-        fig["wrong_sign"], fig["ring_prop_mhz_lsb"] = wrong_sign(list(runs.values()))
+        fig["wrong_sign"], c = wrong_sign(list(runs.values()), f_up - f_down)
+        if np.isfinite(c):
+            fig["ring_prop_mhz_lsb"] = c
+        else:
+            log("note: the locked runs' ring fit is not resolved; the ring link is the open-loop "
+                "PROP step alone", flush=True)
     except ValueError as e:
         log(f"note: wrong_sign not judged: {e}", flush=True)
     fig["fb1_off_ps_max"] = max(abs(r["fb1_off_ps"]) for r in runs.values())

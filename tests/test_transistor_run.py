@@ -110,6 +110,21 @@ class Signs(unittest.TestCase):
             n, _ = tr.wrong_sign([loop(60.0, reverse=link), loop(-60.0, reverse=link)])
             self.assertGreaterEqual(n, 10, link)
 
+    def test_open_loop_step(self):
+        rng = np.random.default_rng(5)
+        p = np.tile([0.0625, 0.0], 10)
+        f = 800 + 0.01 * p + rng.normal(0, 0.3, p.size)
+        runs = [loop(60.0), loop(-60.0)]
+        for r in runs:
+            r["freq"], r["fine"], r["prop_code"] = f[:10], np.full(10, 121.0), p[:10]
+        n, c = tr.wrong_sign(copy.deepcopy(runs), 30.0)
+        self.assertEqual(n, 0)
+        self.assertTrue(np.isnan(c))
+        n, _ = tr.wrong_sign(copy.deepcopy(runs), -30.0)
+        self.assertEqual(n, 20)
+        with self.assertRaises(ValueError):
+            tr.wrong_sign(copy.deepcopy(runs), 0.2)
+
     def test_dead_band(self):
         cmp = [(20.0, 19.997, 0.003), (40.0, 39.99, 0.01)]
         rows = tr.sign_links(cmp, [0, 0], [0, 0], [-1, -1], tr.DEAD_BAND_PS * 1e-3)

@@ -187,19 +187,23 @@ up.
 Two locked runs start from the same state with a phase error of +60 ps and -60 ps. The value is
 outside the detector's 3σ offset (40 ps) and the prediction's error with room to spare, so every
 first decision has a known sign, and 40 ps inside the ±100 ps of lock, so the start is a locked
-state. At tt the +60 ps run goes on for 1 us more.
+state. At tt the +60 ps run goes on for 1 us more, at ss and ff for 0.6 us more, so that the ALGC
+raises the gain while the sign holds and the ring's answer to the proportional code stands clear
+of its numerical wander.
 
 | figure | definition |
 |---|---|
 | `count_errors` | FB periods, over the ten REF cycles after the first comparison of each run, whose count of CK rises between successive FCLK rises is not N |
 | `wrong_sign` | comparisons of those cycles with a link of the wrong sign: the detector (BBUP at the next FCLK fall against the edge order, where \|pe\| > 5 ps), the retimer (SGN as the logic takes it against BBUP), the logic (the integrator's move against SGN, where the integral path alone writes it) and the ring (below) |
-| ring link | every FB period of both runs fitted as f = a + K·x + c·p, x the period's mean fine code with its dither (from the DITH pin) and p its mean BBUP·P/16 (LSB): c must be positive; a c within two standard errors of zero leaves `wrong_sign` unjudged and the run fails |
+| ring link | every FB period of both runs fitted as f = a + K·x + c·p, x the period's mean fine code with its dither (from the DITH pin) and p its mean BBUP·P/16 (LSB): c must be positive. A c within two standard errors of zero, or one that moves the ring by less than four times the fit's residual rms over p's range, leaves `wrong_sign` unjudged and the run fails |
 | `power_mw` | mean VDDA power of every analog block from the first comparison to the end of the long run |
 | `locked_pe_ps` | the largest \|phase error\| over the long run |
 
 The ring link is fitted over all the periods because at the settled gain the proportional code is
 1/16 to 1/8 LSB, within the ring's numerical wander from period to period (a 5 ps step halves the
-CK period's spread but not the 16-cycle one), so ten cycles at the settled gain may not resolve it.
+CK period's spread but not the 16-cycle one), so ten cycles at the settled gain do not resolve it:
+at ss the ten-cycle fit read -4.7 ± 2.0 MHz a LSB from a single slow period after BBUP's first
+rise, 0.3 MHz over p's range against 0.27 MHz of residual.
 The measures are tested in `tests/test_transistor_run.py` on made-up edges and on the tt run's
 records (`tests/cases/transistor_run_tt.json`), with copies in which the detector, the
 BBUP-to-DCR path or the logic is reversed.

@@ -1015,3 +1015,16 @@
 - Cause: the start instant needed 3 ns before the next FB rise, and at ss PSC fell 3.2 ns before
   FCLK rose in every low half of FCLK.
 - Fix: 2 ns is enough room for the reference's edge and the PFD's reset release.
+
+## Transistor run: the settled loop lost its phase to the deck's numerical wander
+- Cause: at reltol 2e-3 the ring at a fixed code wandered by ±0.06 % from one FB period to the
+  next (about ±10 ps a REF cycle), eight times the settled proportional step; at tt the phase
+  reached 251 ps in the 1 us run before the ALGC's gain caught it.
+- Fix: reltol 5e-4 in both decks of the transistor run (±0.014 %, about twice the iterations);
+  the 1 us run at tt then held within 74 ps.
+
+## Transistor run: the ring's sign at ss read from one slow period
+- Cause: over the ten cycles at the settled gain the proportional code spans 1/16 LSB, and one FB
+  period 0.25 % slow just after BBUP's first rise set the fit's sign (-4.7 ± 2.0 MHz a LSB).
+- Fix: the ring link is judged only where the code moves the ring by four times the fit's
+  residual, and below tt the +60 ps run goes on 0.6 us, so the gain rises while the sign holds.
