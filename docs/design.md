@@ -195,15 +195,41 @@ of its numerical wander.
 |---|---|
 | `count_errors` | FB periods, over the ten REF cycles after the first comparison of each run, whose count of CK rises between successive FCLK rises is not N |
 | `wrong_sign` | comparisons of those cycles with a link of the wrong sign: the detector (BBUP at the next FCLK fall against the edge order, where \|pe\| > 5 ps), the retimer (SGN as the logic takes it against BBUP), the logic (the integrator's move against SGN, where the integral path alone writes it) and the ring (below) |
-| ring link | every FB period of both runs fitted as f = a + K·x + c·p, x the period's mean fine code with its dither (from the DITH pin) and p its mean BBUP·P/16 (LSB): c must be positive. A c within two standard errors of zero, or one that moves the ring by less than four times the fit's residual rms over p's range, leaves `wrong_sign` unjudged and the run fails |
+| ring link | in the open loop at the lock code with a PROP word of 1024 (64 LSB), the ring must run faster with the arbiter's latch up than down, by at least 1 MHz (else `wrong_sign` is not judged and the run fails); and every FB period of both locked runs is fitted as f = a + K·x + c·p, x the period's mean fine code with its dither (from the DITH pin) and p its mean BBUP·P/16 (LSB), where c must be positive if it is resolved (two standard errors from zero, and moving the ring by four times the fit's residual rms over p's range) |
 | `power_mw` | mean VDDA power of every analog block from the first comparison to the end of the long run |
 | `locked_pe_ps` | the largest \|phase error\| over the long run |
 
-The ring link is fitted over all the periods because at the settled gain the proportional code is
+The open-loop step carries the ring link because at the settled gain the proportional code is
 1/16 to 1/8 LSB, within the ring's numerical wander from period to period (a 5 ps step halves the
-CK period's spread but not the 16-cycle one), so ten cycles at the settled gain do not resolve it:
-at ss the ten-cycle fit read -4.7 ± 2.0 MHz a LSB from a single slow period after BBUP's first
-rise, 0.3 MHz over p's range against 0.27 MHz of residual.
+CK period's spread but not the 16-cycle one), so the locked runs do not always resolve it: at ss
+the ten-cycle fit read -4.7 ± 2.0 MHz a LSB from a single slow period after BBUP's first rise,
+0.3 MHz over p's range against 0.27 MHz of residual. Where the gain rises in the longer run the
+fit resolves and is kept as a second check.
+
 The measures are tested in `tests/test_transistor_run.py` on made-up edges and on the tt run's
 records (`tests/cases/transistor_run_tt.json`), with copies in which the detector, the
 BBUP-to-DCR path or the logic is reversed.
+
+### Results
+
+Each corner ran once by `python3 benches/transistor_run.py --corner C --dir build/trun_C --osc
+osc_loop.json --dcr dcr_loop.json`, with CI's sign-off header, leaf cells (the drawn ring
+extracted) and loop records of commit 5b29e44 through `SIGNOFF_HEADER` and `SIGNOFF_NETLIST`. The
+logic's state is the model's own snapshot (cold start at N = 16 on that corner's table, 4 us after
+lock), not the settling run's. At tt and ss the open-loop PROP step was run by `prop_check` on the
+same codes after the locked runs. CPU is ngspice's analysis time on a shared machine.
+
+| corner | count_errors | wrong_sign | PROP step, open loop (MHz) | ring fit, locked (MHz a LSB) | first FB rise from prediction (ps) | word moved (LSB) | power_mw | locked_pe_ps | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 0 | +29.3 | +0.445 | +0.78, +0.46 | -3.52 | 3.18 | 74.3 over 1.22 us | 581 + 54 |
+| ss | 0 | 0 | +53.3 | +0.926 | +5.83, +5.67 | -4.33 | | | 353 + 40 |
+| ff | 0 | 0 | +47.5 | not resolved | +3.58, +3.63 | -1.83 | | | 438 |
+
+The locked run at tt costs about 360 000 Newton iterations a simulated microsecond at reltol 5e-4
+(440 399 for 1.23 us). At ss the +60 ps run held between +80 and +101 ps for 25 cycles before the
+gain rose and took the phase to zero; the ALGC leaves the gain at its floor for 8 (tt) to 16 (ss)
+cycles of one sign.
+
+![transistor run at tt](img/transistor_run_tt.png)
+
+`python3 benches/plot_trun.py build/trun_tt/tt --out docs/img/transistor_run_tt.png`
