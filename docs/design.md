@@ -222,7 +222,7 @@ same codes after the locked runs. CPU is ngspice's analysis time on a shared mac
 | corner | count_errors | wrong_sign | PROP step, open loop (MHz) | ring fit, locked (MHz a LSB) | first FB rise from prediction (ps) | word moved (LSB) | power_mw | locked_pe_ps | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 0 | 0 | +29.3 | +0.445 | +0.78, +0.46 | -3.52 | 3.18 | 74.3 over 1.22 us | 581 + 54 |
-| ss | 0 | 0 | +53.3 | +0.926 | +5.83, +5.67 | -4.33 | | | 353 + 40 |
+| ss | 0 | 0 | +53.3 | +0.926 | +5.83, +5.67 | -3.97 | | | 353 + 40 |
 | ff | 0 | 0 | +47.5 | not resolved | +3.58, +3.63 | -1.83 | | | 438 |
 
 The locked run at tt costs about 360 000 Newton iterations a simulated microsecond at reltol 5e-4
