@@ -522,7 +522,7 @@ def read_trace(path):
     return rows
 
 
-def analyse(raw, trace, vdd, t_fb1_ns, n=N_LOOP, cycles=CYCLES, dead_band=DEAD_BAND_PS):
+def analyse(raw, trace, vdd, n=N_LOOP, cycles=CYCLES, dead_band=DEAD_BAND_PS):
     """One locked run: counts, links, the ring's per-period codes, phase errors, power."""
     d = secal.read_raw(raw)
     t = d["time"] * 1e9
@@ -589,8 +589,8 @@ def run_locked(name, workdir, header, netlist, vvp, ic, tstop_ns, tref0_ns, outs
     for f in ("loop_locked.raw", "loop_trace.txt", "loop_logic.txt"):
         if os.path.exists(os.path.join(sub, f)):
             os.remove(os.path.join(sub, f))
-    os.symlink(vvp, os.path.join(sub, "secal_rtl")) if not os.path.exists(
-        os.path.join(sub, "secal_rtl")) else None
+    if not os.path.exists(os.path.join(sub, "secal_rtl")):
+        os.symlink(vvp, os.path.join(sub, "secal_rtl"))
     top = write_locked(sub, header, netlist, os.path.join(sub, "secal_rtl"), ic, tstop_ns, tref0_ns,
                        outs)
     log = os.path.join(sub, "loop_locked.log")
@@ -700,8 +700,7 @@ def transistor_run(corner, header, netlist, workdir, vcd, root, state, rtl_dir, 
     for item in procs:
         name, pe, (p, sub, lg) = item[:3]
         use[name] = item[3] if len(item) > 3 else finish(p, sub, lg)
-        r = analyse(os.path.join(sub, "loop_locked.raw"), os.path.join(sub, "loop_trace.txt"),
-                    vdd, pred["t_fb1_ns"])
+        r = analyse(os.path.join(sub, "loop_locked.raw"), os.path.join(sub, "loop_trace.txt"), vdd)
         r["pe_intended_ps"] = pe
         r["fb1_off_ps"] = (r["t_first_ns"] - pred["t_fb1_ns"]) * 1e3
         runs[name] = r
