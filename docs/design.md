@@ -216,13 +216,13 @@ Each corner ran once by `python3 benches/transistor_run.py --corner C --dir buil
 osc_loop.json --dcr dcr_loop.json`, with CI's sign-off header, leaf cells (the drawn ring
 extracted) and loop records of commit 5b29e44 through `SIGNOFF_HEADER` and `SIGNOFF_NETLIST`. The
 logic's state is the model's own snapshot (cold start at N = 16 on that corner's table, 4 us after
-lock), not the settling run's. At tt and ss the open-loop PROP step was run by `prop_check` on the
-same codes after the locked runs. CPU is ngspice's analysis time on a shared machine.
+lock), not the settling run's. CPU is ngspice's analysis time, every run of the corner, on a
+shared machine.
 
 | corner | count_errors | wrong_sign | PROP step, open loop (MHz) | ring fit, locked (MHz a LSB) | first FB rise from prediction (ps) | word moved (LSB) | power_mw | locked_pe_ps | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | +29.3 | +0.445 | +0.78, +0.46 | -3.52 | 3.18 | 74.3 over 1.22 us | 581 + 54 |
-| ss | 0 | 0 | +53.3 | +0.926 | +5.83, +5.67 | -3.97 | | | 353 + 40 |
+| tt | 0 | 0 | +29.3 | +0.445 | +0.78, +0.46 | -3.52 | 3.18 | 74.3 over 1.22 us | 463 |
+| ss | 0 | 0 | +53.3 | +0.926 | +5.83, +5.67 | -3.97 | | | 319 |
 | ff | 0 | 0 | +47.5 | not resolved | +3.58, +3.63 | -1.83 | | | 438 |
 
 The locked run at tt costs about 360 000 Newton iterations a simulated microsecond at reltol 5e-4
