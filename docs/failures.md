@@ -998,3 +998,42 @@
   preset's own changes for the loop's.
 - Fix: `model/step.svh` raises `rst_n` (from X, with no falling edge) only after the preset, and
   clears the oscillator's count of the wake check, which cannot apply to a preset start.
+
+## Transistor run: the divider restarted 20 ns after time zero
+- Cause: d_cosim gives every output as 0 at the operating point and until its first output
+  event, its delay (1 ns) after time zero. SYNC, RUN, DCR_EN and the codes fell to 0 for that
+  nanosecond, and the first FB rise came N CK cycles after the pins returned. A 1 ps delay
+  instead made the Icarus shim report time reversals whenever ngspice rejected a step.
+- Fix: the wrapper inverts each output whose value in lock is 1 (`OUT_MASK`, from the snapshot)
+  and the locked run's bridge for that pin inverts it back, so the pins hold the lock codes from
+  the operating point on; the wrapper reports an error if the preset outputs differ from the mask.
+
+## Transistor run: the open-loop start ran the ring 0.1 % slower than the locked run
+- Cause: the locked run's input bridges force a time point 20 ps after every edge, and at the
+  25 ps step ceiling the ring's frequency follows where the time points fall.
+- Fix: `benches/lock_start.sp` carries the same input bridges, unloaded.
+
+## Transistor run: the model's lock word ran the transistor ring 0.26 % fast
+- Cause: the model's oscillator table is interpolated between codes 32 apart and measured by its
+  own deck; at tt its lock word (121.11) gave 802.1 MHz in the loop deck, and the phase ran away
+  by 46 ps a cycle, far beyond what the settled gain corrects.
+- Fix: two open-loop runs measure the ring's frequency and fine gain at the lock code, and the
+  word is moved in every register that holds it to the code for N x 50 MHz (4.3 LSB at tt).
+
+## Transistor run: the first quiet instant at ss came 2.98 ns before the FB rise
+- Cause: the start instant needed 3 ns before the next FB rise, and at ss PSC fell 3.2 ns before
+  FCLK rose in every low half of FCLK.
+- Fix: 2 ns is enough room for the reference's edge and the PFD's reset release.
+
+## Transistor run: the settled loop lost its phase to the deck's numerical wander
+- Cause: at reltol 2e-3 the ring at a fixed code wandered by ±0.06 % from one FB period to the
+  next (about ±10 ps a REF cycle), eight times the settled proportional step; at tt the phase
+  reached 251 ps in the 1 us run before the ALGC's gain caught it.
+- Fix: reltol 5e-4 in both decks of the transistor run (±0.014 %, about twice the iterations);
+  the 1 us run at tt then held within 74 ps.
+
+## Transistor run: the ring's sign at ss read from one slow period
+- Cause: over the ten cycles at the settled gain the proportional code spans 1/16 LSB, and one FB
+  period 0.25 % slow just after BBUP's first rise set the fit's sign (-4.7 ± 2.0 MHz a LSB).
+- Fix: the ring link is judged only where the code moves the ring by four times the fit's
+  residual, and below tt the +60 ps run goes on 0.6 us, so the gain rises while the sign holds.
