@@ -140,3 +140,44 @@ cold-lock budget is 9.0) and 5 us locked (design review F3) need at least 14 us 
 load of a sign-off run the time of an iteration grows 1.8 to 3 times (seen: 2.8 ms at 8 processes,
 3.5 to 5 ms at 7 to 13). The 30 minutes a corner of design review F4 cannot be reached by this
 deck on this machine; the runs by hand (below) give the figures that CI cannot.
+
+## The settling run
+
+`benches/settling.sp` is the closed loop with a behavioural ring and divider and every other
+analog block in transistors: refbuf, the detector (PFD, arbiter, retimer) and the DCR from the leaf
+cells. The loop logic runs in Icarus through `benches/settling_cosim.sv`, which also makes the
+50 MHz reference (edges at exact times through a 200 ps `dac_bridge` and the 1 kohm source of
+`benches/loop.sp`), counts CK for the behavioural divider, runs the prescaler model
+(`model/prescaler.sv`) for PSC and sequences the phase steps. `benches/settling.py` writes the top
+deck (header, leaf cells, the ring model `settling_ring.spice`, the run's `settling_run.spice`,
+then `benches/settling.sp`), runs it and writes `steps.json`. Its docstring defines every file
+and field.
+
+The ring is fitted at the corner by `benches/measure/ringvr.py`: the ring cell in transistors, CK
+loaded as `osc.py` loads it, on an ideal VR source stepped through VR / VDD = 0.80 to 1.00 in eight
+plateaus, one deck for each of bands 0 to 14 with the vernier on and with its 16 sub-units off
+(the latter of band 14 is band 15). Frequency and VR current are cubics in VR for each of these 30
+states. In the deck the period is interpolated linearly in the vernier between the two states of
+the band (the period is linear in the capacitance switched off), and the band's thermometer pins
+select the state. The capacitance on VR beside the fitted current is found from two decks of the
+transistor DCR with the behavioural ring (0.3 and 2 pF), so that a 16-code fine step gives
+`osc.tau_job`'s VR time constant measured on transistors. The divider's CK-to-FCLK delay and FCLK
+edge come from `div.py`'s deck at 0.8 GHz, N = 16.
+
+| node or source | behaviour |
+|---|---|
+| `fr` | f in GHz from V(VR), the band pins and the vernier pins; 0 while RUN or DCR_EN is low |
+| `ph`, `cyc` | the ring's phase: f integrated on 1 nF (1 mV a cycle), and in cycles from 0.75 |
+| VR load | the fitted current and the fitted capacitance |
+| `ck_a` | sin(2 pi cyc), into an `adc_bridge`: CK in the wrapper, whose edge may lag by a time step |
+| FCLK | (VDD/2)(1 + tanh(K sin(2 pi (cyc - f tpd - div_ph) / N))) while `div_en` is high, through 300 ohm into the PFD, the retimer and the logic's pin load |
+
+The wrapper's divider takes `div_ph` = (CK rises so far) mod N when SYNC rises and raises `div_en`
+N/2 + 1 CK rises later, in FCLK's first low half, so FCLK first rises N CK cycles after SYNC, as
+`model/divider.sv` does. N must stay constant through a run (the host port is idle).
+
+After the lock pin rises, the wrapper holds until the pin has been up and its own phase error
+(the logic's FCLK against the buffered REF) within 100 ps for 5.2 us, takes the sign pattern's
+period from the detector's last 64 signs, and then applies a 200 ps reference step at each state
+of the pattern, one after another. The logic's state is dumped to `settling_state.vcd` at the end
+of the hold and right before each step, for `benches/rtl_state.py`.

@@ -989,3 +989,18 @@
   15.54 fF), which moved the oscillator table by a few ppm; the ss relocks land on band 14 near
   fine code 29, close to where the walk starts, and their outcome changes with such a shift.
 - **Fix:** none; `relock` stays open with the figure (four attempts recorded).
+
+## Settling run: the ring's phase node started at 10^10 V
+- What failed: the behavioural ring's phase (a current of f into 1 nF, with 10 Tohm for a DC path)
+  sat at 1.0e10 V from the first point, so the ring never advanced, and `.ic v(ph)=0.75m` was not
+  kept.
+- Cause: the operating point solved the current source into the resistor (I x 10 Tohm), and the
+  transient started from that equilibrium, where the capacitor carries no current.
+- Fix: the source is multiplied by a PWL gate that is 0 at the operating point and 1 from 1 ps on;
+  the phase in cycles is a node of its own (`cyc`, from 0.75 cycle).
+
+## Settling run: a behavioural deck stopped on "timestep too small" at its stop time
+- What failed: the VR step decks of `benches/measure/ringvr.py` (`.tran 20p 24n`) ended with
+  "Timestep too small" at exactly 24 ns, and ngspice exited 1 with all the data written.
+- Cause: not found. The same deck stopped at 24.0013 ns or at 30 ns runs to the end.
+- Fix: every behavioural deck stops 1.3 ps off the step grid.
