@@ -113,16 +113,22 @@ module settling_cosim #(
     $dumpvars(0, u_logic.u_seq.lc[3]);
     $dumpoff;
   end
+  // Icarus asserted on a fork ... join_none inside a task called from an always block, so the
+  // snapshot is its own process, started by an event
+  event snap_ev;
+  int   snap_state = 0, snap_matched = 0;
+  always @(snap_ev) begin
+    #(SNAP_NS);
+    $fdisplay(fe, "snapshot %0d %0.3f %0d %0d %0d", snaps, $realtime, snap_state, ref_index, snap_matched);
+    $fflush(fe);
+    snaps = snaps + 1;
+    $dumpon;
+    #0.001 $dumpoff;
+  end
   task automatic snapshot(input int state, input int matched);
-    fork
-      begin
-        #(SNAP_NS);
-        $fdisplay(fe, "snapshot %0d %0.3f %0d %0d %0d", snaps, $realtime, state, ref_index, matched);
-        snaps = snaps + 1;
-        $dumpon;
-        #0.001 $dumpoff;
-      end
-    join_none
+    snap_state = state;
+    snap_matched = matched;
+    -> snap_ev;
   endtask
 
   // phase error as the logic's pins see it
@@ -136,33 +142,43 @@ module settling_cosim #(
   typedef enum int {WAIT_LOCK, HOLD, READY, STEPPING, FINISH} phase_t;
   phase_t      st = WAIT_LOCK;
   int          k = 0, per = 0, nst = 0, j = 0, waited = 0, since = 0, last_bad = 0;
-  int          g_set = 0, pos = 0, gap = 0;
+  int          g_set = 0, pos = 0, gap = 0, ip = 0;
   bit          sh[0:65535];
   real         pw[0:65535];
   bit          pat[0:P_MAX-1];
   real         base, avg, pe, t_lock_pin;
   initial done = 1'b0;
 
+  // block-local declarations inside these functions crashed Icarus's vvp (a scope fork in a
+  // function call), so every local is declared at the top
   function automatic int find_period(input int at);
-    for (int p = 1; p <= P_MAX; p++) begin
-      bit ok = 1'b1;
-      for (int i = 0; i < P_CHECK && ok; i++)
+    int p, i, found;
+    bit ok;
+    found = 0;
+    for (p = 1; p <= P_MAX && found == 0; p = p + 1) begin
+      ok = 1'b1;
+      for (i = 0; i < P_CHECK; i = i + 1)
         if (sh[(at - i) & 16'hffff] != sh[(at - i - p) & 16'hffff]) ok = 1'b0;
-      if (ok) return p;
+      if (ok) found = p;
     end
-    return 0;
+    return found;
   endfunction
 
+  // the cycles up to `at` are the pattern with cycle at + 1 at `position`
   function automatic bit in_state(input int at, input int position);
-    // the cycles up to `at` are the pattern with cycle at + 1 at `position`
-    for (int i = 0; i < 2 * per; i++)
-      if (sh[(at - i) & 16'hffff] != pat[((position - 1 - i) % per + 2 * per) % per]) return 1'b0;
-    return 1'b1;
+    int i;
+    bit ok;
+    ok = 1'b1;
+    for (i = 0; i < 2 * per; i = i + 1)
+      if (sh[(at - i) & 16'hffff] != pat[((position - 1 - i) % per + 2 * per) % per]) ok = 1'b0;
+    return ok;
   endfunction
 
   function automatic real mean_pe(input int at, input int span);
-    real s = 0.0;
-    for (int i = 0; i < span; i++) s += pw[(at - i) & 16'hffff];
+    int i;
+    real s;
+    s = 0.0;
+    for (i = 0; i < span; i = i + 1) s = s + pw[(at - i) & 16'hffff];
     return s / span;
   endfunction
 
@@ -196,7 +212,7 @@ module settling_cosim #(
                      && k > P_CHECK + P_MAX) begin
           g_set = u_logic.g;
           per = find_period(k);
-          for (int i = 0; i < per; i++) pat[i] = sh[(k - per + 1 + i) & 16'hffff];
+          for (ip = 0; ip < per; ip = ip + 1) pat[ip] = sh[(k - per + 1 + ip) & 16'hffff];
           // the pattern's position 0 is cycle k - per + 1
           nst = per == 0 ? N_STATES : (per <= N_STATES ? per : N_STATES);
           $fdisplay(fe, "hold_end %0.3f g %0d period %0d states %0d", $realtime, g_set, per, nst);
@@ -224,7 +240,7 @@ module settling_cosim #(
         since = since + 1;
         avg = mean_pe(k, per == 0 ? N_STATES : per);
         if (since > 2 + (per == 0 ? N_STATES : per)
-            && (avg - base + STEP_NS < 0.1 * STEP_NS && avg - base + STEP_NS > -0.1 * STEP_NS)) begin
+            && avg - base < 0.1 * STEP_NS && avg - base > -0.1 * STEP_NS) begin
           $fdisplay(fe, "settled %0d %0.3f %0d", j, $realtime, since);
           j = j + 1;
           waited = 0;
