@@ -16,7 +16,8 @@ one deck for every band state, and returns the record:
   div_tpd_ns   CK rise to FCLK rise and div_edge_ps the FCLK 20-80 % edge, N = 16 at 0.8 GHz
                (div.py's deck and checks)
   check        DCR in transistors with the behavioural ring against osc.point (DCR and transistor
-               ring) at CHECK_CODES: f of each and the difference in % of f
+               ring, its step 1/100 of the period, as the ring decks here) at CHECK_CODES about
+               the band nearest 800 MHz: f of each and the difference in % of f
 
 ring_model(rec, vdd) gives the behavioural ring's netlist lines for a deck (settling.sp's wrapper
 and the check here): the ring's phase as a node, its frequency and VR current as B sources of V(VR)
@@ -46,8 +47,9 @@ VR_GRID = [0.80, 0.83, 0.86, 0.89, 0.92, 0.95, 0.98, 1.0]   # VR / VDD; the loop
 PLATEAU_SETTLE_NS = 2.0
 N_CYC = 12
 C_PROBE_PF = (0.3, 2.0)
-# band, DCR code u (osc.code_of_u: above 255 the PROP legs with BBUP high), vernier
-CHECK_CODES = [(11, 200, 0), (12, 64, 0), (12, 128, 8), (11, 320, 0)]
+# (band offset, DCR code u, vernier) about the band whose fit is nearest 800 MHz at VR = 0.9 VDD;
+# u above 255 is the PROP legs with BBUP high (osc.code_of_u)
+CHECK_CODES = [(-1, 200, 0), (0, 64, 0), (0, 128, 8), (-1, 320, 0)]
 PHASE_SCALE = 1e-3     # V(ph) a ring cycle
 REUSE = False          # design time: read the ring decks' data already in the folder
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
@@ -272,13 +274,16 @@ def measure(header, netlist, workdir, corner, jobs=2, log=print):
                c_vr_pf=round(c_vr, 4))
     rec["vr_tau_fit_ns"] = round(tau_behavioural((rec, header, netlist, workdir, corner, c_vr)), 4)
     rec["div_tpd_ns"], rec["div_edge_ps"] = divider_figures(header, netlist, workdir, corner)
+    on = [s for s in rec["states"] if s["v"] == 0]
+    b800 = min(on, key=lambda s: abs(s["f_poly"][-1] - 0.8))["band"]
+    codes = [(min(14, max(0, b800 + db)), u, v) for db, u, v in CHECK_CODES]
     chk = []
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         fb = list(pool.map(f_behavioural, [(rec, header, netlist, workdir, corner, b, u, v)
-                                           for b, u, v in CHECK_CODES]))
+                                           for b, u, v in codes]))
         ft = list(pool.map(f_transistor, [(header, netlist, workdir, corner, b, u, v, c_cells, f)
-                                          for (b, u, v), f in zip(CHECK_CODES, fb)]))
-    for (b, u, v), x, y in zip(CHECK_CODES, fb, ft):
+                                          for (b, u, v), f in zip(codes, fb)]))
+    for (b, u, v), x, y in zip(codes, fb, ft):
         chk.append(dict(band=b, u=u, v=v, f_fit_mhz=round(x, 3), f_mhz=round(y, 3),
                         diff_pct=round((x / y - 1) * 100, 4)))
     rec["check"] = chk
