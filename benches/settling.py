@@ -39,7 +39,9 @@ Files in the run folder:
                        start, first 0), pe_first (-16), pe_ps (FCLK rise minus nearest buffered REF
                        rise, ps, at every REF cycle from step_cycle + pe_first to the end of the
                        step's run: the next step's snapshot or the run's end), settled_ns (when the
-                       wrapper found it settled, or null)
+                       wrapper found it settled, or null), t50_ns and t10_ns (from step_cycle to 50 %
+                       and to within 10 % of the step: pe less its mean over the 16 cycles before,
+                       averaged over the period, or 8 cycles when none was found; null if never)
   settling_logic.txt   on every FCLK rise: t (ns), g, band, w_f, p_f, i_int, lock, sgn, state, vern,
                        xfer_start, xfer_busy, xfer_done, the wrapper's phase error (ps), then the
                        DCR's inputs: band ones, vernier ones, fine, dith, PROP word
@@ -204,6 +206,27 @@ def state_at(rows, d, t_ns):
                 vr=round(float(np.interp(t_ns * 1e-9, t, d["v(vr)"])), 5))
 
 
+def step_times(pe_ps, first, period):
+    """Times (ns from the step) to 50 % and to within 10 % of the step: the phase error less its
+    mean over the cycles before the step, averaged over the limit-cycle period (8 cycles when none
+    was found), interpolated between cycles."""
+    w = period if period > 0 else 8
+    pe = np.array([np.nan if x is None else x for x in pe_ps], dtype=float)
+    base = np.nanmean(pe[:-first])
+    d = np.abs(np.convolve(pe[-first:] - base, np.ones(w) / w, mode="valid"))
+    k_at = np.arange(len(d)) + (w - 1) / 2.0
+
+    def cross(level):
+        over = np.nonzero(d > level)[0]
+        if len(over) == 0 or over[-1] + 1 >= len(d):
+            return None
+        k = over[-1]
+        x = k_at[k] + (d[k] - level) / (d[k] - d[k + 1])
+        return round(float(x) * TREF_NS, 2)
+
+    return cross(0.5 * STEP_PS), cross(0.1 * STEP_PS)
+
+
 def around(x, t_s):
     k = int(np.searchsorted(x, t_s))
     return [round(float(v) * 1e9, 4) for v in x[max(0, k - 4):k + 4]]
@@ -256,6 +279,7 @@ def analyse(workdir, vdd):
                           pe_first=PE_FIRST,
                           pe_ps=[None if np.isnan(x) else round(float(x) * 1e12, 2) for x in seg],
                           settled_ns=ev["settled"].get(j)))
+        steps[-1]["t50_ns"], steps[-1]["t10_ns"] = step_times(steps[-1]["pe_ps"], PE_FIRST, res["period"])
     rec = dict(corner=None, n=N_DIV, tref_ns=TREF_NS, step_ps=STEP_PS, period=res["period"],
                lock=lock_rec, steps=steps)
     return res, ev, rec
@@ -303,7 +327,8 @@ def run(corner, workdir, fit_path=None, rtl=None, t_stop_us=T_STOP_US, hold_us=H
         print(f"{k} = {v:.4g}" if isinstance(v, float) else f"{k} = {v}")
     for s in rec["steps"]:
         print(f"step state {s['state']} (matched {s['matched']}): cycle {s['step_cycle']}, "
-              f"t {s['t_ns']:.1f} ns, {len(s['pe_ps'])} cycles recorded, settled at {s['settled_ns']} ns")
+              f"t {s['t_ns']:.1f} ns, {len(s['pe_ps'])} cycles recorded, to 50 % {s['t50_ns']} ns, "
+              f"to 10 % {s['t10_ns']} ns")
     print(f"settling run wall time {time.time() - t0:.0f} s", flush=True)
     return res
 
@@ -326,6 +351,13 @@ def main():
         vdd = corners.CORNERS[a.corner]["vdd"]
         res, ev, rec = analyse(wd, vdd)
         print(json.dumps(res, indent=1))
+        if rec is not None:
+            rec["corner"] = a.corner
+            with open(os.path.join(wd, "steps.json"), "w") as f:
+                json.dump(rec, f, indent=1)
+        for st in (rec or {}).get("steps", []):
+            print(f"step state {st['state']}: cycle {st['step_cycle']}, to 50 % {st['t50_ns']} ns, "
+                  f"to 10 % {st['t10_ns']} ns")
         return
     if a.tmax_ps:
         T_MAX_PS = a.tmax_ps

@@ -13,6 +13,7 @@ module settling_cosim #(
   parameter int  P_MAX       = 32,
   parameter int  P_CHECK     = 64,      // cycles a period must repeat over
   parameter int  GAP_CYCLES  = 16,      // settled cycles between steps
+  parameter int  TAIL_CYCLES = 100,     // cycles after the last step settles
   parameter int  WAIT_MAX    = 600,     // REF cycles to wait for a state before taking any cycle
   parameter int  STEP_MAX    = 2000,    // REF cycles a step may take to settle
   parameter real PSC_TPD_NS  = 0.12
@@ -253,7 +254,7 @@ module settling_cosim #(
       end
       FINISH: begin
         gap = gap + 1;
-        if (gap >= GAP_CYCLES) done = 1'b1;
+        if (gap >= TAIL_CYCLES) done = 1'b1;
       end
     endcase
     $fflush(fd);
