@@ -285,6 +285,31 @@ def analyse(workdir, vdd):
     return res, ev, rec
 
 
+def plot(workdir, vdd, path):
+    """Phase error at every REF cycle and the ALGC gain word over the run (matplotlib)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    d = read_raw(os.path.join(workdir, "settling.raw"))
+    rows = logic_rows(os.path.join(workdir, "settling_logic.txt"))
+    ev = events(os.path.join(workdir, "settling_events.txt"))
+    t_ref = crossings(d["time"], d["v(ref)"], vdd / 2)
+    pe = pe_by_ref(t_ref, crossings(d["time"], d["v(fclk)"], vdd / 2)) * 1e12
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(7, 4.5), dpi=90, sharex=True)
+    a1.plot(t_ref * 1e6, np.clip(pe, -300, 300), ".", ms=1.5, color="C0")
+    a1.axhspan(-100, 100, color="0.92", zorder=0)
+    a1.set_ylabel("FCLK - REF (ps)")
+    a2.semilogy(rows[:, 0] * 1e-3, rows[:, 1], "-", lw=0.8, color="C1")
+    a2.set_ylabel("gain word")
+    a2.set_xlabel("time (us)")
+    for s in ev["step_cycles"]:
+        a1.axvline(s[1] * 1e-3, color="0.6", lw=0.5, ls=":")
+    a1.set_title(f"settling run, {os.path.basename(workdir)}: cold start, hold, 200 ps steps "
+                 "(grey: +-100 ps)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path)
+
+
 def run(corner, workdir, fit_path=None, rtl=None, t_stop_us=T_STOP_US, hold_us=HOLD_US, jobs=2):
     t0 = time.time()
     workdir = os.path.abspath(workdir)
@@ -345,8 +370,12 @@ def main():
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--tmax-ps", type=float, default=None)
     ap.add_argument("--analyse", action="store_true", help="only analyse the run folder again")
+    ap.add_argument("--plot", metavar="PNG", help="only plot the run folder's phase error and gain")
     a = ap.parse_args()
     wd = os.path.abspath(os.path.join(a.dir, a.corner))
+    if a.plot:
+        plot(wd, corners.CORNERS[a.corner]["vdd"], a.plot)
+        return
     if a.analyse:
         vdd = corners.CORNERS[a.corner]["vdd"]
         res, ev, rec = analyse(wd, vdd)

@@ -181,3 +181,13 @@ After the lock pin rises, the wrapper holds until the pin has been up and its ow
 period from the detector's last 64 signs, and then applies a 200 ps reference step at each state
 of the pattern, one after another. The logic's state is dumped to `settling_state.vcd` at the end
 of the hold and right before each step, for `benches/rtl_state.py`.
+
+A locked sign pattern with no period up to 32 cycles (as at tt, where the dither and the integrator
+keep it irregular at the settled gain) gives eight steps at any cycle that meets the other
+conditions, each recorded with `matched` 0.
+
+![settling run at tt](img/settling_tt.png)
+
+The figure is made by `python3 benches/settling.py --corner tt --dir build/settle/run4 --plot
+docs/img/settling_tt.png` from the run `python3 benches/settling.py --corner tt --dir
+build/settle/run4 --fit build/settle/ringvr_tt.json`, with signoff's tt header and cells.
