@@ -228,10 +228,13 @@ module settling_cosim #(
         waited = waited + 1;
         gap = gap + 1;
         pos = per == 0 ? 0 : (per <= N_STATES ? j : j * per / N_STATES);
-        if (gap >= GAP_CYCLES && u_logic.g == g_set
-            && (per == 0 || in_state(k, pos) || waited >= WAIT_MAX)) begin
+        // the gain back within twice its settled word (at ss it hovers over the floor for
+        // microseconds after a step); after WAIT_MAX cycles any cycle is taken
+        if (gap >= GAP_CYCLES && ((u_logic.g <= 2 * g_set && (per == 0 || in_state(k, pos)))
+                                  || waited >= WAIT_MAX)) begin
           base = mean_pe(k, per == 0 ? N_STATES : per);
           snapshot(j, per != 0 && waited < WAIT_MAX);
+          $fdisplay(fe, "step_gain %0d %0d %0d", j, u_logic.g, waited);
           step_req = 1'b1;
           st = STEPPING;
           since = 0;
