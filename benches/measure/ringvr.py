@@ -62,8 +62,10 @@ def f_floor_mhz(band, vdd):
 
 
 def ring_deck(header, netlist, band, v, vdd):
+    # the step: 1/50 of the period at five times the floor, so every plateau gets 100 points or
+    # more a cycle (at three times, ff's top plateaus got 46 and ran 0.1 % slow)
     f_lo = f_floor_mhz(band + v / 16, vdd)
-    f_hi = 3 * f_lo
+    f_hi = 5 * f_lo
     plat = PLATEAU_SETTLE_NS + (N_CYC + 2) * 1e3 / f_lo
     t_run = 0.1
     pts, t = [], t_run
