@@ -188,6 +188,26 @@ conditions, each recorded with `matched` 0.
 
 ![settling run at tt](img/settling_tt.png)
 
-The figure is made by `python3 benches/settling.py --corner tt --dir build/settle/run4 --plot
+The figure is made by `python3 benches/settling.py --corner tt --dir build/settle/run5 --plot
 docs/img/settling_tt.png` from the run `python3 benches/settling.py --corner tt --dir
-build/settle/run4 --fit build/settle/ringvr_tt.json`, with signoff's tt header and cells.
+build/settle/run5 --fit build/settle/ringvr_tt.json`, on signoff's tt header and cells.
+
+Runs by hand on signoff's header and cells of each corner (the drawn ring extracted), the fit
+measured first by `benches/measure/ringvr.py` (its ring decks at 1/50 of the period at three times
+the floor frequency; the current code uses five times):
+
+| corner | lock_us | held_us | gain word | pe rms / peak (ps) | to 50 % (ns) | to 10 % (ns) | fit check (% of f) | CPU (s), simulated (us) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 9.345 | 5.24 | 32 | 4.8 / 32.6 | 555 (442 to 660) | 897 (655 to 1272) | -0.053 to +0.008 | 1164, 36.0 |
+| ss | 7.945 | 5.22 | 32 | 7.6 / 47.3 | 551 (504 to 599) | 1027 (659 to 1309) | -0.032 to +0.054 | 1038, 39.4 |
+| ff | 7.305 | 5.22 | 45 | 6.4 / 36.2 | 544 (441 to 624) | 1080 (602 to 1274) | -0.109 to -0.063 | 952, 32.1 |
+
+The phase error and the gain word are over the held span, from lock by the definition to the end
+of the hold. Step times are the mean over the eight steps (range in parentheses). At every corner
+the locked sign pattern had no period up to 32 cycles, so the steps are at any cycle. The fit
+check compares the transistor DCR with the behavioural ring against the transistor DCR and ring
+(`osc.point`) at the same step, near 800 MHz. At ff the fit ran 0.06 to 0.11 % slow, because its
+ring decks had 46 points a cycle on the top plateaus. CPU time is ngspice's on a shared machine
+(loaded by other runs); a 2 us probe of the cold start on a lightly loaded core took 47 s (2.6 us a
+CPU minute; 156 631 iterations, 45 543 accepted points) at the 50 ps largest step, and 35 s with
+100 ps (119 327 iterations), which was not kept.
