@@ -208,7 +208,8 @@ the locked sign pattern had no period up to 32 cycles, so the steps are at any c
 check compares the transistor DCR with the behavioural ring against the transistor DCR and ring
 (`osc.point`) at the same step, near 800 MHz at tt and ff and at 540 to 620 MHz at ss (bands 11
 and 12, before the check's codes followed the band nearest 800 MHz). At ff the fit ran 0.06 to 0.11 % slow, because its
-ring decks had 46 points a cycle on the top plateaus. CPU time is ngspice's on a shared machine
+ring decks had 46 points a cycle on the top plateaus; with the step of the current code the ff
+check is -0.003 to +0.029 % (its ring decks took 1040 s on one process against 653 s). CPU time is ngspice's on a shared machine
 (loaded by other runs); a 2 us probe of the cold start on a lightly loaded core took 47 s (2.6 us a
 CPU minute; 156 631 iterations, 45 543 accepted points) at the 50 ps largest step, and 35 s with
 100 ps (119 327 iterations), which was not kept.
