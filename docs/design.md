@@ -233,3 +233,76 @@ cycles of one sign.
 ![transistor run at tt](img/transistor_run_tt.png)
 
 `python3 benches/plot_trun.py build/trun_tt/tt --out docs/img/transistor_run_tt.png`
+
+## The settling run
+
+`benches/settling.sp` is the closed loop with a behavioural ring and divider and every other
+analog block in transistors: refbuf, the detector (PFD, arbiter, retimer) and the DCR from the leaf
+cells. The loop logic runs in Icarus through `benches/settling_cosim.sv`, which also makes the
+50 MHz reference (edges at exact times through a 200 ps `dac_bridge` and the 1 kohm source of
+`benches/loop.sp`), counts CK for the behavioural divider, runs the prescaler model
+(`model/prescaler.sv`) for PSC and sequences the phase steps. `benches/settling.py` writes the top
+deck (header, leaf cells, the ring model `settling_ring.spice`, the run's `settling_run.spice`,
+then `benches/settling.sp`), runs it and writes `steps.json`. Its docstring defines every file
+and field.
+
+The ring is fitted at the corner by `benches/measure/ringvr.py`: the ring cell in transistors, CK
+loaded as `osc.py` loads it, on an ideal VR source stepped through VR / VDD = 0.80 to 1.00 in eight
+plateaus, one deck for each of bands 0 to 14 with the vernier on and with its 16 sub-units off
+(the latter of band 14 is band 15). Frequency and VR current are cubics in VR for each of these 30
+states. In the deck the period is interpolated linearly in the vernier between the two states of
+the band (the period is linear in the capacitance switched off), and the band's thermometer pins
+select the state. The capacitance on VR beside the fitted current is found from two decks of the
+transistor DCR with the behavioural ring (0.3 and 2 pF), so that a 16-code fine step gives
+`osc.tau_job`'s VR time constant measured on transistors. The divider's CK-to-FCLK delay and FCLK
+edge come from `div.py`'s deck at 0.8 GHz, N = 16.
+
+| node or source | behaviour |
+|---|---|
+| `fr` | f in GHz from V(VR), the band pins and the vernier pins; 0 while RUN or DCR_EN is low |
+| `ph`, `cyc` | the ring's phase: f integrated on 1 nF (1 mV a cycle), and in cycles from 0.75 |
+| VR load | the fitted current and the fitted capacitance |
+| `ck_a` | sin(2 pi cyc), into an `adc_bridge`: CK in the wrapper, whose edge may lag by a time step |
+| FCLK | (VDD/2)(1 + tanh(K sin(2 pi (cyc - f tpd - div_ph) / N))) while `div_en` is high, through 300 ohm into the PFD, the retimer and the logic's pin load |
+
+The wrapper's divider takes `div_ph` = (CK rises so far) mod N when SYNC rises and raises `div_en`
+N/2 + 1 CK rises later, in FCLK's first low half, so FCLK first rises N CK cycles after SYNC, as
+`model/divider.sv` does. N must stay constant through a run (the host port is idle).
+
+After the lock pin rises, the wrapper holds until the pin has been up and its own phase error
+(the logic's FCLK against the buffered REF) within 100 ps for 5.2 us, takes the sign pattern's
+period from the detector's last 64 signs, and then applies a 200 ps reference step at each state
+of the pattern, one after another. The logic's state is dumped to `settling_state.vcd` at the end
+of the hold and right before each step, for `benches/rtl_state.py`.
+
+A locked sign pattern with no period up to 32 cycles (as at tt, where the dither and the integrator
+keep it irregular at the settled gain) gives eight steps at any cycle that meets the other
+conditions, each recorded with `matched` 0.
+
+![settling run at tt](img/settling_tt.png)
+
+The figure is made by `python3 benches/settling.py --corner tt --dir build/settle/run5 --plot
+docs/img/settling_tt.png` from the run `python3 benches/settling.py --corner tt --dir
+build/settle/run5 --fit build/settle/ringvr_tt.json`, on signoff's tt header and cells.
+
+Runs by hand on signoff's header and cells of each corner (the drawn ring extracted), the fit
+measured first by `benches/measure/ringvr.py` (its ring decks at 1/50 of the period at three times
+the floor frequency; the current code uses five times):
+
+| corner | lock_us | held_us | gain word | pe rms / peak (ps) | to 50 % (ns) | to 10 % (ns) | fit check (% of f) | CPU (s), simulated (us) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 9.345 | 5.24 | 32 | 4.8 / 32.6 | 555 (442 to 660) | 897 (655 to 1272) | -0.053 to +0.008 | 1164, 36.0 |
+| ss | 7.945 | 5.22 | 32 | 7.6 / 47.3 | 551 (504 to 599) | 1027 (659 to 1309) | -0.032 to +0.054 | 1038, 39.4 |
+| ff | 7.305 | 5.22 | 45 | 6.4 / 36.2 | 544 (441 to 624) | 1080 (602 to 1274) | -0.109 to -0.063 | 952, 32.1 |
+
+The phase error and the gain word are over the held span, from lock by the definition to the end
+of the hold. Step times are the mean over the eight steps (range in parentheses). At every corner
+the locked sign pattern had no period up to 32 cycles, so the steps are at any cycle. The fit
+check compares the transistor DCR with the behavioural ring against the transistor DCR and ring
+(`osc.point`) at the same step, near 800 MHz at tt and ff and at 540 to 620 MHz at ss (bands 11
+and 12, before the check's codes followed the band nearest 800 MHz). At ff the fit ran 0.06 to 0.11 % slow, because its
+ring decks had 46 points a cycle on the top plateaus; with the step of the current code the ff
+check is -0.003 to +0.029 % (its ring decks took 1040 s on one process against 653 s). CPU time is ngspice's on a shared machine
+(loaded by other runs); a 2 us probe of the cold start on a lightly loaded core took 47 s (2.6 us a
+CPU minute; 156 631 iterations, 45 543 accepted points) at the 50 ps largest step, and 35 s with
+100 ps (119 327 iterations), which was not kept.

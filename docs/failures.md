@@ -1037,3 +1037,18 @@
   period 0.25 % slow just after BBUP's first rise set the fit's sign (-4.7 ± 2.0 MHz a LSB).
 - Fix: the ring link is judged only where the code moves the ring by four times the fit's
   residual, and below tt the +60 ps run goes on 0.6 us, so the gain rises while the sign holds.
+
+## Settling run: the ring's phase node started at 10^10 V
+- What failed: the behavioural ring's phase (a current of f into 1 nF, with 10 Tohm for a DC path)
+  sat at 1.0e10 V from the first point, so the ring never advanced, and `.ic v(ph)=0.75m` was not
+  kept.
+- Cause: the operating point solved the current source into the resistor (I x 10 Tohm), and the
+  transient started from that equilibrium, where the capacitor carries no current.
+- Fix: the source is multiplied by a PWL gate that is 0 at the operating point and 1 from 1 ps on;
+  the phase in cycles is a node of its own (`cyc`, from 0.75 cycle).
+
+## Settling run: a behavioural deck stopped on "timestep too small" at its stop time
+- What failed: the VR step decks of `benches/measure/ringvr.py` (`.tran 20p 24n`) ended with
+  "Timestep too small" at exactly 24 ns, and ngspice exited 1 with all the data written.
+- Cause: not found. The same deck stopped at 24.0013 ns or at 30 ns runs to the end.
+- Fix: every behavioural deck stops 1.3 ps off the step grid.
