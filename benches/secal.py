@@ -15,6 +15,7 @@ writes a design-time header and netlist (benches/corners.py) into `--dir`.
 Figures are printed as `name = number`. The script exits non-zero when a simulation fails.
 """
 import argparse
+import concurrent.futures as cf
 import json
 import multiprocessing
 import os
@@ -339,9 +340,9 @@ def settled_gain(path, t_from_s):
 
 def osc_table_near(header, netlist, workdir, corner, f_target=N_LOOP * REF_MHZ, log=print):
     """The model's oscillator table, measured here (benches share no results): every band at
-    fine codes 0, 128 and 255 (the search counts at the reset code 128), and the full sweep of
-    osc.py in the bands whose mid code lies within 15 % of f_target (where the loop locks). One
-    ngspice at a time, beside the transistor loop."""
+    fine codes 0, 128 and 255 (the search counts at the reset code 128), the full sweep of osc.py
+    in the bands whose mid code lies within 15 % of f_target (where the loop locks), and the
+    vernier at bands 8 and 13 as osc.py measures it. One ngspice at a time."""
     from measure import osc  # noqa: E402  (benches/measure)
     t0 = time.time()
     pts = {}
@@ -365,13 +366,44 @@ def osc_table_near(header, netlist, workdir, corner, f_target=N_LOOP * REF_MHZ, 
             if (b, u) not in pts:
                 pt(b, u, fmid[b] * osc.u_shape(u))
     tau = osc.tau_job((header, netlist, workdir, corner, pts[(15, 128)]["f_mhz"]))
+
+    # the vernier walked across a band unit at bands 8 and 13, as osc.py measures it
+    vern = []
+    for b, vs in osc.VERNIER:
+        f0, f1 = pts[(b, 128)]["f_mhz"], pts[(b + 1, 128)]["f_mhz"]
+        fv = {vv: osc.point((header, netlist, workdir, corner, b, 128,
+                             f0 * (1 + vv / 16 * (f1 / f0 - 1)), 8.0, None, vv))["f_mhz"]
+              for vv in vs}
+        ratio = (1 / f0 - 1 / fv[16]) / (1 / f0 - 1 / f1)
+        vern.append(dict(band=b, u=128, v=[0] + list(vs), f_mhz=[round(f0, 3)]
+                         + [round(fv[vv], 3) for vv in vs], f_next_mhz=round(f1, 3),
+                         ratio=round(ratio, 5)))
     bands = []
     for b in range(osc.NB):
         us = sorted(u for (bb, u) in pts if bb == b)
         bands.append(dict(band=b, u=us, f_mhz=[round(pts[(b, u)]["f_mhz"], 3) for u in us]))
     log(f"oscillator table for the model: {len(pts)} points, full sweep in bands {near}, "
         f"vr_tau_ns {tau['vr_tau_ns']:.3f}, in {time.time() - t0:.0f} s", flush=True)
-    return dict(corner=corner, bands=bands, vr_tau_ns=tau["vr_tau_ns"], near_bands=near)
+    return dict(corner=corner, bands=bands, vr_tau_ns=tau["vr_tau_ns"], near_bands=near,
+                vernier=vern, vernier_ratio=round(sum(v["ratio"] for v in vern) / len(vern), 5))
+
+
+def table_step_factor(header, netlist, workdir, corner, band, v, u):
+    """osc.py times every point at 50 points a cycle, where the trapezoidal rule reads the ring
+    0.1 to 0.2 % slow, while the settling run's fit is timed at five times that. The factor of the
+    lock code's point at 250 points a cycle over the same point at 50 (the error is a near-constant
+    fraction of f at a fixed number of points a cycle) brings the model's table to the fit's step."""
+    from measure import osc  # noqa: E402  (benches/measure)
+    if osc.CK_CELLS_FF is None:
+        osc.ck_cells(header, netlist, workdir, corner)
+    jobs = []
+    for name, f_step in (("p50", None), ("p250", 5 * 800.0)):
+        sub = os.path.join(workdir, name)
+        os.makedirs(sub, exist_ok=True)
+        jobs.append((header, netlist, sub, corner, band, u, 800.0, 8.0, f_step, v))
+    with cf.ProcessPoolExecutor(2, mp_context=multiprocessing.get_context("fork")) as pool:
+        coarse, fine = pool.map(osc.point, jobs)
+    return fine["f_mhz"] / coarse["f_mhz"], coarse["f_mhz"], fine["f_mhz"]
 
 
 def model_compare(rec, workdir, corner, rtl, dcr=None, log=print):
@@ -380,7 +412,7 @@ def model_compare(rec, workdir, corner, rtl, dcr=None, log=print):
     lock time, settled gain, rms and peak phase error."""
     mdir = os.path.join(workdir, "model")
     os.makedirs(mdir, exist_ok=True)
-    path = os.path.join(workdir, "osc_loop.json")
+    path = os.path.join(workdir, "osc_model.json")
     with open(path, "w") as f:
         json.dump(rec, f, indent=1)
     extra = []
@@ -408,11 +440,11 @@ def model_compare(rec, workdir, corner, rtl, dcr=None, log=print):
     return out, p.returncode
 
 
-def loop(args):
+def cold(args):
     t0 = time.time()
     corner, header, netlist, workdir = setup(args)
     vdd = float(os.environ.get("SIGNOFF_VDD") or corners.CORNERS[corner]["vdd"])
-    print(f"bench loop at {corner} in {workdir}", flush=True)
+    print(f"whole transistor loop, cold start, at {corner} in {workdir}", flush=True)
     rtl = os.path.abspath(args.rtl)
     preset = None
     if args.preset:
@@ -530,11 +562,140 @@ def loop(args):
               "model's detector has no offset (the detector is not measured by this bench)")
     if os.path.exists(os.path.join(workdir, "loop.raw")) and not args.keep_raw:
         os.remove(os.path.join(workdir, "loop.raw"))
-    print(f"bench loop wall time {time.time() - t0:.0f} s", flush=True)
+    print(f"cold start wall time {time.time() - t0:.0f} s", flush=True)
     if side_err is not None:
         raise SystemExit(f"the model comparison failed: {side_err}")
     if not args.no_model and (model_rc != 0 or not model):
         raise SystemExit(f"the model failed (exit {model_rc}); see {workdir}/model.log")
+
+def table_to_file(header, netlist, workdir, corner, osc_path, dcr_path):
+    """The model's oscillator table and DCR record, in a process of its own beside the settling
+    run."""
+    multiprocessing.set_start_method("fork", force=True)
+    from measure import dcr as dcr_meas  # noqa: E402  (benches/measure)
+    osc_dir = os.path.join(workdir, "osc")
+    os.makedirs(osc_dir, exist_ok=True)
+    rec = osc_table_near(header, netlist, osc_dir, corner)
+    with open(osc_path, "w") as f:
+        json.dump(rec, f, indent=1)
+    t = time.time()
+    dcr = dcr_meas.measure(header, netlist, os.path.join(workdir, "dcr"), corner, jobs=1)
+    with open(dcr_path, "w") as f:
+        json.dump(dcr, f, indent=1)
+    print(f"DCR's proportional path measured for the model in {time.time() - t:.0f} s", flush=True)
+
+
+def loop(args):
+    """The closed loop by the two runs that stand for the whole transistor loop: the settling run
+    (behavioural ring and divider, every other block in transistors) with the model's phase-step
+    comparison beside it, and the transistor run started in lock from its state."""
+    t0 = time.time()
+    corner, header, netlist, workdir = setup(args)
+    vdd = float(os.environ.get("SIGNOFF_VDD") or corners.CORNERS[corner]["vdd"])
+    print(f"bench loop at {corner} in {workdir}", flush=True)
+    rtl = os.path.abspath(args.rtl)
+    import settling  # noqa: E402  (benches/)
+    import step_response  # noqa: E402
+    import transistor_run  # noqa: E402
+
+    # the settling run's fit on both processes, then the settling run on one and the model's
+    # table and DCR record on the other
+    from measure import ringvr  # noqa: E402  (benches/measure)
+    fit_path = os.path.join(workdir, "ringvr.json")
+    t1 = time.time()
+    fit = ringvr.measure(header, netlist, os.path.join(workdir, "fit"), corner, jobs=2)
+    with open(fit_path, "w") as f:
+        json.dump(fit, f, indent=1)
+    print(f"the ring's fit in {time.time() - t1:.0f} s", flush=True)
+    osc_path = os.path.join(workdir, "osc_loop.json")
+    dcr_path = os.path.join(workdir, "dcr_loop.json")
+    side = multiprocessing.get_context("spawn").Process(
+        target=table_to_file, args=(header, netlist, workdir, corner, osc_path, dcr_path))
+    side.start()
+
+    # the settling run: cold start, hold, phase steps
+    sdir = os.path.join(workdir, "settling")
+    try:
+        res = settling.run(corner, sdir, fit_path=fit_path, rtl=rtl, jobs=1)
+    finally:
+        side.join()
+    if side.exitcode != 0:
+        raise SystemExit(f"the model's table or DCR record failed (exit {side.exitcode}); see "
+                         f"{workdir}/osc and {workdir}/dcr")
+    rec = json.load(open(osc_path))
+    dcr = json.load(open(dcr_path))
+    steps_path = os.path.join(sdir, "steps.json")
+    if not res.get("locked") or res.get("held_us", 0.0) < 5.0 or not os.path.exists(steps_path):
+        fig("lock_us", float(res.get("t_end_us", 1000.0)))
+        raise SystemExit("the settling run did not lock and hold 5 us: lock_us is the run's length, "
+                         "and the transistor run and the step comparison have no start")
+    fig("lock_us", float(res["lock_us"]))
+    for k in ("held_us", "gain_word", "pe_rms_ps", "pe_peak_ps", "pe_mean_ps"):
+        fig("settling_" + k, float(res[k]))
+    print("note: lock_us and the settling_ figures are the settling run's (behavioural ring and "
+          "divider fitted at this corner, refbuf, detector and DCR in transistors, the RTL "
+          "co-simulated); pe over the held span after lock", flush=True)
+
+    # the model beside it: the same cold start, and each step from the settling run's state, on
+    # its table brought to the fit's time step at the lock code
+    lock = json.load(open(steps_path))["lock"]
+    factor, f50, f250 = table_step_factor(header, netlist, os.path.join(workdir, "step_factor"),
+                                          corner, int(lock["band"]), int(lock["vern"]),
+                                          int(lock["fine"]))
+    fig("table_step_factor", factor)
+    print(f"note: the lock code (band {lock['band']}, vernier {lock['vern']}, fine {lock['fine']}) "
+          f"runs {f50:.3f} MHz at 50 points a cycle and {f250:.3f} MHz at 250; the model's table "
+          f"is scaled by {factor:.5f}", flush=True)
+    rec = dict(rec, bands=[dict(b, f_mhz=[round(x * factor, 4) for x in b["f_mhz"]])
+                           for b in rec["bands"]])
+    osc_path = os.path.join(workdir, "osc_model.json")
+    with open(osc_path, "w") as f:
+        json.dump(rec, f, indent=1)
+    model, model_rc = model_compare(rec, workdir, corner, rtl, dcr)
+    for k, name in (("lock_us", "model_lock_us"), ("pe_rms_ps", "model_pe_rms_ps"),
+                    ("pe_max_ps", "model_pe_peak_ps")):
+        if k in model:
+            fig(name, model[k])
+    if "gain_mean" in model:
+        fig("model_gain_word", model["gain_mean"] * 32768)
+    errors = []
+    try:
+        agree = step_response.model_agreement(sdir, osc_path, dcr_path, jobs=2)
+        for k, st in sorted(agree["states"].items()):
+            print(f"step state {k}: " + ", ".join(f"{n} {v:.1f}" for n, v in st.items()), flush=True)
+        for k in ("settling_t50_ns", "model_t50_ns", "settling_t10_ns", "model_t10_ns",
+                  "step_mismatch_pct"):
+            fig(k, float(agree[k]))
+        print("note: step_mismatch_pct is the model against the settling run, noise-free, a 200 ps "
+              "reference step at each state, both sides from the same snapshot of the logic",
+              flush=True)
+    except step_response.ResponseError as e:
+        errors.append(f"the phase-step comparison failed: {e}")
+        print(errors[-1], flush=True)
+
+    # the transistor run from the settling run's lock state
+    tdir = os.path.join(workdir, "transistor")
+    try:
+        entry, _ = transistor_run.settling_state(steps_path, 0)
+        figs, _ = transistor_run.transistor_run(
+            corner, header, netlist, tdir, os.path.join(sdir, "settling_state.vcd"),
+            "settling_cosim.u_logic", dict(entry, index=0), rtl, vdd,
+            hold_us=transistor_run.HOLD_US if corner == "tt" else 0.0, jobs=2, steps=entry)
+    except (transistor_run.RunError, ValueError) as e:
+        figs = {}
+        errors.append(f"the transistor run failed: {e}")
+    for k, v in figs.items():
+        fig(k, float(v))
+    print("note: count_errors, wrong_sign, power_mw and locked_pe_ps are the transistor run's "
+          "(every analog block in transistors, started in lock from the settling run's state)",
+          flush=True)
+    print(f"bench loop wall time {time.time() - t0:.0f} s", flush=True)
+    if model_rc != 0 or not model:
+        errors.append(f"the model's cold start failed (exit {model_rc}); see {workdir}/model.log")
+    if figs and "wrong_sign" not in figs:
+        errors.append("transistor run: wrong_sign could not be judged")
+    if errors:
+        raise SystemExit("; ".join(errors))
 
 
 def main():
@@ -555,7 +716,7 @@ def main():
     ap.add_argument("--preset", metavar="BAND,FINE",
                     help="loop, by hand only: a warm start on this code preset (no search)")
     args = ap.parse_args()
-    {"blocks": blocks, "loop": loop, "cold": loop}[args.bench](args)
+    {"blocks": blocks, "loop": loop, "cold": cold}[args.bench](args)
 
 
 if __name__ == "__main__":

@@ -262,6 +262,46 @@ def ramp_n(rec, n, up, ns):
 VMEAN = []   # --vernier-mean
 
 
+def pchip(x, y, xq):
+    """Monotone cubic (Fritsch and Carlson) through the points (x, y), at xq."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    h, d = np.diff(x), np.diff(y) / np.diff(x)
+    m = np.zeros_like(y)
+    for k in range(1, len(x) - 1):
+        if d[k - 1] * d[k] > 0:
+            w1, w2 = 2 * h[k] + h[k - 1], h[k] + 2 * h[k - 1]
+            m[k] = (w1 + w2) / (w1 / d[k - 1] + w2 / d[k])
+
+    def end(h0, h1, d0, d1):
+        s = ((2 * h0 + h1) * d0 - h0 * d1) / (h0 + h1)
+        if np.sign(s) != np.sign(d0):
+            return 0.0
+        if np.sign(d0) != np.sign(d1) and abs(s) > abs(3 * d0):
+            return 3 * d0
+        return s
+
+    m[0], m[-1] = end(h[0], h[1], d[0], d[1]), end(h[-1], h[-2], d[-1], d[-2])
+    xq = np.asarray(xq, float)
+    k = np.clip(np.searchsorted(x, xq) - 1, 0, len(x) - 2)
+    t = (xq - x[k]) / h[k]
+    return ((1 + 2 * t) * (1 - t) ** 2 * y[k] + t * (1 - t) ** 2 * h[k] * m[k]
+            + t * t * (3 - 2 * t) * y[k + 1] + t * t * (t - 1) * h[k] * m[k + 1])
+
+
+def dense_curve(u, f):
+    """A band's measured points, with a monotone cubic between them every 4 codes below code 64
+    and every 8 above. The fine curve bends hardest at its low end (the triode legs), where a line
+    between points 32 codes apart reads up to 0.19 % low against a point measured between them (8
+    codes up: 0.04 % for the cubic), so the model's lock code sat 3 to 4 LSB off the ring's."""
+    pts = sorted(zip(u, f))
+    if len(pts) < 4:
+        return pts
+    x = [p[0] for p in pts]
+    grid = [v for v in range(int(x[0]), int(x[-1]) + 1) if (v < 64 and v % 4 == 0) or v % 8 == 0]
+    xs = sorted(set(grid) | set(float(v) for v in x))
+    return list(zip(xs, pchip(x, [p[1] for p in pts], xs)))
+
+
 def write_table(rec, path, dcr=None):
     bands = sorted(rec["bands"], key=lambda d: d["band"])
     if len(bands) != 16:
@@ -270,7 +310,7 @@ def write_table(rec, path, dcr=None):
     with open(path, "w") as f:
         f.write(f"{len(bands)} {float(rec.get('vr_tau_ns', 1.0)):.6f}\n")
         for d in bands:
-            pts = sorted(zip(d["u"], d["f_mhz"]))
+            pts = dense_curve(d["u"], d["f_mhz"])
             f.write(f"{int(d['band'])} {len(pts)}\n")
             for u, fm in pts:
                 f.write(f"{float(u):.6f} {float(fm):.6f}\n")

@@ -68,30 +68,61 @@ the model as JSON.
 | `div.py` | `div_ok` (every N at 0.3 GHz, 0.8 GHz and the corner's top CK), `div_fail_count`, `f_max_ghz`, `p_div_mw`, `p_psc_mw` |
 | `dcr.py` | `prop_free_ratio` and `prop_ratio` (12 each: leg k's charge as the loop drives it over its nominal 2^(k−4) units, with VR free on the ring's load and with VR held), `vr_bbup_tau_ns`; `dcr_dyn_ratio_min`, `prop_carry_dq_min_fc` and the rest defined in its docstring |
 
-## The whole-loop deck (bench loop)
+## Bench loop
+
+The whole transistor loop needs more than 30 minutes a corner (below), so bench `loop` judges the
+closed loop by two runs, each printing its own figures: the settling run (a behavioural ring and
+divider fitted at the corner, every other analog block in transistors) from a cold start to lock
+at N = 16, 5.2 us held, then a 200 ps reference step at each of eight states, with the model
+started from each step's snapshot beside it; and the transistor run, every analog block in
+transistors, started in lock from the settling run's state at the end of its hold. Before them the
+bench measures what they need, two processes at once: the ring on a VR source for the settling
+run's fit, and the model's oscillator table (every band at codes 0, 128 and 255, the full sweep in
+the bands within 15 % of 800 MHz, the vernier at bands 8 and 13, VR's time constant) and DCR
+record.
+
+| figure | run | definition |
+|---|---|---|
+| `lock_us` | settling | rst_n rising to locked (lock up, and every FCLK rise within ±100 ps of the buffered REF rise from then to the end of the hold); the run's length when it did not hold 5 us |
+| `settling_pe_rms_ps`, `settling_pe_peak_ps`, `settling_gain_word` | settling | over the held span |
+| `model_lock_us`, `model_pe_peak_ps`, `model_gain_word` | model | the same cold start, noise-free, with the bench's table and DCR record |
+| `settling_t50_ns`, `model_t50_ns`, `settling_t10_ns`, `model_t10_ns`, `step_mismatch_pct` | settling and model | the step comparison of `benches/step_response.py` (docs/model.md) |
+| `count_errors`, `wrong_sign` | transistor | over ten REF cycles in each of two runs (below) |
+| `power_mw`, `locked_pe_ps` | transistor, tt | over the 1 us that the +60 ps run goes on |
+
+## The whole transistor cold start (make loop-cold)
 
 `benches/loop.sp` is the whole transistor loop as a plain ngspice deck: supplies, the 50 MHz
 reference, reset, the bridges, the logic by `d_cosim` (Icarus, `benches/loop_cosim.sv` around the
-real `secal_logic`), options, `.tran` and `.control`. `benches/secal.py loop` writes a top deck in
-the run folder that includes the corner's header, the leaf cells, the run's own `loop_run.spice`
-(`.param tstop tspan` and the `d_cosim` model with the compiled RTL's path) and then
-`benches/loop.sp`. The run goes to the lock pin's rise and on for `tspan` = 5.2 us (design review
-F3: at least 5 us locked); if lock is down then, on to its next rise; `tstop` = 12 + 5.2 us caps a
-run that does not lock. The logic writes `loop_logic.txt` (time, gain word, band, fine, PROP, lock
-on each FCLK rise), from which the bench prints the settled gain word.
+real `secal_logic`), options, `.tran` and `.control`. `make loop-cold CORNER=C` runs it through
+`benches/secal.py cold`, which writes a top deck in the run folder that includes the corner's
+header, the leaf cells (the schematic ring: the run is outside signoff), the run's own
+`loop_run.spice` (`.param tstop tspan` and the `d_cosim` model with the compiled RTL's path) and
+then `benches/loop.sp`. The run goes to the lock pin's rise and on for `tspan` = 5.2 us (at least
+5 us locked); if lock is down then, on to its next rise; `tstop` = 12 + 5.2 us caps a run that does
+not lock. The logic writes `loop_logic.txt` (time, gain word, band, fine, PROP, lock on each FCLK
+rise), from which the run prints the settled gain word, and the model runs the same cold start
+beside it.
 
-Figures: `lock_us` (rst_n rising to locked: lock up and, from then to the end of the run, every
-FCLK rise within +-100 ps of its REF rise; a run that does not lock, or holds fewer than 5 us,
-prints the run's length), `power_mw` (VDDA over the locked span, >= 5 us at 800 MHz), `f_ck_mhz`,
-`gain_word` (mean of the ALGC word over the locked span; 32768 = 1), `pe_rms_ps` (about the mean)
-and `pe_peak_ps` from lock to the end, `pe_mean_ps`; beside them the model's `model_lock_us`,
-`model_gain`, `model_pe_rms_ps` and `model_pe_peak_ps` (model/run.py, scenario jitter, N = 16,
-noise-free, around the same RTL). The model's oscillator table is measured by the bench itself on a
-second process while the loop runs (benches share no results): every band at fine codes 0, 128
-and 255 (the search counts at the reset code), the full sweep of `osc.py` in the bands within 15 %
-of 800 MHz at mid code, and VR's time constant; then the DCR's dynamic proportional step
-(`benches/measure/dcr.py`, as bench blocks gives it to the model). The model's detector has no
-offset (the bench does not measure the detector).
+The last run, `make loop-cold CORNER=tt` on commit e9c3874 (the logic before the stopped-ring fix
+in `rtl/`), took 2740 s of ngspice on a machine loaded with four other jobs:
+
+| figure | transistor loop | model, same cold start |
+|---|---|---|
+| lock_us | 9.08 | 9.08 |
+| pe_peak_ps, pe_rms_ps (after lock) | 42.3, 11.8 | 44, 4.16 |
+| settled gain word | 279 (peak 1024) | 32 |
+| power_mw | 3.08 over 5.2 us at 800.004 MHz | |
+
+The transistor loop held its phase through the gain's descent in this run (design review F22 saw
+-165 ps on an earlier logic and DCR). Its gain stays about nine times the model's: at this deck's
+reltol of 2e-3 the ring wanders by about ±0.06 % from one FB period to the next (the transistor
+run, below), which keeps the ALGC's signs in runs.
+
+Figures of the deck as it was when it was bench `loop`: `lock_us`, `power_mw` (VDDA over the
+locked span), `f_ck_mhz`, `gain_word` (mean of the ALGC word over the locked span; 32768 = 1),
+`pe_rms_ps` (about the mean), `pe_peak_ps` and `pe_mean_ps` from lock to the end, and beside them
+the model's `model_lock_us`, `model_gain`, `model_pe_rms_ps` and `model_pe_peak_ps`.
 
 Simulation speed (design review F4), each measured on a 0.4 to 0.6 us probe of the deck with
 `rusage` (Newton iterations are the measure; CPU seconds move with the machine's load):

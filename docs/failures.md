@@ -1052,3 +1052,42 @@
   "Timestep too small" at exactly 24 ns, and ngspice exited 1 with all the data written.
 - Cause: not found. The same deck stopped at 24.0013 ns or at 30 ns runs to the end.
 - Fix: every behavioural deck stops 1.3 ps off the step grid.
+
+## Logic: a stopped ring hung the search for good
+- **What failed:** the model's stop sweep (0.25 to 3 µs at every N, after lock and after a wake)
+  left the logic in its search with no window begun in 6, 12 and 10 runs at tt, ss and ff, and
+  raised 4 assertions at ss (a DCR code moved during a search count). A wide sweep by hand
+  (4536 runs, seeds 1 to 4) gave 316 runs that never relocked and 147 with assertions.
+- **Cause:** the watchdog's heartbeat age grew through the stop, so the first reacquisition at
+  once raised a second stale event, and its restart cut off the search that had just begun. The
+  search's two codes toggled the search tag twice before any DCO word carried it, so PSC never saw
+  a new tag, REF opened no window and `band_search` waited for a count forever. A 3 µs stop that
+  went through the acknowledge time-out let the new search's first window open on the old tag.
+- **Fix:** a tag toggle waits in `mtag_new` until a word carries it; after a reacquisition the
+  watchdog arms again from zero 48 REF cycles later (`T_REARM`); a search cut by a restart holds
+  `seq` in RESET for 128 FCLK cycles before the next. The sweep then gave no hang and no assertion
+  at any corner (the wide sweep: one run relocked at 30.2 µs and later reached 109 ps).
+
+## Model: the PROP bank 30 % off its assumed weight does not lock
+- **What failed:** with the proportional legs' weights 30 % above or below what the logic assumes
+  (`ratio` runs, N = 16, eight seeds), 13, 9 and 14 of 16 cold locks miss the definition at tt,
+  ss and ff.
+- **Cause:** the transfers convert the mean PROP correction at the assumed weights, so each one
+  leaves a residual of the ratio's error; with the bank weak, the 16-cycle windows in TRACK and the
+  ALGC feed each other (I swinging over 10 codes, the gain up to 2^-1); with it strong, a window
+  after the lock rise moves I by 0.75 to 1.5 LSB and the gain rises to about 2^-3.5, where the
+  limit cycle reaches ±105 ps.
+- **Fix:** none kept yet (docs/model.md, Stopped ring and PROP ratio); listed in signoff/pending.
+
+## Bench loop: the model's table ran the lock code 0.2 to 0.4 % off the ring
+- **What failed:** started from the settling run's snapshot, the model's phase ran away at
+  40 to 85 ps a reference cycle at ss and ff, so its step response was three times slower than
+  the settling run's; the transistor run found the model's lock word 0.26 % fast on the
+  transistor ring at tt.
+- **Cause:** the model interpolated its table linearly between codes 32 apart, and the fine curve
+  bends hardest at its low end (the triode legs): a line reads up to 0.19 % low against points
+  measured between (8 codes up). The loop bench's own table also had no vernier measurement, so
+  the model's vernier ran at a ratio of 1.0.
+- **Fix:** `model/run.py` writes each band as a monotone cubic through its measured points, every
+  4 codes below code 64 and every 8 above (0.04 % against the same points), and the loop bench
+  measures the vernier at bands 8 and 13 as `osc.py` does.
