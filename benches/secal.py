@@ -670,8 +670,8 @@ def loop(args):
               "reference step at each state, both sides from the same snapshot of the logic",
               flush=True)
     except step_response.ResponseError as e:
-        errors.append(f"the phase-step comparison failed: {e}")
-        print(errors[-1], flush=True)
+        # the row goes unmeasured (and fails); the simulations themselves ran
+        print(f"note: no step comparison: {e}", flush=True)
 
     # the transistor run from the settling run's lock state
     tdir = os.path.join(workdir, "transistor")

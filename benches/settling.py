@@ -20,7 +20,9 @@ which also makes the reference and sequences the steps:
             its settled value, and the last 2P signs matching the pattern with the stepped REF cycle
             at the state's position (after WAIT_MAX cycles any cycle is taken, matched 0)
   step      REF later by 200 ps from step_cycle on; the step ends when the wrapper's phase error,
-            averaged over P cycles, is back within 10 % of the step from its value before the step
+            averaged over P cycles (16 with no period), is back within 10 % of the step from its mean
+            over the 64 cycles before the step (the gain can still be up when a step is taken);
+            after STEP_MAX (1000) cycles the run ends unsettled
 
 Files in the run folder:
 

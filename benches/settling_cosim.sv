@@ -15,7 +15,8 @@ module settling_cosim #(
   parameter int  GAP_CYCLES  = 16,      // settled cycles between steps
   parameter int  TAIL_CYCLES = 100,     // cycles after the last step settles
   parameter int  WAIT_MAX    = 600,     // REF cycles to wait for a state before taking any cycle
-  parameter int  STEP_MAX    = 2000,    // REF cycles a step may take to settle
+  parameter int  STEP_MAX    = 1000,    // REF cycles a step may take to settle
+  parameter int  BASE_CYCLES = 64,      // cycles before a step that set its base
   parameter real PSC_TPD_NS  = 0.12
 ) (
   input  logic        ref_b, fclk, ck, sgn, rup, rdn,
@@ -232,7 +233,8 @@ module settling_cosim #(
         // microseconds after a step); after WAIT_MAX cycles any cycle is taken
         if (gap >= GAP_CYCLES && ((u_logic.g <= 2 * g_set && (per == 0 || in_state(k, pos)))
                                   || waited >= WAIT_MAX)) begin
-          base = mean_pe(k, per == 0 ? N_STATES : per);
+          // a step may come while the gain is still up (ff), so the base is a longer mean
+          base = mean_pe(k, BASE_CYCLES);
           snapshot(j, per != 0 && waited < WAIT_MAX);
           $fdisplay(fe, "step_gain %0d %0d %0d", j, u_logic.g, waited);
           step_req = 1'b1;
@@ -242,7 +244,7 @@ module settling_cosim #(
       end
       STEPPING: begin
         since = since + 1;
-        avg = mean_pe(k, per == 0 ? N_STATES : per);
+        avg = mean_pe(k, per == 0 ? 2 * N_STATES : per);
         if (since > 2 + (per == 0 ? N_STATES : per)
             && avg - base < 0.1 * STEP_NS && avg - base > -0.1 * STEP_NS) begin
           $fdisplay(fe, "settled %0d %0.3f %0d", j, $realtime, since);

@@ -370,6 +370,15 @@ relock in one run to 2.48 µs, and the ramps lost lock in 0, 2 and 0 runs instea
 but the slow steps held lock with the phase past ±100 ps for up to 53 comparisons instead of 37
 (tt) and 51 instead of 34 (ss), and one ss ramp raised a flag.
 
+A second remedy estimated the bank's weight in the logic, from the change of the static word over
+the change of the mean delivered charge between pairs of transfer windows (a restoring divider, one
+bit a cycle over seven cycles, no combinational divider), and used it in each transfer and in the
+word's offset for half the PROP weight, acting only beyond ±12/64 and only from a search's end to
+the end of the first descent. On the linear table it left 2, 5 and 5 of 16 cold locks missing at
+tt, ss and ff with no other figure moved, but it added 7,300 cells (32,361 against 25,022 after
+Yosys), which design review F24 forbids, so it was not kept. Where a run still missed, the first
+estimate came only after the lock rise (0.5 to 0.84 read for a bank at 0.7).
+
 ## Figures, earlier synthetic tables (the logic before F12, F15, F17)
 
 | command | lock_us | relock_us | bandwidth_mhz (peaking) | monitor | rj_model_ps | G |
