@@ -16,7 +16,7 @@ which also makes the reference and sequences the steps:
             period P (the smallest period of the detector's last 64 signs, up to 32 cycles) and the
             settled ALGC gain word
   states    P states when P <= 8, else 8 spread over P (position j * P / 8); P = 0 (no period found)
-            gives 8 steps at any cycle. Each step waits for GAP_CYCLES cycles, the gain word back at
+            gives 8 steps at any cycle. Each step waits for GAP_CYCLES (64) cycles, the gain word back at
             its settled value, and the last 2P signs matching the pattern with the stepped REF cycle
             at the state's position (after WAIT_MAX cycles any cycle is taken, matched 0)
   step      REF later by 200 ps from step_cycle on; the step ends when the wrapper's phase error,

@@ -12,7 +12,7 @@ module settling_cosim #(
   parameter int  N_STATES    = 8,
   parameter int  P_MAX       = 32,
   parameter int  P_CHECK     = 64,      // cycles a period must repeat over
-  parameter int  GAP_CYCLES  = 16,      // settled cycles between steps
+  parameter int  GAP_CYCLES  = 64,      // cycles after a settled step before the next (its record)
   parameter int  TAIL_CYCLES = 100,     // cycles after the last step settles
   parameter int  WAIT_MAX    = 600,     // REF cycles to wait for a state before taking any cycle
   parameter int  STEP_MAX    = 1000,    // REF cycles a step may take to settle

@@ -621,8 +621,19 @@ def transistor_run(corner, header, netlist, workdir, vcd, root, state, rtl_dir, 
     snaps = rtl_state.snapshots(vcd)
     lines = rtl_state.preset_lines(snaps[state.get("index", 0)][1], root, "u_logic",
                                    rtl_state.enum_registers(rtl_dir))
-    band, vern, fine, dith, prop, bbup = (int(state[k]) for k in
-                                          ("band", "vern", "fine", "dith", "prop", "bbup"))
+    # the code on the pins is the snapshot's own (dco_code's and the delta-sigma's registers):
+    # a step file logs the codes at the last FCLK rise, and PSC may have moved the dither since
+    bbup = int(state["bbup"])
+    band = bin(reg(lines, "u_logic.u_code.band_t")).count("1")
+    vern = bin(reg(lines, "u_logic.u_code.band_v")).count("1")
+    fine = (16 * bin(reg(lines, "u_logic.u_code.fine_t")).count("1")
+            + reg(lines, "u_logic.u_code.fine_b"))
+    dith = reg(lines, "u_logic.u_dsm.dith")
+    prop = reg(lines, "u_logic.u_code.prop")
+    logged = tuple(int(state[k]) for k in ("band", "vern", "fine", "dith", "prop"))
+    if logged != (band, vern, fine, dith, prop):
+        log(f"note: the snapshot's code (band {band}, vern {vern}, fine {fine}, DITH {dith}, PROP "
+            f"{prop}) differs from the logged {logged}; the snapshot's is used", flush=True)
 
     # The snapshot's word puts the transistor ring near, not at, N x 50 MHz (its table is
     # interpolated and its time step differs): two open-loop runs, at the code and 8 LSB above,
