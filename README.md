@@ -23,13 +23,13 @@ REF_IN ─[refbuf]─ REF ─┬──────────► [pfd]─UP,DN�
 
 ## Results
 
-Figures at each corner (tt 1.80 V 25 °C, ss 1.71 V 125 °C, ff 1.89 V −40 °C). "blocks" is
-`signoff sim signoff/secal.toml blocks --corner C` by hand (signoff's ngspice settings, as in CI:
-the ring extracted from its layout, every other leaf in transistors from its schematic with
-junction areas and wire loads, then the model around the real RTL with those measurements), at
-tt, ss and ff on commit d12bbd6, the divider with its decodes as flops. "ring" is the drawn ring's own configuration. "detector" is `signoff sim
-signoff/secal.toml detector --corner C --samples N` by hand. The sign-off run in CI (`make test`)
-measures every row again; its table is `build/signoff/secal/spec/table.md`. Unmet rows are marked
+Figures at each corner (tt 1.80 V 25 °C, ss 1.71 V 125 °C, ff 1.89 V −40 °C), all from CI's
+sign-off run on commit 4ba4d87 (`CI=true bash .ci/run` on a fresh clone with `../shared` beside it,
+empty HOME). "blocks" is the bench that measures every leaf in transistors (the ring extracted from
+its layout, every other leaf from its schematic with junction areas and wire loads) and runs the
+model around the real RTL with those measurements; "loop" is the bench of the settling run and the
+transistor run; "ring" is the drawn ring's own configuration; "detector" is the detector's deck
+under mismatch. Its table is `build/signoff/secal/spec/table.md`. Unmet rows are marked
 **unmet**; each stands in `signoff/pending` with its reason.
 
 | row | limit | tt | ss | ff | run |
@@ -37,32 +37,33 @@ measures every row again; its table is `build/signoff/secal/spec/table.md`. Unme
 | range_low: lowest band, code 0 | ≤ 500 MHz | 283.6 | 190.0 | 429.2 | blocks, the drawn ring extracted |
 | range_high: top band, full code | ≥ 800 MHz | 1202.2 | 929.8 | 1549.9 | blocks, the drawn ring extracted |
 | band_overlap | ≥ 25 % | 61.9 | 44.4 | 74.8 | blocks |
-| lock (model, worst of N = 10..16, 8 seeds) | ≤ 12 µs | 9.42 | 11.26 | 11.16 | blocks |
-| relock (model, 0 and ±2 % drift, judged to the end of the run) | ≤ 2 µs | 1.84 | **unmet**: 400 printed (one N = 16 run's phase reaches 106 ps after its lock at 2.44 µs; the other 167 runs 1.70 to 2.46) | 1.84 | blocks |
-| jitter_budget (ss, an estimate) | ≤ 15 ps | (3.65) | 5.12 | (4.73) | blocks (`model/budget.py`) |
-| jitter_model (ss; stretch ≤ 12) | ≤ 15 ps | (3.66) | 8.24 | (5.15) | blocks |
-| ref_spur (model) | ≤ −30 dBc | −73.6 | −57.9 | −68.0 | blocks |
-| bandwidth (model, worst N) | ≤ 5 MHz | 1.97 | 2.13 | 1.86 | blocks |
-| monitor_latency (model, ±1 %) | ≤ 512 cycles | 254 | 286 | 287 | blocks |
+| lock (model, worst of N = 10..16, 8 seeds, judged 20 µs past the lock rise) | ≤ 12 µs | 11.00 | 11.28 | 7.90 | blocks |
+| relock (model, 0 and ±2 % drift, judged to the end of the run) | ≤ 2 µs | 1.86 | **unmet**: 400 printed (4 runs of 168, all +2 % drift: two leave ±100 ps after their lock, two relock in 3.88 and 2.10 µs; the others 1.70 to 1.88) | 1.84 | blocks |
+| jitter_budget (ss, an estimate) | ≤ 15 ps | (3.69) | 5.87 | (4.66) | blocks (`model/budget.py`) |
+| jitter_model (ss; stretch ≤ 12) | ≤ 15 ps | (3.68) | 7.14 | (4.65) | blocks |
+| ref_spur (model) | ≤ −30 dBc | −65.7 | −68.8 | −69.7 | blocks |
+| bandwidth (model, worst N) | ≤ 5 MHz | 2.39 | 1.73 | 2.35 | blocks |
+| monitor_latency (model, ±1 %) | ≤ 512 cycles | 288 | 288 | 257 | blocks |
 | monitor_quiet (model, every locked run ≥ 20 µs armed) | 0 flags | 0 | 0 | 0 | blocks |
 | ring_ceiling (the drawn ring alone at its top, VR at VDD) | ≥ 800 MHz | 1340.7 | 1044.6 | 1704.2 | ring (`signoff run signoff/ring.toml`, SIGNOFF PASS: DRC 0, LVS match, ring.area_um2 5737.3, fault `band_plate_via` caught) |
 | static_phase_error (transistors, mismatch, both-sided search) | ≤ 80 ps | 7.81 (30 samples) | 11.56 (30 samples) | 5.94 (30 samples) | detector (CI's sign-off run) |
-| loop_lock, loop_count, loop_sign, loop_hold, power | | **not built**: the settling run and the transistor run | | | loop |
-| model_agreement | ≤ 20 % | **not built** | | | |
+| loop_lock (settling run: cold start at N = 16 to locked, then held 5.2 µs) | ≤ 12 µs | 9.43 | 8.69 | 9.07 | loop (settling run) |
+| loop_count, loop_sign (transistor run: ten REF cycles at +60 and −60 ps) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop (transistor run) |
+| loop_hold (transistor run at tt, 1.22 µs locked) | ≤ 100 ps | 85.2 | | | loop (transistor run) |
+| power (transistor run at tt, every analog block, VDDA) | ≤ 20 mW | 3.18 | | | loop (transistor run) |
+| model_agreement (200 ps reference step at eight states, model against the settling run) | ≤ 20 % | **unmet**: 47.4 | **unmet**: 279 | **unmet**: 91.6 | loop |
 | logic_tests | 0 failures | 0 of 27 | | | `python3 tests/run_logic.py` |
 | logic flow rows (slack, DRC, LVS, power) | | by hand on an earlier logic, not in CI (about 2 hours): setup **unmet** −27.4 ns, hold 0.085 ns, DRC **unmet** 199, LVS 0, power 9.07 mW | | | `python3 flow/run.py` (docs/flow.md) |
 
-Figures in brackets are printed at corners where the row is not judged. CI's sign-off run
-(`CI=true bash .ci/run` on a fresh clone of commit 5b29e44 with `../shared` beside it, empty HOME)
-gave the same figures as the runs by hand above, and the detector's at 30 samples a corner:
-`signoff run signoff/ring.toml` SIGNOFF PASS (DRC, LVS, extraction, ring_ceiling, fault
-`band_plate_via` caught), `signoff run signoff/secal.toml` SIGNOFF OPEN with its three faults
+Figures in brackets are printed at corners where the row is not judged. CI's sign-off run on
+4ba4d87 ended in 53 minutes with exit 0: `signoff run signoff/ring.toml` SIGNOFF PASS (DRC, LVS,
+extraction, ring_ceiling, fault `band_plate_via` caught), `signoff run signoff/secal.toml` SIGNOFF
+OPEN (17 of 24 rows met; relock, model_agreement and the five flow rows open) with its three faults
 caught (`r2_clocked_prop` and `dcr_small_legs_inverted` on row jitter_model at ss, where the model
-never locks; `pfd_fb_eval_length` on row static_phase_error, 97.8 to 232.2 ps), exit 0, in 40
-minutes (bench blocks 17.9 minutes a corner at most, three corners at once; the loop bench stopped
-at its 30 minutes; the faults 7.3 minutes). The run on c79f1ef gave the same figures in 40
-minutes, and the one on f99c29b (the divider before its decodes became flops) ended the same way
-in 39. Later commits change the README and the reason texts of `signoff/pending` only.
+never locks; `pfd_fb_eval_length` on row static_phase_error, 97.8 to 232.2 ps). Bench blocks took
+13.6 minutes a corner at most, bench loop 47.1 / 44.3 / 43.6 minutes (tt / ss / ff), three corners
+of each at once, and the faults 4.4 minutes. Later commits change the README, the docs and the
+reason texts of `signoff/pending` only.
 
 Other figures of the same runs (tt / ss / ff):
 
@@ -71,7 +72,7 @@ Other figures of the same runs (tt / ss / ff):
 | α_p at g = 1 over every lock and relock code (U normalised; ≥ 4 %) | 5.03 to 6.05 % | 5.28 to 6.44 % | 4.85 to 5.70 % | blocks (`alpha_p_pct_min`, `_max`) |
 | the PROP bank's worst dynamic charge over its static step, 10 / 20 ns halves, BBUP from the arbiter (≥ 0.8) | 0.875 / 0.938 | 0.844 / 0.922 | 0.900 / 0.950 | blocks (`dcr_dyn_ratio_min_10`, `_20`) |
 | smallest charge step across a carry of the PROP word (> 0) | 2.34 fC | 1.86 fC | 3.06 fC | blocks (`prop_carry_dq_min_fc`) |
-| settled gain (g_min 2^-10), loop gain G | 0.0037, 0.69 | 0.0062, 0.68 | 0.0040, 0.58 | blocks |
+| settled gain (g_min 2^-10), loop gain G | 0.0038, 0.84 | 0.0072, 0.75 | 0.0039, 0.66 | blocks |
 | PFD reset (≤ 0.6 ns at ss), least pulse (≥ 150 ps at ff) | 0.400 ns, 279 ps | 0.534 ns, 372 ps | 0.317 ns, 220 ps | blocks (`det.py`) |
 | refbuf delay (≤ 0.3 ns), added jitter (≤ 0.3 ps) | 0.225 ns, 0.111 ps | 0.222 ns, 0.154 ps | 0.223 ns, 0.106 ps | blocks (`det.py`, `noise.py`) |
 | divider and prescaler to 1.86 GHz, every N; CK to FCLK there | yes (f_max 2.14 GHz); 269 ps | yes (1.86 GHz); 345 ps | yes (2.14 GHz); 220 ps | blocks (`div.py`) |
@@ -84,11 +85,16 @@ cell so that the legs add as the loop drives them, with BBUP from the arbiter's 
 5 % of f everywhere, and with g_min at 2^-10 the jitter transfer's bandwidth stays at or under
 2.5 MHz (docs/logic.md). Every block bench drives its inputs through a stated source impedance and
 loads each block with its next stage (docs/det.md, docs/div.md); the crossings (`make crossings`)
-are tabled in the same notes. The whole transistor loop (`python3 benches/secal.py loop --corner
-tt`) needs about 180 000 Newton iterations a simulated microsecond, so the closed loop is to be
-judged by the settling run and the short transistor run that the specification allows; neither is
-built yet. By hand on the logic before the twelve-leg bank, the cold start at tt locked by the
-specification's definition at 12.80 µs at 800.07 MHz and 2.91 mW (`docs/img/loop_cold_tt.png`).
+are tabled in the same notes. The whole transistor loop needs about 180 000 Newton iterations a simulated microsecond, so bench
+`loop` judges the closed loop by the two runs that the specification allows (docs/design.md). The
+settling run has a behavioural ring and divider fitted at the corner (the ring cell in transistors
+on a VR source, `benches/measure/ringvr.py`), every other analog block in transistors and the RTL
+co-simulated; it locks from a cold start at N = 16, holds, then takes a 200 ps reference step at
+eight states, and the model starts from each step's snapshot of the logic beside it. The
+transistor run starts every analog block in transistors in lock from the settling run's state
+(`benches/transistor_run.py`). The whole transistor cold start is `make loop-cold CORNER=tt`:
+46 minutes of ngspice, locked by the specification's definition at 9.08 µs with a peak phase error
+of 42 ps and 3.08 mW at 800.004 MHz (the logic before the stopped-ring fix; docs/design.md).
 Tuning curves: `docs/img/tuning_{tt,ss,ff}.png` (`python3 benches/measure/osc.py --corner C`);
 phase noise by source at ss: `docs/img/phase_noise_ss.png` (`python3 model/plot_noise.py`,
 docs/noise.md); detector search: `docs/img/det_search_tt.png` (`python3 benches/measure/det.py
@@ -97,7 +103,7 @@ docs/noise.md); detector search: `docs/img/det_search_tt.png` (`python3 benches/
 ring 5737.3 µm² (`signoff run signoff/ring.toml`; layout `docs/img/ring_layout.png`, `make
 layout-png`, docs/layout.md); the other analog blocks are not drawn. Band moves while locked go
 through the vernier, one sixteenth of a band at a time (docs/logic.md): the model's band-edge ramps
-at 0.005 %/µs lose lock in 1 of 4 at tt, 3 of 4 at ss and 1 of 4 at ff (`band_substeps` in
+at 0.005 %/µs lose lock in 1 of 4 at tt, 2 of 4 at ss and none at ff (`band_substeps` in
 signoff/pending).
 
 ## Running it
@@ -117,10 +123,11 @@ make test     # the tests: the ring's layout (layout/ring.py), `signoff run sign
 ```
 
 `.ci/run` installs what the project uses and runs `make test`. While designing: `make loop
-CORNER=tt`, `make detector CORNER=ss`, `make logic`, `make model`; each block's own measurement
+CORNER=tt`, `make loop-cold CORNER=tt` (hours), `make detector CORNER=ss`, `make logic`, `make
+model`, `make unit`; each block's own measurement
 runs alone as `python3 benches/measure/osc.py --corner tt` (also `det.py`, `div.py`, `dcr.py`,
 `noise.py`); `make crossings` runs each block's shortest bench at the crossings outside CI. The whole-loop deck `benches/loop.sp` runs as it stands after its corner's header,
-the cells and a small run file (`benches/secal.py loop` writes them; `docs/design.md`).
+the cells and a small run file (`benches/secal.py cold` writes them; `docs/design.md`).
 
 ## Sign-off
 
@@ -138,7 +145,7 @@ failed is listed, with its reason, in `signoff/pending`, which CI prints.
 | `layout/` | `ring.py`: the ring drawn with klayout.db (`make layout` writes `build/layout/ring.gds`; docs/layout.md) |
 | `rtl/` | the loop logic, one module a file; top `secal_logic` |
 | `model/` | real-number models of the oscillator, divider, prescaler and detector around the real RTL; `run.py`; `budget.py` |
-| `benches/` | `secal.py` (benches `blocks` and `loop`), `loop.sp` (the whole-loop deck), `detector.sp`, `retimer.sp`, `measure/` (each block's measurement: oscillator, detector, divider, the DCR's dynamic step, noise), `crossings.py` (`make crossings`) |
-| `tests/` | the RTL's own tests (`run_logic.py`), the fault patches (`faults/`: R2's in the logic, the DCR's and the PFD's in circuits, the ring's layout, and R1's, kept by hand), CI's bench wall times (`schedule.py`) |
+| `benches/` | `secal.py` (benches `blocks` and `loop`, and the cold start), `settling.py` with `settling.sp` and `settling_cosim.sv` (the settling run), `transistor_run.py` with `loop_locked.sp` (the transistor run), `step_response.py` (the step comparison), `rtl_state.py` (the logic's state from a VCD snapshot), `loop.sp` (the whole-loop deck), `detector.sp`, `retimer.sp`, `measure/` (each block's measurement: oscillator, detector, divider, the DCR's dynamic step, noise), `crossings.py` (`make crossings`) |
+| `tests/` | the measurement scripts' tests (`test_*.py`, `make unit`), the RTL's own tests (`run_logic.py`), the fault patches (`faults/`: R2's in the logic, the DCR's and the PFD's in circuits, the ring's layout, and R1's, kept by hand), CI's bench wall times (`schedule.py`) |
 | `signoff/` | the sign-off configurations (`secal.toml`, `ring.toml`), the locked limits' copies, the pending list |
 | `docs/` | design conventions, block notes (oscillator and DCR, detector, divider, noise, model, logic), registers, the review table, design failures |

@@ -90,6 +90,22 @@ record.
 | `count_errors`, `wrong_sign` | transistor | over ten REF cycles in each of two runs (below) |
 | `power_mw`, `locked_pe_ps` | transistor, tt | over the 1 us that the +60 ps run goes on |
 
+CI's sign-off run on 4ba4d87 (bench loop at each corner, three at once beside bench blocks):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| lock_us (settling run) | 9.43 | 8.69 | 9.07 |
+| held_us, settled gain word | 5.24, 32 | 5.22, 32 | 5.24, 235 |
+| pe rms / peak over the hold (ps), settling run | 6.6 / 29.3 | 13.1 / 81.0 | 8.5 / 34.8 |
+| the model's cold start: lock_us, peak (ps) | 9.40, 35 | 7.96, 33 | 7.32, 34 |
+| to 50 % / to 10 % (ns), settling run | 561 / 922 | 524 / 1103 | 398 / 634 |
+| to 50 % / to 10 % (ns), model | 306 / 484 | 1988 / 3513 | 418 / 1214 |
+| step_mismatch_pct | 47.4 | 279 | 91.6 |
+| count_errors, wrong_sign (transistor run) | 0, 0 | 0, 0 | 0, 0 |
+| first FB rise from the prediction (ps) | 0.8 | 5.4 | 2.2 |
+| power_mw, locked_pe_ps (1.22 us) | 3.18, 85.2 | | |
+| the bench's wall time (minutes) | 47.1 | 44.3 | 43.6 |
+
 ## The whole transistor cold start (make loop-cold)
 
 `benches/loop.sp` is the whole transistor loop as a plain ngspice deck: supplies, the 50 MHz

@@ -1089,5 +1089,17 @@
   measured between (8 codes up). The loop bench's own table also had no vernier measurement, so
   the model's vernier ran at a ratio of 1.0.
 - **Fix:** `model/run.py` writes each band as a monotone cubic through its measured points, every
-  4 codes below code 64 and every 8 above (0.04 % against the same points), and the loop bench
-  measures the vernier at bands 8 and 13 as `osc.py` does.
+  4 codes below code 64 and every 8 above (0.04 % against the same points); the loop bench
+  measures the vernier at bands 8 and 13 as `osc.py` does, and scales the model's table by the lock
+  code's frequency at 250 points a cycle over 50 (0.18 to 0.23 %), the fit's time step. The step
+  comparison still misses (51.6 % at tt, 288 % at ss): at tt the model answers faster than the
+  settling run, at ss its ring still runs about 0.1 % slow from the snapshot (signoff/pending).
+
+## Transistor run: the pins' code from the step file, not the snapshot
+- **What failed:** in CI's sign-off run at ff the transistor run stopped at its start: the logic's
+  outputs after the preset differed from the pins of the open-loop start in the dither bit, so
+  bench loop exited and every ff figure of the bench went unmeasured.
+- **Cause:** the step file logs the DCR's inputs at the last FCLK rise, 2 ns before the snapshot,
+  and a PSC edge in between had moved the delta-sigma's dither.
+- **Fix:** the open-loop start and the output mask take the code from the snapshot's own
+  registers (dco_code's and the delta-sigma's), and a difference from the log is printed.

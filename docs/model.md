@@ -370,6 +370,13 @@ relock in one run to 2.48 µs, and the ramps lost lock in 0, 2 and 0 runs instea
 but the slow steps held lock with the phase past ±100 ps for up to 53 comparisons instead of 37
 (tt) and 51 instead of 34 (ss), and one ss ramp raised a flag.
 
+With the table written as a monotone cubic between its measured codes (below, `dense_curve` in
+`model/run.py`), the same suite in CI's sign-off run gives stops_no_relock and stops_unreported
+2 / 0 / 0 (tt / ss / ff; at tt N = 10 after a wake, 0.25 µs, seeds 1 and 2: the lock rises after a
+transfer with the gain near 2^-3, then a period-4 limit cycle near 2^-2.5 takes the phase to 203 ps
+inside the monitor's first window, with no flag), stops_stuck 0, ratio_up30_unlocked 5 / 2 / 4 and
+ratio_dn30_unlocked 8 / 8 / 8.
+
 A second remedy estimated the bank's weight in the logic, from the change of the static word over
 the change of the mean delivered charge between pairs of transfer windows (a restoring divider, one
 bit a cycle over seven cycles, no combinational divider), and used it in each transfer and in the
@@ -378,6 +385,19 @@ the end of the first descent. On the linear table it left 2, 5 and 5 of 16 cold 
 tt, ss and ff with no other figure moved, but it added 7,300 cells (32,361 against 25,022 after
 Yosys), which design review F24 forbids, so it was not kept. Where a run still missed, the first
 estimate came only after the lock rise (0.5 to 0.84 read for a bank at 0.7).
+
+### The table between its measured codes
+
+`model/run.py` writes each band's measured points with a monotone cubic (Fritsch and Carlson)
+between them, every 4 codes below code 64 and every 8 above, and the model interpolates linearly
+between those. A line between points 32 codes apart read the fine curve up to 0.19 % low at code 8
+against the point measured there (bands 0, 8 and 15 at every corner); the cubic reads 0.03 to
+0.04 % low there and within 0.007 % at codes 136 and 247. Started from the settling run's state,
+the model on the linear table ran its ring 0.26 to 0.42 % off the transistor ring's 800 MHz code.
+With the cubic, the rows moved (CI's blocks against the earlier table, tt / ss / ff): lock 9.42 /
+11.26 / 11.16 to 11.00 / 11.28 / 7.90 µs, bandwidth 1.97 / 2.13 / 1.86 to 2.39 / 1.73 / 2.35 MHz,
+jitter at ss 8.24 to 7.14 ps, ramps lost 1 / 3 / 1 to 1 / 2 / 0, bad relocks 9 / 31 / 6 to
+14 / 11 / 1.
 
 ## Figures, earlier synthetic tables (the logic before F12, F15, F17)
 
