@@ -51,7 +51,7 @@ with the model against the transistors.
 | F10 the gain flag fired in locked runs and missed losses | `monitor`: frequency, phase (RUP/RDN imbalance), gain (the window's peak), lock lost, stale clock, in FLAGS; each raised by its own fault in a model run | every flag raised by its fault, none in a locked run (`flags_missed = 0`, `monitor_false_flags = 0`) | built |
 | F11 `monitor_quiet` saw only short runs | every locked model run holds ≥ 20 µs armed (cold start, relock with drift, the dither near 0 and 1); the latency run holds the filter through a loss of lock | `armed_us_min` = 20 at every corner | built |
 | F12 the search could fail at ss and the runner hid it | the search stops on the true 2 % bound ((\|c − T\| + 1)·50 < T); `search_windows` printed by every run, `windows_max` over all runs | every N and seed locks at tt, ss, ff; windows_max 4 / 4 / 3 (blocks) | built |
-| F13 (in part) the model flattered the design | synthetic tables drawn around the measured ring (compressing fine gain inside 5:1 to 10:1); every row from the corner's own measured blocks; the DCR's measured step (F2) | the synthetic run locks in 11.9 µs worst, relock 2.44 µs | in part; per-code DCR data, VR's start-up and the decision time come with the model comparison |
+| F13 (in part) the model flattered the design | synthetic tables drawn around the measured ring (compressing fine gain inside 5:1 to 10:1); every row from the corner's own measured blocks; the DCR's measured step (F2) | the synthetic run locks in 11.9 µs worst, relock 2.44 µs; bench loop compares the model with the settling run from the same state, and the model's table took what that showed it lacked: a monotone cubic between its measured codes, the vernier measured in bench loop, the lock code's time-step factor (docs/model.md) | in part; per-code DCR data, VR's start-up and the decision time come with the model comparison |
 | F14 relock missed 2 µs with drift | relock at every N, 8 seeds, 0 and ±2 % drift, three corners (row `relock`) | misses: see signoff/pending for the sign-off figures | open, three recorded attempts |
 | F15 each search window cost ~97 REF cycles | windows back to back: each count starts on the PSC domain's acknowledgement of the new code (a search tag in the DCO word), the count straight from PSC to FCLK; model assertion on every window start (within 6 REF cycles, PROP off, no DCR input moving) | gap 20 to 28 REF cycles, up to 51 at band 0 or 15 (was 26 to 38); budget ~10 | built; the gap over budget is open (`search_window_gap`) |
 | F16 a run rule fires on a healthy loop or disarms itself | the run length set from the model's longest healthy runs (41 with ring noise) with the gain latched at the run's first sign; healthy runs in every locked model run | `lock_false_losses` = 0 in blocks at every corner | built |
