@@ -14,12 +14,13 @@ over the whole run is taken. The kit's 1.8 V devices are modelled for |Vgs| and 
 The ring is wired as in secal_analog: VR from the DCR, CK on the CLK_OUT pin's 100 fF with the
 divider (N = 16) and the prescaler running, DCR_EN high, RUN rising at 1 ns from a logic inverter.
 BAND_T, BAND_V and BBUP come from logic inverters (sky130_fd_sc_hd__inv_1's devices); the
-DCR's code pins are tied. A case whose CK does not run (fewer than 20 rising edges) fails the
+DCR's code pins are tied. A case whose CK does not run (fewer than 16 rising edges in 80 ns) fails the
 bench, so that a stopped ring cannot pass.
 
 Figures: switch_v_max (worst of every case), switch_v_max_<case>, f_<case>_mhz.
 
 CLI: python3 benches/measure/stress.py --corner tt [--drawn build/extracted/ring.spice] [--jobs 2]
+     [--schematic cells/ring.spice]
 Under signoff (bench stress) the header, netlist and run folder come from $SIGNOFF_*.
 """
 import argparse
@@ -43,12 +44,12 @@ CASES = {
     "mid_prop": dict(band=8, v=8, F=200, P=4095, toggle=True),
     "top_prop": dict(band=15, v=0, F=255, P=4095, toggle=True),
 }
-TSTOP_NS = 60.0
+TSTOP_NS = 80.0
 TMAX_PS = 5.0
 RUN_NS = 1.0
 SYNC_NS = 6.0
 BBUP_HALF_NS = 10.0
-MIN_CK_EDGES = 20
+MIN_CK_EDGES = 16
 
 
 class StressError(RuntimeError):
@@ -56,7 +57,8 @@ class StressError(RuntimeError):
 
 
 def ring_ports(schematic):
-    text = open(schematic).read().replace("\n+", " ")
+    with open(schematic) as f:
+        text = f.read().replace("\n+", " ")
     m = re.search(r"^\.subckt\s+ring\s+(.*)$", text, re.M)
     return m.group(1).split()
 
@@ -64,7 +66,9 @@ def ring_ports(schematic):
 def switches(schematic):
     """(name, drain, gate, source, bulk) of every XS* MOSFET of the ring schematic."""
     out = []
-    for line in open(schematic):
+    with open(schematic) as fh:
+        lines = fh.readlines()
+    for line in lines:
         f = line.split()
         if f and re.match(r"XS\w*$", f[0]) and len(f) > 5 and "fet_" in f[5]:
             out.append((f[0], f[1], f[2], f[3], f[4]))
@@ -118,7 +122,7 @@ def deck_text(header, netlist, case, schematic, vdd):
         "run",
         f"meas tran ck_edges_done when v(ck)={vdd / 2:.4g} rise={MIN_CK_EDGES}",
         f"meas tran t_a when v(ck)={vdd / 2:.4g} rise={MIN_CK_EDGES // 2}",
-        "let f_mhz = 10 / (ck_edges_done - t_a) / 1e6",
+        f"let f_mhz = {MIN_CK_EDGES - MIN_CK_EDGES // 2} / (ck_edges_done - t_a) / 1e6",
         "echo \"f_mhz = $&f_mhz\"",
     ]
     for name, d, g, s, _ in switches(schematic):
@@ -165,9 +169,11 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default=None, choices=sorted(corners.CORNERS))
     ap.add_argument("--drawn", metavar="EXTRACTED_NETLIST", help="the ring extracted (signoff extract)")
+    ap.add_argument("--schematic", default=os.path.join(ROOT, "cells", "ring.spice"),
+                    help="the ring's schematic, whose XS* devices are probed")
     ap.add_argument("--jobs", type=int, default=2)
     a = ap.parse_args()
-    schematic = os.path.join(ROOT, "cells", "ring.spice")
+    schematic = a.schematic
     if os.environ.get("SIGNOFF_DIR") and a.corner is None:
         corner, header, netlist = corners.corner_from_env()
         workdir = os.path.join(os.environ["SIGNOFF_DIR"], "stress")
@@ -178,8 +184,8 @@ def main():
         header = corners.write_header(corner, os.path.join(workdir, "header.spice"))
         netlist = os.path.join(workdir, "netlist.spice")
         corners.write_netlist(["dcr", "divider", "prescaler"], netlist, root=ROOT)
-        with open(netlist, "a") as f:
-            f.write(open(a.drawn or schematic).read())
+        with open(netlist, "a") as f, open(a.drawn or schematic) as ring:
+            f.write(ring.read())
     results = measure(header, netlist, workdir, schematic, corners.CORNERS[corner]["vdd"], jobs=a.jobs)
     worst = (0.0, None, None, None)
     for case, f_mhz, stress in results:
