@@ -9,7 +9,9 @@
 #                     wall times; both verdicts are printed, and either failing fails the target
 #   make layout       the ring's GDS (layout/ring.py -> build/layout/ring.gds), which every
 #                     configuration extracts; make layout-png redraws docs/img/ring_layout.png
-#   make loop         bench loop at one corner (CORNER=tt)
+#   make loop         bench loop at one corner (CORNER=tt): the settling run and the step comparison
+#   make transistor   bench transistor at one corner: the transistor run started in lock
+#   make stress       bench stress at one corner: the band and vernier switches' voltages
 #   make loop-cold    the whole transistor loop's cold start at one corner, outside CI (hours a
 #                     corner): benches/secal.py cold in build/loop-cold/CORNER, schematic ring
 #   make detector     the detector deck under mismatch at one corner
@@ -22,7 +24,7 @@ CORNER ?= tt
 CONFIG := signoff/secal.toml
 export TMPDIR := /tmp
 
-.PHONY: all unit blocks loop loop-cold detector logic model flow layout layout-png crossings test pending schedule clean
+.PHONY: all unit blocks loop transistor stress loop-cold detector logic model flow layout layout-png crossings test pending schedule clean
 RING_GDS := build/layout/ring.gds
 
 # The main job prints each row of the bench as signoff judges it. A missed row is a result, not a
@@ -36,7 +38,7 @@ all: layout
 	  exit 0; \
 	fi; exit $$rc
 
-blocks loop detector: layout
+blocks loop transistor stress detector: layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 loop-cold:

@@ -1,12 +1,16 @@
 #!/usr/bin/env python3
-"""SECAL's two command benches.
+"""SECAL's command benches.
 
-    python3 benches/secal.py blocks   every leaf measured in transistors at the corner, then the
-                                      real-number model around the real RTL with those figures
-    python3 benches/secal.py loop     the corner's whole transistor loop (benches/loop.sp: every
-                                      analog block in transistors, the RTL co-simulated by d_cosim
-                                      and Icarus): cold start to lock at N = 16, 5 us locked, power,
-                                      the settled gain and the phase error beside the model's
+    python3 benches/secal.py blocks      every leaf measured in transistors at the corner, then
+                                         the real-number model around the real RTL with those
+    python3 benches/secal.py loop        the settling run (behavioural ring and divider fitted at
+                                         the corner, every other block in transistors, the RTL
+                                         co-simulated): cold start at N = 16, hold, phase steps
+                                         beside the model started from the same states
+    python3 benches/secal.py transistor  the transistor run: every analog block in transistors,
+                                         started in lock from the model's state on the corner's
+                                         own table
+    python3 benches/secal.py cold        the whole transistor loop's cold start (make loop-cold)
 
 Under `signoff`, the corner, its model header and the leaf cells come from $SIGNOFF_CORNER,
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the bench works in $SIGNOFF_DIR. Alone, `--corner`
@@ -586,17 +590,14 @@ def table_to_file(header, netlist, workdir, corner, osc_path, dcr_path):
 
 
 def loop(args):
-    """The closed loop by the two runs that stand for the whole transistor loop: the settling run
-    (behavioural ring and divider, every other block in transistors) with the model's phase-step
-    comparison beside it, and the transistor run started in lock from its state."""
+    """The settling run (behavioural ring and divider, every other block in transistors) with the
+    model's phase-step comparison beside it; the transistor run is bench transistor."""
     t0 = time.time()
     corner, header, netlist, workdir = setup(args)
-    vdd = float(os.environ.get("SIGNOFF_VDD") or corners.CORNERS[corner]["vdd"])
     print(f"bench loop at {corner} in {workdir}", flush=True)
     rtl = os.path.abspath(args.rtl)
     import settling  # noqa: E402  (benches/)
     import step_response  # noqa: E402
-    import transistor_run  # noqa: E402
 
     # the settling run's fit on both processes, then the settling run on one and the model's
     # table and DCR record on the other
@@ -673,34 +674,48 @@ def loop(args):
         # the row goes unmeasured (and fails); the simulations themselves ran
         print(f"note: no step comparison: {e}", flush=True)
 
-    # the transistor run from the settling run's lock state
-    tdir = os.path.join(workdir, "transistor")
-    try:
-        entry, _ = transistor_run.settling_state(steps_path, 0)
-        figs, _ = transistor_run.transistor_run(
-            corner, header, netlist, tdir, os.path.join(sdir, "settling_state.vcd"),
-            "settling_cosim.u_logic", dict(entry, index=0), rtl, vdd,
-            hold_us=transistor_run.HOLD_US if corner == "tt" else 0.0, jobs=2, steps=entry)
-    except (transistor_run.RunError, ValueError) as e:
-        figs = {}
-        errors.append(f"the transistor run failed: {e}")
-    for k, v in figs.items():
-        fig(k, float(v))
-    print("note: count_errors, wrong_sign, power_mw and locked_pe_ps are the transistor run's "
-          "(every analog block in transistors, started in lock from the settling run's state)",
-          flush=True)
     print(f"bench loop wall time {time.time() - t0:.0f} s", flush=True)
     if model_rc != 0 or not model:
         errors.append(f"the model's cold start failed (exit {model_rc}); see {workdir}/model.log")
-    if figs and "wrong_sign" not in figs:
-        errors.append("transistor run: wrong_sign could not be judged")
     if errors:
         raise SystemExit("; ".join(errors))
 
 
+def transistor(args):
+    """The transistor run as a bench of its own: this corner's oscillator table and DCR record,
+    the model locked on them at N = 16 and snapped, then every analog block in transistors started
+    in lock from that state."""
+    t0 = time.time()
+    corner, header, netlist, workdir = setup(args)
+    vdd = float(os.environ.get("SIGNOFF_VDD") or corners.CORNERS[corner]["vdd"])
+    print(f"bench transistor at {corner} in {workdir}", flush=True)
+    rtl = os.path.abspath(args.rtl)
+    import transistor_run  # noqa: E402  (benches/)
+    osc_path = os.path.join(workdir, "osc_loop.json")
+    dcr_path = os.path.join(workdir, "dcr_loop.json")
+    table_to_file(header, netlist, workdir, corner, osc_path, dcr_path)
+    try:
+        vcd, root, state = transistor_run.model_snapshot(osc_path, dcr_path,
+                                                         os.path.join(workdir, "model"), rtl)
+        figs, _ = transistor_run.transistor_run(
+            corner, header, netlist, os.path.join(workdir, "transistor"), vcd, root, state, rtl,
+            vdd, hold_us=transistor_run.HOLD_US if corner == "tt" else 0.0, jobs=2)
+    except (transistor_run.RunError, ValueError) as e:
+        raise SystemExit(f"the transistor run failed: {e}")
+    for k, v in figs.items():
+        fig(k, float(v))
+    print("note: every analog block in transistors and the RTL co-simulated, started in lock from "
+          "the model's state on this corner's table; count_errors and wrong_sign over ten cycles "
+          "at +60 and -60 ps, start_pe_ps the largest phase error there; at tt power_mw and "
+          "locked_pe_ps over the 1 us run from zero phase error", flush=True)
+    print(f"bench transistor wall time {time.time() - t0:.0f} s", flush=True)
+    if "wrong_sign" not in figs:
+        raise SystemExit("transistor run: wrong_sign could not be judged")
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawTextHelpFormatter)
-    ap.add_argument("bench", choices=["blocks", "loop", "cold"])
+    ap.add_argument("bench", choices=["blocks", "loop", "transistor", "cold"])
     ap.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
     ap.add_argument("--dir", default="build/secal", help="run folder when not under signoff")
     ap.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
@@ -716,7 +731,7 @@ def main():
     ap.add_argument("--preset", metavar="BAND,FINE",
                     help="loop, by hand only: a warm start on this code preset (no search)")
     args = ap.parse_args()
-    {"blocks": blocks, "loop": loop, "cold": cold}[args.bench](args)
+    {"blocks": blocks, "loop": loop, "transistor": transistor, "cold": cold}[args.bench](args)
 
 
 if __name__ == "__main__":

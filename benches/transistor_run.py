@@ -31,8 +31,8 @@ correction's chain has the wrong sign:
                finished transfer)
     ring       in the open loop at the lock code with a PROP word of 64 LSB, the ring must run
                faster with the arbiter's latch up than down (by at least 1 MHz, else wrong_sign
-               is not judged); and, pooled over every FB period of both locked runs (the ten
-               cycles of each and the longer run's), each period's ring frequency is fitted as
+               is not judged); and, pooled over every FB period of the locked runs (the ten
+               cycles of each sign, and the longer run's), each period's ring frequency is fitted as
                f = a + K.x + c.p, with x the period's mean fine code with its dither (from the
                DITH pin) and p the mean proportional code BBUP.P/16 (LSB); c must be positive.
                The dither's quarter to half LSB a cycle is in x, so it cannot pose as the
@@ -42,9 +42,10 @@ correction's chain has the wrong sign:
                judged comparison counts as wrong (a reversed BBUP-to-DCR path turns every
                correction round).
 
-At tt one run goes on for at least 1 us: power_mw (mean VDDA power of every analog block from the
-first comparison to the end) and locked_pe_ps (the largest |phase error| there, with the lock pin
-held up throughout).
+start_pe_ps is the largest |phase error| over the ten cycles of each sign. At tt a third run starts
+at zero phase error and goes on for at least 1 us: power_mw (mean VDDA power of every analog block
+from the first comparison to the end) and locked_pe_ps (the largest |phase error| over the whole
+run, with the lock pin held up throughout); its FB periods join the ring link's fit.
 
     python3 benches/transistor_run.py --corner tt --dir build/trun --osc osc_loop.json \\
         --dcr dcr_loop.json
@@ -483,10 +484,11 @@ def prop_check(workdir, header, netlist, vdd, jobs, band, vern, fine, dith):
             runs["prop_up"][1], runs["prop_down"][1])
 
 
-def wrong_sign(runs, prop_step=None):
-    """wrong_sign over the runs' comparisons (each run: `rows` from sign_links, and per FB period
-    `freq`, `fine`, `prop_code`); returns the count and the fitted ring coefficient. Fails when
-    the fit does not resolve the coefficient's sign (within two standard errors of zero)."""
+def wrong_sign(runs, prop_step=None, judged=None):
+    """wrong_sign over the comparisons of the runs judged (default: all; each run: `rows` from
+    sign_links), the ring fitted over every run's FB periods (`freq`, `fine`, `prop_code`); returns
+    the count and the fitted ring coefficient. Fails when the fit does not resolve the
+    coefficient's sign (within two standard errors of zero)."""
     f = np.concatenate([r.get("freq_all", r["freq"]) for r in runs])
     x = np.concatenate([r.get("fine_all", r["fine"]) for r in runs])
     p = np.concatenate([r.get("prop_all", r["prop_code"]) for r in runs])
@@ -501,7 +503,7 @@ def wrong_sign(runs, prop_step=None):
                          "cannot be judged")
     reversed_ring = (resolved and c <= 0) or (prop_step is not None and prop_step <= 0)
     n = 0
-    for r in runs:
+    for r in (runs if judged is None else judged):
         for row in r["rows"]:
             if reversed_ring and "ring" not in row["wrong"]:
                 row["wrong"].append("ring")
@@ -613,8 +615,8 @@ def finish(p, sub, log):
 def transistor_run(corner, header, netlist, workdir, vcd, root, state, rtl_dir, vdd,
                    pe_ps=PE_PS, hold_us=None, jobs=2, steps=None, log=print, ring_us=RING_US):
     """The whole transistor run at one corner. state: band, vern, fine, dith, prop, bbup.
-    hold_us: the +pe_ps run's extra length, with the hold figures (power, locked phase error);
-    without it the run goes on ring_us for the ring link alone.
+    hold_us: the length of a third run from zero phase error, with the hold figures (power, locked
+    phase error); without it the +pe_ps run goes on ring_us for the ring link alone.
     Returns the figures (dict) and the runs' records."""
     os.makedirs(workdir, exist_ok=True)
     t0 = time.time()
@@ -697,9 +699,12 @@ def transistor_run(corner, header, netlist, workdir, vcd, root, state, rtl_dir, 
         f"(ring {N_LOOP / pred['fb_period_ns'] * 1e3:.2f} MHz), REF buffer "
         f"{pred['ref_delay_ns'] * 1e3:.1f} ps", flush=True)
 
-    # the locked runs, each sign of error; at tt the first goes on for hold_us
+    # the locked runs, each sign of error, and at tt the hold run from zero error
     span = CYCLES * TREF_NS + 22.0
-    plan = [("plus", pe_ps, span + 1e3 * (hold_us or ring_us or 0.0)), ("minus", -pe_ps, span)]
+    plan = [("plus", pe_ps, span + (0.0 if hold_us else 1e3 * (ring_us or 0.0))),
+            ("minus", -pe_ps, span)]
+    if hold_us:
+        plan.append(("hold", 0.0, span + 1e3 * hold_us))
     procs = []
     for name, pe, tail in plan:
         tref0 = pred["t_fb1_ns"] - pe * 1e-3 - pred["ref_delay_ns"]
@@ -727,7 +732,8 @@ def transistor_run(corner, header, netlist, workdir, vcd, root, state, rtl_dir, 
     fig = dict(count_errors=sum(r["count_errors"] for r in runs.values()))
     fig["prop_step_mhz"] = f_up - f_down
     try:
-        fig["wrong_sign"], c = wrong_sign(list(runs.values()), f_up - f_down)
+        fig["wrong_sign"], c = wrong_sign(list(runs.values()), f_up - f_down,
+                                          judged=[runs["plus"], runs["minus"]])
         if np.isfinite(c):
             fig["ring_prop_mhz_lsb"] = c
         else:
@@ -736,8 +742,9 @@ def transistor_run(corner, header, netlist, workdir, vcd, root, state, rtl_dir, 
     except ValueError as e:
         log(f"note: wrong_sign not judged: {e}", flush=True)
     fig["fb1_off_ps_max"] = max(abs(r["fb1_off_ps"]) for r in runs.values())
+    fig["start_pe_ps"] = max(abs(e) for name in ("plus", "minus") for e in runs[name]["pe_ps"][:CYCLES])
     if hold_us:
-        r = runs["plus"]
+        r = runs["hold"]
         locked_span_us = (r["t_end_ns"] - r["t_first_ns"]) * 1e-3
         if r["lock_low"] or max(abs(e) for e in r["pe_ps"]) > 100.0:
             log("note: the long run did not hold lock (lock pin low or |pe| > 100 ps)", flush=True)
