@@ -32,7 +32,8 @@
 //        times kept as absolute reals, so the 1 ps time step never accumulates.
 //   RUN low or DCR_EN low: CK low, no edges. RUN rising (DCR_EN high): first CK
 //        rise start_ns later (START_NS at seed 1, else seeded in 0.5 to 1.5
-//        START_NS: the ring's phase against REF differs from seed to seed).
+//        START_NS: the ring's phase against REF differs from seed to seed;
+//        +start_ns=D sets it).
 //        RUN rising less than 5*tau after DCR_EN rises is reported (VR not
 //        settled: the wake order is wrong).
 //
@@ -228,6 +229,7 @@ module secal_osc #(
     for (i = 0; i < 16; i++) wu[i] = 1.0 + u_sig * rng_gauss();
     rng_s = seed * 64'd1000003 + 64'd17;
     if (seed != 64'd1) start_ns = START_NS * (0.5 + rng_uniform());
+    void'($value$plusargs("start_ns=%f", start_ns));
     u_in = code_fine();
     uf = u_in;
     p_in = code_prop();

@@ -9,6 +9,14 @@ scenarios (at most --jobs simulations at once) and prints the figures as
   lock_us, lock_us_n10..lock_us_n16   cold start, rst_n rising to locked, judged in the relock
                                       runs' cold segments (lock_judged_us_min after the pin rose)
   windows_max                         search windows used (the logic's status register)
+  search_flag_false                   cold starts (the relock runs without drift, and four ring
+  search_flag_runs, search_starts     phases against REF at every N, 0.2 to 15.2 ns from RUN to
+  search_ran_on, search_err_pct_max,  the first CK edge) whose FLAGS[4] rose though the search was
+  search_lock_us_max                  bracketed and left a code within 2 % of N x 50 MHz in truth;
+                                      starts with FLAGS[4], starts counted; starts whose search
+                                      counted another window after a count within 2 % of 8N; the
+                                      worst true error of the code a bracketed search left (F12);
+                                      the four phases' worst lock
   relock_us, relock_us_n10..          after --stby-us of standby, request falling to locked,
                                       judged to the end of the run (--relock-span-us, and
                                       --judge-us after the last lock rise: relock_judged_us_min)
@@ -597,6 +605,12 @@ def main():
                                                    f"armed_us={a.armed_us}",
                                                    f"relock_span_us={a.relock_span_us}"],
                                  "relock", {"n": n, "drift": dr, "seed": sk}))
+        # the counts' quantisation phase: the ring started at four phases of a REF cycle
+        for n in ns:
+            for k in range(4):
+                runs.append((f"start_n{n}_p{k}", common + noise + ["scenario=cold", f"N={n}",
+                                                                   f"start_ns={0.2 + 5.0 * k:g}"],
+                             "start", {"n": n}))
     if "monitor" in scen:
         for n in sorted({ns[0], ns[-1]}):
             for d in (1, -1):
@@ -716,10 +730,16 @@ def main():
     stops_missed = []
     relock_drift = []
     windows = []
+    starts = []
+    phases = []
     false_flags = 0
     flag_runs = []
     ratio_flags = 0
     for nm, kind, info, r in results:
+        if kind == "start":
+            starts.append(r)
+            phases.append(r)
+            continue
         if int(r.get("false_flags", 0)):
             flag_runs.append(nm)
         # the ratio cases model a bank 30 % off the logic's weights: their flags are theirs
@@ -735,6 +755,8 @@ def main():
             lock_n[info["n"]] = max(lock_n.get(info["n"], 0.0), lk)
         if "search_windows" in r:                 # the logic's own count (status register)
             windows.append(r["search_windows"])
+        if kind == "relock" and info["drift"] == 0.0 and "search_done" in r:
+            starts.append(r)
         if kind == "relock":
             relock_n[info["n"]] = max(relock_n.get(info["n"], 0.0), r.get("relock_us", big_lock))
             if info["drift"] != 0.0:
@@ -756,6 +778,15 @@ def main():
                                            < a.limit_us), default=0.0)
         if windows:
             fig["windows_max"] = max(windows)
+        if starts:
+            br = [r for r in starts if int(r.get("search_done", 0)) and not int(r.get("search_not_bracketed", 0))]
+            fig["search_starts"] = len(starts)
+            fig["search_flag_runs"] = sum(1 for r in starts if int(r.get("search_flag", 0)))
+            fig["search_ran_on"] = sum(1 for r in starts if int(r.get("search_ran_on", 0)))
+            fig["search_flag_false"] = sum(1 for r in br if int(r.get("search_flag", 0))
+                                           and abs(r.get("search_err_pct", 100.0)) < 2.0)
+            fig["search_err_pct_max"] = max((abs(r.get("search_err_pct", 100.0)) for r in br), default=100.0)
+            fig["search_lock_us_max"] = max((r.get("lock_us", big_lock) for r in phases), default=big_lock)
     if "monitor" in scen:
         fig["monitor_flag_cycles"] = max(r.get("monitor_flag_cycles", 40960)
                                          for nm, kind, info, r in results if kind == "monitor")

@@ -14,6 +14,7 @@
 //   the rates of the fastest-drift search that the loop may not follow)
 //   +fstep_pct=P (fstep: locked, the oscillator steps by P % in closed loop)
 //   +osc_table=FILE +osc_jit_ps= +osc_rw_fs= +det_offset_ps= +det_meta_ps=
+//   +start_ns=D (RUN rise to the ring's first CK rise: its phase against REF)
 //   +hold_us=H (how long lock must hold with the phase error in +-100 ps before a
 //   scenario goes on, default 3) +limit_us=L (give up on a lock after L, default 40)
 //   +judge_us=J (a locked figure is judged to the end of its run, which goes on at least
@@ -410,6 +411,31 @@ module secal_model;
     tracking = 1'b0;
   end
 
+  // The cold start's search: the true error of the code it leaves (the table at that code, the
+  // ring's scale at the time), whether it was bracketed, whether it counted another window after
+  // one within 2 % of T, and FLAGS[4] rising before the first lock (the harness clears the flags
+  // at each lock rise)
+  logic srch_done = 1'b0, srch_not_br = 1'b0, srch_flag = 1'b0, srch_near = 1'b0, srch_ran_on = 1'b0;
+  real  srch_err_pct = 0.0;
+  always @(posedge fclk) if (rst_n === 1'b1 && lock_rises == 0) begin
+    if (dut.u_bs.not_br) srch_not_br = 1'b1;
+    if (dut.u_bs.res_valid && dut.u_bs.st == 1 && !srch_done) begin
+      if (srch_near) srch_ran_on = 1'b1;
+      if (50 * (int'(dut.u_bs.res_cnt) - 8 * int'(n)) < 8 * int'(n) &&
+          50 * (8 * int'(n) - int'(dut.u_bs.res_cnt)) < 8 * int'(n)) srch_near = 1'b1;
+    end
+    if (dut.u_bs.done && !srch_done) begin
+      srch_done = 1'b1;
+      srch_err_pct = 100.0 * (osc.fscale * osc.f_dco(int'(dut.u_bs.band), osc.vern_sum(band_v),
+                                                   real'(dut.u_bs.fine)) / (50.0 * real'(n)) - 1.0);
+    end
+  end
+  always @(posedge dut.u_regs.flags[4]) if (rst_n === 1'b1 && lock_rises == 0) srch_flag = 1'b1;
+  always @(negedge rst_n) begin
+    srch_done = 1'b0; srch_not_br = 1'b0; srch_flag = 1'b0; srch_err_pct = 0.0;
+    srch_near = 1'b0; srch_ran_on = 1'b0;
+  end
+
   // ---------------------------------------------------------------------------
   // Flags raised after lock (monitor quiet): irq (enabled for the monitor's
   // flags only) rising while locked; the flags are cleared at each lock rise.
@@ -675,6 +701,11 @@ module secal_model;
     $display("search_windows = %0d", f[14:12]);      // every run, locked or not (F12)
     $display("search_windows_model = %0d", win_n);
     $display("search_gap_cycles_max = %0d", win_gap_max);
+    $display("search_done = %0d", srch_done);
+    $display("search_not_bracketed = %0d", srch_not_br);
+    $display("search_flag = %0d", srch_flag);
+    $display("search_ran_on = %0d", srch_ran_on);
+    $display("search_err_pct = %0.3f", srch_err_pct);
     $display("pe_max_ps = %0.1f", pe_max_after);
     if (tl < 0.0) begin
       finish_run();

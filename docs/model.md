@@ -117,6 +117,7 @@ and search event. Time is read through `now()` (a real copy of `$realtime`), whi
 | `lock_us`, `lock_us_nN` | `relock` runs at N = 10..16, `--seeds` (8) seeds, each drift of `--drift` (0, −2, +2 %): `rst_n` rising to locked, judged to the standby request (`lock_held_us`: the last lock rise from which the phase held to the end of the cold segment, ≥ 20 µs armed); worst. Only these runs count: the other scenarios go on from a lock that held `hold_us` (3 µs), and their runs at seed 1 repeat the same cold start. `lock_judged_us_min` is the shortest time from a counted lock rise to the end of its segment |
 | `relock_us`, `relock_us_nN` | same runs: 5 µs standby, request falling to locked, judged to the end of the run, which goes on at least `--relock-span-us` (30) after the wake, until the relock has held 20 µs armed and at least `--judge-us` (20) after the last lock rise (`relock_judged_us_min`): the last lock rise from which the phase held within ±100 ps to the end (`relock_first_us`, the first lock that held 3 µs, is printed beside it); worst over seeds and drifts; `relock_us_drift` the worst of the drift runs |
 | `windows_max` | search windows used, read from the logic's status (register A, bits 14:12) in every run, locked or not (F12), worst over all runs; the harness also prints `search_codes`, the codes tried before PROP first acts, `search_windows_model` (windows it saw start) and `search_gap_cycles_max` (REF cycles from a window's end to the next one's start) |
+| `search_flag_false`, `search_flag_runs`, `search_ran_on`, `search_err_pct_max`, `search_starts`, `search_lock_us_max` | the cold starts: the `relock` runs without drift (every N, each seed, whose own ring phases span only 0.1 to 0.3 ns) and `cold` runs at every N with the ring started at four phases against REF (`+start_ns` 0.2, 5.2, 10.2 and 15.2 ns from RUN to the first CK rise). The harness reads the code that `band_search` leaves (at `done`) in the table, and records FLAGS[4] rising before the first lock, a search not bracketed, and a window counted after one within 2 % of 8N. `search_flag_false` counts the starts whose FLAGS[4] rose though the search was bracketed and left a code within 2 % (row `search_flag_quiet`), `search_ran_on` those that counted on past a window within 2 %, `search_err_pct_max` is the worst true error of a bracketed search's code (F12) and `search_lock_us_max` the phase starts' worst lock |
 | `alpha_p_pct_min`, `alpha_p_pct_max` | α_p = α·U·K_f, the proportional step at g = 1 in % of f at every lock code (each cold lock's and each relock's band and fine code): the logic's PROP word at g = 1 there (`lock_p1`, `relock_p1`, U normalised) at the legs' measured weights, Σ 2^(k−4)·w_k/2 LSB, times the table's local slope over ±8 codes; over the runs (F17, F25, F32) |
 | `dcr_bbup_tau_ns`, `dcr_prop_weight_min`, `_max`, `dcr_record_missing` | the DCR record the run used (`--dcr`; `--synthetic` without it takes a synthetic one: τ_b 1.4 ns and the lag's own mean step, weights 1). A measured oscillator record without `--dcr` runs the static step and prints `dcr_record_missing = 1` |
 | `monitor_flag_cycles` | `monitor` runs at the lowest and highest N, +1 % and −1 %, the move at eight phases (every 32 REF cycles) after the monitor armed: REF cycles from the move to the frequency flag (`irq` enabled for it alone), worst |
