@@ -1103,3 +1103,29 @@
   and a PSC edge in between had moved the delta-sigma's dither.
 - **Fix:** the open-loop start and the output mask take the code from the snapshot's own
   registers (dco_code's and the delta-sigma's), and a difference from the log is printed.
+
+## Logic: a search stop on a count within 2 %, not kept
+- **What failed:** the search's stop test, (|c − T| + 1)·50 < T, stops only on c = T for N ≤ 12,
+  so a search whose count lands within one of T goes on to another window. On the drawn ring's
+  blocks records, 38 / 24 / 0 of 84 cold starts at tt / ss / ff count on past a window within
+  2 % of T (`search_ran_on`) and lock in up to 11.00 / 11.28 / 7.90 µs (limit 12). Where the
+  fifth window also misses T, FLAGS[4] rises on a healthy start. None did on these records
+  (row `search_flag_quiet`, 84 starts a corner, and 84 on an ff table at 125 °C).
+- **Cause:** two stops on a count within 2 % (|c − T|·50 < T), with the code corrected from the
+  counts by the existing preset, were tried on the same records, and each worsened a listed
+  miss. (1) The stop kept the window's band, which could leave the code far from the aim. At tt,
+  N = 13, window 3 (band 11, fine 39, count 106 for T = 104) stopped at fine 26, and after a +2 %
+  standby drift the relock ran into the rail (two of eight seeds never relocked; relock at tt
+  went from 1.86 µs to none). (2) A stop whose corrected code lay more than B/2 from the aim took
+  one more window on the aimed band, and the preset was set in the same cycle as before, so every
+  search that did not change ran exactly as before. Lock fell from 11.00 to 9.42 µs at tt and
+  from 11.28 to 9.70 µs at ss, ff did not change, relock held at every corner and the ss
+  slow-step bad relocks fell from 11 to 7. But at ss, 3 of 4 band-edge ramps lost lock instead
+  of 2. The new loss, ramp_n10_dn, had the same preset code and ramp and peaked at 107 ps
+  instead of 92 ps once the cold lock came 1.7 µs earlier. A version that spent one extra FCLK
+  cycle before the preset changed no search result at N = 16, yet moved the ss slow-step bad
+  relocks from 11 to 48 and the ff PROP ratio misses from 12 to 14. The listed misses move with
+  the loop's timeline, not only with its codes.
+- **Fix:** none kept. The logic keeps its stop test. The model now prints the search's figures
+  (`search_flag_false`, `search_ran_on`, `search_err_pct_max`) and starts the ring at four phases
+  against REF at every N. The open item stands in signoff/pending (`search_stop`).
