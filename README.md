@@ -46,7 +46,7 @@ under mismatch. Its table is `build/signoff/secal/spec/table.md`. Unmet rows are
 | monitor_latency (model, ±1 %) | ≤ 512 cycles | 288 | 288 | 257 | blocks |
 | monitor_quiet (model, every locked run ≥ 20 µs armed) | 0 flags | 0 | 0 | 0 | blocks |
 | ring_ceiling (the drawn ring alone at its top, VR at VDD) | ≥ 800 MHz | 1340.7 | 1044.6 | 1704.2 | ring (`signoff run signoff/ring.toml`, SIGNOFF PASS: DRC 0, LVS match, ring.area_um2 5737.3, fault `band_plate_via` caught) |
-| static_phase_error (transistors, mismatch, both-sided search) | ≤ 80 ps | 7.81 (30 samples) | 11.56 (30 samples) | 5.94 (30 samples) | detector (CI's sign-off run) |
+| static_phase_error (the detector alone, mismatch, both-sided search, REF and FB driven alike: the refbuf's and divider's own edges are not in it) | ≤ 80 ps | 7.81 (30 samples) | 11.56 (30 samples) | 5.94 (30 samples) | detector (CI's sign-off run) |
 | loop_lock (settling run: cold start at N = 16 to locked, then held 5.2 µs) | ≤ 12 µs | 9.43 | 8.69 | 9.07 | loop (settling run) |
 | loop_count, loop_sign (transistor run: ten REF cycles at +60 and −60 ps) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop (transistor run) |
 | loop_hold (transistor run at tt, 1.22 µs locked) | ≤ 100 ps | 85.2 | | | loop (transistor run) |

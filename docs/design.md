@@ -23,7 +23,7 @@ The conventions that every block, the logic, the model and the benches share. Th
 | CK | ring buffer output, N·50 MHz in lock (500 to 800 MHz) |
 | FCLK | divider output; rises N CK cycles after `SYNC` rises, falls ⌊N/2⌋ CK cycles after each rise |
 | PSC | prescaler output, CK/8 |
-| `DCR_EN` | high: DCR legs may conduct; low: every leg open, VR falls to 0 |
+| `DCR_EN` | high: DCR legs may conduct; low: every leg open, VR left to leakage (it does not reach 0: the header's leakage against the stopped ring's holds it at a few hundred mV), and the ring stays stopped |
 | `RUN` | low: stage 0 clamped differentially, ring stopped; rise launches one edge |
 | `SYNC` | low: divider held; rising on a REF edge starts the first comparison near zero phase |
 | PFD `RSTB`, prescaler `RSTB` | low: cleared and held |

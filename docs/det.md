@@ -138,6 +138,10 @@ took 4 min 6 s of CPU, 4.1 minutes a corner on one core (2 min 9 s wall with two
 7). CI's sign-off run on commit f99c29b (30 samples at every corner, the seeds signoff draws): `spe_ps` 0.31
 to 7.81 ps at tt, 0.31 to 11.56 at ss (sample 10), 0.31 to 5.94 at ff. The arbiter and PFD mismatch is 3σ = 15 ps against the budget's 40.
 
+These figures are the detector alone with REF and FB driven alike (75 ps ramps through 500 Ω each).
+At the top REF comes from the refbuf and FB from the divider's output stage, whose unequal edges
+move the balance point; their own edges are not in `spe_ps`.
+
 ## Crossings
 
 `python3 benches/measure/det.py --corner C --jobs 2`, once, outside CI:
