@@ -40,10 +40,9 @@ L = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), polyres=(66
 LABEL = dict(li=(67, 5), m1=(68, 5), m2=(69, 5), m3=(70, 5), m4=(71, 5))
 PIN = dict(li=(67, 16), m1=(68, 16), m2=(69, 16), m3=(70, 16), m4=(71, 16))
 
-S = 17.8            # stage pitch: p plate 4.32 | 0.4 | strip 6.76 | 0.4 | n plate 4.32 | 1.6 gap (VSS line)
+S = 17.8            # stage pitch: p plate 4.32 | strip 7.56 | n plate 4.32 | 1.6 gap
 X0 = 12.0           # stage 0 origin; RUN clamp and inverter to its left
 PW, PH = 4.32, 9.2  # band-unit plate: 2 x 4 sub-units of 1.6 um at 2.44 um pitch, 0.14 met3 margin
-UNIT_PITCH = 10.8   # plate 9.2 + 1.6 (plate-to-plate >= 1.2, capm to other met3 >= 1.34)
 VP = 1.88           # vernier plate: one sub-unit
 # core rows
 Y_PTOP = 5.2        # PMOS diff top (all PMOS), gate bars above it
@@ -58,6 +57,21 @@ T_B1, T_B2, T_CK = 0, 1, 2      # right of stage 3 (p0, n1, p2 end before it)
 Y_VDD = (0.0, 0.6)  # VDD met1 rail over the n-tap strip
 Y_VR = (0.9, 1.3)   # VR met2 rail over the PMOS sources
 Y_VSS = (15.7 + DY, 16.3 + DY)
+# columns (x in stage coordinates of the p half; the n half mirrors them about S / 2)
+XN = 6.085          # node line over the gates' node-side column
+GAP = 0.7           # NMOS row to PMOS row of a strip row (n-well, implants)
+V_PITCH = 3.6       # vernier rows
+YB0 = YCOL + 7.0    # first band plate, 1.52 over the second vernier plate
+UNIT_PITCH = 10.4   # plate 9.2 + 1.2 (bottom plates >= 1.2 apart)
+X_VPLATE = 3.04     # vernier plate's left edge, its capm 0.3 from the cb stack's via2
+X_SPINE = 3.6       # met4 (VSS) over both plate sizes
+X_VSS, X_VDD = 8.65, 9.4        # the strip's supplies (met3)
+Y_JOG = 13.6        # node's met2 jog from its latch drain, under the VSS rail
+Y_NODE = 15.1       # node's via onto its met1 line, over the VSS rail
+Y_SPINE = 14.0      # met4 down to the VSS rail, 1.2 from the first plate
+# BAND lines (met2): the p node's vernier and the first two units left of the supplies, the rest right
+BAND_SLOT = {"vp0": 6.7, "vp1": 7.12, "t0": 7.54, "t1": 7.96,
+             "vn0": 11.1, "vn1": 10.68, "t2": 10.26, "t3": 9.84}
 
 
 def g(v):
@@ -225,55 +239,101 @@ def track(d, t, xa, xb):
     d.box("m2", min(xa, xb) - 0.16, y - 0.13, max(xa, xb) + 0.16, y + 0.13)
 
 
-def bleeder(d, px, y0, mirror):
-    """200 kohm xhigh-poly bleeder (w 0.35, body 35 um) snaked in six legs under a plate at px.
-    Contacts at the bottom of legs 0 (VSS, the outer side) and 5 (cb, the strip side).
-    Returns (x of the VSS contact, x of the cb contact)."""
-    def X(x):  # position in the plate, mirrored for n plates
-        return px + (PW - x if mirror else x)
-    legs = [0.6 + 0.7 * i for i in range(6)]
-    yc, yb = y0 + 2.3, y0 + 0.5
-    # centreline 36.75 um: Magic takes w (0.35) off for each of the five bends and extracts l = 35
-    yt = (35.0 + 5 * 0.35 - 3.5 + 2 * (yc - y0) + 4 * (yb - y0)) / 6 + y0
-    body = db.Region()
-    poly = db.Region()
+def licon_column(d, xc, y1, y2):
+    """licon column on diffusion y1..y2 at xc and its li strap; returns the strap's (bottom, top)."""
+    w = y2 - y1
+    n = max(1, int((w - 0.24 + 0.17) / 0.34 + 1e-6))
+    span = n * 0.34 - 0.17
+    y0 = g(y1 + (w - span) / 2)
+    for i in range(n):
+        yy = y0 + i * 0.34
+        d.box("licon", xc - 0.085, yy, xc + 0.085, yy + 0.17)
+    ext = max(0.08, (0.36 - span) / 2)
+    return y0 - ext, y0 + span + ext
 
-    def R(x1, y1, x2, y2):
-        a, b = sorted((X(x1), X(x2)))
-        return db.Region(db.Box(int(round(g(a) * 1000)), int(round(g(y1) * 1000)),
-                                int(round(g(b) * 1000)), int(round(g(y2) * 1000))))
-    for i, x in enumerate(legs):
-        lo = yc if i in (0, 5) else yb - 0.175
-        body += R(x - 0.175, lo, x + 0.175, yt + 0.175)
-    for i in range(5):
-        a, b = legs[i], legs[i + 1]
-        yy = yt if i % 2 == 0 else yb
-        body += R(a - 0.175, yy - 0.175, b + 0.175, yy + 0.175)
-    poly += body
-    ends = []
-    for i in (0, 5):
-        x = legs[i]
-        poly += R(x - 0.175, yc - 2.08, x + 0.175, yc)
-        xc = X(x)
-        d.box("licon", xc - 0.095, yc - 2.0, xc + 0.095, yc)
-        d.box("li", xc - 0.175, yc - 2.16, xc + 0.175, yc + 0.08)
-        # met1 only where the strap at y0 + 1.1 .. 1.5 lands (the li carries the contact's length):
-        # less metal on the plate's net, which an off unit leaves on the stage node
-        for k in (2, 3):
-            yy = yc - 0.07 - 0.17 - 0.36 * k
-            d.box("mcon", xc - 0.085, yy, xc + 0.085, yy + 0.17)
-        d.box("m1", xc - 0.125, yc - 0.07 - 0.17 - 0.36 * 3 - 0.06, xc + 0.125, yc - 0.07 - 0.36 * 2 + 0.06)
-        ends.append(xc)
-    body.merge()
-    poly.merge()
-    d.c.shapes(d.idx["polyres"]).insert(body)
-    d.c.shapes(d.idx["poly"]).insert(poly)
-    bb = poly.bbox()
-    x1, y1, x2, y2 = bb.left / 1000, bb.bottom / 1000, bb.right / 1000, bb.top / 1000
-    d.box("urpm", x1 - 0.46, y1 - 0.2, x2 + 0.46, y2 + 0.2)
-    d.box("psdm", x1 - 0.11, y1 - 0.11, x2 + 0.11, y2 + 0.11)
-    d.box("npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
-    return ends[0], ends[1]
+
+def mcon_column(d, xc, ya, yb):
+    """mcons along an li strap ya..yb."""
+    nm = max(1, int((yb - ya - 0.17) / 0.36 + 1e-6) + 1)
+    mspan = nm * 0.36 - 0.19
+    m0 = g((ya + yb) / 2 - mspan / 2)
+    for i in range(nm):
+        yy = m0 + i * 0.36
+        d.box("mcon", xc - 0.085, yy, xc + 0.085, yy + 0.17)
+
+
+def tgate(d, M, yA, w, l):
+    """Transmission gate of one stage node: NMOS (yA..yA+w) under PMOS (yB..yB+w), one finger each
+    in the same two columns, cb toward the plate and the node column at XN under the node's met1
+    line. Returns the cb column's x (stage coordinates)."""
+    yB = yA + w + GAP
+    xc = XN - l - 0.29
+    for y, imp in ((yA, "nsdm"), (yB, "psdm")):
+        d.box("diff", M(xc - 0.145), y, M(XN + 0.145), y + w)
+        d.box(imp, M(xc - 0.27), y - 0.125, M(XN + 0.27), y + w + 0.125)
+        lo, hi = licon_column(d, M(XN), y, y + w)
+        d.box("li", M(XN) - 0.085, lo, M(XN) + 0.085, hi)
+        mcon_column(d, M(XN), lo, hi)
+        licon_column(d, M(xc), y, y + w)
+    # cb: one li strap over both columns, and one mcon in the gap between the rows
+    lo, _ = licon_column(d, M(xc), yA, yA + w)
+    _, hi = licon_column(d, M(xc), yB, yB + w)
+    d.box("li", M(xc) - 0.085, lo, M(xc) + 0.085, hi)
+    yt = yA + w + GAP / 2
+    d.box("mcon", M(xc) - 0.085, yt - 0.085, M(xc) + 0.085, yt + 0.085)
+    # gates: the NMOS's down to the nband bar, the PMOS's up to the BAND bar
+    xg = (M(XN - 0.145 - l), M(XN - 0.145))
+    d.box("poly", xg[0], yA - 0.7, xg[1], yA + w + 0.13)
+    d.box("poly", xg[0], yB - 0.13, xg[1], yB + w + 0.7)
+    return xc
+
+
+def tap(d, kind, x1, x2, y, xs=None):
+    """p- or n-tap 0.41 tall at y, one licon, li, and an mcon with a via stack to met3 at xs."""
+    x1, x2 = sorted((x1, x2))
+    xm = (x1 + x2) / 2
+    d.box("tap", x1, y, x2, y + 0.41)
+    d.box("psdm" if kind == "p" else "nsdm", x1 - 0.125, y - 0.125, x2 + 0.125, y + 0.535)
+    d.box("licon", xm - 0.085, y + 0.12, xm + 0.085, y + 0.29)
+    d.box("li", x1 + 0.04, y + 0.12, x2 - 0.04, y + 0.29)
+    if xs is not None:
+        d.box("mcon", xs - 0.085, y + 0.12, xs + 0.085, y + 0.29)
+        d.stack(xs, y + 0.205, 3)
+
+
+def inverter(d, xd, xs, yA, yB, w, x_ptap, x_ntap, net):
+    """BAND to nband inverter, 0.42/0.15 each: NMOS at the bottom of the NMOS row, PMOS at the top
+    of the PMOS row, one gate up into the BAND bar, the drains' li strap down to a contact on the
+    nband bar, the sources in li to the taps (their li edges at x_ptap and x_ntap)."""
+    lo, hi = min(xd, xs) - 0.145, max(xd, xs) + 0.145
+    yP = yB + w - 0.42
+    d.box("diff", lo, yA, hi, yA + 0.42)
+    d.box("nsdm", lo - 0.125, yA - 0.125, hi + 0.125, yA + 0.545)
+    d.box("diff", lo, yP, hi, yP + 0.42)
+    d.box("psdm", lo - 0.125, yP - 0.125, hi + 0.125, yP + 0.545)
+    gx = lo + 0.29
+    d.box("poly", gx, yA - 0.13, gx + 0.15, yB + w + 0.7)
+    for y in (yA, yP):
+        for x in (xd, xs):
+            a, b = licon_column(d, x, y, y + 0.42)
+            d.box("li", x - 0.085, a, x + 0.085, b)
+    yc = yA - 0.535
+    d.box("licon", xd - 0.085, yc - 0.085, xd + 0.085, yc + 0.085)
+    d.box("npc", xd - 0.185, yc - 0.185, xd + 0.185, yc + 0.185)
+    d.box("li", xd - 0.175, yc - 0.085, xd + 0.175, yc + 0.085)
+    d.box("li", xd - 0.085, yc, xd + 0.085, yP + 0.39)
+    d.label("li", net, xd, (yA + yP) / 2 + 0.21)
+    d.box("li", xs, yA + 0.12, x_ptap, yA + 0.295)
+    d.box("li", xs, yP + 0.125, x_ntap, yP + 0.3)
+
+
+def band_contact(d, x, y, name, y_top):
+    """A BAND pin's met2 line from its contact on a BAND bar up to the top edge."""
+    d.poly_contact(x, y)
+    d.via12(x, y)
+    d.box("m2", x - 0.1, y - 0.13, x + 0.1, y_top)
+    d.box("m2", x - 0.14, y_top - 0.6, x + 0.14, y_top)
+    d.label("m2", name, x, y_top - 0.3)
 
 
 def build():
@@ -372,7 +432,7 @@ def build():
             # onto the tracks
             tap_to(node_t[me], xl)
             t_ends[me] += [xd, xl]
-            d.stack(xd, track_y(node_t[me]), 4)       # the node up to its met4 spine
+            tap_to(node_t[me], xd)
             tap_to(node_t[inp], X(k, 1.95))
             t_ends[inp].append(X(k, 1.95))
             tap_to(node_t[other], X(k, 5.2))
@@ -486,136 +546,101 @@ def build():
         track(d, t, min(t_ends[n]), max(t_ends[n]))
 
     # ------------------------------------------------------------------ columns
-    ytop_col = YCOL + 4 * UNIT_PITCH + 2 * (VP + 1.6)
-    Y_TOP = ytop_col + 1.2
-    n_units = [len([i for i in range(k, 14, 4)]) for k in range(4)]   # 4, 4, 3, 3
-    y_vern = [YCOL + n * UNIT_PITCH for n in n_units]   # each column's vernier rows, right above its units
-    for k in range(5):                        # VSS lines between the stages' columns, up to the top bleeder
-        x = X0 + k * S
-        nu = max(n_units[j] for j in (k - 1, k) if 0 <= j < 4)
-        d.box("m1", x - 0.2, Y_VSS[0], x + 0.2, YCOL + (nu - 1) * UNIT_PITCH + 1.6)
-    pins = []
+    # stage k's strip, drawn for the p half in stage coordinates (x from X0 + k*S) and mirrored for
+    # the n half; rows from the bottom: two vernier rows, then the band units
+    n_units = [len(range(k, 14, 4)) for k in range(4)]       # 4, 4, 3, 3
+    y_band = lambda u: YB0 + u * UNIT_PITCH
+    y_vern = lambda v: YCOL + v * V_PITCH
+    Y_TOP = y_band(max(n_units) - 1) + PH + 1.2
     for k in range(4):
-        xcen = X0 + k * S + S / 2             # strip centre (9.1)
-        # BAND lines in the strip's middle at a 0.42 um pitch, clear of the switches beside the
-        # plates and of the VDD via stacks on the strip's centre; the BAND_V lines outside, next
-        # to the vernier switches' gate pads
-        lines_l = [xs(k, x) for x in (7.94, 8.36, 7.1, 7.52)]
-        lines_r = [xm(k, x) for x in (7.94, 8.36, 7.1, 7.52)]
-        names_l = [f"BAND_T{k}", f"BAND_T{k + 4}", f"BAND_V{2 * k}", f"BAND_V{2 * k + 8}"]
-        names_r = [f"BAND_T{k + 8}", f"BAND_T{k + 12}" if k + 12 <= 13 else None,
-                   f"BAND_V{2 * k + 1}", f"BAND_V{2 * k + 9}"]
-        line_y0 = {}
-        # strip nwell and VDD met3 line (down into the core to the VDD rail)
-        ytop_k = y_vern[k] + 2 * (VP + 1.6)
-        d.box("nwell", xs(k, 5.42), YCOL - 0.3, xm(k, 5.42), ytop_k - 0.2)
-        d.box("m3", xcen - 0.2, (Y_VDD[0] + Y_VDD[1]) / 2 - 0.25, xcen + 0.2, ytop_k - 0.5)
-        d.stack(xcen, (Y_VDD[0] + Y_VDD[1]) / 2, 3)
-        # met4 spines of p_k and n_k
-        for half, X in (("p", xs), ("n", xm)):
-            xsp = X(k, 2.96)
-            # up to the last vernier sub-unit's pad (which it crosses), no further
-            d.box("m4", xsp - 0.2, track_y(node_t[f"{half}{k}"]) - 0.25, xsp + 0.2,
-                  y_vern[k] + (VP + 1.6) + 0.14 + 1.4)
-        for u in range(4):
-            i = k + 4 * u
-            if i > 13:
-                continue
-            y0 = YCOL + u * UNIT_PITCH
-            cb = {}
-            for half, X in (("p", xs), ("n", xm)):
-                mirror = half == "n"
-                px = X(k, 0.8) if not mirror else X(k, 0.8) - PW
-                d.box("m3", px, y0, px + PW, y0 + PH)
-                for a in range(2):
-                    for b in range(4):
-                        place_mim(px + 0.14 + 2.44 * a, y0 + 0.14 + 2.44 * b)
-                # met4: rows of pads joined across to the spine
-                for b in range(4):
-                    yy = y0 + 0.14 + 0.8 + 2.44 * b
-                    d.box("m4", px + 0.34, yy - 0.2, px + PW - 0.34, yy + 0.2)
-                vss_x, cb_x = bleeder(d, px, y0, mirror)
-                # bleeder's VSS end to the VSS line between the stages
-                xv = X0 + k * S if not mirror else X0 + (k + 1) * S
-                d.box("m1", min(vss_x, xv), y0 + 1.1, max(vss_x, xv), y0 + 1.5)
-                # the plate's switch right beside it (w 4, one finger, drain toward the plate): the
-                # plate's net is the tab, one via stack on the drain and 0.85 um of met1 to the
-                # bleeder, with no strap across the strip. Drain met1 only where the stack lands
-                # (the li carries 4 um; the switch is off at the top); gate pad away from the plate.
-                # (diffusion 0.6 um from the plate: its implant 0.39 from the bleeder's)
-                xdn = X(k, 5.865)
-                stub = (y0 + 1.0, y0 + 1.6)
-                if not mirror:
-                    sw, _ = d.mos("p", X(k, 5.72), y0 + 1.0, 4.0, 0.15, 1, "top", pads=X(k, 6.82),
-                                  stubs={0: stub})
-                else:
-                    sw, _ = d.mos("p", X(k, 6.45), y0 + 1.0, 4.0, 0.15, 1, "top", pads=X(k, 6.82),
-                                  stubs={1: stub})
-                d.box("m3", min(xdn, X(k, 4.9)) - 0.25, y0 + 0.95, max(xdn, X(k, 4.9)) + 0.25, y0 + 1.65)
-                d.stack(xdn, y0 + 1.3, 3)
-                d.box("m1", min(xdn, cb_x), y0 + 1.1, max(xdn, cb_x), y0 + 1.5)
-                # source to the VDD bar: via1 on the source, a met2 jog, via2 where the bar's met3
-                # keeps 1.34 um from the plate's capm (capm.11)
-                d.via12(X(k, 6.305), y0 + 3.0)
-                d.box("m2", min(X(k, 6.305), X(k, 6.62)) - 0.16, y0 + 2.87,
-                      max(X(k, 6.305), X(k, 6.62)) + 0.16, y0 + 3.13)
-                d.via23(X(k, 6.62), y0 + 3.0)
-            # VDD: one met3 bar across the strip from the two sources to the strip's VDD line
-            d.box("m3", xs(k, 6.62) - 0.25, y0 + 2.75, xm(k, 6.62) + 0.25, y0 + 3.25)
-            # n-tap of the strip's n-well at its centre, up to the VDD line
-            tap_strip(d, "n", xcen - 0.5, xcen + 0.5, y0 + 0.2)
-            d.box("m1", xcen - 0.13, y0 + 0.25, xcen + 0.13, y0 + 1.2)
-            d.stack(xcen, y0 + 1.0, 3)
-            # both gates to their BAND_T line, one met1 across the strip
-            left = u < 2
-            name = names_l[u] if left else names_r[u - 2]
-            lx = lines_l[u] if left else lines_r[u - 2]
-            yg = y0 + 5.0 + 0.275
-            d.box("m1", xs(k, 6.82) - 0.145, yg - 0.145, xm(k, 6.82) + 0.145, yg + 0.145)
-            d.via12(lx, yg)
-            line_y0[name] = (lx, yg)
-        # vernier rows
+        base = X0 + k * S
+        Mp = lambda x, b=base: b + x
+        Mn = lambda x, b=base: b + S - x
+        rows = []                             # (yA, w, l, kind, names)
         for v in range(2):
-            yv = y_vern[k] + v * (VP + 1.6)
-            for half, X in (("p", xs), ("n", xm)):
-                mirror = half == "n"
-                # the sub-unit straight under the node's spine (whose met4 is its top plate's pad),
-                # so that the spine runs over no bare field
-                px = X(k, 2.96 - VP / 2) if not mirror else X(k, 2.96 - VP / 2) - VP
-                d.box("m3", px, yv, px + VP, yv + VP)
-                place_mim(px + 0.14, yv + 0.14)
-                # its switch beside it as a band unit's (w 0.5, one finger, drain toward the plate):
-                # tab, one via stack on the drain; gate pad away from the plate, to its BAND_V line
-                xdn = X(k, 5.865)
-                if not mirror:
-                    d.mos("p", X(k, 5.72), yv + 0.7, 0.5, 0.15, 1, "top", pads=X(k, 6.82))
+            rows.append((y_vern(v) + 0.5, 0.42, 0.6, "v", v))
+        for u in range(n_units[k]):
+            rows.append((y_band(u) + 0.5, 2.0, 0.15, "b", u))
+        y_last = rows[-1][0] + 2 * rows[-1][1] + GAP
+
+        # supplies of the strip: met3 lines from the core's rails
+        d.box("m3", Mp(X_VSS) - 0.2, Y_VSS[0] + 0.05, Mp(X_VSS) + 0.2, y_last)
+        d.stack(Mp(X_VSS), (Y_VSS[0] + Y_VSS[1]) / 2, 3)
+        d.box("m3", Mp(X_VDD) - 0.2, (Y_VDD[0] + Y_VDD[1]) / 2 - 0.25, Mp(X_VDD) + 0.2, y_last)
+        d.stack(Mp(X_VDD), (Y_VDD[0] + Y_VDD[1]) / 2, 3)
+
+        for half, M in (("p", Mp), ("n", Mn)):
+            node = f"{half}{k}"
+            # the node from its latch drain up to the strip: met1 over the NMOS row, a met2 jog
+            # over the VSS rail, then one met1 line over the node-side columns of its gates
+            xl = M(4.2)
+            d.box("m1", xl - 0.13, Y_NBOT + 0.3, xl + 0.13, Y_JOG + 0.16)
+            d.via12(xl, Y_JOG)
+            d.box("m2", min(xl, M(XN)) - 0.16, Y_JOG - 0.13, max(xl, M(XN)) + 0.16, Y_JOG + 0.13)
+            d.box("m2", M(XN) - 0.13, Y_JOG - 0.13, M(XN) + 0.13, Y_NODE + 0.13)
+            d.via12(M(XN), Y_NODE)
+            d.box("m1", M(XN) - 0.115, Y_NODE - 0.16, M(XN) + 0.115, y_last - 0.1)
+            d.label("m1", node, M(XN), Y_NODE + 0.5)
+            # met4 over the plates (the MIMs' VSS side) down to the VSS rail, clear of the plates
+            xsp = M(X_SPINE)
+            d.stack(xsp, Y_SPINE, 4)
+            d.box("m1", xsp - 0.13, Y_SPINE, xsp + 0.13, Y_VSS[1])
+            d.box("m4", xsp - 0.2, Y_SPINE - 0.25, xsp + 0.2, y_band(n_units[k] - 1) + PH - 0.6)
+
+        for yA, w, l, kind, r in rows:
+            yB = yA + w + GAP
+            for half, M in (("p", Mp), ("n", Mn)):
+                xc = tgate(d, M, yA, w, l)
+                # the plate, its tab to the gate's cb column
+                if kind == "b":
+                    i = k + 4 * r
+                    net = f"cb{i}{half}{k}"
+                    p1, p2, py = M(0.8), M(0.8 + PW), yA - 0.5
+                    pa, pb = min(p1, p2), max(p1, p2)
+                    d.box("m3", pa, py, pb, py + PH)
+                    for a in range(2):
+                        for b in range(4):
+                            place_mim(pa + 0.14 + 2.44 * a, py + 0.14 + 2.44 * b)
+                    for b in range(4):
+                        yy = py + 0.14 + 0.8 + 2.44 * b
+                        d.box("m4", pa + 0.34, yy - 0.2, pb - 0.34, yy + 0.2)
+                    edge = M(0.8 + PW)
                 else:
-                    d.mos("p", X(k, 6.45), yv + 0.7, 0.5, 0.15, 1, "top", pads=X(k, 6.82))
-                d.box("m3", min(xdn, X(k, 3.5)) - 0.25, yv + 0.6, max(xdn, X(k, 3.5)) + 0.25, yv + 1.3)
-                d.stack(xdn, yv + 0.95, 3)
-                # source: met1 up past the gate bar, via1 and a met2 jog clear of the drain's
-                # stack, via2 under the row's VDD bar (0.3 um of met3 spacing above the tab)
-                xsrc, xv2 = X(k, 6.305), X(k, 6.55)
-                d.box("m1", xsrc - 0.13, yv + 0.9, xsrc + 0.13, yv + 1.96)
-                d.via12(xsrc, yv + 1.8)
-                d.box("m2", min(xsrc, xv2) - 0.16, yv + 1.65, max(xsrc, xv2) + 0.2, yv + 2.05)
-                d.via23(xv2, yv + 1.85)
-                names, lines = (names_l, lines_l) if not mirror else (names_r, lines_r)
-                name, lx = names[2 + v], lines[2 + v]
-                yg = yv + 1.2 + 0.275
-                d.box("m1", min(lx, X(k, 6.82)) - 0.145, yg - 0.145, max(lx, X(k, 6.82)) + 0.145, yg + 0.145)
-                d.via12(lx, yg)
-                line_y0[name] = (lx, yg)
-            d.box("m3", xs(k, 6.55) - 0.25, yv + 1.6, xm(k, 6.55) + 0.25, yv + 2.1)   # VDD bar
-            # n-tap of the strip's n-well on the centre, up to the VDD line
-            tap_strip(d, "n", xcen - 0.5, xcen + 0.5, yv - 0.35)
-            d.box("m1", xcen - 0.13, yv - 0.3, xcen + 0.13, yv + 0.6)
-            d.stack(xcen, yv + 0.4, 3)
-        for name, (lx, yy) in line_y0.items():
-            d.box("m2", lx - 0.1, yy - 0.13, lx + 0.1, Y_TOP)
-            d.box("m2", lx - 0.14, Y_TOP - 0.6, lx + 0.14, Y_TOP)
-            d.label("m2", name, lx, Y_TOP - 0.3)
-            pins.append(name)
+                    j = 2 * k + (half == "n") + 8 * r
+                    net = f"cbv{j}"
+                    p1, p2, py = M(X_VPLATE), M(X_VPLATE + VP), yA - 0.5
+                    pa, pb = min(p1, p2), max(p1, p2)
+                    d.box("m3", pa, py, pb, py + VP)
+                    place_mim(pa + 0.14, py + 0.14)
+                    edge = M(X_VPLATE + VP)
+                yt = yA + w + GAP / 2
+                d.stack(M(xc), yt, 3)           # cb column up to the plate's tab
+                d.box("m3", edge, yt - 0.25, M(xc) + (0.25 if M(xc) > edge else -0.25), yt + 0.25)
+                d.label("m3", net, (pa + pb) / 2, py + 0.3)
+            # n-well of the row, over every PMOS and the n-tap
+            xw = XN - l - 0.29 - 0.145 - 0.2
+            d.box("nwell", Mp(xw), yB - 0.21, Mn(xw), yB + w + 0.21)
+            tap(d, "p", Mp(8.45), Mp(8.95), yA, Mp(X_VSS))
+            tap(d, "n", Mp(9.15), Mp(9.65), yB + w - 0.41, Mp(X_VDD))
+            # inverters and gate bars
+            xg0 = XN - 0.145 - l             # the gates' outer edge
+            if kind == "b":
+                i = k + 4 * r
+                inverter(d, Mp(7.595), Mp(8.035), yA, yB, w, Mp(8.49), Mp(9.19), f"nband_t{i}")
+                d.box("poly", Mp(xg0), yA - 0.7, Mn(xg0), yA - 0.37)
+                d.box("poly", Mp(xg0), yB + w + 0.37, Mn(xg0), yB + w + 0.7)
+                slot = BAND_SLOT[f"t{r}"]
+                band_contact(d, base + slot, yB + w + 0.535, f"BAND_T{i}", Y_TOP)
+            else:
+                jp, jn = 2 * k + 8 * r, 2 * k + 1 + 8 * r
+                inverter(d, Mp(7.595), Mp(8.035), yA, yB, w, Mp(8.49), Mp(9.19), f"nband_v{jp}")
+                inverter(d, Mp(10.585), Mp(10.145), yA, yB, w, Mp(8.91), Mp(9.61), f"nband_v{jn}")
+                d.box("poly", Mp(xg0), yA - 0.7, Mp(7.77), yA - 0.37)
+                d.box("poly", Mp(xg0), yB + w + 0.37, Mp(7.89), yB + w + 0.7)
+                d.box("poly", Mn(xg0), yA - 0.7, Mp(10.41), yA - 0.37)
+                d.box("poly", Mn(xg0), yB + w + 0.37, Mp(10.29), yB + w + 0.7)
+                band_contact(d, base + BAND_SLOT[f"vp{r}"], yB + w + 0.535, f"BAND_V{jp}", Y_TOP)
+                band_contact(d, base + BAND_SLOT[f"vn{r}"], yB + w + 0.535, f"BAND_V{jn}", Y_TOP)
 
     d.label("m1", "VDD", X0 + 2.5, (Y_VDD[0] + Y_VDD[1]) / 2)
     d.label("m1", "VSS", XL + 0.5, (Y_VSS[0] + Y_VSS[1]) / 2)
