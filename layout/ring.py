@@ -63,15 +63,16 @@ GAP = 0.7           # NMOS row to PMOS row of a strip row (n-well, implants)
 V_PITCH = 3.6       # vernier rows
 YB0 = YCOL + 7.0    # first band plate, 1.52 over the second vernier plate
 UNIT_PITCH = 10.4   # plate 9.2 + 1.2 (bottom plates >= 1.2 apart)
-X_VPLATE = 3.04     # vernier plate's left edge, its capm 0.3 from the cb stack's via2
+X_VPLATE = 2.84     # vernier plate's left edge, its capm 0.17 from the cb stack's via2
+CB_OUT = 0.35       # cb contact of a gate out from its cb column
 X_SPINE = 3.6       # met4 (VSS) over both plate sizes
 X_VSS, X_VDD = 8.65, 9.4        # the strip's supplies (met3)
 Y_JOG = 13.6        # node's met2 jog from its latch drain, under the VSS rail
 Y_NODE = 15.1       # node's via onto its met1 line, over the VSS rail
 Y_SPINE = 14.0      # met4 down to the VSS rail, 1.2 from the first plate
-# BAND lines (met2): the p node's vernier and the first two units left of the supplies, the rest right
-BAND_SLOT = {"vp0": 6.7, "vp1": 7.12, "t0": 7.54, "t1": 7.96,
-             "vn0": 11.1, "vn1": 10.68, "t2": 10.26, "t3": 9.84}
+# BAND lines (met2), from the node lines inward; the lines that start highest run outermost
+SLOTS_L = (6.7, 7.12, 7.54, 7.96)
+SLOTS_R = (11.1, 10.68, 10.26, 9.84)
 
 
 def g(v):
@@ -265,7 +266,7 @@ def mcon_column(d, xc, ya, yb):
 def tgate(d, M, yA, w, l):
     """Transmission gate of one stage node: NMOS (yA..yA+w) under PMOS (yB..yB+w), one finger each
     in the same two columns, cb toward the plate and the node column at XN under the node's met1
-    line. Returns the cb column's x (stage coordinates)."""
+    line. Returns the x of its cb contact (stage coordinates)."""
     yB = yA + w + GAP
     xc = XN - l - 0.29
     for y, imp in ((yA, "nsdm"), (yB, "psdm")):
@@ -274,18 +275,22 @@ def tgate(d, M, yA, w, l):
         lo, hi = licon_column(d, M(XN), y, y + w)
         d.box("li", M(XN) - 0.085, lo, M(XN) + 0.085, hi)
         mcon_column(d, M(XN), lo, hi)
+        d.box("m1", M(XN) - 0.115, lo, M(XN) + 0.115, hi)
         licon_column(d, M(xc), y, y + w)
     # cb: one li strap over both columns, and one mcon in the gap between the rows
     lo, _ = licon_column(d, M(xc), yA, yA + w)
     _, hi = licon_column(d, M(xc), yB, yB + w)
     d.box("li", M(xc) - 0.085, lo, M(xc) + 0.085, hi)
+    # its mcon (and the stack to the plate) 0.35 further out, away from the node line
     yt = yA + w + GAP / 2
-    d.box("mcon", M(xc) - 0.085, yt - 0.085, M(xc) + 0.085, yt + 0.085)
+    xs = xc - CB_OUT
+    d.box("li", min(M(xs), M(xc)) - 0.085, yt - 0.085, max(M(xs), M(xc)) + 0.085, yt + 0.085)
+    d.box("mcon", M(xs) - 0.085, yt - 0.085, M(xs) + 0.085, yt + 0.085)
     # gates: the NMOS's down to the nband bar, the PMOS's up to the BAND bar
     xg = (M(XN - 0.145 - l), M(XN - 0.145))
     d.box("poly", xg[0], yA - 0.7, xg[1], yA + w + 0.13)
     d.box("poly", xg[0], yB - 0.13, xg[1], yB + w + 0.7)
-    return xc
+    return xs
 
 
 def tap(d, kind, x1, x2, y, xs=None):
@@ -562,6 +567,11 @@ def build():
         for u in range(n_units[k]):
             rows.append((y_band(u) + 0.5, 2.0, 0.15, "b", u))
         y_last = rows[-1][0] + 2 * rows[-1][1] + GAP
+        # BAND lines: the units' from the top one down, outermost first and alternating sides, so
+        # that the lines beside the node lines run beside them for the fewest rows
+        slot = {"vp1": SLOTS_L[2], "vp0": SLOTS_L[3], "vn1": SLOTS_R[2], "vn0": SLOTS_R[3]}
+        for m, u in enumerate(reversed(range(n_units[k]))):
+            slot[f"t{u}"] = (SLOTS_L, SLOTS_R)[m % 2][m // 2]
 
         # supplies of the strip: met3 lines from the core's rails
         d.box("m3", Mp(X_VSS) - 0.2, Y_VSS[0] + 0.05, Mp(X_VSS) + 0.2, y_last)
@@ -579,7 +589,7 @@ def build():
             d.box("m2", min(xl, M(XN)) - 0.16, Y_JOG - 0.13, max(xl, M(XN)) + 0.16, Y_JOG + 0.13)
             d.box("m2", M(XN) - 0.13, Y_JOG - 0.13, M(XN) + 0.13, Y_NODE + 0.13)
             d.via12(M(XN), Y_NODE)
-            d.box("m1", M(XN) - 0.115, Y_NODE - 0.16, M(XN) + 0.115, y_last - 0.1)
+            d.box("m1", M(XN) - 0.085, Y_NODE - 0.16, M(XN) + 0.085, y_last - 0.1)
             d.label("m1", node, M(XN), Y_NODE + 0.5)
             # met4 over the plates (the MIMs' VSS side) down to the VSS rail, clear of the plates
             xsp = M(X_SPINE)
@@ -590,7 +600,7 @@ def build():
         for yA, w, l, kind, r in rows:
             yB = yA + w + GAP
             for half, M in (("p", Mp), ("n", Mn)):
-                xc = tgate(d, M, yA, w, l)
+                xcb = tgate(d, M, yA, w, l)
                 # the plate, its tab to the gate's cb column
                 if kind == "b":
                     i = k + 4 * r
@@ -614,8 +624,8 @@ def build():
                     place_mim(pa + 0.14, py + 0.14)
                     edge = M(X_VPLATE + VP)
                 yt = yA + w + GAP / 2
-                d.stack(M(xc), yt, 3)           # cb column up to the plate's tab
-                d.box("m3", edge, yt - 0.25, M(xc) + (0.25 if M(xc) > edge else -0.25), yt + 0.25)
+                d.stack(M(xcb), yt, 3)          # cb contact up to the plate's tab
+                d.box("m3", edge, yt - 0.25, M(xcb) + (0.25 if M(xcb) > edge else -0.25), yt + 0.25)
                 d.label("m3", net, (pa + pb) / 2, py + 0.3)
             # n-well of the row, over every PMOS and the n-tap
             xw = XN - l - 0.29 - 0.145 - 0.2
@@ -629,18 +639,17 @@ def build():
                 inverter(d, Mp(7.595), Mp(8.035), yA, yB, w, Mp(8.49), Mp(9.19), f"nband_t{i}")
                 d.box("poly", Mp(xg0), yA - 0.7, Mn(xg0), yA - 0.37)
                 d.box("poly", Mp(xg0), yB + w + 0.37, Mn(xg0), yB + w + 0.7)
-                slot = BAND_SLOT[f"t{r}"]
-                band_contact(d, base + slot, yB + w + 0.535, f"BAND_T{i}", Y_TOP)
+                band_contact(d, base + slot[f"t{r}"], yB + w + 0.535, f"BAND_T{i}", Y_TOP)
             else:
                 jp, jn = 2 * k + 8 * r, 2 * k + 1 + 8 * r
                 inverter(d, Mp(7.595), Mp(8.035), yA, yB, w, Mp(8.49), Mp(9.19), f"nband_v{jp}")
                 inverter(d, Mp(10.585), Mp(10.145), yA, yB, w, Mp(8.91), Mp(9.61), f"nband_v{jn}")
                 d.box("poly", Mp(xg0), yA - 0.7, Mp(7.77), yA - 0.37)
-                d.box("poly", Mp(xg0), yB + w + 0.37, Mp(7.89), yB + w + 0.7)
+                d.box("poly", Mp(xg0), yB + w + 0.37, Mp(max(7.89, slot[f"vp{r}"] + 0.26)), yB + w + 0.7)
                 d.box("poly", Mn(xg0), yA - 0.7, Mp(10.41), yA - 0.37)
-                d.box("poly", Mn(xg0), yB + w + 0.37, Mp(10.29), yB + w + 0.7)
-                band_contact(d, base + BAND_SLOT[f"vp{r}"], yB + w + 0.535, f"BAND_V{jp}", Y_TOP)
-                band_contact(d, base + BAND_SLOT[f"vn{r}"], yB + w + 0.535, f"BAND_V{jn}", Y_TOP)
+                d.box("poly", Mn(xg0), yB + w + 0.37, Mp(min(10.29, slot[f"vn{r}"] - 0.26)), yB + w + 0.7)
+                band_contact(d, base + slot[f"vp{r}"], yB + w + 0.535, f"BAND_V{jp}", Y_TOP)
+                band_contact(d, base + slot[f"vn{r}"], yB + w + 0.535, f"BAND_V{jn}", Y_TOP)
 
     d.label("m1", "VDD", X0 + 2.5, (Y_VDD[0] + Y_VDD[1]) / 2)
     d.label("m1", "VSS", XL + 0.5, (Y_VSS[0] + Y_VSS[1]) / 2)
