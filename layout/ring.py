@@ -9,17 +9,18 @@ Floorplan (x to the right, y up; um):
       vertical met1 line, every gate pair one vertical met1 line. RUN inverter and XMRP (own
       n-wells) left of stage 0, XMRN in stage 0's middle; B1 and D1 in stage 3's middle, B2 and
       B3 right of it, so that no ring node leaves the span of the stages it joins.
-  columns, y >= 15.5: above each stage, p_k's capacitors (left), the switch strip (middle) and n_k's
-      capacitors (right). A band unit is 2 x 4 MIM sub-units (the cell mim_unit) on one met3
-      bottom plate, its 200 kohm bleeder snaked in poly under its own plate, its switch (one
-      finger, w 4, drain toward the plate) right beside it; the BAND lines in the strip's middle,
-      VDD from the strip's centre line by a met3 bar.
-      The vernier's sub-units are single mim_unit cells on their own plates right above the
-      column's own units (4 in columns 0 and 1, 3 in columns 2 and 3), under the node's spine,
-      each with its switch (w 0.5) beside it as a band unit's.
-      The node reaches its capacitors by one met4 spine straight up from its drain line.
-      An off unit leaves its plate's net on the node: switch drains, bleeder contacts and the RUN
-      clamps' drains carry met1 only where their via or strap lands (li carries the rest).
+  columns, y >= 15.5: above each stage, p_k's plates (left), the gate strip (middle) and n_k's
+      plates (right). A band unit is 2 x 4 MIM sub-units (the cell mim_unit) on one met3 bottom
+      plate (cb); a vernier sub-unit is one mim_unit on a plate of its own. Every top plate is VSS:
+      met4 over the plates, down to the VSS rail under each column.
+      The strip holds one row per plate row: two vernier rows at the bottom, then the band units.
+      A row has its NMOS below its PMOS, each node's transmission gate in one pair of columns (cb
+      toward the plate, node inward), the inverter and both taps in the middle, and poly bars
+      (nband under the NMOS, BAND over the PMOS) across to the gates. VSS and VDD run up the
+      middle in met3, the BAND lines in met2 beside them.
+      Each node leaves its latch drain by a met2 jog under the VSS rail and runs up its strip as
+      one met1 line over its gates' node-side columns; p_k and n_k are 5.6 um apart.
+      The RUN clamps' drains carry met1 only where they leave for the track (li carries the rest).
   BAND_T*/BAND_V* pins: met2 lines from the strips to the top edge. VDD, VSS, VR, RUN, CK: on the
       core's rails and tracks.
 
@@ -403,7 +404,7 @@ def build():
             else:
                 inp = f"{half}{k - 1}"
             sgn = 1 if half == "p" else -1
-            # main PMOS: S D S, 2 x 3.6, drain at 2.96 (under the column's met4 spine)
+            # main PMOS: S D S, 2 x 3.6, drain at 2.96
             xd = X(k, 2.96)
             x0 = xd - 0.585
             ps, _ = d.mos("p", x0, Y_PTOP - 3.6, 3.6, 0.15, 2, PBAR, pads=X(k, 1.95))
@@ -667,9 +668,10 @@ def png(gds, path):
     if os.path.exists(lyp):
         view.load_layer_props(lyp)
     it = view.begin_layers()
-    while not it.at_end():                      # the boundary's hatch would hide the drawing
+    hidden = (L["boundary"], LABEL["li"], LABEL["m3"])   # the boundary's hatch, the inner nets' names
+    while not it.at_end():
         lp = it.current()
-        if (lp.source_layer, lp.source_datatype) == L["boundary"]:
+        if (lp.source_layer, lp.source_datatype) in hidden:
             lp.visible = False
         it.next()
     view.max_hier()

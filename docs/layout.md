@@ -8,162 +8,172 @@
 
 ![layout](img/ring_layout.png)
 
-`make layout-png` (`python3 layout/ring.py --png docs/img/ring_layout.png`): 85.1 x 67.5 um.
+`make layout-png` (`python3 layout/ring.py --gds build/layout/ring.gds --png
+docs/img/ring_layout.png`): 85.1 x 64.7 um. The names of the inner nets (li and met3 labels) are
+hidden in the picture.
 
 ## Floorplan
 
 | region | y (um) | holds |
 |---|---|---|
 | VDD rail | 0 to 0.6 | n-tap strip of the main n-well, met1 rail (pin VDD) |
-| PMOS row | 1.2 to 5.2 | every PMOS, diffusion tops aligned at 5.2, gate bars and contacts toward the channel; VR rail (met2, pin VR) over the sources |
+| PMOS row | 1.2 to 5.2 | every core PMOS, diffusion tops aligned at 5.2, gate bars and contacts toward the channel; VR rail (met2, pin VR) over the sources |
 | channel | 5.75 to 9.4 | eight met2 tracks 0.22 um apart (pitch 0.48): the eight stage nodes; RUN and runb on the left, b1, b2 and CK on the right reuse tracks 0 to 2, where no node runs |
-| NMOS row | 9.9 to 13.9 | every NMOS, diffusion bottoms aligned at 9.89, gate bars toward the channel |
+| NMOS row | 9.9 to 13.9 | every core NMOS, diffusion bottoms aligned at 9.89, gate bars toward the channel; each node's met2 jog at 13.6 |
 | VSS rail | 14.2 to 14.8 | p-tap strip, met1 rail (pin VSS) |
-| columns | 15.5 to 65.7 | above each stage: p_k's capacitors, the switch strip, n_k's capacitors |
-| pins | top edge | BAND_T13..0, BAND_V15..0 on met2 |
+| vernier rows | 15.5 to 21.9 | two rows a column, 3.6 um apart |
+| band rows | 22.5 to 62.9 | the band units at a 10.4 um pitch, four rows over stages 0 and 1, three over stages 2 and 3 |
+| pins | top edge (64.1) | BAND_T13..0, BAND_V15..0 on met2 |
 
 Along x: the RUN inverter (XMIP in its own VDD n-well) and XMRP (in its own n-well tied to VR, 1.3
 um from each VDD n-well, joined by a met2 VDD bridge over its tap) left of stage 0; stages 0 to 3
-at a 17.8 um pitch; XMRN in stage 0's free middle (between its two halves), B1 and the dummy D1 in
-stage 3's, B2 and B3 (pin CK on met2) right of stage 3. No ring node runs outside the stages it
-joins: n0 starts 1.4 um left of stage 0 (10.4 before), p3 and n3 end inside stage 3.
-In each stage the true half (p_k) is on the left and the complement half (n_k) mirrored on the
-right; each inverter's PMOS and NMOS drains share one vertical met1 line and its gates another.
+at a 17.8 um pitch; XMRN in stage 0's free middle, B1 and the dummy D1 in stage 3's, B2 and B3
+(pin CK on met2) right of stage 3. No ring node runs outside the stages it joins. In each stage the
+true half (p_k) is on the left and the complement half (n_k) mirrored on the right; each
+inverter's PMOS and NMOS drains share one vertical met1 line and its gates another.
 
-A column: band units stacked at a 10.8 um pitch, stage k holding units k, k+4, k+8 and (stages 0 and
-1) k+12; right above its own units, the node's two vernier sub-units, each straight under the node's
-met4 spine (so the spine crosses no bare field and ends on the last sub-unit's pad). A band unit is
-eight copies of the one MIM sub-unit cell (`ring_mim_unit`: capm 1.6 x 1.6 um, 3 x 3 via3, met4 pad)
-in 2 x 4 on one met3 bottom plate (4.32 x 9.2 um); a vernier sub-unit is the same cell on a plate of
-its own (1.88 um square), so the 16 sub-units and a band unit's 8 are the same drawn capacitor.
-Under each plate its 200 kohm bleeder is snaked in six xhigh-poly legs (centreline 36.75 um, which
-Magic extracts as l = 35: it takes one width off each bend). Each band unit's switch (w = 4, one
-finger) sits right beside its plate in the strip between a stage's two columns, drain toward the
-plate: the plate's net is its met3 tab, one via stack on the switch's drain and 0.85 um of met1 to
-the bleeder's contact. One n-well spans the strip, tapped on its centre under each unit; the sources
-reach the strip's VDD line (met3, on the centre, down into the core) by one met3 bar a unit, whose
-via2 keeps 1.34 um from the plate's capm. The eight BAND lines run up the strip's middle in met2
-(pitch 0.42), the BAND_V lines outside the BAND_T lines, next to the vernier switches' gate pads.
-Each unit's two switches share one met1 gate line across the strip. Each vernier sub-unit's switch
-(w = 0.5, one finger) sits beside its plate in the same way, its source reaching a VDD bar of its
-row by via1, a met2 jog and via2 (clear of the drain's stack). The switch drains and both bleeder
-contacts carry met1 only where the via or the strap lands (0.6 um; the li strap carries the rest of
-the 4 um drain and of the 2 um contact), and so do the RUN clamps' drains (static), at their track
-end. The VSS lines between the columns end at the top bleeder's strap.
+## Columns and strips
+
+Above each stage stand p_k's plates on the left, the stage's gate strip in the middle and n_k's
+plates on the right. A band unit is eight copies of the one MIM sub-unit cell (`ring_mim_unit`:
+capm 1.6 x 1.6 um, 3 x 3 via3, met4 pad) in 2 x 4 on one met3 bottom plate (4.32 x 9.2 um), which
+is its net `cb<i><p|n><k>`. A vernier sub-unit is the same cell on a plate of its own (1.88 um
+square, net `cbv<j>`), so the 16 sub-units and a band unit's 8 are the same drawn capacitor. Every
+top plate is VSS: met4 rows over each plate join a met4 line over the column (x 3.6 um from the
+stage's edge, over both plate sizes), which drops to the VSS rail through one stack at y 14.0,
+1.38 um from the first capm.
+
+The strip has one row for each row of plates, two vernier rows at the bottom and the band units
+above them. In a row the NMOS devices lie 0.7 um below the PMOS devices, whose n-well spans the
+row. Each node's transmission gate is one NMOS finger under one PMOS finger in the same two
+diffusion columns, the cb column toward the plate and the node column inward. One li strap joins
+the two cb columns, and its contact 0.35 um further out carries the via stack onto the plate's
+met3 tab. The NMOS gates reach down to a poly bar (nband) and the PMOS gates up to a poly bar
+(BAND); in a band row both bars span the strip and serve both gates, and in a vernier row each
+half has its own pair. The inverters lie in the middle, the NMOS at the bottom of the NMOS row and
+the PMOS at the top of the PMOS row, with one gate up into the BAND bar and the drains' li strap
+down to a contact on the nband bar. Both taps sit beside them, each on a via stack to its supply.
+
+Across a strip (x from the stage's edge for the p half; the n half mirrors it about 8.9 um):
+
+| x (um) | holds |
+|---|---|
+| 0.8 to 5.12 | p_k's band plates; vernier plates at 2.84 to 4.72 |
+| 5.50 to 6.23 | p_k's band gates (cb column 5.645, node column 6.085); vernier gates (l 0.6) from 5.05 |
+| 6.085 | p_k's node line (met1) |
+| 6.7 to 7.96 | four BAND lines (met2, pitch 0.42) |
+| 7.45 to 8.18 | the row's inverter (in a vernier row, p_k's sub-unit's) |
+| 8.45 to 8.95 | p-tap; VSS line (met3) at 8.65 |
+| 9.15 to 9.65 | n-tap; VDD line (met3) at 9.4 |
+| 9.84 to 11.1 | four BAND lines (met2) |
+| 10.0 to 10.73 | in a vernier row, n_k's sub-unit's inverter |
+| 11.715 | n_k's node line (met1) |
+| 12.68 to 17.0 | n_k's plates |
+
+The VSS line rises from the core's VSS rail, the VDD line from the VDD rail across the core. The
+BAND_V lines of the p node run on the left and those
+of the n node on the right, next to the supplies. The band units' BAND_T lines take the outer
+slots, the top unit's nearest the left node line, the next one nearest the right node line, and so
+on. A line then runs beside a node line only from its own row to the top row, so the longest
+lines (the vernier's, from the bottom rows) are the farthest from the nodes.
 
 ## Why the nodes are short
 
-- The stage node's capacitors are straight above its own devices: the node leaves its drain line
-  through one stacked via (met1 to met4) on its track and rises as one met4 spine over its column;
-  the capacitors' top plates (capm, met4 pads) are the node, so the met4 crosses only its own
-  plates (whose coupling is in parallel with the MIM) and the 1.6 um gaps between them.
-- The bottom plates (cb) are local: the switch's drain, the bleeder's contact and the plate's tab
-  meet in one via stack beside the plate, so an off unit carries only its plate's fringe and the
-  switch's drain; the drain's metal stops at the via, so it does not run 4 um beside the VDD
-  source's.
-- The tracks lie in the order of the nodes' phases (p0 n1 p2 n3 n0 p1 n2 p3; p_k lags p_(k-1) by
-  225 degrees), so neighbours swing 45 degrees apart and no node runs beside its complement.
+- A node carries no plate. Each MIM lies between VSS and its cb, behind the gate, so an off unit
+  leaves on the node only its gate's node-side junctions and overlaps (in the schematic) and the
+  wiring between the gate's two columns (0.45 fF for a band unit, 0.07 fF for a sub-unit). An off
+  plate keeps its voltage on its MIM.
+- A node reaches its gates by one met1 line straight up its strip, over the node-side columns of
+  its gates, so the node-side diffusion has no metal of its own. The line is 0.17 um wide between
+  the gates and 0.23 um over their contacts. From its latch drain it takes 3.6 um of met1 over the
+  NMOS row, a 1.9 um met2 jog under the VSS rail and 1.5 um of met2 over it. From the jog to its
+  top gate the route is 45 um long over stages 0 and 1 and 35 um over stages 2 and 3.
+- p_k and n_k (in anti-phase) run 5.6 um apart, with only static nets between them, and no other
+  node runs in a strip.
+- In the core the tracks lie in the order of the nodes' phases (p0 n1 p2 n3 n0 p1 n2 p3; p_k lags
+  p_(k-1) by 225 degrees), so neighbours swing 45 degrees apart and no node runs beside its
+  complement.
 
 ## Results
 
-`signoff run signoff/ring.toml` (SIGNOFF PASS; build/signoff/ring/report.json,
+`signoff run signoff/ring.toml -j 2` (build/signoff/ring/report.json,
 build/signoff/ring/spec/values.csv):
 
 | check | result |
 |---|---|
 | DRC, the kit's KLayout deck (`sky130A_mr.drc`, feol, beol, offgrid) | 0 |
 | DRC, Magic's full rules (`drc(full)`) | 0 |
-| LVS (Magic, Netgen, signoff's compare) | match (160 devices and 35 ports) |
-| ring.area_um2 | 5737.3 (6636.7 in the first round) |
-| ring.wiring_fF (every extracted capacitor) | 647.3 |
-| ring_ceiling, f_vdd_mhz (>= 800) | tt 1340.7, ss 1044.6, ff 1704.2 |
+| LVS (Magic, Netgen, signoff's compare) | match (236 devices and 35 ports) |
+| ring.area_um2 | 5502.5 |
+| ring.wiring_fF (every extracted capacitor) | 634.8 |
+| ring_ceiling, f_vdd_mhz (>= 800) | tt 1409.9, ss 1095.8, ff 1791.8 |
+| fault `band_plate_via` | caught by `lvs:ring` |
 
-ring.wiring_fF rose from 588.6: the strip's n-well now spans the strip (VDD to VSS 219 fF, from
-111) and the BAND lines run over it (BAND to VDD 35 fF, from 12); both are static nets.
+The drawn junctions (ad, as, pd, ps) of every device equal the schematic's, one finger each.
 
-Extracted capacitance of the stage nodes (sum of every capacitor on the node, `signoff extract
-signoff/ring.toml ring`, build/extracted/ring.spice): 26.2 to 35.3 fF, of which 11.2 (stages 2, 3)
-or 14.9 fF (stages 0, 1) to the node's own bottom plates (in parallel with the MIM), 4.4 to 6.9 fF
-to VSS (substrate), 2.1 to 3.4 fF to VR, 1.1 to 1.7 fF to VDD, 2.9 to 11.1 fF to other nodes (n3,
-n0 and p3 most: the tracks that close the ring run beside the others). Each band unit's bottom
-plate has 1.4 fF to VSS and 0.9 fF to VDD (2.3 and 1.0 in the first round), which an off unit puts
-in series with its MIM; each vernier sub-unit's, 0.3 and 0.2 fF.
+Extracted capacitance of the stage nodes in fF (sum of every capacitor on the node, `signoff
+extract signoff/ring.toml ring`, build/extracted/ring.spice):
+
+| node | total | VSS | VR | VDD | other nodes | plates (cb, cbv) | BAND, nband |
+|---|---|---|---|---|---|---|---|
+| p0 | 17.6 | 7.0 | 2.4 | 1.5 | 3.1 | 1.9 | 1.2 |
+| n0 | 23.2 | 7.0 | 3.4 | 1.5 | 7.6 | 1.9 | 1.2 |
+| p1 | 17.7 | 6.2 | 2.1 | 1.2 | 5.0 | 1.9 | 1.2 |
+| n1 | 19.0 | 6.4 | 2.5 | 1.9 | 5.2 | 1.9 | 1.2 |
+| p2 | 16.7 | 5.5 | 2.2 | 1.1 | 5.5 | 1.5 | 1.0 |
+| n2 | 18.1 | 5.8 | 2.1 | 1.3 | 6.3 | 1.5 | 0.9 |
+| p3 | 21.6 | 7.6 | 2.1 | 1.4 | 7.4 | 1.5 | 1.0 |
+| n3 | 25.5 | 6.7 | 2.2 | 1.6 | 11.1 | 1.4 | 0.9 |
+
+The rest (runb, b1, d1) is under 1.5 fF. Most of each node's load is now the core's: VR, the
+tracks and their neighbours (n3, n0 and p3 most, the tracks that close the ring). A band row adds
+about 1 fF to its node (p0 against p2). Each band unit's plate has 5.2 fF to VSS beside its 49 fF
+MIM, mostly the met4 over it, and each vernier sub-unit's plate 0.84 fF beside its 6.1 fF, which
+is a larger share than a band unit's eighth (0.65 fF). Both count only while the gate is on, so
+they raise the bottom and the band step and change the vernier's ratio and swap, which the
+oscillator bench on the extracted ring (signoff/secal.toml) measures.
 
 `python3 benches/measure/osc.py --corner C --drawn build/extracted/ring.spice` (the sweep's DCR
 and deck, CK loaded by 120 fF; bare = cells/ring.spice without wire loads):
 
 | corner | top: band 15, u 255, bare / extracted (MHz) | drawn_factor_top | bottom: band 0, u 0, bare / extracted (MHz) | drawn_factor_bottom |
 |---|---|---|---|---|
-| ss | 1417.98 / 919.70 | 0.649 | 211.44 / 188.21 | 0.890 |
-| tt | 1887.39 / 1203.49 | 0.638 | 326.54 / 283.99 | 0.870 |
-| ff | 2459.36 / 1539.61 | 0.626 | 506.51 / 426.56 | 0.842 |
+| ss | 1360.07 / 967.18 | 0.711 | 197.04 / 172.62 | 0.876 |
+| tt | 1813.00 / 1268.05 | 0.699 | 303.37 / 259.02 | 0.854 |
+| ff | 2362.66 / 1621.42 | 0.686 | 463.07 / 382.73 | 0.827 |
 
-- F5 and R6, the top: the ss top keeps 0.649 of the bare ring (F5: >= 0.62) and runs at 920 MHz
+- F5 and R6, the top: the ss top keeps 0.711 of the bare ring (F5: >= 0.62) and runs at 967 MHz
   extracted (R6: >= 880 MHz).
-- R6, the bottom: band 0 at u 0 extracted at ff is 426.6 MHz, within 455 MHz. The extraction is
-  capacitance only: the li that now carries the switch drains (about 0.1 kohm beside a switch of
-  about 1 kohm) is not in it, and it can only raise the bottom a little (an on capacitor behind
-  more resistance loads the node less).
+- R6, the bottom: band 0 at u 0 extracted at ff is 382.7 MHz, within 455 MHz. The extraction is
+  capacitance only: the li that joins each gate's two cb columns to its contact (about 0.1 kohm
+  beside a gate of about 1 kohm) is not in it, and it can only raise the bottom a little.
 
-How the top got there, each step measured at the ss top (band 15, u 255; bare 1417.98 MHz) with
-`python3 layout/ring.py`, `signoff extract signoff/ring.toml ring` and the drawn ring in the same
-point of `benches/measure/osc.py` (the factor's deck):
+How the top got there, each step measured at the ss top with `python3 layout/ring.py`, `signoff
+extract signoff/ring.toml ring` and the factor's own run above (bare 1360.07 MHz):
 
-| step | extracted MHz | factor |
-|---|---|---|
-| first round, on the 14-unit netlist (unit 14 removed) | 850.7 | 0.600 |
-| eight tracks (RUN, runb, b1, b2, CK on node tracks free at the ends): channel 1 um lower | 857.4 | 0.605 |
-| tracks 0.48 um apart (0.62) from y 5.75 (6.0): channel 1.2 um lower | 862.1 | 0.608 |
-| switch drains: met1 only at the strap | 878.2 | 0.619 |
-| bleeder contacts: met1 only at the strap | 882.9 | 0.623 |
-| vernier rows right above each column's units, under the spine; spines and VSS lines shortened | 891.0 | 0.628 |
-| RUN clamps' drains: met1 only at the track end | 893.4 | 0.630 |
-| stage pitch 17.8 um (18.2) | 895.1 | 0.631 |
-| XMRP beside stage 0, XMRN in stage 0's middle, B1 and D1 in stage 3's middle | 897.2 | 0.633 |
-| each band switch beside its plate, the BAND lines in the strip's middle | 910.4 | 0.642 |
-| each vernier switch beside its plate | 918.2 | 0.648 |
+| step | p0 (fF) | extracted MHz | factor |
+|---|---|---|---|
+| first drawing: vernier BAND lines outermost, cb contact on the cb column | 18.35 | 958.85 | 0.705 |
+| BAND_T lines outermost, ordered by their first row; cb contacts 0.35 um out | 17.70 | 965.49 | 0.710 |
+| node line 0.17 um between the gates (0.23) | 17.57 | 967.18 | 0.711 |
 
-These single points were run with a guess of 900 MHz, so a maximum step of 1/50 of 1.11 ns; the
-factor's own run (the table above) guesses 1500 MHz and steps finer, and gives 852.04 for the first
-row and 919.70 for the last.
+In the first drawing the vernier's BAND_V lines ran outermost, 0.4 um from the node lines over the
+whole column, and gave p0 and n0 0.73 fF each; ordered by their first row, the lines beside the
+node lines run beside them for a row or two. Moving the cb contact out took only 0.02 fF a unit
+off the 0.48 fF between cb and the node: the rest lies between the gate's two li columns, 0.27 um
+apart, which the device sets.
 
-The vernier on the drawn ring (ss, u 128, single points as above; ratio = the vernier's period
-change over the band step, swap = T(b, 16 off) - T(b + 1, all on) in % of the band step):
-
-| drawing | band 8: ratio, swap | band 13: ratio, swap |
-|---|---|---|
-| vernier switches on the strip's centre (the commit before the last row) | 0.878, 12.2 % | 0.854, 14.6 % |
-| vernier switches beside their plates (now) | 0.924, 7.6 % | 0.905, 9.5 % |
-
-The bare schematic leaves 2 to 5 % (cells/ring.spice); the drawn ring's larger swap is the band
-units' plate metal, which the sub-units carry less of. The logic learns the swap; the oscillator
-bench on the extracted ring (signoff/secal.toml) measures it.
-
-Tried and not kept: wider gaps beside the n3 and p3 tracks (0.12 to 0.36 um more, channel 0.36 um
-higher): 909.9 against 910.5 MHz; track pitch 0.42 um (893.8 MHz, no gain over 0.48) and 0.56 um
-(891.7); stage pitch 17.4 um (895.4 MHz, no gain over 17.8, less room in the strip); the tracks'
-cyclic phase order turned so that the long tracks run least beside others (n0 p1 n2 p3 p0 n1 p2 n3:
-75 um of neighbouring runs against 103): 894.4 MHz, no gain (the tracks' crossings with the drain,
-gate and spine lines weigh as much as their side-by-side runs). Track length is worth little here:
-the clamp and buffer moves took 24 um off n0, p0, p3 and n3 for 0.24 % (about 0.1 fF an um); the
-plates' metal was worth far more (28 off units at the top).
-
-Not tried: the stages in two rows (the ring's closing tracks, n3 and p3 from stage 3 back to
-stage 0, and the tracks beside them carry the largest node-to-node capacitance; in one row any
-order of the four stages has the same total track length, about twice the row's span, so folding
-the order alone gains nothing; the eight node tracks now total about 260 um, and at the 0.01 % an
-um that the clamp and buffer moves gave, halving them would gain about 1.3 %); the 1.6 um gap
-between columns cut to the 1.2 um that the MIM rules allow; node tracks over the device rows (the
-channel is now 3.7 um high, from 5.8); the switches' source metal cut like their drains' (it would
-add li resistance to an on switch, which the capacitance-only extraction would not show).
+Not tried: the node line on met2 (it would run beside the met2 BAND lines, and its fringe to the
+substrate, which sets most of a line's load, is the same on every metal); the vernier plates in
+the strip's middle, which would take 7 um off each node line (about 0.6 fF) but need the supplies
+on other layers and 1.2 um clear of every other met3; a wider column (3 sub-units across), which
+would shorten the node lines but lengthen every track of the core by as much.
 
 ## Planted fault
 
-The fault `band_plate_via` (`tests/faults/band_plate_via.patch`) stops every band switch's drain
-stack at met2, so the via2 under each band plate's met3 tab is missing. The 28 band plates then
-float, cut from their switches and bleeders. The drawing stays clean in both DRC decks (checked
-once on the patched GDS), so LVS is the check that must catch it. Its entry in `signoff/ring.toml`
-draws the GDS again from the patched script (`make layout`) and expects `lvs:ring` to fail. It
-does: 119 nets in the layout against 91 in the schematic, with the 28 plates and the 28 nets of
-switch drain and bleeder unmatched. `signoff run signoff/ring.toml -j 2` with the entry in place
-gives SIGNOFF PASS in 49 s, the fault caught by `lvs:ring`.
+The fault `band_plate_via` (`tests/faults/band_plate_via.patch`) stops every band unit's cb stack
+at met2, so the via2 under each band plate's met3 tab is missing. The 28 band plates then float,
+cut from their gates. The drawing stays clean in both DRC decks (checked once on the patched GDS),
+so LVS is the check that must catch it. Its entry in `signoff/ring.toml` draws the GDS again from
+the patched script (`make layout`) and expects `lvs:ring` to fail. It does: 149 nets in the layout
+against 121 in the schematic, with the 28 plates and the 28 nets of cb contact unmatched.
