@@ -15,9 +15,10 @@ Floorplan (x to the right, y up; um):
       met4 over the plates, down to the VSS rail under each column.
       The strip holds one row per plate row: two vernier rows at the bottom, then the band units.
       A row has its NMOS below its PMOS, each node's transmission gate in one pair of columns (cb
-      toward the plate, node inward), the inverter and both taps in the middle, and poly bars
-      (nband under the NMOS, BAND over the PMOS) across to the gates. VSS and VDD run up the
-      middle in met3, the BAND lines in met2 beside them.
+      toward the plate, node inward), each bit's two inverters (one diffusion pair) and the taps
+      in the middle, and poly bars (nband under the NMOS, pband over the PMOS) across to the
+      gates. VSS and VR run up the middle in met3, VDD in met2 between them (down from a met4 run
+      along the left and top edges), the BAND lines in met2 beside them.
       Each node leaves its latch drain by a met2 jog under the VSS rail and runs up its strip as
       one met1 line over its gates' node-side columns; p_k and n_k are 5.6 um apart.
       The RUN clamps' drains carry met1 only where they leave for the track (li carries the rest).
@@ -61,13 +62,18 @@ Y_VSS = (15.7 + DY, 16.3 + DY)
 # columns (x in stage coordinates of the p half; the n half mirrors them about S / 2)
 XN = 6.085          # node line over the gates' node-side column
 GAP = 0.7           # NMOS row to PMOS row of a strip row (n-well, implants)
-V_PITCH = 3.6       # vernier rows
-YB0 = YCOL + 7.0    # first band plate, 1.52 over the second vernier plate
+V_PITCH = 3.2       # vernier rows: plates 1.32 apart, gate bars 0.26
+YB0 = YCOL + V_PITCH + 3.2     # first band plate, 1.32 over the second vernier plate
 UNIT_PITCH = 10.4   # plate 9.2 + 1.2 (bottom plates >= 1.2 apart)
-X_VPLATE = 2.84     # vernier plate's left edge, its capm 0.17 from the cb stack's via2
+X_VPLATE = 2.94     # vernier plate's left edge, its capm 0.17 from the cb stack's via2
 CB_OUT = 0.35       # cb contact of a gate out from its cb column
 X_SPINE = 3.6       # met4 (VSS) over both plate sizes
-X_VSS, X_VDD = 8.65, 9.4        # the strip's supplies (met3)
+X_VSS, X_VR = 8.68, 9.4         # the strip's VSS and VR (met3)
+X_VDD = 9.04        # the strip's VDD (met2, 0.14 wide), between the VSS and VR stacks
+X_VDD_UP = X0 - 3.25            # VDD up the left edge (met4), between two wells
+X_PAIR_P, X_PAIR_N = 6.9, 10.0   # left edge of a vernier bit's inverter pair, p side and n side
+X_PAIR_B = 8.315    # a band bit's pair, centred in the strip, 2.2 um from either node line
+V_LEN = 0.5         # vernier gates' length
 Y_JOG = 13.6        # node's met2 jog from its latch drain, under the VSS rail
 Y_NODE = 15.1       # node's via onto its met1 line, over the VSS rail
 Y_SPINE = 14.0      # met4 down to the VSS rail, 1.2 from the first plate
@@ -287,15 +293,16 @@ def tgate(d, M, yA, w, l):
     xs = xc - CB_OUT
     d.box("li", min(M(xs), M(xc)) - 0.085, yt - 0.085, max(M(xs), M(xc)) + 0.085, yt + 0.085)
     d.box("mcon", M(xs) - 0.085, yt - 0.085, M(xs) + 0.085, yt + 0.085)
-    # gates: the NMOS's down to the nband bar, the PMOS's up to the BAND bar
+    # gates: the NMOS's down to the nband bar, the PMOS's up to the pband bar
     xg = (M(XN - 0.145 - l), M(XN - 0.145))
     d.box("poly", xg[0], yA - 0.7, xg[1], yA + w + 0.13)
     d.box("poly", xg[0], yB - 0.13, xg[1], yB + w + 0.7)
     return xs
 
 
-def tap(d, kind, x1, x2, y, xs=None):
-    """p- or n-tap 0.41 tall at y, one licon, li, and an mcon with a via stack to met3 at xs."""
+def tap(d, kind, x1, x2, y, xs=None, narrow=False):
+    """p- or n-tap 0.41 tall at y, one licon, li, and an mcon with a via stack to met3 at xs
+    (narrow: met2 pads 0.28 wide, beside the VR line)."""
     x1, x2 = sorted((x1, x2))
     xm = (x1 + x2) / 2
     d.box("tap", x1, y, x2, y + 0.41)
@@ -304,40 +311,78 @@ def tap(d, kind, x1, x2, y, xs=None):
     d.box("li", x1 + 0.04, y + 0.12, x2 - 0.04, y + 0.29)
     if xs is not None:
         d.box("mcon", xs - 0.085, y + 0.12, xs + 0.085, y + 0.29)
-        d.stack(xs, y + 0.205, 3)
+        if narrow:
+            via12n(d, xs, y + 0.205)
+            via23n(d, xs, y + 0.205)
+        else:
+            d.stack(xs, y + 0.205, 3)
 
 
-def inverter(d, xd, xs, yA, yB, w, x_ptap, x_ntap, net):
-    """BAND to nband inverter, 0.42/0.15 each: NMOS at the bottom of the NMOS row, PMOS at the top
-    of the PMOS row, one gate up into the BAND bar, the drains' li strap down to a contact on the
-    nband bar, the sources in li to the taps (their li edges at x_ptap and x_ntap)."""
-    lo, hi = min(xd, xs) - 0.145, max(xd, xs) + 0.145
-    yP = yB + w - 0.42
-    d.box("diff", lo, yA, hi, yA + 0.42)
-    d.box("nsdm", lo - 0.125, yA - 0.125, hi + 0.125, yA + 0.545)
-    d.box("diff", lo, yP, hi, yP + 0.42)
-    d.box("psdm", lo - 0.125, yP - 0.125, hi + 0.125, yP + 0.545)
-    gx = lo + 0.29
-    d.box("poly", gx, yA - 0.13, gx + 0.15, yB + w + 0.7)
-    for y in (yA, yP):
-        for x in (xd, xs):
-            a, b = licon_column(d, x, y, y + 0.42)
-            d.box("li", x - 0.085, a, x + 0.085, b)
-    yc = yA - 0.535
-    d.box("licon", xd - 0.085, yc - 0.085, xd + 0.085, yc + 0.085)
-    d.box("npc", xd - 0.185, yc - 0.185, xd + 0.185, yc + 0.185)
-    d.box("li", xd - 0.175, yc - 0.085, xd + 0.175, yc + 0.085)
-    d.box("li", xd - 0.085, yc, xd + 0.085, yP + 0.39)
-    d.label("li", net, xd, (yA + yP) / 2 + 0.21)
-    d.box("li", xs, yA + 0.12, x_ptap, yA + 0.295)
-    d.box("li", xs, yP + 0.125, x_ntap, yP + 0.3)
+def via12n(d, x, y):
+    """via with its met2 pad 0.26 wide in x, for the VR line between other met2."""
+    d.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    d.box("m1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    d.box("m2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
 
 
-def band_contact(d, x, y, name, y_top):
-    """A BAND pin's met2 line from its contact on a BAND bar up to the top edge."""
-    d.poly_contact(x, y)
-    d.via12(x, y)
-    d.box("m2", x - 0.1, y - 0.13, x + 0.1, y_top)
+def via23n(d, x, y):
+    """via2 with its met2 pad 0.28 wide in x and a met3 pad 0.33 square."""
+    d.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    d.box("m2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+    d.box("m3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+def bar_contact(d, x, y):
+    """licon from an li strap onto a poly bar centred at y."""
+    d.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    d.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    d.box("li", x - 0.175, y - 0.085, x + 0.175, y + 0.085)
+
+
+def bit_pair(d, xl, flip, yA, yP, nets):
+    """A bit's two inverters, 0.42/0.15 each, sharing their source: the NMOS pair at yA, the PMOS
+    pair at yP. From the left D2 G2 S G1 D1, or mirrored (flip). The first inverter's gate (G1)
+    takes BAND through a contact on the inner side, 0.35 under the PMOS; its drain (D1, nband)
+    goes down to the nband bar under the NMOS, which the second gate (G2) joins; the second drain
+    (D2, pband) goes up to the pband bar over the PMOS. Returns the source's x and the contact's
+    (x, y); the caller draws the bars and the supply wiring."""
+    if flip:
+        xd1, g1, xs, g2, xd2, xg = xl + 0.145, xl + 0.29, xl + 0.585, xl + 0.73, xl + 1.025, xl - 0.205
+    else:
+        xd2, g2, xs, g1, xd1, xg = xl + 0.145, xl + 0.29, xl + 0.585, xl + 0.73, xl + 1.025, xl + 1.375
+    xr = xl + 1.17
+    for y, imp in ((yA, "nsdm"), (yP, "psdm")):
+        d.box("diff", xl, y, xr, y + 0.42)
+        d.box(imp, xl - 0.125, y - 0.125, xr + 0.125, y + 0.545)
+        for x in (xd1, xs, xd2):
+            lo, hi = licon_column(d, x, y, y + 0.42)
+            if x == xs:
+                d.box("li", x - 0.085, lo, x + 0.085, hi)
+                mcon_column(d, x, lo, hi)
+    yn, yp = yA - 0.535, yP + 0.42 + 0.535
+    bar_contact(d, xd1, yn)
+    d.box("li", xd1 - 0.085, yn, xd1 + 0.085, yP + 0.39)
+    bar_contact(d, xd2, yp)
+    d.box("li", xd2 - 0.085, yA + 0.03, xd2 + 0.085, yp)
+    d.label("li", nets[0], xd1, (yA + yP) / 2 + 0.21)
+    d.label("li", nets[1], xd2, (yA + yP) / 2 + 0.21)
+    d.box("poly", g2, yA - 0.45, g2 + 0.15, yP + 0.55)
+    d.box("poly", g1, yA - 0.13, g1 + 0.15, yP + 0.55)
+    yg = yP - 0.35
+    d.box("poly", min(g1, xg - 0.165), yg - 0.165, max(g1 + 0.15, xg + 0.165), yg + 0.165)
+    d.box("licon", xg - 0.085, yg - 0.085, xg + 0.085, yg + 0.085)
+    d.box("npc", xg - 0.185, yg - 0.185, xg + 0.185, yg + 0.185)
+    d.box("li", xg - 0.085, yg - 0.175, xg + 0.085, yg + 0.175)
+    d.box("mcon", xg - 0.085, yg - 0.085, xg + 0.085, yg + 0.085)
+    d.box("m1", xg - 0.145, yg - 0.115, xg + 0.145, yg + 0.115)
+    return xs, xd1, xd2, (xg, yg)
+
+
+def band_line(d, xg, yg, x, name, y_top):
+    """A BAND pin's met2 line from its inverter's gate contact (met1 across to it) to the top edge."""
+    d.box("m1", min(x, xg) - 0.13, yg - 0.115, max(x, xg) + 0.13, yg + 0.115)
+    d.via12(x, yg)
+    d.box("m2", x - 0.1, yg - 0.13, x + 0.1, y_top)
     d.box("m2", x - 0.14, y_top - 0.6, x + 0.14, y_top)
     d.label("m2", name, x, y_top - 0.3)
 
@@ -558,28 +603,31 @@ def build():
     y_band = lambda u: YB0 + u * UNIT_PITCH
     y_vern = lambda v: YCOL + v * V_PITCH
     Y_TOP = y_band(max(n_units) - 1) + PH + 1.2
+    Y_VDD_TOP = Y_TOP - 0.65
     for k in range(4):
         base = X0 + k * S
         Mp = lambda x, b=base: b + x
         Mn = lambda x, b=base: b + S - x
         rows = []                             # (yA, w, l, kind, names)
         for v in range(2):
-            rows.append((y_vern(v) + 0.5, 0.42, 0.6, "v", v))
+            rows.append((y_vern(v) + 0.5, 0.42, V_LEN, "v", v))
         for u in range(n_units[k]):
             rows.append((y_band(u) + 0.5, 2.0, 0.15, "b", u))
         y_last = rows[-1][0] + 2 * rows[-1][1] + GAP
+        vdd_low = [Y_TOP]
         # BAND lines: the units' from the top one down, outermost first and alternating sides, so
         # that the lines beside the node lines run beside them for the fewest rows
         slot = {"vp1": SLOTS_L[2], "vp0": SLOTS_L[3], "vn1": SLOTS_R[2], "vn0": SLOTS_R[3]}
         for m, u in enumerate(reversed(range(n_units[k]))):
             slot[f"t{u}"] = (SLOTS_L, SLOTS_R)[m % 2][m // 2]
 
-        # supplies of the strip: met3 lines from the core's rails
-        d.box("m3", Mp(X_VSS) - 0.2, Y_VSS[0] + 0.05, Mp(X_VSS) + 0.2, y_last)
-        d.stack(Mp(X_VSS), (Y_VSS[0] + Y_VSS[1]) / 2, 3)
-        d.box("m3", Mp(X_VDD) - 0.2, (Y_VDD[0] + Y_VDD[1]) / 2 - 0.25, Mp(X_VDD) + 0.2, y_last)
-        d.stack(Mp(X_VDD), (Y_VDD[0] + Y_VDD[1]) / 2, 3)
-
+        # supplies of the strip: VSS and VR on met3 from the core's rails
+        y_vss, y_vr = (Y_VSS[0] + Y_VSS[1]) / 2, (Y_VR[0] + Y_VR[1]) / 2
+        d.box("m3", Mp(X_VSS) - 0.165, Y_VSS[0] + 0.05, Mp(X_VSS) + 0.165, y_last)
+        via12n(d, Mp(X_VSS), y_vss)
+        via23n(d, Mp(X_VSS), y_vss)
+        d.box("m3", Mp(X_VR) - 0.2, y_vr - 0.25, Mp(X_VR) + 0.2, y_last)
+        d.box("via2", Mp(X_VR) - 0.1, y_vr - 0.1, Mp(X_VR) + 0.1, y_vr + 0.1)
         for half, M in (("p", Mp), ("n", Mn)):
             node = f"{half}{k}"
             # the node from its latch drain up to the strip: met1 over the NMOS row, a met2 jog
@@ -628,29 +676,91 @@ def build():
                 d.stack(M(xcb), yt, 3)          # cb contact up to the plate's tab
                 d.box("m3", edge, yt - 0.25, M(xcb) + (0.25 if M(xcb) > edge else -0.25), yt + 0.25)
                 d.label("m3", net, (pa + pb) / 2, py + 0.3)
-            # n-well of the row, over every PMOS and the n-tap
+            # n-well of the row over every PMOS
             xw = XN - l - 0.29 - 0.145 - 0.2
             d.box("nwell", Mp(xw), yB - 0.21, Mn(xw), yB + w + 0.21)
-            tap(d, "p", Mp(8.45), Mp(8.95), yA, Mp(X_VSS))
-            tap(d, "n", Mp(9.15), Mp(9.65), yB + w - 0.41, Mp(X_VDD))
-            # inverters and gate bars
+            # inverter pairs, their supplies and the gate bars
             xg0 = XN - 0.145 - l             # the gates' outer edge
+            yP = yB + w - 0.42
+            yn, yp = (yA - 0.7, yA - 0.37), (yB + w + 0.37, yB + w + 0.7)
+
+            def supplies(xs, x_from=None, over=False):
+                """the sources in met1 to the row's VSS stack (NMOS) and VR stack (PMOS); over:
+                the VR stack 0.72 over the PMOS, clear of the n-tap's via"""
+                ym = yA + 0.21
+                xa = min(xs, Mp(X_VSS), x_from or xs)
+                d.box("m1", xa - 0.145, ym - 0.12, max(xs, Mp(X_VSS)) + 0.145, ym + 0.12)
+                via12n(d, Mp(X_VSS), ym)
+                via23n(d, Mp(X_VSS), ym)
+                ym = yP + 0.21
+                d.box("m1", xs - 0.145, ym - 0.115, xs + 0.145, ym + 0.115)
+                if over:
+                    d.box("m1", xs - 0.07, ym, xs + 0.07, yP + 0.79)
+                    ym = yP + 0.72
+                    d.box("m1", min(xs, Mp(X_VR)) - 0.07, ym - 0.07, max(xs, Mp(X_VR)) + 0.07, ym + 0.07)
+                else:
+                    d.box("m1", min(xs, Mp(X_VR)) - 0.145, ym - 0.115, max(xs, Mp(X_VR)) + 0.145, ym + 0.115)
+                via12n(d, Mp(X_VR), ym)
+                via23n(d, Mp(X_VR), ym)
+
+            def ntap(x1, y):
+                """the row's n-tap, in met1 to a via on the VDD line"""
+                tap(d, "n", x1, x1 + 0.5, y)
+                xm, ym = x1 + 0.25, y + 0.205
+                d.box("mcon", xm - 0.085, ym - 0.085, xm + 0.085, ym + 0.085)
+                d.box("m1", min(xm, Mp(X_VDD)) - 0.145, ym - 0.12, max(xm, Mp(X_VDD)) + 0.145, ym + 0.12)
+                via12n(d, Mp(X_VDD), ym)
+                vdd_low[0] = min(vdd_low[0], ym)
+
             if kind == "b":
+                # the pair in the middle, its p-tap beside its NMOS
                 i = k + 4 * r
-                inverter(d, Mp(7.595), Mp(8.035), yA, yB, w, Mp(8.49), Mp(9.19), f"nband_t{i}")
-                d.box("poly", Mp(xg0), yA - 0.7, Mn(xg0), yA - 0.37)
-                d.box("poly", Mp(xg0), yB + w + 0.37, Mn(xg0), yB + w + 0.7)
-                band_contact(d, base + slot[f"t{r}"], yB + w + 0.535, f"BAND_T{i}", Y_TOP)
+                xs_, xd1, xd2, (xg, yg) = bit_pair(d, Mp(X_PAIR_B), True, yA, yP,
+                                                   (f"nband_t{i}", f"pband_t{i}"))
+                tap(d, "p", Mp(7.5), Mp(8.0), yA)
+                d.box("mcon", Mp(7.75) - 0.085, yA + 0.12, Mp(7.75) + 0.085, yA + 0.29)
+                supplies(xs_, Mp(7.75))
+                ntap(Mp(9.8), yB)
+                d.box("poly", Mp(xg0), yn[0], Mn(xg0), yn[1])
+                d.box("poly", Mp(xg0), yp[0], Mn(xg0), yp[1])
+                band_line(d, xg, yg, base + slot[f"t{r}"], f"BAND_T{i}", Y_TOP)
             else:
+                # a pair each side, the p-tap under the n-tap between them
                 jp, jn = 2 * k + 8 * r, 2 * k + 1 + 8 * r
-                inverter(d, Mp(7.595), Mp(8.035), yA, yB, w, Mp(8.49), Mp(9.19), f"nband_v{jp}")
-                inverter(d, Mp(10.585), Mp(10.145), yA, yB, w, Mp(8.91), Mp(9.61), f"nband_v{jn}")
-                d.box("poly", Mp(xg0), yA - 0.7, Mp(7.77), yA - 0.37)
-                d.box("poly", Mp(xg0), yB + w + 0.37, Mp(max(7.89, slot[f"vp{r}"] + 0.26)), yB + w + 0.7)
-                d.box("poly", Mn(xg0), yA - 0.7, Mp(10.41), yA - 0.37)
-                d.box("poly", Mn(xg0), yB + w + 0.37, Mp(min(10.29, slot[f"vn{r}"] - 0.26)), yB + w + 0.7)
-                band_contact(d, base + slot[f"vp{r}"], yB + w + 0.535, f"BAND_V{jp}", Y_TOP)
-                band_contact(d, base + slot[f"vn{r}"], yB + w + 0.535, f"BAND_V{jn}", Y_TOP)
+                xs_, xd1, xd2, (xg, yg) = bit_pair(d, Mp(X_PAIR_P), False, yA, yP,
+                                                   (f"nband_v{jp}", f"pband_v{jp}"))
+                tap(d, "p", Mp(X_VSS - 0.25), Mp(X_VSS + 0.25), yA)
+                d.box("mcon", Mp(X_VSS) - 0.085, yA + 0.12, Mp(X_VSS) + 0.085, yA + 0.29)
+                ntap(Mp(X_VDD - 0.25), yP)
+                supplies(xs_, over=True)
+                d.box("poly", Mp(xg0), yn[0], xd1 + 0.165, yn[1])
+                d.box("poly", Mp(xg0), yp[0], xd2 + 0.165, yp[1])
+                band_line(d, xg, yg, base + slot[f"vp{r}"], f"BAND_V{jp}", Y_TOP)
+                xs_, xd1, xd2, (xg, yg) = bit_pair(d, Mp(X_PAIR_N), True, yA, yP,
+                                                   (f"nband_v{jn}", f"pband_v{jn}"))
+                supplies(xs_, over=True)
+                # one implant from the pair to the n side's gate
+                for y, imp in ((yA, "nsdm"), (yP, "psdm")):
+                    d.box(imp, Mp(X_PAIR_N + 1.17), y - 0.125, Mn(XN + 0.27), y + 0.545)
+                d.box("poly", Mn(xg0), yn[0], xd1 - 0.165, yn[1])
+                d.box("poly", Mn(xg0), yp[0], xd2 - 0.165, yp[1])
+                band_line(d, xg, yg, base + slot[f"vn{r}"], f"BAND_V{jn}", Y_TOP)
+
+        # the strip's VDD line, down from the VDD run over the top edge to the lowest n-tap
+        x = Mp(X_VDD)
+        d.box("m2", x - 0.07, vdd_low[0] - 0.16, x + 0.07, Y_VDD_TOP)
+        via23n(d, x, Y_VDD_TOP)
+        d.box("via3", x - 0.1, Y_VDD_TOP - 0.1, x + 0.1, Y_VDD_TOP + 0.1)
+        d.box("m3", x - 0.2, Y_VDD_TOP - 0.3, x + 0.2, Y_VDD_TOP + 0.3)
+
+    # VDD to the strips' n-taps, away from every node: on met4 from the VDD bridge up the left edge
+    # and along the top edge
+    y = (Y_VDD[0] + Y_VDD[1]) / 2
+    via23n(d, X_VDD_UP, y)
+    d.box("via3", X_VDD_UP - 0.1, y - 0.1, X_VDD_UP + 0.1, y + 0.1)
+    d.box("m3", X_VDD_UP - 0.2, y - 0.3, X_VDD_UP + 0.2, y + 0.3)
+    d.box("m4", X_VDD_UP - 0.165, y - 0.165, X_VDD_UP + 0.165, Y_VDD_TOP + 0.165)
+    d.box("m4", X_VDD_UP - 0.165, Y_VDD_TOP - 0.165, X0 + 3 * S + X_VDD + 0.165, Y_VDD_TOP + 0.165)
 
     d.label("m1", "VDD", X0 + 2.5, (Y_VDD[0] + Y_VDD[1]) / 2)
     d.label("m1", "VSS", XL + 0.5, (Y_VSS[0] + Y_VSS[1]) / 2)

@@ -619,6 +619,25 @@
   from the capm; the BAND lines at a 0.42 um pitch with the BAND_V lines outside, clear of the
   vernier switches. DRC 0 in both decks, LVS match.
 
+## Layout: VR into the strips added 0.16 to 0.27 fF to every stage node
+- Cause: the gates' inverters on VR need a third supply in every strip. The first drawing took VR
+  across the core on met3 and up the strip on met2, and put the band bit's inverter pair 0.9 um
+  from the p node line, which added 0.3 fF to each p_k. With the crossing on
+  met4 right over the VDD line, Magic on the pieces alone still gave 0.04 to 0.11 fF a node for
+  the crossings and 0.04 to 0.05 fF for the strip's line; a met4 run along the top of the NMOS
+  row instead of the crossings cost 0.05 to 0.12 fF.
+- Fix: the band pair centred in the strip; VR takes the met3 line that crosses the core at each
+  stage, and VDD, which only the n-taps need, comes down each strip on a met2 line from a met4 run
+  along the left and top edges, clear of every node. The vernier rows 3.2 um apart and the first
+  band plate 1.32 um above them take 0.6 um off every node line. Every node is back within
+  0.02 fF of the drawing before the change, ss top 967.4 MHz extracted.
+
+## Layout: a strip's n-wells tied by an n-well spine failed Magic's latch-up rule
+- Cause: an n-well spine from the core's n-well up each strip tied the rows' wells without a VDD
+  line, but left every strip PMOS more than 15 um from an n-tap (LU.3, 178 errors), and a well
+  tied through 50 um of n-well does not hold its PMOS's body.
+- Fix: an n-tap in every row on the strip's VDD line.
+
 
 ## The vernier walk (band moves while locked, F9, F18, F19)
 
