@@ -23,9 +23,9 @@
 + BAND_V15 BAND_V14 BAND_V13 BAND_V12 BAND_V11 BAND_V10 BAND_V9 BAND_V8 BAND_V7 BAND_V6 BAND_V5 BAND_V4 BAND_V3 BAND_V2 BAND_V1 BAND_V0 CK VDD VSS
 * stage 0: main inverters: NMOS L 0.25 (flicker; longer misses R6 at ss after the 0.65 wire factor), PMOS L 0.15 (|Vt| ~0.8 V at 0.9 VDD leaves no room)
 XMNp0 p0 n3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.25 ad=1.04 as=1.04 pd=7.78 ps=7.78  ; pull-down
-XMPp0 p0 n3 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.09 as=2.09 pd=15 ps=15  ; pull-up, 2x NMOS width for equal edges; bulk at VDD: body effect adds ~6 % fine span
+XMPp0 p0 n3 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=1.044 as=2.09 pd=7.78 ps=15.56  ; pull-up, 2x NMOS width for equal edges; bulk at VDD: body effect adds ~6 % fine span
 XMNn0 n0 p3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.25 ad=1.04 as=1.04 pd=7.78 ps=7.78  ; pull-down
-XMPn0 n0 p3 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.09 as=2.09 pd=15 ps=15  ; pull-up, 2x NMOS width for equal edges; bulk at VDD: body effect adds ~6 % fine span
+XMPn0 n0 p3 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=1.044 as=2.09 pd=7.78 ps=15.56  ; pull-up, 2x NMOS width for equal edges; bulk at VDD: body effect adds ~6 % fine span
 * stage 0: latch pair, ~0.4 of the main drive: holds p/n complementary without stalling the edge
 XLNp0 p0 n0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XLPp0 p0 n0 VR VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -33,9 +33,9 @@ XLNn0 n0 p0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.
 XLPn0 n0 p0 VR VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * stage 1: main inverters: NMOS L 0.25 (flicker; longer misses R6 at ss after the 0.65 wire factor), PMOS L 0.15 (|Vt| ~0.8 V at 0.9 VDD leaves no room)
 XMNp1 p1 p0 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.25 ad=1.04 as=1.04 pd=7.78 ps=7.78  ; pull-down
-XMPp1 p1 p0 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.09 as=2.09 pd=15 ps=15  ; pull-up, 2x NMOS width for equal edges; bulk at VDD: body effect adds ~6 % fine span
+XMPp1 p1 p0 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=1.044 as=2.09 pd=7.78 ps=15.56  ; pull-up, 2x NMOS width for equal edges; bulk at VDD: body effect adds ~6 % fine span
 XMNn1 n1 n0 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.25 ad=1.04 as=1.04 pd=7.78 ps=7.78  ; pull-down
-XMPn1 n1 n0 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.09 as=2.09 pd=15 ps=15  ; pull-up, 2x NMOS width for equal edges; bulk at VDD: body effect adds ~6 % fine span
+XMPn1 n1 n0 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=1.044 as=2.09 pd=7.78 ps=15.56  ; pull-up, 2x NMOS width for equal edges; bulk at VDD: body effect adds ~6 % fine span
 * stage 1: latch pair, ~0.4 of the main drive: holds p/n complementary without stalling the edge
 XLNp1 p1 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XLPp1 p1 n1 VR VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -43,9 +43,9 @@ XLNn1 n1 p1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.
 XLPn1 n1 p1 VR VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * stage 2: main inverters: NMOS L 0.25 (flicker; longer misses R6 at ss after the 0.65 wire factor), PMOS L 0.15 (|Vt| ~0.8 V at 0.9 VDD leaves no room)
 XMNp2 p2 p1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.25 ad=1.04 as=1.04 pd=7.78 ps=7.78  ; pull-down
-XMPp2 p2 p1 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.09 as=2.09 pd=15 ps=15  ; pull-up, 2x NMOS width for equal edges; bulk at VDD: body effect adds ~6 % fine span
+XMPp2 p2 p1 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=1.044 as=2.09 pd=7.78 ps=15.56  ; pull-up, 2x NMOS width for equal edges; bulk at VDD: body effect adds ~6 % fine span
 XMNn2 n2 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.25 ad=1.04 as=1.04 pd=7.78 ps=7.78  ; pull-down
-XMPn2 n2 n1 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.09 as=2.09 pd=15 ps=15  ; pull-up, 2x NMOS width for equal edges; bulk at VDD: body effect adds ~6 % fine span
+XMPn2 n2 n1 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=1.044 as=2.09 pd=7.78 ps=15.56  ; pull-up, 2x NMOS width for equal edges; bulk at VDD: body effect adds ~6 % fine span
 * stage 2: latch pair, ~0.4 of the main drive: holds p/n complementary without stalling the edge
 XLNp2 p2 n2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XLPp2 p2 n2 VR VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -53,17 +53,17 @@ XLNn2 n2 p2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.
 XLPn2 n2 p2 VR VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * stage 3: main inverters: NMOS L 0.25 (flicker; longer misses R6 at ss after the 0.65 wire factor), PMOS L 0.15 (|Vt| ~0.8 V at 0.9 VDD leaves no room)
 XMNp3 p3 p2 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.25 ad=1.04 as=1.04 pd=7.78 ps=7.78  ; pull-down
-XMPp3 p3 p2 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.09 as=2.09 pd=15 ps=15  ; pull-up, 2x NMOS width for equal edges; bulk at VDD: body effect adds ~6 % fine span
+XMPp3 p3 p2 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=1.044 as=2.09 pd=7.78 ps=15.56  ; pull-up, 2x NMOS width for equal edges; bulk at VDD: body effect adds ~6 % fine span
 XMNn3 n3 n2 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.25 ad=1.04 as=1.04 pd=7.78 ps=7.78  ; pull-down
-XMPn3 n3 n2 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.09 as=2.09 pd=15 ps=15  ; pull-up, 2x NMOS width for equal edges; bulk at VDD: body effect adds ~6 % fine span
+XMPn3 n3 n2 VR VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=1.044 as=2.09 pd=7.78 ps=15.56  ; pull-up, 2x NMOS width for equal edges; bulk at VDD: body effect adds ~6 % fine span
 * stage 3: latch pair, ~0.4 of the main drive: holds p/n complementary without stalling the edge
 XLNp3 p3 n3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XLPp3 p3 n3 VR VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XLNn3 n3 p3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XLPn3 n3 p3 VR VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * RUN clamp: p0 to VSS and n0 to VR, each ~1.7x the main device it overrides
-XMRN p0 runb VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; holds p0 low against MPp0 and LPp0
-XMRP n0 RUN VR VR sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6  ; holds n0 at VR against MNn0; off once RUN = VDD >= VR
+XMRN p0 runb VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=0.87 as=1.74 pd=6.58 ps=13.16  ; holds p0 low against MPp0 and LPp0
+XMRP n0 RUN VR VR sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=2.32 as=2.32 pd=17.16 ps=17.16  ; holds n0 at VR against MNn0; off once RUN = VDD >= VR
 XMIN runb RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; RUN inverter (static)
 XMIP runb RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * band units: on each output of the unit's stage, a MIM of 8 sub-units 1.6 x 1.6 um (6.1 fF typical
@@ -340,9 +340,9 @@ XB1P b1 p3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 XD1N d1 n3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; dummy: equal load on n3
 XD1P d1 n3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; dummy
 XB2N b2 b1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XB2P b2 b1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XB3N CK b2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6  ; drives 100 fF + divider and prescaler
-XB3P CK b2 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XB2P b2 b1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XB3N CK b2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.9343 as=1.9343 pd=14.5 ps=14.5  ; drives 100 fF + divider and prescaler
+XB3P CK b2 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=3.48 as=3.48 pd=25.74 ps=25.74
 * (the CLK_OUT pin's 100 fF and the divider and prescaler inputs are loads outside the cell)
 * No wire-load capacitors: the ring is drawn (layout/ring.py), and signoff simulates the extracted
 * netlist, whose wiring capacitance replaces them (docs/layout.md). This schematic alone is the bare
