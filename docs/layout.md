@@ -1,15 +1,16 @@
 # The drawn ring
 
 `layout/ring.py` draws `cells/ring.spice` (the ring core, RUN clamp and inverter, 14 band units,
-16 vernier sub-units, output buffer) with klayout.db on SKY130's GDS layers, and writes
-`build/layout/ring.gds` (not committed). `make layout` runs it; `make layout-png` also redraws
-`docs/img/ring_layout.png`. Its own sign-off is `signoff/ring.toml` (kind analog); every bench of
-`signoff/secal.toml` simulates the same layout extracted for capacitance (`parasitics = "c"`).
+16 vernier sub-units with their gate inverters, output buffer) with klayout.db on SKY130's GDS
+layers, and writes `build/layout/ring.gds` (not committed). `make layout` runs it; `make
+layout-png` also redraws `docs/img/ring_layout.png`. Its own sign-off is `signoff/ring.toml` (kind
+analog); every bench of `signoff/secal.toml` simulates the same layout extracted for capacitance
+(`parasitics = "c"`).
 
 ![layout](img/ring_layout.png)
 
 `make layout-png` (`python3 layout/ring.py --gds build/layout/ring.gds --png
-docs/img/ring_layout.png`): 85.1 x 64.7 um. The names of the inner nets (li and met3 labels) are
+docs/img/ring_layout.png`): 85.1 x 64.1 um. The names of the inner nets (li and met3 labels) are
 hidden in the picture.
 
 ## Floorplan
@@ -21,9 +22,9 @@ hidden in the picture.
 | channel | 5.75 to 9.4 | eight met2 tracks 0.22 um apart (pitch 0.48): the eight stage nodes; RUN and runb on the left, b1, b2 and CK on the right reuse tracks 0 to 2, where no node runs |
 | NMOS row | 9.9 to 13.9 | every core NMOS, diffusion bottoms aligned at 9.89, gate bars toward the channel; each node's met2 jog at 13.6 |
 | VSS rail | 14.2 to 14.8 | p-tap strip, met1 rail (pin VSS) |
-| vernier rows | 15.5 to 21.9 | two rows a column, 3.6 um apart |
-| band rows | 22.5 to 62.9 | the band units at a 10.4 um pitch, four rows over stages 0 and 1, three over stages 2 and 3 |
-| pins | top edge (64.1) | BAND_T13..0, BAND_V15..0 on met2 |
+| vernier rows | 15.5 to 21.4 | two rows a column, 3.2 um apart |
+| band rows | 21.9 to 62.3 | the band units at a 10.4 um pitch, four rows over stages 0 and 1, three over stages 2 and 3 |
+| top edge | 62.8 to 63.5 | the VDD run to the strips (met4); pins BAND_T13..0 and BAND_V15..0 on met2 |
 
 Along x: the RUN inverter (XMIP in its own VDD n-well) and XMRP (in its own n-well tied to VR, 1.3
 um from each VDD n-well, joined by a met2 VDD bridge over its tap) left of stage 0; stages 0 to 3
@@ -40,8 +41,7 @@ capm 1.6 x 1.6 um, 3 x 3 via3, met4 pad) in 2 x 4 on one met3 bottom plate (4.32
 is its net `cb<i><p|n><k>`. A vernier sub-unit is the same cell on a plate of its own (1.88 um
 square, net `cbv<j>`), so the 16 sub-units and a band unit's 8 are the same drawn capacitor. Every
 top plate is VSS: met4 rows over each plate join a met4 line over the column (x 3.6 um from the
-stage's edge, over both plate sizes), which drops to the VSS rail through one stack at y 14.0,
-1.38 um from the first capm.
+stage's edge, over both plate sizes), which drops to the VSS rail through one stack at y 14.0.
 
 The strip has one row for each row of plates, two vernier rows at the bottom and the band units
 above them. In a row the NMOS devices lie 0.7 um below the PMOS devices, whose n-well spans the
@@ -49,47 +49,73 @@ row. Each node's transmission gate is one NMOS finger under one PMOS finger in t
 diffusion columns, the cb column toward the plate and the node column inward. One li strap joins
 the two cb columns, and its contact 0.35 um further out carries the via stack onto the plate's
 met3 tab. The NMOS gates reach down to a poly bar (nband) and the PMOS gates up to a poly bar
-(BAND); in a band row both bars span the strip and serve both gates, and in a vernier row each
-half has its own pair. The inverters lie in the middle, the NMOS at the bottom of the NMOS row and
-the PMOS at the top of the PMOS row, with one gate up into the BAND bar and the drains' li strap
-down to a contact on the nband bar. Both taps sit beside them, each on a via stack to its supply.
+(pband); in a band row both bars span the strip and serve both gates, and in a vernier row each
+half has its own pair.
+
+Each bit's two inverters (0.42/0.15, both on VR) are one NMOS pair under one PMOS pair that share
+their source column, at the bottom of the row's NMOS and the top of its PMOS. The first gate
+(BAND) takes its contact on the pair's inner side 0.35 um under the PMOS, where met1 reaches the
+bit's BAND line. The first drain (nband) runs in li down to the nband bar, which the second gate
+joins, and the second drain (pband) up to the pband bar. The sources run in met1 to a VSS stack
+under the NMOS and a VR stack beside the PMOS (in a vernier row over it). Because the pair shares
+one source diffusion, the schematic gives each of its devices half of it (as 0.0609, ps 0.71).
+A band row holds its bit's pair in the middle of the strip, with the p-tap left of the NMOS and
+the n-tap right of the pair at the foot of the PMOS row. A vernier row holds p_k's sub-unit's
+pair on the left and n_k's on the right, with the p-tap and, above it, the n-tap between them.
 
 Across a strip (x from the stage's edge for the p half; the n half mirrors it about 8.9 um):
 
 | x (um) | holds |
 |---|---|
-| 0.8 to 5.12 | p_k's band plates; vernier plates at 2.84 to 4.72 |
-| 5.50 to 6.23 | p_k's band gates (cb column 5.645, node column 6.085); vernier gates (l 0.6) from 5.05 |
+| 0.8 to 5.12 | p_k's band plates; vernier plates at 2.94 to 4.82 |
+| 5.50 to 6.23 | p_k's band gates (cb column 5.645, node column 6.085); vernier gates (l 0.5) from 5.15 |
 | 6.085 | p_k's node line (met1) |
 | 6.7 to 7.96 | four BAND lines (met2, pitch 0.42) |
-| 7.45 to 8.18 | the row's inverter (in a vernier row, p_k's sub-unit's) |
-| 8.45 to 8.95 | p-tap; VSS line (met3) at 8.65 |
-| 9.15 to 9.65 | n-tap; VDD line (met3) at 9.4 |
+| 6.9 to 8.07 | in a vernier row, p_k's sub-unit's inverter pair |
+| 7.5 to 8.0 | in a band row, the p-tap |
+| 8.315 to 9.485 | in a band row, the bit's inverter pair |
+| 8.43 to 8.93 | in a vernier row, the p-tap |
+| 8.68 | VSS line (met3) |
+| 8.79 to 9.29 | in a vernier row, the n-tap |
+| 9.04 | VDD line (met2, 0.14 um) |
+| 9.4 | VR line (met3) |
+| 9.8 to 10.3 | in a band row, the n-tap |
 | 9.84 to 11.1 | four BAND lines (met2) |
-| 10.0 to 10.73 | in a vernier row, n_k's sub-unit's inverter |
+| 10.0 to 11.17 | in a vernier row, n_k's sub-unit's inverter pair |
 | 11.715 | n_k's node line (met1) |
 | 12.68 to 17.0 | n_k's plates |
 
-The VSS line rises from the core's VSS rail, the VDD line from the VDD rail across the core. The
-BAND_V lines of the p node run on the left and those
-of the n node on the right, next to the supplies. The band units' BAND_T lines take the outer
-slots, the top unit's nearest the left node line, the next one nearest the right node line, and so
-on. A line then runs beside a node line only from its own row to the top row, so the longest
-lines (the vernier's, from the bottom rows) are the farthest from the nodes.
+The VSS line rises from the core's VSS rail and the VR line from the VR rail across the core. VDD,
+which only the n-taps need, comes down each strip's VDD line from a met4 run that rises from the
+VDD bridge left of stage 0 (x 8.75 um, between the RUN inverter's and XMRP's wells, where only RUN
+and runb cross) and runs along the top edge. The BAND_V lines of the p node run on the left and
+those of the n node on the right, next to the supplies. The band units' BAND_T lines take the
+outer slots, the top unit's nearest the left node line, the next one nearest the right node line,
+and so on. A line then runs beside a node line only from its own row to the top row, so the
+longest lines (the vernier's, from the bottom rows) are the farthest from the nodes.
 
 ## Why the nodes are short
 
 - A node carries no plate. Each MIM lies between VSS and its cb, behind the gate, so an off unit
   leaves on the node only its gate's node-side junctions and overlaps (in the schematic) and the
-  wiring between the gate's two columns (0.45 fF for a band unit, 0.07 fF for a sub-unit). An off
+  wiring between the gate's two columns (0.45 fF for a band unit, 0.09 fF for a sub-unit). An off
   plate keeps its voltage on its MIM.
 - A node reaches its gates by one met1 line straight up its strip, over the node-side columns of
   its gates, so the node-side diffusion has no metal of its own. The line is 0.17 um wide between
   the gates and 0.23 um over their contacts. From its latch drain it takes 3.6 um of met1 over the
   NMOS row, a 1.9 um met2 jog under the VSS rail and 1.5 um of met2 over it. From the jog to its
-  top gate the route is 45 um long over stages 0 and 1 and 35 um over stages 2 and 3.
+  top gate the route is 44.6 um long over stages 0 and 1 and 34.2 um over stages 2 and 3.
 - p_k and n_k (in anti-phase) run 5.6 um apart, with only static nets between them, and no other
-  node runs in a strip.
+  node runs in a strip. A band bit's inverter pair stands 2.2 um from either node line.
+- One supply line crosses the core at each stage: VR, on met3. Every line that crosses the
+  core's tracks loads the nodes whose tracks it crosses: a second one on met4 right over the
+  first adds 0.04 to 0.11 fF to each node, and a met4 run along the top of the NMOS row 0.05 to
+  0.12 fF (Magic's extraction of each piece cut from the rest). VDD therefore comes round the
+  edges. A met2 line up the strip's middle costs the nodes 0.04 to 0.05 fF, and the strip has
+  only the three lines that its VSS, VR and VDD need.
+- The rows' n-wells each have their own n-tap on the VDD line. A spine of n-well from the core's
+  well would need no VDD line, but it leaves the strip's PMOS more than 15 um from an n-tap
+  (Magic's LU.3), and a well tied through 50 um of n-well does not hold their bodies.
 - In the core the tracks lie in the order of the nodes' phases (p0 n1 p2 n3 n0 p1 n2 p3; p_k lags
   p_(k-1) by 225 degrees), so neighbours swing 45 degrees apart and no node runs beside its
   complement.
@@ -103,34 +129,37 @@ build/signoff/ring/spec/values.csv):
 |---|---|
 | DRC, the kit's KLayout deck (`sky130A_mr.drc`, feol, beol, offgrid) | 0 |
 | DRC, Magic's full rules (`drc(full)`) | 0 |
-| LVS (Magic, Netgen, signoff's compare) | match (236 devices and 35 ports) |
-| ring.area_um2 | 5502.5 |
-| ring.wiring_fF (every extracted capacitor) | 634.8 |
-| ring_ceiling, f_vdd_mhz (>= 800) | tt 1409.9, ss 1095.8, ff 1791.8 |
+| LVS (Magic, Netgen, signoff's compare) | match (296 devices and 35 ports) |
+| ring.area_um2 | 5451.5 |
+| ring.wiring_fF (every extracted capacitor) | 705.7 |
+| ring_ceiling, f_vdd_mhz (>= 800) | tt 1410.5, ss 1096.3, ff 1792.6 |
 | fault `band_plate_via` | caught by `lvs:ring` |
 
-The drawn junctions (ad, as, pd, ps) of every device equal the schematic's, one finger each.
+The drawn junctions (ad, as, pd, ps) of every device equal the schematic's: a device of several
+fingers counts each shared diffusion once, and a bit's two inverters take half of their shared
+source each. The extraction carries every net name of the schematic, `nband_*` and `pband_*`
+among them.
 
 Extracted capacitance of the stage nodes in fF (sum of every capacitor on the node, `signoff
 extract signoff/ring.toml ring`, build/extracted/ring.spice):
 
-| node | total | VSS | VR | VDD | other nodes | plates (cb, cbv) | BAND, nband |
+| node | total | VSS | VR | VDD | other nodes | plates (cb, cbv) | BAND, nband, pband |
 |---|---|---|---|---|---|---|---|
-| p0 | 17.6 | 7.0 | 2.4 | 1.5 | 3.1 | 1.9 | 1.2 |
-| n0 | 23.2 | 7.0 | 3.4 | 1.5 | 7.6 | 1.9 | 1.2 |
-| p1 | 17.7 | 6.2 | 2.1 | 1.2 | 5.0 | 1.9 | 1.2 |
-| n1 | 19.0 | 6.4 | 2.5 | 1.9 | 5.2 | 1.9 | 1.2 |
-| p2 | 16.7 | 5.5 | 2.2 | 1.1 | 5.5 | 1.5 | 1.0 |
-| n2 | 18.1 | 5.8 | 2.1 | 1.3 | 6.3 | 1.5 | 0.9 |
-| p3 | 21.6 | 7.6 | 2.1 | 1.4 | 7.4 | 1.5 | 1.0 |
-| n3 | 25.5 | 6.7 | 2.2 | 1.6 | 11.1 | 1.4 | 0.9 |
+| p0 | 17.6 | 7.0 | 2.6 | 1.4 | 3.1 | 1.9 | 1.2 |
+| n0 | 23.3 | 6.8 | 3.8 | 1.1 | 7.5 | 1.9 | 1.4 |
+| p1 | 17.7 | 6.2 | 2.3 | 1.0 | 5.0 | 1.9 | 1.2 |
+| n1 | 19.0 | 6.3 | 2.8 | 1.5 | 5.2 | 1.9 | 1.4 |
+| p2 | 16.7 | 5.4 | 2.3 | 1.0 | 5.5 | 1.5 | 1.0 |
+| n2 | 18.1 | 5.7 | 2.5 | 0.9 | 6.2 | 1.5 | 1.0 |
+| p3 | 21.6 | 7.6 | 2.5 | 1.1 | 7.4 | 1.5 | 1.0 |
+| n3 | 25.5 | 6.6 | 2.7 | 1.1 | 11.1 | 1.5 | 1.0 |
 
-The rest (runb, b1, d1) is under 1.5 fF. Most of each node's load is now the core's: VR, the
+The rest (runb, RUN, b1, d1) is under 1.6 fF. Most of each node's load is the core's: VR, the
 tracks and their neighbours (n3, n0 and p3 most, the tracks that close the ring). A band row adds
-about 1 fF to its node (p0 against p2). Each band unit's plate has 5.2 fF to VSS beside its 49 fF
-MIM, mostly the met4 over it, and each vernier sub-unit's plate 0.84 fF beside its 6.1 fF, which
-is a larger share than a band unit's eighth (0.65 fF). Both count only while the gate is on, so
-they raise the bottom and the band step and change the vernier's ratio and swap, which the
+about 1 fF to its node (p0 against p2). Each band unit's plate has 4.9 fF to VSS beside its 49 fF
+MIM, mostly the met4 over it, and each vernier sub-unit's plate 0.73 fF beside its 6.1 fF, which is
+a larger share than a band unit's eighth (0.61 fF). Both count only while the gate is on, so they
+lower the bottom, enlarge the band step and change the vernier's ratio and swap, which the
 oscillator bench on the extracted ring (signoff/secal.toml) measures.
 
 `python3 benches/measure/osc.py --corner C --drawn build/extracted/ring.spice` (the sweep's DCR
@@ -138,36 +167,26 @@ and deck, CK loaded by 120 fF; bare = cells/ring.spice without wire loads):
 
 | corner | top: band 15, u 255, bare / extracted (MHz) | drawn_factor_top | bottom: band 0, u 0, bare / extracted (MHz) | drawn_factor_bottom |
 |---|---|---|---|---|
-| ss | 1360.07 / 967.18 | 0.711 | 197.04 / 172.62 | 0.876 |
-| tt | 1813.00 / 1268.05 | 0.699 | 303.37 / 259.02 | 0.854 |
-| ff | 2362.66 / 1621.42 | 0.686 | 463.07 / 382.73 | 0.827 |
+| ss | 1405.57 / 967.41 | 0.688 | 218.45 / 187.70 | 0.859 |
+| tt | 1870.32 / 1268.50 | 0.678 | 335.89 / 281.38 | 0.838 |
+| ff | 2431.18 / 1621.96 | 0.667 | 514.31 / 416.54 | 0.810 |
 
-- F5 and R6, the top: the ss top keeps 0.711 of the bare ring (F5: >= 0.62) and runs at 967 MHz
+- F5 and R6, the top: the ss top keeps 0.688 of the bare ring (F5: >= 0.62) and runs at 967 MHz
   extracted (R6: >= 880 MHz).
-- R6, the bottom: band 0 at u 0 extracted at ff is 382.7 MHz, within 455 MHz. The extraction is
-  capacitance only: the li that joins each gate's two cb columns to its contact (about 0.1 kohm
-  beside a gate of about 1 kohm) is not in it, and it can only raise the bottom a little.
+- R6, the bottom: band 0 at u 0 extracted at ff is 416.5 MHz, within 455 MHz. An on gate, driven
+  0..VR, passes less of its MIM to the node than one driven 0..VDD, and that sets the bare bottom.
+  The extraction is capacitance only: the li that joins each gate's two cb columns to its contact
+  (about 0.1 kohm beside a gate of about 1 kohm) is not in it, and it can only raise the bottom a
+  little.
 
-How the top got there, each step measured at the ss top with `python3 layout/ring.py`, `signoff
-extract signoff/ring.toml ring` and the factor's own run above (bare 1360.07 MHz):
+The switches' stress on the extracted ring, `python3 benches/measure/stress.py --corner C --drawn
+build/extracted/ring.spice --schematic cells/ring.spice --jobs 2` (limit 1.95 V):
 
-| step | p0 (fF) | extracted MHz | factor |
+| corner | switch_v_max (V) | worst | case |
 |---|---|---|---|
-| first drawing: vernier BAND lines outermost, cb contact on the cb column | 18.35 | 958.85 | 0.705 |
-| BAND_T lines outermost, ordered by their first row; cb contacts 0.35 um out | 17.70 | 965.49 | 0.710 |
-| node line 0.17 um between the gates (0.23) | 17.57 | 967.18 | 0.711 |
-
-In the first drawing the vernier's BAND_V lines ran outermost, 0.4 um from the node lines over the
-whole column, and gave p0 and n0 0.73 fF each; ordered by their first row, the lines beside the
-node lines run beside them for a row or two. Moving the cb contact out took only 0.02 fF a unit
-off the 0.48 fF between cb and the node: the rest lies between the gate's two li columns, 0.27 um
-apart, which the device sets.
-
-Not tried: the node line on met2 (it would run beside the met2 BAND lines, and its fringe to the
-substrate, which sets most of a line's load, is the same on every metal); the vernier plates in
-the strip's middle, which would take 7 um off each node line (about 0.6 fF) but need the supplies
-on other layers and 1.2 um clear of every other met3; a wider column (3 sub-units across), which
-would shorten the node lines but lengthen every track of the core by as much.
+| ss | 1.697 | XSV3N, Vgd | top_prop |
+| tt | 1.787 | XSV7N, Vgd | top_prop |
+| ff | 1.882 | XSV3N, Vgd | top_prop |
 
 ## Planted fault
 
@@ -175,5 +194,5 @@ The fault `band_plate_via` (`tests/faults/band_plate_via.patch`) stops every ban
 at met2, so the via2 under each band plate's met3 tab is missing. The 28 band plates then float,
 cut from their gates. The drawing stays clean in both DRC decks (checked once on the patched GDS),
 so LVS is the check that must catch it. Its entry in `signoff/ring.toml` draws the GDS again from
-the patched script (`make layout`) and expects `lvs:ring` to fail. It does: 149 nets in the layout
-against 121 in the schematic, with the 28 plates and the 28 nets of cb contact unmatched.
+the patched script (`make layout`) and expects `lvs:ring` to fail. It does: 179 nets in the layout
+against 151 in the schematic, with the band plates among the unmatched nets.
