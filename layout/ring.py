@@ -9,17 +9,19 @@ Floorplan (x to the right, y up; um):
       vertical met1 line, every gate pair one vertical met1 line. RUN inverter and XMRP (own
       n-wells) left of stage 0, XMRN in stage 0's middle; B1 and D1 in stage 3's middle, B2 and
       B3 right of it, so that no ring node leaves the span of the stages it joins.
-  columns, y >= 15.5: above each stage, p_k's capacitors (left), the switch strip (middle) and n_k's
-      capacitors (right). A band unit is 2 x 4 MIM sub-units (the cell mim_unit) on one met3
-      bottom plate, its 200 kohm bleeder snaked in poly under its own plate, its switch (one
-      finger, w 4, drain toward the plate) right beside it; the BAND lines in the strip's middle,
-      VDD from the strip's centre line by a met3 bar.
-      The vernier's sub-units are single mim_unit cells on their own plates right above the
-      column's own units (4 in columns 0 and 1, 3 in columns 2 and 3), under the node's spine,
-      each with its switch (w 0.5) beside it as a band unit's.
-      The node reaches its capacitors by one met4 spine straight up from its drain line.
-      An off unit leaves its plate's net on the node: switch drains, bleeder contacts and the RUN
-      clamps' drains carry met1 only where their via or strap lands (li carries the rest).
+  columns, y >= 15.5: above each stage, p_k's plates (left), the gate strip (middle) and n_k's
+      plates (right). A band unit is 2 x 4 MIM sub-units (the cell mim_unit) on one met3 bottom
+      plate (cb); a vernier sub-unit is one mim_unit on a plate of its own. Every top plate is VSS:
+      met4 over the plates, down to the VSS rail under each column.
+      The strip holds one row per plate row: two vernier rows at the bottom, then the band units.
+      A row has its NMOS below its PMOS, each node's transmission gate in one pair of columns (cb
+      toward the plate, node inward), each bit's two inverters (one diffusion pair) and the taps
+      in the middle, and poly bars (nband under the NMOS, pband over the PMOS) across to the
+      gates. VSS and VR run up the middle in met3, VDD in met2 between them (down from a met4 run
+      along the left and top edges), the BAND lines in met2 beside them.
+      Each node leaves its latch drain by a met2 jog under the VSS rail and runs up its strip as
+      one met1 line over its gates' node-side columns; p_k and n_k are 5.6 um apart.
+      The RUN clamps' drains carry met1 only where they leave for the track (li carries the rest).
   BAND_T*/BAND_V* pins: met2 lines from the strips to the top edge. VDD, VSS, VR, RUN, CK: on the
       core's rails and tracks.
 
@@ -40,10 +42,9 @@ L = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), polyres=(66
 LABEL = dict(li=(67, 5), m1=(68, 5), m2=(69, 5), m3=(70, 5), m4=(71, 5))
 PIN = dict(li=(67, 16), m1=(68, 16), m2=(69, 16), m3=(70, 16), m4=(71, 16))
 
-S = 17.8            # stage pitch: p plate 4.32 | 0.4 | strip 6.76 | 0.4 | n plate 4.32 | 1.6 gap (VSS line)
+S = 17.8            # stage pitch: p plate 4.32 | strip 7.56 | n plate 4.32 | 1.6 gap
 X0 = 12.0           # stage 0 origin; RUN clamp and inverter to its left
 PW, PH = 4.32, 9.2  # band-unit plate: 2 x 4 sub-units of 1.6 um at 2.44 um pitch, 0.14 met3 margin
-UNIT_PITCH = 10.8   # plate 9.2 + 1.6 (plate-to-plate >= 1.2, capm to other met3 >= 1.34)
 VP = 1.88           # vernier plate: one sub-unit
 # core rows
 Y_PTOP = 5.2        # PMOS diff top (all PMOS), gate bars above it
@@ -58,6 +59,27 @@ T_B1, T_B2, T_CK = 0, 1, 2      # right of stage 3 (p0, n1, p2 end before it)
 Y_VDD = (0.0, 0.6)  # VDD met1 rail over the n-tap strip
 Y_VR = (0.9, 1.3)   # VR met2 rail over the PMOS sources
 Y_VSS = (15.7 + DY, 16.3 + DY)
+# columns (x in stage coordinates of the p half; the n half mirrors them about S / 2)
+XN = 6.085          # node line over the gates' node-side column
+GAP = 0.7           # NMOS row to PMOS row of a strip row (n-well, implants)
+V_PITCH = 3.2       # vernier rows: plates 1.32 apart, gate bars 0.26
+YB0 = YCOL + V_PITCH + 3.2     # first band plate, 1.32 over the second vernier plate
+UNIT_PITCH = 10.4   # plate 9.2 + 1.2 (bottom plates >= 1.2 apart)
+X_VPLATE = 2.94     # vernier plate's left edge, its capm 0.17 from the cb stack's via2
+CB_OUT = 0.35       # cb contact of a gate out from its cb column
+X_SPINE = 3.6       # met4 (VSS) over both plate sizes
+X_VSS, X_VR = 8.68, 9.4         # the strip's VSS and VR (met3)
+X_VDD = 9.04        # the strip's VDD (met2, 0.14 wide), between the VSS and VR stacks
+X_VDD_UP = X0 - 3.25            # VDD up the left edge (met4), between two wells
+X_PAIR_P, X_PAIR_N = 6.9, 10.0   # left edge of a vernier bit's inverter pair, p side and n side
+X_PAIR_B = 8.315    # a band bit's pair, centred in the strip, 2.2 um from either node line
+V_LEN = 0.5         # vernier gates' length
+Y_JOG = 13.6        # node's met2 jog from its latch drain, under the VSS rail
+Y_NODE = 15.1       # node's via onto its met1 line, over the VSS rail
+Y_SPINE = 14.0      # met4 down to the VSS rail, 1.2 from the first plate
+# BAND lines (met2), from the node lines inward; the lines that start highest run outermost
+SLOTS_L = (6.7, 7.12, 7.54, 7.96)
+SLOTS_R = (11.1, 10.68, 10.26, 9.84)
 
 
 def g(v):
@@ -225,55 +247,144 @@ def track(d, t, xa, xb):
     d.box("m2", min(xa, xb) - 0.16, y - 0.13, max(xa, xb) + 0.16, y + 0.13)
 
 
-def bleeder(d, px, y0, mirror):
-    """200 kohm xhigh-poly bleeder (w 0.35, body 35 um) snaked in six legs under a plate at px.
-    Contacts at the bottom of legs 0 (VSS, the outer side) and 5 (cb, the strip side).
-    Returns (x of the VSS contact, x of the cb contact)."""
-    def X(x):  # position in the plate, mirrored for n plates
-        return px + (PW - x if mirror else x)
-    legs = [0.6 + 0.7 * i for i in range(6)]
-    yc, yb = y0 + 2.3, y0 + 0.5
-    # centreline 36.75 um: Magic takes w (0.35) off for each of the five bends and extracts l = 35
-    yt = (35.0 + 5 * 0.35 - 3.5 + 2 * (yc - y0) + 4 * (yb - y0)) / 6 + y0
-    body = db.Region()
-    poly = db.Region()
+def licon_column(d, xc, y1, y2):
+    """licon column on diffusion y1..y2 at xc and its li strap; returns the strap's (bottom, top)."""
+    w = y2 - y1
+    n = max(1, int((w - 0.24 + 0.17) / 0.34 + 1e-6))
+    span = n * 0.34 - 0.17
+    y0 = g(y1 + (w - span) / 2)
+    for i in range(n):
+        yy = y0 + i * 0.34
+        d.box("licon", xc - 0.085, yy, xc + 0.085, yy + 0.17)
+    ext = max(0.08, (0.36 - span) / 2)
+    return y0 - ext, y0 + span + ext
 
-    def R(x1, y1, x2, y2):
-        a, b = sorted((X(x1), X(x2)))
-        return db.Region(db.Box(int(round(g(a) * 1000)), int(round(g(y1) * 1000)),
-                                int(round(g(b) * 1000)), int(round(g(y2) * 1000))))
-    for i, x in enumerate(legs):
-        lo = yc if i in (0, 5) else yb - 0.175
-        body += R(x - 0.175, lo, x + 0.175, yt + 0.175)
-    for i in range(5):
-        a, b = legs[i], legs[i + 1]
-        yy = yt if i % 2 == 0 else yb
-        body += R(a - 0.175, yy - 0.175, b + 0.175, yy + 0.175)
-    poly += body
-    ends = []
-    for i in (0, 5):
-        x = legs[i]
-        poly += R(x - 0.175, yc - 2.08, x + 0.175, yc)
-        xc = X(x)
-        d.box("licon", xc - 0.095, yc - 2.0, xc + 0.095, yc)
-        d.box("li", xc - 0.175, yc - 2.16, xc + 0.175, yc + 0.08)
-        # met1 only where the strap at y0 + 1.1 .. 1.5 lands (the li carries the contact's length):
-        # less metal on the plate's net, which an off unit leaves on the stage node
-        for k in (2, 3):
-            yy = yc - 0.07 - 0.17 - 0.36 * k
-            d.box("mcon", xc - 0.085, yy, xc + 0.085, yy + 0.17)
-        d.box("m1", xc - 0.125, yc - 0.07 - 0.17 - 0.36 * 3 - 0.06, xc + 0.125, yc - 0.07 - 0.36 * 2 + 0.06)
-        ends.append(xc)
-    body.merge()
-    poly.merge()
-    d.c.shapes(d.idx["polyres"]).insert(body)
-    d.c.shapes(d.idx["poly"]).insert(poly)
-    bb = poly.bbox()
-    x1, y1, x2, y2 = bb.left / 1000, bb.bottom / 1000, bb.right / 1000, bb.top / 1000
-    d.box("urpm", x1 - 0.46, y1 - 0.2, x2 + 0.46, y2 + 0.2)
-    d.box("psdm", x1 - 0.11, y1 - 0.11, x2 + 0.11, y2 + 0.11)
-    d.box("npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
-    return ends[0], ends[1]
+
+def mcon_column(d, xc, ya, yb):
+    """mcons along an li strap ya..yb."""
+    nm = max(1, int((yb - ya - 0.17) / 0.36 + 1e-6) + 1)
+    mspan = nm * 0.36 - 0.19
+    m0 = g((ya + yb) / 2 - mspan / 2)
+    for i in range(nm):
+        yy = m0 + i * 0.36
+        d.box("mcon", xc - 0.085, yy, xc + 0.085, yy + 0.17)
+
+
+def tgate(d, M, yA, w, l):
+    """Transmission gate of one stage node: NMOS (yA..yA+w) under PMOS (yB..yB+w), one finger each
+    in the same two columns, cb toward the plate and the node column at XN under the node's met1
+    line. Returns the x of its cb contact (stage coordinates)."""
+    yB = yA + w + GAP
+    xc = XN - l - 0.29
+    for y, imp in ((yA, "nsdm"), (yB, "psdm")):
+        d.box("diff", M(xc - 0.145), y, M(XN + 0.145), y + w)
+        d.box(imp, M(xc - 0.27), y - 0.125, M(XN + 0.27), y + w + 0.125)
+        lo, hi = licon_column(d, M(XN), y, y + w)
+        d.box("li", M(XN) - 0.085, lo, M(XN) + 0.085, hi)
+        mcon_column(d, M(XN), lo, hi)
+        d.box("m1", M(XN) - 0.115, lo, M(XN) + 0.115, hi)
+        licon_column(d, M(xc), y, y + w)
+    # cb: one li strap over both columns, and one mcon in the gap between the rows
+    lo, _ = licon_column(d, M(xc), yA, yA + w)
+    _, hi = licon_column(d, M(xc), yB, yB + w)
+    d.box("li", M(xc) - 0.085, lo, M(xc) + 0.085, hi)
+    # its mcon (and the stack to the plate) 0.35 further out, away from the node line
+    yt = yA + w + GAP / 2
+    xs = xc - CB_OUT
+    d.box("li", min(M(xs), M(xc)) - 0.085, yt - 0.085, max(M(xs), M(xc)) + 0.085, yt + 0.085)
+    d.box("mcon", M(xs) - 0.085, yt - 0.085, M(xs) + 0.085, yt + 0.085)
+    # gates: the NMOS's down to the nband bar, the PMOS's up to the pband bar
+    xg = (M(XN - 0.145 - l), M(XN - 0.145))
+    d.box("poly", xg[0], yA - 0.7, xg[1], yA + w + 0.13)
+    d.box("poly", xg[0], yB - 0.13, xg[1], yB + w + 0.7)
+    return xs
+
+
+def tap(d, kind, x1, x2, y, xs=None, narrow=False):
+    """p- or n-tap 0.41 tall at y, one licon, li, and an mcon with a via stack to met3 at xs
+    (narrow: met2 pads 0.28 wide, beside the VR line)."""
+    x1, x2 = sorted((x1, x2))
+    xm = (x1 + x2) / 2
+    d.box("tap", x1, y, x2, y + 0.41)
+    d.box("psdm" if kind == "p" else "nsdm", x1 - 0.125, y - 0.125, x2 + 0.125, y + 0.535)
+    d.box("licon", xm - 0.085, y + 0.12, xm + 0.085, y + 0.29)
+    d.box("li", x1 + 0.04, y + 0.12, x2 - 0.04, y + 0.29)
+    if xs is not None:
+        d.box("mcon", xs - 0.085, y + 0.12, xs + 0.085, y + 0.29)
+        if narrow:
+            via12n(d, xs, y + 0.205)
+            via23n(d, xs, y + 0.205)
+        else:
+            d.stack(xs, y + 0.205, 3)
+
+
+def via12n(d, x, y):
+    """via with its met2 pad 0.26 wide in x, for the VR line between other met2."""
+    d.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    d.box("m1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    d.box("m2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+
+def via23n(d, x, y):
+    """via2 with its met2 pad 0.28 wide in x and a met3 pad 0.33 square."""
+    d.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    d.box("m2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+    d.box("m3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+def bar_contact(d, x, y):
+    """licon from an li strap onto a poly bar centred at y."""
+    d.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    d.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    d.box("li", x - 0.175, y - 0.085, x + 0.175, y + 0.085)
+
+
+def bit_pair(d, xl, flip, yA, yP, nets):
+    """A bit's two inverters, 0.42/0.15 each, sharing their source: the NMOS pair at yA, the PMOS
+    pair at yP. From the left D2 G2 S G1 D1, or mirrored (flip). The first inverter's gate (G1)
+    takes BAND through a contact on the inner side, 0.35 under the PMOS; its drain (D1, nband)
+    goes down to the nband bar under the NMOS, which the second gate (G2) joins; the second drain
+    (D2, pband) goes up to the pband bar over the PMOS. Returns the source's x and the contact's
+    (x, y); the caller draws the bars and the supply wiring."""
+    if flip:
+        xd1, g1, xs, g2, xd2, xg = xl + 0.145, xl + 0.29, xl + 0.585, xl + 0.73, xl + 1.025, xl - 0.205
+    else:
+        xd2, g2, xs, g1, xd1, xg = xl + 0.145, xl + 0.29, xl + 0.585, xl + 0.73, xl + 1.025, xl + 1.375
+    xr = xl + 1.17
+    for y, imp in ((yA, "nsdm"), (yP, "psdm")):
+        d.box("diff", xl, y, xr, y + 0.42)
+        d.box(imp, xl - 0.125, y - 0.125, xr + 0.125, y + 0.545)
+        for x in (xd1, xs, xd2):
+            lo, hi = licon_column(d, x, y, y + 0.42)
+            if x == xs:
+                d.box("li", x - 0.085, lo, x + 0.085, hi)
+                mcon_column(d, x, lo, hi)
+    yn, yp = yA - 0.535, yP + 0.42 + 0.535
+    bar_contact(d, xd1, yn)
+    d.box("li", xd1 - 0.085, yn, xd1 + 0.085, yP + 0.39)
+    bar_contact(d, xd2, yp)
+    d.box("li", xd2 - 0.085, yA + 0.03, xd2 + 0.085, yp)
+    d.label("li", nets[0], xd1, (yA + yP) / 2 + 0.21)
+    d.label("li", nets[1], xd2, (yA + yP) / 2 + 0.21)
+    d.box("poly", g2, yA - 0.45, g2 + 0.15, yP + 0.55)
+    d.box("poly", g1, yA - 0.13, g1 + 0.15, yP + 0.55)
+    yg = yP - 0.35
+    d.box("poly", min(g1, xg - 0.165), yg - 0.165, max(g1 + 0.15, xg + 0.165), yg + 0.165)
+    d.box("licon", xg - 0.085, yg - 0.085, xg + 0.085, yg + 0.085)
+    d.box("npc", xg - 0.185, yg - 0.185, xg + 0.185, yg + 0.185)
+    d.box("li", xg - 0.085, yg - 0.175, xg + 0.085, yg + 0.175)
+    d.box("mcon", xg - 0.085, yg - 0.085, xg + 0.085, yg + 0.085)
+    d.box("m1", xg - 0.145, yg - 0.115, xg + 0.145, yg + 0.115)
+    return xs, xd1, xd2, (xg, yg)
+
+
+def band_line(d, xg, yg, x, name, y_top):
+    """A BAND pin's met2 line from its inverter's gate contact (met1 across to it) to the top edge."""
+    d.box("m1", min(x, xg) - 0.13, yg - 0.115, max(x, xg) + 0.13, yg + 0.115)
+    d.via12(x, yg)
+    d.box("m2", x - 0.1, yg - 0.13, x + 0.1, y_top)
+    d.box("m2", x - 0.14, y_top - 0.6, x + 0.14, y_top)
+    d.label("m2", name, x, y_top - 0.3)
 
 
 def build():
@@ -338,7 +449,7 @@ def build():
             else:
                 inp = f"{half}{k - 1}"
             sgn = 1 if half == "p" else -1
-            # main PMOS: S D S, 2 x 3.6, drain at 2.96 (under the column's met4 spine)
+            # main PMOS: S D S, 2 x 3.6, drain at 2.96
             xd = X(k, 2.96)
             x0 = xd - 0.585
             ps, _ = d.mos("p", x0, Y_PTOP - 3.6, 3.6, 0.15, 2, PBAR, pads=X(k, 1.95))
@@ -372,7 +483,7 @@ def build():
             # onto the tracks
             tap_to(node_t[me], xl)
             t_ends[me] += [xd, xl]
-            d.stack(xd, track_y(node_t[me]), 4)       # the node up to its met4 spine
+            tap_to(node_t[me], xd)
             tap_to(node_t[inp], X(k, 1.95))
             t_ends[inp].append(X(k, 1.95))
             tap_to(node_t[other], X(k, 5.2))
@@ -486,136 +597,170 @@ def build():
         track(d, t, min(t_ends[n]), max(t_ends[n]))
 
     # ------------------------------------------------------------------ columns
-    ytop_col = YCOL + 4 * UNIT_PITCH + 2 * (VP + 1.6)
-    Y_TOP = ytop_col + 1.2
-    n_units = [len([i for i in range(k, 14, 4)]) for k in range(4)]   # 4, 4, 3, 3
-    y_vern = [YCOL + n * UNIT_PITCH for n in n_units]   # each column's vernier rows, right above its units
-    for k in range(5):                        # VSS lines between the stages' columns, up to the top bleeder
-        x = X0 + k * S
-        nu = max(n_units[j] for j in (k - 1, k) if 0 <= j < 4)
-        d.box("m1", x - 0.2, Y_VSS[0], x + 0.2, YCOL + (nu - 1) * UNIT_PITCH + 1.6)
-    pins = []
+    # stage k's strip, drawn for the p half in stage coordinates (x from X0 + k*S) and mirrored for
+    # the n half; rows from the bottom: two vernier rows, then the band units
+    n_units = [len(range(k, 14, 4)) for k in range(4)]       # 4, 4, 3, 3
+    y_band = lambda u: YB0 + u * UNIT_PITCH
+    y_vern = lambda v: YCOL + v * V_PITCH
+    Y_TOP = y_band(max(n_units) - 1) + PH + 1.2
+    Y_VDD_TOP = Y_TOP - 0.65
     for k in range(4):
-        xcen = X0 + k * S + S / 2             # strip centre (9.1)
-        # BAND lines in the strip's middle at a 0.42 um pitch, clear of the switches beside the
-        # plates and of the VDD via stacks on the strip's centre; the BAND_V lines outside, next
-        # to the vernier switches' gate pads
-        lines_l = [xs(k, x) for x in (7.94, 8.36, 7.1, 7.52)]
-        lines_r = [xm(k, x) for x in (7.94, 8.36, 7.1, 7.52)]
-        names_l = [f"BAND_T{k}", f"BAND_T{k + 4}", f"BAND_V{2 * k}", f"BAND_V{2 * k + 8}"]
-        names_r = [f"BAND_T{k + 8}", f"BAND_T{k + 12}" if k + 12 <= 13 else None,
-                   f"BAND_V{2 * k + 1}", f"BAND_V{2 * k + 9}"]
-        line_y0 = {}
-        # strip nwell and VDD met3 line (down into the core to the VDD rail)
-        ytop_k = y_vern[k] + 2 * (VP + 1.6)
-        d.box("nwell", xs(k, 5.42), YCOL - 0.3, xm(k, 5.42), ytop_k - 0.2)
-        d.box("m3", xcen - 0.2, (Y_VDD[0] + Y_VDD[1]) / 2 - 0.25, xcen + 0.2, ytop_k - 0.5)
-        d.stack(xcen, (Y_VDD[0] + Y_VDD[1]) / 2, 3)
-        # met4 spines of p_k and n_k
-        for half, X in (("p", xs), ("n", xm)):
-            xsp = X(k, 2.96)
-            # up to the last vernier sub-unit's pad (which it crosses), no further
-            d.box("m4", xsp - 0.2, track_y(node_t[f"{half}{k}"]) - 0.25, xsp + 0.2,
-                  y_vern[k] + (VP + 1.6) + 0.14 + 1.4)
-        for u in range(4):
-            i = k + 4 * u
-            if i > 13:
-                continue
-            y0 = YCOL + u * UNIT_PITCH
-            cb = {}
-            for half, X in (("p", xs), ("n", xm)):
-                mirror = half == "n"
-                px = X(k, 0.8) if not mirror else X(k, 0.8) - PW
-                d.box("m3", px, y0, px + PW, y0 + PH)
-                for a in range(2):
-                    for b in range(4):
-                        place_mim(px + 0.14 + 2.44 * a, y0 + 0.14 + 2.44 * b)
-                # met4: rows of pads joined across to the spine
-                for b in range(4):
-                    yy = y0 + 0.14 + 0.8 + 2.44 * b
-                    d.box("m4", px + 0.34, yy - 0.2, px + PW - 0.34, yy + 0.2)
-                vss_x, cb_x = bleeder(d, px, y0, mirror)
-                # bleeder's VSS end to the VSS line between the stages
-                xv = X0 + k * S if not mirror else X0 + (k + 1) * S
-                d.box("m1", min(vss_x, xv), y0 + 1.1, max(vss_x, xv), y0 + 1.5)
-                # the plate's switch right beside it (w 4, one finger, drain toward the plate): the
-                # plate's net is the tab, one via stack on the drain and 0.85 um of met1 to the
-                # bleeder, with no strap across the strip. Drain met1 only where the stack lands
-                # (the li carries 4 um; the switch is off at the top); gate pad away from the plate.
-                # (diffusion 0.6 um from the plate: its implant 0.39 from the bleeder's)
-                xdn = X(k, 5.865)
-                stub = (y0 + 1.0, y0 + 1.6)
-                if not mirror:
-                    sw, _ = d.mos("p", X(k, 5.72), y0 + 1.0, 4.0, 0.15, 1, "top", pads=X(k, 6.82),
-                                  stubs={0: stub})
-                else:
-                    sw, _ = d.mos("p", X(k, 6.45), y0 + 1.0, 4.0, 0.15, 1, "top", pads=X(k, 6.82),
-                                  stubs={1: stub})
-                d.box("m3", min(xdn, X(k, 4.9)) - 0.25, y0 + 0.95, max(xdn, X(k, 4.9)) + 0.25, y0 + 1.65)
-                d.stack(xdn, y0 + 1.3, 3)
-                d.box("m1", min(xdn, cb_x), y0 + 1.1, max(xdn, cb_x), y0 + 1.5)
-                # source to the VDD bar: via1 on the source, a met2 jog, via2 where the bar's met3
-                # keeps 1.34 um from the plate's capm (capm.11)
-                d.via12(X(k, 6.305), y0 + 3.0)
-                d.box("m2", min(X(k, 6.305), X(k, 6.62)) - 0.16, y0 + 2.87,
-                      max(X(k, 6.305), X(k, 6.62)) + 0.16, y0 + 3.13)
-                d.via23(X(k, 6.62), y0 + 3.0)
-            # VDD: one met3 bar across the strip from the two sources to the strip's VDD line
-            d.box("m3", xs(k, 6.62) - 0.25, y0 + 2.75, xm(k, 6.62) + 0.25, y0 + 3.25)
-            # n-tap of the strip's n-well at its centre, up to the VDD line
-            tap_strip(d, "n", xcen - 0.5, xcen + 0.5, y0 + 0.2)
-            d.box("m1", xcen - 0.13, y0 + 0.25, xcen + 0.13, y0 + 1.2)
-            d.stack(xcen, y0 + 1.0, 3)
-            # both gates to their BAND_T line, one met1 across the strip
-            left = u < 2
-            name = names_l[u] if left else names_r[u - 2]
-            lx = lines_l[u] if left else lines_r[u - 2]
-            yg = y0 + 5.0 + 0.275
-            d.box("m1", xs(k, 6.82) - 0.145, yg - 0.145, xm(k, 6.82) + 0.145, yg + 0.145)
-            d.via12(lx, yg)
-            line_y0[name] = (lx, yg)
-        # vernier rows
+        base = X0 + k * S
+        Mp = lambda x, b=base: b + x
+        Mn = lambda x, b=base: b + S - x
+        rows = []                             # (yA, w, l, kind, names)
         for v in range(2):
-            yv = y_vern[k] + v * (VP + 1.6)
-            for half, X in (("p", xs), ("n", xm)):
-                mirror = half == "n"
-                # the sub-unit straight under the node's spine (whose met4 is its top plate's pad),
-                # so that the spine runs over no bare field
-                px = X(k, 2.96 - VP / 2) if not mirror else X(k, 2.96 - VP / 2) - VP
-                d.box("m3", px, yv, px + VP, yv + VP)
-                place_mim(px + 0.14, yv + 0.14)
-                # its switch beside it as a band unit's (w 0.5, one finger, drain toward the plate):
-                # tab, one via stack on the drain; gate pad away from the plate, to its BAND_V line
-                xdn = X(k, 5.865)
-                if not mirror:
-                    d.mos("p", X(k, 5.72), yv + 0.7, 0.5, 0.15, 1, "top", pads=X(k, 6.82))
+            rows.append((y_vern(v) + 0.5, 0.42, V_LEN, "v", v))
+        for u in range(n_units[k]):
+            rows.append((y_band(u) + 0.5, 2.0, 0.15, "b", u))
+        y_last = rows[-1][0] + 2 * rows[-1][1] + GAP
+        vdd_low = [Y_TOP]
+        # BAND lines: the units' from the top one down, outermost first and alternating sides, so
+        # that the lines beside the node lines run beside them for the fewest rows
+        slot = {"vp1": SLOTS_L[2], "vp0": SLOTS_L[3], "vn1": SLOTS_R[2], "vn0": SLOTS_R[3]}
+        for m, u in enumerate(reversed(range(n_units[k]))):
+            slot[f"t{u}"] = (SLOTS_L, SLOTS_R)[m % 2][m // 2]
+
+        # supplies of the strip: VSS and VR on met3 from the core's rails
+        y_vss, y_vr = (Y_VSS[0] + Y_VSS[1]) / 2, (Y_VR[0] + Y_VR[1]) / 2
+        d.box("m3", Mp(X_VSS) - 0.165, Y_VSS[0] + 0.05, Mp(X_VSS) + 0.165, y_last)
+        via12n(d, Mp(X_VSS), y_vss)
+        via23n(d, Mp(X_VSS), y_vss)
+        d.box("m3", Mp(X_VR) - 0.2, y_vr - 0.25, Mp(X_VR) + 0.2, y_last)
+        d.box("via2", Mp(X_VR) - 0.1, y_vr - 0.1, Mp(X_VR) + 0.1, y_vr + 0.1)
+        for half, M in (("p", Mp), ("n", Mn)):
+            node = f"{half}{k}"
+            # the node from its latch drain up to the strip: met1 over the NMOS row, a met2 jog
+            # over the VSS rail, then one met1 line over the node-side columns of its gates
+            xl = M(4.2)
+            d.box("m1", xl - 0.13, Y_NBOT + 0.3, xl + 0.13, Y_JOG + 0.16)
+            d.via12(xl, Y_JOG)
+            d.box("m2", min(xl, M(XN)) - 0.16, Y_JOG - 0.13, max(xl, M(XN)) + 0.16, Y_JOG + 0.13)
+            d.box("m2", M(XN) - 0.13, Y_JOG - 0.13, M(XN) + 0.13, Y_NODE + 0.13)
+            d.via12(M(XN), Y_NODE)
+            d.box("m1", M(XN) - 0.085, Y_NODE - 0.16, M(XN) + 0.085, y_last - 0.1)
+            d.label("m1", node, M(XN), Y_NODE + 0.5)
+            # met4 over the plates (the MIMs' VSS side) down to the VSS rail, clear of the plates
+            xsp = M(X_SPINE)
+            d.stack(xsp, Y_SPINE, 4)
+            d.box("m1", xsp - 0.13, Y_SPINE, xsp + 0.13, Y_VSS[1])
+            d.box("m4", xsp - 0.2, Y_SPINE - 0.25, xsp + 0.2, y_band(n_units[k] - 1) + PH - 0.6)
+
+        for yA, w, l, kind, r in rows:
+            yB = yA + w + GAP
+            for half, M in (("p", Mp), ("n", Mn)):
+                xcb = tgate(d, M, yA, w, l)
+                # the plate, its tab to the gate's cb column
+                if kind == "b":
+                    i = k + 4 * r
+                    net = f"cb{i}{half}{k}"
+                    p1, p2, py = M(0.8), M(0.8 + PW), yA - 0.5
+                    pa, pb = min(p1, p2), max(p1, p2)
+                    d.box("m3", pa, py, pb, py + PH)
+                    for a in range(2):
+                        for b in range(4):
+                            place_mim(pa + 0.14 + 2.44 * a, py + 0.14 + 2.44 * b)
+                    for b in range(4):
+                        yy = py + 0.14 + 0.8 + 2.44 * b
+                        d.box("m4", pa + 0.34, yy - 0.2, pb - 0.34, yy + 0.2)
+                    edge = M(0.8 + PW)
                 else:
-                    d.mos("p", X(k, 6.45), yv + 0.7, 0.5, 0.15, 1, "top", pads=X(k, 6.82))
-                d.box("m3", min(xdn, X(k, 3.5)) - 0.25, yv + 0.6, max(xdn, X(k, 3.5)) + 0.25, yv + 1.3)
-                d.stack(xdn, yv + 0.95, 3)
-                # source: met1 up past the gate bar, via1 and a met2 jog clear of the drain's
-                # stack, via2 under the row's VDD bar (0.3 um of met3 spacing above the tab)
-                xsrc, xv2 = X(k, 6.305), X(k, 6.55)
-                d.box("m1", xsrc - 0.13, yv + 0.9, xsrc + 0.13, yv + 1.96)
-                d.via12(xsrc, yv + 1.8)
-                d.box("m2", min(xsrc, xv2) - 0.16, yv + 1.65, max(xsrc, xv2) + 0.2, yv + 2.05)
-                d.via23(xv2, yv + 1.85)
-                names, lines = (names_l, lines_l) if not mirror else (names_r, lines_r)
-                name, lx = names[2 + v], lines[2 + v]
-                yg = yv + 1.2 + 0.275
-                d.box("m1", min(lx, X(k, 6.82)) - 0.145, yg - 0.145, max(lx, X(k, 6.82)) + 0.145, yg + 0.145)
-                d.via12(lx, yg)
-                line_y0[name] = (lx, yg)
-            d.box("m3", xs(k, 6.55) - 0.25, yv + 1.6, xm(k, 6.55) + 0.25, yv + 2.1)   # VDD bar
-            # n-tap of the strip's n-well on the centre, up to the VDD line
-            tap_strip(d, "n", xcen - 0.5, xcen + 0.5, yv - 0.35)
-            d.box("m1", xcen - 0.13, yv - 0.3, xcen + 0.13, yv + 0.6)
-            d.stack(xcen, yv + 0.4, 3)
-        for name, (lx, yy) in line_y0.items():
-            d.box("m2", lx - 0.1, yy - 0.13, lx + 0.1, Y_TOP)
-            d.box("m2", lx - 0.14, Y_TOP - 0.6, lx + 0.14, Y_TOP)
-            d.label("m2", name, lx, Y_TOP - 0.3)
-            pins.append(name)
+                    j = 2 * k + (half == "n") + 8 * r
+                    net = f"cbv{j}"
+                    p1, p2, py = M(X_VPLATE), M(X_VPLATE + VP), yA - 0.5
+                    pa, pb = min(p1, p2), max(p1, p2)
+                    d.box("m3", pa, py, pb, py + VP)
+                    place_mim(pa + 0.14, py + 0.14)
+                    edge = M(X_VPLATE + VP)
+                yt = yA + w + GAP / 2
+                d.stack(M(xcb), yt, 3)          # cb contact up to the plate's tab
+                d.box("m3", edge, yt - 0.25, M(xcb) + (0.25 if M(xcb) > edge else -0.25), yt + 0.25)
+                d.label("m3", net, (pa + pb) / 2, py + 0.3)
+            # n-well of the row over every PMOS
+            xw = XN - l - 0.29 - 0.145 - 0.2
+            d.box("nwell", Mp(xw), yB - 0.21, Mn(xw), yB + w + 0.21)
+            # inverter pairs, their supplies and the gate bars
+            xg0 = XN - 0.145 - l             # the gates' outer edge
+            yP = yB + w - 0.42
+            yn, yp = (yA - 0.7, yA - 0.37), (yB + w + 0.37, yB + w + 0.7)
+
+            def supplies(xs, x_from=None, over=False):
+                """the sources in met1 to the row's VSS stack (NMOS) and VR stack (PMOS); over:
+                the VR stack 0.72 over the PMOS, clear of the n-tap's via"""
+                ym = yA + 0.21
+                xa = min(xs, Mp(X_VSS), x_from or xs)
+                d.box("m1", xa - 0.145, ym - 0.12, max(xs, Mp(X_VSS)) + 0.145, ym + 0.12)
+                via12n(d, Mp(X_VSS), ym)
+                via23n(d, Mp(X_VSS), ym)
+                ym = yP + 0.21
+                d.box("m1", xs - 0.145, ym - 0.115, xs + 0.145, ym + 0.115)
+                if over:
+                    d.box("m1", xs - 0.07, ym, xs + 0.07, yP + 0.79)
+                    ym = yP + 0.72
+                    d.box("m1", min(xs, Mp(X_VR)) - 0.07, ym - 0.07, max(xs, Mp(X_VR)) + 0.07, ym + 0.07)
+                else:
+                    d.box("m1", min(xs, Mp(X_VR)) - 0.145, ym - 0.115, max(xs, Mp(X_VR)) + 0.145, ym + 0.115)
+                via12n(d, Mp(X_VR), ym)
+                via23n(d, Mp(X_VR), ym)
+
+            def ntap(x1, y):
+                """the row's n-tap, in met1 to a via on the VDD line"""
+                tap(d, "n", x1, x1 + 0.5, y)
+                xm, ym = x1 + 0.25, y + 0.205
+                d.box("mcon", xm - 0.085, ym - 0.085, xm + 0.085, ym + 0.085)
+                d.box("m1", min(xm, Mp(X_VDD)) - 0.145, ym - 0.12, max(xm, Mp(X_VDD)) + 0.145, ym + 0.12)
+                via12n(d, Mp(X_VDD), ym)
+                vdd_low[0] = min(vdd_low[0], ym)
+
+            if kind == "b":
+                # the pair in the middle, its p-tap beside its NMOS
+                i = k + 4 * r
+                xs_, xd1, xd2, (xg, yg) = bit_pair(d, Mp(X_PAIR_B), True, yA, yP,
+                                                   (f"nband_t{i}", f"pband_t{i}"))
+                tap(d, "p", Mp(7.5), Mp(8.0), yA)
+                d.box("mcon", Mp(7.75) - 0.085, yA + 0.12, Mp(7.75) + 0.085, yA + 0.29)
+                supplies(xs_, Mp(7.75))
+                ntap(Mp(9.8), yB)
+                d.box("poly", Mp(xg0), yn[0], Mn(xg0), yn[1])
+                d.box("poly", Mp(xg0), yp[0], Mn(xg0), yp[1])
+                band_line(d, xg, yg, base + slot[f"t{r}"], f"BAND_T{i}", Y_TOP)
+            else:
+                # a pair each side, the p-tap under the n-tap between them
+                jp, jn = 2 * k + 8 * r, 2 * k + 1 + 8 * r
+                xs_, xd1, xd2, (xg, yg) = bit_pair(d, Mp(X_PAIR_P), False, yA, yP,
+                                                   (f"nband_v{jp}", f"pband_v{jp}"))
+                tap(d, "p", Mp(X_VSS - 0.25), Mp(X_VSS + 0.25), yA)
+                d.box("mcon", Mp(X_VSS) - 0.085, yA + 0.12, Mp(X_VSS) + 0.085, yA + 0.29)
+                ntap(Mp(X_VDD - 0.25), yP)
+                supplies(xs_, over=True)
+                d.box("poly", Mp(xg0), yn[0], xd1 + 0.165, yn[1])
+                d.box("poly", Mp(xg0), yp[0], xd2 + 0.165, yp[1])
+                band_line(d, xg, yg, base + slot[f"vp{r}"], f"BAND_V{jp}", Y_TOP)
+                xs_, xd1, xd2, (xg, yg) = bit_pair(d, Mp(X_PAIR_N), True, yA, yP,
+                                                   (f"nband_v{jn}", f"pband_v{jn}"))
+                supplies(xs_, over=True)
+                # one implant from the pair to the n side's gate
+                for y, imp in ((yA, "nsdm"), (yP, "psdm")):
+                    d.box(imp, Mp(X_PAIR_N + 1.17), y - 0.125, Mn(XN + 0.27), y + 0.545)
+                d.box("poly", Mn(xg0), yn[0], xd1 - 0.165, yn[1])
+                d.box("poly", Mn(xg0), yp[0], xd2 - 0.165, yp[1])
+                band_line(d, xg, yg, base + slot[f"vn{r}"], f"BAND_V{jn}", Y_TOP)
+
+        # the strip's VDD line, down from the VDD run over the top edge to the lowest n-tap
+        x = Mp(X_VDD)
+        d.box("m2", x - 0.07, vdd_low[0] - 0.16, x + 0.07, Y_VDD_TOP)
+        via23n(d, x, Y_VDD_TOP)
+        d.box("via3", x - 0.1, Y_VDD_TOP - 0.1, x + 0.1, Y_VDD_TOP + 0.1)
+        d.box("m3", x - 0.2, Y_VDD_TOP - 0.3, x + 0.2, Y_VDD_TOP + 0.3)
+
+    # VDD to the strips' n-taps, away from every node: on met4 from the VDD bridge up the left edge
+    # and along the top edge
+    y = (Y_VDD[0] + Y_VDD[1]) / 2
+    via23n(d, X_VDD_UP, y)
+    d.box("via3", X_VDD_UP - 0.1, y - 0.1, X_VDD_UP + 0.1, y + 0.1)
+    d.box("m3", X_VDD_UP - 0.2, y - 0.3, X_VDD_UP + 0.2, y + 0.3)
+    d.box("m4", X_VDD_UP - 0.165, y - 0.165, X_VDD_UP + 0.165, Y_VDD_TOP + 0.165)
+    d.box("m4", X_VDD_UP - 0.165, Y_VDD_TOP - 0.165, X0 + 3 * S + X_VDD + 0.165, Y_VDD_TOP + 0.165)
 
     d.label("m1", "VDD", X0 + 2.5, (Y_VDD[0] + Y_VDD[1]) / 2)
     d.label("m1", "VSS", XL + 0.5, (Y_VSS[0] + Y_VSS[1]) / 2)
@@ -633,9 +778,10 @@ def png(gds, path):
     if os.path.exists(lyp):
         view.load_layer_props(lyp)
     it = view.begin_layers()
-    while not it.at_end():                      # the boundary's hatch would hide the drawing
+    hidden = (L["boundary"], LABEL["li"], LABEL["m3"])   # the boundary's hatch, the inner nets' names
+    while not it.at_end():
         lp = it.current()
-        if (lp.source_layer, lp.source_datatype) == L["boundary"]:
+        if (lp.source_layer, lp.source_datatype) in hidden:
             lp.visible = False
         it.next()
     view.max_hier()
