@@ -15,8 +15,8 @@ returns the record of docs/design.md:
                  (T(b, 0) - T(b + 1, 0)), mean of bands 8 and 13 (the model's vernier gain; from
                  band 14 the walk ends on band 15 itself, a ratio of 1 by construction)
   vernier_swap_pct  largest |T(b, 16 off) - T(b + 1, all on)| in % of the band step: the swap of
-                 the vernier for a band unit leaves this, from the unit's bleeder and larger
-                 switch, which the sub-units do not carry (cells/ring.spice)
+                 the vernier for a band unit leaves this, because a unit's transmission gate and
+                 plate metal are not sixteen sub-units' (cells/ring.spice)
   vernier_inl_pct   largest deviation of T(b, v) from a line in v, in % of the band step
   band_overlap_pct  least over adjacent pairs of
                  (f(b, 255) - f(b+1, 0)) / (f(b+1, 128) - f(b, 128)) * 100

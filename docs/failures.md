@@ -1148,3 +1148,24 @@
 - **Fix:** none kept. The logic keeps its stop test. The model now prints the search's figures
   (`search_flag_false`, `search_ran_on`, `search_err_pct_max`) and starts the ring at four phases
   against REF at every N. The open item stands in signoff/pending (`search_stop`).
+
+## Ring: the band and vernier switches saw up to 3.3 V
+- **What failed:** each band unit was a MIM from the stage node to its plate, a PMOS 4/0.15 from
+  the plate to VDD and a 200 kohm bleeder to VSS. An off plate swung about ±0.9 V around the
+  0 V its bleeder set, and further after RUN's rise, while its switch's gate and source sat at
+  VDD; an on plate bounced 0.2 to 0.3 V past VDD with its gate at 0. Bench stress on the drawn
+  ring at tt: 3.30 V worst (|Vgd| of an off switch at the top band), 1.98 V with every switch on,
+  against the 1.95 V to which the kit models its 1.8 V devices. The range benches measure
+  frequency only, so nothing had looked at the devices' voltages.
+- **Cause:** a switch from a plate to a rail sees the plate's whole swing: off, the MIM couples
+  most of the node's swing onto a plate that the switch does not hold; on, the MIM's displacement
+  current through the switch's resistance lifts the plate past the rail while the gate sits at
+  the other one. A 20 um switch still let the on plate 65 mV past VDD at tt and took 30 % off the
+  bare top band through its junctions; a bleeder to a mid-rail bias needs a source that sinks
+  every on plate's current.
+- **Fix:** each capacitor hangs from VSS behind a transmission gate from its stage node (2/2 um
+  for a band unit's half, 0.42/0.5 for a vernier sub-unit), so the gate's terminals stay inside
+  the node's swing, on or off, and its gates swing 0..VR from two inverters on VR a bit. With the
+  gates driven to VDD the worst switch at ff was 1.952 V on the bare ring (the nodes dip a few
+  tens of mV below VSS). The bleeders are gone. Bench stress on the drawn ring: 1.787 / 1.697 / 1.882 V
+  at tt / ss / ff.

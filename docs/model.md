@@ -291,7 +291,7 @@ The first swap's estimate (one MON[7:4] for every band) and a swap learnt one ba
 then off by up to 1.6 % of a band step, 0.2 % of f at the top bands; at 2^-3 the loop does not
 hold that. Loading 2^-2 for every swap held tt (4 of 4, 95 ps) but lost one at ss (120 ps), and
 with the mean ρ it lost one at ff (117 ps) where 2^-3 held all: not kept. The residual of the
-swap is the ring's (the band unit's bleeder and wider switch, which the sub-units lack); a swap
+swap is the ring's (a band unit's transmission gate and plate metal are not sixteen sub-units'); a swap
 that leaves under ~0.5 % of a band step at every band, or a residual measured at more bands
 than 8 and 14, is what the walk needs (a finding for the ring).
 
