@@ -73,266 +73,267 @@ XMIP runb RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * 0..VR from two inverters on VR (nband the inverse of BAND_T, pband its copy), so no switch sees
 * more than the ring's own rails. Gates driven to VDD left 40 mV at ff against a node that dips
 * below VSS; a MIM switched from its plate to a rail saw 2.7 V (the plate bounced past the rail).
-* 2/2 um: the NMOS carries the low part of the edge, the PMOS the high part; a weaker gate lets the
-* band step fall with frequency, a stronger one loads the top band through its junctions.
+* NMOS 4/0.15 low-Vt, PMOS 3/0.15: the gate is weakest at mid-swing, and behind a weaker one the
+* capacitor counts less on faster edges, so the band step fell by half from band 0 to 14 (2/2 um,
+* standard Vt); the low-Vt NMOS buys back the overdrive that the 0..VR gates take away. Each
+* extra um loads the top band through the node-side junctions.
 * A bit's two inverters share one source diffusion, so each has half of it (as, ps).
 XI0N nband_t0 BAND_T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI0P nband_t0 BAND_T0 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI0BN pband_t0 nband_t0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI0BP pband_t0 nband_t0 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XC0p0 VSS cb0p0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS0p0N p0 nband_t0 cb0p0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS0p0P p0 pband_t0 cb0p0 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS0p0N p0 nband_t0 cb0p0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS0p0P p0 pband_t0 cb0p0 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XC0n0 VSS cb0n0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS0n0N n0 nband_t0 cb0n0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS0n0P n0 pband_t0 cb0n0 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS0n0N n0 nband_t0 cb0n0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS0n0P n0 pband_t0 cb0n0 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XI1N nband_t1 BAND_T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI1P nband_t1 BAND_T1 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI1BN pband_t1 nband_t1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI1BP pband_t1 nband_t1 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XC1p1 VSS cb1p1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS1p1N p1 nband_t1 cb1p1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1p1P p1 pband_t1 cb1p1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1p1N p1 nband_t1 cb1p1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS1p1P p1 pband_t1 cb1p1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XC1n1 VSS cb1n1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS1n1N n1 nband_t1 cb1n1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1n1P n1 pband_t1 cb1n1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1n1N n1 nband_t1 cb1n1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS1n1P n1 pband_t1 cb1n1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XI2N nband_t2 BAND_T2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI2P nband_t2 BAND_T2 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI2BN pband_t2 nband_t2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI2BP pband_t2 nband_t2 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XC2p2 VSS cb2p2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS2p2N p2 nband_t2 cb2p2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS2p2P p2 pband_t2 cb2p2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2p2N p2 nband_t2 cb2p2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS2p2P p2 pband_t2 cb2p2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XC2n2 VSS cb2n2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS2n2N n2 nband_t2 cb2n2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS2n2P n2 pband_t2 cb2n2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2n2N n2 nband_t2 cb2n2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS2n2P n2 pband_t2 cb2n2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XI3N nband_t3 BAND_T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI3P nband_t3 BAND_T3 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI3BN pband_t3 nband_t3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI3BP pband_t3 nband_t3 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XC3p3 VSS cb3p3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS3p3N p3 nband_t3 cb3p3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS3p3P p3 pband_t3 cb3p3 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS3p3N p3 nband_t3 cb3p3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS3p3P p3 pband_t3 cb3p3 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XC3n3 VSS cb3n3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS3n3N n3 nband_t3 cb3n3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS3n3P n3 pband_t3 cb3n3 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS3n3N n3 nband_t3 cb3n3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS3n3P n3 pband_t3 cb3n3 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XI4N nband_t4 BAND_T4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI4P nband_t4 BAND_T4 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI4BN pband_t4 nband_t4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI4BP pband_t4 nband_t4 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XC4p0 VSS cb4p0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS4p0N p0 nband_t4 cb4p0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS4p0P p0 pband_t4 cb4p0 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS4p0N p0 nband_t4 cb4p0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS4p0P p0 pband_t4 cb4p0 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XC4n0 VSS cb4n0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS4n0N n0 nband_t4 cb4n0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS4n0P n0 pband_t4 cb4n0 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS4n0N n0 nband_t4 cb4n0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS4n0P n0 pband_t4 cb4n0 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XI5N nband_t5 BAND_T5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI5P nband_t5 BAND_T5 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI5BN pband_t5 nband_t5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI5BP pband_t5 nband_t5 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XC5p1 VSS cb5p1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS5p1N p1 nband_t5 cb5p1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS5p1P p1 pband_t5 cb5p1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS5p1N p1 nband_t5 cb5p1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS5p1P p1 pband_t5 cb5p1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XC5n1 VSS cb5n1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS5n1N n1 nband_t5 cb5n1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS5n1P n1 pband_t5 cb5n1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS5n1N n1 nband_t5 cb5n1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS5n1P n1 pband_t5 cb5n1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XI6N nband_t6 BAND_T6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI6P nband_t6 BAND_T6 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI6BN pband_t6 nband_t6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI6BP pband_t6 nband_t6 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XC6p2 VSS cb6p2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS6p2N p2 nband_t6 cb6p2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS6p2P p2 pband_t6 cb6p2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS6p2N p2 nband_t6 cb6p2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS6p2P p2 pband_t6 cb6p2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XC6n2 VSS cb6n2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS6n2N n2 nband_t6 cb6n2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS6n2P n2 pband_t6 cb6n2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS6n2N n2 nband_t6 cb6n2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS6n2P n2 pband_t6 cb6n2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XI7N nband_t7 BAND_T7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI7P nband_t7 BAND_T7 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI7BN pband_t7 nband_t7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI7BP pband_t7 nband_t7 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XC7p3 VSS cb7p3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS7p3N p3 nband_t7 cb7p3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS7p3P p3 pband_t7 cb7p3 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS7p3N p3 nband_t7 cb7p3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS7p3P p3 pband_t7 cb7p3 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XC7n3 VSS cb7n3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS7n3N n3 nband_t7 cb7n3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS7n3P n3 pband_t7 cb7n3 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS7n3N n3 nband_t7 cb7n3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS7n3P n3 pband_t7 cb7n3 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XI8N nband_t8 BAND_T8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI8P nband_t8 BAND_T8 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI8BN pband_t8 nband_t8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI8BP pband_t8 nband_t8 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XC8p0 VSS cb8p0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS8p0N p0 nband_t8 cb8p0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS8p0P p0 pband_t8 cb8p0 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS8p0N p0 nband_t8 cb8p0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS8p0P p0 pband_t8 cb8p0 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XC8n0 VSS cb8n0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS8n0N n0 nband_t8 cb8n0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS8n0P n0 pband_t8 cb8n0 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS8n0N n0 nband_t8 cb8n0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS8n0P n0 pband_t8 cb8n0 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XI9N nband_t9 BAND_T9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI9P nband_t9 BAND_T9 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI9BN pband_t9 nband_t9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI9BP pband_t9 nband_t9 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XC9p1 VSS cb9p1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS9p1N p1 nband_t9 cb9p1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS9p1P p1 pband_t9 cb9p1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS9p1N p1 nband_t9 cb9p1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS9p1P p1 pband_t9 cb9p1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XC9n1 VSS cb9n1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS9n1N n1 nband_t9 cb9n1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS9n1P n1 pband_t9 cb9n1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS9n1N n1 nband_t9 cb9n1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS9n1P n1 pband_t9 cb9n1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XI10N nband_t10 BAND_T10 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI10P nband_t10 BAND_T10 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI10BN pband_t10 nband_t10 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI10BP pband_t10 nband_t10 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XC10p2 VSS cb10p2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS10p2N p2 nband_t10 cb10p2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS10p2P p2 pband_t10 cb10p2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS10p2N p2 nband_t10 cb10p2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS10p2P p2 pband_t10 cb10p2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XC10n2 VSS cb10n2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS10n2N n2 nband_t10 cb10n2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS10n2P n2 pband_t10 cb10n2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS10n2N n2 nband_t10 cb10n2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS10n2P n2 pband_t10 cb10n2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XI11N nband_t11 BAND_T11 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI11P nband_t11 BAND_T11 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI11BN pband_t11 nband_t11 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI11BP pband_t11 nband_t11 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XC11p3 VSS cb11p3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS11p3N p3 nband_t11 cb11p3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS11p3P p3 pband_t11 cb11p3 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS11p3N p3 nband_t11 cb11p3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS11p3P p3 pband_t11 cb11p3 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XC11n3 VSS cb11n3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS11n3N n3 nband_t11 cb11n3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS11n3P n3 pband_t11 cb11n3 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS11n3N n3 nband_t11 cb11n3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS11n3P n3 pband_t11 cb11n3 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XI12N nband_t12 BAND_T12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI12P nband_t12 BAND_T12 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI12BN pband_t12 nband_t12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI12BP pband_t12 nband_t12 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XC12p0 VSS cb12p0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS12p0N p0 nband_t12 cb12p0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS12p0P p0 pband_t12 cb12p0 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS12p0N p0 nband_t12 cb12p0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS12p0P p0 pband_t12 cb12p0 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XC12n0 VSS cb12n0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS12n0N n0 nband_t12 cb12n0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS12n0P n0 pband_t12 cb12n0 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS12n0N n0 nband_t12 cb12n0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS12n0P n0 pband_t12 cb12n0 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XI13N nband_t13 BAND_T13 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI13P nband_t13 BAND_T13 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI13BN pband_t13 nband_t13 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI13BP pband_t13 nband_t13 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XC13p1 VSS cb13p1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS13p1N p1 nband_t13 cb13p1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS13p1P p1 pband_t13 cb13p1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS13p1N p1 nband_t13 cb13p1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS13p1P p1 pband_t13 cb13p1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XC13n1 VSS cb13n1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS13n1N n1 nband_t13 cb13n1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS13n1P n1 pband_t13 cb13n1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS13n1N n1 nband_t13 cb13n1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS13n1P n1 pband_t13 cb13n1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * vernier: 16 sub-units, each one MIM sub-unit (an eighth of a node's band unit) on a plate of its
-* own, BAND_V[j] on stage node j mod 8. Its gate is the narrowest, lengthened to 0.5 um so that its
-* R.C stays near the unit's: at minimum length the 16 sub-units outweighed a band unit (the swap then
-* runs backwards). Its junctions do not scale down with it, so 16 off sub-units load the node more
-* than a sixteenth each; measured by the oscillator bench (vernier_ratio).
+* own, BAND_V[j] on stage node j mod 8, behind the smallest gate (0.42/0.15, the NMOS low-Vt),
+* about an eighth of a unit's: a longer gate made the sub-units weaker than a unit's eighth on
+* fast edges, and the vernier's share of a band step then moved with the corner.
 XIV0N nband_v0 BAND_V0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV0P nband_v0 BAND_V0 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV0BN pband_v0 nband_v0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV0BP pband_v0 nband_v0 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XCV0 VSS cbv0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-XSV0N p0 nband_v0 cbv0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSV0P p0 pband_v0 cbv0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV0N p0 nband_v0 cbv0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV0P p0 pband_v0 cbv0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIV1N nband_v1 BAND_V1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV1P nband_v1 BAND_V1 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV1BN pband_v1 nband_v1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV1BP pband_v1 nband_v1 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XCV1 VSS cbv1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-XSV1N n0 nband_v1 cbv1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSV1P n0 pband_v1 cbv1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV1N n0 nband_v1 cbv1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV1P n0 pband_v1 cbv1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIV2N nband_v2 BAND_V2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV2P nband_v2 BAND_V2 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV2BN pband_v2 nband_v2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV2BP pband_v2 nband_v2 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XCV2 VSS cbv2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-XSV2N p1 nband_v2 cbv2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSV2P p1 pband_v2 cbv2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV2N p1 nband_v2 cbv2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV2P p1 pband_v2 cbv2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIV3N nband_v3 BAND_V3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV3P nband_v3 BAND_V3 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV3BN pband_v3 nband_v3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV3BP pband_v3 nband_v3 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XCV3 VSS cbv3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-XSV3N n1 nband_v3 cbv3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSV3P n1 pband_v3 cbv3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV3N n1 nband_v3 cbv3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV3P n1 pband_v3 cbv3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIV4N nband_v4 BAND_V4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV4P nband_v4 BAND_V4 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV4BN pband_v4 nband_v4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV4BP pband_v4 nband_v4 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XCV4 VSS cbv4 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-XSV4N p2 nband_v4 cbv4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSV4P p2 pband_v4 cbv4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV4N p2 nband_v4 cbv4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV4P p2 pband_v4 cbv4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIV5N nband_v5 BAND_V5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV5P nband_v5 BAND_V5 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV5BN pband_v5 nband_v5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV5BP pband_v5 nband_v5 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XCV5 VSS cbv5 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-XSV5N n2 nband_v5 cbv5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSV5P n2 pband_v5 cbv5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV5N n2 nband_v5 cbv5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV5P n2 pband_v5 cbv5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIV6N nband_v6 BAND_V6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV6P nband_v6 BAND_V6 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV6BN pband_v6 nband_v6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV6BP pband_v6 nband_v6 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XCV6 VSS cbv6 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-XSV6N p3 nband_v6 cbv6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSV6P p3 pband_v6 cbv6 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV6N p3 nband_v6 cbv6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV6P p3 pband_v6 cbv6 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIV7N nband_v7 BAND_V7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV7P nband_v7 BAND_V7 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV7BN pband_v7 nband_v7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV7BP pband_v7 nband_v7 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XCV7 VSS cbv7 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-XSV7N n3 nband_v7 cbv7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSV7P n3 pband_v7 cbv7 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV7N n3 nband_v7 cbv7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV7P n3 pband_v7 cbv7 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIV8N nband_v8 BAND_V8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV8P nband_v8 BAND_V8 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV8BN pband_v8 nband_v8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV8BP pband_v8 nband_v8 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XCV8 VSS cbv8 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-XSV8N p0 nband_v8 cbv8 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSV8P p0 pband_v8 cbv8 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV8N p0 nband_v8 cbv8 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV8P p0 pband_v8 cbv8 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIV9N nband_v9 BAND_V9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV9P nband_v9 BAND_V9 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV9BN pband_v9 nband_v9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV9BP pband_v9 nband_v9 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XCV9 VSS cbv9 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-XSV9N n0 nband_v9 cbv9 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSV9P n0 pband_v9 cbv9 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV9N n0 nband_v9 cbv9 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV9P n0 pband_v9 cbv9 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIV10N nband_v10 BAND_V10 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV10P nband_v10 BAND_V10 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV10BN pband_v10 nband_v10 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV10BP pband_v10 nband_v10 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XCV10 VSS cbv10 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-XSV10N p1 nband_v10 cbv10 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSV10P p1 pband_v10 cbv10 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV10N p1 nband_v10 cbv10 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV10P p1 pband_v10 cbv10 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIV11N nband_v11 BAND_V11 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV11P nband_v11 BAND_V11 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV11BN pband_v11 nband_v11 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV11BP pband_v11 nband_v11 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XCV11 VSS cbv11 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-XSV11N n1 nband_v11 cbv11 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSV11P n1 pband_v11 cbv11 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV11N n1 nband_v11 cbv11 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV11P n1 pband_v11 cbv11 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIV12N nband_v12 BAND_V12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV12P nband_v12 BAND_V12 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV12BN pband_v12 nband_v12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV12BP pband_v12 nband_v12 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XCV12 VSS cbv12 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-XSV12N p2 nband_v12 cbv12 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSV12P p2 pband_v12 cbv12 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV12N p2 nband_v12 cbv12 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV12P p2 pband_v12 cbv12 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIV13N nband_v13 BAND_V13 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV13P nband_v13 BAND_V13 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV13BN pband_v13 nband_v13 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV13BP pband_v13 nband_v13 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XCV13 VSS cbv13 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-XSV13N n2 nband_v13 cbv13 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSV13P n2 pband_v13 cbv13 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV13N n2 nband_v13 cbv13 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV13P n2 pband_v13 cbv13 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIV14N nband_v14 BAND_V14 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV14P nband_v14 BAND_V14 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV14BN pband_v14 nband_v14 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV14BP pband_v14 nband_v14 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XCV14 VSS cbv14 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-XSV14N p3 nband_v14 cbv14 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSV14P p3 pband_v14 cbv14 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV14N p3 nband_v14 cbv14 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV14P p3 pband_v14 cbv14 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIV15N nband_v15 BAND_V15 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV15P nband_v15 BAND_V15 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV15BN pband_v15 nband_v15 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XIV15BP pband_v15 nband_v15 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XCV15 VSS cbv15 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-XSV15N n3 nband_v15 cbv15 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSV15P n3 pband_v15 cbv15 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV15N n3 nband_v15 cbv15 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSV15P n3 pband_v15 cbv15 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * output buffer, VDD domain. The first inverter sees 0..VR: its PMOS (|Vt| ~0.8 V) stays off at
 * VR >= 0.8 VDD; NMOS/PMOS ratio puts the threshold near VR/2 for ~50 % duty.
 XB1N b1 p3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
