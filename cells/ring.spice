@@ -76,148 +76,149 @@ XMIP runb RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * NMOS 4/0.15 low-Vt, PMOS 3/0.15: the gate is weakest at mid-swing, and behind a weaker one the
 * capacitor counts less on faster edges, so the band step fell by half from band 0 to 14 (2/2 um,
 * standard Vt); the low-Vt NMOS buys back the overdrive that the 0..VR gates take away. Each
-* extra um loads the top band through the node-side junctions.
+* extra um loads the top band through the node-side junctions, so each gate is drawn as two
+* fingers sharing the node-side column (ad, pd: half of one finger's).
 * A bit's two inverters share one source diffusion, so each has half of it (as, ps).
 XI0N nband_t0 BAND_T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI0P nband_t0 BAND_T0 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI0BN pband_t0 nband_t0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI0BP pband_t0 nband_t0 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XC0p0 VSS cb0p0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS0p0N p0 nband_t0 cb0p0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS0p0P p0 pband_t0 cb0p0 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS0p0N p0 nband_t0 cb0p0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS0p0P p0 pband_t0 cb0p0 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16
 XC0n0 VSS cb0n0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS0n0N n0 nband_t0 cb0n0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS0n0P n0 pband_t0 cb0n0 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS0n0N n0 nband_t0 cb0n0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS0n0P n0 pband_t0 cb0n0 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16
 XI1N nband_t1 BAND_T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI1P nband_t1 BAND_T1 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI1BN pband_t1 nband_t1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI1BP pband_t1 nband_t1 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XC1p1 VSS cb1p1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS1p1N p1 nband_t1 cb1p1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS1p1P p1 pband_t1 cb1p1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS1p1N p1 nband_t1 cb1p1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS1p1P p1 pband_t1 cb1p1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16
 XC1n1 VSS cb1n1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS1n1N n1 nband_t1 cb1n1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS1n1P n1 pband_t1 cb1n1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS1n1N n1 nband_t1 cb1n1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS1n1P n1 pband_t1 cb1n1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16
 XI2N nband_t2 BAND_T2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI2P nband_t2 BAND_T2 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI2BN pband_t2 nband_t2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI2BP pband_t2 nband_t2 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XC2p2 VSS cb2p2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS2p2N p2 nband_t2 cb2p2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS2p2P p2 pband_t2 cb2p2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS2p2N p2 nband_t2 cb2p2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS2p2P p2 pband_t2 cb2p2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16
 XC2n2 VSS cb2n2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS2n2N n2 nband_t2 cb2n2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS2n2P n2 pband_t2 cb2n2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS2n2N n2 nband_t2 cb2n2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS2n2P n2 pband_t2 cb2n2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16
 XI3N nband_t3 BAND_T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI3P nband_t3 BAND_T3 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI3BN pband_t3 nband_t3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI3BP pband_t3 nband_t3 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XC3p3 VSS cb3p3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS3p3N p3 nband_t3 cb3p3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS3p3P p3 pband_t3 cb3p3 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS3p3N p3 nband_t3 cb3p3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS3p3P p3 pband_t3 cb3p3 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16
 XC3n3 VSS cb3n3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS3n3N n3 nband_t3 cb3n3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS3n3P n3 pband_t3 cb3n3 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS3n3N n3 nband_t3 cb3n3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS3n3P n3 pband_t3 cb3n3 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16
 XI4N nband_t4 BAND_T4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI4P nband_t4 BAND_T4 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI4BN pband_t4 nband_t4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI4BP pband_t4 nband_t4 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XC4p0 VSS cb4p0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS4p0N p0 nband_t4 cb4p0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS4p0P p0 pband_t4 cb4p0 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS4p0N p0 nband_t4 cb4p0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS4p0P p0 pband_t4 cb4p0 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16
 XC4n0 VSS cb4n0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS4n0N n0 nband_t4 cb4n0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS4n0P n0 pband_t4 cb4n0 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS4n0N n0 nband_t4 cb4n0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS4n0P n0 pband_t4 cb4n0 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16
 XI5N nband_t5 BAND_T5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI5P nband_t5 BAND_T5 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI5BN pband_t5 nband_t5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI5BP pband_t5 nband_t5 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XC5p1 VSS cb5p1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS5p1N p1 nband_t5 cb5p1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS5p1P p1 pband_t5 cb5p1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS5p1N p1 nband_t5 cb5p1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS5p1P p1 pband_t5 cb5p1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16
 XC5n1 VSS cb5n1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS5n1N n1 nband_t5 cb5n1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS5n1P n1 pband_t5 cb5n1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS5n1N n1 nband_t5 cb5n1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS5n1P n1 pband_t5 cb5n1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16
 XI6N nband_t6 BAND_T6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI6P nband_t6 BAND_T6 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI6BN pband_t6 nband_t6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI6BP pband_t6 nband_t6 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XC6p2 VSS cb6p2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS6p2N p2 nband_t6 cb6p2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS6p2P p2 pband_t6 cb6p2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS6p2N p2 nband_t6 cb6p2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS6p2P p2 pband_t6 cb6p2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16
 XC6n2 VSS cb6n2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS6n2N n2 nband_t6 cb6n2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS6n2P n2 pband_t6 cb6n2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS6n2N n2 nband_t6 cb6n2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS6n2P n2 pband_t6 cb6n2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16
 XI7N nband_t7 BAND_T7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI7P nband_t7 BAND_T7 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI7BN pband_t7 nband_t7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI7BP pband_t7 nband_t7 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XC7p3 VSS cb7p3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS7p3N p3 nband_t7 cb7p3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS7p3P p3 pband_t7 cb7p3 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS7p3N p3 nband_t7 cb7p3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS7p3P p3 pband_t7 cb7p3 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16
 XC7n3 VSS cb7n3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS7n3N n3 nband_t7 cb7n3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS7n3P n3 pband_t7 cb7n3 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS7n3N n3 nband_t7 cb7n3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS7n3P n3 pband_t7 cb7n3 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16
 XI8N nband_t8 BAND_T8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI8P nband_t8 BAND_T8 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI8BN pband_t8 nband_t8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI8BP pband_t8 nband_t8 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XC8p0 VSS cb8p0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS8p0N p0 nband_t8 cb8p0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS8p0P p0 pband_t8 cb8p0 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS8p0N p0 nband_t8 cb8p0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS8p0P p0 pband_t8 cb8p0 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16
 XC8n0 VSS cb8n0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS8n0N n0 nband_t8 cb8n0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS8n0P n0 pband_t8 cb8n0 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS8n0N n0 nband_t8 cb8n0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS8n0P n0 pband_t8 cb8n0 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16
 XI9N nband_t9 BAND_T9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI9P nband_t9 BAND_T9 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI9BN pband_t9 nband_t9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI9BP pband_t9 nband_t9 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XC9p1 VSS cb9p1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS9p1N p1 nband_t9 cb9p1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS9p1P p1 pband_t9 cb9p1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS9p1N p1 nband_t9 cb9p1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS9p1P p1 pband_t9 cb9p1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16
 XC9n1 VSS cb9n1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS9n1N n1 nband_t9 cb9n1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS9n1P n1 pband_t9 cb9n1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS9n1N n1 nband_t9 cb9n1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS9n1P n1 pband_t9 cb9n1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16
 XI10N nband_t10 BAND_T10 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI10P nband_t10 BAND_T10 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI10BN pband_t10 nband_t10 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI10BP pband_t10 nband_t10 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XC10p2 VSS cb10p2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS10p2N p2 nband_t10 cb10p2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS10p2P p2 pband_t10 cb10p2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS10p2N p2 nband_t10 cb10p2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS10p2P p2 pband_t10 cb10p2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16
 XC10n2 VSS cb10n2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS10n2N n2 nband_t10 cb10n2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS10n2P n2 pband_t10 cb10n2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS10n2N n2 nband_t10 cb10n2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS10n2P n2 pband_t10 cb10n2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16
 XI11N nband_t11 BAND_T11 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI11P nband_t11 BAND_T11 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI11BN pband_t11 nband_t11 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI11BP pband_t11 nband_t11 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XC11p3 VSS cb11p3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS11p3N p3 nband_t11 cb11p3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS11p3P p3 pband_t11 cb11p3 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS11p3N p3 nband_t11 cb11p3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS11p3P p3 pband_t11 cb11p3 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16
 XC11n3 VSS cb11n3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS11n3N n3 nband_t11 cb11n3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS11n3P n3 pband_t11 cb11n3 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS11n3N n3 nband_t11 cb11n3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS11n3P n3 pband_t11 cb11n3 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16
 XI12N nband_t12 BAND_T12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI12P nband_t12 BAND_T12 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI12BN pband_t12 nband_t12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI12BP pband_t12 nband_t12 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XC12p0 VSS cb12p0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS12p0N p0 nband_t12 cb12p0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS12p0P p0 pband_t12 cb12p0 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS12p0N p0 nband_t12 cb12p0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS12p0P p0 pband_t12 cb12p0 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16
 XC12n0 VSS cb12n0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS12n0N n0 nband_t12 cb12n0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS12n0P n0 pband_t12 cb12n0 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS12n0N n0 nband_t12 cb12n0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS12n0P n0 pband_t12 cb12n0 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16
 XI13N nband_t13 BAND_T13 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI13P nband_t13 BAND_T13 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI13BN pband_t13 nband_t13 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XI13BP pband_t13 nband_t13 VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XC13p1 VSS cb13p1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS13p1N p1 nband_t13 cb13p1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS13p1P p1 pband_t13 cb13p1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS13p1N p1 nband_t13 cb13p1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS13p1P p1 pband_t13 cb13p1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16
 XC13n1 VSS cb13n1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8
-XS13n1N n1 nband_t13 cb13n1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS13n1P n1 pband_t13 cb13n1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS13n1N n1 nband_t13 cb13n1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XS13n1P n1 pband_t13 cb13n1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16
 * vernier: 16 sub-units, each one MIM sub-unit (an eighth of a node's band unit) on a plate of its
 * own, BAND_V[j] on stage node j mod 8, behind the smallest gate (0.42/0.15, the NMOS low-Vt),
 * about an eighth of a unit's: a longer gate made the sub-units weaker than a unit's eighth on

@@ -14,11 +14,12 @@ Floorplan (x to the right, y up; um):
       plate (cb); a vernier sub-unit is one mim_unit on a plate of its own. Every top plate is VSS:
       met4 over the plates, down to the VSS rail under each column.
       The strip holds one row per plate row: two vernier rows at the bottom, then the band units.
-      A row has its NMOS below its PMOS, each node's transmission gate in one pair of columns (cb
-      toward the plate, node inward), each bit's two inverters (one diffusion pair) and the taps
-      in the middle, and poly bars (nband under the NMOS, pband over the PMOS) across to the
-      gates. VSS and VR run up the middle in met3, VDD in met2 between them (down from a met4 run
-      along the left and top edges), the BAND lines in met2 beside them.
+      A row has its NMOS below its PMOS, each node's transmission gate (a band unit's in two
+      fingers round a shared node column, a sub-unit's in one, NMOS low-Vt), each bit's two
+      inverters (one diffusion pair) and the taps in the middle, and poly bars (nband under the
+      NMOS, pband over the PMOS) across to the gates. VSS and VR run up the middle in met3, VDD
+      in met2 between them (down from a met4 run along the left and top edges), the BAND lines
+      in met2 beside them.
       Each node leaves its latch drain by a met2 jog under the VSS rail and runs up its strip as
       one met1 line over its gates' node-side columns; p_k and n_k are 5.6 um apart.
       The RUN clamps' drains carry met1 only where they leave for the track (li carries the rest).
@@ -38,7 +39,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 L = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), polyres=(66, 13),
          licon=(66, 44), li=(67, 20), mcon=(67, 44), m1=(68, 20), via=(68, 44), m2=(69, 20),
          via2=(69, 44), m3=(70, 20), via3=(70, 44), m4=(71, 20), capm=(89, 44), nsdm=(93, 44),
-         psdm=(94, 20), npc=(95, 20), urpm=(79, 20), boundary=(235, 4))
+         psdm=(94, 20), npc=(95, 20), urpm=(79, 20), lvtn=(125, 44), boundary=(235, 4))
 LABEL = dict(li=(67, 5), m1=(68, 5), m2=(69, 5), m3=(70, 5), m4=(71, 5))
 PIN = dict(li=(67, 16), m1=(68, 16), m2=(69, 16), m3=(70, 16), m4=(71, 16))
 
@@ -65,7 +66,7 @@ GAP = 0.7           # NMOS row to PMOS row of a strip row (n-well, implants)
 V_PITCH = 3.2       # vernier rows: plates 1.32 apart, gate bars 0.26
 YB0 = YCOL + V_PITCH + 3.2     # first band plate, 1.32 over the second vernier plate
 UNIT_PITCH = 10.4   # plate 9.2 + 1.2 (bottom plates >= 1.2 apart)
-X_VPLATE = 2.94     # vernier plate's left edge, its capm 0.17 from the cb stack's via2
+X_VPLATE = 3.29     # vernier plate's left edge, its capm 0.17 from the cb stack's via2
 CB_OUT = 0.35       # cb contact of a gate out from its cb column
 X_SPINE = 3.6       # met4 (VSS) over both plate sizes
 X_VSS, X_VR = 8.68, 9.4         # the strip's VSS and VR (met3)
@@ -73,7 +74,8 @@ X_VDD = 9.04        # the strip's VDD (met2, 0.14 wide), between the VSS and VR 
 X_VDD_UP = X0 - 3.25            # VDD up the left edge (met4), between two wells
 X_PAIR_P, X_PAIR_N = 6.9, 10.0   # left edge of a vernier bit's inverter pair, p side and n side
 X_PAIR_B = 8.315    # a band bit's pair, centred in the strip, 2.2 um from either node line
-V_LEN = 0.5         # vernier gates' length
+V_LEN = 0.15        # vernier gates' length
+B_WN, B_WP, B_NF = 2.0, 1.5, 2   # band gates: NMOS and PMOS finger widths, fingers
 Y_JOG = 13.6        # node's met2 jog from its latch drain, under the VSS rail
 Y_NODE = 15.1       # node's via onto its met1 line, over the VSS rail
 Y_SPINE = 14.0      # met4 down to the VSS rail, 1.2 from the first plate
@@ -268,35 +270,47 @@ def mcon_column(d, xc, ya, yb):
     for i in range(nm):
         yy = m0 + i * 0.36
         d.box("mcon", xc - 0.085, yy, xc + 0.085, yy + 0.17)
+    return m0, m0 + mspan
 
 
-def tgate(d, M, yA, w, l):
-    """Transmission gate of one stage node: NMOS (yA..yA+w) under PMOS (yB..yB+w), one finger each
-    in the same two columns, cb toward the plate and the node column at XN under the node's met1
-    line. Returns the x of its cb contact (stage coordinates)."""
-    yB = yA + w + GAP
+def tgate(d, M, yA, wn, wp, l, nf, lvt):
+    """Transmission gate of one stage node: NMOS (yA..yA+wn) under PMOS (yB..yB+wp), nf fingers
+    each (1 or 2) in the same columns. One finger: cb toward the plate, the node column inward at
+    XN under the node's met1 line. Two: cb | node | cb, the node column shared by both fingers, so
+    it carries half the junction of one finger; the two cb columns meet in li between the rows,
+    under the node line. lvt: the NMOS under LVTN. Returns the x of the cb contact (stage
+    coordinates)."""
+    yB = yA + wn + GAP
     xc = XN - l - 0.29
-    for y, imp in ((yA, "nsdm"), (yB, "psdm")):
-        d.box("diff", M(xc - 0.145), y, M(XN + 0.145), y + w)
-        d.box(imp, M(xc - 0.27), y - 0.125, M(XN + 0.27), y + w + 0.125)
+    cols = [xc] if nf == 1 else [xc, XN + l + 0.29]
+    xr = cols[-1] if nf == 2 else XN
+    for y, w, imp in ((yA, wn, "nsdm"), (yB, wp, "psdm")):
+        d.box("diff", M(xc - 0.145), y, M(xr + 0.145), y + w)
+        d.box(imp, M(xc - 0.27), y - 0.125, M(xr + 0.27), y + w + 0.125)
         lo, hi = licon_column(d, M(XN), y, y + w)
         d.box("li", M(XN) - 0.085, lo, M(XN) + 0.085, hi)
-        mcon_column(d, M(XN), lo, hi)
-        d.box("m1", M(XN) - 0.115, lo, M(XN) + 0.115, hi)
-        licon_column(d, M(xc), y, y + w)
-    # cb: one li strap over both columns, and one mcon in the gap between the rows
-    lo, _ = licon_column(d, M(xc), yA, yA + w)
-    _, hi = licon_column(d, M(xc), yB, yB + w)
-    d.box("li", M(xc) - 0.085, lo, M(xc) + 0.085, hi)
+        ma, mb = mcon_column(d, M(XN), lo, hi)
+        d.box("m1", M(XN) - 0.115, min(lo, ma - 0.06), M(XN) + 0.115, max(hi, mb + 0.06))
+    # cb: an li strap over each cb column's two devices
+    for x in cols:
+        lo, _ = licon_column(d, M(x), yA, yA + wn)
+        _, hi = licon_column(d, M(x), yB, yB + wp)
+        d.box("li", M(x) - 0.085, lo, M(x) + 0.085, hi)
     # its mcon (and the stack to the plate) 0.35 further out, away from the node line
-    yt = yA + w + GAP / 2
+    yt = yA + wn + GAP / 2
     xs = xc - CB_OUT
-    d.box("li", min(M(xs), M(xc)) - 0.085, yt - 0.085, max(M(xs), M(xc)) + 0.085, yt + 0.085)
+    d.box("li", min(M(xs), M(cols[-1])) - 0.085, yt - 0.085, max(M(xs), M(cols[-1])) + 0.085, yt + 0.085)
     d.box("mcon", M(xs) - 0.085, yt - 0.085, M(xs) + 0.085, yt + 0.085)
     # gates: the NMOS's down to the nband bar, the PMOS's up to the pband bar
-    xg = (M(XN - 0.145 - l), M(XN - 0.145))
-    d.box("poly", xg[0], yA - 0.7, xg[1], yA + w + 0.13)
-    d.box("poly", xg[0], yB - 0.13, xg[1], yB + w + 0.7)
+    gates = [(XN - 0.145 - l, XN - 0.145)] + ([(XN + 0.145, XN + 0.145 + l)] if nf == 2 else [])
+    for ga, gb in gates:
+        xa, xb = sorted((M(ga), M(gb)))
+        d.box("poly", xa, yA - 0.7, xb, yA + wn + 0.13)
+        d.box("poly", xa, yB - 0.13, xb, yB + wp + 0.7)
+    if lvt:
+        # lvtn.4b: 0.18 round the gates; the PMOS gates stay 0.52 clear of it
+        xa, xb = sorted((M(gates[0][0] - 0.18), M(gates[-1][1] + 0.18)))
+        d.box("lvtn", xa, yA - 0.18, xb, yA + wn + 0.18)
     return xs
 
 
@@ -608,12 +622,12 @@ def build():
         base = X0 + k * S
         Mp = lambda x, b=base: b + x
         Mn = lambda x, b=base: b + S - x
-        rows = []                             # (yA, w, l, kind, names)
+        rows = []                             # (yA, wn, wp, l, nf, kind, index)
         for v in range(2):
-            rows.append((y_vern(v) + 0.5, 0.42, V_LEN, "v", v))
+            rows.append((y_vern(v) + 0.5, 0.42, 0.42, V_LEN, 1, "v", v))
         for u in range(n_units[k]):
-            rows.append((y_band(u) + 0.5, 2.0, 0.15, "b", u))
-        y_last = rows[-1][0] + 2 * rows[-1][1] + GAP
+            rows.append((y_band(u) + 0.5, B_WN, B_WP, 0.15, B_NF, "b", u))
+        y_last = rows[-1][0] + rows[-1][1] + rows[-1][2] + GAP
         vdd_low = [Y_TOP]
         # BAND lines: the units' from the top one down, outermost first and alternating sides, so
         # that the lines beside the node lines run beside them for the fewest rows
@@ -646,10 +660,10 @@ def build():
             d.box("m1", xsp - 0.13, Y_SPINE, xsp + 0.13, Y_VSS[1])
             d.box("m4", xsp - 0.2, Y_SPINE - 0.25, xsp + 0.2, y_band(n_units[k] - 1) + PH - 0.6)
 
-        for yA, w, l, kind, r in rows:
-            yB = yA + w + GAP
+        for yA, wn, wp, l, nf, kind, r in rows:
+            yB = yA + wn + GAP
             for half, M in (("p", Mp), ("n", Mn)):
-                xcb = tgate(d, M, yA, w, l)
+                xcb = tgate(d, M, yA, wn, wp, l, nf, True)
                 # the plate, its tab to the gate's cb column
                 if kind == "b":
                     i = k + 4 * r
@@ -672,17 +686,17 @@ def build():
                     d.box("m3", pa, py, pb, py + VP)
                     place_mim(pa + 0.14, py + 0.14)
                     edge = M(X_VPLATE + VP)
-                yt = yA + w + GAP / 2
+                yt = yA + wn + GAP / 2
                 d.stack(M(xcb), yt, 3)          # cb contact up to the plate's tab
                 d.box("m3", edge, yt - 0.25, M(xcb) + (0.25 if M(xcb) > edge else -0.25), yt + 0.25)
                 d.label("m3", net, (pa + pb) / 2, py + 0.3)
             # n-well of the row over every PMOS
             xw = XN - l - 0.29 - 0.145 - 0.2
-            d.box("nwell", Mp(xw), yB - 0.21, Mn(xw), yB + w + 0.21)
+            d.box("nwell", Mp(xw), yB - 0.21, Mn(xw), yB + wp + 0.21)
             # inverter pairs, their supplies and the gate bars
             xg0 = XN - 0.145 - l             # the gates' outer edge
-            yP = yB + w - 0.42
-            yn, yp = (yA - 0.7, yA - 0.37), (yB + w + 0.37, yB + w + 0.7)
+            yP = yB + wp - 0.42
+            yn, yp = (yA - 0.7, yA - 0.37), (yB + wp + 0.37, yB + wp + 0.7)
 
             def supplies(xs, x_from=None, over=False):
                 """the sources in met1 to the row's VSS stack (NMOS) and VR stack (PMOS); over:

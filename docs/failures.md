@@ -1169,3 +1169,14 @@
   gates driven to VDD the worst switch at ff was 1.952 V on the bare ring (the nodes dip a few
   tens of mV below VSS). The bleeders are gone. Bench stress on the drawn ring: 1.787 / 1.697 / 1.882 V
   at tt / ss / ff.
+
+## Ring layout: the 4/0.15 and 3/0.15 band gates in one finger missed the ss top
+- **What failed:** drawn as one NMOS finger of 4 um under one PMOS finger of 3 um, each band
+  gate put a 4 um and a 3 um node-side diffusion on its node whether it was on or off. The
+  extracted ring's ss top (band 15, u 255) ran at 868.9 MHz, below the 880 MHz of R6.
+- **Cause:** at the top every unit is off and leaves its node-side junctions on the node, and
+  the taller node columns added 1.2 fF of wiring to p0 (19.4 against 18.2 fF extracted).
+- **Fix:** each gate is two fingers (2 x 2.0 um and 2 x 1.5 um) round one node column that both
+  share, which halves the node-side junction and shortens the row. The ss top is 940.5 MHz
+  extracted (`python3 benches/measure/osc.py --corner ss --point 15 255 --f-guess 1500 --drawn
+  build/extracted/ring.spice`, both drawings).
