@@ -47,6 +47,7 @@ expected period, KLU.
 
 CLI: python3 benches/measure/osc.py --corner tt [--jobs 2] [--out build/osc/tt.json]
      python3 benches/measure/osc.py --corner tt --point 8 128 --f-guess 800 [--dividers running]
+         [--drawn build/extracted/ring.spice]
      python3 benches/measure/osc.py --corner tt --wire-factor
      python3 benches/measure/osc.py --corner ss --drawn build/extracted/ring.spice
      python3 benches/measure/osc.py --plot build/osc/tt.json docs/img/tuning_tt.png
@@ -513,19 +514,24 @@ def wire_factor(header, netlist, workdir, corner, jobs=2):
                 wire_factor=round(w["f_mhz"] / b["f_mhz"], 4))
 
 
+def drawn_netlist(extracted, path):
+    """The extracted ring beside the schematics of the DCR and CK's load, in one netlist."""
+    with open(path, "w") as f, open(extracted) as x:
+        f.write("* SECAL ring extracted from its layout, and the schematics of the DCR and CK's load\n"
+                + x.read() + "\n")
+        for c in CK_CELLS:
+            with open(os.path.join(ROOT, "cells", c + ".spice")) as g:
+                f.write(g.read() + "\n")
+    return path
+
+
 def drawn_factor(header, extracted, workdir, corner, jobs=2):
     """The drawing's speed factor (design review F5): the same DCR and deck as the sweep, on the
     bare schematic ring (cells/ring.spice) and on the ring extracted from layout/ring.py, at the
     top (band 15: every unit and sub-unit off, u = 255) and the bottom (band 0, u = 0). Returns
     both rings' f and the ratios."""
     bare = corners.write_netlist(["ring"] + CK_CELLS, os.path.join(workdir, "netlist_bare.spice"), root=ROOT)
-    drawn = os.path.join(workdir, "netlist_drawn.spice")
-    with open(drawn, "w") as f, open(extracted) as x:
-        f.write("* SECAL ring extracted from its layout, and the schematics of the DCR and CK's load\n"
-                + x.read() + "\n")
-        for c in CK_CELLS:
-            with open(os.path.join(ROOT, "cells", c + ".spice")) as g:
-                f.write(g.read() + "\n")
+    drawn = drawn_netlist(extracted, os.path.join(workdir, "netlist_drawn.spice"))
     wd_b, wd_d = os.path.join(workdir, "bare"), os.path.join(workdir, "drawn")
     if CK_CELLS_FF is None:
         ck_cells(header, bare, wd_b, corner)
@@ -580,7 +586,8 @@ def main():
                     help="only compare the ring with and without its wire loads (band 15, u 128)")
     ap.add_argument("--drawn", metavar="EXTRACTED_NETLIST",
                     help="only the drawing's speed factor: bare schematic ring against this extracted "
-                         "ring (signoff extract), band 15 (the top) at u 255 and band 0 at u 0")
+                         "ring (signoff extract), band 15 (the top) at u 255 and band 0 at u 0; "
+                         "with --point, that point on this extracted ring")
     ap.add_argument("--dividers", choices=("measured", "held", "running", "lumped"), default=DIVIDERS,
                     help="the divider and prescaler on CK: their held load measured as one "
                          "capacitance, held (SYNC, RSTB low), running (N = 16), or lumped into "
@@ -598,13 +605,18 @@ def main():
     h = corners.write_header(a.corner, os.path.join(wd, "header.spice"))
     n = corners.write_netlist(["ring"] + CK_CELLS, os.path.join(wd, "netlist.spice"), root=ROOT)
     DIVIDERS = a.dividers
-    if DIVIDERS == "measured" and not a.drawn:
+    if DIVIDERS == "measured" and (a.point or not a.drawn):
         print(f"ck_cells_ff = {ck_cells(h, n, wd, a.corner):.3f}")
     if a.point:
         band, u = a.point
         t0 = time.time()
         f_guess = a.f_guess or 1000.0
-        r = point((h, n, wd, a.corner, band, u, f_guess, SETTLE_NS))
+        net, wdp = n, wd
+        if a.drawn:
+            wdp = os.path.join(wd, "drawn")
+            os.makedirs(wdp, exist_ok=True)
+            net = drawn_netlist(os.path.abspath(a.drawn), os.path.join(wdp, "netlist_drawn.spice"))
+        r = point((h, net, wdp, a.corner, band, u, f_guess, SETTLE_NS))
         print(f"dividers = {DIVIDERS}")
         for k in ("band", "u", "f_mhz", "vr", "p_mw", "ck_err"):
             print(f"{k} = {r[k]:.6g}" if isinstance(r[k], float) else f"{k} = {r[k]}")
