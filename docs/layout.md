@@ -45,12 +45,20 @@ stage's edge, over both plate sizes), which drops to the VSS rail through one st
 
 The strip has one row for each row of plates, two vernier rows at the bottom and the band units
 above them. In a row the NMOS devices lie 0.7 um below the PMOS devices, whose n-well spans the
-row. Each node's transmission gate is one NMOS finger under one PMOS finger in the same two
-diffusion columns, the cb column toward the plate and the node column inward. One li strap joins
-the two cb columns, and its contact 0.35 um further out carries the via stack onto the plate's
-met3 tab. The NMOS gates reach down to a poly bar (nband) and the PMOS gates up to a poly bar
-(pband); in a band row both bars span the strip and serve both gates, and in a vernier row each
-half has its own pair.
+row. A band unit's transmission gate is two NMOS fingers (2 x 2.0 um, low-Vt) under two PMOS
+fingers (2 x 1.5 um) in the same three diffusion columns: a cb column toward the plate, the node
+column in the middle and a second cb column inward. Both fingers share the node column, so the
+node sees half of the junction that one finger of the full width would put on it. A vernier
+sub-unit's gate is one NMOS finger (0.42 um, low-Vt) under one PMOS finger (0.42 um) in two
+columns, cb toward the plate and the node inward. One li strap runs up each cb column across both
+devices, an li bar between the NMOS and the PMOS joins the two cb columns under the node line, and
+its contact 0.35 um out from the outer cb column carries the via stack onto the plate's met3 tab.
+Every gate is 0.15 um long. The NMOS gates reach down to a poly bar (nband) and the PMOS gates up
+to a poly bar (pband); in a band row both bars span the strip and serve both gates, and in a
+vernier row each half has its own pair.
+
+The low-Vt NMOS lie in an LVTN box of their own, 0.18 um round their gates (lvtn.4b), which ends
+0.52 um below the standard-Vt PMOS gates of the row and more than 1 um from the inverters' gates.
 
 Each bit's two inverters (0.42/0.15, both on VR) are one NMOS pair under one PMOS pair that share
 their source column, at the bottom of the row's NMOS and the top of its PMOS. The first gate
@@ -67,8 +75,8 @@ Across a strip (x from the stage's edge for the p half; the n half mirrors it ab
 
 | x (um) | holds |
 |---|---|
-| 0.8 to 5.12 | p_k's band plates; vernier plates at 2.94 to 4.82 |
-| 5.50 to 6.23 | p_k's band gates (cb column 5.645, node column 6.085); vernier gates (l 0.5) from 5.15 |
+| 0.8 to 5.12 | p_k's band plates; vernier plates at 3.29 to 5.17 |
+| 5.50 to 6.67 | p_k's band gates (cb columns 5.645 and 6.525, node column 6.085); vernier gates 5.50 to 6.23 |
 | 6.085 | p_k's node line (met1) |
 | 6.7 to 7.96 | four BAND lines (met2, pitch 0.42) |
 | 6.9 to 8.07 | in a vernier row, p_k's sub-unit's inverter pair |
@@ -98,13 +106,17 @@ longest lines (the vernier's, from the bottom rows) are the farthest from the no
 
 - A node carries no plate. Each MIM lies between VSS and its cb, behind the gate, so an off unit
   leaves on the node only its gate's node-side junctions and overlaps (in the schematic) and the
-  wiring between the gate's two columns (0.45 fF for a band unit, 0.09 fF for a sub-unit). An off
+  wiring between the gate's columns (0.72 fF for a band unit, 0.11 to 0.13 fF for a sub-unit). An off
   plate keeps its voltage on its MIM.
 - A node reaches its gates by one met1 line straight up its strip, over the node-side columns of
   its gates, so the node-side diffusion has no metal of its own. The line is 0.17 um wide between
   the gates and 0.23 um over their contacts. From its latch drain it takes 3.6 um of met1 over the
   NMOS row, a 1.9 um met2 jog under the VSS rail and 1.5 um of met2 over it. From the jog to its
-  top gate the route is 44.6 um long over stages 0 and 1 and 34.2 um over stages 2 and 3.
+  top gate the route is 44.1 um long over stages 0 and 1 and 33.7 um over stages 2 and 3.
+- A band gate's two fingers share its node column, so an off unit leaves on the node 0.58 um2 of
+  NMOS and 0.435 um2 of PMOS drain where one finger of each would leave 1.16 and 0.87. Drawn in
+  one finger, the extracted ring's ss top (band 15, u 255) was 868.9 MHz; in two it is 940.5 MHz
+  (`osc.py --corner ss --point 15 255 --f-guess 1500 --drawn`, each drawing's extraction).
 - p_k and n_k (in anti-phase) run 5.6 um apart, with only static nets between them, and no other
   node runs in a strip. A band bit's inverter pair stands 2.2 um from either node line.
 - One supply line crosses the core at each stage: VR, on met3. Every line that crosses the
@@ -131,34 +143,37 @@ build/signoff/ring/spec/values.csv):
 | DRC, Magic's full rules (`drc(full)`) | 0 |
 | LVS (Magic, Netgen, signoff's compare) | match (296 devices and 35 ports) |
 | ring.area_um2 | 5451.5 |
-| ring.wiring_fF (every extracted capacitor) | 705.7 |
-| ring_ceiling, f_vdd_mhz (>= 800) | tt 1410.5, ss 1096.3, ff 1792.6 |
+| ring.wiring_fF (every extracted capacitor) | 706.3 |
+| ring_ceiling, f_vdd_mhz (>= 800) | tt 1369.0, ss 1066.4, ff 1736.1 |
 | fault `band_plate_via` | caught by `lvs:ring` |
 
 The drawn junctions (ad, as, pd, ps) of every device equal the schematic's: a device of several
 fingers counts each shared diffusion once, and a bit's two inverters take half of their shared
-source each. The extraction carries every net name of the schematic, `nband_*` and `pband_*`
-among them.
+source each. Magic gives each finger of a band gate half of the shared node column, so the two
+fingers' sum is the schematic's one device (NMOS ad 0.58, pd 4.58; PMOS ad 0.435, pd 3.58).
+The extraction carries every net name of the schematic, `nband_*` and `pband_*` among them.
 
 Extracted capacitance of the stage nodes in fF (sum of every capacitor on the node, `signoff
 extract signoff/ring.toml ring`, build/extracted/ring.spice):
 
 | node | total | VSS | VR | VDD | other nodes | plates (cb, cbv) | BAND, nband, pband |
 |---|---|---|---|---|---|---|---|
-| p0 | 17.6 | 7.0 | 2.6 | 1.4 | 3.1 | 1.9 | 1.2 |
-| n0 | 23.3 | 6.8 | 3.8 | 1.1 | 7.5 | 1.9 | 1.4 |
-| p1 | 17.7 | 6.2 | 2.3 | 1.0 | 5.0 | 1.9 | 1.2 |
-| n1 | 19.0 | 6.3 | 2.8 | 1.5 | 5.2 | 1.9 | 1.4 |
-| p2 | 16.7 | 5.4 | 2.3 | 1.0 | 5.5 | 1.5 | 1.0 |
-| n2 | 18.1 | 5.7 | 2.5 | 0.9 | 6.2 | 1.5 | 1.0 |
-| p3 | 21.6 | 7.6 | 2.5 | 1.1 | 7.4 | 1.5 | 1.0 |
-| n3 | 25.5 | 6.6 | 2.7 | 1.1 | 11.1 | 1.5 | 1.0 |
+| p0 | 18.2 | 6.8 | 2.6 | 1.1 | 3.1 | 3.0 | 1.1 |
+| n0 | 23.8 | 6.7 | 3.8 | 0.8 | 7.5 | 3.1 | 1.3 |
+| p1 | 18.3 | 6.0 | 2.3 | 0.8 | 5.0 | 3.1 | 1.1 |
+| n1 | 19.6 | 6.1 | 2.8 | 1.2 | 5.2 | 3.1 | 1.3 |
+| p2 | 17.2 | 5.3 | 2.3 | 0.8 | 5.5 | 2.3 | 0.9 |
+| n2 | 18.5 | 5.6 | 2.5 | 0.7 | 6.2 | 2.3 | 0.9 |
+| p3 | 22.0 | 7.5 | 2.5 | 0.9 | 7.4 | 2.3 | 0.9 |
+| n3 | 26.0 | 6.4 | 2.7 | 0.9 | 11.1 | 2.3 | 0.9 |
 
-The rest (runb, RUN, b1, d1) is under 1.6 fF. Most of each node's load is the core's: VR, the
+The rest (runb, RUN, b1, d1) is under 1.6 fF. The diffusion junctions are not in these figures:
+they are the devices' own (ad, as, pd, ps). Most of each node's load is the core's: VR, the
 tracks and their neighbours (n3, n0 and p3 most, the tracks that close the ring). A band row adds
-about 1 fF to its node (p0 against p2). Each band unit's plate has 4.9 fF to VSS beside its 49 fF
-MIM, mostly the met4 over it, and each vernier sub-unit's plate 0.73 fF beside its 6.1 fF, which is
-a larger share than a band unit's eighth (0.61 fF). Both count only while the gate is on, so they
+about 1 fF to its node (p0 against p2), 0.72 fF of it between the node column and the two cb
+columns. Each band unit's plate has 5.0 fF to VSS (4.8 to 5.3) beside its 49 fF MIM, mostly the met4
+over it, and each vernier sub-unit's plate 0.73 fF (0.65 to 0.83) beside its 6.1 fF, which is a
+larger share than a band unit's eighth (0.62 fF). Both count only while the gate is on, so they
 lower the bottom, enlarge the band step and change the vernier's ratio and swap, which the
 oscillator bench on the extracted ring (signoff/secal.toml) measures.
 
@@ -167,26 +182,50 @@ and deck, CK loaded by 120 fF; bare = cells/ring.spice without wire loads):
 
 | corner | top: band 15, u 255, bare / extracted (MHz) | drawn_factor_top | bottom: band 0, u 0, bare / extracted (MHz) | drawn_factor_bottom |
 |---|---|---|---|---|
-| ss | 1405.57 / 967.41 | 0.688 | 218.45 / 187.70 | 0.859 |
-| tt | 1870.32 / 1268.50 | 0.678 | 335.89 / 281.38 | 0.838 |
-| ff | 2431.18 / 1621.96 | 0.667 | 514.31 / 416.54 | 0.810 |
+| ss | 1362.59 / 940.53 | 0.690 | 186.22 / 163.36 | 0.877 |
+| tt | 1807.04 / 1230.67 | 0.681 | 285.25 / 244.03 | 0.856 |
+| ff | 2340.76 / 1570.32 | 0.671 | 434.10 / 360.07 | 0.830 |
 
-- F5 and R6, the top: the ss top keeps 0.688 of the bare ring (F5: >= 0.62) and runs at 967 MHz
+- F5 and R6, the top: the ss top keeps 0.690 of the bare ring (F5: >= 0.62) and runs at 941 MHz
   extracted (R6: >= 880 MHz).
-- R6, the bottom: band 0 at u 0 extracted at ff is 416.5 MHz, within 455 MHz. An on gate, driven
+- R6, the bottom: band 0 at u 0 extracted at ff is 360.1 MHz, within 455 MHz. An on gate, driven
   0..VR, passes less of its MIM to the node than one driven 0..VDD, and that sets the bare bottom.
-  The extraction is capacitance only: the li that joins each gate's two cb columns to its contact
-  (about 0.1 kohm beside a gate of about 1 kohm) is not in it, and it can only raise the bottom a
-  little.
+  The extraction is capacitance only: the li that joins each gate's cb columns to its contact
+  (about 5 squares, under 0.1 kohm) is not in it, and it can only raise the bottom a little.
+
+The period against the band at u 128 at tt, `python3 benches/measure/osc.py --corner tt --point B
+128 --f-guess F`, on the bare ring and with `--drawn build/extracted/ring.spice` on the extracted
+one (F the result rounded to 1 MHz, since it sets the time step):
+
+| band | bare (ps) | extracted (ps) |
+|---|---|---|
+| 0 | 3049.8 | 3564.3 |
+| 4 | 2347.0 | 2798.7 |
+| 8 | 1647.5 | 2039.0 |
+| 12 | 980.9 | 1314.6 |
+| 14 | 692.2 | 990.2 |
+| 15 | 579.8 | 852.5 |
+
+| step per band (ps) | bare | extracted |
+|---|---|---|
+| bands 0 to 4 | 175.7 | 191.4 |
+| 4 to 8 | 174.9 | 189.9 |
+| 8 to 12 | 166.7 | 181.1 |
+| 12 to 14 | 144.3 | 162.2 |
+| 14 to 15 (the vernier's 16 sub-units) | 112.4 | 137.7 |
+
+The step at the top keeps 0.72 of the step at the bottom on the extracted ring and 0.64 on the
+bare one. The extracted ring's edges are slower, and behind a gate of a given strength a slower
+edge sees more of the capacitor.
 
 The switches' stress on the extracted ring, `python3 benches/measure/stress.py --corner C --drawn
 build/extracted/ring.spice --schematic cells/ring.spice --jobs 2` (limit 1.95 V):
 
 | corner | switch_v_max (V) | worst | case |
 |---|---|---|---|
-| ss | 1.697 | XSV3N, Vgd | top_prop |
-| tt | 1.787 | XSV7N, Vgd | top_prop |
-| ff | 1.882 | XSV3N, Vgd | top_prop |
+| ss | 1.698 | XSV0N, Vgd | top_prop |
+| tt | 1.790 | XSV5N, Vgd | top_prop |
+| ff | 1.881 | XSV3N, Vgd | top_prop |
 
 ## Planted fault
 
