@@ -1163,12 +1163,28 @@
   the other one. A 20 um switch still let the on plate 65 mV past VDD at tt and took 30 % off the
   bare top band through its junctions; a bleeder to a mid-rail bias needs a source that sinks
   every on plate's current.
-- **Fix:** each capacitor hangs from VSS behind a transmission gate from its stage node (2/2 um
-  for a band unit's half, 0.42/0.5 for a vernier sub-unit), so the gate's terminals stay inside
+- **Fix:** each capacitor hangs from VSS behind a transmission gate from its stage node (NMOS 4/0.15
+  low-Vt and PMOS 3/0.15 for a band unit's half, 0.42/0.15 for a vernier sub-unit), so the gate's terminals stay inside
   the node's swing, on or off, and its gates swing 0..VR from two inverters on VR a bit. With the
   gates driven to VDD the worst switch at ff was 1.952 V on the bare ring (the nodes dip a few
-  tens of mV below VSS). The bleeders are gone. Bench stress on the drawn ring: 1.787 / 1.697 / 1.882 V
+  tens of mV below VSS). The bleeders are gone. Bench stress on the drawn ring: 1.790 / 1.698 / 1.881 V
   at tt / ss / ff.
+
+## Ring: 2/2 um transmission gates made the band step fall by half over the bands
+- **What failed:** the first transmission gates (NMOS and PMOS 2/0.15, standard Vt, gates 0..VR,
+  vernier 0.42/0.5) passed the stress bench, but on the drawn ring the model's rows fell: lock
+  15.42 us at ss, relock none within the run at tt and 12.36 us at ff, search_flag_quiet 1 / 17 / 1
+  (bench blocks by hand at tt / ss / ff). The period's step a band ran 177 ps at band 0 and 79 ps
+  at band 14 (tt), against 149 and 128 on the PMOS-switch ring, and the vernier ratio was 0.89 /
+  0.72 / 1.01.
+- **Cause:** a transmission gate conducts least at mid-swing, where the edge is timed; behind a
+  weak one the capacitor counts less as the edges get faster, so the band step shrinks with
+  frequency, and the search's false position, which takes the period as linear in the band
+  code, ran out of windows. The gates at VR rather than VDD took a further 0.1 to 0.4 V of
+  overdrive, most at ss, and the long vernier gate moved the vernier's share with the corner.
+- **Fix:** NMOS 4/0.15 low-Vt and PMOS 3/0.15 (two fingers each), the vernier 0.42/0.15 with a
+  low-Vt NMOS: steps of 191, 190, 181, 162 and 138 ps over bands 0-4, 4-8, 8-12, 12-14, 14-15
+  on the drawn ring at tt, for 3 % of the bare top.
 
 ## Ring layout: the 4/0.15 and 3/0.15 band gates in one finger missed the ss top
 - **What failed:** drawn as one NMOS finger of 4 um under one PMOS finger of 3 um, each band

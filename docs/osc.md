@@ -12,8 +12,8 @@ fine tuning only. Measured by `benches/measure/osc.py` (record in `docs/design.m
 | latch pairs, 4 | N 1.5/0.25, P 3.0/0.15 (~0.4 of main) | hold p/n complementary without stalling the edge |
 | PMOS bulk | at VDD, not VR | body effect steepens f(VR): +6 % fine span; one well for ring and buffer |
 | RUN clamp | N 6/0.15 p0 to VSS (gate RUN inverted), P 12/0.15 n0 to VR (gate RUN) | each ~1.7x the main device it overrides. A differential state: RUN's rise releases one edge. Every other stage settles from stage 0 while clamped |
-| bands | 14 bits x 2 outputs: MIM of 8 sub-units 1.6 x 1.6 um (`m=8`, 49 fF at tt) from VSS to its plate, and a transmission gate N 2/0.15, P 2/0.15 from the stage node to the plate; per bit two inverters (0.42/0.15) on VR give `nband_t` and `pband_t` | bit i loads both outputs of stage i mod 4 (stages 0 and 1 hold four units, 2 and 3 three). BAND_T high turns the gate off, and the plate then holds still on its MIM. The gate's terminals stay within the node's swing whether on or off, and its gates swing 0..VR, so no switch sees more than the ring's own rails (row `switch_stress`, bench `stress`). 2/2 um: the NMOS carries the low part of the edge and the PMOS the high part; a weaker gate lets the band step fall with frequency, a stronger one loads the top band through its junctions. Period linear in b. The MIM is built of the vernier's sub-unit so that the two track at every corner: the kit's MIM grows its edges by 0.055 to 0.245 um, which a 4.6 um square and a 1.6 um square feel differently |
-| vernier (F19) | 16 sub-units: one 1.6 x 1.6 um MIM from VSS, a transmission gate 0.42/0.5 (N and P) from the node, two inverters on VR a bit; BAND_V[j] on stage node j mod 8 (p0 n0 p1 n1 p2 n2 p3 n3) | the 15th band unit in sixteenths, for band moves while locked: band b with v sub-units off runs between b and b + 1, period linear in v; band 15 is the 14 units and all 16 sub-units off, the ring's top (the logic drives BAND_V all high there), so the search's 16 bands are the ring's whole range. The gate is the narrowest device, lengthened to 0.5 um so that its R.C stays near a unit's: at minimum length the 16 sub-units outweighed a band unit (the swap would run backwards). Its junctions do not scale with it, so an off sub-unit loads its node more than a sixteenth of an off unit |
+| bands | 14 bits x 2 outputs: MIM of 8 sub-units 1.6 x 1.6 um (`m=8`, 49 fF at tt) from VSS to its plate, and a transmission gate from the stage node to the plate (NMOS 4/0.15 low-Vt, PMOS 3/0.15, each two fingers); per bit two inverters (0.42/0.15) on VR give `nband_t` and `pband_t` | bit i loads both outputs of stage i mod 4 (stages 0 and 1 hold four units, 2 and 3 three). BAND_T high turns the gate off, and the plate then holds still on its MIM. The gate's terminals stay within the node's swing whether on or off, and its gates swing 0..VR, so no switch sees more than the ring's own rails (row `switch_stress`, bench `stress`). The gate is weakest at mid-swing, and behind a weak one the capacitor counts less on faster edges: with 2/2 um standard-Vt gates the band step fell by half from band 0 to 14, where the present ones keep 0.85 of it (the low-Vt NMOS buys back the overdrive that the 0..VR gates take away); each extra um loads the top band through the node-side junctions. Period linear in b. The MIM is built of the vernier's sub-unit so that the two track at every corner: the kit's MIM grows its edges by 0.055 to 0.245 um, which a 4.6 um square and a 1.6 um square feel differently |
+| vernier (F19) | 16 sub-units: one 1.6 x 1.6 um MIM from VSS, a transmission gate 0.42/0.15 (NMOS low-Vt) from the node, two inverters on VR a bit; BAND_V[j] on stage node j mod 8 (p0 n0 p1 n1 p2 n2 p3 n3) | the 15th band unit in sixteenths, for band moves while locked: band b with v sub-units off runs between b and b + 1, period linear in v; band 15 is the 14 units and all 16 sub-units off, the ring's top (the logic drives BAND_V all high there), so the search's 16 bands are the ring's whole range. The gate is the smallest device, about an eighth of a unit's, so that its R.C stays near a unit's: a longer one made the sub-units weaker than a unit's eighth on fast edges, and the vernier's share of a band step then moved with the corner |
 | buffer | B1 2/2 from p3 (2/2 dummy on n3), B2 4/6, B3 10/20 to CK, all VDD | the first PMOS, gated at 0..VR, stays off (\|Vt\| > VDD - VR). Its threshold sits near VR/2 for ~50 % duty |
 | loads | none in the cell: the CLK_OUT pin's 100 fF is in `cells/secal_analog.spice`; the benches add it and the divider's and prescaler's load, measured on the held cells at the corner (docs/div.md) | the drawn ring is the cell alone |
 | wiring | none in the schematic: the ring is drawn (`layout/ring.py`, docs/layout.md) and every bench simulates its extraction (capacitance) | the schematic's wire loads (24 fF a stage node for a factor of 0.65) went with the drawing; the drawing keeps 0.626 to 0.649 of the bare speed at the top |
