@@ -43,10 +43,12 @@ L = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), polyres=(66
 LABEL = dict(li=(67, 5), m1=(68, 5), m2=(69, 5), m3=(70, 5), m4=(71, 5))
 PIN = dict(li=(67, 16), m1=(68, 16), m2=(69, 16), m3=(70, 16), m4=(71, 16))
 
-S = 17.8            # stage pitch: p plate 4.32 | strip 7.56 | n plate 4.32 | 1.6 gap
+S = 17.8            # stage pitch: 1.3 | p plate 3.82 | strip 7.56 | n plate 3.82 | 1.3
 X0 = 12.0           # stage 0 origin; RUN clamp and inverter to its left
-PW, PH = 4.32, 9.2  # band-unit plate: 2 x 4 sub-units of 1.6 um at 2.44 um pitch, 0.14 met3 margin
-VP = 1.88           # vernier plate: one sub-unit
+MIM, MIM_P = 1.35, 2.19    # MIM sub-unit (capm) and its pitch in a band unit (capm.2a 0.84 apart)
+PW, PH = 2 * MIM_P - 0.56, 4 * MIM_P - 0.56   # band-unit plate, 3.82 x 8.2: 2 x 4 sub-units, 0.14 met3 margin
+X_BPLATE = 5.12 - PW    # band plate's outer edge, its inner edge at the gate's cb stack
+VP = MIM + 0.28     # vernier plate: one sub-unit
 # core rows
 Y_PTOP = 5.2        # PMOS diff top (all PMOS), gate bars above it
 TRACK0, TRACK_P = 5.75, 0.48  # met2 tracks (0.26 wide) in the channel, 0.22 apart
@@ -63,10 +65,10 @@ Y_VSS = (15.7 + DY, 16.3 + DY)
 # columns (x in stage coordinates of the p half; the n half mirrors them about S / 2)
 XN = 6.085          # node line over the gates' node-side column
 GAP = 0.7           # NMOS row to PMOS row of a strip row (n-well, implants)
-V_PITCH = 3.2       # vernier rows: plates 1.32 apart, gate bars 0.26
-YB0 = YCOL + V_PITCH + 3.2     # first band plate, 1.32 over the second vernier plate
-UNIT_PITCH = 10.4   # plate 9.2 + 1.2 (bottom plates >= 1.2 apart)
-X_VPLATE = 3.29     # vernier plate's left edge, its capm 0.17 from the cb stack's via2
+V_PITCH = 3.2       # vernier rows: gate bars 0.26 apart
+YB0 = YCOL + V_PITCH + 3.2     # first band plate, its gate row's bars 0.26 over the vernier's
+UNIT_PITCH = PH + 1.2     # bottom plates >= 1.2 apart (capm.2b)
+X_VPLATE = 3.3      # vernier plate's left edge, its met4 pad under the VSS spine
 CB_OUT = 0.35       # cb contact of a gate out from its cb column
 X_SPINE = 3.6       # met4 (VSS) over both plate sizes
 X_VSS, X_VR = 8.68, 9.4         # the strip's VSS and VR (met3)
@@ -209,16 +211,17 @@ class Draw:
 
 
 def mim_unit_cell(ly):
-    """The one MIM sub-unit of the ring: capm 1.6 x 1.6 (the top plate), 3 x 3 via3, met4 pad.
+    """The one MIM sub-unit of the ring: capm 1.35 x 1.35 (the top plate), 3 x 3 via3, met4 pad.
     The met3 bottom plate belongs to the parent (a band unit's shared plate or a vernier plate)."""
     c = ly.create_cell("ring_mim_unit")
     d = Draw(ly, c)
-    d.box("capm", 0, 0, 1.6, 1.6)
+    d.box("capm", 0, 0, MIM, MIM)
+    v0 = (MIM - 1.0) / 2
     for i in range(3):
         for j in range(3):
-            x, y = 0.3 + 0.4 * i, 0.3 + 0.4 * j
+            x, y = v0 + 0.4 * i, v0 + 0.4 * j
             d.box("via3", x, y, x + 0.2, y + 0.2)
-    d.box("m4", 0.2, 0.2, 1.4, 1.4)
+    d.box("m4", v0 - 0.1, v0 - 0.1, MIM - v0 + 0.1, MIM - v0 + 0.1)
     return c
 
 
@@ -668,16 +671,16 @@ def build():
                 if kind == "b":
                     i = k + 4 * r
                     net = f"cb{i}{half}{k}"
-                    p1, p2, py = M(0.8), M(0.8 + PW), yA - 0.5
+                    p1, p2, py = M(X_BPLATE), M(X_BPLATE + PW), yA - 0.5
                     pa, pb = min(p1, p2), max(p1, p2)
                     d.box("m3", pa, py, pb, py + PH)
                     for a in range(2):
                         for b in range(4):
-                            place_mim(pa + 0.14 + 2.44 * a, py + 0.14 + 2.44 * b)
+                            place_mim(pa + 0.14 + MIM_P * a, py + 0.14 + MIM_P * b)
                     for b in range(4):
-                        yy = py + 0.14 + 0.8 + 2.44 * b
+                        yy = py + 0.14 + MIM / 2 + MIM_P * b
                         d.box("m4", pa + 0.34, yy - 0.2, pb - 0.34, yy + 0.2)
-                    edge = M(0.8 + PW)
+                    edge = M(X_BPLATE + PW)
                 else:
                     j = 2 * k + (half == "n") + 8 * r
                     net = f"cbv{j}"
