@@ -22,6 +22,9 @@
 #                     the low supply, passives against typical transistors), outside CI
 CORNER ?= tt
 CONFIG := signoff/secal.toml
+# The sign-off run takes four benches at once: each command bench runs two ngspice processes,
+# so four fill the machine's 8 cores without running two processes a core.
+SIGNOFF_JOBS ?= 4
 export TMPDIR := /tmp
 
 .PHONY: all unit blocks loop transistor stress loop-cold detector logic model flow layout layout-png crossings test pending schedule clean
@@ -69,7 +72,7 @@ test: layout
 	@rc=0; \
 	$(MAKE) --no-print-directory unit || rc=1; \
 	signoff run signoff/ring.toml || rc=1; \
-	signoff run $(CONFIG) || rc=1; \
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG) || rc=1; \
 	$(MAKE) --no-print-directory pending schedule; \
 	exit $$rc
 
