@@ -21,7 +21,7 @@ module regs #(
   parameter logic [4:0] LK_CNT   = 5'd16,  // for 16 cycles
   parameter logic [5:0] LR16     = 6'd44,  // loss: a run of 44 equal signs (model: <= 40 healthy)
   parameter logic [2:0] LR_SL    = 3'd0,   // none more at small N (the noise's runs do not grow)
-  parameter logic [3:0] VRES     = 4'd12   // vernier swap residual 12/128: the drawn ring's tt rho 0.904 (0.912 at band 8, 0.895 at 13)
+  parameter logic [3:0] VRES     = 4'd3    // vernier swap residual 3/128: the drawn ring's tt rho 0.977 (0.984 at band 8, 0.970 at 13)
 ) (
   input  logic        clk,             // REF
   input  logic        rst_n,

@@ -3,8 +3,8 @@
 // its own (the project's real-number model lives in model/; this stand-in
 // keeps the logic's tests independent of it).
 //   DCO: period linear in the band (capacitive bands) and in the vernier v
-//        (one band unit in 16 sub-units, rho = 0.904 of it: the drawn ring's swap
-//        leaves ~10 %; from band 14 the vernier ends on band 15, every capacitor off),
+//        (one band unit in 16 sub-units, rho = 0.977 of it: the drawn ring's swap
+//        leaves ~2 % at tt; from band 14 the vernier ends on band 15, every capacitor off),
 //        the fine curve compressive like the measured ring's (the shape the
 //        logic's L table assumes: 0.214 % a code at u = 0, 0.03 % at 255):
 //        f(b, v, u) = fs / (t0 + dt (b + rho v/16)) . exp(a c u/(c + u)),
@@ -55,7 +55,7 @@ module tb_loop;
   // ------------------------------------------------------------ DCO
   real fs = 1.0;                 // frequency scale
   bit  psc_stuck = 0, fclk_stuck = 0, ck_stop = 0;   // ck_stop: the ring stalls (no CK edge)
-  localparam real KA = 0.00214, KC = 154.0, RHO = 0.904;
+  localparam real KA = 0.00214, KC = 154.0, RHO = 0.977;
   function automatic real shape(input real u);
     return $exp(KA * KC * u / (KC + u));
   endfunction
