@@ -138,7 +138,7 @@ def synthetic_table(variant=1):
 
 
 def mim_sigma():
-    """Mismatch of one vernier sub-unit (MIM 1.6 x 1.6 um) and of a band unit (16 of them:
+    """Mismatch of one vernier sub-unit (MIM 1.35 x 1.35 um) and of a band unit (16 of them:
     8 a node on both outputs of a stage, cells/ring.spice), from the kit: sw_mm_cmim (models
     _global.spice) over sqrt(wc.lc.mult), wc = w + sw_cap_mim_dw (the carea line of
     sky130_fd_pr__cap_mim_m3_1, models_capacitors.spice; dw from parameters_cap_nom.spice)."""
@@ -159,7 +159,7 @@ def mim_sigma():
     if mm is None:
         sys.stderr.write("run.py: sw_mm_cmim not found under $PDK_ROOT: the vernier's mismatch at 0.0047\n")
         mm = 4.7e-3
-    wc = 1.6 + dw * 1e6
+    wc = 1.35 + dw * 1e6
     sub = mm / math.sqrt(wc * wc)
     return sub, sub / 4.0
 
