@@ -1145,9 +1145,13 @@
   cycle before the preset changed no search result at N = 16, yet moved the ss slow-step bad
   relocks from 11 to 48 and the ff PROP ratio misses from 12 to 14. The listed misses move with
   the loop's timeline, not only with its codes.
+- **Third attempt**, on the 1.35 um ring's records with MON[7:4] = 3: the stop of (2) cleared
+  FLAGS[4] on healthy starts (2 / 5 / 0 of 84 to none) and took the lock from 11.06 / 11.32 to
+  9.40 / 9.84 us at tt / ss (ff unchanged at 11.28), but slow_step_relock went from 0 / 6 / 0 to
+  5 / 2 / 6 bad relocks at tt / ss / ff.
 - **Fix:** none kept. The logic keeps its stop test. The model now prints the search's figures
   (`search_flag_false`, `search_ran_on`, `search_err_pct_max`) and starts the ring at four phases
-  against REF at every N. The open item stands in signoff/pending (`search_stop`).
+  against REF at every N. The row `search_flag_quiet` stands open in signoff/pending.
 
 ## Ring: the band and vernier switches saw up to 3.3 V
 - **What failed:** each band unit was a MIM from the stage node to its plate, a PMOS 4/0.15 from
@@ -1196,3 +1200,29 @@
   share, which halves the node-side junction and shortens the row. The ss top is 940.5 MHz
   extracted (`python3 benches/measure/osc.py --corner ss --point 15 255 --f-guess 1500 --drawn
   build/extracted/ring.spice`, both drawings).
+
+## Ring: 1.6 um MIM sub-units left 21 % of band overlap
+- **What failed:** with the 4/0.15 and 3/0.15 gates and 1.6 um sub-units (49 fF a unit), the
+  drawn ring's band overlap was 21.2 / 23.8 / 21.3 % at tt / ss / ff (limit 25), the relock
+  4.60 / 4.24 / 13.44 us (limit 2; 1.86 at tt and 1.84 at ff before the gates), the ss lock
+  12.66 us (limit 12) and FLAGS[4] rose on 13 / 13 / 12 healthy cold starts (CI on 756e0b0 and
+  bench blocks by hand).
+- **Cause:** gates driven 0..VR pass less of the fine code's change, so the fine span fell from
+  20.4 to 18.3 % of f while the band step rose from 11.6 to 13.6 %. The search then often left
+  the code within 35 codes of the bottom, where a +2 % drift after standby needed a band move.
+- **Fix:** sub-units of 1.35 x 1.35 um (36 fF a unit), band overlap 40.1 / 38.1 / 42.4 %, lock
+  11.06 / 11.32 / 11.28 us (bench blocks by hand on e3faf67). The bottom at ff rose from 360.1
+  to 431.4 MHz, inside R6's 455.
+
+## Logic: the swap's first estimate was the bleeder ring's residual
+- **What failed:** on the 1.35 um ring, the relock at tt N = 15 with +2 % drift took 3.5 to
+  4.2 us, and the band-edge ramps lost lock in 4 / 0 / 4 of 4 runs at tt / ss / ff (model on
+  the blocks records of e3faf67).
+- **Cause:** MON[7:4] reset to 12/128, the swap residual of the ring whose band switches went to
+  VDD. The transmission-gate ring leaves 3.1 / 7.5 / 1.8 %. After the wake's pull-in, I sat under
+  WALK_LO and the walk's first swap (band 12, v 0 to band 11, v 16) came 7 % of a band step off,
+  so the phase ran to 900 ps and lock fell.
+- **Fix:** MON[7:4] resets to 3/128, the tt ring's residual. Relock 1.878 / 3.898 / 1.878 us
+  (the ss runs at N = 11 with +2 % drift swap with a 5 % error and stay a listed miss), ramps
+  lost 0 / 3 / 3 of 4. The residual moves with the corner, so one register value cannot serve
+  all three (`band_substeps`).

@@ -246,8 +246,8 @@ The ring (cells/ring.spice) has 14 band units and BAND_V, a 15th unit in 16 equa
 sub-units: the code is (b, v), b the band (band_t[13:0] to the ring; band_t[14] reaches no pin),
 v = ones in BAND_V; band 15 is every capacitor off (`dco_code` drives BAND_V all high there), so
 the search's 16 bands are the ring's whole range. (b, 16) runs as (b + 1, 0) but for the swap's
-residual (the drawn ring, extracted, tt: 8.8 % of a band step at band 8, 10.5 % at band 13;
-`vernier_ratio` 0.904); (14, 16) is band 15 itself. `seq` in TRACK, I at a walk threshold (≥ 232
+residual (the drawn ring, extracted, tt: 1.6 % of a band step at band 8, 3.0 % at band 13;
+`vernier_ratio` 0.977; 0.936 at ss, 1.005 at ff); (14, 16) is band 15 itself. `seq` in TRACK, I at a walk threshold (≥ 232
 or ≤ 24, inside the acquisition rails, so that a walk has codes left while it settles):
 - up: v < 16 → v + 1 (a sub-step; from (14, 15) it lands on (15, 0)); v = 16, b < 14 → the swap
   to (b + 1, 0); band 15 → the rail event. Down: band 15 → a sub-step to (14, 15); v = 0, b > 0
@@ -261,9 +261,9 @@ or ≤ 24, inside the acquisition rails, so that a walk has codes left while it 
   that correction the learnt values carried the drift over a settling (up to 20 µs where the
   gain stayed up): a negative compensation once (failures). Before the first move of a kind:
   the sub-step ρ·B/16 and the swap (1 − ρ)·B, B the search's band step in units of L (the
-  relative period step at the lock frequency: period-linear bands), ρ = 1 − MON[7:4]/128 (12:
-  the drawn ring's tt ρ 0.904; with 9/256, the first helper's value for the schematic ring, all
-  four band-edge ramps lost lock at the first swap on the drawn ring's tt table), through `cpl`. The search now measures B also when the target is not
+  relative period step at the lock frequency: period-linear bands), ρ = 1 − MON[7:4]/128 (3:
+  the drawn ring's tt ρ 0.977; with 12, the value for the ring whose band switches went to
+  VDD, all four band-edge ramps lost lock at the first swap at tt and ff), through `cpl`. The search now measures B also when the target is not
   bracketed (from window 1's count at band 8 and window 2's at the end band): at ss N = 16 it
   parks at band 15 and B stayed at its reset value 64, 2.5 times short of the top band's step.
   A host preset without a search keeps B = 64 (the reset value), which made the first sub-step
@@ -291,18 +291,19 @@ or ≤ 24, inside the acquisition rails, so that a walk has codes left while it 
   opens on a word taken after it.
 
 Logic tests (`python3 tests/run_logic.py`: `loop_walk_up_n16`, `loop_walk_down_n10`; tb_loop's
-DCO has the measured ring's compressive fine curve, the vernier with ρ = 0.904, band 14's walk
+DCO has the measured ring's compressive fine curve, the vernier with ρ = 0.977, band 14's walk
 ending on band 15): cold lock, then a
 preset near the threshold, then a ramp of ∓7 % over 700 µs (0.01 % of f a µs): up 18 sub-steps
-and one swap, phase within 38 ps; down 25 sub-steps and two swaps (bands 2 → 0), within 53 ps;
+and one swap, phase within 63 ps; down 25 sub-steps and two swaps (bands 2 → 0), within 74 ps;
 no flag, `lock` held throughout. The status reads v (BSTEP[12:8]) as the vernier's.
 
-Model, the drawn ring (`python3 model/run.py --osc OSC --det DET --dcr DCR --corner tt`, the
-records of `signoff sim signoff/secal.toml blocks --corner tt` on the extracted ring, ρ of each
+Model, the drawn ring (`python3 model/run.py --osc OSC --det DET --dcr DCR --corner C`, the
+records of `signoff sim signoff/secal.toml blocks --corner C` on the extracted ring, ρ of each
 band as measured): cold lock, a preset, a ramp at 0.005 %/µs across one or two band edges, both
-ways, low and high in the range: no lock lost, peak phase error 71 ps, peak gain 0.25, no flag,
-109 sub-steps and 6 swaps; the fastest drift followed 0.01 %/µs (`ramp_drift_max_pct_us`, the
-ladder's runs `rampx_*`). The first helper's figures on the schematic ring's 17-row records (15
+ways, low and high in the range. Lock is lost in 1 / 3 / 2 of the 4 ramps at tt / ss / ff, at
+the first swap, where MON[7:4]'s tt residual meets the corner's (listed as `band_substeps` in
+signoff/pending); at tt the peak phase error is 103 ps, and the fastest drift followed is
+0.0025 %/µs (`ramp_drift_max_pct_us`, the ladder's runs `rampx_*`). The first helper's figures on the schematic ring's 17-row records (15
 units and the vernier above them) are in docs/model.md with the plot `docs/img/ramp_walk_tt.png`.
 
 ## Figures (model, measured tables, 8 seeds a N, drift 0 and ±2 %)

@@ -41,8 +41,8 @@ python3 model/plot_lock.py --synthetic --n 16          # docs/img/lock_transient
   bands 0 to 14 with the vernier on and band 15 with every capacitor off (the ring's top,
   measured). Below band 14, ρ_b is the record's measured ratio of the vernier's full period
   change over the band unit's, at bands 8 and 13, linear in the band within 0.8 to 1 (the drawn
-  ring at tt: 0.912 and 0.895, `vernier_ratio` 0.904: the swap leaves 9 to 10.5 % of a band
-  step); band 14's walk is the vernier alone and ends on row 15:
+  ring at tt: 0.984 and 0.970, `vernier_ratio` 0.977: the swap leaves 1.6 to 3.0 % of a band
+  step; 0.936 at ss, 1.005 at ff); band 14's walk is the vernier alone and ends on row 15:
   T(14, v, u) = T(14, u) − (T(14, u) − T(15, u))·Σ_walked w_j / Σ_all w_j, and band 15 takes no
   vernier. `model/run.py` writes ρ into the table file (a `vernier` line: ρ_0 to ρ_14, then σ_sub
   and σ_unit); without ratios, the record's mean or 1.0 with a printed note. `--vernier-mean`
@@ -50,11 +50,11 @@ python3 model/plot_lock.py --synthetic --n 16          # docs/img/lock_transient
   ratios (0.912 at band 8, 0.895 at 13), or for seeds > 1 ratios drawn around them from their
   own stream (the earlier tables of each seed are unchanged). w_j = 1 + N(0, σ_sub) for each sub-unit and w_b = 1 + N(0, σ_unit) for each band unit,
   seeded by the run's seed from their own stream (the noise sequences of a seed are unchanged):
-  σ_sub = sw_mm_cmim/√(wc·lc) with wc = lc = 1.6 µm + sw_cap_mim_dw, read from the kit
+  σ_sub = sw_mm_cmim/√(wc·lc) with wc = lc = 1.35 µm + sw_cap_mim_dw, read from the kit
   (`models_global.spice`: 4.7e-3; the `carea` line of `sky130_fd_pr__cap_mim_m3_1` in
-  `models_capacitors.spice`; dw 0.15 µm from `parameters_cap_nom.spice`): 0.27 %; a band unit
+  `models_capacitors.spice`; dw 0.15 µm from `parameters_cap_nom.spice`): 0.31 %; a band unit
   is 16 of the same sub-units (8 a node on both outputs of its stage): σ_unit = σ_sub/4 =
-  0.067 %. The table's rows are the nominal ring, so w_b shows as the unit's mismatch against
+  0.078 %. The table's rows are the nominal ring, so w_b shows as the unit's mismatch against
   the vernier (the swap). A 16-band record gets a row 16 drawn from the period step of bands
   14 and 15 (times ρ), with a printed note; so does every synthetic table.
 - Period T_k = 1/f + j_k + w_k: j_k white, N(0, `osc_jit_ps`); w_k = w_{k−1} + N(0, `osc_rw_fs`)
@@ -238,19 +238,20 @@ at once) and returns the times of each state and the figure. Its tests are in
 
 ### The drawn ring (14 band units and the vernier as the 15th)
 
-`signoff sim signoff/secal.toml blocks --corner tt` and `--corner ss,ff` by hand (the ring
-extracted from `layout/ring.py`; the model on each run's own records, ρ of each band as measured,
-MON[7:4] = 12):
+`signoff sim signoff/secal.toml blocks --corner C` by hand at tt, ss and ff on e3faf67 (the ring
+with 1.35 um MIM sub-units, extracted from `layout/ring.py`), then `python3 model/run.py` on each
+run's records with the logic and model as committed (ρ of each band as measured, MON[7:4] = 3):
 
-| corner | vernier_ratio (band 8 / 13) | runs | lock lost | peak \|pe\| ps | peak gain | flags | sub-steps | swaps | fastest drift %/µs |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.904 (0.912 / 0.895) | 4 at 0.005 %/µs | 0 | 71 | 0.25 | 0 | 109 | 6 | 0.01 |
-| ss | 0.914 | 4 at 0.005 %/µs | 3 | 582 | 1 | 3 | 85 | 6 (one run with none) | below 0.0025 |
-| ff | 0.893 | 4 at 0.005 %/µs | 1 | 63 | 1 | 1 | 86 | 5 | below 0.0025 |
+| corner | vernier_ratio (band 8 / 13) | runs | lock lost | peak \|pe\| ps | peak gain | flags | sub-steps and swaps | fastest drift %/µs |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.977 (0.984 / 0.970) | 4 at 0.005 %/µs | 0 | 84 | 0.09 | 0 | 110, 6 of them swaps | 0.01 |
+| ss | 0.936 (0.948 / 0.925) | 4 at 0.005 %/µs | 3 | 2407 | 1 | 3 | 71, 5 swaps | below 0.0025 |
+| ff | 1.005 (1.018 / 0.993) | 4 at 0.005 %/µs | 3 | 9924 | 1 | 2 | 81, 5 swaps | below 0.0025 |
 
-With MON[7:4] = 9/256 (the value set for the schematic ring's ρ = 0.966) all four tt ramps lost
-lock at the first swap, whose residual on the drawn ring is 9 to 11 % of a band step. The ss and
-ff misses stand in `signoff/pending` (`band_substeps`). The rest of this section is the first
+The losses come at the first swap, whose compensation is MON[7:4]'s tt residual (2.3 % of a band
+step) where the ring leaves 7.5 % at ss and 1.8 % at ff. With MON[7:4] = 12, the residual of the
+ring whose band switches went to VDD, the tt and ff ramps lost lock in all four runs. The misses
+stand in `signoff/pending` (`band_substeps`). The rest of this section is the first
 round, on the schematic ring of 15 band units with the vernier above them (17-row records).
 
 `python3 model/run.py --osc build/osc/C.json --corner C` (the blocks bench's model suite, which now

@@ -12,26 +12,24 @@ fine tuning only. Measured by `benches/measure/osc.py` (record in `docs/design.m
 | latch pairs, 4 | N 1.5/0.25, P 3.0/0.15 (~0.4 of main) | hold p/n complementary without stalling the edge |
 | PMOS bulk | at VDD, not VR | body effect steepens f(VR): +6 % fine span; one well for ring and buffer |
 | RUN clamp | N 6/0.15 p0 to VSS (gate RUN inverted), P 12/0.15 n0 to VR (gate RUN) | each ~1.7x the main device it overrides. A differential state: RUN's rise releases one edge. Every other stage settles from stage 0 while clamped |
-| bands | 14 bits x 2 outputs: MIM of 8 sub-units 1.6 x 1.6 um (`m=8`, 49 fF at tt) from VSS to its plate, and a transmission gate from the stage node to the plate (NMOS 4/0.15 low-Vt, PMOS 3/0.15, each two fingers); per bit two inverters (0.42/0.15) on VR give `nband_t` and `pband_t` | bit i loads both outputs of stage i mod 4 (stages 0 and 1 hold four units, 2 and 3 three). BAND_T high turns the gate off, and the plate then holds still on its MIM. The gate's terminals stay within the node's swing whether on or off, and its gates swing 0..VR, so no switch sees more than the ring's own rails (row `switch_stress`, bench `stress`). The gate is weakest at mid-swing, and behind a weak one the capacitor counts less on faster edges: with 2/2 um standard-Vt gates the band step fell by half from band 0 to 14, where the present ones keep 0.85 of it (the low-Vt NMOS buys back the overdrive that the 0..VR gates take away); each extra um loads the top band through the node-side junctions. Period linear in b. The MIM is built of the vernier's sub-unit so that the two track at every corner: the kit's MIM grows its edges by 0.055 to 0.245 um, which a 4.6 um square and a 1.6 um square feel differently |
-| vernier (F19) | 16 sub-units: one 1.6 x 1.6 um MIM from VSS, a transmission gate 0.42/0.15 (NMOS low-Vt) from the node, two inverters on VR a bit; BAND_V[j] on stage node j mod 8 (p0 n0 p1 n1 p2 n2 p3 n3) | the 15th band unit in sixteenths, for band moves while locked: band b with v sub-units off runs between b and b + 1, period linear in v; band 15 is the 14 units and all 16 sub-units off, the ring's top (the logic drives BAND_V all high there), so the search's 16 bands are the ring's whole range. The gate is the smallest device, about an eighth of a unit's, so that its R.C stays near a unit's: a longer one made the sub-units weaker than a unit's eighth on fast edges, and the vernier's share of a band step then moved with the corner |
+| bands | 14 bits x 2 outputs: MIM of 8 sub-units 1.35 x 1.35 um (`m=8`, 36 fF at tt) from VSS to its plate, and a transmission gate from the stage node to the plate (NMOS 4/0.15 low-Vt, PMOS 3/0.15, each two fingers); per bit two inverters (0.42/0.15) on VR give `nband_t` and `pband_t` | bit i loads both outputs of stage i mod 4 (stages 0 and 1 hold four units, 2 and 3 three). BAND_T high turns the gate off, and the plate then holds still on its MIM. The gate's terminals stay within the node's swing whether on or off, and its gates swing 0..VR, so no switch sees more than the ring's own rails (row `switch_stress`, bench `stress`). The gate is weakest at mid-swing, and behind a weak one the capacitor counts less on faster edges: with 2/2 um standard-Vt gates the band step fell by half from band 0 to 14, where the present ones keep 0.85 of it (the low-Vt NMOS buys back the overdrive that the 0..VR gates take away); each extra um loads the top band through the node-side junctions. Period linear in b. The MIM is built of the vernier's sub-unit so that the two track at every corner: the kit's MIM grows its edges by 0.055 to 0.245 um, which a 4 um square and a 1.35 um square feel differently. The unit is sized against the DCR's fine span: at 1.6 um the band overlap fell to 21 % on the drawn ring, at 1.35 um it is 38 to 42 % |
+| vernier (F19) | 16 sub-units: one 1.35 x 1.35 um MIM from VSS, a transmission gate 0.42/0.15 (NMOS low-Vt) from the node, two inverters on VR a bit; BAND_V[j] on stage node j mod 8 (p0 n0 p1 n1 p2 n2 p3 n3) | the 15th band unit in sixteenths, for band moves while locked: band b with v sub-units off runs between b and b + 1, period linear in v; band 15 is the 14 units and all 16 sub-units off, the ring's top (the logic drives BAND_V all high there), so the search's 16 bands are the ring's whole range. The gate is the smallest device, about an eighth of a unit's, so that its R.C stays near a unit's: a longer one made the sub-units weaker than a unit's eighth on fast edges, and the vernier's share of a band step then moved with the corner |
 | buffer | B1 2/2 from p3 (2/2 dummy on n3), B2 4/6, B3 10/20 to CK, all VDD | the first PMOS, gated at 0..VR, stays off (\|Vt\| > VDD - VR). Its threshold sits near VR/2 for ~50 % duty |
 | loads | none in the cell: the CLK_OUT pin's 100 fF is in `cells/secal_analog.spice`; the benches add it and the divider's and prescaler's load, measured on the held cells at the corner (docs/div.md) | the drawn ring is the cell alone |
-| wiring | none in the schematic: the ring is drawn (`layout/ring.py`, docs/layout.md) and every bench simulates its extraction (capacitance) | the schematic's wire loads (24 fF a stage node for a factor of 0.65) went with the drawing; the drawing keeps 0.626 to 0.649 of the bare speed at the top |
+| wiring | none in the schematic: the ring is drawn (`layout/ring.py`, docs/layout.md) and every bench simulates its extraction (capacitance) | the schematic's wire loads (24 fF a stage node for a factor of 0.65) went with the drawing; the drawing keeps 0.67 to 0.69 of the bare speed at the top (bench blocks, `drawn_factor_top`) |
 
 Device count: 252 MOSFETs and 44 MIM capacitor instances (28 of them `m=8`).
 
-The vernier as measured on the drawn ring, extracted (bench blocks in the sign-off run of
-CI, tt): at u = 128 band 8 runs 550.2, 560.4, 571.1, 582.3 and 593.9 MHz with 0, 4, 8, 12 and 16
-sub-units off, against 598.5 MHz for band 9 with all on; band 13 runs 903.1, 953.5 and 1007.6 MHz
-with 0, 8 and 16 off, against 1021.5 for band 14. The vernier's full step is 0.912 of the band
-unit's at band 8 and 0.895 at band 13 (`vernier_ratio` 0.904; 0.914 at ss, 0.893 at ff), its walk
-within 0.93 % of the band step of a line in period (`vernier_inl_pct`): the swap leaves 9 to 11 %
-of a band step (`vernier_swap_pct` 10.5), which the logic learns like the sub-steps, its first
-estimate from the register MON[7:4]. The schematic before the drawing (with its wire loads, 15
-units and the vernier above them) left 2 to 5 %; the drawing widened it (its second round moved
-each switch beside its plate, which took the residual at ss from 12 to 14 % down to 8 to 10 %:
-docs/layout.md). The top (band 15, u = 255) is 1202.4 MHz and the bottom
-283.7 MHz at tt.
+The vernier as measured on the drawn ring, extracted (bench blocks by hand, `signoff sim
+signoff/secal.toml blocks --corner C`, on e3faf67): at u = 128 and tt, band 8 runs 557.7, 568.8,
+580.7, 592.9 and 606.0 MHz with 0, 4, 8, 12 and 16 sub-units off, against 606.8 MHz for band 9
+with all on; band 13 runs 916.5, 971.5 and 1032.8 MHz with 0, 8 and 16 off, against 1037.0 for
+band 14. The vernier's full step is 0.984 of the band unit's at band 8 and 0.970 at band 13
+(`vernier_ratio` 0.977; 0.936 at ss, 1.005 at ff), its walk within 0.47 to 0.68 % of the band step
+of a line in period (`vernier_inl_pct`). The swap leaves 3.1 / 7.5 / 1.8 % of a band step at tt /
+ss / ff (`vernier_swap_pct`), which the logic learns like the sub-steps, its first estimate from
+the register MON[7:4] (3/128, the tt ring's). The residual grows as the gates weaken, so it moves
+with the corner. The top (band 15, u = 255) is 1236.0 MHz and the bottom 291.8 MHz at tt.
 
 The drawn ring at the crossings that the specification's ranges allow, extracted, with the DCR at
 the ends of its code (`python3 benches/crossings.py --blocks ring`, which runs `osc.py --drawn` on

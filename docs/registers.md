@@ -12,7 +12,7 @@ read 0. Shifts are powers of two: a value k means 2^-k.
 | 0x2 | FILT | RW | [3:0] α shift (4); [8:4] β shift (14); [12:9] S, U = 2^S·n LSB (9), n the fine-gain normalisation of the code, 1 to 5.5 (docs/logic.md, `pi_filter`): α·U·K_f is 4.4 to 6.6 % of f at every code up to 224 |
 | 0x3 | ALGC | RW | [3:0] γ1 shift (4); [7:4] γ2 shift (4); [11:8] g_min shift (10); [15:12] wake gain shift (0) |
 | 0x4 | LOCK | RW | [3:0] lock threshold shift, lock at y2 ≤ 2^-k (4); [7:4] loss gain shift k (2): loss after 8 cycles of y2 > 2^-k; the gain flag's threshold; [12:8] lock count, cycles (16): a block with no ALGC run and ≥ count/2 − count/8 sign changes; [15:13] loss run slope: run_len(N) = MON[13:8] + ((16 − N)·k)/2 (0) |
-| 0x5 | MON | RW | [3:0] frequency threshold, flag at \|count − 32N\| ≥ k (2); [7:4] the vernier's swap residual 1 − ρ in 1/128 of a band unit (12: the drawn ring's tt ρ = 0.904), the first estimate of a swap's compensation in the walk, learnt after the first swap; [13:8] loss run length at N = 16 (44): while locked, a run of run_len(N) equal signs drops lock; a run whose first sign came with y2 ≥ 2^-5 or ≥ 2^-4 needs 3/4 or 1/2 of it (design review, F7 and F16) |
+| 0x5 | MON | RW | [3:0] frequency threshold, flag at \|count − 32N\| ≥ k (2); [7:4] the vernier's swap residual 1 − ρ in 1/128 of a band unit (3: the drawn ring's tt ρ = 0.977), the first estimate of a swap's compensation in the walk, learnt after the first swap; [13:8] loss run length at N = 16 (44): while locked, a run of run_len(N) equal signs drops lock; a run whose first sign came with y2 ≥ 2^-5 or ≥ 2^-4 needs 3/4 or 1/2 of it (design review, F7 and F16) |
 | 0x6 | MONP | RW | [9:0] phase threshold: \|RUP − RDN\| over 256 FCLK cycles ≥ k (128) |
 | 0x7 | IRQ_EN | RW | [7:0] one enable a flag of 0x9 (0) |
 | 0x8 | STATUS | RO | [3:0] sequencer state (0 reset, 1 search, 2 capture, 3 transfer, 4 track, 5 standby, 6 pull-in, 7 resync); [4] `lock` pin; [5] running; [6] codes valid (set by a lock or a preset; cleared by reset, restart, a write of N, an acknowledge time-out and a stale clock); [7] monitor armed; [10:8] wake state; [11] standby request to `seq`; [15:12] band |

@@ -14,7 +14,7 @@ real-number model of `model/` around the real RTL; "transistor loop" is the whol
 | R3 retimed pulses carry the arbiter's sign; strobe on FCLK's falling edge | `benches/retimer.sp` run inside `benches/measure/det.py` (bench `blocks`, every corner): 150 ps pulses 1 ps apart, both orders; `benches/detector.sp` drives FCLK from its own FB | r3_ok = 1 at tt, ss and ff (`python3 benches/measure/det.py --corner C`) | built |
 | R4 one crossing of W, PROP and band into PSC; every DCR input changes on one PSC edge | assertion in every model run (`assert_errors`) and in the stand-in loop tests (`tests/run_logic.py`); `dco_code` unit test | assert_errors = 0 in every blocks model run at tt, ss, ff; 25 of 25 logic tests pass. The integrator held at k + 0.95 and k + 0.05: not run | built; the k + 0.95 / k + 0.05 run is open (`r4_fraction_run`) |
 | R5 search in ≤ 5 windows: false position on the period, start from the reset band and the end it points to | model prints `search_windows` for every run and `windows_max` over all runs at every N and corner (F12) | windows_max 4 / 4 / 3 (blocks) | built |
-| R6 range after extraction and no band wrap | `benches/measure/osc.py` prints `f_high_mhz` and `f_low_mhz` (bench `blocks`, on the ring extracted from `layout/ring.py`), and `drawn_factor_top/bottom` against the bare schematic; stand-in tests `loop_rail_band15`, `loop_rail_band0`; model runs with the table scaled to park at each end | the drawn ring, extracted (by hand, `python3 benches/measure/osc.py --corner C --drawn build/extracted/ring.spice`): band 15 at u = 255 runs 919.7 MHz at ss (≥ 880), band 0 at u = 0 426.6 MHz at ff (≤ 455); rail tests pass, no wrap | built on the drawn ring |
+| R6 range after extraction and no band wrap | `benches/measure/osc.py` prints `f_high_mhz` and `f_low_mhz` (bench `blocks`, on the ring extracted from `layout/ring.py`), and `drawn_factor_top/bottom` against the bare schematic; stand-in tests `loop_rail_band15`, `loop_rail_band0`; model runs with the table scaled to park at each end | the drawn ring, extracted (bench blocks by hand on e3faf67): band 15 at u = 255 runs 956.8 MHz at ss (≥ 880), band 0 at u = 0 431.4 MHz at ff (≤ 455); rail tests pass, no wrap | built on the drawn ring |
 | R7 capacitive bands, DCR for fine tuning only | `osc.py` prints the LSB and span of every band (tuning curves `docs/img/tuning_{tt,ss,ff}.png`) | span 17.8 / 18.4 / 16.2 % (budget ≥ 20 %), largest LSB 0.22 % at code 0 (budget ≤ 0.1 %) at tt / ss / ff: the triode legs compress 7:1 over the code | open: listed in signoff/pending (`dcr_fine_lsb_span`) |
 | R8 restart and standby order: DCR_EN and RUN apart, RUN clamp, `wake` owns the order | `osc.py` start test from every node and VR at 0 V (bench `blocks`, every corner); model assertions (RUN after DCR_EN, lock low in standby); stand-in tests `loop_relock_*` | start_ok = 1 at tt, ss and ff; assertions clean; relock tests pass | built |
 | R9 bandwidth with latency | model bandwidth sweep with peaking at every N (bench `blocks`, every corner) | bandwidth 3.42 / 3.16 / 3.07 MHz worst of N (row met); with the measured ring noise G = 0.45 / 0.70 / 0.49 against 0.4 | row met; G over its budget is open (`limit_cycle_budget`) |
@@ -50,7 +50,7 @@ with the model against the transistors.
 | F8 lock came back on a random phase after a stopped oscillator | REF watchdog in `wake` (armed 4 REF cycles after SYNC, until standby or restart); the pin low until a fresh lock after a forced reacquisition; an acknowledge time-out resets the FCLK domain and the REF ends of its crossings; model stops 10 and 300 cycles after lock and after a wake; tests `loop_ckstop_n16`, `loop_stale_psc`, `loop_stale_fclk` | the pin falls within 19 cycles of a stop, no false relock (`bad_relock = 0`) at every corner | built |
 | F10 the gain flag fired in locked runs and missed losses | `monitor`: frequency, phase (RUP/RDN imbalance), gain (the window's peak), lock lost, stale clock, in FLAGS; each raised by its own fault in a model run | every flag raised by its fault, none in a locked run (`flags_missed = 0`, `monitor_false_flags = 0`) | built |
 | F11 `monitor_quiet` saw only short runs | every locked model run holds ≥ 20 µs armed (cold start, relock with drift, the dither near 0 and 1); the latency run holds the filter through a loss of lock | `armed_us_min` = 20 at every corner | built |
-| F12 the search could fail at ss and the runner hid it | the search stops on the true 2 % bound ((\|c − T\| + 1)·50 < T); `search_windows` printed by every run, `windows_max` over all runs; row `search_flag_quiet` and `search_ran_on` over 84 cold starts a corner (model) | every N and seed locks at tt, ss, ff; windows_max 5 / 5 / 3 (blocks); no false FLAGS[4]; 38 / 24 / 0 starts run on past a count within 2 % | built; the stop on a count within 2 % is open (`search_stop`) |
+| F12 the search could fail at ss and the runner hid it | the search stops on the true 2 % bound ((\|c − T\| + 1)·50 < T); `search_windows` printed by every run, `windows_max` over all runs; row `search_flag_quiet` and `search_ran_on` over 84 cold starts a corner (model) | every N and seed locks at tt, ss, ff; windows_max 5 / 5 / 5 (model on the 1.35 um ring's records); FLAGS[4] on 2 / 5 / 0 of 84 healthy starts; 39 / 12 / 28 run on past a count within 2 % | built; the row is open (`secal:spec:search_flag_quiet`): three stops on a count within 2 % not kept |
 | F13 (in part) the model flattered the design | synthetic tables drawn around the measured ring (compressing fine gain inside 5:1 to 10:1); every row from the corner's own measured blocks; the DCR's measured step (F2) | the synthetic run locks in 11.9 µs worst, relock 2.44 µs; bench loop compares the model with the settling run from the same state, and the model's table took what that showed it lacked: a monotone cubic between its measured codes, the vernier measured in bench loop, the lock code's time-step factor (docs/model.md) | in part; per-code DCR data, VR's start-up and the decision time come with the model comparison |
 | F14 relock missed 2 µs with drift | relock at every N, 8 seeds, 0 and ±2 % drift, three corners (row `relock`) | misses: see signoff/pending for the sign-off figures | open, three recorded attempts |
 | F15 each search window cost ~97 REF cycles | windows back to back: each count starts on the PSC domain's acknowledgement of the new code (a search tag in the DCO word), the count straight from PSC to FCLK; model assertion on every window start (within 6 REF cycles, PROP off, no DCR input moving) | gap 20 to 28 REF cycles, up to 51 at band 0 or 15 (was 26 to 38); budget ~10 | built; the gap over budget is open (`search_window_gap`) |
@@ -60,8 +60,8 @@ with the model against the transistors.
 | smaller: BBUP and BBDN buffered alike, the detector deck carries the load | two-stage buffers on both latch nodes; `detector.sp`, `retimer.sp` and `det.py` load BBUP with the DCR's NAND inputs (44 fF: 22 fF measured by the DCR bench at the largest word, plus legs and wire) | BBUP edges 112 / 97 ps at ss (were 395 / 342); R3 passes at every corner | built |
 | smaller: PROP legs off during a search count; each window on the PSC acknowledgement | model assertion (F15's) | no assertion in any blocks run | built |
 | smaller: CI's budget as a schedule in core-minutes | `make test` prints each bench run's wall time (`tests/schedule.py`) | printed by CI | built |
-| F5 the top band at ss needs 0.56 to 0.62 of the bare speed after drawing | `layout/ring.py` (docs/layout.md): the stage nodes' capacitors over their own devices, one met4 spine a node, node tracks in phase order, bottom-plate metal only where its via lands, each switch beside its plate; `osc.py --drawn` (blocks prints `drawn_factor_top`, `drawn_factor_bottom`) | by hand on the final drawing: 0.649 / 0.638 / 0.626 at the top (ss / tt / ff; 919.7 MHz extracted at ss), 0.890 / 0.870 / 0.842 at the bottom; first drawing 0.573, second 0.598 (docs/failures.md) | built, met |
-| F19 band sub-steps had no hardware | `cells/ring.spice`: 14 band units and the vernier as the 15th, 16 MIM sub-units (`BAND_V`), each band unit's MIM eight of the same sub-unit; `osc.py` measures the walk and the swap at bands 8 and 13 (`vernier_ratio`, `vernier_swap_pct`, `vernier_inl_pct`) | drawn ring, extracted (blocks by hand): the vernier's full step 0.904 / 0.914 / 0.893 of a band unit (tt / ss / ff), its walk within 0.8 to 1.1 % of a band step of a line; the swap leaves 9 to 11 % of a band step (the band unit's bleeder and wider switch, which the sub-units lack: docs/failures.md) | built |
+| F5 the top band at ss needs 0.56 to 0.62 of the bare speed after drawing | `layout/ring.py` (docs/layout.md): the stage nodes' capacitors over their own devices, one met4 spine a node, node tracks in phase order, bottom-plate metal only where its via lands, each switch beside its plate; `osc.py --drawn` (blocks prints `drawn_factor_top`, `drawn_factor_bottom`) | bench blocks by hand on e3faf67 (transmission gates, 1.35 um MIM sub-units): 0.694 / 0.685 / 0.673 at the top (ss / tt / ff; 956.8 MHz extracted at ss), 0.863 / 0.840 / 0.811 at the bottom; first drawing 0.573, second 0.598 (docs/failures.md) | built, met |
+| F19 band sub-steps had no hardware | `cells/ring.spice`: 14 band units and the vernier as the 15th, 16 MIM sub-units (`BAND_V`), each band unit's MIM eight of the same sub-unit; `osc.py` measures the walk and the swap at bands 8 and 13 (`vernier_ratio`, `vernier_swap_pct`, `vernier_inl_pct`) | drawn ring, extracted (blocks by hand on e3faf67): the vernier's full step 0.977 / 0.936 / 1.005 of a band unit (tt / ss / ff), its walk within 0.44 to 0.68 % of a band step of a line; the swap leaves 3.1 / 7.5 / 1.8 % of a band step, moving with the gates' strength | built |
 | F9 every band move while locked slipped ~10 ns | `seq`: in tracking a fine code at 232 or 24 walks the vernier one sub-step at a time, each compensated in I on the same edge by a learnt fine code (sub-step and swap, up and down), the swap for a band unit at v = 16; model scenario `ramp` (supply and temperature as fscale ramps across band edges, both ways, at the lowest and highest N, every corner) and the rate ladder | tt: 0 of 4 lost, peak 71 ps, gain 0.25, no flag, 109 sub-steps and 6 swaps, fastest drift followed 0.01 %/µs; ss 3 of 4 lost (582 ps), ff 1 of 4 (a flag) (blocks by hand on the extracted ring) | built; open at ss and ff (`band_substeps`) |
 | F18 a background transfer fought the ALGC | `seq`: transfer windows of 128 cycles in tracking, 16-cycle ones when the gain rises above 8 g_min; a walk move drops the open window (one writer on I); the ALGC held at a move's gain until its first window | the ramps above print the peak gain (0.25, the boost of a first sub-step near the top rail) and the flags; the jitter transfer's bandwidth at ss N = 16 rose from 4.79 to 5.09 MHz on the same table (`secal:spec:bandwidth`) | built; bandwidth open |
 
@@ -88,3 +88,9 @@ row again.
 | F33 the first vernier sub-step of a walk leaves ±100 ps | walk gains 2^-4 and 2^-5 (about 0.3 and 0.16 % of f at every code with U normalised); the model's band-edge ramps | tt loses 1 of 4 ramps (112 ps), ss 3 of 4 (110 ps), ff none (88 ps) | open (`band_substeps`) |
 | F34 a floor on the integral path's gain breaks the bandwidth | no floor in the settled state; g_min 2^-10 | bandwidth 2.39 / 1.73 / 2.35 MHz (model) | built; the transfers at the dynamic weights repeated to 1/16 LSB are open with the ratio cases (`prop_ratio_cases`) |
 | F35 "each limit-cycle state" has no bound at g_min | the settling run takes the sign pattern's period from its last 64 signs (up to 32 cycles); none is found at any corner, so eight steps go at cycles spread over the run, each after the gain is back within twice its settled word; the model starts from each step's snapshot | step_mismatch_pct 47.4 / 279 / 91.6 (CI on 4ba4d87) | built; `model_agreement` open |
+
+## Findings after the third landing
+
+| finding | test or run | result | state |
+|---|---|---|---|
+| band and vernier switches beyond 1.95 V | bench `stress`, row `switch_stress` | transmission gates to VSS-hung MIMs, gates 0..VR: 1.881 V worst, at ff (was 3.30 V) | built, met |
