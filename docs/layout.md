@@ -10,7 +10,7 @@ analog); every bench of `signoff/secal.toml` simulates the same layout extracted
 ![layout](img/ring_layout.png)
 
 `make layout-png` (`python3 layout/ring.py --gds build/layout/ring.gds --png
-docs/img/ring_layout.png`): 85.1 x 64.1 um. The names of the inner nets (li and met3 labels) are
+docs/img/ring_layout.png`): 85.1 x 60.1 um. The names of the inner nets (li and met3 labels) are
 hidden in the picture.
 
 ## Floorplan
@@ -23,8 +23,8 @@ hidden in the picture.
 | NMOS row | 9.9 to 13.9 | every core NMOS, diffusion bottoms aligned at 9.89, gate bars toward the channel; each node's met2 jog at 13.6 |
 | VSS rail | 14.2 to 14.8 | p-tap strip, met1 rail (pin VSS) |
 | vernier rows | 15.5 to 21.4 | two rows a column, 3.2 um apart |
-| band rows | 21.9 to 62.3 | the band units at a 10.4 um pitch, four rows over stages 0 and 1, three over stages 2 and 3 |
-| top edge | 62.8 to 63.5 | the VDD run to the strips (met4); pins BAND_T13..0 and BAND_V15..0 on met2 |
+| band rows | 21.9 to 58.3 | the band units at a 9.4 um pitch, four rows over stages 0 and 1, three over stages 2 and 3 |
+| top edge | 58.8 to 59.5 | the VDD run to the strips (met4); pins BAND_T13..0 and BAND_V15..0 on met2 |
 
 Along x: the RUN inverter (XMIP in its own VDD n-well) and XMRP (in its own n-well tied to VR, 1.3
 um from each VDD n-well, joined by a met2 VDD bridge over its tap) left of stage 0; stages 0 to 3
@@ -37,8 +37,8 @@ inverter's PMOS and NMOS drains share one vertical met1 line and its gates anoth
 
 Above each stage stand p_k's plates on the left, the stage's gate strip in the middle and n_k's
 plates on the right. A band unit is eight copies of the one MIM sub-unit cell (`ring_mim_unit`:
-capm 1.6 x 1.6 um, 3 x 3 via3, met4 pad) in 2 x 4 on one met3 bottom plate (4.32 x 9.2 um), which
-is its net `cb<i><p|n><k>`. A vernier sub-unit is the same cell on a plate of its own (1.88 um
+capm 1.35 x 1.35 um, 3 x 3 via3, met4 pad) in 2 x 4 on one met3 bottom plate (3.82 x 8.2 um), which
+is its net `cb<i><p|n><k>`. A vernier sub-unit is the same cell on a plate of its own (1.63 um
 square, net `cbv<j>`), so the 16 sub-units and a band unit's 8 are the same drawn capacitor. Every
 top plate is VSS: met4 rows over each plate join a met4 line over the column (x 3.6 um from the
 stage's edge, over both plate sizes), which drops to the VSS rail through one stack at y 14.0.
@@ -75,7 +75,7 @@ Across a strip (x from the stage's edge for the p half; the n half mirrors it ab
 
 | x (um) | holds |
 |---|---|
-| 0.8 to 5.12 | p_k's band plates; vernier plates at 3.29 to 5.17 |
+| 1.3 to 5.12 | p_k's band plates; vernier plates at 3.3 to 4.93 |
 | 5.50 to 6.67 | p_k's band gates (cb columns 5.645 and 6.525, node column 6.085); vernier gates 5.50 to 6.23 |
 | 6.085 | p_k's node line (met1) |
 | 6.7 to 7.96 | four BAND lines (met2, pitch 0.42) |
@@ -91,7 +91,7 @@ Across a strip (x from the stage's edge for the p half; the n half mirrors it ab
 | 9.84 to 11.1 | four BAND lines (met2) |
 | 10.0 to 11.17 | in a vernier row, n_k's sub-unit's inverter pair |
 | 11.715 | n_k's node line (met1) |
-| 12.68 to 17.0 | n_k's plates |
+| 12.68 to 16.5 | n_k's band plates; vernier plates at 12.87 to 14.5 |
 
 The VSS line rises from the core's VSS rail and the VR line from the VR rail across the core. VDD,
 which only the n-taps need, comes down each strip's VDD line from a met4 run that rises from the
@@ -106,17 +106,17 @@ longest lines (the vernier's, from the bottom rows) are the farthest from the no
 
 - A node carries no plate. Each MIM lies between VSS and its cb, behind the gate, so an off unit
   leaves on the node only its gate's node-side junctions and overlaps (in the schematic) and the
-  wiring between the gate's columns (0.72 fF for a band unit, 0.11 to 0.13 fF for a sub-unit). An off
+  wiring between the gate's columns (0.70 fF for a band unit, 0.11 to 0.12 fF for a sub-unit). An off
   plate keeps its voltage on its MIM.
 - A node reaches its gates by one met1 line straight up its strip, over the node-side columns of
   its gates, so the node-side diffusion has no metal of its own. The line is 0.17 um wide between
   the gates and 0.23 um over their contacts. From its latch drain it takes 3.6 um of met1 over the
   NMOS row, a 1.9 um met2 jog under the VSS rail and 1.5 um of met2 over it. From the jog to its
-  top gate the route is 44.1 um long over stages 0 and 1 and 33.7 um over stages 2 and 3.
+  top gate the route is 41.1 um long over stages 0 and 1 and 31.7 um over stages 2 and 3.
 - A band gate's two fingers share its node column, so an off unit leaves on the node 0.58 um2 of
-  NMOS and 0.435 um2 of PMOS drain where one finger of each would leave 1.16 and 0.87. Drawn in
-  one finger, the extracted ring's ss top (band 15, u 255) was 868.9 MHz; in two it is 940.5 MHz
-  (`osc.py --corner ss --point 15 255 --f-guess 1500 --drawn`, each drawing's extraction).
+  NMOS and 0.435 um2 of PMOS drain where one finger of each would leave 1.16 and 0.87. Drawn so, the
+  extracted ring's ss top (band 15, u 255) is 945.1 MHz (`osc.py --corner ss --point 15 255
+  --f-guess 1500 --drawn build/extracted/ring.spice`).
 - p_k and n_k (in anti-phase) run 5.6 um apart, with only static nets between them, and no other
   node runs in a strip. A band bit's inverter pair stands 2.2 um from either node line.
 - One supply line crosses the core at each stage: VR, on met3. Every line that crosses the
@@ -134,7 +134,7 @@ longest lines (the vernier's, from the bottom rows) are the farthest from the no
 
 ## Results
 
-`signoff run signoff/ring.toml -j 2` (build/signoff/ring/report.json,
+`signoff run signoff/ring.toml -j 1` (build/signoff/ring/report.json,
 build/signoff/ring/spec/values.csv):
 
 | check | result |
@@ -142,9 +142,9 @@ build/signoff/ring/spec/values.csv):
 | DRC, the kit's KLayout deck (`sky130A_mr.drc`, feol, beol, offgrid) | 0 |
 | DRC, Magic's full rules (`drc(full)`) | 0 |
 | LVS (Magic, Netgen, signoff's compare) | match (296 devices and 35 ports) |
-| ring.area_um2 | 5451.5 |
-| ring.wiring_fF (every extracted capacitor) | 706.3 |
-| ring_ceiling, f_vdd_mhz (>= 800) | tt 1369.0, ss 1066.4, ff 1736.1 |
+| ring.area_um2 | 5111.3 |
+| ring.wiring_fF (every extracted capacitor) | 668.7 |
+| ring_ceiling, f_vdd_mhz (>= 800) | tt 1375.8, ss 1071.5, ff 1745.0 |
 | fault `band_plate_via` | caught by `lvs:ring` |
 
 The drawn junctions (ad, as, pd, ps) of every device equal the schematic's: a device of several
@@ -158,37 +158,37 @@ extract signoff/ring.toml ring`, build/extracted/ring.spice):
 
 | node | total | VSS | VR | VDD | other nodes | plates (cb, cbv) | BAND, nband, pband |
 |---|---|---|---|---|---|---|---|
-| p0 | 18.2 | 6.8 | 2.6 | 1.1 | 3.1 | 3.0 | 1.1 |
-| n0 | 23.8 | 6.7 | 3.8 | 0.8 | 7.5 | 3.1 | 1.3 |
-| p1 | 18.3 | 6.0 | 2.3 | 0.8 | 5.0 | 3.1 | 1.1 |
-| n1 | 19.6 | 6.1 | 2.8 | 1.2 | 5.2 | 3.1 | 1.3 |
-| p2 | 17.2 | 5.3 | 2.3 | 0.8 | 5.5 | 2.3 | 0.9 |
-| n2 | 18.5 | 5.6 | 2.5 | 0.7 | 6.2 | 2.3 | 0.9 |
-| p3 | 22.0 | 7.5 | 2.5 | 0.9 | 7.4 | 2.3 | 0.9 |
-| n3 | 26.0 | 6.4 | 2.7 | 0.9 | 11.1 | 2.3 | 0.9 |
+| p0 | 17.8 | 6.6 | 2.6 | 1.1 | 3.0 | 3.0 | 1.1 |
+| n0 | 23.5 | 6.4 | 3.8 | 0.8 | 7.5 | 3.0 | 1.2 |
+| p1 | 17.9 | 5.8 | 2.3 | 0.8 | 5.0 | 3.0 | 1.1 |
+| n1 | 19.3 | 5.9 | 2.8 | 1.2 | 5.1 | 3.0 | 1.2 |
+| p2 | 16.9 | 5.2 | 2.3 | 0.8 | 5.5 | 2.3 | 0.9 |
+| n2 | 18.3 | 5.4 | 2.5 | 0.7 | 6.2 | 2.3 | 0.9 |
+| p3 | 21.8 | 7.3 | 2.5 | 0.9 | 7.4 | 2.3 | 0.9 |
+| n3 | 25.7 | 6.3 | 2.7 | 0.9 | 11.1 | 2.3 | 0.9 |
 
 The rest (runb, RUN, b1, d1) is under 1.6 fF. The diffusion junctions are not in these figures:
 they are the devices' own (ad, as, pd, ps). Most of each node's load is the core's: VR, the
 tracks and their neighbours (n3, n0 and p3 most, the tracks that close the ring). A band row adds
-about 1 fF to its node (p0 against p2), 0.72 fF of it between the node column and the two cb
-columns. Each band unit's plate has 5.0 fF to VSS (4.8 to 5.3) beside its 49 fF MIM, mostly the met4
-over it, and each vernier sub-unit's plate 0.73 fF (0.65 to 0.83) beside its 6.1 fF, which is a
-larger share than a band unit's eighth (0.62 fF). Both count only while the gate is on, so they
+about 0.9 fF to its node (p0 against p2), 0.70 fF of it between the node column and the two cb
+columns. Each band unit's plate has 4.3 fF to VSS (4.1 to 4.6) beside its 36 fF MIM, mostly the met4
+over it, and each vernier sub-unit's plate 0.65 fF (0.58 to 0.74) beside its 4.5 fF, which is a
+larger share than a band unit's eighth (0.54 fF). Both count only while the gate is on, so they
 lower the bottom, enlarge the band step and change the vernier's ratio and swap, which the
 oscillator bench on the extracted ring (signoff/secal.toml) measures.
 
 `python3 benches/measure/osc.py --corner C --drawn build/extracted/ring.spice` (the sweep's DCR
-and deck, CK loaded by 120 fF; bare = cells/ring.spice without wire loads):
+and deck, CK loaded by 116 fF; bare = cells/ring.spice without wire loads):
 
 | corner | top: band 15, u 255, bare / extracted (MHz) | drawn_factor_top | bottom: band 0, u 0, bare / extracted (MHz) | drawn_factor_bottom |
 |---|---|---|---|---|
-| ss | 1362.59 / 940.53 | 0.690 | 186.22 / 163.36 | 0.877 |
-| tt | 1807.04 / 1230.67 | 0.681 | 285.25 / 244.03 | 0.856 |
-| ff | 2340.76 / 1570.32 | 0.671 | 434.10 / 360.07 | 0.830 |
+| ss | 1362.59 / 945.06 | 0.694 | 227.19 / 196.15 | 0.863 |
+| tt | 1807.04 / 1236.83 | 0.684 | 347.90 / 292.21 | 0.840 |
+| ff | 2340.76 / 1578.39 | 0.674 | 527.24 / 428.34 | 0.812 |
 
-- F5 and R6, the top: the ss top keeps 0.690 of the bare ring (F5: >= 0.62) and runs at 941 MHz
+- F5 and R6, the top: the ss top keeps 0.694 of the bare ring (F5: >= 0.62) and runs at 945 MHz
   extracted (R6: >= 880 MHz).
-- R6, the bottom: band 0 at u 0 extracted at ff is 360.1 MHz, within 455 MHz. An on gate, driven
+- R6, the bottom: band 0 at u 0 extracted at ff is 428.3 MHz, within 455 MHz. An on gate, driven
   0..VR, passes less of its MIM to the node than one driven 0..VDD, and that sets the bare bottom.
   The extraction is capacitance only: the li that joins each gate's cb columns to its contact
   (about 5 squares, under 0.1 kohm) is not in it, and it can only raise the bottom a little.
@@ -199,33 +199,33 @@ one (F the result rounded to 1 MHz, since it sets the time step):
 
 | band | bare (ps) | extracted (ps) |
 |---|---|---|
-| 0 | 3049.8 | 3564.3 |
-| 4 | 2347.0 | 2798.7 |
-| 8 | 1647.5 | 2039.0 |
-| 12 | 980.9 | 1314.6 |
-| 14 | 692.2 | 990.2 |
-| 15 | 579.8 | 852.5 |
+| 0 | 2506.6 | 2982.2 |
+| 4 | 1962.6 | 2385.2 |
+| 8 | 1422.7 | 1792.9 |
+| 12 | 907.2 | 1225.6 |
+| 14 | 676.0 | 964.3 |
+| 15 | 579.8 | 848.2 |
 
 | step per band (ps) | bare | extracted |
 |---|---|---|
-| bands 0 to 4 | 175.7 | 191.4 |
-| 4 to 8 | 174.9 | 189.9 |
-| 8 to 12 | 166.7 | 181.1 |
-| 12 to 14 | 144.3 | 162.2 |
-| 14 to 15 (the vernier's 16 sub-units) | 112.4 | 137.7 |
+| bands 0 to 4 | 136.0 | 149.3 |
+| 4 to 8 | 135.0 | 148.1 |
+| 8 to 12 | 128.9 | 141.8 |
+| 12 to 14 | 115.6 | 130.7 |
+| 14 to 15 (the vernier's 16 sub-units) | 96.2 | 116.1 |
 
-The step at the top keeps 0.72 of the step at the bottom on the extracted ring and 0.64 on the
+The step at the top keeps 0.78 of the step at the bottom on the extracted ring and 0.71 on the
 bare one. The extracted ring's edges are slower, and behind a gate of a given strength a slower
 edge sees more of the capacitor.
 
 The switches' stress on the extracted ring, `python3 benches/measure/stress.py --corner C --drawn
-build/extracted/ring.spice --schematic cells/ring.spice --jobs 2` (limit 1.95 V):
+build/extracted/ring.spice --schematic cells/ring.spice --jobs 1` (limit 1.95 V):
 
 | corner | switch_v_max (V) | worst | case |
 |---|---|---|---|
-| ss | 1.698 | XSV0N, Vgd | top_prop |
-| tt | 1.790 | XSV5N, Vgd | top_prop |
-| ff | 1.881 | XSV3N, Vgd | top_prop |
+| ss | 1.700 | XSV5N, Vgd | top_prop |
+| tt | 1.793 | XSV5N, Vgd | top_prop |
+| ff | 1.885 | XSV13N, Vgd | top_prop |
 
 ## Planted fault
 
