@@ -1197,7 +1197,7 @@
 - **Cause:** at the top every unit is off and leaves its node-side junctions on the node, and
   the taller node columns added 1.2 fF of wiring to p0 (19.4 against 18.2 fF extracted).
 - **Fix:** each gate is two fingers (2 x 2.0 um and 2 x 1.5 um) round one node column that both
-  share, which halves the node-side junction and shortens the row. The ss top is 940.5 MHz
+  share, which halves the node-side junction and shortens the row. The ss top was then 940.5 MHz
   extracted (`python3 benches/measure/osc.py --corner ss --point 15 255 --f-guess 1500 --drawn
   build/extracted/ring.spice`, both drawings).
 
