@@ -1226,3 +1226,16 @@
   (the ss runs at N = 11 with +2 % drift swap with a 5 % error and stay a listed miss), ramps
   lost 0 / 3 / 3 of 4. The residual moves with the corner, so one register value cannot serve
   all three (`band_substeps`).
+
+## Logic: U's table set again from the 1.35 um rings, not kept
+- **What failed:** on the 1.35 um ring the proportional step at g = 1 fell to 3.77 % of f at ff
+  (band 3, codes 103 and 104), under the 4 % the proportional bank is sized for.
+- **Cause:** with the band gates on VR the ff ring's fine gain a code is about a seventh below
+  the curves band_search's `un` table was set from, and from code 176 the twelve-leg bank at full
+  scale cannot give 4.4 % at ff.
+- **Attempt:** the table set again, the least n giving 4.4 % over each 16-code segment at every
+  band within 485 to 825 MHz at tt, ss and ff (segments 0 to 11 one to six mantissa steps up).
+  α_p rose to 5.19 / 5.17 / 4.51 % at its least, but the tt relock went from 1.878 to 2.718 us
+  and the PROP ratio misses at tt from 11 to 15 of 16 (model on the blocks records of CI's run
+  on 9737709). The transfer windows' bias tables `ub` and `uh` assume the old step, so the
+  table was not kept; `prop_step_cover` stands open.

@@ -84,7 +84,7 @@ row again.
 | F29 a met row moved to pending, stale figures | every locked figure of the model judged at least 20 µs past the lock rise (lock, relock, ramps, spur, bandwidth, jitter, stops, ratio); README and review table from CI's sign-off run | lock_judged_us_min 26.2 / 25.9 / 25.2, relock_judged_us_min 28.2 / 26.5 / 28.2 µs; bandwidth met | built; relock open (`secal:spec:relock`) |
 | F30 the specification's own tests, the crossings, stby | `make crossings` (`benches/crossings.py`): each block's shortest bench at ss −40 °C, ff 125 °C 1.71 V, the kit's R and C high and low at tt | tables in docs/det.md, docs/div.md, docs/osc.md; the divider at ss_cold and R3 at ss_cold with 150 ps pulses miss and are listed | crossings built; the tests and `stby_sync` open |
 | F31 the transistor run cannot start in lock through a wake | the transistor run: the logic preset from the settling run's snapshot (`benches/rtl_state.py`), the nodes from an open-loop run at the lock code (`.ic`), REF placed at the predicted FB rise plus ±60 ps | first FB rise 0.8 / 5.4 / 2.2 ps from the prediction (tt / ss / ff); count_errors 0, wrong_sign 0 at every corner (CI on 4ba4d87) | built, met |
-| F32 ten PROP legs cannot span α_p ≥ 4 % and resolve the settled step | twelve legs (1/16 to 128 units); U normalised at each lock from a table on the integrator's code segment (a shift and a 3-bit mantissa), set from the measured rings; `alpha_p_pct_min/max` over every cold lock's and relock's code (blocks) | α_p 5.03 to 6.05 / 5.28 to 6.44 / 4.85 to 5.70 % (blocks by hand on d12bbd6); g_min 2^-10 leaves a settled PROP word of 1 to 4 at ss, N = 16 | built, met |
+| F32 ten PROP legs cannot span α_p ≥ 4 % and resolve the settled step | twelve legs (1/16 to 128 units); U normalised at each lock from a table on the integrator's code segment (a shift and a 3-bit mantissa), set from the measured rings; `alpha_p_pct_min/max` over every cold lock's and relock's code (blocks) | α_p 4.34 to 5.83 / 4.54 to 6.16 / 3.77 to 5.28 % (blocks, the 1.35 um ring); g_min 2^-10 leaves a settled PROP word of 1 to 4 at ss, N = 16 (d12bbd6) | built; missed at ff (`prop_step_cover`) |
 | F33 the first vernier sub-step of a walk leaves ±100 ps | walk gains 2^-4 and 2^-5 (about 0.3 and 0.16 % of f at every code with U normalised); the model's band-edge ramps | tt loses 1 of 4 ramps (112 ps), ss 3 of 4 (110 ps), ff none (88 ps) | open (`band_substeps`) |
 | F34 a floor on the integral path's gain breaks the bandwidth | no floor in the settled state; g_min 2^-10 | bandwidth 2.39 / 1.73 / 2.35 MHz (model) | built; the transfers at the dynamic weights repeated to 1/16 LSB are open with the ratio cases (`prop_ratio_cases`) |
 | F35 "each limit-cycle state" has no bound at g_min | the settling run takes the sign pattern's period from its last 64 signs (up to 32 cycles); none is found at any corner, so eight steps go at cycles spread over the run, each after the gain is back within twice its settled word; the model starts from each step's snapshot | step_mismatch_pct 47.4 / 279 / 91.6 (CI on 4ba4d87) | built; `model_agreement` open |
