@@ -1237,5 +1237,5 @@
   band within 485 to 825 MHz at tt, ss and ff (segments 0 to 11 one to six mantissa steps up).
   α_p rose to 5.19 / 5.17 / 4.51 % at its least, but the tt relock went from 1.878 to 2.718 us
   and the PROP ratio misses at tt from 11 to 15 of 16 (model on the blocks records of CI's run
-  on 9737709). The transfer windows' bias tables `ub` and `uh` assume the old step, so the
-  table was not kept; `prop_step_cover` stands open.
+  on 9737709), with the transfer windows' bias tables `ub` and `uh` left as they were. The
+  table was not kept, and `prop_step_cover` stands open.
