@@ -23,61 +23,68 @@ REF_IN ─[refbuf]─ REF ─┬──────────► [pfd]─UP,DN�
 
 ## Results
 
-Figures at each corner (tt 1.80 V 25 °C, ss 1.71 V 125 °C, ff 1.89 V −40 °C), all from CI's
-sign-off run on commit 4ba4d87 (`CI=true bash .ci/run` on a fresh clone with `../shared` beside it,
-empty HOME). "blocks" is the bench that measures every leaf in transistors (the ring extracted from
-its layout, every other leaf from its schematic with junction areas and wire loads) and runs the
-model around the real RTL with those measurements; "loop" is the bench of the settling run and the
-transistor run; "ring" is the drawn ring's own configuration; "detector" is the detector's deck
-under mismatch. Its table is `build/signoff/secal/spec/table.md`. Unmet rows are marked
-**unmet**; each stands in `signoff/pending` with its reason.
+Figures at each corner (tt 1.80 V 25 °C, ss 1.71 V 125 °C, ff 1.89 V −40 °C), from CI's sign-off
+run on commit 9737709 (`CI=true bash .ci/run` on a fresh clone with `../shared` beside it, empty
+HOME), except where a row names the model as committed (see below). "blocks" is the bench that
+measures every leaf in transistors (the ring extracted from its layout, every other leaf from its
+schematic with junction areas and wire loads) and runs the model around the real RTL with those
+measurements; "loop" is the bench of the settling run and the step comparison; "transistor" is the
+transistor run; "stress" is the ring's switches in a running ring; "ring" is the drawn ring's own
+configuration; "detector" is the detector's deck under mismatch. The full table is
+`build/signoff/secal/spec/table.md`. Unmet rows are marked **unmet**; each stands in
+`signoff/pending` with its reason.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| range_low: lowest band, code 0 | ≤ 500 MHz | 283.6 | 190.0 | 429.2 | blocks, the drawn ring extracted |
-| range_high: top band, full code | ≥ 800 MHz | 1202.2 | 929.8 | 1549.9 | blocks, the drawn ring extracted |
-| band_overlap | ≥ 25 % | 61.9 | 44.4 | 74.8 | blocks |
-| lock (model, worst of N = 10..16, 8 seeds, judged 20 µs past the lock rise) | ≤ 12 µs | 11.00 | 11.28 | 7.90 | blocks |
-| relock (model, 0 and ±2 % drift, judged to the end of the run) | ≤ 2 µs | 1.86 | **unmet**: 400 printed (4 runs of 168, all +2 % drift: two leave ±100 ps after their lock, two relock in 3.88 and 2.10 µs; the others 1.70 to 1.88) | 1.84 | blocks |
-| jitter_budget (ss, an estimate) | ≤ 15 ps | (3.69) | 5.87 | (4.66) | blocks (`model/budget.py`) |
-| jitter_model (ss; stretch ≤ 12) | ≤ 15 ps | (3.68) | 7.14 | (4.65) | blocks |
-| ref_spur (model) | ≤ −30 dBc | −65.7 | −68.8 | −69.7 | blocks |
-| bandwidth (model, worst N) | ≤ 5 MHz | 2.39 | 1.73 | 2.35 | blocks |
-| monitor_latency (model, ±1 %) | ≤ 512 cycles | 288 | 288 | 257 | blocks |
+| range_low: lowest band, code 0 | ≤ 500 MHz | 291.8 | 198.4 | 431.2 | blocks, the drawn ring extracted |
+| range_high: top band, full code | ≥ 800 MHz | 1236.0 | 955.4 | 1589.6 | blocks, the drawn ring extracted |
+| band_overlap | ≥ 25 % | 40.1 | 38.1 | 42.4 | blocks |
+| lock (model, worst of N = 10..16, 8 seeds, judged 20 µs past the lock rise) | ≤ 12 µs | 11.06 | 11.32 | 11.28 | blocks |
+| relock (model, 0 and ±2 % drift, judged to the end of the run) | ≤ 2 µs | 1.88 | **unmet**: 3.92 (the eight seeds of N = 11 with +2 % drift, 3.4 to 3.9 µs; the others 1.70 to 1.90) | 1.88 | blocks |
+| search_flag_quiet (model, healthy cold starts with FLAGS[4], of 84) | 0 | **unmet**: 2 | **unmet**: 5 | 0 | blocks |
+| jitter_budget (ss, an estimate) | ≤ 15 ps | (4.10) | 4.55 | (4.29) | blocks (`model/budget.py`) |
+| jitter_model (ss; stretch ≤ 12) | ≤ 15 ps | (4.38) | 4.89 | (4.83) | blocks |
+| ref_spur (model) | ≤ −30 dBc | −75.7 | −71.3 | −64.8 | blocks |
+| bandwidth (model, worst N) | ≤ 5 MHz | 1.73 | 2.44 | 1.84 | blocks |
+| monitor_latency (model, ±1 %) | ≤ 512 cycles | 256 | 254 | 287 | blocks |
 | monitor_quiet (model, every locked run ≥ 20 µs armed) | 0 flags | 0 | 0 | 0 | blocks |
-| ring_ceiling (the drawn ring alone at its top, VR at VDD) | ≥ 800 MHz | 1340.7 | 1044.6 | 1704.2 | ring (`signoff run signoff/ring.toml`, SIGNOFF PASS: DRC 0, LVS match, ring.area_um2 5737.3, fault `band_plate_via` caught) |
-| static_phase_error (the detector alone, mismatch, both-sided search, REF and FB driven alike: the refbuf's and divider's own edges are not in it) | ≤ 80 ps | 7.81 (30 samples) | 11.56 (30 samples) | 5.94 (30 samples) | detector (CI's sign-off run) |
-| loop_lock (settling run: cold start at N = 16 to locked, then held 5.2 µs) | ≤ 12 µs | 9.43 | 8.69 | 9.07 | loop (settling run) |
-| loop_count, loop_sign (transistor run: ten REF cycles at +60 and −60 ps) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop (transistor run) |
-| loop_hold (transistor run at tt, 1.22 µs locked) | ≤ 100 ps | 85.2 | | | loop (transistor run) |
-| power (transistor run at tt, every analog block, VDDA) | ≤ 20 mW | 3.18 | | | loop (transistor run) |
-| model_agreement (200 ps reference step at eight states, model against the settling run) | ≤ 20 % | **unmet**: 47.4 | **unmet**: 279 | **unmet**: 91.6 | loop |
+| switch_stress (worst \|Vgd\|, \|Vgs\|, \|Vds\| of any band or vernier switch, extracted ring) | ≤ 1.95 V | 1.793 | 1.694 | 1.881 | stress |
+| ring_ceiling (the drawn ring alone at its top, VR at VDD) | ≥ 800 MHz | 1375.8 | 1071.5 | 1745.0 | ring (`signoff run signoff/ring.toml`, SIGNOFF PASS: DRC 0, LVS match, ring.area_um2 5111.3, fault `band_plate_via` caught) |
+| static_phase_error (the detector alone, mismatch, both-sided search, REF and FB driven alike: the refbuf's and divider's own edges are not in it) | ≤ 80 ps | 7.81 (30 samples) | 11.56 (30 samples) | 5.94 (30 samples) | detector |
+| loop_lock (settling run: cold start at N = 16 to locked, then held 5.2 µs) | ≤ 12 µs | 7.61 | 11.41 | 7.31 | loop (settling run) |
+| model_agreement (200 ps reference step at eight states, model against the settling run) | ≤ 20 % | 7.48 | 10.5 | **unmet**: 45.5 | loop |
+| loop_count, loop_sign (ten REF cycles at +60 and −60 ps) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | transistor |
+| loop_start_pe (largest phase error over those ten cycles) | ≤ 100 ps | 68.6 | 73.6 | 81.0 | transistor |
+| loop_hold (at tt, 1.22 µs locked from zero phase error) | ≤ 100 ps | 40.6 | | | transistor |
+| power (at tt, every analog block, VDDA) | ≤ 20 mW | 3.05 | | | transistor |
 | logic_tests | 0 failures | 0 of 27 | | | `python3 tests/run_logic.py` |
 | logic flow rows (slack, DRC, LVS, power) | | by hand on an earlier logic, not in CI (about 2 hours): setup **unmet** −27.4 ns, hold 0.085 ns, DRC **unmet** 199, LVS 0, power 9.07 mW | | | `python3 flow/run.py` (docs/flow.md) |
 
-Figures in brackets are printed at corners where the row is not judged. CI's sign-off run on
-4ba4d87 ended in 53 minutes with exit 0: `signoff run signoff/ring.toml` SIGNOFF PASS (DRC, LVS,
-extraction, ring_ceiling, fault `band_plate_via` caught), `signoff run signoff/secal.toml` SIGNOFF
-OPEN (17 of 24 rows met; relock, model_agreement and the five flow rows open) with its three faults
-caught (`r2_clocked_prop` and `dcr_small_legs_inverted` on row jitter_model at ss, where the model
-never locks; `pfd_fb_eval_length` on row static_phase_error, 97.8 to 232.2 ps). Bench blocks took
-13.6 minutes a corner at most, bench loop 47.1 / 44.3 / 43.6 minutes (tt / ss / ff), three corners
-of each at once, and the faults 4.4 minutes. Later commits change the README, the docs and the
-reason texts of `signoff/pending` only.
+Figures in brackets are printed at corners where the row is not judged. CI's run on 9737709 ended
+in 114 minutes with exit 0: `signoff run signoff/ring.toml` SIGNOFF PASS, `signoff run
+signoff/secal.toml` SIGNOFF OPEN (19 of 27 rows met; relock, search_flag_quiet, model_agreement
+and the five flow rows open) with its three faults caught (`r2_clocked_prop` and
+`dcr_small_legs_inverted` on row jitter_model at ss, where the model never locks;
+`pfd_fb_eval_length` on row static_phase_error, 97.8 to 232.2 ps). Four benches ran at once there:
+bench blocks took 21.9 minutes a corner at most, loop 62.4, transistor 31.5 and stress 10.6, and the
+faults 12.9 minutes. The commits after it run six benches at once and give the model the drawn
+sub-unit's mismatch (1.35 µm); by hand on the same records (`python3 model/run.py`), every row
+above is unchanged but relock at ss, 3.90 µs.
 
 Other figures of the same runs (tt / ss / ff):
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| α_p at g = 1 over every lock and relock code (U normalised; ≥ 4 %) | 5.03 to 6.05 % | 5.28 to 6.44 % | 4.85 to 5.70 % | blocks (`alpha_p_pct_min`, `_max`) |
-| the PROP bank's worst dynamic charge over its static step, 10 / 20 ns halves, BBUP from the arbiter (≥ 0.8) | 0.875 / 0.938 | 0.844 / 0.922 | 0.900 / 0.950 | blocks (`dcr_dyn_ratio_min_10`, `_20`) |
-| smallest charge step across a carry of the PROP word (> 0) | 2.34 fC | 1.86 fC | 3.06 fC | blocks (`prop_carry_dq_min_fc`) |
-| settled gain (g_min 2^-10), loop gain G | 0.0038, 0.84 | 0.0072, 0.75 | 0.0039, 0.66 | blocks |
+| α_p at g = 1 over every lock and relock code (U normalised; the architecture's ≥ 4 %) | 4.34 to 5.83 % | 4.54 to 6.16 % | 3.77 to 5.28 % (`prop_step_cover`) | blocks (`alpha_p_pct_min`, `_max`) |
+| the PROP bank's worst dynamic charge over its static step, 10 / 20 ns halves, BBUP from the arbiter (≥ 0.8) | 0.875 / 0.938 | 0.843 / 0.922 | 0.900 / 0.950 | blocks (`dcr_dyn_ratio_min_10`, `_20`) |
+| smallest charge step across a carry of the PROP word (> 0) | 2.33 fC | 1.85 fC | 3.03 fC | blocks (`prop_carry_dq_min_fc`) |
+| settled gain (g_min 2^-10), loop gain G | 0.0048, 0.76 | 0.0059, 0.81 | 0.0046, 0.71 | blocks |
 | PFD reset (≤ 0.6 ns at ss), least pulse (≥ 150 ps at ff) | 0.400 ns, 279 ps | 0.534 ns, 372 ps | 0.317 ns, 220 ps | blocks (`det.py`) |
 | refbuf delay (≤ 0.3 ns), added jitter (≤ 0.3 ps) | 0.225 ns, 0.111 ps | 0.222 ns, 0.154 ps | 0.223 ns, 0.106 ps | blocks (`det.py`, `noise.py`) |
 | divider and prescaler to 1.86 GHz, every N; CK to FCLK there | yes (f_max 2.14 GHz); 269 ps | yes (1.86 GHz); 345 ps | yes (2.14 GHz); 220 ps | blocks (`div.py`) |
-| the drawing's speed against the bare ring, top and bottom | 0.638, 0.870 | 0.649, 0.890 | 0.624, 0.841 | blocks (`drawn_factor_*`) |
-| the ring's white period jitter at 800 MHz | 0.21 ps | 0.25 ps | 0.20 ps | blocks (`noise.py`) |
+| the drawing's speed against the bare ring, top and bottom | 0.685, 0.840 | 0.694, 0.863 | 0.673, 0.811 | blocks (`drawn_factor_*`) |
+| the vernier's full step over a band unit's (`vernier_ratio`) | 0.977 | 0.936 | 1.005 | blocks |
+| the ring's white period jitter at 800 MHz | 0.21 ps | 0.26 ps | 0.18 ps | blocks (`noise.py`) |
 
 The proportional bank has twelve binary legs (1/16 to 128 fine units), each unit leg built of one
 cell so that the legs add as the loop drives them, with BBUP from the arbiter's own buffers
@@ -85,26 +92,29 @@ cell so that the legs add as the loop drives them, with BBUP from the arbiter's 
 5 % of f everywhere, and with g_min at 2^-10 the jitter transfer's bandwidth stays at or under
 2.5 MHz (docs/logic.md). Every block bench drives its inputs through a stated source impedance and
 loads each block with its next stage (docs/det.md, docs/div.md); the crossings (`make crossings`)
-are tabled in the same notes. The whole transistor loop needs about 180 000 Newton iterations a simulated microsecond, so bench
-`loop` judges the closed loop by the two runs that the specification allows (docs/design.md). The
+are tabled in the same notes. The whole transistor loop needs about 180 000 Newton iterations a simulated microsecond, so benches
+`loop` and `transistor` judge the closed loop by the two runs that the specification allows
+(docs/design.md). The
 settling run has a behavioural ring and divider fitted at the corner (the ring cell in transistors
 on a VR source, `benches/measure/ringvr.py`), every other analog block in transistors and the RTL
 co-simulated; it locks from a cold start at N = 16, holds, then takes a 200 ps reference step at
 eight states, and the model starts from each step's snapshot of the logic beside it. The
-transistor run starts every analog block in transistors in lock from the settling run's state
-(`benches/transistor_run.py`). The whole transistor cold start is `make loop-cold CORNER=tt`:
+transistor run measures its own oscillator table and DCR record near the 800 MHz code, locks the
+model on them, and starts every analog block in transistors in lock from the model's snapshot
+(`benches/transistor_run.py`), with REF 60 ps early and late and, at tt, a 1 µs run from zero
+phase error. The whole transistor cold start is `make loop-cold CORNER=tt`:
 46 minutes of ngspice, locked by the specification's definition at 9.08 µs with a peak phase error
 of 42 ps and 3.08 mW at 800.004 MHz (the logic before the stopped-ring fix; docs/design.md).
-Tuning curves: `docs/img/tuning_{tt,ss,ff}.png` (`python3 benches/measure/osc.py --corner C`);
+Tuning curves: `docs/img/tuning_{tt,ss,ff}.png` (`python3 benches/measure/osc.py --plot` on the blocks records of CI's run on 9737709);
 phase noise by source at ss: `docs/img/phase_noise_ss.png` (`python3 model/plot_noise.py`,
 docs/noise.md); detector search: `docs/img/det_search_tt.png` (`python3 benches/measure/det.py
 --corner tt --plot docs/img/det_search_tt.png`); lock transient of the model:
 `docs/img/lock_transient.png` (`python3 model/plot_lock.py --synthetic --n 16`). Area: the drawn
-ring 5737.3 µm² (`signoff run signoff/ring.toml`; layout `docs/img/ring_layout.png`, `make
+ring 5111.3 µm² (`signoff run signoff/ring.toml`; layout `docs/img/ring_layout.png`, `make
 layout-png`, docs/layout.md); the other analog blocks are not drawn. Band moves while locked go
 through the vernier, one sixteenth of a band at a time (docs/logic.md): the model's band-edge ramps
-at 0.005 %/µs lose lock in 1 of 4 at tt, 2 of 4 at ss and none at ff (`band_substeps` in
-signoff/pending).
+at 0.005 %/µs lose lock in none of 4 at tt and 3 of 4 at ss and at ff (`band_substeps` in
+signoff/pending), at the first swap, whose residual moves with the corner.
 
 ## Running it
 
@@ -123,7 +133,7 @@ make test     # the tests: the ring's layout (layout/ring.py), `signoff run sign
 ```
 
 `.ci/run` installs what the project uses and runs `make test`. While designing: `make loop
-CORNER=tt`, `make loop-cold CORNER=tt` (hours), `make detector CORNER=ss`, `make logic`, `make
+CORNER=tt`, `make transistor CORNER=tt`, `make stress CORNER=ff`, `make loop-cold CORNER=tt` (hours), `make detector CORNER=ss`, `make logic`, `make
 model`, `make unit`; each block's own measurement
 runs alone as `python3 benches/measure/osc.py --corner tt` (also `det.py`, `div.py`, `dcr.py`,
 `noise.py`); `make crossings` runs each block's shortest bench at the crossings outside CI. The whole-loop deck `benches/loop.sp` runs as it stands after its corner's header,
@@ -145,7 +155,7 @@ failed is listed, with its reason, in `signoff/pending`, which CI prints.
 | `layout/` | `ring.py`: the ring drawn with klayout.db (`make layout` writes `build/layout/ring.gds`; docs/layout.md) |
 | `rtl/` | the loop logic, one module a file; top `secal_logic` |
 | `model/` | real-number models of the oscillator, divider, prescaler and detector around the real RTL; `run.py`; `budget.py` |
-| `benches/` | `secal.py` (benches `blocks` and `loop`, and the cold start), `settling.py` with `settling.sp` and `settling_cosim.sv` (the settling run), `transistor_run.py` with `loop_locked.sp` (the transistor run), `step_response.py` (the step comparison), `rtl_state.py` (the logic's state from a VCD snapshot), `loop.sp` (the whole-loop deck), `detector.sp`, `retimer.sp`, `measure/` (each block's measurement: oscillator, detector, divider, the DCR's dynamic step, noise), `crossings.py` (`make crossings`) |
+| `benches/` | `secal.py` (benches `blocks`, `loop` and `transistor`, and the cold start), `settling.py` with `settling.sp` and `settling_cosim.sv` (the settling run), `transistor_run.py` with `loop_locked.sp` (the transistor run), `step_response.py` (the step comparison), `rtl_state.py` (the logic's state from a VCD snapshot), `loop.sp` (the whole-loop deck), `detector.sp`, `retimer.sp`, `measure/` (each block's measurement: oscillator, detector, divider, the DCR's dynamic step, noise; `stress.py`, bench `stress`: the ring's switches' voltages), `crossings.py` (`make crossings`) |
 | `tests/` | the measurement scripts' tests (`test_*.py`, `make unit`), the RTL's own tests (`run_logic.py`), the fault patches (`faults/`: R2's in the logic, the DCR's and the PFD's in circuits, the ring's layout, and R1's, kept by hand), CI's bench wall times (`schedule.py`) |
 | `signoff/` | the sign-off configurations (`secal.toml`, `ring.toml`), the locked limits' copies, the pending list |
 | `docs/` | design conventions, block notes (oscillator and DCR, detector, divider, noise, model, logic), registers, the review table, design failures |
