@@ -88,23 +88,24 @@ record.
 | `model_lock_us`, `model_pe_peak_ps`, `model_gain_word` | model | the same cold start, noise-free, with the bench's table and DCR record |
 | `settling_t50_ns`, `model_t50_ns`, `settling_t10_ns`, `model_t10_ns`, `step_mismatch_pct` | settling and model | the step comparison of `benches/step_response.py` (docs/model.md) |
 | `count_errors`, `wrong_sign` | transistor | over ten REF cycles in each of two runs (below) |
-| `power_mw`, `locked_pe_ps` | transistor, tt | over the 1 us that the +60 ps run goes on |
+| `start_pe_ps` | transistor | the largest phase error over the ten cycles of the +60 and −60 ps runs |
+| `power_mw`, `locked_pe_ps` | transistor, tt | over a 1 us run started from zero phase error |
 
-CI's sign-off run on 4ba4d87 (bench loop at each corner, three at once beside bench blocks):
+CI's sign-off run on 9737709 (benches loop and transistor at each corner, four benches at once):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lock_us (settling run) | 9.43 | 8.69 | 9.07 |
-| held_us, settled gain word | 5.24, 32 | 5.22, 32 | 5.24, 235 |
-| pe rms / peak over the hold (ps), settling run | 6.6 / 29.3 | 13.1 / 81.0 | 8.5 / 34.8 |
-| the model's cold start: lock_us, peak (ps) | 9.40, 35 | 7.96, 33 | 7.32, 34 |
-| to 50 % / to 10 % (ns), settling run | 561 / 922 | 524 / 1103 | 398 / 634 |
-| to 50 % / to 10 % (ns), model | 306 / 484 | 1988 / 3513 | 418 / 1214 |
-| step_mismatch_pct | 47.4 | 279 | 91.6 |
-| count_errors, wrong_sign (transistor run) | 0, 0 | 0, 0 | 0, 0 |
-| first FB rise from the prediction (ps) | 0.8 | 5.4 | 2.2 |
-| power_mw, locked_pe_ps (1.22 us) | 3.18, 85.2 | | |
-| the bench's wall time (minutes) | 47.1 | 44.3 | 43.6 |
+| lock_us (settling run) | 7.61 | 11.41 | 7.31 |
+| held_us, settled gain word | 5.22, 32 | 5.22, 32 | 5.22, 53 |
+| pe rms / peak over the hold (ps), settling run | 4.5 / 22.6 | 5.5 / 28.6 | 5.0 / 23.9 |
+| the model's cold start: lock_us, peak (ps) | 9.38, 24 | 11.48, 33 | 7.36, 21 |
+| to 50 % / to 10 % (ns), settling run | 551 / 1127 | 534 / 798 | 590 / 1071 |
+| to 50 % / to 10 % (ns), model | 592 / 1085 | 515 / 882 | 751 / 1559 |
+| step_mismatch_pct | 7.48 | 10.5 | 45.5 |
+| count_errors, wrong_sign, start_pe_ps (transistor run) | 0, 0, 68.6 | 0, 0, 73.6 | 0, 0, 81.0 |
+| first FB rise from the prediction (ps), +60 / −60 run | −4.4 / −4.7 | +4.8 / +4.5 | +2.0 / +1.8 |
+| power_mw, locked_pe_ps (1.22 us) | 3.05, 40.6 | | |
+| wall time (minutes): bench loop, bench transistor | 62.3, 31.5 | 57.7, 23.0 | 62.4, 29.0 |
 
 ## The whole transistor cold start (make loop-cold)
 

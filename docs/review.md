@@ -18,7 +18,7 @@ real-number model of `model/` around the real RTL; "transistor loop" is the whol
 | R7 capacitive bands, DCR for fine tuning only | `osc.py` prints the LSB and span of every band (tuning curves `docs/img/tuning_{tt,ss,ff}.png`) | span 17.8 / 18.4 / 16.2 % (budget ≥ 20 %), largest LSB 0.22 % at code 0 (budget ≤ 0.1 %) at tt / ss / ff: the triode legs compress 7:1 over the code | open: listed in signoff/pending (`dcr_fine_lsb_span`) |
 | R8 restart and standby order: DCR_EN and RUN apart, RUN clamp, `wake` owns the order | `osc.py` start test from every node and VR at 0 V (bench `blocks`, every corner); model assertions (RUN after DCR_EN, lock low in standby); stand-in tests `loop_relock_*` | start_ok = 1 at tt, ss and ff; assertions clean; relock tests pass | built |
 | R9 bandwidth with latency | model bandwidth sweep with peaking at every N (bench `blocks`, every corner) | bandwidth 3.42 / 3.16 / 3.07 MHz worst of N (row met); with the measured ring noise G = 0.45 / 0.70 / 0.49 against 0.4 | row met; G over its budget is open (`limit_cycle_budget`) |
-| R10 honest phase-step comparison | bench `loop`, row `model_agreement`: the model from each step's snapshot of the settling run (`model/step.py`, `benches/step_response.py`) | step_mismatch_pct 47.4 / 279 / 91.6 at tt / ss / ff (CI on 4ba4d87; at tt the model faster, at ss its ring about 0.1 % slow from the snapshot) | built; open in signoff/pending |
+| R10 honest phase-step comparison | bench `loop`, row `model_agreement`: the model from each step's snapshot of the settling run (`model/step.py`, `benches/step_response.py`) | step_mismatch_pct 7.48 / 10.5 / 45.5 at tt / ss / ff (CI on 9737709; at ff the model answers slower, its gain word settling at 42 against the settling run's 53) | built; open at ff in signoff/pending |
 | R11 N[4:0], N static, written only in restart | model and transistor loop cold start at N = 16; stand-in test `loop_nwrite_16_to_10` (a write of N while locked restarts and relocks) | model lock at N = 16 in blocks at every corner (lock_us_n16 within the row's 9.60 / 9.50 / 8.00 µs worst); the transistor loop at N = 16 locked in 9.48 / 7.88 / 3.90 µs (tt / ss / ff) with the first landing's logic and DCR, and has not been run to lock with the later logic (see F4); the write of N test passes | built |
 | R12 monitor armed one window after lock, disarmed by standby, restart and N | model: `monitor_false_flags` over every locked run, each held ≥ 20 µs armed (cold, relock with drift, the dither near 0 and 1; F11), `monitor_flag_cycles` at ±1 % with the filter held | 0 false flags, `armed_us_min` = 20, flag after 256 / 254 / 287 REF cycles worst (CI on 9737709) | built |
 
@@ -83,11 +83,11 @@ row again.
 | F28 two faults, both in the logic | four `[[fault]]` entries: R2's (`r2_clocked_prop`, row `jitter_model`), `dcr_small_legs_inverted` (row `jitter_model` at ss, through the model), `pfd_fb_eval_length` (row `static_phase_error`) in `signoff/secal.toml`, `band_plate_via` (LVS) in `signoff/ring.toml`; R1's patch kept by hand (`tests/faults/r1_no_transfer.md`) | `pfd_fb_eval_length` by hand: spe 140 to 226 ps at tt, ss, ff (8 samples); `band_plate_via`: caught by LVS, SIGNOFF PASS; `dcr_small_legs_inverted` by hand at ss (`signoff sim … blocks --corner ss` on a patched copy): the loop never locks, `rj_model_ps` 1000 (caught) | built |
 | F29 a met row moved to pending, stale figures | every locked figure of the model judged at least 20 µs past the lock rise (lock, relock, ramps, spur, bandwidth, jitter, stops, ratio); README and review table from CI's sign-off run | lock_judged_us_min 25.5 / 25.8 / 25.2, relock_judged_us_min 28.1 / 26.5 / 28.1 µs (CI on 9737709); bandwidth met | built; relock open (`secal:spec:relock`) |
 | F30 the specification's own tests, the crossings, stby | `make crossings` (`benches/crossings.py`): each block's shortest bench at ss −40 °C, ff 125 °C 1.71 V, the kit's R and C high and low at tt | tables in docs/det.md, docs/div.md, docs/osc.md; the divider at ss_cold and R3 at ss_cold with 150 ps pulses miss and are listed | crossings built; the tests and `stby_sync` open |
-| F31 the transistor run cannot start in lock through a wake | the transistor run: the logic preset from the settling run's snapshot (`benches/rtl_state.py`), the nodes from an open-loop run at the lock code (`.ic`), REF placed at the predicted FB rise plus ±60 ps | first FB rise 0.8 / 5.4 / 2.2 ps from the prediction (tt / ss / ff); count_errors 0, wrong_sign 0 at every corner (CI on 4ba4d87) | built, met |
+| F31 the transistor run cannot start in lock through a wake | the transistor run: the logic preset from the model's snapshot, locked on the bench's own table (`benches/rtl_state.py`), the nodes from an open-loop run at the lock code (`.ic`), REF placed at the predicted FB rise plus ±60 ps | first FB rise within 4.8 ps of the prediction at every corner; count_errors 0, wrong_sign 0 at every corner (CI on 9737709) | built, met |
 | F32 ten PROP legs cannot span α_p ≥ 4 % and resolve the settled step | twelve legs (1/16 to 128 units); U normalised at each lock from a table on the integrator's code segment (a shift and a 3-bit mantissa), set from the measured rings; `alpha_p_pct_min/max` over every cold lock's and relock's code (blocks) | α_p 4.34 to 5.83 / 4.54 to 6.16 / 3.77 to 5.28 % (blocks, the 1.35 um ring); g_min 2^-10 leaves a settled PROP word of 1 to 4 at ss, N = 16 (d12bbd6) | built; missed at ff (`prop_step_cover`) |
 | F33 the first vernier sub-step of a walk leaves ±100 ps | walk gains 2^-4 and 2^-5 (about 0.3 and 0.16 % of f at every code with U normalised); the model's band-edge ramps | tt loses 1 of 4 ramps (112 ps), ss 3 of 4 (110 ps), ff none (88 ps) | open (`band_substeps`) |
 | F34 a floor on the integral path's gain breaks the bandwidth | no floor in the settled state; g_min 2^-10 | bandwidth 2.39 / 1.73 / 2.35 MHz (model) | built; the transfers at the dynamic weights repeated to 1/16 LSB are open with the ratio cases (`prop_ratio_cases`) |
-| F35 "each limit-cycle state" has no bound at g_min | the settling run takes the sign pattern's period from its last 64 signs (up to 32 cycles); none is found at any corner, so eight steps go at cycles spread over the run, each after the gain is back within twice its settled word; the model starts from each step's snapshot | step_mismatch_pct 47.4 / 279 / 91.6 (CI on 4ba4d87) | built; `model_agreement` open |
+| F35 "each limit-cycle state" has no bound at g_min | the settling run takes the sign pattern's period from its last 64 signs (up to 32 cycles); none is found at any corner, so eight steps go at cycles spread over the run, each after the gain is back within twice its settled word; the model starts from each step's snapshot | step_mismatch_pct 7.48 / 10.5 / 45.5 (CI on 9737709) | built; `model_agreement` open at ff |
 
 ## Findings after the third landing
 
