@@ -1171,8 +1171,8 @@
   low-Vt and PMOS 3/0.15 for a band unit's half, 0.42/0.15 for a vernier sub-unit), so the gate's terminals stay inside
   the node's swing, on or off, and its gates swing 0..VR from two inverters on VR a bit. With the
   gates driven to VDD the worst switch at ff was 1.952 V on the bare ring (the nodes dip a few
-  tens of mV below VSS). The bleeders are gone. Bench stress on the drawn ring: 1.790 / 1.698 / 1.881 V
-  at tt / ss / ff.
+  tens of mV below VSS). The bleeders are gone. Bench stress on the drawn ring with 1.35 um sub-units (CI's
+  sign-off run on 9737709): 1.793 / 1.694 / 1.881 V at tt / ss / ff.
 
 ## Ring: 2/2 um transmission gates made the band step fall by half over the bands
 - **What failed:** the first transmission gates (NMOS and PMOS 2/0.15, standard Vt, gates 0..VR,
