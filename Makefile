@@ -22,10 +22,10 @@
 #                     the low supply, passives against typical transistors), outside CI
 CORNER ?= tt
 CONFIG := signoff/secal.toml
-# The sign-off run takes six benches at once on the 8 cores: a command bench runs two ngspice
-# processes, but bench loop's settling run holds one for half its time, and at four at once CI's
-# run left a third of the machine idle (114 minutes).
-SIGNOFF_JOBS ?= 6
+# The sign-off run takes four benches at once: each command bench runs two ngspice processes,
+# so four fill the machine's 8 cores. At six, bench loop's ring fit took 44 minutes instead of 26
+# and the bench neared its time-out.
+SIGNOFF_JOBS ?= 4
 export TMPDIR := /tmp
 
 .PHONY: all unit blocks loop transistor stress loop-cold detector logic model flow layout layout-png crossings test pending schedule clean
