@@ -67,9 +67,8 @@ and the five flow rows open) with its three faults caught (`r2_clocked_prop` and
 `dcr_small_legs_inverted` on row jitter_model at ss, where the model never locks;
 `pfd_fb_eval_length` on row static_phase_error, 97.8 to 232.2 ps). Four benches ran at once there:
 bench blocks took 21.9 minutes a corner at most, loop 62.4, transistor 31.5 and stress 10.6, and the
-faults 12.9 minutes. The commits after it run six benches at once and give the model the drawn
-sub-unit's mismatch (1.35 µm); by hand on the same records (`python3 model/run.py`), every row
-above is unchanged but relock at ss, 3.90 µs.
+faults 12.9 minutes. The commits after it give the model the drawn sub-unit's mismatch (1.35 µm); CI's
+blocks at 58c1977 print every row above unchanged but relock at ss, 3.90 µs.
 
 Other figures of the same runs (tt / ss / ff):
 
