@@ -307,7 +307,8 @@ signoff/pending); at tt the peak phase error is 103 ps, and the fastest drift fo
 units and the vernier above them) are in docs/model.md with the plot `docs/img/ramp_walk_tt.png`.
 
 ## Figures (model, measured tables, 8 seeds a N, drift 0 and ±2 %)
-Records of `signoff sim signoff/secal.toml blocks --corner C` on the drawn ring and the ten-leg
+These figures are of the ring whose band switches went to VDD, before the transmission gates;
+the present ring's are in the README. Records of `signoff sim signoff/secal.toml blocks --corner C` on the drawn ring and the ten-leg
 PROP bank (oscillator, detector, DCR), the ring's noise from `benches/measure/noise.py` on that
 run's header and netlist; the DCR record widened to twelve legs with legs 10 and 11 at leg 9's
 ratio until the twelve-leg bank's record exists. `python3 model/run.py --osc osc.json --det
