@@ -137,11 +137,22 @@ def synthetic_table(variant=1):
             "vr_tau_ns": float(tau)}
 
 
+def ring_mim_w():
+    """The sub-unit's side (um), from the ring's first MIM."""
+    with open(os.path.join(ROOT, "cells", "ring.spice")) as f:
+        for line in f:
+            m = re.search(r"sky130_fd_pr__cap_mim_m3_1\s+w=([0-9.]+)\s+l=([0-9.]+)", line)
+            if m and not line.startswith("*"):
+                assert m.group(1) == m.group(2), "ring.spice: the MIM sub-unit is not square"
+                return float(m.group(1))
+    raise SystemExit("run.py: no MIM in cells/ring.spice")
+
+
 def mim_sigma():
-    """Mismatch of one vernier sub-unit (MIM 1.35 x 1.35 um) and of a band unit (16 of them:
-    8 a node on both outputs of a stage, cells/ring.spice), from the kit: sw_mm_cmim (models
-    _global.spice) over sqrt(wc.lc.mult), wc = w + sw_cap_mim_dw (the carea line of
-    sky130_fd_pr__cap_mim_m3_1, models_capacitors.spice; dw from parameters_cap_nom.spice)."""
+    """Mismatch of one vernier sub-unit (the MIM of cells/ring.spice) and of a band unit (16 of
+    them: 8 a node on both outputs of a stage), from the kit: sw_mm_cmim (models_global.spice)
+    over sqrt(wc.lc.mult), wc = w + sw_cap_mim_dw (the carea line of sky130_fd_pr__cap_mim_m3_1,
+    models_capacitors.spice; dw from parameters_cap_nom.spice)."""
     base = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined",
                         "continuous")
     mm, dw = None, 0.0
@@ -159,7 +170,7 @@ def mim_sigma():
     if mm is None:
         sys.stderr.write("run.py: sw_mm_cmim not found under $PDK_ROOT: the vernier's mismatch at 0.0047\n")
         mm = 4.7e-3
-    wc = 1.35 + dw * 1e6
+    wc = ring_mim_w() + dw * 1e6
     sub = mm / math.sqrt(wc * wc)
     return sub, sub / 4.0
 
