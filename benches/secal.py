@@ -342,45 +342,50 @@ def settled_gain(path, t_from_s):
                 band=int(last[2]), fine=int(last[3]), prop=int(last[4]))
 
 
-def osc_table_near(header, netlist, workdir, corner, f_target=N_LOOP * REF_MHZ, log=print):
+def osc_table_near(header, netlist, workdir, corner, f_target=N_LOOP * REF_MHZ, log=print, jobs=1):
     """The model's oscillator table, measured here (benches share no results): every band at
     fine codes 0, 128 and 255 (the search counts at the reset code 128), the full sweep of osc.py
     in the bands whose mid code lies within 15 % of f_target (where the loop locks), and the
-    vernier at bands 8 and 13 as osc.py measures it. One ngspice at a time."""
+    vernier at bands 8 and 13 as osc.py measures it. jobs ngspice processes at once."""
     from measure import osc  # noqa: E402  (benches/measure)
     t0 = time.time()
     pts = {}
     if osc.CK_CELLS_FF is None:
         osc.ck_cells(header, netlist, workdir, corner)
+    pool = cf.ProcessPoolExecutor(max_workers=jobs, mp_context=multiprocessing.get_context("fork"))
 
-    def pt(b, u, fg):
-        pts[(b, u)] = osc.point((header, netlist, workdir, corner, b, u, fg, 8.0))
+    def run(points):
+        keys = [k for k in points if k not in pts]
+        jobs_ = [(header, netlist, workdir, corner, b, u, points[(b, u)], 8.0) for b, u in keys]
+        for k, r in zip(keys, pool.map(osc.point, jobs_)):
+            pts[k] = r
 
-    pt(15, 128, 1200.0)
-    pt(0, 128, 500.0)
-    T15, T0 = 1 / pts[(15, 128)]["f_mhz"], 1 / pts[(0, 128)]["f_mhz"]
-    fmid = {b: 1 / (T0 + (T15 - T0) * b / 15) for b in range(osc.NB)}
-    for b in range(osc.NB):
-        for u in (128, 0, 255):
-            if (b, u) not in pts:
-                pt(b, u, fmid[b] * osc.u_shape(u))
-    near = [b for b in range(osc.NB) if abs(pts[(b, 128)]["f_mhz"] / f_target - 1) <= 0.15]
-    for b in near:
-        for u in osc.U_SWEEP:
-            if (b, u) not in pts:
-                pt(b, u, fmid[b] * osc.u_shape(u))
-    tau = osc.tau_job((header, netlist, workdir, corner, pts[(15, 128)]["f_mhz"]))
+    with pool:
+        run({(15, 128): 1200.0, (0, 128): 500.0})
+        T15, T0 = 1 / pts[(15, 128)]["f_mhz"], 1 / pts[(0, 128)]["f_mhz"]
+        fmid = {b: 1 / (T0 + (T15 - T0) * b / 15) for b in range(osc.NB)}
+        run({(b, u): fmid[b] * osc.u_shape(u) for b in range(osc.NB) for u in (128, 0, 255)})
+        near = [b for b in range(osc.NB) if abs(pts[(b, 128)]["f_mhz"] / f_target - 1) <= 0.15]
 
-    # the vernier walked across a band unit at bands 8 and 13, as osc.py measures it
+        # the near bands' sweep, VR's time constant and the vernier walked across a band unit
+        # at bands 8 and 13 (as osc.py measures it), all at once
+        tau = pool.submit(osc.tau_job, (header, netlist, workdir, corner, pts[(15, 128)]["f_mhz"]))
+        vjobs = []
+        for b, vs in osc.VERNIER:
+            f0, f1 = pts[(b, 128)]["f_mhz"], pts[(b + 1, 128)]["f_mhz"]
+            vjobs += [(header, netlist, workdir, corner, b, 128,
+                       f0 * (1 + vv / 16 * (f1 / f0 - 1)), 8.0, None, vv) for vv in vs]
+        vfut = [pool.submit(osc.point, j) for j in vjobs]
+        run({(b, u): fmid[b] * osc.u_shape(u) for b in near for u in osc.U_SWEEP})
+        tau = tau.result()
+        fv = {(j[4], j[9]): f.result()["f_mhz"] for j, f in zip(vjobs, vfut)}
+
     vern = []
     for b, vs in osc.VERNIER:
         f0, f1 = pts[(b, 128)]["f_mhz"], pts[(b + 1, 128)]["f_mhz"]
-        fv = {vv: osc.point((header, netlist, workdir, corner, b, 128,
-                             f0 * (1 + vv / 16 * (f1 / f0 - 1)), 8.0, None, vv))["f_mhz"]
-              for vv in vs}
-        ratio = (1 / f0 - 1 / fv[16]) / (1 / f0 - 1 / f1)
+        ratio = (1 / f0 - 1 / fv[(b, 16)]) / (1 / f0 - 1 / f1)
         vern.append(dict(band=b, u=128, v=[0] + list(vs), f_mhz=[round(f0, 3)]
-                         + [round(fv[vv], 3) for vv in vs], f_next_mhz=round(f1, 3),
+                         + [round(fv[(b, vv)], 3) for vv in vs], f_next_mhz=round(f1, 3),
                          ratio=round(ratio, 5)))
     bands = []
     for b in range(osc.NB):
@@ -572,18 +577,18 @@ def cold(args):
     if not args.no_model and (model_rc != 0 or not model):
         raise SystemExit(f"the model failed (exit {model_rc}); see {workdir}/model.log")
 
-def table_to_file(header, netlist, workdir, corner, osc_path, dcr_path):
-    """The model's oscillator table and DCR record, in a process of its own beside the settling
-    run."""
+def table_to_file(header, netlist, workdir, corner, osc_path, dcr_path, jobs=1):
+    """The model's oscillator table and DCR record: in bench loop a process of its own beside
+    the settling run, in bench transistor on both processes."""
     multiprocessing.set_start_method("fork", force=True)
     from measure import dcr as dcr_meas  # noqa: E402  (benches/measure)
     osc_dir = os.path.join(workdir, "osc")
     os.makedirs(osc_dir, exist_ok=True)
-    rec = osc_table_near(header, netlist, osc_dir, corner)
+    rec = osc_table_near(header, netlist, osc_dir, corner, jobs=jobs)
     with open(osc_path, "w") as f:
         json.dump(rec, f, indent=1)
     t = time.time()
-    dcr = dcr_meas.measure(header, netlist, os.path.join(workdir, "dcr"), corner, jobs=1)
+    dcr = dcr_meas.measure(header, netlist, os.path.join(workdir, "dcr"), corner, jobs=jobs)
     with open(dcr_path, "w") as f:
         json.dump(dcr, f, indent=1)
     print(f"DCR's proportional path measured for the model in {time.time() - t:.0f} s", flush=True)
@@ -693,7 +698,7 @@ def transistor(args):
     import transistor_run  # noqa: E402  (benches/)
     osc_path = os.path.join(workdir, "osc_loop.json")
     dcr_path = os.path.join(workdir, "dcr_loop.json")
-    table_to_file(header, netlist, workdir, corner, osc_path, dcr_path)
+    table_to_file(header, netlist, workdir, corner, osc_path, dcr_path, jobs=2)
     try:
         vcd, root, state = transistor_run.model_snapshot(osc_path, dcr_path,
                                                          os.path.join(workdir, "model"), rtl)

@@ -27,7 +27,8 @@
 // the new code, and REF starts the count a few cycles after the PSC domain
 // acknowledges it (F15); here the search only waits for the count.
 // Stop when the true error is below 2 % of T: (|c - T| + 1).50 < T, the count
-// being the true one +-1 (F12), or after window 5 (flag).
+// being the true one +-1 (F12), or after window 5 (flagged unless that
+// count is within 2 %: |c - T|.50 < T).
 // The integrator preset comes from the last two counts (the same false
 // position, fine only, band kept), or when no pair exists, from the last
 // count: dL = 2^10.(T - c)/c, F = L^-1(L(F) + dL).
@@ -162,7 +163,7 @@ module band_search #(
   logic [CW:0]          ad1;                // |ca - c1|
   logic [3:0]           ba;
   logic [7:0]           fa;
-  logic                 o_ok, fin, sm;
+  logic                 o_ok, fin, sm, sc;
   logic signed [XW-1:0] dx, off;
   logic                 neg;
 
@@ -178,7 +179,7 @@ module band_search #(
   // error of a count
   logic signed [CW+1:0] d_new;
   logic [CW:0]          ad_new;
-  logic                 near;
+  logic                 near, in2;
   always_comb begin
     d_new  = $signed({2'b00, res_cnt}) - $signed({{(CW-6){1'b0}}, tgt});
     ad_new = d_new[CW+1] ? (CW+1)'(-d_new) : (CW+1)'(d_new);
@@ -186,6 +187,7 @@ module band_search #(
     // is below (|c - T| + 1)/T; stop only when that is below 2 % (c = T for
     // N <= 12, |c - T| <= 1 for N >= 13)
     near  = ((16'(ad_new) + 16'd1) * 16'd50) < 16'(tgt);
+    in2   = (16'(ad_new) * 16'd50) < 16'(tgt);
   end
 
   // false position operands (a newest, o other)
@@ -222,7 +224,7 @@ module band_search #(
       st <= S_IDLE; code_set <= 1'b0; done <= 1'b0; not_br <= 1'b0;
       lim <= 1'b0; band <= 4'd8; fine <= 8'd128; bstep <= B_DEF; nwin <= '0;
       xa <= '0; xo <= '0; ca <= '0; co <= '0; c1 <= '0; ba <= 4'd8; fa <= 8'd128;
-      o_ok <= 1'b0; fin <= 1'b0; sm <= 1'b0; dx <= '0; off <= '0; neg <= 1'b0;
+      o_ok <= 1'b0; fin <= 1'b0; sm <= 1'b0; sc <= 1'b0; dx <= '0; off <= '0; neg <= 1'b0;
       dv_start <= 1'b0; dv_num <= '0; dv_den <= '0;
     end else begin
       code_set <= 1'b0; done <= 1'b0; not_br <= 1'b0; lim <= 1'b0;
@@ -238,7 +240,7 @@ module band_search #(
                   if (nwin != 3'd0 && (d_new[CW+1] != dca[CW+1])) begin
                     xo <= xa; co <= ca; o_ok <= 1'b1;     // the old newest is on the other side
                   end
-                  ca <= res_cnt; ba <= band; fa <= fine; sm <= near;
+                  ca <= res_cnt; ba <= band; fa <= fine; sm <= near; sc <= in2;
                   if (nwin == 3'd0) c1 <= res_cnt;
                   xa <= XW'($signed({1'b0, band}) * $signed({1'b0, bstep})) + lfun(fine);
                   st <= S_EVAL;
@@ -263,8 +265,8 @@ module band_search #(
                     dv_den   <= 24'(ca) * 24'(co) * {20'd0, (ba > 4'd8) ? ba - 4'd8 : 4'd8 - ba};
                     dv_start <= 1'b1; fin <= 1'b0; st <= S_BDIV;
                   end
-                end else if (nwin == 3'd5) begin    // out of windows
-                  lim <= 1'b1; fin <= 1'b1;
+                end else if (nwin == 3'd5) begin    // out of windows; flagged
+                  lim <= !sc; fin <= 1'b1;          // unless the count is within 2 %
                   if (o_ok) st <= S_FP; else st <= S_NOM;
                 end else begin
                   fin <= 1'b0; st <= S_FP;

@@ -45,7 +45,7 @@ import div  # noqa: E402
 
 VR_GRID = [0.80, 0.83, 0.86, 0.89, 0.92, 0.95, 0.98, 1.0]   # VR / VDD; the loop's VR spans 0.84 to 0.96
 PLATEAU_SETTLE_NS = 2.0
-N_CYC = 12
+N_CYC = 8
 C_PROBE_PF = (0.3, 2.0)
 # (band offset, DCR code u, vernier) about the band whose fit is nearest 800 MHz at VR = 0.9 VDD;
 # u above 255 is the PROP legs with BBUP high (osc.code_of_u)
@@ -57,22 +57,38 @@ SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set nu
 
 
 def f_floor_mhz(band, vdd):
-    """A frequency below the ring's at the grid's lowest VR: sets only the plateau length."""
+    """A frequency below the ring's at the grid's lowest VR: sets the time step and, with
+    vr_rise, the plateau lengths."""
     return 0.8 * vdd / 1.8 / (1 / 220.0 + (1 / 900.0 - 1 / 220.0) * band / 15)
 
 
-def ring_deck(header, netlist, band, v, vdd):
-    # the step: 1/50 of the period at five times the floor, so every plateau gets 100 points or
-    # more a cycle (at three times, ff's top plateaus got 46 and ran 0.1 % slow)
+def vr_rise(r):
+    """A lower bound on f(VR) / f(0.8 VDD) over the grid (1.5 to 1.58 at VR = VDD at every
+    corner), so the plateaus above the lowest are cut to the cycles they need."""
+    return 1 + 2.5 * (r - VR_GRID[0])
+
+
+def plateaus(band, v, vdd):
+    """Start and end (ns) of each VR plateau."""
     f_lo = f_floor_mhz(band + v / 16, vdd)
-    f_hi = 5 * f_lo
-    plat = PLATEAU_SETTLE_NS + (N_CYC + 2) * 1e3 / f_lo
-    t_run = 0.1
-    pts, t = [], t_run
-    for k, r in enumerate(VR_GRID):
-        pts += [f"{t:.4f}n {r * vdd:.5f}", f"{t + plat - 0.3:.4f}n {r * vdd:.5f}"]
+    t, out = 0.1, []
+    for r in VR_GRID:
+        plat = PLATEAU_SETTLE_NS + (N_CYC + 2) * 1e3 / (f_lo * vr_rise(r))
+        out.append((t, t + plat))
         t += plat
-    tstop = t
+    return out
+
+
+def ring_deck(header, netlist, band, v, vdd):
+    # the step: 1/50 of the period at five times the floor, so every plateau gets 80 points or
+    # more a cycle (at three times, ff's top plateaus got 46 and ran 0.1 % slow)
+    f_hi = 5 * f_floor_mhz(band + v / 16, vdd)
+    spans = plateaus(band, v, vdd)
+    t_run = spans[0][0]
+    pts = []
+    for (a, b), r in zip(spans, VR_GRID):
+        pts += [f"{a:.4f}n {r * vdd:.5f}", f"{b - 0.3:.4f}n {r * vdd:.5f}"]
+    tstop = spans[-1][1]
     lines = [f"* ring on a VR source: band {band}, vernier {v}",
              f".include {os.path.abspath(header)}", f".include {os.path.abspath(netlist)}",
              "Vdd vdd 0 {vdd}", f"Vvr vr 0 pwl(0 {VR_GRID[0] * vdd:.5f} {' '.join(pts)})",
@@ -82,14 +98,14 @@ def ring_deck(header, netlist, band, v, vdd):
              f".tran {1e3 / f_hi / 50:.4g}n {tstop:.4g}n",
              ".control", "set num_threads=1", "option method=trap", "option klu", "run",
              "wrdata out.dat v(xr.p3,xr.n3) i(Vvr)", ".endc", ".end"]
-    return "\n".join(lines) + "\n", plat, t_run
+    return "\n".join(lines) + "\n", spans
 
 
 def ring_job(job):
     header, netlist, workdir, corner, band, v, c_cells = job
     osc.CK_CELLS_FF = c_cells
     vdd = osc.VDD[corner]
-    text, plat, t_run = ring_deck(header, netlist, band, v, vdd)
+    text, spans = ring_deck(header, netlist, band, v, vdd)
     name = f"ringvr_b{band:02d}_v{v:02d}"
     if REUSE and os.path.exists(os.path.join(workdir, name + ".dat")):
         cols = np.loadtxt(os.path.join(workdir, name + ".dat")).T
@@ -99,9 +115,9 @@ def ring_job(job):
     t, vd, ivr = np.array(t), np.array(vd), np.array(ivr)
     tc = np.array(osc.rising(t, vd, 0.0))
     rows = []
-    for k, r in enumerate(VR_GRID):
-        a = (t_run + k * plat + PLATEAU_SETTLE_NS) * 1e-9
-        b = (t_run + (k + 1) * plat - 0.3) * 1e-9
+    for (start, end), r in zip(spans, VR_GRID):
+        a = (start + PLATEAU_SETTLE_NS) * 1e-9
+        b = (end - 0.3) * 1e-9
         c = tc[(tc > a) & (tc < b)]
         if len(c) < N_CYC // 2:
             raise osc.SimError(f"band {band} v {v} VR {r * vdd:.3f}: {len(c)} cycles")

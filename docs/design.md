@@ -296,7 +296,7 @@ and field.
 
 The ring is fitted at the corner by `benches/measure/ringvr.py`: the ring cell in transistors, CK
 loaded as `osc.py` loads it, on an ideal VR source stepped through VR / VDD = 0.80 to 1.00 in eight
-plateaus, one deck for each of bands 0 to 14 with the vernier on and with its 16 sub-units off
+plateaus (2 ns to settle, then eight cycles or more), one deck for each of bands 0 to 14 with the vernier on and with its 16 sub-units off
 (the latter of band 14 is band 15). Frequency and VR current are cubics in VR for each of these 30
 states. In the deck the period is interpolated linearly in the vernier between the two states of
 the band (the period is linear in the capacitance switched off), and the band's thermometer pins

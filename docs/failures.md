@@ -1123,7 +1123,7 @@
 - **Fix:** the open-loop start and the output mask take the code from the snapshot's own
   registers (dco_code's and the delta-sigma's), and a difference from the log is printed.
 
-## Logic: a search stop on a count within 2 %, not kept
+## Logic: FLAGS[4] on healthy starts, and a search stop on a count within 2 % not kept
 - **What failed:** the search's stop test, (|c − T| + 1)·50 < T, stops only on c = T for N ≤ 12,
   so a search whose count lands within one of T goes on to another window. On the drawn ring's
   blocks records, 38 / 24 / 0 of 84 cold starts at tt / ss / ff count on past a window within
@@ -1149,9 +1149,13 @@
   FLAGS[4] on healthy starts (2 / 5 / 0 of 84 to none) and took the lock from 11.06 / 11.32 to
   9.40 / 9.84 us at tt / ss (ff unchanged at 11.28), but slow_step_relock went from 0 / 6 / 0 to
   5 / 2 / 6 bad relocks at tt / ss / ff.
-- **Fix:** none kept. The logic keeps its stop test. The model now prints the search's figures
-  (`search_flag_false`, `search_ran_on`, `search_err_pct_max`) and starts the ring at four phases
-  against REF at every N. The row `search_flag_quiet` stands open in signoff/pending.
+- **Fix:** the logic keeps its stop test, so a search still counts on past a window within 2 %
+  and the lock figures stay as they were. After the fifth window FLAGS[4] now rises only when
+  that window's count is outside 2 % (|c − T|·50 ≥ T); the flag drives nothing else in the
+  loop. On the blocks records of CI's run on 9737709 the model's flags went from 2 / 5 / 0 of 84
+  healthy starts to none, and it printed every other figure unchanged at each corner. The model
+  prints the search's figures (`search_flag_false`, `search_ran_on`, `search_err_pct_max`) and
+  starts the ring at four phases against REF at every N.
 
 ## Ring: the band and vernier switches saw up to 3.3 V
 - **What failed:** each band unit was a MIM from the stage node to its plate, a PMOS 4/0.15 from

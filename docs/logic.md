@@ -89,8 +89,9 @@ One module a file in `rtl/`, SystemVerilog, `timescale 1ns/1ps`; compiles in Ica
     old aim often landed on the measured curve, −2 % ran into the rail) and puts the lock code
     where the gain per code is 0.07 to 0.17 % (α_p 2.3 to 4.3 % of f at tt and ff; F17).
   - Stop on the true 2 % bound (F12): a count is the true one ±1, so stop when
-    (|c − T| + 1)·50 < T, i.e. c = T for N ≤ 12, |c − T| ≤ 1 for N ≥ 13. After 5 windows: flag,
-    preset from the last pair, go on.
+    (|c − T| + 1)·50 < T, i.e. c = T for N ≤ 12, |c − T| ≤ 1 for N ≥ 13. After 5 windows: preset
+    from the last pair and go on, with the flag raised only when the fifth count is outside 2 %
+    (|c − T|·50 ≥ T).
   - Preset of I: false position between the last two points (fine only, through L), or
     dL = 2^10·(T − c)/c from the last count. Not bracketed: flag, park at that end, preset, go on.
   - Windows back to back (F15): every search code carries a tag in the DCO word (it toggles on

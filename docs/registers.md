@@ -16,7 +16,7 @@ read 0. Shifts are powers of two: a value k means 2^-k.
 | 0x6 | MONP | RW | [9:0] phase threshold: \|RUP − RDN\| over 256 FCLK cycles ≥ k (128) |
 | 0x7 | IRQ_EN | RW | [7:0] one enable a flag of 0x9 (0) |
 | 0x8 | STATUS | RO | [3:0] sequencer state (0 reset, 1 search, 2 capture, 3 transfer, 4 track, 5 standby, 6 pull-in, 7 resync); [4] `lock` pin; [5] running; [6] codes valid (set by a lock or a preset; cleared by reset, restart, a write of N, an acknowledge time-out and a stale clock); [7] monitor armed; [10:8] wake state; [11] standby request to `seq`; [15:12] band |
-| 0x9 | FLAGS | RW1C | sticky, write 1 to clear (F10): [0] frequency: \|count − 32N\| ≥ MON[3:0] over a 256-cycle window that began armed; [1] phase: \|RUP − RDN\| ≥ MONP over a 256-FCLK-cycle block that began armed; [2] gain: the block's peak gain word above 2^-LOCK[7:4] (the loss threshold), block begun armed; [3] fine rail at band 0 or 15; [4] search (not bracketed, or 5 windows without reaching 2 %); [5] acknowledge time-out (standby, or the forced reacquisition after a stale clock: the sequencer went through reset); [6] lock lost (the lock detector's loss while locked); [7] stale clock (the watchdog: no FCLK heartbeat for 16 REF cycles, or a monitor window with no PSC count) |
+| 0x9 | FLAGS | RW1C | sticky, write 1 to clear (F10): [0] frequency: \|count − 32N\| ≥ MON[3:0] over a 256-cycle window that began armed; [1] phase: \|RUP − RDN\| ≥ MONP over a 256-FCLK-cycle block that began armed; [2] gain: the block's peak gain word above 2^-LOCK[7:4] (the loss threshold), block begun armed; [3] fine rail at band 0 or 15; [4] search (not bracketed, or 5 windows with the fifth count outside 2 % of 8N); [5] acknowledge time-out (standby, or the forced reacquisition after a stale clock: the sequencer went through reset); [6] lock lost (the lock detector's loss while locked); [7] stale clock (the watchdog: no FCLK heartbeat for 16 REF cycles, or a monitor window with no PSC count) |
 | 0xA | FINE | RO; W in restart | read: [7:0] fine code (I integer); [11:8] band; [14:12] search windows used. Write while CTRL.restart is 1: code preset, [11:8] band, [7:0] fine; sets codes valid, and the sequencer leaving restart pulls in on it without a search (F20). The preset reaches FCLK by the configuration word's crossing (`xing_word`), at worst 3 REF plus 6 FCLK cycles after the write, while restart's release crosses in one FCLK cycle or more: release CTRL.restart at least 3 REF plus 5 FCLK cycles after the FINE write (8 REF cycles with FCLK at 50 MHz, 16 with FCLK down to half of REF), or the pull-in runs on the reset band and fine code. Ignored outside restart |
 | 0xB | GAIN | RO | gain word g, Q1.15 (0x8000 = 1) |
 | 0xC | COUNT | RO | [10:0] last 256-REF-cycle PSC count (the monitor's sum of two halves) |

@@ -50,7 +50,7 @@ with the model against the transistors.
 | F8 lock came back on a random phase after a stopped oscillator | REF watchdog in `wake` (armed 4 REF cycles after SYNC, until standby or restart); the pin low until a fresh lock after a forced reacquisition; an acknowledge time-out resets the FCLK domain and the REF ends of its crossings; model stops 10 and 300 cycles after lock and after a wake; tests `loop_ckstop_n16`, `loop_stale_psc`, `loop_stale_fclk` | the pin falls within 19 cycles of a stop, no false relock (`bad_relock = 0`) at every corner | built |
 | F10 the gain flag fired in locked runs and missed losses | `monitor`: frequency, phase (RUP/RDN imbalance), gain (the window's peak), lock lost, stale clock, in FLAGS; each raised by its own fault in a model run | every flag raised by its fault, none in a locked run (`flags_missed = 0`, `monitor_false_flags = 0`) | built |
 | F11 `monitor_quiet` saw only short runs | every locked model run holds ≥ 20 µs armed (cold start, relock with drift, the dither near 0 and 1); the latency run holds the filter through a loss of lock | `armed_us_min` = 20 at every corner | built |
-| F12 the search could fail at ss and the runner hid it | the search stops on the true 2 % bound ((\|c − T\| + 1)·50 < T); `search_windows` printed by every run, `windows_max` over all runs; row `search_flag_quiet` and `search_ran_on` over 84 cold starts a corner (model) | every N and seed locks at tt, ss, ff; windows_max 5 / 5 / 5 (model on the 1.35 um ring's records); FLAGS[4] on 2 / 5 / 0 of 84 healthy starts; 39 / 12 / 28 run on past a count within 2 % | built; the row is open (`secal:spec:search_flag_quiet`): three stops on a count within 2 % not kept |
+| F12 the search could fail at ss and the runner hid it | the search stops on the true 2 % bound ((\|c − T\| + 1)·50 < T); `search_windows` printed by every run, `windows_max` over all runs; row `search_flag_quiet` and `search_ran_on` over 84 cold starts a corner (model) | every N and seed locks at tt, ss, ff; windows_max 5 / 5 / 5 (model on the 1.35 um ring's records); FLAGS[4] on no healthy start of 84 (the fifth window flags only a count outside 2 %); 39 / 12 / 28 run on past a count within 2 % | built; three stops on a count within 2 % not kept (`search_run_on`) |
 | F13 (in part) the model flattered the design | synthetic tables drawn around the measured ring (compressing fine gain inside 5:1 to 10:1); every row from the corner's own measured blocks; the DCR's measured step (F2) | the synthetic run locks in 11.9 µs worst, relock 2.44 µs; bench loop compares the model with the settling run from the same state, and the model's table took what that showed it lacked: a monotone cubic between its measured codes, the vernier measured in bench loop, the lock code's time-step factor (docs/model.md) | in part; per-code DCR data, VR's start-up and the decision time come with the model comparison |
 | F14 relock missed 2 µs with drift | relock at every N, 8 seeds, 0 and ±2 % drift, three corners (row `relock`) | misses: see signoff/pending for the sign-off figures | open, three recorded attempts |
 | F15 each search window cost ~97 REF cycles | windows back to back: each count starts on the PSC domain's acknowledgement of the new code (a search tag in the DCO word), the count straight from PSC to FCLK; model assertion on every window start (within 6 REF cycles, PROP off, no DCR input moving) | gap 20 to 28 REF cycles, up to 51 at band 0 or 15 (was 26 to 38); budget ~10 | built; the gap over budget is open (`search_window_gap`) |
