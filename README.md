@@ -24,7 +24,7 @@ REF_IN ─[refbuf]─ REF ─┬──────────► [pfd]─UP,DN�
 ## Results
 
 Figures at each corner (tt 1.80 V 25 °C, ss 1.71 V 125 °C, ff 1.89 V −40 °C), from CI's sign-off
-run on commit 9737709 (`CI=true bash .ci/run` on a fresh clone with `../shared` beside it, empty
+run on commit 3ea76cd (`CI=true bash .ci/run` on a fresh clone with `../shared` beside it, empty
 HOME), except where a row names the model as committed (see below). "blocks" is the bench that
 measures every leaf in transistors (the ring extracted from its layout, every other leaf from its
 schematic with junction areas and wire loads) and runs the model around the real RTL with those
@@ -40,8 +40,8 @@ configuration; "detector" is the detector's deck under mismatch. The full table 
 | range_high: top band, full code | ≥ 800 MHz | 1236.0 | 955.4 | 1589.6 | blocks, the drawn ring extracted |
 | band_overlap | ≥ 25 % | 40.1 | 38.1 | 42.4 | blocks |
 | lock (model, worst of N = 10..16, 8 seeds, judged 20 µs past the lock rise) | ≤ 12 µs | 11.06 | 11.32 | 11.28 | blocks |
-| relock (model, 0 and ±2 % drift, judged to the end of the run) | ≤ 2 µs | 1.88 | **unmet**: 3.92 (the eight seeds of N = 11 with +2 % drift, 3.4 to 3.9 µs; the others 1.70 to 1.90) | 1.88 | blocks |
-| search_flag_quiet (model, healthy cold starts with FLAGS[4], of 84) | 0 | **unmet**: 2 | **unmet**: 5 | 0 | blocks |
+| relock (model, 0 and ±2 % drift, judged to the end of the run) | ≤ 2 µs | 1.88 | **unmet**: 3.90 (the eight seeds of N = 11 with +2 % drift, 3.4 to 3.9 µs; the others 1.70 to 1.90) | 1.88 | blocks |
+| search_flag_quiet (model, healthy cold starts with FLAGS[4], of 84) | 0 | 0 | 0 | 0 | blocks |
 | jitter_budget (ss, an estimate) | ≤ 15 ps | (4.10) | 4.55 | (4.29) | blocks (`model/budget.py`) |
 | jitter_model (ss; stretch ≤ 12) | ≤ 15 ps | (4.38) | 4.89 | (4.83) | blocks |
 | ref_spur (model) | ≤ −30 dBc | −75.7 | −71.3 | −64.8 | blocks |
@@ -51,8 +51,8 @@ configuration; "detector" is the detector's deck under mismatch. The full table 
 | switch_stress (worst \|Vgd\|, \|Vgs\|, \|Vds\| of any band or vernier switch, extracted ring) | ≤ 1.95 V | 1.793 | 1.694 | 1.881 | stress |
 | ring_ceiling (the drawn ring alone at its top, VR at VDD) | ≥ 800 MHz | 1375.8 | 1071.5 | 1745.0 | ring (`signoff run signoff/ring.toml`, SIGNOFF PASS: DRC 0, LVS match, ring.area_um2 5111.3, fault `band_plate_via` caught) |
 | static_phase_error (the detector alone, mismatch, both-sided search, REF and FB driven alike: the refbuf's and divider's own edges are not in it) | ≤ 80 ps | 7.81 (30 samples) | 11.56 (30 samples) | 5.94 (30 samples) | detector |
-| loop_lock (settling run: cold start at N = 16 to locked, then held 5.2 µs) | ≤ 12 µs | 7.61 | 11.41 | 7.31 | loop (settling run) |
-| model_agreement (200 ps reference step at eight states, model against the settling run) | ≤ 20 % | 7.48 | 10.5 | **unmet**: 45.5 | loop |
+| loop_lock (settling run: cold start at N = 16 to locked, then held 5.2 µs) | ≤ 12 µs | 7.65 | 11.41 | 7.31 | loop (settling run) |
+| model_agreement (200 ps reference step at eight states, model against the settling run) | ≤ 20 % | 7.50 | 12.6 | **unmet**: 44.1 | loop |
 | loop_count, loop_sign (ten REF cycles at +60 and −60 ps) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | transistor |
 | loop_start_pe (largest phase error over those ten cycles) | ≤ 100 ps | 68.6 | 73.6 | 81.0 | transistor |
 | loop_hold (at tt, 1.22 µs locked from zero phase error) | ≤ 100 ps | 40.6 | | | transistor |
@@ -60,15 +60,13 @@ configuration; "detector" is the detector's deck under mismatch. The full table 
 | logic_tests | 0 failures | 0 of 27 | | | `python3 tests/run_logic.py` |
 | logic flow rows (slack, DRC, LVS, power) | | by hand on an earlier logic, not in CI (about 2 hours): setup **unmet** −27.4 ns, hold 0.085 ns, DRC **unmet** 199, LVS 0, power 9.07 mW | | | `python3 flow/run.py` (docs/flow.md) |
 
-Figures in brackets are printed at corners where the row is not judged. CI's run on 9737709 ended
-in 114 minutes with exit 0: `signoff run signoff/ring.toml` SIGNOFF PASS, `signoff run
-signoff/secal.toml` SIGNOFF OPEN (19 of 27 rows met; relock, search_flag_quiet, model_agreement
-and the five flow rows open) with its three faults caught (`r2_clocked_prop` and
-`dcr_small_legs_inverted` on row jitter_model at ss, where the model never locks;
-`pfd_fb_eval_length` on row static_phase_error, 97.8 to 232.2 ps). Four benches ran at once there:
-bench blocks took 21.9 minutes a corner at most, loop 62.4, transistor 31.5 and stress 10.6, and the
-faults 12.9 minutes. The commits after it give the model the drawn sub-unit's mismatch (1.35 µm); CI's
-blocks at 58c1977 print every row above unchanged but relock at ss, 3.90 µs.
+Figures in brackets are printed at corners where the row is not judged. CI's run on 3ea76cd ended
+in 74 minutes with exit 0: `signoff run signoff/ring.toml` SIGNOFF PASS, `signoff run
+signoff/secal.toml` SIGNOFF OPEN (20 of 27 rows met; relock, model_agreement and the five flow
+rows open) with its three faults caught (`r2_clocked_prop` and `dcr_small_legs_inverted` on row
+jitter_model at ss, `pfd_fb_eval_length` on row static_phase_error) in 10 minutes. Four benches ran
+at once there: bench blocks took 14.1 minutes a corner at most, loop 46.1, transistor 17.7 and
+stress 5.0.
 
 Other figures of the same runs (tt / ss / ff):
 

@@ -91,21 +91,21 @@ record.
 | `start_pe_ps` | transistor | the largest phase error over the ten cycles of the +60 and −60 ps runs |
 | `power_mw`, `locked_pe_ps` | transistor, tt | over a 1 us run started from zero phase error |
 
-CI's sign-off run on 9737709 (benches loop and transistor at each corner, four benches at once):
+CI's sign-off run on 3ea76cd (benches loop and transistor at each corner, four benches at once):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lock_us (settling run) | 7.61 | 11.41 | 7.31 |
-| held_us, settled gain word | 5.22, 32 | 5.22, 32 | 5.22, 53 |
-| pe rms / peak over the hold (ps), settling run | 4.5 / 22.6 | 5.5 / 28.6 | 5.0 / 23.9 |
+| lock_us (settling run) | 7.65 | 11.41 | 7.31 |
+| held_us, settled gain word | 5.24, 420 | 5.24, 32 | 5.24, 32 |
+| pe rms / peak over the hold (ps), settling run | 5.0 / 21.4 | 4.9 / 30.9 | 4.7 / 25.9 |
 | the model's cold start: lock_us, peak (ps) | 9.38, 24 | 11.48, 33 | 7.36, 21 |
-| to 50 % / to 10 % (ns), settling run | 551 / 1127 | 534 / 798 | 590 / 1071 |
-| to 50 % / to 10 % (ns), model | 592 / 1085 | 515 / 882 | 751 / 1559 |
-| step_mismatch_pct | 7.48 | 10.5 | 45.5 |
+| to 50 % / to 10 % (ns), settling run | 439 / 817 | 526 / 780 | 615 / 1184 |
+| to 50 % / to 10 % (ns), model | 472 / 861 | 505 / 879 | 773 / 1707 |
+| step_mismatch_pct | 7.50 | 12.6 | 44.1 |
 | count_errors, wrong_sign, start_pe_ps (transistor run) | 0, 0, 68.6 | 0, 0, 73.6 | 0, 0, 81.0 |
 | first FB rise from the prediction (ps), +60 / −60 run | −4.4 / −4.7 | +4.8 / +4.5 | +2.0 / +1.8 |
 | power_mw, locked_pe_ps (1.22 us) | 3.05, 40.6 | | |
-| wall time (minutes): bench loop, bench transistor | 62.3, 31.5 | 57.7, 23.0 | 62.4, 29.0 |
+| wall time (minutes): bench loop, bench transistor | 38.9, 17.2 | 41.0, 15.7 | 46.1, 17.7 |
 
 ## The whole transistor cold start (make loop-cold)
 

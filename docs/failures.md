@@ -1243,3 +1243,15 @@
   and the PROP ratio misses at tt from 11 to 15 of 16 (model on the blocks records of CI's run
   on 9737709), with the transfer windows' bias tables `ub` and `uh` left as they were. The
   table was not kept, and `prop_step_cover` stands open.
+
+## CI: the sign-off run past its 120 minutes
+- **What failed:** CI on c5af0e5 was stopped at 120 minutes, after the sign-off run's spec checks
+  and before its faults ended; a local run on 9737709 had taken 114 minutes.
+- **Cause:** bench loop (62 minutes a corner) started only when bench blocks ended, and its ring
+  fit gave every VR plateau fourteen cycles at the lowest band's floor frequency, so the higher
+  plateaus ran 21 to 42 cycles. Bench transistor measured its oscillator table on one process
+  while its slot had two, and bench stress ran its five decks one at a time.
+- **Fix:** each fit plateau runs ten cycles at a lower bound of the ring's frequency at its own VR
+  (f within 0.003 % of the longer plateaus on the same waveforms), and the transistor bench's
+  table, DCR record and the stress decks use both processes, with their records unchanged. CI on
+  3ea76cd took 74 minutes (loop 46.1 minutes a corner at most, the fit 11 to 13).

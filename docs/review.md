@@ -18,7 +18,7 @@ real-number model of `model/` around the real RTL; "transistor loop" is the whol
 | R7 capacitive bands, DCR for fine tuning only | `osc.py` prints the LSB and span of every band (tuning curves `docs/img/tuning_{tt,ss,ff}.png`) | span 17.8 / 18.4 / 16.2 % (budget ≥ 20 %), largest LSB 0.22 % at code 0 (budget ≤ 0.1 %) at tt / ss / ff: the triode legs compress 7:1 over the code | open: listed in signoff/pending (`dcr_fine_lsb_span`) |
 | R8 restart and standby order: DCR_EN and RUN apart, RUN clamp, `wake` owns the order | `osc.py` start test from every node and VR at 0 V (bench `blocks`, every corner); model assertions (RUN after DCR_EN, lock low in standby); stand-in tests `loop_relock_*` | start_ok = 1 at tt, ss and ff; assertions clean; relock tests pass | built |
 | R9 bandwidth with latency | model bandwidth sweep with peaking at every N (bench `blocks`, every corner) | bandwidth 3.42 / 3.16 / 3.07 MHz worst of N (row met); with the measured ring noise G = 0.45 / 0.70 / 0.49 against 0.4 | row met; G over its budget is open (`limit_cycle_budget`) |
-| R10 honest phase-step comparison | bench `loop`, row `model_agreement`: the model from each step's snapshot of the settling run (`model/step.py`, `benches/step_response.py`) | step_mismatch_pct 7.48 / 10.5 / 45.5 at tt / ss / ff (CI on 9737709; at ff the model answers slower, its gain word settling at 42 against the settling run's 53) | built; open at ff in signoff/pending |
+| R10 honest phase-step comparison | bench `loop`, row `model_agreement`: the model from each step's snapshot of the settling run (`model/step.py`, `benches/step_response.py`) | step_mismatch_pct 7.50 / 12.6 / 44.1 at tt / ss / ff (CI on 3ea76cd; at ff the model answers slower, its gain word settling at 42 against the settling run's 32) | built; open at ff in signoff/pending |
 | R11 N[4:0], N static, written only in restart | model and transistor loop cold start at N = 16; stand-in test `loop_nwrite_16_to_10` (a write of N while locked restarts and relocks) | model lock at N = 16 in blocks at every corner (lock_us_n16 within the row's 9.60 / 9.50 / 8.00 µs worst); the transistor loop at N = 16 locked in 9.48 / 7.88 / 3.90 µs (tt / ss / ff) with the first landing's logic and DCR, and has not been run to lock with the later logic (see F4); the write of N test passes | built |
 | R12 monitor armed one window after lock, disarmed by standby, restart and N | model: `monitor_false_flags` over every locked run, each held ≥ 20 µs armed (cold, relock with drift, the dither near 0 and 1; F11), `monitor_flag_cycles` at ±1 % with the filter held | 0 false flags, `armed_us_min` = 20, flag after 256 / 254 / 287 REF cycles worst (CI on 9737709) | built |
 
