@@ -73,7 +73,7 @@ row again.
 
 | finding | test or run | result | state |
 |---|---|---|---|
-| F21 the loop judged by a run the specification does not ask for | bench `loop`: the settling run (behavioural ring and divider fitted at the corner, refbuf, detector and DCR in transistors, the RTL co-simulated) and the transistor run (every analog block in transistors, started in lock from the settling run's state); the cold start is `make loop-cold` | CI's sign-off run on 9737709: lock_us 7.61 / 11.41 / 7.31 µs (settling run), count_errors 0 and wrong_sign 0 at every corner, start_pe 68.6 / 73.6 / 81.0 ps, power 3.05 mW and locked_pe 40.6 ps at tt (transistor run); `make loop-cold CORNER=tt`: locked at 9.08 µs, 42 ps peak, 3.08 mW | built, met; `model_agreement` open at ff (7.48 / 10.5 / 45.5 %) |
+| F21 the loop judged by a run the specification does not ask for | bench `loop`: the settling run (behavioural ring and divider fitted at the corner, refbuf, detector and DCR in transistors, the RTL co-simulated) and the transistor run (every analog block in transistors, started in lock from the settling run's state); the cold start is `make loop-cold` | CI's sign-off run on 3ea76cd: lock_us 7.65 / 11.41 / 7.31 µs (settling run), count_errors 0 and wrong_sign 0 at every corner, start_pe 68.6 / 73.6 / 81.0 ps, power 3.05 mW and locked_pe 40.6 ps at tt (transistor run); `make loop-cold CORNER=tt`: locked at 9.08 µs, 42 ps peak, 3.08 mW | built, met; `model_agreement` open at ff (7.50 / 12.6 / 44.1 %) |
 | F22 the transistor loop loses the phase while the gain descends | the settling run against the model from the same cold start, PROP word and transfers compared; the model's PROP ratio case at ±30 % | the settling run holds its phase through the descent (within −33 to +24 ps in the first 0.5 µs after the lock pin, ±6 ps after 1 µs at tt; the model −28 to +38), and so did the last `make loop-cold` (42 ps); the cold deck's ring wanders ±0.06 % from period to period at its reltol (the transistor run), which keeps the gain nine times the model's. The ratio cases miss: 5 / 2 / 4 and 8 / 8 / 8 of 8 | the descent holds; the ratio cases open (`prop_ratio_cases`, two attempts) |
 | F23 a 1 µs ring stop can hang the loop | the model's `stops` scenario: 0.25, 0.5, 1, 1.5, 2, 3 µs at every N after lock and after a wake, every corner (168 runs a corner) | the hang was the search tag toggled twice before a word carried it, after a stale event at the first reacquisition; fixed in `rtl/` (docs/failures.md); no run stuck at any corner; two runs at tt relock and then hold the lock pin with the phase to 203 ps and no flag | hang fixed; the two unflagged runs open (`stop_sweep_unreported`) |
 | F24 the logic is five times the field's size | the flow bench | 25,008 cells after Yosys (the twelve-leg word and U's table added about 500) | open: `flow_not_in_signoff`, `flow_bench_time`, the logic rows |
@@ -87,7 +87,7 @@ row again.
 | F32 ten PROP legs cannot span α_p ≥ 4 % and resolve the settled step | twelve legs (1/16 to 128 units); U normalised at each lock from a table on the integrator's code segment (a shift and a 3-bit mantissa), set from the measured rings; `alpha_p_pct_min/max` over every cold lock's and relock's code (blocks) | α_p 4.34 to 5.83 / 4.54 to 6.16 / 3.77 to 5.28 % (blocks, the 1.35 um ring); g_min 2^-10 leaves a settled PROP word of 1 to 4 at ss, N = 16 (d12bbd6) | built; missed at ff (`prop_step_cover`) |
 | F33 the first vernier sub-step of a walk leaves ±100 ps | walk gains 2^-4 and 2^-5 (about 0.3 and 0.16 % of f at every code with U normalised); the model's band-edge ramps | tt loses 1 of 4 ramps (112 ps), ss 3 of 4 (110 ps), ff none (88 ps) | open (`band_substeps`) |
 | F34 a floor on the integral path's gain breaks the bandwidth | no floor in the settled state; g_min 2^-10 | bandwidth 2.39 / 1.73 / 2.35 MHz (model) | built; the transfers at the dynamic weights repeated to 1/16 LSB are open with the ratio cases (`prop_ratio_cases`) |
-| F35 "each limit-cycle state" has no bound at g_min | the settling run takes the sign pattern's period from its last 64 signs (up to 32 cycles); none is found at any corner, so eight steps go at cycles spread over the run, each after the gain is back within twice its settled word; the model starts from each step's snapshot | step_mismatch_pct 7.48 / 10.5 / 45.5 (CI on 9737709) | built; `model_agreement` open at ff |
+| F35 "each limit-cycle state" has no bound at g_min | the settling run takes the sign pattern's period from its last 64 signs (up to 32 cycles); none is found at any corner, so eight steps go at cycles spread over the run, each after the gain is back within twice its settled word; the model starts from each step's snapshot | step_mismatch_pct 7.50 / 12.6 / 44.1 (CI on 3ea76cd) | built; `model_agreement` open at ff |
 
 ## Findings after the third landing
 
